@@ -1,0 +1,124 @@
+Blocks and their ports
+======================
+
+Every analog block is one subcircuit in ``spice/NAME.sp`` and ends its port list
+with ``vdd vss``. Buses are split into single ports, most significant bit first
+(``trim4 trim3 trim2 trim1 trim0``). Logic inputs are full-swing 1.8 V CMOS from
+sky130_fd_sc_hd buffers. Every device is a kit device with its junction areas
+(``ad as pd ps``), and every net that leaves a block gets an estimated wire load
+in ``spice/simsplit_core.sp``, not inside the block.
+
+Bias currents
+-------------
+
+A bias output of ``bias_gen`` is the drain of a PMOS mirror that sources its
+current into the consumer, which ends it in a diode-connected NMOS to ``vss``.
+A reference output of ``ref_buffer`` (``iref_*``) is the drain of an NMOS that
+sinks its current from the consumer, which ends it in a diode-connected PMOS to
+``vdd``. The ``iref_*`` currents are V/R on res_high_po, so the pump current
+times the loop filter's resistor holds over corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - from
+     - to
+     - nominal
+   * - ib_ring
+     - bias_gen
+     - ring_vco
+     - 20 uA sourced
+   * - ib_ota
+     - bias_gen
+     - lms_integrator
+     - 10 uA sourced
+   * - ib_cmp
+     - bias_gen
+     - window_comparator
+     - 10 uA sourced
+   * - ib_buf
+     - bias_gen
+     - ref_buffer
+     - 10 uA sourced
+   * - iref_cp
+     - ref_buffer
+     - charge_pump
+     - 25 uA sunk
+   * - iref_dac
+     - ref_buffer
+     - dac
+     - 25 uA sunk
+   * - iref_vtoi
+     - ref_buffer
+     - lms_vtoi
+     - 25 uA sunk
+   * - bias_dac
+     - lms_vtoi
+     - dac
+     - 10 uA sourced at vint = vmid
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - ports, in order
+   * - bias_gen
+     - en ib_ring ib_ota ib_cmp ib_buf vdd vss
+   * - ref_buffer
+     - en ib_buf vmid iref_cp iref_dac iref_vtoi vdd vss
+   * - ref_input_buffer
+     - ref_in ref vdd vss
+   * - pfd
+     - ref div_pfd rst_n up dn vdd vss
+   * - charge_pump
+     - up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vmid out_a out_b vdd vss
+   * - dac
+     - neg mag5 mag4 mag3 mag2 mag1 mag0 sel window trim4 trim3 trim2 trim1 trim0
+       iref_dac bias_dac vmid out_a out_b vdd vss
+   * - loop_filter_half
+     - in ctl sense vdd vss
+   * - tie_switch
+     - a b tie vdd vss
+   * - ring_vco
+     - va vb band2 band1 band0 ib_ring en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+   * - output_buffer
+     - ph en clk_out vdd vss
+   * - div23_cell
+     - clk_in p mod_in clk_out mod_out vdd vss
+   * - retimer
+     - div_early vco div_pfd dac_window div_clk vdd vss
+   * - lms_integrator
+     - sense_a sense_b vmid hold reset ib_ota vint vdd vss
+   * - lms_vtoi
+     - vint vmid iref_vtoi bias_dac vdd vss
+   * - window_comparator
+     - vint vmid ib_cmp cal_high cal_low vdd vss
+
+Transfer functions
+------------------
+
+The trim code sets the pump current, I_P = 6.25 uA times trim (100 uA at
+trim = 16). ``sel`` high steers the pump and the DAC to half A (``out_a``), low
+to half B. The DAC code is sign and magnitude: ``neg`` low sinks
+mag times I_LSB from the selected half while ``window`` is high, ``neg`` high
+sources it. I_LSB is (I_P / 120) times bias_dac / 10 uA, so one VCO period of
+e_cp is 30 LSB over the 4 T_VCO window. The pedestal sinks 1.5 I_P / 4 from the
+selected half during the same window from its own sources on ``iref_dac`` and
+the trim, and bias_dac does not scale it. Outside the window every DAC source
+is steered into the ``vmid`` dump.
+
+``lms_vtoi`` gives bias_dac = 10 uA times (1 + 1.6 (vint - vmid) / 1 V),
+clamped to 0.3 and 1.8 of nominal. ``window_comparator`` raises ``cal_high``
+above vmid + 0.40 V and ``cal_low`` below vmid - 0.40 V, with 20 mV of
+hysteresis. ``hold`` opens the integrator's input, and ``reset`` discharges its
+feedback capacitor so that vint returns to vmid.
+
+The divider's modulus is 16 + P, with P = N + y - 16 from 1 to 11 on the four
+cells' ``p`` inputs. ``div_early`` is taken from the first cell's VCO-timed
+modulus output. The retimer's five VCO-clocked flip-flops open the DAC window on
+the first, drive ``div_pfd`` from the fourth and close the window on the fifth,
+so the window is exactly 4 T_VCO and starts 3 T_VCO before the PFD edge.
