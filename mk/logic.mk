@@ -1,0 +1,26 @@
+# Loop logic: co-simulation build and the long bit-exact run
+
+LOGIC_RTL := rtl/loop_logic.sv
+LOGIC_BUILD := build/logic
+IVERILOG_FLAGS := -g2012
+
+.PHONY: cosim mash-check
+
+cosim: $(LOGIC_BUILD)/logic_cosim.vvp
+
+$(LOGIC_BUILD)/logic_cosim.vvp: $(LOGIC_RTL) bench/logic_cosim.sv
+	mkdir -p $(LOGIC_BUILD)
+	iverilog $(IVERILOG_FLAGS) -s logic_cosim -o $@ $^
+
+$(LOGIC_BUILD)/logic_mash_check.vvp: $(LOGIC_RTL) bench/logic_mash_check_tb.sv
+	mkdir -p $(LOGIC_BUILD)
+	iverilog $(IVERILOG_FLAGS) -s logic_mash_check_tb -o $@ $^
+
+# Verilator runs the 2^22 cycles about fifty times faster than Icarus.
+$(LOGIC_BUILD)/verilator/logic_mash_check: $(LOGIC_RTL) bench/logic_mash_check_tb.sv
+	verilator --binary --timing -O3 -j 2 --top-module logic_mash_check_tb \
+		-Mdir $(LOGIC_BUILD)/verilator -o logic_mash_check $^
+
+mash-check: $(LOGIC_BUILD)/verilator/logic_mash_check $(LOGIC_BUILD)/logic_mash_check.vvp model/logic_golden.py
+	python3 bench/logic_mash_check.py --verilator $(LOGIC_BUILD)/verilator/logic_mash_check \
+		--vvp $(LOGIC_BUILD)/logic_mash_check.vvp --dir $(LOGIC_BUILD)/mash_check

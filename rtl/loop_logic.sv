@@ -1,0 +1,200 @@
+// The logic that acts in the loop once per reference cycle. A dithered MASH 1-1
+// sets the divider modulus, and its second accumulator's residue gives the
+// charge-pump error e_cp = e2[n-1] - e2[n] in VCO periods. A first-order
+// error-feedback requantizer turns 30 e_cp into the DAC's sign-and-magnitude
+// code, and sel steers pump and DAC to the half given by the sign of e_cp.
+//
+// Alignment: P, code and sel computed from y[n] are registered on the same
+// div_clk rising edge n. The divider loads that P for the division cycle that
+// ends at the next div_pfd edge, and e_cp[n] already includes y[n], so the code
+// and sel presented after edge n belong to exactly that next comparison. This
+// is CODE_DELAY = 0. It needs div_clk to rise after the DAC window of the
+// current comparison has closed, or code and sel would change inside it. Each
+// extra CODE_DELAY cycle holds code and sel back by one div_clk period, which we
+// only use to show what a misaligned DAC does. The configuration inputs are
+// quasi-static and sampled on div_clk like any other input.
+
+`timescale 1ps / 1ps
+
+module loop_logic #(
+    parameter int CODE_DELAY = 0
+) (
+    input  logic        div_clk,
+    input  logic        rst_n,
+
+    input  logic [4:0]  n_int,
+    input  logic [19:0] n_frac,
+    input  logic [31:0] seed,
+    input  logic [2:0]  band_config,
+    input  logic [4:0]  trim_config,
+    input  logic        tie_config,
+    input  logic        hold_config,
+    input  logic        lms_reset_config,
+    input  logic        cancel_enable,
+
+    output logic [3:0]  p,
+    output logic        neg,
+    output logic [5:0]  mag,
+    output logic        sel,
+    output logic [2:0]  band,
+    output logic [4:0]  trim,
+    output logic        tie,
+    output logic        hold,
+    output logic        lms_reset
+);
+
+    localparam int FRACTION_BITS = 20;
+    localparam logic [31:0] SEED_DEFAULT = 32'h0000_0001;
+    localparam logic signed [26:0] ONE_LSB = 27'sd1 <<< FRACTION_BITS;
+    localparam logic signed [21:0] RESIDUE_MAX = 22'sd1048575;
+    localparam logic signed [21:0] RESIDUE_MIN = -22'sd1048576;
+
+    // 32-bit Fibonacci LFSR, taps 32 22 2 1, sixteen steps a cycle
+    function automatic logic [31:0] lfsr_advance(input logic [31:0] state);
+        logic [31:0] next;
+        next = state;
+        for (int i = 0; i < 16; i++)
+            next = {next[30:0], next[31] ^ next[21] ^ next[1] ^ next[0]};
+        return next;
+    endfunction
+
+    logic [31:0] lfsr;
+    logic        seeded;
+    logic [19:0] acc1, acc2;
+    logic        carry2_last;
+    logic signed [21:0] residue;
+
+    logic [31:0] lfsr_now, lfsr_next;
+    logic        mash_dither, steer_random;
+    logic [7:0]  requant_dither;
+    logic        integer_mode;
+    logic [20:0] sum1, sum2;
+    logic        carry1, carry2;
+    logic [19:0] acc1_next, acc2_next;
+    logic signed [2:0]  y;
+    logic signed [20:0] e_cp;
+    logic signed [25:0] target;
+    logic signed [26:0] total, dithered, remainder;
+    logic signed [6:0]  code_raw;
+    logic signed [5:0]  code;
+    logic signed [21:0] residue_next;
+    logic        steer;
+    logic        neg_next;
+    logic [5:0]  mag_next;
+    logic [3:0]  modulus;
+
+    // Dither bits
+    // The seed is taken on the first edge after reset, so a run is repeatable
+    // from its configuration alone. A zero seed would stall the LFSR.
+    assign lfsr_now = seeded ? lfsr : (seed == 32'd0 ? SEED_DEFAULT : seed);
+    assign lfsr_next = lfsr_advance(lfsr_now);
+    assign mash_dither = lfsr_next[0];
+    assign steer_random = lfsr_next[1];
+    assign requant_dither = lfsr_next[15:8];
+
+    // MASH 1-1
+    assign integer_mode = (n_frac == 20'd0);
+    assign sum1 = {1'b0, acc1} + {1'b0, n_frac} + {20'd0, mash_dither};
+    assign sum2 = {1'b0, acc2} + {1'b0, sum1[19:0]};
+    assign carry1 = sum1[20] && !integer_mode;
+    assign carry2 = sum2[20] && !integer_mode;
+    assign acc1_next = integer_mode ? '0 : sum1[19:0];
+    assign acc2_next = integer_mode ? '0 : sum2[19:0];
+    assign y = integer_mode ? '0 : $signed({2'b00, carry1}) + $signed({2'b00, carry2})
+                                   - $signed({2'b00, carry2_last});
+    assign e_cp = integer_mode ? '0 : $signed({1'b0, acc2}) - $signed({1'b0, acc2_next});
+
+    // Error-feedback requantizer
+    always_comb begin
+        target = 26'(($signed(27'(e_cp)) <<< 5) - ($signed(27'(e_cp)) <<< 1));
+        total = 27'(target) + 27'(residue);
+        dithered = total + $signed({7'd0, requant_dither, 12'd0});
+        code_raw = 7'(dithered >>> FRACTION_BITS);
+        if (code_raw > 7'sd31)
+            code = 6'sd31;
+        else if (code_raw < -7'sd32)
+            code = -6'sd32;
+        else
+            code = 6'(code_raw);
+        // The residue is clamped to one LSB either side. That only acts after a
+        // saturated code, and it keeps the feedback from winding up there.
+        remainder = total - ($signed(27'(code)) <<< FRACTION_BITS);
+        if (remainder > 27'(RESIDUE_MAX))
+            residue_next = RESIDUE_MAX;
+        else if (remainder < 27'(RESIDUE_MIN))
+            residue_next = RESIDUE_MIN;
+        else
+            residue_next = 22'(remainder);
+        if (!cancel_enable || integer_mode) begin
+            code = '0;
+            residue_next = '0;
+        end
+        neg_next = (code < 0);
+        mag_next = neg_next ? 6'(-code) : 6'(code);
+    end
+
+    // Steering bit
+    always_comb begin
+        if (target < 26'(ONE_LSB) && target > -26'(ONE_LSB))
+            steer = steer_random;
+        else
+            steer = (e_cp > 0);
+    end
+
+    assign modulus = 4'(n_int + 5'(y));
+
+    // Loop state
+    always_ff @(posedge div_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lfsr        <= SEED_DEFAULT;
+            seeded      <= 1'b0;
+            acc1        <= '0;
+            acc2        <= '0;
+            carry2_last <= 1'b0;
+            residue     <= '0;
+            p           <= '0;
+        end else begin
+            lfsr        <= lfsr_next;
+            seeded      <= 1'b1;
+            acc1        <= acc1_next;
+            acc2        <= acc2_next;
+            carry2_last <= carry2;
+            residue     <= residue_next;
+            p           <= modulus;
+        end
+    end
+
+    // Code and sel, with optional extra delay
+    logic [7:0] code_stage [CODE_DELAY + 1];
+
+    always_ff @(posedge div_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int i = 0; i <= CODE_DELAY; i++)
+                code_stage[i] <= '0;
+        end else begin
+            code_stage[0] <= {steer, neg_next, mag_next};
+            for (int i = 1; i <= CODE_DELAY; i++)
+                code_stage[i] <= code_stage[i - 1];
+        end
+    end
+
+    assign {sel, neg, mag} = code_stage[CODE_DELAY];
+
+    // Static controls
+    always_ff @(posedge div_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            band      <= '0;
+            trim      <= '0;
+            tie       <= 1'b1;
+            hold      <= 1'b1;
+            lms_reset <= 1'b1;
+        end else begin
+            band      <= band_config;
+            trim      <= trim_config;
+            tie       <= tie_config | integer_mode;
+            hold      <= hold_config | integer_mode;
+            lms_reset <= lms_reset_config;
+        end
+    end
+
+endmodule
