@@ -1,0 +1,41 @@
+# simsplit: build, benches and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test pytest signoff loop loop-full loop-behavioural tables ring-plot clean
+
+all: cosim
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	mkdir -p build
+	@for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+loop: all
+	signoff sim signoff/simsplit.toml loop --corner tt
+
+# the whole loop on transistors at 50 points a VCO cycle, without the two-run form
+loop-full: all
+	LOOP_FORM=full signoff sim signoff/simsplit.toml loop --corner $(or $(CORNER),tt)
+
+loop-behavioural: all
+	$(PYTHON) bench/run_deck.py bench/loop_behavioural.sp --corner tt
+
+tables:
+	$(PYTHON) tables/make_tables.py
+
+ring-plot:
+	$(PYTHON) bench/ring_plot.py
+
+clean:
+	rm -rf build
+
+include mk/logic.mk

@@ -1,0 +1,110 @@
+"""Behavioural loop with one group of blocks swapped for its transistors, at tt."""
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+import run_deck  # noqa: E402
+
+GROUPS = {
+    "behavioural": [],
+    "bias": ["bias_gen", "ref_buffer", "ref_input_buffer"],
+    "pump": ["pfd", "charge_pump"],
+    "dac": ["dac", "lms_vtoi"],
+    "filter": ["loop_filter_half", "tie_switch"],
+    "lms": ["lms_integrator", "window_comparator"],
+    "ring": ["ring_vco", "output_buffer"],
+    "divider": ["div23_cell", "retimer"],
+}
+CYCLES = 224
+
+
+def behavioural_blocks(swapped: list[str]) -> str:
+    """bench/behavioural/blocks.sp less the subcircuits that are swapped."""
+    text = (ROOT / "bench" / "behavioural" / "blocks.sp").read_text()
+    for name in swapped:
+        text, count = re.subn(rf"(?s)\.subckt {name} .*?\.ends {name}\n", "", text)
+        if name not in ("div23_cell", "retimer") and count != 1:
+            raise SystemExit(f"bench/behavioural/blocks.sp has no subcircuit {name}")
+    return text
+
+
+def deck(group: str, band: int, vlock: float, t_first_ref: float, stop: float, workdir: Path) -> Path:
+    swapped = GROUPS[group]
+    (workdir / "blocks.sp").write_text(behavioural_blocks(swapped))
+    divider = "spice/divider_chain.sp" if group == "divider" else "bench/behavioural/divider_chain.sp"
+    includes = [f".include {workdir}/blocks.sp", f".include {divider}", ".include spice/simsplit_core.sp",
+                ".include bench/logic_cosim.sp"]
+    includes += [f".include spice/{name}.sp" for name in swapped]
+    low, high = loop.RESET_LOW
+    ports = loop.PORTS
+    nodes = ["xcore.out_a", "xcore.out_b", "xcore.sense_a", "xcore.sense_b", "va", "vb"]
+    ic = " ".join(f"v({n})={vlock:.4f}" for n in nodes)
+    lines = [f"simsplit behavioural loop with {group} on transistors", *includes,
+             "Vdd vdd 0 {vdd}",
+             f"Vref ref_src 0 pulse(0 {{vdd}} {t_first_ref:.6e} 100p 100p {loop.T_REF / 2 - 100e-12:.6e} {loop.T_REF:.6e})",
+             "Rref ref_src ref_in 50", "Cref ref_in 0 200f", "Cload clk_out 0 250f",
+             "Ven en 0 {vdd}", "Vring_en ring_en 0 pwl(0 0 0.5n 0 0.6n {vdd})",
+             f"Vrst rst_n 0 pwl(0 {{vdd}} {low} {{vdd}} {low + 0.1e-9} 0 {high} 0 {high + 0.1e-9} {{vdd}})",
+             f"Xlogic div_clk rst_n {ports} vdd 0 simsplit_logic",
+             f"Xcore ref_in en ring_en rst_n {ports} div_clk clk_out cal_high cal_low va vb vint vdd 0 simsplit_core",
+             f".ic {ic} v(vint)=0.9",
+             ".control", "set num_threads=1",
+             "shell ln -sf $ROOT/build/logic/logic_cosim.vvp logic_cosim.vvp",
+             *loop.logic_config(band, 16),
+             "save v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd)",
+             f"tran {loop.STEP:.4e} {stop:.6e} 0 100p",
+             "wrdata loop_waves.txt v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd)",
+             ".endc", ".end", ""]
+    path = workdir / "deck.sp"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def simulate(path: Path, workdir: Path) -> None:
+    run = run_deck.prepare(path, "tt", workdir)
+    result = subprocess.run(["ngspice", "-b", run.name], cwd=workdir, text=True, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, env={**__import__("os").environ, "ROOT": str(ROOT)})
+    (workdir / "run.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise SystemExit(f"ngspice failed in {workdir} (exit {result.returncode})")
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("group", choices=sorted(GROUPS))
+    parser.add_argument("--band", type=int, default=3)
+    parser.add_argument("--vlock", type=float, default=0.793)
+    args = parser.parse_args()
+    base = ROOT / "build" / "run" / "loop_swap" / args.group
+
+    # slice with the reference held off, for the first divider edge
+    slice_dir = base / "slice"
+    slice_dir.mkdir(parents=True, exist_ok=True)
+    simulate(deck(args.group, args.band, args.vlock, 10e-6, 0.15e-6, slice_dir), slice_dir)
+    first = loop.Run(slice_dir, 1.8).div
+    first = first[first > loop.RESET_LOW[1]][0]
+
+    run_dir = base / "loop"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    t_first_ref = first - loop.PEDESTAL - loop.START_ERROR
+    simulate(deck(args.group, args.band, args.vlock, t_first_ref, first + CYCLES * loop.T_REF, run_dir), run_dir)
+    run = loop.Run(run_dir, 1.8)
+    t_ref, error = run.phase_error()
+    _, _, mismatches, compared = run.aligned()
+    lock = measure.lock_us(t_ref - t_ref[0], error)
+    print(f"group = {args.group}")
+    print(f"count_errors = {mismatches} of {compared}")
+    print(f"final_phase_error_ps = {1e12 * error[-64:].mean():.1f}")
+    print(f"final_phase_error_rms_ps = {1e12 * error[-64:].std():.2f}")
+    print(f"lock_us = {'none' if lock is None else f'{lock:.3f}'}")
+    return 0 if lock is not None else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
