@@ -220,6 +220,10 @@ foreach fmhz 700 1300 500
     echo "window_width_max_tvco_{$fmhz}_$label = $&width_max"
     echo "window_to_div_pfd_min_tvco_{$fmhz}_$label = $&lead_min"
     echo "window_to_div_pfd_max_tvco_{$fmhz}_$label = $&lead_max"
+    echo "window_width_tvco = $&width_min"
+    echo "window_width_tvco = $&width_max"
+    echo "window_lead_tvco = $&lead_min"
+    echo "window_lead_tvco = $&lead_max"
     echo "window_high_min_v_{$fmhz}_$label = $&window_low"
     echo "window_low_max_v_{$fmhz}_$label = $&window_high"
     echo "p_sample_last_ns_{$fmhz}_$label = $&case_open"

@@ -23,7 +23,9 @@ module logic_cosim (
     logic [4:0]  trim_config;
     logic        tie_config, hold_config, lms_reset_config, cancel_enable;
 
-    loop_logic dut (
+    // The divider chain takes a modulus written after div_clk n for the cycle that
+    // ends at div_pfd n + 2, one cycle later than the RTL's default assumes.
+    loop_logic #(.CODE_DELAY(1)) dut (
         .div_clk, .rst_n, .n_int, .n_frac, .seed, .band_config, .trim_config,
         .tie_config, .hold_config, .lms_reset_config, .cancel_enable,
         .p, .neg, .mag, .sel, .band, .trim, .tie, .hold, .lms_reset

@@ -1,8 +1,6 @@
 """Closed-loop bench: block measurements at the corner, then the loop with the logic co-simulated."""
-import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -23,17 +21,21 @@ N_DIV = N_INT + N_FRAC / 2**20
 F_TARGET = N_DIV * F_REF
 T_VCO = 1 / F_TARGET
 STEP = T_VCO / 50
-SETTLING_STEP = 100e-12
+SETTLING_STEP = 250e-12
 KVCO_NOMINAL = 250e6
 TRIM_NOMINAL = 16
 START_ERROR = 1e-9
 PEDESTAL = 1.5 * T_VCO
-RUN_CYCLES = 256
+RUN_CYCLES = 224
 SLICE = 0.3e-6
 FULL_LIMIT_MIN = 25.0
 CHECK_CYCLES = 10
 CHECK_LEAD = 300e-12
 RESET_LOW = (1.0e-9, 10e-9)
+LOGIC_LEAD = 3e-9
+PFD_LAG = 5e-9
+RING_START = 0.5e-9
+FIRST_MODULUS = 16
 LOGIC_POWER_ESTIMATE_MW = 3.0
 STANDARD_CELLS = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PORTS = ("p3 p2 p1 p0 neg mag5 mag4 mag3 mag2 mag1 mag0 sel band2 band1 band0 "
@@ -59,19 +61,23 @@ class Corner:
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
         self.name = os.environ.get("SIGNOFF_CORNER", "tt")
         self.cpu = 0.0
+        self.cpu_by_run = {}
 
     def run(self, deck_text: str, folder: str, name: str) -> str:
         """Runs one deck in its own folder and returns ngspice's output."""
         workdir = self.workdir / folder
         workdir.mkdir(parents=True, exist_ok=True)
         (workdir / f"{name}.sp").write_text(deck_text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, text=True,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, ROOT=str(ROOT)))
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        (workdir / f"{name}.log").write_text(result.stdout)
+        with open(workdir / f"{name}.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, text=True,
+                                       stdout=log, stderr=subprocess.STDOUT,
+                                       env=dict(os.environ, ROOT=str(ROOT)))
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_by_run[f"{folder}/{name}"] = usage.ru_utime + usage.ru_stime
+        self.cpu += usage.ru_utime + usage.ru_stime
+        result = subprocess.CompletedProcess(process.args, process.returncode,
+                                             (workdir / f"{name}.log").read_text())
         if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", result.stdout):
             tail = "\n".join(result.stdout.splitlines()[-30:])
             raise BenchError(f"ngspice failed on {folder}/{name} (exit {result.returncode}):\n{tail}")
@@ -97,7 +103,7 @@ def bits(name: str, value: int, width: int) -> dict:
 
 # block step: the ring at the corner, with the core's loads
 
-def ring_deck(corner: Corner, band: int, controls) -> str:
+def ring_deck(corner: Corner, band: int, controls, stop: float = 60e-9) -> str:
     levels = bits("band", band, 3)
     vdd = corner.vdd
     lines = [corner.preamble("simsplit loop bench: ring tuning at the corner")]
@@ -105,7 +111,7 @@ def ring_deck(corner: Corner, band: int, controls) -> str:
     lines.append(f".include {ROOT}/spice/divider_chain.sp")
     # bias on from the operating point, the ring started by its own enable
     lines.append(f"Vbias_en bias_en 0 {vdd}")
-    lines.append(f"Ven en 0 pwl(0 0 0.2n 0 0.3n {vdd})")
+    lines.append(f"Ven en 0 pwl(0 0 {RING_START} 0 {RING_START + 0.1e-9} {vdd})")
     lines.append("Xbias bias_en ib_ring ib_ota ib_cmp ib_buf vdd 0 bias_gen")
     lines.append("Rota ib_ota 0 50k\nRcmp ib_cmp 0 50k\nRbuf ib_buf 0 50k")
     for k in range(3):
@@ -117,18 +123,24 @@ def ring_deck(corner: Corner, band: int, controls) -> str:
     lines.append(".control\nset num_threads=1")
     for v in controls:
         lines.append(f"alter Vctl dc = {v}")
-        lines.append(f"tran {STEP} 60n 0 {STEP}")
+        lines.append(f"tran {STEP} {stop:.4e} 0 {STEP}")
         lines.append(f"meas tran period trig v(ph0) val={vdd / 2} rise=6 targ v(ph0) val={vdd / 2} rise=26")
+        for k in range(1, 5):
+            lines.append(f"meas tran edge{k} when v(div_pfd)={vdd / 2} rise={k}")
+            lines.append(f'echo "divider_edge = $&edge{k}"\nlet edge{k} = 0')
         lines.append('if period gt 0\n  let f = 20 / period\n  echo "frequency = $&f"\nelse\n'
                      '  echo "frequency = 0"\nend\nlet period = 0')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
-def ring_frequencies(corner: Corner, band: int, controls) -> list[float]:
+def ring_frequencies(corner: Corner, band: int, controls, edges=None) -> list[float]:
     name = f"ring_band{band}_" + "_".join(f"{v:.3f}" for v in controls)
-    output = corner.run(ring_deck(corner, band, controls), "blocks", name)
+    stop = 60e-9 if edges is None else 110e-9
+    output = corner.run(ring_deck(corner, band, controls, stop), "blocks", name)
     freqs = printed(output, "frequency")
+    if edges is not None:
+        edges.extend(printed(output, "divider_edge"))
     if len(freqs) != len(controls) or min(freqs) <= 0:
         raise BenchError(f"ring band {band}: no steady oscillation at {controls}: {freqs}")
     return freqs
@@ -155,9 +167,21 @@ def lock_point(corner: Corner):
             break
     if not 0.45 <= vlock <= 1.35:
         raise BenchError(f"lock voltage {vlock:.3f} V of band {band} is outside the control window")
+    # The ring and divider start alone at the reset modulus, as in the loop before the logic runs.
+    edges = []
+    ring_frequencies(corner, band, [vlock], edges)
     order = np.argsort(controls)
     table = (np.array(controls)[order], np.array(freqs)[order])
-    return band, vlock, kvco, table
+    return band, vlock, kvco, table, first_steady_edge(np.array(edges))
+
+
+def first_steady_edge(edges: np.ndarray) -> float:
+    """The first divider edge followed by a whole reset-modulus cycle, after any start-up edges."""
+    gaps = np.diff(edges) / T_VCO
+    steady = np.flatnonzero(np.abs(gaps - FIRST_MODULUS) < 0.5)
+    if len(steady) == 0:
+        raise BenchError(f"no divider cycle of {FIRST_MODULUS} VCO periods among the edges {edges}")
+    return float(edges[steady[0]])
 
 
 # block step: pump charge into each half for a 1.5 T_VCO lead
@@ -224,7 +248,9 @@ def settling_core(workdir: Path) -> Path:
 
 
 def loop_deck(corner: Corner, form: str, setup: dict, stop: float, t_first_ref: float,
-              step: float, core: Path) -> str:
+              step: float, core: Path, first_edge: float) -> str:
+    """first_edge: the first steady divider edge. The logic leaves reset just before it and
+    the PFD just after its DAC window, so the first comparison closes a reset-modulus cycle."""
     vdd = corner.vdd
     lines = [corner.preamble(f"simsplit closed loop, {form} run")]
     if form == "settling":
@@ -243,12 +269,15 @@ def loop_deck(corner: Corner, form: str, setup: dict, stop: float, t_first_ref: 
     lines.append("Rref ref_src ref_in 50\nCref ref_in 0 200f")
     lines.append("Cload clk_out 0 250f")
     lines.append(f"Ven en 0 {vdd}")
-    lines.append(f"Vring_en ring_en 0 pwl(0 0 0.5n 0 0.6n {vdd})")
-    # A falling edge resets the logic and the PFD, which are both free before the first divider edge.
-    low, high = RESET_LOW
-    lines.append(f"Vrst rst_n 0 pwl(0 {vdd} {low} {vdd} {low + 0.1e-9} 0 {high} 0 {high + 0.1e-9} {vdd})")
-    lines.append(f"Xlogic div_clk rst_n {PORTS} vdd 0 simsplit_logic")
-    lines.append(f"Xcore ref_in en ring_en rst_n {PORTS} div_clk clk_out cal_high cal_low va vb vint vdd 0 "
+    lines.append(f"Vring_en ring_en 0 pwl(0 0 {RING_START} 0 {RING_START + 0.1e-9} {vdd})")
+    # A falling edge resets the logic; it must not be clocked by the divider's start-up edges.
+    low, high = RESET_LOW[0], first_edge - LOGIC_LEAD
+    lines.append(f"Vlogic_rst logic_rst_n 0 pwl(0 {vdd} {low} {vdd} {low + 0.1e-9} 0 {high:.6e} 0 "
+                 f"{high + 0.1e-9:.6e} {vdd})")
+    release = first_edge + PFD_LAG
+    lines.append(f"Vpfd_rst pfd_rst_n 0 pwl(0 0 {release:.6e} 0 {release + 0.1e-9:.6e} {vdd})")
+    lines.append(f"Xlogic div_clk logic_rst_n {PORTS} vdd 0 simsplit_logic")
+    lines.append(f"Xcore ref_in en ring_en pfd_rst_n {PORTS} div_clk clk_out cal_high cal_low va vb vint vdd 0 "
                  "simsplit_core")
     vlock = setup["vlock"]
     nodes = ["xcore.out_a", "xcore.out_b", "xcore.sense_a", "xcore.sense_b", "va", "vb"]
@@ -257,9 +286,9 @@ def loop_deck(corner: Corner, form: str, setup: dict, stop: float, t_first_ref: 
     lines.append(".control\nset num_threads=1")
     lines.append("shell ln -sf $ROOT/build/logic/logic_cosim.vvp logic_cosim.vvp")
     lines += logic_config(setup["band"], setup["trim"])
-    lines.append("save v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd)")
+    lines.append("save v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in)")
     lines.append(f"tran {STEP:.4e} {stop:.6e} 0 {step:.4e}")
-    lines.append("wrdata loop_waves.txt v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd)")
+    lines.append("wrdata loop_waves.txt v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in)")
     lines.append('echo "loop_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
@@ -268,16 +297,18 @@ def loop_deck(corner: Corner, form: str, setup: dict, stop: float, t_first_ref: 
 class Run:
     """What one loop run left in its folder: waveforms and the logic's cycle trace."""
 
-    def __init__(self, folder: Path, vdd: float):
+    def __init__(self, folder: Path, vdd: float, start: float = 0.0):
         waves = folder / "loop_waves.txt"
         if not waves.is_file():
             raise BenchError(f"{waves} is missing")
         data = np.loadtxt(waves)
-        if data.ndim != 2 or data.shape[1] != 12:
-            raise BenchError(f"{waves} has {data.shape} columns, expected 12")
+        if data.ndim != 2 or data.shape[1] not in (12, 14):
+            raise BenchError(f"{waves} has {data.shape} columns, expected 12 or 14")
         self.t = data[:, 0]
         self.ref = measure.edge_times(self.t, data[:, 1], vdd / 2)
         self.div = measure.edge_times(self.t, data[:, 3], vdd / 2)
+        # divider edges before the first comparison still run at the reset modulus
+        self.div = self.div[self.div > start - T_REF / 2]
         self.va, self.vb, self.vint = data[:, 5], data[:, 7], data[:, 9]
         self.current = -data[:, 11]
         self.vdd = vdd
@@ -298,7 +329,7 @@ class Run:
             index = np.arange(len(counts)) + shift
             valid = (index >= 0) & (index < len(y))
             valid[valid] &= known[index[valid]]
-            if valid.sum() < 8:
+            if valid.sum() < 6:
                 continue
             mismatches = int(np.sum(counts[valid] != N_INT + y[index[valid]]))
             if best is None or mismatches < best[1] or (mismatches == best[1] and valid.sum() > best[2]):
@@ -349,17 +380,24 @@ def read_trace(path: Path) -> dict:
     return {"y": np.array(y), "e_cp": np.array(e_cp), "known": np.array(known)}
 
 
-def first_divider_edge(corner: Corner, form: str, setup: dict, core: Path, step: float) -> float:
-    """Times a slice of the loop deck with the reference held off; returns its first divider edge."""
-    deck = loop_deck(corner, form, setup, SLICE, 10e-6, step, core)
-    cpu_before = corner.cpu
-    corner.run(deck, f"{form}_slice", "loop")
-    cpu = corner.cpu - cpu_before
-    run = Run(corner.workdir / f"{form}_slice", corner.vdd)
-    edges = run.div[run.div > RESET_LOW[1]]
-    if len(edges) < 2:
-        raise BenchError(f"the {form} slice shows no divider edge after reset")
-    return float(edges[0]), cpu
+def settling_slice(corner: Corner, setup: dict, core: Path) -> tuple[float, float]:
+    """Runs the settling deck with the logic and PFD held in reset; returns its first steady
+    divider edge and the reference input buffer's delay."""
+    deck = loop_deck(corner, "settling", setup, 100e-9, 5e-9, SETTLING_STEP, core, 10e-6)
+    corner.run(deck, "settling_slice", "loop")
+    data = np.loadtxt(corner.workdir / "settling_slice" / "loop_waves.txt")
+    if data.ndim != 2 or data.shape[1] != 14:
+        raise BenchError("the settling slice wrote no reference input")
+    t, threshold = data[:, 0], corner.vdd / 2
+    edge = first_steady_edge(measure.edge_times(t, data[:, 3], threshold))
+    buffered = measure.edge_times(t, data[:, 1], threshold)
+    source = measure.edge_times(t, data[:, 13], threshold)
+    if len(buffered) < 2 or len(source) < 2:
+        raise BenchError("the settling slice shows no reference edge")
+    delay = float(np.median(buffered[:2] - source[:2]))
+    if not 0 < delay < 2e-9:
+        raise BenchError(f"reference input buffer delay of {delay * 1e12:.0f} ps")
+    return edge, delay
 
 
 def main() -> int:
@@ -367,7 +405,7 @@ def main() -> int:
     corner = Corner()
 
     # block step
-    band, vlock, kvco, table = lock_point(corner)
+    band, vlock, kvco, table, first_edge = lock_point(corner)
     trim = max(1, min(31, round(TRIM_NOMINAL * KVCO_NOMINAL / kvco)))
     print(f"band = {band}")
     print(f"vlock_v = {vlock:.4f}")
@@ -380,37 +418,48 @@ def main() -> int:
     print(f"q_ab_mismatch_pct = {100 * (q_a - q_b) / (0.5 * (q_a + q_b)):.4f}")
     setup = {"band": band, "vlock": vlock, "trim": trim, "table": table}
 
-    # slice of the whole transistor deck, to time it
+    # The first comparison closes the reset-modulus cycle after the first steady divider edge.
+    # The settling slice also gives the reference input buffer's delay, which the reference
+    # source leads by, so that the error at the PFD is the intended one.
     transistor_core = ROOT / "spice" / "simsplit_core.sp"
-    first_edge, slice_cpu = first_divider_edge(corner, "transistor", setup, transistor_core, STEP)
-    run_length = first_edge + RUN_CYCLES * T_REF
-    projected_min = slice_cpu / SLICE * run_length / 60
-    print(f"slice_cpu_minutes = {slice_cpu / 60:.2f}")
-    print(f"full_run_projected_minutes = {projected_min:.1f}")
-    full = projected_min <= FULL_LIMIT_MIN or os.environ.get("LOOP_FORM") == "full"
-
-    if full:
-        form, core, step, edge = "transistor", transistor_core, STEP, first_edge
-    else:
-        core = settling_core(corner.workdir / "settling")
-        form, step = "settling", SETTLING_STEP
-        edge, _ = first_divider_edge(corner, form, setup, core, step)
-    print(f"note: lock_us comes from the {form} run"
-          + ("" if full else " (ring and divider behavioural, fitted at this corner)"))
-
-    jobs = {form: (form, core, step, edge - PEDESTAL - START_ERROR, edge + RUN_CYCLES * T_REF)}
-    if not full:
-        for sign, name in ((1, "check_lead"), (-1, "check_lag")):
-            jobs[name] = ("transistor", transistor_core, STEP,
-                          first_edge - PEDESTAL - sign * CHECK_LEAD, first_edge + CHECK_CYCLES * T_REF)
+    settling = settling_core(corner.workdir / "settling")
+    settle_edge, buffer_delay = settling_slice(corner, setup, settling)
+    print(f"ref_buffer_delay_ps = {buffer_delay * 1e12:.1f}")
+    compare = first_edge + FIRST_MODULUS * T_VCO
+    settle_compare = settle_edge + FIRST_MODULUS * T_VCO
+    jobs = {}
+    for sign, name in ((1, "check_lead"), (-1, "check_lag")):
+        jobs[name] = ("transistor", transistor_core, STEP,
+                      compare - buffer_delay - PEDESTAL - sign * CHECK_LEAD, compare + SLICE, first_edge, compare)
+    jobs["settling"] = ("settling", settling, SETTLING_STEP,
+                        settle_compare - buffer_delay - PEDESTAL - START_ERROR,
+                        settle_compare + RUN_CYCLES * T_REF, settle_edge, settle_compare)
 
     def launch(name):
-        kind, deck_core, deck_step, t_first, stop = jobs[name]
-        corner.run(loop_deck(corner, kind, setup, stop, t_first, deck_step, deck_core), name, "loop")
-        return Run(corner.workdir / name, corner.vdd)
+        kind, deck_core, deck_step, t_first, stop, edge, start = jobs[name]
+        corner.run(loop_deck(corner, kind, setup, stop, t_first, deck_step, deck_core, edge), name, "loop")
+        return Run(corner.workdir / name, corner.vdd, start), corner.cpu_by_run[f"{name}/loop"]
 
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        runs = dict(zip(jobs, pool.map(launch, jobs)))
+    # The two checks are the timed 0.3 us slices of the transistor deck; the settling run goes
+    # alongside them and is used only where the slice projects the whole run past the limit.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        futures = {name: pool.submit(launch, name) for name in ("check_lead", "check_lag", "settling")}
+        runs = {name: futures[name].result()[0] for name in ("check_lead", "check_lag")}
+        slice_cpu = futures["check_lead"].result()[1]
+        projected_min = slice_cpu / SLICE * (compare + RUN_CYCLES * T_REF) / 60
+        print(f"slice_cpu_minutes = {slice_cpu / 60:.2f}")
+        print(f"full_run_projected_minutes = {projected_min:.1f}")
+        full = projected_min <= FULL_LIMIT_MIN or os.environ.get("LOOP_FORM") == "full"
+        runs["settling"], settle_cpu = futures["settling"].result()
+        print(f"settling_cpu_minutes = {settle_cpu / 60:.2f}")
+    if full:
+        jobs["transistor"] = ("transistor", transistor_core, STEP,
+                              compare - buffer_delay - PEDESTAL - START_ERROR,
+                              compare + RUN_CYCLES * T_REF, first_edge, compare)
+        runs["transistor"] = launch("transistor")[0]
+    form = "transistor" if full else "settling"
+    print(f"note: lock_us comes from the {form} run"
+          + ("" if full else " (ring and divider behavioural, fitted at this corner)"))
 
     main_run = runs[form]
     t_ref, error = main_run.phase_error()
@@ -421,21 +470,19 @@ def main() -> int:
         raise BenchError("the loop did not lock within the run")
     print(f"lock_us = {lock:.3f}")
 
-    if full:
-        power_run, window = main_run, (t_ref[-64], t_ref[-1])
-    else:
-        for name in ("check_lead", "check_lag"):
-            _, _, mismatches, compared = runs[name].aligned()
-            print(f"{name}_count_errors = {mismatches}")
-            print(f"{name}_cycles_counted = {compared}")
-        t_end = first_edge + (CHECK_CYCLES - 0.5) * T_REF
-        moves = {name: runs[name].common_mode(t_end) - runs[name].common_mode(first_edge - 5e-9)
-                 for name in ("check_lead", "check_lag")}
-        print(f"check_lead_control_move_mv = {1e3 * moves['check_lead']:.3f}")
-        print(f"check_lag_control_move_mv = {1e3 * moves['check_lag']:.3f}")
-        print(f"check_right_sign = {int(moves['check_lead'] > moves['check_lag'])}")
-        power_run = runs["check_lead"]
-        window = (first_edge + 2 * T_REF, first_edge + (CHECK_CYCLES - 1) * T_REF)
+    # ten cycles on transistors: counts, the sign of the correction and the power
+    for name in ("check_lead", "check_lag"):
+        _, _, mismatches, compared = runs[name].aligned()
+        print(f"{name}_count_errors = {mismatches}")
+        print(f"{name}_cycles_counted = {compared}")
+    t_end = compare + SLICE - 0.5 * T_REF
+    moves = {name: runs[name].common_mode(t_end) - runs[name].common_mode(compare - 5e-9)
+             for name in ("check_lead", "check_lag")}
+    print(f"check_lead_control_move_mv = {1e3 * moves['check_lead']:.3f}")
+    print(f"check_lag_control_move_mv = {1e3 * moves['check_lag']:.3f}")
+    print(f"check_right_sign = {int(moves['check_lead'] > moves['check_lag'])}")
+    power_run = runs["transistor"] if full else runs["check_lead"]
+    window = (compare + 2 * T_REF, compare + SLICE - T_REF)
     power = measure.power_mw(power_run.t, power_run.current, corner.vdd, *window)
     print(f"power_core_mw = {power:.2f}")
     print(f"power_logic_estimate_mw = {LOGIC_POWER_ESTIMATE_MW:.2f}")

@@ -34,14 +34,16 @@ def behavioural_blocks(swapped: list[str]) -> str:
     return text
 
 
-def deck(group: str, band: int, vlock: float, t_first_ref: float, stop: float, workdir: Path) -> Path:
+def deck(group: str, band: int, vlock: float, t_first_ref: float, stop: float, workdir: Path,
+         first_edge: float) -> Path:
     swapped = GROUPS[group]
     (workdir / "blocks.sp").write_text(behavioural_blocks(swapped))
     divider = "spice/divider_chain.sp" if group == "divider" else "bench/behavioural/divider_chain.sp"
     includes = [f".include {workdir}/blocks.sp", f".include {divider}", ".include spice/simsplit_core.sp",
                 ".include bench/logic_cosim.sp"]
     includes += [f".include spice/{name}.sp" for name in swapped]
-    low, high = loop.RESET_LOW
+    low, high = loop.RESET_LOW[0], first_edge - loop.LOGIC_LEAD
+    release = first_edge + loop.PFD_LAG
     ports = loop.PORTS
     nodes = ["xcore.out_a", "xcore.out_b", "xcore.sense_a", "xcore.sense_b", "va", "vb"]
     ic = " ".join(f"v({n})={vlock:.4f}" for n in nodes)
@@ -50,9 +52,10 @@ def deck(group: str, band: int, vlock: float, t_first_ref: float, stop: float, w
              f"Vref ref_src 0 pulse(0 {{vdd}} {t_first_ref:.6e} 100p 100p {loop.T_REF / 2 - 100e-12:.6e} {loop.T_REF:.6e})",
              "Rref ref_src ref_in 50", "Cref ref_in 0 200f", "Cload clk_out 0 250f",
              "Ven en 0 {vdd}", "Vring_en ring_en 0 pwl(0 0 0.5n 0 0.6n {vdd})",
-             f"Vrst rst_n 0 pwl(0 {{vdd}} {low} {{vdd}} {low + 0.1e-9} 0 {high} 0 {high + 0.1e-9} {{vdd}})",
-             f"Xlogic div_clk rst_n {ports} vdd 0 simsplit_logic",
-             f"Xcore ref_in en ring_en rst_n {ports} div_clk clk_out cal_high cal_low va vb vint vdd 0 simsplit_core",
+             f"Vrst logic_rst_n 0 pwl(0 {{vdd}} {low} {{vdd}} {low + 0.1e-9} 0 {high:.6e} 0 {high + 0.1e-9:.6e} {{vdd}})",
+             f"Vpfd_rst pfd_rst_n 0 pwl(0 0 {release:.6e} 0 {release + 0.1e-9:.6e} {{vdd}})",
+             f"Xlogic div_clk logic_rst_n {ports} vdd 0 simsplit_logic",
+             f"Xcore ref_in en ring_en pfd_rst_n {ports} div_clk clk_out cal_high cal_low va vb vint vdd 0 simsplit_core",
              f".ic {ic} v(vint)=0.9",
              ".control", "set num_threads=1",
              "shell ln -sf $ROOT/build/logic/logic_cosim.vvp logic_cosim.vvp",
@@ -86,15 +89,16 @@ def main() -> int:
     # slice with the reference held off, for the first divider edge
     slice_dir = base / "slice"
     slice_dir.mkdir(parents=True, exist_ok=True)
-    simulate(deck(args.group, args.band, args.vlock, 10e-6, 0.15e-6, slice_dir), slice_dir)
-    first = loop.Run(slice_dir, 1.8).div
-    first = first[first > loop.RESET_LOW[1]][0]
+    simulate(deck(args.group, args.band, args.vlock, 10e-6, 0.12e-6, slice_dir, 10e-6), slice_dir)
+    first = loop.first_steady_edge(loop.Run(slice_dir, 1.8).div)
+    compare = first + loop.FIRST_MODULUS * loop.T_VCO
 
     run_dir = base / "loop"
     run_dir.mkdir(parents=True, exist_ok=True)
-    t_first_ref = first - loop.PEDESTAL - loop.START_ERROR
-    simulate(deck(args.group, args.band, args.vlock, t_first_ref, first + CYCLES * loop.T_REF, run_dir), run_dir)
-    run = loop.Run(run_dir, 1.8)
+    t_first_ref = compare - loop.PEDESTAL - loop.START_ERROR
+    simulate(deck(args.group, args.band, args.vlock, t_first_ref, compare + CYCLES * loop.T_REF, run_dir, first),
+             run_dir)
+    run = loop.Run(run_dir, 1.8, compare)
     t_ref, error = run.phase_error()
     _, _, mismatches, compared = run.aligned()
     lock = measure.lock_us(t_ref - t_ref[0], error)

@@ -114,11 +114,40 @@ is steered into the ``vmid`` dump.
 ``lms_vtoi`` gives bias_dac = 10 uA times (1 + 1.6 (vint - vmid) / 1 V),
 clamped to 0.3 and 1.8 of nominal. ``window_comparator`` raises ``cal_high``
 above vmid + 0.40 V and ``cal_low`` below vmid - 0.40 V, with 20 mV of
-hysteresis. ``hold`` opens the integrator's input, and ``reset`` discharges its
-feedback capacitor so that vint returns to vmid.
+hysteresis. ``hold`` opens the integrator's output and parks the OTA on vmid, so vint stays
+on its capacitor and the OTA's offset is not integrated, and ``reset``
+discharges its feedback capacitor so that vint returns to vmid.
 
 The divider's modulus is 16 + P, with P = N + y - 16 from 1 to 11 on the four
 cells' ``p`` inputs. ``div_early`` is taken from the first cell's VCO-timed
 modulus output. The retimer's five VCO-clocked flip-flops open the DAC window on
 the first, drive ``div_pfd`` from the fourth and close the window on the fifth,
 so the window is exactly 4 T_VCO and starts 3 T_VCO before the PFD edge.
+``div_clk`` is taken from the fifth flip-flop, so it rises as the window closes
+and the code and sel that the logic writes after it never change inside a
+window. A modulus written after ``div_clk`` sets the next full division cycle,
+and may change until about N - 11 VCO periods after ``div_clk``. A kit clock
+buffer (sky130_fd_sc_hd__clkbuf_4) drives cell 0 and the retimer from ``ph0``.
+
+Core
+----
+
+``spice/simsplit_core.sp`` wires the blocks and ``spice/divider_chain.sp`` the
+four cells and the retimer; decks include both, and neither is a cell. The core
+has a ring enable of its own (``ring_en``) besides ``en``, because the ring must
+be started by a rising enable once its bias is up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - subcircuit
+     - ports, in order
+   * - simsplit_core
+     - ref_in en ring_en rst_n p3 p2 p1 p0 neg mag5 mag4 mag3 mag2 mag1 mag0 sel
+       band2 band1 band0 trim4 trim3 trim2 trim1 trim0 tie hold lms_reset
+       div_clk clk_out cal_high cal_low va vb vint vdd vss
+   * - divider_chain
+     - vco p3 p2 p1 p0 div_pfd dac_window div_clk vdd vss
+   * - simsplit_logic (bench/logic_cosim.sp)
+     - div_clk rst_n p3 p2 p1 p0 neg mag5 mag4 mag3 mag2 mag1 mag0 sel band2 band1
+       band0 trim4 trim3 trim2 trim1 trim0 tie hold lms_reset vdd vss

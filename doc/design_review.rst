@@ -79,8 +79,10 @@ First review
      - blocks lock rows
      - 50 steps a VCO cycle, a 1 ns start with the filter preset within 2 mV,
        a 0.3 us slice timed first, the two-run form past 25 minutes.
-     - The lock measure is run on the linear model at each corner's gain
-       (tests/test_linear_loop.py); the loop bench prints its CPU minutes.
+     - The lock measure is run on the linear model at K_VCO of 150, 250 and
+       400 MHz/V and at trimmed gains of 0.8, 1.0 and 1.2 (1.2 to 2.5 us,
+       tests/test_linear_loop.py); the loop bench times a 0.3 us slice and
+       prints its CPU minutes.
    * - R10
      - The 6-bit requantizer sets a suppression floor near 26 dB.
      - stretch margin
@@ -107,8 +109,10 @@ Second review
      - The early edge is the first cell's VCO-timed modulus output; five
        VCO-clocked flip-flops open the window, drive div_pfd from the fourth
        and close the window on the fifth.
-     - Bench divider prints the window width and the window-to-div_pfd delay
-       in VCO periods at moduli 17 and 27.
+     - Rows dac_window_width (3.95 to 4.05 T_VCO), dac_window_lead (2.9 to
+       3.05 T_VCO), divider_counts and divider_window_glitches of the
+       project's configuration, bench divider, at moduli 17, 27 and 17/27
+       alternating from 500 to 1300 MHz, every corner.
    * - S2
      - Near an integer channel the residue stays small for a millisecond, the
        LMS integrates its own offset out of range and is shut off.
@@ -141,5 +145,6 @@ Second review
        from a rail is flagged as failed.
      - false calibration flag
      - A reset that discharges the integrator's capacitor to vmid.
-     - Bench lms_integrator prints the reset time. Asserting it in bias, on
-       leaving integer mode and before each retry comes with the sequencer.
+     - Bench lms_integrator prints the reset time (60 to 220 ns over the
+       corners, run outside signoff). Asserting it in bias, on leaving integer
+       mode and before each retry comes with the sequencer.

@@ -5,14 +5,15 @@
 // code, and sel steers pump and DAC to the half given by the sign of e_cp.
 //
 // Alignment: P, code and sel computed from y[n] are registered on the same
-// div_clk rising edge n. The divider loads that P for the division cycle that
-// ends at the next div_pfd edge, and e_cp[n] already includes y[n], so the code
-// and sel presented after edge n belong to exactly that next comparison. This
-// is CODE_DELAY = 0. It needs div_clk to rise after the DAC window of the
-// current comparison has closed, or code and sel would change inside it. Each
-// extra CODE_DELAY cycle holds code and sel back by one div_clk period, which we
-// only use to show what a misaligned DAC does. The configuration inputs are
-// quasi-static and sampled on div_clk like any other input.
+// div_clk rising edge n, and e_cp[n] already includes y[n]. The code must reach
+// the comparison whose division cycle y[n] set. With a divider that loads P for
+// the cycle ending at the next div_pfd edge that is CODE_DELAY = 0; the
+// four-cell chain in spice/ loads it one cycle later, at div_pfd n + 2, so the
+// loop instantiates CODE_DELAY = 1. Each CODE_DELAY cycle holds code and sel
+// back by one div_clk period. div_clk must rise after the DAC window of the
+// current comparison has closed, or code and sel would change inside it. The
+// configuration inputs are quasi-static and sampled on div_clk like any other
+// input.
 
 `timescale 1ps / 1ps
 

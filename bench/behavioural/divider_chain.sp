@@ -10,11 +10,30 @@ aout [pfd window logic_clock] [div_pfd dac_window div_clk] to_analog
 
 * digital part, shared with the fitted oscillator of the settling run
 .subckt divider_gates clk m3 m2 m1 m0 pfd window logic_clock
+* P is taken at the end of each cycle for the next one, one cycle of latency like the four cells
+anwrap_load wrap nwrap_load inverter
+alatch_new3 [wrap m3] n3 and
+alatch_new2 [wrap m2] n2 and
+alatch_new1 [wrap m1] n1 and
+alatch_new0 [wrap m0] n0 and
+alatch_old3 [nwrap_load l3] o3 and
+alatch_old2 [nwrap_load l2] o2 and
+alatch_old1 [nwrap_load l1] o1 and
+alatch_old0 [nwrap_load l0] o0 and
+alatch_d3 [n3 o3] d_l3 or
+alatch_d2 [n2 o2] d_l2 or
+alatch_d1 [n1 o1] d_l1 or
+alatch_d0 [n0 o0] d_l0 or
+al3 d_l3 clk null null l3 null dff
+al2 d_l2 clk null null l2 null dff
+al1 d_l1 clk null null l1 null dff
+al0 d_l0 clk null null l0 null dff
+
 * counter from 1 to the modulus 16 + P
-acmp3 [q3 m3] x3 xnor
-acmp2 [q2 m2] x2 xnor
-acmp1 [q1 m1] x1 xnor
-acmp0 [q0 m0] x0 xnor
+acmp3 [q3 l3] x3 xnor
+acmp2 [q2 l2] x2 xnor
+acmp1 [q1 l1] x1 xnor
+acmp0 [q0 l0] x0 xnor
 awrap [q4 x3 x2 x1 x0] wrap and
 anwrap wrap nwrap inverter
 acarry2 [q0 q1] c2 and

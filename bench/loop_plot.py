@@ -1,0 +1,57 @@
+"""Lock transient plot from a loop bench run folder."""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, help="folder with loop_waves.txt and logic_trace.txt")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--title", required=True, help="what made the run")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "lock_transient_tt.png")
+    args = parser.parse_args()
+
+    run = loop.Run(args.run, args.vdd)
+    t_ref, error = run.phase_error()
+    start = t_ref[0]
+    lock = measure.lock_us(t_ref - start, error)
+    final = error[-64:].mean()
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, dpi=100)
+    top.plot((t_ref - start) * 1e6, (error - final) * 1e12, ".-", markersize=3, linewidth=0.8)
+    top.axhspan(-150, 150, color="0.9", label="150 ps of the final mean")
+    if lock is not None:
+        top.axvline(lock, color="tab:red", linewidth=1, label=f"lock_us = {lock:.2f}")
+    top.set_ylabel("phase error less e_cp T\nless final mean, ps")
+    top.set_ylim(-400, 1200)
+    top.legend(loc="upper right", fontsize=8)
+    top.grid(alpha=0.3)
+
+    keep = run.t >= start
+    bottom.plot((run.t[keep] - start) * 1e6, run.va[keep] * 1e3, linewidth=0.8, label="va")
+    bottom.plot((run.t[keep] - start) * 1e6, run.vb[keep] * 1e3, linewidth=0.8, label="vb")
+    bottom.set_xlabel("time after the first comparison, us")
+    bottom.set_ylabel("control, mV")
+    bottom.legend(loc="upper right", fontsize=8)
+    bottom.grid(alpha=0.3)
+    figure.suptitle(args.title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(args.out)
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
