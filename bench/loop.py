@@ -31,11 +31,11 @@ SLICE = 0.3e-6
 FULL_LIMIT_MIN = 25.0
 CHECK_CYCLES = 10
 CHECK_LEAD = 300e-12
-RESET_LOW = (1.0e-9, 10e-9)
-LOGIC_LEAD = 3e-9
-PFD_LAG = 5e-9
+RESET = (1.0e-9, 2.0e-9)
+SETTLE_CYCLES = 2
+PFD_LAG = 2e-9
+SLICE_LENGTH = 250e-9
 RING_START = 0.5e-9
-FIRST_MODULUS = 16
 LOGIC_POWER_ESTIMATE_MW = 3.0
 STANDARD_CELLS = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PORTS = ("p3 p2 p1 p0 neg mag5 mag4 mag3 mag2 mag1 mag0 sel band2 band1 band0 "
@@ -125,22 +125,16 @@ def ring_deck(corner: Corner, band: int, controls, stop: float = 60e-9) -> str:
         lines.append(f"alter Vctl dc = {v}")
         lines.append(f"tran {STEP} {stop:.4e} 0 {STEP}")
         lines.append(f"meas tran period trig v(ph0) val={vdd / 2} rise=6 targ v(ph0) val={vdd / 2} rise=26")
-        for k in range(1, 5):
-            lines.append(f"meas tran edge{k} when v(div_pfd)={vdd / 2} rise={k}")
-            lines.append(f'echo "divider_edge = $&edge{k}"\nlet edge{k} = 0')
         lines.append('if period gt 0\n  let f = 20 / period\n  echo "frequency = $&f"\nelse\n'
                      '  echo "frequency = 0"\nend\nlet period = 0')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
-def ring_frequencies(corner: Corner, band: int, controls, edges=None) -> list[float]:
+def ring_frequencies(corner: Corner, band: int, controls) -> list[float]:
     name = f"ring_band{band}_" + "_".join(f"{v:.3f}" for v in controls)
-    stop = 60e-9 if edges is None else 110e-9
-    output = corner.run(ring_deck(corner, band, controls, stop), "blocks", name)
+    output = corner.run(ring_deck(corner, band, controls), "blocks", name)
     freqs = printed(output, "frequency")
-    if edges is not None:
-        edges.extend(printed(output, "divider_edge"))
     if len(freqs) != len(controls) or min(freqs) <= 0:
         raise BenchError(f"ring band {band}: no steady oscillation at {controls}: {freqs}")
     return freqs
@@ -167,21 +161,9 @@ def lock_point(corner: Corner):
             break
     if not 0.45 <= vlock <= 1.35:
         raise BenchError(f"lock voltage {vlock:.3f} V of band {band} is outside the control window")
-    # The ring and divider start alone at the reset modulus, as in the loop before the logic runs.
-    edges = []
-    ring_frequencies(corner, band, [vlock], edges)
     order = np.argsort(controls)
     table = (np.array(controls)[order], np.array(freqs)[order])
-    return band, vlock, kvco, table, first_steady_edge(np.array(edges))
-
-
-def first_steady_edge(edges: np.ndarray) -> float:
-    """The first divider edge followed by a whole reset-modulus cycle, after any start-up edges."""
-    gaps = np.diff(edges) / T_VCO
-    steady = np.flatnonzero(np.abs(gaps - FIRST_MODULUS) < 0.5)
-    if len(steady) == 0:
-        raise BenchError(f"no divider cycle of {FIRST_MODULUS} VCO periods among the edges {edges}")
-    return float(edges[steady[0]])
+    return band, vlock, kvco, table
 
 
 # block step: pump charge into each half for a 1.5 T_VCO lead
@@ -248,9 +230,8 @@ def settling_core(workdir: Path) -> Path:
 
 
 def loop_deck(corner: Corner, form: str, setup: dict, stop: float, t_first_ref: float,
-              step: float, core: Path, first_edge: float) -> str:
-    """first_edge: the first steady divider edge. The logic leaves reset just before it and
-    the PFD just after its DAC window, so the first comparison closes a reset-modulus cycle."""
+              step: float, core: Path, pfd_release: float, preset: tuple) -> str:
+    """preset: the voltages of half A and half B at time zero."""
     vdd = corner.vdd
     lines = [corner.preamble(f"simsplit closed loop, {form} run")]
     if form == "settling":
@@ -270,18 +251,18 @@ def loop_deck(corner: Corner, form: str, setup: dict, stop: float, t_first_ref: 
     lines.append("Cload clk_out 0 250f")
     lines.append(f"Ven en 0 {vdd}")
     lines.append(f"Vring_en ring_en 0 pwl(0 0 {RING_START} 0 {RING_START + 0.1e-9} {vdd})")
-    # A falling edge resets the logic; it must not be clocked by the divider's start-up edges.
-    low, high = RESET_LOW[0], first_edge - LOGIC_LEAD
-    lines.append(f"Vlogic_rst logic_rst_n 0 pwl(0 {vdd} {low} {vdd} {low + 0.1e-9} 0 {high:.6e} 0 "
-                 f"{high + 0.1e-9:.6e} {vdd})")
-    release = first_edge + PFD_LAG
-    lines.append(f"Vpfd_rst pfd_rst_n 0 pwl(0 0 {release:.6e} 0 {release + 0.1e-9:.6e} {vdd})")
+    # A falling edge resets the logic, released before the divider's first edge so that band,
+    # trim and the modulus are set from the first div_clk on.
+    low, high = RESET
+    lines.append(f"Vlogic_rst logic_rst_n 0 pwl(0 {vdd} {low} {vdd} {low + 0.1e-9} 0 {high} 0 {high + 0.1e-9} {vdd})")
+    # The PFD is released after the DAC window of the cycle before the first comparison.
+    lines.append(f"Vpfd_rst pfd_rst_n 0 pwl(0 0 {pfd_release:.6e} 0 {pfd_release + 0.1e-9:.6e} {vdd})")
     lines.append(f"Xlogic div_clk logic_rst_n {PORTS} vdd 0 simsplit_logic")
     lines.append(f"Xcore ref_in en ring_en pfd_rst_n {PORTS} div_clk clk_out cal_high cal_low va vb vint vdd 0 "
                  "simsplit_core")
-    vlock = setup["vlock"]
-    nodes = ["xcore.out_a", "xcore.out_b", "xcore.sense_a", "xcore.sense_b", "va", "vb"]
-    ic = " ".join(f"v({n})={vlock:.4f}" for n in nodes)
+    half_a, half_b = preset
+    ic = (f"v(xcore.out_a)={half_a:.5f} v(xcore.sense_a)={half_a:.5f} v(va)={half_a:.5f} "
+          f"v(xcore.out_b)={half_b:.5f} v(xcore.sense_b)={half_b:.5f} v(vb)={half_b:.5f}")
     lines.append(f".ic {ic} v(vint)={vdd / 2:.4f}")
     lines.append(".control\nset num_threads=1")
     lines.append("shell ln -sf $ROOT/build/logic/logic_cosim.vvp logic_cosim.vvp")
@@ -380,16 +361,23 @@ def read_trace(path: Path) -> dict:
     return {"y": np.array(y), "e_cp": np.array(e_cp), "known": np.array(known)}
 
 
-def settling_slice(corner: Corner, setup: dict, core: Path) -> tuple[float, float]:
-    """Runs the settling deck with the logic and PFD held in reset; returns its first steady
-    divider edge and the reference input buffer's delay."""
-    deck = loop_deck(corner, "settling", setup, 100e-9, 5e-9, SETTLING_STEP, core, 10e-6)
+def start_slice(corner: Corner, setup: dict, core: Path) -> dict:
+    """Runs the settling deck with the PFD held in reset and returns where the loop should close.
+
+    The comparison edge is the third divider edge, once band, trim and modulus have been set.
+    The two DAC windows before it sink a pedestal each (about 2 mV of one half).
+    """
+    vlock = setup["vlock"]
+    deck = loop_deck(corner, "settling", setup, SLICE_LENGTH, 5e-9, SETTLING_STEP, core, 10e-6, (vlock, vlock))
     corner.run(deck, "settling_slice", "loop")
     data = np.loadtxt(corner.workdir / "settling_slice" / "loop_waves.txt")
     if data.ndim != 2 or data.shape[1] != 14:
         raise BenchError("the settling slice wrote no reference input")
     t, threshold = data[:, 0], corner.vdd / 2
-    edge = first_steady_edge(measure.edge_times(t, data[:, 3], threshold))
+    edges = measure.edge_times(t, data[:, 3], threshold)
+    if len(edges) < SETTLE_CYCLES + 1:
+        raise BenchError(f"the settling slice shows {len(edges)} divider edges")
+    compare = float(edges[SETTLE_CYCLES])
     buffered = measure.edge_times(t, data[:, 1], threshold)
     source = measure.edge_times(t, data[:, 13], threshold)
     if len(buffered) < 2 or len(source) < 2:
@@ -397,7 +385,14 @@ def settling_slice(corner: Corner, setup: dict, core: Path) -> tuple[float, floa
     delay = float(np.median(buffered[:2] - source[:2]))
     if not 0 < delay < 2e-9:
         raise BenchError(f"reference input buffer delay of {delay * 1e12:.0f} ps")
-    return edge, delay
+    # The modulus written after a div_clk sets the cycle that ends two divider edges later, so
+    # the comparison's quantization error is that of the trace's line two edges before it.
+    trace = read_trace(corner.workdir / "settling_slice" / "logic_trace.txt")
+    line = SETTLE_CYCLES - 2
+    if line >= len(trace["known"]) or not trace["known"][line]:
+        raise BenchError("the settling slice's trace has no known line for the first comparison")
+    return {"compare": compare, "release": float(edges[SETTLE_CYCLES - 1]) + T_VCO + PFD_LAG,
+            "delay": delay, "preset": (vlock, vlock), "e_cp": float(trace["e_cp"][line])}
 
 
 def main() -> int:
@@ -405,7 +400,7 @@ def main() -> int:
     corner = Corner()
 
     # block step
-    band, vlock, kvco, table, first_edge = lock_point(corner)
+    band, vlock, kvco, table = lock_point(corner)
     trim = max(1, min(31, round(TRIM_NOMINAL * KVCO_NOMINAL / kvco)))
     print(f"band = {band}")
     print(f"vlock_v = {vlock:.4f}")
@@ -418,27 +413,29 @@ def main() -> int:
     print(f"q_ab_mismatch_pct = {100 * (q_a - q_b) / (0.5 * (q_a + q_b)):.4f}")
     setup = {"band": band, "vlock": vlock, "trim": trim, "table": table}
 
-    # The first comparison closes the reset-modulus cycle after the first steady divider edge.
-    # The settling slice also gives the reference input buffer's delay, which the reference
-    # source leads by, so that the error at the PFD is the intended one.
+    # The settling slice gives the comparison edge, the preset and the reference input
+    # buffer's delay, which the reference source leads by so that the PFD sees the intended
+    # error. The transistor checks use the same times: their divider edges may sit a little
+    # apart, which moves both checks alike and leaves the sign of the correction to show.
     transistor_core = ROOT / "spice" / "simsplit_core.sp"
     settling = settling_core(corner.workdir / "settling")
-    settle_edge, buffer_delay = settling_slice(corner, setup, settling)
-    print(f"ref_buffer_delay_ps = {buffer_delay * 1e12:.1f}")
-    compare = first_edge + FIRST_MODULUS * T_VCO
-    settle_compare = settle_edge + FIRST_MODULUS * T_VCO
+    start = start_slice(corner, setup, settling)
+    compare, delay, release = start["compare"], start["delay"], start["release"]
+    # the reference grid that makes the error at the first comparison, less e_cp T_VCO, 1 ns
+    compare_grid = compare - start["e_cp"] * T_VCO
+    print(f"ref_buffer_delay_ps = {delay * 1e12:.1f}")
     jobs = {}
     for sign, name in ((1, "check_lead"), (-1, "check_lag")):
-        jobs[name] = ("transistor", transistor_core, STEP,
-                      compare - buffer_delay - PEDESTAL - sign * CHECK_LEAD, compare + SLICE, first_edge, compare)
-    jobs["settling"] = ("settling", settling, SETTLING_STEP,
-                        settle_compare - buffer_delay - PEDESTAL - START_ERROR,
-                        settle_compare + RUN_CYCLES * T_REF, settle_edge, settle_compare)
+        jobs[name] = ("transistor", transistor_core, STEP, compare_grid - delay - PEDESTAL - sign * CHECK_LEAD,
+                      compare + SLICE)
+    jobs["settling"] = ("settling", settling, SETTLING_STEP, compare_grid - delay - PEDESTAL - START_ERROR,
+                        compare + RUN_CYCLES * T_REF)
 
     def launch(name):
-        kind, deck_core, deck_step, t_first, stop, edge, start = jobs[name]
-        corner.run(loop_deck(corner, kind, setup, stop, t_first, deck_step, deck_core, edge), name, "loop")
-        return Run(corner.workdir / name, corner.vdd, start), corner.cpu_by_run[f"{name}/loop"]
+        kind, deck_core, deck_step, t_first, stop = jobs[name]
+        deck = loop_deck(corner, kind, setup, stop, t_first, deck_step, deck_core, release, start["preset"])
+        corner.run(deck, name, "loop")
+        return Run(corner.workdir / name, corner.vdd, compare), corner.cpu_by_run[f"{name}/loop"]
 
     # The two checks are the timed 0.3 us slices of the transistor deck; the settling run goes
     # alongside them and is used only where the slice projects the whole run past the limit.
@@ -453,9 +450,8 @@ def main() -> int:
         runs["settling"], settle_cpu = futures["settling"].result()
         print(f"settling_cpu_minutes = {settle_cpu / 60:.2f}")
     if full:
-        jobs["transistor"] = ("transistor", transistor_core, STEP,
-                              compare - buffer_delay - PEDESTAL - START_ERROR,
-                              compare + RUN_CYCLES * T_REF, first_edge, compare)
+        jobs["transistor"] = ("transistor", transistor_core, STEP, compare_grid - delay - PEDESTAL - START_ERROR,
+                              compare + RUN_CYCLES * T_REF)
         runs["transistor"] = launch("transistor")[0]
     form = "transistor" if full else "settling"
     print(f"note: lock_us comes from the {form} run"
@@ -464,6 +460,7 @@ def main() -> int:
     main_run = runs[form]
     t_ref, error = main_run.phase_error()
     lock = measure.lock_us(t_ref - t_ref[0], error)
+    print(f"initial_error_ps = {1e12 * (error[0] - error[-64:].mean()):.1f}")
     print(f"final_phase_error_ps = {1e12 * error[-64:].mean():.1f}")
     print(f"final_phase_error_rms_ps = {1e12 * error[-64:].std():.2f}")
     if lock is None:

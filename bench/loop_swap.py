@@ -3,6 +3,8 @@ import argparse
 import re
 import subprocess
 import sys
+
+import numpy as np
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,25 +36,25 @@ def behavioural_blocks(swapped: list[str]) -> str:
     return text
 
 
-def deck(group: str, band: int, vlock: float, t_first_ref: float, stop: float, workdir: Path,
-         first_edge: float) -> Path:
+def deck(group: str, band: int, preset: tuple, t_first_ref: float, stop: float, workdir: Path,
+         release: float) -> Path:
     swapped = GROUPS[group]
     (workdir / "blocks.sp").write_text(behavioural_blocks(swapped))
     divider = "spice/divider_chain.sp" if group == "divider" else "bench/behavioural/divider_chain.sp"
     includes = [f".include {workdir}/blocks.sp", f".include {divider}", ".include spice/simsplit_core.sp",
                 ".include bench/logic_cosim.sp"]
     includes += [f".include spice/{name}.sp" for name in swapped]
-    low, high = loop.RESET_LOW[0], first_edge - loop.LOGIC_LEAD
-    release = first_edge + loop.PFD_LAG
+    low, high = loop.RESET
     ports = loop.PORTS
-    nodes = ["xcore.out_a", "xcore.out_b", "xcore.sense_a", "xcore.sense_b", "va", "vb"]
-    ic = " ".join(f"v({n})={vlock:.4f}" for n in nodes)
+    half_a, half_b = preset
+    ic = (f"v(xcore.out_a)={half_a:.5f} v(xcore.sense_a)={half_a:.5f} v(va)={half_a:.5f} "
+          f"v(xcore.out_b)={half_b:.5f} v(xcore.sense_b)={half_b:.5f} v(vb)={half_b:.5f}")
     lines = [f"simsplit behavioural loop with {group} on transistors", *includes,
              "Vdd vdd 0 {vdd}",
              f"Vref ref_src 0 pulse(0 {{vdd}} {t_first_ref:.6e} 100p 100p {loop.T_REF / 2 - 100e-12:.6e} {loop.T_REF:.6e})",
              "Rref ref_src ref_in 50", "Cref ref_in 0 200f", "Cload clk_out 0 250f",
              "Ven en 0 {vdd}", "Vring_en ring_en 0 pwl(0 0 0.5n 0 0.6n {vdd})",
-             f"Vrst logic_rst_n 0 pwl(0 {{vdd}} {low} {{vdd}} {low + 0.1e-9} 0 {high:.6e} 0 {high + 0.1e-9:.6e} {{vdd}})",
+             f"Vrst logic_rst_n 0 pwl(0 {{vdd}} {low} {{vdd}} {low + 0.1e-9} 0 {high} 0 {high + 0.1e-9} {{vdd}})",
              f"Vpfd_rst pfd_rst_n 0 pwl(0 0 {release:.6e} 0 {release + 0.1e-9:.6e} {{vdd}})",
              f"Xlogic div_clk logic_rst_n {ports} vdd 0 simsplit_logic",
              f"Xcore ref_in en ring_en pfd_rst_n {ports} div_clk clk_out cal_high cal_low va vb vint vdd 0 simsplit_core",
@@ -60,9 +62,9 @@ def deck(group: str, band: int, vlock: float, t_first_ref: float, stop: float, w
              ".control", "set num_threads=1",
              "shell ln -sf $ROOT/build/logic/logic_cosim.vvp logic_cosim.vvp",
              *loop.logic_config(band, 16),
-             "save v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd)",
+             "save v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in)",
              f"tran {loop.STEP:.4e} {stop:.6e} 0 100p",
-             "wrdata loop_waves.txt v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd)",
+             "wrdata loop_waves.txt v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in)",
              ".endc", ".end", ""]
     path = workdir / "deck.sp"
     path.write_text("\n".join(lines))
@@ -86,17 +88,21 @@ def main() -> int:
     args = parser.parse_args()
     base = ROOT / "build" / "run" / "loop_swap" / args.group
 
-    # slice with the reference held off, for the first divider edge
+    # slice with the PFD held in reset, for the comparison edge
     slice_dir = base / "slice"
     slice_dir.mkdir(parents=True, exist_ok=True)
-    simulate(deck(args.group, args.band, args.vlock, 10e-6, 0.12e-6, slice_dir, 10e-6), slice_dir)
-    first = loop.first_steady_edge(loop.Run(slice_dir, 1.8).div)
-    compare = first + loop.FIRST_MODULUS * loop.T_VCO
+    vlock = args.vlock
+    simulate(deck(args.group, args.band, (vlock, vlock), 5e-9, loop.SLICE_LENGTH, slice_dir, 10e-6), slice_dir)
+    data = np.loadtxt(slice_dir / "loop_waves.txt")
+    edges = measure.edge_times(data[:, 0], data[:, 3], 0.9)
+    compare = edges[loop.SETTLE_CYCLES]
+    release = edges[loop.SETTLE_CYCLES - 1] + loop.T_VCO + loop.PFD_LAG
+    preset = (vlock, vlock)
 
     run_dir = base / "loop"
     run_dir.mkdir(parents=True, exist_ok=True)
     t_first_ref = compare - loop.PEDESTAL - loop.START_ERROR
-    simulate(deck(args.group, args.band, args.vlock, t_first_ref, compare + CYCLES * loop.T_REF, run_dir, first),
+    simulate(deck(args.group, args.band, preset, t_first_ref, compare + CYCLES * loop.T_REF, run_dir, release),
              run_dir)
     run = loop.Run(run_dir, 1.8, compare)
     t_ref, error = run.phase_error()

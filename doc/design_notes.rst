@@ -133,6 +133,23 @@ from XSPICE gates instead.
 edge before its release, the logic's registers stayed unknown. The loop decks now
 give rst_n a falling edge after the start.
 
+**Start-up edges of the divider.** The chain leaves the operating point in an
+arbitrary state and puts out two or three short cycles in its first 12 ns. Had
+they clocked the logic, its first modulus would have landed in a cycle that the
+bench expected at the reset modulus, and the 1 ns start would have been several
+nanoseconds. The bench now finds the first divider edge that is followed by a
+whole reset-modulus cycle, releases the logic after that edge's div_clk and the
+PFD one cycle later, and places the first comparison two reset-modulus cycles
+after it. The two DAC windows before the PFD is released sink a pedestal from
+the tied halves, so the filter is preset that much higher (2.1 mV at tt).
+
+**A modulus one cycle late.** The four-cell chain takes a modulus written after
+div_clk n for the cycle that ends at div_pfd n + 2, one cycle later than the
+logic first assumed, so the code would have met the wrong comparison and raised
+the quantization error instead of cancelling it. The loop instantiates the logic
+with CODE_DELAY = 1, and the behavioural divider latches its modulus at the end
+of each cycle to match.
+
 **Code changing inside the DAC window.** The logic was first clocked from the
 div_pfd edge, which lies one VCO period before the window closes, so the code
 and sel changed inside the window. div_clk now comes from the fifth flip-flop,
