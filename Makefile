@@ -26,8 +26,9 @@ loop: all
 loop-full: all
 	LOOP_FORM=full signoff sim signoff/simsplit.toml loop --corner $(or $(CORNER),tt)
 
+# the loop on behavioural blocks; bench/loop_swap.py GROUP swaps one group for transistors
 loop-behavioural: all
-	$(PYTHON) bench/run_deck.py bench/loop_behavioural.sp --corner tt
+	$(PYTHON) bench/loop_swap.py behavioural
 
 tables:
 	$(PYTHON) tables/make_tables.py

@@ -1,5 +1,6 @@
 """Lock transient plot from a loop bench run folder."""
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -23,7 +24,14 @@ def main() -> int:
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "lock_transient_tt.png")
     args = parser.parse_args()
 
-    run = loop.Run(args.run, args.vdd)
+    # divider edges before the first reference edge are the start-up's
+    pattern = re.compile(r"(?m)^Vref ref_src 0 pulse\(0 \S+ (\S+)")
+    found = [pattern.search(path.read_text()) for path in sorted(args.run.glob("*.sp"))]
+    found = [match for match in found if match]
+    if not found:
+        raise SystemExit(f"no reference source in the decks of {args.run}")
+    first_ref = float(found[0].group(1))
+    run = loop.Run(args.run, args.vdd, first_ref)
     t_ref, error = run.phase_error()
     start = t_ref[0]
     lock = measure.lock_us(t_ref - start, error)

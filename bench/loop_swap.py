@@ -98,10 +98,11 @@ def main() -> int:
     compare = edges[loop.SETTLE_CYCLES]
     release = edges[loop.SETTLE_CYCLES - 1] + loop.T_VCO + loop.PFD_LAG
     preset = (vlock, vlock)
+    e_cp = loop.read_trace(slice_dir / "logic_trace.txt")["e_cp"][loop.SETTLE_CYCLES - 2]
 
     run_dir = base / "loop"
     run_dir.mkdir(parents=True, exist_ok=True)
-    t_first_ref = compare - loop.PEDESTAL - loop.START_ERROR
+    t_first_ref = compare - e_cp * loop.T_VCO - loop.PEDESTAL - loop.START_ERROR
     simulate(deck(args.group, args.band, preset, t_first_ref, compare + CYCLES * loop.T_REF, run_dir, release),
              run_dir)
     run = loop.Run(run_dir, 1.8, compare)
@@ -109,6 +110,7 @@ def main() -> int:
     _, _, mismatches, compared = run.aligned()
     lock = measure.lock_us(t_ref - t_ref[0], error)
     print(f"group = {args.group}")
+    print(f"initial_error_ps = {1e12 * (error[0] - error[-64:].mean()):.1f}")
     print(f"count_errors = {mismatches} of {compared}")
     print(f"final_phase_error_ps = {1e12 * error[-64:].mean():.1f}")
     print(f"final_phase_error_rms_ps = {1e12 * error[-64:].std():.2f}")

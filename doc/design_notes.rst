@@ -134,32 +134,20 @@ edge before its release, the logic's registers stayed unknown. The loop decks no
 give rst_n a falling edge after the start.
 
 **Start-up edges of the divider.** The chain leaves the operating point in an
-arbitrary state and puts out two or three short cycles in its first 12 ns. Had
-they clocked the logic, its first modulus would have landed in a cycle that the
-bench expected at the reset modulus, and the 1 ns start would have been several
-nanoseconds. The bench now finds the first divider edge that is followed by a
-whole reset-modulus cycle, releases the logic after that edge's div_clk and the
-PFD one cycle later, and places the first comparison two reset-modulus cycles
-after it. The two DAC windows before the PFD is released sink a pedestal from
-the tied halves, so the filter is preset that much higher (2.1 mV at tt).
+arbitrary state and puts out two or three short cycles in its first 12 ns, and
+the logic's reset values (band 0, trim 0, modulus 16) hold until its first
+div_clk. A bench that predicted the first comparison from the ring alone placed
+the reference several nanoseconds off. The loop bench now runs a short slice of
+the settling deck with the PFD held in reset, takes the third divider edge as the
+first comparison, and places the reference grid from it and from the e_cp that
+the logic's trace gives for that edge. The two DAC windows before the PFD is
+released still sink a pedestal each, about 2 mV of one half.
 
-**A modulus one cycle late.** The four-cell chain takes a modulus written after
-div_clk n for the cycle that ends at div_pfd n + 2, one cycle later than the
-logic first assumed, so the code would have met the wrong comparison and raised
-the quantization error instead of cancelling it. The loop instantiates the logic
-with CODE_DELAY = 1, and the behavioural divider latches its modulus at the end
-of each cycle to match.
-
-**Code changing inside the DAC window.** The logic was first clocked from the
-div_pfd edge, which lies one VCO period before the window closes, so the code
-and sel changed inside the window. div_clk now comes from the fifth flip-flop,
-as the window closes.
-
-**Icarus and ngspice quirks.** A string read by $fscanf and used in a case
-crashed vvp inside ngspice, so keys are read into a vector. In ngspice control
-lines ``>`` is a redirection, so comparisons use ``gt`` and ``lt``. Icarus was
-too slow for the 2^22-cycle run (13 minutes a case), so that run uses
-Verilator, with Icarus on the first 2^16 cycles.
+**Ripple read as droop.** A first version of that slice also preset each half
+by the voltage it had lost by the comparison, read 4 ns after the last window.
+It read 52 mV on half A, because va and vb still carried the window's ripple
+through R3 and C3, and the run then started far off its frequency. The preset is
+now the lock voltage itself.
 
 Closed loop
 -----------
@@ -169,3 +157,53 @@ device evaluation with five Newton iterations a time point, so the 23 output
 buffers of the logic alone cost 2 ms a point, and the whole loop at 50 points a
 VCO cycle would take over an hour a corner. The loop bench therefore times a
 0.3 us slice and uses the two-run form of the plan past 25 minutes.
+
+**Swapping blocks into the behavioural loop.** Each block group was swapped for
+its transistors alone in the behavioural loop at tt, in runs side by side
+(``bench/loop_swap.py GROUP``, 224 reference cycles, N.F = 21.9, schematic).
+All but the last row ran with an earlier start-up, in which the logic and the
+PFD left reset together at 10 ns and the behavioural divider took its modulus
+at once with the code undelayed; the behavioural row ran with the final
+start-up. The divider group was started with the final start-up but stopped
+unfinished to free the machine for CI, so it has no row; the transistor divider
+is exercised in the loop bench's ten-cycle checks instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - on transistors
+     - lock_us
+     - phase error rms after lock, ps
+     - count errors
+   * - bias_gen, ref_buffer, ref_input_buffer
+     - 1.875
+     - 2.96
+     - 0 of 224
+   * - pfd, charge_pump
+     - 2.156
+     - 2.43
+     - 0 of 224
+   * - dac, lms_vtoi
+     - 2.062
+     - 2.55
+     - 0 of 224
+   * - loop_filter_half, tie_switch
+     - 1.969
+     - 2.73
+     - 0 of 224
+   * - lms_integrator, window_comparator
+     - 1.906
+     - 2.58
+     - 0 of 224
+   * - ring_vco, output_buffer (band 2 at 0.923 V)
+     - 1.781
+     - 5.10
+     - 0 of 224
+   * - none (behavioural loop, final start-up, 2.1 ns start)
+     - 2.219
+     - 2.92
+     - 0 of 224
+
+The rms column is the phase error less e_cp T_VCO over the last 64 cycles of a
+noiseless run. It shows how well the code meets its comparison, not random
+jitter.
