@@ -158,6 +158,16 @@ buffers of the logic alone cost 2 ms a point, and the whole loop at 50 points a
 VCO cycle would take over an hour a corner. The loop bench therefore times a
 0.3 us slice and uses the two-run form of the plan past 25 minutes.
 
+**No operating point at ss and ff for the whole transistor deck.** With the
+ring, the divider chain and the co-simulated logic all on transistors, ngspice's
+operating point fails at ss and ff (gmin and source stepping fail, the
+transient operating point succeeds) and the operating-point iteration with the
+logic's outputs then starts again, round after round, so the ten-cycle
+transistor runs never begin their transient. At tt the same deck needs two
+rounds. The settling runs at ss and ff, without the transistor ring and
+divider, are not affected. We have not found the cause yet; the row lock stays
+pending for ss and ff with this reason.
+
 **Swapping blocks into the behavioural loop.** Each block group was swapped for
 its transistors alone in the behavioural loop at tt, in runs side by side
 (``bench/loop_swap.py GROUP``, 224 reference cycles, N.F = 21.9, schematic).

@@ -28,7 +28,59 @@ sees the control voltage's DC level.
 Figures come from the schematic (no block is drawn yet). Each names the bench
 and corner that made it.
 
-RESULTS_TABLE
+### Rows of the specification
+
+| row | limit | figure | run |
+| --- | --- | --- | --- |
+| ring_fmin | at most 600 MHz | 468.9 (tt), 467.9 (ss), 495.4 (ff) MHz | bench ring, schematic |
+| ring_fmax | at least 800 MHz | 1030.5 (tt), 936.2 (ss), 1143.8 (ff) MHz | bench ring, schematic |
+| band_overlap | at least 5 % | 20.3 (tt), 14.8 (ss), 24.3 (ff) % at the worst pair | bench ring, schematic |
+| lock_typical | at most 4 us | LOCK_TT us | bench loop at tt, settling run (ring and divider behavioural, fitted at tt), schematic |
+| power | at most 48 mW | POWER_TT mW (POWER_CORE mW measured, 3 mW logic estimate) | bench loop at tt, ten-cycle transistor run, schematic |
+| lock | at most 4 us, every corner | LOCK_CORNERS | bench loop, schematic |
+
+Every other row of the specification (bandwidth, peaking, jitter, suppression,
+LMS settling, spur, model agreement, monitor, logic and flow) waits for the
+model, cancel, spur, monitor, logic and flow benches and stands in
+signoff/pending with its reason.
+
+### Rows of the project's own
+
+| row | limit | figure | run |
+| --- | --- | --- | --- |
+| dac_window_width | 3.95 to 4.05 T_VCO | 4.005 to 4.019 | bench divider, tt, ss, ff, schematic |
+| dac_window_lead | 2.9 to 3.05 T_VCO | 2.925 to 2.984 | bench divider, tt, ss, ff, schematic |
+| divider_counts | 0 | 0 | bench divider, moduli 17, 27 and 17/27 alternating, 500 to 1300 MHz |
+| divider_window_glitches | 0 | 0 | bench divider |
+
+### Closed loop at tt
+
+| figure | value | run |
+| --- | --- | --- |
+| band, lock voltage, K_VCO, trim | BLOCK_TT | bench loop, block step (ring with its loads), schematic |
+| pump charge into out_a and out_b for a 1.5 T_VCO lead | QAB_TT | bench loop, block step, schematic |
+| phase error less e_cp T_VCO after lock, rms | RMS_TT | bench loop, settling run (noiseless, not random jitter) |
+| CPU minutes of the bench | CPU_TT | bench loop at tt, in CI |
+
+The whole loop on transistors at 50 points a VCO cycle would take far longer
+than the plan's 25 minutes a corner (the 0.3 us slice projects SLICE_TT
+minutes), so the bench uses the plan's two-run form: the settling run with the
+ring and divider behavioural and fitted to the ring's tuning at the corner, and
+ten reference cycles on transistors alone, started in lock with the reference
+300 ps ahead and 300 ps behind, which show the divider's counts, the sign of
+the correction and the power. ``make loop-full`` runs the whole loop on
+transistors; it was not run to the end in this work.
+
+The linear model of the loop (model/linear_loop.py) locks from a 1 ns start in
+1.2 to 2.5 us over K_VCO of 150 to 400 MHz/V and trimmed gains of 0.8 to 1.2,
+with a bandwidth of 2.0 MHz and 0.81 dB of peaking at nominal. The long
+bit-exact run of the logic (``make mash-check``, 2^22 cycles a channel) keeps
+abs(e_cp) below 1 with no clipped code at N.F = 18.75, 21.9, 24.0, 21 and
+21 + 2^-20.
+
+Plots: doc/ring_tuning_tt.png (bench ring sweep, tt, schematic) and
+doc/lock_transient_tt.png (bench loop at tt, settling run, schematic).
+
 
 ## Use
 
