@@ -166,7 +166,10 @@ logic's outputs then starts again, round after round, so the ten-cycle
 transistor runs never begin their transient. At tt the same deck needs two
 rounds. The settling runs at ss and ff, without the transistor ring and
 divider, are not affected. We have not found the cause yet; the row lock stays
-pending for ss and ff with this reason.
+pending for ss and ff with this reason. At tt the two rounds end in the same
+transient fallback, which drops the .ic preset, so the ten-cycle runs start with
+the filter at 0.13 V and pump up instead of starting in lock; adding
+``rshunt=1e12`` did not make the regular operating point converge.
 
 **Swapping blocks into the behavioural loop.** Each block group was swapped for
 its transistors alone in the behavioural loop at tt, in runs side by side
@@ -217,3 +220,32 @@ is exercised in the loop bench's ten-cycle checks instead.
 The rms column is the phase error less e_cp T_VCO over the last 64 cycles of a
 noiseless run. It shows how well the code meets its comparison, not random
 jitter.
+
+**Loop bench at the three corners (CI, schematic).** The settling runs lock at
+every corner. Only tt is a bench figure; ss and ff come from applying the
+bench's lock measure to the settling runs that CI left, after the bench had
+stopped on the transistor runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band, trim
+     - lock_us
+     - start error, ps
+     - rms after lock, ps
+   * - tt
+     - 2, 13
+     - 1.19
+     - 946
+     - 2.58
+   * - ss
+     - 2, 17
+     - 1.22
+     - 843
+     - 2.34
+   * - ff
+     - 1, 10
+     - 1.31
+     - 1084
+     - 2.59

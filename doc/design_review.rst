@@ -61,8 +61,9 @@ First review
      - misses suppression
      - One shared pair of sources with two switch sets.
      - The loop bench's block step prints the charge into out_a and out_b
-       for a 1.5 T_VCO pulse at each corner; bench charge_pump prints it for
-       ten mismatch seeds at ss.
+       for a 1.5 T_VCO pulse at each corner (169.91 and 169.84 fC at tt,
+       0.04 %; 0.08 % at ss, 0.03 % at ff); bench charge_pump prints it for
+       ten mismatch seeds at ss (0.037 % sigma).
    * - R7
      - Peaking exceeds 1.5 dB at ff.
      - misses peaking
@@ -81,8 +82,9 @@ First review
        a 0.3 us slice timed first, the two-run form past 25 minutes.
      - The lock measure is run on the linear model at K_VCO of 150, 250 and
        400 MHz/V and at trimmed gains of 0.8, 1.0 and 1.2 (1.2 to 2.5 us,
-       tests/test_linear_loop.py); the loop bench times a 0.3 us slice and
-       prints its CPU minutes.
+       tests/test_linear_loop.py); the loop bench times a 0.3 us slice (it
+       projects 527 minutes for the whole run at tt), uses the two-run form
+       and prints its CPU minutes (92 at tt in CI).
    * - R10
      - The 6-bit requantizer sets a suppression floor near 26 dB.
      - stretch margin

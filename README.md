@@ -35,9 +35,9 @@ and corner that made it.
 | ring_fmin | at most 600 MHz | 468.9 (tt), 467.9 (ss), 495.4 (ff) MHz | bench ring, schematic |
 | ring_fmax | at least 800 MHz | 1030.5 (tt), 936.2 (ss), 1143.8 (ff) MHz | bench ring, schematic |
 | band_overlap | at least 5 % | 20.3 (tt), 14.8 (ss), 24.3 (ff) % at the worst pair | bench ring, schematic |
-| lock_typical | at most 4 us | LOCK_TT us | bench loop at tt, settling run (ring and divider behavioural, fitted at tt), schematic |
-| power | at most 48 mW | POWER_TT mW (POWER_CORE mW measured, 3 mW logic estimate) | bench loop at tt, ten-cycle transistor run, schematic |
-| lock | at most 4 us, every corner | LOCK_CORNERS | bench loop, schematic |
+| lock_typical | at most 4 us | 1.19 us | bench loop at tt, settling run (ring and divider behavioural, fitted at tt), schematic |
+| power | at most 48 mW | 5.95 mW (2.95 mW measured on the core, 3 mW estimate for the logic from the plan's budget); the ten-cycle run ran below the channel, see below | bench loop at tt, ten-cycle transistor run, schematic |
+| lock | at most 4 us, every corner | tt 1.19 us; ss and ff not measured by the bench (pending) | bench loop, schematic |
 
 Every other row of the specification (bandwidth, peaking, jitter, suppression,
 LMS settling, spur, model agreement, monitor, logic and flow) waits for the
@@ -57,19 +57,33 @@ signoff/pending with its reason.
 
 | figure | value | run |
 | --- | --- | --- |
-| band, lock voltage, K_VCO, trim | BLOCK_TT | bench loop, block step (ring with its loads), schematic |
-| pump charge into out_a and out_b for a 1.5 T_VCO lead | QAB_TT | bench loop, block step, schematic |
-| phase error less e_cp T_VCO after lock, rms | RMS_TT | bench loop, settling run (noiseless, not random jitter) |
-| CPU minutes of the bench | CPU_TT | bench loop at tt, in CI |
+| band, lock voltage, K_VCO, trim | band 2, 0.928 V, 307 MHz/V, trim 13 | bench loop, block step (ring with its loads), schematic |
+| pump charge into out_a and out_b for a 1.5 T_VCO lead | 169.91 and 169.84 fC (0.04 %) | bench loop, block step, schematic |
+| phase error less e_cp T_VCO after lock, rms | 2.58 ps | bench loop, settling run (noiseless, not random jitter) |
+| CPU minutes of the bench | 92 CPU minutes, 49 minutes of wall time | bench loop at tt, in CI |
 
 The whole loop on transistors at 50 points a VCO cycle would take far longer
-than the plan's 25 minutes a corner (the 0.3 us slice projects SLICE_TT
+than the plan's 25 minutes a corner (the 0.3 us slice projects 527
 minutes), so the bench uses the plan's two-run form: the settling run with the
 ring and divider behavioural and fitted to the ring's tuning at the corner, and
 ten reference cycles on transistors alone, started in lock with the reference
 300 ps ahead and 300 ps behind, which show the divider's counts, the sign of
 the correction and the power. ``make loop-full`` runs the whole loop on
 transistors; it was not run to the end in this work.
+
+Two parts of that form are not working yet. The ten-cycle transistor runs start
+from ngspice's transient operating point, because the regular one does not
+converge with the whole transistor deck, and that fallback drops the filter
+preset (va starts at 0.13 V at tt instead of 0.928 V). They therefore pump the
+control voltage up from the bottom of the range instead of starting in lock, so
+their counts (6 of 6 cycles off at tt, read against the channel's period) and
+their sign check do not show what they should, and the power above was taken
+below the channel. The ring bench's own power at 1030 MHz (1.3 mW for the ring
+and 1.2 mW for the output buffer at tt) bounds what the missing frequency adds,
+far inside the 48 mW. At ss and ff the same runs never leave the operating
+point, so the bench gives no figure there. Running the bench's lock measure on
+the settling runs that CI left at ss and ff gives 1.22 and 1.31 us; these are
+not bench figures. Both items stand in signoff/pending.
 
 The linear model of the loop (model/linear_loop.py) locks from a 1 ns start in
 1.2 to 2.5 us over K_VCO of 150 to 400 MHz/V and trimmed gains of 0.8 to 1.2,
