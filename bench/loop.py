@@ -32,6 +32,8 @@ FULL_LIMIT_MIN = 25.0
 CHECK_CYCLES = 10
 CHECK_LEAD = 300e-12
 RESET = (1.0e-9, 2.0e-9)
+OPERATING_POINT_ROUND = "Transient op finished"
+MAX_OPERATING_POINT_ROUNDS = 3
 SETTLE_CYCLES = 2
 PFD_LAG = 2e-9
 SLICE_LENGTH = 250e-9
@@ -68,11 +70,24 @@ class Corner:
         workdir = self.workdir / folder
         workdir.mkdir(parents=True, exist_ok=True)
         (workdir / f"{name}.sp").write_text(deck_text)
-        with open(workdir / f"{name}.log", "w") as log:
+        log_path = workdir / f"{name}.log"
+        with open(log_path, "w") as log:
             process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, text=True,
                                        stdout=log, stderr=subprocess.STDOUT,
                                        env=dict(os.environ, ROOT=str(ROOT)))
-            _, status, usage = os.wait4(process.pid, 0)
+            # An operating point that ngspice keeps restarting never reaches the transient,
+            # so the run is stopped after a count of rounds.
+            while True:
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid:
+                    break
+                rounds = log_path.read_text(errors="replace").count(OPERATING_POINT_ROUND)
+                if rounds > MAX_OPERATING_POINT_ROUNDS:
+                    process.kill()
+                    os.wait4(process.pid, 0)
+                    raise BenchError(f"ngspice on {folder}/{name} restarted its operating point {rounds} "
+                                     "times without reaching the transient")
+                time.sleep(2)
         process.returncode = os.waitstatus_to_exitcode(status)
         self.cpu_by_run[f"{folder}/{name}"] = usage.ru_utime + usage.ru_stime
         self.cpu += usage.ru_utime + usage.ru_stime

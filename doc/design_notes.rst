@@ -166,7 +166,9 @@ logic's outputs then starts again, round after round, so the ten-cycle
 transistor runs never begin their transient. At tt the same deck needs two
 rounds. The settling runs at ss and ff, without the transistor ring and
 divider, are not affected. We have not found the cause yet; the row lock stays
-pending for ss and ff with this reason. At tt the two rounds end in the same
+pending for ss and ff with this reason. The bench counts the rounds in
+ngspice's output and stops a run after three, so a corner that cannot start
+fails in minutes instead of at the bench's time limit. At tt the two rounds end in the same
 transient fallback, which drops the .ic preset, so the ten-cycle runs start with
 the filter at 0.13 V and pump up instead of starting in lock; adding
 ``rshunt=1e12`` did not make the regular operating point converge.

@@ -81,7 +81,8 @@ their sign check do not show what they should, and the power above was taken
 below the channel. The ring bench's own power at 1030 MHz (1.3 mW for the ring
 and 1.2 mW for the output buffer at tt) bounds what the missing frequency adds,
 far inside the 48 mW. At ss and ff the same runs never leave the operating
-point, so the bench gives no figure there. Running the bench's lock measure on
+point, and the bench stops them after three rounds, so it gives no figure
+there. Running the bench's lock measure on
 the settling runs that CI left at ss and ff gives 1.22 and 1.31 us; these are
 not bench figures. Both items stand in signoff/pending.
 
