@@ -168,7 +168,10 @@ rounds. The settling runs at ss and ff, without the transistor ring and
 divider, are not affected. We have not found the cause yet; the row lock stays
 pending for ss and ff with this reason. The bench counts the rounds in
 ngspice's output and stops a run after three, so a corner that cannot start
-fails in minutes instead of at the bench's time limit. At tt the two rounds end in the same
+fails in minutes instead of at the bench's time limit. The same ss deck, run
+alone on an idle machine after CI, left its operating point after two rounds and
+ran its transient, so the number of rounds seems to depend on the machine's load
+(the Icarus shim runs beside ngspice); we have not pinned this down. At tt the two rounds end in the same
 transient fallback, which drops the .ic preset, so the ten-cycle runs start with
 the filter at 0.13 V and pump up instead of starting in lock; adding
 ``rshunt=1e12`` did not make the regular operating point converge.
