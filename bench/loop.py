@@ -244,6 +244,36 @@ def settling_core(workdir: Path) -> Path:
     return path
 
 
+def loop_lines(vdd: str, vint: float, band: int, trim: int, preset: tuple, t_first_ref: float,
+               pfd_release: float, stop: float, step: float) -> list[str]:
+    """Sources, logic, core, presets and transient of a loop deck, after its includes."""
+    lines = [f"Vref ref_src 0 pulse(0 {vdd} {t_first_ref:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})",
+             "Rref ref_src ref_in 50\nCref ref_in 0 200f",
+             "Cload clk_out 0 250f",
+             f"Ven en 0 {vdd}",
+             f"Vring_en ring_en 0 pwl(0 0 {RING_START} 0 {RING_START + 0.1e-9} {vdd})"]
+    # A falling edge resets the logic, released before the divider's first edge so that band,
+    # trim and the modulus are set from the first div_clk on.
+    low, high = RESET
+    lines.append(f"Vlogic_rst logic_rst_n 0 pwl(0 {vdd} {low} {vdd} {low + 0.1e-9} 0 {high} 0 {high + 0.1e-9} {vdd})")
+    # The PFD is released after the DAC window of the cycle before the first comparison.
+    lines.append(f"Vpfd_rst pfd_rst_n 0 pwl(0 0 {pfd_release:.6e} 0 {pfd_release + 0.1e-9:.6e} {vdd})")
+    lines.append(f"Xlogic div_clk logic_rst_n {PORTS} vdd 0 simsplit_logic")
+    lines.append(f"Xcore ref_in en ring_en pfd_rst_n {PORTS} div_clk clk_out cal_high cal_low va vb vint vdd 0 "
+                 "simsplit_core")
+    half_a, half_b = preset
+    ic = (f"v(xcore.out_a)={half_a:.5f} v(xcore.sense_a)={half_a:.5f} v(va)={half_a:.5f} "
+          f"v(xcore.out_b)={half_b:.5f} v(xcore.sense_b)={half_b:.5f} v(vb)={half_b:.5f}")
+    lines.append(f".ic {ic} v(vint)={vint:.4f}")
+    lines.append(".control\nset num_threads=1")
+    lines.append("shell ln -sf $ROOT/build/logic/logic_cosim.vvp logic_cosim.vvp")
+    lines += logic_config(band, trim)
+    lines.append("save v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in)")
+    lines.append(f"tran {STEP:.4e} {stop:.6e} 0 {step:.4e}")
+    lines.append("wrdata loop_waves.txt v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in)")
+    return lines
+
+
 def loop_deck(corner: Corner, form: str, setup: dict, stop: float, t_first_ref: float,
               step: float, core: Path, pfd_release: float, preset: tuple) -> str:
     """preset: the voltages of half A and half B at time zero."""
@@ -261,30 +291,8 @@ def loop_deck(corner: Corner, form: str, setup: dict, stop: float, t_first_ref: 
         lines.append(f".include {ROOT}/spice/divider_chain.sp")
     lines.append(f".include {core}")
     lines.append(f".include {ROOT}/bench/logic_cosim.sp")
-    lines.append(f"Vref ref_src 0 pulse(0 {vdd} {t_first_ref:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})")
-    lines.append("Rref ref_src ref_in 50\nCref ref_in 0 200f")
-    lines.append("Cload clk_out 0 250f")
-    lines.append(f"Ven en 0 {vdd}")
-    lines.append(f"Vring_en ring_en 0 pwl(0 0 {RING_START} 0 {RING_START + 0.1e-9} {vdd})")
-    # A falling edge resets the logic, released before the divider's first edge so that band,
-    # trim and the modulus are set from the first div_clk on.
-    low, high = RESET
-    lines.append(f"Vlogic_rst logic_rst_n 0 pwl(0 {vdd} {low} {vdd} {low + 0.1e-9} 0 {high} 0 {high + 0.1e-9} {vdd})")
-    # The PFD is released after the DAC window of the cycle before the first comparison.
-    lines.append(f"Vpfd_rst pfd_rst_n 0 pwl(0 0 {pfd_release:.6e} 0 {pfd_release + 0.1e-9:.6e} {vdd})")
-    lines.append(f"Xlogic div_clk logic_rst_n {PORTS} vdd 0 simsplit_logic")
-    lines.append(f"Xcore ref_in en ring_en pfd_rst_n {PORTS} div_clk clk_out cal_high cal_low va vb vint vdd 0 "
-                 "simsplit_core")
-    half_a, half_b = preset
-    ic = (f"v(xcore.out_a)={half_a:.5f} v(xcore.sense_a)={half_a:.5f} v(va)={half_a:.5f} "
-          f"v(xcore.out_b)={half_b:.5f} v(xcore.sense_b)={half_b:.5f} v(vb)={half_b:.5f}")
-    lines.append(f".ic {ic} v(vint)={vdd / 2:.4f}")
-    lines.append(".control\nset num_threads=1")
-    lines.append("shell ln -sf $ROOT/build/logic/logic_cosim.vvp logic_cosim.vvp")
-    lines += logic_config(setup["band"], setup["trim"])
-    lines.append("save v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in)")
-    lines.append(f"tran {STEP:.4e} {stop:.6e} 0 {step:.4e}")
-    lines.append("wrdata loop_waves.txt v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in)")
+    lines += loop_lines(str(vdd), vdd / 2, setup["band"], setup["trim"], preset, t_first_ref, pfd_release,
+                        stop, step)
     lines.append('echo "loop_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)

@@ -1,5 +1,6 @@
 """Behavioural loop with one group of blocks swapped for its transistors, at tt."""
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -44,28 +45,9 @@ def deck(group: str, band: int, preset: tuple, t_first_ref: float, stop: float, 
     includes = [f".include {workdir}/blocks.sp", f".include {divider}", ".include spice/simsplit_core.sp",
                 ".include bench/logic_cosim.sp"]
     includes += [f".include spice/{name}.sp" for name in swapped]
-    low, high = loop.RESET
-    ports = loop.PORTS
-    half_a, half_b = preset
-    ic = (f"v(xcore.out_a)={half_a:.5f} v(xcore.sense_a)={half_a:.5f} v(va)={half_a:.5f} "
-          f"v(xcore.out_b)={half_b:.5f} v(xcore.sense_b)={half_b:.5f} v(vb)={half_b:.5f}")
-    lines = [f"simsplit behavioural loop with {group} on transistors", *includes,
-             "Vdd vdd 0 {vdd}",
-             f"Vref ref_src 0 pulse(0 {{vdd}} {t_first_ref:.6e} 100p 100p {loop.T_REF / 2 - 100e-12:.6e} {loop.T_REF:.6e})",
-             "Rref ref_src ref_in 50", "Cref ref_in 0 200f", "Cload clk_out 0 250f",
-             "Ven en 0 {vdd}", "Vring_en ring_en 0 pwl(0 0 0.5n 0 0.6n {vdd})",
-             f"Vrst logic_rst_n 0 pwl(0 {{vdd}} {low} {{vdd}} {low + 0.1e-9} 0 {high} 0 {high + 0.1e-9} {{vdd}})",
-             f"Vpfd_rst pfd_rst_n 0 pwl(0 0 {release:.6e} 0 {release + 0.1e-9:.6e} {{vdd}})",
-             f"Xlogic div_clk logic_rst_n {ports} vdd 0 simsplit_logic",
-             f"Xcore ref_in en ring_en pfd_rst_n {ports} div_clk clk_out cal_high cal_low va vb vint vdd 0 simsplit_core",
-             f".ic {ic} v(vint)=0.9",
-             ".control", "set num_threads=1",
-             "shell ln -sf $ROOT/build/logic/logic_cosim.vvp logic_cosim.vvp",
-             *loop.logic_config(band, 16),
-             "save v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in)",
-             f"tran {loop.STEP:.4e} {stop:.6e} 0 100p",
-             "wrdata loop_waves.txt v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in)",
-             ".endc", ".end", ""]
+    lines = [f"simsplit behavioural loop with {group} on transistors", *includes, "Vdd vdd 0 {vdd}"]
+    lines += loop.loop_lines("{vdd}", 0.9, band, 16, preset, t_first_ref, release, stop, 100e-12)
+    lines += [".endc", ".end", ""]
     path = workdir / "deck.sp"
     path.write_text("\n".join(lines))
     return path
@@ -74,7 +56,7 @@ def deck(group: str, band: int, preset: tuple, t_first_ref: float, stop: float, 
 def simulate(path: Path, workdir: Path) -> None:
     run = run_deck.prepare(path, "tt", workdir)
     result = subprocess.run(["ngspice", "-b", run.name], cwd=workdir, text=True, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, env={**__import__("os").environ, "ROOT": str(ROOT)})
+                            stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
     (workdir / "run.log").write_text(result.stdout)
     if result.returncode != 0:
         raise SystemExit(f"ngspice failed in {workdir} (exit {result.returncode})")
