@@ -32,8 +32,11 @@ FULL_LIMIT_MIN = 25.0
 CHECK_CYCLES = 10
 CHECK_LEAD = 300e-12
 RESET = (1.0e-9, 2.0e-9)
-OPERATING_POINT_ROUND = "Transient op finished"
-MAX_OPERATING_POINT_ROUNDS = 3
+TRANSIENT_FALLBACK = "Transient op started"
+SHUNT_OHM = 1e9
+# The logic takes a divider edge up to this late, with nanoseconds to spare before the window.
+COSIM_SKEW_LIMIT = 20e-12
+TRANSISTOR_SLICE_LENGTH = 130e-9
 SETTLE_CYCLES = 2
 PFD_LAG = 2e-9
 SLICE_LENGTH = 250e-9
@@ -64,6 +67,7 @@ class Corner:
         self.name = os.environ.get("SIGNOFF_CORNER", "tt")
         self.cpu = 0.0
         self.cpu_by_run = {}
+        self.cosim_skew = 0.0
 
     def run(self, deck_text: str, folder: str, name: str) -> str:
         """Runs one deck in its own folder and returns ngspice's output."""
@@ -75,27 +79,34 @@ class Corner:
             process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, text=True,
                                        stdout=log, stderr=subprocess.STDOUT,
                                        env=dict(os.environ, ROOT=str(ROOT)))
-            # An operating point that ngspice keeps restarting never reaches the transient,
-            # so the run is stopped after a count of rounds.
+            # A loop deck whose operating point falls back to the transient one has lost its
+            # presets, so the run is stopped there instead of at the bench's time limit.
             while True:
                 pid, status, usage = os.wait4(process.pid, os.WNOHANG)
                 if pid:
                     break
-                rounds = log_path.read_text(errors="replace").count(OPERATING_POINT_ROUND)
-                if rounds > MAX_OPERATING_POINT_ROUNDS:
+                if name == "loop" and TRANSIENT_FALLBACK in log_path.read_text(errors="replace"):
                     process.kill()
                     os.wait4(process.pid, 0)
-                    raise BenchError(f"ngspice on {folder}/{name} restarted its operating point {rounds} "
-                                     "times without reaching the transient")
+                    raise BenchError(f"ngspice on {folder}/{name} reached its operating point only through "
+                                     "the transient fallback, which drops the filter and integrator presets")
                 time.sleep(2)
         process.returncode = os.waitstatus_to_exitcode(status)
         self.cpu_by_run[f"{folder}/{name}"] = usage.ru_utime + usage.ru_stime
         self.cpu += usage.ru_utime + usage.ru_stime
         result = subprocess.CompletedProcess(process.args, process.returncode,
                                              (workdir / f"{name}.log").read_text())
-        if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", result.stdout):
+        skews, rest = measure.cosim_skews(result.stdout)
+        if skews:
+            self.cosim_skew = max(self.cosim_skew, max(skews))
+            if max(skews) > COSIM_SKEW_LIMIT:
+                raise BenchError(f"the logic ran {max(skews) * 1e12:.1f} ps ahead of ngspice in {folder}/{name}")
+        if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", rest):
             tail = "\n".join(result.stdout.splitlines()[-30:])
             raise BenchError(f"ngspice failed on {folder}/{name} (exit {result.returncode}):\n{tail}")
+        if name == "loop" and TRANSIENT_FALLBACK in result.stdout:
+            raise BenchError(f"ngspice on {folder}/{name} reached its operating point only through the "
+                             "transient fallback, which drops the filter and integrator presets")
         return result.stdout
 
     def preamble(self, title: str) -> str:
@@ -265,12 +276,18 @@ def loop_lines(vdd: str, vint: float, band: int, trim: int, preset: tuple, t_fir
     ic = (f"v(xcore.out_a)={half_a:.5f} v(xcore.sense_a)={half_a:.5f} v(va)={half_a:.5f} "
           f"v(xcore.out_b)={half_b:.5f} v(xcore.sense_b)={half_b:.5f} v(vb)={half_b:.5f}")
     lines.append(f".ic {ic} v(vint)={vint:.4f}")
+    # The whole transistor deck has no operating point that gmin or source stepping reaches
+    # unaided, and ngspice's transient fallback drops the presets above. A shunt of 1 Gohm on
+    # every node lets dynamic gmin stepping finish. It draws about 1 nA from each filter node,
+    # which moves both halves alike by about 0.03 mV/us, and the loop takes that up.
+    lines.append(f".option rshunt={SHUNT_OHM:.0e}")
     lines.append(".control\nset num_threads=1")
     lines.append("shell ln -sf $ROOT/build/logic/logic_cosim.vvp logic_cosim.vvp")
     lines += logic_config(band, trim)
-    lines.append("save v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in)")
+    lines.append("save v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in) v(div_clk)")
     lines.append(f"tran {STEP:.4e} {stop:.6e} 0 {step:.4e}")
-    lines.append("wrdata loop_waves.txt v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in)")
+    lines.append("wrdata loop_waves.txt v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in) "
+                 "v(div_clk)")
     return lines
 
 
@@ -306,8 +323,8 @@ class Run:
         if not waves.is_file():
             raise BenchError(f"{waves} is missing")
         data = np.loadtxt(waves)
-        if data.ndim != 2 or data.shape[1] not in (12, 14):
-            raise BenchError(f"{waves} has {data.shape} columns, expected 12 or 14")
+        if data.ndim != 2 or data.shape[1] not in (12, 14, 16):
+            raise BenchError(f"{waves} has {data.shape} columns, expected 12, 14 or 16")
         self.t = data[:, 0]
         self.ref = measure.edge_times(self.t, data[:, 1], vdd / 2)
         self.div = measure.edge_times(self.t, data[:, 3], vdd / 2)
@@ -384,36 +401,50 @@ def read_trace(path: Path) -> dict:
     return {"y": np.array(y), "e_cp": np.array(e_cp), "known": np.array(known)}
 
 
-def start_slice(corner: Corner, setup: dict, core: Path) -> dict:
-    """Runs the settling deck with the PFD held in reset and returns where the loop should close.
+def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
+    """Runs the start of a loop deck with the PFD held in reset and returns where the loop should close.
 
     The comparison edge is the third divider edge, once band, trim and modulus have been set.
-    The two DAC windows before it sink a pedestal each (about 2 mV of one half).
+    The DAC window before it sinks a pedestal from one half, a ripple of about 35 mV on its
+    control voltage that has decayed to a few mV by the comparison.
     """
     vlock = setup["vlock"]
-    deck = loop_deck(corner, "settling", setup, SLICE_LENGTH, 5e-9, SETTLING_STEP, core, 10e-6, (vlock, vlock))
-    corner.run(deck, "settling_slice", "loop")
-    data = np.loadtxt(corner.workdir / "settling_slice" / "loop_waves.txt")
-    if data.ndim != 2 or data.shape[1] != 14:
-        raise BenchError("the settling slice wrote no reference input")
+    if form == "settling":
+        length, step = SLICE_LENGTH, SETTLING_STEP
+    else:
+        length, step = TRANSISTOR_SLICE_LENGTH, STEP
+    folder = f"{form}_slice"
+    deck = loop_deck(corner, form, setup, length, 5e-9, step, core, 10e-6, (vlock, vlock))
+    corner.run(deck, folder, "loop")
+    data = np.loadtxt(corner.workdir / folder / "loop_waves.txt")
+    if data.ndim != 2 or data.shape[1] != 16:
+        raise BenchError(f"the {form} slice wrote no reference input or div_clk")
     t, threshold = data[:, 0], corner.vdd / 2
     edges = measure.edge_times(t, data[:, 3], threshold)
     if len(edges) < SETTLE_CYCLES + 1:
-        raise BenchError(f"the settling slice shows {len(edges)} divider edges")
+        raise BenchError(f"the {form} slice shows {len(edges)} divider edges")
     compare = float(edges[SETTLE_CYCLES])
     buffered = measure.edge_times(t, data[:, 1], threshold)
     source = measure.edge_times(t, data[:, 13], threshold)
     if len(buffered) < 2 or len(source) < 2:
-        raise BenchError("the settling slice shows no reference edge")
+        raise BenchError(f"the {form} slice shows no reference edge")
     delay = float(np.median(buffered[:2] - source[:2]))
     if not 0 < delay < 2e-9:
         raise BenchError(f"reference input buffer delay of {delay * 1e12:.0f} ps")
-    # The modulus written after a div_clk sets the cycle that ends two divider edges later, so
-    # the comparison's quantization error is that of the trace's line two edges before it.
-    trace = read_trace(corner.workdir / "settling_slice" / "logic_trace.txt")
-    line = SETTLE_CYCLES - 2
+    # The modulus written at a div_clk sets the cycle after the next, so the comparison's
+    # quantization error is that of the trace line written at the div_clk that follows the
+    # divider edge two before it. The transistor divider may put out a div_clk at start-up
+    # with no divider edge before it, which takes a trace line of its own.
+    clock = measure.edge_times(t, data[:, 15], threshold)
+    clock = clock[clock > RESET[1] + 0.1e-9]
+    written = float(edges[SETTLE_CYCLES - 2])
+    line = int(np.searchsorted(clock, written))
+    if line >= len(clock) or clock[line] - written > 3 * T_VCO:
+        raise BenchError(f"the {form} slice shows no div_clk within 3 VCO periods after its divider edge "
+                         f"at {written * 1e9:.2f} ns")
+    trace = read_trace(corner.workdir / folder / "logic_trace.txt")
     if line >= len(trace["known"]) or not trace["known"][line]:
-        raise BenchError("the settling slice's trace has no known line for the first comparison")
+        raise BenchError(f"the {form} slice's trace has no known line for the first comparison")
     return {"compare": compare, "release": float(edges[SETTLE_CYCLES - 1]) + T_VCO + PFD_LAG,
             "delay": delay, "preset": (vlock, vlock), "e_cp": float(trace["e_cp"][line])}
 
@@ -436,32 +467,45 @@ def main() -> int:
     print(f"q_ab_mismatch_pct = {100 * (q_a - q_b) / (0.5 * (q_a + q_b)):.4f}")
     setup = {"band": band, "vlock": vlock, "trim": trim, "table": table}
 
-    # The settling slice gives the comparison edge, the preset and the reference input
-    # buffer's delay, which the reference source leads by so that the PFD sees the intended
-    # error. The transistor checks use the same times: their divider edges may sit a little
-    # apart, which moves both checks alike and leaves the sign of the correction to show.
+    # A slice of each deck with the PFD held in reset gives its comparison edge, the preset
+    # and the reference input buffer's delay, which the reference source leads by so that
+    # the PFD sees the intended error. The transistor divider leaves its operating point in
+    # another state than the behavioural one, so its first edges fall elsewhere and the
+    # transistor runs take their times from a slice of their own.
     transistor_core = ROOT / "spice" / "simsplit_core.sp"
     settling = settling_core(corner.workdir / "settling")
-    start = start_slice(corner, setup, settling)
-    compare, delay, release = start["compare"], start["delay"], start["release"]
-    # the reference grid that makes the error at the first comparison, less e_cp T_VCO, 1 ns
-    compare_grid = compare - start["e_cp"] * T_VCO
-    print(f"ref_buffer_delay_ps = {delay * 1e12:.1f}")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        slices = {form: pool.submit(start_slice, corner, setup, deck_core, form)
+                  for form, deck_core in (("settling", settling), ("transistor", transistor_core))}
+        starts = {form: future.result() for form, future in slices.items()}
+    print(f"ref_buffer_delay_ps = {starts['transistor']['delay'] * 1e12:.1f}")
+    print(f"first_comparison_ns = {starts['transistor']['compare'] * 1e9:.2f}")
+
+    def first_reference(form: str, lead: float) -> float:
+        """Time of the reference source's first edge that puts the first comparison lead ahead."""
+        start = starts[form]
+        # the reference grid that makes the error at the first comparison e_cp T_VCO
+        grid = start["compare"] - start["e_cp"] * T_VCO
+        return grid - start["delay"] - PEDESTAL - lead
+
     jobs = {}
     for sign, name in ((1, "check_lead"), (-1, "check_lag")):
-        jobs[name] = ("transistor", transistor_core, STEP, compare_grid - delay - PEDESTAL - sign * CHECK_LEAD,
-                      compare + SLICE)
-    jobs["settling"] = ("settling", settling, SETTLING_STEP, compare_grid - delay - PEDESTAL - START_ERROR,
-                        compare + RUN_CYCLES * T_REF)
+        jobs[name] = ("transistor", transistor_core, STEP, first_reference("transistor", sign * CHECK_LEAD),
+                      starts["transistor"]["compare"] + SLICE)
+    jobs["settling"] = ("settling", settling, SETTLING_STEP, first_reference("settling", START_ERROR),
+                        starts["settling"]["compare"] + RUN_CYCLES * T_REF)
 
     def launch(name):
         kind, deck_core, deck_step, t_first, stop = jobs[name]
-        deck = loop_deck(corner, kind, setup, stop, t_first, deck_step, deck_core, release, start["preset"])
+        start = starts[kind]
+        deck = loop_deck(corner, kind, setup, stop, t_first, deck_step, deck_core, start["release"],
+                         start["preset"])
         corner.run(deck, name, "loop")
-        return Run(corner.workdir / name, corner.vdd, compare), corner.cpu_by_run[f"{name}/loop"]
+        return Run(corner.workdir / name, corner.vdd, start["compare"]), corner.cpu_by_run[f"{name}/loop"]
 
     # The two checks are the timed 0.3 us slices of the transistor deck; the settling run goes
     # alongside them and is used only where the slice projects the whole run past the limit.
+    compare = starts["transistor"]["compare"]
     with ThreadPoolExecutor(max_workers=3) as pool:
         futures = {name: pool.submit(launch, name) for name in ("check_lead", "check_lag", "settling")}
         runs = {name: futures[name].result()[0] for name in ("check_lead", "check_lag")}
@@ -473,7 +517,7 @@ def main() -> int:
         runs["settling"], settle_cpu = futures["settling"].result()
         print(f"settling_cpu_minutes = {settle_cpu / 60:.2f}")
     if full:
-        jobs["transistor"] = ("transistor", transistor_core, STEP, compare_grid - delay - PEDESTAL - START_ERROR,
+        jobs["transistor"] = ("transistor", transistor_core, STEP, first_reference("transistor", START_ERROR),
                               compare + RUN_CYCLES * T_REF)
         runs["transistor"] = launch("transistor")[0]
     form = "transistor" if full else "settling"
@@ -507,6 +551,7 @@ def main() -> int:
     print(f"power_core_mw = {power:.2f}")
     print(f"power_logic_estimate_mw = {LOGIC_POWER_ESTIMATE_MW:.2f}")
     print(f"power_mw = {power + LOGIC_POWER_ESTIMATE_MW:.2f}")
+    print(f"cosim_skew_ps = {corner.cosim_skew * 1e12:.1f}")
     print(f"cpu_minutes = {corner.cpu / 60:.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
     return 0

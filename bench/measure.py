@@ -1,4 +1,6 @@
 """Figures of the closed-loop bench, computed from its waveforms and edge lists."""
+import re
+
 import numpy as np
 
 LOCK_WINDOW = 32
@@ -188,3 +190,48 @@ def step_agreement_pct(t, transistor, model) -> float:
         raise ValueError("the transistor response is flat")
     difference = np.sqrt(np.mean((transistor - model) ** 2))
     return 100 * difference / swing
+
+
+_REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!\s*$")
+_BEHIND = "XSPICE time is behind vtime:"
+
+
+def cosim_skews(log: str) -> tuple[list[float], str]:
+    """Times by which the co-simulated logic ran ahead of ngspice, and the log without those lines.
+
+    d_cosim cannot take the logic back when ngspice rejects a time step, so the
+    logic may run ahead by up to one rejected step. The Icarus shim then prints a
+    time reversal, and d_cosim reports both times on the lines after its message.
+    """
+    skews = []
+    kept = []
+    lines = log.splitlines()
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        if line.startswith("Error: time reversal"):
+            match = _REVERSAL.match(line)
+            if not match:
+                raise ValueError(f"unparsed co-simulation line: {line!r}")
+            ahead, behind = float(match.group(1)), float(match.group(2))
+            if not (np.isfinite(ahead) and np.isfinite(behind)):
+                raise ValueError(f"non-finite time in {line!r}")
+            skews.append(ahead - behind)
+            index += 1
+            continue
+        if line.rstrip().endswith(_BEHIND):
+            pair = lines[index + 1:index + 3]
+            found = [re.match(rf"^{name}\s+(\S+)\s*$", text) for name, text in zip(("XSPICE", "Cosim"), pair)]
+            if len(pair) < 2 or not all(found):
+                raise ValueError(f"the co-simulation report after line {index + 1} has no XSPICE and Cosim times")
+            spice_time, logic_time = (float(match.group(1)) for match in found)
+            skews.append(logic_time - spice_time)
+            kept.append(line)
+            kept.extend(pair)
+            index += 3
+            continue
+        kept.append(line)
+        index += 1
+    if any(skew < 0 for skew in skews):
+        raise ValueError("a co-simulation report has the logic behind ngspice")
+    return skews, "\n".join(kept)

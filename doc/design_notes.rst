@@ -140,8 +140,12 @@ div_clk. A bench that predicted the first comparison from the ring alone placed
 the reference several nanoseconds off. The loop bench now runs a short slice of
 the settling deck with the PFD held in reset, takes the third divider edge as the
 first comparison, and places the reference grid from it and from the e_cp that
-the logic's trace gives for that edge. The two DAC windows before the PFD is
-released still sink a pedestal each, about 2 mV of one half.
+the logic's trace gives for that edge. The DAC window of the cycle before the
+PFD is released still sinks a pedestal from one half. It lands on C2 and shows
+as a ripple of about 35 mV on that half's control voltage, which decays through
+R and R3 in some 20 ns. An earlier version of this note gave 2 mV, the pedestal
+spread over C1, which is where the charge ends up but not what the ring sees
+at first.
 
 **Ripple read as droop.** A first version of that slice also preset each half
 by the voltage it had lost by the comparison, read 4 ns after the last window.
@@ -158,23 +162,59 @@ buffers of the logic alone cost 2 ms a point, and the whole loop at 50 points a
 VCO cycle would take over an hour a corner. The loop bench therefore times a
 0.3 us slice and uses the two-run form of the plan past 25 minutes.
 
-**No operating point at ss and ff for the whole transistor deck.** With the
-ring, the divider chain and the co-simulated logic all on transistors, ngspice's
-operating point fails at ss and ff (gmin and source stepping fail, the
-transient operating point succeeds) and the operating-point iteration with the
-logic's outputs then starts again, round after round, so the ten-cycle
-transistor runs never begin their transient. At tt the same deck needs two
-rounds. The settling runs at ss and ff, without the transistor ring and
-divider, are not affected. We have not found the cause yet; the row lock stays
-pending for ss and ff with this reason. The bench counts the rounds in
-ngspice's output and stops a run after three, so a corner that cannot start
-fails in minutes instead of at the bench's time limit. The same ss deck, run
-alone on an idle machine after CI, left its operating point after two rounds and
-ran its transient, so the number of rounds seems to depend on the machine's load
-(the Icarus shim runs beside ngspice); we have not pinned this down. At tt the two rounds end in the same
-transient fallback, which drops the .ic preset, so the ten-cycle runs start with
-the filter at 0.13 V and pump up instead of starting in lock; adding
-``rshunt=1e12`` did not make the regular operating point converge.
+**No operating point for the whole transistor deck.** With the ring, the
+divider chain and the co-simulated logic all on transistors, gmin and source
+stepping both failed at every corner and ngspice fell back to its transient
+operating point. That fallback drops the .ic presets, so the ten-cycle runs
+started with the filter at 0.13 V at tt and pumped up instead of starting in
+lock. The XSPICE iteration with the logic's outputs also ran the failing
+operating point again, twice at tt and six or seven times at ss and ff in CI.
+Decks with parts taken out showed no single culprit. The divider chain alone
+failed the same way, the core without ring and divider failed too, and the core
+with the ring but no divider converged. A shunt of 1 Gohm from every node to
+ground (``.option rshunt=1e9``) lets the operating point converge in one round
+with the presets held, by dynamic gmin stepping at tt and ss and by source
+stepping at ff, in op-only runs of the check deck at each corner. A shunt of
+10 Gohm still failed at ss. The shunt draws about 1 nA from each filter node,
+which moves both halves alike by about 0.03 mV/us. The loop decks carry it, and
+the loop bench now stops a loop run as soon as its output shows the transient
+fallback.
+
+**A round count that stopped the wrong decks.** A first guard stopped any run
+whose output showed more than three transient operating points. The ring decks
+of the block step run one transient for each of five control voltages, each
+with its own operating point, so the guard stopped them at every corner and the
+loop bench failed in CI before its loop runs. The guard now looks only at loop
+decks, which run one transient, and stops them at the first fallback.
+
+**Transistor checks timed from the behavioural divider.** The ten-cycle
+transistor runs first took their comparison edge from the settling slice. The
+transistor divider leaves its operating point in another state and puts out its
+first edge at 8.7 ns instead of 29.3 ns, so its third edge came 8 ns before
+the reference. The PFD pumped down for 8 ns, va fell by 180 mV, and the counts
+then read 4 of 9 cycles off at tt and ff because the ring ran 3 to 6 % slow.
+The bench now runs a 130 ns slice of the transistor deck as well, with the PFD
+held in reset, and times the transistor runs from it.
+
+**A start-up div_clk that shifted e_cp by one line.** With their own slice the
+checks counted every cycle right, but they started about 1.6 ns off the phase
+that the bench meant to give them. The transistor divider leaves its operating
+point with div_pfd high and puts out a div_clk at 5.5 ns with no divider edge
+before it, so the logic writes one more trace line before the comparison than
+with the behavioural divider, and the bench took e_cp from the wrong line
+(-0.9 instead of 0.2, 1.1 VCO periods apart). The slices now save div_clk, and
+the bench takes the line written at the div_clk that follows the divider edge
+two before the comparison.
+
+**Co-simulation time reversal at ss.** Both transistor checks at ss printed
+"time reversal" from the Icarus shim at 1.13 ns, where the logic's reset falls,
+and the bench stopped on the word Error although the runs went on to their end.
+d_cosim cannot take the logic back when ngspice rejects a time step, so the
+logic had run 6.7 ps ahead of ngspice. The logic then takes a divider edge at
+most that late, against nanoseconds between div_clk and the next DAC window.
+The bench now reads each report, prints the largest skew as cosim_skew_ps and
+fails a run whose logic ran more than 20 ps ahead or whose report it cannot
+parse.
 
 **Swapping blocks into the behavioural loop.** Each block group was swapped for
 its transistors alone in the behavioural loop at tt, in runs side by side

@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench.measure import (edge_times, lock_us, pair_edges, phase_error, power_mw,  # noqa: E402
-                           step_agreement_pct)
+from bench.measure import (cosim_skews, edge_times, lock_us, pair_edges, phase_error,  # noqa: E402
+                           power_mw, step_agreement_pct)
 
 CASES = ROOT / "tests" / "cases"
 T_REF = 1 / 32e6
@@ -320,3 +320,45 @@ def test_agreement_normalizes_by_the_transistor():
 def test_agreement_rejects_garbled_input(t, transistor, model):
     with pytest.raises(ValueError):
         step_agreement_pct(t, transistor, model)
+
+
+# cosim_skews
+
+def reversal(ahead: float, behind: float) -> str:
+    return (f"Error: time reversal ({ahead:.10g}->{behind:.10g}) in Icarus Shim VPI!\n"
+            "Instance: a.xlogic.alogic   Message: XSPICE time is behind vtime:\n"
+            f"XSPICE {behind:.16g}\nCosim  {ahead:.16g}\n")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_skews_of_two_reports(order):
+    reports = [reversal(1.1388e-9, 1.1321e-9), reversal(40.030e-9, 40.000e-9)]
+    log = "No. of Data Rows : 10\n" + "".join(reports[k] for k in order) + "loop_done = 1\n"
+    skews, rest = cosim_skews(log)
+    assert len(skews) == 4
+    assert max(skews) == pytest.approx(30e-12, rel=1e-6)
+    assert min(skews) == pytest.approx(6.7e-12, rel=1e-6)
+    assert "Error" not in rest
+    assert "loop_done = 1" in rest and "XSPICE time is behind vtime" in rest
+
+
+def test_no_report_leaves_the_log():
+    log = "Note: Dynamic gmin stepping completed\nloop_done = 1"
+    assert cosim_skews(log) == ([], log)
+
+
+def test_other_errors_stay_in_the_log():
+    skews, rest = cosim_skews("Error: no such vector xcore.vmid\n" + reversal(2e-9, 1.99e-9))
+    assert "Error: no such vector" in rest
+
+
+@pytest.mark.parametrize("log", [
+    "Error: time reversal (1.1e-09 to 1.0e-09) in Icarus Shim VPI!",
+    "Error: time reversal (nan->1.0e-09) in Icarus Shim VPI!",
+    "Message: XSPICE time is behind vtime:\nXSPICE 1e-9\n",
+    "Message: XSPICE time is behind vtime:\nXSPICE 1e-9\nCosim  garbled\n",
+    "Message: XSPICE time is behind vtime:\nXSPICE 2e-9\nCosim  1e-9\n",
+])
+def test_skews_reject_garbled_reports(log):
+    with pytest.raises(ValueError):
+        cosim_skews(log)
