@@ -266,10 +266,10 @@ The rms column is the phase error less e_cp T_VCO over the last 64 cycles of a
 noiseless run. It shows how well the code meets its comparison, not random
 jitter.
 
-**Loop bench at the three corners (CI, schematic).** The settling runs lock at
-every corner. Only tt is a bench figure; ss and ff come from applying the
-bench's lock measure to the settling runs that CI left, after the bench had
-stopped on the transistor runs.
+**Loop bench at the three corners (CI, schematic).** The loop bench now gives
+lock_us at every corner, and the row lock is met. The figures below come from
+one whole CI run on a clean clone. The rms column is taken over the last 64
+cycles of the noiseless settling run.
 
 .. list-table::
    :header-rows: 1
@@ -279,18 +279,42 @@ stopped on the transistor runs.
      - lock_us
      - start error, ps
      - rms after lock, ps
+     - count errors, ten-cycle runs
+     - power_mw
    * - tt
      - 2, 13
-     - 1.19
-     - 946
-     - 2.58
+     - 1.250
+     - 939
+     - 2.64
+     - 0 of 9, both
+     - 6.31
    * - ss
      - 2, 17
-     - 1.22
-     - 843
-     - 2.34
+     - 1.219
+     - 826
+     - 1.75
+     - 0 of 9, both
+     - 6.06
    * - ff
      - 1, 10
-     - 1.31
-     - 1084
-     - 2.59
+     - 1.344
+     - 1076
+     - 2.66
+     - 0 of 9, both
+     - 6.63
+
+lock_us at tt reads 1.25 us against 1.19 us in the CI run before. The settling
+deck changed only by the 1 Gohm shunt and the saved div_clk, and we have not
+traced which of the two moved the tail of the settling.
+
+**Open: the ten-cycle runs start away from the transistor loop's lock point.**
+Two things put them there, and neither is understood yet. At the preset the
+transistor ring ran slow by up to 0.7 % at ss (up to 0.2 % at tt and ff), read from
+the divider counts of the first cycles. The block step reads the lock voltage
+by interpolating five control voltages 0.15 V apart, which we suspect first.
+Over the ten cycles the transistor loop also settles with the reference 550 ps
+(tt), 400 ps (ff) and about 150 ps (ss, not yet settled) less ahead than the
+settling run, whose ring and divider are behavioural. A smaller lead shortens
+the pump pulse at one end of the e_cp range, where the plan wants it to stay
+inside the pump's linear region, so the whole transistor run (``make loop-full``) and the spur and jitter benches
+have to show where the transistor loop really settles.

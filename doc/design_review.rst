@@ -83,9 +83,8 @@ First review
      - The lock measure is run on the linear model at K_VCO of 150, 250 and
        400 MHz/V and at trimmed gains of 0.8, 1.0 and 1.2 (1.2 to 2.5 us,
        tests/test_linear_loop.py); the loop bench times a 0.3 us slice (it
-       projects 408 to 600 minutes for the whole run), uses the two-run form
-       and prints its CPU minutes (94 at tt, 84 at ss, 107 at ff, one
-       corner a run with the three side by side).
+       projects 428 to 648 minutes for the whole run), uses the two-run form
+       and prints its CPU minutes (98 at tt, 90 at ss, 116 at ff in CI).
    * - R10
      - The 6-bit requantizer sets a suppression floor near 26 dB.
      - stretch margin

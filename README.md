@@ -35,9 +35,9 @@ and corner that made it.
 | ring_fmin | at most 600 MHz | 468.9 (tt), 467.9 (ss), 495.4 (ff) MHz | bench ring, schematic |
 | ring_fmax | at least 800 MHz | 1030.5 (tt), 936.2 (ss), 1143.8 (ff) MHz | bench ring, schematic |
 | band_overlap | at least 5 % | 20.3 (tt), 14.8 (ss), 24.3 (ff) % at the worst pair | bench ring, schematic |
-| lock_typical | at most 4 us | 1.25 us | bench loop at tt, settling run (ring and divider behavioural, fitted at tt), schematic |
-| power | at most 48 mW | 6.29 mW (3.29 mW measured on the core in lock, 3 mW estimate for the logic from the plan's budget) | bench loop at tt, ten-cycle transistor run, schematic |
-| lock | at most 4 us, every corner | 1.25 (tt), 1.22 (ss), 1.34 (ff) us | bench loop, settling runs, schematic |
+| lock_typical | at most 4 us | 1.25 us | bench loop at tt in CI, settling run (ring and divider behavioural, fitted at tt), schematic |
+| power | at most 48 mW | 6.31 mW (3.31 mW measured on the core in lock, 3 mW estimate for the logic from the plan's budget) | bench loop at tt in CI, ten-cycle transistor run, schematic |
+| lock | at most 4 us, every corner | 1.25 (tt), 1.22 (ss), 1.34 (ff) us | bench loop in CI, settling runs, schematic |
 
 Every other row of the specification (bandwidth, peaking, jitter, suppression,
 LMS settling, spur, model agreement, monitor, logic and flow) waits for the
@@ -62,17 +62,21 @@ signoff/pending with its reason.
 | lock_us | 1.250 | 1.219 | 1.344 | bench loop, settling run |
 | phase error less e_cp T_VCO after lock, rms | 2.64 ps | 1.75 ps | 2.66 ps | bench loop, settling run (noiseless, not random jitter) |
 | divider count errors in the ten-cycle runs | 0 of 9, both runs | 0 of 9, both runs | 0 of 9, both runs | bench loop, transistor runs |
-| power_mw | 6.29 | 6.04 | 6.60 | bench loop, ten-cycle transistor run |
-| CPU minutes of the bench (wall minutes) | 94 (49) | 84 (46) | 107 (52) | bench loop, three corners side by side |
+| control move in the ten-cycle runs, reference 300 ps ahead and behind | +4.5 and +3.1 mV | +16.7 and +11.9 mV | +6.0 and +5.3 mV | bench loop, transistor runs |
+| power_mw | 6.31 | 6.06 | 6.63 | bench loop, ten-cycle transistor run |
+| CPU minutes of the bench (wall minutes) | 98 (52) | 90 (51) | 116 (58) | bench loop in CI, three corners side by side |
 
-These figures come from `signoff sim signoff/simsplit.toml loop --corner X`,
-one run a corner with the three corners side by side on this machine. Their
-ten-cycle transistor runs started about 1.6 ns off the intended phase, which
-the last change to the bench corrects (see doc/design_notes.rst), so the power
-and the check runs' control moves are still to be read from CI.
+These figures come from one whole CI run (.ci/run on a clean clone), in which
+signoff ran the ring, divider and loop benches side by side and ended SIGNOFF
+OPEN. The ten-cycle runs counted every cycle right at each corner, and the run
+with the reference ahead moved the control voltage up more than the run with it
+behind, as it should. Both runs rose, because neither starts at the transistor
+loop's own lock point. At the preset the transistor ring ran up to 0.7 % slow
+(ss), and the transistor loop settles with the reference up to 550 ps less
+ahead than the settling run does (tt). Both are open items in doc/design_notes.rst.
 
 The whole loop on transistors at 50 points a VCO cycle would take far longer
-than the plan's 25 minutes a corner (the 0.3 us slice projects 408 to 600
+than the plan's 25 minutes a corner (the 0.3 us slice projects 428 to 648
 minutes), so the bench uses the plan's two-run form. The settling run has the
 ring and divider behavioural and fitted to the ring's tuning at the corner and
 gives lock_us. Two runs of ten reference cycles on transistors alone, started
