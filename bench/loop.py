@@ -401,6 +401,25 @@ def read_trace(path: Path) -> dict:
     return {"y": np.array(y), "e_cp": np.array(e_cp), "known": np.array(known)}
 
 
+def comparison_line(edges, clock, form: str) -> int:
+    """The trace line whose e_cp belongs to the comparison at the divider edge edges[SETTLE_CYCLES].
+
+    The modulus written at a div_clk sets the cycle after the next, so the comparison's
+    quantization error is that of the line written at the div_clk that follows the divider
+    edge two before it. The transistor divider may put out a div_clk at start-up with no
+    divider edge before it, which takes a trace line of its own, so the lines are counted
+    from div_clk and not from the divider edges.
+    """
+    clock = np.asarray(clock)
+    clock = clock[clock > RESET[1] + 0.1e-9]
+    written = float(edges[SETTLE_CYCLES - 2])
+    line = int(np.searchsorted(clock, written))
+    if line >= len(clock) or clock[line] - written > 3 * T_VCO:
+        raise BenchError(f"the {form} slice shows no div_clk within 3 VCO periods after its divider edge "
+                         f"at {written * 1e9:.2f} ns")
+    return line
+
+
 def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     """Runs the start of a loop deck with the PFD held in reset and returns where the loop should close.
 
@@ -431,17 +450,7 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     delay = float(np.median(buffered[:2] - source[:2]))
     if not 0 < delay < 2e-9:
         raise BenchError(f"reference input buffer delay of {delay * 1e12:.0f} ps")
-    # The modulus written at a div_clk sets the cycle after the next, so the comparison's
-    # quantization error is that of the trace line written at the div_clk that follows the
-    # divider edge two before it. The transistor divider may put out a div_clk at start-up
-    # with no divider edge before it, which takes a trace line of its own.
-    clock = measure.edge_times(t, data[:, 15], threshold)
-    clock = clock[clock > RESET[1] + 0.1e-9]
-    written = float(edges[SETTLE_CYCLES - 2])
-    line = int(np.searchsorted(clock, written))
-    if line >= len(clock) or clock[line] - written > 3 * T_VCO:
-        raise BenchError(f"the {form} slice shows no div_clk within 3 VCO periods after its divider edge "
-                         f"at {written * 1e9:.2f} ns")
+    line = comparison_line(edges, measure.edge_times(t, data[:, 15], threshold), form)
     trace = read_trace(corner.workdir / folder / "logic_trace.txt")
     if line >= len(trace["known"]) or not trace["known"][line]:
         raise BenchError(f"the {form} slice's trace has no known line for the first comparison")

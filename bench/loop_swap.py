@@ -80,7 +80,8 @@ def main() -> int:
     compare = edges[loop.SETTLE_CYCLES]
     release = edges[loop.SETTLE_CYCLES - 1] + loop.T_VCO + loop.PFD_LAG
     preset = (vlock, vlock)
-    e_cp = loop.read_trace(slice_dir / "logic_trace.txt")["e_cp"][loop.SETTLE_CYCLES - 2]
+    line = loop.comparison_line(edges, measure.edge_times(data[:, 0], data[:, 15], 0.9), args.group)
+    e_cp = loop.read_trace(slice_dir / "logic_trace.txt")["e_cp"][line]
 
     run_dir = base / "loop"
     run_dir.mkdir(parents=True, exist_ok=True)

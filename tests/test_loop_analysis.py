@@ -114,3 +114,34 @@ def test_settling_core_replaces_three_blocks(tmp_path):
     assert "oscillator_divider" in text
     assert "ring_vco" not in text and "divider_chain" not in text and "output_buffer" not in text
     assert "charge_pump" in text and "dac" in text
+
+
+# the trace line of the first comparison
+
+NS = 1e-9
+
+
+def test_line_with_a_start_up_div_clk():
+    # transistor divider: a div_clk at 5.5 ns before any divider edge
+    edges = np.array([8.70, 39.93, 72.83]) * NS
+    clock = np.array([0.4, 5.48, 10.12, 41.36, 74.27]) * NS
+    assert loop.comparison_line(edges, clock, "transistor") == 1
+
+
+def test_line_without_a_start_up_div_clk():
+    edges = np.array([29.28, 52.11, 82.30]) * NS
+    clock = np.array([30.72, 53.55, 83.74]) * NS
+    assert loop.comparison_line(edges, clock, "settling") == 0
+
+
+def test_line_counts_no_div_clk_before_the_logic_leaves_reset():
+    edges = np.array([8.70, 39.93, 72.83]) * NS
+    clock = np.array([0.5, 1.0, 10.12, 41.36, 74.27]) * NS
+    assert loop.comparison_line(edges, clock, "transistor") == 0
+
+
+@pytest.mark.parametrize("clock", [[], [41.36, 74.27], [5.48, 18.0]])
+def test_line_needs_the_div_clk_after_the_edge(clock):
+    edges = np.array([8.70, 39.93, 72.83]) * NS
+    with pytest.raises(loop.BenchError):
+        loop.comparison_line(edges, np.array(clock) * NS, "transistor")
