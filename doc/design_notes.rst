@@ -219,12 +219,11 @@ parse.
 **Swapping blocks into the behavioural loop.** Each block group was swapped for
 its transistors alone in the behavioural loop at tt, in runs side by side
 (``bench/loop_swap.py GROUP``, 224 reference cycles, N.F = 21.9, schematic).
-All but the last row ran with an earlier start-up, in which the logic and the
+The first six rows ran with an earlier start-up, in which the logic and the
 PFD left reset together at 10 ns and the behavioural divider took its modulus
-at once with the code undelayed; the behavioural row ran with the final
-start-up. The divider group was started with the final start-up but stopped
-unfinished to free the machine for CI, so it has no row; the transistor divider
-is exercised in the loop bench's ten-cycle checks instead.
+at once with the code undelayed. The divider row and the behavioural row ran
+with the final start-up, the divider row with the comparison's trace line taken
+from div_clk as in the loop bench.
 
 .. list-table::
    :header-rows: 1
@@ -256,6 +255,10 @@ is exercised in the loop bench's ten-cycle checks instead.
    * - ring_vco, output_buffer (band 2 at 0.923 V)
      - 1.781
      - 5.10
+     - 0 of 224
+   * - div23_cell, retimer (final start-up, 0.97 ns start)
+     - 1.562
+     - 3.23
      - 0 of 224
    * - none (behavioural loop, final start-up, 2.1 ns start)
      - 2.219
