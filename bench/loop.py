@@ -51,6 +51,11 @@ class BenchError(RuntimeError):
     pass
 
 
+def fallback_error(folder: str, name: str) -> BenchError:
+    return BenchError(f"ngspice on {folder}/{name} reached its operating point only through the "
+                      "transient fallback, which drops the filter and integrator presets")
+
+
 class Corner:
     def __init__(self):
         missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(k)]
@@ -88,8 +93,7 @@ class Corner:
                 if name == "loop" and TRANSIENT_FALLBACK in log_path.read_text(errors="replace"):
                     process.kill()
                     os.wait4(process.pid, 0)
-                    raise BenchError(f"ngspice on {folder}/{name} reached its operating point only through "
-                                     "the transient fallback, which drops the filter and integrator presets")
+                    raise fallback_error(folder, name)
                 time.sleep(2)
         process.returncode = os.waitstatus_to_exitcode(status)
         self.cpu_by_run[f"{folder}/{name}"] = usage.ru_utime + usage.ru_stime
@@ -104,9 +108,9 @@ class Corner:
         if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", rest):
             tail = "\n".join(result.stdout.splitlines()[-30:])
             raise BenchError(f"ngspice failed on {folder}/{name} (exit {result.returncode}):\n{tail}")
+        # a run that ends between two looks at its log
         if name == "loop" and TRANSIENT_FALLBACK in result.stdout:
-            raise BenchError(f"ngspice on {folder}/{name} reached its operating point only through the "
-                             "transient fallback, which drops the filter and integrator presets")
+            raise fallback_error(folder, name)
         return result.stdout
 
     def preamble(self, title: str) -> str:

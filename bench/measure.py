@@ -213,10 +213,7 @@ def cosim_skews(log: str) -> tuple[list[float], str]:
             match = _REVERSAL.match(line)
             if not match:
                 raise ValueError(f"unparsed co-simulation line: {line!r}")
-            ahead, behind = float(match.group(1)), float(match.group(2))
-            if not (np.isfinite(ahead) and np.isfinite(behind)):
-                raise ValueError(f"non-finite time in {line!r}")
-            skews.append(ahead - behind)
+            skews.append(float(match.group(1)) - float(match.group(2)))
             index += 1
             continue
         if line.rstrip().endswith(_BEHIND):
@@ -232,6 +229,8 @@ def cosim_skews(log: str) -> tuple[list[float], str]:
             continue
         kept.append(line)
         index += 1
+    if not all(np.isfinite(skews)):
+        raise ValueError("a co-simulation report has a time that is not a number")
     if any(skew < 0 for skew in skews):
         raise ValueError("a co-simulation report has the logic behind ngspice")
     return skews, "\n".join(kept)

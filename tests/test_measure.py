@@ -357,6 +357,7 @@ def test_other_errors_stay_in_the_log():
     "Error: time reversal (nan->1.0e-09) in Icarus Shim VPI!",
     "Message: XSPICE time is behind vtime:\nXSPICE 1e-9\n",
     "Message: XSPICE time is behind vtime:\nXSPICE 1e-9\nCosim  garbled\n",
+    "Message: XSPICE time is behind vtime:\nXSPICE 1e-9\nCosim  nan\n",
     "Message: XSPICE time is behind vtime:\nXSPICE 2e-9\nCosim  1e-9\n",
 ])
 def test_skews_reject_garbled_reports(log):
