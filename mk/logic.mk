@@ -4,7 +4,22 @@ LOGIC_RTL := rtl/loop_logic.sv
 LOGIC_BUILD := build/logic
 IVERILOG_FLAGS := -g2012
 
-.PHONY: cosim mash-check
+.PHONY: cosim mash-check logic-top logic-synth logic-directed
+
+# Top-level sources, package first
+LOGIC_TOP_RTL := rtl/simsplit_logic_pkg.sv $(filter-out rtl/simsplit_logic_pkg.sv,$(wildcard rtl/*.sv))
+
+logic-top: $(LOGIC_BUILD)/simsplit_logic.vvp
+
+$(LOGIC_BUILD)/simsplit_logic.vvp: $(LOGIC_TOP_RTL)
+	mkdir -p $(LOGIC_BUILD)
+	iverilog $(IVERILOG_FLAGS) -s simsplit_logic -o $@ $^
+
+# Generic synthesis; the cell count is printed at the end of the log.
+logic-synth: $(LOGIC_TOP_RTL)
+	mkdir -p $(LOGIC_BUILD)
+	yosys -q -l $(LOGIC_BUILD)/synth.log -p "read_slang $^; synth -top simsplit_logic; stat"
+	grep -E '^ +[0-9]+ +cells$$' $(LOGIC_BUILD)/synth.log | tail -n 1
 
 cosim: $(LOGIC_BUILD)/logic_cosim.vvp
 
