@@ -41,7 +41,8 @@ module loop_logic #(
     output logic [4:0]  trim,
     output logic        tie,
     output logic        hold,
-    output logic        lms_reset
+    output logic        lms_reset,
+    output logic signed [20:0] e_cp
 );
 
     localparam int FRACTION_BITS = 20;
@@ -73,7 +74,6 @@ module loop_logic #(
     logic        carry1, carry2;
     logic [19:0] acc1_next, acc2_next;
     logic signed [2:0]  y;
-    logic signed [20:0] e_cp;
     logic signed [25:0] target;
     logic signed [26:0] total, dithered, remainder;
     logic signed [6:0]  code_raw;

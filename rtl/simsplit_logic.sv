@@ -6,7 +6,9 @@
 
 `timescale 1ps / 1ps
 
-module simsplit_logic (
+module simsplit_logic
+    import simsplit_logic_pkg::*;
+(
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        div_clk,
@@ -40,24 +42,119 @@ module simsplit_logic (
     output logic        locked
 );
 
-    // Stub: every output at its reset value until the sequencer lands.
-    assign prdata     = '0;
-    assign pready     = 1'b1;
-    assign pslverr    = 1'b0;
-    assign bias_en    = 1'b0;
-    assign ring_en    = 1'b0;
-    assign pfd_rst_n  = 1'b0;
-    assign p          = '0;
-    assign neg        = 1'b0;
-    assign mag        = '0;
-    assign sel        = 1'b0;
-    assign band       = '0;
-    assign trim       = '0;
-    assign tie        = 1'b1;
-    assign hold       = 1'b1;
-    assign lms_reset  = 1'b1;
-    assign preset_en  = 1'b0;
-    assign preset_sel = '0;
-    assign locked     = 1'b0;
+    // The spice divider chain loads a modulus one cycle after the RTL's default
+    // assumes, so the code is held back one div_clk cycle to stay aligned.
+    localparam int CODE_DELAY = 1;
+
+    localparam int CONFIG_WIDTH = 58;
+    localparam logic [CONFIG_WIDTH-1:0] CONFIG_RESET = {1'b0, SEED_RESET, N_INT_RESET, N_FRAC_RESET};
+
+    logic [4:0]  control;
+    logic [4:0]  n_int;
+    logic [19:0] n_frac;
+    logic [2:0]  band_override_value;
+    logic [4:0]  trim_override_value;
+    logic [31:0] seed;
+    logic        freq_written;
+
+    state_t      state;
+    logic        cancel_active, monitor_restart, monitor_flag;
+    logic        loss_of_lock_set, search_timeout_set, cal_out_of_range;
+    logic [9:0]  gain_difference;
+    logic [10:0] monitor_count;
+    logic [11:0] divider_count;
+    logic        cal_high_synchronized, cal_low_synchronized;
+    logic        near_integer_divider, near_integer;
+
+    logic [CONFIG_WIDTH-1:0] config_delivered;
+    logic        config_settled, config_captured;
+    logic        loop_run, loop_rst_n;
+    logic        loop_cancel_enable;
+    logic [31:0] loop_seed;
+    logic [4:0]  loop_n_int;
+    logic [19:0] loop_n_frac;
+    logic signed [20:0] e_cp;
+
+    // Registers
+    apb_registers registers (
+        .ref_clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+        .control, .n_int, .n_frac, .band_override_value, .trim_override_value, .seed, .freq_written,
+        .state, .locked, .loss_of_lock_set, .cal_out_of_range, .search_timeout_set, .near_integer,
+        .band, .trim, .monitor_count, .gain_difference
+    );
+
+    // Asynchronous inputs
+    synchronizer #(.WIDTH(2)) cal_sync (
+        .clk(ref_clk), .rst_n, .d({cal_high, cal_low}), .q({cal_high_synchronized, cal_low_synchronized})
+    );
+
+    synchronizer near_integer_sync (
+        .clk(ref_clk), .rst_n, .d(near_integer_divider), .q(near_integer)
+    );
+
+    // Divider edges on ref_clk
+    divider_edge_counter #(.WIDTH(12)) edge_counter (
+        .div_clk, .ref_clk, .rst_n, .count(divider_count)
+    );
+
+    frequency_monitor monitor (
+        .ref_clk, .rst_n, .restart(monitor_restart), .divider_count,
+        .flag(monitor_flag), .last_count(monitor_count)
+    );
+
+    // Sequencer
+    sequencer control_sequencer (
+        .ref_clk, .rst_n,
+        .enable(control[CTRL_ENABLE]), .cancel_enable(control[CTRL_CANCEL_ENABLE]),
+        .lms_enable(control[CTRL_LMS_ENABLE]), .band_override(control[CTRL_BAND_OVERRIDE]),
+        .trim_override(control[CTRL_TRIM_OVERRIDE]), .band_override_value, .trim_override_value,
+        .integer_mode(n_frac == 20'd0), .freq_written,
+        .divider_count, .near_integer, .cal_high(cal_high_synchronized), .cal_low(cal_low_synchronized),
+        .monitor_flag,
+        .state, .bias_en, .ring_en, .pfd_rst_n, .tie, .hold, .lms_reset, .preset_en, .preset_sel,
+        .band, .trim, .cancel_active, .locked, .monitor_restart, .loss_of_lock_set,
+        .search_timeout_set, .cal_out_of_range, .gain_difference
+    );
+
+    // Configuration to div_clk
+    config_crossing #(.WIDTH(CONFIG_WIDTH), .RESET_VALUE(CONFIG_RESET)) loop_config (
+        .ref_clk, .div_clk, .rst_n,
+        .wanted({cancel_active, seed, n_int, n_frac}),
+        .settled(config_settled), .delivered(config_delivered), .captured(config_captured)
+    );
+
+    assign {loop_cancel_enable, loop_seed, loop_n_int, loop_n_frac} = config_delivered;
+
+    // Loop release
+    // The loop logic leaves reset only once the sequencer has left reset and the
+    // configuration in flight has landed, so it takes the programmed seed.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            loop_run <= 1'b0;
+        else if (state == STATE_RESET)
+            loop_run <= 1'b0;
+        else if (config_settled)
+            loop_run <= 1'b1;
+    end
+
+    reset_synchronizer loop_reset (
+        .clk(div_clk), .arst_n(rst_n && loop_run), .rst_n(loop_rst_n)
+    );
+
+    // Divider-rate datapath
+    // The static controls of loop_logic are left unused here, because the
+    // sequencer drives band, trim, tie, hold and lms_reset on ref_clk, which runs
+    // while the ring and so div_clk are still off.
+    loop_logic #(.CODE_DELAY(CODE_DELAY)) datapath (
+        .div_clk, .rst_n(loop_rst_n),
+        .n_int(loop_n_int), .n_frac(loop_n_frac), .seed(loop_seed),
+        .band_config(3'd0), .trim_config(5'd0), .tie_config(1'b1), .hold_config(1'b1),
+        .lms_reset_config(1'b0), .cancel_enable(loop_cancel_enable),
+        .p, .neg, .mag, .sel, .band(), .trim(), .tie(), .hold(), .lms_reset(), .e_cp
+    );
+
+    near_integer_detector near_integer_detect (
+        .div_clk, .rst_n(loop_rst_n), .restart(config_captured), .e_cp, .near_integer(near_integer_divider)
+    );
 
 endmodule

@@ -1,0 +1,46 @@
+// Flags a near-integer channel on div_clk. It sums abs(e_cp) over blocks of
+// 1024 divider cycles and sets near_integer for the next block when the mean
+// was below 1/16 of a VCO period (e_cp is in 2^-20 VCO periods). The flag is a
+// level that changes at most once a block, so the reference side takes it
+// through a plain two-flop synchronizer.
+
+`timescale 1ps / 1ps
+
+module near_integer_detector (
+    input  logic               div_clk,
+    input  logic               rst_n,
+    input  logic               restart,
+    input  logic signed [20:0] e_cp,
+    output logic               near_integer
+);
+
+    localparam int BLOCK_BITS = 10;
+    localparam logic [30:0] THRESHOLD = 31'd1 << (BLOCK_BITS + 16);
+
+    logic [BLOCK_BITS-1:0] cycle;
+    logic [30:0] sum, sum_next;
+    logic [20:0] magnitude;
+
+    assign magnitude = e_cp[20] ? 21'(-e_cp) : 21'(e_cp);
+    assign sum_next = sum + 31'(magnitude);
+
+    always_ff @(posedge div_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cycle        <= '0;
+            sum          <= '0;
+            near_integer <= 1'b0;
+        end else if (restart) begin
+            cycle <= '0;
+            sum   <= '0;
+        end else begin
+            cycle <= cycle + 1'b1;
+            if (cycle == '1) begin
+                near_integer <= (sum_next < THRESHOLD);
+                sum          <= '0;
+            end else begin
+                sum <= sum_next;
+            end
+        end
+    end
+
+endmodule
