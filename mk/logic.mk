@@ -15,6 +15,15 @@ $(LOGIC_BUILD)/simsplit_logic.vvp: $(LOGIC_TOP_RTL)
 	mkdir -p $(LOGIC_BUILD)
 	iverilog $(IVERILOG_FLAGS) -s simsplit_logic -o $@ $^
 
+# Directed run of the sequencer around a rough oscillator model
+$(LOGIC_BUILD)/logic_directed.vvp: $(LOGIC_TOP_RTL) bench/logic_directed_tb.sv
+	mkdir -p $(LOGIC_BUILD)
+	iverilog $(IVERILOG_FLAGS) -s logic_directed_tb -o $@ $^
+
+logic-directed: $(LOGIC_BUILD)/logic_directed.vvp
+	vvp -n $< | tee $(LOGIC_BUILD)/logic_directed.log
+	grep -q '^logic_directed_tb: 0 failures$$' $(LOGIC_BUILD)/logic_directed.log
+
 # Generic synthesis; the cell count is printed at the end of the log.
 logic-synth: $(LOGIC_TOP_RTL)
 	mkdir -p $(LOGIC_BUILD)

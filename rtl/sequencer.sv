@@ -217,6 +217,63 @@ module sequencer
             locked          <= 1'b0;
         end else begin
             reference_count <= reference_count + 1'b1;
+            timer <= timer + 1'b1;
+            case (state)
+                STATE_SEARCH:
+                    if (!counting && timer == 11'(SEARCH_SETTLE - 1)) begin
+                        counting     <= 1'b1;
+                        timer        <= '0;
+                        window_start <= divider_count;
+                    end else if (search_window_end) begin
+                        counting <= 1'b0;
+                        timer    <= '0;
+                        step     <= step + 1'b1;
+                        case (step)
+                            3'd0, 3'd1: begin
+                                // Keep the trial bit when the band is slow, then try the next bit.
+                                if (slow)
+                                    band_trial <= band_trial | (3'b010 >> step);
+                                else
+                                    band_trial <= (band_trial & ~(3'b100 >> step)) | (3'b010 >> step);
+                            end
+                            3'd2: begin
+                                trial_count <= window_count;
+                                last_trial  <= band_trial;
+                                if (slow && band_trial == 3'd7)
+                                    band_found <= 3'd7;
+                                else if (slow)
+                                    band_trial <= band_trial + 1'b1;
+                                else
+                                    band_trial <= band_trial - 1'b1;
+                            end
+                            default:
+                                band_found <= (distance_neighbour < distance_trial) ? band_trial : last_trial;
+                        endcase
+                    end
+                STATE_GAIN:
+                    if (!step[0] && timer == 11'(GAIN_SETTLE - 1) && step != GAIN_RETURN) begin
+                        step         <= step + 1'b1;
+                        timer        <= '0;
+                        window_start <= divider_count;
+                    end else if (step[0] && timer == 11'(GAIN_WINDOW - 1)) begin
+                        step  <= step + 1'b1;
+                        timer <= '0;
+                        if (step == GAIN_COUNT_HIGH) begin
+                            count_high <= window_count;
+                        end else begin
+                            gain_difference <= gain_saturated;
+                            trim_found      <= trim_from_difference(gain_saturated);
+                        end
+                    end
+                STATE_ACQUIRE:
+                    if (lock_window_end) begin
+                        window_start  <= divider_count;
+                        good_previous <= window_good;
+                    end
+                default: ;
+            endcase
+
+            // Entering a state, or restarting one, overrides the step updates above.
             if (entering) begin
                 state         <= state_next;
                 timer         <= '0;
@@ -228,62 +285,6 @@ module sequencer
                 locked        <= lock_now || (locked && (state_next == STATE_TRACK));
                 if (lock_now)
                     drift_reference <= divider_count - reference_count;
-            end else begin
-                timer <= timer + 1'b1;
-                case (state)
-                    STATE_SEARCH:
-                        if (!counting && timer == 11'(SEARCH_SETTLE - 1)) begin
-                            counting     <= 1'b1;
-                            timer        <= '0;
-                            window_start <= divider_count;
-                        end else if (search_window_end) begin
-                            counting <= 1'b0;
-                            timer    <= '0;
-                            step     <= step + 1'b1;
-                            case (step)
-                                3'd0, 3'd1: begin
-                                    // Keep the trial bit when the band is slow, then try the next bit.
-                                    if (slow)
-                                        band_trial <= band_trial | (3'b010 >> step);
-                                    else
-                                        band_trial <= (band_trial & ~(3'b100 >> step)) | (3'b010 >> step);
-                                end
-                                3'd2: begin
-                                    trial_count <= window_count;
-                                    last_trial  <= band_trial;
-                                    if (slow && band_trial == 3'd7)
-                                        band_found <= 3'd7;
-                                    else if (slow)
-                                        band_trial <= band_trial + 1'b1;
-                                    else
-                                        band_trial <= band_trial - 1'b1;
-                                end
-                                default:
-                                    band_found <= (distance_neighbour < distance_trial) ? band_trial : last_trial;
-                            endcase
-                        end
-                    STATE_GAIN:
-                        if (!step[0] && timer == 11'(GAIN_SETTLE - 1) && step != GAIN_RETURN) begin
-                            step         <= step + 1'b1;
-                            timer        <= '0;
-                            window_start <= divider_count;
-                        end else if (step[0] && timer == 11'(GAIN_WINDOW - 1)) begin
-                            step  <= step + 1'b1;
-                            timer <= '0;
-                            if (step == GAIN_COUNT_HIGH) begin
-                                count_high <= window_count;
-                            end else begin
-                                gain_difference <= gain_saturated;
-                                trim_found      <= trim_from_difference(gain_saturated);
-                            end
-                        end
-                    STATE_ACQUIRE:
-                        if (lock_window_end) begin
-                            window_start  <= divider_count;
-                            good_previous <= window_good;
-                        end
-                    default: ;
-                endcase
             end
         end
     end
