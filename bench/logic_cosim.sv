@@ -28,7 +28,7 @@ module logic_cosim (
     loop_logic #(.CODE_DELAY(1)) dut (
         .div_clk, .rst_n, .n_int, .n_frac, .seed, .band_config, .trim_config,
         .tie_config, .hold_config, .lms_reset_config, .cancel_enable,
-        .p, .neg, .mag, .sel, .band, .trim, .tie, .hold, .lms_reset
+        .p, .neg, .mag, .sel, .band, .trim, .tie, .hold, .lms_reset, .e_cp()
     );
 
     // Configuration

@@ -129,6 +129,17 @@ module logic_directed_tb;
         check("reset state holds everything off",
               !bias_en && !ring_en && !pfd_rst_n && tie && hold && lms_reset && !preset_en && !locked);
 
+        // Trim rule over every difference
+        held = 0;
+        for (int difference = 0; difference < 4096; difference++) begin
+            int expected;
+            expected = (difference == 0) ? 31 : (32 * GAIN_COUNT_NOMINAL + difference) / (2 * difference);
+            expected = (expected > 31) ? 31 : (expected < 1) ? 1 : expected;
+            if (dut.control_sequencer.trim_from_difference(12'(difference)) != 5'(expected))
+                held++;
+        end
+        check($sformatf("trim rule at every difference (%0d wrong)", held), held == 0);
+
         // Registers
         apb_read(ADDR_FREQ, data);
         check("FREQ resets to 21.9", data == {7'd0, 5'd21, 20'd943718});

@@ -21,7 +21,7 @@ module logic_mash_check_tb;
         .div_clk, .rst_n, .n_int, .n_frac, .seed,
         .band_config(3'd5), .trim_config(5'd16), .tie_config(1'b0), .hold_config(1'b0),
         .lms_reset_config(1'b0), .cancel_enable(1'b1),
-        .p, .neg, .mag, .sel, .band, .trim, .tie, .hold, .lms_reset
+        .p, .neg, .mag, .sel, .band, .trim, .tie, .hold, .lms_reset, .e_cp()
     );
 
     always #HALF_PERIOD_PS div_clk = ~div_clk;

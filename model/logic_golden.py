@@ -135,3 +135,55 @@ def as_trace(model: LogicRun) -> np.ndarray:
     """The model's run in the trace's column order."""
     cycles = np.arange(len(model.y))
     return np.column_stack([cycles, model.y, model.e_cp, model.code, model.sel, model.p])
+
+
+# Sequencer arithmetic, as rtl/sequencer.sv does it
+GAIN_COUNT_NOMINAL = 110
+TRIM_MIN, TRIM_MAX = 1, 31
+SEARCH_TARGET = 128
+
+
+def _count(value, name: str) -> int:
+    """An integer count; anything else is refused rather than rounded."""
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise TypeError(f"{name} must be an integer count, got {value!r}")
+    return int(value)
+
+
+def gain_trim(difference) -> int:
+    """Pump trim from the gain count difference: round(16 GAIN_COUNT_NOMINAL / difference), clamped.
+
+    Halves round up, as the RTL's comparison does (Python's round() would take
+    2.5 to 2 at a difference of 704). A difference of zero or less means a dead
+    or reversed gain, and the RTL gives it the largest trim.
+    """
+    difference = _count(difference, "difference")
+    if difference <= 0:
+        return TRIM_MAX
+    trim = (32 * GAIN_COUNT_NOMINAL + difference) // (2 * difference)
+    return min(max(trim, TRIM_MIN), TRIM_MAX)
+
+
+def search_band(count_at) -> int:
+    """The band the search keeps, given count_at(band), the divider edges in 128 reference cycles.
+
+    A binary search from band 4 keeps a bit while its band counts 128 or fewer
+    (too slow), then the neighbour past the last trial is counted and the band
+    nearer 128 kept, the trial on a tie.
+    """
+    trial = 4
+    for bit in (2, 1):
+        if _count(count_at(trial), "count") > SEARCH_TARGET:
+            trial &= ~(1 << bit)
+        trial |= 1 << (bit - 1)
+    trial_count = _count(count_at(trial), "count")
+    if trial_count <= SEARCH_TARGET:
+        if trial == 7:
+            return 7
+        neighbour = trial + 1
+    else:
+        neighbour = trial - 1
+    neighbour_count = _count(count_at(neighbour), "count")
+    if abs(neighbour_count - SEARCH_TARGET) < abs(trial_count - SEARCH_TARGET):
+        return neighbour
+    return trial

@@ -75,11 +75,11 @@ module sequencer
     // trim = round(16 GAIN_COUNT_NOMINAL / d), halves rounded up, clamped to 1..31.
     // That is the largest t with (2t - 1) d <= 32 GAIN_COUNT_NOMINAL, so we
     // compare d with one constant per code instead of dividing.
-    function automatic logic [4:0] trim_from_difference(input logic [9:0] difference);
+    function automatic logic [4:0] trim_from_difference(input logic [11:0] difference);
         logic [4:0] result;
         result = 5'd1;
         for (int t = 2; t <= 31; t++)
-            if (12'(difference) <= 12'((32 * GAIN_COUNT_NOMINAL) / (2 * t - 1)))
+            if (difference <= 12'((32 * GAIN_COUNT_NOMINAL) / (2 * t - 1)))
                 result = 5'(t);
         return result;
     endfunction
@@ -106,6 +106,7 @@ module sequencer
     logic search_window_end, search_done;
     logic cal_any, lms_free, trip_now;
     logic signed [12:0] gain_signed;
+    logic [11:0] gain_positive;
     logic [9:0]  gain_saturated;
     logic [11:0] distance_trial, distance_neighbour;
     state_t search_entry, gain_entry;
@@ -128,7 +129,8 @@ module sequencer
 
     // Gain difference
     assign gain_signed = $signed({1'b0, count_high}) - $signed({1'b0, window_count});
-    assign gain_saturated = (gain_signed <= 0) ? 10'd0 : (gain_signed > 13'sd1023) ? 10'd1023 : 10'(gain_signed);
+    assign gain_positive = (gain_signed <= 0) ? 12'd0 : 12'(gain_signed);
+    assign gain_saturated = (gain_positive > 12'd1023) ? 10'd1023 : 10'(gain_positive);
 
     // LMS freedom and range trips
     assign cal_any = cal_high || cal_low;
@@ -262,7 +264,7 @@ module sequencer
                             count_high <= window_count;
                         end else begin
                             gain_difference <= gain_saturated;
-                            trim_found      <= trim_from_difference(gain_saturated);
+                            trim_found      <= trim_from_difference(gain_positive);
                         end
                     end
                 STATE_ACQUIRE:

@@ -121,3 +121,73 @@ def test_garbled_trace_fails(tmp_path, text):
 def test_missing_trace_fails(tmp_path):
     with pytest.raises(OSError):
         golden.read_trace(tmp_path / "absent.txt")
+
+
+# Pump trim
+@pytest.mark.parametrize("difference, trim", [
+    (110, 16), (109, 16), (220, 8), (55, 31), (64, 28), (320, 6), (704, 3),
+    (3000, 1), (1, 31), (0, 31), (-5, 31),
+])
+def test_gain_trim_known_values(difference, trim):
+    assert golden.gain_trim(difference) == trim
+
+
+def test_gain_trim_is_not_python_round_at_a_half():
+    assert golden.gain_trim(704) == 3 and round(1760 / 704) == 2
+
+
+def test_gain_trim_falls_as_the_difference_grows():
+    trims = [golden.gain_trim(d) for d in range(1, 1024)]
+    assert all(a >= b for a, b in zip(trims, trims[1:]))
+    assert golden.gain_trim(110) == 2 * golden.gain_trim(220)
+
+
+@pytest.mark.parametrize("garbled", [None, "110", 110.0, True])
+def test_gain_trim_refuses_a_garbled_difference(garbled):
+    with pytest.raises(TypeError):
+        golden.gain_trim(garbled)
+
+
+# Band search
+def bands_counting(base_mhz, step_mhz=40.0, channel_mhz=700.8):
+    """Counts in 128 reference cycles of a ring whose bands sit step_mhz apart."""
+    def count_at(band):
+        return int(128 * (base_mhz + step_mhz * band) / channel_mhz)
+    return count_at
+
+
+def test_search_keeps_the_nearer_band_above():
+    # bands at 690 and 730 MHz: 700.8 is nearer the lower one
+    assert golden.search_band(bands_counting(570.0)) == 3
+
+
+def test_search_keeps_the_nearer_band_below():
+    # bands at 675 and 715 MHz: 700.8 is nearer the upper one
+    assert golden.search_band(bands_counting(555.0)) == 4
+
+
+def test_search_counts_four_times_and_stops_at_the_top():
+    asked = []
+
+    def count_at(band):
+        asked.append(band)
+        return 100
+
+    assert golden.search_band(count_at) == 7
+    assert asked == [4, 6, 7]
+
+
+def test_search_goes_to_band_zero_when_every_band_is_fast():
+    asked = []
+
+    def count_at(band):
+        asked.append(band)
+        return 200 + 10 * band
+
+    assert golden.search_band(count_at) == 0
+    assert asked == [4, 2, 1, 0]
+
+
+def test_search_refuses_a_missing_count():
+    with pytest.raises(TypeError):
+        golden.search_band(lambda band: None)
