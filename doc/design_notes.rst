@@ -321,3 +321,24 @@ settling run, whose ring and divider are behavioural. A smaller lead shortens
 the pump pulse at one end of the e_cp range, where the plan wants it to stay
 inside the pump's linear region, so the whole transistor run (``make loop-full``) and the spur and jitter benches
 have to show where the transistor loop really settles.
+
+Sequencer and registers
+-----------------------
+
+**The band search kept band 0.** The search's last count decided the band in
+the same clock edge that moved the sequencer on to gain, and the state entry
+branch of the register block took priority over the step updates, so the
+decision was dropped. The directed Icarus run (``make logic-directed``) read
+band 0 in MEASURE where band 3 was expected. The step updates now come first
+and the state entry only overrides timers and windows.
+
+**The trim was 2 where the rule gives 1.** We first took the trim from the
+gain count difference after saturating it to the 10 bits of MEASURE, so a
+difference above 1023 gave round(1760 / 1023) = 2. The trim is now computed
+from the unsaturated 12-bit difference, and the directed run compares it with
+the rule at all 4096 differences. Only MEASURE saturates.
+
+**The long MASH run stopped building.** Adding e_cp as an output of
+loop_logic, for the near-integer detector, made Verilator reject the MASH check
+bench for a missing pin. Both benches that instantiate loop_logic now leave
+e_cp explicitly open.
