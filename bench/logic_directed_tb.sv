@@ -168,6 +168,8 @@ module logic_directed_tb;
         check("bias: bias and ring on, preset at vmid, tied, integrator reset",
               bias_en && ring_en && preset_en && preset_sel == PRESET_MID && tie && lms_reset && !pfd_rst_n);
         wait_state(STATE_SEARCH, 140);
+        check("loop logic released with the programmed seed",
+              dut.loop_rst_n && dut.datapath.seeded && dut.loop_seed == 32'h1234_5678);
         wait_state(STATE_GAIN, 600);
         cycles(2);
         check("search keeps band 3 for 700.8 MHz", band == 3'd3);
@@ -259,6 +261,30 @@ module logic_directed_tb;
         apb_read(ADDR_STATUS, data);
         check("21.9 is not near integer", !data[STATUS_NEAR_INTEGER]);
         check("21.9: LMS free", !hold && !tie);
+
+        // Acquisition that cannot lock
+        lock_error = 0.05;
+        apb_write(ADDR_FREQ, {7'd0, 5'd21, 20'd943718}, error);
+        wait_state(STATE_ACQUIRE, 5000);
+        held = 0;
+        while (dut.state == STATE_ACQUIRE && held < 2000) begin
+            @(posedge ref_clk);
+            held++;
+        end
+        apb_read(ADDR_STATUS, data);
+        check($sformatf("acquire times out after 1024 cycles (took %0d)", held),
+              held == 1024 && data[STATUS_SEARCH_TIMEOUT] && !locked);
+        lock_error = 0.0;
+        wait_state(STATE_TRACK, 5000);
+
+        // Overrides skip search and gain
+        apb_write(ADDR_OVERRIDE, {24'd0, 5'd9, 3'd6}, error);
+        apb_write(ADDR_CTRL, 32'h1F, error);
+        apb_write(ADDR_FREQ, {7'd0, 5'd21, 20'd943718}, error);
+        cycles(3);
+        check("overrides go straight to acquire", dut.state == STATE_ACQUIRE);
+        check("override band and trim driven", band == 3'd6 && trim == 5'd9);
+        wait_state(STATE_TRACK, 700);
 
         // Disable
         apb_write(ADDR_CTRL, 32'h0, error);
