@@ -11,8 +11,9 @@ module config_crossing #(
     parameter logic [WIDTH-1:0] RESET_VALUE = '0
 ) (
     input  logic             ref_clk,
+    input  logic             ref_rst_n,
     input  logic             div_clk,
-    input  logic             rst_n,
+    input  logic             div_rst_n,
     input  logic [WIDTH-1:0] wanted,
     output logic             settled,
     output logic [WIDTH-1:0] delivered,
@@ -26,8 +27,8 @@ module config_crossing #(
     // Reference side
     assign settled = (acknowledge_synchronized == request) && (sent == wanted);
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             sent    <= RESET_VALUE;
             request <= 1'b0;
         end else if (acknowledge_synchronized == request && sent != wanted) begin
@@ -37,18 +38,18 @@ module config_crossing #(
     end
 
     synchronizer acknowledge_sync (
-        .clk(ref_clk), .rst_n, .d(request_seen), .q(acknowledge_synchronized)
+        .clk(ref_clk), .rst_n(ref_rst_n), .d(request_seen), .q(acknowledge_synchronized)
     );
 
     // Divider side
     synchronizer request_sync (
-        .clk(div_clk), .rst_n, .d(request), .q(request_synchronized)
+        .clk(div_clk), .rst_n(div_rst_n), .d(request), .q(request_synchronized)
     );
 
     assign captured = (request_synchronized != request_seen);
 
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
             delivered    <= RESET_VALUE;
             request_seen <= 1'b0;
         end else if (captured) begin

@@ -10,16 +10,17 @@ module divider_edge_counter #(
     parameter int WIDTH = 12
 ) (
     input  logic             div_clk,
+    input  logic             div_rst_n,
     input  logic             ref_clk,
-    input  logic             rst_n,
+    input  logic             ref_rst_n,
     output logic [WIDTH-1:0] count
 );
 
     logic [WIDTH-1:0] binary, gray, gray_synchronized;
 
     // Divider side
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
             binary <= '0;
             gray   <= '0;
         end else begin
@@ -30,11 +31,11 @@ module divider_edge_counter #(
 
     // Reference side
     synchronizer #(.WIDTH(WIDTH)) gray_sync (
-        .clk(ref_clk), .rst_n, .d(gray), .q(gray_synchronized)
+        .clk(ref_clk), .rst_n(ref_rst_n), .d(gray), .q(gray_synchronized)
     );
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
             count <= '0;
         else
             for (int i = 0; i < WIDTH; i++)

@@ -75,9 +75,18 @@ module simsplit_logic
     logic [19:0] loop_n_frac;
     logic signed [20:0] e_cp;
 
+    // Resets
+    // Each clock domain leaves reset on its own clock. The divider domain is
+    // released from the reference one, so its flops are reset even while
+    // div_clk has not yet run.
+    logic ref_rst_n, div_rst_n;
+
+    reset_synchronizer reference_reset (.clk(ref_clk), .arst_n(rst_n), .rst_n(ref_rst_n));
+    reset_synchronizer divider_reset (.clk(div_clk), .arst_n(ref_rst_n), .rst_n(div_rst_n));
+
     // Registers
     apb_registers registers (
-        .ref_clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+        .ref_clk, .rst_n(ref_rst_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
         .control, .n_int, .n_frac, .band_override_value, .trim_override_value, .seed, .freq_written,
         .state, .locked, .loss_of_lock_set, .cal_out_of_range, .search_timeout_set, .near_integer,
         .band, .trim, .monitor_count, .gain_difference
@@ -85,26 +94,26 @@ module simsplit_logic
 
     // Asynchronous inputs
     synchronizer #(.WIDTH(2)) cal_sync (
-        .clk(ref_clk), .rst_n, .d({cal_high, cal_low}), .q({cal_high_synchronized, cal_low_synchronized})
+        .clk(ref_clk), .rst_n(ref_rst_n), .d({cal_high, cal_low}), .q({cal_high_synchronized, cal_low_synchronized})
     );
 
     synchronizer near_integer_sync (
-        .clk(ref_clk), .rst_n, .d(near_integer_divider), .q(near_integer)
+        .clk(ref_clk), .rst_n(ref_rst_n), .d(near_integer_divider), .q(near_integer)
     );
 
     // Divider edges on ref_clk
     divider_edge_counter #(.WIDTH(12)) edge_counter (
-        .div_clk, .ref_clk, .rst_n, .count(divider_count)
+        .div_clk, .div_rst_n, .ref_clk, .ref_rst_n, .count(divider_count)
     );
 
     frequency_monitor monitor (
-        .ref_clk, .rst_n, .restart(monitor_restart), .divider_count,
+        .ref_clk, .rst_n(ref_rst_n), .restart(monitor_restart), .divider_count,
         .flag(monitor_flag), .last_count(monitor_count)
     );
 
     // Sequencer
     sequencer control_sequencer (
-        .ref_clk, .rst_n,
+        .ref_clk, .rst_n(ref_rst_n),
         .enable(control[CTRL_ENABLE]), .cancel_enable(control[CTRL_CANCEL_ENABLE]),
         .lms_enable(control[CTRL_LMS_ENABLE]), .band_override(control[CTRL_BAND_OVERRIDE]),
         .trim_override(control[CTRL_TRIM_OVERRIDE]), .band_override_value, .trim_override_value,
@@ -118,7 +127,7 @@ module simsplit_logic
 
     // Configuration to div_clk
     config_crossing #(.WIDTH(CONFIG_WIDTH), .RESET_VALUE(CONFIG_RESET)) loop_config (
-        .ref_clk, .div_clk, .rst_n,
+        .ref_clk, .ref_rst_n, .div_clk, .div_rst_n,
         .wanted({cancel_active, seed, n_int, n_frac}),
         .settled(config_settled), .delivered(config_delivered), .captured(config_captured)
     );
@@ -128,8 +137,8 @@ module simsplit_logic
     // Loop release
     // The loop logic leaves reset only once the sequencer has left reset and the
     // configuration in flight has landed, so it takes the programmed seed.
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
             loop_run <= 1'b0;
         else if (state == STATE_RESET)
             loop_run <= 1'b0;
@@ -138,7 +147,7 @@ module simsplit_logic
     end
 
     reset_synchronizer loop_reset (
-        .clk(div_clk), .arst_n(rst_n && loop_run), .rst_n(loop_rst_n)
+        .clk(div_clk), .arst_n(ref_rst_n && loop_run), .rst_n(loop_rst_n)
     );
 
     // Divider-rate datapath
