@@ -1,0 +1,77 @@
+// Monitor-phase sweep. Each phase resets the logic, waits that many reference
+// cycles before starting the sequence, and runs through lock and two monitor
+// windows after it on the reduced loop.
+
+`timescale 1ps / 1fs
+
+module sweep_bench;
+
+    localparam int WINDOW = 1024;
+    localparam real T_REF_PS = 31250.0;
+    localparam int LOCK_LIMIT = 12000;
+    localparam int HELD_CYCLES = 2 * WINDOW + 64;
+    localparam logic [31:0] FREQ_21_9 = (32'd21 << 20) | 32'd943718;
+    localparam logic [31:0] CTRL_RUN = 32'h7;
+
+    logic        rst_n = 1'b0;
+    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic [7:0]  paddr = '0;
+    logic [31:0] pwdata = '0;
+    logic [31:0] channel_khz = 32'd700800;
+    logic [31:0] prdata, cycle, lock_cycle, lock_falls;
+    logic        locked;
+
+    sweep_harness loop (.*);
+
+    task automatic transfer(input logic [7:0] address, input logic write, input logic [31:0] data,
+                            output logic [31:0] read_data);
+        @(negedge loop.ref_clk);
+        psel = 1'b1;
+        pwrite = write;
+        paddr = address;
+        pwdata = data;
+        @(negedge loop.ref_clk);
+        penable = 1'b1;
+        #1000;
+        read_data = prdata;
+        @(negedge loop.ref_clk);
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+    endtask
+
+    int phases;
+    int waited;
+    logic [31:0] ignored, status;
+
+    initial begin
+        if (!$value$plusargs("phases=%d", phases))
+            phases = WINDOW;
+        for (int phase = 0; phase < phases; phase++) begin
+            rst_n = 1'b0;
+            #(3 * T_REF_PS);
+            @(posedge loop.ref_clk);
+            rst_n = 1'b1;
+            repeat (phase) @(posedge loop.ref_clk);
+            transfer(8'h04, 1'b1, FREQ_21_9, ignored);
+            transfer(8'h14, 1'b1, 32'd1, ignored);
+            transfer(8'h00, 1'b1, CTRL_RUN, ignored);
+            waited = 0;
+            while (locked !== 1'b1 && waited < LOCK_LIMIT) begin
+                @(posedge loop.ref_clk);
+                waited++;
+            end
+            if (locked !== 1'b1) begin
+                transfer(8'h0C, 1'b0, '0, status);
+                $display("phase %0d no_lock status 0x%08h", phase, status);
+                continue;
+            end
+            repeat (HELD_CYCLES) @(posedge loop.ref_clk);
+            transfer(8'h0C, 1'b0, '0, status);
+            $display("phase %0d lock_cycle %0d drops %0d status 0x%08h", phase, lock_cycle, lock_falls, status);
+        end
+        $display("sweep_phases %0d", phases);
+        $finish;
+    end
+
+endmodule
