@@ -80,9 +80,10 @@ class Ring:
         return 1 + self.bands[band].drift_per_kelvin * (self.temperature - REFERENCE_TEMPERATURE)
 
     def frequency(self, band: int, control: float) -> float:
+        heating = self.heating(band)
         b = self.bands[band]
         v = min(max(control, CONTROL_LOW), CONTROL_HIGH)
-        return (b.f_mid + b.k_vco * (v - VMID)) * self.heating(band)
+        return (b.f_mid + b.k_vco * (v - VMID)) * heating
 
     def gain(self, band: int) -> float:
         return self.bands[band].k_vco * self.heating(band)
@@ -225,10 +226,10 @@ class AnalogModel:
             # The tristate detector holds at most one cycle of error: a larger
             # one slips a cycle, so the base moves instead.
             while lag >= 1:
-                self.divider_base += 1
+                self.divider_base -= 1
                 lag -= 1
             while lag <= -1:
-                self.divider_base -= 1
+                self.divider_base += 1
                 lag += 1
             self.phase_error = lag
             charge = self.pump_current() * lag * T_REF

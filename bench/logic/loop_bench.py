@@ -94,6 +94,7 @@ class Transfer:
     data: int = 0
     phase: int = 0
     result: int | None = None
+    error: bool = False
 
 
 @dataclass
@@ -129,6 +130,7 @@ class LoopBench:
         self.locked = 0
         self.lms_reset = 0
         self.status_word = None
+        self.last_error = False
         for name in ("ref_clk", "div_clk", "psel", "penable", "pwrite", "cal_high", "cal_low"):
             getattr(dut, name).value = 0
         dut.paddr.value = 0
@@ -180,9 +182,8 @@ class LoopBench:
 
     def reference_rise(self):
         if self.current is not None and self.current.phase == 2:
-            self.current.result = resolved(self.dut.prdata, "prdata")
-            if resolved(self.dut.pslverr, "pslverr"):
-                self.current.result = None
+            self.current.error = bool(resolved(self.dut.pslverr, "pslverr"))
+            self.current.result = 0 if self.current.write else resolved(self.dut.prdata, "prdata")
             self.current.phase = 3
         self.dut.ref_clk.value = 1
         self.model.reference_edge()
@@ -239,7 +240,7 @@ class LoopBench:
             dut.psel.value = 0
             dut.penable.value = 0
             dut.pwrite.value = 0
-            if done.address == STATUS and not done.write and done.result is not None:
+            if done.address == STATUS and not done.write and not done.error:
                 self.note_status(done.result)
         if self.current is None and self.transfers:
             self.current = self.transfers.pop(0)
@@ -260,7 +261,8 @@ class LoopBench:
             self.trace.states.append((self.cycle, state))
         self.state = state
 
-    async def transfer(self, address: int, write: bool, data: int = 0) -> int:
+    async def transfer(self, address: int, write: bool, data: int = 0, refusal: bool = False) -> int:
+        """One bus transfer; pslverr is an error unless the write may be refused."""
         item = Transfer(address, write, data)
         self.transfers.append(item)
         for _ in range(64):
@@ -269,12 +271,13 @@ class LoopBench:
                 break
         else:
             raise BenchError(f"bus transfer to 0x{address:02X} never finished")
-        if item.result is None:
+        if item.error and not refusal:
             raise BenchError(f"bus transfer to 0x{address:02X} answered with pslverr")
+        self.last_error = item.error
         return item.result
 
-    async def write(self, address: int, data: int):
-        await self.transfer(address, True, data)
+    async def write(self, address: int, data: int, refusal: bool = False):
+        await self.transfer(address, True, data, refusal)
 
     async def read(self, address: int) -> int:
         return await self.transfer(address, False)

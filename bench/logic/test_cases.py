@@ -248,9 +248,10 @@ async def refused_write(bench: LoopBench, verdict: Verdict):
     falls = len(bench.trace.locked_falls)
     mark = len(bench.trace.states)
     for n_div in (25.5, 18.5):
-        await bench.write(FREQ, freq_word(n_div))
+        await bench.write(FREQ, freq_word(n_div), refusal=True)
+        answer = "pslverr" if bench.last_error else "no pslverr"
         status = await bench.status()
-        verdict.check(f"bad_write set by N.F = {n_div}", status.bad_write == 1, status)
+        verdict.check(f"bad_write set by N.F = {n_div}", status.bad_write == 1, f"{answer}, {status}")
         kept = await bench.read(FREQ)
         verdict.check(f"old channel kept after N.F = {n_div}", kept == freq_word(21.9), f"0x{kept:07X}")
         await bench.write(STATUS, BAD_WRITE)
