@@ -342,3 +342,71 @@ the rule at all 4096 differences. Only MEASURE saturates.
 loop_logic, for the near-integer detector, made Verilator reject the MASH check
 bench for a missing pin. Both benches that instantiate loop_logic now leave
 e_cp explicitly open.
+
+Logic bench and monitor bench
+-----------------------------
+
+The logic bench runs the RTL in Icarus under cocotb, closed around a
+behavioural model of the analog side (bench/logic/analog_model.py). The model
+steps once a reference cycle. Its ring is a line per band with K_VCO and a
+temperature drift term, its divider counts VCO cycles with the modulus 16 + p
+that the RTL sets, its common mode is the sampled filter of the linear loop
+model, and its LMS integrator is a sign-error integrator on mag and the DAC
+strength, with the window comparator at vmid plus or minus 0.40 V feeding
+cal_high and cal_low back. The monitor bench runs the RTL's monitor, edge
+counter and MASH around the ring that a short ngspice run measures at the
+corner. Figures below are from the model unless a row says schematic.
+
+**The model's cycle slip ran away.** When the phase error passed one cycle,
+the model moved its divider reference the wrong way, so the error doubled on
+every reference edge and the heating case never returned once the control
+reached the pump's limit. The slip now moves the reference towards the
+divider, and a pytest case holds an unreachable channel for 1500 cycles and
+checks the error stays within one cycle.
+
+**Every case after the first ran in no time.** cocotb runs all cases in one
+simulation, and the bench timed its edges from zero, so from the second case
+on every edge was already in the past. Each bench now counts its edges from
+the simulation time at which it starts.
+
+**A refused FREQ write answers with pslverr.** The bench first treated that
+as a broken bus. The register block is free to flag a refused write this way,
+so the refused-write case accepts pslverr there and nowhere else.
+
+**A uniform 1 % drift cannot move a channel to the next band.** Heating moves
+every band by about the same fraction, so the channel's distance to the two
+bands at vmid changes by about 7 MHz, near one count of the 128-cycle search.
+A channel pushed out of its band in that way would still count nearer to it,
+time out in acquire and search the same band again. The heating case therefore
+gives each band its own drift (band 1 falls 1 %, band 2 falls 4 % over 100 K),
+so that the search after the loss of lock has a clear answer. On the ring
+itself the ring row on drift over temperature (review U4) is what keeps a
+locked channel inside its band.
+
+**Icarus was too slow for the monitor-phase sweep.** One phase of the reduced
+loop takes about 5400 reference cycles, 0.73 s in Icarus, so the 1024 phases
+would take 12 minutes. Verilator runs the same bench (bench/logic/sweep_bench.sv)
+in about 0.03 s a phase, so the sweep is built with Verilator and the cases
+and the reset test stay in Icarus.
+
+Results of one run of each bench at tt, with the RTL of this branch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - value
+     - CPU minutes
+   * - logic
+     - failures, cases, unknown_outputs
+     - 0, 14, 0
+     - 1.8
+   * - monitor, tt
+     - flagged_2pct (both signs), flagged_half_pct (both signs)
+     - 1 and 1, 0 and 0
+     - 1.2
+
+The monitor counted 1044 to 1045 and 1003 to 1004 edges a window with the
+output 2 % high and low, and 1029 to 1030 and 1019 at 0.5 %, with the ring
+at tt measured at 308 MHz/V around 700.8 MHz in band 2 (schematic).

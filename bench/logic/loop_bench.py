@@ -3,12 +3,11 @@ import json
 import math
 import os
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from analog_model import F_REF, T_REF, AnalogModel, Controls
+from analog_model import T_REF, AnalogModel, Controls
 
 DIV_HIGH = 8e-9
 RESET_CYCLES = 4
@@ -29,10 +28,6 @@ CTRL_RUN = CTRL_ENABLE | CTRL_CANCEL | CTRL_LMS
 
 STATE_NAMES = ("reset", "bias", "search", "gain", "acquire", "cancel", "track")
 STATE_TRACK = 6
-
-OUTPUTS = ("bias_en", "ring_en", "pfd_rst_n", "p", "neg", "mag", "sel", "band", "trim", "tie", "hold",
-           "lms_reset", "preset_en", "preset_sel", "locked", "prdata", "pready", "pslverr")
-
 
 class BenchError(RuntimeError):
     pass
@@ -346,7 +341,3 @@ class Verdict:
         if misses:
             raise AssertionError(f"{self.name}: " + "; ".join(misses))
 
-
-def results_path() -> Path | None:
-    path = os.environ.get("LOGIC_RESULTS")
-    return Path(path) if path else None

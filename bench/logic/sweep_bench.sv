@@ -1,6 +1,4 @@
-// Monitor-phase sweep. Each phase resets the logic, waits that many reference
-// cycles before starting the sequence, and runs through lock and two monitor
-// windows after it on the reduced loop.
+// Monitor-phase sweep on the reduced loop.
 
 `timescale 1ps / 1fs
 
@@ -40,14 +38,13 @@ module sweep_bench;
         pwrite = 1'b0;
     endtask
 
-    int phases;
     int waited;
     logic [31:0] ignored, status;
 
+    // Each phase starts the sequence one reference cycle later after reset,
+    // which moves lock by one cycle against any window counted from reset.
     initial begin
-        if (!$value$plusargs("phases=%d", phases))
-            phases = WINDOW;
-        for (int phase = 0; phase < phases; phase++) begin
+        for (int phase = 0; phase < WINDOW; phase++) begin
             rst_n = 1'b0;
             #(3 * T_REF_PS);
             @(posedge loop.ref_clk);
@@ -70,7 +67,7 @@ module sweep_bench;
             transfer(8'h0C, 1'b0, '0, status);
             $display("phase %0d lock_cycle %0d drops %0d status 0x%08h", phase, lock_cycle, lock_falls, status);
         end
-        $display("sweep_phases %0d", phases);
+        $display("sweep_phases %0d", WINDOW);
         $finish;
     end
 

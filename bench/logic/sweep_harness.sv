@@ -1,7 +1,4 @@
-// Reduced loop around simsplit_logic for the monitor-phase sweep. The ring is
-// a line per band, the preset sets the control, and once the detector is
-// released the control settles towards the channel with a 16-cycle time
-// constant, limited to the control window. div_clk edges follow the logic's p.
+// Reduced loop around simsplit_logic for the monitor-phase sweep.
 
 `timescale 1ps / 1fs
 
@@ -69,6 +66,8 @@ module sweep_harness (
     real target;
 
     // Control, one update a reference cycle
+    // Once the detector is released the control moves a sixteenth of the way
+    // to the channel's voltage each cycle, within the control window.
     always @(posedge ref_clk) begin
         if (preset_en)
             control = (preset_sel == 2'd1) ? VMID + STEP : (preset_sel == 2'd2) ? VMID - STEP : VMID;

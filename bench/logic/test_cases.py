@@ -5,7 +5,7 @@ import cocotb
 
 from analog_model import (DRIFT_BANDS, F_REF, SLOW_BANDS, VMID, AnalogModel, Ring, expected_trim,
                           gain_count_delta, nearest_band)
-from loop_bench import (CTRL, FREQ, STATE_NAMES, STATE_TRACK, STATUS, LoopBench, Verdict, freq_word)
+from loop_bench import (FREQ, STATE_NAMES, STATE_TRACK, STATUS, LoopBench, Verdict, freq_word)
 
 LOCK_LIMIT = 16000
 SETTLED_CYCLES = 2048

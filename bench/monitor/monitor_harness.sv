@@ -1,5 +1,4 @@
-// The logic's frequency monitor with its divider edge counter, and the MASH
-// that sets the divider's modulus, for the monitor bench.
+// Frequency monitor, edge counter and MASH of the logic, for the monitor bench.
 
 `timescale 1ps / 1ps
 

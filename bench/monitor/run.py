@@ -1,6 +1,5 @@
 """Monitor bench: the logic's frequency monitor around the corner's ring, 0.5 % and 2 % off the channel."""
 import json
-import os
 import re
 import resource
 import sys
