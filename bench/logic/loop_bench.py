@@ -99,6 +99,7 @@ class Trace:
     locked_rises: list = field(default_factory=list)
     locked_falls: list = field(default_factory=list)
     lms_reset_rises: list = field(default_factory=list)
+    bands: list = field(default_factory=list)
     frequency: list = field(default_factory=list)
     vint: list = field(default_factory=list)
     mag_max_in_track: int = 0
@@ -213,6 +214,8 @@ class LoopBench:
             preset_sel=resolved(dut.preset_sel, "preset_sel"),
             mag=resolved(dut.mag, "mag"))
         self.model.controls = c
+        if c.ring_en and (not self.trace.bands or self.trace.bands[-1] != c.band):
+            self.trace.bands.append(c.band)
         locked = resolved(dut.locked, "locked")
         if locked and not self.locked:
             self.trace.locked_rises.append(self.cycle)

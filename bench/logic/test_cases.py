@@ -171,7 +171,9 @@ async def hopeless_dac(bench: LoopBench, verdict: Verdict):
     retries = [c for c in bench.trace.lms_reset_rises if c > entry]
     c = bench.model.controls
     verdict.check("cal_out_of_range set", flagged and status.cal_out_of_range == 1, status)
-    verdict.check("three retries before the flag", len(retries) >= RETRIES, f"integrator resets at {retries}")
+    # The third trip may set the flag with or without a last integrator reset.
+    verdict.check("three trips before the flag", RETRIES - 1 <= len(retries) <= RETRIES,
+                  f"integrator resets at {retries}")
     verdict.check("halves tied and LMS held after the flag", c.tie == 1 and c.hold == 1,
                   f"tie {c.tie}, hold {c.hold}")
     verdict.check("lock kept", bench.locked == 1 and status.loss_of_lock == 0, status)
@@ -213,6 +215,9 @@ async def band_edge(bench: LoopBench, verdict: Verdict):
     n_div = 735e6 / F_REF
     await bench.start(n_div)
     await check_lock(bench, verdict, n_div)
+    tried = bench.trace.bands
+    verdict.check("the band below was counted before the one kept", 1 in tried and tried[-1] == 2,
+                  f"bands in order {tried}")
 
 
 @cocotb.test()
