@@ -389,24 +389,35 @@ would take 12 minutes. Verilator runs the same bench (bench/logic/sweep_bench.sv
 in about 0.03 s a phase, so the sweep is built with Verilator and the cases
 and the reset test stay in Icarus.
 
-Results of one run of each bench at tt, with the RTL of this branch:
+Results of one run of each bench (``signoff sim``), with the RTL of this branch:
 
 .. list-table::
    :header-rows: 1
 
-   * - bench
-     - figure
-     - value
+   * - bench and corner
+     - figures
+     - ring around 700.8 MHz (schematic)
      - CPU minutes
    * - logic
-     - failures, cases, unknown_outputs
-     - 0, 14, 0
-     - 1.8
+     - failures 0, cases 14, unknown_outputs 0
+     - model bands
+     - 1.9
    * - monitor, tt
-     - flagged_2pct (both signs), flagged_half_pct (both signs)
-     - 1 and 1, 0 and 0
+     - flagged_2pct 1 and 1, flagged_half_pct 0 and 0
+     - band 2, 308 MHz/V at 0.922 V
+     - 1.2
+   * - monitor, ss
+     - flagged_2pct 1 and 1, flagged_half_pct 0 and 0
+     - band 2, 234 MHz/V at 0.929 V
+     - 1.1
+   * - monitor, ff
+     - flagged_2pct 1 and 1, flagged_half_pct 0 and 0
+     - band 1, 401 MHz/V at 0.917 V
      - 1.2
 
-The monitor counted 1044 to 1045 and 1003 to 1004 edges a window with the
-output 2 % high and low, and 1029 to 1030 and 1019 at 0.5 %, with the ring
-at tt measured at 308 MHz/V around 700.8 MHz in band 2 (schematic).
+At every corner the monitor counted 1044 to 1045 and 1003 to 1004 edges a
+window with the output 2 % high and low, and 1029 to 1030 and 1019 with it
+0.5 % high and low, so the margins to the threshold of 12 are about 8 and 7
+counts. With the planted fault (tests/faults/monitor_threshold_sign.patch) the
+logic bench printed failures = 14, every case losing lock one monitor window
+after it was declared.
