@@ -1,4 +1,4 @@
-# Loop logic: co-simulation build and the long bit-exact run
+# Logic builds, the long bit-exact run, the directed run and synthesis
 
 LOGIC_RTL := rtl/loop_logic.sv
 LOGIC_BUILD := build/logic
@@ -24,7 +24,7 @@ logic-directed: $(LOGIC_BUILD)/logic_directed.vvp
 	vvp -n $< | tee $(LOGIC_BUILD)/logic_directed.log
 	grep -q '^logic_directed_tb: 0 failures$$' $(LOGIC_BUILD)/logic_directed.log
 
-# Generic synthesis; the cell count is printed at the end of the log.
+# Generic synthesis, printing the cell count
 logic-synth: $(LOGIC_TOP_RTL)
 	mkdir -p $(LOGIC_BUILD)
 	yosys -q -l $(LOGIC_BUILD)/synth.log -p "read_slang $^; synth -top simsplit_logic; stat"
