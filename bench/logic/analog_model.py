@@ -61,9 +61,10 @@ NOMINAL_BANDS = tuple(Band(582e6 + 55e6 * b, k) for b, k in
 # upper band although the lower one counts closer to it from below.
 SLOW_BANDS = tuple(Band(560e6 + 90e6 * b, 150e6) for b in range(8))
 
-# Two bands for the heating case. A channel locks cold near the top of the
-# control window in band 1. Heated by 100 K, band 1 falls 1 % and can no longer
-# reach it, while band 2 falls 4 % and counts clearly nearer at vmid.
+# Bands for the heating case. A channel locks cold near the top of the control
+# window in band 1. Heated by 100 K, band 1 falls 1 % and can no longer reach
+# it, while band 2 falls 4 % and counts clearly nearer at vmid. Cold, bands 1
+# and 2 leave a gap from 707.5 to 722.5 MHz that no band reaches.
 DRIFT_BANDS = (Band(510e6, 150e6), Band(640e6, 150e6, -1e-4), Band(790e6, 150e6, -4e-4),
                Band(920e6, 150e6), Band(1050e6, 150e6), Band(1180e6, 150e6),
                Band(1310e6, 150e6), Band(1440e6, 150e6))

@@ -226,6 +226,23 @@ async def band_edge_channel(dut):
                    AnalogModel(ring=Ring(bands=SLOW_BANDS)))
 
 
+async def unreachable(bench: LoopBench, verdict: Verdict):
+    n_div = 712e6 / F_REF
+    await bench.start(n_div)
+    timed_out = await bench.run_until(lambda b: b.status_word is not None and (b.status_word >> 6) & 1, 12000)
+    seen = names(sequence_seen(bench))
+    verdict.check("search_timeout set", timed_out, seen)
+    verdict.check("acquire went back to search", in_order(sequence_seen(bench), [2, 3, 4, 2]), seen)
+    verdict.check("no lock declared", not bench.trace.locked_rises, f"lock at {bench.trace.locked_rises}")
+
+
+@cocotb.test()
+async def unreachable_channel(dut):
+    # 712 MHz lies in the gap between bands 1 and 2 of this table.
+    await run_case(dut, "unreachable channel takes the acquire timeout", unreachable,
+                   AnalogModel(ring=Ring(bands=DRIFT_BANDS)))
+
+
 async def write_during_gain(bench: LoopBench, verdict: Verdict):
     await bench.start(21.9)
     reached = await bench.wait_state(3, LOCK_LIMIT)
