@@ -399,9 +399,9 @@ Results of one run of each bench (``signoff sim``), with the RTL of this branch:
      - ring around 700.8 MHz (schematic)
      - CPU minutes
    * - logic
-     - failures 0, cases 14, unknown_outputs 0
+     - failures 0, cases 15, unknown_outputs 0
      - model bands
-     - 1.9
+     - 2.0
    * - monitor, tt
      - flagged_2pct 1 and 1, flagged_half_pct 0 and 0
      - band 2, 308 MHz/V at 0.922 V
@@ -419,5 +419,5 @@ At every corner the monitor counted 1044 to 1045 and 1003 to 1004 edges a
 window with the output 2 % high and low, and 1029 to 1030 and 1019 with it
 0.5 % high and low. The flagged windows clear the threshold of 12 by 8 to 9
 counts and the silent ones stay 6 to 7 counts inside it. With the planted fault (tests/faults/monitor_threshold_sign.patch) the
-logic bench printed failures = 14, every case losing lock one monitor window
+logic bench printed failures = 14 of 14 cases (before the timeout case was added), every case losing lock one monitor window
 after it was declared.

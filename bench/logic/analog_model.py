@@ -53,12 +53,13 @@ class Band:
     drift_per_kelvin: float = 0.0
 
 
-# Bands near the ring bench at tt, 55 MHz apart.
+# Bands 55 MHz apart, near the ring bench's tuning at tt.
 NOMINAL_BANDS = tuple(Band(582e6 + 55e6 * b, k) for b, k in
                       enumerate((240e6, 255e6, 270e6, 285e6, 295e6, 300e6, 290e6, 270e6)))
 
-# Low-gain bands 90 MHz apart, where a channel near the top of a gap needs the
-# upper band although the lower one counts closer to it from below.
+# Low-gain bands 90 MHz apart. A channel just below a band's vmid frequency is
+# out of reach of the band below, where the binary search ends, so only the
+# neighbour count finds the right band.
 SLOW_BANDS = tuple(Band(560e6 + 90e6 * b, 150e6) for b in range(8))
 
 # Bands for the heating case. A channel locks cold near the top of the control
@@ -224,8 +225,8 @@ class AnalogModel:
                 self.reference_base = self.references
                 self.divider_base = self.divider.progress()
             lag = (self.references - self.reference_base) - (self.divider.progress() - self.divider_base)
-            # The tristate detector holds at most one cycle of error: a larger
-            # one slips a cycle, so the base moves instead.
+            # A tristate detector never holds more than one cycle of error, so a
+            # larger error slips a cycle and the reference base moves instead.
             while lag >= 1:
                 self.divider_base -= 1
                 lag -= 1
