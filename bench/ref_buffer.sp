@@ -10,10 +10,12 @@ Ven_source en_drive 0 PULSE({en_low} {vdd} 0.2u 100p 100p 10u 20u)
 Ren en_drive en 50
 
 * bias from bias_gen, the other outputs in their consumer diodes
-Xbias en bias_ring bias_ota bias_cmp ib_buf vdd 0 bias_gen
+Xbias en bias_ring bias_ota bias_cmp ib_buf bias_dump bias_preset vdd 0 bias_gen
 Xload_ring bias_ring bias_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xload_ota bias_ota bias_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xload_cmp bias_cmp bias_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_dump bias_dump bias_dump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_preset bias_preset bias_preset 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 Vsupply_dut vdd vdd_dut 0
 Xdut en ib_buf vmid iref_cp iref_dac iref_vtoi vdd_dut 0 ref_buffer
