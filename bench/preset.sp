@@ -55,7 +55,7 @@ Cw_vmid vmid 0 60f
 Cw_ib_preset ib_preset 0 20f
 
 * leakage runs hold each half here, and the transient leaves it open
-Vforce force 0 0.9
+Vforce force 0 dc 0.9 ac 1
 Rforce_a force out_a {force_ohm}
 Rforce_b force out_b {force_ohm}
 
@@ -111,7 +111,7 @@ foreach step 1 7 13
     echo "vmid_tap_from_vmid_mv = $&level_mv"
   end
 end
-rusage totcputime
+rusage time
 
 * Off, each half held at the ends and the middle of the control window. The meters read
 * only what the block's pins carry, and gmin is lowered so that it adds no current of its own.
@@ -126,17 +126,31 @@ if length(v(out_a)) <> 3
 end
 let leak_a = abs(i(Vmeter_a)) * 1e12
 let leak_b = abs(i(Vmeter_b)) * 1e12
-echo "leak_a_pa = $&leak_a"
-echo "leak_b_pa = $&leak_b"
+let k = 0
+foreach level 0v45 0v90 1v35
+  let a = leak_a[k]
+  let b = leak_b[k]
+  echo "leak_a_pa_at_$level = $&a"
+  echo "leak_b_pa_at_$level = $&b"
+  let k = k + 1
+end
 let leak_worst = vecmax(leak_a)
 if vecmax(leak_b) > leak_worst
   let leak_worst = vecmax(leak_b)
 end
 if failed = 0
   echo "off_leak_pa = $&leak_worst"
+end
+
+* capacitance that the off block adds to a half's C2 node
+alter Vforce dc = 0.9
+ac lin 1 1e6 1e6
+let load_ff = abs(imag(i(Vmeter_a))) / (2 * pi * 1e6) * 1e15
+if failed = 0
+  echo "off_load_ff = $&load_ff"
 else
   echo "error: a preset_block measure failed"
 end
-rusage totcputime
+rusage time
 .endc
 .end

@@ -2,11 +2,11 @@
 
 .subckt simsplit_core ref_in en ring_en rst_n
 + p3 p2 p1 p0 neg mag5 mag4 mag3 mag2 mag1 mag0 sel band2 band1 band0
-+ trim4 trim3 trim2 trim1 trim0 tie hold lms_reset
++ trim4 trim3 trim2 trim1 trim0 tie hold lms_reset preset_en preset_sel1 preset_sel0
 + div_clk clk_out cal_high cal_low va vb vint vdd vss
 
 * bias and references
-Xbias en ib_ring ib_ota ib_cmp ib_buf vdd vss bias_gen
+Xbias en ib_ring ib_ota ib_cmp ib_buf ib_dump ib_preset vdd vss bias_gen
 Xref en ib_buf vmid iref_cp iref_dac iref_vtoi vdd vss ref_buffer
 Xrefin ref_in ref vdd vss ref_input_buffer
 
@@ -21,6 +21,7 @@ Xhalf_a out_a va sense_a vdd vss loop_filter_half
 Xhalf_b out_b vb sense_b vdd vss loop_filter_half
 Xtie_in out_a out_b tie vdd vss tie_switch
 Xtie_sense sense_a sense_b tie vdd vss tie_switch
+Xpreset vmid ib_preset preset_sel1 preset_sel0 preset_en out_a out_b vdd vss preset_block
 
 * oscillator, output and divider
 Xring va vb band2 band1 band0 ib_ring ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring_vco
@@ -56,4 +57,8 @@ Cw_div_pfd div_pfd vss 10f
 Cw_window dac_window vss 20f
 Cw_bias_dac bias_dac vss 20f
 Cw_vint vint vss 20f
+Cw_ib_preset ib_preset vss 20f
+Cw_preset_en preset_en vss 5f
+Cw_preset_sel1 preset_sel1 vss 5f
+Cw_preset_sel0 preset_sel0 vss 5f
 .ends simsplit_core
