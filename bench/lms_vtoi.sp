@@ -1,28 +1,42 @@
 lms_vtoi bench: bias_dac against vint into the DAC's bias input
+.include spice/bias_gen.sp
+.include spice/ref_buffer.sp
 .include spice/lms_vtoi.sp
 .include spice/dac.sp
 
 Vdd vdd 0 {vdd}
-Vmid vmid 0 0.9
-Vint vint 0 0.9
+Ven en 0 {vdd}
 Vhigh high 0 {vdd}
 
-* iref_vtoi as V/R on the kit resistor, 25 uA at tt
-Vref_source ref_top 0 0.5
-Xref_res ref_top ref_sense 0 sky130_fd_pr__res_high_po_0p35 l=19.2
-Vref_sense ref_sense 0 0
-Fref iref_vtoi 0 Vref_sense 1
+* bias_gen and ref_buffer, the outputs not used here in their consumer diodes
+Xbias en ib_ring ib_ota ib_cmp ib_buf ib_dump ib_preset vdd 0 bias_gen
+Xload_ring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xload_ota ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_cmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_dump ib_dump ib_dump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_preset ib_preset ib_preset 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xref en ib_buf vmid iref_cp iref_dac iref_sink vdd 0 ref_buffer
+Xload_cp iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Vref_sense iref_vtoi iref_sink 0
+
+* vint swept about vmid
+Vint vint vmid 0
 
 Xvtoi vint vmid iref_vtoi bias_source vdd 0 lms_vtoi
 Vbias_sense bias_source bias_dac 0
 
 * load, a DAC at trim 16 with its window low
-Iref_dac iref_dac 0 25u
 Xdac 0 0 0 0 0 0 0 high 0 high 0 0 0 0 iref_dac bias_dac vmid vmid vmid vdd 0 dac
+
+* wire loads as in the core
+Cw_vmid vmid 0 60f
+Cw_iref_vtoi iref_vtoi 0 20f
+Cw_bias_dac bias_dac 0 20f
+Cw_vint vint 0 20f
 
 .control
 set num_threads=1
-dc Vint 0.3 1.5 0.01
+dc Vint -0.6 0.6 0.01
 let failed = 0
 if length(v(vint)) <> 121
   let failed = 1

@@ -15,7 +15,9 @@ XMNtail_a source_a tail_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=
 XMNtail_b source_b tail_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 XMNin_a mirror_gate vint source_a vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8  $ gm/ID 22, 1/gm about 6 kohm
 XMNin_b vdd vmid source_b vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
-XRdegen source_a source_b vss sky130_fd_pr__res_high_po_0p35 l=43  $ 62.5 kohm less both 1/gm, about 1.1 kohm/um
+* The resistor is 43.75 kohm, not 62.5 kohm less both 1/gm (50.4 kohm), because the body effect
+* multiplies it by 1.15 in the pair's transconductance (gmbs/gm at tt). 50.4 kohm measured 1.43 per volt.
+XRdegen source_a source_b vss sky130_fd_pr__res_high_po_0p35 l=43  $ 43.75 kohm, 1.6 per volt with the pair
 
 * output mirror
 * Use low-Vt PMOS here because a standard PMOS diode would leave the input device's drain
