@@ -18,7 +18,7 @@ Xup_eval_n2 up_eval_mid up_arm vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=
 Xup_out_p up_state up_eval vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xup_out_n1 up_state ref up_out_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xup_out_n2 up_out_mid up_eval vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* clear is wider than out_p, which it briefly fights until eval rises
+* clear is as wide as out_p and wins their brief fight until eval rises, being an NMOS
 Xup_clear up_state reset vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * output buffer
 Xup_buf1_p up_state_b up_state vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -40,7 +40,7 @@ Xdn_eval_n2 dn_eval_mid dn_arm vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=
 Xdn_out_p dn_state dn_eval vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xdn_out_n1 dn_state div_pfd dn_out_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdn_out_n2 dn_out_mid dn_eval vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* clear is wider than out_p, which it briefly fights until eval rises
+* clear is as wide as out_p and wins their brief fight until eval rises, being an NMOS
 Xdn_clear dn_state reset vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * output buffer
 Xdn_buf1_p dn_state_b dn_state vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

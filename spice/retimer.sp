@@ -47,7 +47,7 @@ Xfourth_n1 fourth_in third vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145
 Xfourth_p3 fourth_mid vco vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfourth_n2 fourth_mid fourth_in fourth_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfourth_n3 fourth_foot vco vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sized and loaded like stage one, so the PFD edge and the window opening match
+* sized like stage one, though it drives 4.5 um of gate against stage one's 7.5 um
 Xfourth_p4 fourth_bar fourth_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfourth_n4 fourth_bar fourth_mid fourth_out_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xfourth_n5 fourth_out_stack vco vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
