@@ -321,3 +321,100 @@ settling run, whose ring and divider are behavioural. A smaller lead shortens
 the pump pulse at one end of the e_cp range, where the plan wants it to stay
 inside the pump's linear region, so the whole transistor run (``make loop-full``) and the spur and jitter benches
 have to show where the transistor loop really settles.
+
+Preset, divider load and crossings
+----------------------------------
+
+**How the preset block works.** Each filter half has its own two-stage amplifier that forces
+the half's ``in`` node to the tap that preset_sel picks (0 for vmid, 1 for vmid + 0.15 V, 2 for
+vmid - 0.15 V). The output switch is a low-threshold PMOS inside the loop, since the amplifier
+senses the half at its input gate. The taps come from twelve equal res_high_po units between
+the supply rails with the middle tied to vmid, so the 0.3 V span follows vdd as I_P R does and
+the gain count's trim holds the loop gain over supply. With preset_en low a second input pair
+turns each amplifier into a follower of its half. It holds the switch's far side and its n-well
+at the half's voltage, so the open switch has almost nothing across its junctions. The block
+adds 42 to 47 fF to each half's C2 node while off (bench preset, schematic).
+
+The C1 top cannot follow a step within 16 cycles, because it charges through R with
+R C1 = 1.18 us. At 500 ns it still lags by 90 to 205 mV (sense_lag figures of bench preset).
+The ring sees va and vb, which hold the tap, and the amplifier carries the C1 current meanwhile.
+
+.. list-table:: Bench preset, schematic, signoff sim at each corner
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - settling after 16 cycles, vmid to +0.15 V
+     - 0.076 mV
+     - 0.063 mV
+     - 0.054 mV
+     - 0.5 mV
+   * - settling after 16 cycles, +0.15 V to -0.15 V
+     - 0.344 mV
+     - 0.285 mV
+     - 0.307 mV
+     - 0.5 mV
+   * - settling after 16 cycles, -0.15 V to vmid
+     - 0.101 mV
+     - 0.084 mV
+     - 0.087 mV
+     - 0.5 mV
+   * - leakage into a half while off, worst of 0.45, 0.9, 1.35 V
+     - 0.0004 pA
+     - 0.062 pA
+     - 0.0001 pA
+     - 1 pA
+   * - taps from vmid
+     - +0.149, -0.150 V
+     - +0.141, -0.142 V
+     - +0.156, -0.157 V
+     -
+
+**First cut settled 1.5 mV off.** On the step from +0.15 V to -0.15 V the halves were still
+1.5 mV away from their final value after 16 cycles (tt). The 3 kohm output switch sat in the
+loop's output impedance, and the loop gain at the C1 current's 135 kHz was only about 20. The
+tap node also took 2 us to recover from the charge that the input pairs' gates took from a
+string of 15 kohm units. A smaller Miller capacitor (1.5 pF), a switch twice as wide and 5 kohm
+units brought it to 0.34 mV.
+
+**Taps 9 mV off centre.** The string's enable switches dropped 25 and 12 mV, so the taps sat
+about 9 mV below vmid. Wider switches and the middle of the string tied to vmid centre them
+within 1.3 mV at every corner.
+
+**Leakage of 5.2 pA at ss with the half at 1.35 V.** The follower's NMOS pair had no drain room
+under standard-threshold PMOS loads at 1.71 V, so the guard node stopped following the half
+and the switch's drain junction saw the whole difference. Low-threshold loads give the pair
+about 0.3 V and bring the leakage to 0.06 pA.
+
+**ngspice hides sub-pA currents.** With the default gmin and abstol the leakage run read 1.7 pA
+from two junctions that cancel each other, and its currents came in steps of 0.06 pA. The bench
+lowers gmin to 1e-15 and abstol to 1e-16 for the off run only.
+
+**lms_vtoi's resistor stays at 43.75 kohm.** The plan's 50.4 kohm is 62.5 kohm (1.6 per volt of
+10 uA) less both input devices' 1/gm, but the body effect multiplies the resistor by 1.15 in the
+pair's transconductance (gmbs/gm of 0.155 at tt). With 50.4 kohm the bench measured 1.43 per
+volt. The resistor keeps its value and its comment now says why. The bench now takes iref_vtoi
+and vmid from ref_buffer and bias_gen.
+
+.. list-table:: Bench lms_vtoi, schematic, run through bench/run_deck.py
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - gain, per volt of the corner's own nominal current
+     - 1.604
+     - 1.586
+     - 1.584
+   * - low clamp, of nominal
+     - 0.301
+     - 0.304
+     - 0.300
+   * - high clamp, of nominal
+     - 1.783
+     - 1.776
+     - 1.783
