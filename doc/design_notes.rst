@@ -382,16 +382,16 @@ units brought it to 0.34 mV.
 
 **Taps 9 mV off centre.** The string's enable switches dropped 25 and 12 mV, so the taps sat
 about 9 mV below vmid. Wider switches and the middle of the string tied to vmid centre them
-within 1.3 mV at every corner.
+on vmid within 0.6 mV at every corner.
 
 **Leakage of 5.2 pA at ss with the half at 1.35 V.** The follower's NMOS pair had no drain room
 under standard-threshold PMOS loads at 1.71 V, so the guard node stopped following the half
 and the switch's drain junction saw the whole difference. Low-threshold loads give the pair
 about 0.3 V and bring the leakage to 0.06 pA.
 
-**ngspice hides sub-pA currents.** With the default gmin and abstol the leakage run read 1.7 pA
-from two junctions that cancel each other, and its currents came in steps of 0.06 pA. The bench
-lowers gmin to 1e-15 and abstol to 1e-16 for the off run only.
+**ngspice hides sub-pA currents.** With the default abstol and the halves held through 1 mohm,
+the first leakage runs resolved currents only in steps of about 0.06 pA. The bench holds the
+halves through 1 ohm and lowers gmin to 1e-15 and abstol to 1e-16, for the off run only.
 
 **lms_vtoi's resistor stays at 43.75 kohm.** The plan's 50.4 kohm is 62.5 kohm (1.6 per volt of
 10 uA) less both input devices' 1/gm, but the body effect multiplies the resistor by 1.15 in the
