@@ -418,6 +418,9 @@ Results of one run of each bench (``signoff sim``), with the RTL of this branch:
 At every corner the monitor counted 1044 to 1045 and 1003 to 1004 edges a
 window with the output 2 % high and low, and 1029 to 1030 and 1019 with it
 0.5 % high and low. The flagged windows clear the threshold of 12 by 8 to 9
-counts and the silent ones stay 6 to 7 counts inside it. With the planted fault (tests/faults/monitor_threshold_sign.patch) the
-logic bench printed failures = 14 of 14 cases (before the timeout case was added), every case losing lock one monitor window
-after it was declared.
+counts and the silent ones stay 6 to 7 counts inside it.
+
+With the planted fault (tests/faults/monitor_threshold_sign.patch) applied to
+a copy, the logic bench printed failures = 14 of 15 cases. Every case that
+reaches lock lost it one monitor window after lock was declared, and only the
+timeout case, which never locks, passed.
