@@ -147,3 +147,30 @@ def test_bias_outputs_follow_the_netlist(tmp_path):
     netlist.write_text(".subckt ring_vco va vb\n.ends\n")
     with pytest.raises(monitor_run.BenchError):
         monitor_run.bias_outputs(netlist)
+
+
+# reset test on stand-in tops
+
+@pytest.mark.parametrize("top, unknown", [("logic_reset_two_unknown.sv", ["band", "locked"]),
+                                          ("logic_reset_all_known.sv", [])])
+def test_reset_test_counts_unknown_outputs(tmp_path, top, unknown):
+    import json
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    runner.build(sources=[CASES / top], hdl_toplevel="simsplit_logic", build_dir=tmp_path / "build",
+                 timescale=("1ps", "1fs"), build_args=["-g2012"], log_file=tmp_path / "build.log")
+    results = tmp_path / "results.jsonl"
+    # Under pytest the runner exits when the reset test fails, which it must with unknown outputs.
+    failed = False
+    try:
+        runner.test(test_module="test_reset", hdl_toplevel="simsplit_logic", build_dir=tmp_path / "build",
+                    test_dir=ROOT / "bench" / "logic", results_xml=str(tmp_path / "results.xml"),
+                    extra_env={"LOGIC_RESULTS": str(results)}, log_file=tmp_path / "test.log")
+    except SystemExit:
+        failed = True
+    assert failed == bool(unknown)
+    entries = [json.loads(line) for line in results.read_text().splitlines()]
+    assert len(entries) == 1
+    assert entries[0]["unknown_outputs"] == len(unknown)
+    assert entries[0]["outputs"] == unknown

@@ -121,7 +121,7 @@ def main() -> int:
     try:
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, always=True,
                      timescale=("1ps", "1fs"), build_args=["-g2012"], log_file=workdir / "build.log")
-    except Exception as error:
+    except (Exception, SystemExit) as error:
         log = workdir / "build.log"
         tail = log.read_text()[-3000:] if log.is_file() else ""
         raise BenchError(f"Icarus could not build {TOP}: {error}\n{tail}")
@@ -134,8 +134,8 @@ def main() -> int:
             runner.test(test_module=module, hdl_toplevel=TOP, build_dir=build_dir, test_dir=HERE,
                         results_xml=str(xml_path), extra_env={"LOGIC_RESULTS": str(results)},
                         log_file=workdir / f"{module}.log")
-        except Exception as error:
-            print(f"{module}: the run stopped: {error}")
+        except (Exception, SystemExit) as error:
+            print(f"{module}: the simulator stopped ({error!r}); the results it left are read below")
         outcomes[module] = testcases(xml_path, module)
         ran = [name for name, _, _ in outcomes[module]]
         missing = [name for name in expected_tests(module) if name not in ran]

@@ -103,7 +103,7 @@ def run_monitor(workdir: Path, ring: RingFit) -> list[dict]:
     try:
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, always=True,
                      timescale=("1ps", "1fs"), build_args=["-g2012"], log_file=workdir / "build.log")
-    except Exception as error:
+    except (Exception, SystemExit) as error:
         log = workdir / "build.log"
         raise BenchError(f"Icarus could not build {TOP}: {error}\n{log.read_text()[-3000:] if log.is_file() else ''}")
 
@@ -118,8 +118,8 @@ def run_monitor(workdir: Path, ring: RingFit) -> list[dict]:
         runner.test(test_module="test_monitor", hdl_toplevel=TOP, build_dir=build_dir, test_dir=HERE,
                     results_xml=str(xml_path), log_file=workdir / "monitor.log",
                     extra_env={"MONITOR_SETUP": str(setup), "MONITOR_RESULTS": str(results)})
-    except Exception as error:
-        raise BenchError(f"the monitor run stopped: {error}")
+    except (Exception, SystemExit) as error:
+        raise BenchError(f"the monitor run stopped: {error!r}")
     if not xml_path.is_file():
         raise BenchError("the monitor run left no results file")
     for case in ElementTree.parse(xml_path).iter("testcase"):
