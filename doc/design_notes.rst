@@ -518,3 +518,10 @@ and vmid from ref_buffer and bias_gen.
      - 1.783
      - 1.776
      - 1.783
+
+counts and the silent ones stay 6 to 7 counts inside it.
+
+With the planted fault (tests/faults/monitor_threshold_sign.patch) applied to
+a copy, the logic bench printed failures = 14 of 15 cases. Every case that
+reaches lock lost it one monitor window after lock was declared, and only the
+timeout case, which never locks, passed.
