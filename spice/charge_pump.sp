@@ -1,6 +1,6 @@
-* Split charge pump, one pair of cascoded sources steered to half A, half B or the vmid dump
+* Split charge pump, one pair of cascoded sources steered to half A, half B or the dump node
 
-.subckt charge_pump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vmid out_a out_b vdd vss
+.subckt charge_pump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vdump out_a out_b vdd vss
 
 * reference diode
 * four UP units carry the 25 uA, gm/ID 14 at 0.39 uA/um, L 1 for gm/gds near 450
@@ -139,16 +139,23 @@ Xdn_drive_dump_p dn_drive_dump dn_t vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 a
 Xdn_drive_dump_n dn_drive_dump dn_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pulse and dump switches
-* The sources stay on and their current goes to vmid between pulses, so the cascode nodes never
+* The sources stay on and their current goes to vdump between pulses, so the cascode nodes never
 * collapse and every pulse starts from the same state. Switching the sources themselves would
 * make each edge depend on how far those nodes had drifted since the last pulse.
 * One pulse node serves both halves, so a mismatch in these switches moves the A and B charge
 * together. Separate switch sets for each half gave 0.49 % sigma between A and B at ss.
-* W 16 drops under 40 mV at 194 uA, from the 0.36 V the UP side has at 1.35 V and ss
-Xup_switch_pulse pulse up_drive_pulse up_steer vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xup_switch_dump vmid up_drive_dump up_steer vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Every switch is a transmission gate, because vdump follows the halves from 0.45 to 1.35 V. A
+* lone NMOS dump switch left dn_steer at 0.89 V with vdump at 1.35 V (tt), and each DN pulse then
+* drew charge out of the half. Each gate's second device takes the other phase's driver.
+* UP pulse PMOS W 24 drops about 25 mV at 100 uA with the half at 1.35 V (tt)
+Xup_switch_pulse pulse up_drive_pulse up_steer vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xup_switch_pulse_n pulse up_drive_dump up_steer vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xup_switch_dump vdump up_drive_dump up_steer vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xup_switch_dump_n vdump up_drive_pulse up_steer vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdn_switch_pulse pulse dn_drive_pulse dn_steer vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xdn_switch_dump vmid dn_drive_dump dn_steer vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdn_switch_pulse_p pulse dn_drive_dump dn_steer vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xdn_switch_dump vdump dn_drive_dump dn_steer vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdn_switch_dump_p vdump dn_drive_pulse dn_steer vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * half select
 * Transmission gates, static during a pulse and in series with current sources, so their
@@ -159,5 +166,14 @@ Xselect_a_n out_a sel_t pulse vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as
 Xselect_a_p out_a sel_b pulse vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
 Xselect_b_n out_b sel_b pulse vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xselect_b_p out_b sel_t pulse vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* select dummies
+* Half-width devices on each output, gated in antiphase, take back the channel charge that a
+* select gate leaves on its half when it turns off and give what it draws when it turns on.
+* Without them a sel change moved 15 to 17 fC between the halves at 0.45 and 1.35 V (tt).
+Xdummy_a_n out_a sel_b out_a vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
+Xdummy_a_p out_a sel_t out_a vdd sky130_fd_pr__pfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58
+Xdummy_b_n out_b sel_t out_b vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
+Xdummy_b_p out_b sel_b out_b vdd sky130_fd_pr__pfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58
 
 .ends charge_pump

@@ -1,7 +1,7 @@
 * Cancellation DAC, sign and magnitude, return to zero, with its own pedestal
 
 .subckt dac neg mag5 mag4 mag3 mag2 mag1 mag0 sel window trim4 trim3 trim2 trim1 trim0
-+ iref_dac bias_dac vmid out_a out_b vdd vss
++ iref_dac bias_dac vdump out_a out_b vdd vss
 
 .subckt inverter a y vdd vss wn=0.42 wp=0.84
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -160,7 +160,7 @@ XSsource_off0 spill source_off0 source_drain0 vss sky130_fd_pr__nfet_01v8 w=0.42
 * Park the bits that are off on a node held near the steer node's voltage, so a bit that turns
 * on moves little charge. The 40 LSB sink keeps the spill cascode on when every source bit is off.
 XMNkeep spill sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
-XMNspill vmid cascode_bias spill vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24 mult=24
+XMNspill vdump cascode_bias spill vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24 mult=24
 
 * output cascode
 * Every source sums on steer and leaves through one cascode that never turns off, so the sink bank,
@@ -179,6 +179,6 @@ Xdump_inv gate_dump gate_dump_bar vdd vss inverter wn=1 wp=2
 * window steering
 Xwindow_a top out_a gate_a gate_a_bar vdd vss pass_gate
 Xwindow_b top out_b gate_b gate_b_bar vdd vss pass_gate
-Xwindow_dump top vmid gate_dump gate_dump_bar vdd vss pass_gate
+Xwindow_dump top vdump gate_dump gate_dump_bar vdd vss pass_gate
 
 .ends dac

@@ -6,15 +6,16 @@
 + div_clk clk_out cal_high cal_low va vb vint vdd vss
 
 * bias and references
-Xbias en ib_ring ib_ota ib_cmp ib_buf vdd vss bias_gen
+Xbias en ib_ring ib_ota ib_cmp ib_buf ib_dump ib_preset vdd vss bias_gen
 Xref en ib_buf vmid iref_cp iref_dac iref_vtoi vdd vss ref_buffer
 Xrefin ref_in ref vdd vss ref_input_buffer
 
 * phase detector, pumps and cancellation DAC
 Xpfd ref div_pfd rst_n up dn vdd vss pfd
-Xpump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vmid out_a out_b vdd vss charge_pump
+Xpump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vdump out_a out_b vdd vss charge_pump
 Xdac neg mag5 mag4 mag3 mag2 mag1 mag0 sel dac_window trim4 trim3 trim2 trim1 trim0
-+ iref_dac bias_dac vmid out_a out_b vdd vss dac
++ iref_dac bias_dac vdump out_a out_b vdd vss dac
+Xdump out_a out_b ib_dump vdump vdd vss dump_follower
 
 * split loop filter
 Xhalf_a out_a va sense_a vdd vss loop_filter_half
@@ -37,7 +38,9 @@ Cw_ib_ring ib_ring vss 20f
 Cw_ib_ota ib_ota vss 20f
 Cw_ib_cmp ib_cmp vss 20f
 Cw_ib_buf ib_buf vss 10f
+Cw_ib_dump ib_dump vss 20f
 Cw_vmid vmid vss 60f
+Cw_vdump vdump vss 40f
 Cw_iref_cp iref_cp vss 20f
 Cw_iref_dac iref_dac vss 20f
 Cw_iref_vtoi iref_vtoi vss 20f
