@@ -20,15 +20,18 @@ TRIMS = (16, 31)
 CELLS = ("sky130_fd_sc_hd__buf_2",)
 
 # Reference cycle k compares at FIRST_EDGE + k T_REF. Cycle 0 settles the PFD, cycles 1 and 2
-# pump into half A and cycles 3 and 4 into half B, a lead and then a lag each.
-LEADS = (0.0, LEAD, -LEAD, LEAD, -LEAD)
-HALF_OF_CYCLE = ("a", "a", "a", "b", "b")
-# sel moves between pulses, A to B after cycle 2 and back after cycle 4
-SEL_CHANGES = ((2, "a", "b"), (4, "b", "a"))
+# pump into half A and cycles 4 and 5 into half B, a lead and then a lag each.
+LEADS = (0.0, LEAD, -LEAD, 0.0, LEAD, -LEAD, 0.0)
+HALF_OF_CYCLE = ("a", "a", "a", "a", "b", "b", "b")
+# sel moves in the aligned cycles 3 and 6, after the last pulse has mostly left the output node
+SEL_CHANGES = ((3, "a", "b"), (6, "b", "a"))
 SEL_DELAY = 12e-9
 PULSE_WINDOW = (-4e-9, 10e-9)
 KICK_WINDOW = (-2e-9, 6e-9)
-STOP = FIRST_EDGE + 4 * T_REF + SEL_DELAY + 10e-9
+# The output node still relaxes into the half after a pulse. Its own capacitance is read from the
+# last part of each lead's window, where only that relaxation flows through the ammeter.
+TAIL_WINDOW = (5e-9, 10e-9)
+STOP = FIRST_EDGE + 6 * T_REF + SEL_DELAY + 10e-9
 
 
 def tag(voltage: float) -> str:
@@ -127,6 +130,7 @@ def deck(corner: Corner, cells: Path) -> str:
     for voltage in VOLTAGES:
         lines += chain(voltage, vdd, TRIMS[0])
     ammeters = " ".join(f"i(Vsense_{half}_{tag(v)})" for v in VOLTAGES for half in "ab")
+    ammeters += " " + " ".join(f"v(out_{half}_{tag(v)})" for v in VOLTAGES for half in "ab")
     lines.append(".options method=trap")
     lines.append(".control\nset num_threads=1\nset wr_singlescale=false")
     for n, trim in enumerate(TRIMS):
@@ -147,24 +151,35 @@ def figures(workdir: Path, output: str) -> dict:
     if sorted(done) != sorted(float(t) for t in TRIMS):
         raise BenchError(f"the deck finished runs {done}, not trims {TRIMS}")
     names = [(v, half) for v in VOLTAGES for half in "ab"]
-    result = {"up": {}, "dn": {}, "kick": {}, "kick_common": {}}
+    result = {"up": {}, "dn": {}, "kick": {}, "kick_common": {}, "side_pf": {}}
     for trim in TRIMS:
-        time, currents = pump_figures.read_columns(workdir / f"pump_trim{trim}.txt", len(names))
-        current = dict(zip(names, currents))
-        for voltage in VOLTAGES:
+        time, columns = pump_figures.read_columns(workdir / f"pump_trim{trim}.txt", 2 * len(names))
+        current = dict(zip(names, columns[:len(names)]))
+        voltage = dict(zip(names, columns[len(names):]))
+        for v in VOLTAGES:
+            side = {}
+            for k, lead in enumerate(LEADS):
+                half = HALF_OF_CYCLE[k]
+                if lead > 0 and half not in side:
+                    start, stop = (edge_time(k) + offset for offset in TAIL_WINDOW)
+                    side[half] = pump_figures.side_capacitance(time, current[(v, half)], voltage[(v, half)],
+                                                               start, stop)
+                    result["side_pf"][(v, half, trim)] = side[half] * 1e12
             for k, lead in enumerate(LEADS):
                 if lead == 0:
                     continue
+                half = HALF_OF_CYCLE[k]
                 start, stop = (edge_time(k) + offset for offset in PULSE_WINDOW)
-                charge = pump_figures.window_charge(time, current[(voltage, HALF_OF_CYCLE[k])], start, stop)
-                result["up" if lead > 0 else "dn"][(voltage, HALF_OF_CYCLE[k], trim)] = charge * 1e15
+                charge = pump_figures.settled_charge(time, current[(v, half)], voltage[(v, half)],
+                                                     start, stop, side[half])
+                result["up" if lead > 0 else "dn"][(v, half, trim)] = charge * 1e15
             for cycle, old, new in SEL_CHANGES:
                 start, stop = (edge_time(cycle) + SEL_DELAY + offset for offset in KICK_WINDOW)
-                into_new = pump_figures.window_charge(time, current[(voltage, new)], start, stop)
-                into_old = pump_figures.window_charge(time, current[(voltage, old)], start, stop)
-                moved, common = pump_figures.kick(into_new * 1e15, into_old * 1e15)
-                result["kick"][(voltage, new, trim)] = moved
-                result["kick_common"][(voltage, new, trim)] = common
+                into = {half: pump_figures.settled_charge(time, current[(v, half)], voltage[(v, half)],
+                                                          start, stop, side[half]) * 1e15 for half in "ab"}
+                moved, common = pump_figures.kick(into[new], into[old])
+                result["kick"][(v, new, trim)] = moved
+                result["kick_common"][(v, new, trim)] = common
     return result
 
 
@@ -173,6 +188,8 @@ def report(result: dict) -> None:
         print(f"q_up_fc_{half}_{tag(voltage)}_trim{trim} = {charge:.3f}")
     for (voltage, half, trim), charge in sorted(result["dn"].items()):
         print(f"q_dn_fc_{half}_{tag(voltage)}_trim{trim} = {charge:.3f}")
+    for (voltage, half, trim), capacitance in sorted(result["side_pf"].items()):
+        print(f"output_side_pf_{half}_{tag(voltage)}_trim{trim} = {capacitance:.4f}")
 
     # rows: charge at the ends of the window against 0.9 V, trim 16
     for half in "ab":

@@ -53,3 +53,24 @@ def up_down_pct(up_charge: float, down_charge: float) -> float:
 def kick(into_new: float, into_old: float) -> tuple[float, float]:
     """Charge a sel change moves between the halves, and the share both halves get alike."""
     return 0.5 * (into_new - into_old), 0.5 * (into_new + into_old)
+
+
+def side_capacitance(time, current, voltage, start: float, stop: float) -> float:
+    """Capacitance on the pump's side of an ammeter, from a stretch where that side only discharges.
+
+    With no pump current flowing, the ammeter carries what the output node's own capacitance gives up
+    as the node relaxes, so that capacitance is the charge over the voltage change.
+    """
+    change = float(np.interp(stop, time, voltage) - np.interp(start, time, voltage))
+    if abs(change) < 1e-4:
+        raise ValueError(f"the output moved only {change * 1e3:.3f} mV over [{start}, {stop}]")
+    capacitance = -window_charge(time, current, start, stop) / change
+    if capacitance < 0:
+        raise ValueError(f"negative capacitance {capacitance:.3e} F on the pump's side")
+    return capacitance
+
+
+def settled_charge(time, current, voltage, start: float, stop: float, capacitance: float) -> float:
+    """Charge into the half over [start, stop] plus what still sits on the pump's side of the ammeter."""
+    change = float(np.interp(stop, time, voltage) - np.interp(start, time, voltage))
+    return window_charge(time, current, start, stop) + capacitance * change

@@ -7,7 +7,7 @@
 * The diode gets the same cascode as the pump sources, so its VDS matches theirs. A plain
 * diode at 1.1 V against 0.2 V at the sources left I_P 5.5 % low at tt.
 Xref_src ref_mid iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xref_casc iref_cp vp_casc ref_mid vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xref_casc iref_cp vp_casc ref_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * DN cascode bias
 * one unit, 6.25 uA, into a replica of one DN source
@@ -26,7 +26,7 @@ Xupbias_dec vdd vp_casc sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * DN reference
 * a copy of the UP source with its cascode, so the DN side inherits the UP side's VDS error
 Xfeed_src feed_mid iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xfeed_casc vn_src vp_casc feed_mid vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xfeed_casc vn_src vp_casc feed_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdnref_casc vn_src vn_casc dnref_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gm/ID 14 at 1.56 uA/um, L 1 for gm/gds near 170
 Xdnref_src dnref_mid vn_src vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -37,7 +37,7 @@ Xdnref_dec vn_src vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * has its own cascode, so the current density and the sources' VDS stay the same at any code.
 * trim bit 4, 16 units
 Xup_src4 up_mid4 up_gate4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xup_casc4 up_steer vp_casc up_mid4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xup_casc4 up_steer vp_casc up_mid4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xup_on4 up_gate4 trim4 iref_cp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xup_off4 up_gate4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdn_src4 dn_mid4 dn_gate4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -49,7 +49,7 @@ Xtrim4_inv_n trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 
 * trim bit 3, 8 units
 Xup_src3 up_mid3 up_gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xup_casc3 up_steer vp_casc up_mid3 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xup_casc3 up_steer vp_casc up_mid3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xup_on3 up_gate3 trim3 iref_cp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xup_off3 up_gate3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdn_src3 dn_mid3 dn_gate3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -61,7 +61,7 @@ Xtrim3_inv_n trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 
 * trim bit 2, 4 units
 Xup_src2 up_mid2 up_gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xup_casc2 up_steer vp_casc up_mid2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xup_casc2 up_steer vp_casc up_mid2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xup_on2 up_gate2 trim2 iref_cp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xup_off2 up_gate2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdn_src2 dn_mid2 dn_gate2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -73,7 +73,7 @@ Xtrim2_inv_n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 
 * trim bit 1, 2 units
 Xup_src1 up_mid1 up_gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xup_casc1 up_steer vp_casc up_mid1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xup_casc1 up_steer vp_casc up_mid1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xup_on1 up_gate1 trim1 iref_cp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xup_off1 up_gate1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdn_src1 dn_mid1 dn_gate1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -85,7 +85,7 @@ Xtrim1_inv_n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 
 * trim bit 0, 1 unit
 Xup_src0 up_mid0 up_gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xup_casc0 up_steer vp_casc up_mid0 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xup_casc0 up_steer vp_casc up_mid0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xup_on0 up_gate0 trim0 iref_cp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xup_off0 up_gate0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdn_src0 dn_mid0 dn_gate0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
