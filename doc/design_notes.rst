@@ -321,3 +321,70 @@ settling run, whose ring and divider are behavioural. A smaller lead shortens
 the pump pulse at one end of the e_cp range, where the plan wants it to stay
 inside the pump's linear region, so the whole transistor run (``make loop-full``) and the spur and jitter benches
 have to show where the transistor loop really settles.
+
+Pump dump node, steering and select
+-----------------------------------
+
+The pump and the DAC now dump into vdump, which the dump follower holds at the
+common mode of the two halves. The follower compares vdump with out_a and out_b
+through two input pairs, an NMOS pair for the upper part of the 0.45 to 1.35 V
+window and a PMOS pair for the lower part, and drives vdump with a class A
+stage that stands at 250 uA, so it can take in the 200 uA that the UP source
+pushes during a DN pulse. A 7.3 pF MIM reservoir on vdump takes the fast part
+of each step, and the follower brings it back within the reference cycle. It
+draws 0.30 mA with no load (0.54 mW at tt, DC sweep of the follower alone). Figures below are from the schematic.
+The pump bench (bench pump) feeds the pump from bias_gen and ref_buffer, drives
+up, dn and sel through kit buffers and the PFD, and loads it with two
+loop_filter_half blocks preset to 0.45, 0.9 and 1.35 V. It leaves the DAC out,
+because the cancel bench is the one that measures pump and DAC together.
+
+**Follower offset of 180 mV at the bottom of the window.** The first follower
+tied both input pairs to one high-impedance node near 1.15 V, above the PMOS
+pair's sources at a 0.45 V input, so that pair was cut off and vdump sat
+180 mV above the halves (DC sweep of the follower alone, tt). The PMOS pair now
+works into NMOS diodes, and its sensed current reaches the output through the
+NMOS pair's PMOS mirror. The offset is 2.3 to 5.4 mV over the window at tt, ss
+and ff, and moves by at most 2.8 mV across it.
+
+**Steering node stuck below vdump.** With vdump at 1.35 V, the NMOS-only DN
+dump switch had 0.45 V of overdrive and left dn_steer at 0.89 V (bench pump,
+tt), so each DN pulse first pulled charge out of the half. Every pulse and dump
+switch is now a transmission gate, with its second device driven by the other
+phase's driver.
+
+**UP charge lost to its steering node.** During a pulse the steering node rides
+up with the half, about Q/C2 or 130 mV at trim 16, and what it stores there
+goes back to vdump at the end of the pulse instead of into the half. The UP
+side carried 31 cascode units of W 16 on up_steer against the DN side's W 4, so
+UP delivered 14.5 % less than DN at 0.9 V (bench pump, tt). Cascode units of
+W 8 on the UP side, its reference and the DN reference copy bring UP against DN
+within 5 % at 0.45 and 1.35 V at every corner.
+
+**The sel kick.** Without dummies a sel change moved 15 to 17 fC between the
+halves with both at 0.45 or 1.35 V (tt), because the select gate that turns off
+leaves its channel charge on its half and the one that turns on draws from the
+other. Antiphase dummies of half the select gates' width cut it to 2.7 to
+5.4 fC, and dummies of 0.7 of that width to 0.1 to 4.6 fC (bench pump, ff). That
+is still far above the 0.3 fC the LMS needs. The residual changes sign with the
+halves' voltage and with the direction of the change, so we think the split of
+the channel charge between the half and the pulse node, and the skew between
+sel_t and sel_b, set it. Parking the pulse node on vdump while sel changes has
+not been tried.
+
+**Output node charge counted late.** The charge still sitting on the output
+node's own capacitance (0.31 to 0.37 pF of select gates, dummies, follower gates
+and wire) when the pulse window closes had not yet reached the half. The bench
+now reads that capacitance from each lead's tail, where only the relaxation
+flows, and adds it back. Without it the charge at 0.45 and 1.35 V read 5 to
+7 % lower at tt.
+
+**Open: charge against the halves' voltage.** With the halves at 0.45 and
+1.35 V the charge for a 1.5 T_VCO lead is 3.9 to 6.4 % below its value at
+0.9 V at tt, 5.2 to 11.9 % below at ss, and 2.0 to 4.4 % above at ff, against
+3 %. UP and DN lose alike, which points away from the UP stack's headroom. We
+suspect the steering node that does not pulse. It parks on vdump, which moves
+by tens of millivolts while the other source's current is in the half, and it
+meets the half at the reset pulse about Q/C2 away, so it shares charge through
+junction capacitances that grow at both ends of the window. Less capacitance on
+the steering nodes, or a reset pulse that reaches the pulse node only through
+the dump, are the next things to try.
