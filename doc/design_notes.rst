@@ -388,3 +388,44 @@ meets the half at the reset pulse about Q/C2 away, so it shares charge through
 junction capacitances that grow at both ends of the window. Less capacitance on
 the steering nodes, or a reset pulse that reaches the pulse node only through
 the dump, are the next things to try.
+
+**Crossings.** We ran the pump bench once at four crossings outside CI, from a
+scratch copy of the configuration with extra corners (bench pump, schematic,
+nominal devices). Each figure spans the values of its row over halves, voltages
+and trims. No row holds at any crossing, and the circuit was not mended for
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - case
+     - figure
+     - result
+   * - charge_pump with dump_follower
+     - ss, 1.71 V, -40 C, res and cap high
+     - charge shift -7.8 % at half A. At trim 16 a sel change to half B put
+       295 to 362 fC into both halves, and B's UP charge then read 252 to
+       583 fC. UP against DN up to 101 %, kick up to 156 fC. Trim 31 reads
+       normally (kick -3.3 to 3.8 fC).
+     - fails, the trim 16 sel change not yet understood
+   * - charge_pump with dump_follower
+     - ff, 1.71 V, 125 C, res and cap low
+     - charge shift -4.8 to -19.6 %, UP against DN -17.2 to 4.1 %, kick -3.9
+       to 1.4 fC
+     - fails, the UP stack runs out of headroom at 1.35 V
+   * - charge_pump with dump_follower
+     - ss, 1.71 V, 125 C, res and cap low
+     - charge shift -6.2 to -19.8 %, UP against DN -14.8 to 5.4 %, kick -4.6
+       to 1.7 fC
+     - fails, the UP stack runs out of headroom at 1.35 V
+   * - charge_pump with dump_follower
+     - ff, 1.89 V, -40 C, res and cap high
+     - charge shift 3.7 to 6.2 %, UP against DN 0.6 to 5.6 %, kick -4.3 to
+       0.6 fC
+     - fails by 3.2 % and 0.6 %
+
+With low resistors the pump current is higher and C2 smaller, so a 1.5 T_VCO
+UP pulse lifts the half by about 150 mV at trim 16 and 280 mV at trim 31. From
+1.35 V on a 1.71 V supply that leaves the UP source, its cascode and two
+switches under 0.25 V by the end of the pulse.
