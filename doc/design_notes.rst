@@ -332,7 +332,8 @@ window and a PMOS pair for the lower part, and drives vdump with a class A
 stage that stands at 250 uA, so it can take in the 200 uA that the UP source
 pushes during a DN pulse. A 7.3 pF MIM reservoir on vdump takes the fast part
 of each step, and the follower brings it back within the reference cycle. It
-draws 0.30 mA with no load (0.54 mW at tt, DC sweep of the follower alone). Figures below are from the schematic.
+draws 0.30 mA with no load (0.54 mW at tt, DC sweep of the follower alone).
+Figures below are from the schematic.
 The pump bench (bench pump) feeds the pump from bias_gen and ref_buffer, drives
 up, dn and sel through kit buffers and the PFD, and loads it with two
 loop_filter_half blocks preset to 0.45, 0.9 and 1.35 V. It leaves the DAC out,
@@ -358,7 +359,13 @@ goes back to vdump at the end of the pulse instead of into the half. The UP
 side carried 31 cascode units of W 16 on up_steer against the DN side's W 4, so
 UP delivered 14.5 % less than DN at 0.9 V (bench pump, tt). Cascode units of
 W 8 on the UP side, its reference and the DN reference copy bring UP against DN
-within 5 % at 0.45 and 1.35 V at every corner.
+within 5 % at 0.45 and 1.35 V at tt, ss and ff.
+
+**UP cascodes squeezed at 1.35 V.** With 0.15 V of I R setting the UP sources'
+VDS, the cascode had 80 mV left by the end of a trim 31 pulse with the half at
+1.35 V (ss). I R is now about 0.11 V, which brought UP against DN at 1.35 V and
+trim 31 from -5.0 to -2.9 % and the charge shift there from -11.9 to -10.0 %
+(bench pump, ss, a scratch run outside signoff).
 
 **The sel kick.** Without dummies a sel change moved 15 to 17 fC between the
 halves with both at 0.45 or 1.35 V (tt), because the select gate that turns off
@@ -369,7 +376,17 @@ is still far above the 0.3 fC the LMS needs. The residual changes sign with the
 halves' voltage and with the direction of the change, so we think the split of
 the channel charge between the half and the pulse node, and the skew between
 sel_t and sel_b, set it. Parking the pulse node on vdump while sel changes has
-not been tried.
+not been tried. Over 10 mismatch samples at ss the kick runs from -5.4 to
+2.4 fC (bench pump, signoff sim with 10 samples, before the I R change above).
+
+**Mismatch moves the charge and UP against DN.** In the same 10 samples UP
+against DN spreads from -8.4 to 31.5 % and the charge shift from -31 to 13 %,
+far wider than between corners, and those figures leave out sample 8. There
+the first two pulses of the run, into half A at 0.45 V and trim 16, read 395
+and -103 fC, so something in that chain had not settled, much as at ss and
+-40 C below. We suspect the follower's input offset, which puts vdump some
+millivolts off the halves and so changes what the steering nodes share, but
+this was not checked.
 
 **Output node charge counted late.** The charge still sitting on the output
 node's own capacitance (0.31 to 0.37 pF of select gates, dummies, follower gates

@@ -18,8 +18,10 @@ Xdnbias_diode vn_replica vn_replica vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1
 Xdnbias_dec vn_casc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * UP cascode bias
+* I R of about 0.11 V keeps the UP sources' VDS low, so their cascodes have room with the half at
+* 1.35 V. At 0.15 V the cascode had 80 mV left by the end of a trim 31 pulse at ss.
 Xupbias_diode up_replica up_replica vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xupbias_res up_replica vp_casc vss sky130_fd_pr__res_high_po_0p35 l=23.2
+Xupbias_res up_replica vp_casc vss sky130_fd_pr__res_high_po_0p35 l=16
 Xupbias_sink vp_casc vn_replica vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xupbias_dec vdd vp_casc sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -147,7 +149,7 @@ Xdn_drive_dump_n dn_drive_dump dn_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 a
 * Every switch is a transmission gate, because vdump follows the halves from 0.45 to 1.35 V. A
 * lone NMOS dump switch left dn_steer at 0.89 V with vdump at 1.35 V (tt), and each DN pulse then
 * drew charge out of the half. Each gate's second device takes the other phase's driver.
-* UP pulse PMOS W 24 drops about 25 mV at 100 uA with the half at 1.35 V (tt)
+* UP pulse gate, PMOS W 24 and NMOS W 8, drops about 28 mV at 105 uA with the half near 1.4 V (ss)
 Xup_switch_pulse pulse up_drive_pulse up_steer vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xup_switch_pulse_n pulse up_drive_dump up_steer vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xup_switch_dump vdump up_drive_dump up_steer vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
