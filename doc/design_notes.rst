@@ -391,6 +391,96 @@ and the reset test stay in Icarus.
 
 Results of one run of each bench (``signoff sim``), with the RTL of this branch:
 
+Pump dump node, steering and select
+-----------------------------------
+
+The pump and the DAC now dump into vdump, which the dump follower holds at the
+common mode of the two halves. The follower compares vdump with out_a and out_b
+through two input pairs, an NMOS pair for the upper part of the 0.45 to 1.35 V
+window and a PMOS pair for the lower part, and drives vdump with a class A
+stage that stands at 250 uA, so it can take in the 200 uA that the UP source
+pushes during a DN pulse. A 7.3 pF MIM reservoir on vdump takes the fast part
+of each step, and the follower brings it back within the reference cycle. It
+draws 0.30 mA with no load (0.54 mW at tt, DC sweep of the follower alone).
+Figures below are from the schematic.
+The pump bench (bench pump) feeds the pump from bias_gen and ref_buffer, drives
+up, dn and sel through kit buffers and the PFD, and loads it with two
+loop_filter_half blocks preset to 0.45, 0.9 and 1.35 V. It leaves the DAC out,
+because the cancel bench is the one that measures pump and DAC together.
+
+**Follower offset of 180 mV at the bottom of the window.** The first follower
+tied both input pairs to one high-impedance node near 1.15 V, above the PMOS
+pair's sources at a 0.45 V input, so that pair was cut off and vdump sat
+180 mV above the halves (DC sweep of the follower alone, tt). The PMOS pair now
+works into NMOS diodes, and its sensed current reaches the output through the
+NMOS pair's PMOS mirror. The offset is 2.3 to 5.4 mV over the window at tt, ss
+and ff, and moves by at most 2.8 mV across it.
+
+**Steering node stuck below vdump.** With vdump at 1.35 V, the NMOS-only DN
+dump switch had 0.45 V of overdrive and left dn_steer at 0.89 V (bench pump,
+tt), so each DN pulse first pulled charge out of the half. Every pulse and dump
+switch is now a transmission gate, with its second device driven by the other
+phase's driver.
+
+**UP charge lost to its steering node.** During a pulse the steering node rides
+up with the half, about Q/C2 or 130 mV at trim 16, and what it stores there
+goes back to vdump at the end of the pulse instead of into the half. The UP
+side carried 31 cascode units of W 16 on up_steer against the DN side's W 4, so
+UP delivered 14.5 % less than DN at 0.9 V (bench pump, tt). Cascode units of
+W 8 on the UP side, its reference and the DN reference copy bring UP against DN
+within 5 % at 0.45 and 1.35 V at tt, ss and ff.
+
+**UP cascodes squeezed at 1.35 V.** With 0.15 V of I R setting the UP sources'
+VDS, the cascode had 80 mV left by the end of a trim 31 pulse with the half at
+1.35 V (ss). I R is now about 0.11 V, which brought UP against DN at 1.35 V and
+trim 31 from -5.0 to -2.9 % and the charge shift there from -11.9 to -10.0 %
+(bench pump, ss, a scratch run outside signoff).
+
+**The sel kick.** Without dummies a sel change moved 15 to 17 fC between the
+halves with both at 0.45 or 1.35 V (tt), because the select gate that turns off
+leaves its channel charge on its half and the one that turns on draws from the
+other. Antiphase dummies of half the select gates' width cut it to 2.7 to
+5.4 fC, and dummies of 0.7 of that width to 0.1 to 4.6 fC (bench pump, ff). That
+is still far above the 0.3 fC the LMS needs. The residual changes sign with the
+halves' voltage and with the direction of the change, so we think the split of
+the channel charge between the half and the pulse node, and the skew between
+sel_t and sel_b, set it. Parking the pulse node on vdump while sel changes has
+not been tried. Over 10 mismatch samples at ss the kick runs from -5.4 to
+2.4 fC (bench pump, signoff sim with 10 samples, before the I R change above).
+
+**Mismatch moves the charge and UP against DN.** In the same 10 samples UP
+against DN spreads from -8.4 to 31.5 % and the charge shift from -31 to 13 %,
+far wider than between corners, and those figures leave out sample 8. There
+the first two pulses of the run, into half A at 0.45 V and trim 16, read 395
+and -103 fC, so something in that chain had not settled, much as at ss and
+-40 C below. We suspect the follower's input offset, which puts vdump some
+millivolts off the halves and so changes what the steering nodes share, but
+this was not checked.
+
+**Output node charge counted late.** The charge still sitting on the output
+node's own capacitance (0.31 to 0.37 pF of select gates, dummies, follower gates
+and wire) when the pulse window closes had not yet reached the half. The bench
+now reads that capacitance from each lead's tail, where only the relaxation
+flows, and adds it back. Without it the charge at 0.45 and 1.35 V read 5 to
+7 % lower at tt.
+
+**Open: charge against the halves' voltage.** With the halves at 0.45 and
+1.35 V the charge for a 1.5 T_VCO lead is 3.9 to 6.4 % below its value at
+0.9 V at tt, 5.2 to 11.9 % below at ss, and 2.0 to 4.4 % above at ff, against
+3 %. UP and DN lose alike, which points away from the UP stack's headroom. We
+suspect the steering node that does not pulse. It parks on vdump, which moves
+by tens of millivolts while the other source's current is in the half, and it
+meets the half at the reset pulse about Q/C2 away, so it shares charge through
+junction capacitances that grow at both ends of the window. Less capacitance on
+the steering nodes, or a reset pulse that reaches the pulse node only through
+the dump, are the next things to try.
+
+**Crossings.** We ran the pump bench once at four crossings outside CI, from a
+scratch copy of the configuration with extra corners (bench pump, schematic,
+nominal devices). Each figure spans the values of its row over halves, voltages
+and trims. No row holds at any crossing, and the circuit was not mended for
+them.
+
 .. list-table::
    :header-rows: 1
 
@@ -525,3 +615,35 @@ With the planted fault (tests/faults/monitor_threshold_sign.patch) applied to
 a copy, the logic bench printed failures = 14 of 15 cases. Every case that
 reaches lock lost it one monitor window after lock was declared, and only the
 timeout case, which never locks, passed.
+
+   * - block
+     - case
+     - figure
+     - result
+   * - charge_pump with dump_follower
+     - ss, 1.71 V, -40 C, res and cap high
+     - charge shift -7.8 % at half A. At trim 16 a sel change to half B put
+       295 to 362 fC into both halves, and B's UP charge then read 252 to
+       583 fC. UP against DN up to 101 %, kick up to 156 fC. Trim 31 reads
+       normally (kick -3.3 to 3.8 fC).
+     - fails, the trim 16 sel change not yet understood
+   * - charge_pump with dump_follower
+     - ff, 1.71 V, 125 C, res and cap low
+     - charge shift -4.8 to -19.6 %, UP against DN -17.2 to 4.1 %, kick -3.9
+       to 1.4 fC
+     - fails, the UP stack runs out of headroom at 1.35 V
+   * - charge_pump with dump_follower
+     - ss, 1.71 V, 125 C, res and cap low
+     - charge shift -6.2 to -19.8 %, UP against DN -14.8 to 5.4 %, kick -4.6
+       to 1.7 fC
+     - fails, the UP stack runs out of headroom at 1.35 V
+   * - charge_pump with dump_follower
+     - ff, 1.89 V, -40 C, res and cap high
+     - charge shift 3.7 to 6.2 %, UP against DN 0.6 to 5.6 %, kick -4.3 to
+       0.6 fC
+     - fails by 3.2 % and 0.6 %
+
+With low resistors the pump current is higher and C2 smaller, so a 1.5 T_VCO
+UP pulse lifts the half by about 150 mV at trim 16 and 280 mV at trim 31. From
+1.35 V on a 1.71 V supply that leaves the UP source, its cascode and two
+switches under 0.25 V by the end of the pulse.
