@@ -76,7 +76,7 @@ alter vb0 dc = $b0*vsup
 foreach vctl 0.45 1.35
 alter vva dc = $vctl
 alter vvb dc = $vctl
-tran 28p 45n 0 28p
+tran 28p 60n 0 28p
 
 * supply current before en rises
 let off_now = 1
@@ -209,7 +209,7 @@ let band = 4*$b2 + 2*$b1 + $b0
 alter vb2 dc = $b2*vsup
 alter vb1 dc = $b1*vsup
 alter vb0 dc = $b0*vsup
-tran 28p 35n 0 28p
+tran 28p 45n 0 28p
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(ph0)=half rise=4

@@ -13,8 +13,8 @@ XMenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band reference
-* 20 uA at 2 uA/um, L 2 for mirror accuracy and low flicker
-XMref ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 20 uA at 2.5 uA/um, L 2 for mirror accuracy and low flicker
+XMref ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bias line filter
 * The line's own noise reaches the output at about 20 MHz per uA, so the
@@ -40,10 +40,24 @@ XMpre_p2 precharge timer_b pre_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 XMpre_n1 precharge en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpre_n2 precharge timer_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* control leg replica
+* A control leg's current at fixed va rises hot as its threshold falls. The
+* replica holds the same device's gate-source voltage across the leg
+* resistance, so its current falls by about what one leg gains. comp_sense
+* runs near the legs' 6 uA at 0.9 V.
+XMcomp_ref comp_ref bias_line vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMcomp_run comp_diode en comp_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcomp_pd comp_diode comp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcomp_ps comp_gate comp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcomp_sense comp_gate comp_set vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcomp_follow sink comp_gate comp_set vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRcomp comp_set vss vss sky130_fd_pr__res_high_po_0p35 l=43.5 mult=1
+XMcomp_off comp_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * base and band legs
-* base 30 uA puts band 0 at 0.45 V near 470 MHz at tt
-XMbase sink bias_line vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* band unit 5 uA, binary-weighted
+* base 14 uA and about 13 uA from the replica
+XMbase sink bias_line vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=2 ad=1.624 as=1.624 pd=11.98 ps=11.98
+* band unit 6.25 uA, binary-weighted
 XMb0 b0 bias_line vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMb0s sink band0 b0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb1 b1 bias_line vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=2 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
