@@ -321,3 +321,63 @@ settling run, whose ring and divider are behavioural. A smaller lead shortens
 the pump pulse at one end of the e_cp range, where the plan wants it to stay
 inside the pump's linear region, so the whole transistor run (``make loop-full``) and the spur and jitter benches
 have to show where the transistor loop really settles.
+
+Ring and bias over temperature
+------------------------------
+
+The ring bench now takes ib_ring from bias_gen and loads the other bias
+outputs with consumer diodes. It runs at each corner's own temperature and,
+through the ``at`` key of the project's ring rows, at -40 and 125 C. The run at
+-40 C also runs every band at va = vb = 0.9 V at 125 C and prints the drift of
+each band. Figures below are from the schematic.
+
+**Band 0 started at 714 MHz at ff, 125 C and 1.71 V.** The ring bench had fed
+the ring an ideal 20 uA. bias_gen's beta multiplier gives a current that rises
+about 52 % from -40 to 125 C (16.4 to 25.0 uA at tt, a DC sweep of bias_gen
+into the ring's reference diode), and with it the frequency at 0.9 V rose 40 to
+43 % over temperature (tt, and ff at 1.71 V with low resistors). We give the
+ring a reference of its own inside bias_gen. A follower holds the gate-source
+voltage of an lvt device, biased from the beta multiplier, across a
+res_high_po resistor, so ib_ring falls by 20 to 23 % from -40 to 125 C at
+every process and supply we tried. With it, bench ring covers 600 to 800 MHz
+with at least 14.5 % overlap at every corner and at both temperatures.
+
+**The ring runs faster hot at a fixed current.** With an ideal 20 uA the
+frequency at 0.9 V rose 14.5 % (band 0) and 9.6 % (band 7) from -40 to 125 C
+at tt. A few points of this come from the control legs, whose current at a
+fixed va rises 13 % as their threshold falls. We added a replica leg that holds the
+same device's gate-source voltage across the leg resistance, so its current
+falls as the legs' current rises. A first replica with a 0.2 pF capacitor on
+its gate took longer than the 60 ns runs to settle after en rose, so band 0
+read faster at 0.45 V than at 0.9 V. The capacitor is gone.
+
+**Open: the drift over temperature misses plus or minus 5 %.** The remaining
+drift falls from band 0 to band 7 at every corner, by 10 points at tt, 8.5 at
+ff and 12 at ss. The replica did not change that slope, so it does not come
+from the legs alone. A ring current with a single temperature slope can only
+centre the spread, not close it, and the spread also moves with process and
+supply (band 7 drifts about 8 points more at ss and 1.71 V than at ff and
+1.89 V). We think the starved stages at low current and low supply leave their
+current-limited region when cold, and that the band current needs a flatter
+slope than the base current. This needs a ring change, and ring_drift stays
+pending.
+
+**Bias line noise.** The mirror gates of the base, band and replica currents
+now sit behind res_high_po (217 um) and 7.3 pF of MIM, a corner of 96 kHz at
+tt (74 kHz at ss and 125 C, 126 kHz at ff and -40 C, the bench's AC run). The
+mirrors use L = 2. The 1.6 us time constant would not settle within the
+sequencer's 4 us bias state, so a bypass switch shorts the resistor until a
+one-shot from en times out. The one-shot ramps a 0.5 pF MIM node down with
+about 0.4 uA taken from ib_ring, so it also waits for bias_gen. Before the
+reference diode was narrowed, a 3 us transient of ring and bias_gen gave
+0.91 us at ff, 125 C and 1.71 V, 1.28 us at tt and 1.77 us at ss and -40 C,
+with the filtered line within 0.1 mV of its final value when the bypass
+opened.
+
+**The ring drew 118 uA while off.** The start state joins p0 and n0 of
+stage 0 through the stage's shared rails, and each such path runs through one
+latch device. Switches on en between each latch and its stage's rails cut
+those paths while the ring is off. The ring's supply current with en low is
+now 8 nA at tt, 0.19 uA at ss and 125 C and 8.0 uA at ff and 125 C, all
+leakage (bench ring). A first try with weak devices holding stage 0 left p0
+and n0 near mid-supply, where the phase inverters and stage 1 drew 75 uA.

@@ -2,8 +2,9 @@
 
 * Each stage holds two starved inverters and a weaker cross-coupled pair that
 * keeps its two outputs in antiphase. The starvers mirror pbias, which sums a
-* base current, the band current taken from ib_ring and the current of two
-* degenerated legs on va and vb, so the frequency rises with (va + vb)/2.
+* base current and the band current taken from ib_ring behind a 100 kHz
+* filter, the current of a replica leg, and the current of two degenerated
+* legs on va and vb, so the frequency rises with (va + vb)/2.
 * Every ring node drives one small inverter to a phase output.
 
 .subckt ring_vco va vb band2 band1 band0 ib_ring en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
@@ -55,8 +56,8 @@ XRcomp comp_set vss vss sky130_fd_pr__res_high_po_0p35 l=43.5 mult=1
 XMcomp_off comp_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * base and band legs
-* base 14 uA and about 13 uA from the replica
-XMbase sink bias_line vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=2 ad=1.624 as=1.624 pd=11.98 ps=11.98
+* base 12.5 uA and about 13 uA from the replica keep band 0 under 600 MHz at ff and 125 C
+XMbase sink bias_line vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * band unit 6.25 uA, binary-weighted
 XMb0 b0 bias_line vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMb0s sink band0 b0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
