@@ -49,12 +49,14 @@ def standard_cells(names) -> str:
 
 # block wiring, one function a block
 
-def bias_lines(enable: str = "en") -> list[str]:
-    """bias_gen with every output ended as its consumer would end it, bar ib_ring."""
-    return [f"Xbias {enable} ib_ring ib_ota ib_cmp ib_buf vdd 0 bias_gen",
-            "Rota_load ib_ota 0 50k", "Rcmp_load ib_cmp 0 50k",
-            "Cw_ib_ring ib_ring 0 20f", "Cw_ib_ota ib_ota 0 20f", "Cw_ib_cmp ib_cmp 0 20f",
-            "Cw_ib_buf ib_buf 0 10f"]
+def bias_lines(enable: str = "en", loaded: tuple = ("ib_ring",)) -> list[str]:
+    """bias_gen with each output that no block in the deck takes ended in a resistor."""
+    lines = [f"Xbias {enable} ib_ring ib_ota ib_cmp ib_buf vdd 0 bias_gen"]
+    for name, load in (("ib_ring", "25k"), ("ib_ota", "50k"), ("ib_cmp", "50k"), ("ib_buf", "50k")):
+        lines.append(f"Cw_{name} {name} 0 {'10f' if name == 'ib_buf' else '20f'}")
+        if name not in loaded:
+            lines.append(f"R{name}_load {name} 0 {load}")
+    return lines
 
 
 def reference_lines(enable: str = "en", loaded: tuple = ()) -> list[str]:
@@ -167,15 +169,15 @@ def reaches(freqs, low: float = RANGE_LOW, high: float = RANGE_HIGH) -> bool:
 
 # pump charge into each half
 
-def pump_deck(corner: Corner, trim: int, leads, control: float = VMID) -> str:
+def pump_deck(corner: Corner, trim: int, leads, control: float = VMID,
+              temperature: float | None = None) -> str:
     """The PFD and pump, both halves held at control, one reference cycle a lead."""
     vdd = corner.vdd
     levels = bits("trim", trim, 5)
     lines = [corner.preamble("simsplit model bench: pump charge into each half")]
     lines.append(standard_cells(["sky130_fd_sc_hd__buf_2"]))
     lines.append(f"Ven en 0 {vdd}")
-    lines += bias_lines()
-    lines.append("Rring_load ib_ring 0 25k")
+    lines += bias_lines(loaded=("ib_buf",))
     lines += reference_lines(loaded=("iref_cp",))
     for k in range(5):
         lines += logic_level(f"trim{k}", levels[f"trim{k}"], vdd)
@@ -192,6 +194,8 @@ def pump_deck(corner: Corner, trim: int, leads, control: float = VMID) -> str:
     lines.append(f"Vhalf_a out_a 0 {control}\nVhalf_b out_b 0 {control}")
     lines.append(".option method=trap")
     lines.append(".control\nset num_threads=1")
+    if temperature is not None:
+        lines.append(f"option temp={temperature}")
     for lead in leads:
         delay = 10e-9 + lead * T_CHANNEL
         lines.append(f"alter @Vdiv[pulse] = [ 0 {vdd} {delay:.6e} {EDGE} {EDGE} 10n {T_REF:.6e} ]")
@@ -209,7 +213,7 @@ def pump_deck(corner: Corner, trim: int, leads, control: float = VMID) -> str:
 
 
 def pump_charge(corner: Corner, trim: int, leads=(0.5, 1.5, 2.5), control: float = VMID,
-                folder: str = "blocks") -> dict:
+                folder: str = "blocks", temperature: float | None = None) -> dict:
     """Charge into half A and half B for each lead in VCO periods of the channel, and the pump's I_P.
 
     The UP pulse lasts the lead plus the PFD's reset, the DN pulse the reset alone,
@@ -218,7 +222,9 @@ def pump_charge(corner: Corner, trim: int, leads=(0.5, 1.5, 2.5), control: float
     pulses, which the loop takes up as a static phase offset.
     """
     leads = list(leads)
-    output = corner.run(pump_deck(corner, trim, leads, control), folder, f"pump_trim{trim}_{control:.2f}")
+    suffix = "" if temperature is None else f"_t{temperature:+.0f}"
+    output = corner.run(pump_deck(corner, trim, leads, control, temperature), folder,
+                        f"pump_trim{trim}_{control:.2f}{suffix}")
     q_a = np.array(printed(output, "q_a_fc")) * 1e-15
     q_b = np.array(printed(output, "q_b_fc")) * 1e-15
     widths = np.array(printed(output, "dn_width_ps")) * 1e-12
@@ -246,10 +252,578 @@ def pump_figures(leads, q_a, q_b, widths) -> dict:
 
 def numbers(output: str, name: str) -> list[float]:
     """Every value echoed under name, failing on a line that does not parse."""
-    lines = re.findall(rf"(?m)^{re.escape(name)} = (.*)$", output)
+    lines = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(.*)$", output)
     if not lines:
         raise BenchError(f"the run printed no {name}")
     try:
         return [float(line.strip()) for line in lines]
     except ValueError as err:
         raise BenchError(f"garbled {name} line ({err})") from err
+
+
+def read_columns(path: Path, columns: int) -> np.ndarray:
+    """A wrdata file as rows of floats, failing on a missing, short or garbled file."""
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as err:
+        raise BenchError(f"{path} is garbled ({err})") from err
+    if data.shape[0] < 2 or data.shape[1] != columns:
+        raise BenchError(f"{path} holds {data.shape}, expected {columns} columns")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds a value that is not finite")
+    return data
+
+
+# loop filter and the ring's input, small signal
+
+FILTER_WIRES = ["Cw_out_a in_a 0 40f", "Cw_sense_a sense_a 0 30f", "Cw_va va 0 30f"]
+
+
+def filter_lines() -> list[str]:
+    """Half A as the core loads it (wires and the ring's va), half B bare."""
+    return ["Xhalf_a in_a va sense_a vdd 0 loop_filter_half",
+            "Xhalf_b in_b ctl_b sense_b vdd 0 loop_filter_half"] + FILTER_WIRES
+
+
+def filter_deck(corner: Corner, band: int, control: float) -> str:
+    vdd = corner.vdd
+    lines = [corner.preamble("simsplit model bench: loop filter half and ring input, small signal")]
+    lines.append(standard_cells(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4"]))
+    lines.append(f"Ven en 0 {vdd}\nVring_en ring_en 0 {vdd}")
+    lines += bias_lines()
+    for name, level in bits("band", band, 3).items():
+        lines += logic_level(name, level, vdd)
+    lines += filter_lines()
+    # The ring's vb input sits at the same voltage from a source, so half A carries one input.
+    lines.append(f"Vcontrol control 0 {control}\nVvb vb 0 {control}")
+    lines += [line for line in ring_lines() if not line.startswith(("Cw_va", "Cw_vb"))]
+    # A noiseless 100 Gohm sets each pump node's DC level, far above the filter's impedance.
+    for half in ("a", "b"):
+        lines.append(f"Rbias_{half} control in_{half} 1e11 noisy=0")
+        lines.append(f"Idrive_{half} 0 in_{half} dc 0 ac 1")
+    lines.append(".control\nset num_threads=1")
+    lines.append("ac dec 10 1k 1g")
+    lines.append("wrdata filter_ac.txt v(in_a) v(sense_a) v(va) v(in_b) v(sense_b) v(ctl_b)")
+    # The ring at its balance point stalls the noise run's operating point, so the ring is
+    # stopped for the noise run, which leaves the half's own resistors as the sources.
+    lines.append("alter Vring_en dc = 0")
+    lines.append("noise v(va) Idrive_a dec 10 1k 100meg")
+    lines.append("wrdata filter_noise.txt noise1.onoise_spectrum")
+    lines.append('echo "filter_done = 1"')
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def fit_half(f, v_in, v_sense, v_ctl) -> dict:
+    """R, C1, C2, R3 and C3 of a half driven by 1 A at its pump node, by least squares.
+
+    The node equations are linear in C2, 1/R, 1/R3, C1 and C3:
+    1/R (v_in - v_sense) = s C1 v_sense, 1/R3 (v_in - v_ctl) = s C3 v_ctl,
+    and s C2 v_in + 1/R (v_in - v_sense) + 1/R3 (v_in - v_ctl) = 1.
+    """
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    v_in, v_sense, v_ctl = (np.asarray(v, dtype=complex) for v in (v_in, v_sense, v_ctl))
+    zero = np.zeros_like(s)
+    scale = np.array([1e-12, 1e-4, 1e-4, 1e-10, 1e-12])
+    rows = [np.column_stack([zero, v_in - v_sense, zero, -s * v_sense, zero]),
+            np.column_stack([zero, zero, v_in - v_ctl, zero, -s * v_ctl]),
+            np.column_stack([s * v_in, v_in - v_sense, v_in - v_ctl, zero, zero])]
+    rhs = np.concatenate([zero, zero, np.ones_like(s)])
+    matrix = np.vstack(rows) * scale
+    stacked = np.vstack([matrix.real, matrix.imag])
+    target = np.concatenate([rhs.real, rhs.imag])
+    solution, *_ = np.linalg.lstsq(stacked, target, rcond=None)
+    c2, g, g3, c1, c3 = solution * scale
+    if min(c2, g, g3, c1, c3) <= 0:
+        raise BenchError(f"the filter fit gave a value that is not positive: {solution * scale}")
+    residual = np.linalg.norm(stacked @ solution - target) / np.linalg.norm(target)
+    return {"r": 1 / g, "c1": c1, "c2": c2, "r3": 1 / g3, "c3": c3, "fit_residual": float(residual)}
+
+
+def filter_values(corner: Corner, band: int, control: float, folder: str = "filter") -> dict:
+    """The half's values bare and as loaded in the core, the ring's input capacitance and the
+    half's own noise at the ring input."""
+    output = corner.run(filter_deck(corner, band, control), folder, "filter")
+    printed(output, "filter_done")
+    # wrdata repeats the frequency ahead of each complex vector
+    data = read_columns(corner.workdir / folder / "filter_ac.txt", 18)
+    f = data[:, 0]
+    node = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(6)]
+    loaded = fit_half(f, node[0], node[1], node[2])
+    bare = fit_half(f, node[3], node[4], node[5])
+    noise = read_columns(corner.workdir / folder / "filter_noise.txt", 2)
+    wires = 30e-15
+    return {"loaded": loaded, "bare": bare, "ring_input": loaded["c3"] - bare["c3"] - wires,
+            "noise_f": noise[:, 0], "noise_v": noise[:, 1]}
+
+
+# pump, DAC and bias noise at the lock bias point
+
+def dac_lines() -> list[str]:
+    return ["Xdac neg mag5 mag4 mag3 mag2 mag1 mag0 sel window trim4 trim3 trim2 trim1 trim0",
+            "+ iref_dac bias_dac vmid out_a out_b vdd 0 dac",
+            "Cw_window window 0 20f", "Cw_bias_dac bias_dac 0 20f"]
+
+
+def vtoi_lines(vint: str = "vint") -> list[str]:
+    return [f"Xvtoi {vint} vmid iref_vtoi bias_dac vdd 0 lms_vtoi"]
+
+
+NOISE_CASES = (("up", {"up": 1, "dn": 0, "window": 0}),
+               ("dn", {"up": 0, "dn": 1, "window": 0}),
+               ("dac", {"up": 0, "dn": 0, "window": 1}))
+NOISE_CODE = 10
+
+
+def noise_deck(corner: Corner, trim: int, control: float) -> str:
+    """Pump and DAC into half A, each phase of a cycle held static, with the current sensed."""
+    vdd = corner.vdd
+    lines = [corner.preamble("simsplit model bench: pump and DAC noise at the lock bias point")]
+    lines.append(standard_cells(["sky130_fd_sc_hd__buf_2"]))
+    lines.append(f"Ven en 0 {vdd}")
+    lines += bias_lines(loaded=("ib_buf",))
+    lines += reference_lines(loaded=("iref_cp", "iref_dac", "iref_vtoi"))
+    levels = {**bits("trim", trim, 5), **bits("mag", NOISE_CODE, 6), "neg": 0, "sel": 1}
+    levels.update(NOISE_CASES[0][1])
+    for name, level in levels.items():
+        lines += logic_level(name, level, vdd)
+    lines += pump_lines() + dac_lines() + vtoi_lines("vmid")
+    lines.append(f"Vhalf_a out_a 0 dc {control} ac 1\nVhalf_b out_b 0 {control}")
+    # a noiseless sense of the current into half A, 1 V per A
+    lines.append("Hsense current 0 Vhalf_a 1")
+    lines.append(".control\nset num_threads=1")
+    for k, (case, setting) in enumerate(NOISE_CASES):
+        for name, level in setting.items():
+            lines.append(f"alter V{name}_in dc = {vdd * level}")
+        lines.append("op")
+        lines.append(f'let i = i(Vhalf_a) * 1e6\necho "current_{case}_ua = $&i"')
+        lines.append("noise v(current) Vhalf_a dec 10 1k 1g")
+        lines.append(f"wrdata noise_{case}.txt noise{2 * k + 1}.onoise_spectrum")
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def block_noise(corner: Corner, trim: int, control: float, folder: str = "noise") -> dict:
+    """Noise current density in A/rtHz of the UP source, the DN source and the DAC (code 10
+    with its pedestal), each while it drives half A, with its DC current."""
+    output = corner.run(noise_deck(corner, trim, control), folder, "pump_dac")
+    result = {}
+    for case, _ in NOISE_CASES:
+        data = read_columns(corner.workdir / folder / f"noise_{case}.txt", 2)
+        current = printed(output, f"current_{case}_ua")[-1] * 1e-6
+        result[case] = {"f": data[:, 0], "i": data[:, 1], "dc": current}
+    if not result["up"]["dc"] > 0 > result["dn"]["dc"]:
+        raise BenchError(f"UP and DN currents into half A of {result['up']['dc']} and {result['dn']['dc']} A")
+    return result
+
+
+# LMS blocks
+
+def integrator_lines() -> list[str]:
+    return ["Xint sense_a sense_b vmid hold lms_reset ib_ota vint vdd 0 lms_integrator",
+            "Cw_vint vint 0 20f", "Cw_sense_a sense_a 0 30f", "Cw_sense_b sense_b 0 30f"]
+
+
+def comparator_lines() -> list[str]:
+    return ["Xcmp vint vmid ib_cmp cal_high cal_low vdd 0 window_comparator",
+            "Xhigh_load cal_high 0 0 vdd vdd high_load sky130_fd_sc_hd__inv_1",
+            "Xlow_load cal_low 0 0 vdd vdd low_load sky130_fd_sc_hd__inv_1"]
+
+
+INTEGRATOR_STEP = 2e-3
+INTEGRATOR_DRIVE = 0.1
+
+
+def integrator_deck(corner: Corner, control: float) -> str:
+    """The integrator with its core loads, fed a small and then a large difference around control."""
+    vdd = corner.vdd
+    step, drive = INTEGRATOR_STEP, INTEGRATOR_DRIVE
+    lines = [corner.preamble("simsplit model bench: LMS integrator gain, offset and rails")]
+    lines.append(standard_cells(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"]))
+    lines.append(f"Ven en 0 {vdd}")
+    lines += bias_lines(loaded=("ib_buf", "ib_ota", "ib_cmp"))
+    lines += reference_lines(loaded=("iref_vtoi",))
+    lines += logic_level("hold", 0, vdd)
+    lines.append(f"Vlms_reset_in lms_reset_in 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)")
+    lines.append("Xlms_reset_buffer lms_reset_in 0 0 vdd vdd lms_reset sky130_fd_sc_hd__buf_2")
+    # a differential step around control, then a large one each way to reach both rails
+    lines.append(f"Vsense_b sense_b 0 {control}")
+    lines.append(f"Vsense_a sense_a 0 pwl(0 {control} 2u {control} 2.001u {control + step} "
+                 f"12u {control + step} 12.001u {control - step} 22u {control - step} "
+                 f"22.001u {control + drive} 52u {control + drive} 52.001u {control - drive} "
+                 f"82u {control - drive})")
+    lines += integrator_lines() + vtoi_lines() + comparator_lines()
+    lines.append("Rbias_dac_load bias_dac 0 50k")
+    lines.append(".control\nset num_threads=1")
+    lines.append("tran 10n 82u 0 10n")
+    lines.append("wrdata integrator.txt v(vint) v(vmid)")
+    lines.append('echo "integrator_done = 1"')
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def integrator_figures(t, vint, vmid) -> dict:
+    """K_I, K_P, input offset and output rails from the integrator's stepped run.
+
+    dvint/dt = K_I (vd - offset) on each small step, so the two slopes give K_I and
+    the offset, and the jump of vint where the step reverses gives K_P.
+    """
+    t, vint, vmid = (np.asarray(x, dtype=float) for x in (t, vint, vmid))
+    step = INTEGRATOR_STEP
+
+    def slope(start, stop):
+        inside = (t >= start) & (t <= stop)
+        if inside.sum() < 10:
+            raise BenchError(f"the integrator run has too few points between {start} and {stop} s")
+        return np.polyfit(t[inside], vint[inside], 1)
+
+    rising, falling = slope(5e-6, 11.5e-6), slope(15e-6, 21.5e-6)
+    k_i = (rising[0] - falling[0]) / (2 * step)
+    if k_i <= 0:
+        raise BenchError(f"vint falls with sense_a above sense_b (K_I {k_i:.3g} per s)")
+    offset = -(rising[0] + falling[0]) / (2 * k_i)
+    # both fitted lines at the reversal, 12 us
+    jump = np.polyval(falling, 12e-6) - np.polyval(rising, 12e-6)
+    k_p = -jump / (2 * step)
+    middle = float(np.median(vmid))
+    high = float(vint[(t > 45e-6) & (t < 52e-6)].max()) - middle
+    low = float(vint[(t > 75e-6) & (t < 82e-6)].min()) - middle
+    if not low < 0 < high:
+        raise BenchError(f"integrator rails of {low:.3f} and {high:.3f} V around vmid")
+    return {"k_i": float(k_i), "k_p": float(k_p), "offset": float(offset), "rail_high": high,
+            "rail_low": low, "vmid": middle}
+
+
+def integrator(corner: Corner, control: float, folder: str = "lms") -> dict:
+    output = corner.run(integrator_deck(corner, control), folder, "integrator")
+    printed(output, "integrator_done")
+    data = read_columns(corner.workdir / folder / "integrator.txt", 4)
+    return integrator_figures(data[:, 0], data[:, 1], data[:, 3])
+
+
+def vtoi_deck(corner: Corner, trim: int) -> str:
+    """The V-to-I from the reference buffer into the DAC's bias input, vint swept."""
+    vdd = corner.vdd
+    lines = [corner.preamble("simsplit model bench: V-to-I gain and clamps")]
+    lines.append(standard_cells(["sky130_fd_sc_hd__buf_2"]))
+    lines.append(f"Ven en 0 {vdd}")
+    lines += bias_lines(loaded=("ib_buf",))
+    lines += reference_lines(loaded=("iref_dac", "iref_vtoi"))
+    levels = {**bits("trim", trim, 5), **bits("mag", 0, 6), "neg": 0, "sel": 1, "window": 0}
+    for name, level in levels.items():
+        lines += logic_level(name, level, vdd)
+    lines.append(f"Vint vint_source 0 {VMID}\nVint_sense vint_source vint 0")
+    lines.append("Xvtoi vint vmid iref_vtoi bias_source vdd 0 lms_vtoi\nVbias_sense bias_source bias_dac 0")
+    lines += dac_lines()
+    lines.append(f"Vhalf_a out_a 0 {VMID}\nVhalf_b out_b 0 {VMID}")
+    lines.append(".control\nset num_threads=1")
+    lines.append("op")
+    lines.append('let m = v(vmid)\necho "vmid_v = $&m"')
+    lines.append("dc Vint 0.3 1.5 0.01")
+    lines.append("wrdata vtoi.txt i(Vbias_sense)")
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def vtoi_figures(vint, current, vmid: float) -> dict:
+    """Gain per volt of the nominal current at vmid, and both clamps as shares of it."""
+    vint, current = np.asarray(vint, dtype=float), np.asarray(current, dtype=float)
+    if len(vint) < 10 or np.any(np.diff(vint) <= 0):
+        raise BenchError("the V-to-I sweep is short or out of order")
+    if not vint[0] < vmid - 0.1 and vmid + 0.1 < vint[-1]:
+        raise BenchError(f"the V-to-I sweep does not span vmid {vmid:.3f} V")
+    nominal = float(np.interp(vmid, vint, current))
+    if nominal <= 0:
+        raise BenchError(f"the V-to-I gives {nominal * 1e6:.2f} uA at vmid")
+    gain = (np.interp(vmid + 0.1, vint, current) - np.interp(vmid - 0.1, vint, current)) / 0.2 / nominal
+    if np.any(np.diff(current) < -1e-9):
+        raise BenchError("the V-to-I current is not monotonic in vint")
+    return {"nominal": nominal, "gain_per_v": float(gain), "clamp_low": float(current[0] / nominal),
+            "clamp_high": float(current[-1] / nominal), "vint": vint, "share": current / nominal}
+
+
+def vtoi(corner: Corner, trim: int, folder: str = "lms") -> dict:
+    output = corner.run(vtoi_deck(corner, trim), folder, "vtoi")
+    vmid = printed(output, "vmid_v")[0]
+    data = read_columns(corner.workdir / folder / "vtoi.txt", 2)
+    return vtoi_figures(data[:, 0], data[:, 1], vmid)
+
+
+COMPARATOR_SWING = 0.55
+
+
+def comparator_deck(corner: Corner) -> str:
+    """The window comparator on vint ramped at 20 mV/us through the integrator's 530 kohm."""
+    vdd = corner.vdd
+    mid, swing = vdd / 2, COMPARATOR_SWING
+    lines = [corner.preamble("simsplit model bench: window comparator thresholds")]
+    lines.append(standard_cells(["sky130_fd_sc_hd__inv_1"]))
+    lines.append(f"Ven en 0 {vdd}")
+    lines += bias_lines(loaded=("ib_buf", "ib_cmp"))
+    lines += reference_lines()
+    lines.append(f"Vramp ramp 0 pwl(0 {mid} 2u {mid} {2 + swing / 0.02:.3f}u {mid + swing} "
+                 f"{2 + 3 * swing / 0.02:.3f}u {mid - swing})")
+    lines.append("Rsource ramp vint 530k")
+    lines += comparator_lines()
+    lines.append(".control\nset num_threads=1")
+    lines.append(f"tran 20n {2 + 3 * swing / 0.02:.3f}u 0 20n")
+    lines.append("wrdata comparator.txt v(vint) v(vmid) v(cal_high) v(cal_low)")
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def comparator_figures(t, vint, vmid, high, low, vdd: float) -> dict:
+    """Trip levels of cal_high rising and cal_low rising, relative to vmid."""
+    from bench import measure
+    t, vint, vmid, high, low = (np.asarray(x, dtype=float) for x in (t, vint, vmid, high, low))
+    up = measure.edge_times(t, high, vdd / 2)
+    down = measure.edge_times(t, low, vdd / 2)
+    if len(up) != 1 or len(down) != 1:
+        raise BenchError(f"cal_high rose {len(up)} times and cal_low {len(down)} times, expected once each")
+    if not up[0] < down[0]:
+        raise BenchError("cal_low rose before cal_high on the rising ramp")
+    trip_high = float(np.interp(up[0], t, vint - vmid))
+    trip_low = float(np.interp(down[0], t, vint - vmid))
+    if not trip_low < 0 < trip_high:
+        raise BenchError(f"comparator thresholds {trip_low:.3f} and {trip_high:.3f} V around vmid")
+    return {"high": trip_high, "low": trip_low}
+
+
+def comparator(corner: Corner, folder: str = "lms") -> dict:
+    corner.run(comparator_deck(corner), folder, "comparator")
+    data = read_columns(corner.workdir / folder / "comparator.txt", 8)
+    return comparator_figures(data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7], corner.vdd)
+
+
+# ring phase noise: impulse sensitivity and the device sources
+
+KICK_CHARGE = 2e-15
+KICK_WIDTH = 20e-12
+KICKS = 24
+KICK_SPACING = 4
+KICK_SETTLE = 8e-9
+ISF_POINTS_PER_CYCLE = 200
+BIAS_PROBE = 0.5e-6
+
+
+def kick_times(period: float, kicks: int = KICKS, spacing: int = KICK_SPACING,
+               settle: float = KICK_SETTLE) -> np.ndarray:
+    """Kick k falls k/kicks of a period later in its cycle than kick 0."""
+    return settle + np.arange(kicks) * (spacing + 1 / kicks) * period
+
+
+def isf_deck(corner: Corner, band: int, control: float, period: float) -> str:
+    """Three transients of the ring at the lock point: plain, kicked at p0, and with a small
+    current added to its bias line."""
+    vdd = corner.vdd
+    times = kick_times(period)
+    stop = times[-1] + (KICK_SPACING + 1) * period
+    step = period / ISF_POINTS_PER_CYCLE
+    ramp = 5e-12
+    amplitude = KICK_CHARGE / (KICK_WIDTH - ramp)
+    points = ["0 0"]
+    for t in times:
+        points.append(f"{t:.6e} 0 {t + ramp:.6e} {amplitude:.4e} {t + KICK_WIDTH - ramp:.6e} {amplitude:.4e} "
+                      f"{t + KICK_WIDTH:.6e} 0")
+    lines = [corner.preamble("simsplit model bench: ring impulse sensitivity")]
+    lines.append(standard_cells(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4"]))
+    lines.append(f"Ven en 0 {vdd}")
+    lines.append(f"Vring_en ring_en 0 pwl(0 0 {RING_START} 0 {RING_START + 0.1e-9} {vdd})")
+    lines += bias_lines()
+    for name, level in bits("band", band, 3).items():
+        lines += logic_level(name, level, vdd)
+    lines.append(f"Vcontrol va 0 {control}\nRsame va vb 1")
+    lines += ring_lines()
+    # probes into inner nodes of the ring: charge kicks and a bias-line current
+    lines.append(f"Ikick 0 xring.p0 pwl({' '.join(points)})")
+    lines.append("Iprobe 0 xring.pbias dc 0")
+    lines.append(".option method=trap")
+    lines.append(".control\nset num_threads=1")
+    lines.append(f"alter @Ikick[pwl] = [ 0 0 {stop:.6e} 0 ]")
+    lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
+    lines.append("wrdata isf_plain.txt v(ph0)")
+    lines.append(f"alter @Ikick[pwl] = [ {' '.join(points)} ]")
+    lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
+    lines.append("wrdata isf_kicked.txt v(ph0)")
+    lines.append(f"alter @Ikick[pwl] = [ 0 0 {stop:.6e} 0 ]")
+    lines.append(f"alter Iprobe dc = {BIAS_PROBE}")
+    lines.append(f"tran {RING_STEP:.4e} {RING_STOP:.4e} 0 {RING_STEP:.4e}")
+    lines.append(f"meas tran period trig v(ph0) val={vdd / 2} rise={RING_SKIP} "
+                 f"targ v(ph0) val={vdd / 2} rise={RING_SKIP + RING_PERIODS}")
+    lines.append(f'let f = {RING_PERIODS} / period\necho "probe_frequency = $&f"')
+    lines.append(f"alter Iprobe dc = 0")
+    lines.append(f"tran {RING_STEP:.4e} {RING_STOP:.4e} 0 {RING_STEP:.4e}")
+    lines.append(f"meas tran period trig v(ph0) val={vdd / 2} rise={RING_SKIP} "
+                 f"targ v(ph0) val={vdd / 2} rise={RING_SKIP + RING_PERIODS}")
+    lines.append(f'let f = {RING_PERIODS} / period\necho "plain_frequency = $&f"')
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def impulse_sensitivity(t_plain, t_kicked, times, charge: float = KICK_CHARGE):
+    """Phase of each kick in its cycle (0 to 1) and the delay it added per unit charge, in s/C.
+
+    Edges are compared between the kicks, from the second edge after one kick to the last
+    before the next, so no edge is read while a kick is still settling.
+    """
+    t_plain, t_kicked, times = (np.asarray(x, dtype=float) for x in (t_plain, t_kicked, times))
+    if len(t_plain) != len(t_kicked):
+        raise BenchError(f"the kicked ring made {len(t_kicked)} edges against {len(t_plain)}: a slip")
+    period = float(np.median(np.diff(t_plain)))
+    shift = t_kicked - t_plain
+    bounds = np.append(times, np.inf)
+    before = shift[t_plain < times[0]]
+    previous = float(before[-3:].mean()) if len(before) else 0.0
+    phases, delays = [], []
+    for k, t in enumerate(times):
+        inside = np.flatnonzero((t_plain > t) & (t_plain < bounds[k + 1]))[1:]
+        if len(inside) < 2:
+            raise BenchError(f"too few ring edges after kick {k}")
+        level = float(shift[inside].mean())
+        last = t_plain[t_plain <= t]
+        if not len(last):
+            raise BenchError(f"kick {k} comes before the first ring edge")
+        phases.append(((t - last[-1]) / period) % 1.0)
+        delays.append((level - previous) / charge)
+        previous = level
+    order = np.argsort(phases)
+    return np.array(phases)[order], np.array(delays)[order]
+
+
+def ring_isf(corner: Corner, band: int, control: float, frequency: float, folder: str = "ring_noise") -> dict:
+    from bench import measure
+    period = 1 / frequency
+    output = corner.run(isf_deck(corner, band, control, period), folder, "isf")
+    plain = read_columns(corner.workdir / folder / "isf_plain.txt", 2)
+    kicked = read_columns(corner.workdir / folder / "isf_kicked.txt", 2)
+    edges_plain = measure.edge_times(plain[:, 0], plain[:, 1], corner.vdd / 2)
+    edges_kicked = measure.edge_times(kicked[:, 0], kicked[:, 1], corner.vdd / 2)
+    start = RING_START + 3 * period
+    phases, delays = impulse_sensitivity(edges_plain[edges_plain > start], edges_kicked[edges_kicked > start],
+                                         kick_times(period))
+    probe = printed(output, "probe_frequency")[0]
+    base = printed(output, "plain_frequency")[0]
+    return {"phase": phases, "delay_per_charge": delays, "frequency": 1 / float(np.median(np.diff(edges_plain))),
+            "bias_sensitivity": (probe - base) / BIAS_PROBE}
+
+
+def ring_noise_deck(corner: Corner, band: int, control: float) -> str:
+    """The ring held at the switching point of stage 1 by forcing p0 and n0, which stops it.
+
+    The noise current at p1 is then the current of a stage in its transition, and the
+    noise at pbias that of the whole bias line.
+    """
+    vdd = corner.vdd
+    lines = [corner.preamble("simsplit model bench: ring noise at the switching point")]
+    lines.append(standard_cells(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4"]))
+    lines.append(f"Ven en 0 {vdd}\nVring_en ring_en 0 {vdd}")
+    lines += bias_lines()
+    for name, level in bits("band", band, 3).items():
+        lines += logic_level(name, level, vdd)
+    lines.append(f"Vcontrol va 0 {control}\nRsame va vb 1")
+    lines += ring_lines()
+    lines.append(f"Vforce xring.p0 0 {vdd / 2}\nVforce_same xring.n0 xring.p0 0")
+    lines.append("Inode 0 xring.p1 dc 0 ac 1\nIbias_line 0 xring.pbias dc 0 ac 0")
+    lines.append(".control\nset num_threads=1")
+    lines.append(f"dc Vforce {0.3 * vdd:.3f} {0.7 * vdd:.3f} 0.002")
+    lines.append("meas dc trip find v(xring.p0) when v(xring.p1)=v(xring.p0)")
+    lines.append('echo "trip_v = $&trip"')
+    lines.append("alter Vforce dc = $&trip")
+    lines.append("ac dec 10 1k 1g")
+    lines.append("wrdata node_ac.txt v(xring.p1)")
+    lines.append("noise v(xring.p1) Inode dec 10 1k 1g")
+    lines.append("wrdata node_noise.txt noise1.onoise_spectrum")
+    lines.append("alter @Inode[acmag] = 0\nalter @Ibias_line[acmag] = 1")
+    lines.append("ac dec 10 1k 1g")
+    lines.append("wrdata bias_ac.txt v(xring.pbias)")
+    lines.append("noise v(xring.pbias) Ibias_line dec 10 1k 1g")
+    lines.append("wrdata bias_noise.txt noise3.onoise_spectrum")
+    lines.append('echo "ring_noise_done = 1"')
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def ring_sources(corner: Corner, band: int, control: float, folder: str = "ring_noise") -> dict:
+    """Noise current density at a ring node in transition, and noise voltage and impedance of
+    the bias line."""
+    output = corner.run(ring_noise_deck(corner, band, control), folder, "sources")
+    printed(output, "ring_noise_done")
+    result = {"trip": printed(output, "trip_v")[0]}
+    for name in ("node", "bias"):
+        ac = read_columns(corner.workdir / folder / f"{name}_ac.txt", 3)
+        noise = read_columns(corner.workdir / folder / f"{name}_noise.txt", 2)
+        if len(ac) != len(noise) or not np.allclose(ac[:, 0], noise[:, 0]):
+            raise BenchError(f"the {name} AC and noise runs have different frequencies")
+        impedance = np.abs(ac[:, 1] + 1j * ac[:, 2])
+        result[name] = {"f": noise[:, 0], "v": noise[:, 1], "z": impedance, "i": noise[:, 1] / impedance}
+    return result
+
+
+# edge jitter of the reference input buffer and the divider's clock buffer
+
+def edge_lines() -> list[str]:
+    """The reference input buffer loaded by the PFD, and the divider's clock buffer by its load."""
+    return ["Xrefin ref_in ref vdd 0 ref_input_buffer", "Cw_ref ref 0 10f",
+            "Xpfd ref 0 0 up dn vdd 0 pfd",
+            "Xclock clock_in 0 0 vdd vdd clock_out sky130_fd_sc_hd__clkbuf_4",
+            "Cclock clock_out 0 85f"]
+
+
+def edge_noise_deck(corner: Corner) -> str:
+    """Each buffer held at its switching point, its noise integrated to 10 GHz.
+
+    The reference buffer's noise is read at its output. The clock buffer has two stages,
+    whose gain at the switching point is far above what an edge sees, so its noise is read
+    at its input and set against the input edge.
+    """
+    vdd = corner.vdd
+    lines = [corner.preamble("simsplit model bench: edge noise at the switching points")]
+    lines.append(standard_cells(["sky130_fd_sc_hd__clkbuf_4"]))
+    lines.append(f"Vref_in ref_in 0 0\nVclock_in clock_in 0 dc {vdd / 2} ac 1")
+    # The Schmitt trigger has no continuous switching point, so its output inverter is held there.
+    lines.append(f"Vtrigger xrefin.trigger 0 dc {vdd / 2} ac 1")
+    lines += edge_lines()
+    lines.append(".control\nset num_threads=1")
+    for k, (source, node, side) in enumerate((("Vtrigger", "ref", "onoise"), ("Vclock_in", "clock_out", "inoise"))):
+        lines.append(f"dc {source} {0.2 * vdd:.3f} {0.8 * vdd:.3f} 0.001")
+        lines.append(f"meas dc trip when v({node})={vdd / 2}")
+        lines.append(f"alter {source} dc = $&trip")
+        lines.append(f"noise v({node}) {source} dec 10 10k 10g")
+        lines.append(f"let total = noise{2 * k + 2}.{side}_total")
+        lines.append(f'echo "noise_{node}_v = $&total"')
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def edge_slew_deck(corner: Corner) -> str:
+    vdd = corner.vdd
+    lines = [corner.preamble("simsplit model bench: edge slew at the switching points")]
+    lines.append(standard_cells(["sky130_fd_sc_hd__clkbuf_4"]))
+    lines.append(f"Vref_source ref_source 0 pulse(0 {vdd} 1n 100p 100p 5n 10n)\nRref_source ref_source ref_in 50")
+    # a ring phase's edge into the clock buffer
+    lines.append(f"Vclock_in clock_in 0 pulse(0 {vdd} 1n 150p 150p 5n 10n)")
+    lines += edge_lines()
+    lines.append(".control\nset num_threads=1")
+    lines.append("tran 2p 12n 0 2p")
+    for node, at in (("ref", "ref"), ("clock_out", "clock_in")):
+        lines.append(f"let slope_{node} = deriv(v({at}))")
+        lines.append(f"meas tran edge_{node} when v({at})={vdd / 2} rise=1")
+        lines.append(f"meas tran slew_{node}_v_per_s find slope_{node} at=edge_{node}")
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def edge_jitter(corner: Corner, folder: str = "edges") -> dict:
+    """Edge jitter in s rms of the reference input buffer and the divider's clock buffer."""
+    noise = corner.run(edge_noise_deck(corner), folder, "noise")
+    slew = corner.run(edge_slew_deck(corner), folder, "slew")
+    result = {}
+    for node, name in (("ref", "reference"), ("clock_out", "divider")):
+        v_rms = printed(noise, f"noise_{node}_v")[-1]
+        rate = numbers(slew, f"slew_{node}_v_per_s")[-1]
+        if not v_rms > 0 or not rate > 0:
+            raise BenchError(f"{name} edge: noise {v_rms} V rms, slew {rate} V/s")
+        result[name] = v_rms / rate
+    return result
