@@ -169,25 +169,24 @@ def reaches(freqs, low: float = RANGE_LOW, high: float = RANGE_HIGH) -> bool:
 
 # pump charge into each half
 
-def pump_deck(corner: Corner, trim: int, leads, control: float = VMID,
-              temperature: float | None = None) -> str:
-    """The PFD and pump, both halves held at control, one reference cycle a lead."""
+def pump_deck(corner: Corner, runs, control: float = VMID, temperature: float | None = None) -> str:
+    """The PFD and pump, both halves held at control, one pair of reference cycles for each
+    (trim, lead) run."""
     vdd = corner.vdd
-    levels = bits("trim", trim, 5)
     lines = [corner.preamble("simsplit model bench: pump charge into each half")]
     lines.append(standard_cells(["sky130_fd_sc_hd__buf_2"]))
     lines.append(f"Ven en 0 {vdd}")
     lines += bias_lines(loaded=("ib_buf",))
     lines += reference_lines(loaded=("iref_cp",))
     for k in range(5):
-        lines += logic_level(f"trim{k}", levels[f"trim{k}"], vdd)
+        lines += logic_level(f"trim{k}", 0, vdd)
     # Half A takes the first comparison, half B the second, and sel moves between them.
     lines.append(f"Vsel_in sel_in 0 pwl(0 {vdd} 28n {vdd} 28.1n 0)")
     lines.append("Xsel_buffer sel_in 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2")
     lines.append(f"Vrst_in rst_in 0 pwl(0 0 4n 0 4.1n {vdd})")
     lines.append("Xrst_buffer rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2")
     lines += clock_source("ref", "ref", 10e-9, vdd)
-    lines += clock_source("div", "div", 10e-9 + leads[0] * T_CHANNEL, vdd)
+    lines += clock_source("div", "div", 10e-9 + runs[0][1] * T_CHANNEL, vdd)
     lines.append("Cw_ref ref 0 10f\nCw_div div 0 10f")
     lines.append("Xpfd ref div rst_n up dn vdd 0 pfd")
     lines += pump_lines()
@@ -196,10 +195,12 @@ def pump_deck(corner: Corner, trim: int, leads, control: float = VMID,
     lines.append(".control\nset num_threads=1")
     if temperature is not None:
         lines.append(f"option temp={temperature}")
-    for lead in leads:
+    for trim, lead in runs:
+        for name, level in bits("trim", trim, 5).items():
+            lines.append(f"alter V{name}_in dc = {vdd * level}")
         delay = 10e-9 + lead * T_CHANNEL
         lines.append(f"alter @Vdiv[pulse] = [ 0 {vdd} {delay:.6e} {EDGE} {EDGE} 10n {T_REF:.6e} ]")
-        lines.append(f"tran {PUMP_STEP:.4e} 75n 0 {PUMP_STEP:.4e}")
+        lines.append(f"tran {PUMP_STEP:.4e} 62n 0 {PUMP_STEP:.4e}")
         # charge that leaves the pump into each half, in fC
         lines.append("let qa = integ(i(Vhalf_a))\nlet qb = integ(i(Vhalf_b))")
         lines.append("meas tran qa1 find qa at=8n\nmeas tran qa2 find qa at=25n")
@@ -221,33 +222,73 @@ def pump_charge(corner: Corner, trim: int, leads=(0.5, 1.5, 2.5), control: float
     lead holds the UP/DN current difference over the reset and any skew of the two
     pulses, which the loop takes up as a static phase offset.
     """
-    leads = list(leads)
+    return pump_trims(corner, [trim], leads, control, folder, temperature)[trim]
+
+
+def pump_trims(corner: Corner, trims, leads=(1.0, 2.0), control: float = VMID, folder: str = "blocks",
+               temperature: float | None = None) -> dict:
+    """pump_charge for several trims in one ngspice process, by trim."""
+    trims, leads = list(trims), list(leads)
+    q_a, q_b, widths = pump_runs(corner, [(trim, lead) for trim in trims for lead in leads], control, folder,
+                                 temperature)
+    result = {}
+    for k, trim in enumerate(trims):
+        part = slice(k * len(leads), (k + 1) * len(leads))
+        result[trim] = pump_figures(leads, q_a[part], q_b[part], widths[part])
+    return result
+
+
+def pump_currents(corner: Corner, trims, reference: int, control: float = VMID, folder: str = "blocks") -> dict:
+    """pump_charge at the reference trim, and I_P at every other trim from one 1.5 T_VCO lead.
+
+    The charge left at zero lead scales with the trim like the sources, so it is taken
+    from the reference trim's fit, which halves the runs.
+    """
+    others = [trim for trim in trims if trim != reference]
+    runs = [(reference, 1.0), (reference, 2.0)] + [(trim, 1.5) for trim in others]
+    q_a, q_b, widths = pump_runs(corner, runs, control, folder)
+    result = {reference: pump_figures([1.0, 2.0], q_a[:2], q_b[:2], widths[:2])}
+    base = result[reference]
+    for k, trim in enumerate(others):
+        offset = base["zero_lead_charge"] * trim / reference
+        i_p = (q_a[2 + k] - offset) / (1.5 * T_CHANNEL)
+        if i_p <= 0:
+            raise BenchError(f"pump trim {trim}: no charge for a 1.5 T_VCO lead")
+        result[trim] = {"i_p": float(i_p), "q_a": float(q_a[2 + k]), "q_b": float(q_b[2 + k]),
+                        "reset_width": float(widths[2 + k])}
+    return result
+
+
+def pump_runs(corner: Corner, runs, control: float, folder: str, temperature: float | None = None):
+    """Charges into half A and half B and the DN width of each (trim, lead) run, in C and s."""
     suffix = "" if temperature is None else f"_t{temperature:+.0f}"
-    output = corner.run(pump_deck(corner, trim, leads, control, temperature), folder,
-                        f"pump_trim{trim}_{control:.2f}{suffix}")
+    name = "pump_trim" + "_".join(sorted({str(trim) for trim, _ in runs}, key=int)) + f"_{control:.2f}{suffix}"
+    output = corner.run(pump_deck(corner, runs, control, temperature), folder, name)
     q_a = np.array(printed(output, "q_a_fc")) * 1e-15
     q_b = np.array(printed(output, "q_b_fc")) * 1e-15
     widths = np.array(printed(output, "dn_width_ps")) * 1e-12
-    return pump_figures(leads, q_a, q_b, widths)
+    if not len(q_a) == len(q_b) == len(widths) == len(runs):
+        raise BenchError(f"{name}: {len(q_a)} charges for {len(runs)} runs")
+    return q_a, q_b, widths
 
 
 def pump_figures(leads, q_a, q_b, widths) -> dict:
+    """I_P from the slope of charge against lead, and the charges for a 1.5 T_VCO lead from the fits."""
     leads = np.asarray(leads, dtype=float)
     q_a, q_b, widths = (np.asarray(x, dtype=float) for x in (q_a, q_b, widths))
     if not len(leads) == len(q_a) == len(q_b) == len(widths) or len(leads) < 2:
         raise BenchError(f"pump charge: {len(q_a)} and {len(q_b)} charges for {len(leads)} leads")
     if np.any(widths <= 0) or np.any(widths > 2e-9):
         raise BenchError(f"pump charge: DN pulse widths {widths * 1e12} ps")
-    slope_a, intercept_a = np.polyfit(leads * T_CHANNEL, q_a, 1)
-    slope_b, _ = np.polyfit(leads * T_CHANNEL, q_b, 1)
-    if slope_a <= 0 or slope_b <= 0:
-        raise BenchError(f"pump charge falls with lead ({slope_a * 1e6:.1f} and {slope_b * 1e6:.1f} uA)")
-    i_up = 0.5 * (slope_a + slope_b)
-    reset = float(np.mean(widths))
-    at = int(np.argmin(np.abs(leads - 1.5)))
-    return {"i_p": float(i_up), "zero_lead_charge": float(intercept_a), "reset_width": reset,
-            "q_a": float(q_a[at]), "q_b": float(q_b[at]), "lead": float(leads[at]),
-            "ab_mismatch": float((q_a[at] - q_b[at]) / (0.5 * (q_a[at] + q_b[at])))}
+    fit_a = np.polyfit(leads * T_CHANNEL, q_a, 1)
+    fit_b = np.polyfit(leads * T_CHANNEL, q_b, 1)
+    if fit_a[0] <= 0 or fit_b[0] <= 0:
+        raise BenchError(f"pump charge falls with lead ({fit_a[0] * 1e6:.1f} and {fit_b[0] * 1e6:.1f} uA)")
+    charge_a = float(np.polyval(fit_a, 1.5 * T_CHANNEL))
+    charge_b = float(np.polyval(fit_b, 1.5 * T_CHANNEL))
+    return {"i_p": float(0.5 * (fit_a[0] + fit_b[0])), "zero_lead_charge": float(fit_a[1]),
+            "reset_width": float(np.mean(widths)), "q_a": charge_a, "q_b": charge_b,
+            "ab_mismatch": (charge_a - charge_b) / (0.5 * (charge_a + charge_b))}
 
 
 def numbers(output: str, name: str) -> list[float]:
@@ -582,13 +623,14 @@ def comparator_figures(t, vint, vmid, high, low, vdd: float) -> dict:
     down = measure.edge_times(t, low, vdd / 2)
     if len(up) != 1 or len(down) != 1:
         raise BenchError(f"cal_high rose {len(up)} times and cal_low {len(down)} times, expected once each")
+    middle = float(np.median(vmid))
     if not up[0] < down[0]:
         raise BenchError("cal_low rose before cal_high on the rising ramp")
     trip_high = float(np.interp(up[0], t, vint - vmid))
     trip_low = float(np.interp(down[0], t, vint - vmid))
     if not trip_low < 0 < trip_high:
         raise BenchError(f"comparator thresholds {trip_low:.3f} and {trip_high:.3f} V around vmid")
-    return {"high": trip_high, "low": trip_low}
+    return {"high": trip_high, "low": trip_low, "vmid": middle}
 
 
 def comparator(corner: Corner, folder: str = "lms") -> dict:

@@ -1,0 +1,268 @@
+"""Model bench: the blocks measured at the corner, then the phase-domain model."""
+import os
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from bench import block_measure as blocks  # noqa: E402
+from bench.block_measure import BenchError, Corner  # noqa: E402
+from model import area, lms, phase_noise  # noqa: E402
+from model.linear_loop import (I_P_NOMINAL, K_VCO_NOMINAL, N_NOMINAL, Filter, Loop,  # noqa: E402
+                               bandwidth_hz, peaking_db)
+
+CONTROLS = [0.45, 0.75, 1.05, 1.35]
+N_JITTER = 21.9
+N_MIN, N_MAX = 18.75, 25.0
+COLD, HOT = -40.0, 125.0
+WORKERS = 2
+RING_NODES = 8
+LMS_CYCLES = 8192
+QUANTIZATION_CYCLES = 1 << 16
+DAC_GAINS = (0.7, 1.3)
+GAIN_NOMINAL = I_P_NOMINAL * K_VCO_NOMINAL / N_NOMINAL
+DRIFT_GAIN_LOW, DRIFT_GAIN_HIGH = 0.80, 1.20
+PROGRESS_SECONDS = 60
+
+
+def progress(corner: Corner, started: float, done: threading.Event) -> None:
+    while not done.wait(PROGRESS_SECONDS):
+        print(f"progress: {(time.time() - started) / 60:.1f} min, {len(corner.cpu_by_run)} runs done, "
+              f"{corner.cpu / 60:.1f} CPU min", flush=True)
+
+
+def band_plan(controls, table, vmid: float) -> list[dict]:
+    """Each band that reaches 600 to 800 MHz, at the channel it makes nearest vmid.
+
+    The gain count runs at that channel's N.F, so delta and the trim follow the logic's rule.
+    """
+    plan = []
+    for band, freqs in enumerate(table):
+        if not blocks.reaches(freqs):
+            continue
+        f_mid = phase_noise.tuning_at(controls, freqs, vmid)
+        channel = min(max(f_mid, blocks.RANGE_LOW, freqs.min()), blocks.RANGE_HIGH, freqs.max())
+        n = min(max(channel / phase_noise.F_REF, N_MIN), N_MAX)
+        channel = n * phase_noise.F_REF
+        v_lock = phase_noise.lock_voltage(controls, freqs, channel)
+        delta = phase_noise.gain_delta(controls, freqs, vmid, n)
+        plan.append({"band": band, "n": n, "channel": channel, "v_lock": v_lock,
+                     "k_vco": phase_noise.tuning_slope(controls, freqs, v_lock), "delta": delta,
+                     "trim": phase_noise.trim_code(delta)})
+    if not plan:
+        raise BenchError("no band reaches 600 to 800 MHz")
+    return plan
+
+
+def search_band(controls, table, vmid: float, f_target: float) -> tuple[int, float]:
+    """The band the search keeps for a channel, nearest at vmid among those that reach it."""
+    best = None
+    for band, freqs in enumerate(table):
+        try:
+            v_lock = phase_noise.lock_voltage(controls, freqs, f_target)
+        except ValueError:
+            continue
+        if not blocks.CONTROL_LOW <= v_lock <= blocks.CONTROL_HIGH:
+            continue
+        distance = abs(phase_noise.tuning_at(controls, freqs, vmid) - f_target)
+        if best is None or distance < best[0]:
+            best = (distance, band, v_lock)
+    if best is None:
+        raise BenchError(f"no band reaches {f_target / 1e6:.1f} MHz inside the control window")
+    return best[1], best[2]
+
+
+def drift_case(corner: Corner, vmid: float) -> dict:
+    """Lock on the cold ring and pump, then hold the channel on the hot ones (review U4)."""
+    channel = N_JITTER * phase_noise.F_REF
+    cold_mid = blocks.ring_tuning(corner, range(blocks.BANDS), [vmid], COLD, folder="drift")[:, 0]
+    band = int(np.argmin(np.abs(cold_mid - channel)))
+    cold = blocks.ring_tuning(corner, [band], CONTROLS, COLD, folder="drift")[0]
+    hot = blocks.ring_tuning(corner, [band], CONTROLS, HOT, folder="drift")[0]
+    trim = phase_noise.trim_code(phase_noise.gain_delta(CONTROLS, cold, vmid, N_JITTER))
+    pump_cold = blocks.pump_trims(corner, [trim], temperature=COLD, folder="drift")[trim]
+    pump_hot = blocks.pump_trims(corner, [trim], temperature=HOT, folder="drift")[trim]
+    v_cold = phase_noise.lock_voltage(CONTROLS, cold, channel)
+    result = {"band": band, "trim": trim, "v_cold": v_cold,
+              "f_cold": phase_noise.tuning_at(CONTROLS, cold, vmid), "f_hot": phase_noise.tuning_at(CONTROLS, hot, vmid)}
+    gain_cold = pump_cold["i_p"] * phase_noise.tuning_slope(CONTROLS, cold, v_cold) / N_JITTER / GAIN_NOMINAL
+    try:
+        v_hot = phase_noise.lock_voltage(CONTROLS, hot, channel)
+    except ValueError:
+        v_hot = None
+    held = v_hot is not None and blocks.CONTROL_LOW <= v_hot <= blocks.CONTROL_HIGH
+    result["held"] = held
+    result["v_hot"] = v_hot
+    gains = [gain_cold]
+    if v_hot is not None:
+        gains.append(pump_hot["i_p"] * phase_noise.tuning_slope(CONTROLS, hot, v_hot) / N_JITTER / GAIN_NOMINAL)
+    result["gain_min"], result["gain_max"] = min(gains), max(gains)
+    return result
+
+
+def main() -> int:
+    started = time.time()
+    corner = Corner()
+    done = threading.Event()
+    threading.Thread(target=progress, args=(corner, started, done), daemon=True).start()
+    print("note: every figure below comes from the model fed by schematic block runs at this corner")
+    print("note: ngspice has no periodic noise analysis and its devices are silent in transient, so jitter "
+          "and phase noise are estimates from simulated sensitivities and .noise")
+
+    # ring tuning of every band, comparator and edges
+    with ThreadPoolExecutor(WORKERS) as pool:
+        halves = [pool.submit(blocks.ring_tuning, corner, bands, CONTROLS) for bands in (range(4), range(4, 8))]
+        window_job = pool.submit(blocks.comparator, corner)
+        edges_job = pool.submit(blocks.edge_jitter, corner)
+        table = np.vstack([half.result() for half in halves])
+        window, edges = window_job.result(), edges_job.result()
+    vmid = window["vmid"]
+    print(f"vmid_v = {vmid:.4f}")
+    plan = band_plan(CONTROLS, table, vmid)
+    channel = N_JITTER * phase_noise.F_REF
+    band_j, v_j = search_band(CONTROLS, table, vmid, channel)
+    trim_j = phase_noise.trim_code(phase_noise.gain_delta(CONTROLS, table[band_j], vmid, N_JITTER))
+    trims = sorted({entry["trim"] for entry in plan} | {trim_j})
+
+    # blocks at the lock point, and the drift case alongside
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {"pump": pool.submit(blocks.pump_currents, corner, trims, trim_j),
+                "isf": pool.submit(blocks.ring_isf, corner, band_j, v_j, channel),
+                "drift": pool.submit(drift_case, corner, vmid),
+                "filter": pool.submit(blocks.filter_values, corner, band_j, v_j),
+                "noise": pool.submit(blocks.block_noise, corner, trim_j, v_j),
+                "sources": pool.submit(blocks.ring_sources, corner, band_j, v_j),
+                "integrator": pool.submit(blocks.integrator, corner, v_j),
+                "vtoi": pool.submit(blocks.vtoi, corner, trim_j)}
+        measured = {name: job.result() for name, job in jobs.items()}
+    pumps, filters = measured["pump"], measured["filter"]
+    half = filters["loaded"]
+    network = phase_noise.common_mode(half)
+    print(f"filter_r_kohm = {filters['bare']['r'] / 1e3:.3f}")
+    print(f"filter_c1_pf = {filters['bare']['c1'] * 1e12:.2f}")
+    print(f"filter_c2_pf = {filters['bare']['c2'] * 1e12:.3f}")
+    print(f"filter_r3_kohm = {filters['bare']['r3'] / 1e3:.3f}")
+    print(f"filter_c3_pf = {filters['bare']['c3'] * 1e12:.3f}")
+    print(f"ring_input_ff = {filters['ring_input'] * 1e15:.2f}")
+
+    # loop of every band that reaches the range
+    for entry in plan:
+        pump = pumps[entry["trim"]]
+        loop = Loop(i_p=pump["i_p"], k_vco=entry["k_vco"], n=entry["n"], network=network)
+        print(f"band {entry['band']}: channel {entry['channel'] / 1e6:.1f} MHz at {entry['v_lock']:.3f} V, "
+              f"K_VCO {entry['k_vco'] / 1e6:.1f} MHz/V, delta {entry['delta']}, trim {entry['trim']}, "
+              f"I_P {pump['i_p'] * 1e6:.1f} uA")
+        print(f"bandwidth_mhz = {bandwidth_hz(loop) / 1e6:.4f}")
+        print(f"peaking_db = {peaking_db(loop):.4f}")
+
+    # jitter at N.F = 21.9
+    pump = pumps[trim_j]
+    t_vco = 1 / channel
+    k_j = phase_noise.tuning_slope(CONTROLS, table[band_j], v_j)
+    loop = Loop(i_p=pump["i_p"], k_vco=k_j, n=N_JITTER, network=network)
+    print(f"jitter channel: band {band_j}, {v_j:.3f} V, K_VCO {k_j / 1e6:.1f} MHz/V, trim {trim_j}, "
+          f"I_P {pump['i_p'] * 1e6:.1f} uA")
+    f = np.logspace(np.log10(phase_noise.JITTER_LOW), np.log10(phase_noise.JITTER_HIGH), 400)
+    isf, sources = measured["isf"], measured["sources"]
+    bias_gain = isf["bias_sensitivity"] / float(sources["bias"]["z"][0])
+    s_ring = phase_noise.ring_phase_noise(f, isf["phase"], isf["delay_per_charge"], sources["node"]["f"],
+                                          sources["node"]["i"], RING_NODES, channel, sources["bias"]["f"],
+                                          sources["bias"]["v"], bias_gain)
+    for offset in (100e3, 1e6, 10e6):
+        level = phase_noise.ring_phase_noise([offset], isf["phase"], isf["delay_per_charge"], sources["node"]["f"],
+                                             sources["node"]["i"], RING_NODES, channel, sources["bias"]["f"],
+                                             sources["bias"]["v"], bias_gain)[0]
+        print(f"ring_phase_noise_dbc_{offset / 1e6:g}mhz = {10 * np.log10(level / 2):.1f}")
+    noise = measured["noise"]
+
+    def current_density(case):
+        return np.interp(np.log(f), np.log(noise[case]["f"]), noise[case]["i"] ** 2)
+
+    up_share = (1.5 * t_vco + pump["reset_width"]) * phase_noise.F_REF
+    dn_share = pump["reset_width"] * phase_noise.F_REF
+    dac_share = 4 * t_vco * phase_noise.F_REF
+    s_filter = np.interp(np.log(f), np.log(filters["noise_f"]), filters["noise_v"] ** 2) / 2
+    sequence = phase_noise.channel_sequence(N_JITTER, QUANTIZATION_CYCLES)
+    q_f, q_s = phase_noise.charge_spectrum(phase_noise.residual_charge(sequence, pump["i_p"], t_vco,
+                                                                       ab_mismatch=pump["ab_mismatch"]))
+    u_f, u_s = phase_noise.charge_spectrum(phase_noise.residual_charge(sequence, pump["i_p"], t_vco, cancel=False))
+    spectra = {
+        "ring": phase_noise.from_vco(loop, f, s_ring),
+        "pump": phase_noise.from_current(loop, f, up_share * current_density("up") + dn_share * current_density("dn")),
+        "dac": phase_noise.from_current(loop, f, dac_share * current_density("dac")),
+        "filter": phase_noise.from_control(loop, f, s_filter),
+        "reference": phase_noise.from_edge(loop, f, edges["reference"], channel),
+        "divider": phase_noise.from_edge(loop, f, edges["divider"], channel),
+        "quantization": phase_noise.from_current(loop, f, np.interp(f, q_f, q_s)),
+    }
+    parts = {name: phase_noise.jitter_seconds(f, s, channel) for name, s in spectra.items()}
+    for name, value in parts.items():
+        print(f"jitter_{name}_ps = {value * 1e12:.3f}")
+    uncancelled = phase_noise.from_current(loop, f, np.interp(f, u_f, u_s))
+    print(f"jitter_quantization_uncancelled_ps = {phase_noise.jitter_seconds(f, uncancelled, channel) * 1e12:.2f}")
+    print(f"jitter_ps = {np.sqrt(sum(v ** 2 for v in parts.values())) * 1e12:.3f}")
+    if os.environ.get("MODEL_PLOT"):
+        np.savez(os.environ["MODEL_PLOT"], f=f, **spectra, corner=corner.name)
+
+    # LMS settling at the lowest and highest pump current of the bands
+    integrator = lms.Integrator(**{k: measured["integrator"][k] for k in ("k_i", "k_p", "offset", "rail_low",
+                                                                          "rail_high")})
+    vtoi = measured["vtoi"]
+    curve = lms.VoltageToCurrent(vtoi["vint"] - vmid, vtoi["share"])
+    limits = lms.Window(high=window["high"], low=window["low"])
+    print(f"integrator_ki_per_us = {integrator.k_i / 1e6:.3f}")
+    print(f"integrator_kp = {integrator.k_p:.2f}")
+    print(f"integrator_offset_mv = {integrator.offset * 1e3:.3f}")
+    print(f"vtoi_gain_per_v = {vtoi['gain_per_v']:.3f}")
+    print(f"comparator_high_v = {window['high']:.4f}")
+    print(f"comparator_low_v = {window['low']:.4f}")
+    ordered = sorted(plan, key=lambda entry: pumps[entry["trim"]]["i_p"])
+    trips = 0
+    for entry in (ordered[0], ordered[-1]):
+        # An integer channel holds the LMS, so a band whose channel is integer runs at N.9 below.
+        n = min(np.floor(entry["n"]) + 0.9, N_MAX - 0.1)
+        lms_sequence = phase_noise.channel_sequence(n, LMS_CYCLES)
+        for gain in DAC_GAINS:
+            run = lms.simulate(lms_sequence, Filter(**{k: half[k] for k in ("c1", "r", "c2", "r3", "c3")}),
+                               integrator, curve, limits, pumps[entry["trim"]]["i_p"], 1 / (n * phase_noise.F_REF),
+                               gain)
+            settle = lms.settling_time(run.gain)
+            trips += run.trips
+            print(f"lms case: band {entry['band']}, N.F {n:.2f}, DAC gain {gain}, vint from {run.vint.min():+.3f} to "
+                  f"{run.vint.max():+.3f} V, final gain {run.gain[-lms.AVERAGE_CYCLES:].mean():.4f}")
+            print(f"lms_settle_us = {settle * 1e6:.2f}")
+    print(f"lms_range_trips = {trips}")
+
+    # drift case and area
+    drift = measured["drift"]
+    print(f"drift: band {drift['band']}, trim {drift['trim']}, control {drift['v_cold']:.3f} V cold, "
+          + (f"{drift['v_hot']:.3f} V hot" if drift["v_hot"] is not None else "channel out of the band hot"))
+    print(f"drift_band_move_pct = {100 * (drift['f_hot'] / drift['f_cold'] - 1):.2f}")
+    print(f"drift_lock_held = {int(drift['held'])}")
+    print(f"drift_gain_min = {drift['gain_min']:.4f}")
+    print(f"drift_gain_max = {drift['gain_max']:.4f}")
+    library = area.read_library([corner.netlist, ROOT / "spice" / "simsplit_core.sp",
+                                 ROOT / "spice" / "divider_chain.sp"])
+    library.update(area.subcircuits(blocks.standard_cells(["sky130_fd_sc_hd__clkbuf_4"])))
+    print("note: area_mm2 is the sum of device footprints, an estimate until the blocks are drawn, "
+          "without the logic")
+    print(f"area_mm2 = {area.area_um2('simsplit_core', library) * 1e-6:.4f}")
+    done.set()
+    for run, seconds in corner.cpu_by_run.items():
+        print(f"cpu of {run}: {seconds / 60:.2f} min")
+    print(f"cpu_minutes = {corner.cpu / 60:.2f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, KeyError) as err:
+        print(f"model bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

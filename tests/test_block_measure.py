@@ -1,0 +1,268 @@
+"""Tests of the block measurements' readers and fits, on signals with known answers."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bench import block_measure as bm  # noqa: E402
+from bench.block_measure import BenchError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+T_VCO = bm.T_CHANNEL
+
+
+# filter fit
+
+def half_response(f, r, c1, c2, r3, c3):
+    """Node voltages of a half driven by 1 A at its pump node."""
+    s = 2j * np.pi * np.asarray(f)
+    z1 = r + 1 / (s * c1)
+    z3 = r3 + 1 / (s * c3)
+    v_in = 1 / (s * c2 + 1 / z1 + 1 / z3)
+    return v_in, v_in / (1 + s * r * c1), v_in / (1 + s * r3 * c3)
+
+
+VALUES = {"r": 14.7e3, "c1": 80e-12, "c2": 1.33e-12, "r3": 10e3, "c3": 1.3e-12}
+
+
+def test_filter_fit_recovers_the_half():
+    f = np.logspace(3, 9, 61)
+    fit = bm.fit_half(f, *half_response(f, **VALUES))
+    for key, value in VALUES.items():
+        assert fit[key] == pytest.approx(value, rel=1e-6)
+
+
+def test_filter_fit_sees_a_doubled_c1_and_a_halved_r3():
+    f = np.logspace(3, 9, 61)
+    changed = dict(VALUES, c1=160e-12, r3=5e3)
+    fit = bm.fit_half(f, *half_response(f, **changed))
+    assert fit["c1"] == pytest.approx(160e-12, rel=1e-6)
+    assert fit["r3"] == pytest.approx(5e3, rel=1e-6)
+
+
+def test_filter_fit_refuses_swapped_nodes():
+    f = np.logspace(3, 9, 61)
+    v_in, v_sense, v_ctl = half_response(f, **VALUES)
+    with pytest.raises(BenchError):
+        bm.fit_half(f, v_sense, v_in, v_ctl)
+
+
+# pump
+
+def pump_charges(leads, i_up, i_dn, reset, skew_a=0.0):
+    leads = np.asarray(leads)
+    q = i_up * (leads * T_VCO + reset) - i_dn * reset
+    return q * (1 + skew_a / 2), q * (1 - skew_a / 2), np.full(len(leads), reset)
+
+
+def test_pump_current_from_the_slope():
+    figures = bm.pump_figures([1.0, 2.0], *pump_charges([1.0, 2.0], 100e-6, 95e-6, 150e-12))
+    assert figures["i_p"] == pytest.approx(100e-6, rel=1e-9)
+    assert figures["zero_lead_charge"] == pytest.approx(5e-6 * 150e-12, rel=1e-6)
+    assert figures["q_a"] == pytest.approx(100e-6 * (1.5 * T_VCO + 150e-12) - 95e-6 * 150e-12, rel=1e-9)
+
+
+def test_pump_current_doubles_with_the_trim():
+    one = bm.pump_figures([1.0, 2.0], *pump_charges([1.0, 2.0], 100e-6, 100e-6, 150e-12))
+    two = bm.pump_figures([1.0, 2.0], *pump_charges([1.0, 2.0], 200e-6, 200e-6, 150e-12))
+    assert two["i_p"] == pytest.approx(2 * one["i_p"])
+
+
+@pytest.mark.parametrize("skew", [0.01, -0.01])
+def test_ab_mismatch_keeps_its_sign(skew):
+    figures = bm.pump_figures([1.0, 2.0], *pump_charges([1.0, 2.0], 100e-6, 100e-6, 150e-12, skew))
+    assert figures["ab_mismatch"] == pytest.approx(skew, rel=1e-6)
+
+
+def test_pump_charge_falling_with_lead_fails():
+    q_a, q_b, widths = pump_charges([1.0, 2.0], 100e-6, 100e-6, 150e-12)
+    with pytest.raises(BenchError):
+        bm.pump_figures([2.0, 1.0], q_a, q_b, widths)
+
+
+def test_pump_charges_missing_a_lead_fail():
+    q_a, q_b, widths = pump_charges([1.0, 2.0], 100e-6, 100e-6, 150e-12)
+    with pytest.raises(BenchError):
+        bm.pump_figures([1.0, 2.0], q_a[:1], q_b, widths)
+
+
+# ring tuning
+
+def test_tuning_gain_of_a_quadratic():
+    controls = np.array([0.45, 0.75, 1.05, 1.35])
+    freqs = 500e6 + 300e6 * controls - 50e6 * controls ** 2
+    assert bm.tuning_gain(controls, freqs, 0.9) == pytest.approx(300e6 - 2 * 50e6 * 0.9, rel=1e-9)
+
+
+def test_tuning_gain_refuses_a_voltage_outside_the_sweep():
+    with pytest.raises(ValueError):
+        bm.tuning_gain([0.45, 0.9, 1.35], [5e8, 6e8, 7e8], 1.5)
+
+
+@pytest.mark.parametrize("freqs, expected", [([450e6, 590e6], False), ([590e6, 700e6], True),
+                                             ([790e6, 900e6], True), ([810e6, 900e6], False)])
+def test_reaches_the_channel_range(freqs, expected):
+    assert bm.reaches(freqs) is expected
+
+
+# impulse sensitivity
+
+def kicked_edges(delays, period=1.4e-9, kicks=24):
+    times = bm.kick_times(period, kicks)
+    plain = np.arange(0, times[-1] + 6 * period, period) + 0.3 * period
+    kicked = plain.copy()
+    for t, d in zip(times, delays):
+        kicked[plain > t] += d
+    return plain, kicked, times
+
+
+def test_impulse_sensitivity_recovers_the_delays():
+    delays = 1e-12 * np.sin(2 * np.pi * np.arange(24) / 24)
+    plain, kicked, times = kicked_edges(delays)
+    phase, per_charge = bm.impulse_sensitivity(plain, kicked, times)
+    assert np.all(np.diff(phase) >= 0) and 0 <= phase[0] and phase[-1] < 1
+    assert np.sort(per_charge) == pytest.approx(np.sort(delays / bm.KICK_CHARGE), abs=1e-3)
+
+
+def test_impulse_sensitivity_keeps_the_sign_of_a_delay():
+    plain, kicked, times = kicked_edges(np.full(24, -2e-13))
+    _, per_charge = bm.impulse_sensitivity(plain, kicked, times)
+    assert np.all(per_charge < 0)
+
+
+def test_a_kicked_ring_that_slips_fails():
+    plain, kicked, times = kicked_edges(np.zeros(24))
+    with pytest.raises(BenchError):
+        bm.impulse_sensitivity(plain, kicked[:-1], times)
+
+
+# LMS blocks
+
+def integrator_run(k_i, k_p, offset):
+    t = np.linspace(0, 82e-6, 8201)
+    step, drive = bm.INTEGRATOR_STEP, bm.INTEGRATOR_DRIVE
+    vd = np.select([t < 2e-6, t < 12e-6, t < 22e-6, t < 52e-6], [0, step, -step, drive], -drive)
+    integral = np.concatenate([[0], np.cumsum(k_i * (vd[1:] - offset) * np.diff(t))])
+    vint = np.clip(0.9 + k_p * (vd - offset) + integral, 0.05, 1.75)
+    return t, vint, np.full_like(t, 0.9)
+
+
+def test_integrator_figures_of_a_known_integrator():
+    figures = bm.integrator_figures(*integrator_run(3e6, 16.0, 0.5e-3))
+    assert figures["k_i"] == pytest.approx(3e6, rel=0.01)
+    assert figures["k_p"] == pytest.approx(16.0, rel=0.05)
+    assert figures["offset"] == pytest.approx(0.5e-3, rel=0.02)
+    assert figures["rail_high"] == pytest.approx(0.85, abs=1e-6)
+    assert figures["rail_low"] == pytest.approx(-0.85, abs=1e-6)
+
+
+def test_integrator_offset_keeps_its_sign():
+    assert bm.integrator_figures(*integrator_run(3e6, 16.0, -0.5e-3))["offset"] == pytest.approx(-0.5e-3, rel=0.02)
+
+
+def test_a_reversed_integrator_fails():
+    with pytest.raises(BenchError):
+        bm.integrator_figures(*integrator_run(-3e6, 16.0, 0.0))
+
+
+def test_vtoi_figures_of_a_clamped_line():
+    vint = np.arange(0.3, 1.5001, 0.01)
+    current = 10e-6 * np.clip(1 + 1.6 * (vint - 0.9), 0.3, 1.8)
+    figures = bm.vtoi_figures(vint, current, 0.9)
+    assert figures["nominal"] == pytest.approx(10e-6)
+    assert figures["gain_per_v"] == pytest.approx(1.6, rel=1e-6)
+    assert figures["clamp_low"] == pytest.approx(0.3)
+    assert figures["clamp_high"] == pytest.approx(1.8)
+
+
+def test_a_falling_vtoi_fails():
+    vint = np.arange(0.3, 1.5001, 0.01)
+    with pytest.raises(BenchError):
+        bm.vtoi_figures(vint, 10e-6 * (1 - 0.5 * (vint - 0.9)), 0.9)
+
+
+def comparator_run(high, low, vmid=0.9, vdd=1.8):
+    t = np.linspace(0, 84.5e-6, 8451)
+    vint = np.interp(t, [0, 2e-6, 29.5e-6, 84.5e-6], [vmid, vmid, vmid + 0.55, vmid - 0.55])
+    rising = t < 29.5e-6
+    flag_high = np.where((vint > vmid + high) | (~rising & (vint > vmid + high - 0.02)), vdd, 0.0)
+    flag_low = np.where(~rising & (vint < vmid + low), vdd, 0.0)
+    return t, vint, np.full_like(t, vmid), flag_high, flag_low
+
+
+def test_comparator_thresholds_of_a_known_window():
+    figures = bm.comparator_figures(*comparator_run(0.40, -0.41), 1.8)
+    assert figures["high"] == pytest.approx(0.40, abs=2e-3)
+    assert figures["low"] == pytest.approx(-0.41, abs=2e-3)
+
+
+def test_comparator_flags_swapped_fail():
+    t, vint, vmid, high, low = comparator_run(0.40, -0.41)
+    with pytest.raises(BenchError):
+        bm.comparator_figures(t, vint, vmid, low, high, 1.8)
+
+
+# readers
+
+def test_read_columns_of_a_known_file():
+    data = bm.read_columns(CASES / "block_columns_known.txt", 2)
+    assert data.shape == (3, 2)
+    assert data[2, 1] == pytest.approx(1.8e-9)
+
+
+def test_read_columns_refuses_a_garbled_file():
+    with pytest.raises(BenchError):
+        bm.read_columns(CASES / "block_columns_garbled.txt", 2)
+
+
+def test_read_columns_refuses_a_missing_file():
+    with pytest.raises(BenchError):
+        bm.read_columns(CASES / "no_such_file.txt", 2)
+
+
+def test_read_columns_refuses_the_wrong_width():
+    with pytest.raises(BenchError):
+        bm.read_columns(CASES / "block_columns_known.txt", 3)
+
+
+def test_numbers_reads_a_measure_line_and_refuses_garble():
+    assert bm.numbers("slew_ref_v_per_s=  1.5e+10\n", "slew_ref_v_per_s") == [1.5e10]
+    with pytest.raises(BenchError):
+        bm.numbers("slew_ref_v_per_s = failed\n", "slew_ref_v_per_s")
+    with pytest.raises(BenchError):
+        bm.numbers("something else = 1\n", "slew_ref_v_per_s")
+
+
+@pytest.mark.skipif(not Path(bm.STANDARD_CELLS).is_file(), reason="the kit's standard cells are not installed")
+def test_standard_cells_refuses_an_unknown_cell():
+    assert ".subckt sky130_fd_sc_hd__buf_2 " in bm.standard_cells(["sky130_fd_sc_hd__buf_2"])
+    with pytest.raises(BenchError):
+        bm.standard_cells(["nokit_buf_2"])
+
+
+# decks
+
+class FakeCorner:
+    vdd = 1.8
+
+    def preamble(self, title):
+        return f"{title}\n"
+
+
+def test_ring_deck_sweeps_every_band_and_voltage_in_one_process():
+    deck = bm.ring_deck(FakeCorner(), [2, 5], [0.45, 0.9], temperature=-40)
+    assert deck.count("\ntran ") == 4
+    assert "option temp=-40" in deck
+    assert "alter Vband0_in dc = 1.8" in deck and "alter Vband1_in dc = 0.0" in deck
+    assert deck.count("ring_vco") == 1
+
+
+def test_pump_deck_sweeps_trims_and_leads_in_one_process():
+    deck = bm.pump_deck(FakeCorner(), [(8, 1.0), (8, 2.0), (16, 1.0), (16, 2.0)])
+    assert deck.count("\ntran ") == 4
+    assert "alter Vtrim4_in dc = 1.8" in deck and "alter Vtrim3_in dc = 1.8" in deck
