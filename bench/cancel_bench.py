@@ -21,9 +21,9 @@ N_DIV = N_INT + N_FRAC / 2**20
 F_TARGET = N_DIV * F_REF
 T_VCO = 1 / (21.9 * F_REF)
 STEP = T_VCO / 50
-# The surface run steps at most T_VCO / 7 between edges. Against T_VCO / 50 its charges
-# moved by a common 2 fC and by 0.5 fC from cycle to cycle, at a third of the CPU.
-SURFACE_STEP = T_VCO / 7
+# The surface run steps at most T_VCO / 20. At T_VCO / 7 its charges moved by up to 3 fC
+# from cycle to cycle against T_VCO / 50, as much as the residual it is meant to show.
+SURFACE_STEP = T_VCO / 20
 VMID = 0.9
 GAIN_STEP = 0.15
 GAIN_COUNT_NOMINAL = 110
@@ -39,7 +39,7 @@ MAGNITUDE_BITS = 6
 SURFACE_LEADS = np.linspace(-1.0, 1.0, 9)
 INTERACTION_LEADS = np.array([-1.0, -0.5, 0.5, 1.0])
 INTERACTION_CODES = np.array([-32, -16, 16, 31])
-CHECK_CODES = (31, -31, 21, -21)
+HALF_B_CODES = (1, 4, 16, 31, -1, -4, -16, -32)
 WARM_CYCLES = 3
 # The charge of a cycle is integrated from this long before the DAC window opens.
 CYCLE_START = 2e-9
@@ -252,9 +252,9 @@ def surface_deck(corner: Corner, trim: int, control: float, cycles, record: str,
     stop = divider_edge(len(cycles) - 1) + T_REF - 3 * T_VCO - CYCLE_START
     lines.append(".options method=trap")
     lines.append(".control\nset num_threads=1")
-    lines.append("save v(ref) v(div_pfd) v(window) i(Vmeter_a) i(Vmeter_b) v(in_a) v(in_b)")
+    lines.append("save v(ref) v(div_pfd) v(window) i(Vmeter_a) i(Vmeter_b) v(sense_a) v(sense_b)")
     lines.append(f"tran {STEP:.4e} {stop:.6e} 0 {SURFACE_STEP:.4e}")
-    lines.append(f"wrdata {record} v(ref) v(div_pfd) v(window) i(Vmeter_a) i(Vmeter_b) v(in_a) v(in_b)")
+    lines.append(f"wrdata {record} v(ref) v(div_pfd) v(window) i(Vmeter_a) i(Vmeter_b) v(sense_a) v(sense_b)")
     lines.append('echo "surface_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
@@ -315,16 +315,16 @@ def balanced_order(cycles, charge) -> list:
 
 
 def surface_cycles() -> tuple[list, list]:
-    """Warm-up cycles, then the pump sweep at code 0, the DAC's single bits and the interaction grid.
+    """Warm-up cycles, then the pump sweep at code 0, the DAC's codes and the interaction grid.
 
-    Returns the cycles in run order and, for each, the key it fills. A few full codes
-    check that the bits add up.
+    Returns the cycles in run order and, for each, the key it fills. Half A gets every
+    code. Half B gets a few of each sign, and the model takes its curve from A's.
     """
     wanted = []
-    for sel, leads in ((1, SURFACE_LEADS), (0, SURFACE_LEADS[::2])):
+    for sel, leads, codes in ((1, SURFACE_LEADS, [c for c in range(-32, 32) if c]),
+                              (0, SURFACE_LEADS[::2], HALF_B_CODES)):
         wanted += [(("pump", sel, lead), Cycle(lead, 0, sel)) for lead in leads]
-        wanted += [(("dac", sel, code), Cycle(0.0, code, sel)) for code in cancellation.BIT_CODES]
-    wanted += [(("check", 1, code), Cycle(0.0, code, 1)) for code in CHECK_CODES]
+        wanted += [(("dac", sel, code), Cycle(0.0, code, sel)) for code in codes]
     for lead in INTERACTION_LEADS:
         for code in INTERACTION_CODES:
             wanted += [(("cross", 1, lead, code), Cycle(lead, code, 1))]
@@ -337,14 +337,11 @@ def surface_cycles() -> tuple[list, list]:
     return cycles, keys
 
 
-def build_surface(record: Record, keys) -> tuple[cancellation.Surface, float]:
-    """The measured surface, from the charge into the selected half of each cycle.
-
-    Also returns the worst gap between a full code's charge and the sum of its bits.
-    """
+def build_surface(record: Record, keys) -> cancellation.Surface:
+    """The measured surface, from the charge into the selected half of each cycle."""
     pump = {1: [], 0: []}
     dac = {1: {}, 0: {}}
-    cross, checks = {}, {}
+    cross = {}
     for k, key in enumerate(keys):
         if key is None:
             continue
@@ -355,21 +352,17 @@ def build_surface(record: Record, keys) -> tuple[cancellation.Surface, float]:
             pump[sel].append((lead, charge))
         elif key[0] == "dac":
             dac[sel][key[2]] = (lead, charge)
-        elif key[0] == "check":
-            checks[key[2]] = (lead, charge)
         else:
             cross[(key[2], key[3])] = (lead, charge)
-    surface = cancellation.Surface.from_measurements(pump, dac, cross, T_VCO)
-    gaps = [charge - float(surface.charge([lead], [code], [1])[0]) for code, (lead, charge) in checks.items()]
-    return surface, max(abs(g) for g in gaps)
+    return cancellation.Surface.from_measurements(pump, dac, cross, T_VCO)
 
 
 # ring tuning and the logic's trim
 
-def ring_deck(corner: Corner, settings, periods: int) -> str:
+def ring_deck(corner: Corner, settings, periods: int, settle: int, step: float) -> str:
     """One ngspice process that steps the ring through (band, control) settings with alter."""
-    # long enough for the slowest band, about 450 MHz, to count its periods after six to start
-    stop = 2e-9 + (7 + periods) * 2.2e-9
+    # long enough for the slowest band, about 450 MHz, to settle and count its periods
+    stop = 2e-9 + (settle + 1 + periods) * 2.2e-9
     vdd = corner.vdd
     lines = [corner.preamble("simsplit cancel bench: ring tuning near the channel")]
     lines.append(".include kit_cells.sp")
@@ -398,18 +391,19 @@ def ring_deck(corner: Corner, settings, periods: int) -> str:
         for k in range(3):
             lines.append(f"alter Vband{k} dc = {vdd * levels[f'band{k}']}")
         lines.append(f"alter Vctl dc = {control}")
-        lines.append(f"tran {STEP:.4e} {stop:.4g} 0 {STEP:.4e}")
-        lines.append(f"meas tran period trig v(ph0) val={vdd / 2} rise=6 targ v(ph0) val={vdd / 2} "
-                     f"rise={6 + periods}")
+        lines.append(f"tran {step:.4e} {stop:.4g} 0 {step:.4e}")
+        lines.append(f"meas tran period trig v(ph0) val={vdd / 2} rise={settle} targ v(ph0) val={vdd / 2} "
+                     f"rise={settle + periods}")
         lines.append(f'if period gt 0\n  let f = {periods} / period\n  echo "frequency = $&f"\nelse\n'
                      '  echo "frequency = 0"\nend\nlet period = 0')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
-def ring_frequencies(corner: Corner, settings, name: str, periods: int = 20) -> np.ndarray:
+def ring_frequencies(corner: Corner, settings, name: str, periods: int = 20, settle: int = 6,
+                     step: float = STEP) -> np.ndarray:
     write_kit_cells(corner, "ring")
-    output = corner.run(ring_deck(corner, settings, periods), "ring", name)
+    output = corner.run(ring_deck(corner, settings, periods, settle, step), "ring", name)
     freqs = np.array(printed(output, "frequency"))
     if len(freqs) != len(settings) or freqs.min() <= 0:
         raise BenchError(f"ring: no steady oscillation at {settings}: {freqs}")
@@ -434,8 +428,9 @@ def logic_trim(f_high: float, f_low: float) -> tuple[int, int]:
 
 def ring_setup(corner: Corner) -> dict:
     """Band nearest the channel at vmid, its K_VCO there, the lock voltage and the logic's trim."""
-    # a band is picked from six periods, the gain read over twenty
-    mid = ring_frequencies(corner, [(band, VMID) for band in range(8)], "bands", 6)
+    # A band is picked from four periods at 20 steps each, because adjacent bands lie about
+    # 10 % apart; the gain is read over twenty periods at 50 steps.
+    mid = ring_frequencies(corner, [(band, VMID) for band in range(8)], "bands", 4, 4, T_VCO / 20)
     band = int(np.argmin(np.abs(mid - F_TARGET)))
     controls = [VMID - GAIN_STEP, VMID + GAIN_STEP]
     low, high = ring_frequencies(corner, [(band, c) for c in controls], "gain")
@@ -471,9 +466,7 @@ def measure_surface(corner: Corner, setup: dict) -> tuple[cancellation.Surface, 
     record = Record(corner.workdir / "surface" / "surface.txt", cycles, corner.vdd)
     drift = np.abs(np.concatenate([record.voltage_a, record.voltage_b]) - setup["vlock"]).max()
     print(f"surface_half_drift_mv = {1e3 * drift:.2f}")
-    surface, gap = build_surface(record, keys)
-    print(f"dac_superposition_error_fc = {1e15 * gap:.3f}")
-    return surface, record
+    return build_surface(record, keys), record
 
 
 def main() -> int:

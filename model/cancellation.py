@@ -10,8 +10,6 @@ from model.linear_loop import Loop, closed_loop
 
 DAC_SCALE = 30
 CODES = np.arange(-32, 32)
-# Positive codes stop at 31, so the 32 bit is only ever a source.
-BIT_CODES = [1, 2, 4, 8, 16, -1, -2, -4, -8, -16, -32]
 GAIN_LIMITS = (0.3, 1.8)
 BAND_HZ = (1e4, 16e6)
 SEGMENT = 8192
@@ -79,20 +77,32 @@ class Surface:
 
         pump[sel] is a list of (lead, charge) at code 0, dac[sel][code] a (lead, charge) near
         e = 0, cross[(lead, code)] a (lead, charge) for half A on the coarse grid, with the
-        nominal lead as key and the lead the PFD saw in the value. dac[sel] needs every
-        single-bit code, and a code it lacks is the sum of its bits.
+        nominal lead as key and the lead the PFD saw in the value. One half's sweep holds
+        every code; the other's may hold a few of each sign, and its curve is then the
+        first's, corrected by their difference interpolated over the code.
         """
-        leads, charges, dac_charge = {}, {}, {}
+        leads, charges, dac_charge, own = {}, {}, {}, {}
         for sel in (0, 1):
             points = sorted(pump[sel])
             leads[sel] = np.array([p[0] for p in points])
             charges[sel] = np.array([p[1] for p in points])
-            own = {code: value[1] - float(_extrapolated([value[0]], leads[sel], charges[sel])[0])
-                   for code, value in dac[sel].items()}
-            missing = [code for code in BIT_CODES if code not in own]
-            if missing:
-                raise ValueError(f"DAC sweep of sel {sel} lacks codes {missing}")
-            dac_charge[sel] = np.array([own[code] if code in own else superposed(own, code) for code in CODES])
+            own[sel] = {code: value[1] - float(_extrapolated([value[0]], leads[sel], charges[sel])[0])
+                        for code, value in dac[sel].items()}
+        full = [sel for sel in (0, 1) if all(code in own[sel] for code in CODES if code)]
+        if not full:
+            raise ValueError("neither half's DAC sweep holds every code")
+        for sel in (0, 1):
+            if sel in full:
+                dac_charge[sel] = np.array([own[sel].get(code, 0.0) for code in CODES])
+                continue
+            # the other half's curve, corrected by the difference at the codes measured here
+            other = own[full[0]]
+            known = sorted(set(own[sel]) | {0})
+            if len([code for code in known if code < 0]) < 2 or len([code for code in known if code > 0]) < 2:
+                raise ValueError(f"DAC sweep of sel {sel} needs two codes or more of each sign")
+            difference = [own[sel][code] - other[code] if code else 0.0 for code in known]
+            dac_charge[sel] = (np.array([other.get(code, 0.0) for code in CODES])
+                               + _extrapolated(CODES, np.array(known, float), np.array(difference)))
         surface = cls(leads, charges, dac_charge, t_vco)
         if cross:
             nominal = sorted({key[0] for key in cross} | {0.0})
@@ -147,12 +157,6 @@ class Surface:
         if self.cross is not None:
             figures["interaction_max_fc"] = 1e15 * float(np.max(np.abs(self.cross.values)))
         return figures
-
-
-def superposed(bit_charge: dict, code: int) -> float:
-    """A code's charge as the sum of its magnitude bits' charges, with the code's sign."""
-    sign = 1 if code > 0 else -1
-    return float(sum(bit_charge[sign * (1 << k)] for k in range(6) if (abs(code) >> k) & 1))
 
 
 def weighted(codes, weights=None) -> np.ndarray:

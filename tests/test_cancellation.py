@@ -132,22 +132,29 @@ def test_surface_from_measurements_gives_back_the_ideal_charge():
     assert surface.summary()["dac_to_pump_gain"] == pytest.approx(1.0, rel=1e-6)
 
 
-def test_surface_from_single_bits_adds_them_up():
+def test_half_b_borrows_half_a_curve_with_its_own_difference():
     pump, dac, cross = measured(0.0)
-    bits_only = {sel: {code: dac[sel][code] for code in cancellation.BIT_CODES} for sel in (0, 1)}
-    # a 16 cell of 20 units
-    for sel in (0, 1):
-        for code in (16, -16):
-            bits_only[sel][code] = (0.0, 20 / 16 * dac[sel][code][1])
-    surface = Surface.from_measurements(pump, bits_only, cross, LOOP.t_vco)
-    assert surface.charge([0.0, 0.0, 0.0], [17, -21, 15], [1, 0, 1]) == pytest.approx(
-        [-UNIT * 21 / 30, UNIT * 25 / 30, -UNIT * 15 / 30], rel=1e-9)
+    # half B: 2 % more charge at every code, measured at four codes only
+    dac[0] = {code: (0.0, 1.02 * dac[1][code][1]) for code in (1, 16, -1, -32)}
+    surface = Surface.from_measurements(pump, dac, cross, LOOP.t_vco)
+    assert surface.charge([0.0, 0.0], [16, -32], [0, 0]) == pytest.approx(
+        [-1.02 * UNIT * 16 / 30, 1.02 * UNIT * 32 / 30], rel=1e-9)
+    # a 16 cell of 20 units in half A alone shows up in A and not in B's borrowed curve at 16
+    dac[1] = {code: (0.0, UNIT * -cancellation.weighted([code], [1, 2, 4, 8, 20, 32])[0] / 30)
+              for code in range(-32, 32) if code}
+    surface = Surface.from_measurements(pump, dac, cross, LOOP.t_vco)
+    assert surface.charge([0.0], [17], [1]) == pytest.approx([-UNIT * 21 / 30], rel=1e-9)
 
 
-def test_surface_lacking_a_bit_fails():
+def test_surface_lacking_codes_fails():
     pump, dac, cross = measured(0.0)
-    del dac[0][8]
-    with pytest.raises(ValueError, match="lacks codes"):
+    del dac[1][7]
+    dac[0] = {code: dac[0][code] for code in (1, 16, -1, -32)}
+    with pytest.raises(ValueError, match="every code"):
+        Surface.from_measurements(pump, dac, cross, LOOP.t_vco)
+    pump, dac, cross = measured(0.0)
+    dac[0] = {code: dac[0][code] for code in (1, 16, -1)}
+    with pytest.raises(ValueError, match="two codes or more"):
         Surface.from_measurements(pump, dac, cross, LOOP.t_vco)
 
 
