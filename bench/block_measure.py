@@ -19,11 +19,11 @@ CONTROL_LOW, CONTROL_HIGH = 0.45, 1.35
 VMID = 0.9
 RANGE_LOW, RANGE_HIGH = 600e6, 800e6
 BANDS = 8
-# 50 points a cycle at 1 GHz, ten periods after four of start-up, down to 450 MHz
+# 50 points a cycle at 1 GHz, ten periods after four of start-up, down to 370 MHz
 RING_STEP = 1 / (1.0e9 * 50)
 RING_SKIP = 4
 RING_PERIODS = 10
-RING_STOP = 36e-9
+RING_STOP = 40e-9
 RING_START = 0.5e-9
 PUMP_STEP = T_CHANNEL / 50
 EDGE = 80e-12
@@ -544,8 +544,16 @@ def integrator(corner: Corner, control: float, folder: str = "lms") -> dict:
     return integrator_figures(data[:, 0], data[:, 1], data[:, 3])
 
 
+VTOI_LOW, VTOI_HIGH = 0.3, 1.5
+VTOI_RATE = 0.05e6
+
+
 def vtoi_deck(corner: Corner, trim: int) -> str:
-    """The V-to-I from the reference buffer into the DAC's bias input, vint swept."""
+    """The V-to-I from the reference buffer into the DAC's bias input, vint ramped.
+
+    A DC sweep of this deck took about 2 s of CPU a point, so vint is ramped at
+    0.05 V/us instead, slow against the V-to-I's own settling.
+    """
     vdd = corner.vdd
     lines = [corner.preamble("simsplit model bench: V-to-I gain and clamps")]
     lines.append(standard_cells(["sky130_fd_sc_hd__buf_2"]))
@@ -555,15 +563,17 @@ def vtoi_deck(corner: Corner, trim: int) -> str:
     levels = {**bits("trim", trim, 5), **bits("mag", 0, 6), "neg": 0, "sel": 1, "window": 0}
     for name, level in levels.items():
         lines += logic_level(name, level, vdd)
-    lines.append(f"Vint vint_source 0 {VMID}\nVint_sense vint_source vint 0")
+    lines.append(f"Vint vint_source 0 pwl(0 {VTOI_LOW} 1u {VTOI_LOW} "
+                 f"{1 + (VTOI_HIGH - VTOI_LOW) / VTOI_RATE * 1e6:.3f}u {VTOI_HIGH})")
+    lines.append("Vint_sense vint_source vint 0")
     lines.append("Xvtoi vint vmid iref_vtoi bias_source vdd 0 lms_vtoi\nVbias_sense bias_source bias_dac 0")
     lines += dac_lines()
     lines.append(f"Vhalf_a out_a 0 {VMID}\nVhalf_b out_b 0 {VMID}")
     lines.append(".control\nset num_threads=1")
     lines.append("op")
     lines.append('let m = v(vmid)\necho "vmid_v = $&m"')
-    lines.append("dc Vint 0.3 1.5 0.01")
-    lines.append("wrdata vtoi.txt i(Vbias_sense)")
+    lines.append(f"tran 20n {1 + (VTOI_HIGH - VTOI_LOW) / VTOI_RATE * 1e6:.3f}u 0 20n")
+    lines.append("wrdata vtoi.txt v(vint) i(Vbias_sense)")
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
@@ -588,8 +598,9 @@ def vtoi_figures(vint, current, vmid: float) -> dict:
 def vtoi(corner: Corner, trim: int, folder: str = "lms") -> dict:
     output = corner.run(vtoi_deck(corner, trim), folder, "vtoi")
     vmid = printed(output, "vmid_v")[0]
-    data = read_columns(corner.workdir / folder / "vtoi.txt", 2)
-    return vtoi_figures(data[:, 0], data[:, 1], vmid)
+    data = read_columns(corner.workdir / folder / "vtoi.txt", 4)
+    ramp = data[:, 0] > 1e-6
+    return vtoi_figures(data[ramp, 1], data[ramp, 3], vmid)
 
 
 COMPARATOR_SWING = 0.55
