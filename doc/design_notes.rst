@@ -321,3 +321,60 @@ settling run, whose ring and divider are behavioural. A smaller lead shortens
 the pump pulse at one end of the e_cp range, where the plan wants it to stay
 inside the pump's linear region, so the whole transistor run (``make loop-full``) and the spur and jitter benches
 have to show where the transistor loop really settles.
+
+Phase-domain model
+------------------
+
+The model bench (``bench/model_bench.py``) measures the blocks at the corner
+and feeds the phase-domain model (``model/phase_noise.py``, ``model/lms.py``,
+``model/area.py``). Its figures are model estimates on schematic block runs.
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the jitter comes from the ring's impulse sensitivity (24 charge
+kicks of 2 fC in one transient) and from ``.noise`` at the blocks' bias points.
+
+**Ring runs with the whole divider.** The ring tuning deck first carried the
+whole divider chain on ph0, which cost about 60 s of CPU a transient at tt.
+The divider's clock buffer with a load standing for cell 0 and the retimer
+gave the same frequency within 0.01 % (band 2, 0.45 and 1.35 V) at a fifth of
+the CPU, so the model's ring decks use that.
+
+**Reading the standard cell library.** Including the kit's whole standard cell
+SPICE cost about 20 s of CPU in every ngspice process. The decks now copy in
+only the cells they use.
+
+**Noise run of the filter with the ring at its balance point.** The AC run of
+the filter half converged with the ring enabled, but the noise run's own
+operating point did not. The ring is stopped for the noise run, which leaves
+the half's resistors as the only sources at its output.
+
+**Edge jitter of the clock buffer.** Read at the output of the two-stage clock
+buffer held at its switching point, the noise gave 19 ps, because the small
+signal gain of two stages at their switching point is far above what an edge
+sees. The clock buffer's noise is now read at its input and set against the
+input edge (0.18 ps at tt).
+
+**V-to-I sweep.** A DC sweep of the V-to-I with the DAC as its load took 3.8 CPU
+minutes at tt, about 2 s a point. A slow transient ramp of vint gives the same
+gain and clamps in 13 s.
+
+**LMS at an integer channel.** Band 6 reaches the range only at 800 MHz, an
+integer channel (N = 25), where e_cp and the code are zero and the LMS sees no
+gradient. Its settling case read 202 us because the gain only drifted with the
+integrator's offset. The logic holds the LMS at integer channels, so the model
+runs each band's LMS cases at N.9 of its channel's integer part.
+
+**Open: the ring's bias line sets the jitter.** The model gives 72.8 ps at tt
+against the specification's 15 ps. The ring term is 72.6 ps and everything else
+together is under 6 ps. The ring's own estimate is -75.2 dBc/Hz at 1 MHz, and
+nearly all of it is the bias line: the noise voltage at the ring's pbias node is
+58 nV/rtHz at 1 MHz, and a current into pbias moves the ring by -9.3 MHz/uA
+(-4.0 GHz/V through the node's 2.3 kohm). The ring nodes alone give
+-88 dBc/Hz. The estimate takes each node's noise current at the stage's
+switching point over the whole cycle, which overstates it, but the bias line
+term does not depend on that. The ring part's RC low-pass on the bias line is
+what should take this down, and the model bench will show by how much.
+
+**Open: the drift case loses lock at tt.** Locked on the -40 C tables at
+N.F = 21.9 in band 5 (0.93 V), the channel lies outside band 5 on the 125 C
+tables, whose frequency at vmid is 42 % above the cold one. The plan asks for
+less than 5 %, which is the ring's temperature flattening still to come.
