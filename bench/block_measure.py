@@ -102,7 +102,7 @@ def clock_source(name: str, node: str, delay: float, vdd: float, width: float = 
 
 # ring tuning
 
-def ring_deck(corner: Corner, bands, controls, temperature: float | None = None) -> str:
+def ring_deck(corner: Corner, bands, controls, temperature: float | None = None, prefix: str = "ring") -> str:
     """One ngspice process that sweeps the control voltage of each band with alter."""
     vdd = corner.vdd
     lines = [corner.preamble("simsplit model bench: ring tuning")]
@@ -119,32 +119,49 @@ def ring_deck(corner: Corner, bands, controls, temperature: float | None = None)
     lines.append(".control\nset num_threads=1")
     if temperature is not None:
         lines.append(f"option temp={temperature}")
+    run = 0
     for band in bands:
         for name, level in bits("band", band, 3).items():
             lines.append(f"alter V{name}_in dc = {vdd * level}")
         for v in controls:
             lines.append(f"alter Vcontrol dc = {v}")
             lines.append(f"tran {RING_STEP:.4e} {RING_STOP:.4e} 0 {RING_STEP:.4e}")
-            lines.append(f"meas tran period trig v(ph0) val={vdd / 2} rise={RING_SKIP} "
-                         f"targ v(ph0) val={vdd / 2} rise={RING_SKIP + RING_PERIODS}")
-            lines.append(f'if period gt 0\n  let f = {RING_PERIODS} / period\n  echo "frequency = $&f"\nelse\n'
-                         '  echo "frequency = 0"\nend\nlet period = 0')
+            # The edges are read afterwards, because a measure that finds too few of them
+            # in a slow or stalled ring would end the whole sweep.
+            lines.append(f"wrdata {prefix}_{run}.txt v(ph0)")
+            run += 1
+    lines.append('echo "ring_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
+def ring_frequency(t, v, vdd: float) -> float:
+    """Frequency from the rising edges of ph0 after the start-up ones, zero when there are too few."""
+    from bench import measure
+    edges = measure.edge_times(t, v, vdd / 2)
+    edges = edges[edges > RING_START][RING_SKIP:]
+    if len(edges) < 4:
+        return 0.0
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
 def ring_tuning(corner: Corner, bands, controls, temperature: float | None = None,
-                folder: str = "blocks") -> np.ndarray:
-    """Frequency in Hz of each band (rows) at each control voltage (columns), both inputs together."""
-    bands = list(bands)
+                folder: str = "blocks", allow_stalled: bool = False) -> np.ndarray:
+    """Frequency in Hz of each band (rows) at each control voltage (columns), both inputs together.
+
+    A run with too few edges reads zero, which fails unless allow_stalled is set.
+    """
+    bands, controls = list(bands), list(controls)
     suffix = "" if temperature is None else f"_t{temperature:+.0f}"
     name = "ring_bands" + "".join(str(b) for b in bands) + suffix
-    output = corner.run(ring_deck(corner, bands, controls, temperature), folder, name)
-    freqs = np.array(printed(output, "frequency"))
-    if len(freqs) != len(bands) * len(controls):
-        raise BenchError(f"{name}: {len(freqs)} frequencies for {len(bands)} bands at {len(controls)} voltages")
-    freqs = freqs.reshape(len(bands), len(controls))
-    if np.any(freqs <= 0):
+    output = corner.run(ring_deck(corner, bands, controls, temperature, name), folder, name)
+    printed(output, "ring_done")
+    freqs = []
+    for run in range(len(bands) * len(controls)):
+        data = read_columns(corner.workdir / folder / f"{name}_{run}.txt", 2)
+        freqs.append(ring_frequency(data[:, 0], data[:, 1], corner.vdd))
+    freqs = np.array(freqs).reshape(len(bands), len(controls))
+    if not allow_stalled and np.any(freqs <= 0):
         raise BenchError(f"{name}: no steady oscillation somewhere in {freqs.tolist()}")
     return freqs
 

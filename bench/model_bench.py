@@ -77,30 +77,45 @@ def search_band(controls, table, vmid: float, f_target: float) -> tuple[int, flo
     return best[1], best[2]
 
 
+def running(controls, freqs):
+    """The points of a sweep at which the ring oscillated."""
+    keep = np.asarray(freqs) > 0
+    return np.asarray(controls)[keep], np.asarray(freqs)[keep]
+
+
 def drift_case(corner: Corner, vmid: float) -> dict:
     """Lock on the cold ring and pump, then hold the channel on the hot ones (review U4)."""
     channel = N_JITTER * phase_noise.F_REF
-    cold_mid = blocks.ring_tuning(corner, range(blocks.BANDS), [vmid], COLD, folder="drift")[:, 0]
-    band = int(np.argmin(np.abs(cold_mid - channel)))
-    cold = blocks.ring_tuning(corner, [band], CONTROLS, COLD, folder="drift")[0]
-    hot = blocks.ring_tuning(corner, [band], CONTROLS, HOT, folder="drift")[0]
-    trim = phase_noise.trim_code(phase_noise.gain_delta(CONTROLS, cold, vmid, N_JITTER))
+    cold_mid = blocks.ring_tuning(corner, range(blocks.BANDS), [vmid], COLD, folder="drift",
+                                  allow_stalled=True)[:, 0]
+    if not np.any(cold_mid > 0):
+        raise BenchError("no band oscillates at vmid on the cold tables")
+    band = int(np.argmin(np.where(cold_mid > 0, np.abs(cold_mid - channel), np.inf)))
+    cold = running(CONTROLS, blocks.ring_tuning(corner, [band], CONTROLS, COLD, folder="drift",
+                                                allow_stalled=True)[0])
+    hot = running(CONTROLS, blocks.ring_tuning(corner, [band], CONTROLS, HOT, folder="drift",
+                                               allow_stalled=True)[0])
+    if len(cold[0]) < len(CONTROLS):
+        raise BenchError(f"band {band} stalls on the cold tables at {sorted(set(CONTROLS) - set(cold[0]))} V")
+    trim = phase_noise.trim_code(phase_noise.gain_delta(*cold, vmid, N_JITTER))
     pump_cold = blocks.pump_trims(corner, [trim], temperature=COLD, folder="drift")[trim]
     pump_hot = blocks.pump_trims(corner, [trim], temperature=HOT, folder="drift")[trim]
-    v_cold = phase_noise.lock_voltage(CONTROLS, cold, channel)
-    result = {"band": band, "trim": trim, "v_cold": v_cold,
-              "f_cold": phase_noise.tuning_at(CONTROLS, cold, vmid), "f_hot": phase_noise.tuning_at(CONTROLS, hot, vmid)}
-    gain_cold = pump_cold["i_p"] * phase_noise.tuning_slope(CONTROLS, cold, v_cold) / N_JITTER / GAIN_NOMINAL
-    try:
-        v_hot = phase_noise.lock_voltage(CONTROLS, hot, channel)
-    except ValueError:
-        v_hot = None
-    held = v_hot is not None and blocks.CONTROL_LOW <= v_hot <= blocks.CONTROL_HIGH
-    result["held"] = held
+    v_cold = phase_noise.lock_voltage(*cold, channel)
+    result = {"band": band, "trim": trim, "v_cold": v_cold, "f_cold": phase_noise.tuning_at(*cold, vmid),
+              "f_hot": (phase_noise.tuning_at(*hot, vmid) if len(hot[0]) == len(CONTROLS)
+                        else float(np.interp(vmid, *hot)) if len(hot[0]) >= 2 else 0.0)}
+    gain_cold = pump_cold["i_p"] * phase_noise.tuning_slope(*cold, v_cold) / N_JITTER / GAIN_NOMINAL
+    v_hot = None
+    if len(hot[0]) == len(CONTROLS):
+        try:
+            v_hot = phase_noise.lock_voltage(*hot, channel)
+        except ValueError:
+            v_hot = None
+    result["held"] = v_hot is not None and blocks.CONTROL_LOW <= v_hot <= blocks.CONTROL_HIGH
     result["v_hot"] = v_hot
     gains = [gain_cold]
     if v_hot is not None:
-        gains.append(pump_hot["i_p"] * phase_noise.tuning_slope(CONTROLS, hot, v_hot) / N_JITTER / GAIN_NOMINAL)
+        gains.append(pump_hot["i_p"] * phase_noise.tuning_slope(*hot, v_hot) / N_JITTER / GAIN_NOMINAL)
     result["gain_min"], result["gain_max"] = min(gains), max(gains)
     return result
 

@@ -260,6 +260,19 @@ def test_ring_deck_sweeps_every_band_and_voltage_in_one_process():
     assert "option temp=-40" in deck
     assert "alter Vband0_in dc = 1.8" in deck and "alter Vband1_in dc = 0.0" in deck
     assert deck.count("ring_vco") == 1
+    assert "wrdata ring_3.txt v(ph0)" in deck and "meas " not in deck
+
+
+def test_ring_frequency_of_a_known_clock():
+    t = np.arange(0, 40e-9, 10e-12)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * 700e6 * t)
+    assert bm.ring_frequency(t, v, 1.8) == pytest.approx(700e6, rel=1e-4)
+
+
+def test_a_stalled_ring_reads_zero():
+    t = np.arange(0, 40e-9, 10e-12)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * 100e6 * t)
+    assert bm.ring_frequency(t, v, 1.8) == 0.0
 
 
 def test_pump_deck_sweeps_trims_and_leads_in_one_process():
