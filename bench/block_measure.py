@@ -797,7 +797,7 @@ def ring_noise_deck(corner: Corner, band: int, control: float) -> str:
     lines.append(f"Vforce xring.p0 0 {vdd / 2}\nVforce_same xring.n0 xring.p0 0")
     lines.append("Inode 0 xring.p1 dc 0 ac 1\nIbias_line 0 xring.pbias dc 0 ac 0")
     lines.append(".control\nset num_threads=1")
-    lines.append(f"dc Vforce {0.3 * vdd:.3f} {0.7 * vdd:.3f} 0.002")
+    lines.append(f"dc Vforce {0.3 * vdd:.3f} {0.7 * vdd:.3f} 0.005")
     lines.append("meas dc trip find v(xring.p0) when v(xring.p1)=v(xring.p0)")
     lines.append('echo "trip_v = $&trip"')
     lines.append("alter Vforce dc = $&trip")
@@ -857,7 +857,7 @@ def edge_noise_deck(corner: Corner) -> str:
     lines += edge_lines()
     lines.append(".control\nset num_threads=1")
     for k, (source, node, side) in enumerate((("Vtrigger", "ref", "onoise"), ("Vclock_in", "clock_out", "inoise"))):
-        lines.append(f"dc {source} {0.2 * vdd:.3f} {0.8 * vdd:.3f} 0.001")
+        lines.append(f"dc {source} {0.2 * vdd:.3f} {0.8 * vdd:.3f} 0.005")
         lines.append(f"meas dc trip when v({node})={vdd / 2}")
         lines.append(f"alter {source} dc = $&trip")
         lines.append(f"noise v({node}) {source} dec 10 10k 10g")
