@@ -363,9 +363,9 @@ gradient. Its settling case read 202 us because the gain only drifted with the
 integrator's offset. The logic holds the LMS at integer channels, so the model
 runs each band's LMS cases at N.9 of its channel's integer part.
 
-**Open: the ring's bias line sets the jitter.** The model gives 72.8 ps at tt
-against the specification's 15 ps. The ring term is 72.6 ps and everything else
-together is under 6 ps. The ring's own estimate is -75.2 dBc/Hz at 1 MHz, and
+**Open: the ring's bias line sets the jitter.** The model gives 73.0 ps at tt
+against the specification's 15 ps. The ring term is 72.8 ps and everything else
+together is under 6 ps. The ring's own estimate is -75.1 dBc/Hz at 1 MHz, and
 nearly all of it is the bias line: the noise voltage at the ring's pbias node is
 58 nV/rtHz at 1 MHz, and a current into pbias moves the ring by -9.3 MHz/uA
 (-4.0 GHz/V through the node's 2.3 kohm). The ring nodes alone give
@@ -374,7 +374,81 @@ switching point over the whole cycle, which overstates it, but the bias line
 term does not depend on that. The ring part's RC low-pass on the bias line is
 what should take this down, and the model bench will show by how much.
 
-**Open: the drift case loses lock at tt.** Locked on the -40 C tables at
-N.F = 21.9 in band 5 (0.93 V), the channel lies outside band 5 on the 125 C
-tables, whose frequency at vmid is 42 % above the cold one. The plan asks for
-less than 5 %, which is the ring's temperature flattening still to come.
+**Open: the drift case loses lock at every corner.** Locked on the -40 C
+tables at N.F = 21.9 in band 5 (0.93 V) at tt, the channel lies outside band 5
+on the 125 C tables, whose frequency at vmid is 42 % above the cold one (50 % at
+ss, 34 % at ff). The plan asks for less than 5 %, which is the ring's
+temperature flattening still to come. At ff the cold lock alone already puts
+the loop gain at 1.225 of nominal, above the 1.20 the case allows.
+
+The table gives the model bench's figures from ``signoff sim`` at each corner
+(schematic blocks). The tt and ss columns come from the bench as committed,
+the ff column from the run before the last change to the DC sweep steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - bandwidth_mhz, lowest to highest band
+     - 1.546 to 2.088
+     - 1.541 to 1.960
+     - 1.550 to 2.064
+   * - peaking_db, worst band
+     - 0.951
+     - 0.819
+     - 1.124
+   * - jitter_ps at N.F = 21.9
+     - 73.0
+     - 70.1
+     - 68.2
+   * - ring L(1 MHz), dBc/Hz
+     - -75.1
+     - -76.1
+     - -75.1
+   * - lms_settle_us, worst of four cases
+     - 22.8
+     - 26.7
+     - 19.6
+   * - lms_range_trips
+     - 0
+     - 0
+     - 0
+   * - drift gain, drift_lock_held
+     - 1.029, 0
+     - 0.827, 0
+     - 1.225, 0
+   * - area_mm2 (device footprints)
+     - 0.1535
+     - 0.1535
+     - 0.1535
+   * - cpu_minutes
+     - 10.3
+     - 9.8
+     - 15.2
+
+The jitter at tt splits by source as follows (model estimate, bench model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - ps rms
+   * - ring, with its bias line
+     - 72.76
+   * - pumps
+     - 2.85
+   * - DAC and pedestal
+     - 3.99
+   * - loop filter resistors
+     - 1.14
+   * - reference input buffer
+     - 0.08
+   * - divider clock buffer
+     - 0.07
+   * - quantization after cancellation (56.83 without)
+     - 2.64
+   * - total, root sum of squares
+     - 72.98
