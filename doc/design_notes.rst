@@ -382,8 +382,8 @@ temperature flattening still to come. At ff the cold lock alone already puts
 the loop gain at 1.225 of nominal, above the 1.20 the case allows.
 
 The table gives the model bench's figures from ``signoff sim`` at each corner
-(schematic blocks). The tt and ss columns come from the bench as committed,
-the ff column from the run before the last change to the DC sweep steps.
+(schematic blocks). The tt column comes from the bench as committed, the ss
+and ff columns from runs before the last change to the DC sweep steps.
 
 .. list-table::
    :header-rows: 1

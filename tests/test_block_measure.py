@@ -1,5 +1,4 @@
 """Tests of the block measurements' readers and fits, on signals with known answers."""
-import os
 import sys
 from pathlib import Path
 
