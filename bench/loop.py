@@ -11,7 +11,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
+from model import linear_loop  # noqa: E402
 
 F_REF = 32e6
 T_REF = 1 / F_REF
@@ -26,7 +28,7 @@ KVCO_NOMINAL = 250e6
 TRIM_NOMINAL = 16
 START_ERROR = 1e-9
 PEDESTAL = 1.5 * T_VCO
-RUN_CYCLES = 224
+RUN_CYCLES = 264
 SLICE = 0.3e-6
 FULL_LIMIT_MIN = 25.0
 CHECK_CYCLES = 10
@@ -36,15 +38,33 @@ TRANSIENT_FALLBACK = "Transient op started"
 SHUNT_OHM = 1e9
 # The logic takes a divider edge up to this late, with nanoseconds to spare before the window.
 COSIM_SKEW_LIMIT = 20e-12
-TRANSISTOR_SLICE_LENGTH = 130e-9
+TRANSISTOR_SLICE_LENGTH = 95e-9
 SETTLE_CYCLES = 2
 PFD_LAG = 2e-9
 SLICE_LENGTH = 250e-9
 RING_START = 0.5e-9
 LOGIC_POWER_ESTIMATE_MW = 3.0
-STANDARD_CELLS = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-PORTS = ("p3 p2 p1 p0 neg mag5 mag4 mag3 mag2 mag1 mag0 sel band2 band1 band0 "
-         "trim4 trim3 trim2 trim1 trim0 tie hold lms_reset")
+CPU_AIM_MIN = 65.0
+PROGRESS_SECONDS = 60.0
+
+# ring sweeps and the core ring's frequency
+RING_WINDOW = (30e-9, 93e-9)
+BAND_PLATEAU = (20e-9, 6e-9)
+TUNING_PLATEAU = (30e-9, 8e-9)
+TUNING_CONTROLS = (0.6, 0.75, 0.9, 1.05, 1.2)
+PROBE = 0.01
+FIT_TOLERANCE = 1e-4
+FIT_ROUNDS = 3
+RING_OFFSET_LIMIT_PCT = 0.05
+
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+STANDARD_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
+
+LOGIC_PORTS = ("p3 p2 p1 p0 neg mag5 mag4 mag3 mag2 mag1 mag0 sel band2 band1 band0 "
+               "trim4 trim3 trim2 trim1 trim0 tie hold lms_reset").split()
+# Core ports after the logic's that the track state holds low through a kit tie cell.
+TIED_LOW_PORTS: tuple[str, ...] = ()
+CORE_CONTROL_PORTS = (*LOGIC_PORTS, *TIED_LOW_PORTS)
 
 
 class BenchError(RuntimeError):
@@ -78,8 +98,10 @@ class Corner:
         """Runs one deck in its own folder and returns ngspice's output."""
         workdir = self.workdir / folder
         workdir.mkdir(parents=True, exist_ok=True)
-        (workdir / f"{name}.sp").write_text(deck_text)
+        (workdir / f"{name}.sp").write_text(localize_standard_cells(deck_text, workdir))
         log_path = workdir / f"{name}.log"
+        started = time.time()
+        reported = started
         with open(log_path, "w") as log:
             process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, text=True,
                                        stdout=log, stderr=subprocess.STDOUT,
@@ -94,6 +116,10 @@ class Corner:
                     process.kill()
                     os.wait4(process.pid, 0)
                     raise fallback_error(folder, name)
+                if time.time() - reported >= PROGRESS_SECONDS:
+                    reported = time.time()
+                    print(f"progress: {folder}/{name} running for {(reported - started) / 60:.1f} min, "
+                          f"{running_cpu(process.pid) / 60:.1f} CPU min", flush=True)
                 time.sleep(2)
         process.returncode = os.waitstatus_to_exitcode(status)
         self.cpu_by_run[f"{folder}/{name}"] = usage.ru_utime + usage.ru_stime
@@ -118,6 +144,65 @@ class Corner:
                 f"Vdd vdd 0 {self.vdd}\n")
 
 
+def running_cpu(pid: int) -> float:
+    """User and system seconds of a running process, zero once it has gone."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except OSError:
+        return 0.0
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+_library_cells: dict[str, str] = {}
+
+
+def library_cells() -> dict[str, str]:
+    """Subcircuits of the kit's standard cell library by name, read once."""
+    if not _library_cells:
+        if not STANDARD_CELLS.is_file():
+            raise BenchError(f"{STANDARD_CELLS} is missing")
+        text = STANDARD_CELLS.read_text()
+        for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text):
+            _library_cells[match.group(1).lower()] = match.group(0)
+    return _library_cells
+
+
+def localize_standard_cells(deck_text: str, workdir: Path) -> str:
+    """The deck with the standard cells it uses copied from the kit's library into its folder.
+
+    ngspice expands only the cells a deck instantiates, but it still reads the whole
+    library, so each run folder gets standard_cells.sp with just those. A project file
+    included by the deck that includes the library itself is copied into the folder
+    without that line.
+    """
+    whole = re.compile(r"(?im)^\.include\s+\S*sky130_fd_sc_hd\.spice\s*$")
+    used = set(STANDARD_CELL.findall(deck_text.split(".control")[0]))
+    lines = []
+    for line in deck_text.splitlines():
+        if whole.match(line):
+            continue
+        match = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+        if match:
+            path = Path(match.group(1))
+            if path.is_file() and ROOT in path.resolve().parents:
+                text = path.read_text()
+                used |= set(STANDARD_CELL.findall(text))
+                if whole.search(text):
+                    local = workdir / f"local_{path.name}"
+                    local.write_text(whole.sub("", text))
+                    line = f".include {local}"
+        lines.append(line)
+    if not used:
+        return "\n".join(lines) + "\n"
+    cells = library_cells()
+    missing = sorted(name for name in used if name.lower() not in cells)
+    if missing:
+        raise BenchError(f"the kit's standard cell library has no {', '.join(missing)}")
+    (workdir / "standard_cells.sp").write_text("".join(cells[name.lower()] for name in sorted(used)))
+    lines.insert(1, ".include standard_cells.sp")
+    return "\n".join(lines) + "\n"
+
+
 def printed(output: str, name: str) -> list[float]:
     values = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", output)
     if not values:
@@ -133,78 +218,159 @@ def bits(name: str, value: int, width: int) -> dict:
 
 # block step: the ring at the corner, with the core's loads
 
-def ring_deck(corner: Corner, band: int, controls, stop: float = 60e-9) -> str:
-    levels = bits("band", band, 3)
-    vdd = corner.vdd
-    lines = [corner.preamble("simsplit loop bench: ring tuning at the corner")]
-    lines.append(f".include {STANDARD_CELLS}")
-    lines.append(f".include {ROOT}/spice/divider_chain.sp")
-    # bias on from the operating point, the ring started by its own enable
-    lines.append(f"Vbias_en bias_en 0 {vdd}")
-    lines.append(f"Ven en 0 pwl(0 0 {RING_START} 0 {RING_START + 0.1e-9} {vdd})")
-    lines.append("Xbias bias_en ib_ring ib_ota ib_cmp ib_buf vdd 0 bias_gen")
-    lines.append("Rota ib_ota 0 50k\nRcmp ib_cmp 0 50k\nRbuf ib_buf 0 50k")
+def bias_lines(enable: str) -> list[str]:
+    """bias_gen with every current output but ib_ring loaded as a 10 uA input would load it."""
+    text = (ROOT / "spice" / "bias_gen.sp").read_text()
+    found = re.search(r"(?im)^\.subckt\s+bias_gen\s+(.*)$", text)
+    if not found:
+        raise BenchError("spice/bias_gen.sp has no subcircuit bias_gen")
+    ports = found.group(1).split()
+    if ports[0] != "en" or ports[-2:] != ["vdd", "vss"] or "ib_ring" not in ports:
+        raise BenchError(f"bias_gen has ports {ports}, expected en, ib_ring, ..., vdd, vss")
+    nets = [enable, *ports[1:-2], "vdd", "0"]
+    lines = ["Xbias " + " ".join(nets) + " bias_gen"]
+    lines += [f"Rload_{port} {port} 0 50k" for port in ports[1:-2] if port != "ib_ring"]
+    return lines
+
+
+def plateau_sources(schedule, length: float, vdd: float) -> list[str]:
+    """PWL band bits, through kit buffers as the logic drives them, and control for each plateau."""
+    edge = 0.1e-9
+
+    def pwl(values):
+        points = [f"0 {values[0]:.4f}"]
+        for k in range(1, len(values)):
+            points.append(f"{k * length:.4e} {values[k - 1]:.4f} {k * length + edge:.4e} {values[k]:.4f}")
+        return "pwl(" + " ".join(points) + ")"
+
+    lines = []
     for k in range(3):
-        lines.append(f"Vband{k} band{k} 0 {vdd * levels[f'band{k}']}")
-    lines.append("Vctl va 0 0.9\nRsame va vb 1")
-    lines.append("Xring va vb band2 band1 band0 ib_ring en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco")
-    lines.append("Xout ph4 en clk_out vdd 0 output_buffer\nCload clk_out 0 250f")
+        levels = [vdd * bits("band", band, 3)[f"band{k}"] for band, _ in schedule]
+        lines.append(f"Vband_source{k} band_source{k} 0 {pwl(levels)}")
+        lines.append(f"Xband_buffer{k} band_source{k} 0 0 vdd vdd band{k} sky130_fd_sc_hd__buf_2")
+    lines.append(f"Vctl va 0 {pwl([control for _, control in schedule])}")
+    return lines
+
+
+def ring_deck(corner: Corner, schedule, length: float, name: str) -> str:
+    """One transient through every (band, control) plateau of the schedule."""
+    lines = [corner.preamble("simsplit loop bench: ring tuning with the core's loads")]
+    lines.append(f".include {ROOT}/spice/divider_chain.sp")
+    lines.append(f"Vbias_en bias_en 0 {corner.vdd}")
+    lines.append(f"Vring_en ring_en 0 pwl(0 0 {RING_START} 0 {RING_START + 0.1e-9} {corner.vdd})")
+    lines += bias_lines("bias_en")
+    lines += plateau_sources(schedule, length, corner.vdd)
+    lines.append("Rsame va vb 1")
+    lines.append("Xring va vb band2 band1 band0 ib_ring ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco")
+    lines.append("Xout ph4 ring_en clk_out vdd 0 output_buffer\nCload clk_out 0 250f")
     lines.append("Xdivider ph0 0 0 0 0 div_pfd dac_window div_clk vdd 0 divider_chain")
+    # the core's wire loads around the ring
+    lines.append("Cw_ib_ring ib_ring 0 20f\nCw_va va 0 30f\nCw_vb vb 0 30f\nCw_ph0 ph0 0 10f\nCw_ph4 ph4 0 10f")
+    lines.append("Cw_div_pfd div_pfd 0 10f\nCw_window dac_window 0 20f")
     lines.append(".control\nset num_threads=1")
-    for v in controls:
-        lines.append(f"alter Vctl dc = {v}")
-        lines.append(f"tran {STEP} {stop:.4e} 0 {STEP}")
-        lines.append(f"meas tran period trig v(ph0) val={vdd / 2} rise=6 targ v(ph0) val={vdd / 2} rise=26")
-        lines.append('if period gt 0\n  let f = 20 / period\n  echo "frequency = $&f"\nelse\n'
-                     '  echo "frequency = 0"\nend\nlet period = 0')
+    lines.append(f"tran {STEP:.4e} {len(schedule) * length:.4e} 0 {STEP:.4e}")
+    lines.append(f"wrdata {name}_waves.txt v(ph0)")
+    lines.append('echo "ring_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
-def ring_frequencies(corner: Corner, band: int, controls) -> list[float]:
-    name = f"ring_band{band}_" + "_".join(f"{v:.3f}" for v in controls)
-    output = corner.run(ring_deck(corner, band, controls), "blocks", name)
-    freqs = printed(output, "frequency")
-    if len(freqs) != len(controls) or min(freqs) <= 0:
-        raise BenchError(f"ring band {band}: no steady oscillation at {controls}: {freqs}")
+def ring_sweep(corner: Corner, name: str, schedule, plateau) -> list[float]:
+    """Frequency of every plateau of one ring sweep, from ph0's edges after each one settles."""
+    length, settle = plateau
+    output = corner.run(ring_deck(corner, schedule, length, name), "blocks", name)
+    printed(output, "ring_done")
+    data = np.loadtxt(corner.workdir / "blocks" / f"{name}_waves.txt")
+    if data.ndim != 2 or data.shape[1] != 2:
+        raise BenchError(f"blocks/{name} wrote no ph0")
+    edges = measure.edge_times(data[:, 0], data[:, 1], corner.vdd / 2)
+    freqs = []
+    for k, (band, control) in enumerate(schedule):
+        # the first plateau also waits for the ring to start
+        t0 = k * length + settle + (RING_START if k == 0 else 0.0)
+        try:
+            freqs.append(measure.window_frequency(edges, t0, (k + 1) * length - 0.2e-9, minimum=6))
+        except ValueError as err:
+            raise BenchError(f"ring band {band} at {control:.3f} V: no steady oscillation ({err})") from err
     return freqs
 
 
 def lock_point(corner: Corner):
-    """The band nearest the channel at mid-window, its lock voltage, gain and tuning table."""
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        mid = list(pool.map(lambda b: ring_frequencies(corner, b, [0.9])[0], range(8)))
-    band = int(np.argmin([abs(f - F_TARGET) for f in mid]))
-    controls = [0.6, 0.75, 0.9, 1.05, 1.2]
-    freqs = ring_frequencies(corner, band, controls)
-    fit = np.polyfit(freqs, controls, 2)
-    vlock = float(np.polyval(fit, F_TARGET))
-    for _ in range(3):
-        probe = [vlock - 0.01, vlock + 0.01]
-        pair = ring_frequencies(corner, band, probe)
-        kvco = (pair[1] - pair[0]) / 0.02
-        step = (F_TARGET - 0.5 * (pair[0] + pair[1])) / kvco
-        vlock += step
+    """The band nearest the channel at vmid, its lock voltage, gain and tuning table.
+
+    One sweep counts every band at vmid, one tunes the nearest band across the
+    control window, and probe sweeps around the fitted lock voltage go on until
+    the ring makes the channel there within 0.01 %.
+    """
+    vmid = corner.vdd / 2
+    at_mid = ring_sweep(corner, "ring_bands", [(band, vmid) for band in range(8)], BAND_PLATEAU)
+    for band, frequency in enumerate(at_mid):
+        print(f"band{band}_vmid_mhz = {frequency / 1e6:.2f}")
+    band = int(np.argmin([abs(f - F_TARGET) for f in at_mid]))
+    schedule = [(band, v) for v in TUNING_CONTROLS]
+    swept = ring_sweep(corner, "ring_tuning", schedule, TUNING_PLATEAU)
+    tables = {band: list(zip(TUNING_CONTROLS, swept))}
+
+    controls, freqs = (list(values) for values in zip(*tables[band]))
+    if not freqs[0] < F_TARGET < freqs[-1]:
+        raise BenchError(f"band {band} spans {freqs[0] / 1e6:.1f} to {freqs[-1] / 1e6:.1f} MHz "
+                         "and misses the channel")
+    vlock = float(np.polyval(np.polyfit(freqs, controls, 2), F_TARGET))
+    converged = False
+    for round_number in range(FIT_ROUNDS):
+        probe = [vlock - PROBE, vlock, vlock + PROBE]
+        measured = ring_sweep(corner, f"ring_probe{round_number}", [(band, v) for v in probe], TUNING_PLATEAU)
+        kvco = (measured[2] - measured[0]) / (2 * PROBE)
         controls += probe
-        freqs += pair
-        if abs(step) < 0.5e-3:
+        freqs += measured
+        error = measured[1] / F_TARGET - 1
+        print(f"fit_round{round_number}_error_pct = {100 * error:.4f}")
+        if abs(error) < FIT_TOLERANCE:
+            converged = True
             break
+        vlock += (F_TARGET - measured[1]) / kvco
+    print(f"fit_converged = {int(converged)}")
+    if not converged:
+        raise BenchError(f"the ring fit of band {band} did not reach the channel within "
+                         f"{100 * FIT_TOLERANCE:.2f} % in {FIT_ROUNDS} rounds")
     if not 0.45 <= vlock <= 1.35:
         raise BenchError(f"lock voltage {vlock:.3f} V of band {band} is outside the control window")
-    order = np.argsort(controls)
-    table = (np.array(controls)[order], np.array(freqs)[order])
+    table = tuning_table(controls, freqs)
     return band, vlock, kvco, table
 
 
-# block step: pump charge into each half for a 1.5 T_VCO lead
+def tuning_table(controls, freqs) -> tuple[np.ndarray, np.ndarray]:
+    """Points sorted by control, dropping any within 1 mV of one kept, for the oscillator model."""
+    order = np.argsort(controls, kind="stable")
+    kept_v, kept_f = [], []
+    for index in order:
+        if kept_v and controls[index] - kept_v[-1] < 1e-3:
+            continue
+        kept_v.append(controls[index])
+        kept_f.append(freqs[index])
+    if np.any(np.diff(kept_f) <= 0):
+        raise BenchError("the ring's frequency does not rise with its control voltage")
+    return np.array(kept_v), np.array(kept_f)
+
+
+def scaled_preset(table, vlock: float, f_core: float):
+    """The table scaled to the core ring at vlock, and the control where it makes the channel."""
+    controls, freqs = table
+    ratio = f_core / float(np.interp(vlock, controls, freqs))
+    scaled = freqs * ratio
+    if not scaled[0] < F_TARGET < scaled[-1]:
+        raise BenchError("the scaled ring table misses the channel")
+    return (controls, scaled), float(np.interp(F_TARGET, scaled, controls)), ratio - 1
+
+
+# block step: pump charge into each half, and the filter half as the kit models it
 
 def pump_deck(corner: Corner, trim: int) -> str:
     levels = bits("trim", trim, 5)
     vdd = corner.vdd
-    lines = [corner.preamble("simsplit loop bench: pump charge into each half")]
+    lines = [corner.preamble("simsplit loop bench: pump charge into each half, filter half")]
     lines.append(f"Ven en 0 {vdd}")
-    lines.append("Xbias en ib_ring ib_ota ib_cmp ib_buf vdd 0 bias_gen")
-    lines.append("Rring ib_ring 0 25k\nRota ib_ota 0 50k\nRcmp ib_cmp 0 50k")
+    lines += bias_lines("en")
     lines.append("Xref en ib_buf vmid iref_cp iref_dac iref_vtoi vdd 0 ref_buffer")
     lines.append("Rdac vdd iref_dac 20k\nRvtoi vdd iref_vtoi 20k")
     for k in range(5):
@@ -218,6 +384,11 @@ def pump_deck(corner: Corner, trim: int) -> str:
     lines.append("Xpfd ref div rst_n up dn vdd 0 pfd")
     lines.append("Xpump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vmid out_a out_b vdd 0 charge_pump")
     lines.append("Vout_a out_a 0 0.9\nVout_b out_b 0 0.9")
+    # a filter half with the core's wire loads, for the AC fit of its values
+    lines.append("Iac 0 filter_in dc 0 ac 1\nRfilter_bias filter_in filter_bias 1g")
+    lines.append(f"Vfilter_bias filter_bias 0 {vdd / 2:.4f}")
+    lines.append("Xfilter filter_in filter_ctl filter_sense vdd 0 loop_filter_half")
+    lines.append("Cw_in filter_in 0 40f\nCw_sense filter_sense 0 30f\nCw_ctl filter_ctl 0 30f")
     lines.append(".control\nset num_threads=1")
     lines.append(f"tran {STEP} 75n 0 {STEP}")
     lines.append("let qa = integ(i(Vout_a))\nlet qb = integ(i(Vout_b))")
@@ -225,8 +396,25 @@ def pump_deck(corner: Corner, trim: int) -> str:
     lines.append("meas tran qb1 find qb at=38n\nmeas tran qb2 find qb at=60n")
     lines.append("let q_a = (qa2 - qa1) * 1e15\nlet q_b = (qb2 - qb1) * 1e15")
     lines.append('echo "q_a_fc = $&q_a"\necho "q_b_fc = $&q_b"')
+    lines.append("ac dec 10 1e4 1e8")
+    lines.append("wrdata filter_ac.txt v(filter_in) v(filter_sense) v(filter_ctl)")
+    lines.append('echo "filter_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
+
+
+def filter_half(path: Path) -> dict:
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 9 or len(data) < 3:
+        raise BenchError(f"{path} has {data.shape}, expected rows of three complex voltages")
+    f = data[:, 0]
+    voltages = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(3)]
+    try:
+        return measure.filter_half_values(f, *voltages)
+    except ValueError as err:
+        raise BenchError(f"filter half fit: {err}") from err
 
 
 # loop decks
@@ -259,8 +447,11 @@ def settling_core(workdir: Path) -> Path:
     return path
 
 
+WAVES = "v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in) v(div_clk)"
+
+
 def loop_lines(vdd: str, vint: float, band: int, trim: int, preset: tuple, t_first_ref: float,
-               pfd_release: float, stop: float, step: float) -> list[str]:
+               pfd_release: float, stop: float, step: float, extra_waves: str = "") -> list[str]:
     """Sources, logic, core, presets and transient of a loop deck, after its includes."""
     lines = [f"Vref ref_src 0 pulse(0 {vdd} {t_first_ref:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})",
              "Rref ref_src ref_in 50\nCref ref_in 0 200f",
@@ -273,9 +464,11 @@ def loop_lines(vdd: str, vint: float, band: int, trim: int, preset: tuple, t_fir
     lines.append(f"Vlogic_rst logic_rst_n 0 pwl(0 {vdd} {low} {vdd} {low + 0.1e-9} 0 {high} 0 {high + 0.1e-9} {vdd})")
     # The PFD is released after the DAC window of the cycle before the first comparison.
     lines.append(f"Vpfd_rst pfd_rst_n 0 pwl(0 0 {pfd_release:.6e} 0 {pfd_release + 0.1e-9:.6e} {vdd})")
-    lines.append(f"Xlogic div_clk logic_rst_n {PORTS} vdd 0 simsplit_logic")
-    lines.append(f"Xcore ref_in en ring_en pfd_rst_n {PORTS} div_clk clk_out cal_high cal_low va vb vint vdd 0 "
-                 "simsplit_core")
+    lines.append(f"Xlogic div_clk logic_rst_n {' '.join(LOGIC_PORTS)} vdd 0 simsplit_logic")
+    for port in TIED_LOW_PORTS:
+        lines.append(f"Xtie_{port} 0 0 vdd vdd {port}_high {port} sky130_fd_sc_hd__conb_1")
+    lines.append(f"Xcore ref_in en ring_en pfd_rst_n {' '.join(CORE_CONTROL_PORTS)} div_clk clk_out "
+                 "cal_high cal_low va vb vint vdd 0 simsplit_core")
     half_a, half_b = preset
     ic = (f"v(xcore.out_a)={half_a:.5f} v(xcore.sense_a)={half_a:.5f} v(va)={half_a:.5f} "
           f"v(xcore.out_b)={half_b:.5f} v(xcore.sense_b)={half_b:.5f} v(vb)={half_b:.5f}")
@@ -288,22 +481,23 @@ def loop_lines(vdd: str, vint: float, band: int, trim: int, preset: tuple, t_fir
     lines.append(".control\nset num_threads=1")
     lines.append("shell ln -sf $ROOT/build/logic/logic_cosim.vvp logic_cosim.vvp")
     lines += logic_config(band, trim)
-    lines.append("save v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in) v(div_clk)")
+    waves = f"{WAVES} {extra_waves}".strip()
+    lines.append(f"save {waves}")
     lines.append(f"tran {STEP:.4e} {stop:.6e} 0 {step:.4e}")
-    lines.append("wrdata loop_waves.txt v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in) "
-                 "v(div_clk)")
+    lines.append(f"wrdata loop_waves.txt {waves}")
     return lines
 
 
 def loop_deck(corner: Corner, form: str, setup: dict, stop: float, t_first_ref: float,
-              step: float, core: Path, pfd_release: float, preset: tuple) -> str:
+              step: float, core: Path, pfd_release: float, preset: tuple, trim: int | None = None,
+              extra_waves: str = "") -> str:
     """preset: the voltages of half A and half B at time zero."""
     vdd = corner.vdd
     lines = [corner.preamble(f"simsplit closed loop, {form} run")]
     if form == "settling":
         controls, freqs = setup["table"]
-        cntl = " ".join(f"{v:.4f}" for v in controls)
-        freq = " ".join(f"{f:.6e}" for f in freqs)
+        cntl = " ".join(f"{v:.5f}" for v in controls)
+        freq = " ".join(f"{f:.7e}" for f in freqs)
         lines.append(f".include {ROOT}/bench/behavioural/divider_chain.sp")
         lines.append(f".include {ROOT}/bench/behavioural/oscillator_divider.sp")
         lines.append(f".model fitted_ring d_osc cntl_array=[{cntl}] freq_array=[{freq}] "
@@ -312,23 +506,28 @@ def loop_deck(corner: Corner, form: str, setup: dict, stop: float, t_first_ref: 
         lines.append(f".include {ROOT}/spice/divider_chain.sp")
     lines.append(f".include {core}")
     lines.append(f".include {ROOT}/bench/logic_cosim.sp")
-    lines += loop_lines(str(vdd), vdd / 2, setup["band"], setup["trim"], preset, t_first_ref, pfd_release,
-                        stop, step)
+    lines += loop_lines(str(vdd), vdd / 2, setup["band"], setup["trim"] if trim is None else trim, preset,
+                        t_first_ref, pfd_release, stop, step, extra_waves)
     lines.append('echo "loop_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
 class Run:
-    """What one loop run left in its folder: waveforms and the logic's cycle trace."""
+    """What one loop run left in its folder: waveforms and the logic's cycle trace.
 
-    def __init__(self, folder: Path, vdd: float, start: float = 0.0):
+    shift is the trace line of the comparison that closes the first divider interval
+    after start, as the run's slice predicts it. Without it the run reads the shift
+    that the bench wrote into the folder before the run.
+    """
+
+    def __init__(self, folder: Path, vdd: float, start: float = 0.0, shift: int | None = None):
         waves = folder / "loop_waves.txt"
         if not waves.is_file():
             raise BenchError(f"{waves} is missing")
         data = np.loadtxt(waves)
-        if data.ndim != 2 or data.shape[1] not in (12, 14, 16):
-            raise BenchError(f"{waves} has {data.shape} columns, expected 12, 14 or 16")
+        if data.ndim != 2 or data.shape[1] not in (12, 14, 16, 18):
+            raise BenchError(f"{waves} has {data.shape} columns, expected 12, 14, 16 or 18")
         self.t = data[:, 0]
         self.ref = measure.edge_times(self.t, data[:, 1], vdd / 2)
         self.div = measure.edge_times(self.t, data[:, 3], vdd / 2)
@@ -338,33 +537,40 @@ class Run:
         self.current = -data[:, 11]
         self.vdd = vdd
         self.trace = read_trace(folder / "logic_trace.txt")
+        self.shift = read_shift(folder) if shift is None else shift
 
-    def aligned(self):
-        """Divider edges with the e_cp of each comparison, the trace aligned by the measured counts.
-
-        Each interval between divider edges counts N + y VCO periods, so the trace's y
-        sequence is found in the measured one; e_cp of the same trace line belongs to
-        the comparison that closes the interval.
-        """
+    def mismatches(self, shift: int) -> tuple[int, int]:
+        """Intervals whose count is not N + y of the trace line at this shift, and intervals compared."""
         counts = np.round(np.diff(self.div) / T_VCO).astype(int)
-        y = self.trace["y"]
-        known = self.trace["known"]
-        best = None
-        for shift in range(-12, 13):
-            index = np.arange(len(counts)) + shift
-            valid = (index >= 0) & (index < len(y))
-            valid[valid] &= known[index[valid]]
-            if valid.sum() < 6:
-                continue
-            mismatches = int(np.sum(counts[valid] != N_INT + y[index[valid]]))
-            if best is None or mismatches < best[1] or (mismatches == best[1] and valid.sum() > best[2]):
-                best = (shift, mismatches, int(valid.sum()))
-        if best is None:
-            raise BenchError("too few divider cycles to align with the logic's trace")
-        shift, mismatches, compared = best
+        y, known = self.trace["y"], self.trace["known"]
         index = np.arange(len(counts)) + shift
         valid = (index >= 0) & (index < len(y))
         valid[valid] &= known[index[valid]]
+        return int(np.sum(counts[valid] != N_INT + y[index[valid]])), int(valid.sum())
+
+    def better_shifts(self) -> list[int]:
+        """Other shifts within 12 lines that fit the counts better than the predicted one."""
+        expected, _ = self.mismatches(self.shift)
+        better = []
+        for shift in range(self.shift - 12, self.shift + 13):
+            errors, compared = self.mismatches(shift)
+            if shift != self.shift and compared >= 6 and errors < expected:
+                better.append(shift)
+        return better
+
+    def aligned(self):
+        """Divider edges with the e_cp of each comparison, at the predicted trace alignment.
+
+        Each interval between divider edges counts N + y VCO periods, and e_cp of the
+        same trace line belongs to the comparison that closes the interval.
+        """
+        mismatches, compared = self.mismatches(self.shift)
+        if compared < 6:
+            raise BenchError(f"only {compared} divider intervals meet the trace at its predicted alignment")
+        counts = len(self.div) - 1
+        index = np.arange(counts) + self.shift
+        valid = (index >= 0) & (index < len(self.trace["y"]))
+        valid[valid] &= self.trace["known"][index[valid]]
         t_div = self.div[1:][valid]
         e_cp = self.trace["e_cp"][index[valid]]
         return t_div, e_cp, mismatches, compared
@@ -377,6 +583,24 @@ class Run:
 
     def common_mode(self, at: float) -> float:
         return float(np.interp(at, self.t, 0.5 * (self.va + self.vb)))
+
+    def mean_common_mode(self, t0: float, t1: float) -> float:
+        if not (self.t[0] <= t0 < t1 <= self.t[-1]):
+            raise BenchError(f"the span {t0 * 1e9:.1f} to {t1 * 1e9:.1f} ns lies outside the run")
+        inside = (self.t > t0) & (self.t < t1)
+        times = np.concatenate(([t0], self.t[inside], [t1]))
+        levels = np.concatenate(([self.common_mode(t0)], 0.5 * (self.va + self.vb)[inside], [self.common_mode(t1)]))
+        return float(np.trapezoid(levels, times) / (t1 - t0))
+
+
+def read_shift(folder: Path) -> int:
+    path = folder / "expected_shift.txt"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: the run has no predicted trace alignment")
+    try:
+        return int(path.read_text().strip())
+    except ValueError as err:
+        raise BenchError(f"{path}: garbled shift ({err})") from err
 
 
 def read_trace(path: Path) -> dict:
@@ -428,20 +652,21 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     """Runs the start of a loop deck with the PFD held in reset and returns where the loop should close.
 
     The comparison edge is the third divider edge, once band, trim and modulus have been set.
-    The DAC window before it sinks a pedestal from one half, a ripple of about 35 mV on its
-    control voltage that has decayed to a few mV by the comparison.
+    The transistor slice runs with trim 0, so that neither pump nor DAC moves the filter,
+    and also gives the core ring's own frequency at the preset.
     """
     vlock = setup["vlock"]
     if form == "settling":
-        length, step = SLICE_LENGTH, SETTLING_STEP
+        length, step, trim, extra = SLICE_LENGTH, SETTLING_STEP, None, ""
     else:
-        length, step = TRANSISTOR_SLICE_LENGTH, STEP
+        length, step, trim, extra = TRANSISTOR_SLICE_LENGTH, STEP, 0, "v(xcore.ph0)"
     folder = f"{form}_slice"
-    deck = loop_deck(corner, form, setup, length, 5e-9, step, core, 10e-6, (vlock, vlock))
+    deck = loop_deck(corner, form, setup, length, 5e-9, step, core, 10e-6, (vlock, vlock), trim, extra)
     corner.run(deck, folder, "loop")
     data = np.loadtxt(corner.workdir / folder / "loop_waves.txt")
-    if data.ndim != 2 or data.shape[1] != 16:
-        raise BenchError(f"the {form} slice wrote no reference input or div_clk")
+    columns = 18 if extra else 16
+    if data.ndim != 2 or data.shape[1] != columns:
+        raise BenchError(f"the {form} slice wrote {data.shape} columns, expected {columns}")
     t, threshold = data[:, 0], corner.vdd / 2
     edges = measure.edge_times(t, data[:, 3], threshold)
     if len(edges) < SETTLE_CYCLES + 1:
@@ -458,13 +683,27 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     trace = read_trace(corner.workdir / folder / "logic_trace.txt")
     if line >= len(trace["known"]) or not trace["known"][line]:
         raise BenchError(f"the {form} slice's trace has no known line for the first comparison")
-    return {"compare": compare, "release": float(edges[SETTLE_CYCLES - 1]) + T_VCO + PFD_LAG,
-            "delay": delay, "preset": (vlock, vlock), "e_cp": float(trace["e_cp"][line])}
+    start = {"compare": compare, "release": float(edges[SETTLE_CYCLES - 1]) + T_VCO + PFD_LAG,
+             "delay": delay, "e_cp": float(trace["e_cp"][line]), "shift": line + 1}
+    if extra:
+        ring_edges = measure.edge_times(t, data[:, 17], threshold)
+        try:
+            start["f_core"] = measure.window_frequency(ring_edges, *RING_WINDOW)
+        except ValueError as err:
+            raise BenchError(f"the transistor slice gives no ring frequency: {err}") from err
+    return start
+
+
+def model_loop(figures: dict) -> linear_loop.Loop:
+    """The linear loop fed with what this corner's block step measured."""
+    i_p = 0.5 * (figures["q_a"] + figures["q_b"]) * 1e-15 / PEDESTAL
+    return linear_loop.loop_at(figures["kvco"], i_p, N_DIV, figures["filter"])
 
 
 def main() -> int:
     started = time.time()
     corner = Corner()
+    failures = []
 
     # block step
     band, vlock, kvco, table = lock_point(corner)
@@ -474,17 +713,26 @@ def main() -> int:
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"trim = {trim}")
     output = corner.run(pump_deck(corner, trim), "blocks", "pump")
+    printed(output, "filter_done")
     q_a, q_b = printed(output, "q_a_fc")[0], printed(output, "q_b_fc")[0]
     print(f"q_a_fc = {q_a:.2f}")
     print(f"q_b_fc = {q_b:.2f}")
     print(f"q_ab_mismatch_pct = {100 * (q_a - q_b) / (0.5 * (q_a + q_b)):.4f}")
+    half = filter_half(corner.workdir / "blocks" / "filter_ac.txt")
+    print(f"filter_r_kohm = {half['r'] / 1e3:.3f}")
+    print(f"filter_c1_pf = {half['c1'] * 1e12:.3f}")
+    print(f"filter_c2_pf = {half['c2'] * 1e12:.4f}")
+    print(f"filter_r3_kohm = {half['r3'] / 1e3:.3f}")
+    print(f"filter_c3_pf = {half['c3'] * 1e12:.4f}")
+    model = model_loop({"q_a": q_a, "q_b": q_b, "kvco": kvco, "filter": half})
+    print(f"model_bandwidth_mhz = {linear_loop.bandwidth_hz(model) / 1e6:.3f}")
     setup = {"band": band, "vlock": vlock, "trim": trim, "table": table}
 
-    # A slice of each deck with the PFD held in reset gives its comparison edge, the preset
-    # and the reference input buffer's delay, which the reference source leads by so that
-    # the PFD sees the intended error. The transistor divider leaves its operating point in
-    # another state than the behavioural one, so its first edges fall elsewhere and the
-    # transistor runs take their times from a slice of their own.
+    # A slice of each deck with the PFD held in reset gives its comparison edge, the trace line
+    # of that comparison and the reference input buffer's delay, which the reference source
+    # leads by so that the PFD sees the intended error. The transistor divider has no reset and
+    # leaves its operating point in another state than the behavioural one, so the transistor
+    # runs take their times from a slice of their own.
     transistor_core = ROOT / "spice" / "simsplit_core.sp"
     settling = settling_core(corner.workdir / "settling")
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -494,6 +742,16 @@ def main() -> int:
     print(f"ref_buffer_delay_ps = {starts['transistor']['delay'] * 1e12:.1f}")
     print(f"first_comparison_ns = {starts['transistor']['compare'] * 1e9:.2f}")
 
+    # The fit and the preset follow the core ring, which the fit must already match closely.
+    f_core = starts["transistor"]["f_core"]
+    scaled, preset, offset = scaled_preset(table, vlock, f_core)
+    print(f"core_ring_mhz = {f_core / 1e6:.4f}")
+    print(f"ring_offset_pct = {100 * offset:.4f}")
+    print(f"preset_v = {preset:.5f}")
+    if abs(100 * offset) > RING_OFFSET_LIMIT_PCT:
+        failures.append(f"the core ring runs {100 * offset:+.4f} % off the fit at the preset")
+    setup = dict(setup, table=scaled)
+
     def first_reference(form: str, lead: float) -> float:
         """Time of the reference source's first edge that puts the first comparison lead ahead."""
         start = starts[form]
@@ -501,72 +759,118 @@ def main() -> int:
         grid = start["compare"] - start["e_cp"] * T_VCO
         return grid - start["delay"] - PEDESTAL - lead
 
+    compare = starts["transistor"]["compare"]
     jobs = {}
     for sign, name in ((1, "check_lead"), (-1, "check_lag")):
         jobs[name] = ("transistor", transistor_core, STEP, first_reference("transistor", sign * CHECK_LEAD),
-                      starts["transistor"]["compare"] + SLICE)
+                      compare + SLICE)
     jobs["settling"] = ("settling", settling, SETTLING_STEP, first_reference("settling", START_ERROR),
-                        starts["settling"]["compare"] + RUN_CYCLES * T_REF)
+                        starts["settling"]["compare"] + (RUN_CYCLES + 0.5) * T_REF)
 
     def launch(name):
         kind, deck_core, deck_step, t_first, stop = jobs[name]
         start = starts[kind]
         deck = loop_deck(corner, kind, setup, stop, t_first, deck_step, deck_core, start["release"],
-                         start["preset"])
+                         (preset, preset))
+        (corner.workdir / name).mkdir(parents=True, exist_ok=True)
+        (corner.workdir / name / "expected_shift.txt").write_text(f"{start['shift']}\n")
         corner.run(deck, name, "loop")
-        return Run(corner.workdir / name, corner.vdd, start["compare"]), corner.cpu_by_run[f"{name}/loop"]
+        return Run(corner.workdir / name, corner.vdd, start["compare"])
 
-    # The two checks are the timed 0.3 us slices of the transistor deck; the settling run goes
-    # alongside them and is used only where the slice projects the whole run past the limit.
-    compare = starts["transistor"]["compare"]
+    # The two checks time the whole transistor deck; the settling run goes alongside them and
+    # stands in for the whole transistor run where the checks project it past the limit.
     with ThreadPoolExecutor(max_workers=3) as pool:
         futures = {name: pool.submit(launch, name) for name in ("check_lead", "check_lag", "settling")}
-        runs = {name: futures[name].result()[0] for name in ("check_lead", "check_lag")}
-        slice_cpu = futures["check_lead"].result()[1]
-        projected_min = slice_cpu / SLICE * (compare + RUN_CYCLES * T_REF) / 60
-        print(f"slice_cpu_minutes = {slice_cpu / 60:.2f}")
-        print(f"full_run_projected_minutes = {projected_min:.1f}")
-        full = projected_min <= FULL_LIMIT_MIN or os.environ.get("LOOP_FORM") == "full"
-        runs["settling"], settle_cpu = futures["settling"].result()
-        print(f"settling_cpu_minutes = {settle_cpu / 60:.2f}")
+        runs = {name: future.result() for name, future in futures.items()}
+    check_cpu = corner.cpu_by_run["check_lead/loop"]
+    projected_min = check_cpu / (compare + SLICE) * (compare + RUN_CYCLES * T_REF) / 60
+    print(f"full_run_projected_minutes = {projected_min:.1f}")
+    full = projected_min <= FULL_LIMIT_MIN or os.environ.get("LOOP_FORM") == "full"
     if full:
         jobs["transistor"] = ("transistor", transistor_core, STEP, first_reference("transistor", START_ERROR),
-                              compare + RUN_CYCLES * T_REF)
-        runs["transistor"] = launch("transistor")[0]
+                              compare + (RUN_CYCLES + 0.5) * T_REF)
+        runs["transistor"] = launch("transistor")
     form = "transistor" if full else "settling"
     print(f"note: lock_us comes from the {form} run"
           + ("" if full else " (ring and divider behavioural, fitted at this corner)"))
 
+    # lock, residual and agreement with the model
     main_run = runs[form]
+    _, _, settling_errors, settling_compared = main_run.aligned()
+    print(f"settling_count_errors = {settling_errors}")
+    print(f"settling_cycles_counted = {settling_compared}")
+    if settling_errors or main_run.better_shifts():
+        failures.append(f"the {form} run's divider counts miss the trace at the slice's alignment")
     t_ref, error = main_run.phase_error()
-    lock = measure.lock_us(t_ref - t_ref[0], error)
-    print(f"initial_error_ps = {1e12 * (error[0] - error[-64:].mean()):.1f}")
-    print(f"final_phase_error_ps = {1e12 * error[-64:].mean():.1f}")
-    print(f"final_phase_error_rms_ps = {1e12 * error[-64:].std():.2f}")
+    cycle_times = t_ref - t_ref[0]
+    lock = measure.lock_us(cycle_times, error)
+    final = error[-measure.LOCK_FINAL:].mean()
+    print(f"settling_cycles = {len(error)}")
+    print(f"initial_error_ps = {1e12 * (error[0] - final):.1f}")
+    print(f"final_phase_error_ps = {1e12 * final:.1f}")
     if lock is None:
-        raise BenchError("the loop did not lock within the run")
-    print(f"lock_us = {lock:.3f}")
+        failures.append(f"the {form} run did not lock")
+    else:
+        print(f"lock_us = {lock:.3f}")
+        print(f"residual_rms_ps = {1e12 * measure.residual_rms(cycle_times, error, lock * 1e-6):.2f}")
+    _, predicted = linear_loop.step_response(model, error[0] - final, len(error))
+    predicted = predicted - model.lock_error + final
+    agreement = measure.step_agreement_pct(cycle_times, error, predicted)
+    print(f"step_agreement_pct = {agreement:.2f}")
+    np.savetxt(corner.workdir / form / "model_response.txt", np.column_stack((cycle_times, predicted)),
+               header="written by bench/loop.py: time after the first comparison (s), phase error of the "
+                      "linear model fed with this corner's figures (s)")
 
-    # ten cycles on transistors: counts, the sign of the correction and the power
+    # ten cycles on transistors: counts at the predicted alignment, then the pair's difference
+    sequences = {}
     for name in ("check_lead", "check_lag"):
-        _, _, mismatches, compared = runs[name].aligned()
-        print(f"{name}_count_errors = {mismatches}")
-        print(f"{name}_cycles_counted = {compared}")
-    t_end = compare + SLICE - 0.5 * T_REF
-    moves = {name: runs[name].common_mode(t_end) - runs[name].common_mode(compare - 5e-9)
+        run = runs[name]
+        _, _, mismatches, compared = run.aligned()
+        better = run.better_shifts()
+        print(f"check_count_errors = {mismatches}")
+        print(f"check_cycles_counted = {compared}")
+        print(f"check_better_alignments = {len(better)}")
+        if mismatches or better:
+            failures.append(f"{name} counts {mismatches} errors at the predicted alignment, "
+                            f"{len(better)} other alignments fit better")
+        sequences[name] = run.phase_error()[1]
+    cycles = min(len(sequences["check_lead"]), len(sequences["check_lag"]), CHECK_CYCLES)
+    _, model_pair = linear_loop.step_response(model, 2 * CHECK_LEAD, cycles)
+    span = (compare, compare + (cycles - 1) * T_REF)
+    moves = {name: runs[name].mean_common_mode(*span) - runs[name].common_mode(compare - 5e-9)
              for name in ("check_lead", "check_lag")}
+    check = measure.pair_check(moves["check_lead"], moves["check_lag"], sequences["check_lead"][:cycles],
+                               sequences["check_lag"][:cycles], model_pair - model.lock_error)
+    model_control = (linear_loop.mean_control(model, CHECK_LEAD, cycles)
+                     - linear_loop.mean_control(model, -CHECK_LEAD, cycles))
     print(f"check_lead_control_move_mv = {1e3 * moves['check_lead']:.3f}")
     print(f"check_lag_control_move_mv = {1e3 * moves['check_lag']:.3f}")
-    print(f"check_right_sign = {int(moves['check_lead'] > moves['check_lag'])}")
-    power_run = runs["transistor"] if full else runs["check_lead"]
+    print(f"check_control_difference_mv = {1e3 * check['control_difference']:.3f}")
+    print(f"check_model_control_difference_mv = {1e3 * model_control:.3f}")
+    print(f"check_cycles_judged = {cycles}")
+    print(f"check_start_difference_ps = {1e12 * check['start_difference']:.1f}")
+    print(f"check_end_difference_ps = {1e12 * check['end_difference']:.1f}")
+    print(f"check_model_end_difference_ps = {1e12 * (model_pair[-1] - model.lock_error):.1f}")
+    print(f"check_fall_ratio = {check['fall_ratio']:.3f}")
+    if not check["passed"]:
+        failures.append("the ten-cycle pair shows no correction of the right sign and size")
+
+    # power of the core in lock, and the logic's share as an estimate
     window = (compare + 2 * T_REF, compare + SLICE - T_REF)
-    power = measure.power_mw(power_run.t, power_run.current, corner.vdd, *window)
+    power = np.mean([measure.power_mw(runs[name].t, runs[name].current, corner.vdd, *window)
+                     for name in ("check_lead", "check_lag")])
     print(f"power_core_mw = {power:.2f}")
     print(f"power_logic_estimate_mw = {LOGIC_POWER_ESTIMATE_MW:.2f}")
     print(f"power_mw = {power + LOGIC_POWER_ESTIMATE_MW:.2f}")
     print(f"cosim_skew_ps = {corner.cosim_skew * 1e12:.1f}")
+    for run_name, seconds in corner.cpu_by_run.items():
+        print(f"cpu_by_run_{run_name.replace('/', '_')} = {seconds / 60:.2f}")
     print(f"cpu_minutes = {corner.cpu / 60:.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+    if corner.cpu / 60 > CPU_AIM_MIN:
+        print(f"note: the bench took {corner.cpu / 60:.1f} CPU minutes, over its aim of {CPU_AIM_MIN:.0f}")
+    if failures:
+        raise BenchError("; ".join(failures))
     return 0
 
 

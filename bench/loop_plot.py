@@ -38,7 +38,13 @@ def main() -> int:
     final = error[-64:].mean()
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, dpi=100)
-    top.plot((t_ref - start) * 1e6, (error - final) * 1e12, ".-", markersize=3, linewidth=0.8)
+    top.plot((t_ref - start) * 1e6, (error - final) * 1e12, ".-", markersize=3, linewidth=0.8,
+             label="settling run")
+    model_path = args.run / "model_response.txt"
+    if model_path.is_file():
+        model = np.loadtxt(model_path)
+        top.plot(model[:, 0] * 1e6, (model[:, 1] - final) * 1e12, linewidth=1, color="tab:orange",
+                 label="linear model, this corner's figures")
     top.axhspan(-150, 150, color="0.9", label="150 ps of the final mean")
     if lock is not None:
         top.axvline(lock, color="tab:red", linewidth=1, label=f"lock_us = {lock:.2f}")

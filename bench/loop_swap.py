@@ -88,17 +88,19 @@ def main() -> int:
     t_first_ref = compare - e_cp * loop.T_VCO - loop.PEDESTAL - loop.START_ERROR
     simulate(deck(args.group, args.band, preset, t_first_ref, compare + CYCLES * loop.T_REF, run_dir, release),
              run_dir)
-    run = loop.Run(run_dir, 1.8, compare)
+    run = loop.Run(run_dir, 1.8, compare, line + 1)
     t_ref, error = run.phase_error()
     _, _, mismatches, compared = run.aligned()
+    better = run.better_shifts()
     lock = measure.lock_us(t_ref - t_ref[0], error)
     print(f"group = {args.group}")
     print(f"initial_error_ps = {1e12 * (error[0] - error[-64:].mean()):.1f}")
     print(f"count_errors = {mismatches} of {compared}")
+    print(f"better_alignments = {len(better)}")
     print(f"final_phase_error_ps = {1e12 * error[-64:].mean():.1f}")
     print(f"final_phase_error_rms_ps = {1e12 * error[-64:].std():.2f}")
     print(f"lock_us = {'none' if lock is None else f'{lock:.3f}'}")
-    return 0 if lock is not None else 1
+    return 0 if lock is not None and not mismatches and not better else 1
 
 
 if __name__ == "__main__":

@@ -192,6 +192,96 @@ def step_agreement_pct(t, transistor, model) -> float:
     return 100 * difference / swing
 
 
+def residual_rms(t_cycle, err, lock_time: float) -> float:
+    """RMS of the phase error about its final mean over the last 64 cycles, which must follow lock."""
+    t_cycle = _array("t_cycle", t_cycle)
+    err = _array("err", err)
+    _same_length(t_cycle=t_cycle, err=err)
+    _increasing("t_cycle", t_cycle)
+    if len(err) < LOCK_FINAL:
+        raise ValueError(f"{len(err)} cycles, need {LOCK_FINAL}")
+    if not np.isfinite(lock_time) or t_cycle[-LOCK_FINAL] < lock_time:
+        raise ValueError("the last cycles do not all lie after lock")
+    tail = err[-LOCK_FINAL:]
+    return float(np.sqrt(np.mean((tail - tail.mean()) ** 2)))
+
+
+def window_frequency(edges, t0: float, t1: float, minimum: int = 10) -> float:
+    """Mean frequency of the rising edges inside [t0, t1], from the first to the last of them."""
+    edges = _array("edges", edges)
+    _increasing("edges", edges)
+    if not (np.isfinite(t0) and np.isfinite(t1)) or t1 <= t0:
+        raise ValueError("the window is empty")
+    inside = edges[(edges >= t0) & (edges <= t1)]
+    if len(inside) < minimum:
+        raise ValueError(f"{len(inside)} edges in [{t0:.3e}, {t1:.3e}], need {minimum}")
+    return float((len(inside) - 1) / (inside[-1] - inside[0]))
+
+
+def filter_half_values(f, v_in, v_sense, v_ctl) -> dict:
+    """R, C1, C2, R3 and C3 of a filter half from its AC response to one ampere into the pump node.
+
+    The ratios sense/in and ctl/in give the time constants R C1 and R3 C3 at
+    every frequency. With those known, the input admittance is linear in the
+    three capacitors, which a least-squares fit over all frequencies gives.
+    """
+    f = _array("f", f)
+    v_in, v_sense, v_ctl = (np.asarray(v, dtype=complex) for v in (v_in, v_sense, v_ctl))
+    for name, v in (("v_in", v_in), ("v_sense", v_sense), ("v_ctl", v_ctl)):
+        if v.ndim != 1 or len(v) != len(f) or not np.all(np.isfinite(v)):
+            raise ValueError(f"{name} must be finite and as long as f")
+    if len(f) < 3 or np.any(f <= 0):
+        raise ValueError("need three or more positive frequencies")
+    s = 2j * np.pi * f
+
+    # time constants from the two transfer ratios
+    tau1 = np.median(((v_in / v_sense - 1) / s).real)
+    tau3 = np.median(((v_in / v_ctl - 1) / s).real)
+    if not (tau1 > 0 and tau3 > 0):
+        raise ValueError("the sense and control nodes do not lag the pump node")
+
+    # capacitors from the admittance
+    admittance = 1 / v_in
+    basis = np.column_stack((s / (1 + s * tau1), s, s / (1 + s * tau3)))
+    stacked = np.vstack((basis.real, basis.imag))
+    target = np.concatenate((admittance.real, admittance.imag))
+    weights = 1 / np.abs(np.concatenate((admittance, admittance)))
+    (c1, c2, c3), *_ = np.linalg.lstsq(stacked * weights[:, None], target * weights, rcond=None)
+    if min(c1, c2, c3) <= 0:
+        raise ValueError("the fit gives a capacitor that is not positive")
+    return {"r": tau1 / c1, "c1": c1, "c2": c2, "r3": tau3 / c3, "c3": c3}
+
+
+def pair_check(control_lead: float, control_lag: float, error_lead, error_lag, predicted) -> dict:
+    """Judges the two ten-cycle runs by their difference.
+
+    control_lead and control_lag are each run's mean control voltage over the
+    judged cycles less its value before them. The run with the reference ahead
+    must raise the control more than the run with it behind, and the difference of their phase errors at the divider
+    edges must fall from its start by the model's prediction for the same
+    cycles within a factor of two. A dead ring keeps the start difference, a
+    reversed ring makes it grow, and swapped UP and DN turn the control
+    difference negative.
+    """
+    error_lead = _array("error_lead", error_lead)
+    error_lag = _array("error_lag", error_lag)
+    predicted = _array("predicted", predicted)
+    _same_length(error_lead=error_lead, error_lag=error_lag, predicted=predicted)
+    if len(predicted) < 2:
+        raise ValueError("need at least two cycles")
+    if not (np.isfinite(control_lead) and np.isfinite(control_lag)):
+        raise ValueError("the control moves must be finite")
+    difference = error_lead - error_lag
+    predicted_fall = predicted[0] - predicted[-1]
+    if not predicted_fall > 0:
+        raise ValueError("the model predicts no fall of the difference")
+    ratio = float((difference[0] - difference[-1]) / predicted_fall)
+    control_difference = float(control_lead - control_lag)
+    return {"control_difference": control_difference, "start_difference": float(difference[0]),
+            "end_difference": float(difference[-1]), "fall_ratio": ratio,
+            "passed": bool(control_difference > 0 and 0.5 <= ratio <= 2.0)}
+
+
 _REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!\s*$")
 _BEHIND = "XSPICE time is behind vtime:"
 

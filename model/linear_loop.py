@@ -128,17 +128,72 @@ def step_response(loop: Loop, start_error: float = 1e-9, cycles: int = 256,
     start_error beyond the lock point. The phase error is the one phase_error
     gives on the bench, so it settles at lock_error (1.5 T_VCO by default).
     """
+    times, errors, _ = cycle_run(loop, start_error, cycles, lock_error=lock_error)
+    return times, errors
+
+
+def cycle_run(loop: Loop, start_error: float, cycles: int, residual_charge=None,
+              lock_error: float | None = None) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Time, phase error and control voltage of each cycle after a reference phase step.
+
+    residual_charge adds a charge to each cycle's pump kick, such as the part
+    of the quantization charge that the DAC leaves behind. The control voltage
+    is the ring's, v_c3, taken at the cycle's comparison and counted from the
+    lock voltage.
+    """
     if lock_error is None:
         lock_error = loop.lock_error
+    if residual_charge is None:
+        residual_charge = np.zeros(cycles)
+    residual_charge = np.asarray(residual_charge, dtype=float)
+    if residual_charge.shape != (cycles,):
+        raise ValueError(f"residual_charge needs {cycles} values")
     period, kick = sampled_matrices(loop)
     state = np.zeros(4)
     errors = np.empty(cycles)
+    controls = np.empty(cycles)
     for n in range(cycles):
         errors[n] = lock_error + start_error - state[3] / loop.f_ref
-        charge = loop.i_p * (errors[n] - lock_error)
+        controls[n] = state[2]
+        charge = loop.i_p * (errors[n] - lock_error) + residual_charge[n]
         state = period @ (state + kick * charge)
     times = np.arange(cycles) / loop.f_ref
-    return times, errors
+    return times, errors, controls
+
+
+def mean_control(loop: Loop, start_error: float, cycles: int) -> float:
+    """Mean of the ring's control voltage from the first comparison to the last of cycles.
+
+    The mean, not the end value, shows which way the pump corrected, because the
+    control has often turned back within ten cycles. The integral over each period
+    is exact, from the matrix exponential of the system bordered by an identity.
+    """
+    if cycles < 2:
+        raise ValueError("need at least two cycles")
+    period, kick = sampled_matrices(loop)
+    a, _ = filter_matrices(loop.network)
+    system = np.zeros((4, 4))
+    system[:3, :3] = a
+    system[3, 2] = loop.k_vco / loop.n
+    bordered = np.zeros((8, 8))
+    bordered[:4, :4] = system
+    bordered[:4, 4:] = np.eye(4)
+    integral = expm(bordered / loop.f_ref)[:4, 4:]
+    state = np.zeros(4)
+    total = 0.0
+    for _ in range(cycles - 1):
+        error = start_error - state[3] / loop.f_ref
+        state = state + kick * loop.i_p * error
+        total += (integral @ state)[2]
+        state = period @ state
+    return float(total * loop.f_ref / (cycles - 1))
+
+
+def loop_at(k_vco: float, i_p: float, n: float, half: dict) -> Loop:
+    """The loop from measured figures, with the filter half's values made common-mode."""
+    network = Filter(c1=2 * half["c1"], r=half["r"] / 2, c2=2 * half["c2"], r3=half["r3"] / 2,
+                     c3=2 * half["c3"])
+    return Loop(i_p=i_p, k_vco=k_vco, n=n, network=network)
 
 
 def averaged_response(loop: Loop, start_error: float, times) -> np.ndarray:

@@ -8,8 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench.measure import (cosim_skews, edge_times, lock_us, pair_edges, phase_error,  # noqa: E402
-                           power_mw, step_agreement_pct)
+from bench.measure import (cosim_skews, edge_times, filter_half_values, lock_us,  # noqa: E402
+                           pair_edges, phase_error, power_mw, residual_rms, step_agreement_pct,
+                           window_frequency)
 
 CASES = ROOT / "tests" / "cases"
 T_REF = 1 / 32e6
@@ -363,3 +364,109 @@ def test_other_errors_stay_in_the_log():
 def test_skews_reject_garbled_reports(log):
     with pytest.raises(ValueError):
         cosim_skews(log)
+
+
+# residual_rms
+
+def test_residual_of_a_square_wave_about_its_mean():
+    t = cycles(200)
+    err = 2.1e-9 + np.where(np.arange(200) % 2, 4e-12, -4e-12)
+    assert residual_rms(t, err, 1e-6) == pytest.approx(4e-12, rel=1e-9)
+
+
+def test_residual_reads_only_the_last_64_cycles():
+    t = cycles(200)
+    err = np.full(200, 2.1e-9)
+    err[:136] += np.where(np.arange(136) % 2, 50e-12, -50e-12)
+    err[136:] += np.where(np.arange(64) % 2, 3e-12, -3e-12)
+    assert residual_rms(t, err, 0.0) == pytest.approx(3e-12, rel=1e-9)
+
+
+def test_residual_needs_the_tail_after_lock():
+    t = cycles(200)
+    with pytest.raises(ValueError):
+        residual_rms(t, np.zeros(200), t[-10])
+
+
+@pytest.mark.parametrize("t, err", [
+    (cycles(40), np.zeros(40)),
+    (cycles(100), np.zeros(99)),
+    (cycles(100), np.where(np.arange(100) == 70, np.nan, 0.0)),
+])
+def test_residual_rejects_garbled_input(t, err):
+    with pytest.raises(ValueError):
+        residual_rms(t, err, 0.0)
+
+
+# window_frequency
+
+def test_frequency_of_a_clock_in_a_window():
+    edges = 0.3e-9 + np.arange(200) / 700e6
+    assert window_frequency(edges, 40e-9, 128e-9) == pytest.approx(700e6, rel=1e-12)
+
+
+def test_frequency_ignores_edges_outside_the_window():
+    slow = 0.3e-9 + np.arange(30) / 350e6
+    fast = slow[-1] + np.arange(1, 100) / 700e6
+    assert window_frequency(np.concatenate((slow, fast)), slow[-1] + 1e-12, fast[-1]) == pytest.approx(700e6)
+
+
+@pytest.mark.parametrize("edges, t0, t1", [
+    (np.arange(5) / 700e6, 0, 1e-6),
+    (np.arange(100) / 700e6, 1e-7, 0.5e-7),
+    (np.arange(100)[::-1] / 700e6, 0, 1e-6),
+])
+def test_frequency_rejects_too_few_or_garbled_edges(edges, t0, t1):
+    with pytest.raises(ValueError):
+        window_frequency(edges, t0, t1)
+
+
+# filter_half_values
+
+HALF = {"r": 14.7e3, "c1": 80e-12, "c2": 1.33e-12, "r3": 10e3, "c3": 1.3e-12}
+
+
+def half_response(values: dict, f: np.ndarray):
+    s = 2j * np.pi * f
+    admittance = (s * values["c2"] + 1 / (values["r"] + 1 / (s * values["c1"]))
+                  + 1 / (values["r3"] + 1 / (s * values["c3"])))
+    v_in = 1 / admittance
+    return v_in, v_in / (1 + s * values["r"] * values["c1"]), v_in / (1 + s * values["r3"] * values["c3"])
+
+
+def test_filter_values_of_a_known_half():
+    f = np.logspace(4, 8, 41)
+    found = filter_half_values(f, *half_response(HALF, f))
+    for name, value in HALF.items():
+        assert found[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_filter_values_follow_each_element():
+    f = np.logspace(4, 8, 41)
+    changed = dict(HALF, r=2 * HALF["r"], c3=0.5 * HALF["c3"])
+    found = filter_half_values(f, *half_response(changed, f))
+    assert found["r"] == pytest.approx(29.4e3, rel=1e-6)
+    assert found["c3"] == pytest.approx(0.65e-12, rel=1e-6)
+    assert found["c1"] == pytest.approx(80e-12, rel=1e-6)
+
+
+def test_filter_values_reject_swapped_nodes():
+    f = np.logspace(4, 8, 41)
+    v_in, v_sense, v_ctl = half_response(HALF, f)
+    with pytest.raises(ValueError):
+        filter_half_values(f, v_sense, v_in, v_ctl)
+
+
+@pytest.mark.parametrize("cut", ["short", "nan", "negative"])
+def test_filter_values_reject_garbled_input(cut):
+    f = np.logspace(4, 8, 41)
+    v_in, v_sense, v_ctl = half_response(HALF, f)
+    if cut == "short":
+        v_ctl = v_ctl[:-1]
+    elif cut == "nan":
+        v_in = v_in.copy()
+        v_in[3] = np.nan
+    else:
+        f = -f
+    with pytest.raises(ValueError):
+        filter_half_values(f, v_in, v_sense, v_ctl)
