@@ -55,6 +55,11 @@ TUNING_CONTROLS = (0.6, 0.75, 0.9, 1.05, 1.2)
 PROBE = 0.01
 FIT_TOLERANCE = 1e-4
 FIT_ROUNDS = 3
+# Trapezoidal integration at 50 points a cycle runs this ring about 0.26 % slow, and the error
+# goes with the square of the step. The whole transistor deck takes about 17 ps steps around
+# the ring (the slice prints its own), so the tuning sweeps are held to that step and not the
+# 28.5 ps maximum, which would leave the fit 0.12 % slower than the core ring at tt.
+RING_STEP = 0.6 * STEP
 RING_OFFSET_LIMIT_PCT = 0.05
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -238,9 +243,9 @@ def plateau_sources(schedule, length: float, vdd: float) -> list[str]:
     edge = 0.1e-9
 
     def pwl(values):
-        points = [f"0 {values[0]:.4f}"]
+        points = [f"0 {values[0]:.6f}"]
         for k in range(1, len(values)):
-            points.append(f"{k * length:.4e} {values[k - 1]:.4f} {k * length + edge:.4e} {values[k]:.4f}")
+            points.append(f"{k * length:.4e} {values[k - 1]:.6f} {k * length + edge:.4e} {values[k]:.6f}")
         return "pwl(" + " ".join(points) + ")"
 
     lines = []
@@ -252,7 +257,7 @@ def plateau_sources(schedule, length: float, vdd: float) -> list[str]:
     return lines
 
 
-def ring_deck(corner: Corner, schedule, length: float, name: str) -> str:
+def ring_deck(corner: Corner, schedule, length: float, name: str, step: float) -> str:
     """One transient through every (band, control) plateau of the schedule."""
     lines = [corner.preamble("simsplit loop bench: ring tuning with the core's loads")]
     lines.append(f".include {ROOT}/spice/divider_chain.sp")
@@ -268,17 +273,17 @@ def ring_deck(corner: Corner, schedule, length: float, name: str) -> str:
     lines.append("Cw_ib_ring ib_ring 0 20f\nCw_va va 0 30f\nCw_vb vb 0 30f\nCw_ph0 ph0 0 10f\nCw_ph4 ph4 0 10f")
     lines.append("Cw_div_pfd div_pfd 0 10f\nCw_window dac_window 0 20f")
     lines.append(".control\nset num_threads=1")
-    lines.append(f"tran {STEP:.4e} {len(schedule) * length:.4e} 0 {STEP:.4e}")
+    lines.append(f"tran {step:.4e} {len(schedule) * length:.4e} 0 {step:.4e}")
     lines.append(f"wrdata {name}_waves.txt v(ph0)")
     lines.append('echo "ring_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
-def ring_sweep(corner: Corner, name: str, schedule, plateau) -> list[float]:
+def ring_sweep(corner: Corner, name: str, schedule, plateau, step: float = RING_STEP) -> list[float]:
     """Frequency of every plateau of one ring sweep, from ph0's edges after each one settles."""
     length, settle = plateau
-    output = corner.run(ring_deck(corner, schedule, length, name), "blocks", name)
+    output = corner.run(ring_deck(corner, schedule, length, name, step), "blocks", name)
     printed(output, "ring_done")
     data = np.loadtxt(corner.workdir / "blocks" / f"{name}_waves.txt")
     if data.ndim != 2 or data.shape[1] != 2:
@@ -303,7 +308,8 @@ def lock_point(corner: Corner):
     the ring makes the channel there within 0.01 %.
     """
     vmid = corner.vdd / 2
-    at_mid = ring_sweep(corner, "ring_bands", [(band, vmid) for band in range(8)], BAND_PLATEAU)
+    # the band pick needs 1 %, so it runs at the coarser step
+    at_mid = ring_sweep(corner, "ring_bands", [(band, vmid) for band in range(8)], BAND_PLATEAU, STEP)
     for band, frequency in enumerate(at_mid):
         print(f"band{band}_vmid_mhz = {frequency / 1e6:.2f}")
     band = int(np.argmin([abs(f - F_TARGET) for f in at_mid]))
@@ -353,10 +359,10 @@ def tuning_table(controls, freqs) -> tuple[np.ndarray, np.ndarray]:
     return np.array(kept_v), np.array(kept_f)
 
 
-def scaled_preset(table, vlock: float, f_core: float):
-    """The table scaled to the core ring at vlock, and the control where it makes the channel."""
+def scaled_preset(table, control: float, f_core: float):
+    """The table scaled to the core ring's frequency at a control, and the control where it makes the channel."""
     controls, freqs = table
-    ratio = f_core / float(np.interp(vlock, controls, freqs))
+    ratio = f_core / float(np.interp(control, controls, freqs))
     scaled = freqs * ratio
     if not scaled[0] < F_TARGET < scaled[-1]:
         raise BenchError("the scaled ring table misses the channel")
@@ -691,6 +697,13 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
             start["f_core"] = measure.window_frequency(ring_edges, *RING_WINDOW)
         except ValueError as err:
             raise BenchError(f"the transistor slice gives no ring frequency: {err}") from err
+        # The ring's start kicks the filter nodes by a few mV, which then decay, so the ring is
+        # compared with the fit at the control it saw over the same edges.
+        counted = ring_edges[(ring_edges >= RING_WINDOW[0]) & (ring_edges <= RING_WINDOW[1])]
+        inside = (t >= counted[0]) & (t <= counted[-1])
+        common = 0.5 * (data[:, 5] + data[:, 7])
+        start["control"] = float(np.trapezoid(common[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+        start["step"] = float(np.mean(np.diff(t[inside])))
     return start
 
 
@@ -743,9 +756,12 @@ def main() -> int:
     print(f"first_comparison_ns = {starts['transistor']['compare'] * 1e9:.2f}")
 
     # The fit and the preset follow the core ring, which the fit must already match closely.
-    f_core = starts["transistor"]["f_core"]
-    scaled, preset, offset = scaled_preset(table, vlock, f_core)
+    f_core, control = starts["transistor"]["f_core"], starts["transistor"]["control"]
+    scaled, preset, offset = scaled_preset(table, control, f_core)
     print(f"core_ring_mhz = {f_core / 1e6:.4f}")
+    print(f"core_ring_control_v = {control:.5f}")
+    print(f"transistor_step_ps = {starts['transistor']['step'] * 1e12:.2f}")
+    print(f"ring_fit_step_ps = {RING_STEP * 1e12:.2f}")
     print(f"ring_offset_pct = {100 * offset:.4f}")
     print(f"preset_v = {preset:.5f}")
     if abs(100 * offset) > RING_OFFSET_LIMIT_PCT:

@@ -321,3 +321,41 @@ settling run, whose ring and divider are behavioural. A smaller lead shortens
 the pump pulse at one end of the e_cp range, where the plan wants it to stay
 inside the pump's linear region, so the whole transistor run (``make loop-full``) and the spur and jitter benches
 have to show where the transistor loop really settles.
+
+Loop bench repairs
+------------------
+
+**The end-of-run control move is not a sign test.** We first judged the
+ten-cycle pair by the common-mode control at the end of the ten cycles less its
+value before the first comparison. In the linear loop model (nominal filter,
+I_P 100 uA) the lead run less the lag run gives +1.35 mV at 250 MHz/V but
+-0.96 mV at 400 MHz/V and -2.3 mV with twice the pump current, because the
+control has already turned back by the tenth cycle while the phase error
+difference crosses zero. A working loop at ff would fail such a rule. The bench
+now takes each run's mean control over the judged cycles, which is the
+frequency correction the ring has made. In the model that difference is +4.2
+to +8.6 mV over 150 to 400 MHz/V and 0.6 to 3 times the pump current, and
+-26 mV with UP and DN swapped.
+
+**The count alignment was chosen freely.** The bench used to keep whichever of
+25 trace shifts fitted the divider counts best, so a code or divider one cycle
+off still counted clean. The slice now gives the trace line of the first
+comparison, the runs are read at the line after it, and a count error there or
+another shift that fits better fails the bench.
+
+**A late code passes the lock band.** In the linear model with the logic's own
+e_cp sequence at N.F = 21.9, a code applied one cycle late still locks in
+1.63 us, with 66 ps rms left after lock. The residual rms over the last 64
+cycles of the settling run now has its own row (at most 10 ps), and a pytest
+case shows the late code failing it while the code on time leaves 0.03 ps.
+
+**Every ring sweep point paid for its own operating point.** The ring deck with
+bias_gen and the divider needs about 7000 Newton iterations for its operating
+point (12 s at tt), and the old block step ran one ngspice process, and so one
+operating point, for every control voltage, about 12 processes a corner. The
+sweeps now step band and control as PWL plateaus in one transient (one process
+for the eight bands at vmid, one for the chosen band across the window, one for
+each probe round), and read each plateau's frequency from ph0's edges once the
+ring has settled. Reading the kit's whole standard cell library costs only
+0.15 s a run, so extracting the cells a deck uses saves little time, but the
+decks now do it.
