@@ -568,18 +568,16 @@ class Run:
         """Divider edges with the e_cp of each comparison, at the predicted trace alignment.
 
         Each interval between divider edges counts N + y VCO periods, and e_cp of the
-        same trace line belongs to the comparison that closes the interval.
+        same trace line belongs to the comparison that closes the interval, so the
+        first edge takes the line before the shift.
         """
         mismatches, compared = self.mismatches(self.shift)
         if compared < 6:
             raise BenchError(f"only {compared} divider intervals meet the trace at its predicted alignment")
-        counts = len(self.div) - 1
-        index = np.arange(counts) + self.shift
+        index = np.arange(len(self.div)) - 1 + self.shift
         valid = (index >= 0) & (index < len(self.trace["y"]))
         valid[valid] &= self.trace["known"][index[valid]]
-        t_div = self.div[1:][valid]
-        e_cp = self.trace["e_cp"][index[valid]]
-        return t_div, e_cp, mismatches, compared
+        return self.div[valid], self.trace["e_cp"][index[valid]], mismatches, compared
 
     def phase_error(self):
         t_div, e_cp, _, _ = self.aligned()

@@ -328,3 +328,16 @@ def test_tied_ports_follow_the_logic_ports(monkeypatch):
     logic = next(line for line in lines.splitlines() if line.startswith("Xlogic"))
     assert "preset" not in logic
     assert "Xtie_preset_en 0 0 vdd vdd preset_en_high preset_en sky130_fd_sc_hd__conb_1" in lines
+
+
+def test_first_comparison_takes_the_line_before_the_shift(tmp_path):
+    logic = sequence()
+    write_run(tmp_path, logic, lead=2.1e-9, shift=3)
+    trace = (tmp_path / "logic_trace.txt").read_text().replace("\n2 x x x x x\n", "\n2 0 0 0 1 5\n")
+    (tmp_path / "logic_trace.txt").write_text(trace)
+    run = loop.Run(tmp_path, VDD, shift=3)
+    t_div, e_cp, _, _ = run.aligned()
+    assert t_div[0] == pytest.approx(run.div[0])
+    assert e_cp[0] == 0 and e_cp[1] == logic.e_cp[0] / 2**20
+    _, error = run.phase_error()
+    assert np.allclose(error, 2.1e-9, atol=2e-12)
