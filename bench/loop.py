@@ -68,7 +68,7 @@ STANDARD_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
 LOGIC_PORTS = ("p3 p2 p1 p0 neg mag5 mag4 mag3 mag2 mag1 mag0 sel band2 band1 band0 "
                "trim4 trim3 trim2 trim1 trim0 tie hold lms_reset").split()
 # Core ports after the logic's that the track state holds low through a kit tie cell.
-TIED_LOW_PORTS: tuple[str, ...] = ()
+TIED_LOW_PORTS: tuple[str, ...] = ("preset_en", "preset_sel1", "preset_sel0")
 CORE_CONTROL_PORTS = (*LOGIC_PORTS, *TIED_LOW_PORTS)
 
 
@@ -223,8 +223,8 @@ def bits(name: str, value: int, width: int) -> dict:
 
 # block step: the ring at the corner, with the core's loads
 
-def bias_lines(enable: str) -> list[str]:
-    """bias_gen with every current output but ib_ring loaded as a 10 uA input would load it."""
+def bias_lines(enable: str, fed=("ib_ring",)) -> list[str]:
+    """bias_gen with every current output not fed to a block loaded as a 10 uA input would load it."""
     text = (ROOT / "spice" / "bias_gen.sp").read_text()
     found = re.search(r"(?im)^\.subckt\s+bias_gen\s+(.*)$", text)
     if not found:
@@ -234,7 +234,7 @@ def bias_lines(enable: str) -> list[str]:
         raise BenchError(f"bias_gen has ports {ports}, expected en, ib_ring, ..., vdd, vss")
     nets = [enable, *ports[1:-2], "vdd", "0"]
     lines = ["Xbias " + " ".join(nets) + " bias_gen"]
-    lines += [f"Rload_{port} {port} 0 50k" for port in ports[1:-2] if port != "ib_ring"]
+    lines += [f"Rload_{port} {port} 0 50k" for port in ports[1:-2] if port not in fed]
     return lines
 
 
@@ -376,9 +376,10 @@ def pump_deck(corner: Corner, trim: int) -> str:
     vdd = corner.vdd
     lines = [corner.preamble("simsplit loop bench: pump charge into each half, filter half")]
     lines.append(f"Ven en 0 {vdd}")
-    lines += bias_lines("en")
+    lines += bias_lines("en", fed=("ib_dump",))
     lines.append("Xref en ib_buf vmid iref_cp iref_dac iref_vtoi vdd 0 ref_buffer")
     lines.append("Rdac vdd iref_dac 20k\nRvtoi vdd iref_vtoi 20k")
+    lines.append("Xdump out_a out_b ib_dump vdump vdd 0 dump_follower")
     for k in range(5):
         lines.append(f"Vtrim{k} trim{k} 0 {vdd * levels[f'trim{k}']}")
     # sel changes between the two pulses, outside both integration windows
@@ -388,7 +389,7 @@ def pump_deck(corner: Corner, trim: int) -> str:
     lines.append(f"Vdivp div_src 0 pulse(0 {vdd} {10e-9 + PEDESTAL} 80p 80p 10n {T_REF})")
     lines.append("Rrefp ref_src ref 50\nRdivp div_src div 50")
     lines.append("Xpfd ref div rst_n up dn vdd 0 pfd")
-    lines.append("Xpump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vmid out_a out_b vdd 0 charge_pump")
+    lines.append("Xpump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vdump out_a out_b vdd 0 charge_pump")
     lines.append("Vout_a out_a 0 0.9\nVout_b out_b 0 0.9")
     # a filter half with the core's wire loads, for the AC fit of its values
     lines.append("Iac 0 filter_in dc 0 ac 1\nRfilter_bias filter_in filter_bias 1g")

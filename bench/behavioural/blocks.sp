@@ -2,8 +2,10 @@
 
 .param behavioural_bit=0.9
 
-.subckt bias_gen en ib_ring ib_ota ib_cmp ib_buf vdd vss
+.subckt bias_gen en ib_ring ib_ota ib_cmp ib_buf ib_dump ib_preset vdd vss
 Bring vdd ib_ring I = 20u * (v(en, vss) > 0.9)
+Bdump vdd ib_dump I = 10u * (v(en, vss) > 0.9)
+Bpreset vdd ib_preset I = 10u * (v(en, vss) > 0.9)
 Bota vdd ib_ota I = 10u * (v(en, vss) > 0.9)
 Bcmp vdd ib_cmp I = 10u * (v(en, vss) > 0.9)
 Bbuf vdd ib_buf I = 10u * (v(en, vss) > 0.9)
@@ -44,7 +46,7 @@ aout [up_d dn_d] [up dn] to_analog
 .model inverter d_inverter rise_delay=1p fall_delay=1p
 .ends pfd
 
-.subckt charge_pump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vmid out_a out_b vdd vss
+.subckt charge_pump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vdump out_a out_b vdd vss
 Rref vdd iref_cp 20k
 Btrim trim vss V = 16*(v(trim4,vss)>0.9) + 8*(v(trim3,vss)>0.9) + 4*(v(trim2,vss)>0.9) + 2*(v(trim1,vss)>0.9) + (v(trim0,vss)>0.9)
 Ba vdd out_a I = 6.25u * v(trim, vss) * ((v(up,vss)>0.9) - (v(dn,vss)>0.9)) * (v(sel,vss)>0.9)
@@ -52,7 +54,7 @@ Bb vdd out_b I = 6.25u * v(trim, vss) * ((v(up,vss)>0.9) - (v(dn,vss)>0.9)) * (v
 .ends charge_pump
 
 * Sign and magnitude; the pedestal is not scaled by bias_dac
-.subckt dac neg mag5 mag4 mag3 mag2 mag1 mag0 sel window trim4 trim3 trim2 trim1 trim0 iref_dac bias_dac vmid out_a out_b vdd vss
+.subckt dac neg mag5 mag4 mag3 mag2 mag1 mag0 sel window trim4 trim3 trim2 trim1 trim0 iref_dac bias_dac vdump out_a out_b vdd vss
 Rref vdd iref_dac 20k
 Rbias bias_dac vss 50k
 Btrim trim vss V = 16*(v(trim4,vss)>0.9) + 8*(v(trim3,vss)>0.9) + 4*(v(trim2,vss)>0.9) + 2*(v(trim1,vss)>0.9) + (v(trim0,vss)>0.9)
@@ -62,6 +64,18 @@ Bsink sink vss V = (v(window,vss)>0.9) * 6.25u * v(trim,vss) * (1.5/4 + v(code,v
 Ba out_a vss I = v(sink, vss) * (v(sel,vss)>0.9)
 Bb out_b vss I = v(sink, vss) * (v(sel,vss)<0.9)
 .ends dac
+
+.subckt dump_follower out_a out_b ib_dump vdump vdd vss
+Rload ib_dump vss 50k
+Edump vdump_ideal vss vol = '(v(out_a, vss) + v(out_b, vss)) / 2'
+Rdump vdump_ideal vdump 100
+Cdump vdump vss 2p
+.ends dump_follower
+
+* Off in the track state, so only its load on vmid and ib_preset remains
+.subckt preset_block vmid ib preset_sel1 preset_sel0 preset_en out_a out_b vdd vss
+Rload ib vss 50k
+.ends preset_block
 
 .subckt loop_filter_half in ctl sense vdd vss
 C2 in vss 1.33p
