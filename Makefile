@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test pytest signoff loop loop-full loop-behavioural tables ring-plot clean
 
-all: cosim
+all: cosim logic-top
 
 test: all pytest signoff
 
