@@ -396,19 +396,56 @@ flows, and adds it back. Without it the charge at 0.45 and 1.35 V read 5 to
 7 % lower at tt.
 
 **Open: charge against the halves' voltage.** With the halves at 0.45 and
-1.35 V the charge for a 1.5 T_VCO lead is 3.9 to 6.4 % below its value at
-0.9 V at tt, 5.2 to 11.9 % below at ss, and 2.0 to 4.4 % above at ff, against
-3 %. UP and DN lose alike, which points away from the UP stack's headroom. We
-suspect the steering node that does not pulse. It parks on vdump, which moves
-by tens of millivolts while the other source's current is in the half, and it
-meets the half at the reset pulse about Q/C2 away, so it shares charge through
-junction capacitances that grow at both ends of the window. Less capacitance on
-the steering nodes, or a reset pulse that reaches the pulse node only through
-the dump, are the next things to try.
+1.35 V the charge for a 1.5 T_VCO lead is 4.2 to 5.0 % below its value at
+0.9 V at tt, 5.0 to 10.0 % below at ss, and 2.3 to 4.9 % above at ff, against
+3 %. UP and DN lose alike, so the UP stack's headroom is not the whole story.
+We suspect the steering node that does not pulse. It parks on vdump through a
+transmission gate that drops up to 85 mV at 1.35 V (dn_steer, ss), vdump moves
+by tens of millivolts while the other source's current is in the half, and the
+half itself has moved by about Q/C2. At the reset pulse that node meets the
+half some 0.2 V away and shares charge through junction capacitances that grow
+at both ends of the window. Wider dump gates, less capacitance on the steering
+nodes, or a reset pulse that reaches the pulse node only through the dump are
+the next things to try.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - charge into A, trim 16, halves at 0.45, 0.9 and 1.35 V
+     - 181.6, 191.0, 181.4 fC
+     - 148.8, 157.9, 144.6 fC
+     - 228.3, 223.1, 232.0 fC
+   * - charge into B, same
+     - 185.5, 193.6, 184.9 fC
+     - 153.0, 161.1, 145.0 fC
+     - 228.2, 221.6, 232.4 fC
+   * - charge_shift_pct (row pump_charge_flat)
+     - -5.0 to -4.2
+     - -10.0 to -5.0
+     - 2.3 to 4.9
+   * - up_down_pct (row pump_up_down)
+     - -2.0 to 2.5
+     - -2.8 to 3.7
+     - 0.7 to 3.6
+   * - sel_kick_fc, nominal devices
+     - -3.7 to 0.7
+     - -4.3 to 1.9
+     - -4.6 to 0.3
+   * - CPU minutes of the bench
+     - 2.9
+     - 2.7
+     - 3.2
+
+These come from ``signoff sim signoff/simsplit.toml pump --corner C --samples 0``
+on the schematic, with the design as committed.
 
 **Crossings.** We ran the pump bench once at four crossings outside CI, from a
 scratch copy of the configuration with extra corners (bench pump, schematic,
-nominal devices). Each figure spans the values of its row over halves, voltages
+nominal devices), before the UP cascode bias change above. Each figure spans the values of its row over halves, voltages
 and trims. No row holds at any crossing, and the circuit was not mended for
 them.
 
