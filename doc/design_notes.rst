@@ -452,3 +452,109 @@ The jitter at tt splits by source as follows (model estimate, bench model).
      - 2.64
    * - total, root sum of squares
      - 72.98
+
+Cancel and spur benches
+-----------------------
+
+The cancel bench drives the schematic PFD, pump, DAC and both filter halves
+through one transient, fed from bias_gen and ref_buffer, with the DAC's bias
+from lms_vtoi at vint = vmid (the integrator held in reset). Each reference
+cycle gets its own lead and code through kit buffers, and a 0 V meter in front
+of each half gives the charge of every cycle. A pump sweep at code 0, every DAC
+code into half A, eight codes into half B and a 4 x 4 grid of leads and codes
+make the transfer surface, which model/cancellation.py reads. The logic's
+bit-exact sequence at N.F = 21.9 (65536 cycles) runs through it, the LMS gain is
+taken where the mean of sel times the residual charge is zero, and the residual
+is shaped by the nominal closed loop and integrated from 10 kHz to 16 MHz. The
+spur bench tunes the ring through bias_gen, finds the lead at which pump and
+pedestal balance, and takes the first three harmonics of one locked cycle's
+current through the halves' transimpedance, read in an AC run with the running
+ring as their load.
+
+**Codes landed a cycle late.** The first surface deck changed each cycle's code
+after that cycle's own divider edge, so every code acted one cycle later than
+meant. At tt a code of 15 at half a period of lead left 60 fC where about
+nothing was expected. Codes now change three VCO periods after the previous
+divider edge, and a test checks the timing.
+
+**The DAC's bits do not add up.** To save CPU we first measured the eleven
+single-bit codes and summed them. At tt, code 31 sank 144 fC against 112 fC for
+the sum of its bits, and code 21 sank 101 fC against 77 fC, so the model saw
+2.6 LSB of nonlinearity and 13.4 dB of suppression. Half A now gets every code.
+Half B gets eight, and the model corrects A's curve by their difference.
+
+**A coarse time step looked like a nonlinear pump.** At T_VCO / 7 the charges
+moved by up to 3 fC from cycle to cycle against a run at T_VCO / 50, which is as
+large as the residual the bench must show. The surface now steps at
+T_VCO / 20. We have not compared T_VCO / 20 with T_VCO / 50 on a whole surface.
+
+**The surface run is slow.** With about 670 devices a time point costs about
+13 ms, and the 104-cycle run takes 17 CPU minutes a sample at ss against the
+plan's 3. The ring tuning of the spur bench spends most of its time in the
+operating point that every alter recomputes.
+
+Results at ss, from the schematic (bench cancel, mismatch samples 1 and 2, run
+with signoff sim):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - LMS gain
+     - jitter, DAC off
+     - jitter after LMS
+     - suppression
+     - requantizer floor
+   * - 1
+     - 1.017
+     - 57.1 ps
+     - 5.13 ps
+     - 20.93 dB
+     - 26.47 dB
+   * - 2
+     - 0.977
+     - 56.7 ps
+     - 5.25 ps
+     - 20.66 dB
+     - 26.47 dB
+
+The jitter figures are the model's quantization jitter alone, not a random
+jitter estimate. Samples 3 to 10 were not run in this work.
+
+The reference spur from the schematic, bench spur (tt and ss run with signoff
+sim; the tt run picked its band from twenty periods at T_VCO / 50, the ss and ff
+runs from four at T_VCO / 20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band, K_VCO, trim
+     - lock lead
+     - spur at f_ref
+     - at 2 f_ref
+     - at 3 f_ref
+   * - tt
+     - 2, 306 MHz/V, 13
+     - 1.654 T_VCO
+     - -51.9 dBc
+     - -61.2 dBc
+     - -66.9 dBc
+   * - ss
+     - 2, 253 MHz/V, 17
+     - 1.824 T_VCO
+     - -54.3 dBc
+     - -64.5 dBc
+     - -70.6 dBc
+   * - ff
+     - 1, 437 MHz/V, 10
+     - 1.614 T_VCO
+     - -48.8 dBc
+     - -56.7 dBc
+     - -61.7 dBc
+
+The planted slip that the LMS cannot absorb (a 16-weight DAC cell of 20 units,
+in tests/faults) gave 9.07 dB of suppression with the LMS at 0.895, on a patched
+copy at ss without mismatch (bench cancel, schematic). The model predicts
+10.0 dB with an ideal pump and 8.7 and 9.2 dB on the surfaces of ss samples 1
+and 2 with the slip added.
