@@ -473,14 +473,14 @@ ring as their load.
 
 **Codes landed a cycle late.** The first surface deck changed each cycle's code
 after that cycle's own divider edge, so every code acted one cycle later than
-meant. At tt a code of 15 at half a period of lead left 60 fC where about
-nothing was expected. Codes now change three VCO periods after the previous
+meant. At tt a code of 15 at half a period of lead left 60 fC where almost
+no charge was expected. Codes now change three VCO periods after the previous
 divider edge, and a test checks the timing.
 
 **The DAC's bits do not add up.** To save CPU we first measured the eleven
 single-bit codes and summed them. At tt, code 31 sank 144 fC against 112 fC for
 the sum of its bits, and code 21 sank 101 fC against 77 fC, so the model saw
-2.6 LSB of nonlinearity and 13.4 dB of suppression. Half A now gets every code.
+2.6 LSB of nonlinearity and, with the coarse step below, 13.4 dB of suppression. Half A now gets every code.
 Half B gets eight, and the model corrects A's curve by their difference.
 
 **A coarse time step looked like a nonlinear pump.** At T_VCO / 7 the charges
