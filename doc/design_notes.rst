@@ -382,8 +382,8 @@ temperature flattening still to come. At ff the cold lock alone already puts
 the loop gain at 1.225 of nominal, above the 1.20 the case allows.
 
 The table gives the model bench's figures from ``signoff sim`` at each corner
-(schematic blocks). The tt column comes from the bench as committed, the ss
-and ff columns from runs before the last change to the DC sweep steps.
+(schematic blocks). The tt and ff columns come from the bench as committed, the
+ss column from a run before the last change to the DC sweep steps.
 
 .. list-table::
    :header-rows: 1
@@ -403,11 +403,11 @@ and ff columns from runs before the last change to the DC sweep steps.
    * - jitter_ps at N.F = 21.9
      - 73.0
      - 70.1
-     - 68.2
+     - 66.4
    * - ring L(1 MHz), dBc/Hz
      - -75.1
      - -76.1
-     - -75.1
+     - -75.4
    * - lms_settle_us, worst of four cases
      - 22.8
      - 26.7
@@ -427,7 +427,7 @@ and ff columns from runs before the last change to the DC sweep steps.
    * - cpu_minutes
      - 10.3
      - 9.8
-     - 15.2
+     - 13.7
 
 The jitter at tt splits by source as follows (model estimate, bench model).
 
