@@ -51,8 +51,9 @@ def standard_cells(names) -> str:
 
 def bias_lines(enable: str = "en", loaded: tuple = ("ib_ring",)) -> list[str]:
     """bias_gen with each output that no block in the deck takes ended in a resistor."""
-    lines = [f"Xbias {enable} ib_ring ib_ota ib_cmp ib_buf vdd 0 bias_gen"]
-    for name, load in (("ib_ring", "25k"), ("ib_ota", "50k"), ("ib_cmp", "50k"), ("ib_buf", "50k")):
+    lines = [f"Xbias {enable} ib_ring ib_ota ib_cmp ib_buf ib_dump ib_preset vdd 0 bias_gen"]
+    for name, load in (("ib_ring", "25k"), ("ib_ota", "50k"), ("ib_cmp", "50k"), ("ib_buf", "50k"),
+                       ("ib_dump", "50k"), ("ib_preset", "50k")):
         lines.append(f"Cw_{name} {name} 0 {'10f' if name == 'ib_buf' else '20f'}")
         if name not in loaded:
             lines.append(f"R{name}_load {name} 0 {load}")
@@ -82,8 +83,13 @@ def ring_lines(enable: str = "ring_en") -> list[str]:
             "Cw_ph0 ph0 0 10f", "Cw_ph4 ph4 0 10f", "Cw_va va 0 30f", "Cw_vb vb 0 30f"]
 
 
+def dump_lines() -> list[str]:
+    """The dump follower on the halves' common mode, taking ib_dump, for the pump's and DAC's dumps."""
+    return ["Xdump out_a out_b ib_dump vdump vdd 0 dump_follower", "Cw_vdump vdump 0 40f"]
+
+
 def pump_lines() -> list[str]:
-    return ["Xpump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vmid out_a out_b vdd 0 charge_pump",
+    return ["Xpump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vdump out_a out_b vdd 0 charge_pump",
             "Cw_up up 0 5f", "Cw_dn dn 0 5f", "Cw_out_a out_a 0 40f", "Cw_out_b out_b 0 40f"]
 
 
@@ -193,7 +199,7 @@ def pump_deck(corner: Corner, runs, control: float = VMID, temperature: float | 
     lines = [corner.preamble("simsplit model bench: pump charge into each half")]
     lines.append(standard_cells(["sky130_fd_sc_hd__buf_2"]))
     lines.append(f"Ven en 0 {vdd}")
-    lines += bias_lines(loaded=("ib_buf",))
+    lines += bias_lines(loaded=("ib_buf", "ib_dump"))
     lines += reference_lines(loaded=("iref_cp",))
     for k in range(5):
         lines += logic_level(f"trim{k}", 0, vdd)
@@ -206,7 +212,7 @@ def pump_deck(corner: Corner, runs, control: float = VMID, temperature: float | 
     lines += clock_source("div", "div", 10e-9 + runs[0][1] * T_CHANNEL, vdd)
     lines.append("Cw_ref ref 0 10f\nCw_div div 0 10f")
     lines.append("Xpfd ref div rst_n up dn vdd 0 pfd")
-    lines += pump_lines()
+    lines += pump_lines() + dump_lines()
     lines.append(f"Vhalf_a out_a 0 {control}\nVhalf_b out_b 0 {control}")
     lines.append(".option method=trap")
     lines.append(".control\nset num_threads=1")
@@ -421,7 +427,7 @@ def filter_values(corner: Corner, band: int, control: float, folder: str = "filt
 
 def dac_lines() -> list[str]:
     return ["Xdac neg mag5 mag4 mag3 mag2 mag1 mag0 sel window trim4 trim3 trim2 trim1 trim0",
-            "+ iref_dac bias_dac vmid out_a out_b vdd 0 dac",
+            "+ iref_dac bias_dac vdump out_a out_b vdd 0 dac",
             "Cw_window window 0 20f", "Cw_bias_dac bias_dac 0 20f"]
 
 
@@ -441,13 +447,13 @@ def noise_deck(corner: Corner, trim: int, control: float) -> str:
     lines = [corner.preamble("simsplit model bench: pump and DAC noise at the lock bias point")]
     lines.append(standard_cells(["sky130_fd_sc_hd__buf_2"]))
     lines.append(f"Ven en 0 {vdd}")
-    lines += bias_lines(loaded=("ib_buf",))
+    lines += bias_lines(loaded=("ib_buf", "ib_dump"))
     lines += reference_lines(loaded=("iref_cp", "iref_dac", "iref_vtoi"))
     levels = {**bits("trim", trim, 5), **bits("mag", NOISE_CODE, 6), "neg": 0, "sel": 1}
     levels.update(NOISE_CASES[0][1])
     for name, level in levels.items():
         lines += logic_level(name, level, vdd)
-    lines += pump_lines() + dac_lines() + vtoi_lines("vmid")
+    lines += pump_lines() + dac_lines() + dump_lines() + vtoi_lines("vmid")
     lines.append(f"Vhalf_a out_a 0 dc {control} ac 1\nVhalf_b out_b 0 {control}")
     # a noiseless sense of the current into half A, 1 V per A
     lines.append("Hsense current 0 Vhalf_a 1")
@@ -575,7 +581,7 @@ def vtoi_deck(corner: Corner, trim: int) -> str:
     lines = [corner.preamble("simsplit model bench: V-to-I gain and clamps")]
     lines.append(standard_cells(["sky130_fd_sc_hd__buf_2"]))
     lines.append(f"Ven en 0 {vdd}")
-    lines += bias_lines(loaded=("ib_buf",))
+    lines += bias_lines(loaded=("ib_buf", "ib_dump"))
     lines += reference_lines(loaded=("iref_dac", "iref_vtoi"))
     levels = {**bits("trim", trim, 5), **bits("mag", 0, 6), "neg": 0, "sel": 1, "window": 0}
     for name, level in levels.items():
@@ -584,7 +590,7 @@ def vtoi_deck(corner: Corner, trim: int) -> str:
                  f"{1 + (VTOI_HIGH - VTOI_LOW) / VTOI_RATE * 1e6:.3f}u {VTOI_HIGH})")
     lines.append("Vint_sense vint_source vint 0")
     lines.append("Xvtoi vint vmid iref_vtoi bias_source vdd 0 lms_vtoi\nVbias_sense bias_source bias_dac 0")
-    lines += dac_lines()
+    lines += dac_lines() + dump_lines()
     lines.append(f"Vhalf_a out_a 0 {VMID}\nVhalf_b out_b 0 {VMID}")
     lines.append(".control\nset num_threads=1")
     lines.append("op")
