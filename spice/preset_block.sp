@@ -9,24 +9,24 @@
 
 .subckt preset_block vmid ib preset_sel1 preset_sel0 preset_en out_a out_b vdd vss
 
-.subckt inverter a y vdd vss wn=0.42 wp=0.84
+.subckt preset_inverter a y vdd vss wn=0.42 wp=0.84
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends inverter
+.ends preset_inverter
 
-.subckt nor2 a b y vdd vss wn=0.42 wp=1.68
+.subckt preset_nor2 a b y vdd vss wn=0.42 wp=1.68
 Xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 Xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 Xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 Xpb y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends nor2
+.ends preset_nor2
 
-.subckt pass_gate a b on on_bar vdd vss
+.subckt preset_pass_gate a b on on_bar vdd vss
 Xn a on b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp a on_bar b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends pass_gate
+.ends preset_pass_gate
 
-.subckt driver target half enable enable_bar bias vdd vss
+.subckt preset_driver target half enable enable_bar bias vdd vss
 * tail, steered to the force pair or the follower pair
 Xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 10 uA at gm/ID 20, 0.1 V of headroom for a half at 0.45 V
 Xsteer_force force_source enable tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,21 +58,21 @@ Xmiller compensation right sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * Tie the n-well to the guard node instead of vdd, because the drain's junction then sits at the
 * follower's error, a few mV at most, and leaks well under 1 pA at 125 C instead of about 5 pA.
 Xswitch half enable_bar guard guard sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ about 2 kohm at 0.75 V, a pole near 30 MHz on 2.7 pF
-.ends driver
+.ends preset_driver
 
 * bias
 Xbias_diode ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 20 at 10 uA, like the tails
 
 * enable and select decode
-Xenable_inv preset_en enable_bar vdd vss inverter wn=0.84 wp=1.68
-Xsel1_inv preset_sel1 sel1_bar vdd vss inverter
-Xsel0_inv preset_sel0 sel0_bar vdd vss inverter
-Xhigh_decode preset_sel1 sel0_bar high_on vdd vss nor2
-Xlow_decode sel1_bar preset_sel0 low_on vdd vss nor2
-Xmid_decode high_on low_on mid_on vdd vss nor2
-Xhigh_inv high_on high_off vdd vss inverter
-Xlow_inv low_on low_off vdd vss inverter
-Xmid_inv mid_on mid_off vdd vss inverter
+Xenable_inv preset_en enable_bar vdd vss preset_inverter wn=0.84 wp=1.68
+Xsel1_inv preset_sel1 sel1_bar vdd vss preset_inverter
+Xsel0_inv preset_sel0 sel0_bar vdd vss preset_inverter
+Xhigh_decode preset_sel1 sel0_bar high_on vdd vss preset_nor2
+Xlow_decode sel1_bar preset_sel0 low_on vdd vss preset_nor2
+Xmid_decode high_on low_on mid_on vdd vss preset_nor2
+Xhigh_inv high_on high_off vdd vss preset_inverter
+Xlow_inv low_on low_off vdd vss preset_inverter
+Xmid_inv mid_on mid_off vdd vss preset_inverter
 
 * taps, twelve 5 kohm units from vdd to vss with the middle on vmid
 * The taps follow vdd, as I_P R does, so the gain count's trim holds the loop gain over supply.
@@ -93,12 +93,12 @@ Xunit12 unit1112 string_bottom vss sky130_fd_pr__res_high_po_0p35 l=4.06
 Xstring_bottom string_bottom preset_en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * tap select
-Xpick_mid vmid target mid_on mid_off vdd vss pass_gate
-Xpick_high tap_high target high_on high_off vdd vss pass_gate
-Xpick_low tap_low target low_on low_off vdd vss pass_gate
+Xpick_mid vmid target mid_on mid_off vdd vss preset_pass_gate
+Xpick_high tap_high target high_on high_off vdd vss preset_pass_gate
+Xpick_low tap_low target low_on low_off vdd vss preset_pass_gate
 
 * one driver a half
-Xdriver_a target out_a preset_en enable_bar ib vdd vss driver
-Xdriver_b target out_b preset_en enable_bar ib vdd vss driver
+Xdriver_a target out_a preset_en enable_bar ib vdd vss preset_driver
+Xdriver_b target out_b preset_en enable_bar ib vdd vss preset_driver
 
 .ends preset_block
