@@ -45,7 +45,7 @@ def plot(curves: dict) -> None:
     axes.axhspan(600, 800, color="0.9", zorder=0, label="600 to 800 MHz")
     axes.set_xlabel("control voltage (va = vb), V")
     axes.set_ylabel("frequency, MHz")
-    axes.set_title("ring_vco tuning (schematic, bench ring sweep, tt)")
+    axes.set_title("ring_vco tuning, fed by bias_gen (schematic, make ring-plot, tt, 27 C)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, ncol=2, loc="upper left")
     figure.tight_layout()

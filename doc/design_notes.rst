@@ -340,7 +340,8 @@ ring a reference of its own inside bias_gen. A follower holds the gate-source
 voltage of an lvt device, biased from the beta multiplier, across a
 res_high_po resistor, so ib_ring falls by 20 to 23 % from -40 to 125 C at
 every process and supply we tried. With it, bench ring covers 600 to 800 MHz
-with at least 14.5 % overlap at every corner and at both temperatures.
+with at least 15 % overlap at every corner and at both temperatures (table
+below).
 
 **The ring runs faster hot at a fixed current.** With an ideal 20 uA the
 frequency at 0.9 V rose 14.5 % (band 0) and 9.6 % (band 7) from -40 to 125 C
@@ -352,8 +353,8 @@ its gate took longer than the 60 ns runs to settle after en rose, so band 0
 read faster at 0.45 V than at 0.9 V. The capacitor is gone.
 
 **Open: the drift over temperature misses plus or minus 5 %.** The remaining
-drift falls from band 0 to band 7 at every corner, by 10 points at tt, 8.5 at
-ff and 12 at ss. The replica did not change that slope, so it does not come
+drift falls from band 0 to band 7 at every corner, by 11 points at tt, 9 at
+ff and 12.5 at ss. The replica did not change that slope, so it does not come
 from the legs alone. A ring current with a single temperature slope can only
 centre the spread, not close it, and the spread also moves with process and
 supply (band 7 drifts about 8 points more at ss and 1.71 V than at ff and
@@ -381,3 +382,111 @@ those paths while the ring is off. The ring's supply current with en low is
 now 8 nA at tt, 0.19 uA at ss and 125 C and 8.0 uA at ff and 125 C, all
 leakage (bench ring). A first try with weak devices holding stage 0 left p0
 and n0 near mid-supply, where the phase inverters and stage 1 drew 75 uA.
+
+The ring's figures after these changes, from ``signoff sim signoff/simsplit.toml
+ring --corner C`` at each corner, are in the table. The corner's own
+temperature is 27 C at tt, 125 C at ss and -40 C at ff, so those runs repeat
+one of the other two. Bands are given as their range over 0.45 to 1.35 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - band 0
+     - band 7
+     - worst overlap
+     - K_VCO
+     - drift, band 0 to band 7
+   * - tt, 1.8 V
+     - -40 C
+     - 438 to 755 MHz
+     - 967 to 1183 MHz
+     - 15.9 %
+     - 239 to 352 MHz/V
+     - +8.5 to -2.2 %
+   * - tt, 1.8 V
+     - 125 C
+     - 474 to 793 MHz
+     - 942 to 1145 MHz
+     - 15.9 %
+     - 225 to 354 MHz/V
+     -
+   * - ss, 1.71 V
+     - -40 C
+     - 353 to 611 MHz
+     - 792 to 964 MHz
+     - 15.7 %
+     - 192 to 287 MHz/V
+     - +15.2 to +2.7 %
+   * - ss, 1.71 V
+     - 125 C
+     - 402 to 676 MHz
+     - 810 to 972 MHz
+     - 15.0 %
+     - 181 to 304 MHz/V
+     -
+   * - ff, 1.89 V
+     - -40 C
+     - 555 to 941 MHz
+     - 1187 to 1444 MHz
+     - 15.5 %
+     - 285 to 429 MHz/V
+     - +2.8 to -6.2 %
+   * - ff, 1.89 V
+     - 125 C
+     - 575 to 941 MHz
+     - 1110 to 1347 MHz
+     - 15.7 %
+     - 263 to 407 MHz/V
+     -
+
+Band 0 of ff at -40 C now has 429 MHz/V, above the plan's 400 MHz/V. The trim
+rule gives a trim near 9 for that gain, inside 1 to 31, but we have not run
+the loop bench on it.
+
+**Crossings.** We ran bench ring (ring, output buffer and bias_gen) and the
+bias_gen bench once at the crossings, outside CI, with the kit's corner models
+put together by hand so that the passives sit at the other extreme from the
+transistors. ss at -40 C with high passives and ff at 125 C with low passives
+at 1.89 V also run in CI through the ring rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - case
+     - figure
+     - result
+   * - ring_vco with bias_gen
+     - ss, -40 C, 1.71 V, low passives
+     - 451 to 1131 MHz, worst overlap 13.4 %, drift +13.0 to +1.1 %
+     - tuning met, drift missed
+   * - ring_vco with bias_gen
+     - ff, 125 C, 1.71 V, low passives
+     - 554 to 1286 MHz, worst overlap 15.3 %, off current 6.4 uA
+     - met
+   * - ring_vco with bias_gen
+     - ff, 125 C, 1.71 V, high passives
+     - 442 to 1086 MHz, worst overlap 18.1 %, filter corner 69 kHz
+     - met
+   * - bias_gen
+     - ss, -40 C, 1.71 V, high passives
+     - ib_ring 20.7 uA, other outputs 7.05 uA, start-up 0.44 us
+     - runs
+   * - bias_gen
+     - ss, -40 C, 1.71 V, low passives
+     - ib_ring 27.3 uA, other outputs 10.2 uA, start-up 0.42 us
+     - runs
+   * - bias_gen
+     - ff, 125 C, 1.71 V, low passives
+     - ib_ring 20.1 uA, other outputs 14.7 uA, start-up 0.17 us
+     - runs
+   * - bias_gen
+     - ff, 125 C, 1.71 V, high passives
+     - ib_ring 14.4 uA, other outputs 10.1 uA, start-up 0.17 us
+     - runs
+
+The drift at the ss crossing is listed under ring_drift in the pending list.
+The other outputs of bias_gen still follow the beta multiplier, so they run
+from 7.05 uA (ss, cold, high passives) to 14.7 uA (ff, hot, low passives).
