@@ -369,11 +369,12 @@ tt (74 kHz at ss and 125 C, 126 kHz at ff and -40 C, the bench's AC run). The
 mirrors use L = 2. The 1.6 us time constant would not settle within the
 sequencer's 4 us bias state, so a bypass switch shorts the resistor until a
 one-shot from en times out. The one-shot ramps a 0.5 pF MIM node down with
-about 0.4 uA taken from ib_ring, so it also waits for bias_gen. Before the
-reference diode was narrowed, a 3 us transient of ring and bias_gen gave
-0.91 us at ff, 125 C and 1.71 V, 1.28 us at tt and 1.77 us at ss and -40 C,
-with the filtered line within 0.1 mV of its final value when the bypass
-opened.
+about 0.5 uA taken from ib_ring, so it also waits for bias_gen. A transient of
+ring and bias_gen from en, run once outside CI, gives 1.05 us at tt. An earlier
+sizing (reference diode 10 um wide) gave 0.91 us at ff, 125 C and 1.71 V,
+1.28 us at tt and 1.77 us at ss and -40 C, with the filtered line within
+0.1 mV of its final value when the bypass opened. We did not rerun the other
+corners with the final sizes.
 
 **The ring drew 118 uA while off.** The start state joins p0 and n0 of
 stage 0 through the stage's shared rails, and each such path runs through one
