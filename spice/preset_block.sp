@@ -1,9 +1,9 @@
 * Filter preset: vmid or vmid +- 0.15 V onto both halves for bias, search and gain
 
 * Each half has its own two-stage amplifier that forces the half's in node to the tap that
-* preset_sel picks, through a p-channel switch inside the loop, since the amplifier senses the
-* half at its input gate. With preset_en low a second input pair turns the amplifier into a
-* follower of the half, which holds the switch's far side and its n-well at the half's voltage,
+* preset_sel picks, through a switch inside the loop, since the amplifier senses the half at
+* its input gate. With preset_en low a second input pair turns the amplifier into a
+* follower of the half, which holds the switch's far side and its well at the half's voltage,
 * so the open switch has almost no voltage across any of its junctions and leaks next to
 * nothing into the half.
 
@@ -29,16 +29,17 @@ Xp a on_bar b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 .subckt driver target half enable enable_bar bias vdd vss
 * tail, steered to the force pair or the follower pair
 Xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 10 uA at gm/ID 20, 0.1 V of headroom for a half at 0.45 V
-Xsteer_force force_source enable tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsteer_follow follow_source enable_bar tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsteer_force force_source enable tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsteer_follow follow_source enable_bar tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * force pair, the tap against the half
 Xforce_minus left half force_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gm/ID 22 at 5 uA, 2 mV sigma of offset
 Xforce_plus right target force_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * follower pair, the half against the switch's far side
-Xfollow_minus left guard follow_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xfollow_plus right half follow_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 16 times the force pair's W/L, so the tail keeps some drain room with the half at 0.45 V
+Xfollow_minus left guard follow_source vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Xfollow_plus right half follow_source vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * mirror load
 * Low-threshold loads leave the follower pair 0.3 V of drain room with the half at 1.35 V and vdd at 1.71 V.
@@ -50,14 +51,17 @@ Xload_mirror right left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1
 Xout_source guard right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20  $ gm 1 mS sets the loop's output impedance
 Xout_sink guard bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40 mult=40  $ 100 uA, five times what a 0.3 V step first draws through R into C1
 
-* Miller compensation, about 6 MHz of unity gain with 3 pF
+* Miller compensation, about 10 MHz of unity gain with 1 pF
 Xzero guard compensation vss sky130_fd_pr__res_high_po_0p35 l=1.5  $ 2.4 kohm, past 1/gm of the output stage
-Xmiller compensation right sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+Xmiller compensation right sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * output switch, inside the loop
-* Tie the n-well to the guard node instead of vdd, because the drain's junction then sits at the
-* follower's error, a few mV at most, and leaks well under 1 pA at 125 C instead of about 5 pA.
-Xswitch half enable_bar guard guard sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ about 2 kohm at 0.75 V, a pole near 30 MHz on 2.7 pF
+* An NMOS in an isolated p-well over deep n-well, with the well on the guard node. Its drain
+* junction then sits at the follower's error, a few mV at most, and leaks well under 1 pA at
+* 125 C. A low-threshold PMOS here leaked 14 pA at ff, 125 C and 1.71 V with the half at
+* 1.35 V, where its gate is only 0.36 V above its source, and a standard PMOS was too weak at
+* ss, -40 C for the low tap.
+Xswitch half enable guard guard sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ about 0.4 kohm at 0.7 V of gate drive, the half on the one inner drain
 .ends driver
 
 * bias
