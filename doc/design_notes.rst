@@ -327,16 +327,17 @@ Preset, divider load and crossings
 
 **How the preset block works.** Each filter half has its own two-stage amplifier that forces
 the half's ``in`` node to the tap that preset_sel picks (0 for vmid, 1 for vmid + 0.15 V, 2 for
-vmid - 0.15 V). The output switch is a low-threshold PMOS inside the loop, since the amplifier
-senses the half at its input gate. The taps come from twelve equal res_high_po units between
-the supply rails with the middle tied to vmid, so the 0.3 V span follows vdd as I_P R does and
-the gain count's trim holds the loop gain over supply. With preset_en low a second input pair
-turns each amplifier into a follower of its half. It holds the switch's far side and its n-well
-at the half's voltage, so the open switch has almost nothing across its junctions. The block
-adds 42 to 47 fF to each half's C2 node while off (bench preset, schematic).
+vmid - 0.15 V). The output switch sits inside the loop, since the amplifier senses the half at
+its input gate. The taps come from twelve equal res_high_po units between the supply rails with
+the middle tied to vmid, so the 0.3 V span follows vdd as I_P R does and the gain count's trim
+holds the loop gain over supply. With preset_en low a second input pair turns each amplifier
+into a follower of its half. It holds the switch's far side and its well at the half's voltage,
+so the open switch has almost nothing across its junctions. The switch is a low-threshold NMOS
+in an isolated p-well over deep n-well, with the well on that guard node, which the layout must
+provide. The block adds 51 to 56 fF to each half's C2 node while off (bench preset, schematic).
 
 The C1 top cannot follow a step within 16 cycles, because it charges through R with
-R C1 = 1.18 us. At 500 ns it still lags by 90 to 205 mV (sense_lag figures of bench preset).
+R C1 = 1.18 us. At 500 ns it still lags by 90 to 200 mV (sense_lag figures of bench preset).
 The ring sees va and vb, which hold the tap, and the amplifier carries the C1 current meanwhile.
 
 .. list-table:: Bench preset, schematic, signoff sim at each corner
@@ -348,24 +349,24 @@ The ring sees va and vb, which hold the tap, and the amplifier carries the C1 cu
      - ff
      - limit
    * - settling after 16 cycles, vmid to +0.15 V
-     - 0.076 mV
-     - 0.063 mV
-     - 0.054 mV
+     - 0.051 mV
+     - 0.068 mV
+     - 0.014 mV
      - 0.5 mV
    * - settling after 16 cycles, +0.15 V to -0.15 V
-     - 0.344 mV
-     - 0.285 mV
-     - 0.307 mV
+     - 0.026 mV
+     - 0.013 mV
+     - 0.028 mV
      - 0.5 mV
    * - settling after 16 cycles, -0.15 V to vmid
-     - 0.101 mV
-     - 0.084 mV
-     - 0.087 mV
+     - 0.013 mV
+     - 0.006 mV
+     - 0.005 mV
      - 0.5 mV
    * - leakage into a half while off, worst of 0.45, 0.9, 1.35 V
-     - 0.0004 pA
-     - 0.062 pA
-     - 0.0001 pA
+     - 0.0009 pA
+     - 0.28 pA
+     - 0.0005 pA
      - 1 pA
    * - taps from vmid
      - +0.149, -0.150 V
@@ -374,11 +375,11 @@ The ring sees va and vb, which hold the tap, and the amplifier carries the C1 cu
      -
 
 **First cut settled 1.5 mV off.** On the step from +0.15 V to -0.15 V the halves were still
-1.5 mV away from their final value after 16 cycles (tt). The 3 kohm output switch sat in the
+1.5 mV away from their final value after 16 cycles (tt). A 3 kohm PMOS output switch sat in the
 loop's output impedance, and the loop gain at the C1 current's 135 kHz was only about 20. The
 tap node also took 2 us to recover from the charge that the input pairs' gates took from a
-string of 15 kohm units. A smaller Miller capacitor (1.5 pF), a switch twice as wide and 5 kohm
-units brought it to 0.34 mV.
+string of 15 kohm units. A smaller Miller capacitor, a wider switch and 5 kohm units brought it
+to 0.34 mV.
 
 **Taps 9 mV off centre.** The string's enable switches dropped 25 and 12 mV, so the taps sat
 about 9 mV below vmid. Wider switches and the middle of the string tied to vmid centre them
@@ -386,8 +387,17 @@ on vmid within 0.6 mV at every corner.
 
 **Leakage of 5.2 pA at ss with the half at 1.35 V.** The follower's NMOS pair had no drain room
 under standard-threshold PMOS loads at 1.71 V, so the guard node stopped following the half
-and the switch's drain junction saw the whole difference. Low-threshold loads give the pair
-about 0.3 V and bring the leakage to 0.06 pA.
+and the switch's drain junction saw the whole difference. Low-threshold loads fixed it at the
+corners.
+
+**Crossings broke the PMOS switch both ways.** A low-threshold PMOS switch leaked 14 pA at ff,
+125 C and 1.71 V with the half at 1.35 V, where its gate is only 0.36 V above its source and
+0.37 mV of follower error drove 14 pA through it. A standard PMOS was too weak for the low tap
+at ss and -40 C (2.2 mV of settling error). The NMOS switch in its own well has at least 1.35 V
+of gate drive off and 0.7 V on. It then leaked 1.9 pA with the half at 0.45 V, where the
+follower's pair left its tail 50 mV of drain room and the guard node lagged by 1.5 mV. A pair of
+16 times the W/L, a switch with one small inner drain and a 1 pF Miller capacitor give the
+figures above and the crossing rows below.
 
 **ngspice hides sub-pA currents.** With the default abstol and the halves held through 1 mohm,
 the first leakage runs resolved currents only in steps of about 0.06 pA. The bench holds the
@@ -418,3 +428,163 @@ and vmid from ref_buffer and bias_gen.
      - 1.783
      - 1.776
      - 1.783
+
+**Crossings.** We ran each block's bench once at four crossings of the specification's ranges
+with ``bench/crossings.py`` (schematic, outside CI): ss at 1.71 V and -40 C with the ss corner's
+passives, ff at 1.71 V and 125 C with the ff corner's passives, and each process with the
+passives at the other extreme. Every block kept working there. The lms_vtoi gain reads 9 % high
+at ss and -40 C, which the LMS model must take from this bench. The tie switch leaks 3 nA at ff
+and 125 C with the full 0.9 V across it, which only a tripped calibration could put there. The
+preset block's rows are from its final version.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - case
+     - figure
+     - result
+   * - pfd
+     - ss, 1.71 V, -40 C
+     - reset pulse 192 ps, dead zone 1 ps, gain at 10 ps 1.08
+     - works, both outputs pulse
+   * - pfd
+     - ff, 1.71 V, 125 C
+     - reset pulse 153 ps, dead zone 1 ps, gain at 10 ps 1.09
+     - works, both outputs pulse
+   * - pfd
+     - ss, 1.71 V, 125 C, R and C low
+     - reset pulse 222 ps, dead zone 1 ps, gain at 10 ps 1.06
+     - works, both outputs pulse
+   * - pfd
+     - ff, 1.89 V, -40 C, R and C high
+     - reset pulse 114 ps, dead zone 1 ps, gain at 10 ps 1.08
+     - works, both outputs pulse
+   * - ref_buffer
+     - ss, 1.71 V, -40 C
+     - vmid -1.6 mV from vdd/2, I R / vdd 0.984 of tt, vmid settles in 0.69 us
+     - works
+   * - ref_buffer
+     - ff, 1.71 V, 125 C
+     - vmid +7.8 mV from vdd/2, I R / vdd 1.004 of tt, vmid settles in 0.87 us
+     - works
+   * - ref_buffer
+     - ss, 1.71 V, 125 C, R and C low
+     - vmid +1.3 mV from vdd/2, I R / vdd 0.998 of tt, vmid settles in 0.89 us
+     - works
+   * - ref_buffer
+     - ff, 1.89 V, -40 C, R and C high
+     - vmid +2.7 mV from vdd/2, I R / vdd 1.005 of tt, vmid settles in 1.96 us
+     - works
+   * - ref_input_buffer
+     - ss, 1.71 V, -40 C
+     - delay 328 ps, duty 50.1 %, hysteresis 560 mV
+     - works
+   * - ref_input_buffer
+     - ff, 1.71 V, 125 C
+     - delay 253 ps, duty 50.0 %, hysteresis 309 mV
+     - works
+   * - ref_input_buffer
+     - ss, 1.71 V, 125 C, R and C low
+     - delay 299 ps, duty 50.0 %, hysteresis 353 mV
+     - works
+   * - ref_input_buffer
+     - ff, 1.89 V, -40 C, R and C high
+     - delay 245 ps, duty 50.1 %, hysteresis 451 mV
+     - works
+   * - lms_integrator
+     - ss, 1.71 V, -40 C
+     - K_I 3.20/us, swing -0.59 to +0.60 V, DC gain 3841
+     - works, swing beyond the comparator's 0.43 V
+   * - lms_integrator
+     - ff, 1.71 V, 125 C
+     - K_I 3.18/us, swing -0.54 to +0.53 V, DC gain 1513
+     - works, swing beyond the comparator's 0.43 V
+   * - lms_integrator
+     - ss, 1.71 V, 125 C, R and C low
+     - K_I 3.10/us, swing -0.54 to +0.53 V, DC gain 1185
+     - works, swing beyond the comparator's 0.43 V
+   * - lms_integrator
+     - ff, 1.89 V, -40 C, R and C high
+     - K_I 3.41/us, swing -0.66 to +0.68 V, DC gain 4661
+     - works, swing beyond the comparator's 0.43 V
+   * - lms_vtoi
+     - ss, 1.71 V, -40 C
+     - gain 1.74 per volt of nominal, clamps 0.30 and 1.77
+     - works, gain 9 % high
+   * - lms_vtoi
+     - ff, 1.71 V, 125 C
+     - gain 1.55 per volt of nominal, clamps 0.31 and 1.73
+     - works
+   * - lms_vtoi
+     - ss, 1.71 V, 125 C, R and C low
+     - gain 1.58 per volt of nominal, clamps 0.30 and 1.77
+     - works
+   * - lms_vtoi
+     - ff, 1.89 V, -40 C, R and C high
+     - gain 1.59 per volt of nominal, clamps 0.30 and 1.79
+     - works
+   * - window_comparator
+     - ss, 1.71 V, -40 C
+     - trips at +0.388 and -0.391 V, hysteresis 19 and 21 mV
+     - works
+   * - window_comparator
+     - ff, 1.71 V, 125 C
+     - trips at +0.390 and -0.390 V, hysteresis 21 and 21 mV
+     - works
+   * - window_comparator
+     - ss, 1.71 V, 125 C, R and C low
+     - trips at +0.390 and -0.391 V, hysteresis 21 and 22 mV
+     - works
+   * - window_comparator
+     - ff, 1.89 V, -40 C, R and C high
+     - trips at +0.431 and -0.432 V, hysteresis 22 and 23 mV
+     - works
+   * - tie_switch
+     - ss, 1.71 V, -40 C
+     - on resistance at most 407 ohm, off leakage at 125 C with 0.9 V across 0.12 nA
+     - works, under 1 kohm
+   * - tie_switch
+     - ff, 1.71 V, 125 C
+     - on resistance at most 215 ohm, off leakage at 125 C with 0.9 V across 3.04 nA
+     - works, under 1 kohm
+   * - tie_switch
+     - ss, 1.71 V, 125 C, R and C low
+     - on resistance at most 308 ohm, off leakage at 125 C with 0.9 V across 0.12 nA
+     - works, under 1 kohm
+   * - tie_switch
+     - ff, 1.89 V, -40 C, R and C high
+     - on resistance at most 141 ohm, off leakage at 125 C with 0.9 V across 0.12 nA
+     - works, under 1 kohm
+   * - loop_filter_half
+     - ss, 1.71 V, -40 C
+     - C 93.0 pF, zero 112 kHz, R3 C3 pole 9.5 MHz (ideal 82.9 pF, 135 kHz, 11.4 MHz)
+     - works, values as the kit's passives give
+   * - loop_filter_half
+     - ff, 1.71 V, 125 C
+     - C 73.3 pF, zero 163 kHz, R3 C3 pole 13.7 MHz (ideal 82.9 pF, 135 kHz, 11.4 MHz)
+     - works, values as the kit's passives give
+   * - loop_filter_half
+     - ss, 1.71 V, 125 C, R and C low
+     - C 73.3 pF, zero 175 kHz, R3 C3 pole 14.6 MHz (ideal 82.9 pF, 135 kHz, 11.4 MHz)
+     - works, values as the kit's passives give
+   * - loop_filter_half
+     - ff, 1.89 V, -40 C, R and C high
+     - C 93.0 pF, zero 105 kHz, R3 C3 pole 8.9 MHz (ideal 82.9 pF, 135 kHz, 11.4 MHz)
+     - works, values as the kit's passives give
+   * - preset_block
+     - ss, 1.71 V, -40 C
+     - worst settling 0.445 mV, leakage 0.000 pA
+     - met
+   * - preset_block
+     - ff, 1.71 V, 125 C
+     - worst settling 0.165 mV, leakage 0.228 pA
+     - met
+   * - preset_block
+     - ss, 1.71 V, 125 C, R and C low
+     - worst settling 0.091 mV, leakage 0.582 pA
+     - met
+   * - preset_block
+     - ff, 1.89 V, -40 C, R and C high
+     - worst settling 0.017 mV, leakage 0.000 pA
+     - met
