@@ -434,7 +434,7 @@ with ``bench/crossings.py`` (schematic, outside CI): ss at 1.71 V and -40 C with
 passives, ff at 1.71 V and 125 C with the ff corner's passives, and each process with the
 passives at the other extreme. Every block kept working there. The lms_vtoi gain reads 9 % high
 at ss and -40 C, which the LMS model must take from this bench. The tie switch leaks 3 nA at ff
-and 125 C with the full 0.9 V across it, which only a tripped calibration could put there. The
+and 125 C with the full 0.9 V across it, against 0.05 nA with equal sides. The
 preset block's rows are from its final version.
 
 .. list-table::
@@ -574,17 +574,17 @@ preset block's rows are from its final version.
      - works, values as the kit's passives give
    * - preset_block
      - ss, 1.71 V, -40 C
-     - worst settling 0.445 mV, leakage 0.000 pA
+     - worst settling 0.445 mV, leakage 0 pA
      - met
    * - preset_block
      - ff, 1.71 V, 125 C
-     - worst settling 0.165 mV, leakage 0.228 pA
+     - worst settling 0.165 mV, leakage 0.23 pA
      - met
    * - preset_block
      - ss, 1.71 V, 125 C, R and C low
-     - worst settling 0.091 mV, leakage 0.582 pA
+     - worst settling 0.091 mV, leakage 0.58 pA
      - met
    * - preset_block
      - ff, 1.89 V, -40 C, R and C high
-     - worst settling 0.017 mV, leakage 0.000 pA
+     - worst settling 0.017 mV, leakage 0 pA
      - met
