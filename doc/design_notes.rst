@@ -574,7 +574,7 @@ preset block's rows are from its final version.
      - works, values as the kit's passives give
    * - preset_block
      - ss, 1.71 V, -40 C
-     - worst settling 0.445 mV, leakage 0 pA
+     - worst settling 0.445 mV, leakage under 0.001 pA
      - met
    * - preset_block
      - ff, 1.71 V, 125 C
@@ -586,5 +586,5 @@ preset block's rows are from its final version.
      - met
    * - preset_block
      - ff, 1.89 V, -40 C, R and C high
-     - worst settling 0.017 mV, leakage 0 pA
+     - worst settling 0.017 mV, leakage under 0.001 pA
      - met
