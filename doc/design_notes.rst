@@ -435,7 +435,9 @@ passives, ff at 1.71 V and 125 C with the ff corner's passives, and each process
 passives at the other extreme. Every block kept working there. The lms_vtoi gain reads 9 % high
 at ss and -40 C, which the LMS model must take from this bench. The tie switch leaks 3 nA at ff
 and 125 C with the full 0.9 V across it, against 0.05 nA with equal sides. The
-preset block's rows are from its final version.
+preset block's rows are from its final version. The divider's crossings were not run. Its bench,
+now clocked by the ring through the core's clock buffer and loaded by the PFD, the DAC and a
+logic clock pin, takes about 40 CPU minutes a corner, and the corner runs came first.
 
 .. list-table::
    :header-rows: 1
