@@ -56,18 +56,13 @@ Xzero guard compensation vss sky130_fd_pr__res_high_po_0p35 l=1.5  $ 2.4 kohm, p
 Xmiller compensation right sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * output switch, inside the loop
-* Tie the n-well to the guard node instead of vdd, because the drain's junction then sits at the
-* follower's error, a few mV at most, and leaks well under 1 pA at 125 C instead of about 5 pA.
-Xswitch half enable_bar guard guard sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ about 2 kohm at 0.75 V, a pole near 30 MHz on 2.7 pF
-.ends preset_driver
-
 * An NMOS in an isolated p-well over deep n-well, with the well on the guard node. Its drain
 * junction then sits at the follower's error, a few mV at most, and leaks well under 1 pA at
 * 125 C. A low-threshold PMOS here leaked 14 pA at ff, 125 C and 1.71 V with the half at
 * 1.35 V, where its gate is only 0.36 V above its source, and a standard PMOS was too weak at
 * ss, -40 C for the low tap.
 Xswitch half enable guard guard sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ about 0.4 kohm at 0.7 V of gate drive, the half on the one inner drain
-.ends driver
+.ends preset_driver
 
 * bias
 Xbias_diode ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 20 at 10 uA, like the tails
