@@ -359,3 +359,56 @@ each probe round), and read each plateau's frequency from ph0's edges once the
 ring has settled. Reading the kit's whole standard cell library costs only
 0.15 s a run, so extracting the cells a deck uses saves little time, but the
 decks now do it.
+
+**The fit ran 0.19 % slower than the core ring.** With the core's loads and
+bias_gen on the ring deck, the core ring in the transistor slice (pump and DAC
+off, band 2, tt) still ran 0.19 % faster than the fit at the preset. Two things
+made it. The ring's start kicks both filter nodes up by about 6 mV, which then
+decay through R and R3 over some 100 ns, so the slice's control sat 1 to 2 mV
+above the preset while its frequency was read. That part is a real property of
+the core, so the bench now compares the core ring with the fit at the mean
+control over the same edges, which leaves 0.12 %. The rest is numerical.
+Trapezoidal integration at the 28.5 ps maximum step (50 points a cycle) runs
+this ring slow, and the error goes with the square of the step. The same
+probe at vlock gave 700.80, 702.18 and 702.47 MHz at the full, a half and a
+third of the step, so the full step reads about 0.26 % slow. The whole transistor
+deck has events enough to take 17.3 ps steps on average around the ring, and so
+reads only about 0.1 % slow. The tuning and probe sweeps now run at 0.6 of the
+step, and the slice prints its own mean step (transistor_step_ps) so that a
+corner where the two differ shows up in ring_offset_pct. The band pick keeps the
+full step, because it only needs 1 %.
+
+**Loop bench at tt after the repairs (schematic).** One run of the loop bench at
+tt (``signoff sim signoff/simsplit.toml loop --corner tt``) gave the figures
+below. The machine was shared with other runs, so the wall time was long, and
+the run reached its 75-minute limit before the settling run had finished. The
+bench's limit is now 120 minutes. The ten-cycle figures were read from that
+run's folders with the bench's own functions (Run, pair_check, power_mw).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - run
+   * - band, vlock, K_VCO, trim
+     - 2, 0.9187 V, 302.9 MHz/V, 13
+     - block step, ring with the core's loads at 17.1 ps steps
+   * - filter half R, C1, C2, R3, C3 (kit, with wire loads)
+     - 14.70 kohm, 80.03 pF, 1.371 pF, 10.00 kohm, 1.331 pF
+     - block step, AC fit
+   * - core ring against the fit at the control it saw
+     - 700.923 MHz at 0.9201 V, -0.042 %
+     - transistor slice, pump and DAC off
+   * - count errors, cycles counted, better alignments
+     - 0, 9, 0 in both ten-cycle runs
+     - ten-cycle transistor runs
+   * - mean control move, lead and lag
+     - +17.43 and +12.37 mV, difference +5.05 mV (model +5.28 mV)
+     - ten-cycle transistor runs
+   * - phase-error difference at the ten comparisons
+     - 600.7 ps falling to -26.9 ps, fall ratio 0.978 against the model
+     - ten-cycle transistor runs
+   * - power_core_mw
+     - 3.30
+     - ten-cycle transistor runs, mean of both
