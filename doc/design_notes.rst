@@ -381,7 +381,9 @@ full step, because it only needs 1 %.
 **Loop bench at tt after the repairs (schematic).** One run of the loop bench at
 tt (``signoff sim signoff/simsplit.toml loop --corner tt``) gave the figures
 below. The machine was shared with other runs, so the wall time was long, and
-the run reached its 75-minute limit before the settling run had finished. The
+the run was stopped after 72 minutes, near its 75-minute limit, with the
+settling run at about 170 of its 265 cycles. lock_us, the residual rms and
+step_agreement_pct were therefore not measured, and ss and ff were not run. The
 bench's limit is now 120 minutes. The ten-cycle figures were read from that
 run's folders with the bench's own functions (Run, pair_check, power_mw).
 
