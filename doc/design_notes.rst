@@ -429,6 +429,37 @@ and vmid from ref_buffer and bias_gen.
      - 1.776
      - 1.783
 
+**Divider bench loaded as in the core.** The chain now runs from the ring's ph0 through the
+core's clock buffer (spice/divider_chain.sp), with the PFD held in reset on div_pfd, the DAC at
+code 0 on dac_window and a kit clock buffer on div_clk. Bias comes from bias_gen and ref_buffer
+and the modulus bits from kit buffers. The ring runs at band 0 with 0.45 V, band 3 with 0.9 V
+and band 7 with its control at vdd, so the bench covers the ring's own range at each corner in
+place of the earlier 500 to 1300 MHz pulse source. A shunt of 1 Gohm on every node lets the
+operating point converge by dynamic gmin stepping, where gmin and source stepping failed before.
+The bench now costs about an hour of CPU a corner, far more than the earlier one.
+
+.. list-table:: Bench divider, ss, schematic, the runs finished by the end of this work
+   :header-rows: 1
+
+   * - ring
+     - moduli
+     - count errors
+     - window width
+     - window lead
+   * - band 0 at 0.45 V, 497 MHz
+     - 17
+     - 0
+     - 4.010 to 4.011 T_VCO
+     - 2.977 to 2.979 T_VCO
+   * - band 0 at 0.45 V, 497 MHz
+     - 17 and 27 alternating
+     - 0
+     - 4.011 to 4.012 T_VCO
+     - 2.978 to 2.979 T_VCO
+
+The other seven runs at ss and the whole tt run were still going when this work stopped, and
+ff was not run.
+
 **Crossings.** We ran each block's bench once at four crossings of the specification's ranges
 with ``bench/crossings.py`` (schematic, outside CI): ss at 1.71 V and -40 C with the ss corner's
 passives, ff at 1.71 V and 125 C with the ff corner's passives, and each process with the
