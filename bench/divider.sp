@@ -109,16 +109,18 @@ let last = 0
 let tstop = 0
 * the ring's lowest frequency in the control window, a middle band, and its highest with the
 * control at vdd, beyond what the loop can ask for
-foreach case low mid top
-  let band = 0
+* Cases are picked by band number, because the control language's if compares numbers only.
+foreach band_case 0 3 7
+  let band = $band_case
   let level = 0.45
-  if $case = mid
-    let band = 3
+  set case = low
+  if band = 3
     let level = 0.9
+    set case = mid
   end
-  if $case = top
-    let band = 7
+  if band = 7
     let level = vdd_now
+    set case = top
   end
   let b2 = floor(band / 4)
   let b1 = floor(band / 2) - 2 * b2
@@ -305,7 +307,7 @@ foreach case low mid top
       let change = (change_time - clocks[first])*1e9
       echo "p_change_after_div_clk_ns_$case = $&change"
     end
-    if $case = mid
+    if band = 3
       if $modulus = 17
         let from = edges[first]
         let to = edges[last]
