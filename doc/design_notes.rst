@@ -457,8 +457,10 @@ The bench now costs about an hour of CPU a corner, far more than the earlier one
      - 4.011 to 4.012 T_VCO
      - 2.978 to 2.979 T_VCO
 
-The other seven runs at ss and the whole tt run were still going when this work stopped, and
-ff was not run.
+These runs, and a tt run that was stopped after 66 CPU minutes, had all three ring cases at
+band 0 and 0.45 V. The case test compared strings with ngspice's ``if``, which compares numbers
+only, so it never held. The bench now picks its cases by band number, and this corrected
+version has not been run at any corner yet. ff and the divider's crossings were not run.
 
 **Crossings.** We ran each block's bench once at four crossings of the specification's ranges
 with ``bench/crossings.py`` (schematic, outside CI): ss at 1.71 V and -40 C with the ss corner's
@@ -466,9 +468,8 @@ passives, ff at 1.71 V and 125 C with the ff corner's passives, and each process
 passives at the other extreme. Every block kept working there. The lms_vtoi gain reads 9 % high
 at ss and -40 C, which the LMS model must take from this bench. The tie switch leaks 3 nA at ff
 and 125 C with the full 0.9 V across it, against 0.05 nA with equal sides. The
-preset block's rows are from its final version. The divider's crossings were not run. Its bench,
-now clocked by the ring through the core's clock buffer and loaded by the PFD, the DAC and a
-logic clock pin, takes about 40 CPU minutes a corner, and the corner runs came first.
+preset block's rows are from its final version. The divider's crossings were not run, as the
+divider section above says.
 
 .. list-table::
    :header-rows: 1
