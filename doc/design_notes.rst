@@ -1116,15 +1116,47 @@ put together by hand so that the passives sit at the other extreme from the
 transistors. ss at -40 C with high passives and ff at 125 C with low passives
 at 1.89 V also run in CI through the ring rows.
 
+**Divider bench loaded as in the core.** The chain now runs from the ring's ph0 through the
+core's clock buffer (spice/divider_chain.sp), with the PFD held in reset on div_pfd, the DAC at
+code 0 on dac_window and a kit clock buffer on div_clk. Bias comes from bias_gen and ref_buffer
+and the modulus bits from kit buffers. The ring runs at band 0 with 0.45 V, band 3 with 0.9 V
+and band 7 with its control at vdd, so the bench covers the ring's own range at each corner in
+place of the earlier 500 to 1300 MHz pulse source. A shunt of 1 Gohm on every node lets the
+operating point converge by dynamic gmin stepping, where gmin and source stepping failed before.
+The bench now costs about an hour of CPU a corner, far more than the earlier one.
+
+.. list-table:: Bench divider, ss, schematic, the runs finished by the end of this work
+   :header-rows: 1
+
+   * - ring
+     - moduli
+     - count errors
+     - window width
+     - window lead
+   * - band 0 at 0.45 V, 497 MHz
+     - 17
+     - 0
+     - 4.010 to 4.011 T_VCO
+     - 2.977 to 2.979 T_VCO
+   * - band 0 at 0.45 V, 497 MHz
+     - 17 and 27 alternating
+     - 0
+     - 4.011 to 4.012 T_VCO
+     - 2.978 to 2.979 T_VCO
+
+These runs, and a tt run that was stopped after 66 CPU minutes, had all three ring cases at
+band 0 and 0.45 V. The case test compared strings with ngspice's ``if``, which compares numbers
+only, so it never held. The bench now picks its cases by band number, and this corrected
+version has not been run at any corner yet. ff and the divider's crossings were not run.
+
 **Crossings.** We ran each block's bench once at four crossings of the specification's ranges
 with ``bench/crossings.py`` (schematic, outside CI): ss at 1.71 V and -40 C with the ss corner's
 passives, ff at 1.71 V and 125 C with the ff corner's passives, and each process with the
 passives at the other extreme. Every block kept working there. The lms_vtoi gain reads 9 % high
 at ss and -40 C, which the LMS model must take from this bench. The tie switch leaks 3 nA at ff
 and 125 C with the full 0.9 V across it, against 0.05 nA with equal sides. The
-preset block's rows are from its final version. The divider's crossings were not run. Its bench,
-now clocked by the ring through the core's clock buffer and loaded by the PFD, the DAC and a
-logic clock pin, takes about 40 CPU minutes a corner, and the corner runs came first.
+preset block's rows are from its final version. The divider's crossings were not run, as the
+divider section above says.
 
 .. list-table::
    :header-rows: 1
