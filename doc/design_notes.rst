@@ -519,7 +519,8 @@ with signoff sim):
      - 26.47 dB
 
 The jitter figures are the model's quantization jitter alone, not a random
-jitter estimate. Samples 3 to 10 were not run in this work.
+jitter estimate. Samples 3 to 10 were not run in this work. Without mismatch the
+bench gave 22.35 dB at ss (LMS gain 0.973) and 18.04 dB at tt (LMS gain 1.006).
 
 The reference spur from the schematic, bench spur (tt and ss run with signoff
 sim; the tt run picked its band from twenty periods at T_VCO / 50, the ss and ff
