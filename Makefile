@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff loop loop-full loop-behavioural tables ring-plot clean
+.PHONY: all test pytest signoff loop loop-full loop-behavioural divider-loaded tables ring-plot clean
 
 all: cosim logic-top
 
@@ -29,6 +29,12 @@ loop-full: all
 # the loop on behavioural blocks; bench/loop_swap.py GROUP swaps one group for transistors
 loop-behavioural: all
 	$(PYTHON) bench/loop_swap.py behavioural
+
+# the divider chain run from the ring with the core's loads, about an hour of CPU a corner
+divider-loaded: all
+	mkdir -p build
+	sed 's#bench/divider.sp#bench/divider_loaded.sp#' signoff/simsplit.toml > build/divider_loaded.toml
+	signoff sim build/divider_loaded.toml divider --corner $(or $(CORNER),tt)
 
 tables:
 	$(PYTHON) tables/make_tables.py

@@ -1,19 +1,9 @@
-divider chain of four 2/3 cells and retimer, clocked by the ring, ratio, window and P timing
-.include spice/bias_gen.sp
-.include spice/ref_buffer.sp
-.include spice/ring_vco.sp
-.include spice/output_buffer.sp
-.include spice/loop_filter_half.sp
-.include spice/pfd.sp
-.include spice/dac.sp
+divider chain of four 2/3 cells and retimer, ratio, window and P timing
 .include spice/div23_cell.sp
 .include spice/retimer.sp
-.include spice/divider_chain.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* the ring's period, measured before each frequency's runs
-.param tvco=1.4e-9
-.param band2_level=0 band1_level=0 band0_level=0 control=0.9
+.param fvco=700e6
+.param tvco={1/fvco}
 * P[1] and P[3] follow one pulse, low for modulus 17 and high for 27
 .param level_low=0 level_high=0 alternate_delay=1
 .param alternate_high={17*tvco} alternate_period={44*tvco}
@@ -22,63 +12,51 @@ divider chain of four 2/3 cells and retimer, clocked by the ring, ratio, window 
 Vdd vdd 0 {vdd}
 Vdivider vdd_divider 0 {vdd}
 
-* bias and references, the outputs not used here in their consumer diodes
-Ven en 0 {vdd}
-Xbias en ib_ring ib_ota ib_cmp ib_buf ib_dump ib_preset vdd 0 bias_gen
-Xload_ota ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_cmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_dump ib_dump ib_dump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_preset ib_preset ib_preset 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xref en ib_buf vmid iref_cp iref_dac iref_vtoi vdd 0 ref_buffer
-Xload_cp iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xload_vtoi iref_vtoi iref_vtoi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* VCO clock, 50 ohm pulse source into a kit-size inverter
+Vclock clock_source 0 PULSE(0 {vdd} 0 50p 50p {tvco/2-50p} {tvco})
+Rclock clock_source clock_gate 50
+Xclock_p vco clock_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xclock_n vco clock_gate 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* ring, started by its own enable once the bias is up, its control through a filter half
-Vring_en ring_en_in 0 pwl(0 0 1n 0 1.1n {vdd})
-Xring_en_buffer ring_en_in 0 0 vdd vdd ring_en sky130_fd_sc_hd__buf_2
-Vband2 band2 0 {vdd*band2_level}
-Vband1 band1 0 {vdd*band1_level}
-Vband0 band0 0 {vdd*band0_level}
-Vcontrol control 0 {control}
-Xhalf_a control va sense_a vdd 0 loop_filter_half
-Xhalf_b control vb sense_b vdd 0 loop_filter_half
-Xring va vb band2 band1 band0 ib_ring ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco
-Xout ph4 ring_en clk_out vdd 0 output_buffer
-Cload clk_out 0 250f
+* ring-phase load, the next stage's gate at twice minimum length and the wire
+Xring_p ring_next vco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xring_n ring_next vco 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cring_next ring_next 0 5f
+Cvco_wire vco 0 5f
 
-* modulus inputs from kit buffers
+* modulus inputs through 1 kohm with 100 ps edges
 Vp0 p0_source 0 {vdd}
 Vp1 p1_source 0 PULSE({vdd*level_low} {vdd*level_high} {alternate_delay} 100p 100p {alternate_high-100p} {alternate_period})
 Vp2 p2_source 0 0
 Vp3 p3_source 0 PULSE({vdd*level_low} {vdd*level_high} {alternate_delay} 100p 100p {alternate_high-100p} {alternate_period})
-Xp0_buffer p0_source 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
-Xp1_buffer p1_source 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_2
-Xp2_buffer p2_source 0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
-Xp3_buffer p3_source 0 0 vdd vdd p3 sky130_fd_sc_hd__buf_2
+Rp0 p0_source p0 1k
+Rp1 p1_source p1 1k
+Rp2 p2_source p2 1k
+Rp3 p3_source p3 1k
 
-* the chain as the core wires it, ph0 through the kit clock buffer
-Xdivider ph0 p3 p2 p1 p0 div_pfd dac_window div_clk vdd_divider 0 divider_chain
+* chain, cell 0 fastest
+Xcell0 vco p0 mod1 clock1 mod0 vdd_divider 0 div23_cell
+Xcell1 clock1 p1 mod2 clock2 mod1 vdd_divider 0 div23_cell
+Xcell2 clock2 p2 mod3 clock3 mod2 vdd_divider 0 div23_cell
+Xcell3 clock3 p3 vdd_divider clock4 mod3 vdd_divider 0 div23_cell
+Cclock1 clock1 0 2f
+Cclock2 clock2 0 2f
+Cclock3 clock3 0 2f
+Cclock4 clock4 0 2f
+Cmod1 mod1 0 2f
+Cmod2 mod2 0 2f
+Cmod3 mod3 0 2f
+Cmod0 mod0 0 3f
 
-* loads as in the core: the PFD held in reset, the DAC at code 0 with its window, the logic's clock pin
-Vpfd_ref pfd_ref 0 0
-Vpfd_reset pfd_reset 0 0
-Xpfd pfd_ref div_pfd pfd_reset up dn vdd 0 pfd
-Vhigh high 0 {vdd}
-Xdac 0 0 0 0 0 0 0 high dac_window high 0 0 0 0 iref_dac ib_ota vmid vmid vmid vdd 0 dac
-Xlogic_clock div_clk 0 0 vdd vdd logic_clock sky130_fd_sc_hd__clkbuf_1
-Cw_ph0 ph0 0 10f
-Cw_ph4 ph4 0 10f
-Cw_div_pfd div_pfd 0 10f
-Cw_window dac_window 0 20f
-Cw_div_clk div_clk 0 10f
-Cw_vmid vmid 0 60f
-Cw_ib_ring ib_ring 0 20f
+Xretimer mod0 vco div_pfd dac_window div_clk vdd_divider 0 retimer
 
-* The dynamic nodes of the cells and the stopped ring float at the operating point, where
-* gmin and source stepping fail at some corners and ngspice falls back to its transient
-* solution. A shunt of 1 Gohm on every node gives them a DC path, and its 1 nA is nothing
-* against the cells' currents over a VCO period.
-.options rshunt=1e9
+* loads, PFD input, DAC window drivers, and a standard cell clock pin with wire
+Cpfd div_pfd 0 10f
+Cwindow dac_window 0 30f
+Xlogic_p logic_clock div_clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xlogic_n logic_clock div_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Clogic_wire div_clk 0 4f
+
 .options method=trap
 
 .control
@@ -89,57 +67,9 @@ let ratio_errors = 0
 let glitches = 0
 let failed_measures = 0
 let delay = 1
-* Vectors made after an analysis vanish with the next one, so those that a run
-* carries past its tran are made here first.
-let band = 0
-let level = 0
-let b2 = 0
-let b1 = 0
-let b0 = 0
-let span = 0
-let t = 0
-let fmhz = 0
-let tmax = 0
-let low = 0
-let high = 0
-let cycles = 0
-let nominal = 0
-let first = 0
-let last = 0
-let tstop = 0
-* the ring's lowest frequency in the control window, a middle band, and its highest with the
-* control at vdd, beyond what the loop can ask for
-* Cases are picked by band number, because the control language's if compares numbers only.
-foreach band_case 0 3 7
-  let band = $band_case
-  let level = 0.45
-  set case = low
-  if band = 3
-    let level = 0.9
-    set case = mid
-  end
-  if band = 7
-    let level = vdd_now
-    set case = top
-  end
-  let b2 = floor(band / 4)
-  let b1 = floor(band / 2) - 2 * b2
-  let b0 = band - 4 * b2 - 2 * b1
-  alterparam band2_level = $&b2
-  alterparam band1_level = $&b1
-  alterparam band0_level = $&b0
-  alterparam control = $&level
-  alterparam level_low = 0
-  alterparam level_high = 0
-  reset
-  tran 2p 60n 0 20p
-  let span = -1e30
-  meas tran span trig v(xdivider.clock) val=$&half rise=8 targ v(xdivider.clock) val=$&half rise=18
-  let failed_measures = failed_measures + (span eq -1e30)
-  let t = span / 10
-  let fmhz = 1e-6 / t
-  echo "ring_mhz_$case = $&fmhz"
-  alterparam tvco = $&t
+foreach fmhz 700 1300 500
+  let f = $fmhz * 1e6
+  let t = 1/f
   let tmax = t/50
   if tmax gt 28e-12
     let tmax = 28e-12
@@ -162,6 +92,7 @@ foreach band_case 0 3 7
       let cycles = 10
       let nominal = 22
     end
+    alterparam fvco = $&f
     alterparam level_low = $&low
     alterparam level_high = $&high
     alterparam alternate_delay = $&delay
@@ -224,7 +155,7 @@ foreach band_case 0 3 7
       if abs(ratio - expected) gt 0.05
         let errors = errors + 1
       end
-      echo "ratio_{$case}_$label = $&ratio"
+      echo "ratio_{$fmhz}_$label = $&ratio"
 
       * window edges, width and lead on div_pfd
       let td = edges[k] - 4.5*t
@@ -263,19 +194,19 @@ foreach band_case 0 3 7
       * P sampling edges, p0 of this cycle's group and p3 of the next
       let td = edges[k] - 5.5*t
       let mod0_rise = -1e30
-      meas tran mod0_rise when v(xdivider.mod0)=$&half rise=1 td=$&td
+      meas tran mod0_rise when v(mod0)=$&half rise=1 td=$&td
       let failed_measures = failed_measures + (mod0_rise eq -1e30)
       let td = mod0_rise - 0.75*t
       let sample0 = -1e30
-      meas tran sample0 when v(xdivider.clock)=$&half rise=1 td=$&td
+      meas tran sample0 when v(vco)=$&half rise=1 td=$&td
       let failed_measures = failed_measures + (sample0 eq -1e30)
       let td = edges[k]
       let mod3_rise = -1e30
-      meas tran mod3_rise when v(xdivider.mod3)=$&half rise=1 td=$&td
+      meas tran mod3_rise when v(mod3)=$&half rise=1 td=$&td
       let failed_measures = failed_measures + (mod3_rise eq -1e30)
       let td = mod3_rise - 1.5*t
       let sample3 = -1e30
-      meas tran sample3 when v(xdivider.clk3)=$&half rise=1 td=$&td
+      meas tran sample3 when v(clock3)=$&half rise=1 td=$&td
       let failed_measures = failed_measures + (sample3 eq -1e30)
       let open = (sample0 - clocks[k])*1e9
       let close = (sample3 - clocks[k])*1e9
@@ -284,19 +215,19 @@ foreach band_case 0 3 7
       let k = k + 1
     end
     let ratio_errors = ratio_errors + errors
-    echo "ratio_errors_{$case}_$label = $&errors"
-    echo "window_width_min_tvco_{$case}_$label = $&width_min"
-    echo "window_width_max_tvco_{$case}_$label = $&width_max"
-    echo "window_to_div_pfd_min_tvco_{$case}_$label = $&lead_min"
-    echo "window_to_div_pfd_max_tvco_{$case}_$label = $&lead_max"
+    echo "ratio_errors_{$fmhz}_$label = $&errors"
+    echo "window_width_min_tvco_{$fmhz}_$label = $&width_min"
+    echo "window_width_max_tvco_{$fmhz}_$label = $&width_max"
+    echo "window_to_div_pfd_min_tvco_{$fmhz}_$label = $&lead_min"
+    echo "window_to_div_pfd_max_tvco_{$fmhz}_$label = $&lead_max"
     echo "window_width_tvco = $&width_min"
     echo "window_width_tvco = $&width_max"
     echo "window_lead_tvco = $&lead_min"
     echo "window_lead_tvco = $&lead_max"
-    echo "window_high_min_v_{$case}_$label = $&window_low"
-    echo "window_low_max_v_{$case}_$label = $&window_high"
-    echo "p_sample_last_ns_{$case}_$label = $&case_open"
-    echo "p_sample_next_ns_{$case}_$label = $&case_close"
+    echo "window_high_min_v_{$fmhz}_$label = $&window_low"
+    echo "window_low_max_v_{$fmhz}_$label = $&window_high"
+    echo "p_sample_last_ns_{$fmhz}_$label = $&case_open"
+    echo "p_sample_next_ns_{$fmhz}_$label = $&case_close"
 
     if $modulus = 1727
       * measured P change after div_clk
@@ -305,9 +236,9 @@ foreach band_case 0 3 7
       meas tran change_time when v(p1)=$&half cross=1 td=$&td
       let failed_measures = failed_measures + (change_time eq -1e30)
       let change = (change_time - clocks[first])*1e9
-      echo "p_change_after_div_clk_ns_$case = $&change"
+      echo "p_change_after_div_clk_ns_$fmhz = $&change"
     end
-    if band = 3
+    if $fmhz = 700
       if $modulus = 17
         let from = edges[first]
         let to = edges[last]
@@ -315,7 +246,7 @@ foreach band_case 0 3 7
         meas tran divider_current avg i(vdivider) from=$&from to=$&to
         let failed_measures = failed_measures + (divider_current eq -1e30)
         let current = -divider_current*1e6
-        echo "supply_current_ua_mid = $&current"
+        echo "supply_current_ua_700 = $&current"
       end
     end
   end
