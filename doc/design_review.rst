@@ -24,8 +24,9 @@ First review
        track entry and trips the LMS at once.
      - blocks calibration
      - A tie switch under 1 kohm joins the halves from bias through cancel.
-     - Not covered yet. The tie switch is built (bench tie_switch); the
-       logic bench with the sequencer comes with the logic part.
+     - Logic bench cases (bench logic): the halves stay tied from bias
+       through cancel and open on entering track, and the DAC 30 % weak case
+       calibrates with no range trip.
    * - R2
      - At integer and near-integer channels e_cp is tiny and mostly one sign,
        so the mean of s is near -1 and the LMS has no gradient.
@@ -54,8 +55,10 @@ First review
      - misses LMS settling
      - V-to-I gain 1.6 per volt clamped to 0.3 and 1.8; comparator at
        +/- 0.40 V with persistence and retries.
-     - Bench lms_vtoi prints the gain and clamps. The model's settling rows
-       and the logic bench cases come with the model and logic parts.
+     - Bench lms_vtoi prints the gain (1.58 to 1.60 per volt) and clamps.
+       Bench model prints lms_settle_us from DAC gains 0.7 and 1.3 with no
+       range trip (rows lms_settling and lms_range_trips), and the logic
+       bench's cases dac_30_percent_weak and dac_at_half calibrate and flag.
    * - R6
      - Separate pumps for the halves bias the LMS through the pedestal.
      - misses suppression
@@ -68,13 +71,15 @@ First review
      - Peaking exceeds 1.5 dB at ff.
      - misses peaking
      - C1 80 pF per half; K_VCO counted over 1024 cycles.
-     - Not covered yet. The model part computes peaking from the real network
-       at every band and corner.
+     - Bench model prints peaking_db for every band that reaches the channel
+       range at the trim the logic computes, at tt, ss and ff (row peaking).
    * - R8
      - A one-sided band search keeps a band that cannot reach the channel.
      - blocks lock
      - Count the neighbour and keep the nearer band; acquire times out.
-     - Not covered yet. It comes with the sequencer in the logic part.
+     - Logic bench cases band_edge_channel (the far neighbour is counted and kept)
+       and unreachable_channel (acquire times out with
+       search_timeout).
    * - R9
      - The transistor loop bench has no margin in CPU time or lock time.
      - blocks lock rows
@@ -89,7 +94,8 @@ First review
      - The 6-bit requantizer sets a suppression floor near 26 dB.
      - stretch margin
      - Budgeted in the jitter table; a finer DAC is later work.
-     - Not covered yet. The cancel bench prints the floor with the model part.
+     - Bench cancel prints requantizer_floor_db (26.5 dB) beside the
+       suppression after LMS (row requantizer_floor).
 
 Second review
 -------------
@@ -121,8 +127,8 @@ Second review
      - misses suppression
      - Hold the LMS, tie the halves and mask range trips while a running mean
        of abs(e_cp) is low.
-     - Not covered yet. It comes with the sequencer; ``make mash-check``
-       already runs the near-integer channel.
+     - Logic bench case near_integer_channel_21 (LMS held, halves tied, near_integer
+       set) and ``make mash-check`` at 21 + 2^-20.
    * - S3
      - Dividing the step-response difference by the step lets a model with
        twice the bandwidth pass.
@@ -134,19 +140,182 @@ Second review
      - breaks the trim
      - A preset block with taps at vmid and vmid +/- 0.15 V, switched onto
        both halves by the sequencer.
-     - Not covered yet. It comes with the sequencer.
+     - spice/preset_block.sp and bench preset (rows preset_settle_up,
+       preset_settle_down, preset_settle_return, preset_off_leakage at every
+       corner); the logic bench drives preset_sel through bias, search and
+       gain.
    * - S5
      - Lock stays asserted with the output 1 % off its channel, because the
        monitor flags only beyond 12 counts.
      - reports a false lock
      - Also drop lock when the running divider-minus-reference count moves by
        more than two from its value at lock.
-     - Not covered yet. It comes with lock detection in the logic part.
+     - Logic bench case heating_drift: 1 % drift after lock drops lock
+       through the count difference and the search runs again.
    * - S6
      - The LMS integrator is never reset, so a good calibration that starts
        from a rail is flagged as failed.
      - false calibration flag
      - A reset that discharges the integrator's capacitor to vmid.
      - Bench lms_integrator prints the reset time (60 to 220 ns over the
-       corners, run outside signoff). Asserting it in bias, on leaving integer
-       mode and before each retry comes with the sequencer.
+       corners, run outside signoff). The sequencer asserts it in bias, on
+       leaving integer mode and before each retry; logic bench cases
+       integrator_from_upper_rail, integrator_from_lower_rail,
+       integer_channel_21 and dac_at_half.
+
+Review of the first landed loop
+-------------------------------
+
+The landed loop was read as netlists, benches and waveforms, with short block
+runs at ss and at the crossings and the linear loop model for the bench cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - Both steering nodes parked on vmid between pulses, so at ss the charge
+       for a 1.5 T_VCO lead ran from 235 fC at 0.45 V to 3 fC at 1.35 V.
+     - misses spur, jitter and suppression
+     - spice/dump_follower.sp holds the dump node at the halves' common mode,
+       for the pump's and the DAC's dump switches, which are now transmission
+       gates.
+     - Bench pump, row pump_charge_flat at every corner. Still missed (4 to
+       10 % at the ends of the window against 3 %), so it stands in
+       signoff/pending with its figures.
+   * - T2
+     - The UP stack had no headroom at 1.35 V at ss, so UP ran 9 % below DN.
+     - misses bandwidth and suppression
+     - Narrower UP cascodes and a lower source VDS.
+     - Bench pump, row pump_up_down (trim 16 and 31, 0.45 and 1.35 V), met at
+       tt, ss and ff. Not met at the crossings (down to -17 % at ff, 125 C,
+       1.71 V), which are in doc/design_notes.rst.
+   * - T3
+     - Each sel change moved up to 3 fC between the halves at ss, which
+       biases beta by about 8 %.
+     - misses suppression margin
+     - Antiphase select dummies.
+     - Bench pump, row pump_sel_kick over 10 mismatch samples at ss. Still
+       missed (-5.4 to 2.4 fC against 0.3 fC), in signoff/pending. Parking
+       the pulse node on vdump during the change is not built.
+   * - T4
+     - The ring bench fed the ring from an ideal 20 uA. With bias_gen at ff,
+       125 C and 1.71 V band 0 started at 714 MHz.
+     - misses the ring rows at a crossing
+     - The ring bench takes its bias from bias_gen, and ib_ring comes from a
+       threshold-referenced source that falls with temperature.
+     - Bench ring, rows ring_fmin_over_temperature,
+       ring_fmax_over_temperature and band_overlap_over_temperature at -40
+       and 125 C at each corner.
+   * - T5
+     - Bias-line noise alone gave L(1 MHz) near -89 dBc/Hz against -93.
+     - misses jitter
+     - A 100 kHz low-pass on the ring's bias line inside ring_vco, bypassed
+       for about 1 us by a one-shot from en.
+     - Bench model prints the ring's share of jitter_ps (row jitter, in
+       signoff/pending while it is missed).
+   * - T6
+     - The ten-cycle transistor checks gated nothing, and the sign figure
+       passed a dead ring.
+     - the two-run form shows nothing
+     - The bench fails on a count error or a wrong correction, judged on the
+       pair's difference.
+     - Bench loop, rows loop_check_count_errors, loop_check_cycles,
+       loop_check_control and loop_check_fall; tests/test_loop_analysis.py
+       shows a dead ring, a reversed ring and swapped UP and DN failing
+       measure.pair_check.
+   * - T7
+     - The count alignment was chosen freely, and a code one cycle late still
+       locked inside the 150 ps band.
+     - lock rows no longer show cancellation
+     - The alignment comes from the slice, and the residual rms after lock
+       gets a row.
+     - Bench loop, rows loop_check_better_alignments and loop_residual;
+       tests/test_loop_analysis.py shows a code one cycle late failing the
+       residual row (66 ps against 0.03 ps in the linear model).
+   * - T8
+     - The settling run started on a frequency the transistor ring does not
+       make (0.7 % slow at ss).
+     - lock at ss rests on the fit
+     - The fit is scaled to the core ring at the preset, measured in the
+       transistor slice with the pump at trim 0, and runs 265 cycles.
+     - Bench loop, row loop_ring_offset (at most 0.05 %).
+   * - T9
+     - power_mw was partly a constant and came from a run not in lock.
+     - the power row is not what it claims
+     - Core power from the ten-cycle runs, which start in lock, and the
+       logic's share printed as a named estimate.
+     - Bench loop prints power_core_mw, power_logic_estimate_mw and power_mw.
+       The logic's share from the synthesized netlist comes with the flow.
+   * - T10
+     - The loop bench took 90 to 116 CPU minutes a corner.
+     - CI time
+     - One ngspice process a sweep, the nearest band tuned, only the
+       standard cells each deck uses.
+     - Bench loop prints cpu_by_run and cpu_minutes, row loop_cpu (at most
+       65), still missed and in signoff/pending.
+   * - T11
+     - Yosys read_verilog stops at the return statement in the LFSR
+       function.
+     - blocks the flow rows
+     - Read the RTL with read_slang.
+     - ``make logic-synth`` reads it with read_slang. The flow bench is not
+       built yet.
+
+Lesser findings. lms_vtoi's resistor stays at 43.75 kohm, because bench
+lms_vtoi measures 1.58 to 1.60 per volt with it (body effect multiplies the
+resistor by 1.15) and 1.43 per volt with 50.4 kohm. The ring now draws 8 uA
+while off at ff, 125 C (118 uA before). The three size comments are mended.
+The divider bench with the core's loads is bench/divider_loaded.sp, which has
+not yet run to the end (signoff/pending, divider_core_load).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - U1
+     - The ten-cycle sign rule read from an assumed lock phase fails a
+       working loop.
+     - false failure
+     - Judge the pair by its difference.
+     - measure.pair_check in bench loop and tests/test_loop_analysis.py.
+   * - U2
+     - The 45 CPU-minute cap could not hold the planned runs.
+     - CI time
+     - At most 65 CPU minutes a corner, each run's CPU printed.
+     - Bench loop prints cpu_by_run; .ci/run prints its CPU and wall minutes.
+       The aim is missed (row loop_cpu in signoff/pending).
+   * - U3
+     - A free-running monitor window can hold gain-state counts and drop a
+       fresh lock.
+     - holding lock
+     - The monitor window restarts at lock and at every state change.
+     - Bench logic, the sweep of all 1024 window phases at lock (lock held at
+       every phase).
+   * - U4
+     - A channel locked cold loses lock as the chip heats.
+     - holding lock in use
+     - A band's frequency at fixed control must move less than 5 % from -40
+       to 125 C.
+     - Bench ring, row ring_drift, and bench model, rows drift_lock_held,
+       drift_gain_min and drift_gain_max. Still missed (the ring moves up to
+       15 %), in signoff/pending.
+   * - U5
+     - The example planted DAC fault is absorbed by the LMS.
+     - the fault would not be caught
+     - Plant a 16-weight cell of 20 units.
+     - tests/faults/dac_sixteen_cell_twenty_units.patch on bench cancel (the
+       model predicts 10.0 dB against 15).
