@@ -317,5 +317,8 @@ Review of the revised plan
      - The example planted DAC fault is absorbed by the LMS.
      - the fault would not be caught
      - Plant a 16-weight cell of 20 units.
-     - tests/faults/dac_sixteen_cell_twenty_units.patch on bench cancel (the
-       model predicts 10.0 dB against 15).
+     - tests/faults/dac_sixteen_cell_twenty_units.patch (the model predicts
+       10.0 dB against 15). A patched copy gave 9.07 dB on bench cancel at ss
+       without mismatch, run by hand; it is not yet a [[fault]] in sign-off
+       because of the bench's CPU time (signoff/pending,
+       fault_circuit_model_row).
