@@ -391,6 +391,40 @@ and the reset test stay in Icarus.
 
 Results of one run of each bench (``signoff sim``), with the RTL of this branch:
 
+.. list-table::
+   :header-rows: 1
+
+   * - bench and corner
+     - figures
+     - ring around 700.8 MHz (schematic)
+     - CPU minutes
+   * - logic
+     - failures 0, cases 15, unknown_outputs 0
+     - model bands
+     - 2.0
+   * - monitor, tt
+     - flagged_2pct 1 and 1, flagged_half_pct 0 and 0
+     - band 2, 308 MHz/V at 0.922 V
+     - 1.2
+   * - monitor, ss
+     - flagged_2pct 1 and 1, flagged_half_pct 0 and 0
+     - band 2, 234 MHz/V at 0.929 V
+     - 1.1
+   * - monitor, ff
+     - flagged_2pct 1 and 1, flagged_half_pct 0 and 0
+     - band 1, 401 MHz/V at 0.917 V
+     - 1.2
+
+At every corner the monitor counted 1044 to 1045 and 1003 to 1004 edges a
+window with the output 2 % high and low, and 1029 to 1030 and 1019 with it
+0.5 % high and low. The flagged windows clear the threshold of 12 by 8 to 9
+counts and the silent ones stay 6 to 7 counts inside it.
+
+With the planted fault (tests/faults/monitor_threshold_sign.patch) applied to
+a copy, the logic bench printed failures = 14 of 15 cases. Every case that
+reaches lock lost it one monitor window after lock was declared, and only the
+timeout case, which never locks, passed.
+
 Pump dump node, steering and select
 -----------------------------------
 
@@ -518,99 +552,210 @@ nominal devices), before the UP cascode bias change above. Each figure spans the
 and trims. No row holds at any crossing, and the circuit was not mended for
 them.
 
-Phase-domain model
-------------------
+.. list-table::
+   :header-rows: 1
 
-The model bench (``bench/model_bench.py``) measures the blocks at the corner
-and feeds the phase-domain model (``model/phase_noise.py``, ``model/lms.py``,
-``model/area.py``). Its figures are model estimates on schematic block runs.
-ngspice has no periodic noise analysis and its devices are silent in
-transient, so the jitter comes from the ring's impulse sensitivity (24 charge
-kicks of 2 fC in one transient) and from ``.noise`` at the blocks' bias points.
+   * - block
+     - case
+     - figure
+     - result
+   * - charge_pump with dump_follower
+     - ss, 1.71 V, -40 C, res and cap high
+     - charge shift -7.8 % at half A. At trim 16 a sel change to half B put
+       295 to 362 fC into both halves, and B's UP charge then read 252 to
+       583 fC. UP against DN up to 101 %, kick up to 156 fC. Trim 31 reads
+       normally (kick -3.3 to 3.8 fC).
+     - fails, the trim 16 sel change not yet understood
+   * - charge_pump with dump_follower
+     - ff, 1.71 V, 125 C, res and cap low
+     - charge shift -4.8 to -19.6 %, UP against DN -17.2 to 4.1 %, kick -3.9
+       to 1.4 fC
+     - fails, the UP stack runs out of headroom at 1.35 V
+   * - charge_pump with dump_follower
+     - ss, 1.71 V, 125 C, res and cap low
+     - charge shift -6.2 to -19.8 %, UP against DN -14.8 to 5.4 %, kick -4.6
+       to 1.7 fC
+     - fails, the UP stack runs out of headroom at 1.35 V
+   * - charge_pump with dump_follower
+     - ff, 1.89 V, -40 C, res and cap high
+     - charge shift 3.7 to 6.2 %, UP against DN 0.6 to 5.6 %, kick -4.3 to
+       0.6 fC
+     - fails by 3.2 % and 0.6 %
 
-**Ring runs with the whole divider.** The ring tuning deck first carried the
-whole divider chain on ph0, which cost about 60 s of CPU a transient at tt.
-The divider's clock buffer with a load standing for cell 0 and the retimer
-gave the same frequency within 0.01 % (band 2, 0.45 and 1.35 V) at a fifth of
-the CPU, so the model's ring decks use that.
+With low resistors the pump current is higher and C2 smaller, so a 1.5 T_VCO
+UP pulse lifts the half by about 150 mV at trim 16 and 280 mV at trim 31. From
+1.35 V on a 1.71 V supply that leaves the UP source, its cascode and two
+switches under 0.25 V by the end of the pulse.
 
-**Reading the standard cell library.** Including the kit's whole standard cell
-SPICE cost about 20 s of CPU in every ngspice process. The decks now copy in
-only the cells they use.
+Ring and bias over temperature
+------------------------------
 
-**Noise run of the filter with the ring at its balance point.** The AC run of
-the filter half converged with the ring enabled, but the noise run's own
-operating point did not. The ring is stopped for the noise run, which leaves
-the half's resistors as the only sources at its output.
+The ring bench now takes ib_ring from bias_gen and loads the other bias
+outputs with consumer diodes. It runs at each corner's own temperature and,
+through the ``at`` key of the project's ring rows, at -40 and 125 C. The run at
+-40 C also runs every band at va = vb = 0.9 V at 125 C and prints the drift of
+each band. Figures below are from the schematic.
 
-**Edge jitter of the clock buffer.** Read at the output of the two-stage clock
-buffer held at its switching point, the noise gave 19 ps, because the small
-signal gain of two stages at their switching point is far above what an edge
-sees. The clock buffer's noise is now read at its input and set against the
-input edge (0.18 ps at tt).
+**Band 0 started at 714 MHz at ff, 125 C and 1.71 V.** The ring bench had fed
+the ring an ideal 20 uA. bias_gen's beta multiplier gives a current that rises
+about 52 % from -40 to 125 C (16.4 to 25.0 uA at tt, a DC sweep of bias_gen
+into the ring's reference diode), and with it the frequency at 0.9 V rose 40 to
+43 % over temperature (tt, and ff at 1.71 V with low resistors). We give the
+ring a reference of its own inside bias_gen. A follower holds the gate-source
+voltage of an lvt device, biased from the beta multiplier, across a
+res_high_po resistor, so ib_ring falls by 20 to 23 % from -40 to 125 C at
+every process and supply we tried. With it, bench ring covers 600 to 800 MHz
+with at least 15 % overlap at every corner and at both temperatures (table
+below).
 
-**V-to-I sweep.** A DC sweep of the V-to-I with the DAC as its load took 3.8 CPU
-minutes at tt, about 2 s a point. A slow transient ramp of vint gives the same
-gain and clamps in 13 s.
+**The ring runs faster hot at a fixed current.** With an ideal 20 uA the
+frequency at 0.9 V rose 14.5 % (band 0) and 9.6 % (band 7) from -40 to 125 C
+at tt. A few points of this come from the control legs, whose current at a
+fixed va rises 13 % as their threshold falls. We added a replica leg that holds the
+same device's gate-source voltage across the leg resistance, so its current
+falls as the legs' current rises. A first replica with a 0.2 pF capacitor on
+its gate took longer than the 60 ns runs to settle after en rose, so band 0
+read faster at 0.45 V than at 0.9 V. The capacitor is gone.
 
-**LMS at an integer channel.** Band 6 reaches the range only at 800 MHz, an
-integer channel (N = 25), where e_cp and the code are zero and the LMS sees no
-gradient. Its settling case read 202 us because the gain only drifted with the
-integrator's offset. The logic holds the LMS at integer channels, so the model
-runs each band's LMS cases at N.9 of its channel's integer part.
+**Open: the drift over temperature misses plus or minus 5 %.** The remaining
+drift falls from band 0 to band 7 at every corner, by 11 points at tt, 9 at
+ff and 12.5 at ss. The replica did not change that slope, so it does not come
+from the legs alone. A ring current with a single temperature slope can only
+centre the spread, not close it, and the spread also moves with process and
+supply (band 7 drifts about 8 points more at ss and 1.71 V than at ff and
+1.89 V). We think the starved stages at low current and low supply leave their
+current-limited region when cold, and that the band current needs a flatter
+slope than the base current. This needs a ring change, and ring_drift stays
+pending.
 
-**Open: the ring's bias line sets the jitter.** The model gives 73.0 ps at tt
-against the specification's 15 ps. The ring term is 72.8 ps and everything else
-together is under 6 ps. The ring's own estimate is -75.1 dBc/Hz at 1 MHz, and
-nearly all of it is the bias line: the noise voltage at the ring's pbias node is
-58 nV/rtHz at 1 MHz, and a current into pbias moves the ring by -9.3 MHz/uA
-(-4.0 GHz/V through the node's 2.3 kohm). The ring nodes alone give
--88 dBc/Hz. The estimate takes each node's noise current at the stage's
-switching point over the whole cycle, which overstates it, but the bias line
-term does not depend on that. The ring part's RC low-pass on the bias line is
-what should take this down, and the model bench will show by how much.
+**Bias line noise.** The mirror gates of the base, band and replica currents
+now sit behind res_high_po (217 um) and 7.3 pF of MIM, a corner of 96 kHz at
+tt (74 kHz at ss and 125 C, 126 kHz at ff and -40 C, the bench's AC run). The
+mirrors use L = 2. The 1.6 us time constant would not settle within the
+sequencer's 4 us bias state, so a bypass switch shorts the resistor until a
+one-shot from en times out. The one-shot ramps a 0.5 pF MIM node down with
+about 0.5 uA taken from ib_ring, so it also waits for bias_gen. A transient of
+ring and bias_gen from en, run once outside CI, gives 1.05 us at tt. An earlier
+sizing (reference diode 10 um wide) gave 0.91 us at ff, 125 C and 1.71 V,
+1.28 us at tt and 1.77 us at ss and -40 C, with the filtered line within
+0.1 mV of its final value when the bypass opened. We did not rerun the other
+corners with the final sizes.
 
-**Open: the drift case loses lock at every corner.** Locked on the -40 C
-tables at N.F = 21.9 in band 5 (0.93 V) at tt, the channel lies outside band 5
-on the 125 C tables, whose frequency at vmid is 42 % above the cold one (50 % at
-ss, 34 % at ff). The plan asks for less than 5 %, which is the ring's
-temperature flattening still to come. At ff the cold lock alone already puts
-the loop gain at 1.225 of nominal, above the 1.20 the case allows.
+**The ring drew 118 uA while off.** The start state joins p0 and n0 of
+stage 0 through the stage's shared rails, and each such path runs through one
+latch device. Switches on en between each latch and its stage's rails cut
+those paths while the ring is off. The ring's supply current with en low is
+now 8 nA at tt, 0.19 uA at ss and 125 C and 8.0 uA at ff and 125 C, all
+leakage (bench ring). A first try with weak devices holding stage 0 left p0
+and n0 near mid-supply, where the phase inverters and stage 1 drew 75 uA.
 
-The table gives the model bench's figures from ``signoff sim`` at each corner
-(schematic blocks). The tt and ff columns come from the bench as committed, the
-ss column from a run before the last change to the DC sweep steps.
+The ring's figures after these changes, from ``signoff sim signoff/simsplit.toml
+ring --corner C`` at each corner, are in the table. The corner's own
+temperature is 27 C at tt, 125 C at ss and -40 C at ff, so those runs repeat
+one of the other two. Bands are given as their range over 0.45 to 1.35 V.
 
 .. list-table::
    :header-rows: 1
 
-   * - bench and corner
-     - figures
-     - ring around 700.8 MHz (schematic)
-     - CPU minutes
-   * - logic
-     - failures 0, cases 15, unknown_outputs 0
-     - model bands
-     - 2.0
-   * - monitor, tt
-     - flagged_2pct 1 and 1, flagged_half_pct 0 and 0
-     - band 2, 308 MHz/V at 0.922 V
-     - 1.2
-   * - monitor, ss
-     - flagged_2pct 1 and 1, flagged_half_pct 0 and 0
-     - band 2, 234 MHz/V at 0.929 V
-     - 1.1
-   * - monitor, ff
-     - flagged_2pct 1 and 1, flagged_half_pct 0 and 0
-     - band 1, 401 MHz/V at 0.917 V
-     - 1.2
+   * - corner
+     - temperature
+     - band 0
+     - band 7
+     - worst overlap
+     - K_VCO
+     - drift, band 0 to band 7
+   * - tt, 1.8 V
+     - -40 C
+     - 438 to 755 MHz
+     - 967 to 1183 MHz
+     - 15.9 %
+     - 239 to 352 MHz/V
+     - +8.5 to -2.2 %
+   * - tt, 1.8 V
+     - 125 C
+     - 474 to 793 MHz
+     - 942 to 1145 MHz
+     - 15.9 %
+     - 225 to 354 MHz/V
+     -
+   * - ss, 1.71 V
+     - -40 C
+     - 353 to 611 MHz
+     - 792 to 964 MHz
+     - 15.7 %
+     - 192 to 287 MHz/V
+     - +15.2 to +2.7 %
+   * - ss, 1.71 V
+     - 125 C
+     - 402 to 676 MHz
+     - 810 to 972 MHz
+     - 15.0 %
+     - 181 to 304 MHz/V
+     -
+   * - ff, 1.89 V
+     - -40 C
+     - 555 to 941 MHz
+     - 1187 to 1444 MHz
+     - 15.5 %
+     - 285 to 429 MHz/V
+     - +2.8 to -6.2 %
+   * - ff, 1.89 V
+     - 125 C
+     - 575 to 941 MHz
+     - 1110 to 1347 MHz
+     - 15.7 %
+     - 263 to 407 MHz/V
+     -
 
-At every corner the monitor counted 1044 to 1045 and 1003 to 1004 edges a
-window with the output 2 % high and low, and 1029 to 1030 and 1019 with it
-0.5 % high and low. The flagged windows clear the threshold of 12 by 8 to 9
-counts and the silent ones stay 6 to 7 counts inside it. With the planted fault (tests/faults/monitor_threshold_sign.patch) the
-logic bench printed failures = 14 of 14 cases (before the timeout case was added), every case losing lock one monitor window
-after it was declared.
+Band 0 of ff at -40 C now has 429 MHz/V, above the plan's 400 MHz/V. The trim
+rule gives a trim near 9 for that gain, inside 1 to 31, but we have not run
+the loop bench on it.
+
+**Crossings.** We ran bench ring (ring, output buffer and bias_gen) and the
+bias_gen bench once at the crossings, outside CI, with the kit's corner models
+put together by hand so that the passives sit at the other extreme from the
+transistors. ss at -40 C with high passives and ff at 125 C with low passives
+at 1.89 V also run in CI through the ring rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - case
+     - figure
+     - result
+   * - ring_vco with bias_gen
+     - ss, -40 C, 1.71 V, low passives
+     - 451 to 1131 MHz, worst overlap 13.4 %, drift +13.0 to +1.1 %
+     - tuning met, drift missed
+   * - ring_vco with bias_gen
+     - ff, 125 C, 1.71 V, low passives
+     - 554 to 1286 MHz, worst overlap 15.3 %, off current 6.4 uA
+     - met
+   * - ring_vco with bias_gen
+     - ff, 125 C, 1.71 V, high passives
+     - 442 to 1086 MHz, worst overlap 18.1 %, filter corner 69 kHz
+     - met
+   * - bias_gen
+     - ss, -40 C, 1.71 V, high passives
+     - ib_ring 20.7 uA, other outputs 7.05 uA, start-up 0.44 us
+     - runs
+   * - bias_gen
+     - ss, -40 C, 1.71 V, low passives
+     - ib_ring 27.3 uA, other outputs 10.2 uA, start-up 0.42 us
+     - runs
+   * - bias_gen
+     - ff, 125 C, 1.71 V, low passives
+     - ib_ring 20.1 uA, other outputs 14.7 uA, start-up 0.17 us
+     - runs
+   * - bias_gen
+     - ff, 125 C, 1.71 V, high passives
+     - ib_ring 14.4 uA, other outputs 10.1 uA, start-up 0.17 us
+     - runs
+
+The drift at the ss crossing is listed under ring_drift in the pending list.
+The other outputs of bias_gen still follow the beta multiplier, so they run
+from 7.05 uA (ss, cold, high passives) to 14.7 uA (ff, hot, low passives).
 
 Preset, divider load and crossings
 ----------------------------------
@@ -719,404 +864,6 @@ and vmid from ref_buffer and bias_gen.
      - 1.776
      - 1.783
 
-counts and the silent ones stay 6 to 7 counts inside it.
-
-With the planted fault (tests/faults/monitor_threshold_sign.patch) applied to
-a copy, the logic bench printed failures = 14 of 15 cases. Every case that
-reaches lock lost it one monitor window after lock was declared, and only the
-timeout case, which never locks, passed.
-
-   * - block
-     - case
-     - figure
-     - result
-   * - charge_pump with dump_follower
-     - ss, 1.71 V, -40 C, res and cap high
-     - charge shift -7.8 % at half A. At trim 16 a sel change to half B put
-       295 to 362 fC into both halves, and B's UP charge then read 252 to
-       583 fC. UP against DN up to 101 %, kick up to 156 fC. Trim 31 reads
-       normally (kick -3.3 to 3.8 fC).
-     - fails, the trim 16 sel change not yet understood
-   * - charge_pump with dump_follower
-     - ff, 1.71 V, 125 C, res and cap low
-     - charge shift -4.8 to -19.6 %, UP against DN -17.2 to 4.1 %, kick -3.9
-       to 1.4 fC
-     - fails, the UP stack runs out of headroom at 1.35 V
-   * - charge_pump with dump_follower
-     - ss, 1.71 V, 125 C, res and cap low
-     - charge shift -6.2 to -19.8 %, UP against DN -14.8 to 5.4 %, kick -4.6
-       to 1.7 fC
-     - fails, the UP stack runs out of headroom at 1.35 V
-   * - charge_pump with dump_follower
-     - ff, 1.89 V, -40 C, res and cap high
-     - charge shift 3.7 to 6.2 %, UP against DN 0.6 to 5.6 %, kick -4.3 to
-       0.6 fC
-     - fails by 3.2 % and 0.6 %
-
-With low resistors the pump current is higher and C2 smaller, so a 1.5 T_VCO
-UP pulse lifts the half by about 150 mV at trim 16 and 280 mV at trim 31. From
-1.35 V on a 1.71 V supply that leaves the UP source, its cascode and two
-switches under 0.25 V by the end of the pulse.
-
-Ring and bias over temperature
-------------------------------
-
-The ring bench now takes ib_ring from bias_gen and loads the other bias
-outputs with consumer diodes. It runs at each corner's own temperature and,
-through the ``at`` key of the project's ring rows, at -40 and 125 C. The run at
--40 C also runs every band at va = vb = 0.9 V at 125 C and prints the drift of
-each band. Figures below are from the schematic.
-
-**Band 0 started at 714 MHz at ff, 125 C and 1.71 V.** The ring bench had fed
-the ring an ideal 20 uA. bias_gen's beta multiplier gives a current that rises
-about 52 % from -40 to 125 C (16.4 to 25.0 uA at tt, a DC sweep of bias_gen
-into the ring's reference diode), and with it the frequency at 0.9 V rose 40 to
-43 % over temperature (tt, and ff at 1.71 V with low resistors). We give the
-ring a reference of its own inside bias_gen. A follower holds the gate-source
-voltage of an lvt device, biased from the beta multiplier, across a
-res_high_po resistor, so ib_ring falls by 20 to 23 % from -40 to 125 C at
-every process and supply we tried. With it, bench ring covers 600 to 800 MHz
-with at least 15 % overlap at every corner and at both temperatures (table
-below).
-
-**The ring runs faster hot at a fixed current.** With an ideal 20 uA the
-frequency at 0.9 V rose 14.5 % (band 0) and 9.6 % (band 7) from -40 to 125 C
-at tt. A few points of this come from the control legs, whose current at a
-fixed va rises 13 % as their threshold falls. We added a replica leg that holds the
-same device's gate-source voltage across the leg resistance, so its current
-falls as the legs' current rises. A first replica with a 0.2 pF capacitor on
-its gate took longer than the 60 ns runs to settle after en rose, so band 0
-read faster at 0.45 V than at 0.9 V. The capacitor is gone.
-
-**Open: the drift over temperature misses plus or minus 5 %.** The remaining
-drift falls from band 0 to band 7 at every corner, by 11 points at tt, 9 at
-ff and 12.5 at ss. The replica did not change that slope, so it does not come
-from the legs alone. A ring current with a single temperature slope can only
-centre the spread, not close it, and the spread also moves with process and
-supply (band 7 drifts about 8 points more at ss and 1.71 V than at ff and
-1.89 V). We think the starved stages at low current and low supply leave their
-current-limited region when cold, and that the band current needs a flatter
-slope than the base current. This needs a ring change, and ring_drift stays
-pending.
-
-**Bias line noise.** The mirror gates of the base, band and replica currents
-now sit behind res_high_po (217 um) and 7.3 pF of MIM, a corner of 96 kHz at
-tt (74 kHz at ss and 125 C, 126 kHz at ff and -40 C, the bench's AC run). The
-mirrors use L = 2. The 1.6 us time constant would not settle within the
-sequencer's 4 us bias state, so a bypass switch shorts the resistor until a
-one-shot from en times out. The one-shot ramps a 0.5 pF MIM node down with
-about 0.5 uA taken from ib_ring, so it also waits for bias_gen. A transient of
-ring and bias_gen from en, run once outside CI, gives 1.05 us at tt. An earlier
-sizing (reference diode 10 um wide) gave 0.91 us at ff, 125 C and 1.71 V,
-1.28 us at tt and 1.77 us at ss and -40 C, with the filtered line within
-0.1 mV of its final value when the bypass opened. We did not rerun the other
-corners with the final sizes.
-
-**The ring drew 118 uA while off.** The start state joins p0 and n0 of
-stage 0 through the stage's shared rails, and each such path runs through one
-latch device. Switches on en between each latch and its stage's rails cut
-those paths while the ring is off. The ring's supply current with en low is
-now 8 nA at tt, 0.19 uA at ss and 125 C and 8.0 uA at ff and 125 C, all
-leakage (bench ring). A first try with weak devices holding stage 0 left p0
-and n0 near mid-supply, where the phase inverters and stage 1 drew 75 uA.
-
-   * - bandwidth_mhz, lowest to highest band
-     - 1.546 to 2.088
-     - 1.541 to 1.960
-     - 1.550 to 2.064
-   * - peaking_db, worst band
-     - 0.951
-     - 0.819
-     - 1.124
-   * - jitter_ps at N.F = 21.9
-     - 73.0
-     - 70.1
-     - 66.4
-   * - ring L(1 MHz), dBc/Hz
-     - -75.1
-     - -76.1
-     - -75.4
-   * - lms_settle_us, worst of four cases
-     - 22.8
-     - 26.7
-     - 19.6
-   * - lms_range_trips
-     - 0
-     - 0
-     - 0
-   * - drift gain, drift_lock_held
-     - 1.029, 0
-     - 0.827, 0
-     - 1.225, 0
-   * - area_mm2 (device footprints)
-     - 0.1535
-     - 0.1535
-     - 0.1535
-   * - cpu_minutes
-     - 10.3
-     - 9.8
-     - 13.7
-
-The jitter at tt splits by source as follows (model estimate, bench model).
-
-.. list-table::
-   :header-rows: 1
-
-   * - source
-     - ps rms
-   * - ring, with its bias line
-     - 72.76
-   * - pumps
-     - 2.85
-   * - DAC and pedestal
-     - 3.99
-   * - loop filter resistors
-     - 1.14
-   * - reference input buffer
-     - 0.08
-   * - divider clock buffer
-     - 0.07
-   * - quantization after cancellation (56.83 without)
-     - 2.64
-   * - total, root sum of squares
-     - 72.98
-
-Loop bench repairs
-------------------
-
-**The end-of-run control move is not a sign test.** We first judged the
-ten-cycle pair by the common-mode control at the end of the ten cycles less its
-value before the first comparison. In the linear loop model (nominal filter,
-I_P 100 uA) the lead run less the lag run gives +1.35 mV at 250 MHz/V but
--0.96 mV at 400 MHz/V and -2.3 mV with twice the pump current, because the
-control has already turned back by the tenth cycle while the phase error
-difference crosses zero. A working loop at ff would fail such a rule. The bench
-now takes each run's mean control over the judged cycles, which is the
-frequency correction the ring has made. In the model that difference is +4.2
-to +8.6 mV over 150 to 400 MHz/V and 0.6 to 3 times the pump current, and
--26 mV with UP and DN swapped.
-
-**The count alignment was chosen freely.** The bench used to keep whichever of
-25 trace shifts fitted the divider counts best, so a code or divider one cycle
-off still counted clean. The slice now gives the trace line of the first
-comparison, the runs are read at the line after it, and a count error there or
-another shift that fits better fails the bench.
-
-**A late code passes the lock band.** In the linear model with the logic's own
-e_cp sequence at N.F = 21.9, a code applied one cycle late still locks in
-1.63 us, with 66 ps rms left after lock. The residual rms over the last 64
-cycles of the settling run now has its own row (at most 10 ps), and a pytest
-case shows the late code failing it while the code on time leaves 0.03 ps.
-
-**Every ring sweep point paid for its own operating point.** The ring deck with
-bias_gen and the divider needs about 7000 Newton iterations for its operating
-point (12 s at tt), and the old block step ran one ngspice process, and so one
-operating point, for every control voltage, about 12 processes a corner. The
-sweeps now step band and control as PWL plateaus in one transient (one process
-for the eight bands at vmid, one for the chosen band across the window, one for
-each probe round), and read each plateau's frequency from ph0's edges once the
-ring has settled. Reading the kit's whole standard cell library costs only
-0.15 s a run, so extracting the cells a deck uses saves little time, but the
-decks now do it.
-
-Cancel and spur benches
------------------------
-
-The cancel bench drives the schematic PFD, pump, DAC and both filter halves
-through one transient, fed from bias_gen and ref_buffer, with the DAC's bias
-from lms_vtoi at vint = vmid (the integrator held in reset). Each reference
-cycle gets its own lead and code through kit buffers, and a 0 V meter in front
-of each half gives the charge of every cycle. A pump sweep at code 0, every DAC
-code into half A, eight codes into half B and a 4 x 4 grid of leads and codes
-make the transfer surface, which model/cancellation.py reads. The logic's
-bit-exact sequence at N.F = 21.9 (65536 cycles) runs through it, the LMS gain is
-taken where the mean of sel times the residual charge is zero, and the residual
-is shaped by the nominal closed loop and integrated from 10 kHz to 16 MHz. The
-spur bench tunes the ring through bias_gen, finds the lead at which pump and
-pedestal balance, and takes the first three harmonics of one locked cycle's
-current through the halves' transimpedance, read in an AC run with the running
-ring as their load.
-
-**Codes landed a cycle late.** The first surface deck changed each cycle's code
-after that cycle's own divider edge, so every code acted one cycle later than
-meant. At tt a code of 15 at half a period of lead left 60 fC where almost
-no charge was expected. Codes now change three VCO periods after the previous
-divider edge, and a test checks the timing.
-
-**The DAC's bits do not add up.** To save CPU we first measured the eleven
-single-bit codes and summed them. At tt, code 31 sank 144 fC against 112 fC for
-the sum of its bits, and code 21 sank 101 fC against 77 fC, so the model saw
-2.6 LSB of nonlinearity and, with the coarse step below, 13.4 dB of suppression. Half A now gets every code.
-Half B gets eight, and the model corrects A's curve by their difference.
-
-**A coarse time step looked like a nonlinear pump.** At T_VCO / 7 the charges
-moved by up to 3 fC from cycle to cycle against a run at T_VCO / 50, which is as
-large as the residual the bench must show. The surface now steps at
-T_VCO / 20. We have not compared T_VCO / 20 with T_VCO / 50 on a whole surface.
-
-**The surface run is slow.** With about 670 devices a time point costs about
-13 ms, and the 104-cycle run takes 17 CPU minutes a sample at ss against the
-plan's 3. The ring tuning of the spur bench spends most of its time in the
-operating point that every alter recomputes.
-
-Results at ss, from the schematic (bench cancel, mismatch samples 1 and 2, run
-with signoff sim):
-
-**The fit ran 0.19 % slower than the core ring.** With the core's loads and
-bias_gen on the ring deck, the core ring in the transistor slice (pump and DAC
-off, band 2, tt) still ran 0.19 % faster than the fit at the preset. Two things
-made it. The ring's start kicks both filter nodes up by about 6 mV, which then
-decay through R and R3 over some 100 ns, so the slice's control sat 1 to 2 mV
-above the preset while its frequency was read. That part is a real property of
-the core, so the bench now compares the core ring with the fit at the mean
-control over the same edges, which leaves 0.12 %. The rest is numerical.
-Trapezoidal integration at the 28.5 ps maximum step (50 points a cycle) runs
-this ring slow, and the error goes with the square of the step. The same
-probe at vlock gave 700.80, 702.18 and 702.47 MHz at the full, a half and a
-third of the step, so the full step reads about 0.26 % slow. The whole transistor
-deck has events enough to take 17.3 ps steps on average around the ring, and so
-reads only about 0.1 % slow. The tuning and probe sweeps now run at 0.6 of the
-step, and the slice prints its own mean step (transistor_step_ps) so that a
-corner where the two differ shows up in ring_offset_pct. The band pick keeps the
-full step, because it only needs 1 %.
-
-**Loop bench at tt after the repairs (schematic).** One run of the loop bench at
-tt (``signoff sim signoff/simsplit.toml loop --corner tt``) gave the figures
-below. The machine was shared with other runs, so the wall time was long, and
-the run was stopped after 72 minutes, near its 75-minute limit, with the
-settling run at about 170 of its 265 cycles. lock_us, the residual rms and
-step_agreement_pct were therefore not measured, and ss and ff were not run. The
-bench's limit is now 120 minutes. The ten-cycle figures were read from that
-run's folders with the bench's own functions (Run, pair_check, power_mw).
-
-.. list-table::
-   :header-rows: 1
-
-   * - sample
-     - LMS gain
-     - jitter, DAC off
-     - jitter after LMS
-     - suppression
-     - requantizer floor
-   * - 1
-     - 1.017
-     - 57.1 ps
-     - 5.13 ps
-     - 20.93 dB
-     - 26.47 dB
-   * - 2
-     - 0.977
-     - 56.7 ps
-     - 5.25 ps
-     - 20.66 dB
-     - 26.47 dB
-
-The jitter figures are the model's quantization jitter alone, not a random
-jitter estimate. Samples 3 to 10 were not run in this work. Without mismatch the
-bench gave 22.35 dB at ss (LMS gain 0.973) and 18.04 dB at tt (LMS gain 1.006).
-
-The reference spur from the schematic, bench spur (tt and ss run with signoff
-sim; the tt run picked its band from twenty periods at T_VCO / 50, the ss and ff
-runs from four at T_VCO / 20):
-
-The ring's figures after these changes, from ``signoff sim signoff/simsplit.toml
-ring --corner C`` at each corner, are in the table. The corner's own
-temperature is 27 C at tt, 125 C at ss and -40 C at ff, so those runs repeat
-one of the other two. Bands are given as their range over 0.45 to 1.35 V.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - band, K_VCO, trim
-     - lock lead
-     - spur at f_ref
-     - at 2 f_ref
-     - at 3 f_ref
-   * - tt
-     - 2, 306 MHz/V, 13
-     - 1.654 T_VCO
-     - -51.9 dBc
-     - -61.2 dBc
-     - -66.9 dBc
-   * - ss
-     - 2, 253 MHz/V, 17
-     - 1.824 T_VCO
-     - -54.3 dBc
-     - -64.5 dBc
-     - -70.6 dBc
-   * - ff
-     - 1, 437 MHz/V, 10
-     - 1.614 T_VCO
-     - -48.8 dBc
-     - -56.7 dBc
-     - -61.7 dBc
-
-The planted slip that the LMS cannot absorb (a 16-weight DAC cell of 20 units,
-in tests/faults) gave 9.07 dB of suppression with the LMS at 0.895, on a patched
-copy at ss without mismatch (bench cancel, schematic). The model predicts
-10.0 dB with an ideal pump and 8.7 and 9.2 dB on the surfaces of ss samples 1
-and 2 with the slip added.
-
-     - temperature
-     - band 0
-     - band 7
-     - worst overlap
-     - K_VCO
-     - drift, band 0 to band 7
-   * - tt, 1.8 V
-     - -40 C
-     - 438 to 755 MHz
-     - 967 to 1183 MHz
-     - 15.9 %
-     - 239 to 352 MHz/V
-     - +8.5 to -2.2 %
-   * - tt, 1.8 V
-     - 125 C
-     - 474 to 793 MHz
-     - 942 to 1145 MHz
-     - 15.9 %
-     - 225 to 354 MHz/V
-     -
-   * - ss, 1.71 V
-     - -40 C
-     - 353 to 611 MHz
-     - 792 to 964 MHz
-     - 15.7 %
-     - 192 to 287 MHz/V
-     - +15.2 to +2.7 %
-   * - ss, 1.71 V
-     - 125 C
-     - 402 to 676 MHz
-     - 810 to 972 MHz
-     - 15.0 %
-     - 181 to 304 MHz/V
-     -
-   * - ff, 1.89 V
-     - -40 C
-     - 555 to 941 MHz
-     - 1187 to 1444 MHz
-     - 15.5 %
-     - 285 to 429 MHz/V
-     - +2.8 to -6.2 %
-   * - ff, 1.89 V
-     - 125 C
-     - 575 to 941 MHz
-     - 1110 to 1347 MHz
-     - 15.7 %
-     - 263 to 407 MHz/V
-     -
-
-Band 0 of ff at -40 C now has 429 MHz/V, above the plan's 400 MHz/V. The trim
-rule gives a trim near 9 for that gain, inside 1 to 31, but we have not run
-the loop bench on it.
-
-**Crossings.** We ran bench ring (ring, output buffer and bias_gen) and the
-bias_gen bench once at the crossings, outside CI, with the kit's corner models
-put together by hand so that the passives sit at the other extreme from the
-transistors. ss at -40 C with high passives and ff at 125 C with low passives
-at 1.89 V also run in CI through the ring rows.
-
 **Divider bench loaded as in the core.** The chain now runs from the ring's ph0 through the
 core's clock buffer (spice/divider_chain.sp), with the PFD held in reset on div_pfd, the DAC at
 code 0 on dac_window and a kit clock buffer on div_clk. Bias comes from bias_gen and ref_buffer
@@ -1166,39 +913,6 @@ divider section above says.
      - case
      - figure
      - result
-   * - ring_vco with bias_gen
-     - ss, -40 C, 1.71 V, low passives
-     - 451 to 1131 MHz, worst overlap 13.4 %, drift +13.0 to +1.1 %
-     - tuning met, drift missed
-   * - ring_vco with bias_gen
-     - ff, 125 C, 1.71 V, low passives
-     - 554 to 1286 MHz, worst overlap 15.3 %, off current 6.4 uA
-     - met
-   * - ring_vco with bias_gen
-     - ff, 125 C, 1.71 V, high passives
-     - 442 to 1086 MHz, worst overlap 18.1 %, filter corner 69 kHz
-     - met
-   * - bias_gen
-     - ss, -40 C, 1.71 V, high passives
-     - ib_ring 20.7 uA, other outputs 7.05 uA, start-up 0.44 us
-     - runs
-   * - bias_gen
-     - ss, -40 C, 1.71 V, low passives
-     - ib_ring 27.3 uA, other outputs 10.2 uA, start-up 0.42 us
-     - runs
-   * - bias_gen
-     - ff, 125 C, 1.71 V, low passives
-     - ib_ring 20.1 uA, other outputs 14.7 uA, start-up 0.17 us
-     - runs
-   * - bias_gen
-     - ff, 125 C, 1.71 V, high passives
-     - ib_ring 14.4 uA, other outputs 10.1 uA, start-up 0.17 us
-     - runs
-
-The drift at the ss crossing is listed under ring_drift in the pending list.
-The other outputs of bias_gen still follow the beta multiplier, so they run
-from 7.05 uA (ss, cold, high passives) to 14.7 uA (ff, hot, low passives).
-
    * - pfd
      - ss, 1.71 V, -40 C
      - reset pulse 192 ps, dead zone 1 ps, gain at 10 ps 1.08
@@ -1344,6 +1058,74 @@ from 7.05 uA (ss, cold, high passives) to 14.7 uA (ff, hot, low passives).
      - worst settling 0.017 mV, leakage under 0.001 pA
      - met
 
+Loop bench repairs
+------------------
+
+**The end-of-run control move is not a sign test.** We first judged the
+ten-cycle pair by the common-mode control at the end of the ten cycles less its
+value before the first comparison. In the linear loop model (nominal filter,
+I_P 100 uA) the lead run less the lag run gives +1.35 mV at 250 MHz/V but
+-0.96 mV at 400 MHz/V and -2.3 mV with twice the pump current, because the
+control has already turned back by the tenth cycle while the phase error
+difference crosses zero. A working loop at ff would fail such a rule. The bench
+now takes each run's mean control over the judged cycles, which is the
+frequency correction the ring has made. In the model that difference is +4.2
+to +8.6 mV over 150 to 400 MHz/V and 0.6 to 3 times the pump current, and
+-26 mV with UP and DN swapped.
+
+**The count alignment was chosen freely.** The bench used to keep whichever of
+25 trace shifts fitted the divider counts best, so a code or divider one cycle
+off still counted clean. The slice now gives the trace line of the first
+comparison, the runs are read at the line after it, and a count error there or
+another shift that fits better fails the bench.
+
+**A late code passes the lock band.** In the linear model with the logic's own
+e_cp sequence at N.F = 21.9, a code applied one cycle late still locks in
+1.63 us, with 66 ps rms left after lock. The residual rms over the last 64
+cycles of the settling run now has its own row (at most 10 ps), and a pytest
+case shows the late code failing it while the code on time leaves 0.03 ps.
+
+**Every ring sweep point paid for its own operating point.** The ring deck with
+bias_gen and the divider needs about 7000 Newton iterations for its operating
+point (12 s at tt), and the old block step ran one ngspice process, and so one
+operating point, for every control voltage, about 12 processes a corner. The
+sweeps now step band and control as PWL plateaus in one transient (one process
+for the eight bands at vmid, one for the chosen band across the window, one for
+each probe round), and read each plateau's frequency from ph0's edges once the
+ring has settled. Reading the kit's whole standard cell library costs only
+0.15 s a run, so extracting the cells a deck uses saves little time, but the
+decks now do it.
+
+**The fit ran 0.19 % slower than the core ring.** With the core's loads and
+bias_gen on the ring deck, the core ring in the transistor slice (pump and DAC
+off, band 2, tt) still ran 0.19 % faster than the fit at the preset. Two things
+made it. The ring's start kicks both filter nodes up by about 6 mV, which then
+decay through R and R3 over some 100 ns, so the slice's control sat 1 to 2 mV
+above the preset while its frequency was read. That part is a real property of
+the core, so the bench now compares the core ring with the fit at the mean
+control over the same edges, which leaves 0.12 %. The rest is numerical.
+Trapezoidal integration at the 28.5 ps maximum step (50 points a cycle) runs
+this ring slow, and the error goes with the square of the step. The same
+probe at vlock gave 700.80, 702.18 and 702.47 MHz at the full, a half and a
+third of the step, so the full step reads about 0.26 % slow. The whole transistor
+deck has events enough to take 17.3 ps steps on average around the ring, and so
+reads only about 0.1 % slow. The tuning and probe sweeps now run at 0.6 of the
+step, and the slice prints its own mean step (transistor_step_ps) so that a
+corner where the two differ shows up in ring_offset_pct. The band pick keeps the
+full step, because it only needs 1 %.
+
+**Loop bench at tt after the repairs (schematic).** One run of the loop bench at
+tt (``signoff sim signoff/simsplit.toml loop --corner tt``) gave the figures
+below. The machine was shared with other runs, so the wall time was long, and
+the run was stopped after 72 minutes, near its 75-minute limit, with the
+settling run at about 170 of its 265 cycles. lock_us, the residual rms and
+step_agreement_pct were therefore not measured, and ss and ff were not run. The
+bench's limit is now 120 minutes. The ten-cycle figures were read from that
+run's folders with the bench's own functions (Run, pair_check, power_mw).
+
+.. list-table::
+   :header-rows: 1
+
    * - figure
      - tt
      - run
@@ -1368,3 +1150,311 @@ from 7.05 uA (ss, cold, high passives) to 14.7 uA (ff, hot, low passives).
    * - power_core_mw
      - 3.30
      - ten-cycle transistor runs, mean of both
+
+Phase-domain model
+------------------
+
+The model bench (``bench/model_bench.py``) measures the blocks at the corner
+and feeds the phase-domain model (``model/phase_noise.py``, ``model/lms.py``,
+``model/area.py``). Its figures are model estimates on schematic block runs.
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the jitter comes from the ring's impulse sensitivity (24 charge
+kicks of 2 fC in one transient) and from ``.noise`` at the blocks' bias points.
+
+**Ring runs with the whole divider.** The ring tuning deck first carried the
+whole divider chain on ph0, which cost about 60 s of CPU a transient at tt.
+The divider's clock buffer with a load standing for cell 0 and the retimer
+gave the same frequency within 0.01 % (band 2, 0.45 and 1.35 V) at a fifth of
+the CPU, so the model's ring decks use that.
+
+**Reading the standard cell library.** Including the kit's whole standard cell
+SPICE cost about 20 s of CPU in every ngspice process. The decks now copy in
+only the cells they use.
+
+**Noise run of the filter with the ring at its balance point.** The AC run of
+the filter half converged with the ring enabled, but the noise run's own
+operating point did not. The ring is stopped for the noise run, which leaves
+the half's resistors as the only sources at its output.
+
+**Edge jitter of the clock buffer.** Read at the output of the two-stage clock
+buffer held at its switching point, the noise gave 19 ps, because the small
+signal gain of two stages at their switching point is far above what an edge
+sees. The clock buffer's noise is now read at its input and set against the
+input edge (0.18 ps at tt).
+
+**V-to-I sweep.** A DC sweep of the V-to-I with the DAC as its load took 3.8 CPU
+minutes at tt, about 2 s a point. A slow transient ramp of vint gives the same
+gain and clamps in 13 s.
+
+**LMS at an integer channel.** Band 6 reaches the range only at 800 MHz, an
+integer channel (N = 25), where e_cp and the code are zero and the LMS sees no
+gradient. Its settling case read 202 us because the gain only drifted with the
+integrator's offset. The logic holds the LMS at integer channels, so the model
+runs each band's LMS cases at N.9 of its channel's integer part.
+
+**Open: the ring's bias line sets the jitter.** The model gives 73.0 ps at tt
+against the specification's 15 ps. The ring term is 72.8 ps and everything else
+together is under 6 ps. The ring's own estimate is -75.1 dBc/Hz at 1 MHz, and
+nearly all of it is the bias line: the noise voltage at the ring's pbias node is
+58 nV/rtHz at 1 MHz, and a current into pbias moves the ring by -9.3 MHz/uA
+(-4.0 GHz/V through the node's 2.3 kohm). The ring nodes alone give
+-88 dBc/Hz. The estimate takes each node's noise current at the stage's
+switching point over the whole cycle, which overstates it, but the bias line
+term does not depend on that. The ring part's RC low-pass on the bias line is
+what should take this down, and the model bench will show by how much.
+
+**Open: the drift case loses lock at every corner.** Locked on the -40 C
+tables at N.F = 21.9 in band 5 (0.93 V) at tt, the channel lies outside band 5
+on the 125 C tables, whose frequency at vmid is 42 % above the cold one (50 % at
+ss, 34 % at ff). The plan asks for less than 5 %, which is the ring's
+temperature flattening still to come. At ff the cold lock alone already puts
+the loop gain at 1.225 of nominal, above the 1.20 the case allows.
+
+The table gives the model bench's figures from ``signoff sim`` at each corner
+(schematic blocks). The tt and ff columns come from the bench as committed, the
+ss column from a run before the last change to the DC sweep steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - bandwidth_mhz, lowest to highest band
+     - 1.546 to 2.088
+     - 1.541 to 1.960
+     - 1.550 to 2.064
+   * - peaking_db, worst band
+     - 0.951
+     - 0.819
+     - 1.124
+   * - jitter_ps at N.F = 21.9
+     - 73.0
+     - 70.1
+     - 66.4
+   * - ring L(1 MHz), dBc/Hz
+     - -75.1
+     - -76.1
+     - -75.4
+   * - lms_settle_us, worst of four cases
+     - 22.8
+     - 26.7
+     - 19.6
+   * - lms_range_trips
+     - 0
+     - 0
+     - 0
+   * - drift gain, drift_lock_held
+     - 1.029, 0
+     - 0.827, 0
+     - 1.225, 0
+   * - area_mm2 (device footprints)
+     - 0.1535
+     - 0.1535
+     - 0.1535
+   * - cpu_minutes
+     - 10.3
+     - 9.8
+     - 13.7
+
+The jitter at tt splits by source as follows (model estimate, bench model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - ps rms
+   * - ring, with its bias line
+     - 72.76
+   * - pumps
+     - 2.85
+   * - DAC and pedestal
+     - 3.99
+   * - loop filter resistors
+     - 1.14
+   * - reference input buffer
+     - 0.08
+   * - divider clock buffer
+     - 0.07
+   * - quantization after cancellation (56.83 without)
+     - 2.64
+   * - total, root sum of squares
+     - 72.98
+
+Cancel and spur benches
+-----------------------
+
+The cancel bench drives the schematic PFD, pump, DAC and both filter halves
+through one transient, fed from bias_gen and ref_buffer, with the DAC's bias
+from lms_vtoi at vint = vmid (the integrator held in reset). Each reference
+cycle gets its own lead and code through kit buffers, and a 0 V meter in front
+of each half gives the charge of every cycle. A pump sweep at code 0, every DAC
+code into half A, eight codes into half B and a 4 x 4 grid of leads and codes
+make the transfer surface, which model/cancellation.py reads. The logic's
+bit-exact sequence at N.F = 21.9 (65536 cycles) runs through it, the LMS gain is
+taken where the mean of sel times the residual charge is zero, and the residual
+is shaped by the nominal closed loop and integrated from 10 kHz to 16 MHz. The
+spur bench tunes the ring through bias_gen, finds the lead at which pump and
+pedestal balance, and takes the first three harmonics of one locked cycle's
+current through the halves' transimpedance, read in an AC run with the running
+ring as their load.
+
+**Codes landed a cycle late.** The first surface deck changed each cycle's code
+after that cycle's own divider edge, so every code acted one cycle later than
+meant. At tt a code of 15 at half a period of lead left 60 fC where almost
+no charge was expected. Codes now change three VCO periods after the previous
+divider edge, and a test checks the timing.
+
+**The DAC's bits do not add up.** To save CPU we first measured the eleven
+single-bit codes and summed them. At tt, code 31 sank 144 fC against 112 fC for
+the sum of its bits, and code 21 sank 101 fC against 77 fC, so the model saw
+2.6 LSB of nonlinearity and, with the coarse step below, 13.4 dB of suppression. Half A now gets every code.
+Half B gets eight, and the model corrects A's curve by their difference.
+
+**A coarse time step looked like a nonlinear pump.** At T_VCO / 7 the charges
+moved by up to 3 fC from cycle to cycle against a run at T_VCO / 50, which is as
+large as the residual the bench must show. The surface now steps at
+T_VCO / 20. We have not compared T_VCO / 20 with T_VCO / 50 on a whole surface.
+
+**The surface run is slow.** With about 670 devices a time point costs about
+13 ms, and the 104-cycle run takes 17 CPU minutes a sample at ss against the
+plan's 3. The ring tuning of the spur bench spends most of its time in the
+operating point that every alter recomputes.
+
+Results at ss, from the schematic (bench cancel, mismatch samples 1 and 2, run
+with signoff sim):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - LMS gain
+     - jitter, DAC off
+     - jitter after LMS
+     - suppression
+     - requantizer floor
+   * - 1
+     - 1.017
+     - 57.1 ps
+     - 5.13 ps
+     - 20.93 dB
+     - 26.47 dB
+   * - 2
+     - 0.977
+     - 56.7 ps
+     - 5.25 ps
+     - 20.66 dB
+     - 26.47 dB
+
+The jitter figures are the model's quantization jitter alone, not a random
+jitter estimate. Samples 3 to 10 were not run in this work. Without mismatch the
+bench gave 22.35 dB at ss (LMS gain 0.973) and 18.04 dB at tt (LMS gain 1.006).
+
+The reference spur from the schematic, bench spur (tt and ss run with signoff
+sim; the tt run picked its band from twenty periods at T_VCO / 50, the ss and ff
+runs from four at T_VCO / 20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band, K_VCO, trim
+     - lock lead
+     - spur at f_ref
+     - at 2 f_ref
+     - at 3 f_ref
+   * - tt
+     - 2, 306 MHz/V, 13
+     - 1.654 T_VCO
+     - -51.9 dBc
+     - -61.2 dBc
+     - -66.9 dBc
+   * - ss
+     - 2, 253 MHz/V, 17
+     - 1.824 T_VCO
+     - -54.3 dBc
+     - -64.5 dBc
+     - -70.6 dBc
+   * - ff
+     - 1, 437 MHz/V, 10
+     - 1.614 T_VCO
+     - -48.8 dBc
+     - -56.7 dBc
+     - -61.7 dBc
+
+The planted slip that the LMS cannot absorb (a 16-weight DAC cell of 20 units,
+in tests/faults) gave 9.07 dB of suppression with the LMS at 0.895, on a patched
+copy at ss without mismatch (bench cancel, schematic). The model predicts
+10.0 dB with an ideal pump and 8.7 and 9.2 dB on the surfaces of ss samples 1
+and 2 with the slip added.
+
+Putting the parts together
+--------------------------
+
+The pump, ring, preset, logic, model and loop work was built side by side and
+then joined. These failures came up only in the joined tree.
+
+**Two inverters and two pass gates in one deck.** The preset block and the DAC
+each defined inner subcircuits called inverter and pass_gate. In the whole core
+ngspice kept the first definitions and ignored the second, so the DAC's
+instances took the preset block's pass gate, which has no wn and wp parameters
+("Mismatch: 2 formal but 0 actual params"), and the loop deck stopped. The
+preset block's inner cells now carry a preset_ prefix.
+
+**The model bench missed the preset block.** The model bench checks that every
+block the core instantiates is in the netlist it was given, and stopped because
+preset_block was not in its cell list. The model, cancel and spur benches now
+list the dump follower and the preset block.
+
+**The ring-driven divider bench was too slow for sign-off.** The divider bench
+that runs the chain from the ring with the core's loads costs about an hour of
+CPU a corner and had not run to the end with its final case selection. Sign-off
+keeps the pulse-driven divider bench, whose four rows were met, and the
+ring-driven one is ``make divider-loaded`` (listed in signoff/pending as
+divider_core_load).
+
+**CI time.** The cancel bench costs about 17 CPU minutes a run, and the
+specification's suppression row takes ten mismatch samples at ss. signoff
+starts the runs in the order of the rows, so these samples run ahead of the
+loop bench, and the planted DAC slip would rerun the cancel bench once more
+after every other check. We took that fault out of sign-off for now (it stays in
+tests/faults and in signoff/pending as fault_circuit_model_row), so that CI
+stays well inside its two hours.
+
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at slow and cold (ss,
+1.71 V, -40 C), fast and hot at low supply (ff, 1.71 V, 125 C) and with the
+passives at the other extreme from the transistors. The detailed tables are in
+the sections above. In short:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - bench
+     - result at the crossings
+   * - pfd, ref_buffer, ref_input_buffer, lms_integrator, window_comparator,
+       tie_switch, loop_filter_half
+     - their block benches through bench/crossings.py
+     - work at every crossing
+   * - lms_vtoi
+     - bench lms_vtoi
+     - works, gain 9 % high at ss, -40 C
+   * - preset_block
+     - bench preset
+     - met after two repairs (14 pA leakage at ff, 125 C and 1.03 mV settling
+       at ss, -40 C, both mended)
+   * - ring_vco with bias_gen
+     - bench ring
+     - tuning and overlap met at every crossing, drift over temperature
+       missed (ring_drift in signoff/pending)
+   * - charge_pump, dac and dump_follower
+     - bench pump
+     - no row holds at any crossing (UP stack headroom at ff, 125 C, 1.71 V
+       and an unexplained sel-change charge at ss, -40 C); not mended yet
+   * - div23_cell and retimer
+     - bench divider
+     - not run at the crossings
