@@ -1415,10 +1415,9 @@ ring-driven one is ``make divider-loaded`` (listed in signoff/pending as
 divider_core_load).
 
 **CI time.** The cancel bench costs about 17 CPU minutes a run, and the
-specification's suppression row takes ten mismatch samples at ss. signoff
-starts the runs in the order of the rows, so these samples run ahead of the
-loop bench, and the planted DAC slip would rerun the cancel bench once more
-after every other check. We took that fault out of sign-off for now (it stays in
+specification's suppression row takes ten mismatch samples at ss. In our CI
+runs these samples started ahead of the loop bench, and the planted DAC slip
+would rerun the cancel bench once more after every other check. We took that fault out of sign-off for now (it stays in
 tests/faults and in signoff/pending as fault_circuit_model_row), so that CI
 stays well inside its two hours.
 
