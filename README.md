@@ -111,6 +111,10 @@ Two commands do all the set-up and use:
 
 Other targets: `make loop-behavioural` (the loop on behavioural blocks with the
 logic co-simulated), `make mash-check` (the long bit-exact run of the logic),
+`make logic-top` (the top-level logic in Icarus), `make logic-directed` (a
+directed Icarus run of the sequencer), `make logic-synth` (Yosys with
+read_slang, printing the cell count), `make divider-loaded` (the divider chain
+run from the ring with the core's loads, about an hour of CPU a corner),
 `make ring-plot`, `make tables` (the gm/ID and delay tables in tables/),
 `make loop-full` (the whole loop on transistors at 50 points a VCO cycle, without
 the two-run form).
@@ -119,7 +123,7 @@ the two-run form).
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13,
 Verilator, Yosys, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy,
-scipy, pytest and matplotlib, and `signoff`, the sign-off command installed on
+scipy, pytest, matplotlib and cocotb (the logic bench), and `signoff`, the sign-off command installed on
 this machine. `signoff run` prints one verdict on its last line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending with its reason.
@@ -129,10 +133,10 @@ listed in signoff/pending with its reason.
 | folder | holds |
 | --- | --- |
 | spice/ | one analog block a file, simsplit_core.sp and divider_chain.sp that wire them |
-| rtl/ | the loop logic in SystemVerilog |
-| bench/ | ngspice decks, the loop bench and the measurements, the behavioural blocks |
-| model/ | the linear loop model and the logic's golden model |
+| rtl/ | the logic in SystemVerilog: sequencer, frequency monitor, APB registers, clock crossings and the loop datapath |
+| bench/ | ngspice decks, the command benches (loop, model, cancel, spur, pump), the logic and monitor benches, the measurements, the behavioural blocks |
+| model/ | the linear loop model, the phase-domain noise model, the LMS and cancellation models and the logic's golden model |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tables/ | gm/ID and inverter delay tables of the kit devices, with their generator |
-| tests/ | pytest tests, with tests/cases for inputs written here |
+| tests/ | pytest tests, with tests/cases for inputs written here and tests/faults for the planted faults |
 | doc/ | block ports, design review, design notes and plots |
