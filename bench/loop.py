@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -159,17 +160,22 @@ def running_cpu(pid: int) -> float:
 
 
 _library_cells: dict[str, str] = {}
+_library_lock = threading.Lock()
 
 
 def library_cells() -> dict[str, str]:
     """Subcircuits of the kit's standard cell library by name, read once."""
-    if not _library_cells:
-        if not STANDARD_CELLS.is_file():
-            raise BenchError(f"{STANDARD_CELLS} is missing")
-        text = STANDARD_CELLS.read_text()
-        for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text):
-            _library_cells[match.group(1).lower()] = match.group(0)
-    return _library_cells
+    # Decks are built from several threads, and one that saw the table half filled
+    # reported cells missing, so the table is filled under a lock.
+    with _library_lock:
+        if not _library_cells:
+            if not STANDARD_CELLS.is_file():
+                raise BenchError(f"{STANDARD_CELLS} is missing")
+            text = STANDARD_CELLS.read_text()
+            cells = {match.group(1).lower(): match.group(0)
+                     for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text)}
+            _library_cells.update(cells)
+        return _library_cells
 
 
 def localize_standard_cells(deck_text: str, workdir: Path) -> str:

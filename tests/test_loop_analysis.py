@@ -341,3 +341,21 @@ def test_first_comparison_takes_the_line_before_the_shift(tmp_path):
     assert e_cp[0] == 0 and e_cp[1] == logic.e_cp[0] / 2**20
     _, error = run.phase_error()
     assert np.allclose(error, 2.1e-9, atol=2e-12)
+
+
+def test_library_cells_whole_from_every_thread(tmp_path, monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+    library = tmp_path / "cells.spice"
+    library.write_text("".join(f".subckt cell_{k} a y\nR1 a y 1k\n.ends\n" for k in range(3000)))
+    monkeypatch.setattr(loop, "STANDARD_CELLS", library)
+    monkeypatch.setattr(loop, "_library_cells", {})
+    with ThreadPoolExecutor(8) as pool:
+        sizes = list(pool.map(lambda _: len(loop.library_cells()), range(32)))
+    assert sizes == [3000] * 32
+
+
+def test_library_cells_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "STANDARD_CELLS", tmp_path / "nokit.spice")
+    monkeypatch.setattr(loop, "_library_cells", {})
+    with pytest.raises(loop.BenchError):
+        loop.library_cells()
