@@ -25,24 +25,34 @@ sees the control voltage's DC level.
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet). Each names the bench
-and corner that made it.
+Figures come from the schematic (no block is drawn yet) or from the model fed
+by schematic block runs, as each row says. Unless a row names another run, the
+figures are from one whole .ci/run on a clean clone of commit 36a92ba, in which
+signoff ran every bench side by side (called "the CI run" below). Runs named
+"signoff sim" were single benches at one corner.
 
 ### Rows of the specification
 
 | row | limit | figure | run |
 | --- | --- | --- | --- |
-| ring_fmin | at most 600 MHz | 468.9 (tt), 467.9 (ss), 495.4 (ff) MHz | bench ring, schematic |
-| ring_fmax | at least 800 MHz | 1030.5 (tt), 936.2 (ss), 1143.8 (ff) MHz | bench ring, schematic |
-| band_overlap | at least 5 % | 20.3 (tt), 14.8 (ss), 24.3 (ff) % at the worst pair | bench ring, schematic |
-| lock_typical | at most 4 us | 1.25 us | bench loop at tt in CI, settling run (ring and divider behavioural, fitted at tt), schematic |
-| power | at most 48 mW | 6.31 mW (3.31 mW measured on the core in lock, 3 mW estimate for the logic from the plan's budget) | bench loop at tt in CI, ten-cycle transistor run, schematic |
-| lock | at most 4 us, every corner | 1.25 (tt), 1.22 (ss), 1.34 (ff) us | bench loop in CI, settling runs, schematic |
+| ring_fmin | at most 600 MHz | 462.4 (tt), 401.6 (ss), 555.5 (ff) MHz | bench ring, schematic, CI run |
+| ring_fmax | at least 800 MHz | 1183.4 (tt), 972.3 (ss), 1444.1 (ff) MHz | bench ring, schematic, CI run |
+| band_overlap | at least 5 % | 16.3 (tt), 15.0 (ss), 15.5 (ff) % at the worst pair | bench ring, schematic, CI run |
+| loop_bandwidth | 1.5 to 2.5 MHz | 1.35 to 2.05 (tt), 1.71 to 1.93 (ss), 1.51 to 2.06 (ff) MHz over the bands that reach the channel range; band 4 at tt misses (pending) | bench model, model from schematic block runs |
+| peaking | at most 1.5 dB | 0.81 to 1.03 (tt), 0.77 to 0.78 (ss), 0.95 to 1.14 (ff) dB | bench model, model |
+| jitter | at most 15 ps, tt | 35.8 ps (pending) | bench model at tt, model estimate from .noise and simulated sensitivities |
+| suppression | at least 15 dB, ss, 10 samples | SUPPRESSION dB | bench cancel, model on the transistor transfer surface, CI run |
+| lms_settling | at most 50 us | 15.8 to 24.8 (tt), 15.9 to 28.4 (ss), 15.1 to 21.2 (ff) us | bench model, model |
+| reference_spur | at most -35 dBc | SPUR dBc | bench spur, schematic pump, DAC and filter, CI run |
+| lock_typical, lock | at most 4 us | LOCK us | bench loop, settling run, CI run |
+| model_agreement | at most 20 % | AGREEMENT % | bench loop, CI run |
+| power | at most 48 mW, tt | POWER | bench loop, ten-cycle transistor runs, CI run |
+| monitor_flags | flags 2 % off | flagged at +2 % and -2 % at tt, ss, ff | bench monitor, RTL around the model with the corner's ring gain |
+| monitor_silent | silent at 0.5 % off | silent at +0.5 % and -0.5 % at tt, ss, ff | bench monitor |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0 failures, 15 cases, 0 unknown outputs | bench logic (cocotb on Icarus, window sweep on Verilator), CI run |
+| area | reported | 0.165 mm2 (device footprint, no logic, no wiring) | bench model |
 
-Every other row of the specification (bandwidth, peaking, jitter, suppression,
-LMS settling, spur, model agreement, monitor, logic and flow) waits for the
-model, cancel, spur, monitor, logic and flow benches and stands in
-signoff/pending with its reason.
+The flow rows wait for the flow bench and stand in signoff/pending.
 
 ### Rows of the project's own
 
@@ -52,52 +62,57 @@ signoff/pending with its reason.
 | dac_window_lead | 2.9 to 3.05 T_VCO | 2.925 to 2.984 | bench divider, tt, ss, ff, schematic |
 | divider_counts | 0 | 0 | bench divider, moduli 17, 27 and 17/27 alternating, 500 to 1300 MHz |
 | divider_window_glitches | 0 | 0 | bench divider |
+| ring rows at -40 and 125 C | as the specification's ring rows | met at every corner and both temperatures | bench ring, CI run |
+| ring_drift | within 5 % | up to +8.5 (tt), +15.2 (ss), -6.2 (ff) % (pending) | bench ring, CI run |
+| pump_charge_flat | within 3 % | -5.0 to -4.2 % at tt, down to -10 % at ss (pending) | bench pump, signoff sim at tt and the pump work's runs at ss and ff |
+| pump_up_down | within 5 % | -2.0 to 2.5 (tt), -2.8 to 3.7 (ss), 0.7 to 3.6 (ff) % | bench pump |
+| pump_sel_kick | within 0.3 fC, 10 samples at ss | -5.4 to 2.4 fC (pending) | bench pump |
+| preset settling, three steps | at most 0.5 mV | 0.005 to 0.068 mV | bench preset, tt, ss, ff |
+| preset_off_leakage | at most 1 pA | 0.0005 to 0.28 pA | bench preset |
+| lms_range_trips | 0 | 0 at tt, ss, ff | bench model |
+| drift_lock_held | 1 | 1 at tt, ss, ff | bench model, -40 C tables then 125 C tables |
+| drift_gain_min, drift_gain_max | 0.80 to 1.20 | 0.87 and 1.00 (tt), 0.69 and 0.84 (ss, min pending), 0.94 and 1.12 (ff) | bench model |
+| requantizer_floor | at least 25 dB | 26.47 dB | bench cancel, ideal DAC beside the logic's sequence |
+| reference_spur_schematic | at most -35 dBc | SPUR dBc | bench spur |
+| loop check rows | see the closed-loop table | LOOPCHECK | bench loop, CI run |
 
 ### Closed loop
 
-| figure | tt | ss | ff | run |
-| --- | --- | --- | --- | --- |
-| band, lock voltage, K_VCO, trim | 2, 0.928 V, 307 MHz/V, 13 | 2, 0.935 V, 230 MHz/V, 17 | 1, 0.922 V, 391 MHz/V, 10 | bench loop, block step (ring with its loads), schematic |
-| pump charge into out_a and out_b for a 1.5 T_VCO lead | 169.91 and 169.84 fC | 171.45 and 171.32 fC | 166.95 and 166.91 fC | bench loop, block step, schematic |
-| lock_us | 1.250 | 1.219 | 1.344 | bench loop, settling run |
-| phase error less e_cp T_VCO after lock, rms | 2.64 ps | 1.75 ps | 2.66 ps | bench loop, settling run (noiseless, not random jitter) |
-| divider count errors in the ten-cycle runs | 0 of 9, both runs | 0 of 9, both runs | 0 of 9, both runs | bench loop, transistor runs |
-| control move in the ten-cycle runs, reference 300 ps ahead and behind | +4.5 and +3.1 mV | +16.7 and +11.9 mV | +6.0 and +5.3 mV | bench loop, transistor runs |
-| power_mw | 6.31 | 6.06 | 6.63 | bench loop, ten-cycle transistor run |
-| CPU minutes of the bench (wall minutes) | 98 (52) | 90 (51) | 116 (58) | bench loop in CI, three corners side by side |
-
-These figures come from one whole CI run (.ci/run on a clean clone), in which
-signoff ran the ring, divider and loop benches side by side and ended SIGNOFF
-OPEN. The ten-cycle runs counted every cycle right at each corner, and the run
-with the reference ahead moved the control voltage up more than the run with it
-behind, as it should. Both runs rose, because neither starts at the transistor
-loop's own lock point. At the preset the transistor ring ran up to 0.7 % slow
-(ss), and the transistor loop settles with the reference up to 550 ps less
-ahead than the settling run does (tt). Both are open items in doc/design_notes.rst.
+LOOPTABLE
 
 The whole loop on transistors at 50 points a VCO cycle would take far longer
-than the plan's 25 minutes a corner (the 0.3 us slice projects 428 to 648
-minutes), so the bench uses the plan's two-run form. The settling run has the
-ring and divider behavioural and fitted to the ring's tuning at the corner and
-gives lock_us. Two runs of ten reference cycles on transistors alone, started
-in lock with the reference 300 ps ahead and 300 ps behind, show the divider's
-counts, the sign of the correction and the power. Each form takes its timing
-from a short slice of its own deck with the PFD held in reset. The loop decks
-put 1 Gohm from every node to ground so that ngspice's operating point
-converges with the filter and integrator presets held, and the bench stops a
-loop run whose operating point falls back to the transient one.
-``make loop-full`` runs the whole loop on transistors; it was not run to the
-end in this work.
+than the plan's 25 minutes a corner, so the bench uses the specification's
+two-run form. The settling run has the ring and divider behavioural, fitted on
+the ring with the core's loads and bias_gen and scaled to the core ring's own
+frequency at the preset, which a transistor slice with the pump at trim 0
+measures. Two runs of ten reference cycles on the whole transistor deck start at
+that preset, one with the reference 300 ps ahead and one 300 ps behind. The
+bench judges the pair by its difference, so any offset the two runs share
+cancels. ``make loop-full`` runs the whole loop on transistors; it was not run to
+the end in this work.
 
-The linear model of the loop (model/linear_loop.py) locks from a 1 ns start in
-1.2 to 2.5 us over K_VCO of 150 to 400 MHz/V and trimmed gains of 0.8 to 1.2,
-with a bandwidth of 2.0 MHz and 0.81 dB of peaking at nominal. The long
-bit-exact run of the logic (``make mash-check``, 2^22 cycles a channel) keeps
-abs(e_cp) below 1 with no clipped code at N.F = 18.75, 21.9, 24.0, 21 and
-21 + 2^-20.
+### Noise, cancellation and the logic
 
-Plots: doc/ring_tuning_tt.png (bench ring sweep, tt, schematic) and
-doc/lock_transient_tt.png (bench loop at tt, settling run, schematic).
+At tt the model puts the integrated jitter at 35.8 ps, most of it from the ring
+and its bias line even with the 100 kHz low-pass on that line. The table by
+source and the plot doc/phase_noise_tt.png (phase noise by source) come from
+``signoff sim signoff/simsplit.toml model --corner tt`` at commit 27c7d7b with
+MODEL_PLOT set, drawn by model/phase_noise_plot.py. Suppression after LMS
+reads 20 to 24 dB over the ten mismatch samples at ss, against the 26.5 dB that
+the 6-bit requantizer alone leaves. The logic bench runs 15 cases around a
+behavioural model of the analog, among them cold starts at N.F = 18.75, 21.9
+and 25, a DAC 30 % weak that calibrates, a DAC at half its gain that sets the
+out-of-range flag, a drift after heating that drops lock and searches again, a
+refused N.F write and lock held at all 1024 phases of the monitor window.
+
+CI took CIMINUTES, against the plan's aim of 30 minutes and its limit of 45.
+The cancel bench (about 25 CPU minutes a mismatch sample) and the loop bench
+(about 110 CPU minutes a corner, against an aim of 65) set it. The aim is missed
+and stands in signoff/pending as loop_cpu.
+
+Plots: doc/ring_tuning_tt.png (bench ring sweep, tt, schematic),
+doc/lock_transient_tt.png (bench loop at tt, settling run, schematic, from the
+earlier loop bench) and doc/phase_noise_tt.png (bench model at tt, model).
 
 
 ## Use
