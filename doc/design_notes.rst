@@ -1414,6 +1414,25 @@ keeps the pulse-driven divider bench, whose four rows were met, and the
 ring-driven one is ``make divider-loaded`` (listed in signoff/pending as
 divider_core_load).
 
+**The loop bench's ring fit diverged at ss.** With the new ring the fit of band 3
+at ss read -0.34, +1.27 and -2.92 % off the channel in its three probe rounds,
+and the bench stopped, so the CI run of commit 36a92ba measured no loop figure
+at ss. Splitting each 30 ns plateau of the probe sweeps in halves shows why.
+The first plateau of every sweep still settles after the ring's enable (708.8 and
+then 708.3 MHz in the second probe, where the control alone would give about
+706 MHz), so the probe pair read 120 MHz/V where the others read about
+525 MHz/V, and the Newton step overshot. The same settling reads the core ring
+0.12 % fast in the transistor slice at tt. The fix is a leading plateau that
+each sweep throws away and a later window in the slice; it is not yet made, and
+the loop's rows at ss stand in signoff/pending.
+
+**The standard cell table was read half filled.** The model bench at tt stopped
+in the same CI run with the kit's buf_2 and clkbuf_4 reported missing, while ss
+and ff ran. Decks are built from several threads, and one of them saw the
+table of the kit's cells while another was still filling it. The table is now
+filled under a lock (tests/test_loop_analysis.py runs 32 threads on a
+3000-cell library, which failed one run in three on the old code).
+
 **CI time.** The cancel bench costs about 17 CPU minutes a run, and the
 specification's suppression row takes ten mismatch samples at ss. In our CI
 runs these samples started ahead of the loop bench, and the planted DAC slip
