@@ -41,9 +41,9 @@ signoff ran every bench side by side (called "the CI run" below). Runs named
 | loop_bandwidth | 1.5 to 2.5 MHz | 1.35 to 2.05 (tt), 1.71 to 1.93 (ss), 1.51 to 2.06 (ff) MHz over the bands that reach the channel range; band 4 at tt misses (pending) | bench model, model from schematic block runs |
 | peaking | at most 1.5 dB | 0.81 to 1.03 (tt), 0.77 to 0.78 (ss), 0.95 to 1.14 (ff) dB | bench model, model |
 | jitter | at most 15 ps, tt | 35.8 ps (pending) | bench model at tt, model estimate from .noise and simulated sensitivities |
-| suppression | at least 15 dB, ss, 10 samples | SUPPRESSION dB | bench cancel, model on the transistor transfer surface, CI run |
+| suppression | at least 15 dB, ss, 10 samples | 20.1 to 24.1 dB over the ten samples | bench cancel, model on the transistor transfer surface, CI run |
 | lms_settling | at most 50 us | 15.8 to 24.8 (tt), 15.9 to 28.4 (ss), 15.1 to 21.2 (ff) us | bench model, model |
-| reference_spur | at most -35 dBc | SPUR dBc | bench spur, schematic pump, DAC and filter, CI run |
+| reference_spur | at most -35 dBc | -50.7 (tt), -50.9 (ff) dBc; ss in the CI run's table | bench spur, schematic pump, DAC and filter, CI run |
 | lock_typical, lock | at most 4 us | LOCK us | bench loop, settling run, CI run |
 | model_agreement | at most 20 % | AGREEMENT % | bench loop, CI run |
 | power | at most 48 mW, tt | POWER | bench loop, ten-cycle transistor runs, CI run |
@@ -64,16 +64,16 @@ The flow rows wait for the flow bench and stand in signoff/pending.
 | divider_window_glitches | 0 | 0 | bench divider |
 | ring rows at -40 and 125 C | as the specification's ring rows | met at every corner and both temperatures | bench ring, CI run |
 | ring_drift | within 5 % | up to +8.5 (tt), +15.2 (ss), -6.2 (ff) % (pending) | bench ring, CI run |
-| pump_charge_flat | within 3 % | -5.0 to -4.2 % at tt, down to -10 % at ss (pending) | bench pump, signoff sim at tt and the pump work's runs at ss and ff |
-| pump_up_down | within 5 % | -2.0 to 2.5 (tt), -2.8 to 3.7 (ss), 0.7 to 3.6 (ff) % | bench pump |
-| pump_sel_kick | within 0.3 fC, 10 samples at ss | -5.4 to 2.4 fC (pending) | bench pump |
+| pump_charge_flat | within 3 % | -5.0 to -4.2 (tt), -10.0 to -5.0 (ss), +2.3 to +4.9 (ff) % (pending) | bench pump, CI run |
+| pump_up_down | within 5 % | -2.0 to 2.5 (tt), -2.8 to 3.7 (ss), 0.7 to 3.6 (ff) % | bench pump, CI run |
+| pump_sel_kick | within 0.3 fC, 10 samples at ss | -4.3 to 1.9 fC at ss without mismatch, -5.4 to 2.4 fC over the samples in the pump work's run (pending) | bench pump |
 | preset settling, three steps | at most 0.5 mV | 0.005 to 0.068 mV | bench preset, tt, ss, ff |
 | preset_off_leakage | at most 1 pA | 0.0005 to 0.28 pA | bench preset |
 | lms_range_trips | 0 | 0 at tt, ss, ff | bench model |
 | drift_lock_held | 1 | 1 at tt, ss, ff | bench model, -40 C tables then 125 C tables |
 | drift_gain_min, drift_gain_max | 0.80 to 1.20 | 0.87 and 1.00 (tt), 0.69 and 0.84 (ss, min pending), 0.94 and 1.12 (ff) | bench model |
 | requantizer_floor | at least 25 dB | 26.47 dB | bench cancel, ideal DAC beside the logic's sequence |
-| reference_spur_schematic | at most -35 dBc | SPUR dBc | bench spur |
+| reference_spur_schematic | at most -35 dBc | as reference_spur | bench spur, CI run |
 | loop check rows | see the closed-loop table | LOOPCHECK | bench loop, CI run |
 
 ### Closed loop
