@@ -21,9 +21,11 @@ N_DIV = N_INT + N_FRAC / 2**20
 F_TARGET = N_DIV * F_REF
 T_VCO = 1 / (21.9 * F_REF)
 STEP = T_VCO / 50
-# The surface run steps at most T_VCO / 20. At T_VCO / 7 its charges moved by up to 3 fC
-# from cycle to cycle against T_VCO / 50, as much as the residual it is meant to show.
-SURFACE_STEP = T_VCO / 20
+# The surface run steps at most T_VCO / 14. At T_VCO / 7 its charges moved by up to 3 fC
+# from cycle to cycle against T_VCO / 50, as much as the residual it is meant to show, and
+# the error goes with the step squared. T_VCO / 20 cost about 25 CPU minutes a mismatch
+# sample, and the ten samples held the loop bench back past CI's two hours.
+SURFACE_STEP = T_VCO / 14
 VMID = 0.9
 GAIN_STEP = 0.15
 GAIN_COUNT_NOMINAL = 110

@@ -43,12 +43,12 @@ signoff ran every bench side by side (called "the CI run" below). Runs named
 | jitter | at most 15 ps, tt | 35.8 ps (pending) | bench model at tt, model estimate from .noise and simulated sensitivities |
 | suppression | at least 15 dB, ss, 10 samples | 20.1 to 24.1 dB over the ten samples | bench cancel, model on the transistor transfer surface, CI run |
 | lms_settling | at most 50 us | 15.8 to 24.8 (tt), 15.9 to 28.4 (ss), 15.1 to 21.2 (ff) us | bench model, model |
-| reference_spur | at most -35 dBc | -50.7 (tt), -50.9 (ff) dBc; ss in the CI run's table | bench spur, schematic pump, DAC and filter, CI run |
-| lock_typical, lock | at most 4 us | LOCK us | bench loop, settling run, CI run |
-| model_agreement | at most 20 % | AGREEMENT % | bench loop, CI run |
-| power | at most 48 mW, tt | POWER | bench loop, ten-cycle transistor runs, CI run |
-| monitor_flags | flags 2 % off | flagged at +2 % and -2 % at tt, ss, ff | bench monitor, RTL around the model with the corner's ring gain |
-| monitor_silent | silent at 0.5 % off | silent at +0.5 % and -0.5 % at tt, ss, ff | bench monitor |
+| reference_spur | at most -35 dBc | -50.7 (tt), -50.9 (ff) dBc; not measured at ss, where the bench's band sweep stopped on the new ring (pending) | bench spur, schematic pump, DAC and filter, CI run |
+| lock_typical, lock | at most 4 us | LOCKFIG | bench loop, settling run (ring and divider behavioural, fitted at the corner), CI run |
+| model_agreement | at most 20 % | AGREEFIG | bench loop, settling run against the linear model with the corner's measured K_VCO, pump charge, filter and N, CI run |
+| power | at most 48 mW, tt | POWERFIG | bench loop, ten-cycle transistor runs (core) and the plan's budget (logic, an estimate until the flow gives it), CI run |
+| monitor_flags | flags 2 % off | flagged at +2 % and -2 % at tt and ss; not measured at ff, where the bench's ring fit misses the channel (pending) | bench monitor, RTL around the model with the corner's ring gain, CI run |
+| monitor_silent | silent at 0.5 % off | silent at +0.5 % and -0.5 % at tt and ss; not measured at ff (pending) | bench monitor, CI run |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0 failures, 15 cases, 0 unknown outputs | bench logic (cocotb on Icarus, window sweep on Verilator), CI run |
 | area | reported | 0.165 mm2 (device footprint, no logic, no wiring) | bench model |
 
@@ -74,7 +74,7 @@ The flow rows wait for the flow bench and stand in signoff/pending.
 | drift_gain_min, drift_gain_max | 0.80 to 1.20 | 0.87 and 1.00 (tt), 0.69 and 0.84 (ss, min pending), 0.94 and 1.12 (ff) | bench model |
 | requantizer_floor | at least 25 dB | 26.47 dB | bench cancel, ideal DAC beside the logic's sequence |
 | reference_spur_schematic | at most -35 dBc | as reference_spur | bench spur, CI run |
-| loop check rows | see the closed-loop table | LOOPCHECK | bench loop, CI run |
+| loop check rows (count errors, better alignments, cycles counted, control difference, fall ratio, residual, ring offset, CPU) | see the closed-loop table | not measured at ss (pending); ring offset 0.120 % at tt and -0.150 % at ff against 0.05 % (pending) | bench loop, CI run |
 
 ### Closed loop
 
@@ -105,7 +105,7 @@ and 25, a DAC 30 % weak that calibrates, a DAC at half its gain that sets the
 out-of-range flag, a drift after heating that drops lock and searches again, a
 refused N.F write and lock held at all 1024 phases of the monitor window.
 
-CI took CIMINUTES, against the plan's aim of 30 minutes and its limit of 45.
+CI took CIFIG, against the plan's aim of 30 minutes and its limit of 45.
 The cancel bench (about 25 CPU minutes a mismatch sample) and the loop bench
 (about 110 CPU minutes a corner, against an aim of 65) set it. The aim is missed
 and stands in signoff/pending as loop_cpu.
