@@ -1476,3 +1476,11 @@ the sections above. In short:
    * - div23_cell and retimer
      - bench divider
      - not run at the crossings
+
+**CI ran past its two hours.** In the CI run of commit 36a92ba the loop bench
+started about 40 minutes in, behind the cancel bench's ten mismatch samples of
+about 25 CPU minutes each, and its settling run alone took about 55 minutes at
+tt, so the whole run went past the two hours CI may take. We raised the loop
+bench's priority, and the cancel bench's surface now steps at T_VCO / 14 instead
+of T_VCO / 20, about a third less CPU. Neither change has been through a whole CI
+run yet. A cheaper settling run is the real fix.
