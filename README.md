@@ -44,9 +44,9 @@ signoff ran every bench side by side (called "the CI run" below). Runs named
 | suppression | at least 15 dB, ss, 10 samples | 20.1 to 24.1 dB over the ten samples | bench cancel, model on the transistor transfer surface, CI run |
 | lms_settling | at most 50 us | 15.8 to 24.8 (tt), 15.9 to 28.4 (ss), 15.1 to 21.2 (ff) us | bench model, model |
 | reference_spur | at most -35 dBc | -50.7 (tt), -50.9 (ff) dBc; not measured at ss, where the bench's band sweep stopped on the new ring (pending) | bench spur, schematic pump, DAC and filter, CI run |
-| lock_typical, lock | at most 4 us | not measured at ss (pending); tt and ff had not finished when this table was written, see the closing note of the work | bench loop, settling run (ring and divider behavioural, fitted at the corner), CI run |
-| model_agreement | at most 20 % | not measured at ss (pending); tt and ff as for lock | bench loop, settling run against the linear model with the corner's measured K_VCO, pump charge, filter and N, CI run |
-| power | at most 48 mW, tt | core part from the ten-cycle runs plus a 3 mW logic estimate; the tt figure had not been printed when this table was written | bench loop, ten-cycle transistor runs (core) and the plan's budget (logic, an estimate until the flow gives it), CI run |
+| lock_typical, lock | at most 4 us | 1.563 us printed at tt, but the bench then exits on the ring offset, so no row is met (pending); ss not measured | bench loop, settling run (ring and divider behavioural, fitted at the corner), CI run |
+| model_agreement | at most 20 % | 38.1 % printed at tt (pending) | bench loop, settling run against the linear model with the corner's measured K_VCO, pump charge, filter and N, CI run |
+| power | at most 48 mW, tt | 7.20 mW printed at tt (4.20 core, 3.00 logic estimate), not recorded because the bench exits on the ring offset (pending) | bench loop, ten-cycle transistor runs (core) and the plan's budget (logic, an estimate until the flow gives it), CI run |
 | monitor_flags | flags 2 % off | flagged at +2 % and -2 % at tt and ss; not measured at ff, where the bench's ring fit misses the channel (pending) | bench monitor, RTL around the model with the corner's ring gain, CI run |
 | monitor_silent | silent at 0.5 % off | silent at +0.5 % and -0.5 % at tt and ss; not measured at ff (pending) | bench monitor, CI run |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0 failures, 15 cases, 0 unknown outputs | bench logic (cocotb on Icarus, window sweep on Verilator), CI run |
