@@ -776,8 +776,10 @@ def main() -> int:
     print(f"ring_fit_step_ps = {RING_STEP * 1e12:.2f}")
     print(f"ring_offset_pct = {100 * offset:.4f}")
     print(f"preset_v = {preset:.5f}")
+    # The settling and check runs would start off the core ring's own lock point and cost
+    # about an hour, so the bench stops here when the fit misses the core ring.
     if abs(100 * offset) > RING_OFFSET_LIMIT_PCT:
-        failures.append(f"the core ring runs {100 * offset:+.4f} % off the fit at the preset")
+        raise BenchError(f"the core ring runs {100 * offset:+.4f} % off the fit at the preset")
     setup = dict(setup, table=scaled)
 
     def first_reference(form: str, lead: float) -> float:

@@ -1483,4 +1483,7 @@ about 25 CPU minutes each, and its settling run alone took about 55 minutes at
 tt, so the whole run went past the two hours CI may take. We raised the loop
 bench's priority, and the cancel bench's surface now steps at T_VCO / 14 instead
 of T_VCO / 20, about a third less CPU. Neither change has been through a whole CI
-run yet. A cheaper settling run is the real fix.
+run yet. A cheaper settling run is the real fix. The loop bench now also stops as soon as the
+core ring misses the fit by more than 0.05 % at the preset, instead of running
+its settling and check runs for about an hour first and failing at the end; in
+the CI run of 36a92ba that rule failed at tt (+0.120 %) and ff (-0.150 %).
