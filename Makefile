@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff loop loop-full loop-behavioural divider-loaded tables ring-plot clean
+.PHONY: all test pytest signoff report loop loop-full loop-behavioural divider-loaded tables ring-plot clean
 
 all: cosim logic-top
 
@@ -18,6 +18,10 @@ signoff: all
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# doc/self_test.rst from the last whole signoff run in build/signoff/simsplit
+report:
+	$(PYTHON) doc/self_test.py
 
 loop: all
 	signoff sim signoff/simsplit.toml loop --corner tt
