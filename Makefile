@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff report loop loop-full loop-behavioural divider-loaded tables ring-plot clean
+.PHONY: all test pytest signoff report ip-model ip-model-reference loop loop-full loop-behavioural divider-loaded tables ring-plot clean
 
 all: cosim logic-top
 
@@ -22,6 +22,14 @@ signoff: all
 # doc/self_test.rst from the last whole signoff run in build/signoff/simsplit
 report:
 	$(PYTHON) doc/self_test.py
+
+# the behavioural IP model's cold start on Icarus, held to the RTL's
+ip-model:
+	$(PYTHON) model/ip_model_check.py
+
+# rewrite tests/cases/ip_model_cold_start.json from the logic bench's cold start on the RTL
+ip-model-reference:
+	$(PYTHON) model/cold_start_reference.py
 
 loop: all
 	signoff sim signoff/simsplit.toml loop --corner tt
