@@ -1487,3 +1487,28 @@ run yet. A cheaper settling run is the real fix. The loop bench now also stops a
 core ring misses the fit by more than 0.05 % at the preset, instead of running
 its settling and check runs for about an hour first and failing at the end; in
 the CI run of 36a92ba that rule failed at tt (+0.120 %) and ff (-0.150 %).
+
+Self-test report and IP model
+-----------------------------
+
+**The IP model's monitor window was one cycle short.** The behavioural model
+(``model/simsplit_ip.sv``) restarted its monitor window on a state entry and
+then advanced it in the same reference edge, so MEASURE read a monitor count of
+1023 where the RTL reads 1024 in track. The window now advances before the state
+update, and ``make ip-model`` reads the RTL's MEASURE word exactly.
+
+**A lock time that depended on process order.** The model's testbench read its
+cycle counter on the same rising edge that increments it, so the cold start read
+3266 or 3265 cycles depending on which process Icarus ran first. It now reads the
+counter on the falling edge and gives 3264 cycles, as the logic testbench does
+on the RTL.
+
+**Icarus takes no real array parameters.** Icarus 13 stops on an unpacked array
+parameter, so the model's band table is given as two packed vectors of 32-bit
+kHz values.
+
+**No whole sign-off run has left a report yet.** The CI run of commit 36a92ba was
+stopped after 117 minutes, before signoff wrote report.json or
+spec/values.csv, so ``make report`` fails on this tree and doc/self_test.rst is
+not committed. The generator's tests run on the small cases in
+tests/cases/self_test.
