@@ -258,7 +258,8 @@ Electrical characteristics
 The figures come from the schematic (no block is drawn yet) or from the model
 fed by schematic block runs, as the last column says. Min and max are over the
 tt, ss (1.71 V, 125 C) and ff (1.89 V, -40 C) corners, and typical is tt. Unless
-the row says otherwise, the run is one whole CI run of commit 36a92ba. Rows
+the row says otherwise, the run is the CI run of commit 36a92ba, in which
+signoff ran the benches side by side. Rows
 marked pending are not met or not measured at every corner, and stand in
 signoff/pending.
 
