@@ -210,7 +210,7 @@ def source_of(row: Row, netlist: str, benches: dict) -> str:
 def _build(netlist: str, row: Row) -> str:
     if netlist == "schematic":
         return "schematic"
-    if netlist in ("extracted", "layout", "rc", "pex"):
+    if netlist in ("extracted", "layout", "parasitics", "rc", "pex"):
         return "extraction"
     raise ReportError(f"row '{row.name}': unknown netlist '{netlist}'")
 
@@ -269,9 +269,10 @@ def run_date(report: dict) -> str:
 
 
 def spec_items(report: dict) -> dict[str, list[dict]]:
+    """Items of the spec check by row, ROW/schematic under ROW."""
     items = {}
     for item in report["checks"]["spec"].get("items", []):
-        items.setdefault(item["name"], []).append(item)
+        items.setdefault(item["name"].split("/")[0], []).append(item)
     return items
 
 

@@ -162,3 +162,9 @@ def test_project_configuration_is_readable():
     assert self_test.expected_places(rows["ring_drift"]) == ["tt temp=-40", "ss temp=-40", "ff temp=-40"]
     assert len(self_test.expected_places(rows["suppression"])) == 10
     assert len(self_test.read_crossings(ROOT / "doc" / "design_notes.rst")) > 2
+
+
+def test_schematic_item_shown_under_its_row(run, tmp_path):
+    figures = figure_lines(generate(run, tmp_path)[1])
+    assert figures[("ring_fmax", "ss")][7] == "pass: 972.3 (at least 800) at ss"
+    assert figures[("lms_settling", "tt")][7] == "not listed in report.json"
