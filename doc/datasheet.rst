@@ -21,25 +21,27 @@ Block diagram
    ref_input_buffer
       |
      pfd <----------------------------- retimer <------ div23_cell x 4 <------+
-      | up, dn                            | div_clk, dac_window               |
+      | up, dn                                                                |
    charge_pump, dac ---- sel ---+--> loop_filter_half A -- va --+             |
       ^ bias_dac                +--> loop_filter_half B -- vb --+--> ring_vco +--> output_buffer --> clk_out
-      |                              | sense_a - sense_b              ^ band
+      |                              | sense_a - sense_b               ^ band
    lms_vtoi <---- lms_integrator <---+  (tie_switch joins the halves)  |
                       |                                                |
                 window_comparator -- cal_high, cal_low --> logic ------+ band, trim, p, code, sel
-                                                             ^    |
-                                              APB, rst_n ----+    +--> locked
+                                                            ^  |
+                                            APB, rst_n ----+  +--> locked
 
    bias_gen and ref_buffer: bias currents, vmid and the V/R references of pump, DAC and V-to-I
 
 Each reference cycle the pump pulse and the DAC pulse go to the same filter
-half, chosen by the sign of e_cp. The ring has one control input from each
-half and follows their common mode. The LMS integrator senses the difference
-between the halves, which grows with the remaining DAC gain error, and moves
-the DAC's unit current until the difference stops growing. A DAC pedestal of
-1.5 VCO periods keeps the pump out of its dead zone, and a tie switch joins
-the halves until the LMS is freed, so acquisition leaves no difference behind.
+half, chosen by the sign of e_cp. The retimer's dac_window times the DAC pulse
+around the divider edge, and its div_clk clocks the logic's MASH. The ring has
+one control input from each half and follows their common mode. The LMS
+integrator senses the difference between the halves, which grows with the
+remaining DAC gain error, and moves the DAC's unit current until the difference
+stops growing. A DAC pedestal of 1.5 VCO periods keeps the pump out of its dead
+zone, and a tie switch joins the halves until the LMS is freed, so acquisition
+leaves no difference behind.
 
 Pins
 ----
@@ -197,14 +199,15 @@ fraction runs in integer mode, with the MASH, the DAC and the LMS held. Close
 to an integer the logic sets near_integer and holds the LMS with the halves
 tied, because e_cp is then too small to steer it. In the logic's golden model
 at seed 1 that happens within about 6 LSBs of n_frac (about 180 Hz) of an
-integer channel. band_override and
-trim_override skip the band search and the gain measurement and take band and
-trim from OVERRIDE.
+integer channel. band_override and trim_override skip the band search and the
+gain measurement and take band and trim from OVERRIDE. A new channel written
+while the loop runs goes through search, gain and acquire again, which by the
+sequencer's counts takes about 3136 reference cycles (98 us).
 
 Start-up
 --------
 
-The sequencer runs on the reference and holds each state for a fixed count of
+The sequencer runs on the reference and holds each state for a count of
 reference cycles. The times below are at 32 MHz. The cold start at N.F = 21.9
 in the logic testbench (RTL in Icarus around the behavioural analog model of
 ``bench/logic/analog_model.py``, run by ``make ip-model-reference``) locked
@@ -257,11 +260,10 @@ Electrical characteristics
 
 The figures come from the schematic (no block is drawn yet) or from the model
 fed by schematic block runs, as the last column says. Min and max are over the
-tt, ss (1.71 V, 125 C) and ff (1.89 V, -40 C) corners, and typical is tt. Unless
-the row says otherwise, the run is the CI run of commit 36a92ba, in which
-signoff ran the benches side by side. Rows
-marked pending are not met or not measured at every corner, and stand in
-signoff/pending.
+tt, ss (1.71 V, 125 C) and ff (1.89 V, -40 C) corners, and typical is tt.
+Unless the row says otherwise, the run is the CI run of commit 36a92ba, in
+which signoff ran the benches side by side. Rows marked pending are not met or
+not measured at every corner, and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -430,22 +432,23 @@ share becomes a measured figure once the flow gives a netlist.
 Model for system simulation
 ---------------------------
 
-``model/simsplit_ip.sv`` is a behavioural model of the whole IP for
-system-on-chip simulation in Icarus or any SystemVerilog simulator. It has the
-pins of the table above less the supplies, the same registers, and the
-sequencer's states with the RTL's cycle counts, and it drives clk_out at N.F
-times the measured ref_in frequency once locked. Band, gain count and trim
-come from a band table given as parameters, which defaults to the logic
-testbench's table and not to the transistor ring. The model has no noise, no
-LMS, no calibration failure and no loss of lock, and it approximates
-near_integer by the distance of the fraction from an integer. ``make ip-model``
-runs its cold start at N.F = 21.9 on Icarus and holds it to the RTL's. It reads
-the same STATUS (0x0E) and MEASURE (band 2, trim 15, monitor count 1024, gain
-difference 118) and locks 3264 reference cycles after the CTRL write, exactly
-as the RTL did, against a tolerance of 32 cycles. Its clk_out is within 0.1 ppm
-of the channel.
+``model/simsplit_ip.sv`` is a behavioural model of the whole IP for system-on-
+chip simulation. It has been run in Icarus 13 only. It has the pins of the
+table above less the supplies, the same registers, and the sequencer's states
+with the RTL's cycle counts, and it drives clk_out at N.F times the measured
+ref_in frequency once locked. Band, gain count and trim come from a band table
+given as parameters, which defaults to the logic testbench's table and not to
+the transistor ring. The model has no noise, no LMS, no calibration failure and
+no loss of lock, and it approximates near_integer by the distance of the
+fraction from an integer. ``make ip-model`` runs its cold start at N.F = 21.9
+on Icarus and holds it to the RTL's. It reads the same STATUS (0x0E) and
+MEASURE (band 2, trim 15, monitor count 1024, gain difference 118) and locks
+3264 reference cycles after the CTRL write, exactly as the RTL did, against a
+tolerance of 32 cycles. Its clk_out is within 0.1 ppm of the channel.
 
 The self-test report ``doc/self_test.rst`` lists every figure of the last
 whole sign-off run with its limit, margin and source, the planted faults, the
 crossings and the pending rows. ``make report`` writes it from
-``build/signoff/simsplit``.
+``build/signoff/simsplit`` and fails when that run left no report.json or
+spec/values.csv. No whole run has left them yet, so the report is not in the
+tree.
