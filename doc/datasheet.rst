@@ -381,14 +381,14 @@ not measured at every corner, and stand in signoff/pending.
      - flags, silent
      -
      -
-     - bench monitor at tt and ss, RTL around the model with the corner's ring gain
+     - bench monitor at tt and ss, model (RTL around the analog model with the corner's ring gain)
    * - cold start to lock, N.F = 21.9
      -
      -
      - 102.0
      -
      - us
-     - logic testbench, RTL around the behavioural analog model (``make ip-model-reference``)
+     - logic testbench, model (RTL in Icarus around the behavioural analog model, ``make ip-model-reference``)
 
 The lock, model agreement and power figures at tt were printed by the loop
 bench, which then exited on its own check of the core ring against its fit
