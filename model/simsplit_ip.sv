@@ -69,8 +69,8 @@ module simsplit_ip #(
 
     // The RTL flags a near-integer channel when the mean of |e_cp| over 1024
     // divider cycles falls below 1/16 of a VCO period. The logic's golden model
-    // crosses that mean between 6 and 8 LSBs of fraction from an integer, so we
-    // flag 6 or fewer, one block after the loop starts.
+    // at seed 1 crosses that mean between 6 and 8 LSBs of fraction from an
+    // integer, so we flag 6 or fewer, one block after the loop starts.
     localparam int NEAR_INTEGER_LSBS = 6;
     localparam int NEAR_INTEGER_DELAY = 1024 + 8;
 
