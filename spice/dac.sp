@@ -1,7 +1,7 @@
 * Cancellation DAC, sign and magnitude, return to zero, with its own pedestal
 
-.subckt dac neg mag5 mag4 mag3 mag2 mag1 mag0 sel window trim4 trim3 trim2 trim1 trim0
-+ iref_dac bias_dac vdump out_a out_b vdd vss
+.subckt dac neg mag5 mag4 mag3 mag2 mag1 mag0 trim4 trim3 trim2 trim1 trim0
++ iref_dac bias_dac steer output_bias vdump vdd vss
 
 .subckt inverter a y vdd vss wn=0.42 wp=0.84
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -14,11 +14,6 @@ Xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29
 Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends nand2
-
-.subckt pass_gate a b on on_bar vdd vss wn=4 wp=8
-Xn a on b vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-Xp a on_bar b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends pass_gate
 
 * pedestal reference, 25 uA from iref_dac
 XMPref iref_dac iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4  $ gm/ID 10, 1.25 uA/um
@@ -84,7 +79,6 @@ XMNsinks sink_mid sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0
 
 * code decode
 Xpositive neg positive vdd vss inverter
-Xsel_inv sel sel_bar vdd vss inverter
 Xsink_nand5 mag5 positive sink_off5 vdd vss nand2
 Xsink_inv5 sink_off5 sink_on5 vdd vss inverter
 Xsource_nand5 mag5 neg source_off5 vdd vss nand2
@@ -161,24 +155,5 @@ XSsource_off0 spill source_off0 source_drain0 vss sky130_fd_pr__nfet_01v8 w=0.42
 * on moves little charge. The 40 LSB sink keeps the spill cascode on when every source bit is off.
 XMNkeep spill sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 XMNspill vdump cascode_bias spill vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24 mult=24
-
-* output cascode
-* Every source sums on steer and leaves through one cascode that never turns off, so the sink bank,
-* the source bank and the pedestal see the same window edges. The pedestal keeps the sum a sink for
-* any code while bias_dac stays under 1.4 times nominal.
-XMNout top output_bias steer vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24 mult=24  $ gm/ID 16 at 50 uA
-
-* window gates
-Xgate_a_nand window sel gate_a_bar vdd vss nand2 wn=1 wp=1
-Xgate_a_inv gate_a_bar gate_a vdd vss inverter wn=1 wp=2
-Xgate_b_nand window sel_bar gate_b_bar vdd vss nand2 wn=1 wp=1
-Xgate_b_inv gate_b_bar gate_b vdd vss inverter wn=1 wp=2
-Xdump_nand window vdd gate_dump vdd vss nand2 wn=1 wp=1
-Xdump_inv gate_dump gate_dump_bar vdd vss inverter wn=1 wp=2
-
-* window steering
-Xwindow_a top out_a gate_a gate_a_bar vdd vss pass_gate
-Xwindow_b top out_b gate_b gate_b_bar vdd vss pass_gate
-Xwindow_dump top vdump gate_dump gate_dump_bar vdd vss pass_gate
 
 .ends dac

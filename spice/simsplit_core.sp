@@ -12,9 +12,10 @@ Xrefin ref_in ref vdd vss ref_input_buffer
 
 * phase detector, pumps and cancellation DAC
 Xpfd ref div_pfd rst_n up dn vdd vss pfd
-Xpump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vdump out_a out_b vdd vss charge_pump
-Xdac neg mag5 mag4 mag3 mag2 mag1 mag0 sel dac_window trim4 trim3 trim2 trim1 trim0
-+ iref_dac bias_dac vdump out_a out_b vdd vss dac
+Xpump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp dac_steer dac_output_bias dac_window
++ vdump out_a out_b vdd vss split_pump
+Xdac neg mag5 mag4 mag3 mag2 mag1 mag0 trim4 trim3 trim2 trim1 trim0
++ iref_dac bias_dac dac_steer dac_output_bias vdump vdd vss dac
 Xdump out_a out_b ib_dump vdump vdd vss dump_follower
 
 * split loop filter
@@ -58,6 +59,8 @@ Cw_ph0 ph0 vss 10f
 Cw_ph4 ph4 vss 10f
 Cw_div_pfd div_pfd vss 10f
 Cw_window dac_window vss 20f
+Cw_dac_steer dac_steer vss 20f
+Cw_dac_output_bias dac_output_bias vss 10f
 Cw_bias_dac bias_dac vss 20f
 Cw_vint vint vss 20f
 Cw_ib_preset ib_preset vss 20f

@@ -1,6 +1,11 @@
-* Split charge pump, one pair of cascoded sources steered to half A, half B or the dump node
+* Split pump: the charge pump and the DAC's output stage, drawn as one block
 
-.subckt charge_pump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vdump out_a out_b vdd vss
+.subckt split_pump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp steer output_bias window
++ vdump out_a out_b vdd vss
+
+* Charge pump
+
+* One pair of cascoded sources is steered to half A, half B or the dump node.
 
 * reference diode
 * four UP units carry the 25 uA, gm/ID 14 at 0.39 uA/um, L 1 for gm/gds near 450
@@ -178,4 +183,45 @@ Xdummy_a_p out_a sel_t out_a vdd sky130_fd_pr__pfet_01v8 w=34 l=0.15 ad=9.86 as=
 Xdummy_b_n out_b sel_t out_b vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
 Xdummy_b_p out_b sel_b out_b vdd sky130_fd_pr__pfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58
 
-.ends charge_pump
+* DAC output stage
+
+* The gates below are written out device by device with the sizes of the DAC's gate
+* subcircuits, so netgen compares plain devices and no parameter expressions.
+
+* output cascode
+* Every source sums on steer and leaves through one cascode that never turns off, so the sink bank,
+* the source bank and the pedestal see the same window edges. The pedestal keeps the sum a sink for
+* any code while bias_dac stays under 1.4 times nominal.
+XMNout top output_bias steer vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24 mult=24  $ gm/ID 16 at 50 uA
+
+* window gates
+Xwindow_sel_inv_n sel_bar sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwindow_sel_inv_p sel_bar sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xgate_a_nand_na gate_a_bar window gate_a_nand_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgate_a_nand_nb gate_a_nand_mid sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgate_a_nand_pa gate_a_bar window vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgate_a_nand_pb gate_a_bar sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgate_a_inv_n gate_a gate_a_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgate_a_inv_p gate_a gate_a_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgate_b_nand_na gate_b_bar window gate_b_nand_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgate_b_nand_nb gate_b_nand_mid sel_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgate_b_nand_pa gate_b_bar window vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgate_b_nand_pb gate_b_bar sel_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgate_b_inv_n gate_b gate_b_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgate_b_inv_p gate_b gate_b_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdump_nand_na gate_dump window dump_nand_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdump_nand_nb dump_nand_mid vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdump_nand_pa gate_dump window vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdump_nand_pb gate_dump vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdump_inv_n gate_dump_bar gate_dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdump_inv_p gate_dump_bar gate_dump vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* window steering
+Xwindow_a_n top gate_a out_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xwindow_a_p top gate_a_bar out_a vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xwindow_b_n top gate_b out_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xwindow_b_p top gate_b_bar out_b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xwindow_dump_n top gate_dump vdump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xwindow_dump_p top gate_dump_bar vdump vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.ends split_pump
