@@ -88,8 +88,11 @@ def dump_lines() -> list[str]:
     return ["Xdump out_a out_b ib_dump vdump vdd 0 dump_follower", "Cw_vdump vdump 0 40f"]
 
 
-def pump_lines() -> list[str]:
-    return ["Xpump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vdump out_a out_b vdd 0 charge_pump",
+def pump_lines(dac: bool = False) -> list[str]:
+    """split_pump. Without the rest of the DAC its output stage is idle, with the cascode off
+    and the window low."""
+    dac_side = "dac_steer dac_output_bias window" if dac else "0 0 0"
+    return [f"Xpump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp {dac_side} vdump out_a out_b vdd 0 split_pump",
             "Cw_up up 0 5f", "Cw_dn dn 0 5f", "Cw_out_a out_a 0 40f", "Cw_out_b out_b 0 40f"]
 
 
@@ -426,9 +429,10 @@ def filter_values(corner: Corner, band: int, control: float, folder: str = "filt
 # pump, DAC and bias noise at the lock bias point
 
 def dac_lines() -> list[str]:
-    return ["Xdac neg mag5 mag4 mag3 mag2 mag1 mag0 sel window trim4 trim3 trim2 trim1 trim0",
-            "+ iref_dac bias_dac vdump out_a out_b vdd 0 dac",
-            "Cw_window window 0 20f", "Cw_bias_dac bias_dac 0 20f"]
+    return ["Xdac neg mag5 mag4 mag3 mag2 mag1 mag0 trim4 trim3 trim2 trim1 trim0",
+            "+ iref_dac bias_dac dac_steer dac_output_bias vdump vdd 0 dac",
+            "Cw_window window 0 20f", "Cw_bias_dac bias_dac 0 20f",
+            "Cw_dac_steer dac_steer 0 20f", "Cw_dac_output_bias dac_output_bias 0 10f"]
 
 
 def vtoi_lines(vint: str = "vint") -> list[str]:
@@ -453,7 +457,7 @@ def noise_deck(corner: Corner, trim: int, control: float) -> str:
     levels.update(NOISE_CASES[0][1])
     for name, level in levels.items():
         lines += logic_level(name, level, vdd)
-    lines += pump_lines() + dac_lines() + dump_lines() + vtoi_lines("vmid")
+    lines += pump_lines(dac=True) + dac_lines() + dump_lines() + vtoi_lines("vmid")
     lines.append(f"Vhalf_a out_a 0 dc {control} ac 1\nVhalf_b out_b 0 {control}")
     # a noiseless sense of the current into half A, 1 V per A
     lines.append("Hsense current 0 Vhalf_a 1")
@@ -582,15 +586,15 @@ def vtoi_deck(corner: Corner, trim: int) -> str:
     lines.append(standard_cells(["sky130_fd_sc_hd__buf_2"]))
     lines.append(f"Ven en 0 {vdd}")
     lines += bias_lines(loaded=("ib_buf", "ib_dump"))
-    lines += reference_lines(loaded=("iref_dac", "iref_vtoi"))
-    levels = {**bits("trim", trim, 5), **bits("mag", 0, 6), "neg": 0, "sel": 1, "window": 0}
+    lines += reference_lines(loaded=("iref_cp", "iref_dac", "iref_vtoi"))
+    levels = {**bits("trim", trim, 5), **bits("mag", 0, 6), "neg": 0, "sel": 1, "window": 0, "up": 0, "dn": 0}
     for name, level in levels.items():
         lines += logic_level(name, level, vdd)
     lines.append(f"Vint vint_source 0 pwl(0 {VTOI_LOW} 1u {VTOI_LOW} "
                  f"{1 + (VTOI_HIGH - VTOI_LOW) / VTOI_RATE * 1e6:.3f}u {VTOI_HIGH})")
     lines.append("Vint_sense vint_source vint 0")
     lines.append("Xvtoi vint vmid iref_vtoi bias_source vdd 0 lms_vtoi\nVbias_sense bias_source bias_dac 0")
-    lines += dac_lines() + dump_lines()
+    lines += pump_lines(dac=True) + dac_lines() + dump_lines()
     lines.append(f"Vhalf_a out_a 0 {VMID}\nVhalf_b out_b 0 {VMID}")
     lines.append(".control\nset num_threads=1")
     lines.append("op")

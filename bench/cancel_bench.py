@@ -118,10 +118,12 @@ def analog_lines(trim: int, vdd: float) -> list[str]:
     trim_nets = {f"trim{k}": f"trim{k}" for k in range(5)}
     common = {"sel": "sel", "vmid": dump, "vdump": dump, "out_a": "out_a", "out_b": "out_b", "vdd": "vdd",
               "vss": "0", **trim_nets}
-    lines.append(instance("pump", "charge_pump", {**common, "up": "up", "dn": "dn", "iref_cp": "iref_cp"}))
+    dac_stage = {"steer": "dac_steer", "output_bias": "dac_output_bias", "window": "window"}
+    lines.append(instance("pump", "split_pump", {**common, **dac_stage, "up": "up", "dn": "dn", "iref_cp": "iref_cp"}))
     code_nets = {"neg": "neg", **{f"mag{k}": f"mag{k}" for k in range(MAGNITUDE_BITS)}}
-    lines.append(instance("dac", "dac", {**common, **code_nets, "window": "window", "iref_dac": "iref_dac",
+    lines.append(instance("dac", "dac", {**common, **code_nets, **dac_stage, "iref_dac": "iref_dac",
                                          "bias_dac": "bias_dac"}))
+    lines.append("Cw_dac_steer dac_steer 0 20f\nCw_dac_output_bias dac_output_bias 0 10f")
     for k in range(5):
         lines.append(f"Vtrim{k} trim{k} 0 {vdd * levels[f'trim{k}']}")
 

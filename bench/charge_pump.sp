@@ -1,5 +1,5 @@
 charge_pump DC bench: UP and DN current against output voltage, trim and half
-.include spice/charge_pump.sp
+.include spice/split_pump.sp
 
 Vdd vdd 0 {vdd}
 Vmid vmid 0 0.9
@@ -18,17 +18,17 @@ Vref_sense ref_sense 0 0
 
 * trim 8
 Fref_t8 iref_t8 0 Vref_sense 1
-Xpump_t8 up dn sel 0 high 0 0 0 iref_t8 vmid oa_t8 ob_t8 vdd 0 charge_pump
+Xpump_t8 up dn sel 0 high 0 0 0 iref_t8 0 0 0 vmid oa_t8 ob_t8 vdd 0 split_pump
 Vma_t8 vout oa_t8 0
 Vmb_t8 vout ob_t8 0
 * trim 16
 Fref_t16 iref_t16 0 Vref_sense 1
-Xpump_t16 up dn sel high 0 0 0 0 iref_t16 vmid oa_t16 ob_t16 vdd 0 charge_pump
+Xpump_t16 up dn sel high 0 0 0 0 iref_t16 0 0 0 vmid oa_t16 ob_t16 vdd 0 split_pump
 Vma_t16 vout oa_t16 0
 Vmb_t16 vout ob_t16 0
 * trim 31
 Fref_t31 iref_t31 0 Vref_sense 1
-Xpump_t31 up dn sel high high high high high iref_t31 vmid oa_t31 ob_t31 vdd 0 charge_pump
+Xpump_t31 up dn sel high high high high high iref_t31 0 0 0 vmid oa_t31 ob_t31 vdd 0 split_pump
 Vma_t31 vout oa_t31 0
 Vmb_t31 vout ob_t31 0
 

@@ -1,6 +1,6 @@
 charge_pump charge bench: A and B charge from the PFD at a 1.5 T_VCO lead, and linearity
 .include spice/pfd.sp
-.include spice/charge_pump.sp
+.include spice/split_pump.sp
 
 Vdd vdd 0 {vdd}
 Vmid vmid 0 0.9
@@ -46,7 +46,7 @@ Fref iref_cp 0 Vref_sense 1
 Vrst_source rst_drive 0 PWL(0 0 2n 0 2.08n {vdd})
 Rrst rst_drive rst_n 50
 Xpfd ref div_pfd rst_n up dn vdd 0 pfd
-Xpump up dn sel high 0 0 0 0 iref_cp vmid out_a out_b vdd 0 charge_pump
+Xpump up dn sel high 0 0 0 0 iref_cp 0 0 0 vmid out_a out_b vdd 0 split_pump
 
 * filter halves' C1, 80 pF each, preset to 0.9 V, through ammeters
 Vsense_a out_a cap_a 0

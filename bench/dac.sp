@@ -1,5 +1,6 @@
 dac bench: charge per window for each half, code, output voltage and LMS bias
 .include spice/dac.sp
+.include spice/split_pump.sp
 .include spice/lms_vtoi.sp
 
 Vdd vdd 0 {vdd}
@@ -49,8 +50,9 @@ Vref_sense ref_sense 0 0
 * outputs at 0.9 V, bias_dac 10 uA
 Iref_main iref_main 0 25u
 Ibias_main vdd bias_main 10u
-Xdac_main neg mag5 mag4 mag3 mag2 mag1 mag0 sel window high 0 0 0 0 iref_main bias_main vmid
-+ out_a_main out_b_main vdd 0 dac
+Xdac_main neg mag5 mag4 mag3 mag2 mag1 mag0 high 0 0 0 0 iref_main bias_main steer_main output_bias_main
++ vmid vdd 0 dac
+Xstage_main 0 0 sel 0 0 0 0 0 vdd steer_main output_bias_main window vmid out_a_main out_b_main vdd 0 split_pump
 Vsa_main cap_a_main out_a_main 0
 Vsb_main cap_b_main out_b_main 0
 Xcap_a_main cap_a_main 0 sky130_fd_pr__cap_mim_m3_1 w=200 l=200
@@ -59,8 +61,9 @@ Xcap_b_main cap_b_main 0 sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 * outputs at 0.45 V
 Iref_low iref_low 0 25u
 Ibias_low vdd bias_low 10u
-Xdac_low neg mag5 mag4 mag3 mag2 mag1 mag0 sel window high 0 0 0 0 iref_low bias_low vmid
-+ out_a_low out_b_low vdd 0 dac
+Xdac_low neg mag5 mag4 mag3 mag2 mag1 mag0 high 0 0 0 0 iref_low bias_low steer_low output_bias_low
++ vmid vdd 0 dac
+Xstage_low 0 0 sel 0 0 0 0 0 vdd steer_low output_bias_low window vmid out_a_low out_b_low vdd 0 split_pump
 Vsa_low cap_a_low out_a_low 0
 Vsb_low cap_b_low out_b_low 0
 Xcap_a_low cap_a_low 0 sky130_fd_pr__cap_mim_m3_1 w=200 l=200
@@ -69,8 +72,9 @@ Xcap_b_low cap_b_low 0 sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 * outputs at 1.35 V
 Iref_high iref_high 0 25u
 Ibias_high vdd bias_high 10u
-Xdac_high neg mag5 mag4 mag3 mag2 mag1 mag0 sel window high 0 0 0 0 iref_high bias_high vmid
-+ out_a_high out_b_high vdd 0 dac
+Xdac_high neg mag5 mag4 mag3 mag2 mag1 mag0 high 0 0 0 0 iref_high bias_high steer_high output_bias_high
++ vmid vdd 0 dac
+Xstage_high 0 0 sel 0 0 0 0 0 vdd steer_high output_bias_high window vmid out_a_high out_b_high vdd 0 split_pump
 Vsa_high cap_a_high out_a_high 0
 Vsb_high cap_b_high out_b_high 0
 Xcap_a_high cap_a_high 0 sky130_fd_pr__cap_mim_m3_1 w=200 l=200
@@ -82,8 +86,9 @@ Vint_r4low vint_r4low 0 0.5
 Fvtoi_r4low iref_vtoi_r4low 0 Vref_sense 1
 Xvtoi_r4low vint_r4low vmid iref_vtoi_r4low bias_source_r4low vdd 0 lms_vtoi
 Vbias_r4low bias_source_r4low bias_r4low 0
-Xdac_r4low neg mag5 mag4 mag3 mag2 mag1 mag0 sel window high 0 0 0 0 iref_r4low bias_r4low vmid
-+ out_a_r4low out_b_r4low vdd 0 dac
+Xdac_r4low neg mag5 mag4 mag3 mag2 mag1 mag0 high 0 0 0 0 iref_r4low bias_r4low steer_r4low output_bias_r4low
++ vmid vdd 0 dac
+Xstage_r4low 0 0 sel 0 0 0 0 0 vdd steer_r4low output_bias_r4low window vmid out_a_r4low out_b_r4low vdd 0 split_pump
 Vsa_r4low cap_a_r4low out_a_r4low 0
 Vsb_r4low cap_b_r4low out_b_r4low 0
 Xcap_a_r4low cap_a_r4low 0 sky130_fd_pr__cap_mim_m3_1 w=200 l=200
@@ -95,8 +100,9 @@ Vint_r4mid vint_r4mid 0 0.9
 Fvtoi_r4mid iref_vtoi_r4mid 0 Vref_sense 1
 Xvtoi_r4mid vint_r4mid vmid iref_vtoi_r4mid bias_source_r4mid vdd 0 lms_vtoi
 Vbias_r4mid bias_source_r4mid bias_r4mid 0
-Xdac_r4mid neg mag5 mag4 mag3 mag2 mag1 mag0 sel window high 0 0 0 0 iref_r4mid bias_r4mid vmid
-+ out_a_r4mid out_b_r4mid vdd 0 dac
+Xdac_r4mid neg mag5 mag4 mag3 mag2 mag1 mag0 high 0 0 0 0 iref_r4mid bias_r4mid steer_r4mid output_bias_r4mid
++ vmid vdd 0 dac
+Xstage_r4mid 0 0 sel 0 0 0 0 0 vdd steer_r4mid output_bias_r4mid window vmid out_a_r4mid out_b_r4mid vdd 0 split_pump
 Vsa_r4mid cap_a_r4mid out_a_r4mid 0
 Vsb_r4mid cap_b_r4mid out_b_r4mid 0
 Xcap_a_r4mid cap_a_r4mid 0 sky130_fd_pr__cap_mim_m3_1 w=200 l=200
@@ -108,8 +114,9 @@ Vint_r4high vint_r4high 0 1.3
 Fvtoi_r4high iref_vtoi_r4high 0 Vref_sense 1
 Xvtoi_r4high vint_r4high vmid iref_vtoi_r4high bias_source_r4high vdd 0 lms_vtoi
 Vbias_r4high bias_source_r4high bias_r4high 0
-Xdac_r4high neg mag5 mag4 mag3 mag2 mag1 mag0 sel window high 0 0 0 0 iref_r4high bias_r4high vmid
-+ out_a_r4high out_b_r4high vdd 0 dac
+Xdac_r4high neg mag5 mag4 mag3 mag2 mag1 mag0 high 0 0 0 0 iref_r4high bias_r4high steer_r4high output_bias_r4high
++ vmid vdd 0 dac
+Xstage_r4high 0 0 sel 0 0 0 0 0 vdd steer_r4high output_bias_r4high window vmid out_a_r4high out_b_r4high vdd 0 split_pump
 Vsa_r4high cap_a_r4high out_a_r4high 0
 Vsb_r4high cap_b_r4high out_b_r4high 0
 Xcap_a_r4high cap_a_r4high 0 sky130_fd_pr__cap_mim_m3_1 w=200 l=200

@@ -6,6 +6,7 @@ divider chain of four 2/3 cells and retimer, clocked by the ring, ratio, window 
 .include spice/loop_filter_half.sp
 .include spice/pfd.sp
 .include spice/dac.sp
+.include spice/split_pump.sp
 .include spice/div23_cell.sp
 .include spice/retimer.sp
 .include spice/divider_chain.sp
@@ -64,7 +65,8 @@ Vpfd_ref pfd_ref 0 0
 Vpfd_reset pfd_reset 0 0
 Xpfd pfd_ref div_pfd pfd_reset up dn vdd 0 pfd
 Vhigh high 0 {vdd}
-Xdac 0 0 0 0 0 0 0 high dac_window high 0 0 0 0 iref_dac ib_ota vmid vmid vmid vdd 0 dac
+Xdac 0 0 0 0 0 0 0 high 0 0 0 0 iref_dac ib_ota dac_steer dac_output_bias vmid vdd 0 dac
+Xdac_stage 0 0 high 0 0 0 0 0 vdd dac_steer dac_output_bias dac_window vmid vmid vmid vdd 0 split_pump
 Xlogic_clock div_clk 0 0 vdd vdd logic_clock sky130_fd_sc_hd__clkbuf_1
 Cw_ph0 ph0 0 10f
 Cw_ph4 ph4 0 10f

@@ -395,7 +395,7 @@ def pump_deck(corner: Corner, trim: int) -> str:
     lines.append(f"Vdivp div_src 0 pulse(0 {vdd} {10e-9 + PEDESTAL} 80p 80p 10n {T_REF})")
     lines.append("Rrefp ref_src ref 50\nRdivp div_src div 50")
     lines.append("Xpfd ref div rst_n up dn vdd 0 pfd")
-    lines.append("Xpump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vdump out_a out_b vdd 0 charge_pump")
+    lines.append("Xpump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp 0 0 0 vdump out_a out_b vdd 0 split_pump")
     lines.append("Vout_a out_a 0 0.9\nVout_b out_b 0 0.9")
     # a filter half with the core's wire loads, for the AC fit of its values
     lines.append("Iac 0 filter_in dc 0 ac 1\nRfilter_bias filter_in filter_bias 1g")

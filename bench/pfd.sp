@@ -1,6 +1,6 @@
 pfd bench: delays, reset pulse and dead zone, driving the charge pump
 .include spice/pfd.sp
-.include spice/charge_pump.sp
+.include spice/split_pump.sp
 
 Vdd vdd 0 {vdd}
 Vmid vmid 0 0.9
@@ -39,7 +39,7 @@ Vref_top ref_top 0 0.5
 Xref_res ref_top ref_sense 0 sky130_fd_pr__res_high_po_0p35 l=19.2
 Vref_sense ref_sense 0 0
 Fref iref_cp 0 Vref_sense 1
-Xpump up dn vdd vdd 0 0 0 0 iref_cp vmid hold hold vdd 0 charge_pump
+Xpump up dn vdd vdd 0 0 0 0 iref_cp 0 0 0 vmid hold hold vdd 0 split_pump
 
 .options method=trap
 .control

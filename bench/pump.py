@@ -106,7 +106,8 @@ def chain(voltage: float, vdd: float, trim: int) -> list[str]:
         f"Xsel_buffer_{s} sel_in 0 0 vdd vdd sel_{s} sky130_fd_sc_hd__buf_2",
         f"Xrst_buffer_{s} rst_in 0 0 vdd vdd rst_{s} sky130_fd_sc_hd__buf_2",
         f"Xpfd_{s} ref_{s} div_{s} rst_{s} up_{s} dn_{s} vdd 0 pfd",
-        f"Xpump_{s} up_{s} dn_{s} sel_{s} {trims} iref_cp_{s} vdump_{s} out_a_{s} out_b_{s} vdd 0 charge_pump",
+        # the DAC output stage idle: no DAC here, so its cascode is off and its window low
+        f"Xpump_{s} up_{s} dn_{s} sel_{s} {trims} iref_cp_{s} 0 0 0 vdump_{s} out_a_{s} out_b_{s} vdd 0 split_pump",
         f"Xdump_{s} out_a_{s} out_b_{s} ib_dump_{s} vdump_{s} vdd 0 dump_follower",
         f"Vsense_a_{s} out_a_{s} in_a_{s} 0\nVsense_b_{s} out_b_{s} in_b_{s} 0",
         f"Xhalf_a_{s} in_a_{s} ctl_a_{s} sense_a_{s} vdd 0 loop_filter_half",
