@@ -3,9 +3,13 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff loop loop-full loop-behavioural divider-loaded tables ring-plot clean
+.PHONY: all layout test pytest signoff loop loop-full loop-behavioural divider-loaded tables ring-plot clean
 
-all: cosim logic-top
+all: cosim logic-top layout
+
+# the drawn split pump, checked by signoff/split_pump.toml
+layout:
+	$(PYTHON) layout/split_pump.py --out build/layout/split_pump.gds
 
 test: all pytest signoff
 
