@@ -5,8 +5,6 @@ import argparse
 import math
 import pathlib
 
-import gdstk
-
 GRID = 0.005
 
 LAYERS = {
@@ -345,17 +343,16 @@ def place(items, left=0.0, gap=DEVICE_GAP):
 def symmetric_row(shared_left, flank_a, centre, flank_b, shared_right, axis):
     """A row whose A flank, centre group and B flank are mirror images about x = axis.
 
-    The B flank lists the twins of the A flank in the same order; they are placed reversed
+    The B flank lists the twins of the A flank in the same order. They are placed reversed
     and mirrored, so each B device sits at the mirror position of its A twin.
     """
     items = ([(s, False) for s in shared_left] + [(s, False) for s in flank_a] + centre
              + [(s, True) for s in reversed(flank_b)] + [(s, False) for s in shared_right])
     _, starts = place(items)
     first = len(shared_left) + len(flank_a)
-    last = first + len(centre)
-    middle = (starts[first] + starts[last] - DEVICE_GAP) / 2
-    if last == len(items):
-        middle = (starts[first] + starts[-1]) / 2
+    last = first + len(centre) - 1
+    x0, _, x1, _ = centre[-1][0].bbox()
+    middle = (starts[first] + starts[last] + (x1 - x0)) / 2
     row, _ = place(items, left=axis - middle)
     return row
 
@@ -369,16 +366,15 @@ def select_group(half_a, half_b, kind):
             (draw(half_b[select][1]), True), (draw(half_b[dummy][1]), True)]
 
 
-def passive_row():
-    items = [(mim(20, "vn_casc", "vss"), False), (mim(20, "vdd", "vp_casc"), False),
-             (resistor(23.2, "vn_casc", "vn_replica"), False), (resistor(16, "up_replica", "vp_casc"), False),
-             (mim(20, "vn_src", "vss"), False)]
-    # MIM plates keep 1.34 um from unrelated met3, resistor implants 0.84 um apart
-    row, _ = place(items, gap=2.0)
-    return row
+def centred(items, axis, gap=DEVICE_GAP):
+    row, starts = place(items, gap=gap)
+    moved = Shapes()
+    moved.merge(row, dx=axis - starts[-1] / 2)
+    return moved
 
 
 def rows(axis):
+    """The rows from bottom to top, each with the kind of tap ring round it."""
     long_n, short_n, short_p, long_p = pump_devices()
     half_a, half_b = half_devices("a"), half_devices("b")
     split_n, split_p = len(short_n) // 2, len(short_p) // 2
@@ -388,16 +384,15 @@ def rows(axis):
     short_p_row = symmetric_row([draw(d) for d in short_p[:split_p]], [draw(d) for d in half_a["flank_p"]],
                                 select_group(half_a, half_b, "p"), [draw(d) for d in half_b["flank_p"]],
                                 [draw(d) for d in short_p[split_p:]], axis)
-    long_n_row, _ = place([(draw(d), False) for d in long_n])
-    long_p_row, _ = place([(draw(d), False) for d in long_p])
-    centre = lambda row: axis - (row.bbox()[0] + row.bbox()[2]) / 2
-    moved_n, moved_p = Shapes(), Shapes()
-    moved_n.merge(long_n_row, dx=centre(long_n_row))
-    moved_p.merge(long_p_row, dx=centre(long_p_row))
-    passives = passive_row()
-    moved_passives = Shapes()
-    moved_passives.merge(passives, dx=centre(passives))
-    return [(moved_n, "p"), (short_n_row, "p"), (short_p_row, "n"), (moved_p, "n"), (moved_passives, "p")]
+    long_n_row = centred([(draw(d), False) for d in long_n], axis)
+    long_p_row = centred([(draw(d), False) for d in long_p], axis)
+
+    # MIM plates keep 1.34 um from unrelated met3, resistor implants 0.84 um apart
+    passives = centred([(mim(20, "vn_casc", "vss"), False), (mim(20, "vdd", "vp_casc"), False),
+                        (resistor(23.2, "vn_casc", "vn_replica"), False),
+                        (resistor(16, "up_replica", "vp_casc"), False),
+                        (mim(20, "vn_src", "vss"), False)], axis, gap=2.0)
+    return [(long_n_row, "p"), (short_n_row, "p"), (short_p_row, "n"), (long_p_row, "n"), (passives, "p")]
 
 
 # channels and trunks
@@ -405,34 +400,106 @@ def rows(axis):
 DEVICE_LAYERS = ("diff", "tap", "poly", "li", "met1", "met2", "met3", "met4", "capm", "rpm")
 
 
-def stack(axis):
-    """Stacks the rows, each above its own channel of met3 tracks, and wires the stubs."""
+def ringed(row, kind):
+    """Adds the tap ring round a row; returns the ring's outer box."""
+    x0, y0, x1, y1 = row.bbox(DEVICE_LAYERS)
+    outer = RING_MARGIN + RING_WIDTH
+    box = (x0 - outer, y0 - outer, x1 + outer, y1 + outer)
+    row.merge(ring(*box, kind, "vss" if kind == "p" else "vdd"))
+    return box
+
+
+def trunk_places(rows_stubs, blocked, axis):
+    """x of a met4 trunk for each net in several channels and for each port."""
+    where = {}
+    for index, stubs in enumerate(rows_stubs):
+        for name, x, _, _ in stubs:
+            where.setdefault(name, set()).add(index)
+    joined = sorted(name for name, found in where.items() if len(found) > 1 or name in PORTS)
+    taken = []
+
+    def free(x):
+        return all(abs(x - other) >= TRUNK_PITCH - 1e-6 for other in taken + blocked)
+
+    def claim(x):
+        taken.append(x)
+        return snap(x)
+
+    places = {}
+    # out_a and out_b at mirror positions, just outside their outermost stubs
+    out_a = min(x for stubs in rows_stubs for name, x, _, _ in stubs if name == "out_a")
+    for step in range(2000):
+        x = out_a - 1.0 - step * TRUNK_PITCH
+        if free(x) and free(2 * axis - x):
+            places["out_a"], places["out_b"] = claim(x), claim(2 * axis - x)
+            break
+    for name in joined:
+        if name in places:
+            continue
+        xs = sorted(x for stubs in rows_stubs for net, x, _, _ in stubs if net == name)
+        target = xs[len(xs) // 2]
+        for step in range(4000):
+            candidates = [target + step * TRUNK_PITCH, target - step * TRUNK_PITCH]
+            found = [x for x in candidates if free(x)]
+            if found:
+                places[name] = claim(found[0])
+                break
+    return places
+
+
+def pack(spans):
+    """Shares tracks between nets whose spans do not overlap; returns each net's track index."""
+    ends = []
+    index = {}
+    for name, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+        for track, end in enumerate(ends):
+            if low - end >= TRACK_PITCH - TRACK_WIDTH:
+                ends[track] = high
+                index[name] = track
+                break
+        else:
+            index[name] = len(ends)
+            ends.append(high)
+    return index, len(ends)
+
+
+def route(axis):
+    """Stacks the rows, each above its own channel of met3 tracks, and joins the channels with met4 trunks."""
+    placed = rows(axis)
+    boxes = [ringed(row, kind) for row, kind in placed]
+    rows_stubs = [row.stubs for row, _ in placed]
+    blocked = [x for stubs in rows_stubs for _, x, _, layer in stubs if layer == "met4"]
+    trunks = trunk_places(rows_stubs, blocked, axis)
+
     block = Shapes()
-    channels = []
-    y = 0.0
-    for row, ring_kind in rows(axis):
-        x0, y0, x1, y1 = row.bbox(DEVICE_LAYERS)
-        ring_box = (x0 - RING_MARGIN - RING_WIDTH, y1 + RING_MARGIN + RING_WIDTH)
-        net = "vss" if ring_kind == "p" else "vdd"
-        nets = sorted({stub[0] for stub in row.stubs} | {net})
-        tracks = {name: y + 0.6 + TRACK_PITCH * (len(nets) - 1 - i) for i, name in enumerate(nets)}
-        ring_bottom = y + 0.6 + TRACK_PITCH * (len(nets) - 1) + 0.8
-        if ring_kind == "n":
-            ring_bottom += 0.2
-        dy = ring_bottom + RING_WIDTH + RING_MARGIN - y0
-        ring_shapes = ring(ring_box[0], ring_bottom, x1 + RING_MARGIN + RING_WIDTH, y1 + dy + RING_MARGIN + RING_WIDTH,
-                           ring_kind, net)
-        if ring_kind == "n":
-            well = [r for r in ring_shapes.rects if r[0] == "nwell"][0]
-            ring_shapes.rects.remove(well)
-            block.add("nwell", well[1], well[2], well[3], well[4])
-        placed = Shapes()
-        placed.merge(row, dy=dy)
-        placed.merge(ring_shapes)
-        for layer, *box in placed.rects:
-            block.add(layer, *box)
+    reach = {}
+    floor = 0.0
+    for (row, kind), box, stubs in zip(placed, boxes, rows_stubs):
         spans = {}
-        for name, x, top, layer in placed.stubs:
+        for name, x, _, _ in stubs:
+            low, high = spans.get(name, (x, x))
+            spans[name] = (min(low, x), max(high, x))
+        for name in spans:
+            if name in trunks:
+                spans[name] = (min(spans[name][0], trunks[name]), max(spans[name][1], trunks[name]))
+        # short tracks are stretched to met3's minimum area
+        spans = {name: (min(low - 0.2, (low + high) / 2 - 0.4), max(high + 0.2, (low + high) / 2 + 0.4))
+                 for name, (low, high) in spans.items()}
+        index, count = pack(spans)
+        ring_bottom = floor + 0.6 + TRACK_PITCH * (count - 1) + 0.8 + (0.2 if kind == "n" else 0.0)
+        dy = ring_bottom - box[1]
+        tracks = {name: floor + 0.6 + TRACK_PITCH * (count - 1 - i) for name, i in index.items()}
+
+        moved = Shapes()
+        moved.merge(row, dy=dy)
+        for layer, *rect in moved.rects:
+            block.add(layer, *rect)
+        for name, (low, high) in spans.items():
+            block.add("met3", low, tracks[name] - TRACK_WIDTH / 2, high, tracks[name] + TRACK_WIDTH / 2)
+            if name in trunks:
+                block.cut("via3", trunks[name], tracks[name], 0.2)
+                reach.setdefault(name, []).append(tracks[name])
+        for name, x, top, layer in moved.stubs:
             track = tracks[name]
             if layer == "met2":
                 block.add("met2", x - STUB_WIDTH / 2, track - 0.185, x + STUB_WIDTH / 2, top + 0.19)
@@ -440,73 +507,20 @@ def stack(axis):
             else:
                 block.add("met4", x - 0.2, track - 0.2, x + 0.2, top)
                 block.cut("via3", x, track, 0.2)
-            low, high = spans.get(name, (x, x))
-            spans[name] = (min(low, x), max(high, x))
-        channels.append({"tracks": tracks, "spans": spans,
-                         "met4": [(x, tracks[n]) for n, x, _, layer in placed.stubs if layer == "met4"]})
-        y = max(r[4] for r in block.rects) + 1.0
-    return block, channels
+        floor = box[3] + dy + (1.2 if kind == "n" else 1.0)
 
-
-def trunks(block, channels, axis):
-    """Joins a net's tracks in several channels, and every port, with a met4 trunk."""
-    where = {}
-    for index, channel in enumerate(channels):
-        for name, (low, high) in channel["spans"].items():
-            where.setdefault(name, []).append((index, low, high))
-    joined = sorted(name for name, spots in where.items() if len(spots) > 1 or name in PORTS)
-    blocked = [x for channel in channels for x, _ in channel["met4"]]
-    taken = []
-
-    def free(x):
-        return all(abs(x - other) >= TRUNK_PITCH - 1e-6 for other in taken + blocked)
-
-    def slot(target):
-        for step in range(2000):
-            for x in (target + step * TRUNK_PITCH, target - step * TRUNK_PITCH):
-                if free(x):
-                    return snap(x)
-        raise RuntimeError("no room for a trunk")
-
-    place_x = {}
-    # mirror positions for the two halves
-    out_a = [low for _, low, _ in where["out_a"]]
-    target = axis - max(axis - low for low in out_a) - 1.0
-    for step in range(2000):
-        x = target - step * TRUNK_PITCH
-        if free(x) and free(2 * axis - x):
-            place_x["out_a"], place_x["out_b"] = snap(x), snap(2 * axis - x)
-            taken += [x, 2 * axis - x]
-            break
-    for name in joined:
-        if name in place_x:
-            continue
-        spots = where[name]
-        middle = sum((low + high) / 2 for _, low, high in spots) / len(spots)
-        place_x[name] = slot(middle)
-        taken.append(place_x[name])
-
-    for name in joined:
-        x = place_x[name]
-        ys = []
-        for index, low, high in where[name]:
-            track = channels[index]["tracks"][name]
-            channels[index]["spans"][name] = (min(low, x), max(high, x))
-            block.cut("via3", x, track, 0.2)
-            ys.append(track)
-        block.add("met4", x - 0.2, min(ys) - 0.3, x + 0.2, max(ys) + 0.3)
+    for name, x in trunks.items():
+        low, high = min(reach[name]), max(reach[name])
+        block.add("met4", x - 0.2, low - 0.3, x + 0.2, high + 0.3)
         if name in PORTS:
-            block.labels.append((name, "met4", x, (min(ys) + max(ys)) / 2))
-
-    for channel in channels:
-        for name, (low, high) in channel["spans"].items():
-            track = channel["tracks"][name]
-            # short tracks are stretched to met3's minimum area
-            middle, reach = (low + high) / 2, max((high - low) / 2 + 0.2, 0.4)
-            block.add("met3", middle - reach, track - TRACK_WIDTH / 2, middle + reach, track + TRACK_WIDTH / 2)
+            block.labels.append((name, "met4", x, (low + high) / 2))
+    return block
 
 
 def write(block, path):
+    # gdstk is imported here, so that KLayout's own Python can load this file to draw the picture
+    import gdstk
+
     library = gdstk.Library("split_pump")
     cell = library.new_cell("split_pump")
     by_layer = {}
@@ -516,7 +530,7 @@ def write(block, path):
         number, datatype = LAYERS[layer]
         polygons = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in sorted(boxes)]
         if layer not in CUTS:
-            polygons = gdstk.boolean(polygons, [], "or", layer=number, datatype=datatype)
+            polygons = gdstk.boolean(polygons, [], "or")
         for polygon in polygons:
             polygon.layer, polygon.datatype = number, datatype
             cell.add(polygon)
@@ -529,17 +543,39 @@ def write(block, path):
     return x1 - x0, y1 - y0
 
 
+def picture(gds, png):
+    """Draws the layout with the kit's layer colours; runs inside klayout -b."""
+    import os
+    import pya
+
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    shown = {LAYERS[name] for name in ("nwell", "diff", "tap", "poly", "li", "met1", "met2", "met3", "met4",
+                                       "capm", "rpm")}
+    layer = view.begin_layers()
+    while not layer.at_end():
+        node = layer.current()
+        node.visible = (node.source_layer, node.source_datatype) in shown
+        layer.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.save_image_with_options(png, 1000, 640, 0, 0, 0, pya.DBox(), False)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/layout/split_pump.gds")
     args = parser.parse_args()
     pathlib.Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    axis = 0.0
-    block, channels = stack(axis)
-    trunks(block, channels, axis)
+    block = route(axis=0.0)
     width, height = write(block, args.out)
     print(f"split_pump: {width:.2f} x {height:.2f} um, {width * height:.0f} um2, {args.out}")
 
 
-if __name__ == "__main__":
+# klayout -b -r layout/split_pump.py -rd gds=... -rd png=... sets gds and png
+if "png" in globals():
+    picture(globals()["gds"], globals()["png"])
+elif __name__ == "__main__":
     main()
