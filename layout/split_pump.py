@@ -31,6 +31,8 @@ DEVICE_GAP = 0.7
 RING_MARGIN = 0.6
 RING_WIDTH = 0.41
 TRUNK_PITCH = 0.8
+# other trunks keep this far from the output trunks, so that both see the same neighbours
+OUTPUT_CLEARANCE = 3.2
 
 PORTS = ["up", "dn", "sel", "trim4", "trim3", "trim2", "trim1", "trim0", "iref_cp",
          "vdump", "out_a", "out_b", "window", "output_bias", "steer", "vdd", "vss"]
@@ -358,12 +360,17 @@ def symmetric_row(shared_left, flank_a, centre, flank_b, shared_right, axis):
 
 
 def select_group(half_a, half_b, kind):
-    """Dummy and select gate of A, then of B, and the mirror image of that on the right."""
+    """Select gates of A interleaved with their dummies, and the mirror image for B.
+
+    Each half keeps to its own side of the axis, so out_a and out_b can share one track
+    as mirror images.
+    """
     select, dummy = f"select_{kind}", f"dummy_{kind}"
-    return [(draw(half_a[dummy][0]), False), (draw(half_a[select][0]), False),
-            (draw(half_b[select][0]), False), (draw(half_b[dummy][0]), False),
-            (draw(half_a[dummy][1]), True), (draw(half_a[select][1]), True),
-            (draw(half_b[select][1]), True), (draw(half_b[dummy][1]), True)]
+    side_a = [(draw(half_a[select][0]), False), (draw(half_a[dummy][0]), False),
+              (draw(half_a[select][1]), False), (draw(half_a[dummy][1]), False)]
+    side_b = [(draw(half_b[select][1]), True), (draw(half_b[dummy][1]), True),
+              (draw(half_b[select][0]), True), (draw(half_b[dummy][0]), True)]
+    return side_a + list(reversed(side_b))
 
 
 def centred(items, axis, gap=DEVICE_GAP):
@@ -419,19 +426,27 @@ def trunk_places(rows_stubs, blocked, axis):
     taken = []
 
     def free(x):
-        return all(abs(x - other) >= TRUNK_PITCH - 1e-6 for other in taken + blocked)
+        return (all(abs(x - other) >= TRUNK_PITCH - 1e-6 for other in taken + blocked)
+                and all(abs(x - places[out]) >= OUTPUT_CLEARANCE for out in ("out_a", "out_b") if out in places))
 
     def claim(x):
         taken.append(x)
         return snap(x)
 
     places = {}
+
     # out_a and out_b at mirror positions, just outside their outermost stubs
     out_a = min(x for stubs in rows_stubs for name, x, _, _ in stubs if name == "out_a")
     for step in range(2000):
         x = out_a - 1.0 - step * TRUNK_PITCH
         if free(x) and free(2 * axis - x):
             places["out_a"], places["out_b"] = claim(x), claim(2 * axis - x)
+            break
+    # sel_t and sel_b side by side beyond out_a, so that both cross the same tracks
+    for step in range(2000):
+        x = places["out_a"] - OUTPUT_CLEARANCE - step * TRUNK_PITCH
+        if free(x) and free(x - TRUNK_PITCH):
+            places["sel_t"], places["sel_b"] = claim(x), claim(x - TRUNK_PITCH)
             break
     for name in joined:
         if name in places:
@@ -447,11 +462,19 @@ def trunk_places(rows_stubs, blocked, axis):
     return places
 
 
-def pack(spans):
-    """Shares tracks between nets whose spans do not overlap; returns each net's track index."""
+def pack(spans, reserved=()):
+    """Shares tracks between nets whose spans do not overlap; returns each net's track index.
+
+    Track 0 is the lowest. Each group of reserved nets gets a track of its own, from track 0 up.
+    """
     ends = []
     index = {}
-    for name, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+    for group in reserved:
+        for name in group:
+            index[name] = len(ends)
+        ends.append(math.inf)
+    free = {name: span for name, span in spans.items() if name not in index}
+    for name, (low, high) in sorted(free.items(), key=lambda item: item[1]):
         for track, end in enumerate(ends):
             if low - end >= TRACK_PITCH - TRACK_WIDTH:
                 ends[track] = high
@@ -485,10 +508,20 @@ def route(axis):
         # short tracks are stretched to met3's minimum area
         spans = {name: (min(low - 0.2, (low + high) / 2 - 0.4), max(high + 0.2, (low + high) / 2 + 0.4))
                  for name, (low, high) in spans.items()}
-        index, count = pack(spans)
+        reserved = []
+        if "out_a" in spans:
+            # out_a and out_b on the lowest track, which no other stub crosses, under a
+            # supply track; sel_t and sel_b span alike, so each output stub crosses both
+            shield = "vss" if kind == "p" else "vdd"
+            spans[shield] = (min(spans[shield][0], spans["out_a"][0]), max(spans[shield][1], spans["out_b"][1]))
+            pair = (min(spans["sel_t"][0], spans["sel_b"][0]),
+                    max(spans["sel_t"][1], spans["sel_b"][1], trunks["out_b"] + 0.4))
+            spans["sel_t"] = spans["sel_b"] = pair
+            reserved = [("out_a", "out_b"), (shield,)]
+        index, count = pack(spans, reserved)
         ring_bottom = floor + 0.6 + TRACK_PITCH * (count - 1) + 0.8 + (0.2 if kind == "n" else 0.0)
         dy = ring_bottom - box[1]
-        tracks = {name: floor + 0.6 + TRACK_PITCH * (count - 1 - i) for name, i in index.items()}
+        tracks = {name: floor + 0.6 + TRACK_PITCH * i for name, i in index.items()}
 
         moved = Shapes()
         moved.merge(row, dy=dy)
