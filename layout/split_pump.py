@@ -210,36 +210,57 @@ def unit(name, kind, drain, gate, source, width, length, count=1, finger=8.0):
             "finger": snap(width / per_unit), "fingers": per_unit * count, "length": length}
 
 
+def interleave(groups):
+    """Spreads the units of every (device, count) group evenly along one line.
+
+    The smallest groups are placed first, so the single units take the middle.
+    """
+    total = sum(count for _, count in groups)
+    slots = [None] * total
+    for device, count in sorted(groups, key=lambda group: group[1]):
+        for k in range(count):
+            target = (k + 0.5) * total / count - 0.5
+            slot = min((i for i in range(total) if slots[i] is None), key=lambda i: (abs(i - target), i))
+            slots[slot] = device
+    return slots
+
+
 def pump_devices():
     """The devices of each row, left to right, with a centre group for the select gates."""
     long_n, short_n, short_p, long_p = [], [], [], []
 
-    # bias and references
-    long_n += [unit("dnbias_diode", "n", "vn_replica", "vn_replica", "vss", 4, 1, finger=4),
-               unit("upbias_sink", "n", "vp_casc", "vn_replica", "vss", 4, 1, finger=4),
-               unit("dnref_casc", "n", "vn_src", "vn_casc", "dnref_mid", 4, 0.5, 4, finger=4),
-               unit("dnref_src", "n", "dnref_mid", "vn_src", "vss", 4, 1, 4, finger=4)]
-    long_p += [unit("ref_src", "p", "ref_mid", "iref_cp", "vdd", 16, 1, 4),
-               unit("ref_casc", "p", "iref_cp", "vp_casc", "ref_mid", 8, 0.5, 4),
-               unit("dnbias_feed", "p", "vn_casc", "iref_cp", "vdd", 16, 1),
-               unit("upbias_diode", "p", "up_replica", "up_replica", "vdd", 16, 1),
-               unit("feed_src", "p", "feed_mid", "iref_cp", "vdd", 16, 1, 4),
-               unit("feed_casc", "p", "vn_src", "vp_casc", "feed_mid", 8, 0.5, 4)]
+    # sources, one unit each, spread so that every group's centroid sits mid-row
+    up_sources = [(unit("ref_src", "p", "ref_mid", "iref_cp", "vdd", 16, 1, finger=16), 4),
+                  (unit("feed_src", "p", "feed_mid", "iref_cp", "vdd", 16, 1, finger=16), 4),
+                  (unit("dnbias_feed", "p", "vn_casc", "iref_cp", "vdd", 16, 1, finger=16), 1),
+                  (unit("upbias_diode", "p", "up_replica", "up_replica", "vdd", 16, 1, finger=16), 1)]
+    dn_sources = [(unit("dnref_src", "n", "dnref_mid", "vn_src", "vss", 4, 1, finger=4), 4),
+                  (unit("dnbias_diode", "n", "vn_replica", "vn_replica", "vss", 4, 1, finger=4), 1),
+                  (unit("upbias_sink", "n", "vp_casc", "vn_replica", "vss", 4, 1, finger=4), 1)]
+    up_cascodes = [unit("ref_casc", "p", "iref_cp", "vp_casc", "ref_mid", 8, 0.5, 4),
+                   unit("feed_casc", "p", "vn_src", "vp_casc", "feed_mid", 8, 0.5, 4)]
+    dn_cascodes = [unit("dnref_casc", "n", "vn_src", "vn_casc", "dnref_mid", 4, 0.5, 4, finger=4)]
 
     # trimmed sources and their gate switches
     for bit in range(4, -1, -1):
         units = 2 ** bit
         trim, trim_bar = f"trim{bit}", f"trim{bit}_b"
-        long_p += [unit(f"up_src{bit}", "p", f"up_mid{bit}", f"up_gate{bit}", "vdd", 16, 1, units),
-                   unit(f"up_casc{bit}", "p", "up_steer", "vp_casc", f"up_mid{bit}", 8, 0.5, units)]
-        long_n += [unit(f"dn_src{bit}", "n", f"dn_mid{bit}", f"dn_gate{bit}", "vss", 4, 1, units, finger=4),
-                   unit(f"dn_casc{bit}", "n", "dn_steer", "vn_casc", f"dn_mid{bit}", 4, 0.5, units, finger=4)]
+        up_sources.append((unit(f"up_src{bit}", "p", f"up_mid{bit}", f"up_gate{bit}", "vdd", 16, 1, finger=16), units))
+        dn_sources.append((unit(f"dn_src{bit}", "n", f"dn_mid{bit}", f"dn_gate{bit}", "vss", 4, 1, finger=4), units))
+        up_cascodes.append(unit(f"up_casc{bit}", "p", "up_steer", "vp_casc", f"up_mid{bit}", 8, 0.5, units))
+        dn_cascodes.append(unit(f"dn_casc{bit}", "n", "dn_steer", "vn_casc", f"dn_mid{bit}", 4, 0.5, units, finger=4))
         short_n += [unit(f"up_on{bit}", "n", f"up_gate{bit}", trim, "iref_cp", 1, 0.15),
                     unit(f"dn_on{bit}", "n", f"dn_gate{bit}", trim, "vn_src", 1, 0.15),
                     unit(f"dn_off{bit}", "n", f"dn_gate{bit}", trim_bar, "vss", 1, 0.15),
                     unit(f"trim{bit}_inv_n", "n", trim_bar, trim, "vss", 0.42, 0.15)]
         short_p += [unit(f"up_off{bit}", "p", f"up_gate{bit}", trim, "vdd", 1, 0.15),
                     unit(f"trim{bit}_inv_p", "p", trim_bar, trim, "vdd", 0.84, 0.15)]
+
+    # shorted dummies at both ends of each source array
+    up_dummy = unit("up_dummy", "p", "vdd", "vdd", "vdd", 16, 1, finger=16)
+    dn_dummy = unit("dn_dummy", "n", "vss", "vss", "vss", 4, 1, finger=4)
+    long_p += [up_dummy] + interleave(up_sources) + [up_dummy] + up_cascodes
+    long_n += [dn_dummy] + interleave(dn_sources) + [dn_dummy] + dn_cascodes
 
     # select drivers
     short_p += [unit("sel_inv_p", "p", "sel_early_b", "sel", "vdd", 1.68, 0.15),
@@ -592,9 +613,9 @@ def picture(gds, png):
         node.visible = (node.source_layer, node.source_datatype) in shown
         layer.next()
     view.max_hier()
-    view.zoom_fit()
+    box = view.active_cellview().cell.dbbox().enlarged(4.0, 4.0)
     view.set_config("background-color", "#ffffff")
-    view.save_image_with_options(png, 1000, 640, 0, 0, 0, pya.DBox(), False)
+    view.save_image_with_options(png, 1000, round(1000 * box.height() / box.width()), 0, 0, 0, box, False)
 
 
 def main():
