@@ -1487,3 +1487,92 @@ run yet. A cheaper settling run is the real fix. The loop bench now also stops a
 core ring misses the fit by more than 0.05 % at the preset, instead of running
 its settling and check runs for about an hour first and failing at the end; in
 the CI run of 36a92ba that rule failed at tt (+0.120 %) and ff (-0.150 %).
+
+Split pump layout
+-----------------
+
+layout/split_pump.py draws split_pump flat in one top cell with gdstk, and
+``make layout`` writes build/layout/split_pump.gds. Devices stand in five rows,
+each inside its own tap ring (substrate ties round the NMOS rows and the
+passives, well ties round the PMOS rows). From the bottom they are the DN
+sources and cascodes with the DAC's output cascode, the short NMOS (trim
+switches, select and phase logic, pulse and dump switches, select gates and
+window gates), the same for PMOS, the UP sources and cascodes, and the two
+res_high_po_0p35 with the three MIM capacitors. Every transistor is a row of
+gate fingers whose source and drain strips gather on two met2 bars below the
+diffusion, with the gates joined above it. Each terminal drops on a met2 stub
+into a channel of met3 tracks under its row, and nets that reach several
+channels, and every port, get a vertical met4 trunk. The port labels sit on
+those trunks.
+
+The two halves are mirror images about the block's vertical axis in both short
+rows. Each half's select gates are interleaved with their own dummies on its
+side of the axis, and the window gates of A and B flank them. Because neither
+half crosses the axis, out_a and out_b share the lowest track of each channel
+as mirror images, with a supply track above them as a shield. No other stub
+crosses that track. sel_t and sel_b span alike, so every output stub crosses
+both, and their trunks stand side by side away from the output trunks. The
+source units are spread along their rows so that each trim bit, the reference
+and the DN feed have their centroid near the middle, with a shorted dummy at
+each end.
+
+The picture in doc/split_pump_layout.png comes from
+``klayout -b -r layout/split_pump.py -rd gds=build/layout/split_pump.gds -rd png=doc/split_pump_layout.png``.
+
+.. list-table:: Checks of the drawn block (signoff/split_pump.toml)
+   :header-rows: 1
+
+   * - check
+     - result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no errors
+   * - LVS, Magic extraction against spice/split_pump.sp in netgen
+     - circuits match uniquely
+   * - size
+     - 171.97 um by 118.24 um, 20334 um2
+   * - wiring capacitance (pex, Magic, capacitance only)
+     - 2702 fF over all nets
+
+.. list-table:: Wiring capacitance of the halves (extracted layout, signoff extract)
+   :header-rows: 1
+
+   * - net
+     - total
+     - to pulse
+     - to sel_t
+     - to sel_b
+   * - out_a
+     - 56.4 fF
+     - 16.5 fF
+     - 7.2 fF
+     - 4.8 fF
+   * - out_b
+     - 55.3 fF
+     - 16.9 fF
+     - 5.1 fF
+     - 6.5 fF
+
+**First DRC run.** The first full drawing failed twelve rules. Gate contacts sat
+0.19 um above the diffusion, which is legal for N+ but not for P+ (0.235 um,
+licon.9 with psdm.5a), so the gate contact row moved up for every device. The
+met2 bars enclosed their end vias by only 0.055 um on the long sides (m2.5), so
+the bars grew to 0.32 um. Cuts snapped at their edges came out 0.175 um long,
+and ring contacts snapped one by one came 0.185 um apart, so every cut is now
+placed by its snapped centre at a fixed pitch. The MIM plates stood 0.7 um from
+their neighbours' met3, against the 1.34 um of capm.11, and now stand 2 um apart.
+
+**Output wiring out of balance.** In the first drawing the select gates of A
+and B alternated across the axis, so out_a and out_b each ran across the whole
+centre on separate tracks with different neighbours. The extracted layout gave
+54.5 fF on out_a and 58.3 fF on out_b. Keeping each half on its own side lets
+both outputs share one mirrored track, which brought them to 56.4 and 55.3 fF.
+The out_a trunk also ran 0.4 um beside the sel_t trunk for the height of a
+channel and took about 4 fF from it, so other trunks now keep 3.2 um from the
+output trunks.
+
+**Select lines still couple unevenly.** Each output still couples more to the
+select line that drives its own select gate than to the other one, by 2.3 fF
+on out_a and 1.4 fF on out_b. At 1.8 V that moves about 4 fC and 2.5 fC on a sel
+change, against the 0.3 fC of the pump's sel kick row. We have not yet found
+which part of the drawing carries the difference, and the split bench on the
+extracted netlist has not been run here.
