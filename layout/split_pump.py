@@ -483,18 +483,20 @@ def trunk_places(rows_stubs, blocked, axis):
     return places
 
 
-def pack(spans, reserved=()):
+def pack(spans, below=(), above=()):
     """Shares tracks between nets whose spans do not overlap; returns each net's track index.
 
-    Track 0 is the lowest. Each group of reserved nets gets a track of its own, from track 0 up.
+    Track 0 is the lowest. Each group of nets in below gets a track of its own from track 0 up,
+    and each group in above one of its own over all the others.
     """
     ends = []
     index = {}
-    for group in reserved:
+    for group in below:
         for name in group:
             index[name] = len(ends)
         ends.append(math.inf)
-    free = {name: span for name, span in spans.items() if name not in index}
+    free = {name: span for name, span in spans.items()
+            if name not in index and not any(name in group for group in above)}
     for name, (low, high) in sorted(free.items(), key=lambda item: item[1]):
         for track, end in enumerate(ends):
             if low - end >= TRACK_PITCH - TRACK_WIDTH:
@@ -504,6 +506,10 @@ def pack(spans, reserved=()):
         else:
             index[name] = len(ends)
             ends.append(high)
+    for group in above:
+        for name in group:
+            index[name] = len(ends)
+        ends.append(math.inf)
     return index, len(ends)
 
 
@@ -529,17 +535,18 @@ def route(axis):
         # short tracks are stretched to met3's minimum area
         spans = {name: (min(low - 0.2, (low + high) / 2 - 0.4), max(high + 0.2, (low + high) / 2 + 0.4))
                  for name, (low, high) in spans.items()}
-        reserved = []
+        below, above = [], []
         if "out_a" in spans:
-            # out_a and out_b on the lowest track, which no other stub crosses, under a
-            # supply track; sel_t and sel_b span alike, so each output stub crosses both
+            # out_a and out_b on the lowest track, which no other stub crosses, under a supply
+            # track. sel_t and sel_b take the top two tracks with equal spans, so every output
+            # stub crosses both and the select gates' stubs run short beside the output stubs.
             shield = "vss" if kind == "p" else "vdd"
             spans[shield] = (min(spans[shield][0], spans["out_a"][0]), max(spans[shield][1], spans["out_b"][1]))
             pair = (min(spans["sel_t"][0], spans["sel_b"][0]),
                     max(spans["sel_t"][1], spans["sel_b"][1], trunks["out_b"] + 0.4))
             spans["sel_t"] = spans["sel_b"] = pair
-            reserved = [("out_a", "out_b"), (shield,)]
-        index, count = pack(spans, reserved)
+            below, above = [("out_a", "out_b"), (shield,)], [("sel_t",), ("sel_b",)]
+        index, count = pack(spans, below, above)
         ring_bottom = floor + 0.6 + TRACK_PITCH * (count - 1) + 0.8 + (0.2 if kind == "n" else 0.0)
         dy = ring_bottom - box[1]
         tracks = {name: floor + 0.6 + TRACK_PITCH * i for name, i in index.items()}
