@@ -1510,8 +1510,9 @@ rows. Each half's select gates are interleaved with their own dummies on its
 side of the axis, and the window gates of A and B flank them. Because neither
 half crosses the axis, out_a and out_b share the lowest track of each channel
 as mirror images, with a supply track above them as a shield. No other stub
-crosses that track. sel_t and sel_b span alike, so every output stub crosses
-both, and their trunks stand side by side away from the output trunks. The
+crosses that track. sel_t and sel_b take the two top tracks with equal spans, so
+every output stub crosses both and the select gates' own stubs stay short, and
+their trunks stand side by side away from the output trunks. The
 source units are spread along their rows so that each trim bit, the reference
 and the DN feed have their centroid near the middle, with a shorted dummy at
 each end.
@@ -1519,7 +1520,7 @@ each end.
 The picture in doc/split_pump_layout.png comes from
 ``klayout -b -r layout/split_pump.py -rd gds=build/layout/split_pump.gds -rd png=doc/split_pump_layout.png``.
 
-.. list-table:: Checks of the drawn block (signoff/split_pump.toml)
+.. list-table:: Checks of the drawn block at commit c68c790 (signoff run signoff/split_pump.toml --only drc,lvs,pex)
    :header-rows: 1
 
    * - check
@@ -1529,11 +1530,11 @@ The picture in doc/split_pump_layout.png comes from
    * - LVS, Magic extraction against spice/split_pump.sp in netgen
      - circuits match uniquely
    * - size
-     - 171.97 um by 118.24 um, 20334 um2
+     - 171.97 um by 121.04 um, 20815 um2
    * - wiring capacitance (pex, Magic, capacitance only)
-     - 2702 fF over all nets
+     - 2734 fF over all nets
 
-.. list-table:: Wiring capacitance of the halves (extracted layout, signoff extract)
+.. list-table:: Wiring capacitance of the halves at commit c68c790 (extracted layout, signoff extract)
    :header-rows: 1
 
    * - net
@@ -1542,15 +1543,15 @@ The picture in doc/split_pump_layout.png comes from
      - to sel_t
      - to sel_b
    * - out_a
-     - 56.4 fF
-     - 16.5 fF
-     - 7.2 fF
-     - 4.8 fF
-   * - out_b
-     - 55.3 fF
-     - 16.9 fF
-     - 5.1 fF
+     - 57.5 fF
+     - 16.8 fF
      - 6.5 fF
+     - 4.7 fF
+   * - out_b
+     - 56.3 fF
+     - 17.2 fF
+     - 4.9 fF
+     - 6.1 fF
 
 **First DRC run.** The first full drawing failed twelve rules. Gate contacts sat
 0.19 um above the diffusion, which is legal for N+ but not for P+ (0.235 um,
@@ -1565,14 +1566,21 @@ their neighbours' met3, against the 1.34 um of capm.11, and now stand 2 um apart
 and B alternated across the axis, so out_a and out_b each ran across the whole
 centre on separate tracks with different neighbours. The extracted layout gave
 54.5 fF on out_a and 58.3 fF on out_b. Keeping each half on its own side lets
-both outputs share one mirrored track, which brought them to 56.4 and 55.3 fF.
+both outputs share one mirrored track, which brought them to 56.4 and 55.3 fF
+(commit 1d8922e).
 The out_a trunk also ran 0.4 um beside the sel_t trunk for the height of a
 channel and took about 4 fF from it, so other trunks now keep 3.2 um from the
 output trunks.
 
-**Select lines still couple unevenly.** Each output still couples more to the
-select line that drives its own select gate than to the other one, by 2.3 fF
-on out_a and 1.4 fF on out_b. At 1.8 V that moves about 4 fC and 2.5 fC on a sel
-change, against the 0.3 fC of the pump's sel kick row. We have not yet found
-which part of the drawing carries the difference, and the split bench on the
-extracted netlist has not been run here.
+**Select lines still couple unevenly.** Each output couples more to the select
+line that drives its own NMOS select gate than to the other one. At commit
+1d8922e the difference was 2.3 fF on out_a and 1.4 fF on out_b. Moving sel_t and
+sel_b to the top tracks, so that the select gates' stubs run short beside the
+output stubs, brought it to 1.8 and 1.2 fF. Moving the output trunks outside
+every row left it unchanged while adding 24 fF to each output, so the trunks
+are not the cause and we kept them where they were. At 1.8 V the remaining
+difference moves about 3 fC and 2 fC on a sel change, against the 0.3 fC of
+the pump's sel kick row. A probe of single devices extracted in Magic points
+at the dummies, whose gates have the output on both sides of every finger, but
+we have not confirmed it on the block. The split bench on the extracted netlist
+has not been run here.
