@@ -33,6 +33,7 @@ RING_WIDTH = 0.41
 TRUNK_PITCH = 0.8
 # other trunks keep this far from the output trunks, so that both see the same neighbours
 OUTPUT_CLEARANCE = 3.2
+SELECT_CLEARANCE = 10.0
 
 PORTS = ["up", "dn", "sel", "trim4", "trim3", "trim2", "trim1", "trim0", "iref_cp",
          "vdump", "out_a", "out_b", "window", "output_bias", "steer", "vdd", "vss"]
@@ -333,7 +334,10 @@ def half_devices(half):
 
     # select gates and dummies in two parts each, so that A and B interleave
     select_n = [unit(f"select_{half}_n{k}", "n", out, sel_on, "pulse", 12, 0.15, finger=4) for k in range(2)]
-    select_p = [unit(f"select_{half}_p{k}", "p", out, sel_off, "pulse", 24, 0.15, finger=4) for k in range(2)]
+    # An odd finger count puts an output strip beside the gate's riser in the PMOS select gate as
+    # in the NMOS one. With six PMOS fingers the layout coupled out_a to sel_t 1.4 fF more than
+    # to sel_b; with five the difference in the devices alone is about 0.1 fF.
+    select_p = [unit(f"select_{half}_p{k}", "p", out, sel_off, "pulse", 24, 0.15, finger=4.8) for k in range(2)]
     dummy_n = [unit(f"dummy_{half}_n{k}", "n", out, sel_off, out, 8.5, 0.15, finger=4.25) for k in range(2)]
     dummy_p = [unit(f"dummy_{half}_p{k}", "p", out, sel_on, out, 17, 0.15, finger=4.25) for k in range(2)]
     return {"flank_n": flank_n, "flank_p": flank_p, "select_n": select_n, "select_p": select_p,
@@ -447,8 +451,10 @@ def trunk_places(rows_stubs, blocked, axis):
     taken = []
 
     def free(x):
-        return (all(abs(x - other) >= TRUNK_PITCH - 1e-6 for other in taken + blocked)
-                and all(abs(x - places[out]) >= OUTPUT_CLEARANCE for out in ("out_a", "out_b") if out in places))
+        # no other trunk crosses the output track, which spans the band between the output trunks
+        if "out_a" in places and places["out_a"] - OUTPUT_CLEARANCE < x < places["out_b"] + OUTPUT_CLEARANCE:
+            return False
+        return all(abs(x - other) >= TRUNK_PITCH - 1e-6 for other in taken + blocked)
 
     def claim(x):
         taken.append(x)
@@ -463,9 +469,10 @@ def trunk_places(rows_stubs, blocked, axis):
         if free(x) and free(2 * axis - x):
             places["out_a"], places["out_b"] = claim(x), claim(2 * axis - x)
             break
-    # sel_t and sel_b side by side beyond out_a, so that both cross the same tracks
+    # sel_t and sel_b side by side well beyond out_a. At 3.2 um the sel_t trunk alone, the
+    # nearer one, still took 0.35 fF from the out_a trunk.
     for step in range(2000):
-        x = places["out_a"] - OUTPUT_CLEARANCE - step * TRUNK_PITCH
+        x = places["out_a"] - SELECT_CLEARANCE - step * TRUNK_PITCH
         if free(x) and free(x - TRUNK_PITCH):
             places["sel_t"], places["sel_b"] = claim(x), claim(x - TRUNK_PITCH)
             break
@@ -545,7 +552,10 @@ def route(axis):
             pair = (min(spans["sel_t"][0], spans["sel_b"][0]),
                     max(spans["sel_t"][1], spans["sel_b"][1], trunks["out_b"] + 0.4))
             spans["sel_t"] = spans["sel_b"] = pair
-            below, above = [("out_a", "out_b"), (shield,)], [("sel_t",), ("sel_b",)]
+            # The NMOS select gates take sel_t on A and the PMOS ones sel_b, so the order of the two
+            # tracks is swapped between the rows to give each half the same stub lengths overall.
+            order = [("sel_t",), ("sel_b",)] if kind == "p" else [("sel_b",), ("sel_t",)]
+            below, above = [("out_a", "out_b"), (shield,)], order
         index, count = pack(spans, below, above)
         ring_bottom = floor + 0.6 + TRACK_PITCH * (count - 1) + 0.8 + (0.2 if kind == "n" else 0.0)
         dy = ring_bottom - box[1]
