@@ -552,10 +552,7 @@ def route(axis):
             pair = (min(spans["sel_t"][0], spans["sel_b"][0]),
                     max(spans["sel_t"][1], spans["sel_b"][1], trunks["out_b"] + 0.4))
             spans["sel_t"] = spans["sel_b"] = pair
-            # The NMOS select gates take sel_t on A and the PMOS ones sel_b, so the order of the two
-            # tracks is swapped between the rows to give each half the same stub lengths overall.
-            order = [("sel_t",), ("sel_b",)] if kind == "p" else [("sel_b",), ("sel_t",)]
-            below, above = [("out_a", "out_b"), (shield,)], order
+            below, above = [("out_a", "out_b"), (shield,)], [("sel_t",), ("sel_b",)]
         index, count = pack(spans, below, above)
         ring_bottom = floor + 0.6 + TRACK_PITCH * (count - 1) + 0.8 + (0.2 if kind == "n" else 0.0)
         dy = ring_bottom - box[1]
