@@ -1509,18 +1509,17 @@ The two halves are mirror images about the block's vertical axis in both short
 rows. Each half's select gates are interleaved with their own dummies on its
 side of the axis, and the window gates of A and B flank them. Because neither
 half crosses the axis, out_a and out_b share the lowest track of each channel
-as mirror images, with a supply track above them as a shield. No other stub
-crosses that track. sel_t and sel_b take the two top tracks with equal spans, so
-every output stub crosses both and the select gates' own stubs stay short, and
-their trunks stand side by side away from the output trunks. The
-source units are spread along their rows so that each trim bit, the reference
-and the DN feed have their centroid near the middle, with a shorted dummy at
-each end.
+as mirror images, with a supply track above them as a shield. No other stub and
+no other trunk crosses that track. sel_t and sel_b take the two top tracks with
+equal spans, so every output stub crosses both, and their trunks stand side by
+side 10 um beyond the out_a trunk. The source units are spread along their rows
+so that each trim bit, the reference and the DN feed have their centroid near
+the middle, with a shorted dummy at each end.
 
 The picture in doc/split_pump_layout.png comes from
 ``klayout -b -r layout/split_pump.py -rd gds=build/layout/split_pump.gds -rd png=doc/split_pump_layout.png``.
 
-.. list-table:: Checks of the drawn block at commit c68c790 (signoff run signoff/split_pump.toml --only drc,lvs,pex)
+.. list-table:: Checks of the drawn block at commit 3c8bc2c (signoff run signoff/split_pump.toml --only drc,lvs,pex)
    :header-rows: 1
 
    * - check
@@ -1530,11 +1529,11 @@ The picture in doc/split_pump_layout.png comes from
    * - LVS, Magic extraction against spice/split_pump.sp in netgen
      - circuits match uniquely
    * - size
-     - 171.97 um by 121.04 um, 20815 um2
+     - 171.97 um by 122.99 um, 21151 um2
    * - wiring capacitance (pex, Magic, capacitance only)
-     - 2734 fF over all nets
+     - 2771 fF over all nets
 
-.. list-table:: Wiring capacitance of the halves at commit c68c790 (extracted layout, signoff extract)
+.. list-table:: Wiring capacitance of the outputs at commit 3c8bc2c (extracted layout, signoff extract)
    :header-rows: 1
 
    * - net
@@ -1542,16 +1541,25 @@ The picture in doc/split_pump_layout.png comes from
      - to pulse
      - to sel_t
      - to sel_b
+     - to sel
    * - out_a
-     - 57.5 fF
+     - 56.5 fF
      - 16.8 fF
-     - 6.5 fF
-     - 4.7 fF
+     - 6.29 fF
+     - 5.97 fF
+     - 0.78 fF
    * - out_b
-     - 56.3 fF
-     - 17.2 fF
-     - 4.9 fF
-     - 6.1 fF
+     - 56.7 fF
+     - 17.0 fF
+     - 6.18 fF
+     - 6.08 fF
+     - 0.76 fF
+
+From these couplings a rising sel puts about 1.1 fF times the swing on out_a
+and 0.8 fF times the swing on out_b, so at 1.8 V about 0.6 fC more lands on A
+than on B. That comes on top of the schematic's own sel kick and is an estimate
+from the capacitances alone. The split bench on the extracted netlist has not
+been run here.
 
 **First DRC run.** The first full drawing failed twelve rules. Gate contacts sat
 0.19 um above the diffusion, which is legal for N+ but not for P+ (0.235 um,
@@ -1566,21 +1574,20 @@ their neighbours' met3, against the 1.34 um of capm.11, and now stand 2 um apart
 and B alternated across the axis, so out_a and out_b each ran across the whole
 centre on separate tracks with different neighbours. The extracted layout gave
 54.5 fF on out_a and 58.3 fF on out_b. Keeping each half on its own side lets
-both outputs share one mirrored track, which brought them to 56.4 and 55.3 fF
-(commit 1d8922e).
-The out_a trunk also ran 0.4 um beside the sel_t trunk for the height of a
-channel and took about 4 fF from it, so other trunks now keep 3.2 um from the
-output trunks.
+both outputs share one mirrored track, which brought them within 2 %, and
+keeping every other trunk off the output track brought them within 0.3 %.
 
-**Select lines still couple unevenly.** Each output couples more to the select
-line that drives its own NMOS select gate than to the other one. At commit
-1d8922e the difference was 2.3 fF on out_a and 1.4 fF on out_b. Moving sel_t and
-sel_b to the top tracks, so that the select gates' stubs run short beside the
-output stubs, brought it to 1.8 and 1.2 fF. Moving the output trunks outside
-every row left it unchanged while adding 24 fF to each output, so the trunks
-are not the cause and we kept them where they were. At 1.8 V the remaining
-difference moves about 3 fC and 2 fC on a sel change, against the 0.3 fC of
-the pump's sel kick row. A probe of single devices extracted in Magic points
-at the dummies, whose gates have the output on both sides of every finger, but
-we have not confirmed it on the block. The split bench on the extracted netlist
-has not been run here.
+**Select lines coupled unevenly.** At commit 1d8922e out_a coupled 2.3 fF more
+to sel_t than to sel_b, and out_b 1.4 fF more to sel_b than to sel_t, which moved
+about 7 fC between the halves on a sel change. Single devices extracted in Magic
+showed where it came from. The gate's riser runs beside the last strip of a
+device, and with three NMOS fingers that strip is an output while with six PMOS
+fingers it is the pulse node, so the NMOS select gate coupled 0.95 fF to its
+output and the PMOS one, twice as wide, only 0.59 fF. The PMOS select gates now
+have five fingers, which leaves about 0.1 fF between the halves' devices. The
+rest came from the sel_t trunk, which stood 3.2 um from the out_a trunk and took
+0.35 fF from it, and from other trunks crossing the output track. Moving sel_t
+and sel_b to the top tracks, the sel trunks to 10 um and every other trunk off
+the output track brought the estimate to the 0.6 fC above. Swapping the order
+of the two select tracks between the rows changed nothing, because each half
+then loses on one row what it gains on the other.
