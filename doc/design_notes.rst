@@ -1584,9 +1584,9 @@ showed where it came from. The gate's riser runs beside the last strip of a
 device, and with three NMOS fingers that strip is an output while with six PMOS
 fingers it is the pulse node, so the NMOS select gate coupled 0.95 fF to its
 output and the PMOS one, twice as wide, only 0.59 fF. The PMOS select gates now
-have five fingers, which leaves about 0.1 fF between the halves' devices. The
-rest came from the sel_t trunk, which stood 3.2 um from the out_a trunk and took
-0.35 fF from it, and from other trunks crossing the output track. Moving sel_t
+have five fingers, which leaves about 0.1 fF between the halves' devices. Most of
+the rest came from the sel_t trunk, which stood 3.2 um from the out_a trunk and
+took 0.35 fF from it. Moving sel_t
 and sel_b to the top tracks, the sel trunks to 10 um and every other trunk off
 the output track brought the estimate to the 0.6 fC above. Swapping the order
 of the two select tracks between the rows changed nothing, because each half
