@@ -15,7 +15,7 @@ LAYERS = {
     "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20), "polyres": (66, 13),
     "boundary": (235, 4),
 }
-LABELS = {"met3": (70, 5), "met4": (71, 5)}
+LABELS = {"met4": (71, 5)}
 CUTS = ("licon", "mcon", "via1", "via2", "via3")
 
 # source and drain contact strip between gates
@@ -332,11 +332,11 @@ def half_devices(half):
                unit(f"gate_{half}_inv_p", "p", f"gate_{half}", f"gate_{half}_bar", "vdd", 2, 0.15),
                unit(f"window_{half}_p", "p", "top", f"gate_{half}_bar", out, 8, 0.15, finger=4)]
 
-    # select gates and dummies in two parts each, so that A and B interleave
+    # select gates and dummies in two parts each, interleaved on the half's own side
     select_n = [unit(f"select_{half}_n{k}", "n", out, sel_on, "pulse", 12, 0.15, finger=4) for k in range(2)]
     # An odd finger count puts an output strip beside the gate's riser in the PMOS select gate as
-    # in the NMOS one. With six PMOS fingers the layout coupled out_a to sel_t 1.4 fF more than
-    # to sel_b; with five the difference in the devices alone is about 0.1 fF.
+    # in the NMOS one. With six PMOS fingers a half's devices alone coupled its output 1.4 fF
+    # more to one select line than to the other; with five the difference is about 0.1 fF.
     select_p = [unit(f"select_{half}_p{k}", "p", out, sel_off, "pulse", 24, 0.15, finger=4.8) for k in range(2)]
     dummy_n = [unit(f"dummy_{half}_n{k}", "n", out, sel_off, out, 8.5, 0.15, finger=4.25) for k in range(2)]
     dummy_p = [unit(f"dummy_{half}_p{k}", "p", out, sel_on, out, 17, 0.15, finger=4.25) for k in range(2)]
@@ -469,6 +469,8 @@ def trunk_places(rows_stubs, blocked, axis):
         if free(x) and free(2 * axis - x):
             places["out_a"], places["out_b"] = claim(x), claim(2 * axis - x)
             break
+    else:
+        raise RuntimeError("no room for the output trunks")
     # sel_t and sel_b side by side well beyond out_a. At 3.2 um the sel_t trunk alone, the
     # nearer one, still took 0.35 fF from the out_a trunk.
     for step in range(2000):
@@ -476,6 +478,8 @@ def trunk_places(rows_stubs, blocked, axis):
         if free(x) and free(x - TRUNK_PITCH):
             places["sel_t"], places["sel_b"] = claim(x), claim(x - TRUNK_PITCH)
             break
+    else:
+        raise RuntimeError("no room for the select trunks")
     for name in joined:
         if name in places:
             continue
@@ -487,6 +491,8 @@ def trunk_places(rows_stubs, blocked, axis):
             if found:
                 places[name] = claim(found[0])
                 break
+        else:
+            raise RuntimeError(f"no room for the trunk of {name}")
     return places
 
 
