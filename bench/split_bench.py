@@ -21,17 +21,20 @@ TRIM = 16
 CODES = (31, -32)
 NEIGHBOURS = ("bias_gen", "ref_buffer", "pfd", "dac", "lms_vtoi", "dump_follower")
 
-# Reference cycle k compares at FIRST_EDGE + k T_REF, always at a 1.5 T_VCO lead. Cycle 0
-# settles the PFD at code 0, then each full-scale code goes once into each half.
-CYCLES = (("a", 0), ("a", 31), ("b", 31), ("b", -32), ("a", -32))
+# Reference cycle k compares at FIRST_EDGE + k T_REF, always at a 1.5 T_VCO lead, with code
+# CYCLES[k]. Cycle 0 settles the PFD at code 0.
+CYCLES = (0, 31, -32)
+# Each voltage has one chain that steers every cycle to half A and one that steers it to half B,
+# so the two halves see the same history. In one chain that sent code -32 first to B and then to
+# A, A took 1.2 to 1.7 fC more than B at tt, while code +31 sent first to A agreed within 0.3 fC.
+HALVES = ("a", "b")
 # The retimer opens the window 3 T_VCO before div_pfd and closes it 1 T_VCO after.
 WINDOW_OPEN = LEAD - 3 * T_VCO
 WINDOW_CLOSE = LEAD + T_VCO
-# sel and the code move only between charge windows, so no sel kick is counted here.
+# The code moves only between charge windows.
 CHARGE_WINDOW = (-4e-9, 10e-9)
-SEL_DELAY = 12e-9
 CODE_DELAY = 14e-9
-STOP = FIRST_EDGE + (len(CYCLES) - 1) * T_REF + SEL_DELAY
+STOP = FIRST_EDGE + (len(CYCLES) - 1) * T_REF + 12e-9
 
 # A half whose current still flows in the last 2 ns of its window has not settled.
 TAIL = 2e-9
@@ -42,6 +45,10 @@ SMALLEST_CHARGE = 20e-15
 
 def tag(voltage: float) -> str:
     return f"{voltage:.2f}".replace(".", "v")
+
+
+def chain_tag(half: str, voltage: float) -> str:
+    return f"{half}{tag(voltage)}"
 
 
 def edge_time(k: int) -> float:
@@ -73,14 +80,11 @@ def logic_waves() -> dict:
         waves["ref"] += [(t, 1), (t + T_REF / 2, 0)]
         waves["div"] += [(t + LEAD, 1), (t + LEAD + DIV_HIGH, 0)]
         waves["window"] += [(t + WINDOW_OPEN, 1), (t + WINDOW_CLOSE, 0)]
-    waves["sel"] = [(0, 1)]
-    for k in range(1, len(CYCLES)):
-        waves["sel"].append((edge_time(k - 1) + SEL_DELAY, int(CYCLES[k][0] == "a")))
     names = ["neg"] + [f"mag{b}" for b in range(6)]
     for name in names:
-        waves[name] = [(0, code_levels(CYCLES[0][1])[name])]
+        waves[name] = [(0, code_levels(CYCLES[0])[name])]
     for k in range(1, len(CYCLES)):
-        levels = code_levels(CYCLES[k][1])
+        levels = code_levels(CYCLES[k])
         for name in names:
             waves[name].append((edge_time(k - 1) + CODE_DELAY, levels[name]))
     return waves
@@ -95,19 +99,22 @@ def sources(vdd: float) -> list[str]:
     trim = bits("trim", TRIM, 5)
     for k in range(5):
         lines.append(f"Vtrim{k}_in trim{k}_in 0 {vdd * trim[f'trim{k}']}")
+    lines.append(f"Vsel_a_in sel_a_in 0 {vdd}\nVsel_b_in sel_b_in 0 0")
     lines.append(f"Ven en 0 {vdd}")
     return lines
 
 
-def chain(voltage: float) -> list[str]:
-    """Bias, references, PFD, split pump, DAC, V-to-I and dump follower, both halves at one voltage."""
-    s = tag(voltage)
-    buffered = ["ref", "div", "rst", "sel", "window", "neg"] + [f"mag{b}" for b in range(6)]
+def chain(half: str, voltage: float) -> list[str]:
+    """Bias, references, PFD, split pump, DAC, V-to-I and dump follower, both halves at one
+    voltage and sel held on one half."""
+    s = chain_tag(half, voltage)
+    buffered = ["ref", "div", "rst", "window", "neg"] + [f"mag{b}" for b in range(6)]
     buffered += [f"trim{k}" for k in range(5)]
     trims = " ".join(f"trim{k}_{s}" for k in range(4, -1, -1))
     mags = " ".join(f"mag{b}_{s}" for b in range(5, -1, -1))
-    lines = [f"* chain with both halves at {voltage} V"]
+    lines = [f"* chain with both halves at {voltage} V, sel on half {half.upper()}"]
     lines += [f"X{name}_buffer_{s} {name}_in 0 0 vdd vdd {name}_{s} sky130_fd_sc_hd__buf_2" for name in buffered]
+    lines.append(f"Xsel_buffer_{s} sel_{half}_in 0 0 vdd vdd sel_{s} sky130_fd_sc_hd__buf_2")
     lines += [
         f"Xbias_{s} en ib_ring_{s} ib_ota_{s} ib_cmp_{s} ib_buf_{s} ib_dump_{s} ib_preset_{s} vdd 0 bias_gen",
         f"Xring_load_{s} ib_ring_{s} 0 0 sky130_fd_pr__res_high_po_0p35 l=25",
@@ -135,7 +142,8 @@ def chain(voltage: float) -> list[str]:
 
 
 def current_names() -> list[str]:
-    return [f"i(vhalf_{half}_{tag(v)})" for v in VOLTAGES for half in "ab"]
+    """The current into each chain's selected half."""
+    return [f"i(vhalf_{half}_{chain_tag(half, v)})" for v in VOLTAGES for half in HALVES]
 
 
 def deck(corner: Corner) -> str:
@@ -143,7 +151,8 @@ def deck(corner: Corner) -> str:
     lines += [f".include {ROOT / 'spice' / f'{cell}.sp'}" for cell in NEIGHBOURS]
     lines += sources(corner.vdd)
     for voltage in VOLTAGES:
-        lines += chain(voltage)
+        for half in HALVES:
+            lines += chain(half, voltage)
     lines.append(".options method=trap")
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames")
     lines.append(f"tran 2p {STOP:.5e} 0 {STEP:.3e}")
@@ -222,11 +231,11 @@ def figures(time, currents: dict) -> dict:
     """Charges of each half and code, and the mismatch at each voltage and code."""
     charges, mismatch = {}, {}
     for voltage in VOLTAGES:
-        for k, (half, code) in enumerate(CYCLES):
-            if code == 0:
-                continue
-            current = currents[f"i(vhalf_{half}_{tag(voltage)})"]
-            charges[(voltage, half, code)] = cycle_charge(time, current, k)
+        for half in HALVES:
+            current = currents[f"i(vhalf_{half}_{chain_tag(half, voltage)})"]
+            for k, code in enumerate(CYCLES):
+                if code:
+                    charges[(voltage, half, code)] = cycle_charge(time, current, k)
         for code in CODES:
             mismatch[(voltage, code)] = mismatch_pct(charges[(voltage, "a", code)], charges[(voltage, "b", code)])
     by_voltage = {v: worst({c: mismatch[(v, c)] for c in CODES})[1] for v in VOLTAGES}

@@ -14,22 +14,22 @@ PULSE = 2e-9
 
 
 def waves(charges: dict) -> tuple:
-    """Each half's current as a 2 ns pulse 1 ns after the reference edge of its cycles.
+    """Each chain's current as a 2 ns pulse 1 ns after the reference edge of each cycle.
 
     charges maps (voltage, half, code) to coulombs.
     """
     time = np.arange(0, split_bench.STOP + STEP, STEP)
     currents = {}
     for voltage in split_bench.VOLTAGES:
-        for half in "ab":
+        for half in split_bench.HALVES:
             current = np.zeros_like(time)
-            for k, (cycle_half, code) in enumerate(split_bench.CYCLES):
-                if cycle_half != half or code == 0:
+            for k, code in enumerate(split_bench.CYCLES):
+                if code == 0:
                     continue
                 start = split_bench.edge_time(k) + 1e-9
                 on = (time >= start) & (time < start + PULSE)
                 current[on] = charges[(voltage, half, code)] / PULSE
-            currents[f"i(vhalf_{half}_{split_bench.tag(voltage)})"] = current
+            currents[f"i(vhalf_{half}_{split_bench.chain_tag(half, voltage)})"] = current
     return time, currents
 
 
@@ -174,7 +174,7 @@ def test_logic_timing_of_a_locked_cycle():
         assert closes[k] - div[k] == pytest.approx(t_vco)
 
 
-def test_sel_and_code_of_each_cycle():
+def test_code_of_each_cycle():
     waves_ = split_bench.logic_waves()
 
     def level(name, time):
@@ -184,11 +184,22 @@ def test_sel_and_code_of_each_cycle():
                 value = new
         return value
 
-    for k, (half, code) in enumerate(split_bench.CYCLES):
+    for k, code in enumerate(split_bench.CYCLES):
         t = split_bench.edge_time(k)
-        assert level("sel", t) == (1 if half == "a" else 0)
         magnitude = sum(level(f"mag{b}", t) << b for b in range(6))
         assert (-magnitude if level("neg", t) else magnitude) == code
+    assert sorted(c for c in split_bench.CYCLES if c) == sorted(split_bench.CODES)
+
+
+def test_each_chain_holds_sel_on_its_own_half():
+    for half in ("a", "b"):
+        lines = split_bench.chain(half, 0.9)
+        buffer = [line for line in lines if line.startswith("Xsel_buffer")]
+        assert buffer == [f"Xsel_buffer_{half}0v90 sel_{half}_in 0 0 vdd vdd sel_{half}0v90 sky130_fd_sc_hd__buf_2"]
+        pump = next(line for line in lines if line.startswith("Xpump"))
+        assert pump.split()[3] == f"sel_{half}0v90"
+    sources = split_bench.sources(1.8)
+    assert "Vsel_a_in sel_a_in 0 1.8\nVsel_b_in sel_b_in 0 0" in sources
 
 
 def test_netlist_source(tmp_path):
