@@ -92,3 +92,48 @@ def test_a_missing_port_list_is_refused(tmp_path):
     schematic.write_text(".subckt charge_pump up dn vdd vss\n.ends\n")
     with pytest.raises(ValueError):
         schematic_ports(schematic)
+
+
+def select_band(top):
+    """Axis and box of the two select rows: between the output trunks, from the lower output
+    track to the top of the tap ring above the upper one."""
+    trunks = {label.text: label.origin for label in top.labels if label.text in ("out_a", "out_b")}
+    if set(trunks) != {"out_a", "out_b"}:
+        raise ValueError("the output labels are missing")
+    axis = (trunks["out_a"][0] + trunks["out_b"][0]) / 2
+    half = abs(trunks["out_b"][0] - trunks["out_a"][0]) / 2
+    metal = [p for p in top.polygons if p.layer == 71 and p.contain(trunks["out_a"])]
+    (_, low), (_, high) = metal[0].bounding_box()
+    rings = sorted(p.bounding_box()[1][1] for p in top.polygons
+                   if (p.layer, p.datatype) == (65, 44) and p.bounding_box()[0][1] > high)
+    return axis, gdstk.rectangle((axis - half, low), (axis + half, rings[0]))
+
+
+def asymmetry_um2(gds):
+    """Area of diffusion, poly, li and met1 in the select rows that has no mirror image."""
+    top = gdstk.read_gds(str(gds)).top_level()[0]
+    axis, band = select_band(top)
+    total = 0.0
+    for layer in ((65, 20), (66, 20), (67, 20), (68, 20)):
+        shapes = [p for p in top.polygons if (p.layer, p.datatype) == layer]
+        inside = gdstk.boolean(shapes, [band], "and")
+        mirrored = [p.copy().mirror((axis, 0), (axis, 1)) for p in inside]
+        total += sum(p.area() for p in gdstk.boolean(inside, mirrored, "xor"))
+    return total
+
+
+def test_the_halves_are_mirror_images(drawn):
+    assert asymmetry_um2(drawn) < 1e-6
+
+
+def test_a_moved_device_breaks_the_mirror(drawn, tmp_path):
+    library = gdstk.read_gds(str(drawn))
+    top = library.top_level()[0]
+    axis, band = select_band(top)
+    (left, low), (_, high) = band.bounding_box()
+    diffusion = [p for p in top.polygons if (p.layer, p.datatype) == (65, 20)
+                 and left < p.bounding_box()[0][0] < axis and low < p.bounding_box()[0][1] < high]
+    diffusion[0].translate(0.5, 0)
+    changed = tmp_path / "changed.gds"
+    library.write_gds(str(changed))
+    assert asymmetry_um2(changed) > 0.5
