@@ -1,8 +1,13 @@
-"""Area of the IP estimated from the devices of its netlist, until the blocks are drawn."""
+"""Area of the IP: drawn blocks from their layout, the rest estimated from their devices."""
 import ast
 import operator
 import re
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+# Drawn blocks, whose area is their layout's bounding box. A missing layout is an error, because
+# falling back to the device estimate would hide that the block was never built.
+DRAWN = {"split_pump": ROOT / "build" / "layout" / "split_pump.gds"}
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 # Footprint rules in um: a FET takes its width times its length plus a contacted source and
@@ -93,9 +98,32 @@ def device_area(model: str, values: dict) -> float:
     raise ValueError(f"no footprint rule for {model}")
 
 
-def area_um2(name: str, library: dict, params: dict | None = None, seen: tuple = ()) -> float:
-    """Device footprint of a subcircuit and everything below it."""
+def drawn_area_um2(path: Path, cell: str) -> float:
+    """Bounding box of a cell in a GDS file, in um^2."""
+    import gdstk
+
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing, so {cell} has no area")
+    library = gdstk.read_gds(str(path))
+    found = [c for c in library.cells if c.name == cell]
+    if not found:
+        raise ValueError(f"{path} holds no cell {cell}")
+    box = found[0].bounding_box()
+    if box is None:
+        raise ValueError(f"cell {cell} in {path} is empty")
+    (x0, y0), (x1, y1) = box
+    scale = library.unit / 1e-6
+    return float((x1 - x0) * (y1 - y0)) * scale**2
+
+
+def area_um2(name: str, library: dict, params: dict | None = None, seen: tuple = (),
+             drawn: dict | None = None) -> float:
+    """Footprint of a subcircuit and everything below it, a drawn block's from its layout."""
     name = name.lower()
+    drawn = DRAWN if drawn is None else drawn
+    if name in drawn:
+        return drawn_area_um2(drawn[name], name)
     if name not in library:
         raise ValueError(f"subcircuit {name} is not in the netlists read")
     if name in seen:
@@ -116,7 +144,7 @@ def area_um2(name: str, library: dict, params: dict | None = None, seen: tuple =
                 raise ValueError(f"{name} instantiates {model}, which is in none of the netlists read")
             child_params = {k: number(v, values) for k, v in child["defaults"].items()}
             child_params.update(values)
-            total += area_um2(model, library, child_params, seen + (name,)) * values.get("m", 1.0)
+            total += area_um2(model, library, child_params, seen + (name,), drawn) * values.get("m", 1.0)
     return total
 
 
