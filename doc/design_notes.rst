@@ -1558,8 +1558,10 @@ The picture in doc/split_pump_layout.png comes from
 From these couplings a rising sel puts about 1.1 fF times the swing on out_a
 and 0.8 fF times the swing on out_b, so at 1.8 V about 0.6 fC more lands on A
 than on B. That comes on top of the schematic's own sel kick and is an estimate
-from the capacitances alone. The split bench on the extracted netlist has not
-been run here.
+from the capacitances alone. We ran the split bench at tt with ``signoff sim``
+on the extracted netlist of commit 3c8bc2c and on the schematic. Neither run
+finished within the bench's 20 minutes (about 17 and 13 CPU minutes by then, on
+a loaded machine), so no charge figure comes from the layout yet.
 
 **First DRC run.** The first full drawing failed twelve rules. Gate contacts sat
 0.19 um above the diffusion, which is legal for N+ but not for P+ (0.235 um,
