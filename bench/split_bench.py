@@ -15,11 +15,12 @@ LEAD = 1.5 * T_VCO
 FIRST_EDGE = 10e-9
 EDGE = 80e-12
 DIV_HIGH = 4e-9
-STEP = 20e-12
+STEP = 50e-12
 VOLTAGES = (0.45, 0.9, 1.35)
 TRIM = 16
 CODES = (31, -32)
 NEIGHBOURS = ("bias_gen", "ref_buffer", "pfd", "dac", "lms_vtoi", "dump_follower")
+SHARED = ["neg"] + [f"mag{b}" for b in range(6)] + [f"trim{k}" for k in range(5)]
 
 # Reference cycle k compares at FIRST_EDGE + k T_REF, always at a 1.5 T_VCO lead, with code
 # CYCLES[k]. Cycle 0 settles the PFD at code 0.
@@ -91,7 +92,7 @@ def logic_waves() -> dict:
 
 
 def sources(vdd: float) -> list[str]:
-    """Every logic input from a 50 ohm source with real edges; each chain takes it through a kit buffer."""
+    """Every logic input from a 50 ohm source with real edges, through kit buffers."""
     lines = []
     for name, points in logic_waves().items():
         lines.append(f"V{name}_source {name}_source 0 {pwl(points, vdd)}")
@@ -100,6 +101,10 @@ def sources(vdd: float) -> list[str]:
     for k in range(5):
         lines.append(f"Vtrim{k}_in trim{k}_in 0 {vdd * trim[f'trim{k}']}")
     lines.append(f"Vsel_a_in sel_a_in 0 {vdd}\nVsel_b_in sel_b_in 0 0")
+    # The code and trim lines settle long before each window, so one buffer a line serves every
+    # chain, which keeps 60 buffers out of the deck.
+    for name in SHARED:
+        lines.append(f"X{name}_buffer {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
     lines.append(f"Ven en 0 {vdd}")
     return lines
 
@@ -108,10 +113,9 @@ def chain(half: str, voltage: float) -> list[str]:
     """Bias, references, PFD, split pump, DAC, V-to-I and dump follower, both halves at one
     voltage and sel held on one half."""
     s = chain_tag(half, voltage)
-    buffered = ["ref", "div", "rst", "window", "neg"] + [f"mag{b}" for b in range(6)]
-    buffered += [f"trim{k}" for k in range(5)]
-    trims = " ".join(f"trim{k}_{s}" for k in range(4, -1, -1))
-    mags = " ".join(f"mag{b}_{s}" for b in range(5, -1, -1))
+    buffered = ["ref", "div", "rst", "window"]
+    trims = " ".join(f"trim{k}" for k in range(4, -1, -1))
+    mags = " ".join(f"mag{b}" for b in range(5, -1, -1))
     lines = [f"* chain with both halves at {voltage} V, sel on half {half.upper()}"]
     lines += [f"X{name}_buffer_{s} {name}_in 0 0 vdd vdd {name}_{s} sky130_fd_sc_hd__buf_2" for name in buffered]
     lines.append(f"Xsel_buffer_{s} sel_{half}_in 0 0 vdd vdd sel_{s} sky130_fd_sc_hd__buf_2")
@@ -125,7 +129,7 @@ def chain(half: str, voltage: float) -> list[str]:
         f"Xpfd_{s} ref_{s} div_{s} rst_{s} up_{s} dn_{s} vdd 0 pfd",
         f"Xpump_{s} up_{s} dn_{s} sel_{s} {trims} iref_cp_{s} steer_{s} output_bias_{s} window_{s}",
         f"+ vdump_{s} out_a_{s} out_b_{s} vdd 0 split_pump",
-        f"Xdac_{s} neg_{s} {mags} {trims} iref_dac_{s} bias_dac_{s} steer_{s} output_bias_{s}",
+        f"Xdac_{s} neg {mags} {trims} iref_dac_{s} bias_dac_{s} steer_{s} output_bias_{s}",
         f"+ vdump_{s} vdd 0 dac",
         # LMS integrator held at its reset value, so vint = vmid
         f"Xvtoi_{s} vmid_{s} vmid_{s} iref_vtoi_{s} bias_dac_{s} vdd 0 lms_vtoi",
