@@ -1512,3 +1512,109 @@ stopped after 117 minutes, before signoff wrote report.json or
 spec/values.csv, so ``make report`` fails on this tree and doc/self_test.rst is
 not committed. The generator's tests run on the small cases in
 tests/cases/self_test.
+
+Split pump layout
+-----------------
+
+layout/split_pump.py draws split_pump flat in one top cell with gdstk, and
+``make layout`` writes build/layout/split_pump.gds. Devices stand in five rows,
+each inside its own tap ring (substrate ties round the NMOS rows and the
+passives, well ties round the PMOS rows). From the bottom they are the DN
+sources and cascodes with the DAC's output cascode, the short NMOS (trim
+switches, select and phase logic, pulse and dump switches, select gates and
+window gates), the same for PMOS, the UP sources and cascodes, and the two
+res_high_po_0p35 with the three MIM capacitors. Every transistor is a row of
+gate fingers whose source and drain strips gather on two met2 bars below the
+diffusion, with the gates joined above it. Each terminal drops on a met2 stub
+into a channel of met3 tracks under its row, and nets that reach several
+channels, and every port, get a vertical met4 trunk. The port labels sit on
+those trunks.
+
+The two halves are mirror images about the block's vertical axis in both short
+rows. Each half's select gates are interleaved with their own dummies on its
+side of the axis, and the window gates of A and B flank them. Because neither
+half crosses the axis, out_a and out_b share the lowest track of each channel
+as mirror images, with a supply track above them as a shield. No other stub and
+no other trunk crosses that track. sel_t and sel_b take the two top tracks with
+equal spans, so every output stub crosses both, and their trunks stand side by
+side 10 um beyond the out_a trunk. The source units are spread along their rows
+so that each trim bit, the reference and the DN feed have their centroid near
+the middle, with a shorted dummy at each end.
+
+The picture in doc/split_pump_layout.png comes from
+``klayout -b -r layout/split_pump.py -rd gds=build/layout/split_pump.gds -rd png=doc/split_pump_layout.png``.
+
+.. list-table:: Checks of the drawn block at commit 3c8bc2c (signoff run signoff/split_pump.toml --only drc,lvs,pex)
+   :header-rows: 1
+
+   * - check
+     - result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no errors
+   * - LVS, Magic extraction against spice/split_pump.sp in netgen
+     - circuits match uniquely
+   * - size
+     - 171.97 um by 122.99 um, 21151 um2
+   * - wiring capacitance (pex, Magic, capacitance only)
+     - 2771 fF over all nets
+
+.. list-table:: Wiring capacitance of the outputs at commit 3c8bc2c (extracted layout, signoff extract)
+   :header-rows: 1
+
+   * - net
+     - total
+     - to pulse
+     - to sel_t
+     - to sel_b
+     - to sel
+   * - out_a
+     - 56.5 fF
+     - 16.8 fF
+     - 6.29 fF
+     - 5.97 fF
+     - 0.78 fF
+   * - out_b
+     - 56.7 fF
+     - 17.0 fF
+     - 6.18 fF
+     - 6.08 fF
+     - 0.76 fF
+
+From these couplings a rising sel puts about 1.1 fF times the swing on out_a
+and 0.8 fF times the swing on out_b, so at 1.8 V about 0.6 fC more lands on A
+than on B. That comes on top of the schematic's own sel kick and is an estimate
+from the capacitances alone. We ran the split bench at tt with ``signoff sim``
+on the extracted netlist of commit 3c8bc2c and on the schematic. Neither run
+finished within the bench's 20 minutes (about 17 and 13 CPU minutes by then, on
+a loaded machine), so no charge figure comes from the layout yet.
+
+**First DRC run.** The first full drawing failed twelve rules. Gate contacts sat
+0.19 um above the diffusion, which is legal for N+ but not for P+ (0.235 um,
+licon.9 with psdm.5a), so the gate contact row moved up for every device. The
+met2 bars enclosed their end vias by only 0.055 um on the long sides (m2.5), so
+the bars grew to 0.32 um. Cuts snapped at their edges came out 0.175 um long,
+and ring contacts snapped one by one came 0.185 um apart, so every cut is now
+placed by its snapped centre at a fixed pitch. The MIM plates stood 0.7 um from
+their neighbours' met3, against the 1.34 um of capm.11, and now stand 2 um apart.
+
+**Output wiring out of balance.** In the first drawing the select gates of A
+and B alternated across the axis, so out_a and out_b each ran across the whole
+centre on separate tracks with different neighbours. The extracted layout gave
+54.5 fF on out_a and 58.3 fF on out_b. Keeping each half on its own side lets
+both outputs share one mirrored track, which brought them within 2 %, and
+keeping every other trunk off the output track brought them within 0.3 %.
+
+**Select lines coupled unevenly.** At commit 1d8922e out_a coupled 2.3 fF more
+to sel_t than to sel_b, and out_b 1.4 fF more to sel_b than to sel_t, which moved
+about 7 fC between the halves on a sel change. Single devices extracted in Magic
+showed where it came from. The gate's riser runs beside the last strip of a
+device, and with three NMOS fingers that strip is an output while with six PMOS
+fingers it is the pulse node, so the NMOS select gate coupled 0.95 fF to its
+output and the PMOS one, twice as wide, only 0.59 fF. The PMOS select gates now
+have five fingers, which leaves about 0.1 fF between the halves' devices. Most of
+the rest came from the sel_t trunk, which stood 3.2 um from the out_a trunk and
+took 0.35 fF from it. Moving sel_t
+and sel_b to the top tracks, the sel trunks to 10 um and every other trunk off
+the output track brought the estimate to the 0.6 fC above. Swapping the order
+of the two select tracks between the rows changed nothing, because each half
+then loses on one row what it gains on the other.
