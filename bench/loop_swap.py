@@ -17,7 +17,7 @@ import run_deck  # noqa: E402
 GROUPS = {
     "behavioural": [],
     "bias": ["bias_gen", "ref_buffer", "ref_input_buffer"],
-    "pump": ["pfd", "charge_pump"],
+    "pump": ["pfd", "split_pump"],
     "dac": ["dac", "lms_vtoi"],
     "filter": ["loop_filter_half", "tie_switch"],
     "lms": ["lms_integrator", "window_comparator"],

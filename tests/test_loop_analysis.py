@@ -114,7 +114,7 @@ def test_settling_core_replaces_three_blocks(tmp_path):
     text = path.read_text()
     assert "oscillator_divider" in text
     assert "ring_vco" not in text and "divider_chain" not in text and "output_buffer" not in text
-    assert "charge_pump" in text and "dac" in text
+    assert "split_pump" in text and "dac" in text
 
 
 # the trace line of the first comparison

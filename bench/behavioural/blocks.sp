@@ -46,23 +46,24 @@ aout [up_d dn_d] [up dn] to_analog
 .model inverter d_inverter rise_delay=1p fall_delay=1p
 .ends pfd
 
-.subckt charge_pump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vdump out_a out_b vdd vss
+.subckt split_pump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp steer output_bias window vdump out_a out_b vdd vss
 Rref vdd iref_cp 20k
+Routput_bias output_bias vss 1meg
 Btrim trim vss V = 16*(v(trim4,vss)>0.9) + 8*(v(trim3,vss)>0.9) + 4*(v(trim2,vss)>0.9) + 2*(v(trim1,vss)>0.9) + (v(trim0,vss)>0.9)
-Ba vdd out_a I = 6.25u * v(trim, vss) * ((v(up,vss)>0.9) - (v(dn,vss)>0.9)) * (v(sel,vss)>0.9)
-Bb vdd out_b I = 6.25u * v(trim, vss) * ((v(up,vss)>0.9) - (v(dn,vss)>0.9)) * (v(sel,vss)<0.9)
-.ends charge_pump
+* steer carries the DAC's sink current as one volt a microampere
+Bsink sink vss V = (v(window,vss)>0.9) * v(steer,vss) * 1e-6
+Ba vdd out_a I = (6.25u * v(trim, vss) * ((v(up,vss)>0.9) - (v(dn,vss)>0.9)) - v(sink, vss)) * (v(sel,vss)>0.9)
+Bb vdd out_b I = (6.25u * v(trim, vss) * ((v(up,vss)>0.9) - (v(dn,vss)>0.9)) - v(sink, vss)) * (v(sel,vss)<0.9)
+.ends split_pump
 
 * Sign and magnitude; the pedestal is not scaled by bias_dac
-.subckt dac neg mag5 mag4 mag3 mag2 mag1 mag0 sel window trim4 trim3 trim2 trim1 trim0 iref_dac bias_dac vdump out_a out_b vdd vss
+.subckt dac neg mag5 mag4 mag3 mag2 mag1 mag0 trim4 trim3 trim2 trim1 trim0 iref_dac bias_dac steer output_bias vdump vdd vss
 Rref vdd iref_dac 20k
 Rbias bias_dac vss 50k
 Btrim trim vss V = 16*(v(trim4,vss)>0.9) + 8*(v(trim3,vss)>0.9) + 4*(v(trim2,vss)>0.9) + 2*(v(trim1,vss)>0.9) + (v(trim0,vss)>0.9)
 Bmag mag vss V = 32*(v(mag5,vss)>0.9) + 16*(v(mag4,vss)>0.9) + 8*(v(mag3,vss)>0.9) + 4*(v(mag2,vss)>0.9) + 2*(v(mag1,vss)>0.9) + (v(mag0,vss)>0.9)
 Bcode code vss V = v(mag, vss) * (1 - 2*(v(neg,vss)>0.9))
-Bsink sink vss V = (v(window,vss)>0.9) * 6.25u * v(trim,vss) * (1.5/4 + v(code,vss) / 120 * v(bias_dac,vss) / 0.5)
-Ba out_a vss I = v(sink, vss) * (v(sel,vss)>0.9)
-Bb out_b vss I = v(sink, vss) * (v(sel,vss)<0.9)
+Bsteer steer vss V = 1e6 * 6.25u * v(trim,vss) * (1.5/4 + v(code,vss) / 120 * v(bias_dac,vss) / 0.5)
 .ends dac
 
 .subckt dump_follower out_a out_b ib_dump vdump vdd vss
