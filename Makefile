@@ -16,12 +16,24 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, since the drawn block's checks are short beside the loop's.
+# The first one's log is followed as it runs, the others are printed when they end.
 signoff: all
 	mkdir -p build
-	@for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+	@pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  : > build/signoff-$$name.log; \
+	  signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	first=$$(basename $(firstword $(CONFIGS)) .toml); \
+	tail -n +1 -f --pid=$$(echo $$pids | cut -d' ' -f1) build/signoff-$$first.log; \
+	for pid in $$pids; do wait $$pid || true; done; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  [ $$name = $$first ] || cat build/signoff-$$name.log; \
+	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	exit $$status
 
 # doc/self_test.rst from the last whole signoff run in build/signoff/simsplit
 report:
