@@ -56,6 +56,16 @@ TUNING_CONTROLS = (0.6, 0.75, 0.9, 1.05, 1.2)
 PROBE = 0.01
 FIT_TOLERANCE = 1e-4
 FIT_ROUNDS = 3
+# After its enable the ring's bias settles with a time constant of about 70 ns at ss and
+# 45 ns at tt, from 1.4 % and 0.11 % off, so each sweep opens with a plateau that is thrown
+# away. The probes need the channel within 0.01 % and get the longer one.
+TUNING_LEAD = 200e-9
+PROBE_LEAD = 480e-9
+LEAD_CHECK = 40e-9
+LEAD_DRIFT_LIMIT = 3e-5
+BAND_DRIFT_LIMIT = 1e-2
+TUNING_DRIFT_LIMIT = 1e-3
+PROBE_DRIFT_LIMIT = FIT_TOLERANCE
 # Trapezoidal integration at 50 points a cycle runs this ring about 0.26 % slow, and the error
 # goes with the square of the step. The whole transistor deck takes about 17 ps steps around
 # the ring (the slice prints its own), so the tuning sweeps are held to that step and not the
@@ -244,14 +254,18 @@ def bias_lines(enable: str, fed=("ib_ring",)) -> list[str]:
     return lines
 
 
-def plateau_sources(schedule, length: float, vdd: float) -> list[str]:
-    """PWL band bits, through kit buffers as the logic drives them, and control for each plateau."""
+def plateau_sources(schedule, length: float, vdd: float, lead: float = 0.0) -> list[str]:
+    """PWL band bits, through kit buffers as the logic drives them, and control for each plateau.
+
+    The first plateau lasts lead + length, every other one length.
+    """
     edge = 0.1e-9
 
     def pwl(values):
         points = [f"0 {values[0]:.6f}"]
         for k in range(1, len(values)):
-            points.append(f"{k * length:.4e} {values[k - 1]:.6f} {k * length + edge:.4e} {values[k]:.6f}")
+            start = lead + k * length
+            points.append(f"{start:.4e} {values[k - 1]:.6f} {start + edge:.4e} {values[k]:.6f}")
         return "pwl(" + " ".join(points) + ")"
 
     lines = []
@@ -263,14 +277,14 @@ def plateau_sources(schedule, length: float, vdd: float) -> list[str]:
     return lines
 
 
-def ring_deck(corner: Corner, schedule, length: float, name: str, step: float) -> str:
-    """One transient through every (band, control) plateau of the schedule."""
+def ring_deck(corner: Corner, schedule, length: float, name: str, step: float, lead: float = 0.0) -> str:
+    """One transient through every (band, control) plateau of the schedule, the first lead longer."""
     lines = [corner.preamble("simsplit loop bench: ring tuning with the core's loads")]
     lines.append(f".include {ROOT}/spice/divider_chain.sp")
     lines.append(f"Vbias_en bias_en 0 {corner.vdd}")
     lines.append(f"Vring_en ring_en 0 pwl(0 0 {RING_START} 0 {RING_START + 0.1e-9} {corner.vdd})")
     lines += bias_lines("bias_en")
-    lines += plateau_sources(schedule, length, corner.vdd)
+    lines += plateau_sources(schedule, length, corner.vdd, lead)
     lines.append("Rsame va vb 1")
     lines.append("Xring va vb band2 band1 band0 ib_ring ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco")
     lines.append("Xout ph4 ring_en clk_out vdd 0 output_buffer\nCload clk_out 0 250f")
@@ -279,30 +293,59 @@ def ring_deck(corner: Corner, schedule, length: float, name: str, step: float) -
     lines.append("Cw_ib_ring ib_ring 0 20f\nCw_va va 0 30f\nCw_vb vb 0 30f\nCw_ph0 ph0 0 10f\nCw_ph4 ph4 0 10f")
     lines.append("Cw_div_pfd div_pfd 0 10f\nCw_window dac_window 0 20f")
     lines.append(".control\nset num_threads=1")
-    lines.append(f"tran {step:.4e} {len(schedule) * length:.4e} 0 {step:.4e}")
+    lines.append(f"tran {step:.4e} {lead + len(schedule) * length:.4e} 0 {step:.4e}")
     lines.append(f"wrdata {name}_waves.txt v(ph0)")
     lines.append('echo "ring_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
-def ring_sweep(corner: Corner, name: str, schedule, plateau, step: float = RING_STEP) -> list[float]:
-    """Frequency of every plateau of one ring sweep, from ph0's edges after each one settles."""
+def ring_sweep(corner: Corner, name: str, schedule, plateau, step: float = RING_STEP, lead: float = 0.0,
+               drift_limit: float = BAND_DRIFT_LIMIT) -> tuple[list[float], np.ndarray]:
+    """Frequency of every plateau of one ring sweep, and ph0's rising edges.
+
+    Each plateau is read once it has settled, and fails if its two halves differ by more
+    than drift_limit. A sweep with a lead opens with a plateau lead longer than the others,
+    whose last two LEAD_CHECK windows must agree within LEAD_DRIFT_LIMIT.
+    """
     length, settle = plateau
-    output = corner.run(ring_deck(corner, schedule, length, name, step), "blocks", name)
+    output = corner.run(ring_deck(corner, schedule, length, name, step, lead), "blocks", name)
     printed(output, "ring_done")
     data = np.loadtxt(corner.workdir / "blocks" / f"{name}_waves.txt")
     if data.ndim != 2 or data.shape[1] != 2:
         raise BenchError(f"blocks/{name} wrote no ph0")
     edges = measure.edge_times(data[:, 0], data[:, 1], corner.vdd / 2)
+    return plateau_frequencies(edges, schedule, plateau, lead, drift_limit, name), edges
+
+
+def plateau_frequencies(edges, schedule, plateau, lead: float, drift_limit: float, name: str) -> list[float]:
+    """Frequencies of the plateaus of a sweep from its edges, each checked for settling."""
+    length, settle = plateau
     freqs = []
     for k, (band, control) in enumerate(schedule):
-        # the first plateau also waits for the ring to start
-        t0 = k * length + settle + (RING_START if k == 0 else 0.0)
+        t0 = lead + k * length + settle + (RING_START if k == 0 and lead == 0 else 0.0)
+        t1 = lead + (k + 1) * length - 0.2e-9
         try:
-            freqs.append(measure.window_frequency(edges, t0, (k + 1) * length - 0.2e-9, minimum=6))
+            frequency = measure.window_frequency(edges, t0, t1, minimum=6)
+            drift = measure.window_drift(edges, t0, t1, minimum=3)
         except ValueError as err:
-            raise BenchError(f"ring band {band} at {control:.3f} V: no steady oscillation ({err})") from err
+            raise BenchError(f"{name}: ring band {band} at {control:.4f} V shows no steady oscillation "
+                             f"({err})") from err
+        if abs(drift) > drift_limit:
+            raise BenchError(f"{name}: ring band {band} at {control:.4f} V still settles, its plateau's "
+                             f"halves differ by {100 * drift:+.4f} % (limit {100 * drift_limit:.4f} %)")
+        freqs.append(frequency)
+    if lead > 0:
+        end = lead + length
+        try:
+            drift = measure.window_drift(edges, end - 2 * LEAD_CHECK, end)
+        except ValueError as err:
+            raise BenchError(f"{name}: the leading plateau shows no steady oscillation ({err})") from err
+        print(f"{name}_lead_drift_pct = {100 * drift:.5f}")
+        if abs(drift) > LEAD_DRIFT_LIMIT:
+            raise BenchError(f"{name}: the ring still settles at the end of its leading plateau "
+                             f"({100 * drift:+.5f} % over {LEAD_CHECK * 1e9:.0f} ns, "
+                             f"limit {100 * LEAD_DRIFT_LIMIT:.4f} %)")
     return freqs
 
 
@@ -311,44 +354,58 @@ def lock_point(corner: Corner):
 
     One sweep counts every band at vmid, one tunes the nearest band across the
     control window, and probe sweeps around the fitted lock voltage go on until
-    the ring makes the channel there within 0.01 %.
+    the ring makes the channel there within 0.01 %. Each probe sweep holds the
+    lock voltage through its leading plateau, so the last one also gives ph0's
+    edges of the ring deck started as the core ring starts in the transistor slice.
     """
     vmid = corner.vdd / 2
     # the band pick needs 1 %, so it runs at the coarser step
-    at_mid = ring_sweep(corner, "ring_bands", [(band, vmid) for band in range(8)], BAND_PLATEAU, STEP)
+    at_mid, _ = ring_sweep(corner, "ring_bands", [(band, vmid) for band in range(8)], BAND_PLATEAU, STEP)
     for band, frequency in enumerate(at_mid):
         print(f"band{band}_vmid_mhz = {frequency / 1e6:.2f}")
     band = int(np.argmin([abs(f - F_TARGET) for f in at_mid]))
     schedule = [(band, v) for v in TUNING_CONTROLS]
-    swept = ring_sweep(corner, "ring_tuning", schedule, TUNING_PLATEAU)
-    tables = {band: list(zip(TUNING_CONTROLS, swept))}
-
-    controls, freqs = (list(values) for values in zip(*tables[band]))
-    if not freqs[0] < F_TARGET < freqs[-1]:
-        raise BenchError(f"band {band} spans {freqs[0] / 1e6:.1f} to {freqs[-1] / 1e6:.1f} MHz "
+    swept, _ = ring_sweep(corner, "ring_tuning", schedule, TUNING_PLATEAU, lead=TUNING_LEAD,
+                          drift_limit=TUNING_DRIFT_LIMIT)
+    tuning = list(zip(TUNING_CONTROLS, swept))
+    if not swept[0] < F_TARGET < swept[-1]:
+        raise BenchError(f"band {band} spans {swept[0] / 1e6:.1f} to {swept[-1] / 1e6:.1f} MHz "
                          "and misses the channel")
-    vlock = float(np.polyval(np.polyfit(freqs, controls, 2), F_TARGET))
+    vlock = float(np.polyval(np.polyfit(swept, TUNING_CONTROLS, 2), F_TARGET))
+    probes = []
     converged = False
     for round_number in range(FIT_ROUNDS):
-        probe = [vlock - PROBE, vlock, vlock + PROBE]
-        measured = ring_sweep(corner, f"ring_probe{round_number}", [(band, v) for v in probe], TUNING_PLATEAU)
-        kvco = (measured[2] - measured[0]) / (2 * PROBE)
-        controls += probe
-        freqs += measured
-        error = measured[1] / F_TARGET - 1
+        probe = [vlock, vlock - PROBE, vlock, vlock + PROBE]
+        measured, edges = ring_sweep(corner, f"ring_probe{round_number}", [(band, v) for v in probe],
+                                     TUNING_PLATEAU, lead=PROBE_LEAD, drift_limit=PROBE_DRIFT_LIMIT)
+        kvco = (measured[3] - measured[1]) / (2 * PROBE)
+        if kvco <= 0:
+            raise BenchError(f"the ring's frequency falls with its control at {vlock:.4f} V")
+        probes += list(zip(probe[1:], measured[1:]))
+        error = measured[2] / F_TARGET - 1
         print(f"fit_round{round_number}_error_pct = {100 * error:.4f}")
+        print(f"fit_round{round_number}_kvco_mhz_per_v = {kvco / 1e6:.1f}")
         if abs(error) < FIT_TOLERANCE:
             converged = True
             break
-        vlock += (F_TARGET - measured[1]) / kvco
+        vlock += (F_TARGET - measured[2]) / kvco
     print(f"fit_converged = {int(converged)}")
     if not converged:
         raise BenchError(f"the ring fit of band {band} did not reach the channel within "
                          f"{100 * FIT_TOLERANCE:.2f} % in {FIT_ROUNDS} rounds")
     if not 0.45 <= vlock <= 1.35:
         raise BenchError(f"lock voltage {vlock:.3f} V of band {band} is outside the control window")
-    table = tuning_table(controls, freqs)
-    return band, vlock, kvco, table
+    return band, vlock, kvco, fit_table(tuning, probes), edges
+
+
+def fit_table(tuning, probes) -> tuple[np.ndarray, np.ndarray]:
+    """Every settled probe point, and the tuning points outside the span the probes cover."""
+    if not probes:
+        raise BenchError("the ring fit has no probe point")
+    low, high = min(v for v, _ in probes), max(v for v, _ in probes)
+    points = [point for point in tuning if not low <= point[0] <= high] + list(probes)
+    controls, freqs = zip(*points)
+    return tuning_table(controls, freqs)
 
 
 def tuning_table(controls, freqs) -> tuple[np.ndarray, np.ndarray]:
@@ -365,14 +422,13 @@ def tuning_table(controls, freqs) -> tuple[np.ndarray, np.ndarray]:
     return np.array(kept_v), np.array(kept_f)
 
 
-def scaled_preset(table, control: float, f_core: float):
-    """The table scaled to the core ring's frequency at a control, and the control where it makes the channel."""
+def scaled_preset(table, offset: float):
+    """The table scaled by the core ring's offset from it, and the control where it makes the channel."""
     controls, freqs = table
-    ratio = f_core / float(np.interp(control, controls, freqs))
-    scaled = freqs * ratio
+    scaled = np.asarray(freqs) * (1 + offset)
     if not scaled[0] < F_TARGET < scaled[-1]:
         raise BenchError("the scaled ring table misses the channel")
-    return (controls, scaled), float(np.interp(F_TARGET, scaled, controls)), ratio - 1
+    return (controls, scaled), float(np.interp(F_TARGET, scaled, controls))
 
 
 # block step: pump charge into each half, and the filter half as the kit models it
@@ -697,19 +753,60 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     start = {"compare": compare, "release": float(edges[SETTLE_CYCLES - 1]) + T_VCO + PFD_LAG,
              "delay": delay, "e_cp": float(trace["e_cp"][line]), "shift": line + 1}
     if extra:
-        ring_edges = measure.edge_times(t, data[:, 17], threshold)
-        try:
-            start["f_core"] = measure.window_frequency(ring_edges, *RING_WINDOW)
-        except ValueError as err:
-            raise BenchError(f"the transistor slice gives no ring frequency: {err}") from err
-        # The ring's start kicks the filter nodes by a few mV, which then decay, so the ring is
-        # compared with the fit at the control it saw over the same edges.
-        counted = ring_edges[(ring_edges >= RING_WINDOW[0]) & (ring_edges <= RING_WINDOW[1])]
-        inside = (t >= counted[0]) & (t <= counted[-1])
-        common = 0.5 * (data[:, 5] + data[:, 7])
-        start["control"] = float(np.trapezoid(common[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
-        start["step"] = float(np.mean(np.diff(t[inside])))
+        start["ring"] = window_reading(t, measure.edge_times(t, data[:, 17], threshold),
+                                       0.5 * (data[:, 5] + data[:, 7]), "transistor slice")
     return start
+
+
+def window_halves():
+    """RING_WINDOW and its two halves, over which the core ring and the ring deck are compared."""
+    middle = 0.5 * (RING_WINDOW[0] + RING_WINDOW[1])
+    return {"window": RING_WINDOW, "first": (RING_WINDOW[0], middle), "second": (middle, RING_WINDOW[1])}
+
+
+def window_reading(t, edges, control, source: str) -> dict:
+    """The ring's frequency over RING_WINDOW and each half, with the mean control over the same edges."""
+    # The ring's start kicks the filter nodes by a few mV, which then decay, so the ring is
+    # compared with the fit at the control it saw over the same edges.
+    t = np.asarray(t, dtype=float)
+    control = np.asarray(control, dtype=float)
+    reading = {}
+    for part, (t0, t1) in window_halves().items():
+        try:
+            frequency = measure.window_frequency(edges, t0, t1)
+        except ValueError as err:
+            raise BenchError(f"the {source} gives no ring frequency over {t0 * 1e9:.1f} to "
+                             f"{t1 * 1e9:.1f} ns: {err}") from err
+        counted = edges[(edges >= t0) & (edges <= t1)]
+        inside = (t >= counted[0]) & (t <= counted[-1])
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"the {source} has no samples between its ring edges")
+        mean = float(np.trapezoid(control[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+        reading[part] = {"frequency": frequency, "control": mean}
+    reading["step"] = float(np.mean(np.diff(t[(t >= RING_WINDOW[0]) & (t <= RING_WINDOW[1])])))
+    return reading
+
+
+def ring_offsets(core: dict, deck_edges, deck_control: float, table) -> dict:
+    """The core ring's offset from the ring deck started alike, over the window and each half.
+
+    The two start from the same operating point with the ring enabled at RING_START, so
+    their bias lines settle alike and each reading carries the same start-up drift. The
+    ring deck held deck_control, and the fitted table moves its reading to the control
+    the core ring saw.
+    """
+    controls, freqs = table
+    offsets = {}
+    for part, (t0, t1) in window_halves().items():
+        try:
+            deck = measure.window_frequency(deck_edges, t0, t1)
+        except ValueError as err:
+            raise BenchError(f"the ring deck gives no frequency over {t0 * 1e9:.1f} to "
+                             f"{t1 * 1e9:.1f} ns: {err}") from err
+        seen = core[part]
+        moved = deck * float(np.interp(seen["control"], controls, freqs) / np.interp(deck_control, controls, freqs))
+        offsets[part] = seen["frequency"] / moved - 1
+    return offsets
 
 
 def model_loop(figures: dict) -> linear_loop.Loop:
@@ -731,13 +828,28 @@ def main() -> int:
         print("note: the loop bench runs at normal priority, since this user cannot raise it")
 
     # block step
-    band, vlock, kvco, table = lock_point(corner)
+    band, vlock, kvco, table, deck_edges = lock_point(corner)
     trim = max(1, min(31, round(TRIM_NOMINAL * KVCO_NOMINAL / kvco)))
     print(f"band = {band}")
     print(f"vlock_v = {vlock:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"trim = {trim}")
-    output = corner.run(pump_deck(corner, trim), "blocks", "pump")
+    setup = {"band": band, "vlock": vlock, "trim": trim, "table": table}
+
+    # A slice of each deck with the PFD held in reset gives its comparison edge, the trace line
+    # of that comparison and the reference input buffer's delay, which the reference source
+    # leads by so that the PFD sees the intended error. The transistor divider has no reset and
+    # leaves its operating point in another state than the behavioural one, so the transistor
+    # runs take their times from a slice of their own. The pump run needs neither slice and
+    # goes alongside them.
+    transistor_core = ROOT / "spice" / "simsplit_core.sp"
+    settling = settling_core(corner.workdir / "settling")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        pump = pool.submit(corner.run, pump_deck(corner, trim), "blocks", "pump")
+        slices = {form: pool.submit(start_slice, corner, setup, deck_core, form)
+                  for form, deck_core in (("settling", settling), ("transistor", transistor_core))}
+        output = pump.result()
+        starts = {form: future.result() for form, future in slices.items()}
     printed(output, "filter_done")
     q_a, q_b = printed(output, "q_a_fc")[0], printed(output, "q_b_fc")[0]
     print(f"q_a_fc = {q_a:.2f}")
@@ -751,35 +863,34 @@ def main() -> int:
     print(f"filter_c3_pf = {half['c3'] * 1e12:.4f}")
     model = model_loop({"q_a": q_a, "q_b": q_b, "kvco": kvco, "filter": half})
     print(f"model_bandwidth_mhz = {linear_loop.bandwidth_hz(model) / 1e6:.3f}")
-    setup = {"band": band, "vlock": vlock, "trim": trim, "table": table}
-
-    # A slice of each deck with the PFD held in reset gives its comparison edge, the trace line
-    # of that comparison and the reference input buffer's delay, which the reference source
-    # leads by so that the PFD sees the intended error. The transistor divider has no reset and
-    # leaves its operating point in another state than the behavioural one, so the transistor
-    # runs take their times from a slice of their own.
-    transistor_core = ROOT / "spice" / "simsplit_core.sp"
-    settling = settling_core(corner.workdir / "settling")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        slices = {form: pool.submit(start_slice, corner, setup, deck_core, form)
-                  for form, deck_core in (("settling", settling), ("transistor", transistor_core))}
-        starts = {form: future.result() for form, future in slices.items()}
     print(f"ref_buffer_delay_ps = {starts['transistor']['delay'] * 1e12:.1f}")
     print(f"first_comparison_ns = {starts['transistor']['compare'] * 1e9:.2f}")
 
     # The fit and the preset follow the core ring, which the fit must already match closely.
-    f_core, control = starts["transistor"]["f_core"], starts["transistor"]["control"]
-    scaled, preset, offset = scaled_preset(table, control, f_core)
-    print(f"core_ring_mhz = {f_core / 1e6:.4f}")
-    print(f"core_ring_control_v = {control:.5f}")
-    print(f"transistor_step_ps = {starts['transistor']['step'] * 1e12:.2f}")
+    core = starts["transistor"]["ring"]
+    offsets = ring_offsets(core, deck_edges, vlock, table)
+    settled = float(np.interp(core["window"]["control"], *table))
+    deck_window = measure.window_frequency(deck_edges, *RING_WINDOW)
+    print(f"core_ring_mhz = {core['window']['frequency'] / 1e6:.4f}")
+    print(f"core_ring_control_v = {core['window']['control']:.5f}")
+    print(f"ring_deck_window_mhz = {deck_window / 1e6:.4f}")
+    print(f"ring_start_drift_pct = {100 * (deck_window / float(np.interp(vlock, *table)) - 1):.4f}")
+    print(f"transistor_step_ps = {core['step'] * 1e12:.2f}")
     print(f"ring_fit_step_ps = {RING_STEP * 1e12:.2f}")
-    print(f"ring_offset_pct = {100 * offset:.4f}")
+    print(f"core_ring_settled_mhz = {settled * (1 + offsets['window']) / 1e6:.4f}")
+    print(f"ring_offset_window_pct = {100 * offsets['window']:.4f}")
+    # each half of the window is judged, which a start-up drift unlike the ring deck's would split
+    for part in ("first", "second"):
+        print(f"ring_offset_pct = {100 * offsets[part]:.4f}")
+    scaled, preset = scaled_preset(table, offsets["window"])
     print(f"preset_v = {preset:.5f}")
     # The settling and check runs would start off the core ring's own lock point and cost
     # about an hour, so the bench stops here when the fit misses the core ring.
-    if abs(100 * offset) > RING_OFFSET_LIMIT_PCT:
-        raise BenchError(f"the core ring runs {100 * offset:+.4f} % off the fit at the preset")
+    missed = [part for part in ("first", "second") if abs(100 * offsets[part]) > RING_OFFSET_LIMIT_PCT]
+    if missed:
+        raise BenchError("the core ring runs " + ", ".join(f"{100 * offsets[part]:+.4f} %" for part in missed)
+                         + " off the fit at the preset over the " + " and ".join(missed)
+                         + " half of its window")
     setup = dict(setup, table=scaled)
 
     def first_reference(form: str, lead: float) -> float:

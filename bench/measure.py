@@ -218,6 +218,14 @@ def window_frequency(edges, t0: float, t1: float, minimum: int = 10) -> float:
     return float((len(inside) - 1) / (inside[-1] - inside[0]))
 
 
+def window_drift(edges, t0: float, t1: float, minimum: int = 4) -> float:
+    """Relative change of frequency from the first half of [t0, t1] to the second."""
+    middle = 0.5 * (t0 + t1)
+    first = window_frequency(edges, t0, middle, minimum)
+    second = window_frequency(edges, middle, t1, minimum)
+    return second / first - 1
+
+
 def filter_half_values(f, v_in, v_sense, v_ctl) -> dict:
     """R, C1, C2, R3 and C3 of a filter half from its AC response to one ampere into the pump node.
 

@@ -1,0 +1,202 @@
+"""The loop bench's ring sweeps, ring fit and core-ring offset on synthetic edges."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+F = 700e6
+
+
+def edges_of(frequency, stop: float, dt: float = 1e-12) -> np.ndarray:
+    """Rising edges of a ring whose frequency follows frequency(t), from its integrated phase."""
+    t = np.arange(0.0, stop, dt)
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (frequency(t[1:]) + frequency(t[:-1])) * dt)))
+    cycles = np.arange(1, int(phase[-1]) + 1)
+    return np.interp(cycles, phase, t)
+
+
+def settling(start_error: float, tau: float, start: float = 0.0):
+    """Relative frequency of a ring enabled at start whose bias settles from start_error."""
+    return lambda t: 1 + start_error * np.exp(-np.maximum(t - start, 0.0) / tau)
+
+
+def sweep_frequency(schedule, plateau, lead, ring, start_error=0.0, tau=70e-9):
+    """Frequency against time of a ring deck stepping through the schedule's controls."""
+    length, _ = plateau
+    levels = [ring(control) for _, control in schedule]
+
+    def frequency(t):
+        index = np.clip(((t - lead) // length).astype(int), 0, len(levels) - 1)
+        return np.asarray(levels)[index] * settling(start_error, tau)(t)
+    return frequency
+
+
+def linear_ring(control):
+    return F + 500e6 * (control - 0.9)
+
+
+# window_drift
+
+def test_window_drift_reads_a_known_step():
+    edges = np.concatenate((np.arange(1, 71) / F, 70 / F + np.arange(1, 71) / (1.001 * F)))
+    assert measure.window_drift(edges, 0.5 / F, 140 / F) == pytest.approx(1e-3, rel=2e-2)
+
+
+@pytest.mark.parametrize("ratio", [0.999, 1.002])
+def test_window_drift_has_the_sign_and_size_of_the_change(ratio):
+    edges = np.concatenate((np.arange(1, 71) / F, 70 / F + np.arange(1, 71) / (ratio * F)))
+    assert measure.window_drift(edges, 0.5 / F, 140 / F) == pytest.approx(ratio - 1, rel=2e-2)
+
+
+def test_window_drift_of_a_steady_ring_is_zero():
+    edges = np.arange(1, 200) / F
+    assert abs(measure.window_drift(edges, 10e-9, 200e-9)) < 1e-9
+
+
+@pytest.mark.parametrize("edges", [np.arange(1, 4) / F, np.array([1e-9, np.nan, 3e-9, 4e-9, 5e-9, 6e-9]),
+                                   np.arange(200, 0, -1) / F])
+def test_window_drift_fails_on_too_few_or_garbled_edges(edges):
+    with pytest.raises(ValueError):
+        measure.window_drift(edges, 0.0, 1e-6)
+
+
+# plateaus of one sweep
+
+PLATEAU = loop.TUNING_PLATEAU
+
+
+def probe_schedule(center=0.9):
+    return [(3, center), (3, center - loop.PROBE), (3, center), (3, center + loop.PROBE)]
+
+
+def test_settled_plateaus_give_the_ring_at_each_control(capsys):
+    schedule = probe_schedule()
+    frequency = sweep_frequency(schedule, PLATEAU, loop.PROBE_LEAD, linear_ring, 0.014, 70e-9)
+    edges = edges_of(frequency, loop.PROBE_LEAD + len(schedule) * PLATEAU[0])
+    freqs = loop.plateau_frequencies(edges, schedule, PLATEAU, loop.PROBE_LEAD, loop.PROBE_DRIFT_LIMIT, "probe")
+    expected = [linear_ring(control) for _, control in schedule]
+    assert freqs == pytest.approx(expected, rel=3e-5)
+    assert (freqs[3] - freqs[1]) / (2 * loop.PROBE) == pytest.approx(500e6, rel=1e-2)
+    assert "probe_lead_drift_pct" in capsys.readouterr().out
+
+
+def test_a_lead_too_short_for_the_ring_to_settle_fails():
+    schedule = probe_schedule()
+    frequency = sweep_frequency(schedule, PLATEAU, 100e-9, linear_ring, 0.014, 70e-9)
+    edges = edges_of(frequency, 100e-9 + len(schedule) * PLATEAU[0])
+    with pytest.raises(loop.BenchError, match="still settles"):
+        loop.plateau_frequencies(edges, schedule, PLATEAU, 100e-9, loop.PROBE_DRIFT_LIMIT, "probe")
+
+
+def test_a_ring_settling_upward_or_downward_without_a_lead_fails():
+    schedule = probe_schedule()[1:]
+    for start_error in (0.014, -0.014):
+        frequency = sweep_frequency(schedule, PLATEAU, 0.0, linear_ring, start_error, 70e-9)
+        edges = edges_of(frequency, len(schedule) * PLATEAU[0])
+        with pytest.raises(loop.BenchError, match="still settles"):
+            loop.plateau_frequencies(edges, schedule, PLATEAU, 0.0, loop.PROBE_DRIFT_LIMIT, "probe")
+
+
+def test_plateaus_come_back_in_schedule_order():
+    schedule = [(3, 1.0), (3, 0.8), (3, 0.9)]
+    frequency = sweep_frequency(schedule, PLATEAU, loop.TUNING_LEAD, linear_ring)
+    edges = edges_of(frequency, loop.TUNING_LEAD + len(schedule) * PLATEAU[0])
+    freqs = loop.plateau_frequencies(edges, schedule, PLATEAU, loop.TUNING_LEAD, loop.TUNING_DRIFT_LIMIT, "tuning")
+    assert freqs == pytest.approx([linear_ring(1.0), linear_ring(0.8), linear_ring(0.9)], rel=3e-5)
+
+
+def test_a_stopped_ring_fails():
+    schedule = probe_schedule()
+    edges = edges_of(lambda t: np.where(t < 200e-9, F, 1e3), loop.PROBE_LEAD + 4 * PLATEAU[0])
+    with pytest.raises(loop.BenchError, match="no steady oscillation"):
+        loop.plateau_frequencies(edges, schedule, PLATEAU, loop.PROBE_LEAD, loop.PROBE_DRIFT_LIMIT, "probe")
+
+
+# the fitted table
+
+def test_probes_replace_tuning_points_inside_their_span():
+    tuning = [(0.6, 600e6), (0.75, 650e6), (0.9, 705e6), (1.05, 750e6), (1.2, 800e6)]
+    probes = [(0.89, 696e6), (0.9, 701e6), (0.91, 706e6)]
+    controls, freqs = loop.fit_table(tuning, probes)
+    assert list(controls) == [0.6, 0.75, 0.89, 0.9, 0.91, 1.05, 1.2]
+    assert freqs[3] == 701e6
+
+
+def test_a_fit_without_probes_fails():
+    with pytest.raises(loop.BenchError):
+        loop.fit_table([(0.6, 600e6), (1.2, 800e6)], [])
+
+
+def test_scaled_preset_follows_the_offset():
+    controls = np.array([0.8, 0.9, 1.0])
+    freqs = np.array([650e6, 700e6, 750e6])
+    vlock = float(np.interp(loop.F_TARGET, freqs, controls))
+    (_, scaled), preset = loop.scaled_preset((controls, freqs), -1e-3)
+    assert scaled == pytest.approx(0.999 * freqs)
+    assert preset == pytest.approx(vlock + 1e-3 * loop.F_TARGET / 0.999 / 500e6, rel=1e-6)
+    (_, faster), _ = loop.scaled_preset((controls, freqs), 2e-3)
+    assert faster == pytest.approx(1.002 * freqs)
+
+
+# the core ring against the ring deck
+
+TABLE = (np.array([0.85, 0.9, 0.95]), np.array([linear_ring(0.85), linear_ring(0.9), linear_ring(0.95)]))
+
+
+def core_reading(ratio, start_error, control=0.9, tau=70e-9):
+    """The transistor slice's reading of a core ring ratio times the deck's, settling from start_error."""
+    frequency = lambda t: ratio * linear_ring(control) * settling(start_error, tau, loop.RING_START)(t)  # noqa: E731
+    edges = edges_of(frequency, loop.TRANSISTOR_SLICE_LENGTH)
+    t = np.linspace(0, loop.TRANSISTOR_SLICE_LENGTH, 5000)
+    return loop.window_reading(t, edges, np.full_like(t, control), "transistor slice")
+
+
+def deck_edges(start_error, tau=70e-9):
+    return edges_of(lambda t: linear_ring(0.9) * settling(start_error, tau, loop.RING_START)(t), 100e-9)
+
+
+@pytest.mark.parametrize("ratio", [1.0003, 0.9994])
+def test_offset_of_a_core_ring_with_the_deck_drift(ratio):
+    offsets = loop.ring_offsets(core_reading(ratio, 0.014), deck_edges(0.014), 0.9, TABLE)
+    for part in ("window", "first", "second"):
+        assert offsets[part] == pytest.approx(ratio - 1, abs=1e-5)
+
+
+def test_offset_swaps_sign_with_core_and_deck_swapped():
+    fast = loop.ring_offsets(core_reading(1.0, 0.014), deck_edges(0.0), 0.9, TABLE)
+    slow = loop.ring_offsets(core_reading(1.0, 0.0), deck_edges(0.014), 0.9, TABLE)
+    assert fast["window"] > 2e-3
+    assert slow["window"] < -2e-3
+    assert fast["window"] == pytest.approx(-slow["window"], rel=0.05)
+
+
+def test_a_core_drift_unlike_the_decks_splits_the_halves():
+    offsets = loop.ring_offsets(core_reading(1.0, 0.028), deck_edges(0.014), 0.9, TABLE)
+    assert offsets["first"] > offsets["second"] > 0
+    assert offsets["first"] - offsets["second"] > 1e-3
+
+
+def test_offset_moves_the_deck_to_the_control_the_core_saw():
+    # the core ring sits 2 mV above the deck's control and runs just as the fit predicts there
+    reading = core_reading(1.0, 0.0, control=0.902)
+    offsets = loop.ring_offsets(reading, deck_edges(0.0), 0.9, TABLE)
+    assert offsets["window"] == pytest.approx(0.0, abs=1e-6)
+    assert reading["window"]["control"] == pytest.approx(0.902)
+    assert reading["window"]["frequency"] / linear_ring(0.9) - 1 == pytest.approx(1e6 / F, rel=1e-3)
+
+
+def test_a_deck_without_edges_in_the_window_fails():
+    with pytest.raises(loop.BenchError, match="ring deck"):
+        loop.ring_offsets(core_reading(1.0, 0.0), np.arange(1, 10) / F, 0.9, TABLE)
+
+
+def test_a_slice_without_ring_edges_fails():
+    t = np.linspace(0, loop.TRANSISTOR_SLICE_LENGTH, 100)
+    with pytest.raises(loop.BenchError, match="transistor slice"):
+        loop.window_reading(t, np.array([1e-9, 2e-9]), np.full_like(t, 0.9), "transistor slice")
