@@ -301,12 +301,13 @@ def ring_deck(corner: Corner, schedule, length: float, name: str, step: float, l
 
 
 def ring_sweep(corner: Corner, name: str, schedule, plateau, step: float = RING_STEP, lead: float = 0.0,
-               drift_limit: float = BAND_DRIFT_LIMIT) -> tuple[list[float], np.ndarray]:
+               drift_limit: float = BAND_DRIFT_LIMIT, lead_limit: float = LEAD_DRIFT_LIMIT
+               ) -> tuple[list[float], np.ndarray]:
     """Frequency of every plateau of one ring sweep, and ph0's rising edges.
 
     Each plateau is read once it has settled, and fails if its two halves differ by more
     than drift_limit. A sweep with a lead opens with a plateau lead longer than the others,
-    whose last two LEAD_CHECK windows must agree within LEAD_DRIFT_LIMIT.
+    whose last two LEAD_CHECK windows must agree within lead_limit.
     """
     length, settle = plateau
     output = corner.run(ring_deck(corner, schedule, length, name, step, lead), "blocks", name)
@@ -315,10 +316,11 @@ def ring_sweep(corner: Corner, name: str, schedule, plateau, step: float = RING_
     if data.ndim != 2 or data.shape[1] != 2:
         raise BenchError(f"blocks/{name} wrote no ph0")
     edges = measure.edge_times(data[:, 0], data[:, 1], corner.vdd / 2)
-    return plateau_frequencies(edges, schedule, plateau, lead, drift_limit, name), edges
+    return plateau_frequencies(edges, schedule, plateau, lead, drift_limit, name, lead_limit), edges
 
 
-def plateau_frequencies(edges, schedule, plateau, lead: float, drift_limit: float, name: str) -> list[float]:
+def plateau_frequencies(edges, schedule, plateau, lead: float, drift_limit: float, name: str,
+                        lead_limit: float = LEAD_DRIFT_LIMIT) -> list[float]:
     """Frequencies of the plateaus of a sweep from its edges, each checked for settling."""
     length, settle = plateau
     freqs = []
@@ -342,10 +344,10 @@ def plateau_frequencies(edges, schedule, plateau, lead: float, drift_limit: floa
         except ValueError as err:
             raise BenchError(f"{name}: the leading plateau shows no steady oscillation ({err})") from err
         print(f"{name}_lead_drift_pct = {100 * drift:.5f}")
-        if abs(drift) > LEAD_DRIFT_LIMIT:
+        if abs(drift) > lead_limit:
             raise BenchError(f"{name}: the ring still settles at the end of its leading plateau "
                              f"({100 * drift:+.5f} % over {LEAD_CHECK * 1e9:.0f} ns, "
-                             f"limit {100 * LEAD_DRIFT_LIMIT:.4f} %)")
+                             f"limit {100 * lead_limit:.4f} %)")
     return freqs
 
 
@@ -366,7 +368,7 @@ def lock_point(corner: Corner):
     band = int(np.argmin([abs(f - F_TARGET) for f in at_mid]))
     schedule = [(band, v) for v in TUNING_CONTROLS]
     swept, _ = ring_sweep(corner, "ring_tuning", schedule, TUNING_PLATEAU, lead=TUNING_LEAD,
-                          drift_limit=TUNING_DRIFT_LIMIT)
+                          drift_limit=TUNING_DRIFT_LIMIT, lead_limit=TUNING_DRIFT_LIMIT)
     tuning = list(zip(TUNING_CONTROLS, swept))
     if not swept[0] < F_TARGET < swept[-1]:
         raise BenchError(f"band {band} spans {swept[0] / 1e6:.1f} to {swept[-1] / 1e6:.1f} MHz "
@@ -375,20 +377,21 @@ def lock_point(corner: Corner):
     probes = []
     converged = False
     for round_number in range(FIT_ROUNDS):
-        probe = [vlock, vlock - PROBE, vlock, vlock + PROBE]
+        # the leading plateau's tail is the reading at the lock voltage
+        probe = [vlock, vlock - PROBE, vlock + PROBE]
         measured, edges = ring_sweep(corner, f"ring_probe{round_number}", [(band, v) for v in probe],
                                      TUNING_PLATEAU, lead=PROBE_LEAD, drift_limit=PROBE_DRIFT_LIMIT)
-        kvco = (measured[3] - measured[1]) / (2 * PROBE)
+        kvco = (measured[2] - measured[1]) / (2 * PROBE)
         if kvco <= 0:
             raise BenchError(f"the ring's frequency falls with its control at {vlock:.4f} V")
-        probes += list(zip(probe[1:], measured[1:]))
-        error = measured[2] / F_TARGET - 1
+        probes += list(zip(probe, measured))
+        error = measured[0] / F_TARGET - 1
         print(f"fit_round{round_number}_error_pct = {100 * error:.4f}")
         print(f"fit_round{round_number}_kvco_mhz_per_v = {kvco / 1e6:.1f}")
         if abs(error) < FIT_TOLERANCE:
             converged = True
             break
-        vlock += (F_TARGET - measured[2]) / kvco
+        vlock += (F_TARGET - measured[0]) / kvco
     print(f"fit_converged = {int(converged)}")
     if not converged:
         raise BenchError(f"the ring fit of band {band} did not reach the channel within "

@@ -285,8 +285,7 @@ def test_scaled_preset_follows_the_core_ring():
     controls = np.array([0.8, 0.9, 1.0])
     freqs = np.array([650e6, 700e6, 750e6])
     vlock = float(np.interp(loop.F_TARGET, freqs, controls))
-    (_, scaled), preset, offset = loop.scaled_preset((controls, freqs), vlock, 0.999 * loop.F_TARGET)
-    assert offset == pytest.approx(-1e-3, rel=1e-9)
+    (_, scaled), preset = loop.scaled_preset((controls, freqs), -1e-3)
     assert scaled == pytest.approx(0.999 * freqs)
     assert preset == pytest.approx(vlock + 1e-3 * loop.F_TARGET / 0.999 / 500e6, rel=1e-6)
 

@@ -72,7 +72,7 @@ PLATEAU = loop.TUNING_PLATEAU
 
 
 def probe_schedule(center=0.9):
-    return [(3, center), (3, center - loop.PROBE), (3, center), (3, center + loop.PROBE)]
+    return [(3, center), (3, center - loop.PROBE), (3, center + loop.PROBE)]
 
 
 def test_settled_plateaus_give_the_ring_at_each_control(capsys):
@@ -82,7 +82,7 @@ def test_settled_plateaus_give_the_ring_at_each_control(capsys):
     freqs = loop.plateau_frequencies(edges, schedule, PLATEAU, loop.PROBE_LEAD, loop.PROBE_DRIFT_LIMIT, "probe")
     expected = [linear_ring(control) for _, control in schedule]
     assert freqs == pytest.approx(expected, rel=3e-5)
-    assert (freqs[3] - freqs[1]) / (2 * loop.PROBE) == pytest.approx(500e6, rel=1e-2)
+    assert (freqs[2] - freqs[1]) / (2 * loop.PROBE) == pytest.approx(500e6, rel=1e-2)
     assert "probe_lead_drift_pct" in capsys.readouterr().out
 
 
@@ -133,15 +133,19 @@ def test_a_fit_without_probes_fails():
         loop.fit_table([(0.6, 600e6), (1.2, 800e6)], [])
 
 
-def test_scaled_preset_follows_the_offset():
+def test_scaled_preset_scales_both_ways():
     controls = np.array([0.8, 0.9, 1.0])
     freqs = np.array([650e6, 700e6, 750e6])
-    vlock = float(np.interp(loop.F_TARGET, freqs, controls))
-    (_, scaled), preset = loop.scaled_preset((controls, freqs), -1e-3)
-    assert scaled == pytest.approx(0.999 * freqs)
-    assert preset == pytest.approx(vlock + 1e-3 * loop.F_TARGET / 0.999 / 500e6, rel=1e-6)
-    (_, faster), _ = loop.scaled_preset((controls, freqs), 2e-3)
+    (_, faster), fast_preset = loop.scaled_preset((controls, freqs), 2e-3)
+    (_, slower), slow_preset = loop.scaled_preset((controls, freqs), -2e-3)
     assert faster == pytest.approx(1.002 * freqs)
+    assert slower == pytest.approx(0.998 * freqs)
+    assert fast_preset < slow_preset
+
+
+def test_scaled_preset_fails_when_the_channel_leaves_the_table():
+    with pytest.raises(loop.BenchError):
+        loop.scaled_preset((np.array([0.8, 1.0]), np.array([650e6, 702e6])), -0.01)
 
 
 # the core ring against the ring deck
@@ -200,3 +204,45 @@ def test_a_slice_without_ring_edges_fails():
     t = np.linspace(0, loop.TRANSISTOR_SLICE_LENGTH, 100)
     with pytest.raises(loop.BenchError, match="transistor slice"):
         loop.window_reading(t, np.array([1e-9, 2e-9]), np.full_like(t, 0.9), "transistor slice")
+
+
+# the whole fit on a synthetic ring
+
+def banded_ring(band, control):
+    """A ring whose band 4 makes the channel at 0.885 V, with some curvature."""
+    return 600e6 + 33e6 * band + 520e6 * (control - 0.9) - 150e6 * (control - 0.9) ** 2
+
+
+def fake_sweeps(monkeypatch, start_error, lead_scale=1.0):
+    def ring_sweep(corner, name, schedule, plateau, step=loop.RING_STEP, lead=0.0,
+                   drift_limit=loop.BAND_DRIFT_LIMIT, lead_limit=loop.LEAD_DRIFT_LIMIT):
+        lead *= lead_scale
+        length, _ = plateau
+        levels = np.array([banded_ring(band, control) for band, control in schedule])
+        drift = settling(start_error, 70e-9, loop.RING_START)
+
+        def frequency(t):
+            index = np.clip(((t - lead) // length).astype(int), 0, len(levels) - 1)
+            return levels[index] * drift(t)
+        edges = edges_of(frequency, lead + len(schedule) * length, 2e-12)
+        return loop.plateau_frequencies(edges, schedule, plateau, lead, drift_limit, name, lead_limit), edges
+    monkeypatch.setattr(loop, "ring_sweep", ring_sweep)
+    monkeypatch.setattr(loop, "Corner", None)
+
+
+def test_fit_reaches_the_channel_on_a_ring_settling_as_at_ss(monkeypatch, capsys):
+    fake_sweeps(monkeypatch, 0.014)
+    corner = type("FakeCorner", (), {"vdd": 1.71})()
+    band, vlock, kvco, table, edges = loop.lock_point(corner)
+    assert band == 4
+    assert banded_ring(4, vlock) / loop.F_TARGET - 1 == pytest.approx(0.0, abs=loop.FIT_TOLERANCE)
+    assert kvco == pytest.approx(520e6 - 300e6 * (vlock - 0.9), rel=5e-3)
+    assert "fit_converged = 1" in capsys.readouterr().out
+    assert np.interp(vlock, *table) == pytest.approx(banded_ring(4, vlock), rel=5e-5)
+
+
+def test_fit_fails_when_its_leads_are_too_short_for_the_ring(monkeypatch):
+    fake_sweeps(monkeypatch, 0.014, lead_scale=0.3)
+    corner = type("FakeCorner", (), {"vdd": 1.71})()
+    with pytest.raises(loop.BenchError, match="settles"):
+        loop.lock_point(corner)
