@@ -59,6 +59,7 @@ FIT_ROUNDS = 3
 # After its enable the ring's bias settles with a time constant of about 70 ns at ss and
 # 45 ns at tt, from 1.4 % and 0.11 % off, so each sweep opens with a plateau that is thrown
 # away. The probes need the channel within 0.01 % and get the longer one.
+BAND_LEAD = 40e-9
 TUNING_LEAD = 200e-9
 PROBE_LEAD = 480e-9
 LEAD_CHECK = 40e-9
@@ -362,7 +363,8 @@ def lock_point(corner: Corner):
     """
     vmid = corner.vdd / 2
     # the band pick needs 1 %, so it runs at the coarser step
-    at_mid, _ = ring_sweep(corner, "ring_bands", [(band, vmid) for band in range(8)], BAND_PLATEAU, STEP)
+    at_mid, _ = ring_sweep(corner, "ring_bands", [(band, vmid) for band in range(8)], BAND_PLATEAU, STEP,
+                           lead=BAND_LEAD, drift_limit=BAND_DRIFT_LIMIT, lead_limit=BAND_DRIFT_LIMIT)
     for band, frequency in enumerate(at_mid):
         print(f"band{band}_vmid_mhz = {frequency / 1e6:.2f}")
     band = int(np.argmin([abs(f - F_TARGET) for f in at_mid]))
