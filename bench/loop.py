@@ -308,7 +308,8 @@ def ring_sweep(corner: Corner, name: str, schedule, plateau, step: float = RING_
 
     Each plateau is read once it has settled, and fails if its two halves differ by more
     than drift_limit. A sweep with a lead opens with a plateau lead longer than the others,
-    whose last two LEAD_CHECK windows must agree within lead_limit.
+    whose last two windows of LEAD_CHECK, or of a quarter of it if shorter, must agree
+    within lead_limit.
     """
     length, settle = plateau
     output = corner.run(ring_deck(corner, schedule, length, name, step, lead), "blocks", name)
@@ -340,14 +341,15 @@ def plateau_frequencies(edges, schedule, plateau, lead: float, drift_limit: floa
         freqs.append(frequency)
     if lead > 0:
         end = lead + length
+        window = min(LEAD_CHECK, end / 4)
         try:
-            drift = measure.window_drift(edges, end - 2 * LEAD_CHECK, end)
+            drift = measure.window_drift(edges, end - 2 * window, end)
         except ValueError as err:
             raise BenchError(f"{name}: the leading plateau shows no steady oscillation ({err})") from err
         print(f"{name}_lead_drift_pct = {100 * drift:.5f}")
         if abs(drift) > lead_limit:
             raise BenchError(f"{name}: the ring still settles at the end of its leading plateau "
-                             f"({100 * drift:+.5f} % over {LEAD_CHECK * 1e9:.0f} ns, "
+                             f"({100 * drift:+.5f} % over {window * 1e9:.0f} ns, "
                              f"limit {100 * lead_limit:.4f} %)")
     return freqs
 
