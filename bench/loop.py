@@ -73,6 +73,8 @@ PROBE_DRIFT_LIMIT = FIT_TOLERANCE
 # 28.5 ps maximum, which would leave the fit 0.12 % slower than the core ring at tt.
 RING_STEP = 0.6 * STEP
 RING_OFFSET_LIMIT_PCT = 0.05
+# The ring moves about 0.18 % per mV of its bias line at ss, so 0.1 mV is about 0.02 %.
+BIAS_LINE_LIMIT = 0.1e-3
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 STANDARD_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
@@ -295,7 +297,7 @@ def ring_deck(corner: Corner, schedule, length: float, name: str, step: float, l
     lines.append("Cw_div_pfd div_pfd 0 10f\nCw_window dac_window 0 20f")
     lines.append(".control\nset num_threads=1")
     lines.append(f"tran {step:.4e} {lead + len(schedule) * length:.4e} 0 {step:.4e}")
-    lines.append(f"wrdata {name}_waves.txt v(ph0)")
+    lines.append(f"wrdata {name}_waves.txt v(ph0) v(xring.bias_line)")
     lines.append('echo "ring_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
@@ -303,8 +305,8 @@ def ring_deck(corner: Corner, schedule, length: float, name: str, step: float, l
 
 def ring_sweep(corner: Corner, name: str, schedule, plateau, step: float = RING_STEP, lead: float = 0.0,
                drift_limit: float = BAND_DRIFT_LIMIT, lead_limit: float = LEAD_DRIFT_LIMIT
-               ) -> tuple[list[float], np.ndarray]:
-    """Frequency of every plateau of one ring sweep, and ph0's rising edges.
+               ) -> tuple[list[float], dict]:
+    """Frequency of every plateau of one ring sweep, and the sweep's ph0 edges and bias line.
 
     Each plateau is read once it has settled, and fails if its two halves differ by more
     than drift_limit. A sweep with a lead opens with a plateau lead longer than the others,
@@ -315,10 +317,11 @@ def ring_sweep(corner: Corner, name: str, schedule, plateau, step: float = RING_
     output = corner.run(ring_deck(corner, schedule, length, name, step, lead), "blocks", name)
     printed(output, "ring_done")
     data = np.loadtxt(corner.workdir / "blocks" / f"{name}_waves.txt")
-    if data.ndim != 2 or data.shape[1] != 2:
-        raise BenchError(f"blocks/{name} wrote no ph0")
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise BenchError(f"blocks/{name} wrote {data.shape} columns, expected ph0 and the bias line")
     edges = measure.edge_times(data[:, 0], data[:, 1], corner.vdd / 2)
-    return plateau_frequencies(edges, schedule, plateau, lead, drift_limit, name, lead_limit), edges
+    deck = {"edges": edges, "t": data[:, 0], "bias_line": data[:, 3]}
+    return plateau_frequencies(edges, schedule, plateau, lead, drift_limit, name, lead_limit), deck
 
 
 def plateau_frequencies(edges, schedule, plateau, lead: float, drift_limit: float, name: str,
@@ -361,7 +364,8 @@ def lock_point(corner: Corner):
     control window, and probe sweeps around the fitted lock voltage go on until
     the ring makes the channel there within 0.01 %. Each probe sweep holds the
     lock voltage through its leading plateau, so the last one also gives ph0's
-    edges of the ring deck started as the core ring starts in the transistor slice.
+    edges and the bias line of the ring deck started as the core ring starts in the
+    transistor slice.
     """
     vmid = corner.vdd / 2
     # the band pick needs 1 %, so it runs at the coarser step
@@ -383,7 +387,7 @@ def lock_point(corner: Corner):
     for round_number in range(FIT_ROUNDS):
         # the leading plateau's tail is the reading at the lock voltage
         probe = [vlock, vlock - PROBE, vlock + PROBE]
-        measured, edges = ring_sweep(corner, f"ring_probe{round_number}", [(band, v) for v in probe],
+        measured, deck = ring_sweep(corner, f"ring_probe{round_number}", [(band, v) for v in probe],
                                      TUNING_PLATEAU, lead=PROBE_LEAD, drift_limit=PROBE_DRIFT_LIMIT)
         kvco = (measured[2] - measured[1]) / (2 * PROBE)
         if kvco <= 0:
@@ -402,7 +406,7 @@ def lock_point(corner: Corner):
                          f"{100 * FIT_TOLERANCE:.2f} % in {FIT_ROUNDS} rounds")
     if not 0.45 <= vlock <= 1.35:
         raise BenchError(f"lock voltage {vlock:.3f} V of band {band} is outside the control window")
-    return band, vlock, kvco, fit_table(tuning, probes), edges
+    return band, vlock, kvco, fit_table(tuning, probes), deck
 
 
 def fit_table(tuning, probes) -> tuple[np.ndarray, np.ndarray]:
@@ -733,12 +737,12 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     if form == "settling":
         length, step, trim, extra = SLICE_LENGTH, SETTLING_STEP, None, ""
     else:
-        length, step, trim, extra = TRANSISTOR_SLICE_LENGTH, STEP, 0, "v(xcore.ph0)"
+        length, step, trim, extra = TRANSISTOR_SLICE_LENGTH, STEP, 0, "v(xcore.ph0) v(xcore.xring.bias_line)"
     folder = f"{form}_slice"
     deck = loop_deck(corner, form, setup, length, 5e-9, step, core, 10e-6, (vlock, vlock), trim, extra)
     corner.run(deck, folder, "loop")
     data = np.loadtxt(corner.workdir / folder / "loop_waves.txt")
-    columns = 18 if extra else 16
+    columns = 20 if extra else 16
     if data.ndim != 2 or data.shape[1] != columns:
         raise BenchError(f"the {form} slice wrote {data.shape} columns, expected {columns}")
     t, threshold = data[:, 0], corner.vdd / 2
@@ -762,6 +766,7 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     if extra:
         start["ring"] = window_reading(t, measure.edge_times(t, data[:, 17], threshold),
                                        0.5 * (data[:, 5] + data[:, 7]), "transistor slice")
+        start["ring"]["bias_line"] = bias_line_reading(t, data[:, 19], "transistor slice")
     return start
 
 
@@ -792,6 +797,19 @@ def window_reading(t, edges, control, source: str) -> dict:
         reading[part] = {"frequency": frequency, "control": mean}
     reading["step"] = float(np.mean(np.diff(t[(t >= RING_WINDOW[0]) & (t <= RING_WINDOW[1])])))
     return reading
+
+
+def bias_line_reading(t, bias_line, source: str) -> dict:
+    """The ring's bias line at the start of a run and its mean over RING_WINDOW."""
+    t = np.asarray(t, dtype=float)
+    bias_line = np.asarray(bias_line, dtype=float)
+    if t.ndim != 1 or t.shape != bias_line.shape or not np.all(np.isfinite(bias_line)):
+        raise BenchError(f"the {source}'s bias line is garbled")
+    inside = (t >= RING_WINDOW[0]) & (t <= RING_WINDOW[1])
+    if t[0] > 0 or np.count_nonzero(inside) < 2:
+        raise BenchError(f"the {source} does not cover its start and RING_WINDOW")
+    mean = float(np.trapezoid(bias_line[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    return {"start": float(bias_line[0]), "window": mean}
 
 
 def ring_offsets(core: dict, deck_edges, deck_control: float, table) -> dict:
@@ -835,7 +853,7 @@ def main() -> int:
         print("note: the loop bench runs at normal priority, since this user cannot raise it")
 
     # block step
-    band, vlock, kvco, table, deck_edges = lock_point(corner)
+    band, vlock, kvco, table, deck = lock_point(corner)
     trim = max(1, min(31, round(TRIM_NOMINAL * KVCO_NOMINAL / kvco)))
     print(f"band = {band}")
     print(f"vlock_v = {vlock:.4f}")
@@ -875,9 +893,15 @@ def main() -> int:
 
     # The fit and the preset follow the core ring, which the fit must already match closely.
     core = starts["transistor"]["ring"]
-    offsets = ring_offsets(core, deck_edges, vlock, table)
+    offsets = ring_offsets(core, deck["edges"], vlock, table)
     settled = float(np.interp(core["window"]["control"], *table))
-    deck_window = measure.window_frequency(deck_edges, *RING_WINDOW)
+    deck_window = measure.window_frequency(deck["edges"], *RING_WINDOW)
+    deck_bias = bias_line_reading(deck["t"], deck["bias_line"], "ring deck")
+    # The comparison holds only if the two bias lines start and settle alike.
+    bias_difference = core["bias_line"]["window"] - deck_bias["window"]
+    print(f"ring_bias_line_start_v = {core['bias_line']['start']:.5f}")
+    print(f"ring_deck_bias_line_start_v = {deck_bias['start']:.5f}")
+    print(f"ring_bias_line_difference_mv = {1e3 * bias_difference:.4f}")
     print(f"core_ring_mhz = {core['window']['frequency'] / 1e6:.4f}")
     print(f"core_ring_control_v = {core['window']['control']:.5f}")
     print(f"ring_deck_window_mhz = {deck_window / 1e6:.4f}")
@@ -893,6 +917,9 @@ def main() -> int:
     print(f"preset_v = {preset:.5f}")
     # The settling and check runs would start off the core ring's own lock point and cost
     # about an hour, so the bench stops here when the fit misses the core ring.
+    if abs(bias_difference) > BIAS_LINE_LIMIT:
+        raise BenchError(f"the core ring's bias line sits {1e3 * bias_difference:+.4f} mV from the ring deck's "
+                         f"over the window (limit {1e3 * BIAS_LINE_LIMIT:.2f} mV), so the two did not start alike")
     missed = [part for part in ("first", "second") if abs(100 * offsets[part]) > RING_OFFSET_LIMIT_PCT]
     if missed:
         raise BenchError("the core ring runs " + ", ".join(f"{100 * offsets[part]:+.4f} %" for part in missed)

@@ -225,7 +225,9 @@ def fake_sweeps(monkeypatch, start_error, lead_scale=1.0):
             index = np.clip(((t - lead) // length).astype(int), 0, len(levels) - 1)
             return levels[index] * drift(t)
         edges = edges_of(frequency, lead + len(schedule) * length, 2e-12)
-        return loop.plateau_frequencies(edges, schedule, plateau, lead, drift_limit, name, lead_limit), edges
+        t = np.linspace(0.0, lead + len(schedule) * length, 1000)
+        deck = {"edges": edges, "t": t, "bias_line": np.full_like(t, 0.7)}
+        return loop.plateau_frequencies(edges, schedule, plateau, lead, drift_limit, name, lead_limit), deck
     monkeypatch.setattr(loop, "ring_sweep", ring_sweep)
     monkeypatch.setattr(loop, "Corner", None)
 
@@ -233,7 +235,7 @@ def fake_sweeps(monkeypatch, start_error, lead_scale=1.0):
 def test_fit_reaches_the_channel_on_a_ring_settling_as_at_ss(monkeypatch, capsys):
     fake_sweeps(monkeypatch, 0.014)
     corner = type("FakeCorner", (), {"vdd": 1.71})()
-    band, vlock, kvco, table, edges = loop.lock_point(corner)
+    band, vlock, kvco, table, deck = loop.lock_point(corner)
     assert band == 4
     assert banded_ring(4, vlock) / loop.F_TARGET - 1 == pytest.approx(0.0, abs=loop.FIT_TOLERANCE)
     assert kvco == pytest.approx(520e6 - 300e6 * (vlock - 0.9), rel=5e-3)
@@ -246,3 +248,39 @@ def test_fit_fails_when_its_leads_are_too_short_for_the_ring(monkeypatch):
     corner = type("FakeCorner", (), {"vdd": 1.71})()
     with pytest.raises(loop.BenchError, match="settles"):
         loop.lock_point(corner)
+
+
+# the bias line of either deck
+
+def test_bias_line_reading_gives_its_start_and_window_mean():
+    t = np.linspace(0.0, 100e-9, 1001)
+    bias_line = 0.714 - 0.008 * np.exp(-t / 70e-9)
+    reading = loop.bias_line_reading(t, bias_line, "ring deck")
+    assert reading["start"] == pytest.approx(0.706)
+    window = (t >= loop.RING_WINDOW[0]) & (t <= loop.RING_WINDOW[1])
+    assert reading["window"] == pytest.approx(bias_line[window].mean(), abs=2e-6)
+    assert 0.706 < reading["window"] < 0.714
+
+
+def test_bias_lines_apart_read_apart_in_either_order():
+    t = np.linspace(0.0, 100e-9, 1001)
+    low = loop.bias_line_reading(t, np.full_like(t, 0.7066), "ring deck")
+    high = loop.bias_line_reading(t, np.full_like(t, 0.7145), "transistor slice")
+    assert high["window"] - low["window"] == pytest.approx(7.9e-3)
+    assert low["window"] - high["window"] == pytest.approx(-7.9e-3)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "late", "length"])
+def test_a_garbled_or_short_bias_line_fails(case):
+    t = np.linspace(0.0, 100e-9, 1001)
+    bias_line = np.full_like(t, 0.71)
+    if case == "nan":
+        bias_line[500] = np.nan
+    elif case == "short":
+        t, bias_line = t[:200], bias_line[:200]
+    elif case == "late":
+        t = t + 1e-9
+    else:
+        bias_line = bias_line[:-1]
+    with pytest.raises(loop.BenchError):
+        loop.bias_line_reading(t, bias_line, "ring deck")
