@@ -39,7 +39,7 @@ TRANSIENT_FALLBACK = "Transient op started"
 SHUNT_OHM = 1e9
 # The logic takes a divider edge up to this late, with nanoseconds to spare before the window.
 COSIM_SKEW_LIMIT = 20e-12
-TRANSISTOR_SLICE_LENGTH = 95e-9
+TRANSISTOR_SLICE_LENGTH = 190e-9
 SETTLE_CYCLES = 2
 PFD_LAG = 2e-9
 SLICE_LENGTH = 250e-9
@@ -49,7 +49,10 @@ CPU_AIM_MIN = 65.0
 PROGRESS_SECONDS = 60.0
 
 # ring sweeps and the core ring's frequency
-RING_WINDOW = (30e-9, 93e-9)
+# In the core the ring starts about 0.3 % fast at tt and settles with a time constant of
+# about 27 ns, so its frequency is read from 125 ns on.
+RING_WINDOW = (125e-9, 188e-9)
+RING_SETTLE_LIMIT = 2e-4
 BAND_PLATEAU = (20e-9, 6e-9)
 TUNING_PLATEAU = (30e-9, 8e-9)
 TUNING_CONTROLS = (0.6, 0.75, 0.9, 1.05, 1.2)
@@ -73,8 +76,6 @@ PROBE_DRIFT_LIMIT = FIT_TOLERANCE
 # 28.5 ps maximum, which would leave the fit 0.12 % slower than the core ring at tt.
 RING_STEP = 0.6 * STEP
 RING_OFFSET_LIMIT_PCT = 0.05
-# The ring moves about 0.18 % per mV of its bias line at ss, so 0.1 mV is about 0.02 %.
-BIAS_LINE_LIMIT = 0.1e-3
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 STANDARD_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
@@ -363,9 +364,8 @@ def lock_point(corner: Corner):
     One sweep counts every band at vmid, one tunes the nearest band across the
     control window, and probe sweeps around the fitted lock voltage go on until
     the ring makes the channel there within 0.01 %. Each probe sweep holds the
-    lock voltage through its leading plateau, so the last one also gives ph0's
-    edges and the bias line of the ring deck started as the core ring starts in the
-    transistor slice.
+    lock voltage through its leading plateau, and the last one also gives the ring
+    deck's bias line, settled at the lock voltage.
     """
     vmid = corner.vdd / 2
     # the band pick needs 1 %, so it runs at the coarser step
@@ -812,25 +812,13 @@ def bias_line_reading(t, bias_line, source: str) -> dict:
     return {"start": float(bias_line[0]), "window": mean}
 
 
-def ring_offsets(core: dict, deck_edges, deck_control: float, table) -> dict:
-    """The core ring's offset from the ring deck started alike, over the window and each half.
-
-    The two start from the same operating point with the ring enabled at RING_START, so
-    their bias lines settle alike and each reading carries the same start-up drift. The
-    ring deck held deck_control, and the fitted table moves its reading to the control
-    the core ring saw.
-    """
+def ring_offsets(core: dict, table) -> dict:
+    """The core ring's offset from the fitted table at the control it saw, over the window and each half."""
     controls, freqs = table
     offsets = {}
-    for part, (t0, t1) in window_halves().items():
-        try:
-            deck = measure.window_frequency(deck_edges, t0, t1)
-        except ValueError as err:
-            raise BenchError(f"the ring deck gives no frequency over {t0 * 1e9:.1f} to "
-                             f"{t1 * 1e9:.1f} ns: {err}") from err
+    for part in ("window", "first", "second"):
         seen = core[part]
-        moved = deck * float(np.interp(seen["control"], controls, freqs) / np.interp(deck_control, controls, freqs))
-        offsets[part] = seen["frequency"] / moved - 1
+        offsets[part] = seen["frequency"] / float(np.interp(seen["control"], controls, freqs)) - 1
     return offsets
 
 
@@ -893,33 +881,29 @@ def main() -> int:
 
     # The fit and the preset follow the core ring, which the fit must already match closely.
     core = starts["transistor"]["ring"]
-    offsets = ring_offsets(core, deck["edges"], vlock, table)
-    settled = float(np.interp(core["window"]["control"], *table))
-    deck_window = measure.window_frequency(deck["edges"], *RING_WINDOW)
+    offsets = ring_offsets(core, table)
     deck_bias = bias_line_reading(deck["t"], deck["bias_line"], "ring deck")
-    # The comparison holds only if the two bias lines start and settle alike.
-    bias_difference = core["bias_line"]["window"] - deck_bias["window"]
-    print(f"ring_bias_line_start_v = {core['bias_line']['start']:.5f}")
-    print(f"ring_deck_bias_line_start_v = {deck_bias['start']:.5f}")
-    print(f"ring_bias_line_difference_mv = {1e3 * bias_difference:.4f}")
     print(f"core_ring_mhz = {core['window']['frequency'] / 1e6:.4f}")
     print(f"core_ring_control_v = {core['window']['control']:.5f}")
-    print(f"ring_deck_window_mhz = {deck_window / 1e6:.4f}")
-    print(f"ring_start_drift_pct = {100 * (deck_window / float(np.interp(vlock, *table)) - 1):.4f}")
+    print(f"core_bias_line_start_v = {core['bias_line']['start']:.5f}")
+    print(f"core_bias_line_window_v = {core['bias_line']['window']:.5f}")
+    print(f"ring_deck_bias_line_start_v = {deck_bias['start']:.5f}")
+    print(f"ring_deck_bias_line_settled_v = {float(np.interp(PROBE_LEAD, deck['t'], deck['bias_line'])):.5f}")
     print(f"transistor_step_ps = {core['step'] * 1e12:.2f}")
     print(f"ring_fit_step_ps = {RING_STEP * 1e12:.2f}")
-    print(f"core_ring_settled_mhz = {settled * (1 + offsets['window']) / 1e6:.4f}")
     print(f"ring_offset_window_pct = {100 * offsets['window']:.4f}")
-    # each half of the window is judged, which a start-up drift unlike the ring deck's would split
+    # each half of the window is judged, and a ring still settling would split them
     for part in ("first", "second"):
         print(f"ring_offset_pct = {100 * offsets[part]:.4f}")
+    settling = offsets["second"] - offsets["first"]
+    print(f"core_ring_window_drift_pct = {100 * settling:.4f}")
     scaled, preset = scaled_preset(table, offsets["window"])
     print(f"preset_v = {preset:.5f}")
     # The settling and check runs would start off the core ring's own lock point and cost
     # about an hour, so the bench stops here when the fit misses the core ring.
-    if abs(bias_difference) > BIAS_LINE_LIMIT:
-        raise BenchError(f"the core ring's bias line sits {1e3 * bias_difference:+.4f} mV from the ring deck's "
-                         f"over the window (limit {1e3 * BIAS_LINE_LIMIT:.2f} mV), so the two did not start alike")
+    if abs(settling) > RING_SETTLE_LIMIT:
+        raise BenchError(f"the core ring still settles in its window: its offset moves {100 * settling:+.4f} % "
+                         f"from the first half to the second (limit {100 * RING_SETTLE_LIMIT:.3f} %)")
     missed = [part for part in ("first", "second") if abs(100 * offsets[part]) > RING_OFFSET_LIMIT_PCT]
     if missed:
         raise BenchError("the core ring runs " + ", ".join(f"{100 * offsets[part]:+.4f} %" for part in missed)

@@ -148,62 +148,64 @@ def test_scaled_preset_fails_when_the_channel_leaves_the_table():
         loop.scaled_preset((np.array([0.8, 1.0]), np.array([650e6, 702e6])), -0.01)
 
 
-# the core ring against the ring deck
+# the core ring against the fit
 
 TABLE = (np.array([0.85, 0.9, 0.95]), np.array([linear_ring(0.85), linear_ring(0.9), linear_ring(0.95)]))
 
 
-def core_reading(ratio, start_error, control=0.9, tau=70e-9):
-    """The transistor slice's reading of a core ring ratio times the deck's, settling from start_error."""
+def core_reading(ratio, start_error, control=0.9, tau=27e-9):
+    """The transistor slice's reading of a core ring ratio times the fit, settling from start_error."""
     frequency = lambda t: ratio * linear_ring(control) * settling(start_error, tau, loop.RING_START)(t)  # noqa: E731
     edges = edges_of(frequency, loop.TRANSISTOR_SLICE_LENGTH)
     t = np.linspace(0, loop.TRANSISTOR_SLICE_LENGTH, 5000)
     return loop.window_reading(t, edges, np.full_like(t, control), "transistor slice")
 
 
-def deck_edges(start_error, tau=70e-9):
-    return edges_of(lambda t: linear_ring(0.9) * settling(start_error, tau, loop.RING_START)(t), 100e-9)
-
-
 @pytest.mark.parametrize("ratio", [1.0003, 0.9994])
-def test_offset_of_a_core_ring_with_the_deck_drift(ratio):
-    offsets = loop.ring_offsets(core_reading(ratio, 0.014), deck_edges(0.014), 0.9, TABLE)
+def test_offset_of_a_settled_core_ring(ratio):
+    offsets = loop.ring_offsets(core_reading(ratio, 0.001), TABLE)
     for part in ("window", "first", "second"):
-        assert offsets[part] == pytest.approx(ratio - 1, abs=1e-5)
+        assert offsets[part] == pytest.approx(ratio - 1, abs=2e-5)
 
 
-def test_offset_swaps_sign_with_core_and_deck_swapped():
-    fast = loop.ring_offsets(core_reading(1.0, 0.014), deck_edges(0.0), 0.9, TABLE)
-    slow = loop.ring_offsets(core_reading(1.0, 0.0), deck_edges(0.014), 0.9, TABLE)
-    assert fast["window"] > 2e-3
-    assert slow["window"] < -2e-3
-    assert fast["window"] == pytest.approx(-slow["window"], rel=0.05)
+def test_offset_is_twice_as_large_for_twice_the_error():
+    small = loop.ring_offsets(core_reading(1.0004, 0.0), TABLE)
+    large = loop.ring_offsets(core_reading(1.0008, 0.0), TABLE)
+    assert large["window"] == pytest.approx(2 * small["window"], rel=1e-2)
 
 
-def test_a_core_drift_unlike_the_decks_splits_the_halves():
-    offsets = loop.ring_offsets(core_reading(1.0, 0.028), deck_edges(0.014), 0.9, TABLE)
+def test_a_core_ring_still_settling_splits_the_halves():
+    # a time constant as at ss, three times the one at tt
+    offsets = loop.ring_offsets(core_reading(1.0, 0.014, tau=70e-9), TABLE)
     assert offsets["first"] > offsets["second"] > 0
-    assert offsets["first"] - offsets["second"] > 1e-3
+    assert offsets["first"] - offsets["second"] > loop.RING_SETTLE_LIMIT
+    rising = loop.ring_offsets(core_reading(1.0, -0.014, tau=70e-9), TABLE)
+    assert rising["second"] - rising["first"] > loop.RING_SETTLE_LIMIT
 
 
-def test_offset_moves_the_deck_to_the_control_the_core_saw():
-    # the core ring sits 2 mV above the deck's control and runs just as the fit predicts there
+def test_offset_takes_the_control_the_core_saw():
+    # the core ring sits 2 mV above the lock voltage and runs just as the fit predicts there
     reading = core_reading(1.0, 0.0, control=0.902)
-    offsets = loop.ring_offsets(reading, deck_edges(0.0), 0.9, TABLE)
+    offsets = loop.ring_offsets(reading, TABLE)
     assert offsets["window"] == pytest.approx(0.0, abs=1e-6)
     assert reading["window"]["control"] == pytest.approx(0.902)
     assert reading["window"]["frequency"] / linear_ring(0.9) - 1 == pytest.approx(1e6 / F, rel=1e-3)
 
 
-def test_a_deck_without_edges_in_the_window_fails():
-    with pytest.raises(loop.BenchError, match="ring deck"):
-        loop.ring_offsets(core_reading(1.0, 0.0), np.arange(1, 10) / F, 0.9, TABLE)
-
-
-def test_a_slice_without_ring_edges_fails():
+def test_a_slice_without_ring_edges_in_the_window_fails():
     t = np.linspace(0, loop.TRANSISTOR_SLICE_LENGTH, 100)
     with pytest.raises(loop.BenchError, match="transistor slice"):
-        loop.window_reading(t, np.array([1e-9, 2e-9]), np.full_like(t, 0.9), "transistor slice")
+        loop.window_reading(t, np.arange(1, 30) / F, np.full_like(t, 0.9), "transistor slice")
+
+
+def test_a_slice_too_short_for_the_window_fails():
+    t = np.linspace(0, 95e-9, 100)
+    with pytest.raises(loop.BenchError, match="transistor slice"):
+        loop.window_reading(t, np.arange(1, 60) / F, np.full_like(t, 0.9), "transistor slice")
+
+
+def test_window_lies_inside_the_slice_and_after_the_start():
+    assert loop.RING_START < loop.RING_WINDOW[0] < loop.RING_WINDOW[1] < loop.TRANSISTOR_SLICE_LENGTH
 
 
 # the whole fit on a synthetic ring
@@ -253,7 +255,7 @@ def test_fit_fails_when_its_leads_are_too_short_for_the_ring(monkeypatch):
 # the bias line of either deck
 
 def test_bias_line_reading_gives_its_start_and_window_mean():
-    t = np.linspace(0.0, 100e-9, 1001)
+    t = np.linspace(0.0, 200e-9, 2001)
     bias_line = 0.714 - 0.008 * np.exp(-t / 70e-9)
     reading = loop.bias_line_reading(t, bias_line, "ring deck")
     assert reading["start"] == pytest.approx(0.706)
@@ -263,7 +265,7 @@ def test_bias_line_reading_gives_its_start_and_window_mean():
 
 
 def test_bias_lines_apart_read_apart_in_either_order():
-    t = np.linspace(0.0, 100e-9, 1001)
+    t = np.linspace(0.0, 200e-9, 2001)
     low = loop.bias_line_reading(t, np.full_like(t, 0.7066), "ring deck")
     high = loop.bias_line_reading(t, np.full_like(t, 0.7145), "transistor slice")
     assert high["window"] - low["window"] == pytest.approx(7.9e-3)
@@ -272,7 +274,7 @@ def test_bias_lines_apart_read_apart_in_either_order():
 
 @pytest.mark.parametrize("case", ["nan", "short", "late", "length"])
 def test_a_garbled_or_short_bias_line_fails(case):
-    t = np.linspace(0.0, 100e-9, 1001)
+    t = np.linspace(0.0, 200e-9, 2001)
     bias_line = np.full_like(t, 0.71)
     if case == "nan":
         bias_line[500] = np.nan
