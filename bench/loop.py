@@ -831,6 +831,19 @@ def model_loop(figures: dict) -> linear_loop.Loop:
 def main() -> int:
     started = time.time()
     corner = Corner()
+    # CPU and wall minutes are printed also when the bench stops early
+    try:
+        return run_bench(corner)
+    finally:
+        for run_name, seconds in corner.cpu_by_run.items():
+            print(f"cpu_by_run_{run_name.replace('/', '_')} = {seconds / 60:.2f}")
+        print(f"cpu_minutes = {corner.cpu / 60:.2f}")
+        print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+        if corner.cpu / 60 > CPU_AIM_MIN:
+            print(f"note: the bench took {corner.cpu / 60:.1f} CPU minutes, over its aim of {CPU_AIM_MIN:.0f}")
+
+
+def run_bench(corner: Corner) -> int:
     failures = []
 
     # The settling run is the longest chain of a whole sign-off run and starts after the
@@ -1022,12 +1035,6 @@ def main() -> int:
     print(f"power_logic_estimate_mw = {LOGIC_POWER_ESTIMATE_MW:.2f}")
     print(f"power_mw = {power + LOGIC_POWER_ESTIMATE_MW:.2f}")
     print(f"cosim_skew_ps = {corner.cosim_skew * 1e12:.1f}")
-    for run_name, seconds in corner.cpu_by_run.items():
-        print(f"cpu_by_run_{run_name.replace('/', '_')} = {seconds / 60:.2f}")
-    print(f"cpu_minutes = {corner.cpu / 60:.2f}")
-    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
-    if corner.cpu / 60 > CPU_AIM_MIN:
-        print(f"note: the bench took {corner.cpu / 60:.1f} CPU minutes, over its aim of {CPU_AIM_MIN:.0f}")
     if failures:
         raise BenchError("; ".join(failures))
     return 0
