@@ -1487,3 +1487,77 @@ run yet. A cheaper settling run is the real fix. The loop bench now also stops a
 core ring misses the fit by more than 0.05 % at the preset, instead of running
 its settling and check runs for about an hour first and failing at the end; in
 the CI run of 36a92ba that rule failed at tt (+0.120 %) and ff (-0.150 %).
+
+Loop bench ring fit
+-------------------
+
+**The ring fit diverged at ss because the ring's bias was still moving.** We
+reran the loop bench at ss and got the same three fit errors as in CI (-0.34,
++1.27 and -2.92 %). The operating point with the ring off does not always put the
+ring's bias line where the running ring holds it. In the tuning sweep and the
+first and third probe sweeps it sat 8 mV below ib_ring (0.7066 against
+0.7143 V), in the second probe sweep it sat on ib_ring. Once the ring is enabled
+the bypass joins the line to ib_ring, and the two settle together with a time
+constant of about 70 ns at ss.
+The first probe sweep therefore read 692.4 rising to 693.7 MHz at 0.9186 V, and
+the second read 709.7 falling to 708.2 MHz at 0.9232 V, so the probe pair gave
+a meaningless slope and the Newton step overshot. A single 400 ns plateau at
+ss (band 3, 0.855 V) rose from 675.6 to 685.3 MHz, and one at tt (band 2,
+0.92 V) fell by 0.11 % with a time constant of about 45 ns.
+
+Every ring sweep now opens with a plateau that it throws away (40 ns for the
+band pick, 200 ns for the tuning sweep, 480 ns for each probe sweep). The probe
+sweep holds the lock voltage through its lead and reads it at the lead's end, so
+no probe reading comes from a plateau that is still settling. The bench fails a
+sweep whose lead still drifts over its last 80 ns (more than 0.003 % for a
+probe) or whose plateau halves differ (more than 0.01 % for a probe). The fitted
+table keeps the probe points and drops the tuning points inside their span. The
+fit now converges in two rounds at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band, lock voltage, K_VCO
+     - fit errors by round
+     - last lead drift
+   * - tt
+     - 1, 0.9517 V, 366.8 MHz/V
+     - +0.0710 %, -0.0011 %
+     - -0.00046 %
+   * - ss
+     - 3, 0.9131 V, 265.3 MHz/V
+     - +0.0659 %, +0.0051 %
+     - -0.00123 %
+   * - ff
+     - 0, 0.8309 V, 469.3 MHz/V
+     - -0.0949 %, +0.0004 %
+     - -0.00050 %
+
+These come from the ring deck with bias_gen and the core's loads (schematic).
+The tt and ff rows are from a script that ran only the fit and the transistor
+slice with signoff's set-up for the corner, and the ss row from
+``signoff sim signoff/simsplit.toml loop --corner ss``. The ff fit ran with an
+earlier form of the probe sweep, which read the lock voltage from a plateau of
+its own after the lead.
+
+**The core ring settles after its enable too.** The transistor slice read the
+core ring from 30 to 93 ns. Against the settled fit at the control it saw, the
+core ring ran +0.31 % at 15 ns and +0.04 % at 75 ns at tt (time constant about
+35 ns), and +0.59 % at 15 ns and +0.21 % at 75 ns at ss (about 77 ns, with its
+bias line falling by 1 mV over the same time). So the +0.120 % at tt in CI came
+from the core ring's own start-up and not from the time step (17.4 ps in the
+slice against 17.1 ps in the sweeps). At ss the slice steps 20.5 ps on average,
+which by the step's square law reads the core ring about 0.04 % slower than the
+fit.
+
+We tried comparing the core ring with the ring deck over the same window after
+the same start, so that a common start-up drift would cancel. It does not
+cancel, because the two decks start differently. The ring deck read within
+0.015 % of its settled value at tt while the core ring was still 0.1 % fast,
+and at ss the two bias lines differed by 0.15 mV over the window.
+
+The slice now runs 190 ns and reads the core ring from 125 to 188 ns against the
+settled fit. Both halves of the window are judged, and the bench fails if the
+offset moves by more than 0.02 % from one half to the other, which is what a
+ring still settling shows.
