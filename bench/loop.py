@@ -49,8 +49,9 @@ CPU_AIM_MIN = 65.0
 PROGRESS_SECONDS = 60.0
 
 # ring sweeps and the core ring's frequency
-# In the core the ring starts about 0.3 % fast at tt and settles with a time constant of
-# about 27 ns, so its frequency is read from 125 ns on.
+# In the core the ring starts about 0.3 % fast at tt and 0.6 % at ss and settles with time
+# constants of about 35 and 80 ns, so its frequency is read from 125 ns on, and halves of
+# the window that differ show a ring still settling.
 RING_WINDOW = (125e-9, 188e-9)
 RING_SETTLE_LIMIT = 2e-4
 BAND_PLATEAU = (20e-9, 6e-9)
