@@ -1560,4 +1560,64 @@ and at ss the two bias lines differed by 0.15 mV over the window.
 The slice now runs 190 ns and reads the core ring from 125 to 188 ns against the
 settled fit. Both halves of the window are judged, and the bench fails if the
 offset moves by more than 0.02 % from one half to the other, which is what a
-ring still settling shows.
+ring still settling shows. The pump run now goes alongside the two slices.
+
+**The core ring still misses the fit at ss and ff.** The table gives the core
+ring's offset from the settled fit at the control it saw, over the two halves
+of the window (schematic). The tt and ff slices ran 250 ns so that we could see
+where the ring goes after the window, and the ss slice ran the bench's 190 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first half
+     - second half
+     - after the window
+   * - tt
+     - -0.030 %
+     - -0.049 %
+     - about -0.05 % from 155 to 245 ns, bias line still falling 0.1 mV
+   * - ss
+     - +0.047 %
+     - -0.002 %
+     - still settling, about -0.12 % by its decay
+   * - ff
+     - -0.120 %
+     - -0.120 %
+     - -0.12 %, bias line flat from 150 ns
+
+So the bench as it stands passes the ring rows at tt, stops at ss because the
+core ring still settles in its window, and stops at ff on the offset. At ff the
+core ring settles 0.12 % below the fit while it takes smaller steps (15.2 ps)
+than the sweeps, so the step does not explain it. At ss the slice's 20.5 ps
+steps explain about 0.04 % of the 0.12 %. We have not found the rest. The ring
+deck differs from the core in its control (an ideal source against the filter
+halves), its band bits (kit buffers against the logic) and its divider moduli
+(tied low against the logic's), and each of these is a candidate.
+
+The earlier ways of reading the offset, for the record (schematic, in %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - reading
+     - tt
+     - ss
+     - ff
+   * - core ring from 30 to 93 ns against the unsettled probes (CI run of 36a92ba)
+     - +0.120
+     - fit diverged
+     - -0.150
+   * - core ring from 30 to 93 ns against the settled fit
+     - +0.100
+     - +0.31
+     - -0.041
+   * - core ring against the ring deck started alike, same window
+     - +0.169, +0.064
+     - -0.139, -0.123
+     - -0.102, -0.115
+
+The ring fit's leads and the longer slice cost CPU. The four sweeps took 34.2
+CPU minutes at tt and 36.6 at ff, against about 6 for the old block step, and
+the 190 ns slice took 12.8 CPU minutes at ss against 6.1 for the 95 ns one.
