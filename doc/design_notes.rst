@@ -1496,7 +1496,7 @@ reran the loop bench at ss and got the same three fit errors as in CI (-0.34,
 +1.27 and -2.92 %). The operating point with the ring off does not always put the
 ring's bias line where the running ring holds it. In the tuning sweep and the
 first and third probe sweeps it sat 8 mV below ib_ring (0.7066 against
-0.7143 V), in the second probe sweep it sat on ib_ring. Once the ring is enabled
+0.7143 V). In the second probe sweep it sat on ib_ring. Once the ring is enabled
 the bypass joins the line to ib_ring, and the two settle together with a time
 constant of about 70 ns at ss.
 The first probe sweep therefore read 692.4 rising to 693.7 MHz at 0.9186 V, and
@@ -1537,14 +1537,15 @@ fit now converges in two rounds at every corner.
 These come from the ring deck with bias_gen and the core's loads (schematic).
 The tt and ff rows are from a script that ran only the fit and the transistor
 slice with signoff's set-up for the corner, and the ss row from
-``signoff sim signoff/simsplit.toml loop --corner ss``. The ff fit ran with an
+``signoff sim signoff/simsplit.toml loop --corner ss``, which stopped at the
+comparison with the ring deck described below. The ff fit ran with an
 earlier form of the probe sweep, which read the lock voltage from a plateau of
 its own after the lead.
 
 **The core ring settles after its enable too.** The transistor slice read the
 core ring from 30 to 93 ns. Against the settled fit at the control it saw, the
 core ring ran +0.31 % at 15 ns and +0.04 % at 75 ns at tt (time constant about
-35 ns), and +0.59 % at 15 ns and +0.21 % at 75 ns at ss (about 77 ns, with its
+35 ns), and +0.59 % at 15 ns and +0.21 % at 75 ns at ss (about 80 ns, with its
 bias line falling by 1 mV over the same time). So the +0.120 % at tt in CI came
 from the core ring's own start-up and not from the time step (17.4 ps in the
 slice against 17.1 ps in the sweeps). At ss the slice steps 20.5 ps on average,
@@ -1596,7 +1597,7 @@ deck differs from the core in its control (an ideal source against the filter
 halves), its band bits (kit buffers against the logic) and its divider moduli
 (tied low against the logic's), and each of these is a candidate.
 
-The earlier ways of reading the offset, for the record (schematic, in %).
+For the record, the earlier ways of reading the offset gave these figures (schematic, in %).
 
 .. list-table::
    :header-rows: 1
