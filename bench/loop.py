@@ -772,7 +772,7 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
 
 
 def window_halves():
-    """RING_WINDOW and its two halves, over which the core ring and the ring deck are compared."""
+    """RING_WINDOW and its two halves, over which the core ring is compared with the fit."""
     middle = 0.5 * (RING_WINDOW[0] + RING_WINDOW[1])
     return {"window": RING_WINDOW, "first": (RING_WINDOW[0], middle), "second": (middle, RING_WINDOW[1])}
 
