@@ -1618,3 +1618,138 @@ and sel_b to the top tracks, the sel trunks to 10 um and every other trunk off
 the output track brought the estimate to the 0.6 fC above. Swapping the order
 of the two select tracks between the rows changed nothing, because each half
 then loses on one row what it gains on the other.
+
+Loop bench ring fit
+-------------------
+
+**The ring fit diverged at ss because the ring's bias was still moving.** We
+reran the loop bench at ss and got the same three fit errors as in CI (-0.34,
++1.27 and -2.92 %). The operating point with the ring off does not always put the
+ring's bias line where the running ring holds it. In the tuning sweep and the
+first and third probe sweeps it sat 8 mV below ib_ring (0.7066 against
+0.7143 V). In the second probe sweep it sat on ib_ring. Once the ring is enabled
+the bypass joins the line to ib_ring, and the two settle together with a time
+constant of about 70 ns at ss.
+The first probe sweep therefore read 692.4 rising to 693.7 MHz at 0.9186 V, and
+the second read 709.7 falling to 708.2 MHz at 0.9232 V, so the probe pair gave
+a meaningless slope and the Newton step overshot. A single 400 ns plateau at
+ss (band 3, 0.855 V) rose from 675.6 to 685.3 MHz, and one at tt (band 2,
+0.92 V) fell by 0.11 % with a time constant of about 45 ns.
+
+Every ring sweep now opens with a plateau that it throws away (40 ns for the
+band pick, 200 ns for the tuning sweep, 480 ns for each probe sweep). The probe
+sweep holds the lock voltage through its lead and reads it at the lead's end, so
+no probe reading comes from a plateau that is still settling. The bench fails a
+sweep whose lead still drifts over its last 80 ns (more than 0.003 % for a
+probe) or whose plateau halves differ (more than 0.01 % for a probe). The fitted
+table keeps the probe points and drops the tuning points inside their span. The
+fit now converges in two rounds at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band, lock voltage, K_VCO
+     - fit errors by round
+     - last lead drift
+   * - tt
+     - 1, 0.9517 V, 366.8 MHz/V
+     - +0.0710 %, -0.0011 %
+     - -0.00046 %
+   * - ss
+     - 3, 0.9131 V, 265.3 MHz/V
+     - +0.0659 %, +0.0051 %
+     - -0.00123 %
+   * - ff
+     - 0, 0.8309 V, 469.3 MHz/V
+     - -0.0949 %, +0.0004 %
+     - -0.00050 %
+
+These come from the ring deck with bias_gen and the core's loads (schematic).
+The tt and ff rows are from a script that ran only the fit and the transistor
+slice with signoff's set-up for the corner, and the ss row from
+``signoff sim signoff/simsplit.toml loop --corner ss``, which stopped at the
+comparison with the ring deck described below. The ff fit ran with an
+earlier form of the probe sweep, which read the lock voltage from a plateau of
+its own after the lead.
+
+**The core ring settles after its enable too.** The transistor slice read the
+core ring from 30 to 93 ns. Against the settled fit at the control it saw, the
+core ring ran +0.31 % at 15 ns and +0.04 % at 75 ns at tt (time constant about
+35 ns), and +0.59 % at 15 ns and +0.21 % at 75 ns at ss (about 80 ns, with its
+bias line falling by 1 mV over the same time). So the +0.120 % at tt in CI came
+from the core ring's own start-up and not from the time step (17.4 ps in the
+slice against 17.1 ps in the sweeps). At ss the slice steps 20.5 ps on average,
+which by the step's square law reads the core ring about 0.04 % slower than the
+fit.
+
+We tried comparing the core ring with the ring deck over the same window after
+the same start, so that a common start-up drift would cancel. It does not
+cancel, because the two decks start differently. The ring deck read within
+0.015 % of its settled value at tt while the core ring was still 0.1 % fast,
+and at ss the two bias lines differed by 0.15 mV over the window.
+
+The slice now runs 190 ns and reads the core ring from 125 to 188 ns against the
+settled fit. Both halves of the window are judged, and the bench fails if the
+offset moves by more than 0.02 % from one half to the other, which is what a
+ring still settling shows. The pump run now goes alongside the two slices.
+
+**The core ring still misses the fit at ss and ff.** The table gives the core
+ring's offset from the settled fit at the control it saw, over the two halves
+of the window (schematic). The tt and ff slices ran 250 ns so that we could see
+where the ring goes after the window, and the ss slice ran the bench's 190 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first half
+     - second half
+     - after the window
+   * - tt
+     - -0.030 %
+     - -0.049 %
+     - about -0.05 % from 155 to 245 ns, bias line still falling 0.1 mV
+   * - ss
+     - +0.047 %
+     - -0.002 %
+     - still settling, about -0.12 % by its decay
+   * - ff
+     - -0.120 %
+     - -0.120 %
+     - -0.12 %, bias line flat from 150 ns
+
+So the bench as it stands passes the ring rows at tt, stops at ss because the
+core ring still settles in its window, and stops at ff on the offset. At ff the
+core ring settles 0.12 % below the fit while it takes smaller steps (15.2 ps)
+than the sweeps, so the step does not explain it. At ss the slice's 20.5 ps
+steps explain about 0.04 % of the 0.12 %. We have not found the rest. The ring
+deck differs from the core in its control (an ideal source against the filter
+halves), its band bits (kit buffers against the logic) and its divider moduli
+(tied low against the logic's), and each of these is a candidate.
+
+For the record, the earlier ways of reading the offset gave these figures (schematic, in %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - reading
+     - tt
+     - ss
+     - ff
+   * - core ring from 30 to 93 ns against the unsettled probes (CI run of 36a92ba)
+     - +0.120
+     - fit diverged
+     - -0.150
+   * - core ring from 30 to 93 ns against the settled fit
+     - +0.100
+     - +0.31
+     - -0.041
+   * - core ring against the ring deck started alike, same window
+     - +0.169, +0.064
+     - -0.139, -0.123
+     - -0.102, -0.115
+
+The ring fit's leads and the longer slice cost CPU. The four sweeps took 34.2
+CPU minutes at tt and 36.6 at ff, against about 6 for the old block step, and
+the 190 ns slice took 12.8 CPU minutes at ss against 6.1 for the 95 ns one.

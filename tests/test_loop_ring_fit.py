@@ -1,0 +1,288 @@
+"""The loop bench's ring sweeps, ring fit and core-ring offset on synthetic edges."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+F = 700e6
+
+
+def edges_of(frequency, stop: float, dt: float = 1e-12) -> np.ndarray:
+    """Rising edges of a ring whose frequency follows frequency(t), from its integrated phase."""
+    t = np.arange(0.0, stop, dt)
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (frequency(t[1:]) + frequency(t[:-1])) * dt)))
+    cycles = np.arange(1, int(phase[-1]) + 1)
+    return np.interp(cycles, phase, t)
+
+
+def settling(start_error: float, tau: float, start: float = 0.0):
+    """Relative frequency of a ring enabled at start whose bias settles from start_error."""
+    return lambda t: 1 + start_error * np.exp(-np.maximum(t - start, 0.0) / tau)
+
+
+def sweep_frequency(schedule, plateau, lead, ring, start_error=0.0, tau=70e-9):
+    """Frequency against time of a ring deck stepping through the schedule's controls."""
+    length, _ = plateau
+    levels = [ring(control) for _, control in schedule]
+
+    def frequency(t):
+        index = np.clip(((t - lead) // length).astype(int), 0, len(levels) - 1)
+        return np.asarray(levels)[index] * settling(start_error, tau)(t)
+    return frequency
+
+
+def linear_ring(control):
+    return F + 500e6 * (control - 0.9)
+
+
+# window_drift
+
+def test_window_drift_reads_a_known_step():
+    edges = np.concatenate((np.arange(1, 71) / F, 70 / F + np.arange(1, 71) / (1.001 * F)))
+    assert measure.window_drift(edges, 0.5 / F, 140 / F) == pytest.approx(1e-3, rel=2e-2)
+
+
+@pytest.mark.parametrize("ratio", [0.999, 1.002])
+def test_window_drift_has_the_sign_and_size_of_the_change(ratio):
+    edges = np.concatenate((np.arange(1, 71) / F, 70 / F + np.arange(1, 71) / (ratio * F)))
+    assert measure.window_drift(edges, 0.5 / F, 140 / F) == pytest.approx(ratio - 1, rel=2e-2)
+
+
+def test_window_drift_of_a_steady_ring_is_zero():
+    edges = np.arange(1, 200) / F
+    assert abs(measure.window_drift(edges, 10e-9, 200e-9)) < 1e-9
+
+
+@pytest.mark.parametrize("edges", [np.arange(1, 4) / F, np.array([1e-9, np.nan, 3e-9, 4e-9, 5e-9, 6e-9]),
+                                   np.arange(200, 0, -1) / F])
+def test_window_drift_fails_on_too_few_or_garbled_edges(edges):
+    with pytest.raises(ValueError):
+        measure.window_drift(edges, 0.0, 1e-6)
+
+
+# plateaus of one sweep
+
+PLATEAU = loop.TUNING_PLATEAU
+
+
+def probe_schedule(center=0.9):
+    return [(3, center), (3, center - loop.PROBE), (3, center + loop.PROBE)]
+
+
+def test_settled_plateaus_give_the_ring_at_each_control(capsys):
+    schedule = probe_schedule()
+    frequency = sweep_frequency(schedule, PLATEAU, loop.PROBE_LEAD, linear_ring, 0.014, 70e-9)
+    edges = edges_of(frequency, loop.PROBE_LEAD + len(schedule) * PLATEAU[0])
+    freqs = loop.plateau_frequencies(edges, schedule, PLATEAU, loop.PROBE_LEAD, loop.PROBE_DRIFT_LIMIT, "probe")
+    expected = [linear_ring(control) for _, control in schedule]
+    assert freqs == pytest.approx(expected, rel=3e-5)
+    assert (freqs[2] - freqs[1]) / (2 * loop.PROBE) == pytest.approx(500e6, rel=1e-2)
+    assert "probe_lead_drift_pct" in capsys.readouterr().out
+
+
+def test_a_lead_too_short_for_the_ring_to_settle_fails():
+    schedule = probe_schedule()
+    frequency = sweep_frequency(schedule, PLATEAU, 100e-9, linear_ring, 0.014, 70e-9)
+    edges = edges_of(frequency, 100e-9 + len(schedule) * PLATEAU[0])
+    with pytest.raises(loop.BenchError, match="still settles"):
+        loop.plateau_frequencies(edges, schedule, PLATEAU, 100e-9, loop.PROBE_DRIFT_LIMIT, "probe")
+
+
+def test_a_ring_settling_upward_or_downward_without_a_lead_fails():
+    schedule = probe_schedule()[1:]
+    for start_error in (0.014, -0.014):
+        frequency = sweep_frequency(schedule, PLATEAU, 0.0, linear_ring, start_error, 70e-9)
+        edges = edges_of(frequency, len(schedule) * PLATEAU[0])
+        with pytest.raises(loop.BenchError, match="still settles"):
+            loop.plateau_frequencies(edges, schedule, PLATEAU, 0.0, loop.PROBE_DRIFT_LIMIT, "probe")
+
+
+def test_plateaus_come_back_in_schedule_order():
+    schedule = [(3, 1.0), (3, 0.8), (3, 0.9)]
+    frequency = sweep_frequency(schedule, PLATEAU, loop.TUNING_LEAD, linear_ring)
+    edges = edges_of(frequency, loop.TUNING_LEAD + len(schedule) * PLATEAU[0])
+    freqs = loop.plateau_frequencies(edges, schedule, PLATEAU, loop.TUNING_LEAD, loop.TUNING_DRIFT_LIMIT, "tuning")
+    assert freqs == pytest.approx([linear_ring(1.0), linear_ring(0.8), linear_ring(0.9)], rel=3e-5)
+
+
+def test_a_stopped_ring_fails():
+    schedule = probe_schedule()
+    edges = edges_of(lambda t: np.where(t < 200e-9, F, 1e3), loop.PROBE_LEAD + 4 * PLATEAU[0])
+    with pytest.raises(loop.BenchError, match="no steady oscillation"):
+        loop.plateau_frequencies(edges, schedule, PLATEAU, loop.PROBE_LEAD, loop.PROBE_DRIFT_LIMIT, "probe")
+
+
+# the fitted table
+
+def test_probes_replace_tuning_points_inside_their_span():
+    tuning = [(0.6, 600e6), (0.75, 650e6), (0.9, 705e6), (1.05, 750e6), (1.2, 800e6)]
+    probes = [(0.89, 696e6), (0.9, 701e6), (0.91, 706e6)]
+    controls, freqs = loop.fit_table(tuning, probes)
+    assert list(controls) == [0.6, 0.75, 0.89, 0.9, 0.91, 1.05, 1.2]
+    assert freqs[3] == 701e6
+
+
+def test_a_fit_without_probes_fails():
+    with pytest.raises(loop.BenchError):
+        loop.fit_table([(0.6, 600e6), (1.2, 800e6)], [])
+
+
+def test_scaled_preset_scales_both_ways():
+    controls = np.array([0.8, 0.9, 1.0])
+    freqs = np.array([650e6, 700e6, 750e6])
+    (_, faster), fast_preset = loop.scaled_preset((controls, freqs), 2e-3)
+    (_, slower), slow_preset = loop.scaled_preset((controls, freqs), -2e-3)
+    assert faster == pytest.approx(1.002 * freqs)
+    assert slower == pytest.approx(0.998 * freqs)
+    assert fast_preset < slow_preset
+
+
+def test_scaled_preset_fails_when_the_channel_leaves_the_table():
+    with pytest.raises(loop.BenchError):
+        loop.scaled_preset((np.array([0.8, 1.0]), np.array([650e6, 702e6])), -0.01)
+
+
+# the core ring against the fit
+
+TABLE = (np.array([0.85, 0.9, 0.95]), np.array([linear_ring(0.85), linear_ring(0.9), linear_ring(0.95)]))
+
+
+def core_reading(ratio, start_error, control=0.9, tau=27e-9):
+    """The transistor slice's reading of a core ring ratio times the fit, settling from start_error."""
+    frequency = lambda t: ratio * linear_ring(control) * settling(start_error, tau, loop.RING_START)(t)  # noqa: E731
+    edges = edges_of(frequency, loop.TRANSISTOR_SLICE_LENGTH)
+    t = np.linspace(0, loop.TRANSISTOR_SLICE_LENGTH, 5000)
+    return loop.window_reading(t, edges, np.full_like(t, control), "transistor slice")
+
+
+@pytest.mark.parametrize("ratio", [1.0003, 0.9994])
+def test_offset_of_a_settled_core_ring(ratio):
+    offsets = loop.ring_offsets(core_reading(ratio, 0.001), TABLE)
+    for part in ("window", "first", "second"):
+        assert offsets[part] == pytest.approx(ratio - 1, abs=2e-5)
+
+
+def test_offset_is_twice_as_large_for_twice_the_error():
+    small = loop.ring_offsets(core_reading(1.0004, 0.0), TABLE)
+    large = loop.ring_offsets(core_reading(1.0008, 0.0), TABLE)
+    assert large["window"] == pytest.approx(2 * small["window"], rel=1e-2)
+
+
+def test_a_core_ring_still_settling_splits_the_halves():
+    # a time constant as at ss, three times the one at tt
+    offsets = loop.ring_offsets(core_reading(1.0, 0.014, tau=70e-9), TABLE)
+    assert offsets["first"] > offsets["second"] > 0
+    assert offsets["first"] - offsets["second"] > loop.RING_SETTLE_LIMIT
+    rising = loop.ring_offsets(core_reading(1.0, -0.014, tau=70e-9), TABLE)
+    assert rising["second"] - rising["first"] > loop.RING_SETTLE_LIMIT
+
+
+def test_offset_takes_the_control_the_core_saw():
+    # the core ring sits 2 mV above the lock voltage and runs just as the fit predicts there
+    reading = core_reading(1.0, 0.0, control=0.902)
+    offsets = loop.ring_offsets(reading, TABLE)
+    assert offsets["window"] == pytest.approx(0.0, abs=1e-6)
+    assert reading["window"]["control"] == pytest.approx(0.902)
+    assert reading["window"]["frequency"] / linear_ring(0.9) - 1 == pytest.approx(1e6 / F, rel=1e-3)
+
+
+def test_a_slice_without_ring_edges_in_the_window_fails():
+    t = np.linspace(0, loop.TRANSISTOR_SLICE_LENGTH, 100)
+    with pytest.raises(loop.BenchError, match="transistor slice"):
+        loop.window_reading(t, np.arange(1, 30) / F, np.full_like(t, 0.9), "transistor slice")
+
+
+def test_a_slice_too_short_for_the_window_fails():
+    t = np.linspace(0, 95e-9, 100)
+    with pytest.raises(loop.BenchError, match="transistor slice"):
+        loop.window_reading(t, np.arange(1, 60) / F, np.full_like(t, 0.9), "transistor slice")
+
+
+def test_window_lies_inside_the_slice_and_after_the_start():
+    assert loop.RING_START < loop.RING_WINDOW[0] < loop.RING_WINDOW[1] < loop.TRANSISTOR_SLICE_LENGTH
+
+
+# the whole fit on a synthetic ring
+
+def banded_ring(band, control):
+    """A ring whose band 4 makes the channel at 0.885 V, with some curvature."""
+    return 600e6 + 33e6 * band + 520e6 * (control - 0.9) - 150e6 * (control - 0.9) ** 2
+
+
+def fake_sweeps(monkeypatch, start_error, lead_scale=1.0):
+    def ring_sweep(corner, name, schedule, plateau, step=loop.RING_STEP, lead=0.0,
+                   drift_limit=loop.BAND_DRIFT_LIMIT, lead_limit=loop.LEAD_DRIFT_LIMIT):
+        lead *= lead_scale
+        length, _ = plateau
+        levels = np.array([banded_ring(band, control) for band, control in schedule])
+        drift = settling(start_error, 70e-9, loop.RING_START)
+
+        def frequency(t):
+            index = np.clip(((t - lead) // length).astype(int), 0, len(levels) - 1)
+            return levels[index] * drift(t)
+        edges = edges_of(frequency, lead + len(schedule) * length, 2e-12)
+        t = np.linspace(0.0, lead + len(schedule) * length, 1000)
+        deck = {"edges": edges, "t": t, "bias_line": np.full_like(t, 0.7)}
+        return loop.plateau_frequencies(edges, schedule, plateau, lead, drift_limit, name, lead_limit), deck
+    monkeypatch.setattr(loop, "ring_sweep", ring_sweep)
+    monkeypatch.setattr(loop, "Corner", None)
+
+
+def test_fit_reaches_the_channel_on_a_ring_settling_as_at_ss(monkeypatch, capsys):
+    fake_sweeps(monkeypatch, 0.014)
+    corner = type("FakeCorner", (), {"vdd": 1.71})()
+    band, vlock, kvco, table, deck = loop.lock_point(corner)
+    assert band == 4
+    assert banded_ring(4, vlock) / loop.F_TARGET - 1 == pytest.approx(0.0, abs=loop.FIT_TOLERANCE)
+    assert kvco == pytest.approx(520e6 - 300e6 * (vlock - 0.9), rel=5e-3)
+    assert "fit_converged = 1" in capsys.readouterr().out
+    assert np.interp(vlock, *table) == pytest.approx(banded_ring(4, vlock), rel=5e-5)
+
+
+def test_fit_fails_when_its_leads_are_too_short_for_the_ring(monkeypatch):
+    fake_sweeps(monkeypatch, 0.014, lead_scale=0.3)
+    corner = type("FakeCorner", (), {"vdd": 1.71})()
+    with pytest.raises(loop.BenchError, match="settles"):
+        loop.lock_point(corner)
+
+
+# the bias line of either deck
+
+def test_bias_line_reading_gives_its_start_and_window_mean():
+    t = np.linspace(0.0, 200e-9, 2001)
+    bias_line = 0.714 - 0.008 * np.exp(-t / 70e-9)
+    reading = loop.bias_line_reading(t, bias_line, "ring deck")
+    assert reading["start"] == pytest.approx(0.706)
+    window = (t >= loop.RING_WINDOW[0]) & (t <= loop.RING_WINDOW[1])
+    assert reading["window"] == pytest.approx(bias_line[window].mean(), abs=2e-6)
+    assert 0.706 < reading["window"] < 0.714
+
+
+def test_bias_lines_apart_read_apart_in_either_order():
+    t = np.linspace(0.0, 200e-9, 2001)
+    low = loop.bias_line_reading(t, np.full_like(t, 0.7066), "ring deck")
+    high = loop.bias_line_reading(t, np.full_like(t, 0.7145), "transistor slice")
+    assert high["window"] - low["window"] == pytest.approx(7.9e-3)
+    assert low["window"] - high["window"] == pytest.approx(-7.9e-3)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "late", "length"])
+def test_a_garbled_or_short_bias_line_fails(case):
+    t = np.linspace(0.0, 200e-9, 2001)
+    bias_line = np.full_like(t, 0.71)
+    if case == "nan":
+        bias_line[500] = np.nan
+    elif case == "short":
+        t, bias_line = t[:200], bias_line[:200]
+    elif case == "late":
+        t = t + 1e-9
+    else:
+        bias_line = bias_line[:-1]
+    with pytest.raises(loop.BenchError):
+        loop.bias_line_reading(t, bias_line, "ring deck")
