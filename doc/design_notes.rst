@@ -1645,6 +1645,72 @@ probe) or whose plateau halves differ (more than 0.01 % for a probe). The fitted
 table keeps the probe points and drops the tuning points inside their span. The
 fit now converges in two rounds at every corner.
 
+Pump flatness and sel kick attempts
+-----------------------------------
+
+We made three recorded attempts on each of the two pump rows that were still
+missed, pump_charge_flat and pump_sel_kick. An attempt is one circuit change,
+run with ``signoff sim signoff/simsplit.toml pump --corner C --samples 0`` at
+tt, ss and ff on the schematic. Before each change we took a charge budget from
+a scratch copy of the pump bench with ammeters in the steering branches (ss,
+trim 16, nominal devices, run outside signoff). Its charges agreed with the
+bench's within about 0.1 fC.
+
+**Where the lead's charge goes.** At ss the UP source carries about 81 uA. At
+0.9 V the charge of a 1.5 T_VCO lead is 178 fC through the UP pulse switch less
+23 fC drawn by the DN reset pulse, which lasts about 0.2 ns and so should draw
+about 16 fC. The rest is charge sharing. The DN steering node waits on vdump
+behind its dump gate, and when the reset pulse joins it to the pulse node it
+sits 100 to 260 mV below the half, because vdump sags by about 25 mV while the
+UP current is away from it and the half has risen by about 80 mV. At 0.45 V the
+reset pulse drew 33 fC, which is the whole 9 fC shortfall there (we think the DN
+steering node's junctions, with less reverse bias, hold more charge). At 1.35 V
+the reset pulse drew 22 fC as at 0.9 V, but the UP pulse delivered 165 fC
+instead of 178 fC.
+
+**Flatness attempt 1, reset pulse kept off the pulse node (reverted).** To
+remove the 10 fC that the reset pulse shares at 0.45 V, we drove the pulse
+switches with up and not dn, and with dn and not up. The reset pulse then runs
+into vdump and never meets the pulse node. The DN charge in a lead fell from 23
+to 0.6 fC at ss and the charge at 0.9 V rose by 10 fC, but the charge at 1.35 V
+did not move, so the UP shortfall there stood out further. With no reset overlap
+left, a lead is UP alone and a lag DN alone, and UP against DN broke at every
+corner.
+
+**Flatness attempt 2, dump gates twice as wide (reverted).** Wider dump gates
+should park each steering node nearer vdump and so shrink the sharing at the
+start of each pulse. At ss they helped at 1.35 V and hurt at 0.45 V, at ff they
+pushed 1.35 V further up, and UP against DN broke at every corner. The wider
+gates also load the switch drivers and move the make-before-break overlap, so
+the change does not act on the sharing alone.
+
+We then looked for the 1.35 V shortfall in the UP stack, with scratch runs on
+top of attempt 1 (ss, trim 16). Lowering the UP sources' VDS by about 25 mV
+gained 1.4 fC, sources three times as wide with a lower VDS gained nothing,
+cascodes twice as wide lost 9 fC, and cascodes of L 0.15 at the same W/L gained
+6 fC at 0.9 V and lost 2 fC at 1.35 V. Smaller UP pulse gates lost charge at both
+voltages. Headroom and cascode capacitance are therefore not what goes missing
+at 1.35 V. The UP branch delivered 70 uA during the pulse at 1.35 V against
+76 uA at 0.9 V, although it carries 82 uA at both while parked.
+
+**Flatness attempt 3, idle cascodes off (kept on the pump schematic, not yet in the drawn block).** At trim 16, fifteen of the 31
+UP units are disabled. Their sources' gates go to vdd, but their cascode gates
+stayed on vp_casc, so each idle unit's source node floated near vp_casc plus a
+threshold. With the half at 1.35 V the UP steering node rises through that level
+during the pulse, the idle cascodes conduct backwards, and the pulse charges the
+idle units' source nodes instead of the half. The DN side can do the same near
+0.45 V. Each trim bit now switches its cascode gates too, to the bias when
+enabled and to the rail when not. The lead's charge at 1.35 V rose by 6 fC at ss
+and barely moved at 0.45 and 0.9 V, which fits this cause. At ff the charge at
+1.35 V rose as well, from 4.9 to 6.0 % above 0.9 V, so the worst case moved from
+ss to ff.
+
+We ran these attempts on the pump's own schematic before it moved into
+split_pump. Attempt 3 adds twenty switches that the drawn block does not have,
+and it leaves the row missed at ss and ff, so split_pump and its layout stay as
+drawn and the sign-off figures for this row come from the block without it.
+It goes into the next revision of the layout.
+
 .. list-table::
    :header-rows: 1
 
@@ -1753,3 +1819,147 @@ For the record, the earlier ways of reading the offset gave these figures (schem
 The ring fit's leads and the longer slice cost CPU. The four sweeps took 34.2
 CPU minutes at tt and 36.6 at ff, against about 6 for the old block step, and
 the 190 ns slice took 12.8 CPU minutes at ss against 6.1 for the 95 ns one.
+
+   * - design
+     - charge_shift_pct, tt
+     - ss
+     - ff
+     - up_down_pct, all corners
+     - kept
+   * - before the attempts
+     - -5.0 to -4.2
+     - -10.0 to -5.0
+     - 2.3 to 4.9
+     - -2.8 to 3.7
+     -
+   * - 1, reset pulse off the pulse node
+     - -8.5 to -2.2
+     - -15.6 to -4.7
+     - 0.6 to 1.9
+     - -13.1 to 12.9
+     - no
+   * - 2, dump gates twice as wide
+     - -4.8 to 0.7
+     - -8.3 to -5.0
+     - 1.3 to 7.1
+     - -10.5 to 11.9
+     - no
+   * - 3, idle cascodes off
+     - -4.7 to -2.4
+     - -6.1 to -4.3
+     - 2.2 to 6.0
+     - -2.4 to 4.0
+     - yes
+
+**Where flatness stands.** The row is still missed. Its best figure is that of
+attempt 3, -6.1 % at ss (half B at 1.35 V) and 6.0 % at ff (half B at 1.35 V),
+against 3 %, which allows about 4.7 fC at ss and 6.7 fC at ff. After attempt 3
+the ss budget against 0.9 V is -7 to -8 fC at 0.45 V, which matches the reset
+pulse's extra sharing there, and -7 to -10 fC at 1.35 V, the part of the UP
+branch's shortfall during the pulse that attempt 3 did not remove. Attempt 1
+removes the first, but only together with a fix that makes UP and DN lose alike
+at both ends, which we did not find. At ff the sign turns, we think because the
+dump gates drop the most at 0.9 V, where the parked steering nodes then share
+the most. We have not shown that the row is out of reach. We think the remaining
+errors are all sharing between the steering nodes, vdump and the pulse node, and
+a dump node that follows the pulsed half instead of the common mode of both
+would remove most of them, which is a larger change than these attempts.
+
+**What the sel kick is made of.** We split each kick into a part that follows
+the direction of the change and a part fixed to the halves. At ss and trim 16,
+with the pump of flatness attempt 3, the changes to A moved -4.0, -1.4 and -3.3
+fC and the changes to B -0.9, -0.3 and 1.8 fC at 0.45, 0.9 and 1.35 V. The new
+half therefore lost 2.4, 0.8 and 0.8 fC whatever the direction, and half B
+gained 1.6, 0.6 and 2.6 fC whatever the direction. We think the first part is
+the pulse node's memory. When sel changes, the old half's input node still sits
+about 9 mV below the new half's by our estimate (its lag pulse 43 ns earlier
+moved it by about 84 mV, and C2 settles with R in about 19 ns), and the pulse
+node carries that voltage into the new half. With our estimate of 0.2 pF on the
+pulse node, that alone moves 1.8 fC, a kick of 0.9 fC. The second part comes
+from the select gates' channel charge that the dummies do not take back, which
+depends on the skew between sel_t and sel_b and on which device of each gate
+carries at the halves' voltage.
+
+**Kick attempt 1, pulse node parked on vdump around the change (reverted).**
+This is the parking that the review of the first landed loop (finding T3)
+proposed. A gate of W 4 and 8 held the pulse node on vdump from one inverter
+after sel until two L 0.5 inverters after the select drives, so the select gates
+switched with the pulse node parked. We expected the memory part to fall to the
+follower's offset of 2 to 5 mV. Instead the kick grew, and at 0.45 V both halves
+gained up to 2.9 fC alike. The park gate overlaps the old select gate at the
+start and the new one at the end, so for some tens of picoseconds each half sees
+vdump, which is a few millivolts away and still sagging, through a low
+resistance.
+
+**Kick attempt 2, break-before-make select with the park in the gap
+(reverted).** Each half got its own enable (A when sel and a copy delayed by
+four L 0.5 inverters are both high, B when both are low), and the park gate was
+on only while neither half was enabled. That stops a change from joining the
+halves through the pulse node. The kick now changed sign with the direction, up
+to 5.3 fC on changes to A and down to -7.1 fC on changes to B, which we think is
+because the enables of A and B come from a NAND and a NOR whose edges differ, so
+the two halves' gates and dummies no longer switch as mirror images.
+
+**Kick attempt 3, select gates and dummies at half width (reverted).** If the
+kick is channel charge and the pulse node's capacitance, it should scale with
+the select gates' width. At ss the kick fell from -4.3 to 1.8 fC to -2.5 to 1.6
+fC, so its worst case fell by about 40 %. But the select gate's drop doubled,
+and at 1.35 V and trim 31 UP fell 5.3 % below DN at ss, which breaks
+pump_up_down. The charge at 1.35 V also moved further off (-6.7 % at ss and 6.5 % at ff). At
+tt and ff the worst kick fell by a similar share, from 3.7 to 2.3 fC and from
+4.6 to 2.5 fC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - sel_kick_fc, tt
+     - ss
+     - ff
+     - up_down_pct, all corners
+     - kept
+   * - flatness attempt 3
+     - -3.7 to 0.7
+     - -4.3 to 1.8
+     - -4.6 to 0.3
+     - -2.4 to 4.0
+     -
+   * - 1, park on vdump
+     - -6.4 to 2.8
+     - -6.6 to 4.9
+     - -7.2 to 1.2
+     - -2.4 to 3.9
+     - no
+   * - 2, break-before-make with park
+     - -5.7 to 3.2
+     - -7.1 to 3.2
+     - -4.8 to 5.3
+     - -2.4 to 4.5
+     - no
+   * - 3, select gates at half width
+     - -2.3 to 0.8
+     - -2.5 to 1.6
+     - -2.5 to 0.1
+     - -5.3 to 3.9
+     - no
+
+All figures are from the pump bench on the schematic with nominal devices. The
+row itself is judged at ss over 10 mismatch samples, which we did not run,
+because no attempt came near 0.3 fC with nominal devices.
+
+**Why the kick is out of reach with one shared pulse node.** The limit of 0.3 fC
+lets the new half give up at most 0.6 fC to the pulse node. The pulse node's memory alone moves
+its capacitance times the halves' difference, about 9 mV here, so the pulse node
+would need less than about 65 fF, against our estimate of 0.2 pF. Attempt 3
+shows the kick falling with the select gates' width, at best in proportion, so
+0.3 fC would need gates at least 14 times narrower than today's W 24 and 48.
+Their drop at trim 31 would then grow from about 14 mV to about 200 mV with the
+half at 1.35 V (ss), while the UP stack already has no millivolts to spare there
+(attempt 3 broke pump_up_down with twice the drop). Parking, in either form we
+tried, adds charge from vdump rather than removing the memory. A pump with one
+switch set for each half has no select gate and no shared pulse node, and so no
+such kick, but it gave 0.49 % sigma between A and B at ss against a 0.5 % limit
+(section "Pump and PFD"). We therefore list pump_sel_kick as out of reach for
+this topology, with its best figure of -4.3 to 1.8 fC at ss with nominal devices
+(flatness attempt 3) and -5.4 to 2.4 fC over 10 mismatch samples before these
+attempts.
