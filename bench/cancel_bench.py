@@ -3,6 +3,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -45,8 +46,26 @@ HALF_B_CODES = (1, 4, 16, 31, -1, -4, -16, -32)
 WARM_CYCLES = 3
 # The charge of a cycle is integrated from this long before the DAC window opens.
 CYCLE_START = 2e-9
+
+# ring tuning
+# The ring decks' operating point falls back to the transient one, which leaves the ring's
+# 1.6 us bias line about 8 mV low at ss. The enable's bypass pulls it back over about
+# 200 ns, so the ring is held on its first setting for 250 ns before anything is counted.
+# From halfway through that lead-in to its end the ring moved 0.22 % at ss, band 0, which
+# leaves about 0.1 %. The bench fails on more than 0.5 %.
+RING_ENABLE = 0.5e-9
+RING_SETTLE = 250e-9
+RING_SWITCH = 2e-9
+RING_FLOOR = 300e6
+GAIN_FLOOR_SHARE = 0.7
+RING_SETTLING_LIMIT_PCT = 0.5
 LOGIC_CYCLES = 1 << 16
 SEED = 1
+# The surface's cycles are dealt to this many ngspice processes, each with its own warm-up.
+SURFACE_WORKERS = 4
+# Every worker reads the same mismatch sample, so their first warm-up cycles, which see the
+# same stimulus, must carry the same charge. Anything above this says they did not.
+WORKER_SPREAD_LIMIT = 0.05e-15
 
 
 # wiring
@@ -316,11 +335,11 @@ def balanced_order(cycles, charge) -> list:
     return ordered
 
 
-def surface_cycles() -> tuple[list, list]:
-    """Warm-up cycles, then the pump sweep at code 0, the DAC's codes and the interaction grid.
+def surface_points() -> list:
+    """The pump sweep at code 0, the DAC's codes and the interaction grid, each with its key.
 
-    Returns the cycles in run order and, for each, the key it fills. Half A gets every
-    code. Half B gets a few of each sign, and the model takes its curve from A's.
+    Half A gets every code. Half B gets a few of each sign, and the model takes its curve
+    from A's.
     """
     wanted = []
     for sel, leads, codes in ((1, SURFACE_LEADS, [c for c in range(-32, 32) if c]),
@@ -330,55 +349,115 @@ def surface_cycles() -> tuple[list, list]:
     for lead in INTERACTION_LEADS:
         for code in INTERACTION_CODES:
             wanted += [(("cross", 1, lead, code), Cycle(lead, code, 1))]
-    ordered = balanced_order(wanted, lambda item: item[1].lead - item[1].code / 30)
-    cycles = [Cycle(0.0, 0, 1 - k % 2) for k in range(WARM_CYCLES)]
-    keys = [None] * WARM_CYCLES
-    for key, cycle in ordered:
-        cycles.append(cycle)
-        keys.append(key)
-    return cycles, keys
+    return wanted
 
 
-def build_surface(record: Record, keys) -> cancellation.Surface:
-    """The measured surface, from the charge into the selected half of each cycle."""
+def surface_cycles(workers: int = SURFACE_WORKERS) -> list[tuple[list, list]]:
+    """The surface's points dealt in turn to the workers, as (cycles, keys) in each one's run order.
+
+    Each part opens with its own warm-up cycles, whose key is None, and is ordered so that the
+    running sum of its expected charge stays near zero.
+    """
+    if workers < 1:
+        raise BenchError(f"{workers} surface workers")
+    wanted = surface_points()
+    parts = []
+    for worker in range(workers):
+        share = wanted[worker::workers]
+        ordered = balanced_order(share, lambda item: item[1].lead - item[1].code / 30)
+        cycles = [Cycle(0.0, 0, 1 - k % 2) for k in range(WARM_CYCLES)] + [cycle for _, cycle in ordered]
+        keys = [None] * WARM_CYCLES + [key for key, _ in ordered]
+        parts.append((cycles, keys))
+    return parts
+
+
+def build_surface(parts) -> cancellation.Surface:
+    """The measured surface, from the charge into the selected half of each cycle of each part.
+
+    parts holds a (record, keys) pair for each worker's run.
+    """
     pump = {1: [], 0: []}
     dac = {1: {}, 0: {}}
     cross = {}
-    for k, key in enumerate(keys):
-        if key is None:
-            continue
-        sel = key[1]
-        charge = record.charge_a[k] if sel else record.charge_b[k]
-        lead = record.measured_lead[k]
-        if key[0] == "pump":
-            pump[sel].append((lead, charge))
-        elif key[0] == "dac":
-            dac[sel][key[2]] = (lead, charge)
-        else:
-            cross[(key[2], key[3])] = (lead, charge)
+    for record, keys in parts:
+        if len(keys) != len(record.charge_a):
+            raise BenchError(f"{len(keys)} keys for a record of {len(record.charge_a)} cycles")
+        for k, key in enumerate(keys):
+            if key is None:
+                continue
+            sel = key[1]
+            charge = record.charge_a[k] if sel else record.charge_b[k]
+            lead = record.measured_lead[k]
+            if key[0] == "pump":
+                pump[sel].append((lead, charge))
+            elif key[0] == "dac":
+                dac[sel][key[2]] = (lead, charge)
+            else:
+                cross[(key[2], key[3])] = (lead, charge)
     return cancellation.Surface.from_measurements(pump, dac, cross, T_VCO)
+
+
+def worker_spread(records) -> float:
+    """Largest difference between the workers' charges in the warm-up cycles they all share.
+
+    The last warm-up cycle is left out, because the first surface cycle's code and sel
+    change inside it.
+    """
+    if not records:
+        raise BenchError("no surface records")
+    shared = WARM_CYCLES - 1
+    if any(len(record.charge_a) < WARM_CYCLES for record in records):
+        raise BenchError("a surface record is shorter than its warm-up")
+    charges = np.array([np.concatenate([record.charge_a[:shared], record.charge_b[:shared]]) for record in records])
+    return float(np.max(charges.max(axis=0) - charges.min(axis=0)))
 
 
 # ring tuning and the logic's trim
 
-def ring_deck(corner: Corner, settings, periods: int, settle: int, step: float) -> str:
-    """One ngspice process that steps the ring through (band, control) settings with alter."""
-    # long enough for the slowest band, about 450 MHz, to settle and count its periods
-    stop = 2e-9 + (settle + 1 + periods) * 2.2e-9
+def ring_windows(count: int, periods: int, floor: float) -> tuple[float, list[float]]:
+    """Length of each setting's plateau and the time it starts, after the settling lead-in.
+
+    A plateau holds periods + 1 periods of a ring at floor after RING_SWITCH, so a
+    band faster than floor is always counted inside its own plateau.
+    """
+    if count < 1 or periods < 1 or floor <= 0:
+        raise BenchError(f"ring sweep of {count} settings, {periods} periods, floor {floor:g} Hz")
+    length = RING_SWITCH + (periods + 1) / floor
+    return length, [RING_SETTLE + k * length for k in range(count)]
+
+
+def ring_deck(corner: Corner, settings, periods: int, floor: float, step: float) -> str:
+    """One transient that holds the ring on each (band, control) setting in turn.
+
+    The first setting is held through the settling lead-in as well, and counted once more
+    halfway through it, so the bench can see whether the ring had settled.
+    """
     vdd = corner.vdd
+    length, starts = ring_windows(len(settings), periods, floor)
+    stop = starts[-1] + length
     lines = [corner.preamble("simsplit cancel bench: ring tuning near the channel")]
     lines.append(".include kit_cells.sp")
     lines.append(f".include {ROOT}/spice/divider_chain.sp")
     lines.append(f"Vbias_en bias_en 0 {vdd}")
-    lines.append(f"Ven ring_en 0 pwl(0 0 0.5n 0 0.6n {vdd})")
+    lines.append(f"Ven ring_en 0 pwl(0 0 {RING_ENABLE:.4g} 0 {RING_ENABLE + EDGE:.4g} {vdd})")
     lines += bias_lines("bias_en", ring_load=False)
     lines.append("Xota_load ib_ota 0 0 sky130_fd_pr__res_high_po_0p35 l=50")
     lines.append("Xbuf_load ib_buf 0 0 sky130_fd_pr__res_high_po_0p35 l=50")
-    band0, control0 = settings[0]
-    levels = bits("band", band0, 3)
-    for k in range(3):
-        lines.append(f"Vband{k} band{k} 0 {vdd * levels[f'band{k}']}")
-    lines.append(f"Vctl ctl 0 {control0}\nRctl_a ctl va 1k\nRctl_b ctl vb 1k")
+
+    # band and control plateaus
+    band_changes = {f"band{k}": [] for k in range(3)}
+    control_changes = []
+    for at, (band, control) in zip([0.0] + starts[1:], settings):
+        for name, level in bits("band", band, 3).items():
+            band_changes[name].append((at, level))
+        control_changes.append((at, control))
+    for name, changes in band_changes.items():
+        lines.append(step_source(name, name, changes, vdd))
+    points = [f"0 {control_changes[0][1]:.4f}"]
+    for (_, before), (at, after) in zip(control_changes, control_changes[1:]):
+        points.append(f"{at:.6e} {before:.4f} {at + EDGE:.6e} {after:.4f}")
+    lines.append(f"Vctl ctl 0 pwl({' '.join(points)})\nRctl_a ctl va 1k\nRctl_b ctl vb 1k")
+
     lines.append(instance("ring", "ring_vco", {"va": "va", "vb": "vb", "band2": "band2", "band1": "band1",
                                                "band0": "band0", "ib_ring": "ib_ring", "en": "ring_en",
                                                **{f"ph{k}": f"ph{k}" for k in range(8)}, "vdd": "vdd",
@@ -388,27 +467,37 @@ def ring_deck(corner: Corner, settings, periods: int, settle: int, step: float) 
     lines.append("Cload clk_out 0 250f")
     lines.append("Xdivider ph0 0 0 0 0 div_pfd dac_window div_clk vdd 0 divider_chain")
     lines.append(".control\nset num_threads=1")
-    for band, control in settings:
-        levels = bits("band", band, 3)
-        for k in range(3):
-            lines.append(f"alter Vband{k} dc = {vdd * levels[f'band{k}']}")
-        lines.append(f"alter Vctl dc = {control}")
-        lines.append(f"tran {step:.4e} {stop:.4g} 0 {step:.4e}")
-        lines.append(f"meas tran period trig v(ph0) val={vdd / 2} rise={settle} targ v(ph0) val={vdd / 2} "
-                     f"rise={settle + periods}")
-        lines.append(f'if period gt 0\n  let f = {periods} / period\n  echo "frequency = $&f"\nelse\n'
-                     '  echo "frequency = 0"\nend\nlet period = 0')
+    lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
+    windows = [("early_frequency", RING_SETTLE / 2)] + [("frequency", start) for start in starts]
+    for name, start in windows:
+        begin = start + RING_SWITCH
+        lines.append(f"meas tran period trig v(ph0) val={vdd / 2} td={begin:.6e} rise=1 "
+                     f"targ v(ph0) val={vdd / 2} td={begin:.6e} rise={periods + 1}")
+        lines.append(f'let f = {periods} / period\necho "{name} = $&f"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
-def ring_frequencies(corner: Corner, settings, name: str, periods: int = 20, settle: int = 6,
-                     step: float = STEP) -> np.ndarray:
+def settling_pct(settled: float, early: float) -> float:
+    """How far the ring moved on its first setting from halfway through the lead-in to its end."""
+    if not (np.isfinite(settled) and np.isfinite(early)) or settled <= 0 or early <= 0:
+        raise BenchError(f"ring frequencies {settled:g} and {early:g} Hz")
+    return 100 * (settled - early) / settled
+
+
+def ring_frequencies(corner: Corner, settings, name: str, periods: int, floor: float, step: float) -> np.ndarray:
+    """The ring's frequency at each (band, control) setting, from one settled transient."""
     write_kit_cells(corner, "ring")
-    output = corner.run(ring_deck(corner, settings, periods, settle, step), "ring", name)
+    output = corner.run(ring_deck(corner, settings, periods, floor, step), "ring", name)
     freqs = np.array(printed(output, "frequency"))
-    if len(freqs) != len(settings) or freqs.min() <= 0:
+    early = printed(output, "early_frequency")
+    if len(freqs) != len(settings) or len(early) != 1 or freqs.min() <= 0:
         raise BenchError(f"ring: no steady oscillation at {settings}: {freqs}")
+    drift = settling_pct(freqs[0], early[0])
+    print(f"ring_{name}_settling_pct = {drift:.3f}")
+    if abs(drift) > RING_SETTLING_LIMIT_PCT:
+        raise BenchError(f"the ring moved {drift:+.3f} % in the second half of its {RING_SETTLE * 1e9:.0f} ns "
+                         "lead-in")
     return freqs
 
 
@@ -432,13 +521,12 @@ def ring_setup(corner: Corner) -> dict:
     """Band nearest the channel at vmid, its K_VCO there, the lock voltage and the logic's trim."""
     # A band is picked from four periods at 20 steps each, because adjacent bands lie about
     # 10 % apart; the gain is read over twenty periods at 50 steps.
-    mid = ring_frequencies(corner, [(band, VMID) for band in range(8)], "bands", 4, 4, T_VCO / 20)
+    mid = ring_frequencies(corner, [(band, VMID) for band in range(8)], "bands", 4, RING_FLOOR, T_VCO / 20)
     band = int(np.argmin(np.abs(mid - F_TARGET)))
-    controls = [VMID - GAIN_STEP, VMID + GAIN_STEP]
-    low, high = ring_frequencies(corner, [(band, c) for c in controls], "gain")
-    trim, delta = logic_trim(high, low)
-    points = np.array([controls[0], VMID, controls[1]])
-    freqs = np.array([low, mid[band], high])
+    points = np.array([VMID, VMID - GAIN_STEP, VMID + GAIN_STEP])
+    # a 0.15 V step moves a band by well under the 30 % this floor leaves
+    freqs = ring_frequencies(corner, [(band, c) for c in points], "gain", 20, GAIN_FLOOR_SHARE * mid[band], STEP)
+    trim, delta = logic_trim(freqs[2], freqs[1])
     fit = np.polyfit(points, freqs, 2)
     roots = np.roots(fit - np.array([0, 0, F_TARGET]))
     real = [r.real for r in roots if abs(r.imag) < 1e-9 and 0.3 <= r.real <= 1.5]
@@ -459,16 +547,28 @@ def print_setup(setup: dict) -> None:
     print(f"trim = {setup['trim']}")
 
 
-def measure_surface(corner: Corner, setup: dict) -> tuple[cancellation.Surface, Record]:
-    cycles, keys = surface_cycles()
-    write_kit_cells(corner, "surface")
-    deck = surface_deck(corner, setup["trim"], setup["vlock"], cycles, "surface.txt", "transfer surface")
-    output = corner.run(deck, "surface", "surface")
-    printed(output, "surface_done")
-    record = Record(corner.workdir / "surface" / "surface.txt", cycles, corner.vdd)
-    drift = np.abs(np.concatenate([record.voltage_a, record.voltage_b]) - setup["vlock"]).max()
-    print(f"surface_half_drift_mv = {1e3 * drift:.2f}")
-    return build_surface(record, keys), record
+def measure_part(corner: Corner, setup: dict, index: int, cycles) -> Record:
+    folder = f"surface{index}"
+    write_kit_cells(corner, folder)
+    deck = surface_deck(corner, setup["trim"], setup["vlock"], cycles, "surface.txt",
+                        f"transfer surface, part {index + 1} of {SURFACE_WORKERS}")
+    printed(corner.run(deck, folder, "surface"), "surface_done")
+    return Record(corner.workdir / folder / "surface.txt", cycles, corner.vdd)
+
+
+def measure_surface(corner: Corner, setup: dict) -> cancellation.Surface:
+    parts = surface_cycles()
+    with ThreadPoolExecutor(SURFACE_WORKERS) as pool:
+        jobs = [pool.submit(measure_part, corner, setup, index, cycles) for index, (cycles, _) in enumerate(parts)]
+        records = [job.result() for job in jobs]
+    spread = worker_spread(records)
+    print(f"surface_worker_spread_fc = {1e15 * spread:.4f}")
+    if spread > WORKER_SPREAD_LIMIT:
+        raise BenchError(f"the surface workers' shared warm-up cycles differ by {1e15 * spread:.3f} fC, "
+                         "so they did not simulate the same circuit")
+    voltages = np.concatenate([np.concatenate([r.voltage_a, r.voltage_b]) for r in records])
+    print(f"surface_half_drift_mv = {1e3 * np.abs(voltages - setup['vlock']).max():.2f}")
+    return build_surface([(record, keys) for record, (_, keys) in zip(records, parts)])
 
 
 def main() -> int:
@@ -479,7 +579,7 @@ def main() -> int:
     # nominal loop. The ratio that gives suppression does not depend on either.
     setup = {"trim": TRIM_NOMINAL, "vlock": corner.vdd / 2}
     print(f"trim = {setup['trim']}")
-    surface, _ = measure_surface(corner, setup)
+    surface = measure_surface(corner, setup)
     for name, value in surface.summary().items():
         print(f"{name} = {value:.4g}")
 
@@ -494,7 +594,8 @@ def main() -> int:
     print("note: suppression_db is the model's, on the transfer surface of the schematic pump, DAC and filter")
     print(f"requantizer_floor_db = {floor:.2f}")
     print(f"suppression_db = {result.suppression_db:.2f}")
-    print(f"cpu_minutes = {corner.cpu / 60:.2f}")
+    # summed run by run, because the surface workers add to corner.cpu from their own threads
+    print(f"cpu_minutes = {sum(corner.cpu_by_run.values()) / 60:.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
     return 0
 

@@ -110,3 +110,168 @@ def test_record_with_a_missing_edge_or_garbled_line_fails(tmp_path):
         bench.Record(tmp_path / "garbled.txt", cycles, 1.8)
     with pytest.raises(BenchError):
         bench.Record(tmp_path / "missing.txt", cycles, 1.8)
+
+
+# surface dealt to workers
+
+def point_keys(parts) -> list:
+    return sorted((repr(key) for _, keys in parts for key in keys if key is not None))
+
+
+def test_every_surface_point_lands_in_exactly_one_worker():
+    single = bench.surface_cycles(1)
+    parts = bench.surface_cycles(4)
+    assert len(parts) == 4
+    assert point_keys(parts) == point_keys(single)
+    assert len(point_keys(parts)) == len(set(point_keys(parts))) == len(bench.surface_points())
+    sizes = [len(cycles) for cycles, _ in parts]
+    assert max(sizes) - min(sizes) <= 1
+    for cycles, keys in parts:
+        assert keys[:bench.WARM_CYCLES] == [None] * bench.WARM_CYCLES
+        assert None not in keys[bench.WARM_CYCLES:]
+        assert len(cycles) == len(keys)
+        assert [c.code for c in cycles[:bench.WARM_CYCLES]] == [0] * bench.WARM_CYCLES
+
+
+def test_each_worker_keeps_its_running_charge_small():
+    for cycles, _ in bench.surface_cycles(4):
+        running = np.cumsum([c.lead - c.code / 30 for c in cycles])
+        assert np.abs(running).max() < 5
+
+
+def test_no_workers_fails():
+    with pytest.raises(BenchError):
+        bench.surface_cycles(0)
+
+
+class FakeRecord:
+    def __init__(self, charge_a, charge_b, lead=None):
+        self.charge_a = np.array(charge_a, dtype=float)
+        self.charge_b = np.array(charge_b, dtype=float)
+        self.measured_lead = np.zeros(len(charge_a)) if lead is None else np.array(lead, dtype=float)
+
+
+def test_worker_spread_is_the_largest_difference_in_the_shared_warm_up():
+    same = FakeRecord([1e-15, 2e-15, 3e-15, 9e-15], [0.0, 0.0, 0.0, 0.0])
+    assert bench.worker_spread([same, same]) == 0.0
+    high = FakeRecord([1.2e-15, 2e-15, 3e-15, 9e-15], [0.0, -0.5e-15, 0.0, 0.0])
+    assert bench.worker_spread([same, high]) == pytest.approx(0.5e-15)
+    assert bench.worker_spread([high, same]) == pytest.approx(0.5e-15)
+    # the last warm-up cycle already carries the first point's code change
+    late = FakeRecord([1e-15, 2e-15, 8e-15, 9e-15], [0.0, 0.0, 4e-15, 0.0])
+    assert bench.worker_spread([same, late]) == 0.0
+
+
+def test_worker_spread_of_a_short_or_missing_record_fails():
+    with pytest.raises(BenchError):
+        bench.worker_spread([])
+    with pytest.raises(BenchError):
+        bench.worker_spread([FakeRecord([1e-15], [0.0])])
+
+
+def ideal_record(cycles, keys, i_p=100e-6, lsb=None):
+    """Charges of an ideal pump and DAC for each cycle, as a surface run would record them."""
+    lsb = i_p * bench.T_VCO / 30 if lsb is None else lsb
+    charge = [i_p * bench.T_VCO * c.lead - lsb * c.code for c in cycles]
+    charge_a = [q if c.sel else 0.0 for q, c in zip(charge, cycles)]
+    charge_b = [0.0 if c.sel else q for q, c in zip(charge, cycles)]
+    return FakeRecord(charge_a, charge_b, [c.lead for c in cycles])
+
+
+def test_surface_from_four_workers_equals_the_surface_from_one():
+    one = [(ideal_record(*part), part[1]) for part in bench.surface_cycles(1)]
+    four = [(ideal_record(*part), part[1]) for part in bench.surface_cycles(4)]
+    whole, split = bench.build_surface(one), bench.build_surface(four)
+    leads = np.linspace(-0.9, 0.9, 7)
+    for code in (-32, -7, 0, 5, 31):
+        for sel in (0, 1):
+            assert split.charge(leads, [code] * 7, [sel] * 7) == pytest.approx(
+                whole.charge(leads, [code] * 7, [sel] * 7), abs=1e-20)
+    # and it reads the DAC's charge with the right sign and size
+    assert split.charge([0.0], [30], [1])[0] == pytest.approx(-100e-6 * bench.T_VCO, rel=1e-6)
+
+
+def test_a_record_that_does_not_match_its_keys_fails():
+    cycles, keys = bench.surface_cycles(4)[0]
+    record = ideal_record(cycles, keys)
+    with pytest.raises(BenchError):
+        bench.build_surface([(record, keys[:-1])])
+
+
+# ring tuning windows
+
+class RingCorner:
+    vdd = 1.8
+
+    def __init__(self, output=""):
+        self.output = output
+        self.workdir = None
+
+    def preamble(self, title):
+        return f"{title}\n"
+
+
+def test_ring_plateaus_hold_the_counted_periods_of_the_slowest_ring():
+    length, starts = bench.ring_windows(3, 4, 300e6)
+    assert length == pytest.approx(bench.RING_SWITCH + 5 / 300e6)
+    assert starts == pytest.approx([bench.RING_SETTLE + k * length for k in range(3)])
+    longer, _ = bench.ring_windows(3, 4, 150e6)
+    assert longer - bench.RING_SWITCH == pytest.approx(2 * (length - bench.RING_SWITCH))
+    for count, periods, floor in ((0, 4, 300e6), (3, 0, 300e6), (3, 4, 0.0)):
+        with pytest.raises(BenchError):
+            bench.ring_windows(count, periods, floor)
+
+
+def test_ring_deck_counts_each_setting_inside_its_own_plateau():
+    settings = [(0, 0.9), (5, 0.9), (5, 1.05)]
+    deck = bench.ring_deck(RingCorner(), settings, 4, 300e6, bench.T_VCO / 20)
+    length, starts = bench.ring_windows(3, 4, 300e6)
+    assert deck.count("\ntran ") == 1 and "alter" not in deck
+    stop = float(deck.split("\ntran ")[1].split()[1])
+    assert stop == pytest.approx(starts[-1] + length, rel=1e-6)
+    delays = [float(line.split("td=")[1].split()[0]) for line in deck.splitlines() if line.startswith("meas tran")]
+    assert delays == pytest.approx([s + bench.RING_SWITCH for s in [bench.RING_SETTLE / 2] + starts], rel=1e-6)
+    assert deck.count("rise=5") == 4
+    # band 5 sets bits 0 and 2 at the second plateau, and the control steps at the third
+    band0 = next(line for line in deck.splitlines() if line.startswith("Vband0 "))
+    assert f"{starts[1]:.6e} 0 " in band0 and band0.rstrip(")").endswith("1.8")
+    band1 = next(line for line in deck.splitlines() if line.startswith("Vband1 "))
+    assert band1 == "Vband1 band1 0 pwl(0 0)"
+    control = next(line for line in deck.splitlines() if line.startswith("Vctl "))
+    assert f"{starts[2]:.6e} 0.9000 " in control and control.rstrip(")").endswith("1.0500")
+
+
+def test_settling_shows_how_far_the_ring_still_moved():
+    assert bench.settling_pct(500e6, 499e6) == pytest.approx(0.2)
+    assert bench.settling_pct(500e6, 498e6) == pytest.approx(0.4)
+    assert bench.settling_pct(499e6, 500e6) == pytest.approx(-0.2004, abs=1e-4)
+    for settled, early in ((500e6, 0.0), (float("nan"), 500e6), (-1.0, 500e6)):
+        with pytest.raises(BenchError):
+            bench.settling_pct(settled, early)
+
+
+def fake_ring_run(monkeypatch, output):
+    corner = RingCorner()
+    monkeypatch.setattr(bench, "write_kit_cells", lambda corner, folder: None)
+    corner.run = lambda deck, folder, name: output
+    return corner
+
+
+def test_ring_frequencies_read_in_order(monkeypatch):
+    corner = fake_ring_run(monkeypatch, "early_frequency = 6.99e8\nfrequency = 7.0e8\nfrequency = 6.5e8\n")
+    freqs = bench.ring_frequencies(corner, [(3, 0.9), (3, 0.75)], "gain", 20, 300e6, bench.STEP)
+    assert freqs == pytest.approx([7.0e8, 6.5e8])
+
+
+def test_ring_frequencies_fail_unsettled_missing_or_garbled(monkeypatch):
+    settings = [(3, 0.9), (3, 0.75)]
+    for output in ("early_frequency = 6.9e8\nfrequency = 7.0e8\nfrequency = 6.5e8\n",
+                   "frequency = 7.0e8\nfrequency = 6.5e8\n",
+                   "early_frequency = 7.0e8\nfrequency = 7.0e8\n",
+                   "early_frequency = 7.0e8\nfrequency = 7.0e8\nfrequency = 0\n"):
+        corner = fake_ring_run(monkeypatch, output)
+        with pytest.raises(BenchError):
+            bench.ring_frequencies(corner, settings, "gain", 20, 300e6, bench.STEP)
+    corner = fake_ring_run(monkeypatch, "early_frequency = 7.0e8\nfrequency = 7.0e8\nfrequency = 6.5e8x\n")
+    with pytest.raises((BenchError, ValueError)):
+        bench.ring_frequencies(corner, settings, "gain", 20, 300e6, bench.STEP)
