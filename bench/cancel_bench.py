@@ -61,7 +61,9 @@ GAIN_FLOOR_SHARE = 0.7
 RING_SETTLING_LIMIT_PCT = 0.5
 LOGIC_CYCLES = 1 << 16
 SEED = 1
-# The surface's cycles are dealt to this many ngspice processes, each with its own warm-up.
+# The surface's cycles are cut into this many runs, one ngspice process each. A cycle's
+# charge depends on the cycle before it by a few fC at the largest codes, so each run
+# repeats the cycle that came before its first point in the whole order.
 SURFACE_WORKERS = 4
 # Every worker reads the same mismatch sample, so their first warm-up cycles, which see the
 # same stimulus, must carry the same charge. Anything above this says they did not.
@@ -353,20 +355,22 @@ def surface_points() -> list:
 
 
 def surface_cycles(workers: int = SURFACE_WORKERS) -> list[tuple[list, list]]:
-    """The surface's points dealt in turn to the workers, as (cycles, keys) in each one's run order.
+    """The surface's points in one balanced order, cut into a run of cycles for each worker.
 
-    Each part opens with its own warm-up cycles, whose key is None, and is ordered so that the
-    running sum of its expected charge stays near zero.
+    Returns (cycles, keys) for each worker, with None as the key of a cycle that fills no
+    point. Each part opens with the warm-up cycles and, after the first, with the cycle that
+    precedes it in the whole order, so every point follows the same cycle as in one run.
     """
     if workers < 1:
         raise BenchError(f"{workers} surface workers")
-    wanted = surface_points()
+    ordered = balanced_order(surface_points(), lambda item: item[1].lead - item[1].code / 30)
+    warm = [Cycle(0.0, 0, 1 - k % 2) for k in range(WARM_CYCLES)]
+    bounds = np.linspace(0, len(ordered), workers + 1).round().astype(int)
     parts = []
-    for worker in range(workers):
-        share = wanted[worker::workers]
-        ordered = balanced_order(share, lambda item: item[1].lead - item[1].code / 30)
-        cycles = [Cycle(0.0, 0, 1 - k % 2) for k in range(WARM_CYCLES)] + [cycle for _, cycle in ordered]
-        keys = [None] * WARM_CYCLES + [key for key, _ in ordered]
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        lead_in = warm + ([ordered[first - 1][1]] if first else [])
+        cycles = lead_in + [cycle for _, cycle in ordered[first:last]]
+        keys = [None] * len(lead_in) + [key for key, _ in ordered[first:last]]
         parts.append((cycles, keys))
     return parts
 

@@ -124,13 +124,26 @@ def test_every_surface_point_lands_in_exactly_one_worker():
     assert len(parts) == 4
     assert point_keys(parts) == point_keys(single)
     assert len(point_keys(parts)) == len(set(point_keys(parts))) == len(bench.surface_points())
-    sizes = [len(cycles) for cycles, _ in parts]
+    sizes = [sum(key is not None for key in keys) for _, keys in parts]
     assert max(sizes) - min(sizes) <= 1
-    for cycles, keys in parts:
-        assert keys[:bench.WARM_CYCLES] == [None] * bench.WARM_CYCLES
-        assert None not in keys[bench.WARM_CYCLES:]
+    for index, (cycles, keys) in enumerate(parts):
+        lead_in = bench.WARM_CYCLES + (1 if index else 0)
+        assert keys[:lead_in] == [None] * lead_in
+        assert None not in keys[lead_in:]
         assert len(cycles) == len(keys)
         assert [c.code for c in cycles[:bench.WARM_CYCLES]] == [0] * bench.WARM_CYCLES
+
+
+def test_every_point_follows_the_same_cycle_as_in_one_run():
+    (single_cycles, single_keys), = bench.surface_cycles(1)
+    before = {repr(key): vars(single_cycles[k - 1]) for k, key in enumerate(single_keys) if key is not None}
+    checked = 0
+    for cycles, keys in bench.surface_cycles(4):
+        for k, key in enumerate(keys):
+            if key is not None:
+                assert vars(cycles[k - 1]) == before[repr(key)]
+                checked += 1
+    assert checked == len(bench.surface_points())
 
 
 def test_each_worker_keeps_its_running_charge_small():
