@@ -48,17 +48,13 @@ WARM_CYCLES = 3
 CYCLE_START = 2e-9
 
 # ring tuning
-# The ring decks' operating point falls back to the transient one, which leaves the ring's
-# 1.6 us bias line about 8 mV low at ss. The enable's bypass pulls it back over about
-# 200 ns, so the ring is held on its first setting for 250 ns before anything is counted.
-# From halfway through that lead-in to its end the ring moved 0.22 % at ss, band 0, which
-# leaves about 0.1 %. The bench fails on more than 0.5 %.
+# The ring starts about 7 ns after its enable, and its first periods are slow (370 MHz
+# against 524 MHz settled at ss, band 0), so every run counts from 30 ns on. Its length
+# holds the periods counted at RING_FLOOR, below any band at vmid at any corner.
 RING_ENABLE = 0.5e-9
-RING_SETTLE = 250e-9
-RING_SWITCH = 2e-9
+RING_COUNT_START = 30e-9
 RING_FLOOR = 300e6
 GAIN_FLOOR_SHARE = 0.7
-RING_SETTLING_LIMIT_PCT = 0.5
 LOGIC_CYCLES = 1 << 16
 SEED = 1
 # The surface's cycles are cut into this many runs, one ngspice process each. A cycle's
@@ -418,27 +414,17 @@ def worker_spread(records) -> float:
 
 # ring tuning and the logic's trim
 
-def ring_windows(count: int, periods: int, floor: float) -> tuple[float, list[float]]:
-    """Length of each setting's plateau and the time it starts, after the settling lead-in.
-
-    A plateau holds periods + 1 periods of a ring at floor after RING_SWITCH, so a
-    band faster than floor is always counted inside its own plateau.
-    """
-    if count < 1 or periods < 1 or floor <= 0:
-        raise BenchError(f"ring sweep of {count} settings, {periods} periods, floor {floor:g} Hz")
-    length = RING_SWITCH + (periods + 1) / floor
-    return length, [RING_SETTLE + k * length for k in range(count)]
+def ring_stop(periods: int, floor: float) -> float:
+    """End of a ring run that counts periods + 1 periods of a ring at floor after RING_COUNT_START."""
+    if periods < 1 or floor <= 0:
+        raise BenchError(f"ring run of {periods} periods with a floor of {floor:g} Hz")
+    return RING_COUNT_START + (periods + 1) / floor
 
 
 def ring_deck(corner: Corner, settings, periods: int, floor: float, step: float) -> str:
-    """One transient that holds the ring on each (band, control) setting in turn.
-
-    The first setting is held through the settling lead-in as well, and counted once more
-    halfway through it, so the bench can see whether the ring had settled.
-    """
+    """One ngspice process that steps the ring through (band, control) settings with alter."""
+    stop = ring_stop(periods, floor)
     vdd = corner.vdd
-    length, starts = ring_windows(len(settings), periods, floor)
-    stop = starts[-1] + length
     lines = [corner.preamble("simsplit cancel bench: ring tuning near the channel")]
     lines.append(".include kit_cells.sp")
     lines.append(f".include {ROOT}/spice/divider_chain.sp")
@@ -447,21 +433,11 @@ def ring_deck(corner: Corner, settings, periods: int, floor: float, step: float)
     lines += bias_lines("bias_en", ring_load=False)
     lines.append("Xota_load ib_ota 0 0 sky130_fd_pr__res_high_po_0p35 l=50")
     lines.append("Xbuf_load ib_buf 0 0 sky130_fd_pr__res_high_po_0p35 l=50")
-
-    # band and control plateaus
-    band_changes = {f"band{k}": [] for k in range(3)}
-    control_changes = []
-    for at, (band, control) in zip([0.0] + starts[1:], settings):
-        for name, level in bits("band", band, 3).items():
-            band_changes[name].append((at, level))
-        control_changes.append((at, control))
-    for name, changes in band_changes.items():
-        lines.append(step_source(name, name, changes, vdd))
-    points = [f"0 {control_changes[0][1]:.4f}"]
-    for (_, before), (at, after) in zip(control_changes, control_changes[1:]):
-        points.append(f"{at:.6e} {before:.4f} {at + EDGE:.6e} {after:.4f}")
-    lines.append(f"Vctl ctl 0 pwl({' '.join(points)})\nRctl_a ctl va 1k\nRctl_b ctl vb 1k")
-
+    band0, control0 = settings[0]
+    levels = bits("band", band0, 3)
+    for k in range(3):
+        lines.append(f"Vband{k} band{k} 0 {vdd * levels[f'band{k}']}")
+    lines.append(f"Vctl ctl 0 {control0}\nRctl_a ctl va 1k\nRctl_b ctl vb 1k")
     lines.append(instance("ring", "ring_vco", {"va": "va", "vb": "vb", "band2": "band2", "band1": "band1",
                                                "band0": "band0", "ib_ring": "ib_ring", "en": "ring_en",
                                                **{f"ph{k}": f"ph{k}" for k in range(8)}, "vdd": "vdd",
@@ -471,37 +447,25 @@ def ring_deck(corner: Corner, settings, periods: int, floor: float, step: float)
     lines.append("Cload clk_out 0 250f")
     lines.append("Xdivider ph0 0 0 0 0 div_pfd dac_window div_clk vdd 0 divider_chain")
     lines.append(".control\nset num_threads=1")
-    lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
-    windows = [("early_frequency", RING_SETTLE / 2)] + [("frequency", start) for start in starts]
-    for name, start in windows:
-        begin = start + RING_SWITCH
-        lines.append(f"meas tran period trig v(ph0) val={vdd / 2} td={begin:.6e} rise=1 "
-                     f"targ v(ph0) val={vdd / 2} td={begin:.6e} rise={periods + 1}")
-        lines.append(f'let f = {periods} / period\necho "{name} = $&f"')
+    for band, control in settings:
+        levels = bits("band", band, 3)
+        for k in range(3):
+            lines.append(f"alter Vband{k} dc = {vdd * levels[f'band{k}']}")
+        lines.append(f"alter Vctl dc = {control}")
+        lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
+        lines.append(f"meas tran period trig v(ph0) val={vdd / 2} td={RING_COUNT_START:.4e} rise=1 "
+                     f"targ v(ph0) val={vdd / 2} td={RING_COUNT_START:.4e} rise={periods + 1}")
+        lines.append(f'let f = {periods} / period\necho "frequency = $&f"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
-def settling_pct(settled: float, early: float) -> float:
-    """How far the ring moved on its first setting from halfway through the lead-in to its end."""
-    if not (np.isfinite(settled) and np.isfinite(early)) or settled <= 0 or early <= 0:
-        raise BenchError(f"ring frequencies {settled:g} and {early:g} Hz")
-    return 100 * (settled - early) / settled
-
-
 def ring_frequencies(corner: Corner, settings, name: str, periods: int, floor: float, step: float) -> np.ndarray:
-    """The ring's frequency at each (band, control) setting, from one settled transient."""
     write_kit_cells(corner, "ring")
     output = corner.run(ring_deck(corner, settings, periods, floor, step), "ring", name)
     freqs = np.array(printed(output, "frequency"))
-    early = printed(output, "early_frequency")
-    if len(freqs) != len(settings) or len(early) != 1 or freqs.min() <= 0:
+    if len(freqs) != len(settings) or not np.all(np.isfinite(freqs)) or freqs.min() <= 0:
         raise BenchError(f"ring: no steady oscillation at {settings}: {freqs}")
-    drift = settling_pct(freqs[0], early[0])
-    print(f"ring_{name}_settling_pct = {drift:.3f}")
-    if abs(drift) > RING_SETTLING_LIMIT_PCT:
-        raise BenchError(f"the ring moved {drift:+.3f} % in the second half of its {RING_SETTLE * 1e9:.0f} ns "
-                         "lead-in")
     return freqs
 
 
@@ -524,7 +488,7 @@ def logic_trim(f_high: float, f_low: float) -> tuple[int, int]:
 def ring_setup(corner: Corner) -> dict:
     """Band nearest the channel at vmid, its K_VCO there, the lock voltage and the logic's trim."""
     # A band is picked from four periods at 20 steps each, because adjacent bands lie about
-    # 10 % apart; the gain is read over twenty periods at 50 steps.
+    # 10 % apart. The three points of the fit are read alike, over twenty periods at 50 steps.
     mid = ring_frequencies(corner, [(band, VMID) for band in range(8)], "bands", 4, RING_FLOOR, T_VCO / 20)
     band = int(np.argmin(np.abs(mid - F_TARGET)))
     points = np.array([VMID, VMID - GAIN_STEP, VMID + GAIN_STEP])

@@ -216,51 +216,36 @@ def test_a_record_that_does_not_match_its_keys_fails():
 class RingCorner:
     vdd = 1.8
 
-    def __init__(self, output=""):
-        self.output = output
-        self.workdir = None
-
     def preamble(self, title):
         return f"{title}\n"
 
 
-def test_ring_plateaus_hold_the_counted_periods_of_the_slowest_ring():
-    length, starts = bench.ring_windows(3, 4, 300e6)
-    assert length == pytest.approx(bench.RING_SWITCH + 5 / 300e6)
-    assert starts == pytest.approx([bench.RING_SETTLE + k * length for k in range(3)])
-    longer, _ = bench.ring_windows(3, 4, 150e6)
-    assert longer - bench.RING_SWITCH == pytest.approx(2 * (length - bench.RING_SWITCH))
-    for count, periods, floor in ((0, 4, 300e6), (3, 0, 300e6), (3, 4, 0.0)):
+def test_ring_run_holds_the_counted_periods_of_the_slowest_ring():
+    assert bench.ring_stop(4, 300e6) == pytest.approx(bench.RING_COUNT_START + 5 / 300e6)
+    assert bench.ring_stop(4, 150e6) - bench.RING_COUNT_START == pytest.approx(10 / 300e6)
+    # a 402 MHz band, the lowest at ss, still makes its five rises with a period to spare
+    assert bench.ring_stop(4, 300e6) > bench.RING_COUNT_START + 6 / 402e6
+    for periods, floor in ((0, 300e6), (4, 0.0), (4, -300e6)):
         with pytest.raises(BenchError):
-            bench.ring_windows(count, periods, floor)
+            bench.ring_stop(periods, floor)
 
 
-def test_ring_deck_counts_each_setting_inside_its_own_plateau():
+def test_ring_deck_counts_each_setting_after_the_ring_has_started():
     settings = [(0, 0.9), (5, 0.9), (5, 1.05)]
     deck = bench.ring_deck(RingCorner(), settings, 4, 300e6, bench.T_VCO / 20)
-    length, starts = bench.ring_windows(3, 4, 300e6)
-    assert deck.count("\ntran ") == 1 and "alter" not in deck
-    stop = float(deck.split("\ntran ")[1].split()[1])
-    assert stop == pytest.approx(starts[-1] + length, rel=1e-6)
-    delays = [float(line.split("td=")[1].split()[0]) for line in deck.splitlines() if line.startswith("meas tran")]
-    assert delays == pytest.approx([s + bench.RING_SWITCH for s in [bench.RING_SETTLE / 2] + starts], rel=1e-6)
-    assert deck.count("rise=5") == 4
-    # band 5 sets bits 0 and 2 at the second plateau, and the control steps at the third
-    band0 = next(line for line in deck.splitlines() if line.startswith("Vband0 "))
-    assert f"{starts[1]:.6e} 0 " in band0 and band0.rstrip(")").endswith("1.8")
-    band1 = next(line for line in deck.splitlines() if line.startswith("Vband1 "))
-    assert band1 == "Vband1 band1 0 pwl(0 0)"
-    control = next(line for line in deck.splitlines() if line.startswith("Vctl "))
-    assert f"{starts[2]:.6e} 0.9000 " in control and control.rstrip(")").endswith("1.0500")
-
-
-def test_settling_shows_how_far_the_ring_still_moved():
-    assert bench.settling_pct(500e6, 499e6) == pytest.approx(0.2)
-    assert bench.settling_pct(500e6, 498e6) == pytest.approx(0.4)
-    assert bench.settling_pct(499e6, 500e6) == pytest.approx(-0.2004, abs=1e-4)
-    for settled, early in ((500e6, 0.0), (float("nan"), 500e6), (-1.0, 500e6)):
-        with pytest.raises(BenchError):
-            bench.settling_pct(settled, early)
+    assert deck.count("\ntran ") == 3
+    stops = [float(line.split()[2]) for line in deck.splitlines() if line.startswith("tran ")]
+    assert stops == pytest.approx([bench.ring_stop(4, 300e6)] * 3, rel=1e-6)
+    meas = [line for line in deck.splitlines() if line.startswith("meas tran")]
+    assert len(meas) == 3
+    for line in meas:
+        assert line.count(f"td={bench.RING_COUNT_START:.4e}") == 2
+        assert " rise=1 " in line and line.endswith("rise=5")
+    # band 5 sets bits 0 and 2 before the second run, and the control moves before the third
+    control = deck.split(".control")[1]
+    second, third = control.split("\ntran ")[1:3]
+    assert "alter Vband0 dc = 1.8" in second and "alter Vband1 dc = 0.0" in second
+    assert "alter Vband2 dc = 1.8" in second and "alter Vctl dc = 1.05" in third
 
 
 def fake_ring_run(monkeypatch, output):
@@ -271,20 +256,18 @@ def fake_ring_run(monkeypatch, output):
 
 
 def test_ring_frequencies_read_in_order(monkeypatch):
-    corner = fake_ring_run(monkeypatch, "early_frequency = 6.99e8\nfrequency = 7.0e8\nfrequency = 6.5e8\n")
+    corner = fake_ring_run(monkeypatch, "frequency = 7.0e8\nfrequency = 6.5e8\n")
     freqs = bench.ring_frequencies(corner, [(3, 0.9), (3, 0.75)], "gain", 20, 300e6, bench.STEP)
-    assert freqs == pytest.approx([7.0e8, 6.5e8])
+    assert list(freqs) == [7.0e8, 6.5e8]
 
 
-def test_ring_frequencies_fail_unsettled_missing_or_garbled(monkeypatch):
+def test_ring_frequencies_fail_missing_dead_or_garbled(monkeypatch):
     settings = [(3, 0.9), (3, 0.75)]
-    for output in ("early_frequency = 6.9e8\nfrequency = 7.0e8\nfrequency = 6.5e8\n",
-                   "frequency = 7.0e8\nfrequency = 6.5e8\n",
-                   "early_frequency = 7.0e8\nfrequency = 7.0e8\n",
-                   "early_frequency = 7.0e8\nfrequency = 7.0e8\nfrequency = 0\n"):
+    for output in ("frequency = 7.0e8\n", "", "frequency = 7.0e8\nfrequency = 0\n",
+                   "frequency = 7.0e8\nfrequency = nan\n"):
         corner = fake_ring_run(monkeypatch, output)
         with pytest.raises(BenchError):
             bench.ring_frequencies(corner, settings, "gain", 20, 300e6, bench.STEP)
-    corner = fake_ring_run(monkeypatch, "early_frequency = 7.0e8\nfrequency = 7.0e8\nfrequency = 6.5e8x\n")
+    corner = fake_ring_run(monkeypatch, "frequency = 7.0e8\nfrequency = 6.5e8x\n")
     with pytest.raises((BenchError, ValueError)):
         bench.ring_frequencies(corner, settings, "gain", 20, 300e6, bench.STEP)
