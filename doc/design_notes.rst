@@ -1487,3 +1487,155 @@ run yet. A cheaper settling run is the real fix. The loop bench now also stops a
 core ring misses the fit by more than 0.05 % at the preset, instead of running
 its settling and check runs for about an hour first and failing at the end; in
 the CI run of 36a92ba that rule failed at tt (+0.120 %) and ff (-0.150 %).
+
+Cancel and spur benches
+-----------------------
+
+This round mended the spur bench's ring tuning at ss, cut the cancel bench's
+transfer surface into four ngspice runs, and put the planted DAC slip into
+sign-off. Every figure here is from the schematic, run with signoff sim on a
+machine shared with about eight other ngspice runs, so wall times are long
+against CPU times.
+
+**The spur bench found no period at ss.** Its sweep of the bands at vmid gave
+each band a new transient of 21.8 ns and counted from the fourth rising edge of
+ph0 to the eighth. At ss the ring's first edge comes 7.3 ns after its enable, the
+first period runs at 370 MHz, and band 0 then runs near 525 MHz, so the eighth edge
+fell after the end of the run and ngspice reported the measure out of interval.
+A 400 ns run of band 0 at ss also showed why the ring creeps up by about 0.8 %
+over the first 200 ns. The deck's operating point fails gmin and source stepping
+and falls back to the transient one, which leaves the ring's filtered bias line
+7.8 mV below ib_ring. When the enable closes the bypass, the line is pulled back
+over about 200 ns. Without the divider chain as load the operating point
+converges and the two nodes agree within 6 uV, so we take the chain to be what
+defeats the operating point.
+
+We first held the ring 250 ns on its first setting and stepped the bands inside
+one transient. That did not hold up at tt. Ten-period averages at T_VCO / 20 in a
+steady run at tt wander between 603 and 614 MHz, so a four-period check on the
+settling was noise, and band 6 read 964 MHz right after a band change against
+1006 MHz in a run of its own. The bench now runs each setting in its own
+transient again, counts from 30 ns, and makes each run long enough to count its
+periods at 300 MHz, below any band at vmid at any corner. The three points of the
+K_VCO fit (vmid and vmid +- 0.15 V) are now read alike, over twenty periods at
+T_VCO / 50, where before vmid came from the four-period band sweep. The 0.8 %
+creep at ss remains in every point alike. A converging operating point for the
+ring deck would remove it.
+
+.. list-table:: Reference spur, bench spur, schematic
+   :header-rows: 1
+
+   * - corner
+     - band, K_VCO, trim
+     - lock lead
+     - spur at f_ref
+     - at 2 f_ref
+     - at 3 f_ref
+     - CPU, wall
+   * - tt
+     - 1, 362 MHz/V, 11
+     - 1.577 T_VCO
+     - -51.51 dBc
+     - -61.29 dBc
+     - -67.22 dBc
+     - 14.0, 18.5 min
+   * - ss
+     - 3, 253 MHz/V, 18
+     - 1.528 T_VCO
+     - -53.79 dBc
+     - -64.36 dBc
+     - -70.74 dBc
+     - 14.8, 16.8 min
+   * - ff
+     - 0, 464 MHz/V, 9
+     - 1.591 T_VCO
+     - -50.34 dBc
+     - -58.03 dBc
+     - -62.84 dBc
+     - 17.7, 21.0 min
+
+At ss the version with the 250 ns hold gave -54.75 dBc (band 3, 259 MHz/V,
+trim 16, 14.8 CPU minutes). The spur bench now costs 14 to 18 CPU minutes a
+corner against 11 at tt before, so its time limit in sign-off went from 30 to 45
+minutes.
+
+**A surface cycle remembers the cycle before it.** The cancel bench now runs its
+surface in four ngspice processes, one run folder and one thread each. Our first
+split dealt the points to the workers in turn, and each worker ordered its own
+share. At ss, mismatch sample 2, and T_VCO / 20 it gave 20.64 dB against
+22.21 dB from the single run of CI (commit 36a92ba) on the same sample, step and
+seed. Compared point by point, the charges moved by 1.6 fC rms and up to 8.6 fC
+at the largest codes, and the change followed the change in the charge of the
+cycle before (correlation 0.74, about 1.6 % of it). The bench now keeps the single
+run's balanced order, cuts it into four runs, and starts each run after the
+first with the cycle that came before its first point. Every point then follows
+the same cycle as in one run. Each run opens with the same warm-up cycles, and
+the bench checks that the workers' first two warm-up cycles agree, which shows
+that all four read the same mismatch sample (0.0000 fC in every run here).
+
+The model takes each cycle's charge from the surface alone, so this memory of
+about 1.6 % of the previous cycle's charge is not in the model. In the loop the
+previous cycle is the previous code, so the surface run's order decides how it
+enters suppression_db.
+
+**T_VCO / 14 against T_VCO / 20.** Cut in order, with two workers, T_VCO / 14 and
+sample 2 gave 21.71 dB. The first half of that order has the same history as the
+single run, so its points differ by the step alone, 0.7 fC rms and at most
+1.35 fC. The coarser step costs about 0.5 dB of suppression and errs low.
+
+.. list-table:: Cancel bench at ss, schematic
+   :header-rows: 1
+
+   * - surface run
+     - step
+     - sample
+     - LMS gain
+     - suppression
+     - CPU, wall
+   * - one run (CI, commit 36a92ba)
+     - T_VCO / 20
+     - 1, 2
+     - 0.966, 0.907
+     - 22.29, 22.21 dB
+     - 25.0, 29.6 and 25.7, 30.6 min
+   * - four workers, points dealt in turn
+     - T_VCO / 14
+     - 1
+     - 0.957
+     - 20.76 dB
+     - 22.5, 12.6 min
+   * - four workers, points dealt in turn
+     - T_VCO / 20
+     - 2
+     - 0.907
+     - 20.64 dB
+     - 30.6, 25.2 min
+   * - two workers, cut in order
+     - T_VCO / 14
+     - 2
+     - 0.923
+     - 21.71 dB
+     - 24.4, 33.0 min
+   * - four workers, cut in order, no mismatch
+     - T_VCO / 14
+     - none
+     - 0.957
+     - 19.35 dB
+     - 27.7, 10.4 min
+
+The split cuts wall time only where cores are free. Where a sign-off run already
+keeps every core busy with the ten samples, it gains nothing, and the workers'
+own warm-up cycles add about 10 % of CPU.
+
+**The DAC slip in sign-off.** The slip (a 16-weight DAC cell of 20 units) is now a
+fault entry held to a project row, suppression_without_mismatch, which reruns the
+cancel bench once at ss without mismatch. Rerunning the ten samples of the
+specification's row would cost about ten times that at the end of every sign-off
+run. On a patched copy at ss without mismatch, with the surface cut into two runs,
+the slip gave 9.52 dB against the row's 15 dB (LMS gain 0.883, DAC nonlinearity
+5.35 LSB), where the model predicts 10.0 dB with an ideal pump. That run took
+22.2 CPU minutes and 20.5 minutes of wall time on the shared machine. The clean
+design meets the new row with 19.35 dB, and that run, with the four workers the
+bench uses, took 10.4 minutes of wall time. This is about what the fault adds to
+the end of a sign-off run. signoff has no switch that runs one fault alone, so
+the fault was checked by hand and not through a sign-off run.
