@@ -1581,7 +1581,10 @@ enters suppression_db.
 **T_VCO / 14 against T_VCO / 20.** Cut in order, with two workers, T_VCO / 14 and
 sample 2 gave 21.71 dB. The first half of that order has the same history as the
 single run, so its points differ by the step alone, 0.7 fC rms and at most
-1.35 fC. The coarser step costs about 0.5 dB of suppression and errs low.
+1.35 fC. The coarser step costs about 0.5 dB of suppression and errs low. With
+the bench as it now stands (four workers, cut in order, T_VCO / 14) samples 1 and
+2 gave 22.14 and 21.42 dB against 22.29 and 22.21 dB from the single run at
+T_VCO / 20, in about 8 minutes of wall time each against about 30.
 
 .. list-table:: Cancel bench at ss, schematic
    :header-rows: 1
@@ -1616,6 +1619,12 @@ single run, so its points differ by the step alone, 0.7 fC rms and at most
      - 0.923
      - 21.71 dB
      - 24.4, 33.0 min
+   * - four workers, cut in order
+     - T_VCO / 14
+     - 1, 2
+     - 0.961, 0.923
+     - 22.14, 21.42 dB
+     - 26.9, 7.6 and 24.0, 8.3 min
    * - four workers, cut in order, no mismatch
      - T_VCO / 14
      - none
