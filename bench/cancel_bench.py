@@ -25,7 +25,9 @@ STEP = T_VCO / 50
 # The surface run steps at most T_VCO / 14. At T_VCO / 7 its charges moved by up to 3 fC
 # from cycle to cycle against T_VCO / 50, as much as the residual it is meant to show, and
 # the error goes with the step squared. T_VCO / 20 cost about 25 CPU minutes a mismatch
-# sample, and the ten samples held the loop bench back past CI's two hours.
+# sample, and the ten samples held the loop bench back past CI's two hours. Against
+# T_VCO / 20 this step moves the charges by 0.7 fC rms and lowers suppression_db by
+# about 0.5 dB at ss, so it errs low.
 SURFACE_STEP = T_VCO / 14
 VMID = 0.9
 GAIN_STEP = 0.15
