@@ -3,6 +3,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +25,9 @@ STEP = T_VCO / 50
 # The surface run steps at most T_VCO / 14. At T_VCO / 7 its charges moved by up to 3 fC
 # from cycle to cycle against T_VCO / 50, as much as the residual it is meant to show, and
 # the error goes with the step squared. T_VCO / 20 cost about 25 CPU minutes a mismatch
-# sample, and the ten samples held the loop bench back past CI's two hours.
+# sample, and the ten samples held the loop bench back past CI's two hours. Against
+# T_VCO / 20 this step moves the charges by 0.7 fC rms and lowers suppression_db by
+# about 0.5 dB at ss, so it errs low.
 SURFACE_STEP = T_VCO / 14
 VMID = 0.9
 GAIN_STEP = 0.15
@@ -45,8 +48,24 @@ HALF_B_CODES = (1, 4, 16, 31, -1, -4, -16, -32)
 WARM_CYCLES = 3
 # The charge of a cycle is integrated from this long before the DAC window opens.
 CYCLE_START = 2e-9
+
+# ring tuning
+# The ring starts about 7 ns after its enable, and its first periods are slow (370 MHz
+# against 524 MHz settled at ss, band 0), so every run counts from 30 ns on. Its length
+# holds the periods counted at RING_FLOOR, below any band at vmid at any corner.
+RING_ENABLE = 0.5e-9
+RING_COUNT_START = 30e-9
+RING_FLOOR = 300e6
+GAIN_FLOOR_SHARE = 0.7
 LOGIC_CYCLES = 1 << 16
 SEED = 1
+# The surface's cycles are cut into this many runs, one ngspice process each. A cycle's
+# charge depends on the cycle before it by a few fC at the largest codes, so each run
+# repeats the cycle that came before its first point in the whole order.
+SURFACE_WORKERS = 4
+# Every worker reads the same mismatch sample, so their first warm-up cycles, which see the
+# same stimulus, must carry the same charge. Anything above this says they did not.
+WORKER_SPREAD_LIMIT = 0.05e-15
 
 
 # wiring
@@ -318,11 +337,11 @@ def balanced_order(cycles, charge) -> list:
     return ordered
 
 
-def surface_cycles() -> tuple[list, list]:
-    """Warm-up cycles, then the pump sweep at code 0, the DAC's codes and the interaction grid.
+def surface_points() -> list:
+    """The pump sweep at code 0, the DAC's codes and the interaction grid, each with its key.
 
-    Returns the cycles in run order and, for each, the key it fills. Half A gets every
-    code. Half B gets a few of each sign, and the model takes its curve from A's.
+    Half A gets every code. Half B gets a few of each sign, and the model takes its curve
+    from A's.
     """
     wanted = []
     for sel, leads, codes in ((1, SURFACE_LEADS, [c for c in range(-32, 32) if c]),
@@ -332,47 +351,89 @@ def surface_cycles() -> tuple[list, list]:
     for lead in INTERACTION_LEADS:
         for code in INTERACTION_CODES:
             wanted += [(("cross", 1, lead, code), Cycle(lead, code, 1))]
-    ordered = balanced_order(wanted, lambda item: item[1].lead - item[1].code / 30)
-    cycles = [Cycle(0.0, 0, 1 - k % 2) for k in range(WARM_CYCLES)]
-    keys = [None] * WARM_CYCLES
-    for key, cycle in ordered:
-        cycles.append(cycle)
-        keys.append(key)
-    return cycles, keys
+    return wanted
 
 
-def build_surface(record: Record, keys) -> cancellation.Surface:
-    """The measured surface, from the charge into the selected half of each cycle."""
+def surface_cycles(workers: int = SURFACE_WORKERS) -> list[tuple[list, list]]:
+    """The surface's points in one balanced order, cut into a run of cycles for each worker.
+
+    Returns (cycles, keys) for each worker, with None as the key of a cycle that fills no
+    point. Each part opens with the warm-up cycles and, after the first, with the cycle that
+    precedes it in the whole order, so every point follows the same cycle as in one run.
+    """
+    if workers < 1:
+        raise BenchError(f"{workers} surface workers")
+    ordered = balanced_order(surface_points(), lambda item: item[1].lead - item[1].code / 30)
+    warm = [Cycle(0.0, 0, 1 - k % 2) for k in range(WARM_CYCLES)]
+    bounds = np.linspace(0, len(ordered), workers + 1).round().astype(int)
+    parts = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        lead_in = warm + ([ordered[first - 1][1]] if first else [])
+        cycles = lead_in + [cycle for _, cycle in ordered[first:last]]
+        keys = [None] * len(lead_in) + [key for key, _ in ordered[first:last]]
+        parts.append((cycles, keys))
+    return parts
+
+
+def build_surface(parts) -> cancellation.Surface:
+    """The measured surface, from the charge into the selected half of each cycle of each part.
+
+    parts holds a (record, keys) pair for each worker's run.
+    """
     pump = {1: [], 0: []}
     dac = {1: {}, 0: {}}
     cross = {}
-    for k, key in enumerate(keys):
-        if key is None:
-            continue
-        sel = key[1]
-        charge = record.charge_a[k] if sel else record.charge_b[k]
-        lead = record.measured_lead[k]
-        if key[0] == "pump":
-            pump[sel].append((lead, charge))
-        elif key[0] == "dac":
-            dac[sel][key[2]] = (lead, charge)
-        else:
-            cross[(key[2], key[3])] = (lead, charge)
+    for record, keys in parts:
+        if len(keys) != len(record.charge_a):
+            raise BenchError(f"{len(keys)} keys for a record of {len(record.charge_a)} cycles")
+        for k, key in enumerate(keys):
+            if key is None:
+                continue
+            sel = key[1]
+            charge = record.charge_a[k] if sel else record.charge_b[k]
+            lead = record.measured_lead[k]
+            if key[0] == "pump":
+                pump[sel].append((lead, charge))
+            elif key[0] == "dac":
+                dac[sel][key[2]] = (lead, charge)
+            else:
+                cross[(key[2], key[3])] = (lead, charge)
     return cancellation.Surface.from_measurements(pump, dac, cross, T_VCO)
+
+
+def worker_spread(records) -> float:
+    """Largest difference between the workers' charges in the warm-up cycles they all share.
+
+    The last warm-up cycle is left out, because the first surface cycle's code and sel
+    change inside it.
+    """
+    if not records:
+        raise BenchError("no surface records")
+    shared = WARM_CYCLES - 1
+    if any(len(record.charge_a) < WARM_CYCLES for record in records):
+        raise BenchError("a surface record is shorter than its warm-up")
+    charges = np.array([np.concatenate([record.charge_a[:shared], record.charge_b[:shared]]) for record in records])
+    return float(np.max(charges.max(axis=0) - charges.min(axis=0)))
 
 
 # ring tuning and the logic's trim
 
-def ring_deck(corner: Corner, settings, periods: int, settle: int, step: float) -> str:
+def ring_stop(periods: int, floor: float) -> float:
+    """End of a ring run that counts periods + 1 periods of a ring at floor after RING_COUNT_START."""
+    if periods < 1 or floor <= 0:
+        raise BenchError(f"ring run of {periods} periods with a floor of {floor:g} Hz")
+    return RING_COUNT_START + (periods + 1) / floor
+
+
+def ring_deck(corner: Corner, settings, periods: int, floor: float, step: float) -> str:
     """One ngspice process that steps the ring through (band, control) settings with alter."""
-    # long enough for the slowest band, about 450 MHz, to settle and count its periods
-    stop = 2e-9 + (settle + 1 + periods) * 2.2e-9
+    stop = ring_stop(periods, floor)
     vdd = corner.vdd
     lines = [corner.preamble("simsplit cancel bench: ring tuning near the channel")]
     lines.append(".include kit_cells.sp")
     lines.append(f".include {ROOT}/spice/divider_chain.sp")
     lines.append(f"Vbias_en bias_en 0 {vdd}")
-    lines.append(f"Ven ring_en 0 pwl(0 0 0.5n 0 0.6n {vdd})")
+    lines.append(f"Ven ring_en 0 pwl(0 0 {RING_ENABLE:.4g} 0 {RING_ENABLE + EDGE:.4g} {vdd})")
     lines += bias_lines("bias_en", ring_load=False)
     lines.append("Xota_load ib_ota 0 0 sky130_fd_pr__res_high_po_0p35 l=50")
     lines.append("Xbuf_load ib_buf 0 0 sky130_fd_pr__res_high_po_0p35 l=50")
@@ -395,21 +456,19 @@ def ring_deck(corner: Corner, settings, periods: int, settle: int, step: float) 
         for k in range(3):
             lines.append(f"alter Vband{k} dc = {vdd * levels[f'band{k}']}")
         lines.append(f"alter Vctl dc = {control}")
-        lines.append(f"tran {step:.4e} {stop:.4g} 0 {step:.4e}")
-        lines.append(f"meas tran period trig v(ph0) val={vdd / 2} rise={settle} targ v(ph0) val={vdd / 2} "
-                     f"rise={settle + periods}")
-        lines.append(f'if period gt 0\n  let f = {periods} / period\n  echo "frequency = $&f"\nelse\n'
-                     '  echo "frequency = 0"\nend\nlet period = 0')
+        lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
+        lines.append(f"meas tran period trig v(ph0) val={vdd / 2} td={RING_COUNT_START:.4e} rise=1 "
+                     f"targ v(ph0) val={vdd / 2} td={RING_COUNT_START:.4e} rise={periods + 1}")
+        lines.append(f'let f = {periods} / period\necho "frequency = $&f"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
-def ring_frequencies(corner: Corner, settings, name: str, periods: int = 20, settle: int = 6,
-                     step: float = STEP) -> np.ndarray:
+def ring_frequencies(corner: Corner, settings, name: str, periods: int, floor: float, step: float) -> np.ndarray:
     write_kit_cells(corner, "ring")
-    output = corner.run(ring_deck(corner, settings, periods, settle, step), "ring", name)
+    output = corner.run(ring_deck(corner, settings, periods, floor, step), "ring", name)
     freqs = np.array(printed(output, "frequency"))
-    if len(freqs) != len(settings) or freqs.min() <= 0:
+    if len(freqs) != len(settings) or not np.all(np.isfinite(freqs)) or freqs.min() <= 0:
         raise BenchError(f"ring: no steady oscillation at {settings}: {freqs}")
     return freqs
 
@@ -433,14 +492,13 @@ def logic_trim(f_high: float, f_low: float) -> tuple[int, int]:
 def ring_setup(corner: Corner) -> dict:
     """Band nearest the channel at vmid, its K_VCO there, the lock voltage and the logic's trim."""
     # A band is picked from four periods at 20 steps each, because adjacent bands lie about
-    # 10 % apart; the gain is read over twenty periods at 50 steps.
-    mid = ring_frequencies(corner, [(band, VMID) for band in range(8)], "bands", 4, 4, T_VCO / 20)
+    # 10 % apart. The three points of the fit are read alike, over twenty periods at 50 steps.
+    mid = ring_frequencies(corner, [(band, VMID) for band in range(8)], "bands", 4, RING_FLOOR, T_VCO / 20)
     band = int(np.argmin(np.abs(mid - F_TARGET)))
-    controls = [VMID - GAIN_STEP, VMID + GAIN_STEP]
-    low, high = ring_frequencies(corner, [(band, c) for c in controls], "gain")
-    trim, delta = logic_trim(high, low)
-    points = np.array([controls[0], VMID, controls[1]])
-    freqs = np.array([low, mid[band], high])
+    points = np.array([VMID, VMID - GAIN_STEP, VMID + GAIN_STEP])
+    # a 0.15 V step moves a band by well under the 30 % this floor leaves
+    freqs = ring_frequencies(corner, [(band, c) for c in points], "gain", 20, GAIN_FLOOR_SHARE * mid[band], STEP)
+    trim, delta = logic_trim(freqs[2], freqs[1])
     fit = np.polyfit(points, freqs, 2)
     roots = np.roots(fit - np.array([0, 0, F_TARGET]))
     real = [r.real for r in roots if abs(r.imag) < 1e-9 and 0.3 <= r.real <= 1.5]
@@ -461,16 +519,28 @@ def print_setup(setup: dict) -> None:
     print(f"trim = {setup['trim']}")
 
 
-def measure_surface(corner: Corner, setup: dict) -> tuple[cancellation.Surface, Record]:
-    cycles, keys = surface_cycles()
-    write_kit_cells(corner, "surface")
-    deck = surface_deck(corner, setup["trim"], setup["vlock"], cycles, "surface.txt", "transfer surface")
-    output = corner.run(deck, "surface", "surface")
-    printed(output, "surface_done")
-    record = Record(corner.workdir / "surface" / "surface.txt", cycles, corner.vdd)
-    drift = np.abs(np.concatenate([record.voltage_a, record.voltage_b]) - setup["vlock"]).max()
-    print(f"surface_half_drift_mv = {1e3 * drift:.2f}")
-    return build_surface(record, keys), record
+def measure_part(corner: Corner, setup: dict, index: int, cycles) -> Record:
+    folder = f"surface{index}"
+    write_kit_cells(corner, folder)
+    deck = surface_deck(corner, setup["trim"], setup["vlock"], cycles, "surface.txt",
+                        f"transfer surface, part {index + 1} of {SURFACE_WORKERS}")
+    printed(corner.run(deck, folder, "surface"), "surface_done")
+    return Record(corner.workdir / folder / "surface.txt", cycles, corner.vdd)
+
+
+def measure_surface(corner: Corner, setup: dict) -> cancellation.Surface:
+    parts = surface_cycles()
+    with ThreadPoolExecutor(SURFACE_WORKERS) as pool:
+        jobs = [pool.submit(measure_part, corner, setup, index, cycles) for index, (cycles, _) in enumerate(parts)]
+        records = [job.result() for job in jobs]
+    spread = worker_spread(records)
+    print(f"surface_worker_spread_fc = {1e15 * spread:.4f}")
+    if spread > WORKER_SPREAD_LIMIT:
+        raise BenchError(f"the surface workers' shared warm-up cycles differ by {1e15 * spread:.3f} fC, "
+                         "so they did not simulate the same circuit")
+    voltages = np.concatenate([np.concatenate([r.voltage_a, r.voltage_b]) for r in records])
+    print(f"surface_half_drift_mv = {1e3 * np.abs(voltages - setup['vlock']).max():.2f}")
+    return build_surface([(record, keys) for record, (_, keys) in zip(records, parts)])
 
 
 def main() -> int:
@@ -481,7 +551,7 @@ def main() -> int:
     # nominal loop. The ratio that gives suppression does not depend on either.
     setup = {"trim": TRIM_NOMINAL, "vlock": corner.vdd / 2}
     print(f"trim = {setup['trim']}")
-    surface, _ = measure_surface(corner, setup)
+    surface = measure_surface(corner, setup)
     for name, value in surface.summary().items():
         print(f"{name} = {value:.4g}")
 
@@ -496,7 +566,8 @@ def main() -> int:
     print("note: suppression_db is the model's, on the transfer surface of the schematic pump, DAC and filter")
     print(f"requantizer_floor_db = {floor:.2f}")
     print(f"suppression_db = {result.suppression_db:.2f}")
-    print(f"cpu_minutes = {corner.cpu / 60:.2f}")
+    # summed run by run, because the surface workers add to corner.cpu from their own threads
+    print(f"cpu_minutes = {sum(corner.cpu_by_run.values()) / 60:.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
     return 0
 
