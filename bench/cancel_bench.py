@@ -61,8 +61,10 @@ LOGIC_CYCLES = 1 << 16
 SEED = 1
 # The surface's cycles are cut into this many runs, one ngspice process each. A cycle's
 # charge depends on the cycle before it by a few fC at the largest codes, so each run
-# repeats the cycle that came before its first point in the whole order.
-SURFACE_WORKERS = 4
+# repeats the cycle that came before its first point in the whole order. Each run also
+# repeats the set-up, about 3 CPU minutes, and sign-off runs the ten samples side by side,
+# so two runs keep a sample's CPU near a single process's while halving its wall time.
+SURFACE_WORKERS = 2
 # Every worker reads the same mismatch sample, so their first warm-up cycles, which see the
 # same stimulus, must carry the same charge. Anything above this says they did not.
 WORKER_SPREAD_LIMIT = 0.05e-15
