@@ -1,6 +1,7 @@
 """Block measurements at the corner, for the model and the benches that feed it."""
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -31,32 +32,103 @@ EDGE = 80e-12
 
 # kit standard cells
 
-def standard_cells(names) -> str:
+_cell_libraries: dict[Path, dict[str, str]] = {}
+_cell_lock = threading.Lock()
+
+
+def read_cell_library(path: Path) -> dict[str, str]:
+    """Every subcircuit of a standard cell library by name, each from .subckt to .ends."""
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    cells = {}
+    name, body = None, []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if name is not None or len(words) < 2:
+                raise BenchError(f"{path} line {number}: .subckt inside {name} or without a name")
+            name, body = words[1], []
+        elif keyword == ".ends" and name is None:
+            raise BenchError(f"{path} line {number}: .ends outside a subcircuit")
+        if name is None:
+            continue
+        body.append(line)
+        if keyword == ".ends":
+            if name in cells:
+                raise BenchError(f"{path} defines {name} twice")
+            cells[name] = "\n".join(body)
+            name = None
+    if name is not None:
+        raise BenchError(f"{path} ends inside {name}")
+    if not cells:
+        raise BenchError(f"{path} holds no subcircuit")
+    return cells
+
+
+def standard_cells(names, library: Path | None = None) -> str:
     """The kit's subcircuits of the named standard cells, copied from its SPICE file.
 
     We copy only the cells a deck uses, because reading the whole library costs
     about 20 s of CPU in every ngspice process.
     """
-    text = Path(STANDARD_CELLS).read_text()
-    found = []
-    for name in names:
-        match = re.search(rf"(?ms)^\.subckt {re.escape(name)} .*?^\.ends", text)
-        if not match:
-            raise BenchError(f"{STANDARD_CELLS} holds no cell {name}")
-        found.append(match.group(0))
-    return "\n".join(found)
+    path = Path(STANDARD_CELLS if library is None else library)
+    # Decks are built from several threads, and one that saw the table half filled
+    # reported the kit's cells missing, so the table is filled under a lock.
+    with _cell_lock:
+        if path not in _cell_libraries:
+            _cell_libraries[path] = read_cell_library(path)
+        cells = _cell_libraries[path]
+    missing = [name for name in names if name not in cells]
+    if missing:
+        raise BenchError(f"{path} holds no cell {', '.join(missing)}")
+    return "\n".join(cells[name] for name in names)
 
 
 # block wiring, one function a block
 
-def bias_lines(enable: str = "en", loaded: tuple = ("ib_ring",)) -> list[str]:
-    """bias_gen with each output that no block in the deck takes ended in a resistor."""
-    lines = [f"Xbias {enable} ib_ring ib_ota ib_cmp ib_buf ib_dump ib_preset vdd 0 bias_gen"]
-    for name, load in (("ib_ring", "25k"), ("ib_ota", "50k"), ("ib_cmp", "50k"), ("ib_buf", "50k"),
-                       ("ib_dump", "50k"), ("ib_preset", "50k")):
-        lines.append(f"Cw_{name} {name} 0 {'10f' if name == 'ib_buf' else '20f'}")
-        if name not in loaded:
-            lines.append(f"R{name}_load {name} 0 {load}")
+def bias_outputs() -> list[str]:
+    """bias_gen's current outputs in port order, read from its schematic."""
+    path = ROOT / "spice" / "bias_gen.sp"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    found = re.search(r"(?im)^\.subckt\s+bias_gen\s+(.*(?:\n\+.*)*)", path.read_text())
+    if not found:
+        raise BenchError(f"{path} has no subcircuit bias_gen")
+    ports = [word for word in found.group(1).replace("\n+", " ").split() if "=" not in word]
+    if len(ports) < 4 or ports[0] != "en" or ports[-2:] != ["vdd", "vss"] or "ib_ring" not in ports:
+        raise BenchError(f"bias_gen has ports {ports}, not en, the outputs with ib_ring, vdd, vss")
+    return ports[1:-2]
+
+
+# stand-in load in kohm and wire load of each bias_gen output, where not the usual
+BIAS_STAND_IN_KOHM = {"ib_ring": 25}
+BIAS_WIRE = {"ib_buf": "10f"}
+
+
+def bias_lines(enable: str = "en", fed: tuple = ("ib_ring",), wires: bool = True,
+               kit_resistors: bool = False) -> list[str]:
+    """bias_gen with each output that no block in the deck takes ended in a resistor.
+
+    fed names the outputs that a block in the deck takes. wires adds each output's
+    estimated wire load, which a deck that draws its own leaves off. kit_resistors
+    ends the outputs in res_high_po at about 1 kohm per um instead of ideal resistors.
+    """
+    outputs = bias_outputs()
+    unknown = sorted(set(fed) - set(outputs))
+    if unknown:
+        raise BenchError(f"bias_gen has no output {', '.join(unknown)}")
+    lines = [f"Xbias {enable} {' '.join(outputs)} vdd 0 bias_gen"]
+    for name in outputs:
+        if wires:
+            lines.append(f"Cw_{name} {name} 0 {BIAS_WIRE.get(name, '20f')}")
+        if name in fed:
+            continue
+        kohm = BIAS_STAND_IN_KOHM.get(name, 50)
+        if kit_resistors:
+            lines.append(f"X{name}_load {name} 0 0 sky130_fd_pr__res_high_po_0p35 l={kohm}")
+        else:
+            lines.append(f"R{name}_load {name} 0 {kohm}k")
     return lines
 
 
@@ -199,7 +271,7 @@ def pump_deck(corner: Corner, runs, control: float = VMID, temperature: float | 
     lines = [corner.preamble("simsplit model bench: pump charge into each half")]
     lines.append(standard_cells(["sky130_fd_sc_hd__buf_2"]))
     lines.append(f"Ven en 0 {vdd}")
-    lines += bias_lines(loaded=("ib_buf", "ib_dump"))
+    lines += bias_lines(fed=("ib_buf", "ib_dump"))
     lines += reference_lines(loaded=("iref_cp",))
     for k in range(5):
         lines += logic_level(f"trim{k}", 0, vdd)
@@ -447,7 +519,7 @@ def noise_deck(corner: Corner, trim: int, control: float) -> str:
     lines = [corner.preamble("simsplit model bench: pump and DAC noise at the lock bias point")]
     lines.append(standard_cells(["sky130_fd_sc_hd__buf_2"]))
     lines.append(f"Ven en 0 {vdd}")
-    lines += bias_lines(loaded=("ib_buf", "ib_dump"))
+    lines += bias_lines(fed=("ib_buf", "ib_dump"))
     lines += reference_lines(loaded=("iref_cp", "iref_dac", "iref_vtoi"))
     levels = {**bits("trim", trim, 5), **bits("mag", NOISE_CODE, 6), "neg": 0, "sel": 1}
     levels.update(NOISE_CASES[0][1])
@@ -507,7 +579,7 @@ def integrator_deck(corner: Corner, control: float) -> str:
     lines = [corner.preamble("simsplit model bench: LMS integrator gain, offset and rails")]
     lines.append(standard_cells(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"]))
     lines.append(f"Ven en 0 {vdd}")
-    lines += bias_lines(loaded=("ib_buf", "ib_ota", "ib_cmp"))
+    lines += bias_lines(fed=("ib_buf", "ib_ota", "ib_cmp"))
     lines += reference_lines(loaded=("iref_vtoi",))
     lines += logic_level("hold", 0, vdd)
     lines.append(f"Vlms_reset_in lms_reset_in 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)")
@@ -581,7 +653,7 @@ def vtoi_deck(corner: Corner, trim: int) -> str:
     lines = [corner.preamble("simsplit model bench: V-to-I gain and clamps")]
     lines.append(standard_cells(["sky130_fd_sc_hd__buf_2"]))
     lines.append(f"Ven en 0 {vdd}")
-    lines += bias_lines(loaded=("ib_buf", "ib_dump"))
+    lines += bias_lines(fed=("ib_buf", "ib_dump"))
     lines += reference_lines(loaded=("iref_dac", "iref_vtoi"))
     levels = {**bits("trim", trim, 5), **bits("mag", 0, 6), "neg": 0, "sel": 1, "window": 0}
     for name, level in levels.items():
@@ -636,7 +708,7 @@ def comparator_deck(corner: Corner) -> str:
     lines = [corner.preamble("simsplit model bench: window comparator thresholds")]
     lines.append(standard_cells(["sky130_fd_sc_hd__inv_1"]))
     lines.append(f"Ven en 0 {vdd}")
-    lines += bias_lines(loaded=("ib_buf", "ib_cmp"))
+    lines += bias_lines(fed=("ib_buf", "ib_cmp"))
     lines += reference_lines()
     lines.append(f"Vramp ramp 0 pwl(0 {mid} 2u {mid} {2 + swing / 0.02:.3f}u {mid + swing} "
                  f"{2 + 3 * swing / 0.02:.3f}u {mid - swing})")

@@ -1,11 +1,11 @@
 """Pump bench: charge against the halves' voltage, UP against DN, and the charge a sel change moves."""
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-from loop import STANDARD_CELLS, BenchError, Corner, bits, printed  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from bench.block_measure import BenchError, Corner, bits, printed, standard_cells  # noqa: E402
 import pump_figures  # noqa: E402
 
 T_REF = 1 / 32e6
@@ -54,18 +54,11 @@ def pwl(points, vdd: float) -> str:
     return "pwl(" + " ".join(text) + ")"
 
 
-def standard_cells(workdir: Path) -> Path:
+def write_standard_cells(workdir: Path) -> Path:
     """Copies the few kit standard cells the deck uses, so ngspice does not parse all 437."""
-    text = Path(STANDARD_CELLS).read_text()
-    chosen = []
-    for cell in CELLS:
-        found = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", text)
-        if not found:
-            raise BenchError(f"{cell} is not in {STANDARD_CELLS}")
-        chosen.append(found.group(0))
     path = workdir / "standard_cells.sp"
     workdir.mkdir(parents=True, exist_ok=True)
-    path.write_text("* copied from the kit's sky130_fd_sc_hd SPICE\n" + "\n".join(chosen) + "\n")
+    path.write_text("* copied from the kit's sky130_fd_sc_hd SPICE\n" + standard_cells(CELLS) + "\n")
     return path
 
 
@@ -220,7 +213,7 @@ def main() -> int:
     try:
         corner = Corner()
         workdir = corner.workdir / "pump"
-        cells = standard_cells(workdir)
+        cells = write_standard_cells(workdir)
         output = corner.run(deck(corner, cells), "pump", "pump")
         report(figures(workdir, output))
     except (BenchError, ValueError, OSError) as error:

@@ -1,5 +1,6 @@
 """Tests of the block measurements' readers and fits, on signals with known answers."""
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -237,11 +238,152 @@ def test_numbers_reads_a_measure_line_and_refuses_garble():
         bm.numbers("something else = 1\n", "slew_ref_v_per_s")
 
 
-@pytest.mark.skipif(not Path(bm.STANDARD_CELLS).is_file(), reason="the kit's standard cells are not installed")
-def test_standard_cells_refuses_an_unknown_cell():
-    assert ".subckt sky130_fd_sc_hd__buf_2 " in bm.standard_cells(["sky130_fd_sc_hd__buf_2"])
+# kit standard cells
+
+LIBRARY = """* a two-cell library
+.subckt cell_a A Y VGND VPWR
+X0 Y A VGND VGND nfet w=1 l=0.15
+.ends
+* between the cells
+.subckt cell_b A Y VGND VPWR
+X0 Y A VPWR VPWR pfet w=2 l=0.15
+X1 Y A VGND VGND nfet w=1 l=0.15
+.ends
+"""
+
+
+@pytest.fixture
+def library(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(LIBRARY)
+    return path
+
+
+def test_standard_cells_of_a_known_library_in_the_order_asked(library):
+    text = bm.standard_cells(["cell_b", "cell_a"], library)
+    assert text == (".subckt cell_b A Y VGND VPWR\nX0 Y A VPWR VPWR pfet w=2 l=0.15\nX1 Y A VGND VGND nfet w=1 l=0.15\n"
+                    ".ends\n.subckt cell_a A Y VGND VPWR\nX0 Y A VGND VGND nfet w=1 l=0.15\n.ends")
+    assert "between the cells" not in text and text.count(".ends") == 2
+
+
+def test_standard_cells_refuses_an_unknown_cell(library):
     with pytest.raises(BenchError):
-        bm.standard_cells(["nokit_buf_2"])
+        bm.standard_cells(["cell_a", "nokit_buf_2"], library)
+
+
+def test_standard_cells_refuses_a_missing_library(tmp_path):
+    with pytest.raises(BenchError):
+        bm.standard_cells(["cell_a"], tmp_path / "none.spice")
+
+
+@pytest.mark.parametrize("garbled", [
+    LIBRARY.replace(".ends\n* between", "* between", 1),
+    LIBRARY.replace(".subckt cell_b A Y VGND VPWR\n", "", 1),
+    LIBRARY.rstrip().rsplit("\n", 1)[0],
+    LIBRARY.replace(".subckt cell_b", ".subckt cell_a", 1),
+    LIBRARY.replace(".subckt cell_a A Y VGND VPWR", ".subckt", 1),
+    "* no cells at all\n",
+])
+def test_standard_cells_refuses_a_garbled_library(tmp_path, garbled):
+    path = tmp_path / "garbled.spice"
+    path.write_text(garbled)
+    with pytest.raises(BenchError):
+        bm.standard_cells(["cell_a"], path)
+
+
+def test_two_threads_reading_the_cells_at_once_get_the_same_text(library, monkeypatch):
+    # The first reader waits inside its fill for a second one, which the lock must hold out,
+    # so the library is read once.
+    barrier = threading.Barrier(2)
+    read = bm.read_cell_library
+    calls = []
+
+    def slow_read(path):
+        calls.append(path)
+        try:
+            barrier.wait(timeout=1)
+        except threading.BrokenBarrierError:
+            pass
+        return read(path)
+
+    monkeypatch.setattr(bm, "read_cell_library", slow_read)
+    monkeypatch.setattr(bm, "_cell_libraries", {})
+    texts, errors = [None, None], []
+
+    def reader(k):
+        try:
+            texts[k] = bm.standard_cells(["cell_a", "cell_b"], library)
+        except Exception as error:  # noqa: BLE001
+            errors.append(error)
+
+    threads = [threading.Thread(target=reader, args=(k,)) for k in range(2)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert not errors and len(calls) == 1
+    assert texts[0] == texts[1] == bm.read_cell_library(library)["cell_a"] + "\n" + \
+        bm.read_cell_library(library)["cell_b"]
+
+
+def test_the_kits_buffer_is_read_whole():
+    text = bm.standard_cells(["sky130_fd_sc_hd__buf_2"])
+    assert text.startswith(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n")
+    assert text.endswith("\n.ends") and text.count(".subckt") == 1
+
+
+# bias_gen wiring
+
+def test_bias_lines_end_each_output_no_block_takes():
+    lines = bm.bias_lines("bias_en", fed=("ib_ring", "ib_dump"))
+    assert lines[0] == "Xbias bias_en ib_ring ib_ota ib_cmp ib_buf ib_dump ib_preset vdd 0 bias_gen"
+    loads = [line for line in lines if line.startswith("R")]
+    assert loads == ["Rib_ota_load ib_ota 0 50k", "Rib_cmp_load ib_cmp 0 50k", "Rib_buf_load ib_buf 0 50k",
+                     "Rib_preset_load ib_preset 0 50k"]
+    assert "Cw_ib_buf ib_buf 0 10f" in lines and "Cw_ib_ring ib_ring 0 20f" in lines
+
+
+def test_bias_lines_load_an_unfed_ring_line_with_25k():
+    assert "Rib_ring_load ib_ring 0 25k" in bm.bias_lines(fed=())
+    assert not any(line.startswith("Rib_ring") for line in bm.bias_lines())
+
+
+def test_bias_lines_without_wires_and_with_kit_resistors():
+    lines = bm.bias_lines("en", fed=("ib_ota", "ib_buf", "ib_dump", "ib_preset"), wires=False, kit_resistors=True)
+    assert lines == ["Xbias en ib_ring ib_ota ib_cmp ib_buf ib_dump ib_preset vdd 0 bias_gen",
+                     "Xib_ring_load ib_ring 0 0 sky130_fd_pr__res_high_po_0p35 l=25",
+                     "Xib_cmp_load ib_cmp 0 0 sky130_fd_pr__res_high_po_0p35 l=50"]
+
+
+def test_bias_lines_refuse_an_output_bias_gen_lacks():
+    with pytest.raises(BenchError):
+        bm.bias_lines(fed=("ib_ring", "ib_nokit"))
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt bias_gen en ib_ota vdd vss\n.ends\n",
+    ".subckt bias_gen ib_ring ib_ota en vdd vss\n.ends\n",
+    ".subckt ring_vco va vb vdd vss\n.ends\n",
+])
+def test_bias_lines_refuse_a_garbled_bias_gen(tmp_path, monkeypatch, text):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "bias_gen.sp").write_text(text)
+    monkeypatch.setattr(bm, "ROOT", tmp_path)
+    with pytest.raises(BenchError):
+        bm.bias_lines()
+
+
+def test_bias_lines_read_continued_ports(tmp_path, monkeypatch):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "bias_gen.sp").write_text(".subckt bias_gen en ib_ring\n+ ib_new vdd vss w=1\n.ends\n")
+    monkeypatch.setattr(bm, "ROOT", tmp_path)
+    assert bm.bias_lines(wires=False) == ["Xbias en ib_ring ib_new vdd 0 bias_gen", "Rib_new_load ib_new 0 50k"]
+
+
+def test_bias_lines_refuse_a_missing_bias_gen(tmp_path, monkeypatch):
+    monkeypatch.setattr(bm, "ROOT", tmp_path)
+    with pytest.raises(BenchError):
+        bm.bias_lines()
 
 
 # decks
