@@ -25,6 +25,14 @@ class RingFit:
         """Control that puts the output offset (a fraction) off the channel, by the gain at lock."""
         return self.lock_voltage + offset * self.f_channel / self.gain_at_lock
 
+    def control_at(self, frequency: float) -> float:
+        """Control at which the fitted curve makes a frequency, the root nearest the lock voltage."""
+        roots = np.roots(np.asarray(self.coefficients) - np.array([0, 0, frequency]))
+        real = [r.real for r in roots if abs(r.imag) < 1e-9 * max(1.0, abs(r.real))]
+        if not real:
+            raise RingGainError(f"the fit never makes {frequency / 1e6:.3f} MHz")
+        return float(min(real, key=lambda r: abs(r - self.lock_voltage)))
+
     def as_dict(self) -> dict:
         return {"coefficients": list(self.coefficients), "f_channel": self.f_channel,
                 "lock_voltage": self.lock_voltage, "gain_at_lock": self.gain_at_lock}

@@ -11,7 +11,6 @@ from cocotb.utils import get_sim_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "logic"))
 from analog_model import T_REF, Divider  # noqa: E402
-from ring_gain import RingFit  # noqa: E402
 
 WINDOW = 1024
 WINDOWS = 3
@@ -67,13 +66,11 @@ class Edges:
 @cocotb.test()
 async def monitor_off_channel(dut):
     setup = json.loads(Path(os.environ["MONITOR_SETUP"]).read_text())
-    ring = RingFit.from_dict(setup["ring"])
     n_div = setup["n_div"]
     n_int = math.floor(n_div)
     n_frac = round((n_div - n_int) * 2**20)
-    for offset in setup["cases"]:
-        control = ring.control_for(offset)
-        f_vco = ring.frequency(control)
+    for case in setup["cases"]:
+        offset, control, f_vco = case["offset"], case["control"], case["frequency"]
         dut.ref_clk.value = 0
         dut.div_clk.value = 0
         dut.restart.value = 0
@@ -95,7 +92,7 @@ async def monitor_off_channel(dut):
                     counts.append(int(dut.last_count.value))
                 if int(flag):
                     flags.append(edges.cycle)
-        entry = {"offset": offset, "control": control, "actual_offset": f_vco / ring.f_channel - 1,
+        entry = {"offset": offset, "control": control, "actual_offset": f_vco / setup["f_channel"] - 1,
                  "flags": flags, "counts": counts}
         with open(os.environ["MONITOR_RESULTS"], "a") as out:
             out.write(json.dumps(entry) + "\n")
