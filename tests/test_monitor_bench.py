@@ -29,7 +29,7 @@ def test_frequency_pairs_refuse_a_garbled_line(line):
 
 
 def test_steady_frequencies_average_the_periods():
-    freqs = monitor.steady_frequencies([(700e6, 700.1e6)], [(2, 0.9)], monitor.PRECISE.tolerance)
+    freqs = monitor.steady_frequencies([(700e6, 700.1e6)], [(2, 0.9)], monitor.CASE_TOLERANCE)
     assert freqs[0] == pytest.approx(2 / (1 / 700e6 + 1 / 700.1e6), rel=1e-12)
 
 
@@ -42,31 +42,62 @@ def test_steady_frequencies_average_the_periods():
 ])
 def test_steady_frequencies_refuse_a_settling_stalled_or_missing_run(pairs, runs):
     with pytest.raises(monitor.BenchError):
-        monitor.steady_frequencies(pairs, runs, monitor.PRECISE.tolerance)
+        monitor.steady_frequencies(pairs, runs, monitor.CASE_TOLERANCE)
 
 
 def test_a_coarse_reading_takes_what_a_precise_one_refuses():
     pairs, runs = [(700e6, 703e6)], [(2, 0.9)]
     assert monitor.steady_frequencies(pairs, runs, monitor.COARSE.tolerance)[0] == pytest.approx(701.5e6, rel=1e-5)
     with pytest.raises(monitor.BenchError):
-        monitor.steady_frequencies(pairs, runs, monitor.PRECISE.tolerance)
+        monitor.steady_frequencies(pairs, runs, monitor.CASE_TOLERANCE)
     with pytest.raises(monitor.BenchError):
         monitor.steady_frequencies([(700e6, 740e6)], runs, monitor.COARSE.tolerance)
 
 
+class FakeCorner:
+    vdd = 1.8
+    netlist = ROOT / "spice" / "bias_gen.sp"
+
+    def preamble(self, title):
+        return title + "\n"
+
+
 def test_the_deck_clears_both_measures_before_each_run():
-    class FakeCorner:
-        vdd = 1.8
-        netlist = ROOT / "spice" / "bias_gen.sp"
-
-        def preamble(self, title):
-            return title + "\n"
-
-    deck = monitor.ring_deck(FakeCorner(), [(0, 0.8), (3, 1.0)], monitor.PRECISE)
-    assert deck.count(f"\ntran {monitor.STEP:.4e} 1.8500e-07 0 {monitor.STEP:.4e}") == 2
+    deck = monitor.ring_deck(FakeCorner(), [(0, 0.8), (3, 1.0)], monitor.COARSE)
+    assert deck.count(f"\ntran {monitor.STEP:.4e} 6.0000e-08 0 {monitor.STEP:.4e}") == 2
     assert deck.count("let early = 0\nlet late = 0\nmeas tran early") == 2
-    assert deck.count("td=1.2000e-07 rise=21 targ v(ph0) val=0.9 td=1.2000e-07 rise=41") == 2
-    assert deck.count("let f_early = 20 / early") == 2
+    assert deck.count("td=8.0000e-09 rise=11 targ v(ph0) val=0.9 td=8.0000e-09 rise=21") == 2
+    assert "alter Vband0 dc = 1.8\nalter Vband1 dc = 1.8\nalter Vband2 dc = 0.0" in deck
+
+
+def test_the_case_deck_reads_the_end_of_each_plateau():
+    deck = monitor.case_deck(FakeCorner(), 5, [0.80, 0.82, 0.84, 0.86])
+    assert deck.count("\ntran ") == 1 and f"tran {monitor.STEP:.4e} 7.6000e-07 0" in deck
+    assert "pwl(0 0.80000 3.4000e-07 0.80000 3.4100e-07 0.82000 4.8000e-07 0.82000 4.8100e-07 0.84000" in deck
+    for end in (340e-9, 480e-9, 620e-9, 760e-9):
+        assert f"td={end - 65e-9:.4e} rise=21 targ v(ph0) val=0.9 td={end - 65e-9:.4e} rise=41" in deck
+    assert "alter Vband0 dc = 1.8\nalter Vband1 dc = 0.0\nalter Vband2 dc = 1.8" in deck
+
+
+def test_a_plateau_read_past_its_end_fails():
+    runs = [(2, 0.9)]
+    assert monitor.plateau_frequencies([(700e6, 700e6)], runs)[0] == pytest.approx(700e6)
+    with pytest.raises(monitor.BenchError):
+        monitor.plateau_frequencies([(600e6, 600e6)], runs)
+
+
+def test_the_plateaus_come_back_in_the_order_asked(monkeypatch):
+    seen = {}
+
+    def run(deck_text, folder, name):
+        seen["deck"] = deck_text
+        return "frequency = 6.9E+08 6.9E+08\nfrequency = 7.0E+08 7.0E+08\nfrequency = 7.1E+08 7.1E+08\n"
+
+    corner = FakeCorner()
+    corner.run = run
+    freqs = monitor.case_runs(corner, 2, [0.95, 0.85, 0.90], "cases0")
+    assert "pwl(0 0.85000" in seen["deck"] and "0.90000 4.8000e-07 0.90000 4.8100e-07 0.95000)" in seen["deck"]
+    assert freqs == pytest.approx([7.1e8, 6.9e8, 7.0e8], rel=1e-9)
 
 
 # band and window
@@ -135,11 +166,16 @@ def curved_ring(band_step, gain, curvature):
 def fake_runs(monkeypatch, frequency):
     calls = []
 
-    def ring_runs(corner, runs, name, reading=monitor.COARSE):
+    def ring_runs(corner, runs, name):
         calls.append(name)
         return [frequency(band, v) for band, v in runs]
 
+    def case_runs(corner, band, controls, name):
+        calls.append(name)
+        return [frequency(band, v) for v in controls]
+
     monkeypatch.setattr(monitor, "ring_runs", ring_runs)
+    monkeypatch.setattr(monitor, "case_runs", case_runs)
     return calls
 
 

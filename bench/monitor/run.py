@@ -46,12 +46,20 @@ class Reading:
     tolerance: float
 
 
-# The ring's enable kicks va and ib_ring, and at ff the ring still ran 0.3 % fast 20 ns
-# later and 0.01 % fast 100 ns later. Locating the channel in a band needs a few percent
-# at most, so those runs are short, and each case's frequency is read from 120 ns on,
-# where the two windows must agree within 0.02 %.
+# The ring's enable kicks va and ib_ring, and the ring then runs fast for a while: at ff
+# 0.3 % after 20 ns and 0.01 % after 100 ns, at ss 0.16 % after 120 ns and 0.01 % after
+# about 330 ns. Locating the channel in a band needs a few percent at most, so each of
+# those runs is short and accepts 3 % between its windows.
 COARSE = Reading(delay=8e-9, stop=60e-9, periods=10, tolerance=3e-2)
-PRECISE = Reading(delay=120e-9, stop=185e-9, periods=20, tolerance=2e-4)
+# The cases run as plateaus of one transient, so the enable's settling is paid once. The
+# first plateau outlasts it, each later one lets va follow its 13 ns network, and the
+# last 65 ns of each hold two windows of 20 periods that must agree within 0.02 %.
+FIRST_PLATEAU = 340e-9
+PLATEAU = 140e-9
+MEASURE_SPAN = 65e-9
+CASE_PERIODS = 20
+CASE_TOLERANCE = 2e-4
+RAMP = 1e-9
 
 
 def bias_outputs(netlist: Path) -> list[str]:
@@ -67,8 +75,8 @@ def bias_outputs(netlist: Path) -> list[str]:
     return ports[1:-2]
 
 
-def ring_deck(corner: Corner, runs: list[tuple[int, float]], reading: Reading) -> str:
-    """The ring fed by bias_gen, one transient for each (band, control) in one ngspice process."""
+def circuit_lines(corner: Corner, control_source: str) -> list[str]:
+    """The ring fed by bias_gen, its control through the output network of a filter half."""
     vdd = corner.vdd
     outputs = bias_outputs(corner.netlist)
     lines = [corner.preamble("simsplit monitor bench: ring frequency around the channel")]
@@ -76,8 +84,7 @@ def ring_deck(corner: Corner, runs: list[tuple[int, float]], reading: Reading) -
     lines.append(f"Ven en_src 0 pwl(0 0 {RING_START} 0 {RING_START + 0.1e-9} {vdd})\nRen en_src en 50")
     lines.append(f"Xbias bias_en {' '.join(outputs)} vdd 0 bias_gen")
     lines += [f"Rload_{name} {name} 0 {LOAD_OHM:.0f}" for name in outputs if name != "ib_ring"]
-    # control through the output network of a filter half
-    lines.append("Vctl ctl_src 0 0.9\nRctl ctl_src va 10k\nCctl va 0 1.3p\nRsame va vb 1")
+    lines.append(f"Vctl ctl_src 0 {control_source}\nRctl ctl_src va 10k\nCctl va 0 1.3p\nRsame va vb 1")
     for k in range(3):
         lines.append(f"Vband{k} band{k}_src 0 0\nRband{k} band{k}_src band{k} 50")
     lines.append("Xring va vb band2 band1 band0 ib_ring en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco")
@@ -85,21 +92,55 @@ def ring_deck(corner: Corner, runs: list[tuple[int, float]], reading: Reading) -
     lines.append("Xout ph4 en clk_out vdd 0 output_buffer\nCload clk_out 0 250f")
     lines.append(".option method=trap")
     lines.append(".control\nset num_threads=1")
+    return lines
+
+
+def reading_lines(vdd: float, delay: float, periods: int) -> list[str]:
+    """Two windows of ph0 periods from the first rise after delay, printed as one frequency line."""
     half = vdd / 2
+    # A failed measure keeps its last value, so both are cleared first.
+    lines = ["let early = 0\nlet late = 0"]
+    for name, first in (("early", 1), ("late", 1 + periods)):
+        lines.append(f"meas tran {name} trig v(ph0) val={half} td={delay:.4e} rise={first} "
+                     f"targ v(ph0) val={half} td={delay:.4e} rise={first + periods}")
+    lines.append(f"if early gt 0 and late gt 0\n  let f_early = {periods} / early\n  let f_late = {periods} / late\n"
+                 '  echo "frequency = $&f_early $&f_late"\nelse\n  echo "frequency = 0 0"\nend')
+    return lines
+
+
+def band_lines(band: int, vdd: float) -> list[str]:
+    levels = bits("band", band, 3)
+    return [f"alter Vband{k} dc = {vdd * levels[f'band{k}']}" for k in range(3)]
+
+
+def ring_deck(corner: Corner, runs: list[tuple[int, float]], reading: Reading) -> str:
+    """One transient for each (band, control) in one ngspice process."""
+    lines = circuit_lines(corner, f"{VMID}")
     for band, control in runs:
-        levels = bits("band", band, 3)
-        for k in range(3):
-            lines.append(f"alter Vband{k} dc = {vdd * levels[f'band{k}']}")
+        lines += band_lines(band, corner.vdd)
         lines.append(f"alter Vctl dc = {control:.5f}")
         lines.append(f"tran {STEP:.4e} {reading.stop:.4e} 0 {STEP:.4e}")
-        # A failed measure keeps its last value, so both are cleared first.
-        lines.append("let early = 0\nlet late = 0")
-        for name, first in (("early", 1), ("late", 1 + reading.periods)):
-            lines.append(f"meas tran {name} trig v(ph0) val={half} td={reading.delay:.4e} rise={first} "
-                         f"targ v(ph0) val={half} td={reading.delay:.4e} rise={first + reading.periods}")
-        lines.append(f"if early gt 0 and late gt 0\n  let f_early = {reading.periods} / early\n"
-                     f"  let f_late = {reading.periods} / late\n"
-                     '  echo "frequency = $&f_early $&f_late"\nelse\n  echo "frequency = 0 0"\nend\ndestroy all')
+        lines += reading_lines(corner.vdd, reading.delay, reading.periods)
+        lines.append("destroy all")
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def plateau_ends(count: int) -> list[float]:
+    return [FIRST_PLATEAU + k * PLATEAU for k in range(count)]
+
+
+def case_deck(corner: Corner, band: int, controls) -> str:
+    """One transient holding the control on each value in turn, read at the end of each plateau."""
+    ends = plateau_ends(len(controls))
+    points = [f"0 {controls[0]:.5f}"]
+    for k in range(1, len(controls)):
+        points.append(f"{ends[k - 1]:.4e} {controls[k - 1]:.5f} {ends[k - 1] + RAMP:.4e} {controls[k]:.5f}")
+    lines = circuit_lines(corner, "pwl(" + " ".join(points) + ")")
+    lines += band_lines(band, corner.vdd)
+    lines.append(f"tran {STEP:.4e} {ends[-1]:.4e} 0 {STEP:.4e}")
+    for end in ends:
+        lines += reading_lines(corner.vdd, end - MEASURE_SPAN, CASE_PERIODS)
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
@@ -131,9 +172,34 @@ def steady_frequencies(pairs, runs, tolerance: float) -> list[float]:
     return freqs
 
 
-def ring_runs(corner: Corner, runs: list[tuple[int, float]], name: str, reading: Reading = COARSE) -> list[float]:
-    output = corner.run(ring_deck(corner, runs, reading), "ring", name)
-    freqs = steady_frequencies(frequency_pairs(output), runs, reading.tolerance)
+def plateau_frequencies(pairs, runs) -> list[float]:
+    """Frequencies of the plateaus, each read wholly inside its own plateau."""
+    freqs = steady_frequencies(pairs, runs, CASE_TOLERANCE)
+    for (band, control), (early, late) in zip(runs, pairs):
+        if CASE_PERIODS * (1 / early + 1 / late) + 1 / late > MEASURE_SPAN:
+            raise BenchError(f"band {band} at {control:.4f} V: 40 periods at {early / 1e6:.1f} MHz "
+                             "run past the end of their plateau")
+    return freqs
+
+
+def ring_runs(corner: Corner, runs: list[tuple[int, float]], name: str) -> list[float]:
+    output = corner.run(ring_deck(corner, runs, COARSE), "ring", name)
+    return printed_frequencies(runs, steady_frequencies(frequency_pairs(output), runs, COARSE.tolerance))
+
+
+def case_runs(corner: Corner, band: int, controls, name: str) -> list[float]:
+    """The ring at each control, as plateaus in rising order, returned in the order given."""
+    order = sorted(range(len(controls)), key=lambda k: controls[k])
+    runs = [(band, controls[k]) for k in order]
+    output = corner.run(case_deck(corner, band, [control for _, control in runs]), "ring", name)
+    measured = printed_frequencies(runs, plateau_frequencies(frequency_pairs(output), runs))
+    freqs = [0.0] * len(controls)
+    for k, f in zip(order, measured):
+        freqs[k] = f
+    return freqs
+
+
+def printed_frequencies(runs, freqs) -> list[float]:
     for (band, control), f in zip(runs, freqs):
         print(f"ring band {band} at {control:.4f} V: {f / 1e6:.3f} MHz")
     return freqs
@@ -190,7 +256,7 @@ def corner_ring(corner: Corner) -> tuple[int, RingFit, list[dict]]:
         controls = [fit.control_at(F_CHANNEL * (1 + aim(offset))) for offset in offsets]
         if not all(CONTROL_LOW <= v <= CONTROL_HIGH for v in controls):
             raise BenchError(f"band {band}: case controls {controls} leave the control window")
-        measured = ring_runs(corner, [(band, v) for v in controls], f"cases{round_number}", PRECISE)
+        measured = case_runs(corner, band, controls, f"cases{round_number}")
         near_controls += controls
         near_freqs += measured
         actual = [f / F_CHANNEL - 1 for f in measured]
