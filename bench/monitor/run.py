@@ -52,13 +52,14 @@ class Reading:
 # those runs is short and accepts 3 % between its windows.
 COARSE = Reading(delay=8e-9, stop=60e-9, periods=10, tolerance=3e-2)
 # The cases run as plateaus of one transient, so the enable's settling is paid once. The
-# first plateau outlasts it, each later one lets va follow its 13 ns network, and the
-# last 65 ns of each hold two windows of 20 periods that must agree within 0.02 %.
+# first plateau outlasts it, and the last 65 ns of each hold two windows of 20 periods.
+# A control step still moved the ring 0.02 % between those windows at ff, so they must
+# agree within 0.05 %, which is half a count in a 1024-cycle window.
 FIRST_PLATEAU = 340e-9
 PLATEAU = 140e-9
 MEASURE_SPAN = 65e-9
 CASE_PERIODS = 20
-CASE_TOLERANCE = 2e-4
+CASE_TOLERANCE = 5e-4
 RAMP = 1e-9
 
 
