@@ -29,7 +29,7 @@ def test_frequency_pairs_refuse_a_garbled_line(line):
 
 
 def test_steady_frequencies_average_the_periods():
-    freqs = monitor.steady_frequencies([(700e6, 700.1e6)], [(2, 0.9)], monitor.CASE_TOLERANCE)
+    freqs = monitor.steady_frequencies([(700e6, 700.1e6)], [(2, 0.9)], monitor.PRECISE.tolerance)
     assert freqs[0] == pytest.approx(2 / (1 / 700e6 + 1 / 700.1e6), rel=1e-12)
 
 
@@ -42,14 +42,14 @@ def test_steady_frequencies_average_the_periods():
 ])
 def test_steady_frequencies_refuse_a_settling_stalled_or_missing_run(pairs, runs):
     with pytest.raises(monitor.BenchError):
-        monitor.steady_frequencies(pairs, runs, monitor.CASE_TOLERANCE)
+        monitor.steady_frequencies(pairs, runs, monitor.PRECISE.tolerance)
 
 
 def test_a_coarse_reading_takes_what_a_precise_one_refuses():
     pairs, runs = [(700e6, 703e6)], [(2, 0.9)]
     assert monitor.steady_frequencies(pairs, runs, monitor.COARSE.tolerance)[0] == pytest.approx(701.5e6, rel=1e-5)
     with pytest.raises(monitor.BenchError):
-        monitor.steady_frequencies(pairs, runs, monitor.CASE_TOLERANCE)
+        monitor.steady_frequencies(pairs, runs, monitor.PRECISE.tolerance)
     with pytest.raises(monitor.BenchError):
         monitor.steady_frequencies([(700e6, 740e6)], runs, monitor.COARSE.tolerance)
 
@@ -70,34 +70,23 @@ def test_the_deck_clears_both_measures_before_each_run():
     assert "alter Vband0 dc = 1.8\nalter Vband1 dc = 1.8\nalter Vband2 dc = 0.0" in deck
 
 
-def test_the_case_deck_reads_the_end_of_each_plateau():
-    deck = monitor.case_deck(FakeCorner(), 5, [0.80, 0.82, 0.84, 0.86])
-    assert deck.count("\ntran ") == 1 and f"tran {monitor.STEP:.4e} 7.6000e-07 0" in deck
-    assert "pwl(0 0.80000 3.4000e-07 0.80000 3.4100e-07 0.82000 4.8000e-07 0.82000 4.8100e-07 0.84000" in deck
-    for end in (340e-9, 480e-9, 620e-9, 760e-9):
-        assert f"td={end - 65e-9:.4e} rise=21 targ v(ph0) val=0.9 td={end - 65e-9:.4e} rise=41" in deck
+def test_a_case_is_read_late_in_its_own_run():
+    deck = monitor.ring_deck(FakeCorner(), [(5, 0.80), (5, 0.86)], monitor.PRECISE)
+    assert deck.count(f"\ntran {monitor.STEP:.4e} 2.6500e-07 0 {monitor.STEP:.4e}") == 2
+    assert deck.count("td=2.0000e-07 rise=21 targ v(ph0) val=0.9 td=2.0000e-07 rise=41") == 2
+    assert deck.count("let f_early = 20 / early") == 2
     assert "alter Vband0 dc = 1.8\nalter Vband1 dc = 0.0\nalter Vband2 dc = 1.8" in deck
 
 
-def test_a_plateau_read_past_its_end_fails():
-    runs = [(2, 0.9)]
-    assert monitor.plateau_frequencies([(700e6, 700e6)], runs)[0] == pytest.approx(700e6)
-    with pytest.raises(monitor.BenchError):
-        monitor.plateau_frequencies([(600e6, 600e6)], runs)
-
-
-def test_the_plateaus_come_back_in_the_order_asked(monkeypatch):
-    seen = {}
-
-    def run(deck_text, folder, name):
-        seen["deck"] = deck_text
-        return "frequency = 6.9E+08 6.9E+08\nfrequency = 7.0E+08 7.0E+08\nfrequency = 7.1E+08 7.1E+08\n"
-
+@pytest.mark.parametrize("frequency, fits", [(700e6, True), (600e6, False)])
+def test_a_reading_that_runs_past_its_stop_fails(frequency, fits):
     corner = FakeCorner()
-    corner.run = run
-    freqs = monitor.case_runs(corner, 2, [0.95, 0.85, 0.90], "cases0")
-    assert "pwl(0 0.85000" in seen["deck"] and "0.90000 4.8000e-07 0.90000 4.8100e-07 0.95000)" in seen["deck"]
-    assert freqs == pytest.approx([7.1e8, 6.9e8, 7.0e8], rel=1e-9)
+    corner.run = lambda deck_text, folder, name: f"frequency = {frequency:.6e} {frequency:.6e}\n"
+    if fits:
+        assert monitor.ring_runs(corner, [(2, 0.9)], "cases0", monitor.PRECISE) == pytest.approx([frequency])
+    else:
+        with pytest.raises(monitor.BenchError):
+            monitor.ring_runs(corner, [(2, 0.9)], "cases0", monitor.PRECISE)
 
 
 # band and window
@@ -166,16 +155,11 @@ def curved_ring(band_step, gain, curvature):
 def fake_runs(monkeypatch, frequency):
     calls = []
 
-    def ring_runs(corner, runs, name):
+    def ring_runs(corner, runs, name, reading=monitor.COARSE):
         calls.append(name)
         return [frequency(band, v) for band, v in runs]
 
-    def case_runs(corner, band, controls, name):
-        calls.append(name)
-        return [frequency(band, v) for v in controls]
-
     monkeypatch.setattr(monitor, "ring_runs", ring_runs)
-    monkeypatch.setattr(monitor, "case_runs", case_runs)
     return calls
 
 

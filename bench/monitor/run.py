@@ -4,8 +4,8 @@ import re
 import resource
 import sys
 import time
-from dataclasses import dataclass
 import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +14,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(HERE))
-from loop import BenchError, Corner, bits, printed  # noqa: E402
+from loop import BenchError, Corner, bits  # noqa: E402
 from ring_gain import CONTROL_HIGH, CONTROL_LOW, RingFit, RingGainError, fit_ring  # noqa: E402
 
 F_REF = 32e6
@@ -47,20 +47,14 @@ class Reading:
 
 
 # The ring's enable kicks va and ib_ring, and the ring then runs fast for a while: at ff
-# 0.3 % after 20 ns and 0.01 % after 100 ns, at ss 0.16 % after 120 ns and 0.01 % after
-# about 330 ns. Locating the channel in a band needs a few percent at most, so each of
-# those runs is short and accepts 3 % between its windows.
+# 0.3 % after 20 ns and 0.01 % after 100 ns, at ss 0.16 % after 120 ns and 0.05 % after
+# 200 ns. Locating the channel in a band needs a few percent at most, so those runs are
+# short and accept 3 % between their windows. Each case is read from 200 ns on, where
+# two windows of 20 periods must agree within 0.05 %, half a count in a 1024-cycle window.
+# A control step inside one transient kicked the ring again, 0.07 % at ff 75 ns later,
+# so every case starts from its own enable.
 COARSE = Reading(delay=8e-9, stop=60e-9, periods=10, tolerance=3e-2)
-# The cases run as plateaus of one transient, so the enable's settling is paid once. The
-# first plateau outlasts it, and the last 65 ns of each hold two windows of 20 periods.
-# A control step still moved the ring 0.02 % between those windows at ff, so they must
-# agree within 0.05 %, which is half a count in a 1024-cycle window.
-FIRST_PLATEAU = 340e-9
-PLATEAU = 140e-9
-MEASURE_SPAN = 65e-9
-CASE_PERIODS = 20
-CASE_TOLERANCE = 5e-4
-RAMP = 1e-9
+PRECISE = Reading(delay=200e-9, stop=265e-9, periods=20, tolerance=5e-4)
 
 
 def bias_outputs(netlist: Path) -> list[str]:
@@ -127,25 +121,6 @@ def ring_deck(corner: Corner, runs: list[tuple[int, float]], reading: Reading) -
     return "\n".join(lines)
 
 
-def plateau_ends(count: int) -> list[float]:
-    return [FIRST_PLATEAU + k * PLATEAU for k in range(count)]
-
-
-def case_deck(corner: Corner, band: int, controls) -> str:
-    """One transient holding the control on each value in turn, read at the end of each plateau."""
-    ends = plateau_ends(len(controls))
-    points = [f"0 {controls[0]:.5f}"]
-    for k in range(1, len(controls)):
-        points.append(f"{ends[k - 1]:.4e} {controls[k - 1]:.5f} {ends[k - 1] + RAMP:.4e} {controls[k]:.5f}")
-    lines = circuit_lines(corner, "pwl(" + " ".join(points) + ")")
-    lines += band_lines(band, corner.vdd)
-    lines.append(f"tran {STEP:.4e} {ends[-1]:.4e} 0 {STEP:.4e}")
-    for end in ends:
-        lines += reading_lines(corner.vdd, end - MEASURE_SPAN, CASE_PERIODS)
-    lines.append(".endc\n.end\n")
-    return "\n".join(lines)
-
-
 def frequency_pairs(output: str) -> list[tuple[float, float]]:
     """The (first half, second half) frequency of every run, from the deck's printout."""
     pairs = []
@@ -173,31 +148,14 @@ def steady_frequencies(pairs, runs, tolerance: float) -> list[float]:
     return freqs
 
 
-def plateau_frequencies(pairs, runs) -> list[float]:
-    """Frequencies of the plateaus, each read wholly inside its own plateau."""
-    freqs = steady_frequencies(pairs, runs, CASE_TOLERANCE)
-    for (band, control), (early, late) in zip(runs, pairs):
-        if CASE_PERIODS * (1 / early + 1 / late) + 1 / late > MEASURE_SPAN:
-            raise BenchError(f"band {band} at {control:.4f} V: 40 periods at {early / 1e6:.1f} MHz "
-                             "run past the end of their plateau")
-    return freqs
-
-
-def ring_runs(corner: Corner, runs: list[tuple[int, float]], name: str) -> list[float]:
-    output = corner.run(ring_deck(corner, runs, COARSE), "ring", name)
-    return printed_frequencies(runs, steady_frequencies(frequency_pairs(output), runs, COARSE.tolerance))
-
-
-def case_runs(corner: Corner, band: int, controls, name: str) -> list[float]:
-    """The ring at each control, as plateaus in rising order, returned in the order given."""
-    order = sorted(range(len(controls)), key=lambda k: controls[k])
-    runs = [(band, controls[k]) for k in order]
-    output = corner.run(case_deck(corner, band, [control for _, control in runs]), "ring", name)
-    measured = printed_frequencies(runs, plateau_frequencies(frequency_pairs(output), runs))
-    freqs = [0.0] * len(controls)
-    for k, f in zip(order, measured):
-        freqs[k] = f
-    return freqs
+def ring_runs(corner: Corner, runs: list[tuple[int, float]], name: str, reading: Reading = COARSE) -> list[float]:
+    output = corner.run(ring_deck(corner, runs, reading), "ring", name)
+    freqs = steady_frequencies(frequency_pairs(output), runs, reading.tolerance)
+    for (band, control), (early, late) in zip(runs, frequency_pairs(output)):
+        if reading.delay + reading.periods * (1 / early + 1 / late) + 1 / late > reading.stop:
+            raise BenchError(f"band {band} at {control:.4f} V: {2 * reading.periods} periods at "
+                             f"{early / 1e6:.1f} MHz do not fit the run")
+    return printed_frequencies(runs, freqs)
 
 
 def printed_frequencies(runs, freqs) -> list[float]:
@@ -249,15 +207,14 @@ def corner_ring(corner: Corner) -> tuple[int, RingFit, list[dict]]:
     fit = window_estimate(grid + [VMID], window + [mid[band]], band)
 
     # The fit from the window sets each case's control, and the ring measured there decides
-    # the case. Later rounds refit on every point near the channel until each case lies
-    # within the tolerance of its offset.
+    # the case. Later rounds refit on every case point until each case lies in its band.
     offsets = [offset for offset, _ in CASES]
     near_controls, near_freqs = [], []
     for round_number in range(CASE_ROUNDS):
         controls = [fit.control_at(F_CHANNEL * (1 + aim(offset))) for offset in offsets]
         if not all(CONTROL_LOW <= v <= CONTROL_HIGH for v in controls):
             raise BenchError(f"band {band}: case controls {controls} leave the control window")
-        measured = case_runs(corner, band, controls, f"cases{round_number}")
+        measured = ring_runs(corner, [(band, v) for v in controls], f"cases{round_number}", PRECISE)
         near_controls += controls
         near_freqs += measured
         actual = [f / F_CHANNEL - 1 for f in measured]
