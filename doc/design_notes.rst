@@ -1487,3 +1487,100 @@ run yet. A cheaper settling run is the real fix. The loop bench now also stops a
 core ring misses the fit by more than 0.05 % at the preset, instead of running
 its settling and check runs for about an hour first and failing at the end; in
 the CI run of 36a92ba that rule failed at tt (+0.120 %) and ff (-0.150 %).
+
+Monitor bench and shared bench helpers
+--------------------------------------
+
+The monitor bench measures the corner's ring, fed by bias_gen and loaded by the
+output buffer and 15 fF for the divider, with its control driven through the
+10 kohm and 1.3 pF output network of a filter half. It then runs the RTL's
+frequency monitor, edge counter and MASH in Icarus with the divider clocked at
+the frequencies it measured. It takes the band that the logic's search keeps,
+the one whose frequency at vmid lies nearest the 700.8 MHz channel, and
+measures that band at seven controls from 0.45 to 1.35 V. A fit through the
+three of them around the channel places the four cases, and the ring is
+measured at those controls. A fit over every case point places the next
+round. A case counts only where the ring runs at its
+offset or up to 0.05 % beyond it on the hard side, so a flag case is 1.95 to 2 %
+off and a silent case 0.5 to 0.55 % off. The monitor then counts the frequency
+that the ring made, not the fit's.
+
+**The ring fit stopped at ff.** The bench took band 0, which runs at 734 MHz at
+vmid, and placed three probes 0.05 V apart around a control guessed from
+250 MHz/V. Band 0 tunes at about 465 MHz/V at ff, so the probes at 0.72 to
+0.82 V spanned 649.0 to 695.2 MHz and missed the channel, which band 0 makes
+near 0.835 V. The band was the right one and the probes were placed blind. The
+bench now measures the band across the whole control window before it places a
+case, and stops with the band's span when the channel lies outside it.
+
+**The ring still settles when it is read.** Reading each run in two windows
+showed band 0 at ff at 734.9 MHz over ph0 rises 6 to 16 and 732.8 MHz over
+rises 16 to 26, which is where the bench used to read it. In a 300 ns run at
+0.83 V the enable kicks va by 8 mV, which recovers through the output network
+in about 14 ns, and ib_ring by about 1 mV, which recovers more slowly. The ring
+ran 0.3 % fast at 20 ns and came within 0.01 % of its final frequency after
+about 100 ns. At ss (band 3, 0.9 V) it ran 0.16 % fast at 120 ns, 0.05 % at
+200 ns, and needed about 330 ns for 0.01 %. We then ran the cases as plateaus
+of one transient, to pay for the settling once, but a control step kicked the
+ring again: at ff a 23 mV step left it 0.07 % off 75 ns later (715.10 then
+714.58 MHz). Each case now runs from its own enable and is read from 200 ns on
+in two windows of 20 periods, which must agree within 0.05 %, half a count in
+a 1024-cycle window. The monitor counts the mean of the two windows. The short
+runs that locate the channel accept 3 % between their windows. The model
+bench's ring tuning reads 4 to 14 periods after the enable and so meets the
+same settling. We have not changed it here, because that moves the model's
+figures.
+
+**Readings scatter by about 0.03 %.** With each case aimed at its exact offset,
+the 0.5 % cases at ff were still 0.015 to 0.027 % short after three rounds.
+Neighbouring readings 7 mV apart gave slopes from 433 to 495 MHz/V, so a single
+reading scatters by about 0.03 %. Each round now aims 0.025 % onto the hard
+side and accepts up to 0.05 % beyond the offset, with four rounds at most.
+
+**Three readers of the kit's standard cells.** The block measurements, the
+pump bench and the loop bench each read the kit's library, and only the loop
+bench's reader held a lock, added after a deck built in another thread saw
+its table half filled. The block measurements' standard_cells is now the one
+reader. It reads each library once under a lock into a table by name, fails on
+a missing library or cell and on a .subckt that is not closed by .ends before
+the next, and the pump bench takes its cells from it. Every deck that the
+model and pump benches write came out byte for byte the same before and after
+(their deck functions run at tt with one header and diffed).
+
+**bias_gen was wired three ways.** The block measurements, the loop bench and
+the cancel bench each had their own bias_lines. The block measurements' one now
+reads bias_gen's ports from its schematic and takes the enable net, the
+outputs that a block in the deck takes, whether to add the outputs' wire loads
+and whether the stand-in loads are res_high_po. Called that way, the loop and
+cancel benches would write their decks again with only the stand-in loads
+renamed, except that the loop bench's pump deck would end the unused ib_ring
+in 25 kohm, as the model bench does, instead of 50 kohm.
+
+Results of one run of the monitor bench (``signoff sim``) on the schematic:
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band, lock voltage, K_VCO
+     - output off the channel and window counts
+     - rounds, CPU minutes
+   * - tt
+     - band 1, 0.958 V, 362 MHz/V
+     - +1.960 % 1044, -1.964 % 1004, +0.538 % 1029 to 1030, -0.537 % 1018 to 1019
+     - 3, 10.1
+   * - ss
+     - band 3, 0.917 V, 264 MHz/V
+     - +1.980 % 1044 to 1045, -1.975 % 1003 to 1004, +0.519 % 1029 to 1030, -0.527 % 1018 to 1019
+     - 2, 6.6
+   * - ff
+     - band 0, 0.836 V, 465 MHz/V
+     - +1.987 % 1044 to 1045, -1.976 % 1003 to 1004, +0.503 % 1029 to 1030, -0.542 % 1018 to 1019
+     - 2, 7.7
+
+flagged_2pct is now 1 only when all three windows flag, and flagged_half_pct
+is 1 when any window does. Every window flagged at both 2 % cases and none at
+the 0.5 % cases, so flagged_2pct is 1 and flagged_half_pct is 0 at all three
+corners. The flagged windows clear the threshold of 12 by 8 to 9 counts and
+the silent ones stay 6 to 7 counts inside it.
