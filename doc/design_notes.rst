@@ -1593,3 +1593,181 @@ and sel_b to the top tracks, the sel trunks to 10 um and every other trunk off
 the output track brought the estimate to the 0.6 fC above. Swapping the order
 of the two select tracks between the rows changed nothing, because each half
 then loses on one row what it gains on the other.
+
+Split pump
+----------
+
+The pump and the DAC's output stage are now one subcircuit, split_pump in
+spice/split_pump.sp, because they are drawn as one block. It holds the pump's
+reference and cascode bias legs, its trimmed UP and DN sources, the phase
+drivers, the pulse and dump switches, the select gates with their dummies, and
+from the DAC the output cascode, the window gates and the three steering gates
+to out_a, out_b and vdump. The rest of the DAC (reference legs, pedestal, code
+banks, decode and spill) stays in dac and hands its summed current to the block
+on steer, with the output cascode's gate on output_bias. The bias leg and the
+bypass capacitor of output_bias stay in dac.
+
+.. list-table:: Ports of split_pump
+   :header-rows: 1
+
+   * - port
+     - from or to
+     - use
+   * - up, dn
+     - pfd
+     - pump phases
+   * - sel
+     - logic
+     - half select of the pump and of the DAC's window gates
+   * - trim4 to trim0
+     - logic
+     - pump current in 6.25 uA units, the same lines as the DAC's trim
+   * - iref_cp
+     - ref_buffer
+     - pump reference, 25 uA sunk
+   * - steer
+     - dac
+     - summed current of the DAC's sources into the output cascode
+   * - output_bias
+     - dac
+     - gate of the output cascode
+   * - window
+     - retimer (dac_window)
+     - DAC window, high for 4 T_VCO
+   * - vdump
+     - dump_follower
+     - dump node of pump and DAC
+   * - out_a, out_b
+     - loop_filter_half A and B
+     - the halves
+
+Every device, size, junction area and comment moved unchanged. The window
+gates were instances of the DAC's parameterised inverter, nand2 and pass_gate
+subcircuits, and are now written out device by device with the same sizes, so
+that netgen compares plain devices. The inverter that makes sel_bar for the B
+window gate moved with them, so dac no longer takes sel, window, out_a or
+out_b. We checked the split by flattening charge_pump with dac before it and
+split_pump with dac after it: both give the same 312 devices with the same
+sizes and connections. In the core the new nets dac_steer and dac_output_bias
+get estimated wire loads of 20 fF and 10 fF.
+
+The model takes split_pump's area from the bounding box of
+build/layout/split_pump.gds and fails when that file is missing, so a block that
+was never drawn cannot pass for one that was. At commit d6427fb the drawn block
+is 21151 um2 against 3449 um2 of device footprints, which raises the core's
+estimate from 0.165 to 0.182 mm2 (model/area.py on the netlists, without a run
+of the model bench).
+
+Benches that load the pump without a DAC (bench pump, the loop bench's block
+step, the model bench's pump deck, and the old decks in bench/) tie steer,
+output_bias and window low, so the output stage idles with its cascode off and
+its top node on vdump. Benches that need the DAC without the pump (bench/dac.sp
+and the model bench's V-to-I deck) take split_pump too, with the pump fed as in
+the core or switched off at trim 0.
+
+.. list-table:: Bench pump at tt before and after the split (schematic, signoff sim --samples 0)
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - charge_shift_pct, four values
+     - -5.011 to -4.172 %
+     - -4.973 to -4.149 %
+   * - up_down_pct, eight values
+     - -1.993 to 2.459 %
+     - -1.943 to 2.488 %
+   * - output_side_pf, twelve values
+     - 0.3126 to 0.3713 pF
+     - 0.3191 to 0.3782 pF
+   * - sel_kick_fc, twelve values
+     - -3.714 to 0.725 fC
+     - -3.266 to 0.739 fC
+
+The figures move a little because the pump bench now carries the output
+stage's idle window gates, which add 6.5 to 7.8 fF to each output and load
+sel. They were always there in the core. Charges moved by at most 0.26 fC
+(0.14 %), and no row changed its verdict.
+
+Split bench
+~~~~~~~~~~~
+
+bench/split_bench.py measures the figure of the charge_match row in
+signoff/split_pump.toml. For each of 0.45, 0.9 and 1.35 V it builds two chains,
+one with sel held on half A and one with sel held on half B. Each chain has
+bias_gen, ref_buffer, the PFD, split_pump, the rest of the DAC, lms_vtoi with
+vint at vmid and the dump follower. Every logic input comes from a 50 ohm
+source with 80 ps edges through a kit buf_2, one for each chain on ref, div,
+rst and window, and one for all chains on each code and trim line, which settle
+long before the window. Both halves are held at the
+voltage by a source that stands for the filter, so the current through it is
+the charge into the half. Each reference cycle leads the divider by
+1.5 T_VCO at N = 21.9 and trim 16, with the window 4 T_VCO wide from 3 T_VCO
+before div_pfd. After a warm-up cycle at code 0 come one cycle at code +31 and
+one at code -32. ab_mismatch_pct is the difference of the two halves' charges
+in the same cycle as a share of their mean magnitude, the larger over the two
+codes, and the worst over the three voltages is judged. The bench runs
+split_pump from $SIGNOFF_NETLIST, which is the extracted layout once it exists,
+says which it ran, and takes the blocks around it from their schematics.
+
+**A/B mismatch that was code history.** The first bench sent every cycle
+through one chain per voltage, +31 into A, +31 into B, then -32 into B and -32
+into A. It read 1.11 % at 0.45 V (tt, schematic), although the schematic is
+symmetric. Code -32 into B came right after the change from +31 and gave
+149.3 fC, the next -32 cycle into A gave 151.0 fC, while +31 agreed within
+0.3 fC. With one chain for each half, so that both halves see the same code
+history, the schematic gives 149.41 fC into either half for the first -32 cycle
+and 0.0001 % at every voltage. So the -32 cycle that followed another -32
+cycle and a sel change took 1.6 fC (1.1 %) more than the one that followed +31.
+That memory from cycle to cycle has not been traced to the pump or the DAC, and
+we have not checked whether the cancel bench's transfer surface sees it.
+
+**Split bench past its time limit.** The first whole run of
+signoff/split_pump.toml stopped the split bench at tt after its 20 minutes, with
+the transient of the extracted block still running (14 CPU minutes on a loaded
+machine, about 900 wiring capacitors per chain, 20 ps steps). The bench now
+steps at 50 ps, shares the code and trim buffers between the six chains, and
+may take an hour.
+
+**A/B mismatch on the extracted layout.** On the extracted block at commit
+d6427fb the split bench gives 1.16 % at tt against the 0.5 % of the
+specification's row, all of it drawn wiring, since the schematic gives
+0.0001 %. The table below has each corner and voltage. At 0.45 V and tt, half A
+sinks 1.38 fC more than half B at code +31 but takes only 0.12 fC less at code
+-32.
+The difference follows the DAC's net current during the window, about 63 uA
+sunk at +31 and 11 uA at -32, so it looks like a difference of about 20 ps in
+how long each half's window gates stay on, rather than a fixed charge. The
+extraction fits that. gate_a_bar carries 25.8 fF of wiring against 21.3 fF on
+gate_b_bar, and gate_a 15.6 fF against 16.0 fF on gate_b, while the couplings
+from top, window and the pulse node to out_a and out_b differ by under 0.3 fF.
+Coupling alone moves no net charge over a whole window into a held half, so we
+take the unequal gate loads as the lead. The layout has not been changed for
+it yet.
+
+.. list-table:: ab_mismatch_pct on the extracted split_pump at commit d6427fb (signoff run -j 1 signoff/split_pump.toml), the larger of codes +31 and -32
+   :header-rows: 1
+
+   * - corner
+     - 0.45 V
+     - 0.9 V
+     - 1.35 V
+   * - tt
+     - 1.164 %
+     - 0.572 %
+     - 0.233 %
+   * - ss
+     - 1.490 %
+     - 0.679 %
+     - 0.636 %
+   * - ff
+     - 0.995 %
+     - 0.564 %
+     - 0.235 %
+
+In the same run DRC, LVS, extraction and the planted MIM via fault passed, and
+the spec check failed on charge_match alone, so the run ended SIGNOFF FAIL with
+no pending row for it. On the schematic the bench gave 0.0001 % at tt and every
+voltage (commit 364bc79, 20 ps steps), and we did not run the schematic at ss
+or ff. The bench took 12.5, 12.2 and 14.0 CPU minutes at tt, ss and ff on the
+extracted block.
