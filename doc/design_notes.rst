@@ -1768,6 +1768,12 @@ it yet.
 In the same run DRC, LVS, extraction and the planted MIM via fault passed, and
 the spec check failed on charge_match alone, so the run ended SIGNOFF FAIL with
 no pending row for it. On the schematic the bench gave 0.0001 % at tt and every
-voltage (commit 364bc79, 20 ps steps), and we did not run the schematic at ss
-or ff. The bench took 12.5, 12.2 and 14.0 CPU minutes at tt, ss and ff on the
-extracted block.
+voltage, both at commit 364bc79 (20 ps steps) and at d6427fb, and we did not run
+the schematic at ss or ff. The bench took 12.5, 12.2 and 14.0 CPU minutes at tt,
+ss and ff on the extracted block and 7.8 at tt on the schematic.
+
+The drawn wiring also moves the charge of the locked cycle itself. At 0.45 V and
+tt, half A takes -136.1 fC at code +31 and 150.4 fC at code -32 on the
+schematic, against -119.2 fC and 172.6 fC on the extracted block, so the net
+charge of the cycle moves by 12 to 15 %. The cancel and spur benches still run
+the schematic, so the model's charges do not carry this yet.
