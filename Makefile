@@ -3,7 +3,8 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff loop loop-full loop-behavioural divider-loaded tables ring-plot clean
+.PHONY: all test pytest signoff loop loop-full loop-behavioural divider-loaded tables ring-plot clean \
+	flow gate-level logic-power
 
 all: cosim logic-top
 
@@ -35,6 +36,18 @@ divider-loaded: all
 	mkdir -p build
 	sed 's#bench/divider.sp#bench/divider_loaded.sp#' signoff/simsplit.toml > build/divider_loaded.toml
 	signoff sim build/divider_loaded.toml divider --corner $(or $(CORNER),tt)
+
+# The stock OpenROAD flow on the logic, about N minutes
+flow:
+	$(PYTHON) -u flow/run.py
+
+# The logic bench's cases on the routed netlist against the RTL
+gate-level:
+	$(PYTHON) -u bench/logic/gate_level.py
+
+# Power of the routed logic at tt with the locked loop's activity
+logic-power:
+	$(PYTHON) -u flow/power.py
 
 tables:
 	$(PYTHON) tables/make_tables.py

@@ -1,0 +1,33 @@
+# Stock OpenROAD flow on the simsplit logic, sky130hd
+
+export DESIGN_NAME     = simsplit_logic
+export DESIGN_NICKNAME = simsplit_logic
+export PLATFORM        = sky130hd
+
+FLOW_PROJECT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+# Package first, as slang reads every file at once
+export VERILOG_FILES = $(FLOW_PROJECT)/rtl/simsplit_logic_pkg.sv \
+                       $(filter-out $(FLOW_PROJECT)/rtl/simsplit_logic_pkg.sv,$(wildcard $(FLOW_PROJECT)/rtl/*.sv))
+export SDC_FILE      = $(FLOW_PROJECT)/flow/constraint.sdc
+
+# Yosys read_verilog stops at the return statement of the LFSR function
+export SYNTH_HDL_FRONTEND = slang
+
+# Slow and fast Liberty, repaired together
+SKY130HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# The flow's hold repair sees both corners in one session, so it gets a margin
+# of its own on top of the derate in the SDC.
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+
+# Slack of each corner after the final report
+export POST_FINAL_REPORT_TCL = $(FLOW_PROJECT)/flow/corner_slack.tcl

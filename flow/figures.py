@@ -1,0 +1,142 @@
+"""Routed figures of the stock flow, read from its own reports."""
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+PLATFORM = "sky130hd"
+DESIGN = "simsplit_logic"
+VARIANT = "base"
+CORNERS = ("slow", "fast")
+
+# The final report prints two decimals, so its worst slack may differ from the
+# corner report's by rounding alone.
+REPORT_ROUNDING_NS = 0.006
+SLACK_LIMIT_NS = 1e6
+
+CORNER_LINE = re.compile(r"corner (\S+) setup (\S+) hold (\S+)")
+FINAL_WORST = re.compile(r"worst slack max (\S+)")
+DRC_ENTRY = re.compile(r"violation type: ")
+DRC_DETAIL = re.compile(r"(srcs:|congestion information:|comment:|bbox = )")
+
+
+class FlowReportError(ValueError):
+    pass
+
+
+@dataclass
+class FlowFigures:
+    corners: dict
+    setup_slack_ns: float
+    hold_slack_ns: float
+    drc_violations: int
+
+
+def flow_folder(work: Path, kind: str) -> Path:
+    return work / kind / PLATFORM / DESIGN / VARIANT
+
+
+def number(text: str, what: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise FlowReportError(f"{what} is not a number: {text!r}")
+    if not math.isfinite(value) or abs(value) >= SLACK_LIMIT_NS:
+        raise FlowReportError(f"{what} is {text}, so no path was timed")
+    return value
+
+
+def read_corner_slack(text: str) -> dict:
+    """Worst setup and hold slack of each corner, from the corner report."""
+    corners = {}
+    for number_of_line, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = CORNER_LINE.fullmatch(line.strip())
+        if not match:
+            raise FlowReportError(f"corner report line {number_of_line} is not a corner's slack: {line[:80]!r}")
+        name = match.group(1)
+        if name in corners:
+            raise FlowReportError(f"corner {name} is reported twice")
+        corners[name] = (number(match.group(2), f"setup slack of {name}"),
+                         number(match.group(3), f"hold slack of {name}"))
+    missing = [name for name in CORNERS if name not in corners]
+    if missing:
+        raise FlowReportError(f"corner report has no line for {', '.join(missing)}")
+    extra = [name for name in corners if name not in CORNERS]
+    if extra:
+        raise FlowReportError(f"corner report names corners the flow does not define: {', '.join(extra)}")
+    return corners
+
+
+def worst_slack(corners: dict) -> tuple:
+    """The worse setup and the worse hold slack over the corners."""
+    return min(setup for setup, _ in corners.values()), min(hold for _, hold in corners.values())
+
+
+def read_final_worst_setup(text: str) -> float:
+    """Worst setup slack over both corners, from the flow's final report."""
+    found = FINAL_WORST.findall(text)
+    if len(found) != 1:
+        raise FlowReportError(f"final report holds {len(found)} 'worst slack max' lines, not one")
+    return number(found[0], "final report's worst slack")
+
+
+def read_metric(text: str, key: str) -> float:
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise FlowReportError(f"metrics are not JSON: {error}")
+    if not isinstance(metrics, dict) or key not in metrics:
+        raise FlowReportError(f"metrics have no {key}")
+    value = metrics[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FlowReportError(f"metric {key} is not a number: {value!r}")
+    return float(value)
+
+
+def read_drc_report(text: str) -> int:
+    """Violations listed in the detailed router's report."""
+    count = 0
+    for number_of_line, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped:
+            continue
+        if DRC_ENTRY.match(stripped):
+            count += 1
+        elif not (count and DRC_DETAIL.match(stripped)):
+            raise FlowReportError(f"routing violation report line {number_of_line} is not understood: "
+                                  f"{line[:80]!r}")
+    return count
+
+
+def read_file(path: Path) -> str:
+    if not path.is_file():
+        raise FlowReportError(f"{path} is missing: the flow did not write it")
+    return path.read_text(errors="replace")
+
+
+def flow_figures(work: Path) -> FlowFigures:
+    reports = flow_folder(work, "reports")
+    logs = flow_folder(work, "logs")
+
+    # Slack of each corner, checked against the final report and metrics
+    corners = read_corner_slack(read_file(reports / "6_corner_slack.rpt"))
+    setup, hold = worst_slack(corners)
+    final_setup = read_final_worst_setup(read_file(reports / "6_finish.rpt"))
+    if abs(final_setup - setup) > REPORT_ROUNDING_NS:
+        raise FlowReportError(f"final report's worst setup slack {final_setup} ns disagrees with the corners' "
+                              f"{setup:.4f} ns")
+    metrics = read_file(logs / "6_report.json")
+    for key, value in (("finish__timing__setup__ws", setup), ("finish__timing__hold__ws", hold)):
+        reported = read_metric(metrics, key)
+        if abs(reported - value) > REPORT_ROUNDING_NS:
+            raise FlowReportError(f"metric {key} is {reported} ns against the corners' {value:.4f} ns")
+
+    # Routing violations, counted in the report and in the router's metric
+    violations = read_drc_report(read_file(reports / "5_route_drc.rpt"))
+    counted = read_metric(read_file(logs / "5_2_route.json"), "detailedroute__route__drc_errors")
+    if counted != violations:
+        raise FlowReportError(f"the router counted {counted:.0f} violations and its report lists {violations}")
+    return FlowFigures(corners, setup, hold, violations)

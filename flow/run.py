@@ -1,0 +1,89 @@
+"""Stock OpenROAD flow on the simsplit logic, with its routed figures."""
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import figures
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+WORK = ROOT / "build" / "flow"
+TARGET = "finish"
+CORES = 2
+PROGRESS_SECONDS = 60
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def flow_home() -> Path:
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not point at the stock flow (no Makefile there)")
+    if not os.environ.get("PDK_ROOT"):
+        raise FlowError("PDK_ROOT is not set, so the flow cannot find the slow and fast Liberty")
+    return Path(home)
+
+
+def latest_step(logs: Path) -> str:
+    if not logs.is_dir():
+        return "starting"
+    logs_by_time = sorted(logs.glob("*.log"), key=lambda path: path.stat().st_mtime)
+    return logs_by_time[-1].name.removesuffix(".log").removesuffix(".tmp") if logs_by_time else "starting"
+
+
+def run_flow(home: Path) -> float:
+    # Stale results must not be read as this run's
+    for folder in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(WORK / folder, ignore_errors=True)
+    WORK.mkdir(parents=True, exist_ok=True)
+
+    command = ["make", "-C", str(home), f"DESIGN_CONFIG={HERE / 'config.mk'}", f"WORK_HOME={WORK}",
+               f"NUM_CORES={CORES}", TARGET]
+    started = time.time()
+    log_path = WORK / "flow.log"
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
+        while True:
+            try:
+                code = process.wait(timeout=PROGRESS_SECONDS)
+                break
+            except subprocess.TimeoutExpired:
+                minutes = (time.time() - started) / 60
+                print(f"flow: {minutes:.1f} min, step {latest_step(figures.flow_folder(WORK, 'logs'))}", flush=True)
+    if code != 0:
+        tail = log_path.read_text(errors="replace").splitlines()[-40:]
+        raise FlowError(f"the flow stopped with exit {code} in step "
+                        f"{latest_step(figures.flow_folder(WORK, 'logs'))}:\n" + "\n".join(tail))
+    return time.time() - started
+
+
+def main() -> int:
+    home = flow_home()
+    wall = run_flow(home)
+    found = figures.flow_figures(WORK)
+    for corner, (setup, hold) in found.corners.items():
+        print(f"corner {corner}: worst setup slack {setup:.3f} ns, worst hold slack {hold:.3f} ns")
+    print(f"drc_violations = {found.drc_violations}")
+    print(f"setup_slack_ns = {found.setup_slack_ns:.4f}")
+    print(f"hold_slack_ns = {found.hold_slack_ns:.4f}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+    print(f"cpu_minutes = {cpu / 60:.2f}")
+    print(f"wall_minutes = {wall / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (FlowError, figures.FlowReportError) as error:
+        print(f"flow bench fails: {error}", file=sys.stderr)
+        sys.exit(1)

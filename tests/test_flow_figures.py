@@ -1,0 +1,176 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "flow"))
+
+import figures  # noqa: E402
+from figures import FlowReportError  # noqa: E402
+
+FINISH = """
+==========================================================================
+finish report_wns
+--------------------------------------------------------------------------
+wns max -1.25
+
+==========================================================================
+finish report_worst_slack
+--------------------------------------------------------------------------
+worst slack max -1.25
+"""
+
+
+def corner_text(first, second):
+    return "\n".join(f"corner {name} setup {setup:.4f} hold {hold:.4f}" for name, setup, hold in (first, second))
+
+
+def write_flow(work: Path, corners: str, finish: str = FINISH, drc: str = "", metrics=None, route=None):
+    reports = figures.flow_folder(work, "reports")
+    logs = figures.flow_folder(work, "logs")
+    reports.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    (reports / "6_corner_slack.rpt").write_text(corners)
+    (reports / "6_finish.rpt").write_text(finish)
+    (reports / "5_route_drc.rpt").write_text(drc)
+    (logs / "6_report.json").write_text(json.dumps(metrics if metrics is not None else
+                                                   {"finish__timing__setup__ws": -1.25,
+                                                    "finish__timing__hold__ws": 0.042}))
+    (logs / "5_2_route.json").write_text(json.dumps(route if route is not None else
+                                                    {"detailedroute__route__drc_errors": 0}))
+
+
+# corner slack
+
+def test_corner_slack_known_answer():
+    corners = figures.read_corner_slack((CASES / "flow_corner_slack_known.rpt").read_text())
+    assert corners == {"slow": (-1.25, 0.31), "fast": (2.4, 0.042)}
+    assert figures.worst_slack(corners) == (-1.25, 0.042)
+
+
+@pytest.mark.parametrize("first, second", [
+    (("slow", -0.8, 0.20), ("fast", 0.5, 0.07)),
+    (("fast", 0.5, 0.07), ("slow", -0.8, 0.20)),
+])
+def test_worse_corner_in_either_order(first, second):
+    assert figures.worst_slack(figures.read_corner_slack(corner_text(first, second))) == (-0.8, 0.07)
+
+
+@pytest.mark.parametrize("first, second", [
+    (("slow", 0.9, 0.05), ("fast", 0.3, 0.11)),
+    (("fast", 0.3, 0.11), ("slow", 0.9, 0.05)),
+])
+def test_setup_and_hold_taken_from_different_corners(first, second):
+    assert figures.worst_slack(figures.read_corner_slack(corner_text(first, second))) == (0.3, 0.05)
+
+
+def test_corner_slack_garbled_fails():
+    with pytest.raises(FlowReportError, match="line 2"):
+        figures.read_corner_slack((CASES / "flow_corner_slack_garbled.rpt").read_text())
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("corner slow setup 1.0 hold 0.1", "no line for fast"),
+    ("", "no line for slow, fast"),
+    ("corner slow setup 1.0 hold 0.1\ncorner slow setup 1.0 hold 0.1\ncorner fast setup 1 hold 1", "twice"),
+    ("corner slow setup 1.0 hold 0.1\ncorner fast setup 1.0 hold 0.1\ncorner typical setup 1 hold 1", "typical"),
+    ("corner slow setup 1e+30 hold 0.1\ncorner fast setup 1.0 hold 0.1", "no path was timed"),
+    ("corner slow setup inf hold 0.1\ncorner fast setup 1.0 hold 0.1", "no path was timed"),
+    ("corner slow setup 1.0 hold x\ncorner fast setup 1.0 hold 0.1", "not a number"),
+])
+def test_corner_slack_incomplete_fails(text, problem):
+    with pytest.raises(FlowReportError, match=problem):
+        figures.read_corner_slack(text)
+
+
+# final report and metrics
+
+def test_final_worst_setup_known_answer():
+    assert figures.read_final_worst_setup(FINISH) == -1.25
+
+
+@pytest.mark.parametrize("text", ["", "worst slack max\n", "worst slack max -1.25\nworst slack max -1.30\n",
+                                  "worst slack max nan\n"])
+def test_final_worst_setup_garbled_fails(text):
+    with pytest.raises(FlowReportError):
+        figures.read_final_worst_setup(text)
+
+
+def test_metric_known_answer_and_failures():
+    assert figures.read_metric('{"a": -0.5, "b": 3}', "a") == -0.5
+    with pytest.raises(FlowReportError, match="no b"):
+        figures.read_metric('{"a": 1}', "b")
+    with pytest.raises(FlowReportError, match="not JSON"):
+        figures.read_metric('{"a": 1', "a")
+    with pytest.raises(FlowReportError, match="not a number"):
+        figures.read_metric('{"a": "ERR"}', "a")
+
+
+# routing violations
+
+def test_drc_known_answer():
+    assert figures.read_drc_report((CASES / "flow_route_drc_known.rpt").read_text()) == 3
+
+
+def test_drc_empty_report_is_zero():
+    assert figures.read_drc_report("") == 0
+
+
+def test_drc_garbled_fails():
+    with pytest.raises(FlowReportError, match="line 4"):
+        figures.read_drc_report((CASES / "flow_route_drc_garbled.rpt").read_text())
+
+
+def test_drc_detail_without_a_violation_fails():
+    with pytest.raises(FlowReportError, match="line 1"):
+        figures.read_drc_report("\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1\n")
+
+
+# whole flow folder
+
+def test_flow_figures_known_answer(tmp_path):
+    write_flow(tmp_path, (CASES / "flow_corner_slack_known.rpt").read_text())
+    found = figures.flow_figures(tmp_path)
+    assert (found.setup_slack_ns, found.hold_slack_ns, found.drc_violations) == (-1.25, 0.042, 0)
+
+
+def test_flow_figures_count_violations(tmp_path):
+    write_flow(tmp_path, (CASES / "flow_corner_slack_known.rpt").read_text(),
+               drc=(CASES / "flow_route_drc_known.rpt").read_text(),
+               route={"detailedroute__route__drc_errors": 3})
+    assert figures.flow_figures(tmp_path).drc_violations == 3
+
+
+@pytest.mark.parametrize("missing", ["reports/6_corner_slack.rpt", "reports/6_finish.rpt",
+                                     "reports/5_route_drc.rpt", "logs/6_report.json", "logs/5_2_route.json"])
+def test_flow_figures_missing_report_fails(tmp_path, missing):
+    write_flow(tmp_path, (CASES / "flow_corner_slack_known.rpt").read_text())
+    kind, name = missing.split("/")
+    (figures.flow_folder(tmp_path, kind) / name).unlink()
+    with pytest.raises(FlowReportError, match="missing"):
+        figures.flow_figures(tmp_path)
+
+
+def test_flow_figures_disagreeing_final_report_fails(tmp_path):
+    write_flow(tmp_path, (CASES / "flow_corner_slack_known.rpt").read_text(),
+               finish="worst slack max 2.40\n")
+    with pytest.raises(FlowReportError, match="disagrees"):
+        figures.flow_figures(tmp_path)
+
+
+def test_flow_figures_disagreeing_hold_metric_fails(tmp_path):
+    write_flow(tmp_path, (CASES / "flow_corner_slack_known.rpt").read_text(),
+               metrics={"finish__timing__setup__ws": -1.25, "finish__timing__hold__ws": 0.31})
+    with pytest.raises(FlowReportError, match="hold"):
+        figures.flow_figures(tmp_path)
+
+
+def test_flow_figures_router_count_against_report_fails(tmp_path):
+    write_flow(tmp_path, (CASES / "flow_corner_slack_known.rpt").read_text(),
+               drc=(CASES / "flow_route_drc_known.rpt").read_text(),
+               route={"detailedroute__route__drc_errors": 0})
+    with pytest.raises(FlowReportError, match="counted 0"):
+        figures.flow_figures(tmp_path)
