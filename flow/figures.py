@@ -37,13 +37,13 @@ def flow_folder(work: Path, kind: str) -> Path:
     return work / kind / PLATFORM / DESIGN / VARIANT
 
 
-def number(text: str, what: str) -> float:
+def number(text: str, what: str, unbounded: str = "so no path was timed") -> float:
     try:
         value = float(text)
     except ValueError:
         raise FlowReportError(f"{what} is not a number: {text!r}")
     if not math.isfinite(value) or abs(value) >= SLACK_LIMIT_NS:
-        raise FlowReportError(f"{what} is {text}, so no path was timed")
+        raise FlowReportError(f"{what} is {text}, {unbounded}")
     return value
 
 
@@ -140,3 +140,36 @@ def flow_figures(work: Path) -> FlowFigures:
     if counted != violations:
         raise FlowReportError(f"the router counted {counted:.0f} violations and its report lists {violations}")
     return FlowFigures(corners, setup, hold, violations)
+
+
+POWER_TOTAL = re.compile(r"Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%")
+ANNOTATED = re.compile(r"vcd\s+(\d+)")
+UNANNOTATED = re.compile(r"unannotated\s+(\d+)")
+
+
+def read_power_total(text: str) -> float:
+    """Total power in watts from OpenSTA's report_power."""
+    if "Power (Watts)" not in text:
+        raise FlowReportError("power report has no header in watts")
+    totals = [POWER_TOTAL.fullmatch(line.strip()) for line in text.splitlines() if line.startswith("Total")]
+    if len(totals) != 1 or totals[0] is None:
+        raise FlowReportError(f"power report holds {len(totals)} Total lines, not one that reads")
+    internal, switching, leakage, total = (number(value, "power", "not a power")
+                                           for value in totals[0].groups())
+    if min(internal, switching, leakage, total) < 0 or abs(internal + switching + leakage - total) > 1e-3 * total:
+        raise FlowReportError(f"power report's parts {internal}, {switching} and {leakage} W do not add up "
+                              f"to its total {total} W")
+    return total
+
+
+def check_annotation(text: str) -> int:
+    """Pins annotated from the VCD; every pin must be."""
+    annotated = ANNOTATED.findall(text)
+    unannotated = UNANNOTATED.findall(text)
+    if len(annotated) != 1 or len(unannotated) != 1:
+        raise FlowReportError("activity annotation report is missing or garbled")
+    if int(unannotated[0]) != 0:
+        raise FlowReportError(f"{unannotated[0]} pins took no activity from the VCD")
+    if int(annotated[0]) == 0:
+        raise FlowReportError("no pin took its activity from the VCD")
+    return int(annotated[0])

@@ -1,4 +1,5 @@
 """Power of the routed logic at tt, from the activity of the locked loop."""
+import argparse
 import json
 import os
 import resource
@@ -37,8 +38,8 @@ def kit_file(*parts: str) -> Path:
     return path
 
 
-def flow_result(name: str) -> Path:
-    path = figures.flow_folder(WORK, "results") / name
+def flow_result(name: str, results: Path) -> Path:
+    path = results / name
     if not path.is_file():
         raise PowerError(f"{path} is missing: run the flow first (make flow)")
     return path
@@ -82,11 +83,11 @@ def activity_run(netlist: Path) -> tuple[Path, dict]:
     return vcd, json.loads(window.read_text())
 
 
-def report_power(netlist: Path, vcd: Path) -> float:
+def report_power(netlist: Path, vcd: Path, results: Path) -> float:
     environment = dict(os.environ,
                        POWER_LIBERTY=str(kit_file("lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")),
-                       POWER_NETLIST=str(netlist), POWER_SDC=str(flow_result("6_final.sdc")),
-                       POWER_SPEF=str(flow_result("6_final.spef")), POWER_VCD=str(vcd), POWER_SCOPE=SCOPE)
+                       POWER_NETLIST=str(netlist), POWER_SDC=str(flow_result("6_final.sdc", results)),
+                       POWER_SPEF=str(flow_result("6_final.spef", results)), POWER_VCD=str(vcd), POWER_SCOPE=SCOPE)
     try:
         done = subprocess.run(["sta", "-no_splash", "-exit", str(HERE / "power.tcl")], env=environment,
                               capture_output=True, text=True, timeout=STA_SECONDS)
@@ -100,12 +101,17 @@ def report_power(netlist: Path, vcd: Path) -> float:
 
 
 def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--results", type=Path, default=figures.flow_folder(WORK, "results"),
+                        help="folder with the flow's 6_final.v, 6_final.sdc and 6_final.spef")
+    results = parser.parse_args().results.resolve()
+
     started = time.time()
     FIGURE.unlink(missing_ok=True)
     FOLDER.mkdir(parents=True, exist_ok=True)
-    netlist = flow_result("6_final.v")
+    netlist = flow_result("6_final.v", results)
     vcd, window = activity_run(netlist)
-    power_mw = report_power(netlist, vcd)
+    power_mw = report_power(netlist, vcd, results)
     microseconds = (window["stop_ps"] - window["start_ps"]) / 1e6
     FIGURE.write_text(
         f"{power_mw:.4f}\n"

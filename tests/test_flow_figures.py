@@ -174,3 +174,38 @@ def test_flow_figures_router_count_against_report_fails(tmp_path):
                route={"detailedroute__route__drc_errors": 0})
     with pytest.raises(FlowReportError, match="counted 0"):
         figures.flow_figures(tmp_path)
+
+
+# logic power
+
+def power_text():
+    return (CASES / "flow_power_known.txt").read_text()
+
+
+def test_power_known_answer():
+    assert figures.read_power_total(power_text()) == pytest.approx(1.32002e-3, rel=1e-9)
+    assert figures.check_annotation(power_text()) == 12435
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("Power (Watts)", "Power (mW)", "watts"),
+    ("1.150000e-03 1.700000e-04 2.000000e-08 1.320020e-03 100.0%\n", "\n", "not one that reads"),
+    ("1.320020e-03 100.0%", "1.320020e-03", "not one that reads"),
+    ("1.320020e-03 100.0%", "2.640040e-03 100.0%", "add up"),
+    ("1.150000e-03 1.700000e-04", "nan 1.700000e-04", "not a power"),
+    ("Total ", "Sum ", "0 Total"),
+])
+def test_power_garbled_fails(old, new, problem):
+    assert old in power_text()
+    with pytest.raises(FlowReportError, match=problem):
+        figures.read_power_total(power_text().replace(old, new))
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("unannotated     0", "unannotated     12", "12 pins"),
+    ("vcd         12435", "vcd         0", "no pin"),
+    ("vcd         12435\n", "", "missing"),
+])
+def test_annotation_incomplete_fails(old, new, problem):
+    with pytest.raises(FlowReportError, match=problem):
+        figures.check_annotation(power_text().replace(old, new))

@@ -100,6 +100,7 @@ def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--dir", type=Path, default=ROOT / "build" / "gate_level")
+    parser.add_argument("--workers", type=int, choices=(1, 2), default=2)
     arguments = parser.parse_args()
 
     started = time.time()
@@ -111,8 +112,8 @@ def main() -> int:
     builds = {"rtl": build("rtl", logic_run.rtl_sources(), workdir, {}),
               "gate": build("gate", cell_models() + [arguments.netlist.resolve()], workdir, CELL_DEFINES)}
 
-    # One worker a run
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # RTL and gate runs side by side
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         futures = {name: pool.submit(simulate, name, runner, build_dir, workdir)
                    for name, (runner, build_dir) in builds.items()}
         runs = {name: future.result() for name, future in futures.items()}
