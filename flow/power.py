@@ -14,8 +14,6 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 LOGIC_BENCH = ROOT / "bench" / "logic"
 WORK = ROOT / "build" / "flow"
-FOLDER = WORK / "power"
-FIGURE = WORK / "logic_power_mw.txt"
 TOP = "activity_top"
 SCOPE = "activity_top/logic_under_test"
 SEED = 1
@@ -58,24 +56,24 @@ def vcd_runner():
     return VcdIcarus()
 
 
-def activity_run(netlist: Path) -> tuple[Path, dict]:
+def activity_run(netlist: Path, folder: Path) -> tuple[Path, dict]:
     """Gate-level cold start at N.F = 21.9, dumping 1024 reference cycles in track."""
 
-    vcd = FOLDER / "activity.vcd"
-    window = FOLDER / "activity_window.json"
+    vcd = folder / "activity.vcd"
+    window = folder / "activity_window.json"
     vcd.unlink(missing_ok=True)
     window.unlink(missing_ok=True)
     sources = [kit_file("verilog", "primitives.v"), kit_file("verilog", "sky130_fd_sc_hd.v"), netlist,
                LOGIC_BENCH / "activity_top.sv"]
     runner = vcd_runner()
     try:
-        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=FOLDER / "build", always=True,
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "build", always=True,
                      defines={"FUNCTIONAL": 1, "UNIT_DELAY": "#1"}, timescale=("1ps", "1fs"),
-                     build_args=["-g2012"], log_file=FOLDER / "build.log")
-        runner.test(test_module="power_activity", hdl_toplevel=TOP, build_dir=FOLDER / "build",
+                     build_args=["-g2012"], log_file=folder / "build.log")
+        runner.test(test_module="power_activity", hdl_toplevel=TOP, build_dir=folder / "build",
                     test_dir=LOGIC_BENCH, seed=SEED, plusargs=[f"+activity_vcd={vcd}"],
-                    results_xml=str(FOLDER / "activity.xml"), extra_env={"ACTIVITY_WINDOW": str(window)},
-                    log_file=FOLDER / "activity.log")
+                    results_xml=str(folder / "activity.xml"), extra_env={"ACTIVITY_WINDOW": str(window)},
+                    log_file=folder / "activity.log")
     except (Exception, SystemExit) as error:
         raise PowerError(f"the activity run failed: {error}")
     if not window.is_file() or not vcd.is_file():
@@ -83,7 +81,7 @@ def activity_run(netlist: Path) -> tuple[Path, dict]:
     return vcd, json.loads(window.read_text())
 
 
-def report_power(netlist: Path, vcd: Path, results: Path) -> float:
+def report_power(netlist: Path, vcd: Path, results: Path, folder: Path) -> float:
     environment = dict(os.environ,
                        POWER_LIBERTY=str(kit_file("lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")),
                        POWER_NETLIST=str(netlist), POWER_SDC=str(flow_result("6_final.sdc", results)),
@@ -93,7 +91,7 @@ def report_power(netlist: Path, vcd: Path, results: Path) -> float:
                               capture_output=True, text=True, timeout=STA_SECONDS)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise PowerError(f"OpenSTA did not finish: {error}")
-    (FOLDER / "power.log").write_text(done.stdout + done.stderr)
+    (folder / "power.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise PowerError(f"OpenSTA stopped with exit {done.returncode}:\n{done.stderr[-2000:]}")
     figures.check_annotation(done.stdout)
@@ -102,24 +100,29 @@ def report_power(netlist: Path, vcd: Path, results: Path) -> float:
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--results", type=Path, default=figures.flow_folder(WORK, "results"),
-                        help="folder with the flow's 6_final.v, 6_final.sdc and 6_final.spef")
-    results = parser.parse_args().results.resolve()
+    parser.add_argument("--work", type=Path, default=WORK, help="the flow's work folder")
+    parser.add_argument("--results", type=Path, help="folder with 6_final.v, 6_final.sdc and 6_final.spef, "
+                                                     "if not the work folder's results")
+    arguments = parser.parse_args()
+    work = arguments.work.resolve()
+    results = (arguments.results or figures.flow_folder(work, "results")).resolve()
+    folder = work / "power"
+    figure = work / "logic_power_mw.txt"
 
     started = time.time()
-    FIGURE.unlink(missing_ok=True)
-    FOLDER.mkdir(parents=True, exist_ok=True)
+    figure.unlink(missing_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
     netlist = flow_result("6_final.v", results)
-    vcd, window = activity_run(netlist)
-    power_mw = report_power(netlist, vcd, results)
+    vcd, window = activity_run(netlist, folder)
+    power_mw = report_power(netlist, vcd, results, folder)
     microseconds = (window["stop_ps"] - window["start_ps"]) / 1e6
-    FIGURE.write_text(
+    figure.write_text(
         f"{power_mw:.4f}\n"
         f"Estimate from the routed netlist (6_final.v with its extracted 6_final.spef) at tt, "
         f"sky130_fd_sc_hd__tt_025C_1v80, with the activity of the logic bench's cold start at "
         f"N.F = {window['channel']} in Icarus on that netlist, {window['cycles']} reference cycles "
         f"({microseconds:.1f} us) in track after lock (make logic-power).\n")
-    print(f"logic power {power_mw:.4f} mW, written to {FIGURE.relative_to(ROOT)}")
+    print(f"logic power {power_mw:.4f} mW, written to {figure}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

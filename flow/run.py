@@ -1,4 +1,5 @@
 """Stock OpenROAD flow on the simsplit logic, with its routed figures."""
+import argparse
 import os
 import resource
 import shutil
@@ -37,16 +38,17 @@ def latest_step(logs: Path) -> str:
     return logs_by_time[-1].name.removesuffix(".log").removesuffix(".tmp") if logs_by_time else "starting"
 
 
-def run_flow(home: Path) -> float:
-    # Stale results must not be read as this run's
-    for folder in ("logs", "objects", "reports", "results"):
-        shutil.rmtree(WORK / folder, ignore_errors=True)
-    WORK.mkdir(parents=True, exist_ok=True)
+def run_flow(home: Path, work: Path) -> float:
+    # Stale results must not be read as this run's, nor a power figure of an older netlist
+    for folder in ("logs", "objects", "reports", "results", "power"):
+        shutil.rmtree(work / folder, ignore_errors=True)
+    (work / "logic_power_mw.txt").unlink(missing_ok=True)
+    work.mkdir(parents=True, exist_ok=True)
 
-    command = ["make", "-C", str(home), f"DESIGN_CONFIG={HERE / 'config.mk'}", f"WORK_HOME={WORK}",
+    command = ["make", "-C", str(home), f"DESIGN_CONFIG={HERE / 'config.mk'}", f"WORK_HOME={work}",
                f"NUM_CORES={CORES}", TARGET]
     started = time.time()
-    log_path = WORK / "flow.log"
+    log_path = work / "flow.log"
     with open(log_path, "w") as log:
         process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
         while True:
@@ -55,18 +57,22 @@ def run_flow(home: Path) -> float:
                 break
             except subprocess.TimeoutExpired:
                 minutes = (time.time() - started) / 60
-                print(f"flow: {minutes:.1f} min, step {latest_step(figures.flow_folder(WORK, 'logs'))}", flush=True)
+                print(f"flow: {minutes:.1f} min, step {latest_step(figures.flow_folder(work, 'logs'))}", flush=True)
     if code != 0:
         tail = log_path.read_text(errors="replace").splitlines()[-40:]
         raise FlowError(f"the flow stopped with exit {code} in step "
-                        f"{latest_step(figures.flow_folder(WORK, 'logs'))}:\n" + "\n".join(tail))
+                        f"{latest_step(figures.flow_folder(work, 'logs'))}:\n" + "\n".join(tail))
     return time.time() - started
 
 
 def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", type=Path, default=WORK, help="the flow's work folder")
+    work = parser.parse_args().work.resolve()
+
     home = flow_home()
-    wall = run_flow(home)
-    found = figures.flow_figures(WORK)
+    wall = run_flow(home, work)
+    found = figures.flow_figures(work)
     for corner, (setup, hold) in found.corners.items():
         print(f"corner {corner}: worst setup slack {setup:.3f} ns, worst hold slack {hold:.3f} ns")
     print(f"drc_violations = {found.drc_violations}")
