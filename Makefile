@@ -37,7 +37,7 @@ divider-loaded: all
 	sed 's#bench/divider.sp#bench/divider_loaded.sp#' signoff/simsplit.toml > build/divider_loaded.toml
 	signoff sim build/divider_loaded.toml divider --corner $(or $(CORNER),tt)
 
-# The stock OpenROAD flow on the logic, about N minutes
+# The stock OpenROAD flow on the logic, about 50 minutes and one to two cores
 flow:
 	$(PYTHON) -u flow/run.py
 

@@ -1487,3 +1487,69 @@ run yet. A cheaper settling run is the real fix. The loop bench now also stops a
 core ring misses the fit by more than 0.05 % at the preset, instead of running
 its settling and check runs for about an hour first and failing at the end; in
 the CI run of 36a92ba that rule failed at tt (+0.120 %) and ff (-0.150 %).
+
+Logic through the stock flow
+----------------------------
+
+The logic goes through the stock OpenROAD flow on sky130hd with one script
+(``make flow``, bench flow). Yosys reads the RTL with read_slang, because its own
+reader stops at the return statement in the LFSR function (review T11). The flow
+repairs both corners in one session, slow on ``ss_100C_1v60`` and fast on
+``ff_n40C_1v95``, with a 5 % derate both ways, a hold margin of 0.1 ns and
+0.1 ns of clock uncertainty.
+
+.. list-table:: Clocks of the flow
+   :header-rows: 1
+
+   * - clock
+     - period
+     - reason
+   * - ref_clk
+     - 30.9 ns
+     - 32 MHz timed 1 % fast, because the specification gives the crystal no
+       tolerance
+   * - div_clk
+     - 11.0 ns
+     - the ring's 1444 MHz at ff over modulus 16, which the divider runs at
+       while loop_logic is in reset and p reads 0
+
+The APB bus runs on ref_clk, so it needs no clock of its own. rst_n, cal_high
+and cal_low enter through synchronizers and are not timed.
+
+.. list-table:: Flow figures (routed block, first run of this configuration)
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - worst setup slack
+     - -12.94 ns
+     - +3.27 ns
+   * - worst hold slack
+     - +0.452 ns
+     - +0.094 ns
+   * - routing violations
+     - 0
+     -
+
+The block holds 608 flip-flops and 12,778 cells with fill and taps, at 53 %
+utilization. That run took 51.7 minutes of wall time and 59.5 CPU minutes on a
+machine shared with other jobs. Global routing took 11 minutes and detailed
+routing 18, most of it in pin access and in repair_timing, which keeps trying on
+a path it cannot mend.
+
+**The divider-rate path does not fit 11 ns.** The worst path at the slow
+corner runs from the delivered seed through the LFSR's sixteen steps, the MASH's
+two accumulators, e_cp, its magnitude and the near-integer sum, and arrives
+after 24.7 ns. The flow's repair took it from -18.1 ns to -12.9 ns and no
+further. The RTL must be pipelined to close it. We propose three changes to
+loop_logic and near_integer_detector that keep the outputs bit-exact: keep the
+LFSR one step ahead so that the dither bits come straight from flip-flops, move
+the CODE_DELAY stage from the code's output to e_cp and the two dither bits
+ahead of the requantizer, and feed the near-integer sum from that registered
+e_cp. The slack rows stay pending until this is done.
+
+**cocotb silences the power run's VCD.** The Icarus runner passes ``-none`` to
+vvp unless it dumps the whole run itself, and that makes every ``$dumpvars`` a
+no-op. The power step now runs through a small runner that drops the flag, so
+only the window in track is dumped.
