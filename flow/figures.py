@@ -173,3 +173,14 @@ def check_annotation(text: str) -> int:
     if int(annotated[0]) == 0:
         raise FlowReportError("no pin took its activity from the VCD")
     return int(annotated[0])
+
+
+def read_power_figure(text: str) -> float:
+    """The logic's power in mW from logic_power_mw.txt, which must say it is an estimate."""
+    lines = text.splitlines()
+    if len(lines) < 2 or not lines[1].startswith("Estimate from the routed netlist"):
+        raise FlowReportError("logic power figure lacks the line that says where it comes from")
+    value = number(lines[0].strip(), "logic power", "not a power")
+    if value <= 0:
+        raise FlowReportError(f"logic power {value} mW is not positive")
+    return value

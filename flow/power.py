@@ -116,12 +116,14 @@ def main() -> int:
     vcd, window = activity_run(netlist, folder)
     power_mw = report_power(netlist, vcd, results, folder)
     microseconds = (window["stop_ps"] - window["start_ps"]) / 1e6
-    figure.write_text(
+    text = (
         f"{power_mw:.4f}\n"
         f"Estimate from the routed netlist (6_final.v with its extracted 6_final.spef) at tt, "
         f"sky130_fd_sc_hd__tt_025C_1v80, with the activity of the logic bench's cold start at "
         f"N.F = {window['channel']} in Icarus on that netlist, {window['cycles']} reference cycles "
         f"({microseconds:.1f} us) in track after lock (make logic-power).\n")
+    figures.read_power_figure(text)
+    figure.write_text(text)
     print(f"logic power {power_mw:.4f} mW, written to {figure}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -209,3 +209,25 @@ def test_power_garbled_fails(old, new, problem):
 def test_annotation_incomplete_fails(old, new, problem):
     with pytest.raises(FlowReportError, match=problem):
         figures.check_annotation(power_text().replace(old, new))
+
+
+# the logic power figure file
+
+FIGURE = "2.4310\nEstimate from the routed netlist (6_final.v with its extracted 6_final.spef) at tt.\n"
+
+
+def test_power_figure_known_answer():
+    assert figures.read_power_figure(FIGURE) == 2.431
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("", "lacks"),
+    ("2.4310\n", "lacks"),
+    ("2.4310\nfrom the plan's budget\n", "lacks"),
+    ("mW\n" + FIGURE.splitlines()[1], "not a number"),
+    ("-2.4310\n" + FIGURE.splitlines()[1], "not positive"),
+    ("inf\n" + FIGURE.splitlines()[1], "not a power"),
+])
+def test_power_figure_garbled_fails(text, problem):
+    with pytest.raises(FlowReportError, match=problem):
+        figures.read_power_figure(text)
