@@ -1553,3 +1553,42 @@ e_cp. The slack rows stay pending until this is done.
 vvp unless it dumps the whole run itself, and that makes every ``$dumpvars`` a
 no-op. The power step now runs through a small runner that drops the flag, so
 only the window in track is dumped.
+
+**Gate-level run.** ``make gate-level`` runs the logic bench's fourteen cases
+and its reset test on the routed netlist in Icarus, with the kit's functional
+cell models and 1 ns on every flip-flop, and compares each verdict and each
+check's printout with the same cases on the RTL. On the netlist of the run above
+every case and the reset test pass, as on the RTL, and one printout differs. In
+the heating case lock falls at reference cycle 4715 on the gates and at 4720 on
+the RTL, and the rest of the case is the same. We think this is the divider
+count crossing to ref_clk through its synchronizer. A divider edge that lands
+less than the flip-flops' 1 ns before a reference edge is taken one reference
+cycle later on the gates, and with the ring drifting the edges slide through
+that window for a few cycles. We have not traced it, so the run still counts it
+as a difference and fails. It took 15.2 minutes of wall time and 10.3 CPU
+minutes with the RTL and gate runs one after the other.
+
+**Logic power.** ``make logic-power`` reruns the cold start at N.F = 21.9 on the
+routed netlist, dumps 1024 reference cycles (32 us) in track after lock, and
+reads them into OpenSTA's report_power with the tt Liberty and the extracted
+parasitics. It gives 3.55 mW, against 3 mW in the plan's budget.
+
+.. list-table:: Logic power at tt (routed netlist, estimate)
+   :header-rows: 1
+
+   * - group
+     - mW
+   * - flip-flops
+     - 1.46
+   * - clock tree
+     - 1.38
+   * - other gates
+     - 0.70
+   * - total
+     - 3.55
+
+Both clocks run at 32 MHz in lock, so a flip-flop's clock pin sets most of
+it. The bench also reads STATUS over APB every 16 reference cycles, which adds
+a little bus activity that a system need not have. The two antenna diodes are
+physical cells that the netlist leaves out, so their pin capacitance is
+missing from the estimate.
