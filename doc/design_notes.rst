@@ -1516,7 +1516,7 @@ repairs both corners in one session, slow on ``ss_100C_1v60`` and fast on
 The APB bus runs on ref_clk, so it needs no clock of its own. rst_n, cal_high
 and cal_low enter through synchronizers and are not timed.
 
-.. list-table:: Flow figures (routed block, first run of this configuration)
+.. list-table:: Flow figures (routed block with extracted parasitics, the make command of flow/run.py run by hand)
    :header-rows: 1
 
    * - figure
@@ -1537,6 +1537,13 @@ utilization. That run took 51.7 minutes of wall time and 59.5 CPU minutes on a
 machine shared with other jobs. Global routing took 11 minutes and detailed
 routing 18, most of it in pin access and in repair_timing, which keeps trying on
 a path it cannot mend.
+
+**The flow bench ran past its time.** Under ``signoff sim`` with 45 minutes the
+flow was stopped in detailed routing after 45 minutes, so signoff recorded no
+flow figure. The bench now has 90 minutes. It has not been rerun under signoff,
+and the figures above come from the same make command run by hand. The flow
+alone is longer than CI's aim of 30 minutes. Most of it is repair on the
+divider-rate path below, which should shrink once that path is pipelined.
 
 **The divider-rate path does not fit 11 ns.** The worst path at the slow
 corner runs from the delivered seed through the LFSR's sixteen steps, the MASH's
