@@ -2400,3 +2400,115 @@ tt, half A takes -136.1 fC at code +31 and 150.4 fC at code -32 on the
 schematic, against -119.2 fC and 172.6 fC on the extracted block, so the net
 charge of the cycle moves by 12 to 15 %. The cancel and spur benches still run
 the schematic, so the model's charges do not carry this yet.
+
+Logic through the stock flow
+----------------------------
+
+The logic goes through the stock OpenROAD flow on sky130hd with one script
+(``make flow``, bench flow). Yosys reads the RTL with read_slang, because its own
+reader stops at the return statement in the LFSR function (review T11). The flow
+repairs both corners in one session, slow on ``ss_100C_1v60`` and fast on
+``ff_n40C_1v95``, with a 5 % derate both ways, a hold margin of 0.1 ns and
+0.1 ns of clock uncertainty.
+
+.. list-table:: Clocks of the flow
+   :header-rows: 1
+
+   * - clock
+     - period
+     - reason
+   * - ref_clk
+     - 30.9 ns
+     - 32 MHz timed 1 % fast, because the specification gives the crystal no
+       tolerance
+   * - div_clk
+     - 11.0 ns
+     - the ring's 1444 MHz at ff over modulus 16, which the divider runs at
+       while loop_logic is in reset and p reads 0
+
+The APB bus runs on ref_clk, so it needs no clock of its own. rst_n, cal_high
+and cal_low enter through synchronizers and are not timed.
+
+.. list-table:: Flow figures (routed block with extracted parasitics, the make command of flow/run.py run by hand)
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - worst setup slack
+     - -12.94 ns
+     - +3.27 ns
+   * - worst hold slack
+     - +0.452 ns
+     - +0.094 ns
+   * - routing violations
+     - 0
+     -
+
+The block holds 608 flip-flops and 12,778 cells with fill and taps, at 53 %
+utilization. That run took 51.7 minutes of wall time and 59.5 CPU minutes on a
+machine shared with other jobs. Global routing took 11 minutes and detailed
+routing 18, most of it in pin access and in repair_timing, which keeps trying on
+a path it cannot mend.
+
+**The flow bench ran past its time.** Under ``signoff sim`` with 45 minutes the
+flow was stopped in detailed routing after 45 minutes, so signoff recorded no
+flow figure. The bench now has 90 minutes. It has not been rerun under signoff,
+and the figures above come from the same make command run by hand. The flow
+alone is longer than CI's aim of 30 minutes. Most of it is repair on the
+divider-rate path below, which should shrink once that path is pipelined.
+
+**The divider-rate path does not fit 11 ns.** The worst path at the slow
+corner runs from the delivered seed through the LFSR's sixteen steps, the MASH's
+two accumulators, e_cp, its magnitude and the near-integer sum, and arrives
+after 24.7 ns. The flow's repair took it from -18.1 ns to -12.9 ns and no
+further. The RTL must be pipelined to close it. We propose three changes to
+loop_logic and near_integer_detector that keep the outputs bit-exact: keep the
+LFSR one step ahead so that the dither bits come straight from flip-flops, move
+the CODE_DELAY stage from the code's output to e_cp and the two dither bits
+ahead of the requantizer, and feed the near-integer sum from that registered
+e_cp. The slack rows stay pending until this is done.
+
+**cocotb silences the power run's VCD.** The Icarus runner passes ``-none`` to
+vvp unless it dumps the whole run itself, and that makes every ``$dumpvars`` a
+no-op. The power step now runs through a small runner that drops the flag, so
+only the window in track is dumped.
+
+**Gate-level run.** ``make gate-level`` runs the logic bench's fourteen cases
+and its reset test on the routed netlist in Icarus, with the kit's functional
+cell models and 1 ns on every flip-flop, and compares each verdict and each
+check's printout with the same cases on the RTL. On the netlist of the run above
+every case and the reset test pass, as on the RTL, and one printout differs. In
+the heating case lock falls at reference cycle 4715 on the gates and at 4720 on
+the RTL, and the rest of the case is the same. We think this is the divider
+count crossing to ref_clk through its synchronizer. A divider edge that lands
+less than the flip-flops' 1 ns before a reference edge is taken one reference
+cycle later on the gates, and with the ring drifting the edges slide through
+that window for a few cycles. We have not traced it, so the run still counts it
+as a difference and fails. It took 15.2 minutes of wall time and 10.3 CPU
+minutes with the RTL and gate runs one after the other.
+
+**Logic power.** ``make logic-power`` reruns the cold start at N.F = 21.9 on the
+routed netlist, dumps 1024 reference cycles (32 us) in track after lock, and
+reads them into OpenSTA's report_power with the tt Liberty and the extracted
+parasitics. It gives 3.55 mW, against 3 mW in the plan's budget.
+
+.. list-table:: Logic power at tt (routed netlist, estimate)
+   :header-rows: 1
+
+   * - group
+     - mW
+   * - flip-flops
+     - 1.46
+   * - clock tree
+     - 1.38
+   * - other gates
+     - 0.70
+   * - total
+     - 3.55
+
+Both clocks run at 32 MHz in lock, so a flip-flop's clock pin sets most of
+it. The bench also reads STATUS over APB every 16 reference cycles, which adds
+a little bus activity that a system need not have. The two antenna diodes are
+physical cells that the netlist leaves out, so their pin capacitance is
+missing from the estimate.
