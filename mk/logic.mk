@@ -42,6 +42,7 @@ $(LOGIC_BUILD)/logic_mash_check.vvp: $(LOGIC_RTL) bench/logic_mash_check_tb.sv
 
 # Verilator runs the 2^22 cycles about fifty times faster than Icarus.
 $(LOGIC_BUILD)/verilator/logic_mash_check: $(LOGIC_RTL) bench/logic_mash_check_tb.sv
+	mkdir -p $(LOGIC_BUILD)
 	verilator --binary --timing -O3 -j 2 --top-module logic_mash_check_tb \
 		-Mdir $(LOGIC_BUILD)/verilator -o logic_mash_check $^
 
