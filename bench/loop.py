@@ -1,4 +1,5 @@
 """Closed-loop bench: block measurements at the corner, then the loop with the logic co-simulated."""
+import argparse
 import os
 import re
 import subprocess
@@ -829,22 +830,28 @@ def model_loop(figures: dict) -> linear_loop.Loop:
     return linear_loop.loop_at(figures["kvco"], i_p, N_DIV, figures["filter"])
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--through-preset", action="store_true",
+                        help="stop once the core ring's preset is measured, before the settling and check runs")
+    args = parser.parse_args(argv)
     started = time.time()
     corner = Corner()
-    # CPU and wall minutes are printed also when the bench stops early
+    # CPU and wall minutes are printed also when the bench stops early. A run through the
+    # preset alone prints them under other names, since the bench's CPU row counts every run.
+    prefix = "preset_" if args.through_preset else ""
     try:
-        return run_bench(corner)
+        return run_bench(corner, args.through_preset)
     finally:
         for run_name, seconds in corner.cpu_by_run.items():
             print(f"cpu_by_run_{run_name.replace('/', '_')} = {seconds / 60:.2f}")
-        print(f"cpu_minutes = {corner.cpu / 60:.2f}")
-        print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+        print(f"{prefix}cpu_minutes = {corner.cpu / 60:.2f}")
+        print(f"{prefix}wall_minutes = {(time.time() - started) / 60:.2f}")
         if corner.cpu / 60 > CPU_AIM_MIN:
             print(f"note: the bench took {corner.cpu / 60:.1f} CPU minutes, over its aim of {CPU_AIM_MIN:.0f}")
 
 
-def run_bench(corner: Corner) -> int:
+def run_bench(corner: Corner, through_preset: bool = False) -> int:
     failures = []
 
     # The settling run is the longest chain of a whole sign-off run and starts after the
@@ -924,6 +931,9 @@ def run_bench(corner: Corner) -> int:
                          + " off the fit at the preset over the " + " and ".join(missed)
                          + " half of its window")
     setup = dict(setup, table=scaled)
+    if through_preset:
+        print("note: the bench stops at the preset; the settling and check runs are left out")
+        return 0
 
     def first_reference(form: str, lead: float) -> float:
         """Time of the reference source's first edge that puts the first comparison lead ahead."""
