@@ -185,24 +185,31 @@ runs at ss and at the crossings and the linear loop model for the bench cases.
      - spice/dump_follower.sp holds the dump node at the halves' common mode,
        for the pump's and the DAC's dump switches, which are now transmission
        gates.
-     - Bench pump, row pump_charge_flat at every corner. Still missed (4 to
-       10 % at the ends of the window against 3 %), so it stands in
-       signoff/pending with its figures.
+     - Bench pump, row pump_charge_flat at every corner, on the schematic.
+       Still missed (4 to 10 % at the ends of the window against 3 %) after
+       three recorded attempts, so it stands in signoff/pending with its
+       figures. On the extraction, bench split of signoff/split_pump.toml
+       covers the charge into each half of one locked cycle; the pump bench
+       itself still runs the schematic.
    * - T2
      - The UP stack had no headroom at 1.35 V at ss, so UP ran 9 % below DN.
      - misses bandwidth and suppression
      - Narrower UP cascodes and a lower source VDS.
      - Bench pump, row pump_up_down (trim 16 and 31, 0.45 and 1.35 V), met at
-       tt, ss and ff. Not met at the crossings (down to -17 % at ff, 125 C,
-       1.71 V), which are in doc/design_notes.rst.
+       tt, ss and ff on the schematic. Not met at the crossings (down to -17 %
+       at ff, 125 C, 1.71 V), which are in doc/design_notes.rst. No run covers
+       it on the extraction yet.
    * - T3
      - Each sel change moved up to 3 fC between the halves at ss, which
        biases beta by about 8 %.
      - misses suppression margin
      - Antiphase select dummies.
-     - Bench pump, row pump_sel_kick over 10 mismatch samples at ss. Still
-       missed (-5.4 to 2.4 fC against 0.3 fC), in signoff/pending. Parking
-       the pulse node on vdump during the change is not built.
+     - Bench pump, row pump_sel_kick over 10 mismatch samples at ss, on the
+       schematic. Still missed (-5.4 to 2.4 fC against 0.3 fC) after three
+       recorded attempts, parking the pulse node on vdump among them, and in
+       signoff/pending. On the extraction, signoff extract of split_pump gives
+       the select lines' wiring to out_a and out_b, about 0.6 fC more on half A
+       per rising sel; no bench runs the kick on the extraction yet.
    * - T4
      - The ring bench fed the ring from an ideal 20 uA. With bias_gen at ff,
        125 C and 1.71 V band 0 started at 714 MHz.
