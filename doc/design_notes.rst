@@ -2453,10 +2453,12 @@ a path it cannot mend.
 
 **The flow bench ran past its time.** Under ``signoff sim`` with 45 minutes the
 flow was stopped in detailed routing after 45 minutes, so signoff recorded no
-flow figure. The bench now has 90 minutes. It has not been rerun under signoff,
-and the figures above come from the same make command run by hand. The flow
-alone is longer than CI's aim of 30 minutes. Most of it is repair on the
-divider-rate path below, which should shrink once that path is pipelined.
+flow figure. It has not been rerun under signoff, and the figures above come
+from the same make command run by hand. The flow alone is longer than CI's aim
+of 30 minutes. Most of it is repair on the divider-rate path below, which
+should shrink once that path is pipelined. Beside the analog benches the whole
+sign-off run would pass CI's two hours, so signoff/simsplit.toml does not run
+the flow bench yet and the flow rows stay pending.
 
 **The divider-rate path does not fit 11 ns.** The worst path at the slow
 corner runs from the delivered seed through the LFSR's sixteen steps, the MASH's
@@ -2468,6 +2470,16 @@ LFSR one step ahead so that the dither bits come straight from flip-flops, move
 the CODE_DELAY stage from the code's output to e_cp and the two dither bits
 ahead of the requantizer, and feed the near-integer sum from that registered
 e_cp. The slack rows stay pending until this is done.
+
+We built those changes, with the first cycle's sums selected after their
+adders, a single wide adder for the requantizer's residue and the modulus
+picked by the late carries, in a tree apart from this one. They passed
+pytest, ``make mash-check``, ``make logic-directed``, the logic bench at tt and
+a side-by-side run against the present loop_logic (ten runs of 20,000 cycles,
+no mismatch), and the routed logic then missed setup at the slow corner by
+0.407 ns instead of 12.94 ns, in 24.8 wall minutes of flow. They are not in
+rtl/ yet, because the loop bench, whose co-simulation traces e_cp against the
+divider cycle by cycle, has not run on them.
 
 **cocotb silences the power run's VCD.** The Icarus runner passes ``-none`` to
 vvp unless it dumps the whole run itself, and that makes every ``$dumpvars`` a
