@@ -51,7 +51,7 @@ times the loop filter's resistor holds over corners.
      - 10 uA sourced
    * - iref_cp
      - ref_buffer
-     - charge_pump
+     - split_pump
      - 25 uA sunk
    * - iref_dac
      - ref_buffer
@@ -65,6 +65,14 @@ times the loop filter's resistor holds over corners.
      - lms_vtoi
      - dac
      - 10 uA sourced at vint = vmid
+   * - dac_steer
+     - dac
+     - split_pump
+     - the DAC's summed current, into the output cascode
+   * - dac_output_bias
+     - dac
+     - split_pump
+     - gate bias of the output cascode
 
 Ports
 -----
@@ -82,11 +90,12 @@ Ports
      - ref_in ref vdd vss
    * - pfd
      - ref div_pfd rst_n up dn vdd vss
-   * - charge_pump
-     - up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp vdump out_a out_b vdd vss
+   * - split_pump
+     - up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp steer output_bias window
+       vdump out_a out_b vdd vss
    * - dac
-     - neg mag5 mag4 mag3 mag2 mag1 mag0 sel window trim4 trim3 trim2 trim1 trim0
-       iref_dac bias_dac vdump out_a out_b vdd vss
+     - neg mag5 mag4 mag3 mag2 mag1 mag0 trim4 trim3 trim2 trim1 trim0
+       iref_dac bias_dac steer output_bias vdump vdd vss
    * - dump_follower
      - out_a out_b ib_dump vdump vdd vss
    * - preset_block

@@ -22,7 +22,7 @@ Block diagram
       |
      pfd <----------------------------- retimer <------ div23_cell x 4 <------+
       | up, dn                                                                |
-   charge_pump, dac ---- sel ---+--> loop_filter_half A -- va --+             |
+   split_pump, dac ----- sel ---+--> loop_filter_half A -- va --+             |
       ^ bias_dac                +--> loop_filter_half B -- vb --+--> ring_vco +--> output_buffer --> clk_out
       |                              | sense_a - sense_b               ^ band
    lms_vtoi <---- lms_integrator <---+  (tie_switch joins the halves)  |
@@ -346,27 +346,27 @@ not measured at every corner, and stand in signoff/pending.
      - 28.4
      - us
      - bench model, model
-   * - reference spur (pending, ss not measured)
+   * - reference spur
      - <= -35
-     - -50.9
-     - -50.7
-     - -50.7
+     - -53.79
+     - -51.51
+     - -50.34
      - dBc
-     - bench spur, schematic pump, DAC and filter
+     - bench spur, schematic pump, DAC and filter, signoff sim at each corner
    * - lock time from a 1 ns phase error (pending)
      - <= 4
      -
      - 1.563
      -
      - us
-     - bench loop at tt, settling run with the ring and divider behavioural, printed but not recorded
+     - bench loop at tt, settling run with the ring and divider behavioural, CI run of 36a92ba, before the settled ring fit
    * - model against transistor loop, phase step (pending)
      - <= 20
      -
      - 38.1
      -
      - %
-     - bench loop at tt, settling run against the linear model, printed but not recorded
+     - bench loop at tt, settling run against the linear model, CI run of 36a92ba
    * - power at tt (pending)
      - <= 48
      -
@@ -374,14 +374,14 @@ not measured at every corner, and stand in signoff/pending.
      -
      - mW
      - bench loop at tt, 4.20 core from the ten-cycle transistor runs (schematic) and 3.00 logic
-       estimate, printed but not recorded
-   * - frequency monitor at 2 % and 0.5 % off (pending, ff not measured)
+       estimate, CI run of 36a92ba; the routed logic alone draws 3.56 (make logic-power)
+   * - frequency monitor at 2 % and 0.5 % off
+     - flags, silent
+     - flags, silent
+     - flags, silent
      - flags, silent
      -
-     - flags, silent
-     -
-     -
-     - bench monitor at tt and ss, model (RTL around the analog model with the corner's ring gain)
+     - bench monitor at tt, ss and ff, RTL around the corner's schematic ring, signoff sim
    * - cold start to lock, N.F = 21.9
      -
      -
@@ -390,11 +390,13 @@ not measured at every corner, and stand in signoff/pending.
      - us
      - logic testbench, model (RTL in Icarus around the behavioural analog model, ``make ip-model-reference``)
 
-The lock, model agreement and power figures at tt were printed by the loop
-bench, which then exited on its own check of the core ring against its fit
-(0.120 % against 0.05 %), so sign-off recorded none of them. At ss the loop
-bench stopped before its runs. The flow rows (routing violations and slack of
-the logic) wait for the flow bench.
+The lock, model agreement and power figures at tt come from the last whole
+loop bench, in the CI run of 36a92ba, before the ring fit was made to wait for
+the ring to settle. Sign-off now runs the loop bench only up to the core ring's
+preset, so it records none of them, and at ss and ff the core ring still misses
+its fit by more than 0.05 %. The routed logic has no routing violation and
++0.094 ns of hold slack, and misses setup by 12.94 ns at the slow corner on its
+divider-rate path (make flow by hand, pending).
 
 Plots
 -----
@@ -415,15 +417,20 @@ Plots
    Output phase noise by source at N.F = 21.9 (bench model at tt, model
    estimate from schematic block runs, commit 27c7d7b).
 
-The split charge pump and the DAC output stage are not drawn yet, so there is
-no layout plot and no figure comes from an extraction.
+.. figure:: split_pump_layout.png
+
+   The split charge pump with the DAC's output stage, 172 by 123 um, drawn by
+   layout/split_pump.py and rendered by KLayout. It has no DRC error in the
+   kit's KLayout deck or Magic's full rules and matches its schematic in netgen
+   (signoff/split_pump.toml).
 
 Area and power
 --------------
 
-The device footprint of the analog blocks is 0.165 mm2 (bench model at tt,
-summed from the schematic's device areas). It leaves out the logic, the wiring
-and the spacing a layout needs, so the drawn IP will be larger. Power at tt is
+The analog blocks take 0.182 mm2 (model/area.py), with split_pump from the
+bounding box of its layout, 21151 um2, and the other blocks from the schematic's
+device areas. It leaves out the logic and the other blocks' wiring and spacing,
+so the drawn IP will be larger. Power at tt is
 7.20 mW in the loop bench's printout, of which 4.20 mW is the core's supply
 power in the ten-cycle transistor runs and 3.00 mW is an estimate for the
 logic. That figure is pending because sign-off did not record it, and the logic

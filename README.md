@@ -11,7 +11,7 @@ sees the control voltage's DC level.
 ## Block diagram
 
 ```
- ref_in ─► ref_input_buffer ─► pfd ─up/dn─► charge_pump ─┐ sel = s[n] ┌─► loop_filter_half A ─ va ─┐
+ ref_in ─► ref_input_buffer ─► pfd ─up/dn─► split_pump ──┐ sel = s[n] ┌─► loop_filter_half A ─ va ─┐
  32 MHz                        ▲            (one pair of   ├───────────┤      │ tie_switch (x2)        ├─► ring_vco ─► output_buffer ─► clk_out
                                │ div_pfd     sources)  dac ┘           └─► loop_filter_half B ─ vb ─┘          │
                                │                        ▲ bias_dac        sense_a - sense_b                  │ ph0
@@ -25,34 +25,59 @@ sees the control voltage's DC level.
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) or from the model fed
-by schematic block runs, as each row says. Unless a row names another run, the
-figures are from one whole .ci/run on a clean clone of commit 36a92ba, in which
-signoff ran every bench side by side (called "the CI run" below). Runs named
-"signoff sim" were single benches at one corner.
+Figures come from the schematic, from the model fed by schematic block runs, or
+from the extracted layout of split_pump, the one block drawn so far, as each row
+says. A run named "CI run of 36a92ba" is the whole .ci/run on a clean clone of
+that commit, which was stopped after 117 minutes, so its figures are read from
+the benches' logs. Runs named "signoff sim" were single benches at one corner.
 
 ### Rows of the specification
 
 | row | limit | figure | run |
 | --- | --- | --- | --- |
-| ring_fmin | at most 600 MHz | 462.4 (tt), 401.6 (ss), 555.5 (ff) MHz | bench ring, schematic, CI run |
-| ring_fmax | at least 800 MHz | 1183.4 (tt), 972.3 (ss), 1444.1 (ff) MHz | bench ring, schematic, CI run |
-| band_overlap | at least 5 % | 16.3 (tt), 15.0 (ss), 15.5 (ff) % at the worst pair | bench ring, schematic, CI run |
+| ring_fmin | at most 600 MHz | 462.4 (tt), 401.6 (ss), 555.5 (ff) MHz | bench ring, schematic, CI run of 36a92ba |
+| ring_fmax | at least 800 MHz | 1183.4 (tt), 972.3 (ss), 1444.1 (ff) MHz | bench ring, schematic, CI run of 36a92ba |
+| band_overlap | at least 5 % | 16.3 (tt), 15.0 (ss), 15.5 (ff) % at the worst pair | bench ring, schematic, CI run of 36a92ba |
 | loop_bandwidth | 1.5 to 2.5 MHz | 1.35 to 2.05 (tt), 1.71 to 1.93 (ss), 1.51 to 2.06 (ff) MHz over the bands that reach the channel range; band 4 at tt misses (pending) | bench model, model from schematic block runs |
 | peaking | at most 1.5 dB | 0.81 to 1.03 (tt), 0.77 to 0.78 (ss), 0.95 to 1.14 (ff) dB | bench model, model |
 | jitter | at most 15 ps, tt | 35.8 ps (pending) | bench model at tt, model estimate from .noise and simulated sensitivities |
-| suppression | at least 15 dB, ss, 10 samples | 20.1 to 24.1 dB over the ten samples | bench cancel, model on the transistor transfer surface, CI run |
+| suppression | at least 15 dB, ss, 10 samples | 20.1 to 24.1 dB over the ten samples with the surface at T_VCO/20; 22.14 and 21.42 dB for samples 1 and 2 at T_VCO/14 | bench cancel, model on the transistor transfer surface, CI run of 36a92ba and signoff sim |
 | lms_settling | at most 50 us | 15.8 to 24.8 (tt), 15.9 to 28.4 (ss), 15.1 to 21.2 (ff) us | bench model, model |
-| reference_spur | at most -35 dBc | -50.7 (tt), -50.9 (ff) dBc; not measured at ss, where the bench's band sweep stopped on the new ring (pending) | bench spur, schematic pump, DAC and filter, CI run |
-| lock_typical, lock | at most 4 us | 1.563 us printed at tt, but the bench then exits on the ring offset, so no row is met (pending); ss not measured | bench loop, settling run (ring and divider behavioural, fitted at the corner), CI run |
-| model_agreement | at most 20 % | 38.1 % printed at tt (pending) | bench loop, settling run against the linear model with the corner's measured K_VCO, pump charge, filter and N, CI run |
-| power | at most 48 mW, tt | 7.20 mW printed at tt (4.20 core, 3.00 logic estimate), not recorded because the bench exits on the ring offset (pending) | bench loop, ten-cycle transistor runs (core) and the plan's budget (logic, an estimate until the flow gives it), CI run |
-| monitor_flags | flags 2 % off | flagged at +2 % and -2 % at tt and ss; not measured at ff, where the bench's ring fit misses the channel (pending) | bench monitor, RTL around the model with the corner's ring gain, CI run |
-| monitor_silent | silent at 0.5 % off | silent at +0.5 % and -0.5 % at tt and ss; not measured at ff (pending) | bench monitor, CI run |
-| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0 failures, 15 cases, 0 unknown outputs | bench logic (cocotb on Icarus, window sweep on Verilator), CI run |
-| area | reported | 0.165 mm2 (device footprint, no logic, no wiring) | bench model |
+| reference_spur | at most -35 dBc | -51.51 (tt), -53.79 (ss), -50.34 (ff) dBc | bench spur, schematic pump, DAC and filter, signoff sim at each corner |
+| lock_typical, lock | at most 4 us | not measured in sign-off (pending); the last whole loop bench at tt printed 1.563 us | bench loop, settling run, CI run of 36a92ba (before the settled ring fit) |
+| model_agreement | at most 20 % | not measured in sign-off (pending); 38.1 % in the last whole loop bench at tt | bench loop, CI run of 36a92ba |
+| power | at most 48 mW, tt | not measured in sign-off (pending); 7.20 mW in the last whole loop bench at tt (4.20 core, 3.00 logic estimate); the routed logic alone draws 3.56 mW | bench loop, CI run of 36a92ba; make logic-power, an estimate from the routed netlist |
+| monitor_flags | flags 2 % off | flagged at +2 % and -2 % at tt, ss and ff in every window (1.96 to 1.99 % off) | bench monitor, RTL around the corner's schematic ring, signoff sim at each corner |
+| monitor_silent | silent at 0.5 % off | silent at +0.5 % and -0.5 % at tt, ss and ff (0.50 to 0.54 % off) | bench monitor, signoff sim at each corner |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0 failures, 15 cases, 0 unknown outputs | bench logic (cocotb on Icarus, window sweep on Verilator), signoff sim at tt |
+| flow_violations | 0 | 0 | make flow by hand, routed logic (pending: the flow bench is not in sign-off) |
+| flow_setup_slack | at least 0 ns | -12.94 ns at slow, +3.27 ns at fast (pending) | make flow by hand, routed logic with extracted parasitics |
+| flow_hold_slack | at least 0 ns | +0.094 ns at fast, +0.452 ns at slow | make flow by hand (pending, as above) |
+| area | reported | 0.182 mm2 (split_pump from its layout, the rest device footprints, no logic) | model/area.py |
 
-The flow rows wait for the flow bench and stand in signoff/pending.
+### The drawn split pump
+
+split_pump holds the charge pump with its sources, pulse, dump and select
+switches and the DAC's output stage. layout/split_pump.py draws it with gdstk,
+and signoff/split_pump.toml checks it.
+
+| figure | result | run |
+| --- | --- | --- |
+| DRC, KLayout deck and Magic full rules | 0 errors | signoff run signoff/split_pump.toml --only drc |
+| LVS in netgen | match | signoff run signoff/split_pump.toml --only lvs |
+| size | 171.97 by 122.99 um, 21151 um2 | lvs check, split_pump.area_um2 |
+| wiring capacitance | 2771 fF, out_a 56.5 fF and out_b 56.7 fF | pex, Magic, capacitance only |
+| planted layout fault (a missing via under the MIM bottom plates) | caught by LVS | faults check of signoff/split_pump.toml |
+| ab_mismatch_pct at 0.45, 0.9 and 1.35 V, tt | 1.164, 0.572, 0.233 % (pending) | bench split, extracted layout |
+| the same, ss | 1.490, 0.679, 0.636 % | bench split, extracted layout |
+| the same, ff | 0.995, 0.564, 0.235 % | bench split, extracted layout |
+| the same on the schematic, tt | 0.0000 to 0.0001 % | bench split, schematic |
+
+The mismatch is drawn wiring. Half A's window gates carry 25.8 fF against 21.3 fF
+on half B's, and the layout has not been changed for it yet. The pump, cancel,
+spur and loop benches of signoff/simsplit.toml still simulate the schematic of
+split_pump, so the table of schematic against extraction for those benches is
+not made yet (pending under layout).
 
 ### Rows of the project's own
 
@@ -62,38 +87,42 @@ The flow rows wait for the flow bench and stand in signoff/pending.
 | dac_window_lead | 2.9 to 3.05 T_VCO | 2.925 to 2.984 | bench divider, tt, ss, ff, schematic |
 | divider_counts | 0 | 0 | bench divider, moduli 17, 27 and 17/27 alternating, 500 to 1300 MHz |
 | divider_window_glitches | 0 | 0 | bench divider |
-| ring rows at -40 and 125 C | as the specification's ring rows | met at every corner and both temperatures | bench ring, CI run |
-| ring_drift | within 5 % | up to +8.5 (tt), +15.2 (ss), -6.2 (ff) % (pending) | bench ring, CI run |
-| pump_charge_flat | within 3 % | -5.0 to -4.2 (tt), -10.0 to -5.0 (ss), +2.3 to +4.9 (ff) % (pending) | bench pump, CI run |
-| pump_up_down | within 5 % | -2.0 to 2.5 (tt), -2.8 to 3.7 (ss), 0.7 to 3.6 (ff) % | bench pump, CI run |
-| pump_sel_kick | within 0.3 fC, 10 samples at ss | -4.3 to 1.9 fC at ss without mismatch, -5.4 to 2.4 fC over the samples in the pump work's run (pending) | bench pump |
+| ring rows at -40 and 125 C | as the specification's ring rows | met at every corner and both temperatures | bench ring, CI run of 36a92ba |
+| ring_drift | within 5 % | up to +8.5 (tt), +15.2 (ss), -6.2 (ff) % (pending) | bench ring, CI run of 36a92ba |
+| pump_charge_flat | within 3 % | -5.0 to -4.2 (tt), -10.0 to -5.0 (ss), +2.3 to +4.9 (ff) % (pending, three recorded attempts) | bench pump, schematic |
+| pump_up_down | within 5 % | -1.9 to 2.5 (tt), -2.8 to 3.7 (ss), 0.7 to 3.6 (ff) % | bench pump, schematic |
+| pump_sel_kick | within 0.3 fC, 10 samples at ss | -4.3 to 1.9 fC at ss without mismatch, -5.4 to 2.4 fC over the samples (pending, three recorded attempts) | bench pump, schematic |
 | preset settling, three steps | at most 0.5 mV | 0.005 to 0.068 mV | bench preset, tt, ss, ff |
 | preset_off_leakage | at most 1 pA | 0.0005 to 0.28 pA | bench preset |
 | lms_range_trips | 0 | 0 at tt, ss, ff | bench model |
 | drift_lock_held | 1 | 1 at tt, ss, ff | bench model, -40 C tables then 125 C tables |
 | drift_gain_min, drift_gain_max | 0.80 to 1.20 | 0.87 and 1.00 (tt), 0.69 and 0.84 (ss, min pending), 0.94 and 1.12 (ff) | bench model |
 | requantizer_floor | at least 25 dB | 26.47 dB | bench cancel, ideal DAC beside the logic's sequence |
-| reference_spur_schematic | at most -35 dBc | as reference_spur | bench spur, CI run |
-| loop check rows (count errors, better alignments, cycles counted, control difference, fall ratio, residual, ring offset, CPU) | see the closed-loop table | not measured at ss (pending); ring offset 0.120 % at tt and -0.150 % at ff against 0.05 % (pending) | bench loop, CI run |
+| suppression_without_mismatch | at least 15 dB, ss | 21.37 dB | bench cancel at ss without mismatch, signoff sim |
+| reference_spur_schematic | at most -35 dBc | as reference_spur | bench spur |
+| loop_ring_offset | within 0.05 % | -0.030 and -0.049 % (tt), +0.047 and -0.002 % while still settling (ss), -0.120 % (ff) (pending) | bench loop, transistor slice against the settled ring fit |
+| loop check rows (count errors, better alignments, cycles counted, control difference, fall ratio, residual, CPU) | see the closed-loop section | not measured in sign-off (pending) | bench loop |
 
 ### Closed loop
 
+The loop bench fits the ring with the core's loads and bias_gen, each sweep
+opening with a plateau it throws away while the ring and its bias line settle,
+and then measures the core ring in a transistor slice of the whole deck with the
+pump at trim 0. The fit converged in two rounds at every corner.
+
 | figure | tt | ss | ff | run |
 | --- | --- | --- | --- | --- |
-| band, lock voltage, K_VCO, trim | 1, 0.952 V, 367 MHz/V, 11 | not measured | 0, 0.829 V, 379 MHz/V, 11 | bench loop, block step, CI run |
-| core ring against the fit at the preset | +0.120 % | not measured | -0.150 % | bench loop, transistor slice, CI run |
-| pump charge into out_a and out_b, 1.5 T_VCO lead | | | 176.82 and 176.70 fC | bench loop, block step, CI run |
+| band, lock voltage, K_VCO | 1, 0.952 V, 367 MHz/V | 3, 0.913 V, 265 MHz/V | 0, 0.831 V, 469 MHz/V | bench loop, ring fit, schematic |
+| core ring against the fit, two halves of the window | -0.030, -0.049 % | +0.047, -0.002 % | -0.120, -0.120 % | bench loop, transistor slice |
 
-The whole loop on transistors at 50 points a VCO cycle would take far longer
-than the plan's 25 minutes a corner, so the bench uses the specification's
-two-run form. The settling run has the ring and divider behavioural, fitted on
-the ring with the core's loads and bias_gen and scaled to the core ring's own
-frequency at the preset, which a transistor slice with the pump at trim 0
-measures. Two runs of ten reference cycles on the whole transistor deck start at
-that preset, one with the reference 300 ps ahead and one 300 ps behind. The
-bench judges the pair by its difference, so any offset the two runs share
-cancels. ``make loop-full`` runs the whole loop on transistors; it was not run to
-the end in this work.
+The settling run has the ring and divider behavioural, fitted on the ring and
+scaled to the core ring's own frequency at the preset. Two runs of ten reference
+cycles on the whole transistor deck start at that preset, one with the
+reference 300 ps ahead and one 300 ps behind, and the bench judges the pair by
+its difference. These runs take about 100 CPU minutes a corner and the longest
+chain of a whole sign-off run, so sign-off runs the loop bench through the
+preset only, and ``make loop`` runs the whole bench. At ss and ff the core ring
+still misses the fit, so the whole bench stops there before its settling run.
 
 ### Noise, cancellation and the logic
 
@@ -109,14 +138,26 @@ and 25, a DAC 30 % weak that calibrates, a DAC at half its gain that sets the
 out-of-range flag, a drift after heating that drops lock and searches again, a
 refused N.F write and lock held at all 1024 phases of the monitor window.
 
-The CI run of commit 36a92ba took over 110 minutes, against the plan's aim of 30 minutes and its limit of 45.
-The cancel bench (about 25 CPU minutes a mismatch sample) and the loop bench
-(about 110 CPU minutes a corner, against an aim of 65) set it. The aim is missed
-and stands in signoff/pending as loop_cpu.
+The planted faults each fail their row: a DN trim bit of four units in place of
+eight (pump_up_down), a 16-weight DAC cell of 20 units
+(suppression_without_mismatch, 9.52 dB against 15 where the model predicts
+10.0 dB), a flipped monitor threshold (logic bench) and a missing via under the
+MIM bottom plates of split_pump (LVS).
+
+A whole sign-off run takes far longer than the plan's aim of 30 minutes and its
+limit of 45. The cancel bench (about 23 CPU minutes a mismatch sample, ten
+samples and one run without mismatch) and the loop bench set it, and the
+whole loop bench alone takes about 145 CPU minutes at tt against an aim of 65.
+The aim is missed and stands in signoff/pending as loop_cpu.
 
 Plots: doc/ring_tuning_tt.png (bench ring sweep, tt, schematic),
 doc/lock_transient_tt.png (bench loop at tt, settling run, schematic, from the
-earlier loop bench) and doc/phase_noise_tt.png (bench model at tt, model).
+earlier loop bench), doc/phase_noise_tt.png (bench model at tt, model) and
+doc/split_pump_layout.png (layout/split_pump.py, drawn by KLayout).
+
+The datasheet for an SoC team is doc/datasheet.rst. ``make report`` writes
+doc/self_test.rst from the last whole sign-off run; no whole run has left its
+report in this tree yet, so that file is not committed.
 
 
 ## Use
@@ -125,7 +166,7 @@ Two commands do all the set-up and use:
 
 | command | what it does |
 | --- | --- |
-| `make loop` | builds the logic and runs the closed transistor loop at tt (`signoff sim signoff/simsplit.toml loop --corner tt`), printing its lock figures |
+| `make loop` | builds the logic and runs the whole loop bench at tt (CORNER=ss or ff for another corner), printing its lock figures; sign-off runs it only through the core ring's preset |
 | `make test` | builds everything, runs the pytest tests and then `signoff run` on every configuration in signoff/ |
 
 Other targets: `make loop-behavioural` (the loop on behavioural blocks with the
@@ -136,13 +177,20 @@ read_slang, printing the cell count), `make divider-loaded` (the divider chain
 run from the ring with the core's loads, about an hour of CPU a corner),
 `make ring-plot`, `make tables` (the gm/ID and delay tables in tables/),
 `make loop-full` (the whole loop on transistors at 50 points a VCO cycle, without
-the two-run form).
+the two-run form), `make layout` (build/layout/split_pump.gds from
+layout/split_pump.py), `make flow` (the stock OpenROAD flow on the logic, about 50
+CPU minutes), `make gate-level` (the logic bench's cases on the routed netlist
+against the RTL), `make logic-power` (OpenSTA's power of the routed logic at tt),
+`make report` (doc/self_test.rst from the last whole sign-off run), `make ip-model`
+(the behavioural IP model's cold start on Icarus, held to the RTL's) and
+`make ip-model-reference` (rerecords the RTL's cold start for that check).
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13,
-Verilator, Yosys, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy,
-scipy, pytest, matplotlib and cocotb (the logic bench), and `signoff`, the sign-off command installed on
+Verilator, Yosys, Magic, netgen and KLayout (for signoff's checks of the drawn
+block), OpenROAD with the stock flow under `$FLOW_HOME` (make flow), the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy,
+scipy, pytest, matplotlib, cocotb (the logic bench) and gdstk (the layout), and `signoff`, the sign-off command installed on
 this machine. `signoff run` prints one verdict on its last line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending with its reason.
@@ -154,8 +202,10 @@ listed in signoff/pending with its reason.
 | spice/ | one analog block a file, simsplit_core.sp and divider_chain.sp that wire them |
 | rtl/ | the logic in SystemVerilog: sequencer, frequency monitor, APB registers, clock crossings and the loop datapath |
 | bench/ | ngspice decks, the command benches (loop, model, cancel, spur, pump), the logic and monitor benches, the measurements, the behavioural blocks |
-| model/ | the linear loop model, the phase-domain noise model, the LMS and cancellation models and the logic's golden model |
-| signoff/ | the configuration, the locked limits and the pending list |
+| model/ | the linear loop model, the phase-domain noise model, the LMS and cancellation models, the logic's golden model and the behavioural SystemVerilog model of the IP |
+| layout/ | the gdstk script that draws split_pump |
+| flow/ | the stock OpenROAD flow's configuration for the logic, its constraints, run script and figure readers |
+| signoff/ | the configurations of the IP and of the drawn split pump, the locked limits and the pending list |
 | tables/ | gm/ID and inverter delay tables of the kit devices, with their generator |
 | tests/ | pytest tests, with tests/cases for inputs written here and tests/faults for the planted faults |
-| doc/ | block ports, design review, design notes and plots |
+| doc/ | datasheet, self-test report generator, block ports, design review, design notes and plots |
