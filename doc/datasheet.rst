@@ -430,11 +430,13 @@ Area and power
 The analog blocks take 0.182 mm2 (model/area.py), with split_pump from the
 bounding box of its layout, 21151 um2, and the other blocks from the schematic's
 device areas. It leaves out the logic and the other blocks' wiring and spacing,
-so the drawn IP will be larger. Power at tt is
-7.20 mW in the loop bench's printout, of which 4.20 mW is the core's supply
-power in the ten-cycle transistor runs and 3.00 mW is an estimate for the
-logic. That figure is pending because sign-off did not record it, and the logic
-share becomes a measured figure once the flow gives a netlist.
+so the drawn IP will be larger. Power at tt was
+7.20 mW in the last whole loop bench (CI run of 36a92ba), of which 4.20 mW is
+the core's supply power in the ten-cycle transistor runs and 3.00 mW the plan's
+estimate for the logic. The routed logic draws 3.56 mW at tt (make
+logic-power, OpenSTA on the routed netlist with the activity of the cold start's
+track state, an estimate). Sign-off does not record power yet, so the row is
+pending.
 
 Model for system simulation
 ---------------------------
