@@ -138,11 +138,12 @@ and 25, a DAC 30 % weak that calibrates, a DAC at half its gain that sets the
 out-of-range flag, a drift after heating that drops lock and searches again, a
 refused N.F write and lock held at all 1024 phases of the monitor window.
 
-The planted faults each fail their row: a DN trim bit of four units in place of
-eight (pump_up_down), a 16-weight DAC cell of 20 units
-(suppression_without_mismatch, 9.52 dB against 15 where the model predicts
-10.0 dB), a flipped monitor threshold (logic bench) and a missing via under the
-MIM bottom plates of split_pump (LVS).
+The planted faults in sign-off each fail their row: a DN trim bit of four units
+in place of eight (pump_up_down), a flipped monitor threshold (logic bench) and a
+missing via under the MIM bottom plates of split_pump (LVS). A 16-weight DAC cell
+of 20 units fails suppression_without_mismatch (9.52 dB against 15, where the
+model predicts 10.0 dB) on a patched copy run by hand; it stays out of sign-off
+for CI's time (pending).
 
 A whole sign-off run takes far longer than the plan's aim of 30 minutes and its
 limit of 45. The cancel bench (about 23 CPU minutes a mismatch sample, ten
