@@ -34,6 +34,10 @@ TRUNK_PITCH = 0.8
 # other trunks keep this far from the output trunks, so that both see the same neighbours
 OUTPUT_CLEARANCE = 3.2
 SELECT_CLEARANCE = 10.0
+# shared devices keep this far from the window gates, so that both flanks see bare ring on their outer side
+FLANK_GAP = 2.0
+# window-gate nets of A and B, drawn as mirror images on shared tracks
+TWINS = (("gate_a", "gate_b"), ("gate_a_bar", "gate_b_bar"), ("gate_a_mid", "gate_b_mid"))
 
 PORTS = ["up", "dn", "sel", "trim4", "trim3", "trim2", "trim1", "trim0", "iref_cp",
          "vdump", "out_a", "out_b", "window", "output_bias", "steer", "vdd", "vss"]
@@ -351,13 +355,15 @@ def draw(device):
 
 # rows
 
-def place(items, left=0.0, gap=DEVICE_GAP):
+def place(items, left=0.0, gap=DEVICE_GAP, wide=()):
     """Places (shapes, mirrored) items left to right from x = left; returns the row and each item's x."""
     row = Shapes()
     starts = []
     x = left
-    for shapes, mirrored in items:
+    for index, (shapes, mirrored) in enumerate(items):
         x0, _, x1, _ = shapes.bbox()
+        if index in wide:
+            x += FLANK_GAP - gap
         starts.append(x)
         if mirrored:
             row.merge(shapes, dx=x + x1, mirror=True)
@@ -375,12 +381,13 @@ def symmetric_row(shared_left, flank_a, centre, flank_b, shared_right, axis):
     """
     items = ([(s, False) for s in shared_left] + [(s, False) for s in flank_a] + centre
              + [(s, True) for s in reversed(flank_b)] + [(s, False) for s in shared_right])
-    _, starts = place(items)
     first = len(shared_left) + len(flank_a)
     last = first + len(centre) - 1
+    wide = (len(shared_left), last + len(flank_b) + 1)
+    _, starts = place(items, wide=wide)
     x0, _, x1, _ = centre[-1][0].bbox()
     middle = (starts[first] + starts[last] + (x1 - x0)) / 2
-    row, _ = place(items, left=axis - middle)
+    row, _ = place(items, left=axis - middle, wide=wide)
     return row
 
 
@@ -450,9 +457,13 @@ def trunk_places(rows_stubs, blocked, axis):
     joined = sorted(name for name, found in where.items() if len(found) > 1 or name in PORTS)
     taken = []
 
-    def free(x):
+    def free(x, guarded=False):
         # no other trunk crosses the output track, which spans the band between the output trunks
         if "out_a" in places and places["out_a"] - OUTPUT_CLEARANCE < x < places["out_b"] + OUTPUT_CLEARANCE:
+            return False
+        # nor comes near the window-gate trunks, which then see the same neighbours on both sides
+        twins = [places[name] for pair in TWINS for name in pair if name in places]
+        if twins and not guarded and min(twins) - OUTPUT_CLEARANCE < x < max(twins) + OUTPUT_CLEARANCE:
             return False
         return all(abs(x - other) >= TRUNK_PITCH - 1e-6 for other in taken + blocked)
 
@@ -471,6 +482,20 @@ def trunk_places(rows_stubs, blocked, axis):
             break
     else:
         raise RuntimeError("no room for the output trunks")
+    # window-gate trunks of A and B at mirror positions, from the middle of A's stubs outward
+    for name_a, name_b in TWINS:
+        xs = sorted(x for stubs in rows_stubs for net, x, _, _ in stubs if net == name_a)
+        if name_a not in joined:
+            continue
+        target = xs[(len(xs) - 1) // 2]
+        for step in range(4000):
+            found = [x for x in (target - step * TRUNK_PITCH, target + step * TRUNK_PITCH)
+                     if free(x, True) and free(2 * axis - x, True) and abs(2 * axis - 2 * x) >= TRUNK_PITCH]
+            if found:
+                places[name_a], places[name_b] = claim(found[0]), claim(2 * axis - found[0])
+                break
+        else:
+            raise RuntimeError(f"no room for the trunks of {name_a} and {name_b}")
     # sel_t and sel_b side by side well beyond out_a. At 3.2 um the sel_t trunk alone, the
     # nearer one, still took 0.35 fF from the out_a trunk.
     for step in range(2000):
@@ -557,8 +582,19 @@ def route(axis):
             spans[shield] = (min(spans[shield][0], spans["out_a"][0]), max(spans[shield][1], spans["out_b"][1]))
             pair = (min(spans["sel_t"][0], spans["sel_b"][0]),
                     max(spans["sel_t"][1], spans["sel_b"][1], trunks["out_b"] + 0.4))
+            # Both select spans are also made symmetric about the axis, since the window-gate
+            # tracks run right under them.
+            pair = (min(pair[0], 2 * axis - pair[1]), max(pair[1], 2 * axis - pair[0]))
             spans["sel_t"] = spans["sel_b"] = pair
-            below, above = [("out_a", "out_b"), (shield,)], [("sel_t",), ("sel_b",)]
+            # window-gate twins share tracks just under the select lines, above a second supply
+            # track, so that no track of a net shared by both halves runs beside them
+            twins = [pair for pair in TWINS if pair[0] in spans]
+            inner = "vdd" if kind == "p" else "vss"
+            low = min(spans[name][0] for pair in twins for name in pair)
+            high = max(spans[name][1] for pair in twins for name in pair)
+            spans[inner] = (min(spans[inner][0], low), max(spans[inner][1], high))
+            below = [("out_a", "out_b"), (shield,)]
+            above = [(inner,)] + twins + [("sel_t",), ("sel_b",)]
         index, count = pack(spans, below, above)
         ring_bottom = floor + 0.6 + TRACK_PITCH * (count - 1) + 0.8 + (0.2 if kind == "n" else 0.0)
         dy = ring_bottom - box[1]
