@@ -560,6 +560,8 @@ def route(axis):
     trunks = trunk_places(rows_stubs, blocked, axis)
 
     block = Shapes()
+    block.trunks = trunks
+    block.tracks = []
     reach = {}
     floor = 0.0
     for (row, kind), box, stubs in zip(placed, boxes, rows_stubs):
@@ -604,6 +606,7 @@ def route(axis):
         moved.merge(row, dy=dy)
         for layer, *rect in moved.rects:
             block.add(layer, *rect)
+        block.tracks.append({name: (tracks[name], low, high) for name, (low, high) in spans.items()})
         for name, (low, high) in spans.items():
             block.add("met3", low, tracks[name] - TRACK_WIDTH / 2, high, tracks[name] + TRACK_WIDTH / 2)
             if name in trunks:

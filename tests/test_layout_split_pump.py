@@ -1,5 +1,7 @@
 """The split pump's layout script writes a GDS whose top cell labels every port on metal."""
 
+import copy
+import importlib.util
 import pathlib
 import subprocess
 import sys
@@ -137,3 +139,58 @@ def test_a_moved_device_breaks_the_mirror(drawn, tmp_path):
     changed = tmp_path / "changed.gds"
     library.write_gds(str(changed))
     assert asymmetry_um2(changed) > 0.5
+
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("split_pump_layout", ROOT / "layout" / "split_pump.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def twin_mismatches(block, twins, axis=0.0):
+    """Window-gate twins whose trunks or tracks are not mirror images about x = axis."""
+    found = []
+    for name_a, name_b in twins:
+        trunk_a, trunk_b = block.trunks.get(name_a), block.trunks.get(name_b)
+        if (trunk_a is None) != (trunk_b is None):
+            found.append((name_a, "trunk"))
+        elif trunk_a is not None and abs(trunk_a + trunk_b - 2 * axis) > 1e-6:
+            found.append((name_a, "trunk"))
+        for channel, tracks in enumerate(block.tracks):
+            if (name_a in tracks) != (name_b in tracks):
+                found.append((name_a, channel))
+            elif name_a in tracks:
+                (y_a, low_a, high_a), (y_b, low_b, high_b) = tracks[name_a], tracks[name_b]
+                if abs(y_a - y_b) > 1e-6 or abs(low_a + high_b - 2 * axis) > 1e-6 \
+                        or abs(high_a + low_b - 2 * axis) > 1e-6:
+                    found.append((name_a, channel))
+    return found
+
+
+@pytest.fixture(scope="module")
+def wiring():
+    script = load_script()
+    return script, script.route(axis=0.0)
+
+
+def test_window_gate_wiring_is_mirrored(wiring):
+    script, block = wiring
+    assert {name for pair in script.TWINS for name in pair} >= {"gate_a", "gate_b", "gate_a_bar", "gate_b_bar"}
+    assert twin_mismatches(block, script.TWINS) == []
+
+
+def test_a_shifted_track_breaks_the_twins(wiring):
+    script, block = wiring
+    changed = copy.deepcopy(block)
+    channel = next(i for i, tracks in enumerate(changed.tracks) if "gate_b_bar" in tracks)
+    y, low, high = changed.tracks[channel]["gate_b_bar"]
+    changed.tracks[channel]["gate_b_bar"] = (y + script.TRACK_PITCH, low, high)
+    assert twin_mismatches(changed, script.TWINS) == [("gate_a_bar", channel)]
+
+
+def test_a_moved_trunk_breaks_the_twins(wiring):
+    script, block = wiring
+    changed = copy.deepcopy(block)
+    changed.trunks["gate_a"] -= script.TRUNK_PITCH
+    assert twin_mismatches(changed, script.TWINS) == [("gate_a", "trunk")]
