@@ -34,6 +34,9 @@ TRUNK_PITCH = 0.8
 # other trunks keep this far from the output trunks, so that both see the same neighbours
 OUTPUT_CLEARANCE = 3.2
 SELECT_CLEARANCE = 10.0
+# other trunks keep this far from the window-gate trunks; at 3.5 um the pulse trunk took
+# 0.5 fF more from gate_b_bar than from gate_a_bar
+TWIN_CLEARANCE = 6.0
 # shared devices keep this far from the window gates, so that both flanks see bare ring on their outer side
 FLANK_GAP = 2.0
 # window-gate nets of A and B, drawn as mirror images on shared tracks
@@ -463,7 +466,7 @@ def trunk_places(rows_stubs, blocked, axis):
             return False
         # nor comes near the window-gate trunks, which then see the same neighbours on both sides
         twins = [places[name] for pair in TWINS for name in pair if name in places]
-        if twins and not guarded and min(twins) - OUTPUT_CLEARANCE < x < max(twins) + OUTPUT_CLEARANCE:
+        if twins and not guarded and min(twins) - TWIN_CLEARANCE < x < max(twins) + TWIN_CLEARANCE:
             return False
         return all(abs(x - other) >= TRUNK_PITCH - 1e-6 for other in taken + blocked)
 
@@ -595,8 +598,13 @@ def route(axis):
             low = min(spans[name][0] for pair in twins for name in pair)
             high = max(spans[name][1] for pair in twins for name in pair)
             spans[inner] = (min(spans[inner][0], low), max(spans[inner][1], high))
+            # A second track of the same supply keeps the select lines off the twins. Beside
+            # sel_t, half A's gate_a_bar ran along its own select line and half B's along its
+            # other one.
+            guard = f"{inner} guard"
+            spans[guard] = (min(low, trunks[inner] - 0.2), max(high, trunks[inner] + 0.2))
             below = [("out_a", "out_b"), (shield,)]
-            above = [(inner,)] + twins + [("sel_t",), ("sel_b",)]
+            above = [(inner,)] + twins + [(guard,), ("sel_t",), ("sel_b",)]
         index, count = pack(spans, below, above)
         ring_bottom = floor + 0.6 + TRACK_PITCH * (count - 1) + 0.8 + (0.2 if kind == "n" else 0.0)
         dy = ring_bottom - box[1]
@@ -609,9 +617,10 @@ def route(axis):
         block.tracks.append({name: (tracks[name], low, high) for name, (low, high) in spans.items()})
         for name, (low, high) in spans.items():
             block.add("met3", low, tracks[name] - TRACK_WIDTH / 2, high, tracks[name] + TRACK_WIDTH / 2)
-            if name in trunks:
-                block.cut("via3", trunks[name], tracks[name], 0.2)
-                reach.setdefault(name, []).append(tracks[name])
+            net = name.split()[0]
+            if net in trunks:
+                block.cut("via3", trunks[net], tracks[name], 0.2)
+                reach.setdefault(net, []).append(tracks[name])
         for name, x, top, layer in moved.stubs:
             track = tracks[name]
             if layer == "met2":
