@@ -1537,8 +1537,12 @@ half crosses the axis, out_a and out_b share the lowest track of each channel
 as mirror images, with a supply track above them as a shield. No other stub and
 no other trunk crosses that track. sel_t and sel_b take the two top tracks with
 equal spans, so every output stub crosses both, and their trunks stand side by
-side 10 um beyond the out_a trunk. The source units are spread along their rows
-so that each trim bit, the reference and the DN feed have their centroid near
+side 10 um beyond the out_a trunk. The window-gate nets of the two halves
+(gate_a and gate_b, gate_a_bar and gate_b_bar, and the NAND's inner node) share
+tracks just under the select tracks as mirror images, between two tracks of
+the other supply, and their trunks stand at mirror positions. Every other trunk
+keeps 6 um from them, and the shared devices keep 2 um from the window gates on
+both sides. The source units are spread along their rows so that each trim bit, the reference and the DN feed have their centroid near
 the middle, with a shorted dummy at each end.
 
 The picture in doc/split_pump_layout.png comes from
@@ -1618,6 +1622,60 @@ and sel_b to the top tracks, the sel trunks to 10 um and every other trunk off
 the output track brought the estimate to the 0.6 fC above. Swapping the order
 of the two select tracks between the rows changed nothing, because each half
 then loses on one row what it gains on the other.
+
+**Window-gate wiring out of balance.** At commit d6427fb the extraction gave
+gate_a_bar 25.8 fF against 21.3 fF on gate_b_bar, and gate_a_nand_mid 6.5 fF
+against 4.0 fF. The trunks of the window-gate nets were placed one net at a
+time near the middle of their stubs, so A's and B's trunks did not stand at
+mirror positions, and the channel packing put gate_a_bar on track 2 and
+gate_b_bar on track 9 of the same channel, with different neighbours and stub
+lengths. The outermost window gate of A also stood 0.7 um from the gate riser
+of the shared device beside it, while B's faced a source strip. Now each A and
+B pair is placed together at mirror positions, the pairs take fixed tracks of
+their own under the select tracks, and a 2 um gap separates the window gates
+from the shared devices. That was commit 8fe9410. The split bench then read
+0.671 % at tt, with B taking about 0.77 fC more than A at every code and
+voltage. At commit 8fe9410 gate_a_bar still ran along sel_t, which is A's own
+select line, while gate_b_bar ran along B's other one, and the pulse trunk
+stood 3.5 um from the gate_b_bar trunk with nothing that switches as near A's.
+So a second track of the supply now lies between the window-gate tracks and
+sel_t, and every other trunk keeps 6 um from the window-gate trunks (commit
+562d916). The checks below come from
+``signoff run -j 2 signoff/split_pump.toml --only drc,lvs,pex`` and
+``signoff extract`` at each commit.
+
+.. list-table:: Window-gate wiring on the extracted layout (Magic, capacitance only)
+   :header-rows: 1
+
+   * - net pair
+     - commit d6427fb, A and B
+     - commit 8fe9410, A and B
+     - commit 562d916, A and B
+   * - gate_a, gate_b
+     - 15.6 fF, 16.0 fF
+     - 13.2 fF, 13.4 fF
+     - 13.9 fF, 14.0 fF
+   * - gate_a_bar, gate_b_bar
+     - 25.8 fF, 21.3 fF
+     - 17.5 fF, 17.7 fF
+     - 18.6 fF, 18.7 fF
+   * - gate_a_nand_mid, gate_b_nand_mid
+     - 6.5 fF, 4.0 fF
+     - 3.5 fF, 3.5 fF
+     - 3.9 fF, 3.9 fF
+   * - out_a, out_b
+     - 56.5 fF, 56.7 fF
+     - 57.9 fF, 58.2 fF
+     - 59.9 fF, 60.1 fF
+
+At commit 562d916 DRC and LVS pass, the block is 171.97 um by 128.59 um
+(22114 um2), and the wiring adds up to 2871 fF. The charge figures are in the
+section on the split bench.
+
+We also tried stretching every shared track that ran under one window-gate
+trunk so that it ran under the other as well. That brought out_a and out_b to
+60.7 fF each, but the split bench at tt read 0.825 % at 0.45 V, so the step is
+left out of the script. Equal totals alone are not what the halves need.
 
 Loop bench ring fit
 -------------------
@@ -2400,6 +2458,44 @@ tt, half A takes -136.1 fC at code +31 and 150.4 fC at code -32 on the
 schematic, against -119.2 fC and 172.6 fC on the extracted block, so the net
 charge of the cycle moves by 12 to 15 %. The cancel and spur benches still run
 the schematic, so the model's charges do not carry this yet.
+
+**A/B mismatch after balancing the window gates.** Drawing the window-gate
+nets of A and B as mirror images (section on the split pump layout) brought the
+extracted block within charge_match at tt. The first step, commit 8fe9410,
+removed the part that followed the DAC current, but half B still took about
+0.77 fC more than half A at every code and voltage (0.55 fC at ss). The guard
+track and the wider trunk spacing of commit 562d916 took that fixed part down
+to 0.08 fC or less. The table gives ab_mismatch_pct from
+``signoff sim signoff/split_pump.toml split`` at one corner a run.
+
+.. list-table:: ab_mismatch_pct on the extracted split_pump, the larger of codes +31 and -32
+   :header-rows: 1
+
+   * - commit and corner
+     - 0.45 V
+     - 0.9 V
+     - 1.35 V
+   * - 8fe9410, tt
+     - 0.636 %
+     - 0.540 %
+     - 0.671 %
+   * - 8fe9410, ss
+     - 0.557 %
+     - 0.495 %
+     - 0.664 %
+   * - 8fe9410, ff
+     - 0.685 %
+     - 0.642 %
+     - 0.533 %
+   * - 562d916, tt
+     - 0.051 %
+     - 0.039 %
+     - 0.037 %
+
+We did not find which coupling carried the fixed 0.77 fC. It stayed the same
+over both codes and all three voltages, so it was not gating time. Making
+out_a and out_b equal to 0.01 fF on top of commit 8fe9410 raised it to
+0.99 fC, while the guard track and trunk spacing removed it. The ss and ff runs of commit 562d916 were still going when this was written.
 
 Logic through the stock flow
 ----------------------------
