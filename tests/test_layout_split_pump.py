@@ -194,3 +194,36 @@ def test_a_moved_trunk_breaks_the_twins(wiring):
     changed = copy.deepcopy(block)
     changed.trunks["gate_a"] -= script.TRUNK_PITCH
     assert twin_mismatches(changed, script.TWINS) == [("gate_a", "trunk")]
+
+
+def exposed_twins(block, twins, supplies=("vdd", "vss")):
+    """Window-gate tracks whose neighbouring track, above or below, is a signal shared by both halves."""
+    names = {name for pair in twins for name in pair}
+    found = []
+    for channel, tracks in enumerate(block.tracks):
+        by_height = {}
+        for name, (y, _, _) in tracks.items():
+            by_height.setdefault(round(y, 3), []).append(name)
+        heights = sorted(by_height)
+        for index, y in enumerate(heights):
+            if not names & set(by_height[y]):
+                continue
+            for near in heights[max(0, index - 1):index] + heights[index + 1:index + 2]:
+                for name in by_height[near]:
+                    if name not in names and name.split()[0] not in supplies:
+                        found.append((channel, name))
+    return found
+
+
+def test_window_gate_tracks_lie_between_supplies(wiring):
+    script, block = wiring
+    assert exposed_twins(block, script.TWINS) == []
+
+
+def test_a_signal_beside_the_window_gates_is_found(wiring):
+    script, block = wiring
+    changed = copy.deepcopy(block)
+    channel = next(i for i, tracks in enumerate(changed.tracks) if "gate_a_bar" in tracks)
+    y = max(y for name, (y, _, _) in changed.tracks[channel].items() if name in ("gate_a", "gate_a_bar", "gate_a_mid"))
+    changed.tracks[channel]["window"] = (y + script.TRACK_PITCH,) + changed.tracks[channel]["window"][1:]
+    assert (channel, "window") in exposed_twins(changed, script.TWINS)
