@@ -2491,11 +2491,21 @@ to 0.08 fC or less. The table gives ab_mismatch_pct from
      - 0.051 %
      - 0.039 %
      - 0.037 %
+   * - 562d916, ss
+     - 0.038 %
+     - 0.034 %
+     - 0.020 %
+   * - 562d916, ff
+     - 0.050 %
+     - 0.031 %
+     - 0.014 %
 
 We did not find which coupling carried the fixed 0.77 fC. It stayed the same
 over both codes and all three voltages, so it was not gating time. Making
 out_a and out_b equal to 0.01 fF on top of commit 8fe9410 raised it to
-0.99 fC, while the guard track and trunk spacing removed it. The ss and ff runs of commit 562d916 were still going when this was written.
+0.99 fC, while the guard track and trunk spacing removed it. At commit 562d916 the bench took 12.6, 12.2
+and 14.0 CPU minutes at tt, ss and ff. We have not run the whole
+``signoff run`` of the block on this commit.
 
 Logic through the stock flow
 ----------------------------
