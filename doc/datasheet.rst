@@ -419,7 +419,7 @@ Plots
 
 .. figure:: split_pump_layout.png
 
-   The split charge pump with the DAC's output stage, 172 by 123 um, drawn by
+   The split charge pump with the DAC's output stage, 172 by 129 um, drawn by
    layout/split_pump.py and rendered by KLayout. It has no DRC error in the
    kit's KLayout deck or Magic's full rules and matches its schematic in netgen
    (signoff/split_pump.toml).
@@ -427,8 +427,8 @@ Plots
 Area and power
 --------------
 
-The analog blocks take 0.182 mm2 (model/area.py), with split_pump from the
-bounding box of its layout, 21151 um2, and the other blocks from the schematic's
+The analog blocks take about 0.183 mm2 (model/area.py), with split_pump from the
+bounding box of its layout, 22114 um2, and the other blocks from the schematic's
 device areas. It leaves out the logic and the other blocks' wiring and spacing,
 so the drawn IP will be larger. Power at tt was
 7.20 mW in the last whole loop bench (CI run of 36a92ba), of which 4.20 mW is

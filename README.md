@@ -53,7 +53,7 @@ the benches' logs. Runs named "signoff sim" were single benches at one corner.
 | flow_violations | 0 | 0 | make flow by hand, routed logic (pending: the flow bench is not in sign-off) |
 | flow_setup_slack | at least 0 ns | -12.94 ns at slow, +3.27 ns at fast (pending) | make flow by hand, routed logic with extracted parasitics |
 | flow_hold_slack | at least 0 ns | +0.094 ns at fast, +0.452 ns at slow | make flow by hand (pending, as above) |
-| area | reported | 0.182 mm2 (split_pump from its layout, the rest device footprints, no logic) | model/area.py |
+| area | reported | about 0.183 mm2 (split_pump from its layout, the rest device footprints, no logic) | model/area.py |
 
 ### The drawn split pump
 
@@ -65,16 +65,18 @@ and signoff/split_pump.toml checks it.
 | --- | --- | --- |
 | DRC, KLayout deck and Magic full rules | 0 errors | signoff run signoff/split_pump.toml --only drc |
 | LVS in netgen | match | signoff run signoff/split_pump.toml --only lvs |
-| size | 171.97 by 122.99 um, 21151 um2 | lvs check, split_pump.area_um2 |
-| wiring capacitance | 2771 fF, out_a 56.5 fF and out_b 56.7 fF | pex, Magic, capacitance only |
+| size | 171.97 by 128.59 um, 22114 um2 | layout/split_pump.py at commit 562d916 |
+| wiring capacitance | 2871 fF, out_a 59.9 fF and out_b 60.1 fF | pex, Magic, capacitance only, commit 562d916 |
 | planted layout fault (a missing via under the MIM bottom plates) | caught by LVS | faults check of signoff/split_pump.toml |
-| ab_mismatch_pct at 0.45, 0.9 and 1.35 V, tt | 1.164, 0.572, 0.233 % (pending) | bench split, extracted layout |
-| the same, ss | 1.490, 0.679, 0.636 % | bench split, extracted layout |
-| the same, ff | 0.995, 0.564, 0.235 % | bench split, extracted layout |
+| ab_mismatch_pct at 0.45, 0.9 and 1.35 V, tt | 0.051, 0.039, 0.037 % | bench split, extracted layout, signoff sim at commit 562d916 |
+| the same, ss | 0.038, 0.034, 0.020 % | bench split, extracted layout, signoff sim at commit 562d916 |
+| the same, ff | 0.050, 0.031, 0.014 % | bench split, extracted layout, signoff sim at commit 562d916 |
 | the same on the schematic, tt | 0.0000 to 0.0001 % | bench split, schematic |
 
-The mismatch is drawn wiring. Half A's window gates carry 25.8 fF against 21.3 fF
-on half B's, and the layout has not been changed for it yet. The pump, cancel,
+The first drawing gave 1.16 to 1.49 % at 0.45 V, all of it drawn wiring, since
+half A's window gates carried 25.8 fF against 21.3 fF on half B's. With the
+window-gate nets drawn as mirror images between supply tracks the row is met at
+every corner (Design notes, Split pump layout). The pump, cancel,
 spur and loop benches of signoff/simsplit.toml still simulate the schematic of
 split_pump, so the table of schematic against extraction for those benches is
 not made yet (pending under layout).
