@@ -916,14 +916,14 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
     # each half of the window is judged, and a ring still settling would split them
     for part in ("first", "second"):
         print(f"ring_offset_pct = {100 * offsets[part]:.4f}")
-    settling = offsets["second"] - offsets["first"]
-    print(f"core_ring_window_drift_pct = {100 * settling:.4f}")
+    drift = offsets["second"] - offsets["first"]
+    print(f"core_ring_window_drift_pct = {100 * drift:.4f}")
     scaled, preset = scaled_preset(table, offsets["window"])
     print(f"preset_v = {preset:.5f}")
     # The settling and check runs would start off the core ring's own lock point and cost
     # about an hour, so the bench stops here when the fit misses the core ring.
-    if abs(settling) > RING_SETTLE_LIMIT:
-        raise BenchError(f"the core ring still settles in its window: its offset moves {100 * settling:+.4f} % "
+    if abs(drift) > RING_SETTLE_LIMIT:
+        raise BenchError(f"the core ring still settles in its window: its offset moves {100 * drift:+.4f} % "
                          f"from the first half to the second (limit {100 * RING_SETTLE_LIMIT:.3f} %)")
     missed = [part for part in ("first", "second") if abs(100 * offsets[part]) > RING_OFFSET_LIMIT_PCT]
     if missed:
