@@ -1703,6 +1703,18 @@ probe) or whose plateau halves differ (more than 0.01 % for a probe). The fitted
 table keeps the probe points and drops the tuning points inside their span. The
 fit now converges in two rounds at every corner.
 
+**The whole bench at tt stopped at its settling run.** ``make loop`` at tt on
+commit 4856354 converged in two rounds (band 1, 0.9517 V, 366.8 MHz/V, trim
+11), read the core ring -0.029 and -0.046 % off the fit in the two halves of
+its window, with a drift of -0.017 %, and set the preset to 0.95241 V. Its
+settling run then stopped at once, because the window's drift had taken the
+name of the settling core's path, and the deck included a number in place of a
+file. The two ten-cycle check runs ran to the end (115.7 CPU and 84.7 wall
+minutes for the bench on a machine shared with a whole sign-off run), but the
+bench stopped before judging them. The drift now has a name of its own. The
+whole bench has not run again since, so no lock figure comes from the settled
+fit yet.
+
 Pump flatness and sel kick attempts
 -----------------------------------
 
