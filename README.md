@@ -41,9 +41,9 @@ the benches' logs. Runs named "signoff sim" were single benches at one corner.
 | loop_bandwidth | 1.5 to 2.5 MHz | 1.35 to 2.05 (tt), 1.71 to 1.93 (ss), 1.51 to 2.06 (ff) MHz over the bands that reach the channel range; band 4 at tt misses (pending) | bench model, model from schematic block runs |
 | peaking | at most 1.5 dB | 0.81 to 1.03 (tt), 0.77 to 0.78 (ss), 0.95 to 1.14 (ff) dB | bench model, model |
 | jitter | at most 15 ps, tt | 35.8 ps (pending) | bench model at tt, model estimate from .noise and simulated sensitivities |
-| suppression | at least 15 dB, ss, 10 samples | 20.1 to 24.1 dB over the ten samples with the surface at T_VCO/20; 22.14 and 21.42 dB for samples 1 and 2 at T_VCO/14 | bench cancel, model on the transistor transfer surface, CI run of 36a92ba and signoff sim |
+| suppression | at least 15 dB, ss, 10 samples | 20.04 to 23.39 dB over the ten samples | bench cancel, model on the transistor transfer surface at T_VCO/14, whole .ci/run of 4856354 on a clean clone |
 | lms_settling | at most 50 us | 15.8 to 24.8 (tt), 15.9 to 28.4 (ss), 15.1 to 21.2 (ff) us | bench model, model |
-| reference_spur | at most -35 dBc | -51.51 (tt), -53.79 (ss), -50.34 (ff) dBc | bench spur, schematic pump, DAC and filter, signoff sim at each corner |
+| reference_spur | at most -35 dBc | -51.51 (tt), -53.80 (ss), -50.34 (ff) dBc | bench spur, schematic pump, DAC and filter, .ci/run of 4856354 (tt, ss) and signoff sim (ff) |
 | lock_typical, lock | at most 4 us | not measured in sign-off (pending); the last whole loop bench at tt printed 1.563 us | bench loop, settling run, CI run of 36a92ba (before the settled ring fit) |
 | model_agreement | at most 20 % | not measured in sign-off (pending); 38.1 % in the last whole loop bench at tt | bench loop, CI run of 36a92ba |
 | power | at most 48 mW, tt | not measured in sign-off (pending); 7.20 mW in the last whole loop bench at tt (4.20 core, 3.00 logic estimate); the routed logic alone draws 3.56 mW | bench loop, CI run of 36a92ba; make logic-power, an estimate from the routed netlist |
@@ -133,7 +133,7 @@ and its bias line even with the 100 kHz low-pass on that line. The table by
 source and the plot doc/phase_noise_tt.png (phase noise by source) come from
 ``signoff sim signoff/simsplit.toml model --corner tt`` at commit 27c7d7b with
 MODEL_PLOT set, drawn by model/phase_noise_plot.py. Suppression after LMS
-reads 20 to 24 dB over the ten mismatch samples at ss, against the 26.5 dB that
+reads 20.0 to 23.4 dB over the ten mismatch samples at ss, against the 26.5 dB that
 the 6-bit requantizer alone leaves. The logic bench runs 15 cases around a
 behavioural model of the analog, among them cold starts at N.F = 18.75, 21.9
 and 25, a DAC 30 % weak that calibrates, a DAC at half its gain that sets the
