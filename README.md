@@ -29,7 +29,9 @@ Figures come from the schematic, from the model fed by schematic block runs, or
 from the extracted layout of split_pump, the one block drawn so far, as each row
 says. A run named "CI run of 36a92ba" is the whole .ci/run on a clean clone of
 that commit, which was stopped after 117 minutes, so its figures are read from
-the benches' logs. Runs named "signoff sim" were single benches at one corner.
+the benches' logs. The run of 4856354 is a whole .ci/run on a clean clone whose
+figures were read from the benches' logs before signoff had judged the run.
+Runs named "signoff sim" were single benches at one corner.
 
 ### Rows of the specification
 
@@ -41,7 +43,7 @@ the benches' logs. Runs named "signoff sim" were single benches at one corner.
 | loop_bandwidth | 1.5 to 2.5 MHz | 1.35 to 2.05 (tt), 1.71 to 1.93 (ss), 1.51 to 2.06 (ff) MHz over the bands that reach the channel range; band 4 at tt misses (pending) | bench model, model from schematic block runs |
 | peaking | at most 1.5 dB | 0.81 to 1.03 (tt), 0.77 to 0.78 (ss), 0.95 to 1.14 (ff) dB | bench model, model |
 | jitter | at most 15 ps, tt | 35.8 ps (pending) | bench model at tt, model estimate from .noise and simulated sensitivities |
-| suppression | at least 15 dB, ss, 10 samples | 20.04 to 23.39 dB over the ten samples | bench cancel, model on the transistor transfer surface at T_VCO/14, whole .ci/run of 4856354 on a clean clone |
+| suppression | at least 15 dB, ss, 10 samples | 20.04 to 23.39 dB over the ten samples | bench cancel, model on the transistor transfer surface at T_VCO/14, .ci/run of 4856354 |
 | lms_settling | at most 50 us | 15.8 to 24.8 (tt), 15.9 to 28.4 (ss), 15.1 to 21.2 (ff) us | bench model, model |
 | reference_spur | at most -35 dBc | -51.51 (tt), -53.80 (ss), -50.34 (ff) dBc | bench spur, schematic pump, DAC and filter, .ci/run of 4856354 (tt, ss) and signoff sim (ff) |
 | lock_typical, lock | at most 4 us | not measured in sign-off (pending); the last whole loop bench at tt printed 1.563 us | bench loop, settling run, CI run of 36a92ba (before the settled ring fit) |
