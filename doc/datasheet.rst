@@ -348,11 +348,11 @@ not measured at every corner, and stand in signoff/pending.
      - bench model, model
    * - reference spur
      - <= -35
-     - -53.79
+     - -53.80
      - -51.51
-     - -50.34
+     - -50.17
      - dBc
-     - bench spur, schematic pump, DAC and filter, signoff sim at each corner
+     - bench spur, schematic pump, DAC and filter, .ci/run of 4856354
    * - lock time from a 1 ns phase error (pending)
      - <= 4
      -

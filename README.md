@@ -45,7 +45,7 @@ Runs named "signoff sim" were single benches at one corner.
 | jitter | at most 15 ps, tt | 35.8 ps (pending) | bench model at tt, model estimate from .noise and simulated sensitivities |
 | suppression | at least 15 dB, ss, 10 samples | 20.04 to 23.39 dB over the ten samples | bench cancel, model on the transistor transfer surface at T_VCO/14, .ci/run of 4856354 |
 | lms_settling | at most 50 us | 15.8 to 24.8 (tt), 15.9 to 28.4 (ss), 15.1 to 21.2 (ff) us | bench model, model |
-| reference_spur | at most -35 dBc | -51.51 (tt), -53.80 (ss), -50.34 (ff) dBc | bench spur, schematic pump, DAC and filter, .ci/run of 4856354 (tt, ss) and signoff sim (ff) |
+| reference_spur | at most -35 dBc | -51.51 (tt), -53.80 (ss), -50.17 (ff) dBc | bench spur, schematic pump, DAC and filter, .ci/run of 4856354 |
 | lock_typical, lock | at most 4 us | not measured in sign-off (pending); the last whole loop bench at tt printed 1.563 us | bench loop, settling run, CI run of 36a92ba (before the settled ring fit) |
 | model_agreement | at most 20 % | not measured in sign-off (pending); 38.1 % in the last whole loop bench at tt | bench loop, CI run of 36a92ba |
 | power | at most 48 mW, tt | not measured in sign-off (pending); 7.20 mW in the last whole loop bench at tt (4.20 core, 3.00 logic estimate); the routed logic alone draws 3.56 mW | bench loop, CI run of 36a92ba; make logic-power, an estimate from the routed netlist |
