@@ -8,13 +8,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 from loop import BenchError, Corner, bits  # noqa: E402
+from pump import DIV_HIGH, EDGE, FIRST_EDGE, LEAD, T_REF, T_VCO  # noqa: E402,F401
 
-T_REF = 1 / 32e6
-T_VCO = 1 / (21.9 * 32e6)
-LEAD = 1.5 * T_VCO
-FIRST_EDGE = 10e-9
-EDGE = 80e-12
-DIV_HIGH = 4e-9
 STEP = 50e-12
 VOLTAGES = (0.45, 0.9, 1.35)
 TRIM = 16
