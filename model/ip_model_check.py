@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "model" / "simsplit_ip.sv", ROOT / "model" / "simsplit_ip_tb.sv"]
+SOURCES = [ROOT / "rtl" / "simsplit_logic_pkg.sv", ROOT / "model" / "simsplit_ip.sv",
+           ROOT / "model" / "simsplit_ip_tb.sv"]
 REFERENCE = ROOT / "tests" / "cases" / "ip_model_cold_start.json"
 FIGURES = ("lock_cycles", "measure", "status", "clk_out_hz", "reference_hz", "refused_pslverr",
            "refused_status", "refused_freq", "refused_clk_out_hz", "pready")

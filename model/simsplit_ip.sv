@@ -30,16 +30,9 @@ module simsplit_ip #(
     output logic        locked
 );
 
-    // Register map
-    localparam logic [7:0] ADDR_CTRL     = 8'h00;
-    localparam logic [7:0] ADDR_FREQ     = 8'h04;
-    localparam logic [7:0] ADDR_OVERRIDE = 8'h08;
-    localparam logic [7:0] ADDR_STATUS   = 8'h0C;
-    localparam logic [7:0] ADDR_MEASURE  = 8'h10;
-    localparam logic [7:0] ADDR_SEED     = 8'h14;
-    localparam int STATUS_LOSS_OF_LOCK   = 4;
-    localparam int STATUS_SEARCH_TIMEOUT = 6;
-    localparam int STATUS_BAD_WRITE      = 7;
+    // Register map and counts shared with the RTL
+    import simsplit_logic_pkg::*;
+
     localparam logic [19:0] FRAC_THREE_QUARTERS = 20'd786432;
 
     // Sequencer states and counts, as in rtl/sequencer.sv
@@ -59,7 +52,6 @@ module simsplit_ip #(
     localparam int ACQUIRE_LIMIT  = 1024;
     localparam int CANCEL_CYCLES  = 64;
     localparam int MONITOR_WINDOW = 1024;
-    localparam int GAIN_COUNT_NOMINAL = 110;
 
     // Analog figures of the plan
     localparam real VMID = 0.9;
