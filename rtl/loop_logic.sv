@@ -13,7 +13,9 @@
 // back by one div_clk period. div_clk must rise after the DAC window of the
 // current comparison has closed, or code and sel would change inside it. The
 // configuration inputs are quasi-static and sampled on div_clk like any other
-// input.
+// input. With CODE_DELAY of 1 or more, the first delay stage sits ahead of the
+// requantizer, so the MASH and the requantizer each get a div_clk cycle, and
+// e_cp comes out registered.
 
 `timescale 1ps / 1ps
 
@@ -60,13 +62,13 @@ module loop_logic #(
         return next;
     endfunction
 
-    logic [31:0] lfsr;
+    logic [31:0] lfsr_ahead;
     logic        seeded;
     logic [19:0] acc1, acc2;
     logic        carry2_last;
     logic signed [21:0] residue;
 
-    logic [31:0] lfsr_now, lfsr_next;
+    logic [31:0] lfsr_now;
     logic        mash_dither, steer_random;
     logic [7:0]  requant_dither;
     logic        integer_mode;
@@ -74,26 +76,22 @@ module loop_logic #(
     logic        carry1, carry2;
     logic [19:0] acc1_next, acc2_next;
     logic signed [2:0]  y;
-    logic signed [25:0] target;
-    logic signed [26:0] total, dithered, remainder;
-    logic signed [6:0]  code_raw;
-    logic signed [5:0]  code;
-    logic signed [21:0] residue_next;
-    logic        steer;
-    logic        neg_next;
-    logic [5:0]  mag_next;
+    logic signed [20:0] e_cp_now;
     logic [3:0]  modulus;
 
     // Dither bits
-    // The seed is taken on the first edge after reset, so a run is repeatable
-    // from its configuration alone. A zero seed would stall the LFSR.
-    assign lfsr_now = seeded ? lfsr : (seed == 32'd0 ? SEED_DEFAULT : seed);
-    assign lfsr_next = lfsr_advance(lfsr_now);
-    assign mash_dither = lfsr_next[0];
-    assign steer_random = lfsr_next[1];
-    assign requant_dither = lfsr_next[15:8];
+    // The LFSR register runs one step ahead, so the dither bits come straight
+    // from flip-flops. Only the first cycle after reset steps the seed through
+    // logic. The seed is taken on that edge, so a run is repeatable from its
+    // configuration alone, and a zero seed would stall the LFSR.
+    assign lfsr_now = seeded ? lfsr_ahead : lfsr_advance(seed == 32'd0 ? SEED_DEFAULT : seed);
+    assign mash_dither = lfsr_now[0];
+    assign steer_random = lfsr_now[1];
+    assign requant_dither = lfsr_now[15:8];
 
     // MASH 1-1
+    // e_cp = acc2 - acc2_next is written as carry2 x 2^20 - acc1_next, the same
+    // value without a second subtraction behind the two accumulators.
     assign integer_mode = (n_frac == 20'd0);
     assign sum1 = {1'b0, acc1} + {1'b0, n_frac} + {20'd0, mash_dither};
     assign sum2 = {1'b0, acc2} + {1'b0, sum1[19:0]};
@@ -103,13 +101,77 @@ module loop_logic #(
     assign acc2_next = integer_mode ? '0 : sum2[19:0];
     assign y = integer_mode ? '0 : $signed({2'b00, carry1}) + $signed({2'b00, carry2})
                                    - $signed({2'b00, carry2_last});
-    assign e_cp = integer_mode ? '0 : $signed({1'b0, acc2}) - $signed({1'b0, acc2_next});
+    assign e_cp_now = integer_mode ? '0 : 21'($signed({2'b00, carry2, 20'd0}) - $signed({3'b000, acc1_next}));
+
+    assign modulus = 4'(n_int + 5'(y));
+
+    // Loop state
+    always_ff @(posedge div_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lfsr_ahead  <= SEED_DEFAULT;
+            seeded      <= 1'b0;
+            acc1        <= '0;
+            acc2        <= '0;
+            carry2_last <= 1'b0;
+            p           <= '0;
+        end else begin
+            lfsr_ahead  <= lfsr_advance(lfsr_now);
+            seeded      <= 1'b1;
+            acc1        <= acc1_next;
+            acc2        <= acc2_next;
+            carry2_last <= carry2;
+            p           <= modulus;
+        end
+    end
+
+    // Requantizer inputs
+    // With any CODE_DELAY, its first cycle is spent here, ahead of the
+    // requantizer, rather than behind it. The residue then updates one cycle
+    // later too, so code and sel come out on the same edge with the same value.
+    localparam int OUTPUT_STAGES = (CODE_DELAY == 0) ? 1 : CODE_DELAY;
+
+    logic signed [20:0] requant_error;
+    logic [7:0]  requant_offset;
+    logic        requant_steer_random;
+    logic        requant_enable;
+
+    if (CODE_DELAY == 0) begin : unregistered_input
+        assign requant_error = e_cp_now;
+        assign requant_offset = requant_dither;
+        assign requant_steer_random = steer_random;
+        assign requant_enable = cancel_enable && !integer_mode;
+    end else begin : registered_input
+        always_ff @(posedge div_clk or negedge rst_n) begin
+            if (!rst_n) begin
+                requant_error        <= '0;
+                requant_offset       <= '0;
+                requant_steer_random <= 1'b0;
+                requant_enable       <= 1'b0;
+            end else begin
+                requant_error        <= e_cp_now;
+                requant_offset       <= requant_dither;
+                requant_steer_random <= steer_random;
+                requant_enable       <= cancel_enable && !integer_mode;
+            end
+        end
+    end
+
+    assign e_cp = requant_error;
 
     // Error-feedback requantizer
+    logic signed [25:0] target;
+    logic signed [26:0] total, dithered, remainder;
+    logic signed [6:0]  code_raw;
+    logic signed [5:0]  code;
+    logic signed [21:0] residue_next;
+    logic        steer;
+    logic        neg_next;
+    logic [5:0]  mag_next;
+
     always_comb begin
-        target = 26'(($signed(27'(e_cp)) <<< 5) - ($signed(27'(e_cp)) <<< 1));
+        target = 26'(($signed(27'(requant_error)) <<< 5) - ($signed(27'(requant_error)) <<< 1));
         total = 27'(target) + 27'(residue);
-        dithered = total + $signed({7'd0, requant_dither, 12'd0});
+        dithered = total + $signed({7'd0, requant_offset, 12'd0});
         code_raw = 7'(dithered >>> FRACTION_BITS);
         if (code_raw > 7'sd31)
             code = 6'sd31;
@@ -126,7 +188,7 @@ module loop_logic #(
             residue_next = RESIDUE_MIN;
         else
             residue_next = 22'(remainder);
-        if (!cancel_enable || integer_mode) begin
+        if (!requant_enable) begin
             code = '0;
             residue_next = '0;
         end
@@ -137,49 +199,28 @@ module loop_logic #(
     // Steering bit
     always_comb begin
         if (target < 26'(ONE_LSB) && target > -26'(ONE_LSB))
-            steer = steer_random;
+            steer = requant_steer_random;
         else
-            steer = (e_cp > 0);
+            steer = (requant_error > 0);
     end
 
-    assign modulus = 4'(n_int + 5'(y));
-
-    // Loop state
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            lfsr        <= SEED_DEFAULT;
-            seeded      <= 1'b0;
-            acc1        <= '0;
-            acc2        <= '0;
-            carry2_last <= 1'b0;
-            residue     <= '0;
-            p           <= '0;
-        end else begin
-            lfsr        <= lfsr_next;
-            seeded      <= 1'b1;
-            acc1        <= acc1_next;
-            acc2        <= acc2_next;
-            carry2_last <= carry2;
-            residue     <= residue_next;
-            p           <= modulus;
-        end
-    end
-
-    // Code and sel, with optional extra delay
-    logic [7:0] code_stage [CODE_DELAY + 1];
+    // Code and sel
+    logic [7:0] code_stage [OUTPUT_STAGES];
 
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
-            for (int i = 0; i <= CODE_DELAY; i++)
+            residue <= '0;
+            for (int i = 0; i < OUTPUT_STAGES; i++)
                 code_stage[i] <= '0;
         end else begin
+            residue       <= residue_next;
             code_stage[0] <= {steer, neg_next, mag_next};
-            for (int i = 1; i <= CODE_DELAY; i++)
+            for (int i = 1; i < OUTPUT_STAGES; i++)
                 code_stage[i] <= code_stage[i - 1];
         end
     end
 
-    assign {sel, neg, mag} = code_stage[CODE_DELAY];
+    assign {sel, neg, mag} = code_stage[OUTPUT_STAGES - 1];
 
     // Static controls
     always_ff @(posedge div_clk or negedge rst_n) begin
