@@ -1545,16 +1545,47 @@ and the figures above come from the same make command run by hand. The flow
 alone is longer than CI's aim of 30 minutes. Most of it is repair on the
 divider-rate path below, which should shrink once that path is pipelined.
 
-**The divider-rate path does not fit 11 ns.** The worst path at the slow
-corner runs from the delivered seed through the LFSR's sixteen steps, the MASH's
-two accumulators, e_cp, its magnitude and the near-integer sum, and arrives
-after 24.7 ns. The flow's repair took it from -18.1 ns to -12.9 ns and no
-further. The RTL must be pipelined to close it. We propose three changes to
-loop_logic and near_integer_detector that keep the outputs bit-exact: keep the
-LFSR one step ahead so that the dither bits come straight from flip-flops, move
-the CODE_DELAY stage from the code's output to e_cp and the two dither bits
-ahead of the requantizer, and feed the near-integer sum from that registered
-e_cp. The slack rows stay pending until this is done.
+**The divider-rate path did not fit 11 ns.** In the first run the worst path
+at the slow corner ran from the delivered seed through the LFSR's sixteen steps,
+the MASH's two accumulators, e_cp, its magnitude and the near-integer sum, and
+arrived after 24.7 ns. The flow's repair took it from -18.1 ns to -12.9 ns and
+no further, and that repair took most of the run's hour. The cause was the RTL,
+which put the whole divider-rate datapath in one cycle.
+
+We pipelined loop_logic without moving any output by a cycle. The LFSR register
+now runs one step ahead, so the dither bits come from flip-flops, and only the
+first cycle after reset steps the seed through logic. The CODE_DELAY stage that
+held code and sel back behind the requantizer now registers e_cp, the
+requantizer's dither byte, the random steering bit and the cancel enable ahead
+of it. The residue then updates one cycle later as well, so code and sel reach
+the outputs on the same edge with the same value. We also write e_cp as
+carry2 x 2^20 - acc1_next, which is acc2 - acc2_next without a third carry
+chain behind the two accumulators. With CODE_DELAY = 0, as the MASH check and
+the monitor bench use it, the requantizer still takes e_cp directly.
+
+near_integer_detector now takes the registered e_cp, so each block of 1024 sums
+the cycle before its first and leaves out its last. The flag still changes on
+the same edge. A single term is below 2^20 against a threshold of 2^26, so this
+can only flip a block whose mean lies within 1/64 of the threshold.
+
+.. list-table:: Checks of the pipelined loop logic
+   :header-rows: 1
+
+   * - check
+     - result
+   * - ``python3 -m pytest -q tests``
+     - 461 passed
+   * - ``make mash-check``
+     - 6 cases passed, 4194304 cycles each against the golden model
+   * - ``make logic-directed``
+     - 0 failures
+   * - old and new loop_logic side by side, CODE_DELAY = 1
+     - 0 mismatches in p, neg, mag and sel over 40 runs of 20000 cycles
+
+The last row was a testbench run once by hand in build/, with random seeds
+(zero among them), moduli, channels, integer channels and cancel toggles, and it
+is not kept in the repository. It also found e_cp one cycle behind the old one
+on every cycle, as intended.
 
 **cocotb silences the power run's VCD.** The Icarus runner passes ``-none`` to
 vvp unless it dumps the whole run itself, and that makes every ``$dumpvars`` a
