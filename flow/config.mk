@@ -31,3 +31,8 @@ export PLACE_DENSITY    = 0.60
 
 # Slack of each corner after the final report
 export POST_FINAL_REPORT_TCL = $(FLOW_PROJECT)/flow/corner_slack.tcl
+
+# The platform maps every adder onto a ripple of full-adder cells, about 1 ns a
+# bit at the slow corner. We leave adders to Yosys and ABC, which build them for
+# delay, because the MASH's two chained 20-bit sums must fit one div_clk cycle.
+export ADDER_MAP_FILE :=

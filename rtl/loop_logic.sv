@@ -14,8 +14,8 @@
 // current comparison has closed, or code and sel would change inside it. The
 // configuration inputs are quasi-static and sampled on div_clk like any other
 // input. With CODE_DELAY of 1 or more, the first delay stage sits ahead of the
-// requantizer, so the MASH and the requantizer each get a div_clk cycle, and
-// e_cp comes out registered.
+// requantizer, so the MASH and the requantizer each get a div_clk cycle.
+// requant_error is e_cp as the requantizer takes it, one cycle late then.
 
 `timescale 1ps / 1ps
 
@@ -44,7 +44,8 @@ module loop_logic #(
     output logic        tie,
     output logic        hold,
     output logic        lms_reset,
-    output logic signed [20:0] e_cp
+    output logic signed [20:0] e_cp,
+    output logic signed [20:0] requant_error
 );
 
     localparam int FRACTION_BITS = 20;
@@ -68,7 +69,7 @@ module loop_logic #(
     logic        carry2_last;
     logic signed [21:0] residue;
 
-    logic [31:0] lfsr_now;
+    logic [31:0] seed_state, lfsr_now;
     logic        mash_dither, steer_random;
     logic [7:0]  requant_dither;
     logic        integer_mode;
@@ -76,7 +77,6 @@ module loop_logic #(
     logic        carry1, carry2;
     logic [19:0] acc1_next, acc2_next;
     logic signed [2:0]  y;
-    logic signed [20:0] e_cp_now;
     logic [3:0]  modulus;
 
     // Dither bits
@@ -84,8 +84,9 @@ module loop_logic #(
     // from flip-flops. Only the first cycle after reset steps the seed through
     // logic. The seed is taken on that edge, so a run is repeatable from its
     // configuration alone, and a zero seed would stall the LFSR.
-    assign lfsr_now = seeded ? lfsr_ahead : lfsr_advance(seed == 32'd0 ? SEED_DEFAULT : seed);
-    assign mash_dither = lfsr_now[0];
+    assign seed_state = lfsr_advance(seed == 32'd0 ? SEED_DEFAULT : seed);
+    assign lfsr_now = seeded ? lfsr_ahead : seed_state;
+    assign mash_dither = lfsr_ahead[0];
     assign steer_random = lfsr_now[1];
     assign requant_dither = lfsr_now[15:8];
 
@@ -93,7 +94,11 @@ module loop_logic #(
     // e_cp = acc2 - acc2_next is written as carry2 x 2^20 - acc1_next, the same
     // value without a second subtraction behind the two accumulators.
     assign integer_mode = (n_frac == 20'd0);
-    assign sum1 = {1'b0, acc1} + {1'b0, n_frac} + {20'd0, mash_dither};
+    // Both accumulators are zero in the first cycle, so its sum is n_frac plus the
+    // seed's dither bit. We select it after the adder, which keeps the seed's
+    // sixteen LFSR steps off the two carry chains.
+    assign sum1 = seeded ? {1'b0, acc1} + {1'b0, n_frac} + {20'd0, mash_dither}
+                         : (seed_state[0] ? {1'b0, n_frac} + 21'd1 : {1'b0, n_frac});
     assign sum2 = {1'b0, acc2} + {1'b0, sum1[19:0]};
     assign carry1 = sum1[20] && !integer_mode;
     assign carry2 = sum2[20] && !integer_mode;
@@ -101,9 +106,24 @@ module loop_logic #(
     assign acc2_next = integer_mode ? '0 : sum2[19:0];
     assign y = integer_mode ? '0 : $signed({2'b00, carry1}) + $signed({2'b00, carry2})
                                    - $signed({2'b00, carry2_last});
-    assign e_cp_now = integer_mode ? '0 : 21'($signed({2'b00, carry2, 20'd0}) - $signed({3'b000, acc1_next}));
+    assign e_cp = integer_mode ? '0 : 21'($signed({2'b00, carry2, 20'd0}) - $signed({3'b000, acc1_next}));
 
-    assign modulus = 4'(n_int + 5'(y));
+    // Modulus
+    // This is n_int + y. n_int less the last carry is ready early, so the two
+    // late carries only pick one of three sums.
+    logic [3:0] modulus_base;
+
+    assign modulus_base = 4'(n_int) - 4'(carry2_last && !integer_mode);
+    always_comb begin
+        if (integer_mode)
+            modulus = 4'(n_int);
+        else if (carry1 && carry2)
+            modulus = modulus_base + 4'd2;
+        else if (carry1 || carry2)
+            modulus = modulus_base + 4'd1;
+        else
+            modulus = modulus_base;
+    end
 
     // Loop state
     always_ff @(posedge div_clk or negedge rst_n) begin
@@ -130,13 +150,12 @@ module loop_logic #(
     // later too, so code and sel come out on the same edge with the same value.
     localparam int OUTPUT_STAGES = (CODE_DELAY == 0) ? 1 : CODE_DELAY;
 
-    logic signed [20:0] requant_error;
     logic [7:0]  requant_offset;
     logic        requant_steer_random;
     logic        requant_enable;
 
     if (CODE_DELAY == 0) begin : unregistered_input
-        assign requant_error = e_cp_now;
+        assign requant_error = e_cp;
         assign requant_offset = requant_dither;
         assign requant_steer_random = steer_random;
         assign requant_enable = cancel_enable && !integer_mode;
@@ -148,7 +167,7 @@ module loop_logic #(
                 requant_steer_random <= 1'b0;
                 requant_enable       <= 1'b0;
             end else begin
-                requant_error        <= e_cp_now;
+                requant_error        <= e_cp;
                 requant_offset       <= requant_dither;
                 requant_steer_random <= steer_random;
                 requant_enable       <= cancel_enable && !integer_mode;
@@ -156,11 +175,14 @@ module loop_logic #(
         end
     end
 
-    assign e_cp = requant_error;
-
     // Error-feedback requantizer
-    logic signed [25:0] target;
-    logic signed [26:0] total, dithered, remainder;
+    // The dither byte only enters the code through the carry it adds at bit 20,
+    // so we take that carry from an 8-bit sum and leave the residue as the low
+    // 20 bits of total. That is total minus code x 2^20 whenever the code is
+    // not saturated, and it keeps the residue loop to one wide adder.
+    logic signed [26:0] total, remainder;
+    logic signed [21:0] total_low;
+    logic        dither_carry;
     logic signed [6:0]  code_raw;
     logic signed [5:0]  code;
     logic signed [21:0] residue_next;
@@ -168,20 +190,24 @@ module loop_logic #(
     logic        neg_next;
     logic [5:0]  mag_next;
 
+    assign total = ($signed(27'(requant_error)) <<< 5) - ($signed(27'(requant_error)) <<< 1) + 27'(residue);
+    assign dither_carry = 1'(({1'b0, total[19:12]} + {1'b0, requant_offset}) >> 8);
+    assign code_raw = total[26:20] + 7'(dither_carry);
+    assign total_low = $signed({{2{dither_carry}}, total[19:0]});
+
     always_comb begin
-        target = 26'(($signed(27'(requant_error)) <<< 5) - ($signed(27'(requant_error)) <<< 1));
-        total = 27'(target) + 27'(residue);
-        dithered = total + $signed({7'd0, requant_offset, 12'd0});
-        code_raw = 7'(dithered >>> FRACTION_BITS);
-        if (code_raw > 7'sd31)
-            code = 6'sd31;
-        else if (code_raw < -7'sd32)
-            code = -6'sd32;
-        else
-            code = 6'(code_raw);
         // The residue is clamped to one LSB either side. That only acts after a
         // saturated code, and it keeps the feedback from winding up there.
-        remainder = total - ($signed(27'(code)) <<< FRACTION_BITS);
+        if (code_raw > 7'sd31) begin
+            code = 6'sd31;
+            remainder = total - (27'sd31 <<< FRACTION_BITS);
+        end else if (code_raw < -7'sd32) begin
+            code = -6'sd32;
+            remainder = total + (27'sd32 <<< FRACTION_BITS);
+        end else begin
+            code = 6'(code_raw);
+            remainder = 27'(total_low);
+        end
         if (remainder > 27'(RESIDUE_MAX))
             residue_next = RESIDUE_MAX;
         else if (remainder < 27'(RESIDUE_MIN))
@@ -197,8 +223,9 @@ module loop_logic #(
     end
 
     // Steering bit
+    // 30 e_cp lies within one LSB exactly when abs(e_cp) <= 34952.
     always_comb begin
-        if (target < 26'(ONE_LSB) && target > -26'(ONE_LSB))
+        if (requant_error < 21'sd34953 && requant_error > -21'sd34953)
             steer = requant_steer_random;
         else
             steer = (requant_error > 0);

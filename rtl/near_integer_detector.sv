@@ -19,10 +19,8 @@ module near_integer_detector (
 
     logic [BLOCK_BITS-1:0] cycle;
     logic [30:0] sum, sum_next;
-    logic [20:0] magnitude;
-
-    assign magnitude = e_cp[20] ? 21'(-e_cp) : 21'(e_cp);
-    assign sum_next = sum + 31'(magnitude);
+    // abs(e_cp) as the inverted bits plus a carry, so one adder takes both steps
+    assign sum_next = sum + 31'(e_cp[20] ? ~e_cp : e_cp) + 31'(e_cp[20]);
 
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin

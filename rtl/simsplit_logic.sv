@@ -159,9 +159,12 @@ module simsplit_logic
         .n_int(loop_n_int), .n_frac(loop_n_frac), .seed(loop_seed),
         .band_config(3'd0), .trim_config(5'd0), .tie_config(1'b1), .hold_config(1'b1),
         .lms_reset_config(1'b0), .cancel_enable(loop_cancel_enable),
-        .p, .neg, .mag, .sel, .band(), .trim(), .tie(), .hold(), .lms_reset(), .e_cp
+        .p, .neg, .mag, .sel, .band(), .trim(), .tie(), .hold(), .lms_reset(), .e_cp(),
+        .requant_error(e_cp)
     );
 
+    // The detector takes e_cp from the requantizer's input register, a cycle
+    // late, so its path starts at a flip-flop.
     near_integer_detector near_integer_detect (
         .div_clk, .rst_n(loop_rst_n), .restart(config_captured), .e_cp, .near_integer(near_integer_divider)
     );
