@@ -15,7 +15,6 @@
 // configuration inputs are quasi-static and sampled on div_clk like any other
 // input. With CODE_DELAY of 1 or more, the first delay stage sits ahead of the
 // requantizer, so the MASH and the requantizer each get a div_clk cycle.
-// requant_error is e_cp as the requantizer takes it, one cycle late then.
 
 `timescale 1ps / 1ps
 
@@ -44,8 +43,7 @@ module loop_logic #(
     output logic        tie,
     output logic        hold,
     output logic        lms_reset,
-    output logic signed [20:0] e_cp,
-    output logic signed [20:0] requant_error
+    output logic signed [20:0] e_cp
 );
 
     localparam int FRACTION_BITS = 20;
@@ -150,6 +148,7 @@ module loop_logic #(
     // later too, so code and sel come out on the same edge with the same value.
     localparam int OUTPUT_STAGES = (CODE_DELAY == 0) ? 1 : CODE_DELAY;
 
+    logic signed [20:0] requant_error;
     logic [7:0]  requant_offset;
     logic        requant_steer_random;
     logic        requant_enable;

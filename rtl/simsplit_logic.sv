@@ -159,14 +159,24 @@ module simsplit_logic
         .n_int(loop_n_int), .n_frac(loop_n_frac), .seed(loop_seed),
         .band_config(3'd0), .trim_config(5'd0), .tie_config(1'b1), .hold_config(1'b1),
         .lms_reset_config(1'b0), .cancel_enable(loop_cancel_enable),
-        .p, .neg, .mag, .sel, .band(), .trim(), .tie(), .hold(), .lms_reset(), .e_cp(),
-        .requant_error(e_cp)
+        .p, .neg, .mag, .sel, .band(), .trim(), .tie(), .hold(), .lms_reset(), .e_cp
     );
 
-    // The detector takes e_cp from the requantizer's input register, a cycle
-    // late, so its path starts at a flip-flop.
+    // Near-integer detection
+    // The detector takes e_cp a cycle late, so its path starts at a flip-flop.
+    // Synthesis merges this register with the requantizer's own copy.
+    logic signed [20:0] e_cp_registered;
+
+    always_ff @(posedge div_clk or negedge loop_rst_n) begin
+        if (!loop_rst_n)
+            e_cp_registered <= '0;
+        else
+            e_cp_registered <= e_cp;
+    end
+
     near_integer_detector near_integer_detect (
-        .div_clk, .rst_n(loop_rst_n), .restart(config_captured), .e_cp, .near_integer(near_integer_divider)
+        .div_clk, .rst_n(loop_rst_n), .restart(config_captured), .e_cp(e_cp_registered),
+        .near_integer(near_integer_divider)
     );
 
 endmodule

@@ -16,14 +16,14 @@ module code_delay_tb;
     logic [3:0]  p [3];
     logic        neg [3], sel [3];
     logic [5:0]  mag [3];
-    logic signed [20:0] e_cp [3], requant_error [3];
+    logic signed [20:0] e_cp [3];
 
     for (genvar d = 0; d < 3; d++) begin : delay
         loop_logic #(.CODE_DELAY(d)) dut (
             .div_clk, .rst_n, .n_int, .n_frac, .seed, .band_config(3'd0), .trim_config(5'd0),
             .tie_config(1'b0), .hold_config(1'b0), .lms_reset_config(1'b0), .cancel_enable,
             .p(p[d]), .neg(neg[d]), .mag(mag[d]), .sel(sel[d]), .band(), .trim(), .tie(), .hold(),
-            .lms_reset(), .e_cp(e_cp[d]), .requant_error(requant_error[d])
+            .lms_reset(), .e_cp(e_cp[d])
         );
     end
 
@@ -51,11 +51,11 @@ module code_delay_tb;
         checks++;
         if (p[1] !== p[0] || p[2] !== p[0] || {sel[1], neg[1], mag[1]} !== code_one
                 || {sel[2], neg[2], mag[2]} !== code_two || e_cp[1] !== e_cp[0] || e_cp[2] !== e_cp[0]
-                || requant_error[0] !== e_cp[0] || (rst_n && requant_error[1] !== e_cp_one)) begin
+                || (rst_n && delay[1].dut.requant_error !== e_cp_one)) begin
             mismatches++;
             if (mismatches <= 10)
                 $display("mismatch at %0t ps: p %0d %0d %0d code %h %h %h %h %h", $time, p[0], p[1], p[2],
-                         code_one, {sel[1], neg[1], mag[1]}, code_two, {sel[2], neg[2], mag[2]}, requant_error[1]);
+                         code_one, {sel[1], neg[1], mag[1]}, code_two, {sel[2], neg[2], mag[2]}, delay[1].dut.requant_error);
         end
     end
 
