@@ -71,7 +71,7 @@ module loop_logic #(
     logic        mash_dither, steer_random;
     logic [7:0]  requant_dither;
     logic        integer_mode;
-    logic [20:0] sum1, sum2;
+    logic [20:0] sum1_running, sum1_first, sum1, sum2;
     logic        carry1, carry2;
     logic [19:0] acc1_next, acc2_next;
     logic signed [2:0]  y;
@@ -92,12 +92,13 @@ module loop_logic #(
     // e_cp = acc2 - acc2_next is written as carry2 x 2^20 - acc1_next, the same
     // value without a second subtraction behind the two accumulators.
     assign integer_mode = (n_frac == 20'd0);
-    // Both accumulators are zero in the first cycle, so its sum is n_frac plus the
-    // seed's dither bit. We select it after the adder, which keeps the seed's
-    // sixteen LFSR steps off the two carry chains.
-    assign sum1 = seeded ? {1'b0, acc1} + {1'b0, n_frac} + {20'd0, mash_dither}
-                         : (seed_state[0] ? {1'b0, n_frac} + 21'd1 : {1'b0, n_frac});
-    assign sum2 = {1'b0, acc2} + {1'b0, sum1[19:0]};
+    // Both accumulators are zero in the first cycle, so both sums are n_frac plus
+    // the seed's dither bit. We select that after the adders, which keeps the
+    // seed's sixteen LFSR steps off the two carry chains.
+    assign sum1_running = {1'b0, acc1} + {1'b0, n_frac} + {20'd0, mash_dither};
+    assign sum1_first = seed_state[0] ? {1'b0, n_frac} + 21'd1 : {1'b0, n_frac};
+    assign sum1 = seeded ? sum1_running : sum1_first;
+    assign sum2 = seeded ? {1'b0, acc2} + {1'b0, sum1_running[19:0]} : {1'b0, sum1_first[19:0]};
     assign carry1 = sum1[20] && !integer_mode;
     assign carry2 = sum2[20] && !integer_mode;
     assign acc1_next = integer_mode ? '0 : sum1[19:0];
