@@ -1553,17 +1553,57 @@ no further, and that repair took most of the run's hour. The cause was the RTL,
 which put the whole divider-rate datapath in one cycle.
 
 We pipelined loop_logic without moving any output by a cycle. The LFSR register
-now runs one step ahead, so the dither bits come from flip-flops, and only the
-first cycle after reset steps the seed through logic. The CODE_DELAY stage that
-held code and sel back behind the requantizer now registers e_cp, the
+now runs one step ahead, so the dither bits come from flip-flops. The CODE_DELAY
+stage that held code and sel back behind the requantizer now registers e_cp, the
 requantizer's dither byte, the random steering bit and the cancel enable ahead
 of it. The residue then updates one cycle later as well, so code and sel reach
-the outputs on the same edge with the same value. We also write e_cp as
-carry2 x 2^20 - acc1_next, which is acc2 - acc2_next without a third carry
-chain behind the two accumulators. With CODE_DELAY = 0, as the MASH check and
-the monitor bench use it, the requantizer still takes e_cp directly.
+the outputs on the same edge with the same value. With CODE_DELAY = 0, as the
+MASH check and the monitor bench use it, the requantizer still takes e_cp
+directly, and the e_cp port keeps its old timing in both cases, because the
+loop bench traces it beside y.
 
-near_integer_detector now takes the registered e_cp, so each block of 1024 sums
+**Pipelining alone left the path 6.7 ns short.** We timed the flow's synthesized
+netlist at the slow corner in OpenSTA before placement, with ideal clocks. The
+requantizer missed by 6.66 ns and p by 5.83 ns. The platform maps every adder
+onto a ripple of full-adder cells, whose carry takes about 1 ns a bit there, and
+the requantizer chained three adders behind its residue. The p path also
+started at the delivered seed, whose sixteen LFSR steps fed the MASH's carry in
+the first cycle after reset. We made four changes.
+
+* The flow configuration clears ADDER_MAP_FILE, so Yosys and ABC build the
+  adders for delay.
+* Both accumulators are zero in the first cycle, so its two sums are n_frac plus
+  the seed's dither bit. We compute that apart and select it after the adders.
+* The dither byte reaches the code only through the carry it adds at bit 20. We
+  take that carry from an 8-bit sum, and outside saturation the residue is the
+  low 20 bits of total with that carry as its sign. The residue loop now holds
+  one wide adder.
+* n_int less the last carry is ready early, so the modulus is one of three sums
+  picked by the two new carries.
+
+We also write e_cp as carry2 x 2^20 - acc1_next, which equals acc2 - acc2_next
+without a third carry chain.
+
+.. list-table:: Worst setup slack at ss_100C_1v60 of the synthesized netlist before placement (OpenSTA, ideal clocks)
+   :header-rows: 1
+
+   * - RTL
+     - p
+     - code and sel
+   * - pipelined only
+     - -5.83 ns
+     - -6.66 ns
+   * - with the four changes
+     - -0.78 ns
+     - -0.26 ns
+
+**A new port broke a bench build.** We first gave loop_logic a port for the
+registered e_cp. Verilator stops on the unconnected port in the MASH check's
+testbench, whose instance leaves it out. The near-integer
+detector now takes e_cp through a register in simsplit_logic, which synthesis
+merges with the requantizer's own.
+
+near_integer_detector now sees e_cp a cycle late, so each block of 1024 sums
 the cycle before its first and leaves out its last. The flag still changes on
 the same edge. A single term is below 2^20 against a threshold of 2^26, so this
 can only flip a block whose mean lies within 1/64 of the threshold.
@@ -1574,18 +1614,23 @@ can only flip a block whose mean lies within 1/64 of the threshold.
    * - check
      - result
    * - ``python3 -m pytest -q tests``
-     - 461 passed
+     - 466 passed
    * - ``make mash-check``
      - 6 cases passed, 4194304 cycles each against the golden model
    * - ``make logic-directed``
      - 0 failures
    * - old and new loop_logic side by side, CODE_DELAY = 1
-     - 0 mismatches in p, neg, mag and sel over 40 runs of 20000 cycles
+     - 0 mismatches in p, neg, mag, sel and e_cp over 10 runs of 20000 cycles
 
-The last row was a testbench run once by hand in build/, with random seeds
-(zero among them), moduli, channels, integer channels and cancel toggles, and it
-is not kept in the repository. It also found e_cp one cycle behind the old one
-on every cycle, as intended.
+The side-by-side run was a testbench in build/ run once, with random seeds
+(zero among them), moduli, channels, integer channels and cancel toggles. In
+the same run the requantizer's registered e_cp equalled the old e_cp a cycle
+later on every cycle. It needs the old RTL, so we keep a check of the same kind that needs only the
+new one. tests/test_code_delay.py runs loop_logic with CODE_DELAY of 0, 1 and 2
+side by side for 48,000 cycles and requires the delayed code to be the
+undelayed one held back by hand. A copy of the first pipelined RTL that dropped
+the integer-channel gate from the registered enable failed it with 669
+mismatches.
 
 **cocotb silences the power run's VCD.** The Icarus runner passes ``-none`` to
 vvp unless it dumps the whole run itself, and that makes every ``$dumpvars`` a
