@@ -1597,6 +1597,17 @@ without a third carry chain.
      - -0.78 ns
      - -0.26 ns
 
+**The routed logic still misses by a little.** We reran the flow on this RTL
+(commit "the first cycle's second sum bypasses its adder too"). Its repair met
+setup after floorplan with +0.128 ns, and its worst slack fell to -0.31 ns after
+clock tree synthesis and to -0.83 ns after global routing, each time on the code
+register. The repair now ends in seconds rather than minutes. A further change
+forms -30 acc1_next in the MASH cycle beside the second accumulator and
+registers it with carry2, so the requantizer adds only the residue and one
+constant. It is bit-exact in the side-by-side run and in the CODE_DELAY test,
+and it moves the synthesized netlist's worst code path from -0.26 ns to met,
+but the flow has not run on it, so it is not in the RTL.
+
 **A new port broke a bench build.** We first gave loop_logic a port for the
 registered e_cp. Verilator stops on the unconnected port in the MASH check's
 testbench, whose instance leaves it out. The near-integer
