@@ -1601,12 +1601,17 @@ without a third carry chain.
 (commit "the first cycle's second sum bypasses its adder too"). Its repair met
 setup after floorplan with +0.128 ns, and its worst slack fell to -0.31 ns after
 clock tree synthesis and to -0.83 ns after global routing, each time on the code
-register. The repair now ends in seconds rather than minutes. A further change
-forms -30 acc1_next in the MASH cycle beside the second accumulator and
-registers it with carry2, so the requantizer adds only the residue and one
-constant. It is bit-exact in the side-by-side run and in the CODE_DELAY test,
-and it moves the synthesized netlist's worst code path from -0.26 ns to met,
-but the flow has not run on it, so it is not in the RTL.
+register. The repair after global routing took 85 s of the 6.3 minutes of that
+step. Detailed routing had not ended when we stopped the run, so we have no
+routed figures for it.
+
+A further change forms -30 acc1_next in the MASH cycle beside the second
+accumulator and registers it with carry2, so the requantizer adds only the
+residue and one constant. It is bit-exact in the side-by-side run and in the
+CODE_DELAY test. In the synthesized netlist it takes the code register off the
+eight worst endpoints, which all lie above -0.64 ns, and the new register's own
+input becomes the worst at -0.64 ns. The flow has not run on it, so it is not in
+the RTL.
 
 **A new port broke a bench build.** We first gave loop_logic a port for the
 registered e_cp. Verilator stops on the unconnected port in the MASH check's
