@@ -1598,12 +1598,33 @@ without a third carry chain.
      - -0.26 ns
 
 **The routed logic still misses by a little.** We reran the flow on this RTL
-(commit "the first cycle's second sum bypasses its adder too"). Its repair met
-setup after floorplan with +0.128 ns, and its worst slack fell to -0.31 ns after
-clock tree synthesis and to -0.83 ns after global routing, each time on the code
-register. The repair after global routing took 85 s of the 6.3 minutes of that
-step. Detailed routing had not ended when we stopped the run, so we have no
-routed figures for it.
+(commit "the first cycle's second sum bypasses its adder too") with the make
+command of flow/run.py by hand. Its repair met setup after floorplan with
++0.128 ns, and its worst slack fell to -0.31 ns after clock tree synthesis and
+to -0.83 ns after global routing, each time on the code register. The repair
+after global routing took 85 s. The run took 24.8 minutes of wall time and 40.7
+CPU minutes, against 51.7 and 59.5 before, and detailed routing took most of it
+on a loaded machine.
+
+.. list-table:: Flow figures on the pipelined RTL (routed block with extracted parasitics)
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - worst setup slack
+     - -0.407 ns
+     - +4.620 ns
+   * - worst hold slack
+     - +0.309 ns
+     - +0.089 ns
+   * - routing violations
+     - 0
+     -
+
+``make logic-power`` on that netlist gives 3.56 mW at tt (flip-flops 1.56 mW,
+clock tree 1.50 mW, other gates 0.50 mW), still above the plan's 3 mW. We did
+not rerun ``make gate-level`` on it.
 
 A further change forms -30 acc1_next in the MASH cycle beside the second
 accumulator and registers it with carry2, so the requantizer adds only the
