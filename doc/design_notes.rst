@@ -1598,8 +1598,8 @@ without a third carry chain.
      - -0.26 ns
 
 **The routed logic still misses by a little.** We reran the flow on this RTL
-(commit "the first cycle's second sum bypasses its adder too") with the make
-command of flow/run.py by hand. Its repair met setup after floorplan with
+(commit "the first cycle's second sum bypasses its adder too") with flow/run.py
+run by hand. Its repair met setup after floorplan with
 +0.128 ns, and its worst slack fell to -0.31 ns after clock tree synthesis and
 to -0.83 ns after global routing, each time on the code register. The repair
 after global routing took 85 s. The run took 24.8 minutes of wall time and 40.7
