@@ -162,8 +162,21 @@ module simsplit_logic
         .p, .neg, .mag, .sel, .band(), .trim(), .tie(), .hold(), .lms_reset(), .e_cp
     );
 
+    // Near-integer detection
+    // The detector takes e_cp a cycle late, so its path starts at a flip-flop.
+    // Synthesis merges this register with the requantizer's own copy.
+    logic signed [20:0] e_cp_registered;
+
+    always_ff @(posedge div_clk or negedge loop_rst_n) begin
+        if (!loop_rst_n)
+            e_cp_registered <= '0;
+        else
+            e_cp_registered <= e_cp;
+    end
+
     near_integer_detector near_integer_detect (
-        .div_clk, .rst_n(loop_rst_n), .restart(config_captured), .e_cp, .near_integer(near_integer_divider)
+        .div_clk, .rst_n(loop_rst_n), .restart(config_captured), .e_cp(e_cp_registered),
+        .near_integer(near_integer_divider)
     );
 
 endmodule
