@@ -21,9 +21,11 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # The flow's hold repair sees both corners in one session, so it gets a margin
-# of its own on top of the derate in the SDC.
+# of its own on top of the derate in the SDC. Setup repair aims 0.5 ns past
+# zero at each step, because the clock tree and the routed wires took up to
+# 0.9 ns back from what the repair after floorplan had won.
 export HOLD_SLACK_MARGIN  = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.5
 
 # Floorplan
 export CORE_UTILIZATION = 40

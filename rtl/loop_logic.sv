@@ -89,23 +89,40 @@ module loop_logic #(
     assign requant_dither = lfsr_now[15:8];
 
     // MASH 1-1
-    // e_cp = acc2 - acc2_next is written as carry2 x 2^20 - acc1_next, the same
-    // value without a second subtraction behind the two accumulators.
-    assign integer_mode = (n_frac == 20'd0);
     // Both accumulators are zero in the first cycle, so both sums are n_frac plus
     // the seed's dither bit. We select that after the adders, which keeps the
-    // seed's sixteen LFSR steps off the two carry chains.
+    // seed's sixteen LFSR steps off the carry chains.
+    assign integer_mode = (n_frac == 20'd0);
     assign sum1_running = {1'b0, acc1} + {1'b0, n_frac} + {20'd0, mash_dither};
     assign sum1_first = seed_state[0] ? {1'b0, n_frac} + 21'd1 : {1'b0, n_frac};
     assign sum1 = seeded ? sum1_running : sum1_first;
-    assign sum2 = seeded ? {1'b0, acc2} + {1'b0, sum1_running[19:0]} : {1'b0, sum1_first[19:0]};
+
+    // Second accumulator
+    // The second sum's carry is taken from one sum of all three operands less
+    // the first carry, so the two carry chains run side by side, not in series.
+    logic [21:0] sum_both;
+    logic        carry2_running;
+
+    assign sum_both = {2'b00, acc1} + {2'b00, n_frac} + {2'b00, acc2} + {21'd0, mash_dither};
+    assign carry2_running = sum_both[21] || (sum_both[20] && !sum1_running[20]);
+    assign sum2 = seeded ? {carry2_running, sum_both[19:0]} : {1'b0, sum1_first[19:0]};
     assign carry1 = sum1[20] && !integer_mode;
     assign carry2 = sum2[20] && !integer_mode;
     assign acc1_next = integer_mode ? '0 : sum1[19:0];
     assign acc2_next = integer_mode ? '0 : sum2[19:0];
     assign y = integer_mode ? '0 : $signed({2'b00, carry1}) + $signed({2'b00, carry2})
                                    - $signed({2'b00, carry2_last});
-    assign e_cp = integer_mode ? '0 : 21'($signed({2'b00, carry2, 20'd0}) - $signed({3'b000, acc1_next}));
+
+    // e_cp
+    // This is carry2 x 2^20 - acc1_next. Its low bits are -acc1_next, which we
+    // add up from the inverted operands beside the first sum rather than negate
+    // after it. The sign is set by carry2 and whether those bits are zero.
+    logic [19:0] negated_running, negated_first, negated;
+
+    assign negated_running = ~acc1 + ~n_frac + (mash_dither ? 20'd1 : 20'd2);
+    assign negated_first = ~n_frac + (seed_state[0] ? 20'd0 : 20'd1);
+    assign negated = seeded ? negated_running : negated_first;
+    assign e_cp = integer_mode ? '0 : {carry2 ^ (negated != 20'd0), negated};
 
     // Modulus
     // This is n_int + y. n_int less the last carry is ready early, so the two
@@ -176,50 +193,58 @@ module loop_logic #(
     end
 
     // Error-feedback requantizer
-    // The dither byte only enters the code through the carry it adds at bit 20,
-    // so we take that carry from an 8-bit sum and leave the residue as the low
-    // 20 bits of total. That is total minus code x 2^20 whenever the code is
-    // not saturated, and it keeps the residue loop to one wide adder.
-    logic signed [26:0] total, remainder;
-    logic signed [21:0] total_low;
+    // The code is the top of total plus the dither byte at bits 12 to 19, as in
+    // the golden model. We add that sum apart from total itself, so the code
+    // comes straight out of an adder. The residue is the low 20 bits of total,
+    // signed by the carry that the dither added at bit 20. That is total minus
+    // code x 2^20 whenever the code is not saturated, and it keeps each path
+    // of the residue loop to one wide adder and a few gates.
+    logic signed [26:0] scaled_error, total, dithered;
+    logic signed [6:0]  total_high, code_raw;
+    logic [19:0] total_low;
     logic        dither_carry;
-    logic signed [6:0]  code_raw;
-    logic signed [5:0]  code;
+    logic        saturated_high, saturated_low;
+    logic [5:0]  code_magnitude, code_negated;
     logic signed [21:0] residue_next;
     logic        steer;
     logic        neg_next;
     logic [5:0]  mag_next;
 
-    assign total = ($signed(27'(requant_error)) <<< 5) - ($signed(27'(requant_error)) <<< 1) + 27'(residue);
-    assign dither_carry = 1'(({1'b0, total[19:12]} + {1'b0, requant_offset}) >> 8);
-    assign code_raw = total[26:20] + 7'(dither_carry);
-    assign total_low = $signed({{2{dither_carry}}, total[19:0]});
+    assign scaled_error = ($signed(27'(requant_error)) <<< 5) - ($signed(27'(requant_error)) <<< 1);
+    assign total = scaled_error + 27'(residue);
+    assign dithered = scaled_error + 27'(residue) + $signed(27'({requant_offset, 12'd0}));
+    assign total_high = total[26:20];
+    assign total_low = total[19:0];
+    assign code_raw = dithered[26:20];
+    assign dither_carry = dithered[20] ^ total[20];
+
+    // Code
+    assign saturated_high = (code_raw > 7'sd31);
+    assign saturated_low = (code_raw < -7'sd32);
+    assign code_magnitude = 6'(code_raw);
+    assign code_negated = 6'(-code_raw);
 
     always_comb begin
         // The residue is clamped to one LSB either side. That only acts after a
         // saturated code, and it keeps the feedback from winding up there.
-        if (code_raw > 7'sd31) begin
-            code = 6'sd31;
-            remainder = total - (27'sd31 <<< FRACTION_BITS);
-        end else if (code_raw < -7'sd32) begin
-            code = -6'sd32;
-            remainder = total + (27'sd32 <<< FRACTION_BITS);
+        if (saturated_high) begin
+            neg_next = 1'b0;
+            mag_next = 6'd31;
+            residue_next = (total_high >= 7'sd32) ? RESIDUE_MAX : $signed({2'b00, total_low});
+        end else if (saturated_low) begin
+            neg_next = 1'b1;
+            mag_next = 6'd32;
+            residue_next = (total_high <= -7'sd34) ? RESIDUE_MIN : $signed({2'b11, total_low});
         end else begin
-            code = 6'(code_raw);
-            remainder = 27'(total_low);
+            neg_next = code_raw[6];
+            mag_next = code_raw[6] ? code_negated : code_magnitude;
+            residue_next = $signed({{2{dither_carry}}, total_low});
         end
-        if (remainder > 27'(RESIDUE_MAX))
-            residue_next = RESIDUE_MAX;
-        else if (remainder < 27'(RESIDUE_MIN))
-            residue_next = RESIDUE_MIN;
-        else
-            residue_next = 22'(remainder);
         if (!requant_enable) begin
-            code = '0;
+            neg_next = 1'b0;
+            mag_next = '0;
             residue_next = '0;
         end
-        neg_next = (code < 0);
-        mag_next = neg_next ? 6'(-code) : 6'(code);
     end
 
     // Steering bit
