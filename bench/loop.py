@@ -45,7 +45,7 @@ SETTLE_CYCLES = 2
 PFD_LAG = 2e-9
 SLICE_LENGTH = 250e-9
 RING_START = 0.5e-9
-LOGIC_POWER_ESTIMATE_MW = 3.0
+LOGIC_POWER_FILE = ROOT / "flow" / "logic_power.txt"
 CPU_AIM_MIN = 65.0
 PROGRESS_SECONDS = 60.0
 
@@ -1042,9 +1042,12 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
     window = (compare + 2 * T_REF, compare + SLICE - T_REF)
     power = np.mean([measure.power_mw(runs[name].t, runs[name].current, corner.vdd, *window)
                      for name in ("check_lead", "check_lag")])
+    from flow import figures as flow_figures
+    logic_power = flow_figures.read_power_file(LOGIC_POWER_FILE)
     print(f"power_core_mw = {power:.2f}")
-    print(f"power_logic_estimate_mw = {LOGIC_POWER_ESTIMATE_MW:.2f}")
-    print(f"power_mw = {power + LOGIC_POWER_ESTIMATE_MW:.2f}")
+    print(f"logic power: estimate from the synthesized and routed netlist ({LOGIC_POWER_FILE.relative_to(ROOT)})")
+    print(f"power_logic_estimate_mw = {logic_power:.2f}")
+    print(f"power_mw = {power + logic_power:.2f}")
     print(f"cosim_skew_ps = {corner.cosim_skew * 1e12:.1f}")
     if failures:
         raise BenchError("; ".join(failures))

@@ -14,6 +14,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 LOGIC_BENCH = ROOT / "bench" / "logic"
 WORK = ROOT / "build" / "flow"
+FIGURE = HERE / "logic_power.txt"
 TOP = "activity_top"
 SCOPE = "activity_top/logic_under_test"
 SEED = 1
@@ -98,6 +99,19 @@ def report_power(netlist: Path, vcd: Path, results: Path, folder: Path) -> float
     return 1e3 * figures.read_power_total(done.stdout)
 
 
+def run_name() -> str:
+    """The commit the flow's inputs come from, marked when they differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "rtl", "flow/config.mk",
+                                  "flow/constraint.sdc"], cwd=ROOT, capture_output=True, text=True,
+                                 check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise PowerError(f"git cannot name the run: {error}")
+    return f"commit {commit}" + (" with uncommitted changes to the RTL or the flow" if changed else "")
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path, default=WORK, help="the flow's work folder")
@@ -107,24 +121,23 @@ def main() -> int:
     work = arguments.work.resolve()
     results = (arguments.results or figures.flow_folder(work, "results")).resolve()
     folder = work / "power"
-    figure = work / "logic_power_mw.txt"
 
     started = time.time()
-    figure.unlink(missing_ok=True)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = flow_result("6_final.v", results)
     vcd, window = activity_run(netlist, folder)
     power_mw = report_power(netlist, vcd, results, folder)
     microseconds = (window["stop_ps"] - window["start_ps"]) / 1e6
     text = (
-        f"{power_mw:.4f}\n"
-        f"Estimate from the routed netlist (6_final.v with its extracted 6_final.spef) at tt, "
-        f"sky130_fd_sc_hd__tt_025C_1v80, with the activity of the logic bench's cold start at "
-        f"N.F = {window['channel']} in Icarus on that netlist, {window['cycles']} reference cycles "
-        f"({microseconds:.1f} us) in track after lock (make logic-power).\n")
+        f"{figures.POWER_FILE_HEADER} (flow/power.py) from the flow run of {run_name()}.\n"
+        f"logic_power_mw = {power_mw:.4f}\n"
+        f"Estimate from the routed netlist (6_final.v with its extracted 6_final.spef) at tt,\n"
+        f"sky130_fd_sc_hd__tt_025C_1v80, with the activity of the logic bench's cold start at\n"
+        f"N.F = {window['channel']} in Icarus on that netlist, {window['cycles']} reference cycles\n"
+        f"({microseconds:.1f} us) in track after lock.\n")
     figures.read_power_figure(text)
-    figure.write_text(text)
-    print(f"logic power {power_mw:.4f} mW, written to {figure}")
+    FIGURE.write_text(text)
+    print(f"logic power {power_mw:.4f} mW, written to {FIGURE}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

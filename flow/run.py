@@ -39,10 +39,9 @@ def latest_step(logs: Path) -> str:
 
 
 def run_flow(home: Path, work: Path) -> float:
-    # Stale results must not be read as this run's, nor a power figure of an older netlist
+    # Stale results must not be read as this run's
     for folder in ("logs", "objects", "reports", "results", "power"):
         shutil.rmtree(work / folder, ignore_errors=True)
-    (work / "logic_power_mw.txt").unlink(missing_ok=True)
     work.mkdir(parents=True, exist_ok=True)
 
     command = ["make", "-C", str(home), f"DESIGN_CONFIG={HERE / 'config.mk'}", f"WORK_HOME={work}",
