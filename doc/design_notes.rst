@@ -2755,3 +2755,76 @@ it. The bench also reads STATUS over APB every 16 reference cycles, which adds
 a little bus activity that a system need not have. The two antenna diodes are
 physical cells that the netlist leaves out, so their pin capacitance is
 missing from the estimate.
+
+Logic timing closed
+-------------------
+
+The routed logic now meets setup at both corners with the clocks, the derate
+and the hold margin of the flow unchanged. Three changes to loop_logic and one
+to the flow's repair target closed the last 0.41 ns.
+
+**Second carry beside the first.** The MASH took its second carry from
+acc2 plus the first sum, so two 20-bit carry chains ran in series ahead of the
+modulus. We now add acc1, n_frac, acc2 and the dither bit in one sum. Its two
+top bits less the first carry give the second carry, so both chains run side by
+side. Those two bits are also carry1 plus carry2, which is what the modulus adds.
+
+**e_cp from inverted operands.** The low 20 bits of e_cp are -acc1_next, which
+was a negation behind the first sum. We add them up directly as ~acc1 + ~n_frac
++ 2 - dither, beside the first sum, and the sign bit is carry2 XOR (low bits not
+zero). That also equals the old e_cp when carry2 is set and acc1_next is zero,
+a state that cannot occur.
+
+**Requantizer code straight from its dithered sum.** The old requantizer added
+the dither carry to the top of total, compared the result, subtracted 31 or 32
+LSB and compared again for the clamp, all inside the residue loop. We add the
+dither byte at bits 12 to 19 in a second sum beside total, as the golden model
+writes it, so the code comes straight out of an adder. The residue is the low
+20 bits of total, signed by the carry that the dither added at bit 20, and the
+saturated cases pick the clamp from the top bits of total. From the ranges of
+e_cp and the residue, total stays within 31 LSB either side, so the code never
+saturates in use, but the saturated cases are kept and give the old values.
+
+**Setup repair aims 0.5 ns past zero.** The last run's repair stopped at its
+0.1 ns margin after floorplan, and the clock tree and the global routes then
+took about 0.9 ns back. With SETUP_SLACK_MARGIN at 0.5 ns the repair holds
+that margin through each step. The hold margin stays at 0.1 ns.
+
+.. list-table:: Worst setup slack of the flow's repair at ss_100C_1v60, flow bench on commit 5a2ab73
+   :header-rows: 1
+
+   * - step
+     - worst slack
+     - endpoint
+   * - synthesized netlist
+     - -0.444 ns
+     - p[1]
+   * - repair after floorplan
+     - +0.547 ns
+     - near-integer sum
+   * - repair after clock tree
+     - +0.475 ns
+     - code register
+   * - repair after global routing
+     - +0.353 ns
+     - near-integer sum
+
+.. list-table:: Flow figures (routed block with extracted parasitics, ``signoff sim signoff/simsplit.toml flow`` on commit 5a2ab73)
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - worst setup slack
+     - +0.671 ns
+     - +4.541 ns
+   * - worst hold slack
+     - +0.446 ns
+     - +0.094 ns
+   * - routing violations
+     - 0
+     -
+
+The block holds 620 flip-flops and 5,994 cells besides fill, of which 1,276
+are taps and 470 are repair buffers. The run took 31.0 wall minutes and 54.9 CPU minutes, of which
+detailed routing took 21 minutes and global routing with its repair about 6.
