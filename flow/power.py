@@ -100,15 +100,17 @@ def report_power(netlist: Path, vcd: Path, results: Path, folder: Path) -> float
 
 
 def run_name() -> str:
-    """The commit the flow's inputs come from, marked when they differ from it."""
+    """The last commit that changed the flow's inputs, marked when they differ from it."""
+    inputs = ["rtl", "flow/config.mk", "flow/constraint.sdc"]
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", "rtl", "flow/config.mk",
-                                  "flow/constraint.sdc"], cwd=ROOT, capture_output=True, text=True,
-                                 check=True).stdout.strip()
+        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", *inputs], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", *inputs], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise PowerError(f"git cannot name the run: {error}")
+    if not commit:
+        raise PowerError("git names no commit for the RTL and the flow's configuration")
     return f"commit {commit}" + (" with uncommitted changes to the RTL or the flow" if changed else "")
 
 
