@@ -2828,3 +2828,84 @@ that margin through each step. The hold margin stays at 0.1 ns.
 The block holds 620 flip-flops and 5,994 cells besides fill, of which 1,276
 are taps and 470 are repair buffers. The run took 31.0 wall minutes and 54.9 CPU minutes, of which
 detailed routing took 21 minutes and global routing with its repair about 6.
+
+**The synthesized netlist's slack moves with small edits.** Before the flow
+run we timed the flow's synthesized netlist in OpenSTA at ss_100C_1v60 with
+ideal clocks after each change. ABC's mapping moved the worst slack by up to
+0.5 ns between edits that left the logic's depth alone, so those figures only
+showed which paths were long. A rename of one signal in the requantizer,
+meant to quiet an Icarus message, gave a different netlist, so we left it out
+and rtl/ stays as the flow ran it. Icarus still prints a harmless "constant
+selects in always_* processes" message for code_raw in loop_logic.
+
+.. list-table:: Checks of the closed loop logic
+   :header-rows: 1
+
+   * - check
+     - result
+   * - new loop_logic beside the one of branch flow, CODE_DELAY 0 and 1
+     - 0 mismatches in every output and e_cp over 12 runs of 20,000 cycles
+   * - ``python3 -m pytest -q tests/test_code_delay.py``
+     - 5 passed
+   * - ``make mash-check``
+     - 6 cases passed, 4,194,304 cycles each against the golden model
+   * - ``signoff sim signoff/simsplit.toml logic``
+     - 15 cases, 0 failures, 0 unknown outputs after reset
+   * - ``make ip-model``
+     - agrees with the RTL's cold start
+   * - ``signoff sim signoff/simsplit.toml loop --corner tt``
+     - ring offset -0.0291 % and -0.0457 % (schematic), preset_cpu_minutes 44.9
+   * - ``make gate-level``
+     - 15 cases pass on the gates, one printout differs (below)
+
+The side-by-side run was a testbench in build/ with random seeds (zero among
+them), moduli, channels (integer, 2^-20, 1 - 2^-20, near one half and random),
+cancel toggles and static controls. It needs the previous RTL, so it is not
+kept, and tests/test_code_delay.py with mash-check stands in for it.
+
+**Gate-level heating case traced.** We reran the heating case alone on the RTL
+and on the routed netlist and logged the sequencer's divider count, reference
+count, drift reference and state at every reference edge. Both runs capture the
+same drift reference at lock (cycle 3280). After heating the drift sits at -2,
+one inside its limit. At cycle 4715 a divider edge lands less than the
+flip-flops' 1 ns before the reference edge, so the gates count it one cycle
+later and read a drift of -3 while the RTL reads -2. Lock falls there on the
+gates and five cycles later on the RTL, when the count falls behind for good.
+The same one-cycle lag of the divider count appears on 1,195 single cycles
+elsewhere in the case and changes nothing else. Both outcomes are correct for
+an asynchronous count, so this is not a fault of the logic. ``make
+gate-level`` compares reference cycles exactly and still fails on it.
+
+**Logic power.** ``make logic-power`` on the routed netlist of this run gives
+3.87 mW at tt, against 3.55 mW before and 3 mW in the plan's budget. The
+activity comes from the logic bench's cold start at N.F = 21.9, run in Icarus
+on the routed netlist with the kit's functional cell models, from which 1024
+reference cycles (32 us) in track after lock are dumped and read into
+report_power with the tt Liberty and the extracted parasitics. Both clocks run
+at 32 MHz there, and the bench reads STATUS over APB every 16 reference cycles.
+
+.. list-table:: Logic power at tt (routed netlist of 5a2ab73, estimate)
+   :header-rows: 1
+
+   * - group
+     - mW
+   * - flip-flops
+     - 1.55
+   * - clock tree
+     - 1.68
+   * - other gates
+     - 0.63
+   * - total
+     - 3.87
+
+The repair's 0.5 ns target added gates and buffers, and the clock tree grew,
+which accounts for most of the rise. The figure goes to flow/logic_power.txt,
+which make logic-power writes and which names the commit whose RTL and flow
+configuration it comes from. The loop bench reads its power_logic_estimate_mw
+from that file and fails if the file is missing or garbled, in place of the
+3 mW constant it printed before.
+
+**Flow bench in sign-off.** The flow bench is back in signoff/simsplit.toml
+with no corners and 90 minutes. It adds about 31 wall minutes and 55 CPU
+minutes on two cores to a sign-off run, so it is the longest chain after the
+loop bench, and CI's 30-minute aim is not met with it.
