@@ -2871,8 +2871,8 @@ one inside its limit. At cycle 4715 a divider edge lands less than the
 flip-flops' 1 ns before the reference edge, so the gates count it one cycle
 later and read a drift of -3 while the RTL reads -2. Lock falls there on the
 gates and five cycles later on the RTL, when the count falls behind for good.
-The same one-cycle lag of the divider count appears on 1,195 single cycles
-elsewhere in the case and changes nothing else. Both outcomes are correct for
+Before that, the gates' divider count lags the RTL's by one on 84 other
+cycles, in stretches of one or two, and nothing else differs. Both outcomes are correct for
 an asynchronous count, so this is not a fault of the logic. ``make
 gate-level`` compares reference cycles exactly and still fails on it.
 
