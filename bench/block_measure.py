@@ -165,7 +165,8 @@ def pump_lines(dac: bool = False) -> list[str]:
     and the window low."""
     dac_side = "dac_steer dac_output_bias window" if dac else "0 0 0"
     return [f"Xpump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp {dac_side} vdump out_a out_b vdd 0 split_pump",
-            "Cw_up up 0 5f", "Cw_dn dn 0 5f", "Cw_out_a out_a 0 40f", "Cw_out_b out_b 0 40f"]
+            # up and dn load only split_pump, whose extraction carries their wiring
+            "Cw_out_a out_a 0 40f", "Cw_out_b out_b 0 40f"]
 
 
 def logic_level(name: str, level: int, vdd: float) -> list[str]:
@@ -503,8 +504,9 @@ def filter_values(corner: Corner, band: int, control: float, folder: str = "filt
 def dac_lines() -> list[str]:
     return ["Xdac neg mag5 mag4 mag3 mag2 mag1 mag0 trim4 trim3 trim2 trim1 trim0",
             "+ iref_dac bias_dac dac_steer dac_output_bias vdump vdd 0 dac",
-            "Cw_window window 0 20f", "Cw_bias_dac bias_dac 0 20f",
-            "Cw_dac_steer dac_steer 0 20f", "Cw_dac_output_bias dac_output_bias 0 10f"]
+            # window, dac_steer and dac_output_bias load only split_pump, whose extraction
+            # carries their wiring
+            "Cw_bias_dac bias_dac 0 20f"]
 
 
 def vtoi_lines(vint: str = "vint") -> list[str]:

@@ -144,7 +144,6 @@ def analog_lines(trim: int, vdd: float) -> list[str]:
     code_nets = {"neg": "neg", **{f"mag{k}": f"mag{k}" for k in range(MAGNITUDE_BITS)}}
     lines.append(instance("dac", "dac", {**common, **code_nets, **dac_stage, "iref_dac": "iref_dac",
                                          "bias_dac": "bias_dac"}))
-    lines.append("Cw_dac_steer dac_steer 0 20f\nCw_dac_output_bias dac_output_bias 0 10f")
     for k in range(5):
         lines.append(f"Vtrim{k} trim{k} 0 {vdd * levels[f'trim{k}']}")
 
@@ -173,11 +172,13 @@ def analog_lines(trim: int, vdd: float) -> list[str]:
                                                "vss": "0"}))
 
     # estimated wire loads, as in the core
+    # up, dn, window, dac_steer and dac_output_bias load only split_pump, whose extraction
+    # carries their wiring
     for net, farad in (("ib_ota", "20f"), ("ib_cmp", "20f"), ("ib_buf", "10f"), ("vmid", "60f"),
                        ("iref_cp", "20f"), ("iref_dac", "20f"), ("iref_vtoi", "20f"), ("ref", "10f"),
-                       ("up", "5f"), ("dn", "5f"), ("out_a", "40f"), ("out_b", "40f"), ("sense_a", "30f"),
-                       ("sense_b", "30f"), ("ctl_a", "30f"), ("ctl_b", "30f"), ("div_pfd", "10f"),
-                       ("window", "20f"), ("bias_dac", "20f"), ("vint", "20f")):
+                       ("out_a", "40f"), ("out_b", "40f"), ("sense_a", "30f"), ("sense_b", "30f"),
+                       ("ctl_a", "30f"), ("ctl_b", "30f"), ("div_pfd", "10f"), ("bias_dac", "20f"),
+                       ("vint", "20f")):
         lines.append(f"Cw_{net} {net} 0 {farad}")
     return lines
 

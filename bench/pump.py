@@ -107,8 +107,8 @@ def chain(voltage: float, vdd: float, trim: int) -> list[str]:
         f"Xhalf_b_{s} in_b_{s} ctl_b_{s} sense_b_{s} vdd 0 loop_filter_half",
     ]
     # estimated wire loads, as in the core
-    for net, load in (("up", "5f"), ("dn", "5f"), ("sel", "10f"), ("out_a", "40f"), ("out_b", "40f"),
-                      ("vdump", "40f"), ("iref_cp", "20f"),
+    # up, dn and sel load only split_pump, whose extraction carries their wiring
+    for net, load in (("out_a", "40f"), ("out_b", "40f"), ("vdump", "40f"), ("iref_cp", "20f"),
                       ("ib_dump", "20f"), ("ctl_a", "30f"), ("ctl_b", "30f")):
         lines.append(f"Cw_{net}_{s} {net}_{s} 0 {load}")
     nodes = ("out_a", "in_a", "sense_a", "ctl_a", "out_b", "in_b", "sense_b", "ctl_b", "vdump")

@@ -133,9 +133,10 @@ def chain(half: str, voltage: float) -> list[str]:
         f"Vhalf_b_{s} out_b_{s} 0 {voltage}",
     ]
     # estimated wire loads, as in the core
-    for net, load in (("up", "5f"), ("dn", "5f"), ("sel", "10f"), ("window", "20f"), ("vdump", "40f"),
-                      ("iref_cp", "20f"), ("iref_dac", "20f"), ("iref_vtoi", "20f"), ("bias_dac", "20f"),
-                      ("steer", "20f"), ("output_bias", "10f"), ("vmid", "60f"), ("ib_dump", "20f")):
+    # up, dn, sel, window, steer and output_bias load only split_pump, whose extraction carries
+    # their wiring
+    for net, load in (("vdump", "40f"), ("iref_cp", "20f"), ("iref_dac", "20f"), ("iref_vtoi", "20f"),
+                      ("bias_dac", "20f"), ("vmid", "60f"), ("ib_dump", "20f")):
         lines.append(f"Cw_{net}_{s} {net}_{s} 0 {load}")
     return lines
 

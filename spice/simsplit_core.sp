@@ -36,6 +36,9 @@ Xvtoi vint vmid iref_vtoi bias_dac vdd vss lms_vtoi
 Xcmp vint vmid ib_cmp cal_high cal_low vdd vss window_comparator
 
 * estimated wire loads between blocks
+* up, dn, dac_window, dac_steer and dac_output_bias load no gate outside split_pump. Their
+* estimates stood for the fan-out to its gates, which the drawn block's extraction now
+* carries (12 to 61 fF a net), so they are gone. Nets that reach other blocks keep theirs.
 Cw_ib_ring ib_ring vss 20f
 Cw_ib_ota ib_ota vss 20f
 Cw_ib_cmp ib_cmp vss 20f
@@ -47,8 +50,6 @@ Cw_iref_cp iref_cp vss 20f
 Cw_iref_dac iref_dac vss 20f
 Cw_iref_vtoi iref_vtoi vss 20f
 Cw_ref ref vss 10f
-Cw_up up vss 5f
-Cw_dn dn vss 5f
 Cw_out_a out_a vss 40f
 Cw_out_b out_b vss 40f
 Cw_sense_a sense_a vss 30f
@@ -58,9 +59,6 @@ Cw_vb vb vss 30f
 Cw_ph0 ph0 vss 10f
 Cw_ph4 ph4 vss 10f
 Cw_div_pfd div_pfd vss 10f
-Cw_window dac_window vss 20f
-Cw_dac_steer dac_steer vss 20f
-Cw_dac_output_bias dac_output_bias vss 10f
 Cw_bias_dac bias_dac vss 20f
 Cw_vint vint vss 20f
 Cw_ib_preset ib_preset vss 20f
