@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from bench.loop import BenchError, Corner, bits, printed  # noqa: E402
 from model import cancellation, logic_golden  # noqa: E402
 from model.linear_loop import Loop  # noqa: E402
+from bench.split_bench import netlist_source  # noqa: E402
 
 F_REF = 32e6
 T_REF = 1 / F_REF
@@ -71,6 +72,15 @@ WORKER_SPREAD_LIMIT = 0.05e-15
 
 
 # wiring
+
+def split_pump_form(corner: Corner) -> str:
+    """extracted or schematic: the split_pump that $SIGNOFF_NETLIST holds."""
+    # split_bench raises its own copy of BenchError, loaded under another module name
+    try:
+        return netlist_source(corner.netlist)
+    except RuntimeError as error:
+        raise BenchError(str(error)) from None
+
 
 def subckt_ports(cell: str) -> list[str]:
     """The port names of spice/CELL.sp, in order."""
@@ -553,6 +563,7 @@ def main() -> int:
     # code, so we measure at trim 16 with the halves at vmid and shape the residual with the
     # nominal loop. The ratio that gives suppression does not depend on either.
     setup = {"trim": TRIM_NOMINAL, "vlock": corner.vdd / 2}
+    form = split_pump_form(corner)
     print(f"trim = {setup['trim']}")
     surface = measure_surface(corner, setup)
     for name, value in surface.summary().items():
@@ -566,7 +577,8 @@ def main() -> int:
     print(f"lms_lead_offset_tvco = {result.offset:.4f}")
     print(f"jitter_dac_off_ps = {1e12 * result.jitter_off:.2f}")
     print(f"jitter_after_lms_ps = {1e12 * result.jitter_on:.3f}")
-    print("note: suppression_db is the model's, on the transfer surface of the schematic pump, DAC and filter")
+    print(f"note: suppression_db is the model's, on the transfer surface of the {form} split_pump "
+          "with the DAC and filter schematics")
     print(f"requantizer_floor_db = {floor:.2f}")
     print(f"suppression_db = {result.suppression_db:.2f}")
     # summed run by run, because the surface workers add to corner.cpu from their own threads

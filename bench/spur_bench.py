@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from bench.cancel_bench import (F_REF, T_REF, WARM_CYCLES, Cycle, Record, bias_lines, instance,  # noqa: E402
-                                print_setup, ring_setup, surface_deck, write_kit_cells)
+                                print_setup, ring_setup, split_pump_form, surface_deck, write_kit_cells)
 from bench.loop import BenchError, Corner, bits, printed  # noqa: E402
 from model import spur  # noqa: E402
 
@@ -101,6 +101,7 @@ def transimpedances(corner: Corner, setup: dict) -> dict:
 def main() -> int:
     started = time.time()
     corner = Corner()
+    form = split_pump_form(corner)
     setup = ring_setup(corner)
     print_setup(setup)
     lead = lock_lead(corner, setup)
@@ -123,7 +124,7 @@ def main() -> int:
         print(f"ripple_{k}_uv = {1e6 * abs(ripple):.3f}")
         if k > 1:
             print(f"ref_spur_{k}_dbc = {level:.2f}")
-    print("note: ref_spur_dbc comes from the schematic pump, DAC and filter until the block is drawn")
+    print(f"note: ref_spur_dbc comes from the {form} split_pump with the DAC and filter schematics")
     print(f"ref_spur_dbc = {figures[0]:.2f}")
     print(f"cpu_minutes = {corner.cpu / 60:.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
