@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout test pytest signoff report ip-model ip-model-reference loop loop-full loop-behavioural \
-	divider-loaded tables ring-plot clean flow gate-level logic-power
+	divider-loaded tables ring-plot clean flow gate-level logic-power extraction-runs extraction-table
 
 all: cosim logic-top layout
 
@@ -80,6 +80,27 @@ gate-level:
 # Power of the routed logic at tt with the locked loop's activity
 logic-power:
 	$(PYTHON) -u flow/power.py
+
+# Both forms of split_pump in the pump, split, cancel and spur benches, one signoff sim at a
+# time, about three CPU hours. The schematic form is a copy of the configuration without the
+# block's layout key. It lacks the wire estimates that the extraction replaced.
+EXTRACTION_RUNS := build/table
+extraction-runs: all
+	mkdir -p build
+	sed '/^layout = "build\/layout\/split_pump.gds"$$/d' signoff/simsplit.toml > build/simsplit_schematic.toml
+	signoff sim signoff/simsplit.toml pump spur --corner tt,ss,ff -j 2 --samples 0 --out $(EXTRACTION_RUNS)/extracted/pump_spur
+	signoff sim signoff/simsplit.toml cancel --corner ss -j 1 --samples 0 --out $(EXTRACTION_RUNS)/extracted/cancel
+	signoff sim signoff/split_pump.toml split --corner tt -j 1 --samples 0 --out $(EXTRACTION_RUNS)/extracted/split
+	signoff sim build/simsplit_schematic.toml pump spur --corner tt,ss,ff -j 2 --samples 0 --out $(EXTRACTION_RUNS)/schematic/pump_spur
+	signoff sim build/simsplit_schematic.toml cancel --corner ss -j 1 --samples 0 --out $(EXTRACTION_RUNS)/schematic/cancel
+	signoff sim signoff/split_pump.toml split --corner tt -j 1 --samples 0 --schematic --out $(EXTRACTION_RUNS)/schematic/split
+
+# the schematic against extraction table from the runs above; name the commits they ran on
+SCHEMATIC_COMMIT ?= $(shell git rev-parse --short HEAD)
+EXTRACTED_COMMIT ?= $(shell git rev-parse --short HEAD)
+extraction-table:
+	$(PYTHON) bench/extraction_table.py --schematic $(SCHEMATIC_COMMIT) $(EXTRACTION_RUNS)/schematic \
+	  --extracted $(EXTRACTED_COMMIT) $(EXTRACTION_RUNS)/extracted
 
 tables:
 	$(PYTHON) tables/make_tables.py
