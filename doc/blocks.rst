@@ -6,7 +6,9 @@ with ``vdd vss``. Buses are split into single ports, most significant bit first
 (``trim4 trim3 trim2 trim1 trim0``). Logic inputs are full-swing 1.8 V CMOS from
 sky130_fd_sc_hd buffers. Every device is a kit device with its junction areas
 (``ad as pd ps``), and every net that leaves a block gets an estimated wire load
-in ``spice/simsplit_core.sp``, not inside the block.
+in ``spice/simsplit_core.sp``, not inside the block. A net whose every load lies
+inside a drawn block (split_pump's up, dn, dac_window, dac_steer and
+dac_output_bias) takes its wiring from that block's extraction instead.
 
 Bias currents
 -------------
