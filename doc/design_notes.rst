@@ -2642,3 +2642,30 @@ it. The bench also reads STATUS over APB every 16 reference cycles, which adds
 a little bus activity that a system need not have. The two antenna diodes are
 physical cells that the netlist leaves out, so their pin capacitance is
 missing from the estimate.
+
+Benches on the extracted split pump
+-----------------------------------
+
+signoff/simsplit.toml now gives split_pump its layout, so the pump, cancel,
+spur and loop benches simulate Magic's extraction of the drawn block
+(capacitance only, 929 wiring capacitors) with every other block from its
+schematic. We read each run's netlist to confirm it: the split_pump that the
+pump, cancel and spur runs below included holds the extraction's capacitors,
+and so does the one that a loop run at tt was given before we stopped it at its
+start. The split bench of signoff/split_pump.toml already ran on the
+extraction.
+
+**Wire estimates that the extraction replaced.** up, dn, dac_window, dac_steer
+and dac_output_bias load no gate outside split_pump, so their estimates (5 to
+20 fF) stood for the fan-out to its gates. The extraction carries that wiring,
+12 to 61 fF a net with its coupling, so those estimates are gone from the core
+and from the benches that copy its loads, and sel's 10 fF is gone from the
+pump and split benches. iref_cp, vdump, out_a and out_b keep theirs, since they
+also stand for the run from another block to the pump. The schematic runs we
+compare against are of commit 491c32e, before this change, so they still carry
+the old estimates.
+
+**Drawn checks in the models configuration.** signoff has no drc, lvs or pex
+group for a configuration of kind models, so ``signoff run
+signoff/simsplit.toml --only drc,lvs,pex`` is refused. Those checks stay with
+signoff/split_pump.toml, where ``--only drc,lvs,pex`` passed on this layout.
