@@ -21,9 +21,9 @@ class TableError(RuntimeError):
 # label, bench, figure, corners, unit
 ROWS = (
     ("UP charge, 1.5 T_VCO lead, half A at 0.9 V, trim 16", "pump", "q_up_fc_a_v90_trim16", ("tt",), "fC"),
-    ("pump charge at 0.45 and 1.35 V against 0.9 V", "pump", "charge_shift_pct", ("tt",), "%"),
-    ("UP against DN", "pump", "up_down_pct", ("tt",), "%"),
-    ("sel kick, nominal devices", "pump", "sel_kick_fc", ("tt",), "fC"),
+    ("pump charge at 0.45 and 1.35 V against 0.9 V", "pump", "charge_shift_pct", ("tt", "ss", "ff"), "%"),
+    ("UP against DN", "pump", "up_down_pct", ("tt", "ss", "ff"), "%"),
+    ("sel kick, nominal devices", "pump", "sel_kick_fc", ("tt", "ss", "ff"), "fC"),
     ("A/B mismatch, worst voltage", "split", "ab_mismatch_pct", ("tt",), "%"),
     ("suppression without mismatch", "cancel", "suppression_db", ("ss",), "dB"),
     ("LMS gain", "cancel", "lms_gain", ("ss",), ""),
@@ -33,11 +33,12 @@ ROWS = (
 RUNS = tuple(dict.fromkeys((bench, corner) for _, bench, _, corners, _ in ROWS for corner in corners))
 
 
-def read_figures(path: Path) -> dict[str, list[float]]:
-    """Every figure a bench printed, in order; a line that is neither a figure nor a remark fails."""
+def read_figures(path: Path) -> dict[str, list[tuple[float, str]]]:
+    """Every figure a bench printed, in order, as value and text; a line that is neither a
+    figure nor a remark fails."""
     if not path.is_file():
         raise TableError(f"{path} is missing")
-    figures: dict[str, list[float]] = {}
+    figures: dict[str, list[tuple[float, str]]] = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         found = FIGURE.match(line)
         if found:
@@ -45,7 +46,7 @@ def read_figures(path: Path) -> dict[str, list[float]]:
                 value = float(found.group(2))
             except ValueError:
                 raise TableError(f"{path}:{number}: {found.group(1)} is not a number") from None
-            figures.setdefault(found.group(1), []).append(value)
+            figures.setdefault(found.group(1), []).append((value, found.group(2)))
         elif not OTHER.match(line):
             raise TableError(f"{path}:{number}: unread line {line!r}")
     return figures
@@ -81,12 +82,13 @@ def read_form(form: str, folders: list[Path]) -> dict[tuple[str, str], dict[str,
     return result
 
 
-def shown(values: list[float]) -> str:
+def shown(values: list[tuple[float, str]]) -> str:
+    """The lowest and highest figure as the bench printed them."""
     low, high = min(values), max(values)
-    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+    return low[1] if low[0] == high[0] else f"{low[1]} to {high[1]}"
 
 
-def figure(figures: dict, bench: str, corner: str, name: str, form: str) -> list[float]:
+def figure(figures: dict, bench: str, corner: str, name: str, form: str) -> list[tuple[float, str]]:
     values = figures[(bench, corner)].get(name)
     if not values:
         raise TableError(f"the {form} run of bench {bench} at {corner} printed no {name}")

@@ -15,6 +15,10 @@ KNOWN = {
     "schematic": {
         ("pump", "tt"): {"q_up_fc_a_v90_trim16": [151.2], "charge_shift_pct": [-5.0, -4.2, -4.6, -4.4],
                          "up_down_pct": [1.5, -2.25], "sel_kick_fc": [0.42, -4.3], "cpu_minutes": [3.21]},
+        ("pump", "ss"): {"charge_shift_pct": [-10.0, -5.0], "up_down_pct": [-2.8, 3.7], "sel_kick_fc": [-4.3, 1.9],
+                         "cpu_minutes": [3.5]},
+        ("pump", "ff"): {"charge_shift_pct": [2.3, 4.9], "up_down_pct": [0.7, 3.6], "sel_kick_fc": [0.2],
+                         "cpu_minutes": [3.4]},
         ("split", "tt"): {"ab_mismatch_pct": [0.0001], "cpu_minutes": [7.8]},
         ("cancel", "ss"): {"suppression_db": [19.35], "lms_gain": [0.957], "cpu_minutes": [27.7]},
         ("spur", "tt"): {"ref_spur_dbc": [-51.51], "cpu_minutes": [14.0]},
@@ -24,6 +28,10 @@ KNOWN = {
     "extracted": {
         ("pump", "tt"): {"q_up_fc_a_v90_trim16": [140.0], "charge_shift_pct": [2.5, -7.0],
                          "up_down_pct": [-3.0, 4.0], "sel_kick_fc": [1.0], "cpu_minutes": [6.5]},
+        ("pump", "ss"): {"charge_shift_pct": [6.0, -8.0], "up_down_pct": [9.5], "sel_kick_fc": [2.0, -8.0],
+                         "cpu_minutes": [8.5]},
+        ("pump", "ff"): {"charge_shift_pct": [1.0, 2.0], "up_down_pct": [-4.0, 6.0], "sel_kick_fc": [-1.5],
+                         "cpu_minutes": [8.2]},
         ("split", "tt"): {"ab_mismatch_pct": [0.051], "cpu_minutes": [12.6]},
         ("cancel", "ss"): {"suppression_db": [18.1], "lms_gain": [0.9], "cpu_minutes": [40.5]},
         ("spur", "tt"): {"ref_spur_dbc": [-49.0], "cpu_minutes": [20.0]},
@@ -74,20 +82,25 @@ def test_known_table(tmp_path, capsys):
     assert et.main(arguments(tmp_path)) == 0
     output = capsys.readouterr().out
     assert "schematic (commit 491c32e)" in output and "extracted (commit abc1234)" in output
-    assert row(output, "UP charge, 1.5 T_VCO lead, half A at 0.9 V, trim 16", "pump, tt") == ["151.2 fC", "140 fC"]
+    assert row(output, "UP charge, 1.5 T_VCO lead, half A at 0.9 V, trim 16", "pump, tt") == ["151.2 fC", "140.0 fC"]
     # ranges from values in rising and in falling order
-    assert row(output, "pump charge at 0.45 and 1.35 V against 0.9 V", "pump, tt") == ["-5 to -4.2 %",
-                                                                                      "-7 to 2.5 %"]
-    assert row(output, "UP against DN", "pump, tt") == ["-2.25 to 1.5 %", "-3 to 4 %"]
-    assert row(output, "sel kick, nominal devices", "pump, tt") == ["-4.3 to 0.42 fC", "1 fC"]
+    assert row(output, "pump charge at 0.45 and 1.35 V against 0.9 V", "pump, tt") == ["-5.0 to -4.2 %",
+                                                                                      "-7.0 to 2.5 %"]
+    assert row(output, "UP against DN", "pump, tt") == ["-2.25 to 1.5 %", "-3.0 to 4.0 %"]
+    assert row(output, "sel kick, nominal devices", "pump, tt") == ["-4.3 to 0.42 fC", "1.0 fC"]
+    assert row(output, "pump charge at 0.45 and 1.35 V against 0.9 V", "pump, ss") == ["-10.0 to -5.0 %",
+                                                                                      "-8.0 to 6.0 %"]
+    assert row(output, "UP against DN", "pump, ff") == ["0.7 to 3.6 %", "-4.0 to 6.0 %"]
+    assert row(output, "sel kick, nominal devices", "pump, ss") == ["-4.3 to 1.9 fC", "-8.0 to 2.0 fC"]
+    assert row(output, "CPU minutes", "pump, ff") == ["3.4", "8.2"]
     assert row(output, "A/B mismatch, worst voltage", "split, tt") == ["0.0001 %", "0.051 %"]
     assert row(output, "suppression without mismatch", "cancel, ss") == ["19.35 dB", "18.1 dB"]
     assert row(output, "LMS gain", "cancel, ss") == ["0.957", "0.9"]
-    assert row(output, "reference spur", "spur, tt") == ["-51.51 dBc", "-49 dBc"]
-    assert row(output, "reference spur", "spur, ss") == ["-53.79 dBc", "-52 dBc"]
+    assert row(output, "reference spur", "spur, tt") == ["-51.51 dBc", "-49.0 dBc"]
+    assert row(output, "reference spur", "spur, ss") == ["-53.79 dBc", "-52.0 dBc"]
     assert row(output, "reference spur", "spur, ff") == ["-50.34 dBc", "-48.5 dBc"]
     assert row(output, "CPU minutes", "cancel, ss") == ["27.7", "40.5"]
-    assert row(output, "CPU minutes", "spur, ff") == ["17.7", "22"]
+    assert row(output, "CPU minutes", "spur, ff") == ["17.7", "22.0"]
 
 
 def test_forms_in_one_folder(tmp_path, capsys):
@@ -97,7 +110,7 @@ def test_forms_in_one_folder(tmp_path, capsys):
             write_run(tmp_path / form, form, bench, corner, figures)
     assert et.main(["--schematic", "491c32e", str(tmp_path / "schematic"),
                     "--extracted", "abc1234", str(tmp_path / "extracted")]) == 0
-    assert row(capsys.readouterr().out, "reference spur", "spur, ss") == ["-53.79 dBc", "-52 dBc"]
+    assert row(capsys.readouterr().out, "reference spur", "spur, ss") == ["-53.79 dBc", "-52.0 dBc"]
 
 
 def test_missing_run_fails(tmp_path, capsys):
