@@ -2669,3 +2669,29 @@ the old estimates.
 group for a configuration of kind models, so ``signoff run
 signoff/simsplit.toml --only drc,lvs,pex`` is refused. Those checks stay with
 signoff/split_pump.toml, where ``--only drc,lvs,pex`` passed on this layout.
+
+**Suppression falls to the row's limit.** Bench cancel at ss without mismatch
+gives 15.00 dB on the extraction against 20.74 dB on the schematic, so
+suppression_without_mismatch is met with nothing to spare. The surface shows
+the halves parting: pump_ab_ratio is 1.008 against 0.9988, and half B's DAC
+step is 2.3 % above half A's (3.320 against 3.246 fC) against 1.1 %, while the
+split bench puts A against B within 0.05 % for one locked cycle with both
+halves held. The cancel surface changes sel from cycle to cycle, and the sel
+kick on the extraction is about twice the schematic's (below), so we take the
+kick as the lead. We have not traced it and have not run the ten mismatch
+samples of the suppression row on the extraction, at about 30 CPU minutes
+each, so that row stands in signoff/pending.
+
+**The spur falls at tt and ss.** ref_spur_dbc moves from -51.51 to -57.36 dBc
+at tt and from -53.80 to -60.25 dBc at ss, and stays near -50 dBc at ff (-50.17
+against -49.96). The first harmonic of the ripple halves at tt (469 to
+239 uV), with the lock lead moving from 1.577 to 1.603 T_VCO. We have not split
+that into the pulse's shape and its timing.
+
+**CPU time.** The extraction costs more CPU in every bench, about 2.5 times in
+the short pump bench and about 1.5 times in the cancel bench (30.6 against
+20.2 CPU minutes for one surface at ss). A sign-off run holds eleven cancel
+runs, so at that ratio they would take about 340 CPU minutes against about
+220, if every sample costs what the nominal one does. The spur bench spends
+most of its time on the ring, and rises by 1 to 3 CPU minutes a corner. We did
+not run the loop bench for its CPU time.

@@ -188,17 +188,21 @@ runs at ss and at the crossings and the linear loop model for the bench cases.
      - Bench pump, row pump_charge_flat at every corner, on the schematic.
        Still missed (4 to 10 % at the ends of the window against 3 %) after
        three recorded attempts, so it stands in signoff/pending with its
-       figures. On the extraction, bench split of signoff/split_pump.toml
-       covers the charge into each half of one locked cycle; the pump bench
-       itself still runs the schematic.
+       figures. Bench pump now runs the extracted split_pump, and its runs at
+       tt, ss and ff (signoff sim at commit b189a33) give -0.2 to 9.0 %, still
+       missed. Bench split of signoff/split_pump.toml covers the charge into
+       each half of one locked cycle on the extraction (0.048 % A against B at
+       tt, same commit).
    * - T2
      - The UP stack had no headroom at 1.35 V at ss, so UP ran 9 % below DN.
      - misses bandwidth and suppression
      - Narrower UP cascodes and a lower source VDS.
      - Bench pump, row pump_up_down (trim 16 and 31, 0.45 and 1.35 V), met at
        tt, ss and ff on the schematic. Not met at the crossings (down to -17 %
-       at ff, 125 C, 1.71 V), which are in doc/design_notes.rst. No run covers
-       it on the extraction yet.
+       at ff, 125 C, 1.71 V), which are in doc/design_notes.rst. On the
+       extraction the runs of bench pump at tt, ss and ff (signoff sim at
+       commit b189a33) miss it, up to 8.3, 8.2 and 13.5 % at 0.45 V, so it
+       stands in signoff/pending.
    * - T3
      - Each sel change moved up to 3 fC between the halves at ss, which
        biases beta by about 8 %.
@@ -209,7 +213,9 @@ runs at ss and at the crossings and the linear loop model for the bench cases.
        recorded attempts, parking the pulse node on vdump among them, and in
        signoff/pending. On the extraction, signoff extract of split_pump gives
        the select lines' wiring to out_a and out_b, about 0.6 fC more on half A
-       per rising sel; no bench runs the kick on the extraction yet.
+       per rising sel. Bench pump at ss with nominal devices on the extraction
+       (signoff sim at commit b189a33) gives -5.9 to 3.4 fC; its mismatch
+       samples have not run on the extraction.
    * - T4
      - The ring bench fed the ring from an ideal 20 uA. With bias_gen at ff,
        125 C and 1.71 V band 0 started at 714 MHz.

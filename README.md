@@ -78,10 +78,33 @@ and signoff/split_pump.toml checks it.
 The first drawing gave 1.16 to 1.49 % at 0.45 V, all of it drawn wiring, since
 half A's window gates carried 25.8 fF against 21.3 fF on half B's. With the
 window-gate nets drawn as mirror images between supply tracks the row is met at
-every corner (Design notes, Split pump layout). The pump, cancel,
-spur and loop benches of signoff/simsplit.toml still simulate the schematic of
-split_pump, so the table of schematic against extraction for those benches is
-not made yet (pending under layout).
+every corner (Design notes, Split pump layout).
+
+### Schematic against extraction
+
+The pump, cancel, spur and loop benches of signoff/simsplit.toml now simulate
+Magic's extraction of split_pump (capacitance only), with every other block from
+its schematic. The table gives each figure on both forms, each from `signoff sim`
+of the bench at the corner named, without mismatch samples. The schematic column
+ran commit 491c32e, the state before the change, so it still carries the wire
+estimates that the extraction replaced. The extracted column ran the benches
+and netlists of commit b189a33, which later commits leave unchanged.
+`make extraction-table` prints the table from the runs' folders, and
+`make extraction-runs` repeats the runs (its schematic form lacks the replaced
+estimates).
+
+TABLE
+
+lock_us on both forms needs the whole loop bench at tt, which has not run yet
+(pending). Neither form ran the ten mismatch samples of the suppression row or
+of pump_sel_kick here, at about 30 CPU minutes a cancel sample on the extraction.
+
+The extraction adds about 10 % to each pump pulse's charge, more to UP than to
+DN, so UP against DN reaches 8.3 % at 0.45 V at tt and pump_up_down, met on the
+schematic, is now missed. The sel kick about doubles, and suppression at ss
+without mismatch falls from 20.74 to 15.00 dB, just on the row's limit, while
+the reference spur falls by about 6 dB at tt and ss (Design notes, Benches on
+the extracted split pump).
 
 ### Rows of the project's own
 
