@@ -2670,6 +2670,21 @@ group for a configuration of kind models, so ``signoff run
 signoff/simsplit.toml --only drc,lvs,pex`` is refused. Those checks stay with
 signoff/split_pump.toml, where ``--only drc,lvs,pex`` passed on this layout.
 
+**UP against DN on the extraction.** Bench pump on the extraction misses
+pump_up_down, which the schematic meets. At 0.45 V and trim 16 UP pumps
+8.3 % more charge than DN at tt, 8.2 % at ss and 13.5 % at ff, against 5 %.
+At tt the UP pulse into half A at 0.45 V grows from 181.9 to 219.4 fC and the
+DN pulse only from 185.5 to 203.2 fC, and the charge the output side gives
+back after a pulse rises from 0.33 to 0.47 pF. The same wiring turns the
+charge's fall at the ends of the window into a rise at 0.45 V (+4.4 and +5.1 %
+at tt), so pump_charge_flat is still missed, now with the other sign at the
+low end. We have not traced which nets give UP its extra charge and have not
+changed the layout, so pump_up_down stands in signoff/pending.
+
+**A larger sel kick.** With nominal devices the kick is -7.5 to 3.1 fC at tt
+on the extraction against -3.3 to 0.7 fC on the schematic, and -5.9 to 3.4 fC
+at ss. The largest comes at 0.9 V, when sel turns to half A.
+
 **Suppression falls to the row's limit.** Bench cancel at ss without mismatch
 gives 15.00 dB on the extraction against 20.74 dB on the schematic, so
 suppression_without_mismatch is met with nothing to spare. The surface shows
