@@ -43,9 +43,9 @@ Runs named "signoff sim" were single benches at one corner.
 | loop_bandwidth | 1.5 to 2.5 MHz | 1.35 to 2.05 (tt), 1.71 to 1.93 (ss), 1.51 to 2.06 (ff) MHz over the bands that reach the channel range; band 4 at tt misses (pending) | bench model, model from schematic block runs |
 | peaking | at most 1.5 dB | 0.81 to 1.03 (tt), 0.77 to 0.78 (ss), 0.95 to 1.14 (ff) dB | bench model, model |
 | jitter | at most 15 ps, tt | 35.8 ps (pending) | bench model at tt, model estimate from .noise and simulated sensitivities |
-| suppression | at least 15 dB, ss, 10 samples | 20.04 to 23.39 dB over the ten samples | bench cancel, model on the transistor transfer surface at T_VCO/14, .ci/run of 4856354 |
+| suppression | at least 15 dB, ss, 10 samples | 20.04 to 23.39 dB over the ten samples on the schematic; not run on the extracted split_pump, whose case without mismatch gives 15.00 dB (pending) | bench cancel, model on the transistor transfer surface at T_VCO/14, .ci/run of 4856354 |
 | lms_settling | at most 50 us | 15.8 to 24.8 (tt), 15.9 to 28.4 (ss), 15.1 to 21.2 (ff) us | bench model, model |
-| reference_spur | at most -35 dBc | -51.51 (tt), -53.80 (ss), -50.17 (ff) dBc | bench spur, schematic pump, DAC and filter, .ci/run of 4856354 |
+| reference_spur | at most -35 dBc | -57.36 (tt), -60.25 (ss), -49.96 (ff) dBc | bench spur, extracted split_pump with the DAC and filter schematics, signoff sim at b189a33 |
 | lock_typical, lock | at most 4 us | not measured in sign-off (pending); the last whole loop bench at tt printed 1.563 us | bench loop, settling run, CI run of 36a92ba (before the settled ring fit) |
 | model_agreement | at most 20 % | not measured in sign-off (pending); 38.1 % in the last whole loop bench at tt | bench loop, CI run of 36a92ba |
 | power | at most 48 mW, tt | not measured in sign-off (pending); 7.20 mW in the last whole loop bench at tt (4.20 core, 3.00 logic estimate); the routed logic alone draws 3.56 mW | bench loop, CI run of 36a92ba; make logic-power, an estimate from the routed netlist |
@@ -116,17 +116,17 @@ the extracted split pump).
 | divider_window_glitches | 0 | 0 | bench divider |
 | ring rows at -40 and 125 C | as the specification's ring rows | met at every corner and both temperatures | bench ring, CI run of 36a92ba |
 | ring_drift | within 5 % | up to +8.5 (tt), +15.2 (ss), -6.2 (ff) % (pending) | bench ring, CI run of 36a92ba |
-| pump_charge_flat | within 3 % | -5.0 to -4.2 (tt), -10.0 to -5.0 (ss), +2.3 to +4.9 (ff) % (pending, three recorded attempts) | bench pump, schematic |
-| pump_up_down | within 5 % | -1.9 to 2.5 (tt), -2.8 to 3.7 (ss), 0.7 to 3.6 (ff) % | bench pump, schematic |
-| pump_sel_kick | within 0.3 fC, 10 samples at ss | -4.3 to 1.9 fC at ss without mismatch, -5.4 to 2.4 fC over the samples (pending, three recorded attempts) | bench pump, schematic |
+| pump_charge_flat | within 3 % | -3.7 to 5.1 (tt), -5.9 to 6.3 (ss), -0.2 to 9.0 (ff) % (pending, three recorded attempts on the schematic) | bench pump, extracted split_pump, signoff sim at b189a33 |
+| pump_up_down | within 5 % | -0.4 to 8.3 (tt), -5.4 to 8.2 (ss), -0.6 to 13.5 (ff) % (pending) | bench pump, extracted split_pump, signoff sim at b189a33 |
+| pump_sel_kick | within 0.3 fC, 10 samples at ss | -5.9 to 3.4 fC at ss without mismatch on the extracted split_pump; on the schematic -4.3 to 1.9 fC without mismatch and -5.4 to 2.4 fC over the samples (pending, three recorded attempts) | bench pump, extraction at b189a33, schematic before |
 | preset settling, three steps | at most 0.5 mV | 0.005 to 0.068 mV | bench preset, tt, ss, ff |
 | preset_off_leakage | at most 1 pA | 0.0005 to 0.28 pA | bench preset |
 | lms_range_trips | 0 | 0 at tt, ss, ff | bench model |
 | drift_lock_held | 1 | 1 at tt, ss, ff | bench model, -40 C tables then 125 C tables |
 | drift_gain_min, drift_gain_max | 0.80 to 1.20 | 0.87 and 1.00 (tt), 0.69 and 0.84 (ss, min pending), 0.94 and 1.12 (ff) | bench model |
 | requantizer_floor | at least 25 dB | 26.47 dB | bench cancel, ideal DAC beside the logic's sequence |
-| suppression_without_mismatch | at least 15 dB, ss | 21.37 dB | bench cancel at ss without mismatch, signoff sim |
-| reference_spur_schematic | at most -35 dBc | as reference_spur | bench spur |
+| suppression_without_mismatch | at least 15 dB, ss | 15.00 dB (20.74 dB on the schematic at 491c32e) | bench cancel at ss without mismatch, extracted split_pump, signoff sim at b189a33 |
+| reference_spur_schematic | at most -35 dBc | as reference_spur, now on the extracted split_pump | bench spur |
 | loop_ring_offset | within 0.05 % | -0.030 and -0.049 % (tt), +0.047 and -0.002 % while still settling (ss), -0.120 % (ff) (pending) | bench loop, transistor slice against the settled ring fit |
 | loop check rows (count errors, better alignments, cycles counted, control difference, fall ratio, residual, CPU) | see the closed-loop section | not measured in sign-off (pending) | bench loop |
 
