@@ -211,7 +211,10 @@ CPU minutes), `make gate-level` (the logic bench's cases on the routed netlist
 against the RTL), `make logic-power` (OpenSTA's power of the routed logic at tt),
 `make report` (doc/self_test.rst from the last whole sign-off run), `make ip-model`
 (the behavioural IP model's cold start on Icarus, held to the RTL's) and
-`make ip-model-reference` (rerecords the RTL's cold start for that check).
+`make ip-model-reference` (rerecords the RTL's cold start for that check),
+`make extraction-runs` (the pump, split, cancel and spur benches on both forms of
+split_pump, about three CPU hours) and `make extraction-table` (their table of
+schematic against extraction).
 
 ## Tools
 
