@@ -2672,7 +2672,8 @@ signoff/split_pump.toml, where ``--only drc,lvs,pex`` passed on this layout.
 
 **UP against DN on the extraction.** Bench pump on the extraction misses
 pump_up_down, which the schematic meets. At 0.45 V and trim 16 UP pumps
-8.3 % more charge than DN at tt, 8.2 % at ss and 13.5 % at ff, against 5 %.
+8.3 % more charge than DN at tt, 8.2 % at ss and 13.5 % at ff, against 5 %,
+and at ss and 1.35 V with trim 31 DN pumps 5.4 % more than UP.
 At tt the UP pulse into half A at 0.45 V grows from 181.9 to 219.4 fC and the
 DN pulse only from 185.5 to 203.2 fC, and the charge the output side gives
 back after a pulse rises from 0.33 to 0.47 pF. The same wiring turns the
@@ -2683,7 +2684,8 @@ changed the layout, so pump_up_down stands in signoff/pending.
 
 **A larger sel kick.** With nominal devices the kick is -7.5 to 3.1 fC at tt
 on the extraction against -3.3 to 0.7 fC on the schematic, and -5.9 to 3.4 fC
-at ss. The largest comes at 0.9 V, when sel turns to half A.
+at ss against -4.5 to 1.8 fC. The largest at tt comes at 0.9 V, when sel turns
+to half A.
 
 **Suppression falls to the row's limit.** Bench cancel at ss without mismatch
 gives 15.00 dB on the extraction against 20.74 dB on the schematic, so
@@ -2692,7 +2694,7 @@ the halves parting: pump_ab_ratio is 1.008 against 0.9988, and half B's DAC
 step is 2.3 % above half A's (3.320 against 3.246 fC) against 1.1 %, while the
 split bench puts A against B within 0.05 % for one locked cycle with both
 halves held. The cancel surface changes sel from cycle to cycle, and the sel
-kick on the extraction is about twice the schematic's (below), so we take the
+kick on the extraction is larger than the schematic's (above), so we take the
 kick as the lead. We have not traced it and have not run the ten mismatch
 samples of the suppression row on the extraction, at about 30 CPU minutes
 each, so that row stands in signoff/pending.

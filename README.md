@@ -101,7 +101,7 @@ of pump_sel_kick here, at about 30 CPU minutes a cancel sample on the extraction
 
 The extraction adds about 10 % to each pump pulse's charge, more to UP than to
 DN, so UP against DN reaches 8.3 % at 0.45 V at tt and pump_up_down, met on the
-schematic, is now missed. The sel kick about doubles, and suppression at ss
+schematic, is now missed. The sel kick grows, to about twice the schematic's at tt, and suppression at ss
 without mismatch falls from 20.74 to 15.00 dB, just on the row's limit, while
 the reference spur falls by about 6 dB at tt and ss (Design notes, Benches on
 the extracted split pump).
