@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from bench.split_bench import netlist_source  # noqa: E402
 
 FORMS = ("schematic", "extracted")
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_+.-]*) = (\S+)\s*$")
 # lines a bench prints that carry no figure
 OTHER = re.compile(r"^(#|note:|progress:|error:|warning:|\S+ bench failed:)|^\s*$")
 

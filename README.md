@@ -85,7 +85,9 @@ every corner (Design notes, Split pump layout).
 The pump, cancel, spur and loop benches of signoff/simsplit.toml now simulate
 Magic's extraction of split_pump (capacitance only), with every other block from
 its schematic. The table gives each figure on both forms, each from `signoff sim`
-of the bench at the corner named, without mismatch samples. The schematic column
+of the bench at the corner named, without mismatch samples (bench split from
+signoff/split_pump.toml, the others from signoff/simsplit.toml). A range runs
+over the voltages, halves and trims that the bench prints. The schematic column
 ran commit 491c32e, the state before the change, so it still carries the wire
 estimates that the extraction replaced. The extracted column ran the benches
 and netlists of commit b189a33, which later commits leave unchanged.
@@ -93,7 +95,32 @@ and netlists of commit b189a33, which later commits leave unchanged.
 `make extraction-runs` repeats the runs (its schematic form lacks the replaced
 estimates).
 
-TABLE
+| figure | bench, corner | schematic (commit 491c32e) | extracted (commit b189a33) |
+| --- | --- | --- | --- |
+| UP charge, 1.5 T_VCO lead, half A at 0.9 V, trim 16 | pump, tt | 191.045 fC | 210.117 fC |
+| pump charge at 0.45 and 1.35 V against 0.9 V | pump, tt | -4.973 to -4.149 % | -3.712 to 5.077 % |
+| pump charge at 0.45 and 1.35 V against 0.9 V | pump, ss | -9.932 to -5.000 % | -5.910 to 6.305 % |
+| pump charge at 0.45 and 1.35 V against 0.9 V | pump, ff | 2.292 to 4.902 % | -0.228 to 8.965 % |
+| UP against DN | pump, tt | -1.943 to 2.488 % | -0.411 to 8.272 % |
+| UP against DN | pump, ss | -2.774 to 3.657 % | -5.406 to 8.224 % |
+| UP against DN | pump, ff | 0.985 to 3.565 % | -0.603 to 13.474 % |
+| sel kick, nominal devices | pump, tt | -3.2664 to 0.7392 fC | -7.5461 to 3.1236 fC |
+| sel kick, nominal devices | pump, ss | -4.5036 to 1.7761 fC | -5.9476 to 3.3682 fC |
+| sel kick, nominal devices | pump, ff | -4.7420 to 0.3068 fC | -6.4041 to 2.7683 fC |
+| A/B mismatch, worst voltage | split, tt | 0.0001 % | 0.0476 % |
+| suppression without mismatch | cancel, ss | 20.74 dB | 15.00 dB |
+| LMS gain | cancel, ss | 0.9634 | 0.9467 |
+| reference spur | spur, tt | -51.51 dBc | -57.36 dBc |
+| reference spur | spur, ss | -53.80 dBc | -60.25 dBc |
+| reference spur | spur, ff | -50.17 dBc | -49.96 dBc |
+| CPU minutes | pump, tt | 3.21 | 8.01 |
+| CPU minutes | pump, ss | 2.68 | 6.65 |
+| CPU minutes | pump, ff | 3.42 | 7.77 |
+| CPU minutes | split, tt | 7.28 | 11.70 |
+| CPU minutes | cancel, ss | 20.15 | 30.59 |
+| CPU minutes | spur, tt | 11.38 | 14.00 |
+| CPU minutes | spur, ss | 12.35 | 13.86 |
+| CPU minutes | spur, ff | 15.83 | 17.11 |
 
 lock_us on both forms needs the whole loop bench at tt, which has not run yet
 (pending). Neither form ran the ten mismatch samples of the suppression row or
