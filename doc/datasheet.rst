@@ -331,7 +331,7 @@ not measured at every corner, and stand in signoff/pending.
      -
      - 24.1
      - dB
-     - bench cancel, model on the transistor transfer surface
+     - bench cancel, model on the transistor transfer surface of the schematic; on the extracted split_pump the case without mismatch gives 15.00 dB and the samples have not run (pending)
    * - suppression left by the 6-bit requantizer alone
      - >= 25
      -
@@ -348,11 +348,11 @@ not measured at every corner, and stand in signoff/pending.
      - bench model, model
    * - reference spur
      - <= -35
-     - -53.80
-     - -51.51
-     - -50.17
+     - -60.25
+     - -57.36
+     - -49.96
      - dBc
-     - bench spur, schematic pump, DAC and filter, .ci/run of 4856354
+     - bench spur, extracted split_pump with the DAC and filter schematics, signoff sim at b189a33
    * - lock time from a 1 ns phase error (pending)
      - <= 4
      -

@@ -189,7 +189,7 @@ runs at ss and at the crossings and the linear loop model for the bench cases.
        Still missed (4 to 10 % at the ends of the window against 3 %) after
        three recorded attempts, so it stands in signoff/pending with its
        figures. Bench pump now runs the extracted split_pump, and its runs at
-       tt, ss and ff (signoff sim at commit b189a33) give -0.2 to 9.0 %, still
+       tt, ss and ff (signoff sim at commit b189a33) give -5.9 to 9.0 %, still
        missed. Bench split of signoff/split_pump.toml covers the charge into
        each half of one locked cycle on the extraction (0.048 % A against B at
        tt, same commit).
