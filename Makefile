@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout test pytest signoff report ip-model ip-model-reference loop loop-full loop-behavioural \
-	divider-loaded tables ring-plot clean flow gate-level logic-power
+	divider-loaded tables ring-plot clean flow gate-level logic-power extraction-table
 
 all: cosim logic-top layout
 
@@ -80,6 +80,16 @@ gate-level:
 # Power of the routed logic at tt with the locked loop's activity
 logic-power:
 	$(PYTHON) -u flow/power.py
+
+# The schematic against extraction table, from signoff sim output folders of the pump, spur,
+# cancel and split benches on each form (README, Schematic against extraction, names the
+# runs and commits); name the commits they ran on.
+EXTRACTION_RUNS ?= build/table
+SCHEMATIC_COMMIT ?= $(shell git rev-parse --short HEAD)
+EXTRACTED_COMMIT ?= $(shell git rev-parse --short HEAD)
+extraction-table:
+	$(PYTHON) bench/extraction_table.py --schematic $(SCHEMATIC_COMMIT) $(EXTRACTION_RUNS)/schematic \
+	  --extracted $(EXTRACTED_COMMIT) $(EXTRACTION_RUNS)/extracted
 
 tables:
 	$(PYTHON) tables/make_tables.py

@@ -2909,3 +2909,84 @@ from that file and fails if the file is missing or garbled, in place of the
 with no corners and 90 minutes. It adds about 31 wall minutes and 55 CPU
 minutes on two cores to a sign-off run, so it is the longest chain after the
 loop bench, and CI's 30-minute aim is not met with it.
+
+Benches on the extracted split pump
+-----------------------------------
+
+At commit b189a33 signoff/simsplit.toml gave split_pump its layout, so the
+pump, cancel, spur and loop benches simulated Magic's extraction of the drawn
+block (capacitance only, 929 wiring capacitors) with every other block from its
+schematic. The runs below come from that state. Sign-off has since gone back to
+the schematic of split_pump (see the last paragraph of this section). We read each run's netlist to confirm it: the split_pump that the
+pump, cancel and spur runs below included holds the extraction's capacitors,
+and so does the one that a loop run at tt was given before we stopped it at its
+start. The split bench of signoff/split_pump.toml already ran on the
+extraction.
+
+**Wire estimates that the extraction replaced.** up, dn, dac_window, dac_steer
+and dac_output_bias load no gate outside split_pump, so their estimates (5 to
+20 fF) stood for the fan-out to its gates. The extraction carries that wiring,
+12 to 61 fF a net with its coupling, so those estimates are gone from the core
+and from the benches that copy its loads, and sel's 10 fF is gone from the
+pump and split benches. iref_cp, vdump, out_a and out_b keep theirs, since they
+also stand for the run from another block to the pump. The schematic runs we
+compare against are of commit 491c32e, before this change, so they still carry
+the old estimates.
+
+**Drawn checks in the models configuration.** signoff has no drc, lvs or pex
+group for a configuration of kind models, so ``signoff run
+signoff/simsplit.toml --only drc,lvs,pex`` is refused. Those checks stay with
+signoff/split_pump.toml, where ``--only drc,lvs,pex`` passed on this layout.
+
+**UP against DN on the extraction.** Bench pump on the extraction misses
+pump_up_down, which the schematic meets. At 0.45 V and trim 16 UP pumps
+8.3 % more charge than DN at tt, 8.2 % at ss and 13.5 % at ff, against 5 %,
+and at ss and 1.35 V with trim 31 DN pumps 5.4 % more than UP.
+At tt the UP pulse into half A at 0.45 V grows from 181.9 to 219.4 fC and the
+DN pulse only from 185.5 to 203.2 fC, and the charge the output side gives
+back after a pulse rises from 0.33 to 0.47 pF. The same wiring turns the
+charge's fall at the ends of the window into a rise at 0.45 V (+4.4 and +5.1 %
+at tt), so pump_charge_flat is still missed, now with the other sign at the
+low end. We have not traced which nets give UP its extra charge and have not
+changed the layout.
+
+**A larger sel kick.** With nominal devices the kick is -7.5 to 3.1 fC at tt
+on the extraction against -3.3 to 0.7 fC on the schematic, and -5.9 to 3.4 fC
+at ss against -4.5 to 1.8 fC. The largest at tt comes at 0.9 V, when sel turns
+to half A.
+
+**Suppression falls to the row's limit.** Bench cancel at ss without mismatch
+gives 15.00 dB on the extraction against 20.74 dB on the schematic, so
+suppression_without_mismatch is met with nothing to spare. The surface shows
+the halves parting: pump_ab_ratio is 1.008 against 0.9988, and half B's DAC
+step is 2.3 % above half A's (3.320 against 3.246 fC) against 1.1 %, while the
+split bench puts A against B within 0.05 % for one locked cycle with both
+halves held. The cancel surface changes sel from cycle to cycle, and the sel
+kick on the extraction is larger than the schematic's (above), so we take the
+kick as the lead. We have not traced it and have not run the ten mismatch
+samples of the suppression row on the extraction, at about 30 CPU minutes
+each.
+
+**The spur falls at tt and ss.** ref_spur_dbc moves from -51.51 to -57.36 dBc
+at tt and from -53.80 to -60.25 dBc at ss, and stays near -50 dBc at ff (-50.17
+against -49.96). The first harmonic of the ripple halves at tt (469 to
+239 uV), with the lock lead moving from 1.577 to 1.603 T_VCO. We have not split
+that into the pulse's shape and its timing.
+
+**CPU time.** The extraction costs more CPU in every bench, about 2.5 times in
+the short pump bench and about 1.5 times in the cancel bench (30.6 against
+20.2 CPU minutes for one surface at ss). A sign-off run holds eleven cancel
+runs, so at that ratio they would take about 340 CPU minutes against about
+220, if every sample costs what the nominal one does. The spur bench spends
+most of its time on the ring, and rises by 1 to 3 CPU minutes a corner. We did
+not run the loop bench for its CPU time.
+
+**Back to the schematic in sign-off.** The extraction misses pump_up_down,
+leaves suppression without margin, and adds about 120 CPU minutes in the cancel
+runs and 60 in the pump runs to a sign-off run that already takes about 100 of
+CI's 120 minutes. So signoff/simsplit.toml simulates the schematic of
+split_pump again, with the wire estimates on up, dn, sel, dac_window, dac_steer
+and dac_output_bias back in the core and the benches, and the row layout in
+signoff/pending says what is missing. The drawn UP and DN wiring is the first
+thing to trace. The split bench of signoff/split_pump.toml stays on the
+extraction without those estimates.

@@ -43,9 +43,9 @@ Runs named "signoff sim" were single benches at one corner.
 | loop_bandwidth | 1.5 to 2.5 MHz | 1.35 to 2.05 (tt), 1.71 to 1.93 (ss), 1.51 to 2.06 (ff) MHz over the bands that reach the channel range; band 4 at tt misses (pending) | bench model, model from schematic block runs |
 | peaking | at most 1.5 dB | 0.81 to 1.03 (tt), 0.77 to 0.78 (ss), 0.95 to 1.14 (ff) dB | bench model, model |
 | jitter | at most 15 ps, tt | 35.8 ps (pending) | bench model at tt, model estimate from .noise and simulated sensitivities |
-| suppression | at least 15 dB, ss, 10 samples | 20.04 to 23.39 dB over the ten samples | bench cancel, model on the transistor transfer surface at T_VCO/14, .ci/run of 4856354 |
+| suppression | at least 15 dB, ss, 10 samples | 20.04 to 23.39 dB over the ten samples on the schematic; not run on the extracted split_pump, whose case without mismatch gives 15.00 dB (pending) | bench cancel, model on the transistor transfer surface at T_VCO/14, .ci/run of 4856354 |
 | lms_settling | at most 50 us | 15.8 to 24.8 (tt), 15.9 to 28.4 (ss), 15.1 to 21.2 (ff) us | bench model, model |
-| reference_spur | at most -35 dBc | -51.51 (tt), -53.80 (ss), -50.17 (ff) dBc | bench spur, schematic pump, DAC and filter, .ci/run of 4856354 |
+| reference_spur | at most -35 dBc | -57.36 (tt), -60.25 (ss), -49.96 (ff) dBc | bench spur, extracted split_pump with the DAC and filter schematics, signoff sim at b189a33 |
 | lock_typical, lock | at most 4 us | not measured in sign-off (pending); the last whole loop bench at tt printed 1.563 us | bench loop, settling run, CI run of 36a92ba (before the settled ring fit) |
 | model_agreement | at most 20 % | not measured in sign-off (pending); 38.1 % in the last whole loop bench at tt | bench loop, CI run of 36a92ba |
 | power | at most 48 mW, tt | not measured in sign-off (pending); 7.20 mW in the last whole loop bench at tt (4.20 core, 3.00 logic estimate); the routed logic alone draws 3.56 mW | bench loop, CI run of 36a92ba; make logic-power, an estimate from the routed netlist |
@@ -78,10 +78,66 @@ and signoff/split_pump.toml checks it.
 The first drawing gave 1.16 to 1.49 % at 0.45 V, all of it drawn wiring, since
 half A's window gates carried 25.8 fF against 21.3 fF on half B's. With the
 window-gate nets drawn as mirror images between supply tracks the row is met at
-every corner (Design notes, Split pump layout). The pump, cancel,
-spur and loop benches of signoff/simsplit.toml still simulate the schematic of
-split_pump, so the table of schematic against extraction for those benches is
-not made yet (pending under layout).
+every corner (Design notes, Split pump layout).
+
+### Schematic against extraction
+
+We ran the pump, cancel and spur benches on Magic's extraction of split_pump
+(capacitance only), with every other block from its schematic, and compare them
+here with the schematic. Each figure comes from `signoff sim` of the bench at the
+corner named, without mismatch samples (bench split from signoff/split_pump.toml,
+the others from signoff/simsplit.toml). A range runs over the voltages, halves
+and trims that the bench prints. The schematic column ran commit 491c32e. The
+extracted column ran commit b189a33, where signoff/simsplit.toml gave split_pump
+its layout and the wire estimates on up, dn, sel, dac_window, dac_steer and
+dac_output_bias were taken out, since the extraction carries that wiring.
+`make extraction-table` prints the table from the runs' folders.
+
+| figure | bench, corner | schematic (commit 491c32e) | extracted (commit b189a33) |
+| --- | --- | --- | --- |
+| UP charge, 1.5 T_VCO lead, half A at 0.9 V, trim 16 | pump, tt | 191.045 fC | 210.117 fC |
+| pump charge at 0.45 and 1.35 V against 0.9 V | pump, tt | -4.973 to -4.149 % | -3.712 to 5.077 % |
+| pump charge at 0.45 and 1.35 V against 0.9 V | pump, ss | -9.932 to -5.000 % | -5.910 to 6.305 % |
+| pump charge at 0.45 and 1.35 V against 0.9 V | pump, ff | 2.292 to 4.902 % | -0.228 to 8.965 % |
+| UP against DN | pump, tt | -1.943 to 2.488 % | -0.411 to 8.272 % |
+| UP against DN | pump, ss | -2.774 to 3.657 % | -5.406 to 8.224 % |
+| UP against DN | pump, ff | 0.985 to 3.565 % | -0.603 to 13.474 % |
+| sel kick, nominal devices | pump, tt | -3.2664 to 0.7392 fC | -7.5461 to 3.1236 fC |
+| sel kick, nominal devices | pump, ss | -4.5036 to 1.7761 fC | -5.9476 to 3.3682 fC |
+| sel kick, nominal devices | pump, ff | -4.7420 to 0.3068 fC | -6.4041 to 2.7683 fC |
+| A/B mismatch, worst voltage | split, tt | 0.0001 % | 0.0476 % |
+| suppression without mismatch | cancel, ss | 20.74 dB | 15.00 dB |
+| LMS gain | cancel, ss | 0.9634 | 0.9467 |
+| reference spur | spur, tt | -51.51 dBc | -57.36 dBc |
+| reference spur | spur, ss | -53.80 dBc | -60.25 dBc |
+| reference spur | spur, ff | -50.17 dBc | -49.96 dBc |
+| CPU minutes | pump, tt | 3.21 | 8.01 |
+| CPU minutes | pump, ss | 2.68 | 6.65 |
+| CPU minutes | pump, ff | 3.42 | 7.77 |
+| CPU minutes | split, tt | 7.28 | 11.70 |
+| CPU minutes | cancel, ss | 20.15 | 30.59 |
+| CPU minutes | spur, tt | 11.38 | 14.00 |
+| CPU minutes | spur, ss | 12.35 | 13.86 |
+| CPU minutes | spur, ff | 15.83 | 17.11 |
+
+lock_us comes from the whole loop bench at tt (`make loop`), 1.531 us on the
+schematic (commit 491c32e); its run on the extraction (commit 21cbf97) had not
+ended when this table was written.
+Neither form ran the ten mismatch samples of the suppression row or of
+pump_sel_kick here, at about 30 CPU minutes a cancel sample on the extraction.
+
+The extraction adds about 10 % to each pump pulse's charge, more to UP than to
+DN, so UP against DN reaches 8.3 % at 0.45 V at tt and pump_up_down, met on the
+schematic, is now missed. The sel kick grows, to about twice the schematic's at tt, and suppression at ss
+without mismatch falls from 20.74 to 15.00 dB, just on the row's limit, while
+the reference spur falls by about 6 dB at tt and ss (Design notes, Benches on
+the extracted split pump).
+
+Sign-off therefore still simulates the schematic of split_pump in the pump,
+cancel, spur and loop benches. The extraction misses pump_up_down, leaves
+suppression without margin, and adds some 180 CPU minutes to a sign-off run that
+CI's two hours cannot hold, so the drawn UP and DN wiring is to be traced and
+mended first (pending under layout).
 
 ### Rows of the project's own
 
@@ -93,17 +149,17 @@ not made yet (pending under layout).
 | divider_window_glitches | 0 | 0 | bench divider |
 | ring rows at -40 and 125 C | as the specification's ring rows | met at every corner and both temperatures | bench ring, CI run of 36a92ba |
 | ring_drift | within 5 % | up to +8.5 (tt), +15.2 (ss), -6.2 (ff) % (pending) | bench ring, CI run of 36a92ba |
-| pump_charge_flat | within 3 % | -5.0 to -4.2 (tt), -10.0 to -5.0 (ss), +2.3 to +4.9 (ff) % (pending, three recorded attempts) | bench pump, schematic |
-| pump_up_down | within 5 % | -1.9 to 2.5 (tt), -2.8 to 3.7 (ss), 0.7 to 3.6 (ff) % | bench pump, schematic |
-| pump_sel_kick | within 0.3 fC, 10 samples at ss | -4.3 to 1.9 fC at ss without mismatch, -5.4 to 2.4 fC over the samples (pending, three recorded attempts) | bench pump, schematic |
+| pump_charge_flat | within 3 % | -3.7 to 5.1 (tt), -5.9 to 6.3 (ss), -0.2 to 9.0 (ff) % (pending, three recorded attempts on the schematic) | bench pump, extracted split_pump, signoff sim at b189a33 |
+| pump_up_down | within 5 % | -0.4 to 8.3 (tt), -5.4 to 8.2 (ss), -0.6 to 13.5 (ff) % (pending) | bench pump, extracted split_pump, signoff sim at b189a33 |
+| pump_sel_kick | within 0.3 fC, 10 samples at ss | -5.9 to 3.4 fC at ss without mismatch on the extracted split_pump; on the schematic -4.5 to 1.8 fC without mismatch (signoff sim at 491c32e) and -5.4 to 2.4 fC over the samples (pending, three recorded attempts) | bench pump, extraction at b189a33, schematic before |
 | preset settling, three steps | at most 0.5 mV | 0.005 to 0.068 mV | bench preset, tt, ss, ff |
 | preset_off_leakage | at most 1 pA | 0.0005 to 0.28 pA | bench preset |
 | lms_range_trips | 0 | 0 at tt, ss, ff | bench model |
 | drift_lock_held | 1 | 1 at tt, ss, ff | bench model, -40 C tables then 125 C tables |
 | drift_gain_min, drift_gain_max | 0.80 to 1.20 | 0.87 and 1.00 (tt), 0.69 and 0.84 (ss, min pending), 0.94 and 1.12 (ff) | bench model |
 | requantizer_floor | at least 25 dB | 26.47 dB | bench cancel, ideal DAC beside the logic's sequence |
-| suppression_without_mismatch | at least 15 dB, ss | 21.37 dB | bench cancel at ss without mismatch, signoff sim |
-| reference_spur_schematic | at most -35 dBc | as reference_spur | bench spur |
+| suppression_without_mismatch | at least 15 dB, ss | 15.00 dB (20.74 dB on the schematic at 491c32e) | bench cancel at ss without mismatch, extracted split_pump, signoff sim at b189a33 |
+| reference_spur_schematic | at most -35 dBc | as reference_spur, now on the extracted split_pump | bench spur |
 | loop_ring_offset | within 0.05 % | -0.030 and -0.049 % (tt), +0.047 and -0.002 % while still settling (ss), -0.120 % (ff) (pending) | bench loop, transistor slice against the settled ring fit |
 | loop check rows (count errors, better alignments, cycles counted, control difference, fall ratio, residual, CPU) | see the closed-loop section | not measured in sign-off (pending) | bench loop |
 
@@ -188,7 +244,9 @@ CPU minutes), `make gate-level` (the logic bench's cases on the routed netlist
 against the RTL), `make logic-power` (OpenSTA's power of the routed logic at tt),
 `make report` (doc/self_test.rst from the last whole sign-off run), `make ip-model`
 (the behavioural IP model's cold start on Icarus, held to the RTL's) and
-`make ip-model-reference` (rerecords the RTL's cold start for that check).
+`make ip-model-reference` (rerecords the RTL's cold start for that check),
+`make extraction-table` (the table of split_pump's schematic against its
+extraction, from the benches' run folders).
 
 ## Tools
 
