@@ -356,25 +356,25 @@ not measured at every corner, and stand in signoff/pending.
    * - lock time from a 1 ns phase error (pending)
      - <= 4
      -
-     - 1.563
+     - 1.531
      -
      - us
-     - bench loop at tt, settling run with the ring and divider behavioural, CI run of 36a92ba, before the settled ring fit
+     - bench loop at tt, settling run with the ring and divider behavioural, make loop on 491c32e
    * - model against transistor loop, phase step (pending)
      - <= 20
      -
-     - 38.1
+     - 38.42
      -
      - %
-     - bench loop at tt, settling run against the linear model, CI run of 36a92ba
+     - bench loop at tt, settling run against the linear model, make loop on 491c32e
    * - power at tt (pending)
      - <= 48
      -
-     - 7.20
+     - 8.07
      -
      - mW
-     - bench loop at tt, 4.20 core from the ten-cycle transistor runs (schematic) and 3.00 logic
-       estimate, CI run of 36a92ba; the routed logic alone draws 3.56 (make logic-power)
+     - bench loop at tt, 4.20 core from the ten-cycle transistor runs (schematic, make loop on
+       491c32e), and 3.87 for the routed logic (make logic-power on 5a2ab73, an estimate)
    * - frequency monitor at 2 % and 0.5 % off
      - flags, silent
      - flags, silent
@@ -390,13 +390,13 @@ not measured at every corner, and stand in signoff/pending.
      - us
      - logic testbench, model (RTL in Icarus around the behavioural analog model, ``make ip-model-reference``)
 
-The lock, model agreement and power figures at tt come from the last whole
-loop bench, in the CI run of 36a92ba, before the ring fit was made to wait for
-the ring to settle. Sign-off now runs the loop bench only up to the core ring's
+The lock, model agreement and power figures at tt come from a whole loop bench
+at tt (make loop on 491c32e). Sign-off runs the loop bench only up to the core ring's
 preset, so it records none of them, and at ss and ff the core ring still misses
 its fit by more than 0.05 %. The routed logic has no routing violation and
-+0.094 ns of hold slack, and misses setup by 12.94 ns at the slow corner on its
-divider-rate path (make flow by hand, pending).
++0.094 ns of hold slack, and meets setup with +0.671 ns at the slow corner and
++4.541 ns at the fast (bench flow under signoff sim on 5a2ab73, kept out of
+sign-off for CI's time, so pending).
 
 Plots
 -----
@@ -431,11 +431,10 @@ The analog blocks take about 0.183 mm2 (model/area.py), with split_pump from the
 bounding box of its layout, 22114 um2, and the other blocks from the schematic's
 device areas. It leaves out the logic and the other blocks' wiring and spacing,
 so the drawn IP will be larger. Power at tt was
-7.20 mW in the last whole loop bench (CI run of 36a92ba), of which 4.20 mW is
-the core's supply power in the ten-cycle transistor runs and 3.00 mW the plan's
-estimate for the logic. The routed logic draws 3.56 mW at tt (make
-logic-power, OpenSTA on the routed netlist with the activity of the cold start's
-track state, an estimate). Sign-off does not record power yet, so the row is
+8.07 mW, of which 4.20 mW is the core's supply power in the ten-cycle
+transistor runs of a whole loop bench (make loop on 491c32e) and 3.87 mW the
+routed logic (make logic-power on 5a2ab73, OpenSTA on the routed netlist with
+the activity of the cold start's track state, an estimate). Sign-off does not record power yet, so the row is
 pending.
 
 Model for system simulation

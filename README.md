@@ -46,15 +46,15 @@ Runs named "signoff sim" were single benches at one corner.
 | suppression | at least 15 dB, ss, 10 samples | 20.04 to 23.39 dB over the ten samples on the schematic; not run on the extracted split_pump, whose case without mismatch gives 15.00 dB (pending) | bench cancel, model on the transistor transfer surface at T_VCO/14, .ci/run of 4856354 |
 | lms_settling | at most 50 us | 15.8 to 24.8 (tt), 15.9 to 28.4 (ss), 15.1 to 21.2 (ff) us | bench model, model |
 | reference_spur | at most -35 dBc | -57.36 (tt), -60.25 (ss), -49.96 (ff) dBc | bench spur, extracted split_pump with the DAC and filter schematics, signoff sim at b189a33 |
-| lock_typical, lock | at most 4 us | not measured in sign-off (pending); the last whole loop bench at tt printed 1.563 us | bench loop, settling run, CI run of 36a92ba (before the settled ring fit) |
-| model_agreement | at most 20 % | not measured in sign-off (pending); 38.1 % in the last whole loop bench at tt | bench loop, CI run of 36a92ba |
-| power | at most 48 mW, tt | not measured in sign-off (pending); 7.20 mW in the last whole loop bench at tt (4.20 core, 3.00 logic estimate); the routed logic alone draws 3.56 mW | bench loop, CI run of 36a92ba; make logic-power, an estimate from the routed netlist |
+| lock_typical, lock | at most 4 us | not measured in sign-off (pending); the whole loop bench at tt printed 1.531 us | bench loop, settling run, make loop at tt on 491c32e |
+| model_agreement | at most 20 % | not measured in sign-off (pending); 38.42 % in the whole loop bench at tt | bench loop, make loop at tt on 491c32e |
+| power | at most 48 mW, tt | not measured in sign-off (pending); 4.20 mW for the core in the whole loop bench at tt, and 3.87 mW for the routed logic, 8.07 mW in all | bench loop, make loop at tt on 491c32e; make logic-power on 5a2ab73, an estimate from the routed netlist |
 | monitor_flags | flags 2 % off | flagged at +2 % and -2 % at tt, ss and ff in every window (1.96 to 1.99 % off) | bench monitor, RTL around the corner's schematic ring, signoff sim at each corner |
 | monitor_silent | silent at 0.5 % off | silent at +0.5 % and -0.5 % at tt, ss and ff (0.50 to 0.54 % off) | bench monitor, signoff sim at each corner |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0 failures, 15 cases, 0 unknown outputs | bench logic (cocotb on Icarus, window sweep on Verilator), signoff sim at tt |
-| flow_violations | 0 | 0 | make flow by hand, routed logic (pending: the flow bench is not in sign-off) |
-| flow_setup_slack | at least 0 ns | -12.94 ns at slow, +3.27 ns at fast (pending) | make flow by hand, routed logic with extracted parasitics |
-| flow_hold_slack | at least 0 ns | +0.094 ns at fast, +0.452 ns at slow | make flow by hand (pending, as above) |
+| flow_violations | 0 | 0 | bench flow, signoff sim on 5a2ab73 (pending: bench flow is not in sign-off for CI's time) |
+| flow_setup_slack | at least 0 ns | +0.671 ns at slow, +4.541 ns at fast | bench flow, routed logic with extracted parasitics, signoff sim on 5a2ab73 (pending, as above) |
+| flow_hold_slack | at least 0 ns | +0.094 ns at fast, +0.446 ns at slow | bench flow, signoff sim on 5a2ab73 (pending, as above) |
 | area | reported | about 0.183 mm2 (split_pump from its layout, the rest device footprints, no logic) | model/area.py |
 
 ### The drawn split pump
@@ -239,8 +239,8 @@ run from the ring with the core's loads, about an hour of CPU a corner),
 `make ring-plot`, `make tables` (the gm/ID and delay tables in tables/),
 `make loop-full` (the whole loop on transistors at 50 points a VCO cycle, without
 the two-run form), `make layout` (build/layout/split_pump.gds from
-layout/split_pump.py), `make flow` (the stock OpenROAD flow on the logic, about 50
-CPU minutes), `make gate-level` (the logic bench's cases on the routed netlist
+layout/split_pump.py), `make flow` (the stock OpenROAD flow on the logic, about 31
+wall and 55 CPU minutes), `make gate-level` (the logic bench's cases on the routed netlist
 against the RTL), `make logic-power` (OpenSTA's power of the routed logic at tt),
 `make report` (doc/self_test.rst from the last whole sign-off run), `make ip-model`
 (the behavioural IP model's cold start on Icarus, held to the RTL's) and
