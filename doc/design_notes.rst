@@ -2642,3 +2642,83 @@ it. The bench also reads STATUS over APB every 16 reference cycles, which adds
 a little bus activity that a system need not have. The two antenna diodes are
 physical cells that the netlist leaves out, so their pin capacitance is
 missing from the estimate.
+
+Core ring offset at ss and ff
+-----------------------------
+
+**The offset at ff came from the time step.** We ran the loop bench's ring deck
+and its transistor slice side by side at ff (band 0, 0.8309 V, pump at trim 0,
+schematic), one ngspice process each, and read both from 125 to 188 ns. The
+slice reproduced the bench's figure. Its control sat at 0.83115 V, and the ring
+deck at that control makes about 700.94 MHz at the deck's 17.1 ps step.
+
+.. list-table:: Ring deck and core slice at ff, read from 125 to 188 ns (schematic)
+   :header-rows: 1
+
+   * - run
+     - maximum step
+     - steps taken in the window (mean, rms)
+     - ring
+   * - ring deck at 0.8309 V
+     - 17.1 ps
+     - 16.8, 16.8 ps
+     - 700.822 MHz
+   * - ring deck at 0.8309 V
+     - 11.4 ps
+     - 11.3, 11.4 ps
+     - 701.330 MHz
+   * - ring deck at 0.8309 V
+     - 8.6 ps
+     - 8.6, 8.6 ps
+     - 701.504 MHz
+   * - ring deck with a 32 MHz pulse source beside it
+     - 17.1 ps
+     - 16.6, 16.8 ps
+     - 700.827 MHz
+   * - core slice at 0.83115 V
+     - 28.5 ps
+     - 15.2, 17.3 ps
+     - 700.071 MHz, -0.124 % from the ring deck
+   * - core slice at 0.83115 V
+     - 17.1 ps
+     - 13.2, 14.0 ps
+     - 701.359 MHz, +0.060 % from the ring deck
+
+The ring deck gains about 4.7e-6 of its frequency for every ps squared that
+its step loses, so the trapezoidal error goes with the square of the step as
+noted in "Loop bench repairs". The ring deck runs at its maximum step almost
+everywhere. The core takes more small steps around the logic's and the
+divider's events, but at the 28.5 ps maximum it also takes long steps through
+the ring's edges, so it read 0.12 % slower than the fit. At the ring deck's own
+17.1 ps maximum the core read 0.06 % faster, because its many short steps make
+its rms step 14.0 ps. Against the ring deck at that rms step, the core sits
+within about 0.02 %.
+
+The other candidates did not show. The two bias lines sat 0.03 mV apart over
+the window (0.77734 V in the ring deck and 0.77731 V in the core), which is
+worth about 0.01 %. The ring deck's operating point still comes from ngspice's
+transient fallback and starts its bias line 0.1 to 0.4 mV from where the core
+starts it, but both have settled within 0.03 mV by 125 ns at ff. A reference
+pulse source added to the ring deck, which gives it the core's breakpoints,
+moved it by 0.001 %. At ff the band bits are all low in both decks.
+
+**The window at ss fell inside the bias line's settling.** When the ring is
+enabled, the bias line takes a kick of 1 to 2 mV at ss, and the ring follows at
+about 0.28 % per mV. In the ring deck's probe sweeps at ss (the CI run of
+4856354) the ring's offset from its settled frequency fell by a factor of 0.66
+every 31.5 ns, a time constant of about 76 ns, from +0.51 % or -0.96 %
+(depending on where the operating point left the line) at 31.5 ns. Read from
+125 ns, such a ring still moves by 0.03 to 0.05 % between the window's halves,
+which is what the core ring showed at ss. Read from 250 ns, it moves by under
+0.01 %.
+
+**Fix.** The ring sweeps, the transistor slice and the two check runs now run
+at one maximum step of 11.4 ps (0.4 of the 50-point step), and the slice runs
+315 ns and reads the core ring from 250 to 313 ns. The band pick keeps the
+coarse step and the settling run its own. The bench's limits (0.05 % offset,
+0.02 % between the halves) are unchanged.
+
+**Diagnosis runs need the kit's ngspice set-up.** Our first side-by-side runs
+were started outside signoff without the kit's spinit (ngbehavior=hsa), and
+there the same ring deck ran 0.36 % faster than in the bench. Every figure in
+this section comes from runs with that set-up.
