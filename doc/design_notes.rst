@@ -2722,3 +2722,39 @@ coarse step and the settling run its own. The bench's limits (0.05 % offset,
 were started outside signoff without the kit's spinit (ngbehavior=hsa), and
 there the same ring deck ran 0.36 % faster than in the bench. Every figure in
 this section comes from runs with that set-up.
+
+**Loop bench after the fix (schematic).** We ran ``signoff sim signoff/simsplit.toml
+loop --corner ss`` on the bench as it stands, and the same bench at tt and ff
+from byte-equal copies of that configuration under build/, so that the three
+runs could go side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band, lock voltage, K_VCO
+     - core ring against the fit, two halves
+     - drift between the halves
+     - preset_cpu_minutes
+   * - ss
+     - 3, 0.9118 V, 266.0 MHz/V
+     - +0.0402 %, +0.0310 %
+     - -0.0092 %
+     - 62.7
+   * - tt
+     - 1, 0.9507 V, 367.1 MHz/V
+     - not finished by the time of writing
+     -
+     -
+   * - ff
+     - 0, 0.8298 V, 470.4 MHz/V
+     - not finished by the time of writing
+     -
+     -
+
+At ss the slice took 11.1 ps steps on average in its window against the fit's
+11.4 ps, and the two bias lines sat 0.04 mV apart (0.71456 V in the core, 0.71452 V
+in the ring deck). The offset at ss passes with only 0.01 % to spare, so the
+smaller step and the later window have not removed every difference. The
+stage through the preset now costs 62.7 CPU minutes at ss (ring sweeps 36.5, the
+315 ns slice 24.5), against about 48 before.
