@@ -2743,9 +2743,9 @@ runs could go side by side.
      - 62.7
    * - tt
      - 1, 0.9507 V, 367.1 MHz/V
-     - not finished by the time of writing
-     -
-     -
+     - +0.0196 %, +0.0189 %
+     - -0.0007 %
+     - 65.6
    * - ff
      - 0, 0.8298 V, 470.4 MHz/V
      - not finished by the time of writing
