@@ -70,15 +70,19 @@ and signoff/split_pump.toml checks it.
 | size | 171.97 by 128.59 um, 22114 um2 | layout/split_pump.py at commit 562d916 |
 | wiring capacitance | 2871 fF, out_a 59.9 fF and out_b 60.1 fF | pex, Magic, capacitance only, commit 562d916 |
 | planted layout fault (a missing via under the MIM bottom plates) | caught by LVS | faults check of signoff/split_pump.toml |
-| ab_mismatch_pct at 0.45, 0.9 and 1.35 V, tt | 0.051, 0.039, 0.037 % | bench split, extracted layout, signoff sim at commit 562d916 |
-| the same, ss | 0.038, 0.034, 0.020 % | bench split, extracted layout, signoff sim at commit 562d916 |
-| the same, ff | 0.050, 0.031, 0.014 % | bench split, extracted layout, signoff sim at commit 562d916 |
+| ab_mismatch_pct at 0.45, 0.9 and 1.35 V, tt | 0.0476, 0.0389, 0.0445 % | bench split, extracted layout, .ci/run of 6f47b30 |
+| the same, ss | 0.0439, 0.0386, 0.0224 % | bench split, extracted layout, .ci/run of 6f47b30 |
+| the same, ff | 0.0367, 0.0356, 0.0197 % | bench split, extracted layout, .ci/run of 6f47b30 |
 | the same on the schematic, tt | 0.0000 to 0.0001 % | bench split, schematic |
 
 The first drawing gave 1.16 to 1.49 % at 0.45 V, all of it drawn wiring, since
 half A's window gates carried 25.8 fF against 21.3 fF on half B's. With the
 window-gate nets drawn as mirror images between supply tracks the row is met at
-every corner (Design notes, Split pump layout).
+every corner (Design notes, Split pump layout). Since commit b189a33 the split
+bench leaves out the wire estimates on up, dn, sel, window, steer and
+output_bias, whose wiring the extraction carries, which moved the figures by at
+most 0.02 %. signoff/split_pump.toml ended SIGNOFF PASS in the .ci/run of
+6f47b30 (DRC, LVS, pex, charge_match at tt, ss and ff, and the layout fault).
 
 ### Schematic against extraction
 
