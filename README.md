@@ -125,8 +125,10 @@ dac_output_bias were taken out, since the extraction carries that wiring.
 | CPU minutes | spur, ff | 15.83 | 17.11 |
 
 lock_us comes from the whole loop bench at tt (`make loop`), 1.531 us on the
-schematic (commit 491c32e); its run on the extraction (commit 21cbf97) had not
-ended when this table was written.
+schematic (commit 491c32e). Its run on the extraction (commit 21cbf97) reached
+the settling run, read the core ring -0.031 and -0.046 % off the fit, and was
+stopped by the bench's 120-minute time-out while it shared the machine with a
+whole CI run, so the extraction has no lock_us yet.
 Neither form ran the ten mismatch samples of the suppression row or of
 pump_sel_kick here, at about 30 CPU minutes a cancel sample on the extraction.
 
