@@ -39,6 +39,18 @@ class Row:
 
 # Configuration
 
+def planted_elsewhere(config: dict) -> dict[str, str]:
+    """Patches planted by the other configurations in signoff/, each with its file."""
+    found = {}
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        if path.name.endswith(".limits.toml") or path.stem == config.get("name", ""):
+            continue
+        for entry in load_config(path).get("fault", []):
+            if entry.get("patch"):
+                found.setdefault(entry["patch"], f"signoff/{path.name}")
+    return found
+
+
 def load_config(path: Path) -> dict:
     """Read a configuration and the files it includes, adding up their lists."""
     try:
@@ -353,7 +365,10 @@ def render(config: dict, rows: dict[str, Row], report: dict, pending: list[tuple
     else:
         lines += ["The configuration plants no fault.", ""]
     planted = {entry.get("patch", "") for entry in config.get("fault", [])}
-    unplanted = [patch for patch in patches if patch not in planted]
+    elsewhere = planted_elsewhere(config)
+    for patch in sorted(patch for patch in patches if patch in elsewhere and patch not in planted):
+        lines += [f"``{patch}`` is planted by {elsewhere[patch]}, whose own run judges it.", ""]
+    unplanted = [patch for patch in patches if patch not in planted and patch not in elsewhere]
     if unplanted:
         listing = ", ".join(f"``{patch}``" for patch in unplanted)
         lines += [f"These patches are written but not planted by sign-off, so this run did not try them: "

@@ -168,3 +168,10 @@ def test_schematic_item_shown_under_its_row(run, tmp_path):
     figures = figure_lines(generate(run, tmp_path)[1])
     assert figures[("ring_fmax", "ss")][7] == "pass: 972.3 (at least 800) at ss"
     assert figures[("lms_settling", "tt")][7] == "not listed in report.json"
+
+
+def test_patch_planted_by_another_configuration_is_named_with_it():
+    config = self_test.load_config(ROOT / "signoff" / "simsplit.toml")
+    elsewhere = self_test.planted_elsewhere(config)
+    assert elsewhere["tests/faults/split_pump_mim_via.patch"] == "signoff/split_pump.toml"
+    assert "tests/faults/dac_sixteen_cell_twenty_units.patch" not in elsewhere
