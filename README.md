@@ -31,7 +31,9 @@ says. A run named "CI run of 36a92ba" is the whole .ci/run on a clean clone of
 that commit, which was stopped after 117 minutes, so its figures are read from
 the benches' logs. The run of 4856354 is a whole .ci/run on a clean clone whose
 figures were read from the benches' logs before signoff had judged the run.
-Runs named "signoff sim" were single benches at one corner.
+The .ci/run of 6f47b30 is a whole run on a clean clone that ended with exit 0
+(doc/self_test.rst holds all its figures). Runs named "signoff sim" were single
+benches at one corner.
 
 ### Rows of the specification
 
@@ -223,8 +225,9 @@ earlier loop bench), doc/phase_noise_tt.png (bench model at tt, model) and
 doc/split_pump_layout.png (layout/split_pump.py, drawn by KLayout).
 
 The datasheet for an SoC team is doc/datasheet.rst. ``make report`` writes
-doc/self_test.rst from the last whole sign-off run; no whole run has left its
-report in this tree yet, so that file is not committed.
+doc/self_test.rst from the last whole sign-off run. The committed report comes
+from the .ci/run of 6f47b30 on a clean clone, which ended SIGNOFF OPEN for
+simsplit and SIGNOFF PASS for split_pump in 101.5 wall minutes.
 
 
 ## Use
