@@ -73,15 +73,6 @@ WORKER_SPREAD_LIMIT = 0.05e-15
 
 # wiring
 
-def split_pump_form(corner: Corner) -> str:
-    """extracted or schematic: the split_pump that $SIGNOFF_NETLIST holds."""
-    # split_bench raises its own copy of BenchError, loaded under another module name
-    try:
-        return netlist_source(corner.netlist)
-    except RuntimeError as error:
-        raise BenchError(str(error)) from None
-
-
 def subckt_ports(cell: str) -> list[str]:
     """The port names of spice/CELL.sp, in order."""
     path = ROOT / "spice" / f"{cell}.sp"
@@ -562,7 +553,7 @@ def main() -> int:
     # code, so we measure at trim 16 with the halves at vmid and shape the residual with the
     # nominal loop. The ratio that gives suppression does not depend on either.
     setup = {"trim": TRIM_NOMINAL, "vlock": corner.vdd / 2}
-    form = split_pump_form(corner)
+    form = netlist_source(corner.netlist)
     print(f"trim = {setup['trim']}")
     surface = measure_surface(corner, setup)
     for name, value in surface.summary().items():

@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from bench.loop import BenchError  # noqa: E402
 from bench.split_bench import netlist_source  # noqa: E402
 
 FORMS = ("schematic", "extracted")
@@ -126,7 +127,7 @@ def main(argv=None) -> int:
                 raise TableError(f"--{form} names no output folder")
             forms[form] = (commit, read_form(form, [Path(f) for f in folders]))
         print("\n".join(table(forms)))
-    except (TableError, RuntimeError) as error:
+    except (TableError, BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "bench"))
-from loop import BenchError, Corner, bits  # noqa: E402
-from pump import DIV_HIGH, EDGE, FIRST_EDGE, LEAD, T_REF, T_VCO  # noqa: E402,F401
+sys.path.insert(0, str(ROOT))
+from bench.loop import BenchError, Corner, bits  # noqa: E402
+from bench.pump import DIV_HIGH, EDGE, FIRST_EDGE, LEAD, T_REF, T_VCO  # noqa: E402,F401
 
 STEP = 50e-12
 VOLTAGES = (0.45, 0.9, 1.35)

@@ -8,8 +8,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from bench.cancel_bench import (F_REF, T_REF, WARM_CYCLES, Cycle, Record, bias_lines, instance,  # noqa: E402
-                                print_setup, ring_setup, split_pump_form, surface_deck, write_kit_cells)
+                                print_setup, ring_setup, surface_deck, write_kit_cells)
 from bench.loop import BenchError, Corner, bits, printed  # noqa: E402
+from bench.split_bench import netlist_source  # noqa: E402
 from model import spur  # noqa: E402
 
 HARMONICS = (1, 2, 3)
@@ -101,7 +102,7 @@ def transimpedances(corner: Corner, setup: dict) -> dict:
 def main() -> int:
     started = time.time()
     corner = Corner()
-    form = split_pump_form(corner)
+    form = netlist_source(corner.netlist)
     setup = ring_setup(corner)
     print_setup(setup)
     lead = lock_lead(corner, setup)
