@@ -861,6 +861,11 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
     except PermissionError:
         print("note: the loop bench runs at normal priority, since this user cannot raise it")
 
+    # The logic's power is read before the runs, so a missing figure stops the bench at once.
+    if not through_preset:
+        from flow import figures as flow_figures
+        logic_power = flow_figures.read_power_file(LOGIC_POWER_FILE)
+
     # block step
     band, vlock, kvco, table, deck = lock_point(corner)
     trim = max(1, min(31, round(TRIM_NOMINAL * KVCO_NOMINAL / kvco)))
@@ -1042,8 +1047,6 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
     window = (compare + 2 * T_REF, compare + SLICE - T_REF)
     power = np.mean([measure.power_mw(runs[name].t, runs[name].current, corner.vdd, *window)
                      for name in ("check_lead", "check_lag")])
-    from flow import figures as flow_figures
-    logic_power = flow_figures.read_power_file(LOGIC_POWER_FILE)
     print(f"power_core_mw = {power:.2f}")
     print(f"logic power: estimate from the synthesized and routed netlist ({LOGIC_POWER_FILE.relative_to(ROOT)})")
     print(f"power_logic_estimate_mw = {logic_power:.2f}")
