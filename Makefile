@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout test pytest signoff report ip-model ip-model-reference loop loop-full loop-behavioural \
-	divider-loaded tables ring-plot clean flow gate-level logic-power extraction-table
+	divider-loaded tables ring-plot clean flow gate-level logic-power extraction-table cancel-compare
 
 all: cosim logic-top layout
 
@@ -68,6 +68,16 @@ divider-loaded: all
 	mkdir -p build
 	sed 's#bench/divider.sp#bench/divider_loaded.sp#' signoff/simsplit.toml > build/divider_loaded.toml
 	signoff sim build/divider_loaded.toml divider --corner $(or $(CORNER),tt)
+
+# The cancel bench at ss on the whole transfer surface and on a mismatch sample's set of
+# cycles, at the same seeds, each run forced to one method; about an hour on three cores.
+SAMPLES ?= 2
+cancel-compare:
+	signoff sim signoff/simsplit.toml cancel --corner ss --samples $(SAMPLES) -j 1 -D cancel_surface=whole \
+	  --out build/cancel_compare/whole
+	signoff sim signoff/simsplit.toml cancel --corner ss --samples $(SAMPLES) -j 3 -D cancel_surface=sample \
+	  --out build/cancel_compare/sample
+	$(PYTHON) bench/cancel_compare.py build/cancel_compare/whole build/cancel_compare/sample
 
 # The stock OpenROAD flow on the logic, about 50 minutes and one to two cores
 flow:

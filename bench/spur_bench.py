@@ -1,4 +1,5 @@
 """Spur bench: the reference spur from one locked cycle of pump and DAC current on the split filter."""
+import os
 import sys
 import time
 from pathlib import Path
@@ -7,8 +8,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from bench.cancel_bench import (F_REF, T_REF, WARM_CYCLES, Cycle, Record, bias_lines, instance,  # noqa: E402
-                                print_setup, ring_setup, surface_deck, write_kit_cells)
+from bench.charge_cycles import (F_REF, T_REF, WARM_CYCLES, Cycle, Record, bias_lines, instance,  # noqa: E402
+                                 print_setup, ring_setup, surface_deck, write_kit_cells)
 from bench.loop import BenchError, Corner, bits, printed  # noqa: E402
 from bench.split_bench import netlist_source  # noqa: E402
 from model import spur  # noqa: E402
@@ -129,6 +130,7 @@ def main() -> int:
     print(f"ref_spur_dbc = {figures[0]:.2f}")
     print(f"cpu_minutes = {corner.cpu / 60:.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+    print(f"load_average = {os.getloadavg()[0]:.2f}")
     return 0
 
 

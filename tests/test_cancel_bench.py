@@ -2,46 +2,8 @@ import numpy as np
 import pytest
 
 from bench import cancel_bench as bench
+from bench.charge_cycles import T_VCO, WARM_CYCLES
 from bench.loop import BenchError
-
-
-def counts_for(k_vco: float) -> tuple[float, float]:
-    """Ring frequencies at vmid +- 0.15 V around the channel for a gain of k_vco."""
-    return bench.F_TARGET + 0.15 * k_vco, bench.F_TARGET - 0.15 * k_vco
-
-
-def test_nominal_gain_gives_trim_16():
-    trim, delta = bench.logic_trim(*counts_for(250e6))
-    assert delta in (109, 110, 111)
-    assert trim == 16
-
-
-def test_double_gain_halves_the_trim_and_two_thirds_raises_it_half_again():
-    assert bench.logic_trim(*counts_for(500e6))[0] == 8
-    assert bench.logic_trim(*counts_for(250e6 / 1.5))[0] == 24
-
-
-def test_trim_clamps_at_both_ends():
-    assert bench.logic_trim(*counts_for(60e6))[0] == 31
-    assert bench.logic_trim(*counts_for(5e9))[0] == 1
-
-
-def test_swapped_or_flat_tuning_fails():
-    high, low = counts_for(250e6)
-    with pytest.raises(BenchError):
-        bench.logic_trim(low, high)
-    with pytest.raises(BenchError):
-        bench.logic_trim(high, high)
-
-
-def test_instance_follows_the_port_order_and_refuses_an_unwired_port():
-    line = bench.instance("half_a", "loop_filter_half", {"in": "n1", "ctl": "n2", "sense": "n3", "vdd": "vdd",
-                                                        "vss": "0", "unused": "x"})
-    assert line == "Xhalf_a n1 n2 n3 vdd 0 loop_filter_half"
-    with pytest.raises(BenchError, match="sense"):
-        bench.instance("half_a", "loop_filter_half", {"in": "n1", "ctl": "n2", "vdd": "vdd", "vss": "0"})
-    with pytest.raises(BenchError):
-        bench.subckt_ports("nokit_block")
 
 
 def test_balanced_order_keeps_the_running_sum_small():
@@ -49,67 +11,6 @@ def test_balanced_order_keeps_the_running_sum_small():
     ordered = bench.balanced_order(charges, lambda q: q)
     assert sorted(ordered) == sorted(charges)
     assert max(abs(s) for s in np.cumsum(ordered)) <= 3.0
-
-
-def test_code_timing_sets_each_cycle_before_its_window():
-    cycles = [bench.Cycle(0.0, 5, 1), bench.Cycle(0.0, -3, 0), bench.Cycle(0.0, 0, 1)]
-    lines = bench.stimulus_lines(cycles, 1.8)
-    neg = next(line for line in lines if line.startswith("Vneg_source"))
-    times = [float(v) for v in neg.split("pwl(")[1].rstrip(")").split()[::2]]
-    # neg rises for cycle 1 after cycle 0's divider edge and before cycle 1's window
-    assert bench.divider_edge(0) < times[1] < bench.divider_edge(1) - 3 * bench.T_VCO
-
-
-def test_a_code_outside_the_dac_fails():
-    with pytest.raises(BenchError):
-        bench.Cycle(0.0, 32, 1)
-    with pytest.raises(BenchError):
-        bench.Cycle(0.0, 0, 2)
-
-
-def write_record(path, cycles, pulse_charge: float, corrupt: bool = False):
-    """A surface record with one UP-like pulse into half A a cycle, 1.5 T_VCO after the reference."""
-    rows = []
-    t = np.arange(0, bench.divider_edge(len(cycles) - 1) + bench.T_REF, 20e-12)
-    ref = np.zeros_like(t)
-    div = np.zeros_like(t)
-    current = np.zeros_like(t)
-    for k, cycle in enumerate(cycles):
-        edge = bench.divider_edge(k)
-        rise = edge - (1.5 + cycle.lead) * bench.T_VCO
-        ref[(t >= rise) & (t < edge + 3 * bench.T_VCO)] = 1.8
-        div[(t >= edge) & (t < edge + 3 * bench.T_VCO)] = 1.8
-        current[(t >= edge) & (t < edge + 1e-9)] = pulse_charge / 1e-9
-    for column in (ref, div, np.zeros_like(t), current, np.zeros_like(t), np.full_like(t, 0.9),
-                   np.full_like(t, 0.9)):
-        rows.append(t)
-        rows.append(column)
-    data = np.column_stack(rows)
-    text = "\n".join(" ".join(f"{v:.9e}" for v in row) for row in data)
-    if corrupt:
-        text = text.replace("e-", "e?", 1)
-    path.write_text(text + "\n")
-
-
-def test_record_reads_charge_and_lead(tmp_path):
-    cycles = [bench.Cycle(0.0, 0, 1), bench.Cycle(0.5, 0, 1), bench.Cycle(-0.5, 0, 1)]
-    write_record(tmp_path / "surface.txt", cycles, 50e-15)
-    record = bench.Record(tmp_path / "surface.txt", cycles, 1.8)
-    assert record.charge_a == pytest.approx([50e-15] * 3, rel=0.03)
-    assert record.charge_b == pytest.approx([0.0] * 3, abs=1e-18)
-    assert record.measured_lead == pytest.approx([0.0, 0.5, -0.5], abs=0.02)
-
-
-def test_record_with_a_missing_edge_or_garbled_line_fails(tmp_path):
-    cycles = [bench.Cycle(0.0, 0, 1), bench.Cycle(0.5, 0, 1)]
-    write_record(tmp_path / "surface.txt", cycles, 50e-15)
-    with pytest.raises(BenchError):
-        bench.Record(tmp_path / "surface.txt", cycles + [bench.Cycle(0.0, 0, 1)], 1.8)
-    write_record(tmp_path / "garbled.txt", cycles, 50e-15, corrupt=True)
-    with pytest.raises(ValueError):
-        bench.Record(tmp_path / "garbled.txt", cycles, 1.8)
-    with pytest.raises(BenchError):
-        bench.Record(tmp_path / "missing.txt", cycles, 1.8)
 
 
 # surface dealt to workers
@@ -127,11 +28,11 @@ def test_every_surface_point_lands_in_exactly_one_worker():
     sizes = [sum(key is not None for key in keys) for _, keys in parts]
     assert max(sizes) - min(sizes) <= 1
     for index, (cycles, keys) in enumerate(parts):
-        lead_in = bench.WARM_CYCLES + (1 if index else 0)
+        lead_in = WARM_CYCLES + (1 if index else 0)
         assert keys[:lead_in] == [None] * lead_in
         assert None not in keys[lead_in:]
         assert len(cycles) == len(keys)
-        assert [c.code for c in cycles[:bench.WARM_CYCLES]] == [0] * bench.WARM_CYCLES
+        assert [c.code for c in cycles[:WARM_CYCLES]] == [0] * WARM_CYCLES
 
 
 def test_every_point_follows_the_same_cycle_as_in_one_run():
@@ -184,8 +85,8 @@ def test_worker_spread_of_a_short_or_missing_record_fails():
 
 def ideal_record(cycles, keys, i_p=100e-6, lsb=None):
     """Charges of an ideal pump and DAC for each cycle, as a surface run would record them."""
-    lsb = i_p * bench.T_VCO / 30 if lsb is None else lsb
-    charge = [i_p * bench.T_VCO * c.lead - lsb * c.code for c in cycles]
+    lsb = i_p * T_VCO / 30 if lsb is None else lsb
+    charge = [i_p * T_VCO * c.lead - lsb * c.code for c in cycles]
     charge_a = [q if c.sel else 0.0 for q, c in zip(charge, cycles)]
     charge_b = [0.0 if c.sel else q for q, c in zip(charge, cycles)]
     return FakeRecord(charge_a, charge_b, [c.lead for c in cycles])
@@ -194,14 +95,14 @@ def ideal_record(cycles, keys, i_p=100e-6, lsb=None):
 def test_surface_from_four_workers_equals_the_surface_from_one():
     one = [(ideal_record(*part), part[1]) for part in bench.surface_cycles(1)]
     four = [(ideal_record(*part), part[1]) for part in bench.surface_cycles(4)]
-    whole, split = bench.build_surface(one), bench.build_surface(four)
+    (whole, _), (split, _) = bench.build_surface(one), bench.build_surface(four)
     leads = np.linspace(-0.9, 0.9, 7)
     for code in (-32, -7, 0, 5, 31):
         for sel in (0, 1):
             assert split.charge(leads, [code] * 7, [sel] * 7) == pytest.approx(
                 whole.charge(leads, [code] * 7, [sel] * 7), abs=1e-20)
     # and it reads the DAC's charge with the right sign and size
-    assert split.charge([0.0], [30], [1])[0] == pytest.approx(-100e-6 * bench.T_VCO, rel=1e-6)
+    assert split.charge([0.0], [30], [1])[0] == pytest.approx(-100e-6 * T_VCO, rel=1e-6)
 
 
 def test_a_record_that_does_not_match_its_keys_fails():
@@ -211,63 +112,89 @@ def test_a_record_that_does_not_match_its_keys_fails():
         bench.build_surface([(record, keys[:-1])])
 
 
-# ring tuning windows
+# a mismatch sample's set of cycles
 
-class RingCorner:
-    vdd = 1.8
-
-    def preamble(self, title):
-        return f"{title}\n"
-
-
-def test_ring_run_holds_the_counted_periods_of_the_slowest_ring():
-    assert bench.ring_stop(4, 300e6) == pytest.approx(bench.RING_COUNT_START + 5 / 300e6)
-    assert bench.ring_stop(4, 150e6) - bench.RING_COUNT_START == pytest.approx(10 / 300e6)
-    # a 402 MHz band, the lowest at ss, still makes its five rises with a period to spare
-    assert bench.ring_stop(4, 300e6) > bench.RING_COUNT_START + 6 / 402e6
-    for periods, floor in ((0, 300e6), (4, 0.0), (4, -300e6)):
-        with pytest.raises(BenchError):
-            bench.ring_stop(periods, floor)
+def test_plan_measures_the_whole_surface_without_mismatch_and_the_sample_set_under_a_seed():
+    assert bench.surface_plan("auto", "") == (False, bench.NOMINAL_WORKERS)
+    assert bench.surface_plan("auto", "3") == (True, bench.SAMPLE_WORKERS)
+    assert bench.surface_plan("whole", "3") == (False, bench.NOMINAL_WORKERS)
+    assert bench.surface_plan("sample", "") == (True, bench.SAMPLE_WORKERS)
+    assert bench.SAMPLE_WORKERS == 1
+    with pytest.raises(BenchError):
+        bench.surface_plan("cheap", "")
 
 
-def test_ring_deck_counts_each_setting_after_the_ring_has_started():
-    settings = [(0, 0.9), (5, 0.9), (5, 1.05)]
-    deck = bench.ring_deck(RingCorner(), settings, 4, 300e6, bench.T_VCO / 20)
-    assert deck.count("\ntran ") == 3
-    stops = [float(line.split()[2]) for line in deck.splitlines() if line.startswith("tran ")]
-    assert stops == pytest.approx([bench.ring_stop(4, 300e6)] * 3, rel=1e-6)
-    meas = [line for line in deck.splitlines() if line.startswith("meas tran")]
-    assert len(meas) == 3
-    for line in meas:
-        assert line.count(f"td={bench.RING_COUNT_START:.4e}") == 2
-        assert " rise=1 " in line and line.endswith("rise=5")
-    # band 5 sets bits 0 and 2 before the second run, and the control moves before the third
-    control = deck.split(".control")[1]
-    second, third = control.split("\ntran ")[1:3]
-    assert "alter Vband0 dc = 1.8" in second and "alter Vband1 dc = 0.0" in second
-    assert "alter Vband2 dc = 1.8" in second and "alter Vctl dc = 1.05" in third
+def test_sample_set_holds_every_single_bit_code_and_far_fewer_cycles():
+    keys = [key for key, _ in bench.surface_points(sample=True)]
+    codes_a = {key[2] for key in keys if key[0] == "dac" and key[1] == 1}
+    assert {1, 2, 4, 8, 16, -1, -2, -4, -8, -16, -32} <= codes_a
+    assert len(codes_a) < 25
+    assert len(keys) < 0.5 * len(bench.surface_points())
+    # the pump sweeps and half B's codes are those of the whole surface
+    whole = [key for key, _ in bench.surface_points()]
+    assert [k for k in keys if k[0] == "pump" or k[1] == 0] == [k for k in whole if k[0] == "pump" or k[1] == 0]
 
 
-def fake_ring_run(monkeypatch, output):
-    corner = RingCorner()
-    monkeypatch.setattr(bench, "write_kit_cells", lambda corner, folder: None)
-    corner.run = lambda deck, folder, name: output
-    return corner
+def dac_charges(weights, bend=0.0, sign_gain=(1.0, 1.0), lead=0.02, unit=3e-15):
+    """Charge of half A at each nonzero code for a DAC of these bit weights, with a pump of 1 fC a 0.01 lead."""
+    charges = {}
+    for code in range(-32, 32):
+        if code:
+            magnitude = abs(code)
+            value = sum(w * ((magnitude >> k) & 1) for k, w in enumerate(weights))
+            gain = sign_gain[0] if code > 0 else sign_gain[1]
+            own = -np.sign(code) * gain * unit * value + bend * magnitude ** 2
+            charges[code] = (lead, own + 1e-13 * lead)
+    pump = [(lead_, 1e-13 * lead_) for lead_ in (-1.0, 0.0, 1.0)]
+    return charges, pump
 
 
-def test_ring_frequencies_read_in_order(monkeypatch):
-    corner = fake_ring_run(monkeypatch, "frequency = 7.0e8\nfrequency = 6.5e8\n")
-    freqs = bench.ring_frequencies(corner, [(3, 0.9), (3, 0.75)], "gain", 20, 300e6, bench.STEP)
-    assert list(freqs) == [7.0e8, 6.5e8]
+def measured_only(charges):
+    codes = set(bench.BIT_CODES + bench.JOINT_CODES)
+    return {code: value for code, value in charges.items() if code in codes}
 
 
-def test_ring_frequencies_fail_missing_dead_or_garbled(monkeypatch):
-    settings = [(3, 0.9), (3, 0.75)]
-    for output in ("frequency = 7.0e8\n", "", "frequency = 7.0e8\nfrequency = 0\n",
-                   "frequency = 7.0e8\nfrequency = nan\n"):
-        corner = fake_ring_run(monkeypatch, output)
-        with pytest.raises(BenchError):
-            bench.ring_frequencies(corner, settings, "gain", 20, 300e6, bench.STEP)
-    corner = fake_ring_run(monkeypatch, "frequency = 7.0e8\nfrequency = 6.5e8x\n")
-    with pytest.raises((BenchError, ValueError)):
-        bench.ring_frequencies(corner, settings, "gain", 20, 300e6, bench.STEP)
+def test_bits_rebuild_every_code_of_a_slipped_and_bent_dac():
+    # a 16-weight cell of 20 units, unequal signs and a bend through the shared output
+    truth, pump = dac_charges((1, 2, 4, 8, 20, 32), bend=2e-18, sign_gain=(1.02, 0.97))
+    completed, residual = bench.dac_from_bits(measured_only(truth), pump)
+    assert sorted(completed) == sorted(truth)
+    for code, (_, charge) in truth.items():
+        assert completed[code][1] == pytest.approx(charge, abs=1e-19)
+    assert residual == pytest.approx(0.0, abs=1e-19)
+    # code 17, never measured, carries the slipped cell's 20 units and one more
+    assert 17 not in measured_only(truth)
+    assert completed[17][1] == pytest.approx(-1.02 * 3e-15 * 21 + 2e-18 * 17 ** 2 + 1e-13 * 0.02, abs=1e-19)
+
+
+def test_a_bit_the_fit_does_not_hold_shows_in_the_residual():
+    truth, pump = dac_charges((1, 2, 4, 8, 16, 32))
+    measured = measured_only(truth)
+    lead, charge = measured[7]
+    measured[7] = (lead, charge + 1e-15)
+    _, residual = bench.dac_from_bits(measured, pump)
+    assert 0.1e-15 < residual < 1e-15
+
+
+def test_bits_missing_or_too_few_codes_fail():
+    truth, pump = dac_charges((1, 2, 4, 8, 16, 32))
+    measured = measured_only(truth)
+    del measured[-8]
+    with pytest.raises(BenchError, match="single-bit"):
+        bench.dac_from_bits(measured, pump)
+    bits_only = {code: value for code, value in truth.items() if code in bench.BIT_CODES}
+    with pytest.raises(BenchError, match="cannot fit"):
+        bench.dac_from_bits(bits_only, pump)
+
+
+def test_sample_surface_of_an_ideal_pump_and_dac_equals_the_whole_one():
+    one = [(ideal_record(*part), part[1]) for part in bench.surface_cycles(1)]
+    sample = [(ideal_record(*part), part[1]) for part in bench.surface_cycles(1, sample=True)]
+    (whole, none), (cheap, residual) = bench.build_surface(one), bench.build_surface(sample)
+    assert none == 0.0
+    assert residual == pytest.approx(0.0, abs=1e-19)
+    leads = np.linspace(-0.9, 0.9, 7)
+    for code in (-32, -31, -7, 0, 5, 17, 31):
+        for sel in (0, 1):
+            assert cheap.charge(leads, [code] * 7, [sel] * 7) == pytest.approx(
+                whole.charge(leads, [code] * 7, [sel] * 7), abs=1e-19)

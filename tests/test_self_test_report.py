@@ -171,7 +171,8 @@ def test_schematic_item_shown_under_its_row(run, tmp_path):
 
 
 def test_patch_planted_by_another_configuration_is_named_with_it():
-    config = self_test.load_config(ROOT / "signoff" / "simsplit.toml")
+    # simsplit.toml has no name key, and signoff names a configuration after its file
+    config = {**self_test.load_config(ROOT / "signoff" / "simsplit.toml"), "name": "simsplit"}
     elsewhere = self_test.planted_elsewhere(config)
     assert elsewhere["tests/faults/split_pump_mim_via.patch"] == "signoff/split_pump.toml"
     assert "tests/faults/dac_sixteen_cell_twenty_units.patch" not in elsewhere
