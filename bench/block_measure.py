@@ -1,7 +1,6 @@
 """Block measurements at the corner, for the model and the benches that feed it."""
 import re
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
-from bench.loop import STANDARD_CELLS, BenchError, Corner, bits, printed  # noqa: E402,F401
+from bench.simulation import BenchError, Corner, bits, printed, standard_cells  # noqa: E402,F401
 
 F_REF = 32e6
 T_REF = 1 / F_REF
@@ -28,61 +27,11 @@ RING_STOP = 40e-9
 RING_START = 0.5e-9
 PUMP_STEP = T_CHANNEL / 50
 EDGE = 80e-12
-
-
-# kit standard cells
-
-_cell_libraries: dict[Path, dict[str, str]] = {}
-_cell_lock = threading.Lock()
-
-
-def read_cell_library(path: Path) -> dict[str, str]:
-    """Every subcircuit of a standard cell library by name, each from .subckt to .ends."""
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    cells = {}
-    name, body = None, []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            if name is not None or len(words) < 2:
-                raise BenchError(f"{path} line {number}: .subckt inside {name} or without a name")
-            name, body = words[1], []
-        elif keyword == ".ends" and name is None:
-            raise BenchError(f"{path} line {number}: .ends outside a subcircuit")
-        if name is None:
-            continue
-        body.append(line)
-        if keyword == ".ends":
-            if name in cells:
-                raise BenchError(f"{path} defines {name} twice")
-            cells[name] = "\n".join(body)
-            name = None
-    if name is not None:
-        raise BenchError(f"{path} ends inside {name}")
-    if not cells:
-        raise BenchError(f"{path} holds no subcircuit")
-    return cells
-
-
-def standard_cells(names, library: Path | None = None) -> str:
-    """The kit's subcircuits of the named standard cells, copied from its SPICE file.
-
-    We copy only the cells a deck uses, because reading the whole library costs
-    about 20 s of CPU in every ngspice process.
-    """
-    path = Path(STANDARD_CELLS if library is None else library)
-    # Decks are built from several threads, and one that saw the table half filled
-    # reported the kit's cells missing, so the table is filled under a lock.
-    with _cell_lock:
-        if path not in _cell_libraries:
-            _cell_libraries[path] = read_cell_library(path)
-        cells = _cell_libraries[path]
-    missing = [name for name in names if name not in cells]
-    if missing:
-        raise BenchError(f"{path} holds no cell {', '.join(missing)}")
-    return "\n".join(cells[name] for name in names)
+# one locked cycle of the pump and split benches: reference edge k at FIRST_EDGE + k T_REF,
+# the divider LOCKED_LEAD after it and high for DIVIDER_HIGH
+FIRST_EDGE = 10e-9
+LOCKED_LEAD = 1.5 * T_CHANNEL
+DIVIDER_HIGH = 4e-9
 
 
 # block wiring, one function a block

@@ -1,6 +1,4 @@
 """Cancel bench: the pump, DAC and filter transfer surface on transistors, then suppression after LMS."""
-import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -10,10 +8,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from bench.loop import BenchError, Corner, bits, printed  # noqa: E402
+from bench.simulation import (BenchError, Corner, bits, instance, netlist_source, printed,  # noqa: E402
+                              standard_cells, subckt_ports)
 from model import cancellation, logic_golden  # noqa: E402
 from model.linear_loop import Loop  # noqa: E402
-from bench.split_bench import netlist_source  # noqa: E402
 
 F_REF = 32e6
 T_REF = 1 / F_REF
@@ -35,8 +33,6 @@ GAIN_STEP = 0.15
 GAIN_COUNT_NOMINAL = 110
 TRIM_NOMINAL = 16
 EDGE = 80e-12
-STANDARD_CELL_LIBRARY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-                         / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 DRIVER = "sky130_fd_sc_hd__buf_2"
 CLOCK_DRIVER = "sky130_fd_sc_hd__clkbuf_4"
 MAGNITUDE_BITS = 6
@@ -72,28 +68,6 @@ WORKER_SPREAD_LIMIT = 0.05e-15
 
 
 # wiring
-
-def subckt_ports(cell: str) -> list[str]:
-    """The port names of spice/CELL.sp, in order."""
-    path = ROOT / "spice" / f"{cell}.sp"
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    text = path.read_text()
-    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*(?:\n\+.*)*)", text)
-    if not match:
-        raise BenchError(f"{path} defines no subcircuit {cell}")
-    words = match.group(1).replace("\n+", " ").split()
-    return [w for w in words if "=" not in w]
-
-
-def instance(label: str, cell: str, nets: dict) -> str:
-    """An instance line with every port named from nets; a port nets lacks is an error."""
-    ports = subckt_ports(cell)
-    missing = [p for p in ports if p not in nets]
-    if missing:
-        raise BenchError(f"{cell} has ports {', '.join(missing)} that the bench does not wire")
-    return f"X{label} " + " ".join(nets[p] for p in ports) + f" {cell}"
-
 
 def has_block(cell: str) -> bool:
     return (ROOT / "spice" / f"{cell}.sp").is_file()
@@ -181,20 +155,6 @@ def analog_lines(trim: int, vdd: float) -> list[str]:
                        ("window", "20f"), ("bias_dac", "20f"), ("vint", "20f")):
         lines.append(f"Cw_{net} {net} 0 {farad}")
     return lines
-
-
-def kit_cells(names) -> str:
-    """The kit's own subcircuits for the standard cells a deck uses, and no others."""
-    if not STANDARD_CELL_LIBRARY.is_file():
-        raise BenchError(f"{STANDARD_CELL_LIBRARY} is missing")
-    text = STANDARD_CELL_LIBRARY.read_text()
-    blocks = []
-    for name in names:
-        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", text)
-        if not match:
-            raise BenchError(f"the kit's library has no {name}")
-        blocks.append(match.group(0))
-    return "\n".join(blocks) + "\n"
 
 
 # stimulus
@@ -479,7 +439,7 @@ def ring_frequencies(corner: Corner, settings, name: str, periods: int, floor: f
 def write_kit_cells(corner: Corner, folder: str) -> None:
     path = corner.workdir / folder / "kit_cells.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(kit_cells([DRIVER, CLOCK_DRIVER]))
+    path.write_text(standard_cells([DRIVER, CLOCK_DRIVER]) + "\n")
 
 
 def logic_trim(f_high: float, f_low: float) -> tuple[int, int]:

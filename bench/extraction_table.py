@@ -6,8 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from bench.loop import BenchError  # noqa: E402
-from bench.split_bench import netlist_source  # noqa: E402
+from bench.simulation import BenchError, netlist_source  # noqa: E402
 
 FORMS = ("schematic", "extracted")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_+.-]*) = (\S+)\s*$")

@@ -2,9 +2,7 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,9 +10,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
-import measure  # noqa: E402
+from bench import measure  # noqa: E402
+from bench.simulation import BenchError, Corner, bits, printed  # noqa: E402,F401
 from model import linear_loop  # noqa: E402
 
 F_REF = 32e6
@@ -36,10 +34,7 @@ FULL_LIMIT_MIN = 25.0
 CHECK_CYCLES = 10
 CHECK_LEAD = 300e-12
 RESET = (1.0e-9, 2.0e-9)
-TRANSIENT_FALLBACK = "Transient op started"
 SHUNT_OHM = 1e9
-# The logic takes a divider edge up to this late, with nanoseconds to spare before the window.
-COSIM_SKEW_LIMIT = 20e-12
 TRANSISTOR_SLICE_LENGTH = 190e-9
 SETTLE_CYCLES = 2
 PFD_LAG = 2e-9
@@ -47,7 +42,6 @@ SLICE_LENGTH = 250e-9
 RING_START = 0.5e-9
 LOGIC_POWER_FILE = ROOT / "flow" / "logic_power.txt"
 CPU_AIM_MIN = 65.0
-PROGRESS_SECONDS = 60.0
 
 # ring sweeps and the core ring's frequency
 # In the core the ring starts about 0.3 % fast at tt and 0.6 % at ss and settles with time
@@ -79,168 +73,11 @@ PROBE_DRIFT_LIMIT = FIT_TOLERANCE
 RING_STEP = 0.6 * STEP
 RING_OFFSET_LIMIT_PCT = 0.05
 
-STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-STANDARD_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
-
 LOGIC_PORTS = ("p3 p2 p1 p0 neg mag5 mag4 mag3 mag2 mag1 mag0 sel band2 band1 band0 "
                "trim4 trim3 trim2 trim1 trim0 tie hold lms_reset").split()
 # Core ports after the logic's that the track state holds low through a kit tie cell.
 TIED_LOW_PORTS: tuple[str, ...] = ("preset_en", "preset_sel1", "preset_sel0")
 CORE_CONTROL_PORTS = (*LOGIC_PORTS, *TIED_LOW_PORTS)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def fallback_error(folder: str, name: str) -> BenchError:
-    return BenchError(f"ngspice on {folder}/{name} reached its operating point only through the "
-                      "transient fallback, which drops the filter and integrator presets")
-
-
-class Corner:
-    def __init__(self):
-        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(k)]
-        if missing:
-            raise BenchError(f"missing {', '.join(missing)}: run it through signoff "
-                             "(signoff sim signoff/simsplit.toml loop)")
-        self.header = Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        self.workdir = Path(os.environ["SIGNOFF_DIR"])
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"{path} is missing")
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
-        self.cpu = 0.0
-        self.cpu_by_run = {}
-        self.cosim_skew = 0.0
-
-    def run(self, deck_text: str, folder: str, name: str) -> str:
-        """Runs one deck in its own folder and returns ngspice's output."""
-        workdir = self.workdir / folder
-        workdir.mkdir(parents=True, exist_ok=True)
-        (workdir / f"{name}.sp").write_text(localize_standard_cells(deck_text, workdir))
-        log_path = workdir / f"{name}.log"
-        started = time.time()
-        reported = started
-        with open(log_path, "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, text=True,
-                                       stdout=log, stderr=subprocess.STDOUT,
-                                       env=dict(os.environ, ROOT=str(ROOT)))
-            # A loop deck whose operating point falls back to the transient one has lost its
-            # presets, so the run is stopped there instead of at the bench's time limit.
-            while True:
-                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-                if pid:
-                    break
-                if name == "loop" and TRANSIENT_FALLBACK in log_path.read_text(errors="replace"):
-                    process.kill()
-                    os.wait4(process.pid, 0)
-                    raise fallback_error(folder, name)
-                if time.time() - reported >= PROGRESS_SECONDS:
-                    reported = time.time()
-                    print(f"progress: {folder}/{name} running for {(reported - started) / 60:.1f} min, "
-                          f"{running_cpu(process.pid) / 60:.1f} CPU min", flush=True)
-                time.sleep(2)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu_by_run[f"{folder}/{name}"] = usage.ru_utime + usage.ru_stime
-        self.cpu += usage.ru_utime + usage.ru_stime
-        result = subprocess.CompletedProcess(process.args, process.returncode,
-                                             (workdir / f"{name}.log").read_text())
-        skews, rest = measure.cosim_skews(result.stdout)
-        if skews:
-            self.cosim_skew = max(self.cosim_skew, max(skews))
-            if max(skews) > COSIM_SKEW_LIMIT:
-                raise BenchError(f"the logic ran {max(skews) * 1e12:.1f} ps ahead of ngspice in {folder}/{name}")
-        if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", rest):
-            tail = "\n".join(result.stdout.splitlines()[-30:])
-            raise BenchError(f"ngspice failed on {folder}/{name} (exit {result.returncode}):\n{tail}")
-        # a run that ends between two looks at its log
-        if name == "loop" and TRANSIENT_FALLBACK in result.stdout:
-            raise fallback_error(folder, name)
-        return result.stdout
-
-    def preamble(self, title: str) -> str:
-        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n"
-                f"Vdd vdd 0 {self.vdd}\n")
-
-
-def running_cpu(pid: int) -> float:
-    """User and system seconds of a running process, zero once it has gone."""
-    try:
-        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
-    except OSError:
-        return 0.0
-    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
-
-_library_cells: dict[str, str] = {}
-_library_lock = threading.Lock()
-
-
-def library_cells() -> dict[str, str]:
-    """Subcircuits of the kit's standard cell library by name, read once."""
-    # Decks are built from several threads, and one that saw the table half filled
-    # reported cells missing, so the table is filled under a lock.
-    with _library_lock:
-        if not _library_cells:
-            if not STANDARD_CELLS.is_file():
-                raise BenchError(f"{STANDARD_CELLS} is missing")
-            text = STANDARD_CELLS.read_text()
-            cells = {match.group(1).lower(): match.group(0)
-                     for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text)}
-            _library_cells.update(cells)
-        return _library_cells
-
-
-def localize_standard_cells(deck_text: str, workdir: Path) -> str:
-    """The deck with the standard cells it uses copied from the kit's library into its folder.
-
-    ngspice expands only the cells a deck instantiates, but it still reads the whole
-    library, so each run folder gets standard_cells.sp with just those. A project file
-    included by the deck that includes the library itself is copied into the folder
-    without that line.
-    """
-    whole = re.compile(r"(?im)^\.include\s+\S*sky130_fd_sc_hd\.spice\s*$")
-    used = set(STANDARD_CELL.findall(deck_text.split(".control")[0]))
-    lines = []
-    for line in deck_text.splitlines():
-        if whole.match(line):
-            continue
-        match = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
-        if match:
-            path = Path(match.group(1))
-            if path.is_file() and ROOT in path.resolve().parents:
-                text = path.read_text()
-                used |= set(STANDARD_CELL.findall(text))
-                if whole.search(text):
-                    local = workdir / f"local_{path.name}"
-                    local.write_text(whole.sub("", text))
-                    line = f".include {local}"
-        lines.append(line)
-    if not used:
-        return "\n".join(lines) + "\n"
-    cells = library_cells()
-    missing = sorted(name for name in used if name.lower() not in cells)
-    if missing:
-        raise BenchError(f"the kit's standard cell library has no {', '.join(missing)}")
-    (workdir / "standard_cells.sp").write_text("".join(cells[name.lower()] for name in sorted(used)))
-    lines.insert(1, ".include standard_cells.sp")
-    return "\n".join(lines) + "\n"
-
-
-def printed(output: str, name: str) -> list[float]:
-    values = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", output)
-    if not values:
-        raise BenchError(f"the run printed no {name}")
-    return [float(v) for v in values]
-
-
-def bits(name: str, value: int, width: int) -> dict:
-    if not 0 <= value < 2**width:
-        raise BenchError(f"{name} = {value} does not fit {width} bits")
-    return {f"{name}{k}": (value >> k) & 1 for k in range(width)}
 
 
 # block step: the ring at the corner, with the core's loads

@@ -5,15 +5,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
-from bench.block_measure import BenchError, Corner, bits, printed, standard_cells  # noqa: E402
+from bench.block_measure import (EDGE, FIRST_EDGE, T_REF, BenchError, Corner, bits, printed,  # noqa: E402
+                                 standard_cells)
+from bench.block_measure import DIVIDER_HIGH as DIV_HIGH  # noqa: E402
+from bench.block_measure import LOCKED_LEAD as LEAD  # noqa: E402
 import pump_figures  # noqa: E402
-
-T_REF = 1 / 32e6
-T_VCO = 1 / (21.9 * 32e6)
-LEAD = 1.5 * T_VCO
-FIRST_EDGE = 10e-9
-EDGE = 80e-12
-DIV_HIGH = 4e-9
 STEP = 100e-12
 VOLTAGES = (0.45, 0.9, 1.35)
 TRIMS = (16, 31)

@@ -1,5 +1,4 @@
 """Split bench: charge into half A against half B for one locked cycle of the split pump."""
-import re
 import sys
 from pathlib import Path
 
@@ -7,8 +6,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from bench.loop import BenchError, Corner, bits  # noqa: E402
-from bench.pump import DIV_HIGH, EDGE, FIRST_EDGE, LEAD, T_REF, T_VCO  # noqa: E402,F401
+from bench.block_measure import EDGE, FIRST_EDGE, T_REF  # noqa: E402,F401
+from bench.block_measure import DIVIDER_HIGH as DIV_HIGH  # noqa: E402,F401
+from bench.block_measure import LOCKED_LEAD as LEAD  # noqa: E402
+from bench.block_measure import T_CHANNEL as T_VCO  # noqa: E402
+from bench.simulation import BenchError, Corner, bits, netlist_source  # noqa: E402,F401
 
 STEP = 50e-12
 VOLTAGES = (0.45, 0.9, 1.35)
@@ -240,19 +242,6 @@ def figures(time, currents: dict) -> dict:
             mismatch[(voltage, code)] = mismatch_pct(charges[(voltage, "a", code)], charges[(voltage, "b", code)])
     by_voltage = {v: worst({c: mismatch[(v, c)] for c in CODES})[1] for v in VOLTAGES}
     return {"charges": charges, "mismatch": mismatch, "by_voltage": by_voltage}
-
-
-def netlist_source(path: Path) -> str:
-    """Whether the netlist holds split_pump as extracted or as its schematic.
-
-    The schematic has no plain capacitors, and an extraction always has some.
-    """
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    found = re.search(r"(?ims)^\.subckt\s+split_pump\s(.*?)^\.ends", path.read_text())
-    if not found:
-        raise BenchError(f"{path} holds no subcircuit split_pump")
-    return "extracted" if re.search(r"(?im)^C\S*\s", found.group(1)) else "schematic"
 
 
 def report(result: dict, source: str) -> None:

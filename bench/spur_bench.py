@@ -9,8 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from bench.cancel_bench import (F_REF, T_REF, WARM_CYCLES, Cycle, Record, bias_lines, instance,  # noqa: E402
                                 print_setup, ring_setup, surface_deck, write_kit_cells)
-from bench.loop import BenchError, Corner, bits, printed  # noqa: E402
-from bench.split_bench import netlist_source  # noqa: E402
+from bench.simulation import BenchError, Corner, bits, netlist_source, printed  # noqa: E402
 from model import spur  # noqa: E402
 
 HARMONICS = (1, 2, 3)

@@ -1,6 +1,5 @@
 """Tests of the block measurements' readers and fits, on signals with known answers."""
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -236,100 +235,6 @@ def test_numbers_reads_a_measure_line_and_refuses_garble():
         bm.numbers("slew_ref_v_per_s = failed\n", "slew_ref_v_per_s")
     with pytest.raises(BenchError):
         bm.numbers("something else = 1\n", "slew_ref_v_per_s")
-
-
-# kit standard cells
-
-LIBRARY = """* a two-cell library
-.subckt cell_a A Y VGND VPWR
-X0 Y A VGND VGND nfet w=1 l=0.15
-.ends
-* between the cells
-.subckt cell_b A Y VGND VPWR
-X0 Y A VPWR VPWR pfet w=2 l=0.15
-X1 Y A VGND VGND nfet w=1 l=0.15
-.ends
-"""
-
-
-@pytest.fixture
-def library(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(LIBRARY)
-    return path
-
-
-def test_standard_cells_of_a_known_library_in_the_order_asked(library):
-    text = bm.standard_cells(["cell_b", "cell_a"], library)
-    assert text == (".subckt cell_b A Y VGND VPWR\nX0 Y A VPWR VPWR pfet w=2 l=0.15\nX1 Y A VGND VGND nfet w=1 l=0.15\n"
-                    ".ends\n.subckt cell_a A Y VGND VPWR\nX0 Y A VGND VGND nfet w=1 l=0.15\n.ends")
-    assert "between the cells" not in text and text.count(".ends") == 2
-
-
-def test_standard_cells_refuses_an_unknown_cell(library):
-    with pytest.raises(BenchError):
-        bm.standard_cells(["cell_a", "nokit_buf_2"], library)
-
-
-def test_standard_cells_refuses_a_missing_library(tmp_path):
-    with pytest.raises(BenchError):
-        bm.standard_cells(["cell_a"], tmp_path / "none.spice")
-
-
-@pytest.mark.parametrize("garbled", [
-    LIBRARY.replace(".ends\n* between", "* between", 1),
-    LIBRARY.replace(".subckt cell_b A Y VGND VPWR\n", "", 1),
-    LIBRARY.rstrip().rsplit("\n", 1)[0],
-    LIBRARY.replace(".subckt cell_b", ".subckt cell_a", 1),
-    LIBRARY.replace(".subckt cell_a A Y VGND VPWR", ".subckt", 1),
-    "* no cells at all\n",
-])
-def test_standard_cells_refuses_a_garbled_library(tmp_path, garbled):
-    path = tmp_path / "garbled.spice"
-    path.write_text(garbled)
-    with pytest.raises(BenchError):
-        bm.standard_cells(["cell_a"], path)
-
-
-def test_two_threads_reading_the_cells_at_once_get_the_same_text(library, monkeypatch):
-    # The first reader waits inside its fill for a second one, which the lock must hold out,
-    # so the library is read once.
-    barrier = threading.Barrier(2)
-    read = bm.read_cell_library
-    calls = []
-
-    def slow_read(path):
-        calls.append(path)
-        try:
-            barrier.wait(timeout=1)
-        except threading.BrokenBarrierError:
-            pass
-        return read(path)
-
-    monkeypatch.setattr(bm, "read_cell_library", slow_read)
-    monkeypatch.setattr(bm, "_cell_libraries", {})
-    texts, errors = [None, None], []
-
-    def reader(k):
-        try:
-            texts[k] = bm.standard_cells(["cell_a", "cell_b"], library)
-        except Exception as error:  # noqa: BLE001
-            errors.append(error)
-
-    threads = [threading.Thread(target=reader, args=(k,)) for k in range(2)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    assert not errors and len(calls) == 1
-    assert texts[0] == texts[1] == bm.read_cell_library(library)["cell_a"] + "\n" + \
-        bm.read_cell_library(library)["cell_b"]
-
-
-def test_the_kits_buffer_is_read_whole():
-    text = bm.standard_cells(["sky130_fd_sc_hd__buf_2"])
-    assert text.startswith(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n")
-    assert text.endswith("\n.ends") and text.count(".subckt") == 1
 
 
 # bias_gen wiring

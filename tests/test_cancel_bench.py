@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench import cancel_bench as bench
-from bench.loop import BenchError
+from bench.simulation import BenchError
 
 
 def counts_for(k_vco: float) -> tuple[float, float]:

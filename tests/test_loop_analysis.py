@@ -298,26 +298,6 @@ def test_tuning_table_sorts_and_drops_near_points():
         loop.tuning_table([0.6, 0.9], [700e6, 600e6])
 
 
-def test_standard_cells_come_from_the_decks_own_list(tmp_path):
-    deck = "\n".join(["title", f".include {loop.ROOT}/spice/divider_chain.sp",
-                      f".include {loop.ROOT}/bench/logic_cosim.sp",
-                      "Xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1", ".control", ".endc", ".end"])
-    text = loop.localize_standard_cells(deck, tmp_path)
-    cells = (tmp_path / "standard_cells.sp").read_text()
-    names = sorted(set(loop.STANDARD_CELL.findall(cells)))
-    assert names == ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_1",
-                     "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__conb_1"]
-    assert "sky130_fd_sc_hd.spice" not in text
-    assert "sky130_fd_sc_hd.spice" not in (tmp_path / "local_logic_cosim.sp").read_text()
-    assert ".include standard_cells.sp" in text
-
-
-def test_unknown_standard_cell_fails(tmp_path):
-    deck = "title\nXbad a b sky130_fd_sc_hd__nocell_7\n.end"
-    with pytest.raises(loop.BenchError):
-        loop.localize_standard_cells(deck, tmp_path)
-
-
 def test_tied_ports_follow_the_logic_ports(monkeypatch):
     monkeypatch.setattr(loop, "TIED_LOW_PORTS", ("preset_en", "preset_sel1", "preset_sel0"))
     monkeypatch.setattr(loop, "CORE_CONTROL_PORTS", (*loop.LOGIC_PORTS, *loop.TIED_LOW_PORTS))
@@ -340,21 +320,3 @@ def test_first_comparison_takes_the_line_before_the_shift(tmp_path):
     assert e_cp[0] == 0 and e_cp[1] == logic.e_cp[0] / 2**20
     _, error = run.phase_error()
     assert np.allclose(error, 2.1e-9, atol=2e-12)
-
-
-def test_library_cells_whole_from_every_thread(tmp_path, monkeypatch):
-    from concurrent.futures import ThreadPoolExecutor
-    library = tmp_path / "cells.spice"
-    library.write_text("".join(f".subckt cell_{k} a y\nR1 a y 1k\n.ends\n" for k in range(3000)))
-    monkeypatch.setattr(loop, "STANDARD_CELLS", library)
-    monkeypatch.setattr(loop, "_library_cells", {})
-    with ThreadPoolExecutor(8) as pool:
-        sizes = list(pool.map(lambda _: len(loop.library_cells()), range(32)))
-    assert sizes == [3000] * 32
-
-
-def test_library_cells_missing_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop, "STANDARD_CELLS", tmp_path / "nokit.spice")
-    monkeypatch.setattr(loop, "_library_cells", {})
-    with pytest.raises(loop.BenchError):
-        loop.library_cells()

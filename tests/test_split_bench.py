@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from bench import split_bench  # noqa: E402
-from bench.loop import BenchError  # noqa: E402
+from bench.simulation import BenchError  # noqa: E402
 
 STEP = 10e-12
 PULSE = 2e-9

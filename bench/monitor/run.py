@@ -12,9 +12,9 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
-from loop import BenchError, Corner, bits  # noqa: E402
+from bench.simulation import BenchError, Corner, bits  # noqa: E402
 from ring_gain import CONTROL_HIGH, CONTROL_LOW, RingFit, RingGainError, fit_ring  # noqa: E402
 
 F_REF = 32e6
