@@ -145,7 +145,7 @@ def ring_deck(corner: Corner, bands, controls, temperature: float | None = None,
         lines += logic_level(f"band{k}", 0, vdd)
     lines.append(f"Vcontrol va 0 {VMID}\nRsame va vb 1")
     lines += ring_lines()
-    lines.append(".option method=trap")
+    lines.append(".options method=trap klu")
     lines.append(".control\nset num_threads=1")
     if temperature is not None:
         lines.append(f"option temp={temperature}")
@@ -238,7 +238,7 @@ def pump_deck(corner: Corner, runs, control: float = VMID, temperature: float | 
     lines.append("Xpfd ref div rst_n up dn vdd 0 pfd")
     lines += pump_lines() + dump_lines()
     lines.append(f"Vhalf_a out_a 0 {control}\nVhalf_b out_b 0 {control}")
-    lines.append(".option method=trap")
+    lines.append(".options method=trap klu")
     lines.append(".control\nset num_threads=1")
     if temperature is not None:
         lines.append(f"option temp={temperature}")
@@ -545,6 +545,7 @@ def integrator_deck(corner: Corner, control: float) -> str:
                  f"82u {control - drive})")
     lines += integrator_lines() + vtoi_lines() + comparator_lines()
     lines.append("Rbias_dac_load bias_dac 0 50k")
+    lines.append(".options klu")
     lines.append(".control\nset num_threads=1")
     lines.append("tran 10n 82u 0 10n")
     lines.append("wrdata integrator.txt v(vint) v(vmid)")
@@ -617,6 +618,7 @@ def vtoi_deck(corner: Corner, trim: int) -> str:
     lines.append("Xvtoi vint vmid iref_vtoi bias_source vdd 0 lms_vtoi\nVbias_sense bias_source bias_dac 0")
     lines += pump_lines(dac=True) + dac_lines() + dump_lines()
     lines.append(f"Vhalf_a out_a 0 {VMID}\nVhalf_b out_b 0 {VMID}")
+    lines.append(".options klu")
     lines.append(".control\nset num_threads=1")
     lines.append("op")
     lines.append('let m = v(vmid)\necho "vmid_v = $&m"')
@@ -667,6 +669,7 @@ def comparator_deck(corner: Corner) -> str:
                  f"{2 + 3 * swing / 0.02:.3f}u {mid - swing})")
     lines.append("Rsource ramp vint 530k")
     lines += comparator_lines()
+    lines.append(".options klu")
     lines.append(".control\nset num_threads=1")
     lines.append(f"tran 20n {2 + 3 * swing / 0.02:.3f}u 0 20n")
     lines.append("wrdata comparator.txt v(vint) v(vmid) v(cal_high) v(cal_low)")
@@ -740,7 +743,7 @@ def isf_deck(corner: Corner, band: int, control: float, period: float) -> str:
     # probes into inner nodes of the ring: charge kicks and a bias-line current
     lines.append(f"Ikick 0 xring.p0 pwl({' '.join(points)})")
     lines.append("Iprobe 0 xring.pbias dc 0")
-    lines.append(".option method=trap")
+    lines.append(".options method=trap klu")
     lines.append(".control\nset num_threads=1")
     lines.append(f"alter @Ikick[pwl] = [ 0 0 {stop:.6e} 0 ]")
     lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
@@ -906,6 +909,7 @@ def edge_slew_deck(corner: Corner) -> str:
     # a ring phase's edge into the clock buffer
     lines.append(f"Vclock_in clock_in 0 pulse(0 {vdd} 1n 150p 150p 5n 10n)")
     lines += edge_lines()
+    lines.append(".options klu")
     lines.append(".control\nset num_threads=1")
     lines.append("tran 2p 12n 0 2p")
     for node, at in (("ref", "ref"), ("clock_out", "clock_in")):

@@ -58,6 +58,7 @@ Xlogic_n logic_clock div_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 Clogic_wire div_clk 0 4f
 
 .options method=trap
+.options klu
 
 .control
 set num_threads=1

@@ -82,6 +82,7 @@ Cw_ib_ring ib_ring 0 20f
 * against the cells' currents over a VCO period.
 .options rshunt=1e9
 .options method=trap
+.options klu
 
 .control
 set num_threads=1

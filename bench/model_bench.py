@@ -267,10 +267,7 @@ def main() -> int:
           "without the logic")
     print(f"area_mm2 = {area.area_um2('simsplit_core', library) * 1e-6:.4f}")
     done.set()
-    for run, seconds in corner.cpu_by_run.items():
-        print(f"cpu of {run}: {seconds / 60:.2f} min")
-    print(f"cpu_minutes = {corner.cpu / 60:.2f}")
-    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+    corner.print_cpu(started)
     return 0
 
 

@@ -60,6 +60,7 @@ Rforce_a force out_a {force_ohm}
 Rforce_b force out_b {force_ohm}
 
 .options method=trap
+.options klu
 .control
 set num_threads=1
 let failed = 0

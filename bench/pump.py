@@ -121,7 +121,7 @@ def deck(corner: Corner, cells: Path) -> str:
         lines += chain(voltage, vdd, TRIMS[0])
     ammeters = " ".join(f"i(Vsense_{half}_{tag(v)})" for v in VOLTAGES for half in "ab")
     ammeters += " " + " ".join(f"v(out_{half}_{tag(v)})" for v in VOLTAGES for half in "ab")
-    lines.append(".options method=trap")
+    lines.append(".options method=trap klu")
     lines.append(".control\nset num_threads=1\nset wr_singlescale=false")
     for n, trim in enumerate(TRIMS):
         if n:
@@ -216,7 +216,7 @@ def main() -> int:
     except (BenchError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"cpu_minutes = {corner.cpu / 60:.2f}")
+    corner.print_cpu()
     return 0
 
 

@@ -54,6 +54,7 @@ Xbuf ph4 bufen clk_out vdd_buf 0 output_buffer
 Cout clk_out 0 250f
 
 .option method=trap
+.options klu
 .control
 set num_threads=1
 let vsup = @vring[dc]

@@ -55,6 +55,7 @@ class Corner:
         self.cpu_by_run = {}
         self.load_by_run = {}
         self.cosim_skew = 0.0
+        self.started = time.time()
         self._cpu_lock = threading.Lock()
 
     def run(self, deck_text: str, folder: str, name: str) -> str:
@@ -109,8 +110,9 @@ class Corner:
         return (f"{title}\n.include {self.header}\n.include {self.netlist}\n"
                 f"Vdd vdd 0 {self.vdd}\n")
 
-    def print_cpu(self, started: float, prefix: str = "") -> None:
+    def print_cpu(self, started: float | None = None, prefix: str = "") -> None:
         """Each run's CPU minutes with the load when it ended, then the bench's CPU and wall minutes."""
+        started = self.started if started is None else started
         for run_name, seconds in sorted(self.cpu_by_run.items()):
             label = run_name.replace("/", "_")
             print(f"cpu_by_run_{label} = {seconds / 60:.2f}")

@@ -155,7 +155,7 @@ def deck(corner: Corner) -> str:
     for voltage in VOLTAGES:
         for half in HALVES:
             lines += chain(half, voltage)
-    lines.append(".options method=trap")
+    lines.append(".options method=trap klu")
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames")
     lines.append(f"tran 2p {STOP:.5e} 0 {STEP:.3e}")
     lines.append(f"wrdata split_currents.txt {' '.join(current_names())}")
@@ -270,7 +270,7 @@ def main() -> int:
         return 1
     finally:
         if "corner" in locals():
-            print(f"cpu_minutes = {corner.cpu / 60:.2f}", flush=True)
+            corner.print_cpu()
     return 0
 
 

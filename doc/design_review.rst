@@ -336,3 +336,165 @@ Review of the revised plan
        without mismatch, run by hand; it is not yet a [[fault]] in sign-off
        because of the bench's CPU time (signoff/pending,
        fault_circuit_model_row).
+
+Review of the second landing
+----------------------------
+
+The landing with the logic, the model, the drawn split pump and the flow was
+read as netlists, benches, model code and waveforms, with pump runs on the
+extraction, .noise and gate-offset runs of the ring, the model on the seed
+paper's loop, KLU against SPARSE side by side, and logic cases in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - The PFD's reset overlap, about 150 ps with no delay, dies in 13 to
+       23 fF of drawn wiring, so the extracted pump has a dead zone.
+     - blocks pump_up_down on the layout
+     - A delay of inverters in the reset, wider splitter and pass gate, a
+       stronger PFD buffer, splitter and drivers beside the switches.
+     - Not yet. The redrawn split pump will bring the pump bench row
+       reset_overlap_ps and pump_up_down on the extraction.
+   * - V2
+     - Charge against voltage comes from the steering node meeting a half
+       0.1 to 0.26 V away, since the one follower tracks the halves' mean.
+     - blocks pump_charge_flat
+     - A follower for each half, idle cascode gates to the rail.
+     - Not yet (the redrawn split pump, row pump_charge_flat on the
+       extraction).
+   * - V3
+     - Select gates in the charge path move 20 to 50 fC, so the sel kick is
+       -5.9 to +3.4 fC at ss on the extraction.
+     - blocks pump_sel_kick
+     - A pulse and dump switch set for each half, sel changed while parked.
+     - Not yet (the redrawn split pump, row pump_sel_kick over 10 samples on
+       the extraction).
+   * - V4
+     - The schematic was tuned against loads the drawing does not have.
+     - every race in the pump
+     - Tune against the extraction and simulate it in every bench.
+     - Not yet (the schematic-against-extraction table once every bench runs
+       the extraction).
+   * - V5
+     - The ring's noise estimate reads a latch at its unstable midpoint and
+       leaves out the nbias mirror, and corrected it still misses.
+     - blocks jitter
+     - A lightly starved ring on quiet lines, about four times the current,
+       noise taken per device.
+     - Not yet (the quiet ring, model bench jitter and L(1 MHz) by source).
+   * - V6
+     - One temperature slope cannot hold every band.
+     - blocks ring_drift
+     - A band-dependent slope and saturated starvers.
+     - Not yet (the quiet ring, rows ring_drift and drift_gain_min).
+   * - V7
+     - Sign-off could not hold the loop in CI's time, so the loop's rows
+       stood outside it.
+     - lock rows unjudged
+     - KLU on every transient deck, the loop's rows first, a ring fit from
+       short runs started at their own operating points, the check pair and
+       the settling run side by side, 160 settling cycles, one worker a
+       cancel sample and a cheaper sample surface.
+     - The loop bench whole at tt, ss and ff in signoff run (rows lock,
+       lock_typical, power, model_agreement and the loop's own rows), with
+       its CPU and wall minutes a corner and the CI's printed.
+   * - V8
+     - The settling run starts off its preset, since the PFD is released
+       after a DAC window that sinks a pedestal into one half.
+     - blocks model_agreement
+     - Release the PFD before the first window, the step as a reference
+       phase jump, the halves checked against the preset, I_P from the slope
+       between two leads, the table from one probe round.
+     - Bench loop, step_agreement_pct at every corner, and its check that the
+       halves' common mode stays within 1 mV of the preset.
+   * - V9
+     - The bandwidth rows use a trim the logic would not compute.
+     - may flip loop_bandwidth at ff
+     - The logic's trim at the real taps over channels 600 to 800 MHz.
+     - Not yet (the quiet ring, loop_bandwidth over the channel sweep).
+   * - V10
+     - The suppression model counts only each cycle's own charge.
+     - suppression is an upper bound
+     - The previous cycle's charge in the surface, and the settling run's
+       residual predicted.
+     - Not yet (the quiet ring, a loop bench row on predicted against
+       measured residual).
+   * - V11
+     - Typed typical values feed the cancel and spur benches at other
+       corners.
+     - margin
+     - Trim, K_VCO, filter and vmid from the corner's own runs.
+     - Not yet.
+   * - V12
+     - The logic bench cannot see the monitor's threshold.
+     - monitor rows prove less
+     - Boundary cases, the channel sweep, the off-by-one as a planted fault.
+     - Not yet (the logic's repairs).
+   * - V13
+     - make gate-level fails on a legitimate one-count difference.
+     - a real difference could hide
+     - Verdicts exact, event cycles after a divider count within 8 cycles.
+     - Not yet (the logic's repairs).
+   * - V14
+     - OVERRIDE's trim resets to 0, and cancel_enable low leaves the LMS
+       running.
+     - reliability in use
+     - Trim resets to 16 and is clamped, the LMS held with cancel off.
+     - Not yet (the logic's repairs).
+   * - V15
+     - The layout script carries a device generator and a router.
+     - against a short script
+     - Explicit placement and wires for this block alone.
+     - Not yet (the redrawn split pump).
+
+Review of the plan revised for the second landing
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W1
+     - The loop bench and CI caps could not hold as planned (97 to 107 CPU
+       and 55 to 61 wall minutes a loop corner).
+     - the loop could not come back
+     - The fit split by band, the check pair started once the preset is
+       known, 110 CPU and 45 wall minutes a loop corner, cheaper cancel
+       samples checked against the whole surface at two samples.
+     - The loop bench's CPU and wall minutes a corner, the CI's CPU and wall
+       minutes, and the cancel bench's comparison of the two surfaces.
+   * - W2
+     - A follower switched between the halves brings the sel kick back.
+     - blocks pump_sel_kick
+     - Two followers, each always on its own half.
+     - Not yet (the redrawn split pump).
+   * - W3
+     - Band switching kicks the quiet lines for 20 us.
+     - loses bandwidth margin
+     - Band fingers steered at their drains, the bypass held closed through
+       gain.
+     - Not yet (the quiet ring, a ring row on settling after a band change).
+   * - W4
+     - K_VCO's shape leaves the trimmed gain outside its window.
+     - blocks loop_bandwidth
+     - A linear V-to-I into the control starvers.
+     - Not yet (the quiet ring, a ring row on local K_VCO against the
+       secant).
+   * - W5
+     - Saturated L = 1 starvers on both sides leave no headroom at ss, cold
+       and 1.71 V.
+     - blocks ring_fmax at a crossing
+     - 150 mV margin on the PMOS starvers, 50 mV on the NMOS.
+     - Not yet (the quiet ring's bench prints each starver's margin).

@@ -172,6 +172,7 @@ def main() -> int:
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     print(f"cpu_minutes = {cpu / 60:.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+    print(f"# load average: {' '.join(f'{value:.2f}' for value in os.getloadavg())}")
     return 0
 
 

@@ -1,5 +1,6 @@
 """Monitor bench: the logic's frequency monitor around the corner's ring, 0.5 % and 2 % off the channel."""
 import json
+import os
 import re
 import resource
 import sys
@@ -290,6 +291,7 @@ def main() -> int:
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60:.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+    print(f"# load average: {' '.join(f'{value:.2f}' for value in os.getloadavg())}")
     return 0
 
 
