@@ -1,7 +1,6 @@
 """Block measurements at the corner, for the model and the benches that feed it."""
 import re
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
-from bench.loop import STANDARD_CELLS, BenchError, Corner, bits, printed  # noqa: E402,F401
+from bench.simulation import BenchError, Corner, bits, printed, standard_cells  # noqa: E402,F401
 
 F_REF = 32e6
 T_REF = 1 / F_REF
@@ -28,61 +27,11 @@ RING_STOP = 40e-9
 RING_START = 0.5e-9
 PUMP_STEP = T_CHANNEL / 50
 EDGE = 80e-12
-
-
-# kit standard cells
-
-_cell_libraries: dict[Path, dict[str, str]] = {}
-_cell_lock = threading.Lock()
-
-
-def read_cell_library(path: Path) -> dict[str, str]:
-    """Every subcircuit of a standard cell library by name, each from .subckt to .ends."""
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    cells = {}
-    name, body = None, []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            if name is not None or len(words) < 2:
-                raise BenchError(f"{path} line {number}: .subckt inside {name} or without a name")
-            name, body = words[1], []
-        elif keyword == ".ends" and name is None:
-            raise BenchError(f"{path} line {number}: .ends outside a subcircuit")
-        if name is None:
-            continue
-        body.append(line)
-        if keyword == ".ends":
-            if name in cells:
-                raise BenchError(f"{path} defines {name} twice")
-            cells[name] = "\n".join(body)
-            name = None
-    if name is not None:
-        raise BenchError(f"{path} ends inside {name}")
-    if not cells:
-        raise BenchError(f"{path} holds no subcircuit")
-    return cells
-
-
-def standard_cells(names, library: Path | None = None) -> str:
-    """The kit's subcircuits of the named standard cells, copied from its SPICE file.
-
-    We copy only the cells a deck uses, because reading the whole library costs
-    about 20 s of CPU in every ngspice process.
-    """
-    path = Path(STANDARD_CELLS if library is None else library)
-    # Decks are built from several threads, and one that saw the table half filled
-    # reported the kit's cells missing, so the table is filled under a lock.
-    with _cell_lock:
-        if path not in _cell_libraries:
-            _cell_libraries[path] = read_cell_library(path)
-        cells = _cell_libraries[path]
-    missing = [name for name in names if name not in cells]
-    if missing:
-        raise BenchError(f"{path} holds no cell {', '.join(missing)}")
-    return "\n".join(cells[name] for name in names)
+# one locked cycle of the pump and split benches: reference edge k at FIRST_EDGE + k T_REF,
+# the divider LOCKED_LEAD after it and high for DIVIDER_HIGH
+FIRST_EDGE = 10e-9
+LOCKED_LEAD = 1.5 * T_CHANNEL
+DIVIDER_HIGH = 4e-9
 
 
 # block wiring, one function a block
@@ -196,7 +145,7 @@ def ring_deck(corner: Corner, bands, controls, temperature: float | None = None,
         lines += logic_level(f"band{k}", 0, vdd)
     lines.append(f"Vcontrol va 0 {VMID}\nRsame va vb 1")
     lines += ring_lines()
-    lines.append(".option method=trap")
+    lines.append(".options method=trap klu")
     lines.append(".control\nset num_threads=1")
     if temperature is not None:
         lines.append(f"option temp={temperature}")
@@ -289,7 +238,7 @@ def pump_deck(corner: Corner, runs, control: float = VMID, temperature: float | 
     lines.append("Xpfd ref div rst_n up dn vdd 0 pfd")
     lines += pump_lines() + dump_lines()
     lines.append(f"Vhalf_a out_a 0 {control}\nVhalf_b out_b 0 {control}")
-    lines.append(".option method=trap")
+    lines.append(".options method=trap klu")
     lines.append(".control\nset num_threads=1")
     if temperature is not None:
         lines.append(f"option temp={temperature}")
@@ -596,6 +545,7 @@ def integrator_deck(corner: Corner, control: float) -> str:
                  f"82u {control - drive})")
     lines += integrator_lines() + vtoi_lines() + comparator_lines()
     lines.append("Rbias_dac_load bias_dac 0 50k")
+    lines.append(".options klu")
     lines.append(".control\nset num_threads=1")
     lines.append("tran 10n 82u 0 10n")
     lines.append("wrdata integrator.txt v(vint) v(vmid)")
@@ -668,6 +618,7 @@ def vtoi_deck(corner: Corner, trim: int) -> str:
     lines.append("Xvtoi vint vmid iref_vtoi bias_source vdd 0 lms_vtoi\nVbias_sense bias_source bias_dac 0")
     lines += pump_lines(dac=True) + dac_lines() + dump_lines()
     lines.append(f"Vhalf_a out_a 0 {VMID}\nVhalf_b out_b 0 {VMID}")
+    lines.append(".options klu")
     lines.append(".control\nset num_threads=1")
     lines.append("op")
     lines.append('let m = v(vmid)\necho "vmid_v = $&m"')
@@ -718,6 +669,7 @@ def comparator_deck(corner: Corner) -> str:
                  f"{2 + 3 * swing / 0.02:.3f}u {mid - swing})")
     lines.append("Rsource ramp vint 530k")
     lines += comparator_lines()
+    lines.append(".options klu")
     lines.append(".control\nset num_threads=1")
     lines.append(f"tran 20n {2 + 3 * swing / 0.02:.3f}u 0 20n")
     lines.append("wrdata comparator.txt v(vint) v(vmid) v(cal_high) v(cal_low)")
@@ -791,7 +743,7 @@ def isf_deck(corner: Corner, band: int, control: float, period: float) -> str:
     # probes into inner nodes of the ring: charge kicks and a bias-line current
     lines.append(f"Ikick 0 xring.p0 pwl({' '.join(points)})")
     lines.append("Iprobe 0 xring.pbias dc 0")
-    lines.append(".option method=trap")
+    lines.append(".options method=trap klu")
     lines.append(".control\nset num_threads=1")
     lines.append(f"alter @Ikick[pwl] = [ 0 0 {stop:.6e} 0 ]")
     lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
@@ -957,6 +909,7 @@ def edge_slew_deck(corner: Corner) -> str:
     # a ring phase's edge into the clock buffer
     lines.append(f"Vclock_in clock_in 0 pulse(0 {vdd} 1n 150p 150p 5n 10n)")
     lines += edge_lines()
+    lines.append(".options klu")
     lines.append(".control\nset num_threads=1")
     lines.append("tran 2p 12n 0 2p")
     for node, at in (("ref", "ref"), ("clock_out", "clock_in")):

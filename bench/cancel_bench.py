@@ -12,8 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from bench.charge_cycles import (MAGNITUDE_BITS, N_FRAC, N_INT, T_VCO, TRIM_NOMINAL, WARM_CYCLES,  # noqa: E402
                                  Cycle, Record, surface_deck, write_kit_cells)
-from bench.loop import BenchError, Corner, printed  # noqa: E402
-from bench.split_bench import netlist_source  # noqa: E402
+from bench.simulation import BenchError, Corner, netlist_source, printed  # noqa: E402
 from model import cancellation, logic_golden  # noqa: E402
 from model.linear_loop import Loop  # noqa: E402
 
@@ -261,9 +260,7 @@ def main(arguments=None) -> int:
           "with the DAC and filter schematics")
     print(f"requantizer_floor_db = {floor:.2f}")
     print(f"suppression_db = {result.suppression_db:.2f}")
-    # summed run by run, because the surface workers add to corner.cpu from their own threads
-    print(f"cpu_minutes = {sum(corner.cpu_by_run.values()) / 60:.2f}")
-    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+    corner.print_cpu(started)
     print(f"load_average = {os.getloadavg()[0]:.2f}")
     return 0
 

@@ -10,8 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from bench.charge_cycles import (F_REF, T_REF, WARM_CYCLES, Cycle, Record, bias_lines, instance,  # noqa: E402
                                  print_setup, ring_setup, surface_deck, write_kit_cells)
-from bench.loop import BenchError, Corner, bits, printed  # noqa: E402
-from bench.split_bench import netlist_source  # noqa: E402
+from bench.simulation import BenchError, Corner, bits, netlist_source, printed  # noqa: E402
 from model import spur  # noqa: E402
 
 HARMONICS = (1, 2, 3)
@@ -128,8 +127,7 @@ def main() -> int:
             print(f"ref_spur_{k}_dbc = {level:.2f}")
     print(f"note: ref_spur_dbc comes from the {form} split_pump with the DAC and filter schematics")
     print(f"ref_spur_dbc = {figures[0]:.2f}")
-    print(f"cpu_minutes = {corner.cpu / 60:.2f}")
-    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+    corner.print_cpu(started)
     print(f"load_average = {os.getloadavg()[0]:.2f}")
     return 0
 

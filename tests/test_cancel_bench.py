@@ -3,7 +3,7 @@ import pytest
 
 from bench import cancel_bench as bench
 from bench.charge_cycles import T_VCO, WARM_CYCLES
-from bench.loop import BenchError
+from bench.simulation import BenchError
 
 
 def test_balanced_order_keeps_the_running_sum_small():
