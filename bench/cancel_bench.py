@@ -22,13 +22,14 @@ INTERACTION_LEADS = np.array([-1.0, -0.5, 0.5, 1.0])
 INTERACTION_CODES = np.array([-32, -16, 16, 31])
 HALF_B_CODES = (1, 4, 16, 31, -1, -4, -16, -32)
 
-# A mismatch sample measures the DAC's bits one at a time, a few codes that join several
-# bits, the pump sweep of both halves, half B's codes and the corners of the interaction
-# grid. Every other code of half A is built from the bits (see dac_from_bits).
+# A mismatch sample measures each DAC bit alone, the codes that set every bit below one bit
+# and every third code, beside the whole surface's pump sweeps, half B's codes and
+# interaction grid. The other codes of half A are built from the bits (see dac_from_bits).
+# The bits alone missed the DAC's other codes by 0.3 to 0.4 fC rms at ss, and that moved
+# suppression_db by up to 1.6 dB, so the sample measures a third of its codes as well.
 BIT_CODES = (1, 2, 4, 8, 16, -1, -2, -4, -8, -16, -32)
-JOINT_CODES = (3, 7, 15, 31, -3, -7, -15, -31)
-SAMPLE_INTERACTION_LEADS = np.array([-1.0, 1.0])
-SAMPLE_INTERACTION_CODES = np.array([-32, 31])
+JOINT_CODES = tuple(code for code in range(-31, 32)
+                    if code not in BIT_CODES and (code % 3 == 0 or abs(code) in (3, 7, 15, 31)) and code)
 
 LOGIC_CYCLES = 1 << 16
 SEED = 1
@@ -64,14 +65,12 @@ def surface_points(sample: bool = False) -> list:
     few of each sign, and the model takes its curve from A's.
     """
     codes_a = sorted(BIT_CODES + JOINT_CODES) if sample else [c for c in range(-32, 32) if c]
-    cross_leads = SAMPLE_INTERACTION_LEADS if sample else INTERACTION_LEADS
-    cross_codes = SAMPLE_INTERACTION_CODES if sample else INTERACTION_CODES
     wanted = []
     for sel, leads, codes in ((1, SURFACE_LEADS, codes_a), (0, SURFACE_LEADS[::2], HALF_B_CODES)):
         wanted += [(("pump", sel, lead), Cycle(lead, 0, sel)) for lead in leads]
         wanted += [(("dac", sel, code), Cycle(0.0, code, sel)) for code in codes]
-    for lead in cross_leads:
-        for code in cross_codes:
+    for lead in INTERACTION_LEADS:
+        for code in INTERACTION_CODES:
             wanted += [(("cross", 1, lead, code), Cycle(lead, code, 1))]
     return wanted
 
@@ -102,13 +101,14 @@ def magnitude_bits(magnitude: int) -> list[int]:
 
 
 def dac_from_bits(dac: dict, pump: list) -> tuple[dict, float]:
-    """Every code of one half from its single-bit codes and a few joint codes.
+    """Every code of one half from its single-bit codes and the joint codes measured beside them.
 
     dac maps a code to its (lead, charge) and pump lists the half's (lead, charge) at code 0.
     For each sign the DAC's own charge (less the pump's at the lead the PFD saw) is fitted as
-    one charge a magnitude bit plus a term in the magnitude squared, which holds what the
-    bits do to each other through the shared output. Measured codes keep their own charge.
-    Returns the completed codes and the fit's rms residual over the measured codes.
+    one charge a magnitude bit plus a term in the magnitude squared. What the fit leaves at
+    the measured codes is carried to the codes between them by straight lines over the code,
+    so measured codes keep their own charge. Returns the completed codes and the fit's rms
+    residual over the measured codes.
     """
     points = sorted(pump)
     leads = np.array([p[0] for p in points])
@@ -119,11 +119,11 @@ def dac_from_bits(dac: dict, pump: list) -> tuple[dict, float]:
     completed = dict(dac)
     residuals = []
     for sign in (1, -1):
-        measured = sorted(code for code in own if code * sign > 0)
+        measured = sorted((code for code in own if code * sign > 0), key=abs)
         widest = max(abs(code) for code in range(-32, 32) if code * sign > 0)
         used = [k for k in range(MAGNITUDE_BITS) if 1 << k <= widest]
         if any(sign * (1 << k) not in own for k in used):
-            raise BenchError(f"the DAC codes of sign {sign:+d} lack a single-bit code: {measured}")
+            raise BenchError(f"the DAC codes of sign {sign:+d} lack a single-bit code: {sorted(measured)}")
 
         def features(magnitude):
             return [magnitude_bits(magnitude)[k] for k in used] + [magnitude ** 2]
@@ -133,11 +133,14 @@ def dac_from_bits(dac: dict, pump: list) -> tuple[dict, float]:
             raise BenchError(f"{len(measured)} DAC codes of sign {sign:+d} cannot fit {matrix.shape[1]} terms")
         values = np.array([own[code] for code in measured])
         weights, *_ = np.linalg.lstsq(matrix, values, rcond=None)
-        residuals += list(values - matrix @ weights)
+        left = values - matrix @ weights
+        residuals += list(left)
+        magnitudes = np.array([abs(code) for code in measured], dtype=float)
         for magnitude in range(1, widest + 1):
             code = sign * magnitude
             if code not in completed:
-                completed[code] = (lead, base + float(np.dot(features(magnitude), weights)))
+                rest = float(np.interp(magnitude, magnitudes, left))
+                completed[code] = (lead, base + float(np.dot(features(magnitude), weights)) + rest)
     return completed, float(np.sqrt(np.mean(np.square(residuals))))
 
 

@@ -124,12 +124,13 @@ def test_plan_measures_the_whole_surface_without_mismatch_and_the_sample_set_und
         bench.surface_plan("cheap", "")
 
 
-def test_sample_set_holds_every_single_bit_code_and_far_fewer_cycles():
+def test_sample_set_holds_every_single_bit_code_and_fewer_cycles():
     keys = [key for key, _ in bench.surface_points(sample=True)]
     codes_a = {key[2] for key in keys if key[0] == "dac" and key[1] == 1}
     assert {1, 2, 4, 8, 16, -1, -2, -4, -8, -16, -32} <= codes_a
-    assert len(codes_a) < 25
-    assert len(keys) < 0.5 * len(bench.surface_points())
+    assert {3, 7, 15, 31, -3, -7, -15, -31, 30, -30} <= codes_a
+    assert len(codes_a) == 35
+    assert len(keys) < 0.75 * len(bench.surface_points())
     # the pump sweeps and half B's codes are those of the whole surface
     whole = [key for key, _ in bench.surface_points()]
     assert [k for k in keys if k[0] == "pump" or k[1] == 0] == [k for k in whole if k[0] == "pump" or k[1] == 0]
