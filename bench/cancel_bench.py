@@ -31,6 +31,12 @@ BIT_CODES = (1, 2, 4, 8, 16, -1, -2, -4, -8, -16, -32)
 JOINT_CODES = tuple(code for code in range(-31, 32)
                     if code not in BIT_CODES and (code % 3 == 0 or abs(code) in (3, 7, 15, 31)) and code)
 
+# The surface steps at most T_VCO / 28, half the step of the spur bench's locked cycles. At
+# T_VCO / 14 one cycle after the same cycle moved by 0.44 fC rms (up to 1.6 fC) between two
+# orders of the surface at ss sample 1, and suppression_db by 2.0 dB; the DAC's LSB read 10 %
+# high and I_P 5 % low against T_VCO / 28. At T_VCO / 28 the two orders agree within 0.29 fC rms
+# and 0.14 dB, for about 1.3 times the CPU.
+CANCEL_STEP = T_VCO / 28
 LOGIC_CYCLES = 1 << 16
 SEED = 1
 # The surface's cycles are cut into runs, one ngspice process each. A cycle's charge depends
@@ -206,7 +212,7 @@ def measure_part(corner: Corner, setup: dict, index: int, count: int, cycles) ->
     folder = f"surface{index}"
     write_kit_cells(corner, folder)
     deck = surface_deck(corner, setup["trim"], setup["vlock"], cycles, "surface.txt",
-                        f"cancel transfer surface, part {index + 1} of {count}")
+                        f"cancel transfer surface, part {index + 1} of {count}", CANCEL_STEP)
     printed(corner.run(deck, folder, "surface"), "surface_done")
     return Record(corner.workdir / folder / "surface.txt", cycles, corner.vdd)
 

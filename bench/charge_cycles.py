@@ -17,12 +17,9 @@ N_DIV = N_INT + N_FRAC / 2**20
 F_TARGET = N_DIV * F_REF
 T_VCO = 1 / (21.9 * F_REF)
 STEP = T_VCO / 50
-# The surface run steps at most T_VCO / 14. At T_VCO / 7 its charges moved by up to 3 fC
-# from cycle to cycle against T_VCO / 50, as much as the residual it is meant to show, and
-# the error goes with the step squared. T_VCO / 20 cost about 25 CPU minutes a mismatch
-# sample, and the ten samples held the loop bench back past CI's two hours. Against
-# T_VCO / 20 this step moves the charges by 0.7 fC rms and lowers suppression_db by
-# about 0.5 dB at ss, so it errs low.
+# Cycle runs step at most T_VCO / 14 unless the bench passes a finer step. At T_VCO / 7 the
+# charges moved by up to 3 fC from cycle to cycle against T_VCO / 50. The spur bench's
+# locked cycles keep this step, and the cancel bench passes T_VCO / 28 (its CANCEL_STEP).
 SURFACE_STEP = T_VCO / 14
 VMID = 0.9
 GAIN_STEP = 0.15
@@ -206,7 +203,8 @@ def stimulus_lines(cycles, vdd: float) -> list[str]:
     return lines
 
 
-def surface_deck(corner: Corner, trim: int, control: float, cycles, record: str, title: str) -> str:
+def surface_deck(corner: Corner, trim: int, control: float, cycles, record: str, title: str,
+                 step: float = SURFACE_STEP) -> str:
     vdd = corner.vdd
     lines = [corner.preamble(f"simsplit charge cycles: {title}")]
     lines.append(".include kit_cells.sp")
@@ -219,7 +217,7 @@ def surface_deck(corner: Corner, trim: int, control: float, cycles, record: str,
     lines.append(".options method=trap klu")
     lines.append(".control\nset num_threads=1")
     lines.append("save v(ref) v(div_pfd) v(window) i(Vmeter_a) i(Vmeter_b) v(sense_a) v(sense_b)")
-    lines.append(f"tran {STEP:.4e} {stop:.6e} 0 {SURFACE_STEP:.4e}")
+    lines.append(f"tran {STEP:.4e} {stop:.6e} 0 {step:.4e}")
     lines.append(f"wrdata {record} v(ref) v(div_pfd) v(window) i(Vmeter_a) i(Vmeter_b) v(sense_a) v(sense_b)")
     lines.append('echo "surface_done = 1"')
     lines.append(".endc\n.end\n")

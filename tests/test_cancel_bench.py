@@ -199,3 +199,9 @@ def test_sample_surface_of_an_ideal_pump_and_dac_equals_the_whole_one():
         for sel in (0, 1):
             assert cheap.charge(leads, [code] * 7, [sel] * 7) == pytest.approx(
                 whole.charge(leads, [code] * 7, [sel] * 7), abs=1e-19)
+
+
+def test_cancel_surface_steps_finer_than_the_spur_bench():
+    from bench.charge_cycles import SURFACE_STEP
+    assert bench.CANCEL_STEP == pytest.approx(T_VCO / 28)
+    assert bench.CANCEL_STEP < SURFACE_STEP

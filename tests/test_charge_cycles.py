@@ -128,6 +128,7 @@ def test_ring_deck_counts_each_setting_after_the_ring_has_started():
     settings = [(0, 0.9), (5, 0.9), (5, 1.05)]
     deck = bench.ring_deck(RingCorner(), settings, 4, 300e6, bench.T_VCO / 20)
     assert deck.count("\ntran ") == 3
+    assert ".options klu" in deck.split(".control")[0]
     stops = [float(line.split()[2]) for line in deck.splitlines() if line.startswith("tran ")]
     assert stops == pytest.approx([bench.ring_stop(4, 300e6)] * 3, rel=1e-6)
     meas = [line for line in deck.splitlines() if line.startswith("meas tran")]
@@ -165,3 +166,18 @@ def test_ring_frequencies_fail_missing_dead_or_garbled(monkeypatch):
     corner = fake_ring_run(monkeypatch, "frequency = 7.0e8\nfrequency = 6.5e8x\n")
     with pytest.raises((BenchError, ValueError)):
         bench.ring_frequencies(corner, settings, "gain", 20, 300e6, bench.STEP)
+
+
+def tran_max_step(deck: str) -> float:
+    lines = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert len(lines) == 1
+    return float(lines[0].split()[4])
+
+
+def test_surface_deck_steps_at_the_step_it_is_given():
+    cycles = [bench.Cycle(0.0, 0, 1), bench.Cycle(0.5, 3, 0)]
+    default = bench.surface_deck(RingCorner(), 16, 0.9, cycles, "surface.txt", "test")
+    assert tran_max_step(default) == pytest.approx(bench.T_VCO / 14, rel=1e-3)
+    fine = bench.surface_deck(RingCorner(), 16, 0.9, cycles, "surface.txt", "test", bench.T_VCO / 28)
+    assert tran_max_step(fine) == pytest.approx(bench.T_VCO / 28, rel=1e-3)
+    assert ".options method=trap klu" in fine
