@@ -207,17 +207,22 @@ out-of-range flag, a drift after heating that drops lock and searches again, a
 refused N.F write and lock held at all 1024 phases of the monitor window.
 
 The planted faults in sign-off each fail their row: a DN trim bit of four units
-in place of eight (pump_up_down), a flipped monitor threshold (logic bench) and a
-missing via under the MIM bottom plates of split_pump (LVS). A 16-weight DAC cell
-of 20 units fails suppression_without_mismatch (9.52 dB against 15, where the
-model predicts 10.0 dB) on a patched copy run by hand; it stays out of sign-off
-for CI's time (pending).
+in place of eight (pump_up_down), a flipped monitor threshold (logic bench), a
+missing via under the MIM bottom plates of split_pump (LVS) and a 16-weight DAC
+cell of 20 units (suppression_without_mismatch). On a patched copy the cancel
+bench at ss gave 9.76 dB against 15 (schematic, signoff sim at 8bbb5b6, 21.7 CPU
+and 7.5 wall minutes at a load of about 7.5), where the model predicts 10.0 dB.
 
 A whole sign-off run takes far longer than the plan's aim of 30 minutes and its
-limit of 45. The cancel bench (about 23 CPU minutes a mismatch sample, ten
-samples and one run without mismatch) and the loop bench set it, and the
-whole loop bench alone takes about 145 CPU minutes at tt against an aim of 65.
-The aim is missed and stands in signoff/pending as loop_cpu.
+limit of 45. The cancel bench measures the whole transfer surface without
+mismatch, over three ngspice processes, and under each mismatch seed a set of
+73 of its 101 points in one process, building the DAC's other codes from its
+bits and the codes beside them. With KLU and the surface stepped at T_VCO / 28,
+a mismatch sample took 10.9 and 12.0 CPU minutes at ss and the run without
+mismatch 23.4 CPU and 8.2 wall minutes (schematic, 8bbb5b6, load about 7.7),
+against about 24 CPU minutes a run before. The loop bench sets the rest,
+and the whole loop bench alone takes about 145 CPU minutes at tt against an aim
+of 65. The aim is missed and stands in signoff/pending as loop_cpu.
 
 Plots: doc/ring_tuning_tt.png (bench ring sweep, tt, schematic),
 doc/lock_transient_tt.png (bench loop at tt, settling run, schematic, from the
