@@ -31,11 +31,11 @@ BIT_CODES = (1, 2, 4, 8, 16, -1, -2, -4, -8, -16, -32)
 JOINT_CODES = tuple(code for code in range(-31, 32)
                     if code not in BIT_CODES and (code % 3 == 0 or abs(code) in (3, 7, 15, 31)) and code)
 
-# The surface steps at most T_VCO / 28, half the step of the spur bench's locked cycles. At
-# T_VCO / 14 one cycle after the same cycle moved by 0.44 fC rms (up to 1.6 fC) between two
-# orders of the surface at ss sample 1, and suppression_db by 2.0 dB; the DAC's LSB read 10 %
-# high and I_P 5 % low against T_VCO / 28. At T_VCO / 28 the two orders agree within 0.29 fC rms
-# and 0.14 dB, for about 1.3 times the CPU.
+# The surface steps at most T_VCO / 28, half the spur bench's step. At T_VCO / 14 the same
+# cycle after the same predecessor moved by 0.44 fC rms (up to 1.6 fC) between two orders
+# of the cycles at ss sample 1, which moved suppression_db by 2.0 dB, and without mismatch
+# suppression_db read 20.79 against 23.06 dB at T_VCO / 28. At T_VCO / 56 the first 26
+# cycles moved from T_VCO / 28 by a common 0.65 fC, which the lock lead takes up.
 CANCEL_STEP = T_VCO / 28
 LOGIC_CYCLES = 1 << 16
 SEED = 1

@@ -218,9 +218,9 @@ limit of 45. The cancel bench measures the whole transfer surface without
 mismatch, over three ngspice processes, and under each mismatch seed a set of
 73 of its 101 points in one process, building the DAC's other codes from its
 bits and the codes beside them. With KLU and the surface stepped at T_VCO / 28,
-a mismatch sample took 10.9 and 12.0 CPU minutes at ss and the run without
-mismatch 23.4 CPU and 8.2 wall minutes (schematic, 8bbb5b6, load about 7.7),
-against about 24 CPU minutes a run before. The loop bench sets the rest,
+mismatch samples 1 and 2 took 13.0 CPU minutes each at ss and the run without
+mismatch 23.4 CPU and 8.2 wall minutes (schematic, signoff sim at 8bbb5b6, load
+about 7), against about 24 CPU minutes a run before. The loop bench sets the rest,
 and the whole loop bench alone takes about 145 CPU minutes at tt against an aim
 of 65. The aim is missed and stands in signoff/pending as loop_cpu.
 
