@@ -220,7 +220,9 @@ mismatch, over three ngspice processes, and under each mismatch seed a set of
 bits and the codes beside them. With KLU and the surface stepped at T_VCO / 28,
 mismatch samples 1 and 2 took 13.0 CPU minutes each at ss and the run without
 mismatch 23.4 CPU and 8.2 wall minutes (schematic, signoff sim at 8bbb5b6, load
-about 7), against about 24 CPU minutes a run before. The loop bench sets the rest,
+about 7), against about 24 CPU minutes a run before. At mismatch samples 1 and 2
+the sample's set gave 23.19 and 23.28 dB where the whole surface gave 23.21 and
+23.13 dB (make cancel-compare runs both). The loop bench sets the rest,
 and the whole loop bench alone takes about 145 CPU minutes at tt against an aim
 of 65. The aim is missed and stands in signoff/pending as loop_cpu.
 
