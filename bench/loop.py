@@ -40,7 +40,7 @@ TRANSIENT_FALLBACK = "Transient op started"
 SHUNT_OHM = 1e9
 # The logic takes a divider edge up to this late, with nanoseconds to spare before the window.
 COSIM_SKEW_LIMIT = 20e-12
-TRANSISTOR_SLICE_LENGTH = 190e-9
+TRANSISTOR_SLICE_LENGTH = 315e-9
 SETTLE_CYCLES = 2
 PFD_LAG = 2e-9
 SLICE_LENGTH = 250e-9
@@ -50,10 +50,11 @@ CPU_AIM_MIN = 65.0
 PROGRESS_SECONDS = 60.0
 
 # ring sweeps and the core ring's frequency
-# In the core the ring starts about 0.3 % fast at tt and 0.6 % at ss and settles with time
-# constants of about 35 and 80 ns, so its frequency is read from 125 ns on, and halves of
-# the window that differ show a ring still settling.
-RING_WINDOW = (125e-9, 188e-9)
+# When the ring is enabled, its bias line takes a kick of 1 to 2 mV at ss that decays with a time
+# constant of about 76 ns, and the ring follows at about 0.28 % per mV. Read from 125 ns on, the
+# core ring at ss still moved 0.05 % between the window's halves, so it is read from 250 ns on.
+# Halves of the window that differ show a ring still settling.
+RING_WINDOW = (250e-9, 313e-9)
 RING_SETTLE_LIMIT = 2e-4
 BAND_PLATEAU = (20e-9, 6e-9)
 TUNING_PLATEAU = (30e-9, 8e-9)
@@ -72,11 +73,12 @@ LEAD_DRIFT_LIMIT = 3e-5
 BAND_DRIFT_LIMIT = 1e-2
 TUNING_DRIFT_LIMIT = 1e-3
 PROBE_DRIFT_LIMIT = FIT_TOLERANCE
-# Trapezoidal integration at 50 points a cycle runs this ring about 0.26 % slow, and the error
-# goes with the square of the step. The whole transistor deck takes about 17 ps steps around
-# the ring (the slice prints its own), so the tuning sweeps are held to that step and not the
-# 28.5 ps maximum, which would leave the fit 0.12 % slower than the core ring at tt.
-RING_STEP = 0.6 * STEP
+# Trapezoidal integration runs this ring slow by about 5e-6 of its frequency per ps squared of
+# step. At one maximum step the whole core takes more small steps than the ring deck, and at
+# the 28.5 ps maximum it also takes long ones, so the core ring read 0.12 % under the fit at ff.
+# The ring sweeps, the transistor slice and the check runs therefore share one maximum step,
+# short enough that the two decks' different step patterns leave under 0.02 %.
+RING_STEP = 0.4 * STEP
 RING_OFFSET_LIMIT_PCT = 0.05
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -728,6 +730,19 @@ def comparison_line(edges, clock, form: str) -> int:
     return line
 
 
+def slice_deck(corner: Corner, setup: dict, core: Path, form: str) -> tuple[str, str]:
+    """The slice's deck, and the waves it adds to read the core ring (none for the settling form).
+
+    The transistor slice runs at the ring sweeps' step, since the ring's frequency depends on it.
+    """
+    vlock = setup["vlock"]
+    if form == "settling":
+        length, step, trim, extra = SLICE_LENGTH, SETTLING_STEP, None, ""
+    else:
+        length, step, trim, extra = TRANSISTOR_SLICE_LENGTH, RING_STEP, 0, "v(xcore.ph0) v(xcore.xring.bias_line)"
+    return loop_deck(corner, form, setup, length, 5e-9, step, core, 10e-6, (vlock, vlock), trim, extra), extra
+
+
 def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     """Runs the start of a loop deck with the PFD held in reset and returns where the loop should close.
 
@@ -735,13 +750,8 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     The transistor slice runs with trim 0, so that neither pump nor DAC moves the filter,
     and also gives the core ring's own frequency at the preset.
     """
-    vlock = setup["vlock"]
-    if form == "settling":
-        length, step, trim, extra = SLICE_LENGTH, SETTLING_STEP, None, ""
-    else:
-        length, step, trim, extra = TRANSISTOR_SLICE_LENGTH, STEP, 0, "v(xcore.ph0) v(xcore.xring.bias_line)"
+    deck, extra = slice_deck(corner, setup, core, form)
     folder = f"{form}_slice"
-    deck = loop_deck(corner, form, setup, length, 5e-9, step, core, 10e-6, (vlock, vlock), trim, extra)
     corner.run(deck, folder, "loop")
     data = np.loadtxt(corner.workdir / folder / "loop_waves.txt")
     columns = 20 if extra else 16
@@ -950,7 +960,7 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
     compare = starts["transistor"]["compare"]
     jobs = {}
     for sign, name in ((1, "check_lead"), (-1, "check_lag")):
-        jobs[name] = ("transistor", transistor_core, STEP, first_reference("transistor", sign * CHECK_LEAD),
+        jobs[name] = ("transistor", transistor_core, RING_STEP, first_reference("transistor", sign * CHECK_LEAD),
                       compare + SLICE)
     jobs["settling"] = ("settling", settling, SETTLING_STEP, first_reference("settling", START_ERROR),
                         starts["settling"]["compare"] + (RUN_CYCLES + 0.5) * T_REF)
@@ -975,7 +985,7 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
     print(f"full_run_projected_minutes = {projected_min:.1f}")
     full = projected_min <= FULL_LIMIT_MIN or os.environ.get("LOOP_FORM") == "full"
     if full:
-        jobs["transistor"] = ("transistor", transistor_core, STEP, first_reference("transistor", START_ERROR),
+        jobs["transistor"] = ("transistor", transistor_core, RING_STEP, first_reference("transistor", START_ERROR),
                               compare + (RUN_CYCLES + 0.5) * T_REF)
         runs["transistor"] = launch("transistor")
     form = "transistor" if full else "settling"

@@ -175,12 +175,19 @@ def test_offset_is_twice_as_large_for_twice_the_error():
 
 
 def test_a_core_ring_still_settling_splits_the_halves():
-    # a time constant as at ss, three times the one at tt
-    offsets = loop.ring_offsets(core_reading(1.0, 0.014, tau=70e-9), TABLE)
+    # a time constant twice the one at ss
+    offsets = loop.ring_offsets(core_reading(1.0, 0.014, tau=150e-9), TABLE)
     assert offsets["first"] > offsets["second"] > 0
     assert offsets["first"] - offsets["second"] > loop.RING_SETTLE_LIMIT
-    rising = loop.ring_offsets(core_reading(1.0, -0.014, tau=70e-9), TABLE)
+    rising = loop.ring_offsets(core_reading(1.0, -0.014, tau=150e-9), TABLE)
     assert rising["second"] - rising["first"] > loop.RING_SETTLE_LIMIT
+
+
+@pytest.mark.parametrize("start_error", [0.006, -0.006])
+def test_a_core_ring_settling_as_at_ss_has_settled_in_the_window(start_error):
+    offsets = loop.ring_offsets(core_reading(1.0, start_error, tau=76e-9), TABLE)
+    assert abs(offsets["second"] - offsets["first"]) < 0.5 * loop.RING_SETTLE_LIMIT
+    assert abs(offsets["window"]) < 0.5 * loop.RING_OFFSET_LIMIT_PCT / 100
 
 
 def test_offset_takes_the_control_the_core_saw():
@@ -255,7 +262,7 @@ def test_fit_fails_when_its_leads_are_too_short_for_the_ring(monkeypatch):
 # the bias line of either deck
 
 def test_bias_line_reading_gives_its_start_and_window_mean():
-    t = np.linspace(0.0, 200e-9, 2001)
+    t = np.linspace(0.0, loop.TRANSISTOR_SLICE_LENGTH, 3001)
     bias_line = 0.714 - 0.008 * np.exp(-t / 70e-9)
     reading = loop.bias_line_reading(t, bias_line, "ring deck")
     assert reading["start"] == pytest.approx(0.706)
@@ -265,7 +272,7 @@ def test_bias_line_reading_gives_its_start_and_window_mean():
 
 
 def test_bias_lines_apart_read_apart_in_either_order():
-    t = np.linspace(0.0, 200e-9, 2001)
+    t = np.linspace(0.0, loop.TRANSISTOR_SLICE_LENGTH, 3001)
     low = loop.bias_line_reading(t, np.full_like(t, 0.7066), "ring deck")
     high = loop.bias_line_reading(t, np.full_like(t, 0.7145), "transistor slice")
     assert high["window"] - low["window"] == pytest.approx(7.9e-3)
@@ -274,7 +281,7 @@ def test_bias_lines_apart_read_apart_in_either_order():
 
 @pytest.mark.parametrize("case", ["nan", "short", "late", "length"])
 def test_a_garbled_or_short_bias_line_fails(case):
-    t = np.linspace(0.0, 200e-9, 2001)
+    t = np.linspace(0.0, loop.TRANSISTOR_SLICE_LENGTH, 3001)
     bias_line = np.full_like(t, 0.71)
     if case == "nan":
         bias_line[500] = np.nan
@@ -286,3 +293,52 @@ def test_a_garbled_or_short_bias_line_fails(case):
         bias_line = bias_line[:-1]
     with pytest.raises(loop.BenchError):
         loop.bias_line_reading(t, bias_line, "ring deck")
+
+
+# one maximum step for the ring sweeps and the transistor runs
+
+class DeckCorner:
+    vdd = 1.89
+    workdir = Path("/nonexistent")
+
+    def __init__(self):
+        self.decks = []
+
+    def preamble(self, title):
+        return f"{title}\n.include header.spice\n.include cells.spice\nVdd vdd 0 {self.vdd}\n"
+
+    def run(self, deck_text, folder, name):
+        self.decks.append(deck_text)
+        raise StopIteration
+
+
+def maximum_step(deck: str) -> float:
+    lines = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
+    assert len(lines) == 1
+    return float(lines[0][4])
+
+
+def probe_deck() -> str:
+    corner = DeckCorner()
+    with pytest.raises(StopIteration):
+        loop.ring_sweep(corner, "ring_probe0", [(0, 0.83), (0, 0.82), (0, 0.84)], loop.TUNING_PLATEAU,
+                        lead=loop.PROBE_LEAD)
+    return corner.decks[0]
+
+
+SETUP = {"band": 0, "vlock": 0.83, "trim": 9, "table": (np.array([0.7, 0.9]), np.array([650e6, 750e6]))}
+
+
+def test_the_transistor_slice_runs_at_the_probe_sweeps_step():
+    deck, extra = loop.slice_deck(DeckCorner(), SETUP, Path("core.sp"), "transistor")
+    assert "xring.bias_line" in extra
+    assert maximum_step(deck) == pytest.approx(maximum_step(probe_deck()), rel=1e-3)
+    assert maximum_step(deck) < 0.5 * loop.STEP
+
+
+def test_the_settling_slice_keeps_its_own_step():
+    deck, extra = loop.slice_deck(DeckCorner(), SETUP, Path("core.sp"), "settling")
+    assert extra == ""
+    assert maximum_step(deck) == pytest.approx(loop.SETTLING_STEP, rel=1e-3)
+    assert maximum_step(deck) != pytest.approx(maximum_step(probe_deck()), rel=1e-3)
+
