@@ -49,15 +49,11 @@ ip-model-reference:
 	$(PYTHON) model/cold_start_reference.py
 
 loop: all
-	mkdir -p build
-	sed 's#bench/loop.py --through-preset#bench/loop.py#' signoff/simsplit.toml > build/loop_whole.toml
-	signoff sim build/loop_whole.toml loop --corner $(or $(CORNER),tt)
+	signoff sim signoff/simsplit.toml loop --corner $(or $(CORNER),tt)
 
 # the whole loop on transistors at 50 points a VCO cycle, without the two-run form
 loop-full: all
-	mkdir -p build
-	sed 's#bench/loop.py --through-preset#bench/loop.py#' signoff/simsplit.toml > build/loop_whole.toml
-	LOOP_FORM=full signoff sim build/loop_whole.toml loop --corner $(or $(CORNER),tt)
+	LOOP_FORM=full signoff sim signoff/simsplit.toml loop --corner $(or $(CORNER),tt)
 
 # the loop on behavioural blocks; bench/loop_swap.py GROUP swaps one group for transistors
 loop-behavioural: all

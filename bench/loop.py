@@ -30,7 +30,10 @@ KVCO_NOMINAL = 250e6
 TRIM_NOMINAL = 16
 START_ERROR = 1e-9
 PEDESTAL = 1.5 * T_VCO
-RUN_CYCLES = 264
+# I_P for the model is the slope of the pump's charge between these leads, at the lock voltage
+IP_LEADS = (1.0 * T_VCO, 2.0 * T_VCO)
+# lock came at 40 to 49 cycles; the review asks at least 160
+RUN_CYCLES = 160
 SLICE = 0.3e-6
 FULL_LIMIT_MIN = 25.0
 CHECK_CYCLES = 10
@@ -43,40 +46,44 @@ COSIM_SKEW_LIMIT = 20e-12
 TRANSISTOR_SLICE_LENGTH = 315e-9
 SETTLE_CYCLES = 2
 PFD_LAG = 2e-9
+# The DAC window opens 3 T_VCO before div_pfd (the divider bench's window row).
+DAC_WINDOW_LEAD = 3 * T_VCO
+# the settling run's halves at the first comparison, in common mode from the preset
+START_COMMON_LIMIT = 1e-3
 SLICE_LENGTH = 250e-9
 RING_START = 0.5e-9
 LOGIC_POWER_FILE = ROOT / "flow" / "logic_power.txt"
 CPU_AIM_MIN = 65.0
 PROGRESS_SECONDS = 60.0
 
-# ring sweeps and the core ring's frequency
-# When the ring is enabled, its bias line takes a kick of 1 to 2 mV at ss that decays with a time
-# constant of about 76 ns, and the ring follows at about 0.28 % per mV. Read from 125 ns on, the
-# core ring at ss still moved 0.05 % between the window's halves, so it is read from 250 ns on.
-# Halves of the window that differ show a ring still settling.
-RING_WINDOW = (250e-9, 313e-9)
+# ring fit and the core ring's frequency
+# Every deck that holds the ring enables it from time zero, and its operating point holds the
+# ring's start state (one error, at stage 0, as the ring's own start devices set it with en low)
+# through .ic, with the 1 Gohm shunt that lets the whole transistor deck's gmin stepping finish.
+# The bias line then starts where it runs: a ring deck so started ran within 0.003 % of its
+# settled frequency from 10 ns on and its bias line moved by under 0.01 mV over 320 ns (tt),
+# where an enable at 0.5 ns kicked the line and left 0.3 to 1.4 % to settle with 35 to 80 ns.
+# So the fit is a set of short runs, each from its own control point's operating point, side
+# by side, and no run waits for the bias line.
+RING_START_STATE = (("p0", "n1", "p2", "n3"), ("n0", "p1", "n2", "p3"))
+RING_WINDOW = (125e-9, 188e-9)
 RING_SETTLE_LIMIT = 2e-4
-BAND_PLATEAU = (20e-9, 6e-9)
-TUNING_PLATEAU = (30e-9, 8e-9)
+# (length, settle) of one short run
+BAND_RUN = (25e-9, 8e-9)
+FIT_RUN = (50e-9, 10e-9)
 TUNING_CONTROLS = (0.6, 0.75, 0.9, 1.05, 1.2)
 PROBE = 0.01
 FIT_TOLERANCE = 1e-4
 FIT_ROUNDS = 3
-# After its enable the ring's bias settles with a time constant of about 70 ns at ss and
-# 45 ns at tt, from 1.4 % and 0.11 % off, so each sweep opens with a plateau that is thrown
-# away. The probes need the channel within 0.01 % and get the longer one.
-BAND_LEAD = 40e-9
-TUNING_LEAD = 200e-9
-PROBE_LEAD = 480e-9
-LEAD_CHECK = 40e-9
-LEAD_DRIFT_LIMIT = 3e-5
 BAND_DRIFT_LIMIT = 1e-2
 TUNING_DRIFT_LIMIT = 1e-3
 PROBE_DRIFT_LIMIT = FIT_TOLERANCE
+# ngspice processes of one bench at a time (sign-off runs corners side by side)
+MAX_PROCESSES = int(os.environ.get("LOOP_PROCESSES", "5"))
 # Trapezoidal integration runs this ring slow by about 5e-6 of its frequency per ps squared of
 # step. At one maximum step the whole core takes more small steps than the ring deck, and at
 # the 28.5 ps maximum it also takes long ones, so the core ring read 0.12 % under the fit at ff.
-# The ring sweeps, the transistor slice and the check runs therefore share one maximum step,
+# The ring runs, the transistor slice and the check runs therefore share one maximum step,
 # short enough that the two decks' different step patterns leave under 0.02 %.
 RING_STEP = 0.4 * STEP
 RING_OFFSET_LIMIT_PCT = 0.05
@@ -262,37 +269,48 @@ def bias_lines(enable: str, fed=("ib_ring",)) -> list[str]:
     return lines
 
 
-def plateau_sources(schedule, length: float, vdd: float, lead: float = 0.0) -> list[str]:
-    """PWL band bits, through kit buffers as the logic drives them, and control for each plateau.
+def ring_start_ic(prefix: str, vdd: float) -> str:
+    """The .ic line that holds the ring's start state through its operating point."""
+    low, high = RING_START_STATE
+    return ".ic " + " ".join([f"v({prefix}{node})=0" for node in low]
+                             + [f"v({prefix}{node})={vdd:.4f}" for node in high])
 
-    The first plateau lasts lead + length, every other one length.
+
+_process_slots = threading.BoundedSemaphore(MAX_PROCESSES)
+
+
+def run_deck(corner: Corner, deck_text: str, folder: str, name: str) -> str:
+    """corner.run, at most MAX_PROCESSES at a time, printing the run's CPU with the load beside it."""
+    with _process_slots:
+        output = corner.run(deck_text, folder, name)
+    load = os.getloadavg()
+    seconds = corner.cpu_by_run.get(f"{folder}/{name}", 0.0)
+    print(f"run {folder}/{name}: {seconds / 60:.2f} CPU min, load average {load[0]:.2f} {load[1]:.2f} {load[2]:.2f}",
+          flush=True)
+    LOADS[f"{folder}/{name}"] = load[0]
+    return output
+
+
+LOADS: dict[str, float] = {}
+
+
+def ring_deck(corner: Corner, points, length: float, name: str, step: float) -> str:
+    """Short runs of the ring with the core's loads, one transient a (band, control) point.
+
+    Each transient starts from its own operating point, with the ring enabled and held in
+    its start state, and writes {name}_{k}_waves.txt.
     """
-    edge = 0.1e-9
-
-    def pwl(values):
-        points = [f"0 {values[0]:.6f}"]
-        for k in range(1, len(values)):
-            start = lead + k * length
-            points.append(f"{start:.4e} {values[k - 1]:.6f} {start + edge:.4e} {values[k]:.6f}")
-        return "pwl(" + " ".join(points) + ")"
-
-    lines = []
-    for k in range(3):
-        levels = [vdd * bits("band", band, 3)[f"band{k}"] for band, _ in schedule]
-        lines.append(f"Vband_source{k} band_source{k} 0 {pwl(levels)}")
-        lines.append(f"Xband_buffer{k} band_source{k} 0 0 vdd vdd band{k} sky130_fd_sc_hd__buf_2")
-    lines.append(f"Vctl va 0 {pwl([control for _, control in schedule])}")
-    return lines
-
-
-def ring_deck(corner: Corner, schedule, length: float, name: str, step: float, lead: float = 0.0) -> str:
-    """One transient through every (band, control) plateau of the schedule, the first lead longer."""
-    lines = [corner.preamble("simsplit loop bench: ring tuning with the core's loads")]
+    vdd = corner.vdd
+    lines = [corner.preamble("simsplit loop bench: ring runs with the core's loads")]
     lines.append(f".include {ROOT}/spice/divider_chain.sp")
-    lines.append(f"Vbias_en bias_en 0 {corner.vdd}")
-    lines.append(f"Vring_en ring_en 0 pwl(0 0 {RING_START} 0 {RING_START + 0.1e-9} {corner.vdd})")
+    lines.append(f"Vbias_en bias_en 0 {vdd}")
+    lines.append(f"Vring_en ring_en 0 {vdd}")
     lines += bias_lines("bias_en")
-    lines += plateau_sources(schedule, length, corner.vdd, lead)
+    first_band, first_control = points[0]
+    for k in range(3):
+        lines.append(f"Vband_source{k} band_source{k} 0 {vdd * bits('band', first_band, 3)[f'band{k}']:.4f}")
+        lines.append(f"Xband_buffer{k} band_source{k} 0 0 vdd vdd band{k} sky130_fd_sc_hd__buf_2")
+    lines.append(f"Vctl va 0 {first_control:.6f}")
     lines.append("Rsame va vb 1")
     lines.append("Xring va vb band2 band1 band0 ib_ring ring_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring_vco")
     lines.append("Xout ph4 ring_en clk_out vdd 0 output_buffer\nCload clk_out 0 250f")
@@ -300,103 +318,108 @@ def ring_deck(corner: Corner, schedule, length: float, name: str, step: float, l
     # the core's wire loads around the ring
     lines.append("Cw_ib_ring ib_ring 0 20f\nCw_va va 0 30f\nCw_vb vb 0 30f\nCw_ph0 ph0 0 10f\nCw_ph4 ph4 0 10f")
     lines.append("Cw_div_pfd div_pfd 0 10f\nCw_window dac_window 0 20f")
+    lines.append(ring_start_ic("xring.", vdd))
+    lines.append(f".option rshunt={SHUNT_OHM:.0e}")
+    lines.append(".options klu")
     lines.append(".control\nset num_threads=1")
-    lines.append(f"tran {step:.4e} {lead + len(schedule) * length:.4e} 0 {step:.4e}")
-    lines.append(f"wrdata {name}_waves.txt v(ph0) v(xring.bias_line)")
+    for index, (band, control) in enumerate(points):
+        if index:
+            for k in range(3):
+                lines.append(f"alter Vband_source{k} dc = {vdd * bits('band', band, 3)[f'band{k}']:.4f}")
+            lines.append(f"alter Vctl dc = {control:.6f}")
+        lines.append(f"tran {step:.4e} {length:.4e} 0 {step:.4e}")
+        lines.append(f"wrdata {name}_{index}_waves.txt v(ph0) v(xring.bias_line)")
     lines.append('echo "ring_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
-def ring_sweep(corner: Corner, name: str, schedule, plateau, step: float = RING_STEP, lead: float = 0.0,
-               drift_limit: float = BAND_DRIFT_LIMIT, lead_limit: float = LEAD_DRIFT_LIMIT
-               ) -> tuple[list[float], dict]:
-    """Frequency of every plateau of one ring sweep, and the sweep's ph0 edges and bias line.
+def ring_runs(corner: Corner, name: str, points, run, step: float = RING_STEP,
+              drift_limit: float = BAND_DRIFT_LIMIT) -> tuple[list[float], list[dict]]:
+    """Frequency of the ring at every (band, control) point, each a short run of one process.
 
-    Each plateau is read once it has settled, and fails if its two halves differ by more
-    than drift_limit. A sweep with a lead opens with a plateau lead longer than the others,
-    whose last two windows of LEAD_CHECK, or of a quarter of it if shorter, must agree
-    within lead_limit.
+    run is (length, settle); each run is read from settle on and fails if the halves of
+    its window differ by more than drift_limit.
     """
-    length, settle = plateau
-    output = corner.run(ring_deck(corner, schedule, length, name, step, lead), "blocks", name)
+    length, _ = run
+    output = run_deck(corner, ring_deck(corner, points, length, name, step), "blocks", name)
     printed(output, "ring_done")
-    data = np.loadtxt(corner.workdir / "blocks" / f"{name}_waves.txt")
-    if data.ndim != 2 or data.shape[1] != 4:
-        raise BenchError(f"blocks/{name} wrote {data.shape} columns, expected ph0 and the bias line")
-    edges = measure.edge_times(data[:, 0], data[:, 1], corner.vdd / 2)
-    deck = {"edges": edges, "t": data[:, 0], "bias_line": data[:, 3]}
-    return plateau_frequencies(edges, schedule, plateau, lead, drift_limit, name, lead_limit), deck
+    freqs, decks = [], []
+    for index, (band, control) in enumerate(points):
+        path = corner.workdir / "blocks" / f"{name}_{index}_waves.txt"
+        if not path.is_file():
+            raise BenchError(f"blocks/{name} wrote no {path.name}")
+        data = np.loadtxt(path)
+        if data.ndim != 2 or data.shape[1] != 4:
+            raise BenchError(f"blocks/{path.name} has {data.shape} columns, expected ph0 and the bias line")
+        edges = measure.edge_times(data[:, 0], data[:, 1], corner.vdd / 2)
+        freqs.append(run_frequency(edges, run, drift_limit, f"{name}: ring band {band} at {control:.4f} V"))
+        decks.append({"edges": edges, "t": data[:, 0], "bias_line": data[:, 3]})
+    return freqs, decks
 
 
-def plateau_frequencies(edges, schedule, plateau, lead: float, drift_limit: float, name: str,
-                        lead_limit: float = LEAD_DRIFT_LIMIT) -> list[float]:
-    """Frequencies of the plateaus of a sweep from its edges, each checked for settling."""
-    length, settle = plateau
-    freqs = []
-    for k, (band, control) in enumerate(schedule):
-        t0 = lead + k * length + settle + (RING_START if k == 0 and lead == 0 else 0.0)
-        t1 = lead + (k + 1) * length - 0.2e-9
-        try:
-            frequency = measure.window_frequency(edges, t0, t1, minimum=6)
-            drift = measure.window_drift(edges, t0, t1, minimum=3)
-        except ValueError as err:
-            raise BenchError(f"{name}: ring band {band} at {control:.4f} V shows no steady oscillation "
-                             f"({err})") from err
-        if abs(drift) > drift_limit:
-            raise BenchError(f"{name}: ring band {band} at {control:.4f} V still settles, its plateau's "
-                             f"halves differ by {100 * drift:+.4f} % (limit {100 * drift_limit:.4f} %)")
-        freqs.append(frequency)
-    if lead > 0:
-        end = lead + length
-        window = min(LEAD_CHECK, end / 4)
-        try:
-            drift = measure.window_drift(edges, end - 2 * window, end)
-        except ValueError as err:
-            raise BenchError(f"{name}: the leading plateau shows no steady oscillation ({err})") from err
-        print(f"{name}_lead_drift_pct = {100 * drift:.5f}")
-        if abs(drift) > lead_limit:
-            raise BenchError(f"{name}: the ring still settles at the end of its leading plateau "
-                             f"({100 * drift:+.5f} % over {window * 1e9:.0f} ns, "
-                             f"limit {100 * lead_limit:.4f} %)")
-    return freqs
+def run_frequency(edges, run, drift_limit: float, label: str) -> float:
+    """The ring's frequency over one short run from its settle time on, checked for settling."""
+    length, settle = run
+    t0, t1 = settle, length - 0.2e-9
+    try:
+        frequency = measure.window_frequency(edges, t0, t1, minimum=6)
+        drift = measure.window_drift(edges, t0, t1, minimum=3)
+    except ValueError as err:
+        raise BenchError(f"{label} shows no steady oscillation ({err})") from err
+    if abs(drift) > drift_limit:
+        raise BenchError(f"{label} still settles, its window's halves differ by {100 * drift:+.4f} % "
+                         f"(limit {100 * drift_limit:.4f} %)")
+    return frequency
+
+
+def side_by_side(jobs: dict) -> dict:
+    """Runs each job (a function of no argument) in its own thread and returns their results by name."""
+    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def lock_point(corner: Corner):
     """The band nearest the channel at vmid, its lock voltage, gain and tuning table.
 
-    One sweep counts every band at vmid, one tunes the nearest band across the
-    control window, and probe sweeps around the fitted lock voltage go on until
-    the ring makes the channel there within 0.01 %. Each probe sweep holds the
-    lock voltage through its leading plateau, and the last one also gives the ring
-    deck's bias line, settled at the lock voltage.
+    Each band at vmid runs in its own process; then each tuning point of the nearest band,
+    and each point of a probe round around the fitted lock voltage, until the ring makes the
+    channel there within 0.01 %. Every point is a short run from its own operating point,
+    and the table takes the last probe round with the tuning points outside its span. The
+    deck returned is the run at the lock voltage, whose bias line is set beside the core's.
     """
     vmid = corner.vdd / 2
     # the band pick needs 1 %, so it runs at the coarser step
-    at_mid, _ = ring_sweep(corner, "ring_bands", [(band, vmid) for band in range(8)], BAND_PLATEAU, STEP,
-                           lead=BAND_LEAD, drift_limit=BAND_DRIFT_LIMIT, lead_limit=BAND_DRIFT_LIMIT)
+    picks = side_by_side({band: (lambda band=band: ring_runs(corner, f"ring_band{band}", [(band, vmid)],
+                                                            BAND_RUN, STEP, BAND_DRIFT_LIMIT)[0][0])
+                          for band in range(8)})
+    at_mid = [picks[band] for band in range(8)]
     for band, frequency in enumerate(at_mid):
         print(f"band{band}_vmid_mhz = {frequency / 1e6:.2f}")
     band = int(np.argmin([abs(f - F_TARGET) for f in at_mid]))
-    schedule = [(band, v) for v in TUNING_CONTROLS]
-    swept, _ = ring_sweep(corner, "ring_tuning", schedule, TUNING_PLATEAU, lead=TUNING_LEAD,
-                          drift_limit=TUNING_DRIFT_LIMIT, lead_limit=TUNING_DRIFT_LIMIT)
+    tuned = side_by_side({k: (lambda k=k: ring_runs(corner, f"ring_tuning{k}", [(band, TUNING_CONTROLS[k])],
+                                                    FIT_RUN, RING_STEP, TUNING_DRIFT_LIMIT)[0][0])
+                          for k in range(len(TUNING_CONTROLS))})
+    swept = [tuned[k] for k in range(len(TUNING_CONTROLS))]
     tuning = list(zip(TUNING_CONTROLS, swept))
     if not swept[0] < F_TARGET < swept[-1]:
         raise BenchError(f"band {band} spans {swept[0] / 1e6:.1f} to {swept[-1] / 1e6:.1f} MHz "
                          "and misses the channel")
     vlock = float(np.polyval(np.polyfit(swept, TUNING_CONTROLS, 2), F_TARGET))
-    probes = []
     converged = False
     for round_number in range(FIT_ROUNDS):
-        # the leading plateau's tail is the reading at the lock voltage
         probe = [vlock, vlock - PROBE, vlock + PROBE]
-        measured, deck = ring_sweep(corner, f"ring_probe{round_number}", [(band, v) for v in probe],
-                                     TUNING_PLATEAU, lead=PROBE_LEAD, drift_limit=PROBE_DRIFT_LIMIT)
+        results = side_by_side({k: (lambda k=k: ring_runs(corner, f"ring_probe{round_number}_{k}",
+                                                          [(band, probe[k])], FIT_RUN, RING_STEP,
+                                                          PROBE_DRIFT_LIMIT))
+                                for k in range(3)})
+        measured = [results[k][0][0] for k in range(3)]
+        deck = results[0][1][0]
         kvco = (measured[2] - measured[1]) / (2 * PROBE)
         if kvco <= 0:
             raise BenchError(f"the ring's frequency falls with its control at {vlock:.4f} V")
-        probes += list(zip(probe, measured))
+        probes = list(zip(probe, measured))
         error = measured[0] / F_TARGET - 1
         print(f"fit_round{round_number}_error_pct = {100 * error:.4f}")
         print(f"fit_round{round_number}_kvco_mhz_per_v = {kvco / 1e6:.1f}")
@@ -414,7 +437,7 @@ def lock_point(corner: Corner):
 
 
 def fit_table(tuning, probes) -> tuple[np.ndarray, np.ndarray]:
-    """Every settled probe point, and the tuning points outside the span the probes cover."""
+    """One probe round's points, and the tuning points outside the span it covers."""
     if not probes:
         raise BenchError("the ring fit has no probe point")
     low, high = min(v for v, _ in probes), max(v for v, _ in probes)
@@ -448,7 +471,9 @@ def scaled_preset(table, offset: float):
 
 # block step: pump charge into each half, and the filter half as the kit models it
 
-def pump_deck(corner: Corner, trim: int) -> str:
+def pump_deck(corner: Corner, trim: int, lead: float = PEDESTAL, level: float = 0.9,
+              with_filter: bool = True) -> str:
+    """Charge of one UP pulse of the given lead into each half held at level, and the filter half's AC."""
     levels = bits("trim", trim, 5)
     vdd = corner.vdd
     lines = [corner.preamble("simsplit loop bench: pump charge into each half, filter half")]
@@ -463,16 +488,18 @@ def pump_deck(corner: Corner, trim: int) -> str:
     lines.append(f"Vsel sel_src 0 pwl(0 {vdd} 28n {vdd} 28.1n 0)\nRsel sel_src sel 1k")
     lines.append(f"Vrst rst_src 0 pwl(0 0 4n 0 4.1n {vdd})\nRrst rst_src rst_n 1k")
     lines.append(f"Vrefp ref_src 0 pulse(0 {vdd} 10n 80p 80p 10n {T_REF})")
-    lines.append(f"Vdivp div_src 0 pulse(0 {vdd} {10e-9 + PEDESTAL} 80p 80p 10n {T_REF})")
+    lines.append(f"Vdivp div_src 0 pulse(0 {vdd} {10e-9 + lead:.6e} 80p 80p 10n {T_REF})")
     lines.append("Rrefp ref_src ref 50\nRdivp div_src div 50")
     lines.append("Xpfd ref div rst_n up dn vdd 0 pfd")
     lines.append("Xpump up dn sel trim4 trim3 trim2 trim1 trim0 iref_cp 0 0 0 vdump out_a out_b vdd 0 split_pump")
-    lines.append("Vout_a out_a 0 0.9\nVout_b out_b 0 0.9")
+    lines.append(f"Vout_a out_a 0 {level:.5f}\nVout_b out_b 0 {level:.5f}")
     # a filter half with the core's wire loads, for the AC fit of its values
     lines.append("Iac 0 filter_in dc 0 ac 1\nRfilter_bias filter_in filter_bias 1g")
     lines.append(f"Vfilter_bias filter_bias 0 {vdd / 2:.4f}")
     lines.append("Xfilter filter_in filter_ctl filter_sense vdd 0 loop_filter_half")
     lines.append("Cw_in filter_in 0 40f\nCw_sense filter_sense 0 30f\nCw_ctl filter_ctl 0 30f")
+    # KLU serves the transient and the AC analysis alike (it breaks only .noise)
+    lines.append(".options klu")
     lines.append(".control\nset num_threads=1")
     lines.append(f"tran {STEP} 75n 0 {STEP}")
     lines.append("let qa = integ(i(Vout_a))\nlet qb = integ(i(Vout_b))")
@@ -480,8 +507,9 @@ def pump_deck(corner: Corner, trim: int) -> str:
     lines.append("meas tran qb1 find qb at=38n\nmeas tran qb2 find qb at=60n")
     lines.append("let q_a = (qa2 - qa1) * 1e15\nlet q_b = (qb2 - qb1) * 1e15")
     lines.append('echo "q_a_fc = $&q_a"\necho "q_b_fc = $&q_b"')
-    lines.append("ac dec 10 1e4 1e8")
-    lines.append("wrdata filter_ac.txt v(filter_in) v(filter_sense) v(filter_ctl)")
+    if with_filter:
+        lines.append("ac dec 10 1e4 1e8")
+        lines.append("wrdata filter_ac.txt v(filter_in) v(filter_sense) v(filter_ctl)")
     lines.append('echo "filter_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
@@ -531,17 +559,41 @@ def settling_core(workdir: Path) -> Path:
     return path
 
 
+def reference_source(vdd: str, t_first_ref, stop: float) -> str:
+    """The reference: a 32 MHz pulse from its first edge, or rising edges at the times given.
+
+    Given times, each edge rises over 100 ps and the reference stays high for half a period.
+    """
+    if np.isscalar(t_first_ref):
+        return (f"Vref ref_src 0 pulse(0 {vdd} {float(t_first_ref):.6e} 100p 100p "
+                f"{T_REF / 2 - 100e-12:.6e} {T_REF:.6e})")
+    edges = np.asarray(t_first_ref, dtype=float)
+    if edges.ndim != 1 or len(edges) < 1 or np.any(np.diff(edges) < T_REF / 2 + 0.3e-9) or edges[0] < 0.2e-9:
+        raise BenchError("the reference's edges must be increasing, at least half a period apart and after 0.2 ns")
+    points = ["0 0"]
+    for edge in edges:
+        points.append(f"{edge:.6e} 0 {edge + 100e-12:.6e} {vdd}")
+        points.append(f"{edge + T_REF / 2:.6e} {vdd} {edge + T_REF / 2 + 100e-12:.6e} 0")
+    return "Vref ref_src 0 pwl(" + " ".join(points) + ")"
+
+
 WAVES = "v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in) v(div_clk)"
 
 
 def loop_lines(vdd: str, vint: float, band: int, trim: int, preset: tuple, t_first_ref: float,
-               pfd_release: float, stop: float, step: float, extra_waves: str = "") -> list[str]:
-    """Sources, logic, core, presets and transient of a loop deck, after its includes."""
-    lines = [f"Vref ref_src 0 pulse(0 {vdd} {t_first_ref:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})",
+               pfd_release: float, stop: float, step: float, extra_waves: str = "",
+               ring: bool = False) -> list[str]:
+    """Sources, logic, core, presets and transient of a loop deck, after its includes.
+
+    ring: the deck holds the transistor ring, which starts from its operating point in its
+    start state, as in the ring runs of the fit. t_first_ref may be a list of reference edge
+    times in place of the first edge of a periodic reference.
+    """
+    lines = [reference_source(vdd, t_first_ref, stop),
              "Rref ref_src ref_in 50\nCref ref_in 0 200f",
              "Cload clk_out 0 250f",
              f"Ven en 0 {vdd}",
-             f"Vring_en ring_en 0 pwl(0 0 {RING_START} 0 {RING_START + 0.1e-9} {vdd})"]
+             f"Vring_en ring_en 0 {vdd}"]
     # A falling edge resets the logic, released before the divider's first edge so that band,
     # trim and the modulus are set from the first div_clk on.
     low, high = RESET
@@ -557,11 +609,14 @@ def loop_lines(vdd: str, vint: float, band: int, trim: int, preset: tuple, t_fir
     ic = (f"v(xcore.out_a)={half_a:.5f} v(xcore.sense_a)={half_a:.5f} v(va)={half_a:.5f} "
           f"v(xcore.out_b)={half_b:.5f} v(xcore.sense_b)={half_b:.5f} v(vb)={half_b:.5f}")
     lines.append(f".ic {ic} v(vint)={vint:.4f}")
+    if ring:
+        lines.append(ring_start_ic("xcore.xring.", float(vdd)))
     # The whole transistor deck has no operating point that gmin or source stepping reaches
     # unaided, and ngspice's transient fallback drops the presets above. A shunt of 1 Gohm on
     # every node lets dynamic gmin stepping finish. It draws about 1 nA from each filter node,
     # which moves both halves alike by about 0.03 mV/us, and the loop takes that up.
     lines.append(f".option rshunt={SHUNT_OHM:.0e}")
+    lines.append(".options klu")
     lines.append(".control\nset num_threads=1")
     lines.append("shell ln -sf $ROOT/build/logic/logic_cosim.vvp logic_cosim.vvp")
     lines += logic_config(band, trim)
@@ -591,7 +646,7 @@ def loop_deck(corner: Corner, form: str, setup: dict, stop: float, t_first_ref: 
     lines.append(f".include {core}")
     lines.append(f".include {ROOT}/bench/logic_cosim.sp")
     lines += loop_lines(str(vdd), vdd / 2, setup["band"], setup["trim"] if trim is None else trim, preset,
-                        t_first_ref, pfd_release, stop, step, extra_waves)
+                        t_first_ref, pfd_release, stop, step, extra_waves, ring=form != "settling")
     lines.append('echo "loop_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
@@ -752,7 +807,7 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     """
     deck, extra = slice_deck(corner, setup, core, form)
     folder = f"{form}_slice"
-    corner.run(deck, folder, "loop")
+    run_deck(corner, deck, folder, "loop")
     data = np.loadtxt(corner.workdir / folder / "loop_waves.txt")
     columns = 20 if extra else 16
     if data.ndim != 2 or data.shape[1] != columns:
@@ -774,7 +829,8 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     if line >= len(trace["known"]) or not trace["known"][line]:
         raise BenchError(f"the {form} slice's trace has no known line for the first comparison")
     start = {"compare": compare, "release": float(edges[SETTLE_CYCLES - 1]) + T_VCO + PFD_LAG,
-             "delay": delay, "e_cp": float(trace["e_cp"][line]), "shift": line + 1}
+             "delay": delay, "e_cp": float(trace["e_cp"][line]), "shift": line + 1,
+             "edges": edges, "line": line, "trace": trace}
     if extra:
         start["ring"] = window_reading(t, measure.edge_times(t, data[:, 17], threshold),
                                        0.5 * (data[:, 5] + data[:, 7]), "transistor slice")
@@ -834,10 +890,23 @@ def ring_offsets(core: dict, table) -> dict:
     return offsets
 
 
+def pump_slope(near: tuple, far: tuple, leads=IP_LEADS) -> float:
+    """The pump current from the charge of each half at two leads: (q_a, q_b) in fC at each."""
+    short, long_ = leads
+    slopes = [(far[k] - near[k]) * 1e-15 / (long_ - short) for k in range(2)]
+    if not all(np.isfinite(slopes)) or min(slopes) <= 0:
+        raise BenchError(f"the pump's charge does not grow with its lead: {near} fC at "
+                         f"{short * 1e12:.0f} ps against {far} fC at {long_ * 1e12:.0f} ps")
+    return 0.5 * (slopes[0] + slopes[1])
+
+
 def model_loop(figures: dict) -> linear_loop.Loop:
-    """The linear loop fed with what this corner's block step measured."""
-    i_p = 0.5 * (figures["q_a"] + figures["q_b"]) * 1e-15 / PEDESTAL
-    return linear_loop.loop_at(figures["kvco"], i_p, N_DIV, figures["filter"])
+    """The linear loop fed with what this corner's block step measured.
+
+    I_P is the slope of the pump's charge between leads of 1.0 and 2.0 T_VCO with the halves
+    at the lock voltage, so the pulse's fixed part (the pedestal's edges) stays out of it.
+    """
+    return linear_loop.loop_at(figures["kvco"], figures["i_p"], N_DIV, figures["filter"])
 
 
 def main(argv=None) -> int:
@@ -853,19 +922,66 @@ def main(argv=None) -> int:
     try:
         return run_bench(corner, args.through_preset)
     finally:
+        # CPU figures taken under different loads differ by up to two times, so each run's CPU
+        # comes with the machine's load average when it ended
         for run_name, seconds in corner.cpu_by_run.items():
-            print(f"cpu_by_run_{run_name.replace('/', '_')} = {seconds / 60:.2f}")
+            key = run_name.replace('/', '_')
+            print(f"cpu_by_run_{key} = {seconds / 60:.2f}")
+            if run_name in LOADS:
+                print(f"load_by_run_{key} = {LOADS[run_name]:.2f}")
+        load = os.getloadavg()
         print(f"{prefix}cpu_minutes = {corner.cpu / 60:.2f}")
         print(f"{prefix}wall_minutes = {(time.time() - started) / 60:.2f}")
+        print(f"{prefix}load_average = {load[0]:.2f}")
+        print(f"note: load average at the end {load[0]:.2f} {load[1]:.2f} {load[2]:.2f} (1, 5, 15 min)")
         if corner.cpu / 60 > CPU_AIM_MIN:
             print(f"note: the bench took {corner.cpu / 60:.1f} CPU minutes, over its aim of {CPU_AIM_MIN:.0f}")
+
+
+def settling_start(start: dict, lead: float, release_margin: float = PFD_LAG) -> dict:
+    """The settling run's reference edges and PFD release, from its slice.
+
+    The PFD is released before the DAC window of every divider edge that the logic has
+    configured, so that no window's fixed charge lands in one half without its UP pulse.
+    Each divider edge before the first comparison gets a reference edge at the lead that
+    balances its window (the pedestal and its own e_cp), and from the first comparison on
+    the reference runs on the grid of that comparison moved by lead: the start error is a
+    jump of the reference's phase, after the loop has been held at its preset.
+    """
+    edges, line, trace = start["edges"], start["line"], start["trace"]
+    first = SETTLE_CYCLES
+    pre = []
+    for j in range(SETTLE_CYCLES - 1, -1, -1):
+        index = line - (SETTLE_CYCLES - j)
+        window_opens = float(edges[j]) - DAC_WINDOW_LEAD
+        if index < 0 or not trace["known"][index] or window_opens - release_margin < RESET[1] + 0.1e-9:
+            break
+        first = j
+        pre.insert(0, float(edges[j]) - start["delay"] - PEDESTAL - float(trace["e_cp"][index]) * T_VCO)
+    release = (float(edges[first]) - DAC_WINDOW_LEAD - release_margin if first < SETTLE_CYCLES
+               else start["release"])
+    grid = start["compare"] - start["e_cp"] * T_VCO
+    return {"pre_edges": pre, "first_grid_edge": grid - start["delay"] - PEDESTAL - lead,
+            "release": release, "balanced_windows": len(pre)}
+
+
+def settling_reference(plan: dict, cycles: int) -> list[float]:
+    """Reference edges: the balancing edges before the first comparison, then the moved grid."""
+    return plan["pre_edges"] + [plan["first_grid_edge"] + k * T_REF for k in range(cycles + 2)]
+
+
+def start_halves(run: "Run", at: float, preset: float) -> dict:
+    """Each half's and the common mode's distance from the preset at a time, in volts."""
+    va = float(np.interp(at, run.t, run.va))
+    vb = float(np.interp(at, run.t, run.vb))
+    return {"va": va - preset, "vb": vb - preset, "common": 0.5 * (va + vb) - preset}
 
 
 def run_bench(corner: Corner, through_preset: bool = False) -> int:
     failures = []
 
-    # The settling run is the longest chain of a whole sign-off run and starts after the
-    # cancel bench's mismatch samples, so its ngspice runs take the CPU ahead of the others.
+    # The settling run is the longest chain of a whole sign-off run, so its ngspice runs take the
+    # CPU ahead of the others.
     try:
         os.nice(-5)
     except PermissionError:
@@ -884,47 +1000,54 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"trim = {trim}")
     setup = {"band": band, "vlock": vlock, "trim": trim, "table": table}
+    # the behavioural ring is the fit itself, so the settling run's preset is where the fit
+    # makes the channel
+    settling_preset = float(np.interp(F_TARGET, table[1], table[0]))
 
-    # A slice of each deck with the PFD held in reset gives its comparison edge, the trace line
-    # of that comparison and the reference input buffer's delay, which the reference source
-    # leads by so that the PFD sees the intended error. The transistor divider has no reset and
-    # leaves its operating point in another state than the behavioural one, so the transistor
-    # runs take their times from a slice of their own. The pump run needs neither slice and
-    # goes alongside them.
     transistor_core = ROOT / "spice" / "simsplit_core.sp"
     settling = settling_core(corner.workdir / "settling")
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        pump = pool.submit(corner.run, pump_deck(corner, trim), "blocks", "pump")
-        slices = {form: pool.submit(start_slice, corner, setup, deck_core, form)
-                  for form, deck_core in (("settling", settling), ("transistor", transistor_core))}
-        output = pump.result()
-        starts = {form: future.result() for form, future in slices.items()}
-    printed(output, "filter_done")
-    q_a, q_b = printed(output, "q_a_fc")[0], printed(output, "q_b_fc")[0]
-    print(f"q_a_fc = {q_a:.2f}")
-    print(f"q_b_fc = {q_b:.2f}")
-    print(f"q_ab_mismatch_pct = {100 * (q_a - q_b) / (0.5 * (q_a + q_b)):.4f}")
-    half = filter_half(corner.workdir / "blocks" / "filter_ac.txt")
-    print(f"filter_r_kohm = {half['r'] / 1e3:.3f}")
-    print(f"filter_c1_pf = {half['c1'] * 1e12:.3f}")
-    print(f"filter_c2_pf = {half['c2'] * 1e12:.4f}")
-    print(f"filter_r3_kohm = {half['r3'] / 1e3:.3f}")
-    print(f"filter_c3_pf = {half['c3'] * 1e12:.4f}")
-    model = model_loop({"q_a": q_a, "q_b": q_b, "kvco": kvco, "filter": half})
-    print(f"model_bandwidth_mhz = {linear_loop.bandwidth_hz(model) / 1e6:.3f}")
-    print(f"ref_buffer_delay_ps = {starts['transistor']['delay'] * 1e12:.1f}")
-    print(f"first_comparison_ns = {starts['transistor']['compare'] * 1e9:.2f}")
+    pool = ThreadPoolExecutor(max_workers=8)
+
+    def launch(name, kind, deck_core, deck_step, reference, stop, release, preset, start):
+        deck_text = loop_deck(corner, kind, setup_for[kind], stop, reference, deck_step, deck_core, release,
+                              (preset, preset))
+        (corner.workdir / name).mkdir(parents=True, exist_ok=True)
+        (corner.workdir / name / "expected_shift.txt").write_text(f"{start['shift']}\n")
+        run_deck(corner, deck_text, name, "loop")
+        return Run(corner.workdir / name, corner.vdd, start["compare"])
+
+    setup_for = {"settling": setup}
+
+    def settling_chain():
+        # the settling run goes as soon as its own slice is done
+        start = start_slice(corner, setup, settling, "settling")
+        plan = settling_start(start, START_ERROR)
+        stop = start["compare"] + (RUN_CYCLES + 0.5) * T_REF
+        run = launch("settling", "settling", settling, SETTLING_STEP, settling_reference(plan, RUN_CYCLES),
+                     stop, plan["release"], settling_preset, start)
+        return start, plan, run
+
+    # the pump at the pedestal for the A/B figures and the filter half, and at two leads with the
+    # halves at the lock voltage for I_P
+    pumps = {name: pool.submit(run_deck, corner, pump_deck(corner, trim, lead, level, with_filter), "blocks", name)
+             for name, lead, level, with_filter in (("pump", PEDESTAL, 0.9, True),
+                                                    ("pump_lead1", IP_LEADS[0], vlock, False),
+                                                    ("pump_lead2", IP_LEADS[1], vlock, False))}
+    transistor_slice = pool.submit(start_slice, corner, setup, transistor_core, "transistor")
+    settling_future = None if through_preset else pool.submit(settling_chain)
 
     # The fit and the preset follow the core ring, which the fit must already match closely.
+    starts = {"transistor": transistor_slice.result()}
     core = starts["transistor"]["ring"]
     offsets = ring_offsets(core, table)
-    deck_bias = bias_line_reading(deck["t"], deck["bias_line"], "ring deck")
+    print(f"ref_buffer_delay_ps = {starts['transistor']['delay'] * 1e12:.1f}")
+    print(f"first_comparison_ns = {starts['transistor']['compare'] * 1e9:.2f}")
     print(f"core_ring_mhz = {core['window']['frequency'] / 1e6:.4f}")
     print(f"core_ring_control_v = {core['window']['control']:.5f}")
     print(f"core_bias_line_start_v = {core['bias_line']['start']:.5f}")
     print(f"core_bias_line_window_v = {core['bias_line']['window']:.5f}")
-    print(f"ring_deck_bias_line_start_v = {deck_bias['start']:.5f}")
-    print(f"ring_deck_bias_line_settled_v = {float(np.interp(PROBE_LEAD, deck['t'], deck['bias_line'])):.5f}")
+    print(f"ring_deck_bias_line_start_v = {float(deck['bias_line'][0]):.5f}")
+    print(f"ring_deck_bias_line_end_v = {float(deck['bias_line'][-1]):.5f}")
     print(f"transistor_step_ps = {core['step'] * 1e12:.2f}")
     print(f"ring_fit_step_ps = {RING_STEP * 1e12:.2f}")
     print(f"ring_offset_window_pct = {100 * offsets['window']:.4f}")
@@ -935,62 +1058,97 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
     print(f"core_ring_window_drift_pct = {100 * drift:.4f}")
     scaled, preset = scaled_preset(table, offsets["window"])
     print(f"preset_v = {preset:.5f}")
-    # The settling and check runs would start off the core ring's own lock point and cost
-    # about an hour, so the bench stops here when the fit misses the core ring.
+    print(f"settling_preset_v = {settling_preset:.5f}")
+    # The check runs start at the core ring's own lock point, which the scaled table gives, so a
+    # miss here fails its row and the bench goes on.
     if abs(drift) > RING_SETTLE_LIMIT:
-        raise BenchError(f"the core ring still settles in its window: its offset moves {100 * drift:+.4f} % "
-                         f"from the first half to the second (limit {100 * RING_SETTLE_LIMIT:.3f} %)")
+        failures.append(f"the core ring still settles in its window: its offset moves {100 * drift:+.4f} % "
+                        f"from the first half to the second (limit {100 * RING_SETTLE_LIMIT:.3f} %)")
     missed = [part for part in ("first", "second") if abs(100 * offsets[part]) > RING_OFFSET_LIMIT_PCT]
     if missed:
-        raise BenchError("the core ring runs " + ", ".join(f"{100 * offsets[part]:+.4f} %" for part in missed)
-                         + " off the fit at the preset over the " + " and ".join(missed)
-                         + " half of its window")
-    setup = dict(setup, table=scaled)
-    if through_preset:
-        print("note: the bench stops at the preset; the settling and check runs are left out")
-        return 0
+        failures.append("the core ring runs " + ", ".join(f"{100 * offsets[part]:+.4f} %" for part in missed)
+                        + " off the fit at the preset over the " + " and ".join(missed) + " half of its window")
+    setup_for["transistor"] = dict(setup, table=scaled)
 
-    def first_reference(form: str, lead: float) -> float:
+    def first_reference(lead: float) -> float:
         """Time of the reference source's first edge that puts the first comparison lead ahead."""
-        start = starts[form]
+        start = starts["transistor"]
         # the reference grid that makes the error at the first comparison e_cp T_VCO
         grid = start["compare"] - start["e_cp"] * T_VCO
         return grid - start["delay"] - PEDESTAL - lead
 
     compare = starts["transistor"]["compare"]
-    jobs = {}
-    for sign, name in ((1, "check_lead"), (-1, "check_lag")):
-        jobs[name] = ("transistor", transistor_core, RING_STEP, first_reference("transistor", sign * CHECK_LEAD),
-                      compare + SLICE)
-    jobs["settling"] = ("settling", settling, SETTLING_STEP, first_reference("settling", START_ERROR),
-                        starts["settling"]["compare"] + (RUN_CYCLES + 0.5) * T_REF)
+    checks = {}
+    if not through_preset:
+        # the two checks go as soon as the preset is known
+        for sign, name in ((1, "check_lead"), (-1, "check_lag")):
+            checks[name] = pool.submit(launch, name, "transistor", transistor_core, RING_STEP,
+                                       first_reference(sign * CHECK_LEAD), compare + SLICE,
+                                       starts["transistor"]["release"], preset, starts["transistor"])
 
-    def launch(name):
-        kind, deck_core, deck_step, t_first, stop = jobs[name]
-        start = starts[kind]
-        deck = loop_deck(corner, kind, setup, stop, t_first, deck_step, deck_core, start["release"],
-                         (preset, preset))
-        (corner.workdir / name).mkdir(parents=True, exist_ok=True)
-        (corner.workdir / name / "expected_shift.txt").write_text(f"{start['shift']}\n")
-        corner.run(deck, name, "loop")
-        return Run(corner.workdir / name, corner.vdd, start["compare"])
+    outputs = {name: future.result() for name, future in pumps.items()}
+    for output in outputs.values():
+        printed(output, "filter_done")
+    q_a, q_b = printed(outputs["pump"], "q_a_fc")[0], printed(outputs["pump"], "q_b_fc")[0]
+    print(f"q_a_fc = {q_a:.2f}")
+    print(f"q_b_fc = {q_b:.2f}")
+    print(f"q_ab_mismatch_pct = {100 * (q_a - q_b) / (0.5 * (q_a + q_b)):.4f}")
+    leads = [(printed(outputs[name], "q_a_fc")[0], printed(outputs[name], "q_b_fc")[0])
+             for name in ("pump_lead1", "pump_lead2")]
+    i_p = pump_slope(*leads)
+    print(f"pump_lead1_q_a_fc = {leads[0][0]:.2f}")
+    print(f"pump_lead1_q_b_fc = {leads[0][1]:.2f}")
+    print(f"pump_lead2_q_a_fc = {leads[1][0]:.2f}")
+    print(f"pump_lead2_q_b_fc = {leads[1][1]:.2f}")
+    print(f"pump_current_ua = {i_p * 1e6:.3f}")
+    print(f"pump_current_pedestal_ua = {0.5 * (q_a + q_b) * 1e-15 / PEDESTAL * 1e6:.3f}")
+    half = filter_half(corner.workdir / "blocks" / "filter_ac.txt")
+    print(f"filter_r_kohm = {half['r'] / 1e3:.3f}")
+    print(f"filter_c1_pf = {half['c1'] * 1e12:.3f}")
+    print(f"filter_c2_pf = {half['c2'] * 1e12:.4f}")
+    print(f"filter_r3_kohm = {half['r3'] / 1e3:.3f}")
+    print(f"filter_c3_pf = {half['c3'] * 1e12:.4f}")
+    model = model_loop({"i_p": i_p, "kvco": kvco, "filter": half})
+    print(f"model_bandwidth_mhz = {linear_loop.bandwidth_hz(model) / 1e6:.3f}")
+    if through_preset:
+        pool.shutdown()
+        if failures:
+            raise BenchError("; ".join(failures))
+        print("note: the bench stops at the preset; the settling and check runs are left out")
+        return 0
 
-    # The two checks time the whole transistor deck; the settling run goes alongside them and
-    # stands in for the whole transistor run where the checks project it past the limit.
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        futures = {name: pool.submit(launch, name) for name in ("check_lead", "check_lag", "settling")}
-        runs = {name: future.result() for name, future in futures.items()}
+    runs = {name: future.result() for name, future in checks.items()}
+    settling_slice, plan, runs["settling"] = settling_future.result()
+    pool.shutdown()
     check_cpu = corner.cpu_by_run["check_lead/loop"]
     projected_min = check_cpu / (compare + SLICE) * (compare + RUN_CYCLES * T_REF) / 60
     print(f"full_run_projected_minutes = {projected_min:.1f}")
     full = projected_min <= FULL_LIMIT_MIN or os.environ.get("LOOP_FORM") == "full"
     if full:
-        jobs["transistor"] = ("transistor", transistor_core, RING_STEP, first_reference("transistor", START_ERROR),
-                              compare + (RUN_CYCLES + 0.5) * T_REF)
-        runs["transistor"] = launch("transistor")
+        runs["transistor"] = launch("transistor", "transistor", transistor_core, RING_STEP,
+                                    first_reference(START_ERROR), compare + (RUN_CYCLES + 0.5) * T_REF,
+                                    starts["transistor"]["release"], preset, starts["transistor"])
     form = "transistor" if full else "settling"
     print(f"note: lock_us comes from the {form} run"
           + ("" if full else " (ring and divider behavioural, fitted at this corner)"))
+
+    # the settling run's start: the PFD released before the first DAC window and the halves at
+    # the preset at the first comparison
+    print(f"settling_balanced_windows = {plan['balanced_windows']}")
+    print(f"settling_pfd_release_ns = {plan['release'] * 1e9:.2f}")
+    halves = start_halves(runs["settling"], settling_slice["compare"], settling_preset)
+    print(f"settling_start_va_mv = {1e3 * halves['va']:.3f}")
+    print(f"settling_start_vb_mv = {1e3 * halves['vb']:.3f}")
+    print(f"settling_start_common_mode_mv = {1e3 * halves['common']:.3f}")
+    if abs(halves["common"]) > START_COMMON_LIMIT:
+        failures.append(f"the settling run's halves sit {1e3 * halves['common']:+.3f} mV in common mode from "
+                        f"their preset at the first comparison (limit {1e3 * START_COMMON_LIMIT:.1f} mV)")
+    run = runs["settling"]
+    inside = (run.t >= settling_slice["compare"] - 2 * T_REF) & (run.t <= settling_slice["compare"] + 2 * T_REF)
+    np.savetxt(corner.workdir / "settling" / "start_halves.txt",
+               np.column_stack((run.t[inside], run.va[inside], run.vb[inside])),
+               header=f"written by bench/loop.py: time (s), va (V), vb (V) around the first comparison at "
+                      f"{settling_slice['compare']:.6e} s; preset {settling_preset:.5f} V")
 
     # lock, residual and agreement with the model
     main_run = runs[form]
@@ -1018,6 +1176,8 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
     np.savetxt(corner.workdir / form / "model_response.txt", np.column_stack((cycle_times, predicted)),
                header="written by bench/loop.py: time after the first comparison (s), phase error of the "
                       "linear model fed with this corner's figures (s)")
+    np.savetxt(corner.workdir / form / "run_response.txt", np.column_stack((cycle_times, error)),
+               header="written by bench/loop.py: time after the first comparison (s), phase error of the run (s)")
 
     # ten cycles on transistors: counts at the predicted alignment, then the pair's difference
     sequences = {}

@@ -66,56 +66,40 @@ def test_window_drift_fails_on_too_few_or_garbled_edges(edges):
         measure.window_drift(edges, 0.0, 1e-6)
 
 
-# plateaus of one sweep
+# one short run of the ring
 
-PLATEAU = loop.TUNING_PLATEAU
-
-
-def probe_schedule(center=0.9):
-    return [(3, center), (3, center - loop.PROBE), (3, center + loop.PROBE)]
+RUN = loop.FIT_RUN
 
 
-def test_settled_plateaus_give_the_ring_at_each_control(capsys):
-    schedule = probe_schedule()
-    frequency = sweep_frequency(schedule, PLATEAU, loop.PROBE_LEAD, linear_ring, 0.014, 70e-9)
-    edges = edges_of(frequency, loop.PROBE_LEAD + len(schedule) * PLATEAU[0])
-    freqs = loop.plateau_frequencies(edges, schedule, PLATEAU, loop.PROBE_LEAD, loop.PROBE_DRIFT_LIMIT, "probe")
-    expected = [linear_ring(control) for _, control in schedule]
-    assert freqs == pytest.approx(expected, rel=3e-5)
-    assert (freqs[2] - freqs[1]) / (2 * loop.PROBE) == pytest.approx(500e6, rel=1e-2)
-    assert "probe_lead_drift_pct" in capsys.readouterr().out
+def test_a_settled_run_gives_the_ring_at_its_control():
+    for control in (0.89, 0.9, 0.91):
+        edges = edges_of(lambda t, c=control: np.full_like(t, linear_ring(c)), RUN[0])
+        frequency = loop.run_frequency(edges, RUN, loop.PROBE_DRIFT_LIMIT, "probe")
+        assert frequency == pytest.approx(linear_ring(control), rel=3e-6)
 
 
-def test_a_lead_too_short_for_the_ring_to_settle_fails():
-    schedule = probe_schedule()
-    frequency = sweep_frequency(schedule, PLATEAU, 100e-9, linear_ring, 0.014, 70e-9)
-    edges = edges_of(frequency, 100e-9 + len(schedule) * PLATEAU[0])
+def test_a_run_from_its_operating_point_as_the_ring_deck_showed_passes_the_probe_limit():
+    # 3 % fast at the start, settled within 0.003 % by 10 ns (ring deck at tt, started at its operating point)
+    edges = edges_of(lambda t: F * settling(0.03, 1.2e-9)(t), RUN[0])
+    assert loop.run_frequency(edges, RUN, loop.PROBE_DRIFT_LIMIT, "probe") == pytest.approx(F, rel=2e-5)
+
+
+@pytest.mark.parametrize("start_error", [0.014, -0.014])
+def test_a_ring_settling_as_after_an_enable_kick_fails_either_way(start_error):
+    edges = edges_of(lambda t: F * settling(start_error, 70e-9)(t), RUN[0])
     with pytest.raises(loop.BenchError, match="still settles"):
-        loop.plateau_frequencies(edges, schedule, PLATEAU, 100e-9, loop.PROBE_DRIFT_LIMIT, "probe")
-
-
-def test_a_ring_settling_upward_or_downward_without_a_lead_fails():
-    schedule = probe_schedule()[1:]
-    for start_error in (0.014, -0.014):
-        frequency = sweep_frequency(schedule, PLATEAU, 0.0, linear_ring, start_error, 70e-9)
-        edges = edges_of(frequency, len(schedule) * PLATEAU[0])
-        with pytest.raises(loop.BenchError, match="still settles"):
-            loop.plateau_frequencies(edges, schedule, PLATEAU, 0.0, loop.PROBE_DRIFT_LIMIT, "probe")
-
-
-def test_plateaus_come_back_in_schedule_order():
-    schedule = [(3, 1.0), (3, 0.8), (3, 0.9)]
-    frequency = sweep_frequency(schedule, PLATEAU, loop.TUNING_LEAD, linear_ring)
-    edges = edges_of(frequency, loop.TUNING_LEAD + len(schedule) * PLATEAU[0])
-    freqs = loop.plateau_frequencies(edges, schedule, PLATEAU, loop.TUNING_LEAD, loop.TUNING_DRIFT_LIMIT, "tuning")
-    assert freqs == pytest.approx([linear_ring(1.0), linear_ring(0.8), linear_ring(0.9)], rel=3e-5)
+        loop.run_frequency(edges, RUN, loop.PROBE_DRIFT_LIMIT, "probe")
 
 
 def test_a_stopped_ring_fails():
-    schedule = probe_schedule()
-    edges = edges_of(lambda t: np.where(t < 200e-9, F, 1e3), loop.PROBE_LEAD + 4 * PLATEAU[0])
+    edges = edges_of(lambda t: np.where(t < 20e-9, F, 1e3), RUN[0])
     with pytest.raises(loop.BenchError, match="no steady oscillation"):
-        loop.plateau_frequencies(edges, schedule, PLATEAU, loop.PROBE_LEAD, loop.PROBE_DRIFT_LIMIT, "probe")
+        loop.run_frequency(edges, RUN, loop.PROBE_DRIFT_LIMIT, "probe")
+
+
+def test_the_band_pick_reads_to_its_one_percent():
+    edges = edges_of(lambda t: np.full_like(t, 650e6), loop.BAND_RUN[0], 2e-12)
+    assert loop.run_frequency(edges, loop.BAND_RUN, loop.BAND_DRIFT_LIMIT, "band") == pytest.approx(650e6, rel=1e-4)
 
 
 # the fitted table
@@ -222,27 +206,25 @@ def banded_ring(band, control):
     return 600e6 + 33e6 * band + 520e6 * (control - 0.9) - 150e6 * (control - 0.9) ** 2
 
 
-def fake_sweeps(monkeypatch, start_error, lead_scale=1.0):
-    def ring_sweep(corner, name, schedule, plateau, step=loop.RING_STEP, lead=0.0,
-                   drift_limit=loop.BAND_DRIFT_LIMIT, lead_limit=loop.LEAD_DRIFT_LIMIT):
-        lead *= lead_scale
-        length, _ = plateau
-        levels = np.array([banded_ring(band, control) for band, control in schedule])
-        drift = settling(start_error, 70e-9, loop.RING_START)
-
-        def frequency(t):
-            index = np.clip(((t - lead) // length).astype(int), 0, len(levels) - 1)
-            return levels[index] * drift(t)
-        edges = edges_of(frequency, lead + len(schedule) * length, 2e-12)
-        t = np.linspace(0.0, lead + len(schedule) * length, 1000)
-        deck = {"edges": edges, "t": t, "bias_line": np.full_like(t, 0.7)}
-        return loop.plateau_frequencies(edges, schedule, plateau, lead, drift_limit, name, lead_limit), deck
-    monkeypatch.setattr(loop, "ring_sweep", ring_sweep)
+def fake_runs(monkeypatch, start_error=0.0, tau=1.2e-9, calls=None):
+    def ring_runs(corner, name, points, run, step=loop.RING_STEP, drift_limit=loop.BAND_DRIFT_LIMIT):
+        if calls is not None:
+            calls.append((name, list(points), run, step))
+        freqs, decks = [], []
+        for band, control in points:
+            level = banded_ring(band, control)
+            edges = edges_of(lambda t: level * settling(start_error, tau)(t), run[0], 2e-12)
+            freqs.append(loop.run_frequency(edges, run, drift_limit, name))
+            t = np.linspace(0.0, run[0], 100)
+            decks.append({"edges": edges, "t": t, "bias_line": np.full_like(t, 0.7)})
+        return freqs, decks
+    monkeypatch.setattr(loop, "ring_runs", ring_runs)
     monkeypatch.setattr(loop, "Corner", None)
 
 
-def test_fit_reaches_the_channel_on_a_ring_settling_as_at_ss(monkeypatch, capsys):
-    fake_sweeps(monkeypatch, 0.014)
+def test_fit_reaches_the_channel_from_short_runs(monkeypatch, capsys):
+    calls = []
+    fake_runs(monkeypatch, calls=calls)
     corner = type("FakeCorner", (), {"vdd": 1.71})()
     band, vlock, kvco, table, deck = loop.lock_point(corner)
     assert band == 4
@@ -250,10 +232,25 @@ def test_fit_reaches_the_channel_on_a_ring_settling_as_at_ss(monkeypatch, capsys
     assert kvco == pytest.approx(520e6 - 300e6 * (vlock - 0.9), rel=5e-3)
     assert "fit_converged = 1" in capsys.readouterr().out
     assert np.interp(vlock, *table) == pytest.approx(banded_ring(4, vlock), rel=5e-5)
+    # every run is one point of its own process, and only the band pick takes the coarse step
+    assert all(len(points) == 1 for _, points, _, _ in calls)
+    assert sorted(points[0][0] for name, points, _, _ in calls if name.startswith("ring_band")) == list(range(8))
+    assert all(step == loop.RING_STEP for name, _, _, step in calls if not name.startswith("ring_band"))
+    assert all(run == loop.FIT_RUN for name, _, run, _ in calls if not name.startswith("ring_band"))
 
 
-def test_fit_fails_when_its_leads_are_too_short_for_the_ring(monkeypatch):
-    fake_sweeps(monkeypatch, 0.014, lead_scale=0.3)
+def test_the_table_holds_one_probe_round(monkeypatch):
+    fake_runs(monkeypatch)
+    corner = type("FakeCorner", (), {"vdd": 1.71})()
+    band, vlock, kvco, (controls, freqs), deck = loop.lock_point(corner)
+    inside = controls[(controls > min(loop.TUNING_CONTROLS)) & (controls < max(loop.TUNING_CONTROLS))]
+    probes = [v for v in inside if abs(v - vlock) <= loop.PROBE + 1e-9]
+    assert len(probes) == 3
+    assert vlock in list(controls)
+
+
+def test_fit_fails_on_a_ring_that_still_settles(monkeypatch):
+    fake_runs(monkeypatch, start_error=0.014, tau=70e-9)
     corner = type("FakeCorner", (), {"vdd": 1.71})()
     with pytest.raises(loop.BenchError, match="settles"):
         loop.lock_point(corner)
@@ -319,11 +316,35 @@ def maximum_step(deck: str) -> float:
 
 
 def probe_deck() -> str:
+    return loop.ring_deck(DeckCorner(), [(0, 0.83)], loop.FIT_RUN[0], "ring_probe0_0", loop.RING_STEP)
+
+
+def test_a_ring_deck_starts_each_point_at_its_operating_point():
+    deck = loop.ring_deck(DeckCorner(), [(3, 0.8), (3, 0.9)], loop.FIT_RUN[0], "ring_tuning", loop.RING_STEP)
+    assert "Vring_en ring_en 0 1.89" in deck
+    assert "pwl" not in deck
+    assert ".ic v(xring.p0)=0" in deck and "v(xring.n0)=1.8900" in deck
+    assert "rshunt=1e+09" in deck and ".options klu" in deck
+    assert deck.count("\ntran ") == 2 and "alter Vctl dc = 0.900000" in deck
+    assert "ring_tuning_1_waves.txt" in deck
+
+
+def test_every_transient_deck_the_bench_writes_uses_klu():
     corner = DeckCorner()
-    with pytest.raises(StopIteration):
-        loop.ring_sweep(corner, "ring_probe0", [(0, 0.83), (0, 0.82), (0, 0.84)], loop.TUNING_PLATEAU,
-                        lead=loop.PROBE_LEAD)
-    return corner.decks[0]
+    decks = [probe_deck(), loop.pump_deck(corner, 12)]
+    for form in ("transistor", "settling"):
+        decks.append(loop.slice_deck(corner, SETUP, Path("core.sp"), form)[0])
+    for deck in decks:
+        assert ".options klu" in deck.lower()
+        assert ".noise" not in deck and "\nnoise " not in deck
+
+
+def test_the_transistor_decks_start_the_ring_at_its_operating_point():
+    deck, _ = loop.slice_deck(DeckCorner(), SETUP, Path("core.sp"), "transistor")
+    assert "Vring_en ring_en 0 1.89" in deck
+    assert ".ic v(xcore.xring.p0)=0" in deck
+    settling, _ = loop.slice_deck(DeckCorner(), SETUP, Path("core.sp"), "settling")
+    assert "xring" not in settling.split(".control")[0].replace("xcore.xring", "") or ".ic v(xcore.xring" not in settling
 
 
 SETUP = {"band": 0, "vlock": 0.83, "trim": 9, "table": (np.array([0.7, 0.9]), np.array([650e6, 750e6]))}

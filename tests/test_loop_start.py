@@ -1,0 +1,131 @@
+"""The loop bench's settling start (review V8), pump slope and run bookkeeping, on synthetic data."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import loop  # noqa: E402
+
+T = loop.T_VCO
+
+
+def slice_start(first_edge=40e-9, line=3, known=None, e_cp=(0.1, 0.2, 0.3, 0.4, 0.5, 0.6)):
+    edges = first_edge + np.arange(6) * loop.T_REF
+    known = np.ones(len(e_cp), bool) if known is None else np.asarray(known)
+    trace = {"y": np.zeros(len(e_cp), int), "e_cp": np.array(e_cp), "known": known}
+    compare = float(edges[loop.SETTLE_CYCLES])
+    return {"edges": edges, "line": line, "trace": trace, "compare": compare, "delay": 0.3e-9,
+            "e_cp": float(e_cp[line]), "shift": line + 1,
+            "release": float(edges[loop.SETTLE_CYCLES - 1]) + T + loop.PFD_LAG}
+
+
+def test_every_window_before_the_first_comparison_gets_its_balancing_edge():
+    start = slice_start()
+    plan = loop.settling_start(start, loop.START_ERROR)
+    assert plan["balanced_windows"] == loop.SETTLE_CYCLES
+    edges = start["edges"]
+    for j, edge in enumerate(plan["pre_edges"]):
+        expected_e = start["trace"]["e_cp"][start["line"] - loop.SETTLE_CYCLES + j]
+        assert edges[j] - edge == pytest.approx(start["delay"] + loop.PEDESTAL + expected_e * T)
+    # released before the first of those windows opens
+    assert plan["release"] < edges[0] - loop.DAC_WINDOW_LEAD
+    assert plan["release"] > loop.RESET[1]
+
+
+def test_the_start_error_is_a_jump_of_the_reference_at_the_first_comparison():
+    start = slice_start()
+    plan = loop.settling_start(start, loop.START_ERROR)
+    held = loop.settling_start(start, 0.0)
+    assert held["first_grid_edge"] - plan["first_grid_edge"] == pytest.approx(loop.START_ERROR)
+    assert held["pre_edges"] == plan["pre_edges"]
+    reference = loop.settling_reference(plan, 5)
+    lead_first = start["compare"] - start["delay"] - reference[loop.SETTLE_CYCLES]
+    assert lead_first == pytest.approx(loop.PEDESTAL + start["e_cp"] * T + loop.START_ERROR)
+    assert np.diff(reference[loop.SETTLE_CYCLES:]) == pytest.approx(np.full(6, loop.T_REF))
+
+
+def test_a_window_inside_the_logic_reset_is_not_balanced_and_the_release_follows_it():
+    # the first divider edge's window opens before the logic leaves reset
+    start = slice_start(first_edge=loop.RESET[1] + 2e-9)
+    plan = loop.settling_start(start, loop.START_ERROR)
+    assert plan["balanced_windows"] == loop.SETTLE_CYCLES - 1
+    assert plan["release"] < start["edges"][1] - loop.DAC_WINDOW_LEAD
+
+
+def test_an_unknown_trace_line_ends_the_balanced_edges():
+    start = slice_start(known=[True, False, True, True, True, True])
+    plan = loop.settling_start(start, loop.START_ERROR)
+    assert plan["balanced_windows"] == 1
+
+
+def test_with_no_window_to_balance_the_old_release_stands():
+    start = slice_start(line=loop.SETTLE_CYCLES - 2 + 0 if loop.SETTLE_CYCLES > 2 else 0)
+    plan = loop.settling_start(start, loop.START_ERROR)
+    assert plan["balanced_windows"] == 0
+    assert plan["release"] == start["release"]
+
+
+def test_reference_source_takes_a_pulse_or_edges():
+    assert loop.reference_source("1.8", 5e-9, 1e-6).startswith("Vref ref_src 0 pulse(0 1.8 5.000000e-09")
+    text = loop.reference_source("1.8", [5e-9, 5e-9 + loop.T_REF], 1e-6)
+    assert text.startswith("Vref ref_src 0 pwl(0 0 5.000000e-09 0 5.100000e-09 1.8")
+    times = [float(x) for x in text[text.index("(") + 1:-1].split()[0::2]]
+    assert np.all(np.diff(times) > 0)
+
+
+@pytest.mark.parametrize("edges", [[5e-9, 10e-9], [0.0, 40e-9], [40e-9, 5e-9]])
+def test_reference_edges_too_close_or_unordered_fail(edges):
+    with pytest.raises(loop.BenchError):
+        loop.reference_source("1.8", edges, 1e-6)
+
+
+def test_pump_slope_leaves_the_pedestal_out():
+    # q = I (lead - 0.3 T) + 60 fC: the fixed part does not enter the slope
+    current = 110e-6
+    q = lambda lead: (current * (lead - 0.3 * T) + 60e-15) * 1e15  # noqa: E731
+    near = (q(loop.IP_LEADS[0]), 1.01 * q(loop.IP_LEADS[0]))
+    far = (q(loop.IP_LEADS[1]), 1.01 * q(loop.IP_LEADS[1]))
+    assert loop.pump_slope(near, far) == pytest.approx(1.005 * current, rel=1e-9)
+    # the old reading at one 1.5 T lead takes the fixed charge with it
+    assert q(loop.PEDESTAL) * 1e-15 / loop.PEDESTAL > 1.03 * current
+
+
+def test_pump_slope_fails_when_the_charge_does_not_grow():
+    with pytest.raises(loop.BenchError):
+        loop.pump_slope((150.0, 150.0), (140.0, 160.0))
+
+
+class FakeRun:
+    def __init__(self, va, vb):
+        self.t = np.linspace(0, 100e-9, 11)
+        self.va = np.full_like(self.t, va)
+        self.vb = np.full_like(self.t, vb)
+
+
+def test_start_halves_reads_each_half_and_their_common_mode():
+    halves = loop.start_halves(FakeRun(0.9025, 0.9005), 50e-9, 0.9)
+    assert halves["va"] == pytest.approx(2.5e-3)
+    assert halves["vb"] == pytest.approx(0.5e-3)
+    assert halves["common"] == pytest.approx(1.5e-3)
+    assert abs(halves["common"]) > loop.START_COMMON_LIMIT
+    assert abs(loop.start_halves(FakeRun(0.9007, 0.8995), 50e-9, 0.9)["common"]) < loop.START_COMMON_LIMIT
+
+
+def test_the_settling_run_is_long_enough():
+    assert loop.RUN_CYCLES >= 160
+
+
+def test_run_deck_prints_cpu_with_the_load(capsys):
+    class C:
+        cpu_by_run = {}
+
+        def run(self, text, folder, name):
+            self.cpu_by_run[f"{folder}/{name}"] = 90.0
+            return "ok"
+    assert loop.run_deck(C(), "deck", "blocks", "x") == "ok"
+    out = capsys.readouterr().out
+    assert "run blocks/x: 1.50 CPU min, load average" in out
+    assert "blocks/x" in loop.LOADS
