@@ -121,11 +121,11 @@ def test_the_settling_run_is_long_enough():
 def test_run_deck_prints_cpu_with_the_load(capsys):
     class C:
         cpu_by_run = {}
+        load_by_run = {}
 
         def run(self, text, folder, name):
             self.cpu_by_run[f"{folder}/{name}"] = 90.0
+            self.load_by_run[f"{folder}/{name}"] = "3.10 2.00 1.00"
             return "ok"
     assert loop.run_deck(C(), "deck", "blocks", "x") == "ok"
-    out = capsys.readouterr().out
-    assert "run blocks/x: 1.50 CPU min, load average" in out
-    assert "blocks/x" in loop.LOADS
+    assert "run blocks/x: 1.50 CPU min, load 3.10 2.00 1.00" in capsys.readouterr().out
