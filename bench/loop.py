@@ -47,21 +47,27 @@ DAC_WINDOW_LEAD = 3 * T_VCO
 # the settling run's halves at the first comparison, in common mode from the preset
 START_COMMON_LIMIT = 1e-3
 SLICE_LENGTH = 250e-9
-RING_START = 0.5e-9
 LOGIC_POWER_FILE = ROOT / "flow" / "logic_power.txt"
 CPU_AIM_MIN = 65.0
 
 # ring fit and the core ring's frequency
 # Every deck that holds the ring enables it from time zero, and its operating point holds the
 # ring's start state (one error, at stage 0, as the ring's own start devices set it with en low)
-# through .ic, with the 1 Gohm shunt that lets the whole transistor deck's gmin stepping finish.
-# The bias line then starts where it runs: a ring deck so started ran within 0.003 % of its
-# settled frequency from 10 ns on and its bias line moved by under 0.01 mV over 320 ns (tt),
-# where an enable at 0.5 ns kicked the line and left 0.3 to 1.4 % to settle with 35 to 80 ns.
+# and the one-shot's timer high, so that the bias line's bypass is closed as in the first
+# microseconds after an enable, through .ic, with the 1 Gohm shunt that lets the whole
+# transistor deck's gmin stepping finish. The bias line then starts where it runs: a ring deck so
+# started ran within 0.0005 % of its settled frequency from 10 ns on and its bias line moved by
+# under 1 uV over 150 ns (tt), where an enable at 0.5 ns kicked the line and left 0.3 to 1.4 %
+# to settle with 35 to 80 ns. With the bypass open the shunt's 0.75 nA through the line's
+# filter resistor would hold the line 0.36 mV (about 0.1 %) below where the chip has it.
 # So the fit is a set of short runs, each from its own control point's operating point, side
 # by side, and no run waits for the bias line.
 RING_START_STATE = (("p0", "n1", "p2", "n3"), ("n0", "p1", "n2", "p3"))
-RING_WINDOW = (125e-9, 188e-9)
+# The logic sets the band at its first div_clk, about 30 ns in, which kicks the bias line; the
+# line settles with about 35 ns at tt and 76 ns at ss, so the core ring is read from 250 ns on
+# (from 125 ns, a ring settling as at ss still moved 0.03 to 0.05 % between the window's halves).
+# Halves of the window that differ show a ring still settling.
+RING_WINDOW = (250e-9, 313e-9)
 RING_SETTLE_LIMIT = 2e-4
 # (length, settle) of one short run
 BAND_RUN = (25e-9, 8e-9)
@@ -111,7 +117,7 @@ def ring_start_ic(prefix: str, vdd: float) -> str:
     """The .ic line that holds the ring's start state through its operating point."""
     low, high = RING_START_STATE
     return ".ic " + " ".join([f"v({prefix}{node})=0" for node in low]
-                             + [f"v({prefix}{node})={vdd:.4f}" for node in high])
+                             + [f"v({prefix}{node})={vdd:.4f}" for node in (*high, "timer")])
 
 
 _process_slots = threading.BoundedSemaphore(MAX_PROCESSES)
@@ -657,13 +663,14 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     delay = float(np.median(buffered[:2] - source[:2]))
     if not 0 < delay < 2e-9:
         raise BenchError(f"reference input buffer delay of {delay * 1e12:.0f} ps")
-    line = comparison_line(edges, measure.edge_times(t, data[:, 15], threshold), form)
+    clock = measure.edge_times(t, data[:, 15], threshold)
+    line = comparison_line(edges, clock, form)
     trace = read_trace(corner.workdir / folder / "logic_trace.txt")
     if line >= len(trace["known"]) or not trace["known"][line]:
         raise BenchError(f"the {form} slice's trace has no known line for the first comparison")
     start = {"compare": compare, "release": float(edges[SETTLE_CYCLES - 1]) + T_VCO + PFD_LAG,
              "delay": delay, "e_cp": float(trace["e_cp"][line]), "shift": line + 1,
-             "edges": edges, "line": line, "trace": trace}
+             "edges": edges, "line": line, "trace": trace, "clock": clock[clock > RESET[1] + 0.1e-9]}
     if extra:
         start["ring"] = window_reading(t, measure.edge_times(t, data[:, 17], threshold),
                                        0.5 * (data[:, 5] + data[:, 7]), "transistor slice")
@@ -763,23 +770,29 @@ def main(argv=None) -> int:
 def settling_start(start: dict, lead: float, release_margin: float = PFD_LAG) -> dict:
     """The settling run's reference edges and PFD release, from its slice.
 
-    The PFD is released before the DAC window of every divider edge that the logic has
-    configured, so that no window's fixed charge lands in one half without its UP pulse.
-    Each divider edge before the first comparison gets a reference edge at the lead that
-    balances its window (the pedestal and its own e_cp), and from the first comparison on
-    the reference runs on the grid of that comparison moved by lead: the start error is a
-    jump of the reference's phase, after the loop has been held at its preset.
+    The PFD is released before the DAC window of every divider edge before the first
+    comparison that comes after the logic's first div_clk (before it, trim is 0 and neither
+    pump nor DAC moves charge), so no window's fixed charge lands in one half without its UP
+    pulse. The window at divider edge j sinks the pedestal and the code that cancels e_cp of
+    the trace line of the comparison at j, and the line before the logic's first is its
+    reset state, whose code is 0; each such edge gets a reference edge at the lead that
+    balances it. From the first comparison on the reference runs on the grid of that
+    comparison moved by lead: the start error is a jump of the reference's phase, after the
+    loop has been held at its preset.
     """
     edges, line, trace = start["edges"], start["line"], start["trace"]
+    first_clock = float(start["clock"][0]) if len(start["clock"]) else np.inf
     first = SETTLE_CYCLES
     pre = []
     for j in range(SETTLE_CYCLES - 1, -1, -1):
         index = line - (SETTLE_CYCLES - j)
-        window_opens = float(edges[j]) - DAC_WINDOW_LEAD
-        if index < 0 or not trace["known"][index] or window_opens - release_margin < RESET[1] + 0.1e-9:
+        if index < -1 or (index >= 0 and not trace["known"][index]):
             break
+        if float(edges[j]) - DAC_WINDOW_LEAD - release_margin <= first_clock:
+            break
+        e_cp = float(trace["e_cp"][index]) if index >= 0 else 0.0
+        pre.insert(0, float(edges[j]) - start["delay"] - PEDESTAL - e_cp * T_VCO)
         first = j
-        pre.insert(0, float(edges[j]) - start["delay"] - PEDESTAL - float(trace["e_cp"][index]) * T_VCO)
     release = (float(edges[first]) - DAC_WINDOW_LEAD - release_margin if first < SETTLE_CYCLES
                else start["release"])
     grid = start["compare"] - start["e_cp"] * T_VCO

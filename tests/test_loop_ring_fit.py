@@ -139,7 +139,7 @@ TABLE = (np.array([0.85, 0.9, 0.95]), np.array([linear_ring(0.85), linear_ring(0
 
 def core_reading(ratio, start_error, control=0.9, tau=27e-9):
     """The transistor slice's reading of a core ring ratio times the fit, settling from start_error."""
-    frequency = lambda t: ratio * linear_ring(control) * settling(start_error, tau, loop.RING_START)(t)  # noqa: E731
+    frequency = lambda t: ratio * linear_ring(control) * settling(start_error, tau, 0.0)(t)  # noqa: E731
     edges = edges_of(frequency, loop.TRANSISTOR_SLICE_LENGTH)
     t = np.linspace(0, loop.TRANSISTOR_SLICE_LENGTH, 5000)
     return loop.window_reading(t, edges, np.full_like(t, control), "transistor slice")
@@ -196,7 +196,7 @@ def test_a_slice_too_short_for_the_window_fails():
 
 
 def test_window_lies_inside_the_slice_and_after_the_start():
-    assert loop.RING_START < loop.RING_WINDOW[0] < loop.RING_WINDOW[1] < loop.TRANSISTOR_SLICE_LENGTH
+    assert 0.0 < loop.RING_WINDOW[0] < loop.RING_WINDOW[1] < loop.TRANSISTOR_SLICE_LENGTH
 
 
 # the whole fit on a synthetic ring
@@ -324,6 +324,8 @@ def test_a_ring_deck_starts_each_point_at_its_operating_point():
     assert "Vring_en ring_en 0 1.89" in deck
     assert "pwl" not in deck
     assert ".ic v(xring.p0)=0" in deck and "v(xring.n0)=1.8900" in deck
+    # the bias line's bypass closed, as in the first microseconds after an enable
+    assert "v(xring.timer)=1.8900" in deck
     assert "rshunt=1e+09" in deck and ".options klu" in deck
     assert deck.count("\ntran ") == 2 and "alter Vctl dc = 0.900000" in deck
     assert "ring_tuning_1_waves.txt" in deck

@@ -17,13 +17,15 @@ def slice_start(first_edge=40e-9, line=3, known=None, e_cp=(0.1, 0.2, 0.3, 0.4, 
     known = np.ones(len(e_cp), bool) if known is None else np.asarray(known)
     trace = {"y": np.zeros(len(e_cp), int), "e_cp": np.array(e_cp), "known": known}
     compare = float(edges[loop.SETTLE_CYCLES])
-    return {"edges": edges, "line": line, "trace": trace, "compare": compare, "delay": 0.3e-9,
+    clock = edges + 1.4e-9
+    return {"edges": edges, "line": line, "trace": trace, "compare": compare, "delay": 0.3e-9, "clock": clock,
             "e_cp": float(e_cp[line]), "shift": line + 1,
             "release": float(edges[loop.SETTLE_CYCLES - 1]) + T + loop.PFD_LAG}
 
 
 def test_every_window_before_the_first_comparison_gets_its_balancing_edge():
     start = slice_start()
+    start["clock"] = start["edges"] - 10e-9
     plan = loop.settling_start(start, loop.START_ERROR)
     assert plan["balanced_windows"] == loop.SETTLE_CYCLES
     edges = start["edges"]
@@ -42,17 +44,27 @@ def test_the_start_error_is_a_jump_of_the_reference_at_the_first_comparison():
     assert held["first_grid_edge"] - plan["first_grid_edge"] == pytest.approx(loop.START_ERROR)
     assert held["pre_edges"] == plan["pre_edges"]
     reference = loop.settling_reference(plan, 5)
-    lead_first = start["compare"] - start["delay"] - reference[loop.SETTLE_CYCLES]
+    lead_first = start["compare"] - start["delay"] - reference[plan["balanced_windows"]]
     assert lead_first == pytest.approx(loop.PEDESTAL + start["e_cp"] * T + loop.START_ERROR)
-    assert np.diff(reference[loop.SETTLE_CYCLES:]) == pytest.approx(np.full(6, loop.T_REF))
+    assert np.diff(reference[plan["balanced_windows"]:]) == pytest.approx(np.full(6, loop.T_REF))
 
 
-def test_a_window_inside_the_logic_reset_is_not_balanced_and_the_release_follows_it():
-    # the first divider edge's window opens before the logic leaves reset
-    start = slice_start(first_edge=loop.RESET[1] + 2e-9)
+def test_a_window_before_the_logics_first_div_clk_is_not_balanced_and_the_release_follows_it():
+    # trim is 0 until the logic's first div_clk, so the window of the edge before it moves no charge
+    start = slice_start()
+    start["clock"] = start["edges"] + 1.4e-9
     plan = loop.settling_start(start, loop.START_ERROR)
     assert plan["balanced_windows"] == loop.SETTLE_CYCLES - 1
-    assert plan["release"] < start["edges"][1] - loop.DAC_WINDOW_LEAD
+    assert start["clock"][0] < plan["release"] < start["edges"][1] - loop.DAC_WINDOW_LEAD
+
+
+def test_the_window_of_the_logics_reset_line_takes_the_bare_pedestal():
+    # the first comparison takes line 0, so the edge before it carries the reset state's code 0
+    start = slice_start(line=0)
+    start["clock"] = start["edges"] - 5e-9
+    plan = loop.settling_start(start, loop.START_ERROR)
+    assert plan["balanced_windows"] == 1
+    assert start["edges"][1] - plan["pre_edges"][0] == pytest.approx(start["delay"] + loop.PEDESTAL)
 
 
 def test_an_unknown_trace_line_ends_the_balanced_edges():
@@ -62,7 +74,8 @@ def test_an_unknown_trace_line_ends_the_balanced_edges():
 
 
 def test_with_no_window_to_balance_the_old_release_stands():
-    start = slice_start(line=loop.SETTLE_CYCLES - 2 + 0 if loop.SETTLE_CYCLES > 2 else 0)
+    start = slice_start()
+    start["clock"] = start["edges"][2:] + 1.4e-9
     plan = loop.settling_start(start, loop.START_ERROR)
     assert plan["balanced_windows"] == 0
     assert plan["release"] == start["release"]
