@@ -181,16 +181,18 @@ def ring_runs(corner: Corner, name: str, points, run, step: float = RING_STEP,
     its window differ by more than drift_limit.
     """
     length, _ = run
-    output = run_deck(corner, ring_deck(corner, points, length, name, step), "blocks", name)
+    # each process has a folder of its own, since each writes its standard cells there
+    folder = f"fit/{name}"
+    output = run_deck(corner, ring_deck(corner, points, length, name, step), folder, name)
     printed(output, "ring_done")
     freqs, decks = [], []
     for index, (band, control) in enumerate(points):
-        path = corner.workdir / "blocks" / f"{name}_{index}_waves.txt"
+        path = corner.workdir / folder / f"{name}_{index}_waves.txt"
         if not path.is_file():
-            raise BenchError(f"blocks/{name} wrote no {path.name}")
+            raise BenchError(f"{folder} wrote no {path.name}")
         data = np.loadtxt(path)
         if data.ndim != 2 or data.shape[1] != 4:
-            raise BenchError(f"blocks/{path.name} has {data.shape} columns, expected ph0 and the bias line")
+            raise BenchError(f"{folder}/{path.name} has {data.shape} columns, expected ph0 and the bias line")
         edges = measure.edge_times(data[:, 0], data[:, 1], corner.vdd / 2)
         freqs.append(run_frequency(edges, run, drift_limit, f"{name}: ring band {band} at {control:.4f} V"))
         decks.append({"edges": edges, "t": data[:, 0], "bias_line": data[:, 3]})
@@ -864,7 +866,8 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
 
     # the pump at the pedestal for the A/B figures and the filter half, and at two leads with the
     # halves at the lock voltage for I_P
-    pumps = {name: pool.submit(run_deck, corner, pump_deck(corner, trim, lead, level, with_filter), "blocks", name)
+    # each in a folder of its own, since each writes its standard cells there
+    pumps = {name: pool.submit(run_deck, corner, pump_deck(corner, trim, lead, level, with_filter), name, "pump")
              for name, lead, level, with_filter in (("pump", PEDESTAL, 0.9, True),
                                                     ("pump_lead1", IP_LEADS[0], vlock, False),
                                                     ("pump_lead2", IP_LEADS[1], vlock, False))}
@@ -937,7 +940,7 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
     print(f"pump_lead2_q_b_fc = {leads[1][1]:.2f}")
     print(f"pump_current_ua = {i_p * 1e6:.3f}")
     print(f"pump_current_pedestal_ua = {0.5 * (q_a + q_b) * 1e-15 / PEDESTAL * 1e6:.3f}")
-    half = filter_half(corner.workdir / "blocks" / "filter_ac.txt")
+    half = filter_half(corner.workdir / "pump" / "filter_ac.txt")
     print(f"filter_r_kohm = {half['r'] / 1e3:.3f}")
     print(f"filter_c1_pf = {half['c1'] * 1e12:.3f}")
     print(f"filter_c2_pf = {half['c2'] * 1e12:.4f}")

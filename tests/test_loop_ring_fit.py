@@ -365,3 +365,18 @@ def test_the_settling_slice_keeps_its_own_step():
     assert maximum_step(deck) == pytest.approx(loop.SETTLING_STEP, rel=1e-3)
     assert maximum_step(deck) != pytest.approx(maximum_step(probe_deck()), rel=1e-3)
 
+
+
+def test_each_ring_process_runs_in_a_folder_of_its_own():
+    # processes side by side each write their standard cells into their folder
+    class Recording(DeckCorner):
+        folders = []
+
+        def run(self, deck_text, folder, name):
+            self.folders.append(folder)
+            raise StopIteration
+    corner = Recording()
+    for name in ("ring_band0", "ring_band1"):
+        with pytest.raises(StopIteration):
+            loop.ring_runs(corner, name, [(0, 0.9)], loop.BAND_RUN, loop.STEP)
+    assert len(set(corner.folders)) == 2
