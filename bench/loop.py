@@ -1,5 +1,7 @@
 """Closed-loop bench: block measurements at the corner, then the loop with the logic co-simulated."""
 import argparse
+import contextlib
+import fcntl
 import os
 import re
 import sys
@@ -123,9 +125,42 @@ def ring_start_ic(prefix: str, vdd: float) -> str:
 _process_slots = threading.BoundedSemaphore(MAX_PROCESSES)
 
 
+class SharedSlot:
+    """One of MAX_PROCESSES slots shared by every bench given the same LOOP_SLOT_DIR.
+
+    Benches at several corners side by side then hold MAX_PROCESSES ngspice processes
+    among them; each slot is a file locked while a run holds it.
+    """
+
+    def __init__(self, folder: Path, count: int = MAX_PROCESSES, poll: float = 1.0):
+        self.folder, self.count, self.poll = Path(folder), count, poll
+        self.handle = None
+
+    def __enter__(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        while True:
+            for index in range(self.count):
+                handle = open(self.folder / f"slot{index}", "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.handle = handle
+                return self
+            time.sleep(self.poll)
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.handle, fcntl.LOCK_UN)
+        self.handle.close()
+        self.handle = None
+        return False
+
+
 def run_deck(corner: Corner, deck_text: str, folder: str, name: str) -> str:
     """corner.run, at most MAX_PROCESSES at a time, printing the run's CPU with the load beside it."""
-    with _process_slots:
+    shared = os.environ.get("LOOP_SLOT_DIR")
+    with _process_slots, (SharedSlot(Path(shared)) if shared else contextlib.nullcontext()):
         output = corner.run(deck_text, folder, name)
     key = f"{folder}/{name}"
     print(f"run {key}: {corner.cpu_by_run.get(key, 0.0) / 60:.2f} CPU min, "
@@ -626,6 +661,28 @@ def comparison_line(edges, clock, form: str) -> int:
     return line
 
 
+def first_comparison(edges, clock, trace: dict, form: str, tries: int = 4):
+    """The divider edges from the one that opens the first comparison's count, and that comparison's line.
+
+    The comparison is SETTLE_CYCLES edges on. A ring that runs from time zero gives the
+    transistor divider an edge while the logic is still in reset, whose trace line is
+    unknown, so edges are skipped from the start until the comparison's line is known.
+    """
+    edges = np.asarray(edges, dtype=float)
+    for skip in range(tries):
+        usable = edges[skip:]
+        if len(usable) < SETTLE_CYCLES + 1:
+            break
+        try:
+            line = comparison_line(usable, clock, form)
+        except BenchError:
+            continue
+        if line < len(trace["known"]) and trace["known"][line]:
+            return usable, line
+    raise BenchError(f"the {form} slice's trace has no known line for a comparison within its first "
+                     f"{tries + SETTLE_CYCLES} divider edges ({len(edges)} in the slice)")
+
+
 def slice_deck(corner: Corner, setup: dict, core: Path, form: str) -> tuple[str, str]:
     """The slice's deck, and the waves it adds to read the core ring (none for the settling form).
 
@@ -655,8 +712,9 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
         raise BenchError(f"the {form} slice wrote {data.shape} columns, expected {columns}")
     t, threshold = data[:, 0], corner.vdd / 2
     edges = measure.edge_times(t, data[:, 3], threshold)
-    if len(edges) < SETTLE_CYCLES + 1:
-        raise BenchError(f"the {form} slice shows {len(edges)} divider edges")
+    clock = measure.edge_times(t, data[:, 15], threshold)
+    trace = read_trace(corner.workdir / folder / "logic_trace.txt")
+    edges, line = first_comparison(edges, clock, trace, form)
     compare = float(edges[SETTLE_CYCLES])
     buffered = measure.edge_times(t, data[:, 1], threshold)
     source = measure.edge_times(t, data[:, 13], threshold)
@@ -665,11 +723,6 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     delay = float(np.median(buffered[:2] - source[:2]))
     if not 0 < delay < 2e-9:
         raise BenchError(f"reference input buffer delay of {delay * 1e12:.0f} ps")
-    clock = measure.edge_times(t, data[:, 15], threshold)
-    line = comparison_line(edges, clock, form)
-    trace = read_trace(corner.workdir / folder / "logic_trace.txt")
-    if line >= len(trace["known"]) or not trace["known"][line]:
-        raise BenchError(f"the {form} slice's trace has no known line for the first comparison")
     start = {"compare": compare, "release": float(edges[SETTLE_CYCLES - 1]) + T_VCO + PFD_LAG,
              "delay": delay, "e_cp": float(trace["e_cp"][line]), "shift": line + 1,
              "edges": edges, "line": line, "trace": trace, "clock": clock[clock > RESET[1] + 0.1e-9]}

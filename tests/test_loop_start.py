@@ -142,3 +142,59 @@ def test_run_deck_prints_cpu_with_the_load(capsys):
             return "ok"
     assert loop.run_deck(C(), "deck", "blocks", "x") == "ok"
     assert "run blocks/x: 1.50 CPU min, load 3.10 2.00 1.00" in capsys.readouterr().out
+
+
+# the first comparison of a slice whose ring runs from time zero
+
+def trace_of(lines):
+    known = np.array([line is not None for line in lines])
+    e_cp = np.array([0.0 if line is None else line for line in lines])
+    return {"y": np.zeros(len(lines), int), "e_cp": e_cp, "known": known}
+
+
+def test_a_divider_edge_inside_the_logic_reset_is_skipped():
+    # as in the transistor slice at tt with the ring running from time zero: a divider edge at
+    # 3.6 ns, div_clk at 0.7 ns (in reset) and 5.2 ns, and the trace's first line unknown
+    edges = np.array([3.61, 35.21, 65.16, 97.98, 129.36]) * 1e-9
+    clock = np.array([0.70, 5.16, 36.65, 66.60, 99.41, 130.80]) * 1e-9
+    usable, line = loop.first_comparison(edges, clock, trace_of([None, -0.9, 0.2, 0.3, 0.4]), "transistor")
+    assert usable[0] == pytest.approx(35.21e-9)
+    assert usable[loop.SETTLE_CYCLES] == pytest.approx(97.98e-9)
+    assert line == 1
+
+
+def test_a_slice_whose_first_line_is_known_keeps_its_edges():
+    # the behavioural divider at tt: first edge at 29.3 ns, first div_clk at 30.7 ns
+    edges = np.array([29.28, 52.12, 82.29, 115.52]) * 1e-9
+    clock = np.array([30.71, 53.55, 83.73, 116.97]) * 1e-9
+    usable, line = loop.first_comparison(edges, clock, trace_of([-0.9, 0.2, 0.3, 0.4]), "settling")
+    assert usable[loop.SETTLE_CYCLES] == pytest.approx(82.29e-9)
+    assert line == 0
+
+
+def test_a_trace_with_no_known_line_fails():
+    edges = np.array([3.61, 35.21, 65.16, 97.98, 129.36]) * 1e-9
+    clock = np.array([0.70, 5.16, 36.65, 66.60, 99.41, 130.80]) * 1e-9
+    with pytest.raises(loop.BenchError, match="no known line"):
+        loop.first_comparison(edges, clock, trace_of([None] * 5), "transistor")
+
+
+def test_shared_slots_hold_no_more_runs_than_there_are_slots(tmp_path):
+    import threading
+    import time as clock
+    running, peak, lock = [0], [0], threading.Lock()
+
+    def job():
+        with loop.SharedSlot(tmp_path, count=2, poll=0.01):
+            with lock:
+                running[0] += 1
+                peak[0] = max(peak[0], running[0])
+            clock.sleep(0.05)
+            with lock:
+                running[0] -= 1
+    threads = [threading.Thread(target=job) for _ in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert peak[0] == 2
