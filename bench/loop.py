@@ -723,7 +723,8 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     delay = float(np.median(buffered[:2] - source[:2]))
     if not 0 < delay < 2e-9:
         raise BenchError(f"reference input buffer delay of {delay * 1e12:.0f} ps")
-    start = {"compare": compare, "release": float(edges[SETTLE_CYCLES - 1]) + T_VCO + PFD_LAG,
+    halves = (float(np.interp(compare, t, data[:, 5])), float(np.interp(compare, t, data[:, 7])))
+    start = {"compare": compare, "release": float(edges[SETTLE_CYCLES - 1]) + T_VCO + PFD_LAG, "halves": halves,
              "delay": delay, "e_cp": float(trace["e_cp"][line]), "shift": line + 1,
              "edges": edges, "line": line, "trace": trace, "clock": clock[clock > RESET[1] + 0.1e-9]}
     if extra:
@@ -822,24 +823,38 @@ def main(argv=None) -> int:
             print(f"note: the bench took {corner.cpu / 60:.1f} CPU minutes, over its aim of {CPU_AIM_MIN:.0f}")
 
 
-def settling_start(start: dict, lead: float, release_margin: float = PFD_LAG) -> dict:
+def balanced_presets(preset: float, slice_preset: float, halves: tuple) -> tuple[float, float]:
+    """Each half's start voltage that puts it at preset at the first comparison.
+
+    The slice starts both halves at slice_preset with the PFD held and reads them at the
+    comparison; the filter halves are linear, so each starts lower by what the windows
+    before the comparison added to it.
+    """
+    return tuple(preset - (level - slice_preset) for level in halves)
+
+
+def settling_start(start: dict, lead: float, release_margin: float = PFD_LAG,
+                   pre_windows: bool = False) -> dict:
     """The settling run's reference edges and PFD release, from its slice.
 
-    The PFD is released before the DAC window of every divider edge before the first
+    With pre_windows, the PFD is released before the DAC window of every divider edge before the first
     comparison that comes after the logic's first div_clk (before it, trim is 0 and neither
     pump nor DAC moves charge), so no window's fixed charge lands in one half without its UP
     pulse. The window at divider edge j sinks the pedestal and the code that cancels e_cp of
     the trace line of the comparison at j, and the line before the logic's first is its
     reset state, whose code is 0; each such edge gets a reference edge at the lead that
-    balances it. From the first comparison on the reference runs on the grid of that
-    comparison moved by lead: the start error is a jump of the reference's phase, after the
-    loop has been held at its preset.
+    balances it. The bench does not: the slices show that first window sinking about 2 pC
+    into its half (trim and the DAC's bias start at the logic's first div_clk), some fifteen
+    times the pedestal an UP pulse can give, so the halves' presets balance it instead
+    (balanced_presets) and the PFD is released after it. From the first comparison on the
+    reference runs on the grid of that comparison moved by lead: the start error is a jump of
+    the reference's phase, after the loop has been held at its preset.
     """
     edges, line, trace = start["edges"], start["line"], start["trace"]
     first_clock = float(start["clock"][0]) if len(start["clock"]) else np.inf
     first = SETTLE_CYCLES
     pre = []
-    for j in range(SETTLE_CYCLES - 1, -1, -1):
+    for j in range(SETTLE_CYCLES - 1, -1, -1) if pre_windows else ():
         index = line - (SETTLE_CYCLES - j)
         if index < -1 or (index >= 0 and not trace["known"][index]):
             break
@@ -865,6 +880,36 @@ def start_halves(run: "Run", at: float, preset: float) -> dict:
     va = float(np.interp(at, run.t, run.va))
     vb = float(np.interp(at, run.t, run.vb))
     return {"va": va - preset, "vb": vb - preset, "common": 0.5 * (va + vb) - preset}
+
+
+def settling_figures(run: "Run", form: str, model, corner: Corner, failures: list) -> None:
+    """Counts, lock, residual and agreement with the model of the run that stands for the whole loop."""
+    _, _, settling_errors, settling_compared = run.aligned()
+    print(f"settling_count_errors = {settling_errors}")
+    print(f"settling_cycles_counted = {settling_compared}")
+    if settling_errors or run.better_shifts():
+        failures.append(f"the {form} run's divider counts miss the trace at the slice's alignment")
+    t_ref, error = run.phase_error()
+    cycle_times = t_ref - t_ref[0]
+    lock = measure.lock_us(cycle_times, error)
+    final = error[-measure.LOCK_FINAL:].mean()
+    print(f"settling_cycles = {len(error)}")
+    print(f"initial_error_ps = {1e12 * (error[0] - final):.1f}")
+    print(f"final_phase_error_ps = {1e12 * final:.1f}")
+    if lock is None:
+        failures.append(f"the {form} run did not lock")
+    else:
+        print(f"lock_us = {lock:.3f}")
+        print(f"residual_rms_ps = {1e12 * measure.residual_rms(cycle_times, error, lock * 1e-6):.2f}")
+    _, predicted = linear_loop.step_response(model, error[0] - final, len(error))
+    predicted = predicted - model.lock_error + final
+    agreement = measure.step_agreement_pct(cycle_times, error, predicted)
+    print(f"step_agreement_pct = {agreement:.2f}")
+    np.savetxt(corner.workdir / form / "model_response.txt", np.column_stack((cycle_times, predicted)),
+               header="written by bench/loop.py: time after the first comparison (s), phase error of the "
+                      "linear model fed with this corner's figures (s)")
+    np.savetxt(corner.workdir / form / "run_response.txt", np.column_stack((cycle_times, error)),
+               header="written by bench/loop.py: time after the first comparison (s), phase error of the run (s)")
 
 
 def run_bench(corner: Corner, through_preset: bool = False) -> int:
@@ -900,7 +945,7 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
 
     def launch(name, kind, deck_core, deck_step, reference, stop, release, preset, start):
         deck_text = loop_deck(corner, kind, setup_for[kind], stop, reference, deck_step, deck_core, release,
-                              (preset, preset))
+                              preset if isinstance(preset, tuple) else (preset, preset))
         (corner.workdir / name).mkdir(parents=True, exist_ok=True)
         (corner.workdir / name / "expected_shift.txt").write_text(f"{start['shift']}\n")
         run_deck(corner, deck_text, name, "loop")
@@ -912,9 +957,10 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
         # the settling run goes as soon as its own slice is done
         start = start_slice(corner, setup, settling, "settling")
         plan = settling_start(start, START_ERROR)
+        plan["presets"] = balanced_presets(settling_preset, vlock, start["halves"])
         stop = start["compare"] + (RUN_CYCLES + 0.5) * T_REF
         run = launch("settling", "settling", settling, SETTLING_STEP, settling_reference(plan, RUN_CYCLES),
-                     stop, plan["release"], settling_preset, start)
+                     stop, plan["release"], plan["presets"], start)
         return start, plan, run
 
     # the pump at the pedestal for the A/B figures and the filter half, and at two leads with the
@@ -1008,25 +1054,16 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
         print("note: the bench stops at the preset; the settling and check runs are left out")
         return 0
 
-    runs = {name: future.result() for name, future in checks.items()}
+    runs = {}
+    full = os.environ.get("LOOP_FORM") == "full"
     settling_slice, plan, runs["settling"] = settling_future.result()
-    pool.shutdown()
-    check_cpu = corner.cpu_by_run["check_lead/loop"]
-    projected_min = check_cpu / (compare + SLICE) * (compare + RUN_CYCLES * T_REF) / 60
-    print(f"full_run_projected_minutes = {projected_min:.1f}")
-    full = projected_min <= FULL_LIMIT_MIN or os.environ.get("LOOP_FORM") == "full"
-    if full:
-        runs["transistor"] = launch("transistor", "transistor", transistor_core, RING_STEP,
-                                    first_reference(START_ERROR), compare + (RUN_CYCLES + 0.5) * T_REF,
-                                    starts["transistor"]["release"], preset, starts["transistor"])
-    form = "transistor" if full else "settling"
-    print(f"note: lock_us comes from the {form} run"
-          + ("" if full else " (ring and divider behavioural, fitted at this corner)"))
-
-    # the settling run's start: the PFD released before the first DAC window and the halves at
-    # the preset at the first comparison
+    # the settling run's start: the halves at the preset at the first comparison
     print(f"settling_balanced_windows = {plan['balanced_windows']}")
     print(f"settling_pfd_release_ns = {plan['release'] * 1e9:.2f}")
+    print(f"settling_slice_va_mv = {1e3 * (settling_slice['halves'][0] - vlock):.3f}")
+    print(f"settling_slice_vb_mv = {1e3 * (settling_slice['halves'][1] - vlock):.3f}")
+    print(f"settling_preset_a_v = {plan['presets'][0]:.5f}")
+    print(f"settling_preset_b_v = {plan['presets'][1]:.5f}")
     halves = start_halves(runs["settling"], settling_slice["compare"], settling_preset)
     print(f"settling_start_va_mv = {1e3 * halves['va']:.3f}")
     print(f"settling_start_vb_mv = {1e3 * halves['vb']:.3f}")
@@ -1040,35 +1077,23 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
                np.column_stack((run.t[inside], run.va[inside], run.vb[inside])),
                header=f"written by bench/loop.py: time (s), va (V), vb (V) around the first comparison at "
                       f"{settling_slice['compare']:.6e} s; preset {settling_preset:.5f} V")
+    # the settling run's figures are printed as soon as it is done, before the checks end
+    if not full:
+        settling_figures(runs["settling"], "settling", model, corner, failures)
 
-    # lock, residual and agreement with the model
-    main_run = runs[form]
-    _, _, settling_errors, settling_compared = main_run.aligned()
-    print(f"settling_count_errors = {settling_errors}")
-    print(f"settling_cycles_counted = {settling_compared}")
-    if settling_errors or main_run.better_shifts():
-        failures.append(f"the {form} run's divider counts miss the trace at the slice's alignment")
-    t_ref, error = main_run.phase_error()
-    cycle_times = t_ref - t_ref[0]
-    lock = measure.lock_us(cycle_times, error)
-    final = error[-measure.LOCK_FINAL:].mean()
-    print(f"settling_cycles = {len(error)}")
-    print(f"initial_error_ps = {1e12 * (error[0] - final):.1f}")
-    print(f"final_phase_error_ps = {1e12 * final:.1f}")
-    if lock is None:
-        failures.append(f"the {form} run did not lock")
-    else:
-        print(f"lock_us = {lock:.3f}")
-        print(f"residual_rms_ps = {1e12 * measure.residual_rms(cycle_times, error, lock * 1e-6):.2f}")
-    _, predicted = linear_loop.step_response(model, error[0] - final, len(error))
-    predicted = predicted - model.lock_error + final
-    agreement = measure.step_agreement_pct(cycle_times, error, predicted)
-    print(f"step_agreement_pct = {agreement:.2f}")
-    np.savetxt(corner.workdir / form / "model_response.txt", np.column_stack((cycle_times, predicted)),
-               header="written by bench/loop.py: time after the first comparison (s), phase error of the "
-                      "linear model fed with this corner's figures (s)")
-    np.savetxt(corner.workdir / form / "run_response.txt", np.column_stack((cycle_times, error)),
-               header="written by bench/loop.py: time after the first comparison (s), phase error of the run (s)")
+    runs.update({name: future.result() for name, future in checks.items()})
+    pool.shutdown()
+    check_cpu = corner.cpu_by_run["check_lead/loop"]
+    projected_min = check_cpu / (compare + SLICE) * (compare + RUN_CYCLES * T_REF) / 60
+    print(f"full_run_projected_minutes = {projected_min:.1f}")
+    if full:
+        runs["transistor"] = launch("transistor", "transistor", transistor_core, RING_STEP,
+                                    first_reference(START_ERROR), compare + (RUN_CYCLES + 0.5) * T_REF,
+                                    starts["transistor"]["release"], preset, starts["transistor"])
+        settling_figures(runs["transistor"], "transistor", model, corner, failures)
+    form = "transistor" if full else "settling"
+    print(f"note: lock_us comes from the {form} run"
+          + ("" if full else " (ring and divider behavioural, fitted at this corner)"))
 
     # ten cycles on transistors: counts at the predicted alignment, then the pair's difference
     sequences = {}

@@ -26,7 +26,7 @@ def slice_start(first_edge=40e-9, line=3, known=None, e_cp=(0.1, 0.2, 0.3, 0.4, 
 def test_every_window_before_the_first_comparison_gets_its_balancing_edge():
     start = slice_start()
     start["clock"] = start["edges"] - 10e-9
-    plan = loop.settling_start(start, loop.START_ERROR)
+    plan = loop.settling_start(start, loop.START_ERROR, pre_windows=True)
     assert plan["balanced_windows"] == loop.SETTLE_CYCLES
     edges = start["edges"]
     for j, edge in enumerate(plan["pre_edges"]):
@@ -39,8 +39,8 @@ def test_every_window_before_the_first_comparison_gets_its_balancing_edge():
 
 def test_the_start_error_is_a_jump_of_the_reference_at_the_first_comparison():
     start = slice_start()
-    plan = loop.settling_start(start, loop.START_ERROR)
-    held = loop.settling_start(start, 0.0)
+    plan = loop.settling_start(start, loop.START_ERROR, pre_windows=True)
+    held = loop.settling_start(start, 0.0, pre_windows=True)
     assert held["first_grid_edge"] - plan["first_grid_edge"] == pytest.approx(loop.START_ERROR)
     assert held["pre_edges"] == plan["pre_edges"]
     reference = loop.settling_reference(plan, 5)
@@ -53,7 +53,7 @@ def test_a_window_before_the_logics_first_div_clk_is_not_balanced_and_the_releas
     # trim is 0 until the logic's first div_clk, so the window of the edge before it moves no charge
     start = slice_start()
     start["clock"] = start["edges"] + 1.4e-9
-    plan = loop.settling_start(start, loop.START_ERROR)
+    plan = loop.settling_start(start, loop.START_ERROR, pre_windows=True)
     assert plan["balanced_windows"] == loop.SETTLE_CYCLES - 1
     assert start["clock"][0] < plan["release"] < start["edges"][1] - loop.DAC_WINDOW_LEAD
 
@@ -62,21 +62,21 @@ def test_the_window_of_the_logics_reset_line_takes_the_bare_pedestal():
     # the first comparison takes line 0, so the edge before it carries the reset state's code 0
     start = slice_start(line=0)
     start["clock"] = start["edges"] - 5e-9
-    plan = loop.settling_start(start, loop.START_ERROR)
+    plan = loop.settling_start(start, loop.START_ERROR, pre_windows=True)
     assert plan["balanced_windows"] == 1
     assert start["edges"][1] - plan["pre_edges"][0] == pytest.approx(start["delay"] + loop.PEDESTAL)
 
 
 def test_an_unknown_trace_line_ends_the_balanced_edges():
     start = slice_start(known=[True, False, True, True, True, True])
-    plan = loop.settling_start(start, loop.START_ERROR)
+    plan = loop.settling_start(start, loop.START_ERROR, pre_windows=True)
     assert plan["balanced_windows"] == 1
 
 
 def test_with_no_window_to_balance_the_old_release_stands():
     start = slice_start()
     start["clock"] = start["edges"][2:] + 1.4e-9
-    plan = loop.settling_start(start, loop.START_ERROR)
+    plan = loop.settling_start(start, loop.START_ERROR, pre_windows=True)
     assert plan["balanced_windows"] == 0
     assert plan["release"] == start["release"]
 
@@ -198,3 +198,19 @@ def test_shared_slots_hold_no_more_runs_than_there_are_slots(tmp_path):
     for thread in threads:
         thread.join()
     assert peak[0] == 2
+
+
+def test_by_default_the_release_follows_the_windows_and_the_presets_balance_them():
+    start = slice_start()
+    plan = loop.settling_start(start, loop.START_ERROR)
+    assert plan["balanced_windows"] == 0 and plan["pre_edges"] == []
+    assert plan["release"] == start["release"]
+
+
+def test_balanced_presets_put_each_half_at_the_preset_at_the_comparison():
+    # the slice at 0.9504 V read half A 0.15 mV low and half B 28.9 mV low at the comparison (tt)
+    presets = loop.balanced_presets(0.95036, 0.9504, (0.9504 - 0.000149, 0.9504 - 0.028867))
+    assert presets[0] == pytest.approx(0.95036 + 0.000149)
+    assert presets[1] == pytest.approx(0.95036 + 0.028867)
+    # a linear half started that much higher ends at the preset
+    assert presets[1] + (0.9504 - 0.028867 - 0.9504) == pytest.approx(0.95036)
