@@ -33,8 +33,10 @@ START_ERROR = 1e-9
 PEDESTAL = 1.5 * T_VCO
 # I_P for the model is the slope of the pump's charge between these leads, at the lock voltage
 IP_LEADS = (1.0 * T_VCO, 2.0 * T_VCO)
-# lock came at 40 to 49 cycles; the review asks at least 160
-RUN_CYCLES = 160
+# Lock came at 40 to 49 cycles, and lock_us places lock only where two 32-cycle windows and the
+# 64 cycles of its final mean follow, so 160 cycles (the review's least) could show a lock no
+# later than cycle 33; 200 show one up to cycle 72.
+RUN_CYCLES = 200
 SLICE = 0.3e-6
 FULL_LIMIT_MIN = 25.0
 CHECK_CYCLES = 10
