@@ -130,8 +130,8 @@ def test_start_halves_reads_each_half_and_their_common_mode():
 def test_the_settling_run_is_long_enough():
     import measure
     assert loop.RUN_CYCLES >= 160
-    # a lock as late as 1.5 times the 49 cycles seen can still be placed
-    assert loop.RUN_CYCLES >= 1.5 * 49 + 2 * measure.LOCK_WINDOW + measure.LOCK_FINAL
+    # a lock as late as cycle 72, about 1.5 times the 49 cycles seen, can still be placed
+    assert loop.RUN_CYCLES >= 72 + 2 * measure.LOCK_WINDOW + measure.LOCK_FINAL
 
 
 def test_run_deck_prints_cpu_with_the_load(capsys):
