@@ -644,39 +644,60 @@ def read_trace(path: Path) -> dict:
     return {"y": np.array(y), "e_cp": np.array(e_cp), "known": np.array(known)}
 
 
-def comparison_line(edges, clock, form: str) -> int:
+def after_reset(clock) -> np.ndarray:
+    """The div_clk edges after the logic leaves its reset."""
+    clock = np.asarray(clock, dtype=float)
+    return clock[clock > RESET[1] + 0.1e-9]
+
+
+def lines_before_reset(clock, trace: dict) -> int:
+    """Trace lines written before the logic's reset: the unknown lines that lead the trace,
+    at most one for each div_clk before the reset.
+
+    With the ring running from time zero the transistor divider gives a div_clk at about
+    0.6 ns, before the reset, and the logic writes an unknown line for it; an edge read at
+    the very start of a run from the divider's operating point writes none.
+    """
+    before = int(np.count_nonzero(np.asarray(clock, dtype=float) < RESET[0]))
+    leading = 0
+    while leading < len(trace["known"]) and not trace["known"][leading]:
+        leading += 1
+    return min(before, leading)
+
+
+def comparison_line(edges, clock, form: str, logged_before: int = 0) -> int:
     """The trace line whose e_cp belongs to the comparison at the divider edge edges[SETTLE_CYCLES].
 
     The modulus written at a div_clk sets the cycle after the next, so the comparison's
     quantization error is that of the line written at the div_clk that follows the divider
     edge two before it. The transistor divider may put out a div_clk at start-up with no
     divider edge before it, which takes a trace line of its own, so the lines are counted
-    from div_clk and not from the divider edges.
+    from div_clk and not from the divider edges, after the logged_before lines written
+    before the logic's reset.
     """
-    clock = np.asarray(clock)
-    clock = clock[clock > RESET[1] + 0.1e-9]
+    clock = after_reset(clock)
     written = float(edges[SETTLE_CYCLES - 2])
     line = int(np.searchsorted(clock, written))
     if line >= len(clock) or clock[line] - written > 3 * T_VCO:
         raise BenchError(f"the {form} slice shows no div_clk within 3 VCO periods after its divider edge "
                          f"at {written * 1e9:.2f} ns")
-    return line
+    return line + logged_before
 
 
 def first_comparison(edges, clock, trace: dict, form: str, tries: int = 4):
     """The divider edges from the one that opens the first comparison's count, and that comparison's line.
 
-    The comparison is SETTLE_CYCLES edges on. A ring that runs from time zero gives the
-    transistor divider an edge while the logic is still in reset, whose trace line is
-    unknown, so edges are skipped from the start until the comparison's line is known.
+    The comparison is SETTLE_CYCLES edges on. Should the comparison's line be unknown (the
+    logic not yet configured), edges are skipped from the start until it is known.
     """
     edges = np.asarray(edges, dtype=float)
+    logged_before = lines_before_reset(clock, trace)
     for skip in range(tries):
         usable = edges[skip:]
         if len(usable) < SETTLE_CYCLES + 1:
             break
         try:
-            line = comparison_line(usable, clock, form)
+            line = comparison_line(usable, clock, form, logged_before)
         except BenchError:
             continue
         if line < len(trace["known"]) and trace["known"][line]:
@@ -728,7 +749,7 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     halves = (float(np.interp(compare, t, data[:, 5])), float(np.interp(compare, t, data[:, 7])))
     start = {"compare": compare, "release": float(edges[SETTLE_CYCLES - 1]) + T_VCO + PFD_LAG, "halves": halves,
              "delay": delay, "e_cp": float(trace["e_cp"][line]), "shift": line + 1,
-             "edges": edges, "line": line, "trace": trace, "clock": clock[clock > RESET[1] + 0.1e-9]}
+             "edges": edges, "line": line, "trace": trace, "clock": after_reset(clock)}
     if extra:
         start["ring"] = window_reading(t, measure.edge_times(t, data[:, 17], threshold),
                                        0.5 * (data[:, 5] + data[:, 7]), "transistor slice")

@@ -155,13 +155,30 @@ def trace_of(lines):
     return {"y": np.zeros(len(lines), int), "e_cp": e_cp, "known": known}
 
 
-def test_a_divider_edge_inside_the_logic_reset_is_skipped():
-    # as in the transistor slice at tt with the ring running from time zero: a divider edge at
-    # 3.6 ns, div_clk at 0.7 ns (in reset) and 5.2 ns, and the trace's first line unknown
+def test_a_div_clk_before_the_logic_reset_takes_its_trace_line():
+    # as in the transistor slice at ff with the ring running from time zero: a div_clk at 0.57 ns,
+    # before the reset (1 to 2 ns), writes the trace's unknown first line
+    edges = np.array([3.33, 34.71, 64.93, 98.21, 129.90]) * 1e-9
+    clock = np.array([0.57, 4.75, 36.15, 66.38, 99.66, 131.34]) * 1e-9
+    usable, line = loop.first_comparison(edges, clock, trace_of([None, -0.9, 0.2, 0.3, 0.4, 0.5]), "transistor")
+    assert usable[loop.SETTLE_CYCLES] == pytest.approx(64.93e-9)
+    assert line == 1
+    # the comparison one edge later takes the next line, as the run's counts showed (shift 3)
+    assert loop.comparison_line(edges[1:], clock, "transistor", 1) == 2
+
+
+def test_lines_before_the_reset_are_the_leading_unknown_lines_at_most_one_a_div_clk():
+    clock = np.array([0.57, 4.75, 36.15]) * 1e-9
+    assert loop.lines_before_reset(clock, trace_of([None, -0.9, 0.2])) == 1
+    assert loop.lines_before_reset(clock, trace_of([-0.9, 0.2, 0.3])) == 0
+    assert loop.lines_before_reset(clock, trace_of([None, None, 0.2])) == 1
+    assert loop.lines_before_reset(clock[1:], trace_of([None, -0.9, 0.2])) == 0
+
+
+def test_an_unknown_first_line_moves_the_comparison_one_edge_on():
     edges = np.array([3.61, 35.21, 65.16, 97.98, 129.36]) * 1e-9
-    clock = np.array([0.70, 5.16, 36.65, 66.60, 99.41, 130.80]) * 1e-9
+    clock = np.array([5.16, 36.65, 66.60, 99.41, 130.80]) * 1e-9
     usable, line = loop.first_comparison(edges, clock, trace_of([None, -0.9, 0.2, 0.3, 0.4]), "transistor")
-    assert usable[0] == pytest.approx(35.21e-9)
     assert usable[loop.SETTLE_CYCLES] == pytest.approx(97.98e-9)
     assert line == 1
 
