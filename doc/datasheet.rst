@@ -391,9 +391,10 @@ not measured at every corner, and stand in signoff/pending.
      - logic testbench, model (RTL in Icarus around the behavioural analog model, ``make ip-model-reference``)
 
 The lock, model agreement and power figures at tt come from a whole loop bench
-at tt (make loop on 491c32e). Sign-off runs the loop bench only up to the core ring's
-preset, so it records none of them, and at ss and ff the core ring still misses
-its fit by more than 0.05 %. The routed logic has no routing violation and
+at tt (make loop on 491c32e). Sign-off now runs the whole loop bench at tt, ss and
+ff, and the core ring meets its fit within 0.015 % at every corner, but the
+bench's settling run does not lock yet from its new balanced start, so sign-off
+records no lock figure (pending). The routed logic has no routing violation and
 +0.094 ns of hold slack, and meets setup with +0.671 ns at the slow corner and
 +4.541 ns at the fast (bench flow under signoff sim on 5a2ab73, kept out of
 sign-off for CI's time, so pending).

@@ -3116,3 +3116,120 @@ minutes ends at about 105. So bench/loop.py in the tree keeps the old step and
 window, and loop_ring_offset stays pending with the figures above. The ring fit
 needs a cheaper form first, for example ring sweeps that share one ngspice
 process with the slice.
+
+Loop bench back in sign-off
+---------------------------
+
+Sign-off now runs the whole loop bench at tt, ss and ff. Every transient deck of
+the benches sets KLU (the .noise decks keep SPARSE), the benches share one module
+for their decks, ngspice runs and figures, and the loop's rows stand first in the
+locked limits, so the loop bench starts first. The figures below come from the
+whole loop bench under ``signoff sim`` at tt, ss and ff side by side on cb94141
+(schematic), at loads of 6 to 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - core ring against the fit, two halves
+     - +0.0019, +0.0024 %
+     - +0.0146, +0.0095 %
+     - +0.0100, +0.0104 %
+   * - check pair control difference, fall ratio
+     - 4.370 mV, 0.994
+     - 5.906 mV, 0.986
+     - 3.330 mV, 0.976
+   * - step_agreement_pct
+     - 38.24
+     - 51.11
+     - 31.72
+   * - CPU and wall minutes
+     - 94.3, 54.1
+     - 86.2, 67.9
+     - 101.4, 54.7
+
+At tt the fit took 11.4 CPU minutes, the transistor slice 17.4, the check runs
+20.5 and 20.6 and the settling run 23.0.
+
+**The fit waited for the bias line.** Each ring sweep enabled the ring at 0.5 ns,
+which closed the bias line's bypass and kicked the line, and without a shunt the
+deck's operating point came from the transient fallback. We now start the ring
+from its operating point in every deck that holds it, with the one-shot timer
+high so the bypass is closed, and fit from short runs, each its own ngspice
+process. Started that way the ring is within 0.0005 % from 10 ns on.
+
+**The band switch kicks the core slice.** The logic sets the band at its first
+div_clk, about 5 ns in, which moves the bias line by +0.33 mV and the ring by
++0.09 %, decaying with about 50 ns. The slice therefore stays at 315 ns and
+reads the ring from 250 to 313 ns.
+
+**Runs side by side read each other's cells.** Each run writes standard_cells.sp
+into its folder, and two runs sharing one folder read each other's half-written
+file ("unknown subckt sky130_fd_sc_hd__buf_2"). Each run now has a folder of its
+own.
+
+**The check runs counted one trace line early.** With the ring running from time
+zero, a div_clk at about 0.6 ns, before the logic's reset, writes an unknown
+trace line. Skipping a divider edge was the wrong mend and gave 6 count errors
+and 7 better alignments in every check run. Counting that line mends it, and the
+same check runs re-scored offline give 0 errors and 0 better alignments at every
+corner.
+
+**The settling run does not lock.** With the PFD held, the DAC window before the
+first comparison pulls half B down 28 to 33 mV at tt, about 2 pC, some fifteen
+times the 143 fC of an UP pulse, so an UP pulse cannot balance it. We suspect
+the trim and the DAC's bias starting at the logic's first div_clk, but have not
+traced it. Offsetting half B's preset by that much balances the common mode
+(+0.48 mV at the first comparison) but leaves the halves 30 mV apart, and the
+phase error then falls from 2.36 to 1.03 ns in nine cycles and creeps to its
+final 2.23 ns over about 100 more, so lock_us places no lock within 200 cycles.
+Next we will let the first window happen before the run's start state is taken,
+or hold the DAC window off until the PFD's release.
+
+**Three attempts on model_agreement.** I_P from the slope between leads of 1.0
+and 2.0 T_VCO in place of the pedestal charge moved tt from 37.90 to 38.24 % and
+ff from 31.75 to 31.71 %, since the two I_P differ by about 1 %. Starting the
+model at the nominal 1 ns gave 29.8 % (tt), 46.8 % (ss) and 24.5 % (ff), and no
+single loop-gain scale fits (best 33.9 % at tt with 0.78). Balanced presets gave
+98.26 % at tt. What remains is the unbalanced start, which makes the error grow
+before it falls (834 to 1054 ps at tt).
+
+**The settling run's length.** At 160 cycles lock_us can place a lock no later
+than cycle 33, because it needs 64 cycles after two windows of 32. The run now
+takes 200 cycles, for a lock up to cycle 72.
+
+Cancel bench samples
+--------------------
+
+The cancel bench measures the whole transfer surface without mismatch, over
+three ngspice processes, and under each mismatch seed 73 of its 101 points in one
+process, building the DAC's other codes from its bits and the codes beside them.
+At ss samples 1 and 2 the sample set gave 23.19 and 23.28 dB against 23.21 and
+23.13 dB on the whole surface (``signoff sim`` at 8bbb5b6, schematic, model). A
+sample costs about 13 CPU minutes and the run without mismatch about 22, against
+about 24 a run before.
+
+**The surface's step was too coarse.** At T_VCO / 14 the same cycle after the
+same previous cycle moved 0.44 fC rms (up to 1.6 fC) between two orders at ss
+sample 1, and suppression moved by 2.0 dB. The cause is step error in the charge
+integrals. At T_VCO / 28 a T_VCO / 56 run moved the charges by only a common
+0.65 fC, which the lock lead absorbs, so the surface now steps at T_VCO / 28. That
+moved suppression_without_mismatch at ss from 20.79 to 23.06 dB, at about 1.5
+times the CPU.
+
+**The DAC's bits do not add up.** Half A's codes rebuilt from single-bit codes
+missed the others by 0.3 to 0.4 fC rms at ss, with a miss that correlated 0.64
+between two samples, and suppression read 0.9 to 1.6 dB high. Samples now also
+measure every third code.
+
+**Hand ngspice runs do not draw a sample's mismatch.** Outside signoff its
+start-up file is missing, and the decks of two samples simulated one circuit.
+We compare samples only through ``signoff sim``.
+
+**The DAC slip is a planted fault.** With KLU and the finer step a patched copy
+gave 9.76 dB at ss against 15 (``signoff sim`` at 8bbb5b6, 21.7 CPU and 7.5 wall
+minutes), where the model predicts 10.0 dB. The patch's line numbers were
+refreshed, since it applied only with an offset.

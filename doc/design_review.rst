@@ -331,11 +331,10 @@ Review of the revised plan
      - The example planted DAC fault is absorbed by the LMS.
      - the fault would not be caught
      - Plant a 16-weight cell of 20 units.
-     - tests/faults/dac_sixteen_cell_twenty_units.patch (the model predicts
-       10.0 dB against 15). A patched copy gave 9.07 dB on bench cancel at ss
-       without mismatch, run by hand; it is not yet a [[fault]] in sign-off
-       because of the bench's CPU time (signoff/pending,
-       fault_circuit_model_row).
+     - tests/faults/dac_sixteen_cell_twenty_units.patch, planted by sign-off
+       on row suppression_without_mismatch (the model predicts 10.0 dB
+       against 15, and a patched copy gave 9.76 dB under signoff sim at ss on
+       8bbb5b6).
 
 Review of the second landing
 ----------------------------
@@ -404,7 +403,10 @@ paper's loop, KLU against SPARSE side by side, and logic cases in Icarus.
        cancel sample and a cheaper sample surface.
      - The loop bench whole at tt, ss and ff in signoff run (rows lock,
        lock_typical, power, model_agreement and the loop's own rows), with
-       its CPU and wall minutes a corner and the CI's printed.
+       its CPU and wall minutes a corner and the CI's printed. In the .ci/run
+       of 9d137fd it took 94 to 110 CPU and 49 to 58 wall minutes a corner and
+       the whole run 108.0 wall minutes; its settling run does not lock yet,
+       so its rows are pending.
    * - V8
      - The settling run starts off its preset, since the PFD is released
        after a DAC window that sinks a pedestal into one half.
@@ -413,7 +415,9 @@ paper's loop, KLU against SPARSE side by side, and logic cases in Icarus.
        phase jump, the halves checked against the preset, I_P from the slope
        between two leads, the table from one probe round.
      - Bench loop, step_agreement_pct at every corner, and its check that the
-       halves' common mode stays within 1 mV of the preset.
+       halves' common mode stays within 1 mV of the preset (met, -0.04 to
+       +0.70 mV in the .ci/run of 9d137fd). The balanced start leaves the
+       halves 30 mV apart and no lock, so agreement reads 93 to 100 %, pending.
    * - V9
      - The bandwidth rows use a trim the logic would not compute.
      - may flip loop_bandwidth at ff
@@ -474,7 +478,10 @@ Review of the plan revised for the second landing
        known, 110 CPU and 45 wall minutes a loop corner, cheaper cancel
        samples checked against the whole surface at two samples.
      - The loop bench's CPU and wall minutes a corner, the CI's CPU and wall
-       minutes, and the cancel bench's comparison of the two surfaces.
+       minutes (108.0 wall, 776.4 CPU in the .ci/run of 9d137fd, so the
+       100-minute aim is missed), and ``make cancel-compare``, whose two halves
+       gave 23.19 and 23.28 dB on the sample set against 23.21 and 23.13 dB on
+       the whole surface at ss samples 1 and 2.
    * - W2
      - A follower switched between the halves brings the sel kick back.
      - blocks pump_sel_kick

@@ -32,7 +32,9 @@ that commit, which was stopped after 117 minutes, so its figures are read from
 the benches' logs. The run of 4856354 is a whole .ci/run on a clean clone whose
 figures were read from the benches' logs before signoff had judged the run.
 The .ci/run of 6f47b30 is a whole run on a clean clone that ended with exit 0
-(doc/self_test.rst holds all its figures). Runs named "signoff sim" were single
+(doc/self_test.rst holds all its figures). The .ci/run of 9d137fd is a whole run
+on a clean clone with an empty HOME that ended with exit 0 in 108.0 wall and 776.4
+CPU minutes, with the whole loop bench at every corner. Runs named "signoff sim" were single
 benches at one corner.
 
 ### Rows of the specification
@@ -45,12 +47,12 @@ benches at one corner.
 | loop_bandwidth | 1.5 to 2.5 MHz | 1.35 to 2.05 (tt), 1.71 to 1.93 (ss), 1.51 to 2.06 (ff) MHz over the bands that reach the channel range; band 4 at tt misses (pending) | bench model, model from schematic block runs |
 | peaking | at most 1.5 dB | 0.81 to 1.03 (tt), 0.77 to 0.78 (ss), 0.95 to 1.14 (ff) dB | bench model, model |
 | jitter | at most 15 ps, tt | 35.8 ps (pending) | bench model at tt, model estimate from .noise and simulated sensitivities |
-| suppression | at least 15 dB, ss, 10 samples | 20.04 to 23.39 dB over the ten samples on the schematic; not run on the extracted split_pump, whose case without mismatch gives 15.00 dB (pending) | bench cancel, model on the transistor transfer surface at T_VCO/14, .ci/run of 4856354 |
+| suppression | at least 15 dB, ss, 10 samples | 22.23 to 23.71 dB over the ten samples on the schematic, each sample from its own set of 73 surface points; not run on the extracted split_pump | bench cancel, model on the transistor transfer surface at T_VCO/28, .ci/run of 9d137fd |
 | lms_settling | at most 50 us | 15.8 to 24.8 (tt), 15.9 to 28.4 (ss), 15.1 to 21.2 (ff) us | bench model, model |
 | reference_spur | at most -35 dBc | -57.36 (tt), -60.25 (ss), -49.96 (ff) dBc | bench spur, extracted split_pump with the DAC and filter schematics, signoff sim at b189a33 |
-| lock_typical, lock | at most 4 us | not measured in sign-off (pending); the whole loop bench at tt printed 1.531 us | bench loop, settling run, make loop at tt on 491c32e |
-| model_agreement | at most 20 % | not measured in sign-off (pending); 38.42 % in the whole loop bench at tt | bench loop, make loop at tt on 491c32e |
-| power | at most 48 mW, tt | not measured in sign-off (pending); 4.20 mW for the core in the whole loop bench at tt, and 3.87 mW for the routed logic, 8.07 mW in all | bench loop, make loop at tt on 491c32e; make logic-power on 5a2ab73, an estimate from the routed netlist |
+| lock_typical, lock | at most 4 us | no lock at any corner (pending): the settling run's new balanced start leaves the halves 30 mV apart and the phase error reaches its final value too slowly; the old bench locked at 1.531 us at tt (make loop on 491c32e) | bench loop, settling run, .ci/run of 9d137fd |
+| model_agreement | at most 20 % | 98.26 (tt), 92.95 (ss), 99.98 (ff) % (pending, three recorded attempts) | bench loop, settling run against the linear model, .ci/run of 9d137fd |
+| power | at most 48 mW, tt | 8.07 mW printed at tt (core 4.21 mW from the check runs, routed logic 3.87 mW, an estimate from make logic-power on 5a2ab73), voided with the bench's other figures while the settling run does not lock (pending) | bench loop, .ci/run of 9d137fd |
 | monitor_flags | flags 2 % off | flagged at +2 % and -2 % at tt, ss and ff in every window (1.96 to 1.99 % off) | bench monitor, RTL around the corner's schematic ring, signoff sim at each corner |
 | monitor_silent | silent at 0.5 % off | silent at +0.5 % and -0.5 % at tt, ss and ff (0.50 to 0.54 % off) | bench monitor, signoff sim at each corner |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0 failures, 15 cases, 0 unknown outputs | bench logic (cocotb on Icarus, window sweep on Verilator), signoff sim at tt |
@@ -166,31 +168,42 @@ mended first (pending under layout).
 | drift_lock_held | 1 | 1 at tt, ss, ff | bench model, -40 C tables then 125 C tables |
 | drift_gain_min, drift_gain_max | 0.80 to 1.20 | 0.87 and 1.00 (tt), 0.69 and 0.84 (ss, min pending), 0.94 and 1.12 (ff) | bench model |
 | requantizer_floor | at least 25 dB | 26.47 dB | bench cancel, ideal DAC beside the logic's sequence |
-| suppression_without_mismatch | at least 15 dB, ss | 15.00 dB (20.74 dB on the schematic at 491c32e) | bench cancel at ss without mismatch, extracted split_pump, signoff sim at b189a33 |
+| suppression_without_mismatch | at least 15 dB, ss | 23.06 dB on the schematic (.ci/run of 9d137fd, surface at T_VCO/28); 15.00 dB on the extracted split_pump at T_VCO/14 (signoff sim at b189a33) | bench cancel at ss without mismatch |
 | reference_spur_schematic | at most -35 dBc | as reference_spur, now on the extracted split_pump | bench spur |
-| loop_ring_offset | within 0.05 % | -0.030 and -0.049 % (tt), +0.047 and -0.002 % while still settling (ss), -0.120 % (ff) (pending) | bench loop, transistor slice against the settled ring fit |
-| loop check rows (count errors, better alignments, cycles counted, control difference, fall ratio, residual, CPU) | see the closed-loop section | not measured in sign-off (pending) | bench loop |
+| loop_ring_offset | within 0.05 % | +0.0019 and +0.0024 (tt), +0.0146 and +0.0095 (ss), +0.0100 and +0.0104 (ff) % | bench loop, transistor slice against the fit, .ci/run of 9d137fd (printed, voided with the bench's figures, pending) |
+| loop check rows (count errors, better alignments, cycles counted, control difference, fall ratio) | see the closed-loop section | met as printed at every corner, voided with the bench's figures (pending) | bench loop, .ci/run of 9d137fd |
 
 ### Closed loop
 
-The loop bench fits the ring with the core's loads and bias_gen, each sweep
-opening with a plateau it throws away while the ring and its bias line settle,
-and then measures the core ring in a transistor slice of the whole deck with the
-pump at trim 0. The fit converged in two rounds at every corner.
+The loop bench fits the ring with the core's loads and bias_gen from short runs,
+each started at its own operating point in its own ngspice process, and then
+measures the core ring in a transistor slice of the whole deck with the pump at
+trim 0. Two runs of ten reference cycles on the whole transistor deck start at
+the preset, one with the reference 300 ps ahead and one 300 ps behind, and the
+bench judges the pair by its difference. The settling run has the ring and
+divider behavioural and runs 200 reference cycles. Sign-off runs the whole bench
+at tt, ss and ff. The figures below come from the .ci/run of 9d137fd
+(schematic).
 
-| figure | tt | ss | ff | run |
-| --- | --- | --- | --- | --- |
-| band, lock voltage, K_VCO | 1, 0.952 V, 367 MHz/V | 3, 0.913 V, 265 MHz/V | 0, 0.831 V, 469 MHz/V | bench loop, ring fit, schematic |
-| core ring against the fit, two halves of the window | -0.030, -0.049 % | +0.047, -0.002 % | -0.120, -0.120 % | bench loop, transistor slice |
+| figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| band, lock voltage, K_VCO | 1, 0.950 V, 367 MHz/V | 3, 0.912 V, 266 MHz/V | 0, 0.830 V, 471 MHz/V |
+| core ring against the fit, two halves | +0.0019, +0.0024 % | +0.0146, +0.0095 % | +0.0100, +0.0104 % |
+| check runs, count errors and better alignments | 0 and 0 | 0 and 0 | 0 and 0 |
+| check pair control difference (model) | 4.410 (4.407) mV | 5.658 (5.995) mV | 3.345 (3.407) mV |
+| check pair fall ratio | 1.001 | 0.940 | 0.988 |
+| settling run, halves from the preset at the first comparison | +15.8, -14.8 mV | +15.2, -15.3 mV | +15.2, -13.8 mV |
+| settling run, final phase error, lock | 2.23 ns, none | 2.16 ns, none | 2.25 ns, none |
+| step_agreement_pct | 98.26 | 92.95 | 99.98 |
+| power, core and logic | 4.21 + 3.87 mW | 3.98 + 3.87 mW | 4.55 + 3.87 mW |
+| CPU and wall minutes of the bench | 100.4, 52.9 | 94.3, 48.6 | 110.4, 58.1 |
 
-The settling run has the ring and divider behavioural, fitted on the ring and
-scaled to the core ring's own frequency at the preset. Two runs of ten reference
-cycles on the whole transistor deck start at that preset, one with the
-reference 300 ps ahead and one 300 ps behind, and the bench judges the pair by
-its difference. These runs take about 100 CPU minutes a corner and the longest
-chain of a whole sign-off run, so sign-off runs the loop bench through the
-preset only, and ``make loop`` runs the whole bench. At ss and ff the core ring
-still misses the fit, so the whole bench stops there before its settling run.
+The DAC window before the first comparison sinks about 2 pC into half B, so the
+settling run now starts the halves apart to balance their common mode. The LMS
+then takes their 30 mV difference up slowly, the phase error reaches its final
+value over about 100 cycles, and no lock is placed. Until that start is mended
+the bench ends with an error at every corner, which voids all its figures, and
+every loop row stands in signoff/pending with the figure printed.
 
 ### Noise, cancellation and the logic
 
@@ -199,7 +212,7 @@ and its bias line even with the 100 kHz low-pass on that line. The table by
 source and the plot doc/phase_noise_tt.png (phase noise by source) come from
 ``signoff sim signoff/simsplit.toml model --corner tt`` at commit 27c7d7b with
 MODEL_PLOT set, drawn by model/phase_noise_plot.py. Suppression after LMS
-reads 20.0 to 23.4 dB over the ten mismatch samples at ss, against the 26.5 dB that
+reads 22.2 to 23.7 dB over the ten mismatch samples at ss (.ci/run of 9d137fd), against the 26.5 dB that
 the 6-bit requantizer alone leaves. The logic bench runs 15 cases around a
 behavioural model of the analog, among them cold starts at N.F = 18.75, 21.9
 and 25, a DAC 30 % weak that calibrates, a DAC at half its gain that sets the
@@ -214,17 +227,11 @@ bench at ss gave 9.76 dB against 15 (schematic, signoff sim at 8bbb5b6, 21.7 CPU
 and 7.5 wall minutes at a load of about 7.5), where the model predicts 10.0 dB.
 
 A whole sign-off run takes far longer than the plan's aim of 30 minutes and its
-limit of 45. The cancel bench measures the whole transfer surface without
-mismatch, over three ngspice processes, and under each mismatch seed a set of
-73 of its 101 points in one process, building the DAC's other codes from its
-bits and the codes beside them. With KLU and the surface stepped at T_VCO / 28,
-mismatch samples 1 and 2 took 13.0 CPU minutes each at ss and the run without
-mismatch 23.4 CPU and 8.2 wall minutes (schematic, signoff sim at 8bbb5b6, load
-about 7), against about 24 CPU minutes a run before. At mismatch samples 1 and 2
-the sample's set gave 23.19 and 23.28 dB where the whole surface gave 23.21 and
-23.13 dB (make cancel-compare runs both). The loop bench sets the rest,
-and the whole loop bench alone takes about 145 CPU minutes at tt against an aim
-of 65. The aim is missed and stands in signoff/pending as loop_cpu.
+limit of 45. The .ci/run of 9d137fd took 108.0 wall and 776.4 CPU minutes on 8
+cores, against the 100 minutes we aim for. The loop bench took 94 to 110 CPU
+minutes a corner against its aim of 65 (pending as loop_cpu), the cancel bench
+about 13 CPU minutes a mismatch sample and 22 without mismatch, and the faults
+7 minutes at the end.
 
 Plots: doc/ring_tuning_tt.png (bench ring sweep, tt, schematic),
 doc/lock_transient_tt.png (bench loop at tt, settling run, schematic, from the
@@ -243,7 +250,7 @@ Two commands do all the set-up and use:
 
 | command | what it does |
 | --- | --- |
-| `make loop` | builds the logic and runs the whole loop bench at tt (CORNER=ss or ff for another corner), printing its lock figures; sign-off runs it only through the core ring's preset |
+| `make loop` | builds the logic and runs the whole loop bench at tt (CORNER=ss or ff for another corner), printing its lock figures, as sign-off runs it at every corner |
 | `make test` | builds everything, runs the pytest tests and then `signoff run` on every configuration in signoff/ |
 
 Other targets: `make loop-behavioural` (the loop on behavioural blocks with the
