@@ -240,8 +240,8 @@ doc/split_pump_layout.png (layout/split_pump.py, drawn by KLayout).
 
 The datasheet for an SoC team is doc/datasheet.rst. ``make report`` writes
 doc/self_test.rst from the last whole sign-off run. The committed report comes
-from the .ci/run of 6f47b30 on a clean clone, which ended SIGNOFF OPEN for
-simsplit and SIGNOFF PASS for split_pump in 101.5 wall minutes.
+from the .ci/run of 9d137fd on a clean clone, which ended SIGNOFF OPEN for
+simsplit and SIGNOFF PASS for split_pump in 108.0 wall minutes.
 
 
 ## Use
