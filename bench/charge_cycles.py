@@ -7,14 +7,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from bench.simulation import BenchError, Corner, bits, instance, printed, standard_cells, subckt_ports  # noqa: E402
+from bench.simulation import F_REF, F_TARGET, N_DIV, N_FRAC, N_INT, T_REF  # noqa: E402,F401
 from bench.measure import edge_times  # noqa: E402
 
-F_REF = 32e6
-T_REF = 1 / F_REF
-N_INT = 21
-N_FRAC = round(0.9 * 2**20)
-N_DIV = N_INT + N_FRAC / 2**20
-F_TARGET = N_DIV * F_REF
 T_VCO = 1 / (21.9 * F_REF)
 STEP = T_VCO / 50
 # Cycle runs step at most T_VCO / 14 unless the bench passes a finer step. At T_VCO / 7 the

@@ -16,14 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from bench import measure  # noqa: E402
 from bench.simulation import BenchError, Corner, bits, printed  # noqa: E402,F401
+from bench.simulation import F_REF, F_TARGET, N_DIV, N_FRAC, N_INT, T_REF  # noqa: E402,F401
 from model import linear_loop  # noqa: E402
 
-F_REF = 32e6
-T_REF = 1 / F_REF
-N_INT = 21
-N_FRAC = round(0.9 * 2**20)
-N_DIV = N_INT + N_FRAC / 2**20
-F_TARGET = N_DIV * F_REF
 T_VCO = 1 / F_TARGET
 STEP = T_VCO / 50
 SETTLING_STEP = 250e-12
@@ -38,7 +33,6 @@ IP_LEADS = (1.0 * T_VCO, 2.0 * T_VCO)
 # later than cycle 33; 200 show one up to cycle 72.
 RUN_CYCLES = 200
 SLICE = 0.3e-6
-FULL_LIMIT_MIN = 25.0
 CHECK_CYCLES = 10
 CHECK_LEAD = 300e-12
 RESET = (1.0e-9, 2.0e-9)

@@ -12,6 +12,14 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from bench import measure  # noqa: E402
 
+# the channel every bench runs at, N.F = 21.9 from 32 MHz
+F_REF = 32e6
+T_REF = 1 / F_REF
+N_INT = 21
+N_FRAC = round(0.9 * 2**20)
+N_DIV = N_INT + N_FRAC / 2**20
+F_TARGET = N_DIV * F_REF
+
 STANDARD_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
                   / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 STANDARD_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
