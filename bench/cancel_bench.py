@@ -23,21 +23,24 @@ INTERACTION_CODES = np.array([-32, -16, 16, 31])
 HALF_B_CODES = (1, 4, 16, 31, -1, -4, -16, -32)
 
 # A mismatch sample measures each DAC bit alone, the codes that set every bit below one bit
-# and every third code, beside the whole surface's pump sweeps, half B's codes and
+# and every fifth code, beside the whole surface's pump sweeps, half B's codes and
 # interaction grid. The other codes of half A are built from the bits (see dac_from_bits).
-# The bits alone missed the DAC's other codes by 0.3 to 0.4 fC rms at ss, and that moved
-# suppression_db by up to 1.6 dB, so the sample measures a third of its codes as well. At
-# ss samples 1 and 2 this set came within 0.15 dB of the whole surface (make cancel-compare).
+# Mismatch moves the bits' weights, and what the bits leave is nearly the same in every
+# sample, but a sample cannot read it from the run without mismatch, so it measures it at
+# these codes. On the whole surfaces of ss samples 1 and 2 this set came within 0.05 dB of
+# the whole one, where every third code came within 0.16 dB and every sixth 0.57 dB.
 BIT_CODES = (1, 2, 4, 8, 16, -1, -2, -4, -8, -16, -32)
 JOINT_CODES = tuple(code for code in range(-31, 32)
-                    if code not in BIT_CODES and (code % 3 == 0 or abs(code) in (3, 7, 15, 31)) and code)
+                    if code not in BIT_CODES and (code % 5 == 0 or abs(code) in (3, 7, 15, 31)) and code)
 
-# The surface steps at most T_VCO / 28, half the spur bench's step. At T_VCO / 14 the same
-# cycle after the same predecessor moved by 0.44 fC rms (up to 1.6 fC) between two orders
-# of the cycles at ss sample 1, which moved suppression_db by 2.0 dB, and without mismatch
-# suppression_db read 20.79 against 23.06 dB at T_VCO / 28. At T_VCO / 56 the first 26
-# cycles moved from T_VCO / 28 by a common 0.65 fC, which the lock lead takes up.
-CANCEL_STEP = T_VCO / 28
+# The surface's steps follow ngspice's error control at trtol 1, at most T_VCO / 2 apart.
+# A fixed T_VCO / 28 spends most of its steps where nothing switches, and still read the
+# charges of 14 cycles at ss 0.16 fC rms off those at trtol 0.5 (positive codes 0.4 fC
+# low), where trtol 1 came within 0.05 fC rms at half its CPU. At trtol 2 to 4 the charges
+# moved by 0.6 to 1.1 fC, and device bypass by several fC. At T_VCO / 14, the step before
+# T_VCO / 28, two orders of the same cycles moved suppression_db by 2.0 dB at ss sample 1.
+CANCEL_STEP = T_VCO / 2
+CANCEL_TRTOL = 1.0
 LOGIC_CYCLES = 1 << 16
 SEED = 1
 # The surface's cycles are cut into runs, one ngspice process each. A cycle's charge depends
@@ -213,7 +216,7 @@ def measure_part(corner: Corner, setup: dict, index: int, count: int, cycles) ->
     folder = f"surface{index}"
     write_kit_cells(corner, folder)
     deck = surface_deck(corner, setup["trim"], setup["vlock"], cycles, "surface.txt",
-                        f"cancel transfer surface, part {index + 1} of {count}", CANCEL_STEP)
+                        f"cancel transfer surface, part {index + 1} of {count}", CANCEL_STEP, CANCEL_TRTOL)
     printed(corner.run(deck, folder, "surface"), "surface_done")
     return Record(corner.workdir / folder / "surface.txt", cycles, corner.vdd)
 

@@ -12,9 +12,10 @@ from bench.measure import edge_times  # noqa: E402
 
 T_VCO = 1 / (21.9 * F_REF)
 STEP = T_VCO / 50
-# Cycle runs step at most T_VCO / 14 unless the bench passes a finer step. At T_VCO / 7 the
-# charges moved by up to 3 fC from cycle to cycle against T_VCO / 50. The spur bench's
-# locked cycles keep this step, and the cancel bench passes T_VCO / 28 (its CANCEL_STEP).
+# Cycle runs step at most T_VCO / 14 unless the bench passes its own step and trtol. At
+# T_VCO / 7 the charges moved by up to 3 fC from cycle to cycle against T_VCO / 50. The spur
+# bench's locked cycles keep this step; the cancel bench passes its CANCEL_STEP and
+# CANCEL_TRTOL.
 SURFACE_STEP = T_VCO / 14
 VMID = 0.9
 GAIN_STEP = 0.15
@@ -199,7 +200,10 @@ def stimulus_lines(cycles, vdd: float) -> list[str]:
 
 
 def surface_deck(corner: Corner, trim: int, control: float, cycles, record: str, title: str,
-                 step: float = SURFACE_STEP) -> str:
+                 step: float = SURFACE_STEP, trtol: float | None = None) -> str:
+    """The cycles' run, stepping at most step, with ngspice's own trtol unless trtol is given."""
+    if trtol is not None and not trtol > 0:
+        raise BenchError(f"trtol {trtol} is not positive")
     vdd = corner.vdd
     lines = [corner.preamble(f"simsplit charge cycles: {title}")]
     lines.append(".include kit_cells.sp")
@@ -209,7 +213,7 @@ def surface_deck(corner: Corner, trim: int, control: float, cycles, record: str,
     nodes = [f"v({n}_{h})" for n in ("in", "sense", "ctl") for h in ("a", "b")]
     lines.append(".ic " + " ".join(f"{node}={control:.4f}" for node in nodes))
     stop = divider_edge(len(cycles) - 1) + T_REF - 3 * T_VCO - CYCLE_START
-    lines.append(".options method=trap klu")
+    lines.append(".options method=trap klu" + (f" trtol={trtol:g}" if trtol is not None else ""))
     lines.append(".control\nset num_threads=1")
     lines.append("save v(ref) v(div_pfd) v(window) i(Vmeter_a) i(Vmeter_b) v(sense_a) v(sense_b)")
     lines.append(f"tran {STEP:.4e} {stop:.6e} 0 {step:.4e}")
