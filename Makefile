@@ -66,7 +66,7 @@ divider-loaded: all
 	signoff sim build/divider_loaded.toml divider --corner $(or $(CORNER),tt)
 
 # The cancel bench at ss on the whole transfer surface and on a mismatch sample's set of
-# cycles, at the same seeds, each run forced to one method; about 35 minutes on three cores.
+# cycles, at the same seeds, each run forced to one method; about 20 minutes on three cores.
 SAMPLES ?= 2
 cancel-compare:
 	signoff sim signoff/simsplit.toml cancel --corner ss --samples $(SAMPLES) -j 1 -D cancel_surface=whole \

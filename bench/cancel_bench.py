@@ -25,18 +25,18 @@ HALF_B_CODES = (1, 4, 16, 31, -1, -4, -16, -32)
 # A mismatch sample measures each DAC bit alone, the codes that set every bit below one bit
 # and every fifth code, beside the whole surface's pump sweeps, half B's codes and
 # interaction grid. The other codes of half A are built from the bits (see dac_from_bits).
-# Mismatch moves the bits' weights, and what the bits leave is nearly the same in every
-# sample, but a sample cannot read it from the run without mismatch, so it measures it at
-# these codes. On the whole surfaces of ss samples 1 and 2 this set came within 0.05 dB of
-# the whole one, where every third code came within 0.16 dB and every sixth 0.57 dB.
+# Mismatch moves the bits' weights, and what the bits leave out is nearly the same in every
+# sample, but a sample cannot read that from the run without mismatch, so it measures it at
+# these codes. At ss samples 1 and 2 this set came within 0.2 dB of the whole surface (make
+# cancel-compare). Taken from the whole surfaces, every sixth code missed by up to 0.57 dB.
 BIT_CODES = (1, 2, 4, 8, 16, -1, -2, -4, -8, -16, -32)
 JOINT_CODES = tuple(code for code in range(-31, 32)
                     if code not in BIT_CODES and (code % 5 == 0 or abs(code) in (3, 7, 15, 31)) and code)
 
 # The surface's steps follow ngspice's error control at trtol 1, at most T_VCO / 2 apart.
 # A fixed T_VCO / 28 spends most of its steps where nothing switches, and still read the
-# charges of 14 cycles at ss 0.16 fC rms off those at trtol 0.5 (positive codes 0.4 fC
-# low), where trtol 1 came within 0.05 fC rms at half its CPU. At trtol 2 to 4 the charges
+# charges of 14 cycles at ss 0.16 fC rms off those at trtol 0.5 (0.4 fC low at positive
+# codes, 0.1 fC at negative ones), where trtol 1 came within 0.05 fC rms at half its CPU. At trtol 2 to 4 the charges
 # moved by 0.6 to 1.1 fC, and device bypass by several fC. At T_VCO / 14, the step before
 # T_VCO / 28, two orders of the same cycles moved suppression_db by 2.0 dB at ss sample 1.
 CANCEL_STEP = T_VCO / 2

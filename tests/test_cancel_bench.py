@@ -128,9 +128,14 @@ def test_sample_set_holds_every_single_bit_code_and_fewer_cycles():
     keys = [key for key, _ in bench.surface_points(sample=True)]
     codes_a = {key[2] for key in keys if key[0] == "dac" and key[1] == 1}
     assert {1, 2, 4, 8, 16, -1, -2, -4, -8, -16, -32} <= codes_a
-    assert {3, 7, 15, 31, -3, -7, -15, -31, 30, -30} <= codes_a
-    assert len(codes_a) == 35
-    assert len(keys) < 0.75 * len(bench.surface_points())
+    assert {3, 7, 15, 31, -3, -7, -15, -31} <= codes_a
+    # every fifth code, so no unmeasured code lies more than two codes from a measured one
+    assert {5, 10, 20, 25, 30, -5, -10, -20, -25, -30} <= codes_a
+    assert len(codes_a) == 29
+    for code in range(-32, 32):
+        if code:
+            assert min(abs(code - other) for other in codes_a | {0}) <= 2
+    assert len(keys) == 67 < 0.7 * len(bench.surface_points())
     # the pump sweeps and half B's codes are those of the whole surface
     whole = [key for key, _ in bench.surface_points()]
     assert [k for k in keys if k[0] == "pump" or k[1] == 0] == [k for k in whole if k[0] == "pump" or k[1] == 0]
@@ -201,7 +206,31 @@ def test_sample_surface_of_an_ideal_pump_and_dac_equals_the_whole_one():
                 whole.charge(leads, [code] * 7, [sel] * 7), abs=1e-19)
 
 
-def test_cancel_surface_steps_finer_than_the_spur_bench():
-    from bench.charge_cycles import SURFACE_STEP
-    assert bench.CANCEL_STEP == pytest.approx(T_VCO / 28)
-    assert bench.CANCEL_STEP < SURFACE_STEP
+def test_cancel_surface_steps_under_error_control():
+    assert bench.CANCEL_STEP == pytest.approx(T_VCO / 2)
+    assert bench.CANCEL_TRTOL == 1.0
+
+
+def test_each_surface_part_runs_at_the_cancel_step_and_trtol(monkeypatch, tmp_path):
+    decks = []
+
+    class Corner:
+        vdd = 1.8
+        workdir = tmp_path
+
+        def preamble(self, title):
+            return f"{title}\n"
+
+        def run(self, deck, folder, name):
+            decks.append(deck)
+            return "surface_done = 1\n"
+
+    monkeypatch.setattr(bench, "write_kit_cells", lambda corner, folder: None)
+    monkeypatch.setattr(bench, "Record", lambda path, cycles, vdd: (path, len(cycles)))
+    cycles, _ = bench.surface_cycles(1, sample=True)[0]
+    path, count = bench.measure_part(Corner(), {"trim": 16, "vlock": 0.9}, 0, 1, cycles)
+    assert count == len(cycles) and path == tmp_path / "surface0" / "surface.txt"
+    deck, = decks
+    assert ".options method=trap klu trtol=1\n" in deck
+    tran, = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert float(tran.split()[4]) == pytest.approx(T_VCO / 2, rel=1e-3)

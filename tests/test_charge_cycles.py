@@ -181,3 +181,24 @@ def test_surface_deck_steps_at_the_step_it_is_given():
     fine = bench.surface_deck(RingCorner(), 16, 0.9, cycles, "surface.txt", "test", bench.T_VCO / 28)
     assert tran_max_step(fine) == pytest.approx(bench.T_VCO / 28, rel=1e-3)
     assert ".options method=trap klu" in fine
+
+
+def options_line(deck: str) -> str:
+    lines = [line for line in deck.splitlines() if line.startswith(".options")]
+    assert len(lines) == 1
+    return lines[0]
+
+
+def test_surface_deck_sets_trtol_only_when_given():
+    cycles = [bench.Cycle(0.0, 0, 1), bench.Cycle(0.5, 3, 0)]
+    default = bench.surface_deck(RingCorner(), 16, 0.9, cycles, "surface.txt", "test")
+    assert options_line(default) == ".options method=trap klu"
+    tight = bench.surface_deck(RingCorner(), 16, 0.9, cycles, "surface.txt", "test", bench.T_VCO / 2, 1.0)
+    assert options_line(tight) == ".options method=trap klu trtol=1"
+    assert tran_max_step(tight) == pytest.approx(bench.T_VCO / 2, rel=1e-3)
+    assert "set num_threads=1" in tight.split(".control")[1]
+    half = bench.surface_deck(RingCorner(), 16, 0.9, cycles, "surface.txt", "test", bench.T_VCO / 2, 0.5)
+    assert options_line(half).endswith(" trtol=0.5")
+    for trtol in (0.0, -1.0, float("nan")):
+        with pytest.raises(BenchError):
+            bench.surface_deck(RingCorner(), 16, 0.9, cycles, "surface.txt", "test", bench.T_VCO / 2, trtol)
