@@ -34,11 +34,13 @@ JOINT_CODES = tuple(code for code in range(-31, 32)
                     if code not in BIT_CODES and (code % 5 == 0 or abs(code) in (3, 7, 15, 31)) and code)
 
 # The surface's steps follow ngspice's error control at trtol 1, at most T_VCO / 2 apart.
-# A fixed T_VCO / 28 spends most of its steps where nothing switches, and still read the
-# charges of 14 cycles at ss 0.16 fC rms off those at trtol 0.5 (0.4 fC low at positive
-# codes, 0.1 fC at negative ones), where trtol 1 came within 0.05 fC rms at half its CPU. At trtol 2 to 4 the charges
-# moved by 0.6 to 1.1 fC, and device bypass by several fC. At T_VCO / 14, the step before
-# T_VCO / 28, two orders of the same cycles moved suppression_db by 2.0 dB at ss sample 1.
+# A fixed T_VCO / 28 spends most of its steps where nothing switches. Against trtol 0.5 it
+# read the charges of 14 cycles at ss 0.16 fC rms off (0.4 fC low at positive codes, 0.1 fC
+# at negative ones), where trtol 1 read them 0.05 fC rms off at half the CPU. Without
+# mismatch at ss, suppression_db read 23.06, 22.87 and 23.19 dB at T_VCO / 28, trtol 1
+# and trtol 0.5, so the step leaves it uncertain by about 0.3 dB. At trtol 2 to 4 the
+# charges moved by 0.6 to 1.1 fC, and device bypass moved them by several fC. At T_VCO / 14,
+# two orders of the same cycles moved suppression_db by 2.0 dB at ss sample 1.
 CANCEL_STEP = T_VCO / 2
 CANCEL_TRTOL = 1.0
 LOGIC_CYCLES = 1 << 16
