@@ -25,6 +25,7 @@ EDGE = 80e-12
 DRIVER = "sky130_fd_sc_hd__buf_2"
 CLOCK_DRIVER = "sky130_fd_sc_hd__clkbuf_4"
 MAGNITUDE_BITS = 6
+BANDS = 8
 
 WARM_CYCLES = 3
 # The charge of a cycle is integrated from this long before the DAC window opens.
@@ -338,12 +339,44 @@ def logic_trim(f_high: float, f_low: float) -> tuple[int, int]:
     return max(1, min(31, round(TRIM_NOMINAL * GAIN_COUNT_NOMINAL / delta))), delta
 
 
+def nearest_band(frequency, target: float) -> tuple[int, dict]:
+    """The band whose frequency lies nearest target, and the frequency of each band that was run.
+
+    frequency(band) runs one band. The bands rise in frequency, so a bisection finds the
+    first band above target, and the nearest is that one or the one below it. Of eight
+    bands it runs three to five.
+    """
+    measured = {}
+
+    def at(band):
+        if band not in measured:
+            measured[band] = float(frequency(band))
+        return measured[band]
+
+    low, high = 0, BANDS
+    while low < high:
+        middle = (low + high) // 2
+        if at(middle) > target:
+            high = middle
+        else:
+            low = middle + 1
+    candidates = [band for band in (high - 1, high) if 0 <= band < BANDS]
+    for band in candidates:
+        at(band)
+    rising = [measured[band] for band in sorted(measured)]
+    if not all(np.isfinite(rising)) or any(b <= a for a, b in zip(rising, rising[1:])):
+        raise BenchError(f"the ring's bands do not rise in frequency: {measured}")
+    return min(candidates, key=lambda band: abs(measured[band] - target)), measured
+
+
 def ring_setup(corner: Corner) -> dict:
     """Band nearest the channel at vmid, its K_VCO there, the lock voltage and the logic's trim."""
     # A band is picked from four periods at 20 steps each, because adjacent bands lie about
     # 10 % apart. The three points of the fit are read alike, over twenty periods at 50 steps.
-    mid = ring_frequencies(corner, [(band, VMID) for band in range(8)], "bands", 4, RING_FLOOR, T_VCO / 20)
-    band = int(np.argmin(np.abs(mid - F_TARGET)))
+    def band_frequency(band):
+        return ring_frequencies(corner, [(band, VMID)], f"band{band}", 4, RING_FLOOR, T_VCO / 20)[0]
+
+    band, mid = nearest_band(band_frequency, F_TARGET)
     points = np.array([VMID, VMID - GAIN_STEP, VMID + GAIN_STEP])
     # a 0.15 V step moves a band by well under the 30 % this floor leaves
     freqs = ring_frequencies(corner, [(band, c) for c in points], "gain", 20, GAIN_FLOOR_SHARE * mid[band], STEP)

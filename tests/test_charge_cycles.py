@@ -202,3 +202,41 @@ def test_surface_deck_sets_trtol_only_when_given():
     for trtol in (0.0, -1.0, float("nan")):
         with pytest.raises(BenchError):
             bench.surface_deck(RingCorner(), 16, 0.9, cycles, "surface.txt", "test", bench.T_VCO / 2, trtol)
+
+
+# band choice
+
+def counted(frequencies):
+    runs = []
+
+    def frequency(band):
+        runs.append(band)
+        return frequencies[band]
+
+    return frequency, runs
+
+
+def test_bisection_picks_the_band_that_a_whole_sweep_picks():
+    bands = np.array([607e6, 674e6, 751e6, 811e6, 901e6, 947e6, 1009e6, 1053e6])
+    for target in np.concatenate([np.linspace(500e6, 1200e6, 71), bands, [640.5e6, 712.5e6]]):
+        frequency, runs = counted(bands)
+        band, measured = bench.nearest_band(frequency, target)
+        assert abs(bands[band] - target) == pytest.approx(np.abs(bands - target).min())
+        assert 3 <= len(runs) <= 5 and len(set(runs)) == len(runs)
+        assert measured == {b: bands[b] for b in runs}
+    # 700.8 MHz at tt: band 1, from three runs
+    frequency, runs = counted(bands)
+    assert bench.nearest_band(frequency, 700.8e6)[0] == 1
+    assert len(runs) <= 4
+
+
+def test_bands_that_do_not_rise_or_do_not_run_fail():
+    falling = np.linspace(1000e6, 600e6, 8)
+    with pytest.raises(BenchError, match="rise"):
+        bench.nearest_band(counted(falling)[0], 700.8e6)
+    stuck = np.full(8, 700e6)
+    with pytest.raises(BenchError, match="rise"):
+        bench.nearest_band(counted(stuck)[0], 650e6)
+    dead = np.array([600e6, 650e6, np.nan, 750e6, 800e6, 850e6, 900e6, 950e6])
+    with pytest.raises(BenchError):
+        bench.nearest_band(counted(dead)[0], 700.8e6)
