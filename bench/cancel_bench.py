@@ -28,7 +28,8 @@ HALF_B_CODES = (1, 4, 16, 31, -1, -4, -16, -32)
 # Mismatch moves the bits' weights, and what the bits leave out is nearly the same in every
 # sample, but a sample cannot read that from the run without mismatch, so it measures it at
 # these codes. At ss samples 1 and 2 this set came within 0.2 dB of the whole surface (make
-# cancel-compare). Taken from the whole surfaces, every sixth code missed by up to 0.57 dB.
+# cancel-compare). Picked from the cycles of those samples' whole surfaces at T_VCO / 28,
+# every sixth code missed by up to 0.57 dB.
 BIT_CODES = (1, 2, 4, 8, 16, -1, -2, -4, -8, -16, -32)
 JOINT_CODES = tuple(code for code in range(-31, 32)
                     if code not in BIT_CODES and (code % 5 == 0 or abs(code) in (3, 7, 15, 31)) and code)
