@@ -8,6 +8,32 @@ divider chain of four 2/3 cells and retimer, ratio, window and P timing
 .param level_low=0 level_high=0 alternate_delay=1
 .param alternate_high={17*tvco} alternate_period={44*tvco}
 
+* divider state 3 ns after div_clk at modulus 17, VCO clock high
+* We hold the chain's and the retimer's nodes at this state in the operating
+* point, because with the clock standing still their dynamic nodes float, and
+* the operating point then needed source stepping or the transient fallback.
+* Each run starts from this state, and its first division cycle may be short.
+.ic v(xcell0.toggle_in)=0 v(xcell0.toggle_mid)=0 v(xcell0.toggle_bar)={vdd}
++ v(xcell0.swallow_in)={vdd} v(xcell0.swallow_mid)=0 v(xcell0.swallow_bar)={vdd} v(xcell0.swallow)=0
++ v(xcell0.end_in)={vdd} v(xcell0.end_mid)=0 v(xcell0.end_bar)={vdd} v(clock1)=0 v(mod0)=0
+.ic v(xcell1.toggle_in)={vdd} v(xcell1.toggle_mid)={vdd} v(xcell1.toggle_bar)=0
++ v(xcell1.swallow_in)={vdd} v(xcell1.swallow_mid)={vdd} v(xcell1.swallow_bar)={vdd} v(xcell1.swallow)=0
++ v(xcell1.end_in)={vdd} v(xcell1.end_mid)={vdd} v(xcell1.end_bar)={vdd} v(clock2)={vdd} v(mod1)=0
+.ic v(xcell2.toggle_in)=0 v(xcell2.toggle_mid)=0 v(xcell2.toggle_bar)={vdd}
++ v(xcell2.swallow_in)={vdd} v(xcell2.swallow_mid)=0 v(xcell2.swallow_bar)={vdd} v(xcell2.swallow)=0
++ v(xcell2.end_in)={vdd} v(xcell2.end_mid)=0 v(xcell2.end_bar)={vdd} v(clock3)=0 v(mod2)=0
+.ic v(xcell3.toggle_in)={vdd} v(xcell3.toggle_mid)={vdd} v(xcell3.toggle_bar)=0
++ v(xcell3.swallow_in)={vdd} v(xcell3.swallow_mid)={vdd} v(xcell3.swallow_bar)={vdd} v(xcell3.swallow)=0
++ v(xcell3.end_in)=0 v(xcell3.end_mid)={vdd} v(xcell3.end_bar)={vdd} v(clock4)={vdd} v(mod3)=0
+.ic v(xretimer.first_in)={vdd} v(xretimer.first_mid)=0 v(xretimer.first_bar)={vdd}
++ v(xretimer.second_in)=0 v(xretimer.second_mid)={vdd} v(xretimer.second)=0
++ v(xretimer.third_in)={vdd} v(xretimer.third_mid)=0 v(xretimer.third_bar)={vdd} v(xretimer.third)=0
++ v(xretimer.fourth_in)={vdd} v(xretimer.fourth_mid)=0 v(xretimer.fourth_bar)={vdd} v(xretimer.fourth)=0
++ v(xretimer.pfd_bar)={vdd} v(div_pfd)=0
++ v(xretimer.fifth_in)=0 v(xretimer.fifth_mid)={vdd} v(xretimer.fifth)=0
++ v(xretimer.window_state)=0 v(xretimer.window_hold)={vdd} v(xretimer.window_mid)={vdd} v(dac_window)=0
++ v(xretimer.clock_mid)={vdd} v(div_clk)=0
+
 * supplies, the divider on its own source
 Vdd vdd 0 {vdd}
 Vdivider vdd_divider 0 {vdd}
@@ -93,17 +119,23 @@ foreach fmhz 700 1300 500
       let cycles = 10
       let nominal = 22
     end
-    alterparam fvco = $&f
-    alterparam level_low = $&low
-    alterparam level_high = $&high
-    alterparam alternate_delay = $&delay
-    reset
-    let first = 5
+    * We change the sources by alter, because alterparam takes effect only
+    * through a reset, which parses the kit's models again for every run.
+    let clock_high = t/2 - 50e-12
+    alter @vclock[pulse] = [ 0 $&vdd_now 0 50p 50p $&clock_high $&t ]
+    let p_low = vdd_now*low
+    let p_high = vdd_now*high
+    let p_width = 17*t - 100e-12
+    let p_period = 44*t
+    alter @vp1[pulse] = [ $&p_low $&p_high $&delay 100p 100p $&p_width $&p_period ]
+    alter @vp3[pulse] = [ $&p_low $&p_high $&delay 100p 100p $&p_width $&p_period ]
+    let first = 2
     let last = first + cycles
-    let tstop = (last + 3) * nominal * t
+    * the first edge comes within one division cycle, the last div_clk 2 T_VCO after its edge
+    let tstop = ((last + 1)*nominal + 4)*t
     tran 2p $&tstop 0 $&tmax
 
-    * div_pfd edges, the first four left out as start-up
+    * div_pfd edges, the first left out as start-up
     let edges = vector(last + 2)
     let clocks = vector(last + 2)
     let k = first
