@@ -129,13 +129,15 @@ foreach fmhz 700 1300 500
     let p_period = 44*t
     alter @vp1[pulse] = [ $&p_low $&p_high $&delay 100p 100p $&p_width $&p_period ]
     alter @vp3[pulse] = [ $&p_low $&p_high $&delay 100p 100p $&p_width $&p_period ]
-    let first = 2
+    * The held state carries the P of the division cycle it stands in, which
+    * ends at the first div_pfd edge, so we count from that edge on.
+    let first = 1
     let last = first + cycles
-    * the first edge comes within one division cycle, the last div_clk 2 T_VCO after its edge
+    * the first edge within one division cycle, the last div_clk 2 T_VCO after its edge
     let tstop = ((last + 1)*nominal + 4)*t
     tran 2p $&tstop 0 $&tmax
 
-    * div_pfd edges, the first left out as start-up
+    * div_pfd edges
     let edges = vector(last + 2)
     let clocks = vector(last + 2)
     let k = first
