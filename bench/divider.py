@@ -61,7 +61,7 @@ def group_figures(output: str, frequencies) -> tuple[list[str], dict]:
     if TRANSIENT_FALLBACK in output:
         raise BenchError("the operating point fell back to the transient one, which drops the .ic state")
     lines = [line.strip() for line in output.splitlines()]
-    figures = [line for line in lines if FIGURE.match(line)]
+    figures = [line for line in lines if FIGURE.match(line) and line.split(" = ")[0] not in TOTALS]
     for line in figures:
         value(line)
     totals = {}

@@ -87,6 +87,8 @@ def test_two_groups_add_up_and_keep_their_lines():
     lines, totals = divider.combine([fast, slow])
     assert totals == {"ratio_errors": 6.0, "window_glitches": 3.0, "failed_measures": 0.0}
     assert lines[-3:] == ["ratio_errors = 6", "window_glitches = 3", "failed_measures = 0"]
+    for name in divider.TOTALS:
+        assert sum(line.startswith(f"{name} = ") for line in lines) == 1
     widths = [float(line.split(" = ")[1]) for line in lines if line.startswith("window_width_tvco = ")]
     leads = [float(line.split(" = ")[1]) for line in lines if line.startswith("window_lead_tvco = ")]
     assert len(widths) == len(leads) == 18
