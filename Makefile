@@ -62,7 +62,8 @@ loop-behavioural: all
 # the divider chain run from the ring with the core's loads, about an hour of CPU a corner
 divider-loaded: all
 	mkdir -p build
-	sed 's#bench/divider.sp#bench/divider_loaded.sp#' signoff/simsplit.toml > build/divider_loaded.toml
+	sed -e 's#^command = "python3 -u bench/divider.py"#deck = "bench/divider_loaded.sp"#' \
+	  -e '/^cell = \["div23_cell", "retimer"\]$$/d' signoff/simsplit.toml > build/divider_loaded.toml
 	signoff sim build/divider_loaded.toml divider --corner $(or $(CORNER),tt)
 
 # The cancel bench at ss on the whole transfer surface and on a mismatch sample's set of
