@@ -1,7 +1,9 @@
 // APB slave on ref_clk with zero wait states. It holds CTRL, FREQ, OVERRIDE
 // and SEED, keeps the sticky STATUS bits, and refuses a FREQ write whose N.F
 // lies outside 18.75 to 25, keeping the old channel and setting bad_write.
-// An accepted FREQ write gives a one-cycle pulse that restarts the sequencer.
+// OVERRIDE's trim resets to the nominal 16 and a trim of 0 is stored as 1, so
+// an override never turns the pump off. An accepted FREQ write gives a
+// one-cycle pulse that restarts the sequencer.
 
 `timescale 1ps / 1ps
 
@@ -46,6 +48,7 @@ module apb_registers
     logic mapped, freq_in_range, refused;
     logic loss_of_lock, search_timeout, bad_write;
     logic [31:0] status, measure;
+    logic [4:0]  trim_written;
 
     assign access = psel && penable;
     assign write = access && pwrite;
@@ -62,6 +65,9 @@ module apb_registers
     assign refused = write && paddr == ADDR_FREQ && !freq_in_range;
     assign pslverr = access && (!mapped || refused);
 
+    // OVERRIDE trim clamp, 1 to 31
+    assign trim_written = (pwdata[7:3] == 5'd0) ? 5'd1 : pwdata[7:3];
+
     // Writable registers
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -69,7 +75,7 @@ module apb_registers
             n_int               <= N_INT_RESET;
             n_frac              <= N_FRAC_RESET;
             band_override_value <= '0;
-            trim_override_value <= '0;
+            trim_override_value <= TRIM_OVERRIDE_RESET;
             seed                <= SEED_RESET;
             freq_written        <= 1'b0;
         end else begin
@@ -83,7 +89,10 @@ module apb_registers
                             n_frac       <= pwdata[19:0];
                             freq_written <= 1'b1;
                         end
-                    ADDR_OVERRIDE: {trim_override_value, band_override_value} <= pwdata[7:0];
+                    ADDR_OVERRIDE: begin
+                        trim_override_value <= trim_written;
+                        band_override_value <= pwdata[2:0];
+                    end
                     ADDR_SEED: seed <= pwdata;
                     default: ;
                 endcase

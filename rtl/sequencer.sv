@@ -3,8 +3,9 @@
 // preset control voltages to set the pump trim, closes the loop until two
 // 256-cycle windows agree with the channel, turns cancellation on and then
 // frees the LMS. In track it retries the calibration after range trips, holds
-// it on near-integer and integer channels, and drops lock on a monitor flag or
-// on a drift of the divider-minus-reference count.
+// it on near-integer and integer channels and whenever cancel_enable is low,
+// and drops lock on a monitor flag or on a drift of the divider-minus-reference
+// count.
 
 `timescale 1ps / 1ps
 
@@ -134,7 +135,9 @@ module sequencer
 
     // LMS freedom and range trips
     assign cal_any = cal_high || cal_low;
-    assign lms_free = (state == STATE_TRACK) && lms_enable && !integer_mode && !near_integer
+    // With cancel_enable low the DAC is off, so the LMS has nothing to learn
+    // from and would only run to a rail. We keep it held and the halves tied.
+    assign lms_free = (state == STATE_TRACK) && cancel_enable && lms_enable && !integer_mode && !near_integer
                    && retry_timer == '0 && reset_timer == '0 && !cal_out_of_range;
     assign trip_now = lms_free && cal_any && persistence == 7'(TRIP_PERSISTENCE - 1);
 

@@ -2,7 +2,13 @@
 
 package simsplit_logic_pkg;
 
-    // Register offsets
+    // Register map
+    //   0x00 CTRL      enable, cancel_enable, lms_enable, band_override, trim_override
+    //   0x04 FREQ      n_int[24:20], n_frac[19:0], 18.75 to 25 or the write is refused
+    //   0x08 OVERRIDE  trim[7:3] and band[2:0], with trim reset to 16 and a written 0 kept as 1
+    //   0x0C STATUS    state, locked, loss_of_lock, cal_out_of_range, search_timeout, bad_write, near_integer
+    //   0x10 MEASURE   band, trim, last monitor count, gain count difference
+    //   0x14 SEED      dither seed
     localparam logic [7:0] ADDR_CTRL     = 8'h00;
     localparam logic [7:0] ADDR_FREQ     = 8'h04;
     localparam logic [7:0] ADDR_OVERRIDE = 8'h08;
@@ -29,6 +35,7 @@ package simsplit_logic_pkg;
     localparam logic [4:0]  N_INT_RESET  = 5'd21;
     localparam logic [19:0] N_FRAC_RESET = 20'd943718;  // round(0.9 x 2^20)
     localparam logic [31:0] SEED_RESET   = 32'd1;
+    localparam logic [4:0]  TRIM_OVERRIDE_RESET = 5'd16;
 
     // Sequencer states
     typedef enum logic [2:0] {

@@ -24,6 +24,7 @@ SEED = 0x14
 CTRL_ENABLE = 1 << 0
 CTRL_CANCEL = 1 << 1
 CTRL_LMS = 1 << 2
+CTRL_TRIM_OVERRIDE = 1 << 4
 CTRL_RUN = CTRL_ENABLE | CTRL_CANCEL | CTRL_LMS
 
 STATE_NAMES = ("reset", "bias", "search", "gain", "acquire", "cancel", "track")
@@ -103,6 +104,8 @@ class Trace:
     frequency: list = field(default_factory=list)
     vint: list = field(default_factory=list)
     mag_max_in_track: int = 0
+    untied: list = field(default_factory=list)
+    trims: list = field(default_factory=list)
 
 
 class LoopBench:
@@ -227,6 +230,10 @@ class LoopBench:
         self.lms_reset = c.lms_reset
         if self.state == STATE_TRACK:
             self.trace.mag_max_in_track = max(self.trace.mag_max_in_track, c.mag)
+        if not (c.tie and c.hold):
+            self.trace.untied.append((self.cycle, self.state, c.tie, c.hold))
+        if c.ring_en and (not self.trace.trims or self.trace.trims[-1] != c.trim):
+            self.trace.trims.append(c.trim)
 
     # bus
 

@@ -5,7 +5,8 @@ import cocotb
 
 from analog_model import (DRIFT_BANDS, F_REF, SLOW_BANDS, VMID, AnalogModel, Ring, expected_trim,
                           gain_count_delta, nearest_band)
-from loop_bench import (FREQ, STATE_NAMES, STATE_TRACK, STATUS, LoopBench, Verdict, freq_word)
+from loop_bench import (CTRL, CTRL_ENABLE, CTRL_LMS, CTRL_RUN, CTRL_TRIM_OVERRIDE, FREQ, OVERRIDE, SEED, STATE_NAMES,
+                        STATE_TRACK, STATUS, LoopBench, Verdict, freq_word)
 
 LOCK_LIMIT = 16000
 SETTLED_CYCLES = 2048
@@ -14,6 +15,7 @@ WEAK_DAC_VINT = VMID + 0.27
 VINT_TOLERANCE = 0.03
 RETRIES = 3
 BAD_WRITE = 1 << 7
+TRIM_OVERRIDE_RESET = 16
 
 
 async def run_case(dut, name: str, body, model: AnalogModel):
@@ -309,3 +311,71 @@ async def integrator_from_upper_rail(dut):
 @cocotb.test()
 async def integrator_from_lower_rail(dut):
     await run_case(dut, "integrator starting at the lower rail", from_rail, AnalogModel(vint=0.05))
+
+
+def override_fields(word: int) -> tuple[int, int]:
+    """(trim, band) of an OVERRIDE word."""
+    return (word >> 3) & 0x1F, word & 7
+
+
+async def trim_override(bench: LoopBench, verdict: Verdict):
+    await bench.reset()
+    trim, band = override_fields(await bench.read(OVERRIDE))
+    verdict.check("OVERRIDE trim resets to 16", trim == TRIM_OVERRIDE_RESET and band == 0, f"trim {trim}, band {band}")
+    await bench.write(FREQ, freq_word(21.9))
+    await bench.write(SEED, 1)
+    await bench.write(CTRL, CTRL_RUN | CTRL_TRIM_OVERRIDE)
+    tracking = await bench.wait_tracking(LOCK_LIMIT)
+    seen = sequence_seen(bench)
+    verdict.check("reaches track with lock on the reset trim", tracking, names(seen))
+    if not tracking:
+        return
+    verdict.check("gain skipped", 3 not in seen and in_order(seen, [1, 2, 4, 5, 6]), names(seen))
+    await bench.run(1024)
+    error = bench.mean_frequency() / (21.9 * F_REF) - 1
+    verdict.check("output within 0.1 % of the channel", abs(error) < FREQUENCY_TOLERANCE, f"{100 * error:+.4f} %")
+    measure = await bench.measure()
+    verdict.check("pump trim 16 from the override", measure.trim == TRIM_OVERRIDE_RESET and
+                  bench.model.controls.trim == TRIM_OVERRIDE_RESET,
+                  f"MEASURE {measure.trim}, pump {bench.model.controls.trim}")
+
+    # A trim of 0 would turn the pump off, so the register keeps 1 instead.
+    await bench.write(OVERRIDE, (0 << 3) | 5)
+    trim, band = override_fields(await bench.read(OVERRIDE))
+    verdict.check("a trim of 0 reads back as 1", trim == 1 and band == 5, f"trim {trim}, band {band}")
+    await bench.run(4)
+    measure = await bench.measure()
+    verdict.check("a trim of 0 acts as 1", measure.trim == 1 and bench.model.controls.trim == 1
+                  and 0 not in bench.trace.trims, f"MEASURE {measure.trim}, pump trims {bench.trace.trims}")
+    await bench.write(OVERRIDE, 31 << 3)
+    trim, _ = override_fields(await bench.read(OVERRIDE))
+    verdict.check("a trim of 31 is kept", trim == 31, f"trim {trim}")
+
+
+@cocotb.test()
+async def override_trim_reset_and_clamp(dut):
+    await run_case(dut, "OVERRIDE trim resets to 16 and a write of 0 acts as 1", trim_override, AnalogModel())
+
+
+async def cancel_disabled(bench: LoopBench, verdict: Verdict):
+    await bench.start(21.9, control=CTRL_ENABLE | CTRL_LMS)
+    tracking = await bench.wait_tracking(LOCK_LIMIT)
+    verdict.check("reaches track with lock", tracking, names(sequence_seen(bench)))
+    if tracking:
+        await bench.run(SETTLED_CYCLES)
+        error = bench.mean_frequency() / (21.9 * F_REF) - 1
+        verdict.check("output within 0.1 % of the channel", abs(error) < FREQUENCY_TOLERANCE, f"{100 * error:+.4f} %")
+    untied = bench.trace.untied
+    verdict.check("halves tied and LMS held in every state", not untied,
+                  f"{len(untied)} cycles, first (cycle, state, tie, hold) {untied[:4]}")
+    verdict.check("DAC silent in track", bench.trace.mag_max_in_track == 0, bench.trace.mag_max_in_track)
+    verdict.check("integrator stays at vmid", max(abs(v - VMID) for v in bench.trace.vint) < 1e-9,
+                  f"{min(bench.trace.vint):.3f} to {max(bench.trace.vint):.3f} V")
+    status = await bench.status()
+    verdict.check("no range trip", status.cal_out_of_range == 0, status)
+
+
+@cocotb.test()
+async def cancel_enable_low(dut):
+    await run_case(dut, "cancel_enable low keeps the LMS held and the halves tied", cancel_disabled,
+                   AnalogModel())
