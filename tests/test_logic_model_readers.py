@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT / "bench" / "logic"))
 sys.path.insert(0, str(ROOT / "bench" / "monitor"))
 
 from ring_gain import RingGainError, fit_ring  # noqa: E402
-from sweep_results import SweepError, parse_sweep  # noqa: E402
+from sweep_results import (SEARCH_CHANNELS_MHZ, SweepError, parse_monitor_windows,  # noqa: E402
+                           parse_search, parse_sweep)
 
 
 
@@ -109,6 +110,87 @@ def test_ring_fit_curvature_gives_the_local_gain():
 def test_ring_fit_refuses_doubtful_points(controls, freqs):
     with pytest.raises(RingGainError):
         fit_ring(controls, freqs, 700.8e6)
+
+
+# monitor boundary bench printout
+
+def test_monitor_windows_clean_known_answer():
+    misses = parse_monitor_windows((CASES / "monitor_window_clean.log").read_text())
+    assert misses == {1011: [], 1012: [], 1036: [], 1037: []}
+
+
+def test_monitor_windows_inclusive_threshold_misses_both_inner_counts():
+    misses = parse_monitor_windows((CASES / "monitor_window_inclusive.log").read_text())
+    assert [count for count, found in misses.items() if found] == [1012, 1036]
+    assert all(len(misses[count]) == 3 for count in (1012, 1036))
+
+
+def test_monitor_windows_late_pulse_is_a_miss():
+    text = (CASES / "monitor_window_clean.log").read_text().replace(
+        "count 1037 window 1 last_count 1037 flag 1 pulses 1", "count 1037 window 1 last_count 1037 flag 1 pulses 0")
+    assert parse_monitor_windows(text)[1037] and not parse_monitor_windows(text)[1011]
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("monitor_windows 12", ""),
+    lambda t: t.replace("monitor count 1036 window 2 last_count 1036 flag 0 pulses 0\n", ""),
+    lambda t: t.replace("flag 0 pulses 0", "flag x pulses 0", 1),
+    lambda t: t + "\nmonitor count 1011 window 0 last_count 1011 flag 1 pulses 1",
+    lambda t: "",
+])
+def test_monitor_windows_garbled_or_short_fails(edit):
+    with pytest.raises(SweepError):
+        parse_monitor_windows(edit((CASES / "monitor_window_clean.log").read_text()))
+
+
+# band search printout
+
+def search_text(bands, end=True):
+    lines = [f"search table {t} channel_mhz {m} freq 0x{logic_run.channel_word(m):08X} band {b}"
+             for (t, m), b in bands.items()]
+    return "\n".join(lines + ([f"search_channels {2 * len(SEARCH_CHANNELS_MHZ)}"] if end else []))
+
+
+def nearest_bands():
+    return {(t, m): 1 for t in (0, 1) for m in SEARCH_CHANNELS_MHZ}
+
+
+def test_band_reaches_the_slow_table_edges():
+    # Slow band 1 spans 582.5 to 717.5 MHz over the control window.
+    assert logic_run.band_reaches(1, 1, 716) and not logic_run.band_reaches(1, 1, 718)
+    assert logic_run.band_reaches(1, 2, 674) and not logic_run.band_reaches(1, 2, 672)
+    assert logic_run.band_reaches(0, 2, 800) and not logic_run.band_reaches(0, 0, 800)
+
+
+def test_search_known_answer():
+    # Band 1 everywhere: nominal band 1 tops out at 751.75 MHz and slow band 1 at 717.5 MHz.
+    text = search_text(nearest_bands()).replace("table 0 channel_mhz 650 freq 0x01450000 band 1",
+                                                "table 0 channel_mhz 650 freq 0x01450000 no_band status 0x00000002")
+    text = text.replace("table 1 channel_mhz 614 freq 0x01330000", "table 1 channel_mhz 614 freq 0x01328000")
+    nominal, slow = parse_search(text, logic_run.band_reaches, logic_run.channel_word)
+    assert nominal == ["650 MHz: search did not finish"] + [f"{m} MHz: band 1 cannot reach it"
+                                                           for m in range(752, 801, 2)]
+    assert slow == ["614 MHz: run at FREQ 0x01328000, not 0x01330000"] + [f"{m} MHz: band 1 cannot reach it"
+                                                                       for m in range(718, 801, 2)]
+
+
+def test_channel_words():
+    # 600 MHz is N.F = 18.75 and 614 MHz is 19.1875.
+    assert logic_run.channel_word(600) == (18 << 20) | 786432
+    assert logic_run.channel_word(614) == (19 << 20) | 196608
+    assert logic_run.channel_word(800) == 25 << 20
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("search_channels 202", ""),
+    lambda t: "\n".join(line for line in t.splitlines() if "table 1 channel_mhz 700 " not in line),
+    lambda t: t.replace("0x015E0000 band 1", "0x015E0000 band ?"),
+    lambda t: t.replace("freq 0x015E0000 band 1", "band 1"),
+    lambda t: t + "\nsearch table 0 channel_mhz 600 freq 0x012C0000 band 0",
+])
+def test_search_garbled_or_short_fails(edit):
+    with pytest.raises(SweepError):
+        parse_search(edit(search_text(nearest_bands())), logic_run.band_reaches, logic_run.channel_word)
 
 
 # cocotb results file

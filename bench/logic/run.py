@@ -8,7 +8,9 @@ import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from sweep_results import SweepError, parse_sweep
+from analog_model import CONTROL_HIGH, CONTROL_LOW, F_REF, NOMINAL_BANDS, SLOW_BANDS, Ring
+from sweep_results import (BOUNDARY_COUNTS, SEARCH_CHANNELS_MHZ, SEARCH_TABLES, SweepError, monitor_flags,
+                           parse_monitor_windows, parse_search, parse_sweep)
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -16,6 +18,8 @@ ROOT = HERE.parents[1]
 TOP = "simsplit_logic"
 RUNS = ("test_cases", "test_reset")
 SWEEP_CASE = "lock held over all 1024 phases of the monitor window"
+SEARCH_RINGS = (Ring(bands=NOMINAL_BANDS), Ring(bands=SLOW_BANDS))
+MONITOR_SOURCES = ("simsplit_logic_pkg.sv", "synchronizer.sv", "divider_edge_counter.sv", "frequency_monitor.sv")
 
 
 class BenchError(RuntimeError):
@@ -72,8 +76,20 @@ def expected_tests(module: str) -> list[str]:
             if line.strip() == "@cocotb.test()" and i + 1 < len(lines) and "def " in lines[i + 1]]
 
 
-def sweep(sources: list[Path], workdir: Path) -> tuple[str, bool, str]:
-    """The monitor-phase sweep on Verilator, which runs it about 25 times faster than Icarus."""
+def band_reaches(table: int, band: int, mhz: int) -> bool:
+    ring = SEARCH_RINGS[table]
+    return ring.frequency(band, CONTROL_LOW) <= mhz * 1e6 <= ring.frequency(band, CONTROL_HIGH)
+
+
+def channel_word(mhz: int) -> int:
+    """FREQ word of a channel, N.F rounded to the fraction's 20 bits."""
+    n_div = mhz * 1e6 / F_REF
+    n_int = int(n_div)
+    return (n_int << 20) | round((n_div - n_int) * (1 << 20))
+
+
+def sweep(sources: list[Path], workdir: Path) -> list[tuple[str, bool, str]]:
+    """The band search and monitor-phase sweeps on Verilator, which runs them about 25 times faster than Icarus."""
     folder = workdir / "sweep"
     command = ["verilator", "--binary", "--timing", "-O2", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--top-module", "sweep_bench", "-Mdir", str(folder), "-o", "sweep",
@@ -94,13 +110,51 @@ def sweep(sources: list[Path], workdir: Path) -> tuple[str, bool, str]:
         raise BenchError(f"the sweep stopped (exit {ran.returncode}):\n{ran.stderr[-2000:]}")
     try:
         result = parse_sweep(ran.stdout)
+        search = parse_search(ran.stdout, band_reaches, channel_word)
     except SweepError as error:
         raise BenchError(f"sweep printout: {error}")
     print(f"sweep: {result.phases} phases, {len(result.phases_at_lock)} distinct window phases at lock, "
           f"{len(result.misses)} misses")
     for miss in result.misses[:16]:
         print(f"    MISS {miss}")
-    return SWEEP_CASE, not result.misses, "; ".join(result.misses[:8])
+    cases = []
+    low, high = SEARCH_CHANNELS_MHZ[0], SEARCH_CHANNELS_MHZ[-1]
+    for table, misses in zip(SEARCH_TABLES, search):
+        print(f"search on the {table} table: {len(SEARCH_CHANNELS_MHZ)} channels, {len(misses)} misses")
+        cases.append((f"band search holds every channel from {low} to {high} MHz on the {table} table",
+                      not misses, "; ".join(misses[:8])))
+    return [(SWEEP_CASE, not result.misses, "; ".join(result.misses[:8]))] + cases
+
+
+def monitor_boundary(workdir: Path) -> list[tuple[str, bool, str]]:
+    """The monitor and Gray edge counter alone in Icarus, at counts 1011, 1012, 1036 and 1037."""
+    sources = [ROOT / "rtl" / name for name in MONITOR_SOURCES]
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing:
+        raise BenchError(f"the monitor bench's sources are missing: {', '.join(missing)}")
+    image = workdir / "monitor_window.vvp"
+    command = ["iverilog", "-g2012", "-s", "monitor_window_bench", "-o", str(image),
+               *map(str, sources), str(HERE / "monitor_window_bench.sv")]
+    try:
+        built = subprocess.run(command, capture_output=True, text=True, timeout=300)
+        if built.returncode != 0:
+            raise BenchError(f"Icarus could not build the monitor bench:\n{built.stderr[-3000:]}")
+        ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"the monitor bench did not run: {error}")
+    (workdir / "monitor_window.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise BenchError(f"the monitor bench stopped (exit {ran.returncode}):\n{ran.stderr[-2000:]}")
+    try:
+        misses = parse_monitor_windows(ran.stdout)
+    except SweepError as error:
+        raise BenchError(f"monitor bench printout: {error}")
+    cases = []
+    for count in BOUNDARY_COUNTS:
+        verdict = "flagged" if monitor_flags(count) else "not flagged"
+        cases.append((f"monitor window of {count} divider edges is {verdict}", not misses[count],
+                      "; ".join(misses[count])))
+    return cases
 
 
 def main() -> int:
@@ -141,14 +195,17 @@ def main() -> int:
         missing = [name for name in expected_tests(module) if name not in ran]
         if missing:
             raise BenchError(f"{module}: no result for {', '.join(missing)}")
+        print(f"{module}: {len(ran)} results, {(time.time() - started) / 60:.1f} minutes in")
 
-    outcomes["sweep"] = [sweep(sources, workdir)]
+    outcomes["monitor"] = monitor_boundary(workdir)
+    print(f"monitor boundary bench done, {(time.time() - started) / 60:.1f} minutes in")
+    outcomes["sweep"] = sweep(sources, workdir)
 
     cases, resets = read_results(results)
     by_name = {entry["case"]: entry for entry in cases}
     failures = 0
     count = 0
-    for module in ("test_cases", "sweep"):
+    for module in ("test_cases", "monitor", "sweep"):
         for name, passed, message in outcomes[module]:
             count += 1
             failures += not passed

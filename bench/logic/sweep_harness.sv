@@ -10,6 +10,7 @@ module sweep_harness (
     input  logic [7:0]  paddr,
     input  logic [31:0] pwdata,
     input  logic [31:0] channel_khz,
+    input  logic        slow_table,
     output logic [31:0] prdata,
     output logic        locked,
     output logic [31:0] cycle,
@@ -43,7 +44,7 @@ module sweep_harness (
 
     always #(T_REF_PS / 2) ref_clk = ~ref_clk;
 
-    // Ring, the nominal band table of the analog model
+    // Ring, the nominal or slow band table of the analog model
     function automatic real band_frequency(input logic [2:0] b, input real v);
         real f_mid, k_vco, clipped;
         f_mid = 582.0e6 + 55.0e6 * b;
@@ -57,6 +58,10 @@ module sweep_harness (
             3'd6: k_vco = 290.0e6;
             default: k_vco = 270.0e6;
         endcase
+        if (slow_table) begin
+            f_mid = 560.0e6 + 90.0e6 * b;
+            k_vco = 150.0e6;
+        end
         clipped = (v < CONTROL_LOW) ? CONTROL_LOW : (v > CONTROL_HIGH) ? CONTROL_HIGH : v;
         return f_mid + k_vco * (clipped - VMID);
     endfunction
