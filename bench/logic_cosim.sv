@@ -25,11 +25,24 @@ module logic_cosim (
 
     // The divider chain takes a modulus written after div_clk n for the cycle that
     // ends at div_pfd n + 2, one cycle later than the RTL's default assumes.
+    logic [2:0] logic_band;
+    logic [4:0] logic_trim;
+    logic       clocked = 1'b0;
+
     loop_logic #(.CODE_DELAY(1)) dut (
         .div_clk, .rst_n, .n_int, .n_frac, .seed, .band_config, .trim_config,
         .tie_config, .hold_config, .lms_reset_config, .cancel_enable,
-        .p, .neg, .mag, .sel, .band, .trim, .tie, .hold, .lms_reset, .e_cp()
+        .p, .neg, .mag, .sel, .band(logic_band), .trim(logic_trim), .tie, .hold, .lms_reset, .e_cp()
     );
+
+    // Band and trim from time zero
+    // In the product the sequencer writes band and trim thousands of cycles before the loop
+    // tracks, so the bench drives the configured values until the logic's own registers take
+    // them at its first div_clk after reset. Driven from that first clock alone, the pump's
+    // trimmed sources were still coming up in the first DAC window.
+    always @(posedge div_clk) if (rst_n) clocked <= 1'b1;
+    assign band = clocked ? logic_band : band_config;
+    assign trim = clocked ? logic_trim : trim_config;
 
     // Configuration
     // ngspice runs in the run folder, so both files are opened relative to it.

@@ -28,10 +28,9 @@ START_ERROR = 1e-9
 PEDESTAL = 1.5 * T_VCO
 # I_P for the model is the slope of the pump's charge between these leads, at the lock voltage
 IP_LEADS = (1.0 * T_VCO, 2.0 * T_VCO)
-# Lock came at 40 to 49 cycles, and lock_us places lock only where two 32-cycle windows and the
-# 64 cycles of its final mean follow, so 160 cycles (the review's least) could show a lock no
-# later than cycle 33; 200 show one up to cycle 72.
-RUN_CYCLES = 200
+# lock_us places a lock only where two 32-cycle windows and the 64 cycles of its final mean
+# follow, so 256 cycles can show a lock as late as the 4 us limit (cycle 128).
+RUN_CYCLES = 256
 SLICE = 0.3e-6
 CHECK_CYCLES = 10
 CHECK_LEAD = 300e-12
@@ -40,6 +39,10 @@ SHUNT_OHM = 1e9
 TRANSISTOR_SLICE_LENGTH = 315e-9
 SETTLE_CYCLES = 2
 PFD_LAG = 2e-9
+# The behavioural ring of the settling run is enabled this late. The pump's trimmed sources
+# take 30 to 45 ns to come up once trim is driven, and a DAC window before then sinks its
+# pedestal with only part of the UP pulse that balances it.
+OSCILLATOR_START = 60e-9
 # The DAC window opens 3 T_VCO before div_pfd (the divider bench's window row).
 DAC_WINDOW_LEAD = 3 * T_VCO
 # the settling run's halves at the first comparison, in common mode from the preset
@@ -420,7 +423,7 @@ def settling_core(workdir: Path) -> Path:
     dropped = ("Xring ", "Xout ", "Xdivider ", "Cw_ph0 ", "Cw_ph4 ")
     lines = [line for line in text.splitlines() if not line.startswith(dropped)]
     end = lines.index(".ends simsplit_core")
-    lines[end:end] = ["Xoscillator va vb p3 p2 p1 p0 div_pfd dac_window div_clk vdd vss oscillator_divider",
+    lines[end:end] = ["Xoscillator va vb p3 p2 p1 p0 div_pfd dac_window div_clk ring_en vdd vss oscillator_divider",
                       "Rclk_out clk_out vss 1meg"]
     if sum(line.startswith("Xoscillator") for line in lines) != 1 or len(lines) != len(text.splitlines()) - 3:
         raise BenchError("spice/simsplit_core.sp no longer has the ring, output buffer and divider lines "
@@ -450,11 +453,12 @@ def reference_source(vdd: str, t_first_ref, stop: float) -> str:
 
 
 WAVES = "v(xcore.ref) v(xcore.div_pfd) v(va) v(vb) v(vint) i(Vdd) v(ref_in) v(div_clk)"
+SETTLING_WAVES = "v(xcore.sense_a) v(xcore.sense_b)"
 
 
 def loop_lines(vdd: str, vint: float, band: int, trim: int, preset: tuple, t_first_ref: float,
                pfd_release: float, stop: float, step: float, extra_waves: str = "",
-               ring: bool = False) -> list[str]:
+               ring: bool = False, ring_start: float = 0.0) -> list[str]:
     """Sources, logic, core, presets and transient of a loop deck, after its includes.
 
     ring: the deck holds the transistor ring, which starts from its operating point in its
@@ -465,7 +469,8 @@ def loop_lines(vdd: str, vint: float, band: int, trim: int, preset: tuple, t_fir
              "Rref ref_src ref_in 50\nCref ref_in 0 200f",
              "Cload clk_out 0 250f",
              f"Ven en 0 {vdd}",
-             f"Vring_en ring_en 0 {vdd}"]
+             (f"Vring_en ring_en 0 pwl(0 0 {ring_start:.4e} 0 {ring_start + 0.1e-9:.4e} {vdd})" if ring_start
+              else f"Vring_en ring_en 0 {vdd}")]
     # A falling edge resets the logic, released before the divider's first edge so that band,
     # trim and the modulus are set from the first div_clk on.
     low, high = RESET
@@ -518,7 +523,8 @@ def loop_deck(corner: Corner, form: str, setup: dict, stop: float, t_first_ref: 
     lines.append(f".include {core}")
     lines.append(f".include {ROOT}/bench/logic_cosim.sp")
     lines += loop_lines(str(vdd), vdd / 2, setup["band"], setup["trim"] if trim is None else trim, preset,
-                        t_first_ref, pfd_release, stop, step, extra_waves, ring=form != "settling")
+                        t_first_ref, pfd_release, stop, step, extra_waves, ring=form != "settling",
+                        ring_start=OSCILLATOR_START if form == "settling" else 0.0)
     lines.append('echo "loop_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
@@ -537,8 +543,8 @@ class Run:
         if not waves.is_file():
             raise BenchError(f"{waves} is missing")
         data = np.loadtxt(waves)
-        if data.ndim != 2 or data.shape[1] not in (12, 14, 16, 18):
-            raise BenchError(f"{waves} has {data.shape} columns, expected 12, 14, 16 or 18")
+        if data.ndim != 2 or data.shape[1] not in (12, 14, 16, 18, 20):
+            raise BenchError(f"{waves} has {data.shape} columns, expected 12, 14, 16, 18 or 20")
         self.t = data[:, 0]
         self.ref = measure.edge_times(self.t, data[:, 1], vdd / 2)
         self.div = measure.edge_times(self.t, data[:, 3], vdd / 2)
@@ -546,6 +552,8 @@ class Run:
         self.div = self.div[self.div > start - T_REF / 2]
         self.va, self.vb, self.vint = data[:, 5], data[:, 7], data[:, 9]
         self.current = -data[:, 11]
+        # waves after the bench's own, such as the settling run's C1 nodes
+        self.extra = data[:, 17::2] if data.shape[1] > 16 else np.empty((len(self.t), 0))
         self.vdd = vdd
         self.trace = read_trace(folder / "logic_trace.txt")
         self.shift = read_shift(folder) if shift is None else shift
@@ -707,7 +715,7 @@ def slice_deck(corner: Corner, setup: dict, core: Path, form: str) -> tuple[str,
     """
     vlock = setup["vlock"]
     if form == "settling":
-        length, step, trim, extra = SLICE_LENGTH, SETTLING_STEP, None, ""
+        length, step, trim, extra = SLICE_LENGTH, SETTLING_STEP, 0, ""
     else:
         length, step, trim, extra = TRANSISTOR_SLICE_LENGTH, RING_STEP, 0, "v(xcore.ph0) v(xcore.xring.bias_line)"
     return loop_deck(corner, form, setup, length, 5e-9, step, core, 10e-6, (vlock, vlock), trim, extra), extra
@@ -717,8 +725,9 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     """Runs the start of a loop deck with the PFD held in reset and returns where the loop should close.
 
     The comparison edge is the third divider edge, once band, trim and modulus have been set.
-    The transistor slice runs with trim 0, so that neither pump nor DAC moves the filter,
-    and also gives the core ring's own frequency at the preset.
+    Both slices run with trim 0, so that neither pump nor DAC moves the filter and the divider
+    edges come at the ring's own frequency at the preset, as in a run whose windows are
+    balanced. The transistor slice also gives the core ring's own frequency at the preset.
     """
     deck, extra = slice_deck(corner, setup, core, form)
     folder = f"{form}_slice"
@@ -840,48 +849,28 @@ def main(argv=None) -> int:
             print(f"note: the bench took {corner.cpu / 60:.1f} CPU minutes, over its aim of {CPU_AIM_MIN:.0f}")
 
 
-def balanced_presets(preset: float, slice_preset: float, halves: tuple) -> tuple[float, float]:
-    """Each half's start voltage that puts it at preset at the first comparison.
-
-    The slice starts both halves at slice_preset with the PFD held and reads them at the
-    comparison; the filter halves are linear, so each starts lower by what the windows
-    before the comparison added to it.
-    """
-    return tuple(preset - (level - slice_preset) for level in halves)
-
-
-def settling_start(start: dict, lead: float, release_margin: float = PFD_LAG,
-                   pre_windows: bool = False) -> dict:
+def settling_start(start: dict, lead: float, release_margin: float = PFD_LAG) -> dict:
     """The settling run's reference edges and PFD release, from its slice.
 
-    With pre_windows, the PFD is released before the DAC window of every divider edge before the first
-    comparison that comes after the logic's first div_clk (before it, trim is 0 and neither
-    pump nor DAC moves charge), so no window's fixed charge lands in one half without its UP
-    pulse. The window at divider edge j sinks the pedestal and the code that cancels e_cp of
-    the trace line of the comparison at j, and the line before the logic's first is its
-    reset state, whose code is 0; each such edge gets a reference edge at the lead that
-    balances it. The bench does not: the slices show that first window sinking about 2 pC
-    into its half (trim and the DAC's bias start at the logic's first div_clk), some fifteen
-    times the pedestal an UP pulse can give, so the halves' presets balance it instead
-    (balanced_presets) and the PFD is released after it. From the first comparison on the
-    reference runs on the grid of that comparison moved by lead: the start error is a jump of
-    the reference's phase, after the loop has been held at its preset.
+    The PFD is released before the DAC window of every divider edge before the first
+    comparison, so no window's pedestal lands in a half without the UP pulse that balances it.
+    The window at divider edge j sinks the pedestal and the code that cancels e_cp of the
+    trace line of the comparison at j. Lines before the logic's first are its reset state,
+    whose code is 0. Each such edge gets a reference edge at the lead that balances it. From
+    the first comparison on the reference runs on the grid of that comparison moved by lead,
+    so the start error is a jump of the reference's phase.
     """
     edges, line, trace = start["edges"], start["line"], start["trace"]
-    first_clock = float(start["clock"][0]) if len(start["clock"]) else np.inf
-    first = SETTLE_CYCLES
     pre = []
-    for j in range(SETTLE_CYCLES - 1, -1, -1) if pre_windows else ():
+    for j in range(SETTLE_CYCLES):
         index = line - (SETTLE_CYCLES - j)
-        if index < -1 or (index >= 0 and not trace["known"][index]):
-            break
-        if float(edges[j]) - DAC_WINDOW_LEAD - release_margin <= first_clock:
-            break
+        if index >= 0 and not trace["known"][index]:
+            raise BenchError(f"the slice's trace line {index} before the first comparison is unknown")
         e_cp = float(trace["e_cp"][index]) if index >= 0 else 0.0
-        pre.insert(0, float(edges[j]) - start["delay"] - PEDESTAL - e_cp * T_VCO)
-        first = j
-    release = (float(edges[first]) - DAC_WINDOW_LEAD - release_margin if first < SETTLE_CYCLES
-               else start["release"])
+        pre.append(float(edges[j]) - start["delay"] - PEDESTAL - e_cp * T_VCO)
+    release = float(edges[0]) - DAC_WINDOW_LEAD - release_margin
+    if release <= RESET[1] + 0.1e-9:
+        raise BenchError(f"the PFD would be released at {release * 1e9:.2f} ns, before the logic's reset ends")
     grid = start["compare"] - start["e_cp"] * T_VCO
     return {"pre_edges": pre, "first_grid_edge": grid - start["delay"] - PEDESTAL - lead,
             "release": release, "balanced_windows": len(pre)}
@@ -893,9 +882,16 @@ def settling_reference(plan: dict, cycles: int) -> list[float]:
 
 
 def start_halves(run: "Run", at: float, preset: float) -> dict:
-    """Each half's and the common mode's distance from the preset at a time, in volts."""
-    va = float(np.interp(at, run.t, run.va))
-    vb = float(np.interp(at, run.t, run.vb))
+    """Each half's C1 node and their common mode, against the preset at a time, in volts.
+
+    The settling run saves the C1 nodes (sense_a, sense_b) after the bench's own waves. They
+    hold almost all of a half's charge, where out and ctl still carry the last window's
+    ripple, which decays through R C2 in about 100 ns.
+    """
+    if run.extra.shape[1] < 2:
+        raise BenchError("the settling run saved no C1 nodes of the halves")
+    va = float(np.interp(at, run.t, run.extra[:, 0]))
+    vb = float(np.interp(at, run.t, run.extra[:, 1]))
     return {"va": va - preset, "vb": vb - preset, "common": 0.5 * (va + vb) - preset}
 
 
@@ -960,9 +956,9 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
     settling = settling_core(corner.workdir / "settling")
     pool = ThreadPoolExecutor(max_workers=8)
 
-    def launch(name, kind, deck_core, deck_step, reference, stop, release, preset, start):
+    def launch(name, kind, deck_core, deck_step, reference, stop, release, preset, start, extra_waves=""):
         deck_text = loop_deck(corner, kind, setup_for[kind], stop, reference, deck_step, deck_core, release,
-                              preset if isinstance(preset, tuple) else (preset, preset))
+                              preset if isinstance(preset, tuple) else (preset, preset), extra_waves=extra_waves)
         (corner.workdir / name).mkdir(parents=True, exist_ok=True)
         (corner.workdir / name / "expected_shift.txt").write_text(f"{start['shift']}\n")
         run_deck(corner, deck_text, name, "loop")
@@ -974,10 +970,9 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
         # the settling run goes as soon as its own slice is done
         start = start_slice(corner, setup, settling, "settling")
         plan = settling_start(start, START_ERROR)
-        plan["presets"] = balanced_presets(settling_preset, vlock, start["halves"])
         stop = start["compare"] + (RUN_CYCLES + 0.5) * T_REF
         run = launch("settling", "settling", settling, SETTLING_STEP, settling_reference(plan, RUN_CYCLES),
-                     stop, plan["release"], plan["presets"], start)
+                     stop, plan["release"], settling_preset, start, SETTLING_WAVES)
         return start, plan, run
 
     # the pump at the pedestal for the A/B figures and the filter half, and at two leads with the
@@ -1077,11 +1072,8 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
     # the settling run's start: the halves at the preset at the first comparison
     print(f"settling_balanced_windows = {plan['balanced_windows']}")
     print(f"settling_pfd_release_ns = {plan['release'] * 1e9:.2f}")
-    print(f"settling_slice_va_mv = {1e3 * (settling_slice['halves'][0] - vlock):.3f}")
-    print(f"settling_slice_vb_mv = {1e3 * (settling_slice['halves'][1] - vlock):.3f}")
-    print(f"settling_preset_a_v = {plan['presets'][0]:.5f}")
-    print(f"settling_preset_b_v = {plan['presets'][1]:.5f}")
-    halves = start_halves(runs["settling"], settling_slice["compare"], settling_preset)
+    # read before the comparison's own window opens
+    halves = start_halves(runs["settling"], settling_slice["compare"] - DAC_WINDOW_LEAD - PFD_LAG, settling_preset)
     print(f"settling_start_va_mv = {1e3 * halves['va']:.3f}")
     print(f"settling_start_vb_mv = {1e3 * halves['vb']:.3f}")
     print(f"settling_start_common_mode_mv = {1e3 * halves['common']:.3f}")

@@ -359,9 +359,12 @@ def test_the_transistor_slice_runs_at_the_probe_sweeps_step():
     assert maximum_step(deck) < 0.5 * loop.STEP
 
 
-def test_the_settling_slice_keeps_its_own_step():
+def test_the_settling_slice_keeps_its_own_step_and_moves_no_charge():
     deck, extra = loop.slice_deck(DeckCorner(), SETUP, Path("core.sp"), "settling")
     assert extra == ""
+    assert "echo trim 0 >> logic_config.txt" in deck
+    # the behavioural ring is enabled after the pump's trimmed sources are up
+    assert f"pwl(0 0 {loop.OSCILLATOR_START:.4e} 0" in deck
     assert maximum_step(deck) == pytest.approx(loop.SETTLING_STEP, rel=1e-3)
     assert maximum_step(deck) != pytest.approx(maximum_step(probe_deck()), rel=1e-3)
 

@@ -25,22 +25,21 @@ def slice_start(first_edge=40e-9, line=3, known=None, e_cp=(0.1, 0.2, 0.3, 0.4, 
 
 def test_every_window_before_the_first_comparison_gets_its_balancing_edge():
     start = slice_start()
-    start["clock"] = start["edges"] - 10e-9
-    plan = loop.settling_start(start, loop.START_ERROR, pre_windows=True)
+    plan = loop.settling_start(start, loop.START_ERROR)
     assert plan["balanced_windows"] == loop.SETTLE_CYCLES
     edges = start["edges"]
     for j, edge in enumerate(plan["pre_edges"]):
         expected_e = start["trace"]["e_cp"][start["line"] - loop.SETTLE_CYCLES + j]
         assert edges[j] - edge == pytest.approx(start["delay"] + loop.PEDESTAL + expected_e * T)
-    # released before the first of those windows opens
+    # released before the first of those windows opens, after the logic's reset
     assert plan["release"] < edges[0] - loop.DAC_WINDOW_LEAD
     assert plan["release"] > loop.RESET[1]
 
 
 def test_the_start_error_is_a_jump_of_the_reference_at_the_first_comparison():
     start = slice_start()
-    plan = loop.settling_start(start, loop.START_ERROR, pre_windows=True)
-    held = loop.settling_start(start, 0.0, pre_windows=True)
+    plan = loop.settling_start(start, loop.START_ERROR)
+    held = loop.settling_start(start, 0.0)
     assert held["first_grid_edge"] - plan["first_grid_edge"] == pytest.approx(loop.START_ERROR)
     assert held["pre_edges"] == plan["pre_edges"]
     reference = loop.settling_reference(plan, 5)
@@ -49,36 +48,25 @@ def test_the_start_error_is_a_jump_of_the_reference_at_the_first_comparison():
     assert np.diff(reference[plan["balanced_windows"]:]) == pytest.approx(np.full(6, loop.T_REF))
 
 
-def test_a_window_before_the_logics_first_div_clk_is_not_balanced_and_the_release_follows_it():
-    # trim is 0 until the logic's first div_clk, so the window of the edge before it moves no charge
-    start = slice_start()
-    start["clock"] = start["edges"] + 1.4e-9
-    plan = loop.settling_start(start, loop.START_ERROR, pre_windows=True)
-    assert plan["balanced_windows"] == loop.SETTLE_CYCLES - 1
-    assert start["clock"][0] < plan["release"] < start["edges"][1] - loop.DAC_WINDOW_LEAD
-
-
-def test_the_window_of_the_logics_reset_line_takes_the_bare_pedestal():
-    # the first comparison takes line 0, so the edge before it carries the reset state's code 0
+def test_windows_of_the_logics_reset_lines_take_the_bare_pedestal():
+    # the first comparison takes line 0, so the edges before it carry the reset state's code 0
     start = slice_start(line=0)
-    start["clock"] = start["edges"] - 5e-9
-    plan = loop.settling_start(start, loop.START_ERROR, pre_windows=True)
-    assert plan["balanced_windows"] == 1
-    assert start["edges"][1] - plan["pre_edges"][0] == pytest.approx(start["delay"] + loop.PEDESTAL)
+    plan = loop.settling_start(start, loop.START_ERROR)
+    assert plan["balanced_windows"] == loop.SETTLE_CYCLES
+    for j, edge in enumerate(plan["pre_edges"]):
+        assert start["edges"][j] - edge == pytest.approx(start["delay"] + loop.PEDESTAL)
 
 
-def test_an_unknown_trace_line_ends_the_balanced_edges():
+def test_an_unknown_trace_line_before_the_comparison_fails():
     start = slice_start(known=[True, False, True, True, True, True])
-    plan = loop.settling_start(start, loop.START_ERROR, pre_windows=True)
-    assert plan["balanced_windows"] == 1
+    with pytest.raises(loop.BenchError):
+        loop.settling_start(start, loop.START_ERROR)
 
 
-def test_with_no_window_to_balance_the_old_release_stands():
-    start = slice_start()
-    start["clock"] = start["edges"][2:] + 1.4e-9
-    plan = loop.settling_start(start, loop.START_ERROR, pre_windows=True)
-    assert plan["balanced_windows"] == 0
-    assert plan["release"] == start["release"]
+def test_a_release_inside_the_logics_reset_fails():
+    start = slice_start(first_edge=loop.DAC_WINDOW_LEAD + loop.PFD_LAG + 1e-9)
+    with pytest.raises(loop.BenchError):
+        loop.settling_start(start, loop.START_ERROR)
 
 
 def test_reference_source_takes_a_pulse_or_edges():
@@ -112,13 +100,15 @@ def test_pump_slope_fails_when_the_charge_does_not_grow():
 
 
 class FakeRun:
-    def __init__(self, va, vb):
+    def __init__(self, sense_a, sense_b, out=0.95):
         self.t = np.linspace(0, 100e-9, 11)
-        self.va = np.full_like(self.t, va)
-        self.vb = np.full_like(self.t, vb)
+        # out and ctl carry the last window's ripple, which the reading leaves out
+        self.va = np.full_like(self.t, out)
+        self.vb = np.full_like(self.t, out)
+        self.extra = np.column_stack((np.full_like(self.t, sense_a), np.full_like(self.t, sense_b)))
 
 
-def test_start_halves_reads_each_half_and_their_common_mode():
+def test_start_halves_reads_each_halfs_c1_node_and_their_common_mode():
     halves = loop.start_halves(FakeRun(0.9025, 0.9005), 50e-9, 0.9)
     assert halves["va"] == pytest.approx(2.5e-3)
     assert halves["vb"] == pytest.approx(0.5e-3)
@@ -127,11 +117,18 @@ def test_start_halves_reads_each_half_and_their_common_mode():
     assert abs(loop.start_halves(FakeRun(0.9007, 0.8995), 50e-9, 0.9)["common"]) < loop.START_COMMON_LIMIT
 
 
+def test_start_halves_fails_without_the_c1_nodes():
+    run = FakeRun(0.9, 0.9)
+    run.extra = run.extra[:, :0]
+    with pytest.raises(loop.BenchError):
+        loop.start_halves(run, 50e-9, 0.9)
+
+
 def test_the_settling_run_is_long_enough():
     import measure
     assert loop.RUN_CYCLES >= 160
-    # a lock as late as cycle 72, about 1.5 times the 49 cycles seen, can still be placed
-    assert loop.RUN_CYCLES >= 72 + 2 * measure.LOCK_WINDOW + measure.LOCK_FINAL
+    # a lock at the 4 us limit can still be placed
+    assert loop.RUN_CYCLES * loop.T_REF >= 4e-6 + (2 * measure.LOCK_WINDOW + measure.LOCK_FINAL) * loop.T_REF
 
 
 def test_run_deck_prints_cpu_with_the_load(capsys):
@@ -218,19 +215,3 @@ def test_shared_slots_hold_no_more_runs_than_there_are_slots(tmp_path):
     for thread in threads:
         thread.join()
     assert peak[0] == 2
-
-
-def test_by_default_the_release_follows_the_windows_and_the_presets_balance_them():
-    start = slice_start()
-    plan = loop.settling_start(start, loop.START_ERROR)
-    assert plan["balanced_windows"] == 0 and plan["pre_edges"] == []
-    assert plan["release"] == start["release"]
-
-
-def test_balanced_presets_put_each_half_at_the_preset_at_the_comparison():
-    # the slice at 0.9504 V read half A 0.15 mV low and half B 28.9 mV low at the comparison (tt)
-    presets = loop.balanced_presets(0.95036, 0.9504, (0.9504 - 0.000149, 0.9504 - 0.028867))
-    assert presets[0] == pytest.approx(0.95036 + 0.000149)
-    assert presets[1] == pytest.approx(0.95036 + 0.028867)
-    # a linear half started that much higher ends at the preset
-    assert presets[1] + (0.9504 - 0.028867 - 0.9504) == pytest.approx(0.95036)
