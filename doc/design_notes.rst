@@ -3233,3 +3233,104 @@ We compare samples only through ``signoff sim``.
 gave 9.76 dB at ss against 15 (``signoff sim`` at 8bbb5b6, 21.7 CPU and 7.5 wall
 minutes), where the model predicts 10.0 dB. The patch's line numbers were
 refreshed, since it applied only with an offset.
+
+**The surface's step is now ngspice's own.** A fixed T_VCO / 28 spent most of a
+cycle's steps where nothing switches and still read the charges of 14 cycles at
+ss 0.16 fC rms off a trtol 0.5 reference (0.4 fC low at positive codes). Error
+control at trtol 1 with steps at most T_VCO / 2 apart read them 0.05 fC rms off
+at half the CPU. trtol 2 to 4 moved the charges by 0.6 to 1.1 fC and device
+bypass by several fC, so neither is used. A sample now measures every fifth code
+of half A beside its bits, since picking every sixth from whole surfaces missed
+by up to 0.57 dB. At ss samples 1 and 2 the sample set gave 22.97 and 22.96 dB
+against 22.77 and 23.12 dB on the whole surface (``make cancel-compare`` at
+e484147, schematic, model). A sample costs about 7.2 CPU minutes and the run
+without mismatch about 11.2, against 13 and 22 before.
+suppression_without_mismatch reads 23.06, 22.87 and 23.19 dB at T_VCO / 28,
+trtol 1 and trtol 0.5, so the step alone leaves it uncertain by about 0.3 dB. The
+DAC slip on a patched copy gives 9.79 dB against 15 in 11.6 CPU minutes.
+
+**The spur bench swept all eight bands.** Its ring set-up now finds the band by
+bisection, three to five ring runs, with the same band, lock voltage, K_VCO and
+ref_spur_dbc (-51.52 dBc) at tt as the sweep (``signoff sim`` at 0a300d9).
+
+Divider bench
+-------------
+
+**The divider bench cost 20 CPU minutes for about 250 transistors.** Every one
+of its nine runs reloaded the kit's models, its operating point needed source
+stepping (4593 iterations, since with the clock at rest the TSPC nodes float),
+and 45 % of the simulated VCO periods went to start-up and end margin. The chain
+and retimer now start from a recorded state held by .ic, the sources change by
+alter, counting starts at the first div_pfd edge and each run stops right after
+the last div_clk it needs. The frequencies run in two ngspice processes. At tt it
+costs 13.9 CPU and 9.1 wall minutes against 20.1 and 21.6, with every figure
+within 0.0003 T_VCO of the old deck at tt and 0.0001 at ss (``signoff sim`` at
+92df266, schematic). The step stays at T_VCO / 50, because T_VCO / 20 moved the
+window width by up to 0.009 T_VCO.
+
+**An .ic can be lost without an error.** ngspice only warns when an .ic names a
+node the netlist lacks, and its transient fallback drops every .ic. The bench
+fails on either, so the extracted cells must keep the internal net names.
+
+Settling run start
+------------------
+
+The settling run now starts from a balanced loop. The logic's wrapper drives
+band and trim from time zero, the behavioural ring is enabled 60 ns in, the PFD
+is released before the first DAC window with a reference edge that balances each
+window before the first comparison, and both slices run at trim 0. The start is
+judged on the halves' C1 nodes just before the comparison's own window opens.
+Under ``signoff sim`` on ee65c05 (schematic) the loop locks at 1.813 us at tt and
+1.906 us at ss, with step_agreement_pct 14.86 and 13.26 % and the start's common
+mode -0.05 and -0.12 mV.
+
+**The 2 pC was a misreading.** The last note read half B 28 to 33 mV low at the
+first comparison as about 2 pC in C1. Saving every node of the halves showed C1
+within 0.2 mV and the drop on C2 (out) and C3 (ctl) alone. A window sinks its
+143 fC pedestal through the 1.37 pF of C2 in 5.7 ns, and the ripple decays
+through R C2 in about 100 ns, so ctl still reads tens of millivolts low 30 ns
+later. The balanced presets therefore put a real 30 mV difference into C1, which
+the LMS took up slowly while the phase error crept for about 100 cycles.
+
+**The first window's UP pulse came short.** Released before the first window,
+the reference edge's UP pulse moved almost no charge. The logic drives trim only
+from its first div_clk, about 31 ns in, and the pump's trimmed sources then take
+30 to 45 ns to come up, where the DAC's are up within 17 ns. In the product the
+sequencer has written trim long before the loop tracks, so the wrapper now drives
+the configured band and trim until the logic's registers take them, and the
+behavioural ring starts at 60 ns, when the pump is up.
+
+**The slice's edges came late.** The settling slice held the PFD at the
+configured trim, so its windows sank their pedestals without UP pulses and the
+ring ran slow by the halves' sag. Its first comparison came 0.45 ns late and the
+1 ns step read as 0.41 ns. The slice now runs at trim 0, as the transistor slice
+does, and the step reads 0.86 ns at tt and 0.95 ns at ss.
+
+**The halves are judged on C1.** ctl carries the last window's ripple even in
+lock, 2 to 3 mV on the half that took it, so the check reads the C1 nodes, which
+hold 97 % of a half's capacitance.
+
+**The run has 256 cycles.** lock_us needs two 32-cycle windows and 64 final
+cycles after a lock, so 256 cycles can place a lock as late as the 4 us limit.
+The settling run costs about 38 CPU minutes at tt on a loaded machine.
+
+
+Logic repairs
+-------------
+
+OVERRIDE's trim field now resets to 16 and keeps a written 0 as 1, and with
+cancel_enable low the sequencer keeps the LMS held and the halves tied in every
+state. The logic bench gained the monitor's boundary windows (1011, 1012, 1036
+and 1037 divider edges in 1024 reference cycles) and the band search over
+channels from 600 to 800 MHz in 2 MHz steps on the nominal and slow tables, 23
+cases against 15, in 2.2 CPU minutes. The monitor flagging at exactly 12 off is a
+second planted logic fault, which only the boundary windows catch.
+
+**The monitor can only be tested alone.** In the whole loop the drift check
+drops lock long before a monitor window closes, so the boundary windows run the
+monitor and its Gray edge counter by themselves in Icarus.
+
+**The search sweep ran the wrong channels.** The bench built FREQ's fraction as
+(kHz mod 32000) shifted by 20 in 32 bits, which wraps past 4 MHz, and most
+channels still passed at the wrong N.F. The shift is now 64 bits wide and the
+bench reads FREQ back for every channel.
