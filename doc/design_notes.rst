@@ -3314,7 +3314,6 @@ hold 97 % of a half's capacitance.
 cycles after a lock, so 256 cycles can place a lock as late as the 4 us limit.
 The settling run costs about 38 CPU minutes at tt on a loaded machine.
 
-
 Logic repairs
 -------------
 
