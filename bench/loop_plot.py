@@ -24,18 +24,18 @@ def main() -> int:
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "lock_transient_tt.png")
     args = parser.parse_args()
 
-    # divider edges before the first reference edge are the start-up's
-    pattern = re.compile(r"(?m)^Vref ref_src 0 pulse\(0 \S+ (\S+)")
-    found = [pattern.search(path.read_text()) for path in sorted(args.run.glob("*.sp"))]
-    found = [match for match in found if match]
-    if not found:
-        raise SystemExit(f"no reference source in the decks of {args.run}")
-    first_ref = float(found[0].group(1))
-    run = loop.Run(args.run, args.vdd, first_ref)
-    t_ref, error = run.phase_error()
-    start = t_ref[0]
-    lock = measure.lock_us(t_ref - start, error)
-    final = error[-64:].mean()
+    # the bench's own record of the run: its response and the first comparison's time
+    response = np.loadtxt(args.run / "run_response.txt")
+    header = (args.run / "start_halves.txt").read_text().splitlines()[0]
+    found = re.search(r"first comparison at (\S+) s", header)
+    if response.ndim != 2 or response.shape[1] != 2 or not found:
+        raise SystemExit(f"{args.run} holds no settling response or no first comparison")
+    start = float(found.group(1))
+    cycle_times, error = response[:, 0], response[:, 1]
+    lock = measure.lock_us(cycle_times, error)
+    final = error[-measure.LOCK_FINAL:].mean()
+    run = loop.Run(args.run, args.vdd, start)
+    t_ref = cycle_times + start
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, dpi=100)
     top.plot((t_ref - start) * 1e6, (error - final) * 1e12, ".-", markersize=3, linewidth=0.8,
