@@ -31,6 +31,18 @@ export SETUP_SLACK_MARGIN = 0.5
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
+# One site of padding on each side of every cell
+# Without it the detailed router's first pass left 2,115 violations, 1,131 of
+# them met1 shorts between the pins of abutting cells, and each pass took two
+# to three minutes on two threads.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# The flow's own IR drop analysis after the final report
+# No figure reads it, so we leave it out.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+
 # Slack of each corner after the final report
 export POST_FINAL_REPORT_TCL = $(FLOW_PROJECT)/flow/corner_slack.tcl
 

@@ -17,9 +17,35 @@ create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 set div_period 11.0
 create_clock -name div_clk -period $div_period [get_ports div_clk]
 
-# The two clocks share no phase, and every crossing between them goes through
-# a two-flop synchronizer, a Gray count or the configuration handshake.
-set_clock_groups -asynchronous -group [get_clocks ref_clk] -group [get_clocks div_clk]
+# Crossings between ref_clk and div_clk
+# The two clocks share no phase. We bound the Gray count and the configuration
+# word by a delay of their own and leave the single bits into two-flop
+# synchronizers and the reset releases untimed. A new crossing is then timed
+# between the two clocks' nearest edges and shows up as a setup miss.
+#
+# OpenSTA has no -datapath_only. -ignore_clock_latency is its counterpart, and
+# the hold check of a bounded crossing is cut apart, since the two clocks have
+# no edge relationship for it to use.
+#
+# Gray count into ref_clk: one div_clk period. Each bit then lands before the
+# next count's bit leaves, so ref_clk samples at most one bit in flight and
+# reads one of two neighbouring counts.
+set gray_first_stage [get_pins {edge_counter.gray_sync.first*/D}]
+set_max_delay $div_period -ignore_clock_latency -from [get_clocks div_clk] -to $gray_first_stage
+set_false_path -hold -from [get_clocks div_clk] -to $gray_first_stage
+
+# Configuration word into div_clk: one div_clk period. The word leaves on the
+# same ref_clk edge as the request, which passes two synchronizer flops before
+# the divider side loads the word, so the word has two div_clk periods less
+# setup. One period leaves the other to the request's own wire and settling.
+set config_word [get_pins {loop_config.delivered*/D}]
+set_max_delay $div_period -ignore_clock_latency -from [get_clocks ref_clk] -to $config_word
+set_false_path -hold -from [get_clocks ref_clk] -to $config_word
+
+# Handshake, near-integer flag and reset releases through two flops
+set_false_path -from [get_clocks ref_clk] -to [get_pins {loop_config.request_sync.first*/D}]
+set_false_path -from [get_clocks div_clk] -to [get_pins {loop_config.acknowledge_sync.first*/D near_integer_sync.first*/D}]
+set_false_path -from [get_clocks ref_clk] -to [get_pins {divider_reset.*/RESET_B loop_reset.*/RESET_B}]
 
 set_clock_uncertainty 0.1 [all_clocks]
 

@@ -142,6 +142,38 @@ def flow_figures(work: Path) -> FlowFigures:
     return FlowFigures(corners, setup, hold, violations)
 
 
+STEP_TIME = re.compile(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
+                       r"CPU time: user (\S+) sys (\S+) ")
+
+
+@dataclass
+class StepTime:
+    step: str
+    wall_minutes: float
+    cpu_minutes: float
+
+
+def read_step_time(text: str, step: str) -> StepTime:
+    """Wall and CPU minutes of one step, from the time line that the flow writes at its end."""
+    found = STEP_TIME.findall(text)
+    if len(found) != 1:
+        raise FlowReportError(f"log of step {step} holds {len(found)} time lines, not one")
+    hours, minutes, seconds, user, system = found[0]
+    wall = int(hours or 0) * 60 + int(minutes) + float(seconds) / 60
+    cpu = (number(user, f"user time of {step}", "not a time") + number(system, f"system time of {step}", "not a time")) / 60
+    return StepTime(step, wall, cpu)
+
+
+def step_times(work: Path) -> list:
+    """Time of each step the flow finished, in the order it ran them."""
+    logs = flow_folder(work, "logs")
+    paths = sorted((path for path in logs.glob("*.log") if not path.name.endswith(".tmp.log")),
+                   key=lambda path: path.name)
+    if not paths:
+        raise FlowReportError(f"{logs} holds no step logs")
+    return [read_step_time(path.read_text(errors="replace"), path.name.removesuffix(".log")) for path in paths]
+
+
 POWER_TOTAL = re.compile(r"Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%")
 ANNOTATED = re.compile(r"vcd\s+(\d+)")
 UNANNOTATED = re.compile(r"unannotated\s+(\d+)")

@@ -13,7 +13,6 @@ import figures
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 WORK = ROOT / "build" / "flow"
-TARGET = "finish"
 CORES = 2
 PROGRESS_SECONDS = 60
 
@@ -38,14 +37,19 @@ def latest_step(logs: Path) -> str:
     return logs_by_time[-1].name.removesuffix(".log").removesuffix(".tmp") if logs_by_time else "starting"
 
 
-def run_flow(home: Path, work: Path) -> float:
+def run_flow(home: Path, work: Path, cores: int) -> float:
     # Stale results must not be read as this run's
     for folder in ("logs", "objects", "reports", "results", "power"):
         shutil.rmtree(work / folder, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
 
+    # The final report, netlist and SDC, without the stock target's GDS merge,
+    # which no figure and no later bench reads. elapsed prints each step's time.
+    results = figures.flow_folder(work, "results")
+    targets = [figures.flow_folder(work, "logs") / "6_report.log", results / "6_final.v",
+               results / "6_final.sdc", "elapsed"]
     command = ["make", "-C", str(home), f"DESIGN_CONFIG={HERE / 'config.mk'}", f"WORK_HOME={work}",
-               f"NUM_CORES={CORES}", TARGET]
+               f"NUM_CORES={cores}", *map(str, targets)]
     started = time.time()
     log_path = work / "flow.log"
     with open(log_path, "w") as log:
@@ -67,16 +71,21 @@ def run_flow(home: Path, work: Path) -> float:
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path, default=WORK, help="the flow's work folder")
-    work = parser.parse_args().work.resolve()
+    parser.add_argument("--cores", type=int, default=CORES, help="threads of each OpenROAD step (NUM_CORES)")
+    arguments = parser.parse_args()
+    work = arguments.work.resolve()
 
     home = flow_home()
-    wall = run_flow(home, work)
+    wall = run_flow(home, work, arguments.cores)
     found = figures.flow_figures(work)
     for corner, (setup, hold) in found.corners.items():
         print(f"corner {corner}: worst setup slack {setup:.3f} ns, worst hold slack {hold:.3f} ns")
     print(f"drc_violations = {found.drc_violations}")
     print(f"setup_slack_ns = {found.setup_slack_ns:.4f}")
     print(f"hold_slack_ns = {found.hold_slack_ns:.4f}")
+
+    for step in figures.step_times(work):
+        print(f"step {step.step}: {step.wall_minutes:.2f} wall minutes, {step.cpu_minutes:.2f} CPU minutes")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -176,6 +176,61 @@ def test_flow_figures_router_count_against_report_fails(tmp_path):
         figures.flow_figures(tmp_path)
 
 
+# step times
+
+STEP_LOG = """[INFO] Writing out checkpoint
+Elapsed time: 21:03.60[h:]min:sec. CPU time: user 2280.90 sys 10.50 (181%). Peak memory: 912340KB.
+"""
+
+
+def test_step_time_known_answer():
+    step = figures.read_step_time(STEP_LOG, "5_2_route")
+    assert step.step == "5_2_route"
+    assert step.wall_minutes == pytest.approx(21.06)
+    assert step.cpu_minutes == pytest.approx(38.19)
+
+
+def test_step_time_over_an_hour():
+    text = STEP_LOG.replace("21:03.60", "1:02:30.00")
+    assert figures.read_step_time(text, "5_2_route").wall_minutes == pytest.approx(62.5)
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("", "0 time lines"),
+    (STEP_LOG + STEP_LOG, "2 time lines"),
+    (STEP_LOG.replace("user 2280.90", "user nan"), "not a time"),
+    (STEP_LOG.replace("21:03.60", "21m3s"), "0 time lines"),
+])
+def test_step_time_garbled_fails(text, problem):
+    with pytest.raises(FlowReportError, match=problem):
+        figures.read_step_time(text, "5_2_route")
+
+
+def test_step_times_in_order_without_unfinished_steps(tmp_path):
+    logs = figures.flow_folder(tmp_path, "logs")
+    logs.mkdir(parents=True)
+    (logs / "5_2_route.log").write_text(STEP_LOG)
+    (logs / "1_2_yosys.log").write_text(STEP_LOG.replace("21:03.60", "0:42.00"))
+    (logs / "5_3_fillcell.tmp.log").write_text("[INFO] still running\n")
+    steps = figures.step_times(tmp_path)
+    assert [step.step for step in steps] == ["1_2_yosys", "5_2_route"]
+    assert steps[0].wall_minutes == pytest.approx(0.7)
+
+
+def test_step_times_without_logs_fail(tmp_path):
+    figures.flow_folder(tmp_path, "logs").mkdir(parents=True)
+    with pytest.raises(FlowReportError, match="no step logs"):
+        figures.step_times(tmp_path)
+
+
+def test_step_time_log_without_its_line_fails(tmp_path):
+    logs = figures.flow_folder(tmp_path, "logs")
+    logs.mkdir(parents=True)
+    (logs / "5_2_route.log").write_text("[INFO] Writing out checkpoint\n")
+    with pytest.raises(FlowReportError, match="5_2_route"):
+        figures.step_times(tmp_path)
+
+
 # logic power
 
 def power_text():
