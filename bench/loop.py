@@ -85,8 +85,10 @@ MAX_PROCESSES = int(os.environ.get("LOOP_PROCESSES", "5"))
 # Trapezoidal integration runs this ring slow by about 5e-6 of its frequency per ps squared of
 # step. At one maximum step the whole core takes more small steps than the ring deck, and at
 # the 28.5 ps maximum it also takes long ones, so the core ring read 0.12 % under the fit at ff.
-# The ring runs, the transistor slice and the check runs therefore share one maximum step,
-# short enough that the two decks' different step patterns leave under 0.02 %.
+# The ring runs and the transistor slice therefore share one maximum step, short enough that
+# the two decks' different step patterns leave under 0.02 %. The check runs take 50 steps a
+# VCO cycle, since the pair is judged by its difference, which cancels the ring's shift with
+# the step (at tt the control difference read 4.433 mV at STEP and 4.411 at RING_STEP).
 RING_STEP = 0.4 * STEP
 RING_OFFSET_LIMIT_PCT = 0.05
 
@@ -1031,7 +1033,7 @@ def run_bench(corner: Corner, through_preset: bool = False) -> int:
     if not through_preset:
         # the two checks go as soon as the preset is known
         for sign, name in ((1, "check_lead"), (-1, "check_lag")):
-            checks[name] = pool.submit(launch, name, "transistor", transistor_core, RING_STEP,
+            checks[name] = pool.submit(launch, name, "transistor", transistor_core, STEP,
                                        first_reference(sign * CHECK_LEAD), compare + SLICE,
                                        starts["transistor"]["release"], preset, starts["transistor"])
 

@@ -3314,6 +3314,14 @@ hold 97 % of a half's capacitance.
 cycles after a lock, so 256 cycles can place a lock as late as the 4 us limit.
 The settling run costs about 38 CPU minutes at tt on a loaded machine.
 
+**The check runs take 50 steps a VCO cycle.** They shared the fit's 11.4 ps step,
+which the pair does not need, since it is judged by its difference and the ring's
+shift with the step is common to both runs. At the 28.5 ps step each check run
+cost 13.3 CPU minutes against 19.6, and at tt the control difference read 4.433
+against 4.411 mV (model 4.407), the fall ratio 0.993 against 1.001, with 0 count
+errors and 9 cycles counted in each run (our driver of the bench's check stage on
+ee65c05, schematic).
+
 Logic repairs
 -------------
 
