@@ -3341,3 +3341,29 @@ monitor and its Gray edge counter by themselves in Icarus.
 (kHz mod 32000) shifted by 20 in 32 bits, which wraps past 4 MHz, and most
 channels still passed at the wrong N.F. The shift is now 64 bits wide and the
 bench reads FREQ back for every channel.
+
+**The repairs cost the slow corner its setup margin.** With the same flow
+settings, the RTL of 00434bd closed at +0.617 ns setup at slow and the repaired
+RTL at -0.307 ns (signoff sim flow on 217d4ad, with the bench entry enabled in a
+copy), with hold still met at +0.103 ns at fast. Setup repair has not yet closed
+the new path, so bench flow stays out of sign-off and its rows pending.
+
+Flow bench time
+---------------
+
+The flow took 31.0 wall and 54.9 CPU minutes for about 680 cells. Pin access
+runs three times a flow (global route, detailed route and the antenna pass) and
+took 8 of the baseline's minutes, and the detailed router's first pass left 2115
+violations, 1131 of them met1 shorts. One site of cell padding in global and
+detailed placement left 1621 and cleared them in five passes. We also dropped the
+IR drop analysis and the GDS merge, which nothing reads, and run.py now prints
+each step's wall and CPU minutes. The flow then took 18.5 wall and 31.8 CPU
+minutes on two cores and 12.1 wall on four, with 0 violations, +0.617 ns setup at
+slow and +0.066 ns hold at fast on the RTL of 00434bd (flow/run.py at 6ccc8f5).
+
+**The crossings are bounded, not cut.** The Gray count and the configuration
+word each get a maximum delay of one div_clk period with the clock latency left
+out, and the other crossings are named false paths in place of set_clock_groups,
+so a new crossing is timed and shows up as a setup miss. OpenSTA's set_max_delay
+has no -datapath_only, so we use -ignore_clock_latency and cut the hold check of
+the bounded crossings.

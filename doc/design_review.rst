@@ -404,9 +404,9 @@ paper's loop, KLU against SPARSE side by side, and logic cases in Icarus.
      - The loop bench whole at tt, ss and ff in signoff run (rows lock,
        lock_typical, power, model_agreement and the loop's own rows), with
        its CPU and wall minutes a corner and the CI's printed. In the .ci/run
-       of 9d137fd it took 94 to 110 CPU and 49 to 58 wall minutes a corner and
-       the whole run 108.0 wall minutes; its settling run does not lock yet,
-       so its rows are pending.
+       of a2b5029 it took 86 to 104 CPU and 48 to 52 wall minutes a corner,
+       every loop row but loop_cpu was met, and the whole run took 76.6 wall
+       and 581.2 CPU minutes.
    * - V8
      - The settling run starts off its preset, since the PFD is released
        after a DAC window that sinks a pedestal into one half.
@@ -415,9 +415,11 @@ paper's loop, KLU against SPARSE side by side, and logic cases in Icarus.
        phase jump, the halves checked against the preset, I_P from the slope
        between two leads, the table from one probe round.
      - Bench loop, step_agreement_pct at every corner, and its check that the
-       halves' common mode stays within 1 mV of the preset (met, -0.04 to
-       +0.70 mV in the .ci/run of 9d137fd). The balanced start leaves the
-       halves 30 mV apart and no lock, so agreement reads 93 to 100 %, pending.
+       halves' C1 nodes sit within 1 mV of the preset in common mode before
+       the first comparison. Under signoff sim on ee65c05 the start read
+       -0.05 (tt), -0.12 (ss) and -0.05 (ff) mV, the loop locked at 1.813,
+       1.906 and 1.719 us, and step_agreement_pct read 14.86, 13.26 and
+       12.43 %, met (Design notes, Settling run start).
    * - V9
      - The bandwidth rows use a trim the logic would not compute.
      - may flip loop_bandwidth at ff
@@ -440,7 +442,10 @@ paper's loop, KLU against SPARSE side by side, and logic cases in Icarus.
      - The logic bench cannot see the monitor's threshold.
      - monitor rows prove less
      - Boundary cases, the channel sweep, the off-by-one as a planted fault.
-     - Not yet (the logic's repairs).
+     - The logic bench's monitor windows at 1011, 1012, 1036 and 1037 edges
+       and its band search from 600 to 800 MHz in 2 MHz steps on the nominal
+       and slow tables, and the planted fault monitor_threshold_inclusive,
+       which those windows catch.
    * - V13
      - make gate-level fails on a legitimate one-count difference.
      - a real difference could hide
@@ -451,7 +456,9 @@ paper's loop, KLU against SPARSE side by side, and logic cases in Icarus.
        running.
      - reliability in use
      - Trim resets to 16 and is clamped, the LMS held with cancel off.
-     - Not yet (the logic's repairs).
+     - The logic bench's cases on OVERRIDE's trim after reset and after a
+       write of 0, and on cancel_enable low holding the LMS with the halves
+       tied.
    * - V15
      - The layout script carries a device generator and a router.
      - against a short script
@@ -477,11 +484,12 @@ Review of the plan revised for the second landing
      - The fit split by band, the check pair started once the preset is
        known, 110 CPU and 45 wall minutes a loop corner, cheaper cancel
        samples checked against the whole surface at two samples.
-     - The loop bench's CPU and wall minutes a corner, the CI's CPU and wall
-       minutes (108.0 wall, 776.4 CPU in the .ci/run of 9d137fd, so the
-       100-minute aim is missed), and ``make cancel-compare``, whose two halves
-       gave 23.19 and 23.28 dB on the sample set against 23.21 and 23.13 dB on
-       the whole surface at ss samples 1 and 2.
+     - The loop bench's CPU and wall minutes a corner (86 to 104 CPU, met,
+       and 48 to 52 wall, over the 45, in the .ci/run of a2b5029), the CI's
+       CPU and wall minutes (76.6 wall and 581.2 CPU in that run, within the
+       100-minute aim), and ``make cancel-compare``, whose two halves gave
+       22.97 and 22.96 dB on the sample set against 22.77 and 23.12 dB on the
+       whole surface at ss samples 1 and 2 (e484147).
    * - W2
      - A follower switched between the halves brings the sel kick back.
      - blocks pump_sel_kick

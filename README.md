@@ -31,10 +31,11 @@ says. A run named "CI run of 36a92ba" is the whole .ci/run on a clean clone of
 that commit, which was stopped after 117 minutes, so its figures are read from
 the benches' logs. The run of 4856354 is a whole .ci/run on a clean clone whose
 figures were read from the benches' logs before signoff had judged the run.
-The .ci/run of 6f47b30 is a whole run on a clean clone that ended with exit 0
-(doc/self_test.rst holds all its figures). The .ci/run of 9d137fd is a whole run
+The .ci/run of 6f47b30 is a whole run on a clean clone that ended with exit 0. The .ci/run of 9d137fd is a whole run
 on a clean clone with an empty HOME that ended with exit 0 in 108.0 wall and 776.4
-CPU minutes, with the whole loop bench at every corner. Runs named "signoff sim" were single
+CPU minutes, with the whole loop bench at every corner. The .ci/run of a2b5029 is
+the same kind of run with the settling run's balanced start, the cheaper cancel
+samples and the divider bench's held state, and doc/self_test.rst holds all its figures. Runs named "signoff sim" were single
 benches at one corner.
 
 ### Rows of the specification
@@ -47,18 +48,18 @@ benches at one corner.
 | loop_bandwidth | 1.5 to 2.5 MHz | 1.35 to 2.05 (tt), 1.71 to 1.93 (ss), 1.51 to 2.06 (ff) MHz over the bands that reach the channel range; band 4 at tt misses (pending) | bench model, model from schematic block runs |
 | peaking | at most 1.5 dB | 0.81 to 1.03 (tt), 0.77 to 0.78 (ss), 0.95 to 1.14 (ff) dB | bench model, model |
 | jitter | at most 15 ps, tt | 35.8 ps (pending) | bench model at tt, model estimate from .noise and simulated sensitivities |
-| suppression | at least 15 dB, ss, 10 samples | 22.23 to 23.71 dB over the ten samples on the schematic, each sample from its own set of 73 surface points; not run on the extracted split_pump | bench cancel, model on the transistor transfer surface at T_VCO/28, .ci/run of 9d137fd |
+| suppression | at least 15 dB, ss, 10 samples | 21.48 to 23.06 dB over the ten samples on the schematic, each sample from its own set of 67 surface points; not run on the extracted split_pump | bench cancel, model on the transistor transfer surface stepped under ngspice's error control (trtol 1), .ci/run of a2b5029 |
 | lms_settling | at most 50 us | 15.8 to 24.8 (tt), 15.9 to 28.4 (ss), 15.1 to 21.2 (ff) us | bench model, model |
 | reference_spur | at most -35 dBc | -57.36 (tt), -60.25 (ss), -49.96 (ff) dBc | bench spur, extracted split_pump with the DAC and filter schematics, signoff sim at b189a33 |
-| lock_typical, lock | at most 4 us | no lock at any corner (pending): the settling run's new balanced start leaves the halves 30 mV apart and the phase error reaches its final value too slowly; the old bench locked at 1.531 us at tt (make loop on 491c32e) | bench loop, settling run, .ci/run of 9d137fd |
-| model_agreement | at most 20 % | 98.26 (tt), 92.95 (ss), 99.98 (ff) % (pending, three recorded attempts) | bench loop, settling run against the linear model, .ci/run of 9d137fd |
-| power | at most 48 mW, tt | 8.07 mW printed at tt (core 4.21 mW from the check runs, routed logic 3.87 mW, an estimate from make logic-power on 5a2ab73), voided with the bench's other figures while the settling run does not lock (pending) | bench loop, .ci/run of 9d137fd |
+| lock_typical, lock | at most 4 us | 1.813 (tt), 1.906 (ss), 1.719 (ff) us | bench loop, settling run with the ring and divider behavioural, fitted at the corner, .ci/run of a2b5029 |
+| model_agreement | at most 20 % | 14.86 (tt), 13.26 (ss), 12.43 (ff) % | bench loop, settling run against the linear model, .ci/run of a2b5029 |
+| power | at most 48 mW, tt | 8.08 mW at tt (core 4.21 mW from the check runs, routed logic 3.87 mW, an estimate from make logic-power on 5a2ab73) | bench loop, .ci/run of a2b5029 |
 | monitor_flags | flags 2 % off | flagged at +2 % and -2 % at tt, ss and ff in every window (1.96 to 1.99 % off) | bench monitor, RTL around the corner's schematic ring, signoff sim at each corner |
 | monitor_silent | silent at 0.5 % off | silent at +0.5 % and -0.5 % at tt, ss and ff (0.50 to 0.54 % off) | bench monitor, signoff sim at each corner |
-| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0 failures, 15 cases, 0 unknown outputs | bench logic (cocotb on Icarus, window sweep on Verilator), signoff sim at tt |
-| flow_violations | 0 | 0 | bench flow, signoff sim on 5a2ab73 (pending: bench flow is not in sign-off for CI's time) |
-| flow_setup_slack | at least 0 ns | +0.671 ns at slow, +4.541 ns at fast | bench flow, routed logic with extracted parasitics, signoff sim on 5a2ab73 (pending, as above) |
-| flow_hold_slack | at least 0 ns | +0.094 ns at fast, +0.446 ns at slow | bench flow, signoff sim on 5a2ab73 (pending, as above) |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0 failures, 23 cases, 0 unknown outputs | bench logic (cocotb on Icarus, window and search sweeps on Verilator, monitor windows on Icarus), .ci/run of a2b5029 |
+| flow_violations | 0 | 0 | bench flow, signoff sim flow on 217d4ad with the bench entry enabled in a copy (pending: bench flow is not in sign-off) |
+| flow_setup_slack | at least 0 ns | -0.307 ns at slow, +4.521 ns at fast on the repaired RTL (pending); +0.617 ns at slow on the RTL of 00434bd | bench flow, routed logic with extracted parasitics, signoff sim on 217d4ad and flow/run.py on 00434bd |
+| flow_hold_slack | at least 0 ns | +0.103 ns at fast, +0.421 ns at slow | bench flow, signoff sim on 217d4ad (pending, as above) |
 | area | reported | about 0.183 mm2 (split_pump from its layout, the rest device footprints, no logic) | model/area.py |
 
 ### The drawn split pump
@@ -153,8 +154,8 @@ mended first (pending under layout).
 
 | row | limit | figure | run |
 | --- | --- | --- | --- |
-| dac_window_width | 3.95 to 4.05 T_VCO | 4.005 to 4.019 | bench divider, tt, ss, ff, schematic |
-| dac_window_lead | 2.9 to 3.05 T_VCO | 2.925 to 2.984 | bench divider, tt, ss, ff, schematic |
+| dac_window_width | 3.95 to 4.05 T_VCO | 4.005 to 4.019 | bench divider, tt, ss, ff, schematic, .ci/run of a2b5029 |
+| dac_window_lead | 2.9 to 3.05 T_VCO | 2.925 to 2.984 | bench divider, tt, ss, ff, schematic, .ci/run of a2b5029 |
 | divider_counts | 0 | 0 | bench divider, moduli 17, 27 and 17/27 alternating, 500 to 1300 MHz |
 | divider_window_glitches | 0 | 0 | bench divider |
 | ring rows at -40 and 125 C | as the specification's ring rows | met at every corner and both temperatures | bench ring, CI run of 36a92ba |
@@ -168,10 +169,12 @@ mended first (pending under layout).
 | drift_lock_held | 1 | 1 at tt, ss, ff | bench model, -40 C tables then 125 C tables |
 | drift_gain_min, drift_gain_max | 0.80 to 1.20 | 0.87 and 1.00 (tt), 0.69 and 0.84 (ss, min pending), 0.94 and 1.12 (ff) | bench model |
 | requantizer_floor | at least 25 dB | 26.47 dB | bench cancel, ideal DAC beside the logic's sequence |
-| suppression_without_mismatch | at least 15 dB, ss | 23.06 dB on the schematic (.ci/run of 9d137fd, surface at T_VCO/28); 15.00 dB on the extracted split_pump at T_VCO/14 (signoff sim at b189a33) | bench cancel at ss without mismatch |
+| suppression_without_mismatch | at least 15 dB, ss | 22.87 dB on the schematic (.ci/run of a2b5029); 15.00 dB on the extracted split_pump at T_VCO/14 (signoff sim at b189a33) | bench cancel at ss without mismatch |
 | reference_spur_schematic | at most -35 dBc | as reference_spur, now on the extracted split_pump | bench spur |
-| loop_ring_offset | within 0.05 % | +0.0019 and +0.0024 (tt), +0.0146 and +0.0095 (ss), +0.0100 and +0.0104 (ff) % | bench loop, transistor slice against the fit, .ci/run of 9d137fd (printed, voided with the bench's figures, pending) |
-| loop check rows (count errors, better alignments, cycles counted, control difference, fall ratio) | see the closed-loop section | met as printed at every corner, voided with the bench's figures (pending) | bench loop, .ci/run of 9d137fd |
+| loop_ring_offset | within 0.05 % | +0.0014 and +0.0020 (tt), +0.0143 and +0.0094 (ss), +0.0100 and +0.0104 (ff) % | bench loop, transistor slice against the fit, .ci/run of a2b5029 |
+| loop check rows (count errors, better alignments, cycles counted, control difference, fall ratio) | see the closed-loop section | met at every corner | bench loop, .ci/run of a2b5029 |
+| loop_settling_count_errors, loop_residual | 0, at most 10 ps | 0 over 256 cycles; 2.99 (tt), 2.77 (ss), 3.06 (ff) ps | bench loop, settling run, .ci/run of a2b5029 |
+| loop_cpu | at most 65 min | 95.1 (tt), 86.0 (ss), 104.3 (ff) (pending) | bench loop, .ci/run of a2b5029 |
 
 ### Closed loop
 
@@ -181,29 +184,29 @@ measures the core ring in a transistor slice of the whole deck with the pump at
 trim 0. Two runs of ten reference cycles on the whole transistor deck start at
 the preset, one with the reference 300 ps ahead and one 300 ps behind, and the
 bench judges the pair by its difference. The settling run has the ring and
-divider behavioural and runs 200 reference cycles. Sign-off runs the whole bench
-at tt, ss and ff. The figures below come from the .ci/run of 9d137fd
-(schematic).
+divider behavioural and runs 256 reference cycles from a balanced start: the PFD
+is released before the first DAC window, every window before the first
+comparison gets the reference edge that balances it, and the 1 ns step is a jump
+of the reference's phase. Sign-off runs the whole bench at tt, ss and ff. The
+figures below come from the .ci/run of a2b5029 (schematic).
 
 | figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| band, lock voltage, K_VCO | 1, 0.950 V, 367 MHz/V | 3, 0.912 V, 266 MHz/V | 0, 0.830 V, 471 MHz/V |
-| core ring against the fit, two halves | +0.0019, +0.0024 % | +0.0146, +0.0095 % | +0.0100, +0.0104 % |
+| band, lock voltage, K_VCO, trim | 1, 0.950 V, 367 MHz/V, 11 | 3, 0.912 V, 266 MHz/V, 15 | 0, 0.830 V, 471 MHz/V, 8 |
+| core ring against the fit, two halves | +0.0014, +0.0020 % | +0.0143, +0.0094 % | +0.0100, +0.0104 % |
 | check runs, count errors and better alignments | 0 and 0 | 0 and 0 | 0 and 0 |
-| check pair control difference (model) | 4.410 (4.407) mV | 5.658 (5.995) mV | 3.345 (3.407) mV |
-| check pair fall ratio | 1.001 | 0.940 | 0.988 |
-| settling run, halves from the preset at the first comparison | +15.8, -14.8 mV | +15.2, -15.3 mV | +15.2, -13.8 mV |
-| settling run, final phase error, lock | 2.23 ns, none | 2.16 ns, none | 2.25 ns, none |
-| step_agreement_pct | 98.26 | 92.95 | 99.98 |
+| check pair control difference (model) | 4.451 (4.407) mV | 5.656 (5.995) mV | 3.313 (3.407) mV |
+| check pair fall ratio | 0.990 | 0.935 | 0.989 |
+| settling run, halves' C1 common mode before the first comparison | -0.05 mV | -0.12 mV | -0.05 mV |
+| settling run, step seen, final phase error | 862 ps, 2.236 ns | 948 ps, 2.183 ns | 872 ps, 2.248 ns |
+| lock_us, residual after lock | 1.813 us, 2.99 ps | 1.906 us, 2.77 ps | 1.719 us, 3.06 ps |
+| step_agreement_pct | 14.86 | 13.26 | 12.43 |
 | power, core and logic | 4.21 + 3.87 mW | 3.98 + 3.87 mW | 4.55 + 3.87 mW |
-| CPU and wall minutes of the bench | 100.4, 52.9 | 94.3, 48.6 | 110.4, 58.1 |
+| CPU and wall minutes of the bench | 95.1, 48.7 | 86.0, 47.9 | 104.3, 51.9 |
 
-The DAC window before the first comparison sinks about 2 pC into half B, so the
-settling run now starts the halves apart to balance their common mode. The LMS
-then takes their 30 mV difference up slowly, the phase error reaches its final
-value over about 100 cycles, and no lock is placed. Until that start is mended
-the bench ends with an error at every corner, which voids all its figures, and
-every loop row stands in signoff/pending with the figure printed.
+The loads at the end of the settling runs were 10 to 14 on 8 cores. The settling
+run took about 33.5 CPU minutes a corner, the transistor slice 14.5 to 17.7 and
+each check run 12.7 to 19.0.
 
 ### Noise, cancellation and the logic
 
@@ -212,36 +215,43 @@ and its bias line even with the 100 kHz low-pass on that line. The table by
 source and the plot doc/phase_noise_tt.png (phase noise by source) come from
 ``signoff sim signoff/simsplit.toml model --corner tt`` at commit 27c7d7b with
 MODEL_PLOT set, drawn by model/phase_noise_plot.py. Suppression after LMS
-reads 22.2 to 23.7 dB over the ten mismatch samples at ss (.ci/run of 9d137fd), against the 26.5 dB that
-the 6-bit requantizer alone leaves. The logic bench runs 15 cases around a
+reads 21.5 to 23.1 dB over the ten mismatch samples at ss (.ci/run of a2b5029), against the 26.5 dB that
+the 6-bit requantizer alone leaves. The logic bench runs 23 cases around a
 behavioural model of the analog, among them cold starts at N.F = 18.75, 21.9
 and 25, a DAC 30 % weak that calibrates, a DAC at half its gain that sets the
 out-of-range flag, a drift after heating that drops lock and searches again, a
-refused N.F write and lock held at all 1024 phases of the monitor window.
+refused N.F write, lock held at all 1024 phases of the monitor window, the
+monitor's windows at 1011, 1012, 1036 and 1037 edges, the band search over
+channels from 600 to 800 MHz in 2 MHz steps on the nominal and slow tables,
+OVERRIDE's trim after reset and after a write of 0, and cancel_enable low.
 
 The planted faults in sign-off each fail their row: a DN trim bit of four units
-in place of eight (pump_up_down), a flipped monitor threshold (logic bench), a
-missing via under the MIM bottom plates of split_pump (LVS) and a 16-weight DAC
-cell of 20 units (suppression_without_mismatch). On a patched copy the cancel
-bench at ss gave 9.76 dB against 15 (schematic, signoff sim at 8bbb5b6, 21.7 CPU
-and 7.5 wall minutes at a load of about 7.5), where the model predicts 10.0 dB.
+in place of eight (pump_up_down), a flipped monitor threshold and a monitor that
+flags at exactly 12 off (logic bench), a missing via under the MIM bottom plates
+of split_pump (LVS) and a 16-weight DAC cell of 20 units
+(suppression_without_mismatch). In the .ci/run of a2b5029 all five were caught,
+the four of simsplit in 238 s. On a patched copy the cancel bench at ss gave
+9.79 dB against 15 (schematic, signoff sim at e484147, 11.6 CPU and 5.0 wall
+minutes), where the model predicts 10.0 dB.
 
-A whole sign-off run takes far longer than the plan's aim of 30 minutes and its
-limit of 45. The .ci/run of 9d137fd took 108.0 wall and 776.4 CPU minutes on 8
-cores, against the 100 minutes we aim for. The loop bench took 94 to 110 CPU
-minutes a corner against its aim of 65 (pending as loop_cpu), the cancel bench
-about 13 CPU minutes a mismatch sample and 22 without mismatch, and the faults
-7 minutes at the end.
+A whole sign-off run takes longer than the plan's aim of 30 minutes and its
+limit of 45. The .ci/run of a2b5029 took 76.6 wall and 581.2 CPU minutes on 8
+cores, within the 100 minutes we aim for (the run of 9d137fd took 108.0 and
+776.4). The spec check took 4303 s and the faults 238 s. The loop bench took 86
+to 104 CPU and 48 to 52 wall minutes a corner against its aim of 65 (pending as
+loop_cpu), the cancel bench about 7 CPU minutes a mismatch sample and 11 without
+mismatch, and the divider bench about 15 a corner in two processes.
 
 Plots: doc/ring_tuning_tt.png (bench ring sweep, tt, schematic),
-doc/lock_transient_tt.png (bench loop at tt, settling run, schematic, from the
-earlier loop bench), doc/phase_noise_tt.png (bench model at tt, model) and
+doc/lock_transient_tt.png (bench loop at tt, settling run against the linear
+model, schematic, signoff sim on ee65c05), doc/phase_noise_tt.png (bench model
+at tt, model) and
 doc/split_pump_layout.png (layout/split_pump.py, drawn by KLayout).
 
 The datasheet for an SoC team is doc/datasheet.rst. ``make report`` writes
 doc/self_test.rst from the last whole sign-off run. The committed report comes
-from the .ci/run of 9d137fd on a clean clone, which ended SIGNOFF OPEN for
-simsplit and SIGNOFF PASS for split_pump in 108.0 wall minutes.
+from the .ci/run of a2b5029 on a clean clone, which ended SIGNOFF OPEN for
+simsplit and SIGNOFF PASS for split_pump in 76.6 wall minutes.
 
 
 ## Use
