@@ -327,11 +327,11 @@ not measured at every corner, and stand in signoff/pending.
      - bench model at tt, model estimate from .noise and simulated sensitivities
    * - quantization jitter suppression, ss, 10 mismatch samples
      - >= 15
-     - 20.1
+     - 21.48
      -
-     - 24.1
+     - 23.06
      - dB
-     - bench cancel, model on the transistor transfer surface
+     - bench cancel, model on the transistor transfer surface, .ci/run of a2b5029
    * - suppression left by the 6-bit requantizer alone
      - >= 25
      -
@@ -353,28 +353,28 @@ not measured at every corner, and stand in signoff/pending.
      - -50.17
      - dBc
      - bench spur, schematic pump, DAC and filter, .ci/run of 4856354
-   * - lock time from a 1 ns phase error (pending)
+   * - lock time from a 1 ns phase error
      - <= 4
-     -
-     - 1.531
-     -
+     - 1.719
+     - 1.813
+     - 1.906
      - us
-     - bench loop at tt, settling run with the ring and divider behavioural, make loop on 491c32e
-   * - model against transistor loop, phase step (pending)
+     - bench loop, settling run with the ring and divider behavioural, fitted at the corner, .ci/run of a2b5029
+   * - model against transistor loop, phase step
      - <= 20
-     -
-     - 38.42
-     -
+     - 12.43
+     - 14.86
+     - 14.86
      - %
-     - bench loop at tt, settling run against the linear model, make loop on 491c32e
-   * - power at tt (pending)
+     - bench loop, settling run against the linear model, .ci/run of a2b5029
+   * - power at tt
      - <= 48
      -
-     - 8.07
+     - 8.08
      -
      - mW
-     - bench loop at tt, 4.20 core from the ten-cycle transistor runs (schematic, make loop on
-       491c32e), and 3.87 for the routed logic (make logic-power on 5a2ab73, an estimate)
+     - bench loop at tt, 4.21 core from the ten-cycle transistor runs (schematic, .ci/run of
+       a2b5029), and 3.87 for the routed logic (make logic-power on 5a2ab73, an estimate)
    * - frequency monitor at 2 % and 0.5 % off
      - flags, silent
      - flags, silent
@@ -390,14 +390,13 @@ not measured at every corner, and stand in signoff/pending.
      - us
      - logic testbench, model (RTL in Icarus around the behavioural analog model, ``make ip-model-reference``)
 
-The lock, model agreement and power figures at tt come from a whole loop bench
-at tt (make loop on 491c32e). Sign-off now runs the whole loop bench at tt, ss and
-ff, and the core ring meets its fit within 0.015 % at every corner, but the
-bench's settling run does not lock yet from its new balanced start, so sign-off
-records no lock figure (pending). The routed logic has no routing violation and
-+0.094 ns of hold slack, and meets setup with +0.671 ns at the slow corner and
-+4.541 ns at the fast (bench flow under signoff sim on 5a2ab73, kept out of
-sign-off for CI's time, so pending).
+Sign-off runs the whole loop bench at tt, ss and ff. The loop locks from a 1 ns
+phase step within 1.72 to 1.91 us, the residual after lock is 2.8 to 3.1 ps rms
+in a noiseless run, and the core ring meets its fit within 0.015 % at every
+corner (.ci/run of a2b5029). The routed logic has no routing violation and meets
+hold with +0.103 ns at the fast corner, but after the register and sequencer
+repairs it misses setup by 0.307 ns at the slow corner (bench flow under signoff
+sim on 217d4ad, outside sign-off, pending).
 
 Plots
 -----
@@ -409,9 +408,10 @@ Plots
 
 .. figure:: lock_transient_tt.png
 
-   Phase error and control voltages after a 1 ns phase step at N.F = 21.9
-   (bench loop at tt, settling run with the ring and divider behavioural,
-   schematic, from an earlier version of the loop bench).
+   Phase error and control voltages after a 1 ns phase step at N.F = 21.9,
+   with the linear model's response beside the run's (bench loop at tt,
+   settling run with the ring and divider behavioural, schematic, signoff sim
+   on ee65c05).
 
 .. figure:: phase_noise_tt.png
 
