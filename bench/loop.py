@@ -751,10 +751,9 @@ def start_slice(corner: Corner, setup: dict, core: Path, form: str) -> dict:
     delay = float(np.median(buffered[:2] - source[:2]))
     if not 0 < delay < 2e-9:
         raise BenchError(f"reference input buffer delay of {delay * 1e12:.0f} ps")
-    halves = (float(np.interp(compare, t, data[:, 5])), float(np.interp(compare, t, data[:, 7])))
-    start = {"compare": compare, "release": float(edges[SETTLE_CYCLES - 1]) + T_VCO + PFD_LAG, "halves": halves,
+    start = {"compare": compare, "release": float(edges[SETTLE_CYCLES - 1]) + T_VCO + PFD_LAG,
              "delay": delay, "e_cp": float(trace["e_cp"][line]), "shift": line + 1,
-             "edges": edges, "line": line, "trace": trace, "clock": after_reset(clock)}
+             "edges": edges, "line": line, "trace": trace}
     if extra:
         start["ring"] = window_reading(t, measure.edge_times(t, data[:, 17], threshold),
                                        0.5 * (data[:, 5] + data[:, 7]), "transistor slice")

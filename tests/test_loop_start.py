@@ -17,8 +17,7 @@ def slice_start(first_edge=40e-9, line=3, known=None, e_cp=(0.1, 0.2, 0.3, 0.4, 
     known = np.ones(len(e_cp), bool) if known is None else np.asarray(known)
     trace = {"y": np.zeros(len(e_cp), int), "e_cp": np.array(e_cp), "known": known}
     compare = float(edges[loop.SETTLE_CYCLES])
-    clock = edges + 1.4e-9
-    return {"edges": edges, "line": line, "trace": trace, "compare": compare, "delay": 0.3e-9, "clock": clock,
+    return {"edges": edges, "line": line, "trace": trace, "compare": compare, "delay": 0.3e-9,
             "e_cp": float(e_cp[line]), "shift": line + 1,
             "release": float(edges[loop.SETTLE_CYCLES - 1]) + T + loop.PFD_LAG}
 
