@@ -1,7 +1,7 @@
 """Divider bench: the deck bench/divider.sp, its ring frequencies shared out over two ngspice runs."""
 import re
 import sys
-import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -102,21 +102,9 @@ def main() -> int:
         corner = Corner()
         template = DECK.read_text()
         decks = [group_deck(template, corner.header, corner.netlist, group) for group in GROUPS]
-        outputs, errors = [None] * len(GROUPS), []
-
-        def run(k: int) -> None:
-            try:
-                outputs[k] = corner.run(decks[k], "divider", "divider_" + "_".join(GROUPS[k]))
-            except (BenchError, OSError) as error:
-                errors.append(error)
-
-        threads = [threading.Thread(target=run, args=(k,)) for k in range(len(GROUPS))]
-        for thread in threads:
-            thread.start()
-        for thread in threads:
-            thread.join()
-        if errors:
-            raise errors[0]
+        with ThreadPoolExecutor(max_workers=len(GROUPS)) as pool:
+            outputs = list(pool.map(lambda deck, group: corner.run(deck, "divider", "divider_" + "_".join(group)),
+                                    decks, GROUPS))
         results = [group_figures(output, group) for output, group in zip(outputs, GROUPS)]
         lines, totals = combine(results)
         print("\n".join(lines), flush=True)
