@@ -396,7 +396,7 @@ in a noiseless run, and the core ring meets its fit within 0.015 % at every
 corner (.ci/run of a2b5029). The routed logic has no routing violation and meets
 hold with +0.103 ns at the fast corner, but after the register and sequencer
 repairs it misses setup by 0.307 ns at the slow corner (bench flow under signoff
-sim on 217d4ad, outside sign-off, pending).
+sim on 217d4ad, pending).
 
 Plots
 -----

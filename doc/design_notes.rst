@@ -3346,7 +3346,8 @@ bench reads FREQ back for every channel.
 settings, the RTL of 00434bd closed at +0.617 ns setup at slow and the repaired
 RTL at -0.307 ns (signoff sim flow on 217d4ad, with the bench entry enabled in a
 copy), with hold still met at +0.103 ns at fast. Setup repair has not yet closed
-the new path, so bench flow stays out of sign-off and its rows pending.
+the new path, so flow_setup_slack stands pending. Bench flow now runs in
+sign-off, where it adds about 28 CPU minutes.
 
 Flow bench time
 ---------------

@@ -57,9 +57,9 @@ benches at one corner.
 | monitor_flags | flags 2 % off | flagged at +2 % and -2 % at tt, ss and ff in every window (1.96 to 1.99 % off) | bench monitor, RTL around the corner's schematic ring, signoff sim at each corner |
 | monitor_silent | silent at 0.5 % off | silent at +0.5 % and -0.5 % at tt, ss and ff (0.50 to 0.54 % off) | bench monitor, signoff sim at each corner |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0 failures, 23 cases, 0 unknown outputs | bench logic (cocotb on Icarus, window and search sweeps on Verilator, monitor windows on Icarus), .ci/run of a2b5029 |
-| flow_violations | 0 | 0 | bench flow, signoff sim flow on 217d4ad with the bench entry enabled in a copy (pending: bench flow is not in sign-off) |
+| flow_violations | 0 | 0 | bench flow, signoff sim flow on 217d4ad (bench flow joined sign-off after the .ci/run of a2b5029) |
 | flow_setup_slack | at least 0 ns | -0.307 ns at slow, +4.521 ns at fast on the repaired RTL (pending); +0.617 ns at slow on the RTL of 00434bd | bench flow, routed logic with extracted parasitics, signoff sim on 217d4ad and flow/run.py on 00434bd |
-| flow_hold_slack | at least 0 ns | +0.103 ns at fast, +0.421 ns at slow | bench flow, signoff sim on 217d4ad (pending, as above) |
+| flow_hold_slack | at least 0 ns | +0.103 ns at fast, +0.421 ns at slow | bench flow, signoff sim on 217d4ad |
 | area | reported | about 0.183 mm2 (split_pump from its layout, the rest device footprints, no logic) | model/area.py |
 
 ### The drawn split pump
