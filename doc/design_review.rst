@@ -442,28 +442,52 @@ paper's loop, KLU against SPARSE side by side, and logic cases in Icarus.
      - The logic bench cannot see the monitor's threshold.
      - monitor rows prove less
      - Boundary cases, the channel sweep, the off-by-one as a planted fault.
-     - The logic bench's monitor windows at 1011, 1012, 1036 and 1037 edges
-       and its band search from 600 to 800 MHz in 2 MHz steps on the nominal
-       and slow tables, and the planted fault monitor_threshold_inclusive,
-       which those windows catch.
+     - The logic bench's boundary cases run the monitor and its Gray edge
+       counter alone in Icarus at 1011, 1012, 1036 and 1037 divider edges in
+       1024 reference cycles: "monitor window of 1011 divider edges is
+       flagged", "monitor window of 1012 divider edges is not flagged",
+       "monitor window of 1036 divider edges is not flagged" and "monitor
+       window of 1037 divider edges is flagged". The planted fault
+       tests/faults/monitor_threshold_inclusive.patch, which flags at
+       exactly 12 off, must fail the logic bench through them. The bench's
+       band search covers 600 to 800 MHz in 2 MHz steps on the nominal and
+       slow tables. In the .ci/run of a2b5029 all four cases passed and the
+       fault was caught with 2 failures.
    * - V13
      - make gate-level fails on a legitimate one-count difference.
      - a real difference could hide
      - Verdicts exact, event cycles after a divider count within 8 cycles.
-     - Not yet (the logic's repairs).
+     - ``make gate-level`` runs the logic bench's cases on the routed
+       netlist and on the RTL and compares each case's verdict and check
+       names exactly, and the reference cycle of each event that follows a
+       divider count within plus or minus 8 cycles. Result: TODO-GATE-LEVEL.
    * - V14
      - OVERRIDE's trim resets to 0, and cancel_enable low leaves the LMS
        running.
      - reliability in use
      - Trim resets to 16 and is clamped, the LMS held with cancel off.
-     - The logic bench's cases on OVERRIDE's trim after reset and after a
-       write of 0, and on cancel_enable low holding the LMS with the halves
-       tied.
+     - Two logic bench cases. override_trim_reset_and_clamp checks that
+       OVERRIDE's trim reads 16 after reset and locks on it, and that a
+       written 0 reads back and acts as 1. cancel_enable_low checks that
+       with cancel_enable low the loop still locks while the LMS stays held,
+       the halves stay tied in every state and the integrator stays at
+       vmid. Both passed in the .ci/run of a2b5029.
    * - V15
      - The layout script carries a device generator and a router.
      - against a short script
      - Explicit placement and wires for this block alone.
      - Not yet (the redrawn split pump).
+
+Lesser findings. The model's own split of the ring's jitter at tt gives its
+nodes 30.4 ps and its bias line 18.1 ps, so the bias line does not set most of
+it, and the README no longer says so. Reading the kit's standard cells takes
+0.04 s, not the 20 s an early design note gave. The extraction's 6 dB lower
+spur comes from the overlap pulses it loses (V1), not from the layout. The
+flow bounds the Gray bus and the configuration word with set_max_delay
+(Design notes, Logic and flow), and loop_logic.sv's header is cut to its
+purpose. ring_vco.sp still states 20 MHz per uA where 11.3 is measured, and
+Surface.charge indexes its table by code + 32 behind a check of the code's
+range.
 
 Review of the plan revised for the second landing
 -------------------------------------------------
