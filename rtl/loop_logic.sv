@@ -1,20 +1,12 @@
-// The logic that acts in the loop once per reference cycle. A dithered MASH 1-1
-// sets the divider modulus, and its second accumulator's residue gives the
-// charge-pump error e_cp = e2[n-1] - e2[n] in VCO periods. A first-order
-// error-feedback requantizer turns 30 e_cp into the DAC's sign-and-magnitude
-// code, and sel steers pump and DAC to the half given by the sign of e_cp.
-//
-// Alignment: P, code and sel computed from y[n] are registered on the same
-// div_clk rising edge n, and e_cp[n] already includes y[n]. The code must reach
-// the comparison whose division cycle y[n] set. With a divider that loads P for
-// the cycle ending at the next div_pfd edge that is CODE_DELAY = 0; the
-// four-cell chain in spice/ loads it one cycle later, at div_pfd n + 2, so the
-// loop instantiates CODE_DELAY = 1. Each CODE_DELAY cycle holds code and sel
-// back by one div_clk period. div_clk must rise after the DAC window of the
-// current comparison has closed, or code and sel would change inside it. The
-// configuration inputs are quasi-static and sampled on div_clk like any other
-// input. With CODE_DELAY of 1 or more, the first delay stage sits ahead of the
-// requantizer, so the MASH and the requantizer each get a div_clk cycle.
+// Runs the loop's datapath on div_clk. A dithered MASH 1-1 sets the divider
+// modulus, and its second accumulator's residue gives the pump error
+// e_cp = e2[n-1] - e2[n] in VCO periods. A first-order error-feedback
+// requantizer turns 30 e_cp into the DAC's sign-and-magnitude code, and sel
+// steers pump and DAC to the half given by the sign of e_cp. CODE_DELAY holds
+// code and sel back by whole div_clk cycles so that they reach the comparison
+// whose division cycle set them (1 for the four-cell chain in spice/, which loads
+// the modulus a cycle late), and div_clk must rise after the DAC window has
+// closed, or code and sel would change inside it.
 
 `timescale 1ps / 1ps
 
