@@ -115,8 +115,8 @@ dummies of 0.7 of the select gates' width cut their channel charge from 15 to 17
 **The pump at the crossings.** At ss, 1.71 V and -40 C with high passives, a sel change to B
 at trim 16 put 295 to 362 fC into both halves, which we have not explained. At 125 C and
 1.71 V with low passives a trim 31 pulse lifts the half by about 280 mV and the UP stack
-runs out of headroom at 1.35 V (charge shift down to -19.8 %). At ff, 1.89 V and -40 C the
-rows miss by 3.2 and 0.6 %.
+runs out of headroom at 1.35 V (charge shift down to -19.8 %, UP against DN down to
+-17.2 %). At ff, 1.89 V and -40 C the rows miss by 3.2 and 0.6 %.
 
 Pump flatness and sel kick attempts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

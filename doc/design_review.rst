@@ -33,8 +33,9 @@ First review
      - misses suppression
      - Integer mode at a zero fraction; s[n] from an LFSR bit below one LSB.
      - ``make mash-check`` prints the mean of s at N.F = 18.75, 21.9, 24.0,
-       21 and 21 + 2^-20 (results in doc/design_notes.rst). The logic bench
-       case at an integer channel comes with the logic part.
+       21 and 21 + 2^-20 and fails a case whose mean of s passes its limit.
+       The logic bench's case integer_channel_21 covers an integer channel,
+       and it passed in the .ci/run of a2b5029.
    * - R3
      - e_cp as a running sum of y - alpha drifts with the dither, clips the
        code within milliseconds and ends cancellation.
@@ -199,7 +200,7 @@ runs at ss and at the crossings and the linear loop model for the bench cases.
      - Narrower UP cascodes and a lower source VDS.
      - Bench pump, row pump_up_down (trim 16 and 31, 0.45 and 1.35 V), met at
        tt, ss and ff on the schematic. Not met at the crossings (down to -17 %
-       at ff, 125 C, 1.71 V), which are in doc/design_notes.rst. On the
+       at ff, 125 C, 1.71 V; Design notes, Pump and PFD). On the
        extraction the runs of bench pump at tt, ss and ff (signoff sim at
        commit b189a33) miss it, up to 8.3, 8.2 and 13.5 % at 0.45 V, so
        sign-off still simulates the schematic of split_pump until the drawn
