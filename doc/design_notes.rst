@@ -100,17 +100,18 @@ switch is a transmission gate.
 back to vdump, and UP's 31 cascode units of W 16 against DN's W 4 left UP 14.5 % below DN
 (bench pump, tt). W 8 units bring UP against DN within 5 % at every corner. At 1.35 V and
 trim 31 (ss) the cascode had 80 mV left, and lowering I R from 0.15 to 0.11 V moved UP
-against DN there from -5.0 to -2.9 %.
+against DN there from -5.0 to -2.9 % (a scratch run outside signoff).
 
 **Charge counted late.** The charge still on the output node's 0.31 to 0.37 pF when the
-window closed read the charge at 0.45 and 1.35 V 5 to 7 % low at tt. The bench reads that
-capacitance from each lead's tail and adds the charge back.
+window closed had not reached the half, so the charge at 0.45 and 1.35 V read 5 to 7 % low
+at tt. The bench reads that capacitance from each lead's tail and adds the charge back.
 
 **The sel kick.** With the selects 15 ps apart a sel change moved 15 to 20 fC from B to A.
 Matched drive paths and a cross-coupled pair left 0.2 fC at tt and 3 fC at ss, and antiphase
 dummies of 0.7 of the select gates' width cut their channel charge from 15 to 17 fC to
-0.1 to 4.6 fC. Over 10 mismatch samples at ss the kick runs from -5.4 to 2.4 fC, against
-0.3 fC, and UP against DN spreads from -8.4 to 31.5 %, which we have not traced.
+0.1 to 4.6 fC (ff). Over 10 mismatch samples at ss the kick runs from -5.4 to 2.4 fC,
+against 0.3 fC, and UP against DN spreads from -8.4 to 31.5 % and the charge shift from
+-31 to 13 %, which we have not traced.
 
 **The pump at the crossings.** At ss, 1.71 V and -40 C with high passives, a sel change to B
 at trim 16 put 295 to 362 fC into both halves, which we have not explained. At 125 C and
@@ -290,8 +291,9 @@ landing, V1).
 
 **Suppression falls to the row's limit.** At ss without mismatch the cancel bench gives
 15.00 dB against 20.74 dB, with pump_ab_ratio 1.008 against 0.9988, while the split bench
-holds A and B within 0.05 % with both halves held. The surface changes sel every cycle, so
-we take the larger sel kick as the lead.
+holds A and B within 0.05 % with both halves held. The surface changes sel every cycle, and
+the sel kick on the extraction is about twice the schematic's at tt, so we take it as the
+lead.
 
 **The spur falls at tt and ss.** The ripple's first harmonic halves at tt (469 to 239 uV).
 This comes from the overlap pulses the extraction loses (V1), not from a better layout.
@@ -324,10 +326,10 @@ so a sample measures every fifth code of half A beside its bits (every sixth mis
 0.57 dB).
 
 **The surface's time step.** At T_VCO / 7 the charges moved up to 3 fC cycle to cycle, and
-T_VCO / 14 still moved them 0.44 fC rms between two orders (2.0 dB at ss). T_VCO / 28 raised
-suppression_without_mismatch at ss from 20.79 to 23.06 dB. ngspice's error control at trtol
-1, steps at most T_VCO / 2 apart, now reads 0.05 fC rms off a trtol 0.5 reference at half
-the CPU.
+T_VCO / 14 read about 0.5 dB below T_VCO / 20 and still moved them 0.44 fC rms between two
+orders (2.0 dB at ss). T_VCO / 28 raised suppression_without_mismatch at ss from 20.79 to
+23.06 dB. ngspice's error control at trtol 1, steps at most T_VCO / 2 apart, now reads
+0.05 fC rms off a trtol 0.5 reference at half the CPU.
 
 **A surface cycle remembers the one before.** Dealing the points to four workers in turn
 gave 20.64 dB against 22.21 dB from one run (ss, sample 2), the charges moving 1.6 fC rms
@@ -375,8 +377,8 @@ divider-loaded`` outside sign-off (divider_core_load, pending).
 **The divider bench cost 20 CPU minutes.** Each of its nine runs reloaded the kit and
 stepped its operating point, and 45 % of its periods were margin. It starts from a recorded
 state by .ic, changes sources by alter and stops after the last div_clk, 13.9 CPU minutes at
-tt against 20.1 (signoff sim at 92df266). The step stays at T_VCO / 50, since T_VCO /
-20 moved the window by up to 0.009 T_VCO.
+tt against 20.1 (signoff sim at 92df266). The step stays at T_VCO / 50, since
+T_VCO / 20 moved the window by up to 0.009 T_VCO.
 
 Ring and bias over temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -394,9 +396,9 @@ not settle within the 60 ns runs, and the capacitor is gone.
 
 **Open: the drift misses plus or minus 5 %.** From -40 to 125 C the drift runs from +8.5 to
 -2.2 % at tt, +15.2 to +2.7 % at ss and +2.8 to -6.2 % at ff, falling from band 0 to band
-7 at every corner. One temperature slope can only centre that spread, so ring_drift stays
-pending for a slope that depends on the band (Design review, Review of the second landing,
-V6).
+7 at every corner, and +13.0 to +1.1 % at the ss, -40 C crossing with low passives. One
+temperature slope can only centre that spread, so ring_drift stays pending for a slope that
+depends on the band (Design review, Review of the second landing, V6).
 
 **Bias line noise.** The ring's mirror gates sit behind 217 um of res_high_po and 7.3 pF of
 MIM, 96 kHz at tt (74 to 126 kHz over the corners). That time constant cannot settle in the
@@ -590,7 +592,8 @@ unsaturated 12-bit difference, and the directed run checks all 4096 differences.
 **A new port broke a bench build.** Verilator rejects a loop_logic instance that leaves a
 port out, which stopped the MASH check when e_cp became an output and again when a
 registered e_cp got a port. Both testbenches leave e_cp open explicitly, and the
-near-integer detector takes e_cp through a register in simsplit_logic.
+near-integer detector takes e_cp through a register in simsplit_logic, which shifts its
+1024-cycle blocks by one cycle and can flip only a block within 1/64 of the threshold.
 
 **The logic bench's own faults.** Its analog model moved the divider reference the wrong way
 on a cycle slip, so the error doubled every edge. Every case after the first ran in no time,
