@@ -76,7 +76,7 @@ cancel-compare:
 	  --out build/cancel_compare/sample
 	$(PYTHON) bench/cancel_compare.py build/cancel_compare/whole build/cancel_compare/sample
 
-# The stock OpenROAD flow on the logic, about 50 minutes and one to two cores
+# The stock OpenROAD flow on the logic, about 17 wall and 30 CPU minutes on two cores
 flow:
 	$(PYTHON) -u flow/run.py
 
