@@ -18,7 +18,7 @@ XMenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMref ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bias line filter
-* The line's own noise reaches the output at about 20 MHz per uA, so the
+* The line's own noise reaches the output at about 11 MHz per uA (11.3 measured), so the
 * mirror gates sit behind a 100 kHz low-pass. Its 1.6 us time constant would
 * outlast the 4 us bias state, so a one-shot from en closes a bypass across the
 * resistor for about 1 us after the ring is enabled.
