@@ -11,6 +11,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 
+import case_results  # noqa: E402
 import run as logic_run  # noqa: E402
 
 TOP = "simsplit_logic"
@@ -71,29 +72,11 @@ def simulate(name: str, runner, build_dir: Path, workdir: Path) -> dict:
         if missing:
             raise logic_run.BenchError(f"{name} {module}: no result for {', '.join(missing)}")
     cases, resets = logic_run.read_results(results)
-    return {"tests": {(module, test): passed for module in MODULES for test, passed, _ in outcomes[module]},
-            "cases": {entry["case"]: entry for entry in cases},
-            "resets": resets}
-
-
-def differences(rtl: dict, gate: dict) -> list[str]:
-    """Every test outcome, case check and reset result where the two runs part."""
-    found = []
-    for key in sorted(set(rtl["tests"]) | set(gate["tests"])):
-        if rtl["tests"].get(key) != gate["tests"].get(key):
-            found.append(f"{key[0]}.{key[1]}: RTL {rtl['tests'].get(key)}, gate {gate['tests'].get(key)}")
-    for case in sorted(set(rtl["cases"]) | set(gate["cases"])):
-        left, right = rtl["cases"].get(case), gate["cases"].get(case)
-        if left is None or right is None:
-            found.append(f"{case}: recorded only in the {'gate' if left is None else 'RTL'} run")
-            continue
-        if left["cycles"] != right["cycles"]:
-            found.append(f"{case}: {left['cycles']} reference cycles on RTL, {right['cycles']} on gates")
-        if left["checks"] != right["checks"]:
-            found.append(f"{case}: checks differ, RTL {left['checks']}, gate {right['checks']}")
-    if rtl["resets"] != gate["resets"]:
-        found.append(f"reset test: RTL {rtl['resets']}, gate {gate['resets']}")
-    return found
+    tests = {(module, test): passed for module in MODULES for test, passed, _ in outcomes[module]}
+    try:
+        return case_results.recorded_run(tests, cases, resets)
+    except case_results.ResultsError as error:
+        raise logic_run.BenchError(f"{name} run: {error}")
 
 
 def main() -> int:
@@ -120,7 +103,7 @@ def main() -> int:
 
     for (module, test), passed in sorted(runs["gate"]["tests"].items()):
         print(f"{'pass' if passed else 'MISS'}  gate {module}.{test}")
-    found = differences(runs["rtl"], runs["gate"])
+    found = case_results.differences(runs["rtl"], runs["gate"])
     for line in found:
         print(f"DIFFERS {line[:600]}")
 

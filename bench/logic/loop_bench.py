@@ -8,6 +8,7 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from analog_model import T_REF, AnalogModel, Controls
+from case_results import seen_text
 
 DIV_HIGH = 8e-9
 RESET_CYCLES = 4
@@ -321,31 +322,42 @@ class LoopBench:
 
 
 class Verdict:
-    """A case's checks, each kept with what was seen."""
+    """A case's checks, each kept with what was seen.
+
+    Events that follow a divider count (lock, loss of lock and everything the
+    sequencer does after them) may land a few reference cycles apart on gates,
+    where a divider edge close to a reference edge is taken one cycle later. A
+    case names their cycles apart from what it saw, so the gate-level
+    comparison can tell them from values that must match exactly.
+    """
 
     def __init__(self, name: str):
         self.name = name
         self.checks = []
 
-    def check(self, what: str, ok: bool, seen=""):
-        self.checks.append((what, bool(ok), str(seen)))
+    def check(self, what: str, ok: bool, seen="", counted: dict | None = None):
+        """counted gives the reference cycles of events that follow a divider count, by event."""
+        events = {event: [int(cycle) for cycle in cycles] for event, cycles in (counted or {}).items()}
+        self.checks.append((what, bool(ok), str(seen), events))
         return ok
 
     @property
     def passed(self) -> bool:
-        return bool(self.checks) and all(ok for _, ok, _ in self.checks)
+        return bool(self.checks) and all(ok for _, ok, _, _ in self.checks)
 
-    def record(self, cycles: int = 0):
+    def record(self, cycles: int = 0, end_follows_count: bool = True):
         path = os.environ.get("LOGIC_RESULTS")
         if path:
             entry = {"case": self.name, "passed": self.passed, "cycles": cycles,
-                     "checks": [{"check": w, "ok": ok, "seen": s} for w, ok, s in self.checks]}
+                     "end_follows_count": end_follows_count,
+                     "checks": [{"check": w, "ok": ok, "seen": s, "counted": events}
+                                for w, ok, s, events in self.checks]}
             with open(path, "a") as out:
                 out.write(json.dumps(entry) + "\n")
 
-    def finish(self, cycles: int = 0):
-        self.record(cycles)
-        misses = [f"{w} (seen {s})" for w, ok, s in self.checks if not ok]
+    def finish(self, cycles: int = 0, end_follows_count: bool = True):
+        self.record(cycles, end_follows_count)
+        misses = [f"{w} (seen {seen_text(s, events)})" for w, ok, s, events in self.checks if not ok]
         if not self.checks:
             raise AssertionError(f"{self.name}: no check ran")
         if misses:

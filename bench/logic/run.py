@@ -9,6 +9,7 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 from analog_model import CONTROL_HIGH, CONTROL_LOW, F_REF, NOMINAL_BANDS, SLOW_BANDS, Ring
+from case_results import seen_text
 from sweep_results import (BOUNDARY_COUNTS, SEARCH_CHANNELS_MHZ, SEARCH_TABLES, SweepError, monitor_flags,
                            parse_monitor_windows, parse_search, parse_sweep)
 
@@ -214,7 +215,7 @@ def main() -> int:
     for entry in by_name.values():
         for check in entry["checks"]:
             mark = "ok  " if check["ok"] else "MISS"
-            print(f"    {mark} {entry['case']}: {check['check']} ({check['seen'][:200]})")
+            print(f"    {mark} {entry['case']}: {check['check']} ({seen_text(check['seen'], check['counted'])[:200]})")
 
     if len(resets) != 1:
         raise BenchError(f"the reset test left {len(resets)} results, not one")

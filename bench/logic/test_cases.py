@@ -26,7 +26,8 @@ async def run_case(dut, name: str, body, model: AnalogModel):
     except Exception as error:
         verdict.check("case ran to its end", False, f"{type(error).__name__}: {error}")
         dut._log.error(traceback.format_exc())
-    verdict.finish(bench.cycle)
+    # Every case waits for a state or for lock, which the divider counts time.
+    verdict.finish(bench.cycle, end_follows_count=True)
 
 
 def sequence_seen(bench: LoopBench) -> list[int]:
@@ -57,7 +58,7 @@ async def check_lock(bench: LoopBench, verdict: Verdict, n_div: float, settle: i
     error = bench.mean_frequency() / f_channel - 1
     verdict.check("output within 0.1 % of the channel", abs(error) < FREQUENCY_TOLERANCE, f"{100 * error:+.4f} %")
     verdict.check("lock held while tracking", len(bench.trace.locked_falls) == falls_before and bench.locked,
-                  f"falls at {bench.trace.locked_falls}")
+                  f"locked {bench.locked}", counted={"lock falls": bench.trace.locked_falls})
 
     ring = bench.model.ring
     band = nearest_band(ring, f_channel)
@@ -146,8 +147,8 @@ async def weak_dac(bench: LoopBench, verdict: Verdict):
     vint = sum(recent) / len(recent)
     status = await bench.status()
     verdict.check("integrator settles at vmid + 0.27 V", abs(vint - WEAK_DAC_VINT) < VINT_TOLERANCE, f"{vint:.3f} V")
-    verdict.check("no range trip or retry", status.cal_out_of_range == 0 and not resets,
-                  f"retries at {resets}, {status}")
+    verdict.check("no range trip or retry", status.cal_out_of_range == 0 and not resets, status,
+                  counted={"integrator resets": resets})
 
 
 def track_entry(bench: LoopBench) -> int:
@@ -175,7 +176,7 @@ async def hopeless_dac(bench: LoopBench, verdict: Verdict):
     verdict.check("cal_out_of_range set", flagged and status.cal_out_of_range == 1, status)
     # The third trip may set the flag with or without a last integrator reset.
     verdict.check("three trips before the flag", RETRIES - 1 <= len(retries) <= RETRIES,
-                  f"integrator resets at {retries}")
+                  counted={"integrator resets": retries})
     verdict.check("halves tied and LMS held after the flag", c.tie == 1 and c.hold == 1,
                   f"tie {c.tie}, hold {c.hold}")
     verdict.check("lock kept", bench.locked == 1 and status.loss_of_lock == 0, status)
@@ -235,7 +236,7 @@ async def unreachable(bench: LoopBench, verdict: Verdict):
     seen = names(sequence_seen(bench))
     verdict.check("search_timeout set", timed_out, seen)
     verdict.check("acquire went back to search", in_order(sequence_seen(bench), [2, 3, 4, 2]), seen)
-    verdict.check("no lock declared", not bench.trace.locked_rises, f"lock at {bench.trace.locked_rises}")
+    verdict.check("no lock declared", not bench.trace.locked_rises, counted={"lock rises": bench.trace.locked_rises})
 
 
 @cocotb.test()
@@ -367,7 +368,8 @@ async def cancel_disabled(bench: LoopBench, verdict: Verdict):
         verdict.check("output within 0.1 % of the channel", abs(error) < FREQUENCY_TOLERANCE, f"{100 * error:+.4f} %")
     untied = bench.trace.untied
     verdict.check("halves tied and LMS held in every state", not untied,
-                  f"{len(untied)} cycles, first (cycle, state, tie, hold) {untied[:4]}")
+                  f"{len(untied)} cycles, first (state, tie, hold) {[entry[1:] for entry in untied[:4]]}",
+                  counted={"untied": [entry[0] for entry in untied[:4]]})
     verdict.check("DAC silent in track", bench.trace.mag_max_in_track == 0, bench.trace.mag_max_in_track)
     verdict.check("integrator stays at vmid", max(abs(v - VMID) for v in bench.trace.vint) < 1e-9,
                   f"{min(bench.trace.vint):.3f} to {max(bench.trace.vint):.3f} V")
