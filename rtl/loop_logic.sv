@@ -194,12 +194,18 @@ module loop_logic #(
 
     // Error-feedback requantizer
     // The code is the top of total plus the dither byte at bits 12 to 19, as in
-    // the golden model. We add that sum apart from total itself, so the code
-    // comes straight out of an adder. The residue is the low 20 bits of total,
-    // signed by the carry that the dither added at bit 20. That is total minus
-    // code x 2^20 whenever the code is not saturated, and it keeps each path
-    // of the residue loop to one wide adder and a few gates.
-    logic signed [26:0] scaled_error, total, dithered;
+    // the golden model. The residue is the low 20 bits of total, signed by the
+    // carry that the dither added at bit 20. That is total minus code x 2^20
+    // whenever the code is not saturated.
+    //
+    // Each sum takes 32 e_cp, 2 e_cp, the residue and the dither as operands of
+    // its own, so synthesis builds it as one carry-save tree and one carry
+    // chain. With 30 e_cp formed first and shared, the code went through two
+    // carry chains and the negation after them, which took the whole div_clk
+    // period at the slow corner. The magnitude of a negative code comes from a
+    // sum of its own for the same reason.
+    logic signed [26:0] error_wide, residue_wide, offset_wide;
+    logic signed [26:0] total, dithered, negative_dithered;
     logic signed [6:0]  total_high, code_raw;
     logic [19:0] total_low;
     logic        dither_carry;
@@ -210,19 +216,24 @@ module loop_logic #(
     logic        neg_next;
     logic [5:0]  mag_next;
 
-    assign scaled_error = ($signed(27'(requant_error)) <<< 5) - ($signed(27'(requant_error)) <<< 1);
-    assign total = scaled_error + 27'(residue);
-    assign dithered = scaled_error + 27'(residue) + $signed(27'({requant_offset, 12'd0}));
+    assign error_wide = 27'(requant_error);
+    assign residue_wide = 27'(residue);
+    assign offset_wide = 27'({requant_offset, 12'd0});
+    assign total = (error_wide <<< 5) - (error_wide <<< 1) + residue_wide;
+    assign dithered = (error_wide <<< 5) - (error_wide <<< 1) + residue_wide + offset_wide;
     assign total_high = total[26:20];
     assign total_low = total[19:0];
     assign code_raw = dithered[26:20];
     assign dither_carry = dithered[20] ^ total[20];
 
     // Code
+    // -code is ceil(-dithered / 2^20), the top of -dithered + 2^20 - 1.
+    assign negative_dithered = (error_wide <<< 1) - (error_wide <<< 5) - residue_wide - offset_wide
+                             + 27'sd1048575;
     assign saturated_high = (code_raw > 7'sd31);
     assign saturated_low = (code_raw < -7'sd32);
     assign code_magnitude = 6'(code_raw);
-    assign code_negated = 6'(-code_raw);
+    assign code_negated = negative_dithered[25:20];
 
     always_comb begin
         // The residue is clamped to one LSB either side. That only acts after a
