@@ -393,10 +393,9 @@ not measured at every corner, and stand in signoff/pending.
 Sign-off runs the whole loop bench at tt, ss and ff. The loop locks from a 1 ns
 phase step within 1.72 to 1.91 us, the residual after lock is 2.8 to 3.1 ps rms
 in a noiseless run, and the core ring meets its fit within 0.015 % at every
-corner (.ci/run of a2b5029). The routed logic has no routing violation and meets
-hold with +0.103 ns at the fast corner, but after the register and sequencer
-repairs it misses setup by 0.307 ns at the slow corner (bench flow under signoff
-sim on 217d4ad, pending).
+corner (.ci/run of a2b5029). The routed logic has no routing violation, meets
+setup with +0.721 ns at the slow corner and hold with +0.078 ns at the fast
+corner (bench flow under signoff sim on ab52095).
 
 Plots
 -----
