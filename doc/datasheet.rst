@@ -395,7 +395,7 @@ phase step within 1.72 to 1.91 us, the residual after lock is 2.8 to 3.1 ps rms
 in a noiseless run, and the core ring meets its fit within 0.015 % at every
 corner (.ci/run of a2b5029). The routed logic has no routing violation, meets
 setup with +0.721 ns at the slow corner and hold with +0.078 ns at the fast
-corner (bench flow under signoff sim on ab52095).
+corner (bench flow under signoff sim on e45330b).
 
 Plots
 -----
