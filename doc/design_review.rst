@@ -461,7 +461,11 @@ paper's loop, KLU against SPARSE side by side, and logic cases in Icarus.
      - ``make gate-level`` runs the logic bench's cases on the routed
        netlist and on the RTL and compares each case's verdict and check
        names exactly, and the reference cycle of each event that follows a
-       divider count within plus or minus 8 cycles. Result: TODO-GATE-LEVEL.
+       divider count within plus or minus 8 cycles. On the routed netlist of
+       e45330b all 17 tests pass with 0 differences. The heating case's lock
+       fall comes at 4715 on the gates and 4720 on the RTL, inside the
+       tolerance. tests/test_gate_level_compare.py holds a 9-cycle shift,
+       a shifted value and a changed verdict, each of which fails.
    * - V14
      - OVERRIDE's trim resets to 0, and cancel_enable low leaves the LMS
        running.
