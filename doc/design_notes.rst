@@ -719,8 +719,26 @@ counter by themselves in Icarus.
 
 **The repairs cost the slow corner its setup margin.** With the same flow settings the RTL
 of 00434bd closed at +0.617 ns setup at slow and the repaired RTL at -0.307 ns (signoff sim
-flow on 217d4ad), with hold met at +0.103 ns at fast. Setup repair has not closed the new
-path, so flow_setup_slack stands pending.
+flow on 217d4ad), with hold met at +0.103 ns at fast. The repairs touch only ref_clk logic.
+The failing paths were on div_clk (the requantizer's code, the modulus and the near-integer
+sum), which sat within half a nanosecond of the period after synthesis either way, so any
+edit moved them. Each requantizer sum now takes its operands directly, a negative code's
+magnitude has a sum of its own, and the near-integer detector forms its sum for both signs
+of e_cp so the late sign only picks one. A yosys equivalence proof against the previous RTL
+shows the same function. Bench flow under signoff sim on e45330b gave +0.721 ns setup at
+slow, +0.078 ns hold at fast and 0 routing violations. A split of the requantizer at bit 20
+with four candidate codes was worse after synthesis (-0.62 ns) and was dropped.
+
+**A size cast widened before it inverted.** A first draft of the detector wrote
+``31'(~e_cp[19:0])``, which widened the part-select to 31 bits before inverting it and set
+bits 20 to 30. A 3000-cycle simulation missed it and the equivalence proof caught it. The
+detector now inverts into a 20-bit net first.
+
+**Gate-level comparison on a legitimate one-cycle difference.** The logic bench now records
+the events that follow a divider count (lock falls and rises, integrator resets, the first
+untied cycle, a case's end) apart from what each check saw, and make gate-level holds those
+within 8 reference cycles and everything else exactly. On the routed netlist of e45330b it
+finds 0 differences in 17 tests.
 
 Crossings
 ---------
