@@ -218,7 +218,7 @@ def reaches(freqs, low: float = RANGE_LOW, high: float = RANGE_HIGH) -> bool:
 
 def pump_deck(corner: Corner, runs, control: float = VMID, temperature: float | None = None) -> str:
     """The PFD and pump, both halves held at control, one pair of reference cycles for each
-    (trim, lead) run."""
+    (trim, lead) run. A run given as (trim, lead, voltage) moves both halves to that voltage."""
     vdd = corner.vdd
     lines = [corner.preamble("simsplit model bench: pump charge into each half")]
     lines.append(standard_cells(["sky130_fd_sc_hd__buf_2"]))
@@ -242,9 +242,12 @@ def pump_deck(corner: Corner, runs, control: float = VMID, temperature: float | 
     lines.append(".control\nset num_threads=1")
     if temperature is not None:
         lines.append(f"option temp={temperature}")
-    for trim, lead in runs:
+    for run in runs:
+        trim, lead = run[:2]
         for name, level in bits("trim", trim, 5).items():
             lines.append(f"alter V{name}_in dc = {vdd * level}")
+        if len(run) > 2:
+            lines.append(f"alter Vhalf_a dc = {run[2]}\nalter Vhalf_b dc = {run[2]}")
         delay = 10e-9 + lead * T_CHANNEL
         lines.append(f"alter @Vdiv[pulse] = [ 0 {vdd} {delay:.6e} {EDGE} {EDGE} 10n {T_REF:.6e} ]")
         lines.append(f"tran {PUMP_STEP:.4e} 62n 0 {PUMP_STEP:.4e}")
@@ -306,16 +309,32 @@ def pump_currents(corner: Corner, trims, reference: int, control: float = VMID, 
     return result
 
 
+def pump_over_control(corner: Corner, trim: int, controls, leads=(1.0, 2.0), folder: str = "blocks") -> dict:
+    """I_P of one trim with both halves at each control voltage, in one ngspice process, by voltage."""
+    controls, leads = list(controls), list(leads)
+    runs = [(trim, lead, v) for v in controls for lead in leads]
+    name = f"pump_control_trim{trim}"
+    output = corner.run(pump_deck(corner, runs, controls[0]), folder, name)
+    q_a, q_b, widths = pump_printed(output, name, len(runs))
+    size = len(leads)
+    return {v: pump_figures(leads, q_a[k * size:(k + 1) * size], q_b[k * size:(k + 1) * size],
+                            widths[k * size:(k + 1) * size])["i_p"] for k, v in enumerate(controls)}
+
+
 def pump_runs(corner: Corner, runs, control: float, folder: str, temperature: float | None = None):
     """Charges into half A and half B and the DN width of each (trim, lead) run, in C and s."""
     suffix = "" if temperature is None else f"_t{temperature:+.0f}"
     name = "pump_trim" + "_".join(sorted({str(trim) for trim, _ in runs}, key=int)) + f"_{control:.2f}{suffix}"
     output = corner.run(pump_deck(corner, runs, control, temperature), folder, name)
+    return pump_printed(output, name, len(runs))
+
+
+def pump_printed(output: str, name: str, runs: int):
     q_a = np.array(printed(output, "q_a_fc")) * 1e-15
     q_b = np.array(printed(output, "q_b_fc")) * 1e-15
     widths = np.array(printed(output, "dn_width_ps")) * 1e-12
-    if not len(q_a) == len(q_b) == len(widths) == len(runs):
-        raise BenchError(f"{name}: {len(q_a)} charges for {len(runs)} runs")
+    if not len(q_a) == len(q_b) == len(widths) == runs:
+        raise BenchError(f"{name}: {len(q_a)} charges for {runs} runs")
     return q_a, q_b, widths
 
 

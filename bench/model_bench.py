@@ -12,13 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from bench import block_measure as blocks  # noqa: E402
 from bench.block_measure import BenchError, Corner  # noqa: E402
-from model import area, lms, phase_noise  # noqa: E402
-from model.linear_loop import (I_P_NOMINAL, K_VCO_NOMINAL, N_NOMINAL, Filter, Loop,  # noqa: E402
-                               bandwidth_hz, peaking_db)
+from model import area, channel_sweep, lms, logic_golden, phase_noise  # noqa: E402
+from model.linear_loop import I_P_NOMINAL, K_VCO_NOMINAL, N_NOMINAL, Filter, Loop  # noqa: E402
 
 CONTROLS = [0.45, 0.75, 1.05, 1.35]
+PUMP_CONTROLS = [0.45, 0.75, 1.05, 1.35]
 N_JITTER = 21.9
-N_MIN, N_MAX = 18.75, 25.0
+N_MAX = 25.0
 COLD, HOT = -40.0, 125.0
 WORKERS = 2
 RING_NODES = 8
@@ -35,45 +35,15 @@ def progress(corner: Corner, started: float, done: threading.Event) -> None:
               f"{corner.cpu / 60:.1f} CPU min", flush=True)
 
 
-def band_plan(controls, table, vmid: float) -> list[dict]:
-    """Each band that reaches 600 to 800 MHz, at the channel it makes nearest vmid.
-
-    The gain count runs at that channel's N.F, so delta and the trim follow the logic's rule.
-    """
-    plan = []
-    for band, freqs in enumerate(table):
-        if not blocks.reaches(freqs):
-            continue
-        f_mid = phase_noise.tuning_at(controls, freqs, vmid)
-        channel = min(max(f_mid, blocks.RANGE_LOW, freqs.min()), blocks.RANGE_HIGH, freqs.max())
-        n = min(max(channel / phase_noise.F_REF, N_MIN), N_MAX)
-        channel = n * phase_noise.F_REF
-        v_lock = phase_noise.lock_voltage(controls, freqs, channel)
-        delta = phase_noise.gain_delta(controls, freqs, vmid, n)
-        plan.append({"band": band, "n": n, "channel": channel, "v_lock": v_lock,
-                     "k_vco": phase_noise.tuning_slope(controls, freqs, v_lock), "delta": delta,
-                     "trim": phase_noise.trim_code(delta)})
-    if not plan:
-        raise BenchError("no band reaches 600 to 800 MHz")
-    return plan
+def describe(choice: channel_sweep.Choice) -> str:
+    return (f"channel {choice.channel / 1e6:.1f} MHz: band {choice.band}, gain count difference "
+            f"{choice.difference}, trim {choice.trim}")
 
 
-def search_band(controls, table, vmid: float, f_target: float) -> tuple[int, float]:
-    """The band the search keeps for a channel, nearest at vmid among those that reach it."""
-    best = None
-    for band, freqs in enumerate(table):
-        try:
-            v_lock = phase_noise.lock_voltage(controls, freqs, f_target)
-        except ValueError:
-            continue
-        if not blocks.CONTROL_LOW <= v_lock <= blocks.CONTROL_HIGH:
-            continue
-        distance = abs(phase_noise.tuning_at(controls, freqs, vmid) - f_target)
-        if best is None or distance < best[0]:
-            best = (distance, band, v_lock)
-    if best is None:
-        raise BenchError(f"no band reaches {f_target / 1e6:.1f} MHz inside the control window")
-    return best[1], best[2]
+def describe_point(point: channel_sweep.Point) -> str:
+    return (f"{describe(point.choice)}, lock at {point.choice.v_lock:.3f} V, K_VCO {point.k_vco / 1e6:.1f} MHz/V, "
+            f"I_P {point.i_p * 1e6:.1f} uA, bandwidth {point.bandwidth / 1e6:.3f} MHz, "
+            f"peaking {point.peaking:.2f} dB")
 
 
 def running(controls, freqs):
@@ -89,14 +59,17 @@ def drift_case(corner: Corner, vmid: float) -> dict:
                                   allow_stalled=True)[:, 0]
     if not np.any(cold_mid > 0):
         raise BenchError("no band oscillates at vmid on the cold tables")
-    band = int(np.argmin(np.where(cold_mid > 0, np.abs(cold_mid - channel), np.inf)))
+    # A band that stalls cold gives the search no edges to count.
+    band = logic_golden.search_band(
+        lambda k: channel_sweep.count(cold_mid[k], N_JITTER, channel_sweep.SEARCH_CYCLES) if cold_mid[k] > 0 else 0)
     cold = running(CONTROLS, blocks.ring_tuning(corner, [band], CONTROLS, COLD, folder="drift",
                                                 allow_stalled=True)[0])
     hot = running(CONTROLS, blocks.ring_tuning(corner, [band], CONTROLS, HOT, folder="drift",
                                                allow_stalled=True)[0])
     if len(cold[0]) < len(CONTROLS):
         raise BenchError(f"band {band} stalls on the cold tables at {sorted(set(CONTROLS) - set(cold[0]))} V")
-    trim = phase_noise.trim_code(phase_noise.gain_delta(*cold, vmid, N_JITTER))
+    taps = channel_sweep.preset_taps(vmid, corner.vdd)
+    trim = logic_golden.gain_trim(channel_sweep.gain_difference(*cold, taps, N_JITTER))
     pump_cold = blocks.pump_trims(corner, [trim], temperature=COLD, folder="drift")[trim]
     pump_hot = blocks.pump_trims(corner, [trim], temperature=HOT, folder="drift")[trim]
     v_cold = phase_noise.lock_voltage(*cold, channel)
@@ -137,15 +110,21 @@ def main() -> int:
         window, edges = window_job.result(), edges_job.result()
     vmid = window["vmid"]
     print(f"vmid_v = {vmid:.4f}")
-    plan = band_plan(CONTROLS, table, vmid)
+    taps = channel_sweep.preset_taps(vmid, corner.vdd)
+    print(f"note: the gain counts run at the preset taps, {taps[0]:.4f} and {taps[1]:.4f} V at vdd = {corner.vdd} V")
+    choices = [channel_sweep.logic_choice(CONTROLS, table, vmid, corner.vdd, f) for f in channel_sweep.channels()]
     channel = N_JITTER * phase_noise.F_REF
-    band_j, v_j = search_band(CONTROLS, table, vmid, channel)
-    trim_j = phase_noise.trim_code(phase_noise.gain_delta(CONTROLS, table[band_j], vmid, N_JITTER))
-    trims = sorted({entry["trim"] for entry in plan} | {trim_j})
+    chosen_j = channel_sweep.logic_choice(CONTROLS, table, vmid, corner.vdd, channel)
+    if chosen_j.v_lock is None:
+        raise BenchError(f"the search keeps band {chosen_j.band} for {channel / 1e6:.1f} MHz, which it cannot "
+                         "reach inside the control window")
+    band_j, v_j, trim_j = chosen_j.band, chosen_j.v_lock, chosen_j.trim
+    trims = sorted({choice.trim for choice in choices} | {trim_j})
 
     # blocks at the lock point, and the drift case alongside
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = {"pump": pool.submit(blocks.pump_currents, corner, trims, trim_j),
+                "pump_control": pool.submit(blocks.pump_over_control, corner, trim_j, PUMP_CONTROLS),
                 "isf": pool.submit(blocks.ring_isf, corner, band_j, v_j, channel),
                 "drift": pool.submit(drift_case, corner, vmid),
                 "filter": pool.submit(blocks.filter_values, corner, band_j, v_j),
@@ -164,15 +143,29 @@ def main() -> int:
     print(f"filter_c3_pf = {filters['bare']['c3'] * 1e12:.3f}")
     print(f"ring_input_ff = {filters['ring_input'] * 1e15:.2f}")
 
-    # loop of every band that reaches the range
-    for entry in plan:
-        pump = pumps[entry["trim"]]
-        loop = Loop(i_p=pump["i_p"], k_vco=entry["k_vco"], n=entry["n"], network=network)
-        print(f"band {entry['band']}: channel {entry['channel'] / 1e6:.1f} MHz at {entry['v_lock']:.3f} V, "
-              f"K_VCO {entry['k_vco'] / 1e6:.1f} MHz/V, delta {entry['delta']}, trim {entry['trim']}, "
-              f"I_P {pump['i_p'] * 1e6:.1f} uA")
-        print(f"bandwidth_mhz = {bandwidth_hz(loop) / 1e6:.4f}")
-        print(f"peaking_db = {peaking_db(loop):.4f}")
+    # loop over the channel range
+    # The jitter channel's trim, measured across the window, scales every trim's I_P from 0.9 V.
+    sweep = dict(measured["pump_control"])
+    sweep[blocks.VMID] = pumps[trim_j]["i_p"]
+    pump_table = channel_sweep.pump_table({trim: pump["i_p"] for trim, pump in pumps.items()}, sweep, blocks.VMID)
+    print(f"pump I_P at trim {trim_j}: " + ", ".join(f"{sweep[v] * 1e6:.1f} uA at {v:.2f} V" for v in sorted(sweep)))
+    points, unreachable = [], []
+    for choice in choices:
+        if choice.v_lock is None:
+            unreachable.append(choice)
+            print(f"{describe(choice)}, which this band cannot make inside {blocks.CONTROL_LOW} to "
+                  f"{blocks.CONTROL_HIGH} V, so the loop cannot lock there")
+            continue
+        points.append(channel_sweep.loop_point(choice, CONTROLS, table, pump_table, network))
+        print(describe_point(points[-1]))
+    print(f"band_search_unreachable = {len(unreachable)}")
+    for name, point in (("lowest", channel_sweep.lowest(points, "bandwidth")),
+                        ("highest", channel_sweep.highest(points, "bandwidth"))):
+        print(f"{name} bandwidth at {describe_point(point)}")
+        print(f"bandwidth_mhz = {point.bandwidth / 1e6:.4f}")
+    point = channel_sweep.highest(points, "peaking")
+    print(f"highest peaking at {describe_point(point)}")
+    print(f"peaking_db = {point.peaking:.4f}")
 
     # jitter at N.F = 21.9
     pump = pumps[trim_j]
@@ -223,7 +216,7 @@ def main() -> int:
     if os.environ.get("MODEL_PLOT"):
         np.savez(os.environ["MODEL_PLOT"], f=f, **spectra, corner=corner.name)
 
-    # LMS settling at the lowest and highest pump current of the bands
+    # LMS settling at the lowest and highest pump current of the channels
     integrator = lms.Integrator(**{k: measured["integrator"][k] for k in ("k_i", "k_p", "offset", "rail_low",
                                                                           "rail_high")})
     vtoi = measured["vtoi"]
@@ -235,19 +228,18 @@ def main() -> int:
     print(f"vtoi_gain_per_v = {vtoi['gain_per_v']:.3f}")
     print(f"comparator_high_v = {window['high']:.4f}")
     print(f"comparator_low_v = {window['low']:.4f}")
-    ordered = sorted(plan, key=lambda entry: pumps[entry["trim"]]["i_p"])
+    ordered = sorted(points, key=lambda point: point.i_p)
     trips = 0
-    for entry in (ordered[0], ordered[-1]):
-        # An integer channel holds the LMS, so a band whose channel is integer runs at N.9 below.
-        n = min(np.floor(entry["n"]) + 0.9, N_MAX - 0.1)
+    for point in (ordered[0], ordered[-1]):
+        # An integer channel holds the LMS, so a channel whose N.F is integer runs at N.9 below.
+        n = min(np.floor(point.choice.n) + 0.9, N_MAX - 0.1)
         lms_sequence = phase_noise.channel_sequence(n, LMS_CYCLES)
         for gain in DAC_GAINS:
             run = lms.simulate(lms_sequence, Filter(**{k: half[k] for k in ("c1", "r", "c2", "r3", "c3")}),
-                               integrator, curve, limits, pumps[entry["trim"]]["i_p"], 1 / (n * phase_noise.F_REF),
-                               gain)
+                               integrator, curve, limits, point.i_p, 1 / (n * phase_noise.F_REF), gain)
             settle = lms.settling_time(run.gain)
             trips += run.trips
-            print(f"lms case: band {entry['band']}, N.F {n:.2f}, DAC gain {gain}, vint from {run.vint.min():+.3f} to "
+            print(f"lms case: band {point.choice.band}, N.F {n:.2f}, DAC gain {gain}, vint from {run.vint.min():+.3f} to "
                   f"{run.vint.max():+.3f} V, final gain {run.gain[-lms.AVERAGE_CYCLES:].mean():.4f}")
             print(f"lms_settle_us = {settle * 1e6:.2f}")
     print(f"lms_range_trips = {trips}")

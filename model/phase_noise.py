@@ -8,11 +8,7 @@ from model import logic_golden
 from model.linear_loop import Filter, Loop, closed_loop
 
 F_REF = 32e6
-GAIN_COUNT_NOMINAL = 110
 GAIN_CYCLES = 1024
-GAIN_STEP = 0.15
-TRIM_UNIT = 16
-TRIM_MIN, TRIM_MAX = 1, 31
 JITTER_LOW, JITTER_HIGH = 10e3, 16e6
 DAC_STEPS_PER_PERIOD = 30
 
@@ -24,13 +20,6 @@ def divider_count(f_vco: float, n: float, cycles: int = GAIN_CYCLES, f_ref: floa
     if f_vco <= 0 or n <= 0:
         raise ValueError(f"no count for {f_vco} Hz at N = {n}")
     return int(np.floor(cycles * f_vco / (n * f_ref)))
-
-
-def trim_code(delta: int) -> int:
-    """The logic's pump trim from the gain count difference."""
-    if delta <= 0:
-        raise ValueError(f"gain count difference {delta} is not positive: the ring does not tune upwards")
-    return int(min(TRIM_MAX, max(TRIM_MIN, round(TRIM_UNIT * GAIN_COUNT_NOMINAL / delta))))
 
 
 def tuning_at(controls, freqs, v: float) -> float:
@@ -61,12 +50,6 @@ def lock_voltage(controls, freqs, f_target: float) -> float:
         raise ValueError(f"{f_target / 1e6:.1f} MHz lies outside the band's {curve[0] / 1e6:.1f} to "
                          f"{curve[-1] / 1e6:.1f} MHz")
     return float(np.interp(f_target, curve, fine))
-
-
-def gain_delta(controls, freqs, vmid: float, n: float) -> int:
-    """Count at vmid + 0.15 V less the count at vmid - 0.15 V."""
-    return (divider_count(tuning_at(controls, freqs, vmid + GAIN_STEP), n)
-            - divider_count(tuning_at(controls, freqs, vmid - GAIN_STEP), n))
 
 
 def common_mode(half: dict, ring_input: float = 0.0) -> Filter:

@@ -1,4 +1,5 @@
 """Tests of the block measurements' readers and fits, on signals with known answers."""
+import re
 import sys
 from pathlib import Path
 
@@ -325,3 +326,40 @@ def test_pump_deck_sweeps_trims_and_leads_in_one_process():
     deck = bm.pump_deck(FakeCorner(), [(8, 1.0), (8, 2.0), (16, 1.0), (16, 2.0)])
     assert deck.count("\ntran ") == 4
     assert "alter Vtrim4_in dc = 1.8" in deck and "alter Vtrim3_in dc = 1.8" in deck
+
+
+def test_pump_deck_moves_both_halves_for_a_run_with_a_voltage():
+    deck = bm.pump_deck(FakeCorner(), [(16, 1.0, 0.45), (16, 2.0, 1.35)])
+    assert deck.count("\ntran ") == 2
+    assert "alter Vhalf_a dc = 0.45\nalter Vhalf_b dc = 0.45" in deck
+    assert deck.index("alter Vhalf_b dc = 1.35") > deck.index("alter Vhalf_b dc = 0.45")
+
+
+class PrintingCorner(FakeCorner):
+    """Prints the charges of a pump whose UP current is a given function of the halves' voltage."""
+
+    def __init__(self, current_at, runs_printed=None):
+        self.current_at = current_at
+        self.runs_printed = runs_printed
+
+    def run(self, deck, folder, name):
+        lines = []
+        voltages = [float(v) for v in re.findall(r"alter Vhalf_a dc = (\S+)", deck)]
+        leads = [(float(d) - 10e-9) / T_VCO for d in re.findall(r"alter @Vdiv\[pulse\] = \[ 0 \S+ (\S+)", deck)]
+        for v, lead in list(zip(voltages, leads))[:self.runs_printed]:
+            q_a, q_b, widths = pump_charges([lead], self.current_at(v), 95e-6, 150e-12)
+            lines += [f"q_a_fc = {q_a[0] * 1e15}", f"q_b_fc = {q_b[0] * 1e15}", f"dn_width_ps = {widths[0] * 1e12}"]
+        return "\n".join(lines) + "\n"
+
+
+def test_pump_over_control_reads_the_current_at_each_voltage():
+    found = bm.pump_over_control(PrintingCorner(lambda v: 100e-6 * (1 + 0.1 * (v - 0.9))), 16, [0.45, 0.75, 1.35])
+    assert list(found) == [0.45, 0.75, 1.35]
+    assert found[0.45] == pytest.approx(95.5e-6, rel=1e-6)
+    assert found[0.75] == pytest.approx(98.5e-6, rel=1e-6)
+    assert found[1.35] == pytest.approx(104.5e-6, rel=1e-6)
+
+
+def test_pump_over_control_with_a_run_missing_fails():
+    with pytest.raises(BenchError):
+        bm.pump_over_control(PrintingCorner(lambda v: 100e-6, runs_printed=5), 16, [0.45, 0.9, 1.35])

@@ -15,45 +15,11 @@ F0 = 21.9 * 32e6
 T_VCO = 1 / F0
 
 
-# trim
-
-def test_trim_at_the_nominal_count_is_sixteen():
-    assert pn.trim_code(110) == 16
-
-
-def test_trim_halves_when_the_count_doubles():
-    assert pn.trim_code(220) == 8
-    assert pn.trim_code(55) == 31
-
-
-def test_trim_clamps_at_both_ends():
-    assert pn.trim_code(10) == 31
-    assert pn.trim_code(5000) == 1
-
-
-@pytest.mark.parametrize("delta", [0, -110])
-def test_trim_refuses_a_ring_that_does_not_tune_upwards(delta):
-    with pytest.raises(ValueError):
-        pn.trim_code(delta)
-
+# counts
 
 def test_divider_count_at_the_channel_is_1024():
     assert pn.divider_count(F0, 21.9) == 1024
     assert pn.divider_count(F0 * (1 - 1e-4), 21.9) == 1023
-
-
-def test_gain_delta_of_the_nominal_ring_gives_trim_sixteen():
-    controls = np.linspace(0.45, 1.35, 7)
-    freqs = F0 + 250e6 * (controls - 0.9)
-    delta = pn.gain_delta(controls, freqs, 0.9, 21.9)
-    assert delta in (109, 110)
-    assert pn.trim_code(delta) == 16
-
-
-def test_gain_delta_of_a_reversed_ring_is_negative():
-    controls = np.linspace(0.45, 1.35, 7)
-    freqs = F0 - 250e6 * (controls - 0.9)
-    assert pn.gain_delta(controls, freqs, 0.9, 21.9) < 0
 
 
 def test_lock_voltage_of_a_straight_tuning_line():
