@@ -577,6 +577,21 @@ outside its band on the 125 C tables, 42 % faster at vmid at tt. With the ring's
 reference drift_lock_held is 1 at every corner, and drift_gain_min at ss (0.69) stays
 pending.
 
+**Bandwidth judged on rules the logic does not follow.** The model bench judged each band at
+the channel nearest vmid, counted at vmid plus and minus a fixed 0.15 V and rounded the trim
+as Python does, so at tt it reported 1.35 MHz for band 4 at 800 MHz, a channel the logic's
+search gives to band 3. The preset taps sit one unit of a twelve-unit string either side of
+vmid and follow the supply, the RTL rounds halves up, and the search keeps the band whose
+floored 128-cycle count lies nearest 128. The bench now sweeps 600 to 800 MHz in 5 MHz
+steps, each channel in the band the logic's golden search keeps and trimmed by its golden
+rule from counts at the taps, with K_VCO and I_P at its lock voltage. tt and ss then hold
+1.87 to 2.13 MHz with at most 0.85 dB of peaking, and drift_gain_min at ss reads 0.74.
+
+**Bandwidth at ff, 600 and 605 MHz.** At ff band 0 serves 600 to 790 MHz, so 600 MHz locks
+at 0.589 V where K_VCO is 361 MHz/V against the 476 MHz/V secant between the taps, and trim
+7 gives 1.475 MHz against 1.5. The cure is the ring's linear control path (Design review,
+W4), so loop_bandwidth stays pending.
+
 Logic and flow
 --------------
 
