@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from bench.simulation import BenchError, Corner, bits, printed, standard_cells  # noqa: E402,F401
+from model import phase_noise  # noqa: E402
 
 F_REF = 32e6
 T_REF = 1 / F_REF
@@ -701,15 +702,108 @@ def comparator(corner: Corner, folder: str = "lms") -> dict:
     return comparator_figures(data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7], corner.vdd)
 
 
-# ring phase noise: impulse sensitivity and the device sources
+# ring phase noise: impulse sensitivity, gate offsets and the device sources
 
+# charge kicks
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 20e-12
+KICK_RAMP = 5e-12
 KICKS = 24
+RAIL_KICKS = 16
 KICK_SPACING = 4
 KICK_SETTLE = 8e-9
 ISF_POINTS_PER_CYCLE = 200
-BIAS_PROBE = 0.5e-6
+# stage 0's output and rails; the other stages take these shifted by their own delay
+KICKED_NODES = {"p0": KICKS, "top0": RAIL_KICKS, "bot0": RAIL_KICKS}
+STAGES = 4
+RAILS = ("vdd", "vss")
+
+# gate offsets
+# A window's frequency settles within four periods of its offset, so the first four are skipped.
+OFFSET_VOLTS = 5e-3
+OFFSET_RAMP = 20e-12
+OFFSET_GUARD = 4
+OFFSET_PERIODS = 6
+OFFSET_POINTS_PER_CYCLE = 50
+
+# held instants and .noise
+HOLD_INSTANTS = 16
+NOISE_START, NOISE_STOP = 1e3, 1e8
+HOLD_PER_DECADE, LINE_PER_DECADE = 2, 10
+WHITE_AT = 1e6
+
+
+def stage_nodes() -> list[str]:
+    """The ring's outputs and each stage's rails behind the starvers and latch switches."""
+    return [f"{kind}{k}" for k in range(STAGES) for kind in ("p", "n", "top", "bot", "ltop", "lbot")]
+
+
+def ring_subcircuit(netlist: Path) -> tuple[list[str], list[list[str]]]:
+    """ring_vco's ports and its element lines split into words, from the corner's netlist."""
+    if not netlist.is_file():
+        raise BenchError(f"{netlist} is missing")
+    found = re.search(r"(?ims)^\.subckt\s+ring_vco\s+(.*?)^\.ends", netlist.read_text())
+    if not found:
+        raise BenchError(f"{netlist} holds no subcircuit ring_vco")
+    joined = re.sub(r"\n\+", " ", found.group(1))
+    rows = [line.split() for line in joined.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    ports = [word for word in rows[0] if "=" not in word]
+    return ports, rows[1:]
+
+
+def ring_devices(rows) -> dict:
+    """The ring's elements by instance name, with their nodes, and for transistors the
+    drain, gate and source, whether the device is on while the ring runs and whether it
+    sits in a stage."""
+    held = set(stage_nodes())
+    devices = {}
+    for words in rows:
+        if not words[0].upper().startswith("X"):
+            continue
+        model = next((k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+        if model is None or model < 3:
+            raise BenchError(f"ring_vco element {words[0]} has no kit model")
+        entry = {"nodes": words[1:model], "model": words[model]}
+        if "fet" in words[model]:
+            if model != 5:
+                raise BenchError(f"ring_vco transistor {words[0]} has {model - 1} nodes, not four")
+            drain, gate, source = words[1:4]
+            p_type = "pfet" in words[model]
+            entry.update(drain=drain, gate=gate, source=source, p_type=p_type,
+                         on=gate != ("en" if p_type else "en_b"),
+                         stage={drain, source} <= held | set(RAILS) and bool({drain, source} & held))
+        devices[words[0].lower()] = entry
+    stage = [name for name, entry in devices.items() if entry.get("stage")]
+    if not stage:
+        raise BenchError("ring_vco has no transistor between its stage nodes")
+    return devices
+
+
+def control_devices(devices) -> list[str]:
+    """The control legs: transistors gated by va or vb and what shares their sources."""
+    legs = {name: entry for name, entry in devices.items() if entry.get("gate") in ("va", "vb")}
+    if not legs:
+        raise BenchError("ring_vco has no transistor gated by va or vb")
+    nodes = {"va", "vb"} | {entry["source"] for entry in legs.values()}
+    return sorted(name for name, entry in devices.items() if set(entry["nodes"]) & nodes)
+
+
+def ring_testbench(corner: Corner, band: int, control: float, start: bool = True, offsets: tuple = ()) -> list[str]:
+    """Bias, band and control for the ring with the core's loads, started on its enable
+    after the operating point, or on from the start for a small-signal run."""
+    vdd = corner.vdd
+    lines = [standard_cells(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4"]), f"Ven en 0 {vdd}"]
+    lines.append(f"Vring_en ring_en 0 pwl(0 0 {RING_START} 0 {RING_START + 0.1e-9} {vdd})" if start
+                 else f"Vring_en ring_en 0 {vdd}")
+    lines += bias_lines()
+    for name, level in bits("band", band, 3).items():
+        lines += logic_level(name, level, vdd)
+    lines.append(f"Vcontrol va 0 {control}\nRsame va vb 1")
+    ring = ring_lines()
+    if offsets:
+        words = ring[0].split()
+        ring[0] = " ".join(words[:-1] + [f"offset_{label}" for label in offsets] + ["ring_vco_offset"])
+    return lines + ring
 
 
 def kick_times(period: float, kicks: int = KICKS, spacing: int = KICK_SPACING,
@@ -718,56 +812,60 @@ def kick_times(period: float, kicks: int = KICKS, spacing: int = KICK_SPACING,
     return settle + np.arange(kicks) * (spacing + 1 / kicks) * period
 
 
+def kick_schedule(period: float) -> dict:
+    """Kick times at each kicked node, the nodes one after another."""
+    schedule, start = {}, KICK_SETTLE
+    for node, kicks in KICKED_NODES.items():
+        schedule[node] = kick_times(period, kicks, settle=start)
+        start = schedule[node][-1] + (KICK_SPACING + 1 / kicks) * period
+    return schedule
+
+
 def isf_deck(corner: Corner, band: int, control: float, period: float) -> str:
-    """Three transients of the ring at the lock point: plain, kicked at p0, and with a small
-    current added to its bias line."""
+    """The ring at the lock point twice from the same start: plain, then kicked at stage 0's
+    output and rails in turn. The plain run also gives each node's delay and the node
+    voltages at HOLD_INSTANTS points of one cycle."""
     vdd = corner.vdd
-    times = kick_times(period)
-    stop = times[-1] + (KICK_SPACING + 1) * period
+    schedule = kick_schedule(period)
+    stop = max(times[-1] for times in schedule.values()) + (KICK_SPACING + 1) * period
     step = period / ISF_POINTS_PER_CYCLE
-    ramp = 5e-12
-    amplitude = KICK_CHARGE / (KICK_WIDTH - ramp)
-    points = ["0 0"]
-    for t in times:
-        points.append(f"{t:.6e} 0 {t + ramp:.6e} {amplitude:.4e} {t + KICK_WIDTH - ramp:.6e} {amplitude:.4e} "
-                      f"{t + KICK_WIDTH:.6e} 0")
+    amplitude = KICK_CHARGE / (KICK_WIDTH - KICK_RAMP)
     lines = [corner.preamble("simsplit model bench: ring impulse sensitivity")]
-    lines.append(standard_cells(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4"]))
-    lines.append(f"Ven en 0 {vdd}")
-    lines.append(f"Vring_en ring_en 0 pwl(0 0 {RING_START} 0 {RING_START + 0.1e-9} {vdd})")
-    lines += bias_lines()
-    for name, level in bits("band", band, 3).items():
-        lines += logic_level(name, level, vdd)
-    lines.append(f"Vcontrol va 0 {control}\nRsame va vb 1")
-    lines += ring_lines()
-    # probes into inner nodes of the ring: charge kicks and a bias-line current
-    lines.append(f"Ikick 0 xring.p0 pwl({' '.join(points)})")
-    lines.append("Iprobe 0 xring.pbias dc 0")
+    lines += ring_testbench(corner, band, control)
+    shapes = {}
+    for node, times in schedule.items():
+        shapes[node] = " ".join(["0 0"] + [f"{t:.6e} 0 {t + KICK_RAMP:.6e} {{a}} {t + KICK_WIDTH - KICK_RAMP:.6e} {{a}} "
+                                           f"{t + KICK_WIDTH:.6e} 0" for t in times])
+        # The plain run keeps every kick's breakpoints, so both runs step alike until the first kick.
+        lines.append(f"Ikick_{node} 0 xring.{node} pwl({shapes[node].format(a=0)})")
     lines.append(".options method=trap klu")
     lines.append(".control\nset num_threads=1")
-    lines.append(f"alter @Ikick[pwl] = [ 0 0 {stop:.6e} 0 ]")
     lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
     lines.append("wrdata isf_plain.txt v(ph0)")
-    lines.append(f"alter @Ikick[pwl] = [ {' '.join(points)} ]")
+    anchor = stop - 3 * period
+    lines.append(f"meas tran anchor when v(ph0)={vdd / 2} rise=1 td={anchor:.6e}")
+    lines.append(f"meas tran anchor_next when v(ph0)={vdd / 2} rise=2 td={anchor:.6e}")
+    lines.append('echo "cycle_start = $&anchor"\necho "cycle_end = $&anchor_next"')
+    for node in stage_nodes()[::6] + stage_nodes()[1::6]:
+        lines.append(f"meas tran c_{node} when v(xring.{node})={vdd / 2} rise=1 td={anchor:.6e}")
+        lines.append(f'echo "cross_{node} = $&c_{node}"')
+    for j in range(HOLD_INSTANTS):
+        lines.append(f"let instant = anchor + {j} * (anchor_next - anchor) / {HOLD_INSTANTS}")
+        for node in stage_nodes():
+            lines.append(f"meas tran h_{j}_{node} find v(xring.{node}) at=$&instant")
+            lines.append(f'echo "hold_{j}_{node} = $&h_{j}_{node}"')
+    for node, shape in shapes.items():
+        lines.append(f"alter @Ikick_{node}[pwl] = [ {shape.format(a=amplitude)} ]")
     lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
     lines.append("wrdata isf_kicked.txt v(ph0)")
-    lines.append(f"alter @Ikick[pwl] = [ 0 0 {stop:.6e} 0 ]")
-    lines.append(f"alter Iprobe dc = {BIAS_PROBE}")
-    lines.append(f"tran {RING_STEP:.4e} {RING_STOP:.4e} 0 {RING_STEP:.4e}")
-    lines.append(f"meas tran period trig v(ph0) val={vdd / 2} rise={RING_SKIP} "
-                 f"targ v(ph0) val={vdd / 2} rise={RING_SKIP + RING_PERIODS}")
-    lines.append(f'let f = {RING_PERIODS} / period\necho "probe_frequency = $&f"')
-    lines.append(f"alter Iprobe dc = 0")
-    lines.append(f"tran {RING_STEP:.4e} {RING_STOP:.4e} 0 {RING_STEP:.4e}")
-    lines.append(f"meas tran period trig v(ph0) val={vdd / 2} rise={RING_SKIP} "
-                 f"targ v(ph0) val={vdd / 2} rise={RING_SKIP + RING_PERIODS}")
-    lines.append(f'let f = {RING_PERIODS} / period\necho "plain_frequency = $&f"')
+    lines.append('echo "isf_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
-def impulse_sensitivity(t_plain, t_kicked, times, charge: float = KICK_CHARGE):
-    """Phase of each kick in its cycle (0 to 1) and the delay it added per unit charge, in s/C.
+def kick_delays(t_plain, t_kicked, times, charge: float = KICK_CHARGE):
+    """Phase of each kick in its cycle (0 to 1) and the delay it added per unit charge, in s/C,
+    in the order of the kicks.
 
     Edges are compared between the kicks, from the second edge after one kick to the last
     before the next, so no edge is read while a kick is still settling.
@@ -792,77 +890,328 @@ def impulse_sensitivity(t_plain, t_kicked, times, charge: float = KICK_CHARGE):
         phases.append(((t - last[-1]) / period) % 1.0)
         delays.append((level - previous) / charge)
         previous = level
+    return np.array(phases), np.array(delays)
+
+
+def impulse_sensitivity(t_plain, t_kicked, times, charge: float = KICK_CHARGE):
+    """kick_delays sorted by phase."""
+    phases, delays = kick_delays(t_plain, t_kicked, times, charge)
     order = np.argsort(phases)
-    return np.array(phases)[order], np.array(delays)[order]
+    return phases[order], delays[order]
 
 
 def ring_isf(corner: Corner, band: int, control: float, frequency: float, folder: str = "ring_noise") -> dict:
+    """Impulse sensitivity at stage 0's output and rails, each node's delay behind ph0 as a
+    share of the period, and the stage node voltages at the hold instants."""
     from bench import measure
     period = 1 / frequency
     output = corner.run(isf_deck(corner, band, control, period), folder, "isf")
+    printed(output, "isf_done")
     plain = read_columns(corner.workdir / folder / "isf_plain.txt", 2)
     kicked = read_columns(corner.workdir / folder / "isf_kicked.txt", 2)
     edges_plain = measure.edge_times(plain[:, 0], plain[:, 1], corner.vdd / 2)
     edges_kicked = measure.edge_times(kicked[:, 0], kicked[:, 1], corner.vdd / 2)
     start = RING_START + 3 * period
-    phases, delays = impulse_sensitivity(edges_plain[edges_plain > start], edges_kicked[edges_kicked > start],
-                                         kick_times(period))
-    probe = printed(output, "probe_frequency")[0]
-    base = printed(output, "plain_frequency")[0]
-    return {"phase": phases, "delay_per_charge": delays, "frequency": 1 / float(np.median(np.diff(edges_plain))),
-            "bias_sensitivity": (probe - base) / BIAS_PROBE}
+    schedule = kick_schedule(period)
+    phases, delays = kick_delays(edges_plain[edges_plain > start], edges_kicked[edges_kicked > start],
+                                 np.concatenate(list(schedule.values())))
+    isf, first = {}, 0
+    for node, times in schedule.items():
+        order = np.argsort(phases[first:first + len(times)]) + first
+        isf[node] = (phases[order], delays[order])
+        first += len(times)
+    cycle_start = numbers(output, "cycle_start")[-1]
+    cycle = numbers(output, "cycle_end")[-1] - cycle_start
+    if not 0.5 * period < cycle < 2 * period:
+        raise BenchError(f"the plain ring's last cycle is {cycle * 1e12:.1f} ps against {period * 1e12:.1f} ps")
+    shifts = {node: ((numbers(output, f"cross_{node}")[-1] - cycle_start) / cycle) % 1.0
+              for node in stage_nodes()[::6] + stage_nodes()[1::6]}
+    holds = [{node: numbers(output, f"hold_{j}_{node}")[-1] for node in stage_nodes()} for j in range(HOLD_INSTANTS)]
+    return {"isf": isf, "shifts": shifts, "holds": holds, "instants": np.arange(HOLD_INSTANTS) / HOLD_INSTANTS,
+            "frequency": 1 / cycle}
 
 
-def ring_noise_deck(corner: Corner, band: int, control: float) -> str:
-    """The ring held at the switching point of stage 1 by forcing p0 and n0, which stops it.
+def node_isf(measured: dict, node: str, x) -> np.ndarray:
+    """Impulse sensitivity of any stage node at phases x, from stage 0's kicked node of the
+    same kind, shifted by the node's stage delay."""
+    found = re.fullmatch(r"(p|n|top|bot|ltop|lbot)(\d)", node)
+    if not found:
+        raise BenchError(f"{node} is not a stage node")
+    kind, stage = found.groups()
+    # The latch switches are on while the ring runs, so ltop and lbot take their rail's sensitivity.
+    kicked = {"p": "p0", "n": "p0", "top": "top0", "ltop": "top0", "bot": "bot0", "lbot": "bot0"}[kind]
+    reference = node if kind in ("p", "n") else f"p{stage}"
+    shift = measured["shifts"][reference] - measured["shifts"]["p0"]
+    phase, h = measured["isf"][kicked]
+    return phase_noise.periodic_value(phase, h, np.asarray(x, dtype=float) - shift)
 
-    The noise current at p1 is then the current of a stage in its transition, and the
-    noise at pbias that of the whole bias line.
-    """
-    vdd = corner.vdd
-    lines = [corner.preamble("simsplit model bench: ring noise at the switching point")]
-    lines.append(standard_cells(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4"]))
-    lines.append(f"Ven en 0 {vdd}\nVring_en ring_en 0 {vdd}")
-    lines += bias_lines()
-    for name, level in bits("band", band, 3).items():
-        lines += logic_level(name, level, vdd)
-    lines.append(f"Vcontrol va 0 {control}\nRsame va vb 1")
-    lines += ring_lines()
-    lines.append(f"Vforce xring.p0 0 {vdd / 2}\nVforce_same xring.n0 xring.p0 0")
-    lines.append("Inode 0 xring.p1 dc 0 ac 1\nIbias_line 0 xring.pbias dc 0 ac 0")
+
+# gate offsets
+
+def offset_windows(devices) -> list[tuple[str, list[str]]]:
+    """One window for each stage transistor that conducts, one for each bias line's
+    starvers together, and a last one with no offset that shows how far the runs have
+    drifted apart."""
+    stage = [name for name, entry in devices.items() if entry.get("stage") and entry["on"]]
+    windows = [(name, [name]) for name in stage]
+    for line in ("pbias", "nbias"):
+        members = [name for name in stage if devices[name]["gate"] == line]
+        if not members:
+            raise BenchError(f"no stage transistor of ring_vco is gated by {line}")
+        windows.append((line, members))
+    return windows + [("none", [])]
+
+
+def offset_ring(ports, rows, windows) -> str:
+    """ring_vco with a voltage source in series with each offset gate, one port a window."""
+    labels = [label for label, members in windows if members]
+    lines = [".subckt ring_vco_offset " + " ".join(ports + [f"offset_{label}" for label in labels])]
+    sources = []
+    for words in rows:
+        feeding = [label for label, members in windows if words[0].lower() in members]
+        gate = words[2] if feeding else None
+        for label in feeding:
+            node = f"gate_{words[0]}_{label}"
+            sources.append(f"E{words[0]}_{label} {node} {gate} offset_{label} 0 1")
+            gate = node
+        lines.append(" ".join(words[:2] + [gate] + words[3:] if feeding else words))
+    return "\n".join(lines + sources + [".ends ring_vco_offset"])
+
+
+def window_times(period: float, count: int) -> np.ndarray:
+    """Start and end of each offset window, the first after the ring has settled."""
+    width = (OFFSET_GUARD + OFFSET_PERIODS) * period
+    starts = KICK_SETTLE + width * np.arange(count)
+    return np.column_stack([starts, starts + width])
+
+
+def offset_deck(corner: Corner, band: int, control: float, period: float, ring_text: str, windows) -> str:
+    """The ring three times from the same start: plain, then with each window's gates
+    offset in turn up and down by OFFSET_VOLTS."""
+    times = window_times(period, len(windows))
+    stop = times[-1, 1] + period
+    step = period / OFFSET_POINTS_PER_CYCLE
+    labels = [label for label, members in windows if members]
+    lines = [corner.preamble("simsplit model bench: ring gate offsets"), ring_text]
+    lines += ring_testbench(corner, band, control, offsets=tuple(labels))
+    shapes = {}
+    for k, (label, members) in enumerate(windows):
+        if not members:
+            continue
+        start, end = times[k]
+        shapes[label] = (f"0 0 {start:.6e} 0 {start + OFFSET_RAMP:.6e} {{v}} {end - OFFSET_RAMP:.6e} {{v}} "
+                         f"{end:.6e} 0")
+        lines.append(f"Voffset_{label} offset_{label} 0 pwl({shapes[label].format(v=0)})")
+    lines.append(".options method=trap klu")
     lines.append(".control\nset num_threads=1")
-    lines.append(f"dc Vforce {0.3 * vdd:.3f} {0.7 * vdd:.3f} 0.005")
-    lines.append("meas dc trip find v(xring.p0) when v(xring.p1)=v(xring.p0)")
-    lines.append('echo "trip_v = $&trip"')
-    lines.append("alter Vforce dc = $&trip")
-    lines.append("ac dec 10 1k 1g")
-    lines.append("wrdata node_ac.txt v(xring.p1)")
-    lines.append("noise v(xring.p1) Inode dec 10 1k 1g")
-    lines.append("wrdata node_noise.txt noise1.onoise_spectrum")
-    lines.append("alter @Inode[acmag] = 0\nalter @Ibias_line[acmag] = 1")
-    lines.append("ac dec 10 1k 1g")
-    lines.append("wrdata bias_ac.txt v(xring.pbias)")
-    lines.append("noise v(xring.pbias) Ibias_line dec 10 1k 1g")
-    lines.append("wrdata bias_noise.txt noise3.onoise_spectrum")
-    lines.append('echo "ring_noise_done = 1"')
+    for run, volts in (("plain", 0.0), ("up", OFFSET_VOLTS), ("down", -OFFSET_VOLTS)):
+        if volts:
+            for label, shape in shapes.items():
+                lines.append(f"alter @Voffset_{label}[pwl] = [ {shape.format(v=volts)} ]")
+        lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
+        lines.append(f"wrdata offset_{run}.txt v(xring.p0)")
+    lines.append('echo "offset_done = 1"')
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
-def ring_sources(corner: Corner, band: int, control: float, folder: str = "ring_noise") -> dict:
-    """Noise current density at a ring node in transition, and noise voltage and impedance of
-    the bias line."""
-    output = corner.run(ring_noise_deck(corner, band, control), folder, "sources")
-    printed(output, "ring_noise_done")
-    result = {"trip": printed(output, "trip_v")[0]}
-    for name in ("node", "bias"):
-        ac = read_columns(corner.workdir / folder / f"{name}_ac.txt", 3)
-        noise = read_columns(corner.workdir / folder / f"{name}_noise.txt", 2)
-        if len(ac) != len(noise) or not np.allclose(ac[:, 0], noise[:, 0]):
-            raise BenchError(f"the {name} AC and noise runs have different frequencies")
-        impedance = np.abs(ac[:, 1] + 1j * ac[:, 2])
-        result[name] = {"f": noise[:, 0], "v": noise[:, 1], "z": impedance, "i": noise[:, 1] / impedance}
-    return result
+def offset_sensitivities(edges_plain, edges_up, edges_down, times, period: float, labels,
+                         volts: float = OFFSET_VOLTS) -> dict:
+    """Each window's frequency against the gate offset: its slope in Hz/V, from the runs
+    offset up and down, and its curvature in Hz/V^2, against the plain run.
+
+    Each window's frequency is read after OFFSET_GUARD periods, over the same span in
+    every run.
+    """
+    from bench import measure
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 2 or times.shape != (len(labels), 2):
+        raise BenchError(f"{len(labels)} windows against {times.shape} window times")
+    slope, curvature = {}, {}
+    for label, (start, end) in zip(labels, times):
+        try:
+            plain, up, down = (measure.window_frequency(edges, start + OFFSET_GUARD * period, end, OFFSET_PERIODS - 1)
+                               for edges in (edges_plain, edges_up, edges_down))
+        except ValueError as err:
+            raise BenchError(f"offset window {label}: {err}") from err
+        # At 5 mV a starver's bend moves the frequency about as much as its slope does, so
+        # one offset against the plain run would read the bend as slope. The slope comes
+        # from the two offset runs, and the plain run gives the bend.
+        slope[label] = (up - down) / (2 * volts)
+        curvature[label] = (up + down - 2 * plain) / (2 * volts ** 2)
+    return {"slope": slope, "curvature": curvature}
+
+
+def ring_offsets(corner: Corner, band: int, control: float, frequency: float, folder: str = "ring_noise") -> dict:
+    """Frequency against gate offset for each stage transistor and each bias line's starvers."""
+    from bench import measure
+    ports, rows = ring_subcircuit(corner.netlist)
+    windows = offset_windows(ring_devices(rows))
+    period = 1 / frequency
+    output = corner.run(offset_deck(corner, band, control, period, offset_ring(ports, rows, windows), windows),
+                        folder, "offsets")
+    printed(output, "offset_done")
+    edges = []
+    for name in ("plain", "up", "down"):
+        data = read_columns(corner.workdir / folder / f"offset_{name}.txt", 2)
+        edges.append(measure.edge_times(data[:, 0], data[:, 1], corner.vdd / 2))
+    labels = [label for label, _ in windows]
+    return offset_sensitivities(*edges, window_times(period, len(windows)), period, labels)
+
+
+# device noise with the ring held
+
+def read_ascii_raw(path: Path) -> tuple[str, dict]:
+    """An ngspice ASCII rawfile of one real plot: its plot name and each vector by name."""
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    try:
+        head, values = text.split("\nValues:\n", 1)
+        header, variables = head.split("\nVariables:\n", 1)
+        fields = dict(line.split(":", 1) for line in header.splitlines() if ":" in line)
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        names = [line.split()[1] for line in variables.splitlines() if line.strip()]
+        if "complex" in fields.get("Flags", ""):
+            raise BenchError(f"{path} holds a complex plot")
+        numbers_found = np.array(values.split(), dtype=float)
+    except (ValueError, KeyError, IndexError) as err:
+        raise BenchError(f"{path} is garbled ({err})") from err
+    if len(names) != count or points < 1 or numbers_found.size != points * (count + 1):
+        raise BenchError(f"{path} holds {len(names)} of {count} variables and {numbers_found.size} numbers "
+                         f"for {points} points")
+    table = numbers_found.reshape(points, count + 1)
+    if not np.array_equal(table[:, 0], np.arange(points)) or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path} has misnumbered points or a value that is not finite")
+    return fields["Plotname"].strip(), {name: table[:, k + 1] for k, name in enumerate(names)}
+
+
+def instance_noise(vectors: dict) -> dict:
+    """Noise density of each subcircuit instance in a .noise plot, by path ("xring.xmp0p"),
+    its total and its flicker part as V/rtHz at each frequency.
+
+    A device's total is its own vector and its generators are vectors named below it, after
+    a dot for transistors (onoise.m.PATH.1overf) and after an underscore for resistors
+    (onoise_r.PATH_1overf). The 1overf generator is the flicker.
+    """
+    totals, flicker = {}, {}
+    for name, values in vectors.items():
+        found = re.fullmatch(r"onoise[._]\w+?\.(\w+\.\w+)\..*", name)
+        if not found:
+            continue
+        generator = next((parent for parent in (name.rpartition(".")[0], name.rpartition("_")[0])
+                          if parent in vectors), None)
+        if generator is not None:
+            if name.endswith("1overf"):
+                flicker[generator] = values
+            continue
+        totals[name] = (found.group(1), values)
+    if not totals:
+        raise BenchError("the noise plot holds no device of a subcircuit")
+    result = {}
+    for name, (key, values) in totals.items():
+        entry = result.setdefault(key, {"total": np.zeros_like(values), "flicker": np.zeros_like(values)})
+        entry["total"] = entry["total"] + values ** 2
+        entry["flicker"] = entry["flicker"] + flicker.get(name, np.zeros_like(values)) ** 2
+    return {key: {part: np.sqrt(value) for part, value in entry.items()} for key, entry in result.items()}
+
+
+def hold_gains() -> dict:
+    """A distinct current gain for each held node, so any device's share of the summed
+    output names the pair of nodes it sits between."""
+    return {node: k + 1 for k, node in enumerate(stage_nodes())}
+
+
+def transistor_path(name: str, entry: dict) -> str:
+    return f"@m.xring.{name}.m{entry['model']}"
+
+
+def hold_deck(corner: Corner, band: int, control: float, voltages: dict, devices: dict, name: str,
+              line_gains: tuple | None = None) -> str:
+    """The ring's stage nodes held at one instant of the cycle, which breaks the loop, and
+    .noise of either the held nodes' currents each with its own gain, or the two bias lines
+    weighted by their frequency sensitivities."""
+    lines = [corner.preamble("simsplit model bench: ring held at one instant of its cycle")]
+    lines += ring_testbench(corner, band, control, start=False)
+    missing = [node for node in stage_nodes() if node not in voltages]
+    if missing:
+        raise BenchError(f"no hold voltage for {', '.join(missing)}")
+    for node in stage_nodes():
+        lines.append(f"Vhold_{node} xring.{node} 0 {voltages[node]:.6f}")
+    if line_gains is None:
+        for node, gain in hold_gains().items():
+            lines.append(f"Fsum_{node} 0 summed Vhold_{node} {gain}")
+        lines.append("Rsummed summed 0 1")
+        output = "summed"
+    else:
+        k_p, k_n = line_gains
+        lines.append(f"Blines lines 0 v = {k_p:.6e} * v(xring.pbias) + {k_n:.6e} * v(xring.nbias)")
+        output = "lines"
+    lines.append("Iprobe probe 0 dc 0 ac 1\nRprobe probe 0 1")
+    lines.append(".control\nset num_threads=1\nop")
+    for device, entry in devices.items():
+        if entry.get("stage") and entry["on"]:
+            lines.append(f"let gm = {transistor_path(device, entry)}[gm]")
+            lines.append(f'echo "gm_{device} = $&gm"')
+    per_decade = HOLD_PER_DECADE if line_gains is None else LINE_PER_DECADE
+    lines.append(f"noise v({output}) Iprobe dec {per_decade} {NOISE_START:g} {NOISE_STOP:g} 1")
+    lines.append(f"setplot noise1\nset filetype=ascii\nwrite {name}.raw")
+    lines.append('echo "hold_done = 1"')
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def noise_plot(corner: Corner, folder: str, name: str) -> tuple[np.ndarray, dict]:
+    plot, vectors = read_ascii_raw(corner.workdir / folder / f"{name}.raw")
+    if "noise" not in plot.lower() or "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise BenchError(f"{folder}/{name}.raw holds the plot {plot}, not the noise spectra")
+    return vectors["frequency"], vectors
+
+
+def ring_stage_noise(corner: Corner, band: int, control: float, holds, folder: str = "ring_noise") -> dict:
+    """Each stage transistor's drain noise current at every hold instant: white (A^2/Hz at
+    WHITE_AT), flicker (A^2/Hz over frequency) and gm, with the nodes it sits between."""
+    _, rows = ring_subcircuit(corner.netlist)
+    devices = ring_devices(rows)
+    gains = hold_gains()
+    stage = {name: entry for name, entry in devices.items() if entry.get("stage")}
+    result = {name: {"drain": entry["drain"], "source": entry["source"], "on": entry["on"],
+                     "p_type": entry["p_type"], "gate": entry["gate"], "white": [], "flicker": [], "gm": []}
+              for name, entry in stage.items()}
+    f = None
+    for j, voltages in enumerate(holds):
+        name = f"hold{j:02d}"
+        output = corner.run(hold_deck(corner, band, control, voltages, devices, name), folder, name)
+        printed(output, "hold_done")
+        f, vectors = noise_plot(corner, folder, name)
+        noise = instance_noise(vectors)
+        at = int(np.argmin(np.abs(np.log(f / WHITE_AT))))
+        for device, entry in result.items():
+            key = f"xring.{device}"
+            if key not in noise:
+                raise BenchError(f"{folder}/{name}.raw has no noise of {key}")
+            factor = (gains.get(entry["drain"], 0) - gains.get(entry["source"], 0)) ** 2
+            total, flicker = noise[key]["total"] ** 2 / factor, noise[key]["flicker"] ** 2 / factor
+            entry["white"].append(max(float(total[at] - flicker[at]), 0.0))
+            entry["flicker"].append(flicker)
+            entry["gm"].append(numbers(output, f"gm_{device}")[-1] if entry["on"] else 0.0)
+    for entry in result.values():
+        entry.update(white=np.array(entry["white"]), flicker=np.array(entry["flicker"]), gm=np.abs(entry["gm"]))
+    return {"f": f, "devices": result}
+
+
+def ring_line_noise(corner: Corner, band: int, control: float, voltages: dict, k_p: float, k_n: float,
+                    folder: str = "ring_noise") -> dict:
+    """Frequency noise in Hz^2/Hz of the ring from its two bias lines together, k_p v(pbias)
+    + k_n v(nbias), in one .noise so their correlation stays, and each instance's share."""
+    _, rows = ring_subcircuit(corner.netlist)
+    devices = ring_devices(rows)
+    output = corner.run(hold_deck(corner, band, control, voltages, devices, "lines", (k_p, k_n)), folder, "lines")
+    printed(output, "hold_done")
+    f, vectors = noise_plot(corner, folder, "lines")
+    shares = {key: entry["total"] ** 2 for key, entry in instance_noise(vectors).items()}
+    return {"f": f, "total": vectors["onoise_spectrum"] ** 2, "shares": shares,
+            "control": [f"xring.{name}" for name in control_devices(devices)]}
 
 
 # edge jitter of the reference input buffer and the divider's clock buffer

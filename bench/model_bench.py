@@ -21,7 +21,8 @@ N_JITTER = 21.9
 N_MIN, N_MAX = 18.75, 25.0
 COLD, HOT = -40.0, 125.0
 WORKERS = 2
-RING_NODES = 8
+RING_OFFSETS = (100e3, 1e6, 10e6)
+RING_SOURCES_LISTED = 8
 LMS_CYCLES = 8192
 QUANTIZATION_CYCLES = 1 << 16
 DAC_GAINS = (0.7, 1.3)
@@ -119,6 +120,45 @@ def drift_case(corner: Corner, vmid: float) -> dict:
     return result
 
 
+def ring_sources(corner: Corner, band: int, control: float, isf: dict, offsets: dict) -> dict:
+    """The ring's noise sources at the lock point: each stage transistor's white noise
+    weighted by the impulse sensitivity at its drain and source over the held instants, its
+    gate-referred flicker with its measured gate sensitivity, and the two bias lines summed
+    through their own sensitivities."""
+    slope = offsets["slope"]
+    k_p = phase_noise.checked_sensitivity("pbias line", slope["pbias"], -1)
+    k_n = phase_noise.checked_sensitivity("nbias line", slope["nbias"], 1)
+    stage = blocks.ring_stage_noise(corner, band, control, isf["holds"])
+    lines = blocks.ring_line_noise(corner, band, control, isf["holds"][0], k_p, k_n)
+    instants = isf["instants"]
+    h = {node: blocks.node_isf(isf, node, instants) for node in blocks.stage_nodes()}
+    rail = np.zeros_like(instants)
+    devices = {}
+    for name, entry in stage["devices"].items():
+        device = {"white": phase_noise.white_coefficient(h.get(entry["drain"], rail), h.get(entry["source"], rail),
+                                                         entry["white"])}
+        if entry["on"]:
+            sensitivity = slope[name]
+            # A starver passes more current as its gate moves away from its own rail.
+            if entry["gate"] in ("pbias", "nbias"):
+                sensitivity = phase_noise.checked_sensitivity(name, sensitivity, -1 if entry["p_type"] else 1)
+            device["sensitivity"] = sensitivity
+            device["gate_flicker"] = phase_noise.gate_referred_flicker(entry["flicker"], entry["gm"])
+        devices[name] = device
+    if not np.allclose(sum(lines["shares"].values()), lines["total"], rtol=0.02):
+        raise BenchError("the bias lines' device shares do not add up to their total")
+    missing = [key for key in lines["control"] if key not in lines["shares"]]
+    if missing:
+        raise BenchError(f"the bias lines' noise has no share of {', '.join(missing)}")
+    zero = np.zeros_like(lines["total"])
+    starvers = {line: sum(slope[name] for name, entry in stage["devices"].items() if entry["gate"] == line)
+                for line in ("pbias", "nbias")}
+    return {"k_p": k_p, "k_n": k_n, "starvers": starvers, "stage_f": stage["f"], "devices": devices,
+            "line_f": lines["f"], "line_shares": lines["shares"],
+            "bias": sum((share for key, share in lines["shares"].items() if key not in lines["control"]), zero),
+            "control": sum((lines["shares"][key] for key in lines["control"]), zero)}
+
+
 def main() -> int:
     started = time.time()
     corner = Corner()
@@ -145,12 +185,13 @@ def main() -> int:
 
     # blocks at the lock point, and the drift case alongside
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {"pump": pool.submit(blocks.pump_currents, corner, trims, trim_j),
+        # The ring's two long transients go first, so the short runs fill in beside them.
+        jobs = {"offsets": pool.submit(blocks.ring_offsets, corner, band_j, v_j, channel),
                 "isf": pool.submit(blocks.ring_isf, corner, band_j, v_j, channel),
+                "pump": pool.submit(blocks.pump_currents, corner, trims, trim_j),
                 "drift": pool.submit(drift_case, corner, vmid),
                 "filter": pool.submit(blocks.filter_values, corner, band_j, v_j),
                 "noise": pool.submit(blocks.block_noise, corner, trim_j, v_j),
-                "sources": pool.submit(blocks.ring_sources, corner, band_j, v_j),
                 "integrator": pool.submit(blocks.integrator, corner, v_j),
                 "vtoi": pool.submit(blocks.vtoi, corner, trim_j)}
         measured = {name: job.result() for name, job in jobs.items()}
@@ -182,16 +223,29 @@ def main() -> int:
     print(f"jitter channel: band {band_j}, {v_j:.3f} V, K_VCO {k_j / 1e6:.1f} MHz/V, trim {trim_j}, "
           f"I_P {pump['i_p'] * 1e6:.1f} uA")
     f = np.logspace(np.log10(phase_noise.JITTER_LOW), np.log10(phase_noise.JITTER_HIGH), 400)
-    isf, sources = measured["isf"], measured["sources"]
-    bias_gain = isf["bias_sensitivity"] / float(sources["bias"]["z"][0])
-    s_ring = phase_noise.ring_phase_noise(f, isf["phase"], isf["delay_per_charge"], sources["node"]["f"],
-                                          sources["node"]["i"], RING_NODES, channel, sources["bias"]["f"],
-                                          sources["bias"]["v"], bias_gain)
-    for offset in (100e3, 1e6, 10e6):
-        level = phase_noise.ring_phase_noise([offset], isf["phase"], isf["delay_per_charge"], sources["node"]["f"],
-                                             sources["node"]["i"], RING_NODES, channel, sources["bias"]["f"],
-                                             sources["bias"]["v"], bias_gain)[0]
-        print(f"ring_phase_noise_dbc_{offset / 1e6:g}mhz = {10 * np.log10(level / 2):.1f}")
+    print("note: the ring's phase noise and its parts are model estimates from simulated sensitivities and "
+          "device noise on the schematic: each stage transistor's flicker from its measured gate-offset "
+          "sensitivity and its gate-referred flicker from .noise, its white noise from .noise at "
+          f"{blocks.HOLD_INSTANTS} held instants of the cycle weighted by the impulse sensitivity, and the pbias "
+          "and nbias lines in one .noise through their measured sensitivities")
+    sources = ring_sources(corner, band_j, v_j, measured["isf"], measured["offsets"])
+    for line, value in (("pbias", sources["k_p"]), ("nbias", sources["k_n"])):
+        print(f"ring_{line}_mhz_per_v = {value / 1e6:.2f}")
+        print(f"ring_{line}_starvers_mhz_per_v = {sources['starvers'][line] / 1e6:.2f}")
+    print(f"ring_offset_floor_mhz_per_v = {measured['offsets']['slope']['none'] / 1e6:.3f}")
+    ring = phase_noise.ring_spectra(sources, f, channel)
+    for offset in RING_OFFSETS:
+        level = sum(phase_noise.ring_spectra(sources, np.array([offset]), channel).values())[0]
+        print(f"ring_phase_noise_dbc_{offset / 1e6:g}mhz = {phase_noise.dbc(level):.1f}")
+    at_1mhz = phase_noise.ring_spectra(sources, np.array([1e6]), channel, by_device=True)
+    for part in phase_noise.RING_PARTS:
+        print(f"ring_phase_noise_{part}_dbc_1mhz = {phase_noise.dbc(at_1mhz[part][0]):.1f}")
+    total_1mhz = sum(at_1mhz[part][0] for part in phase_noise.RING_PARTS)
+    print(f"ring_line_share_1mhz_pct = {100 * (at_1mhz['bias'][0] + at_1mhz['control'][0]) / total_1mhz:.1f}")
+    devices = sorted(((value[0], name) for name, value in at_1mhz.items() if name not in phase_noise.RING_PARTS),
+                     reverse=True)
+    for value, name in devices[:RING_SOURCES_LISTED]:
+        print(f"# ring source at 1 MHz: {name}, {100 * value / total_1mhz:.1f} % of the ring's S_phi")
     noise = measured["noise"]
 
     def current_density(case):
@@ -206,7 +260,10 @@ def main() -> int:
                                                                        ab_mismatch=pump["ab_mismatch"]))
     u_f, u_s = phase_noise.charge_spectrum(phase_noise.residual_charge(sequence, pump["i_p"], t_vco, cancel=False))
     spectra = {
-        "ring": phase_noise.from_vco(loop, f, s_ring),
+        "ring_bias": phase_noise.from_vco(loop, f, ring["bias"]),
+        "ring_control": phase_noise.from_vco(loop, f, ring["control"]),
+        "ring_stage_white": phase_noise.from_vco(loop, f, ring["stage_white"]),
+        "ring_stage_flicker": phase_noise.from_vco(loop, f, ring["stage_flicker"]),
         "pump": phase_noise.from_current(loop, f, up_share * current_density("up") + dn_share * current_density("dn")),
         "dac": phase_noise.from_current(loop, f, dac_share * current_density("dac")),
         "filter": phase_noise.from_control(loop, f, s_filter),
@@ -215,13 +272,20 @@ def main() -> int:
         "quantization": phase_noise.from_current(loop, f, np.interp(f, q_f, q_s)),
     }
     parts = {name: phase_noise.jitter_seconds(f, s, channel) for name, s in spectra.items()}
+    ring_parts = {name: parts.pop(name) for name in list(parts) if name.startswith("ring_")}
+    parts["ring"] = np.sqrt(sum(value ** 2 for value in ring_parts.values()))
+    for name, value in ring_parts.items():
+        print(f"jitter_{name}_ps = {value * 1e12:.3f}")
+    print(f"jitter_ring_stage_ps = {np.hypot(ring_parts['ring_stage_white'], ring_parts['ring_stage_flicker']) * 1e12:.3f}")
     for name, value in parts.items():
         print(f"jitter_{name}_ps = {value * 1e12:.3f}")
     uncancelled = phase_noise.from_current(loop, f, np.interp(f, u_f, u_s))
     print(f"jitter_quantization_uncancelled_ps = {phase_noise.jitter_seconds(f, uncancelled, channel) * 1e12:.2f}")
     print(f"jitter_ps = {np.sqrt(sum(v ** 2 for v in parts.values())) * 1e12:.3f}")
     if os.environ.get("MODEL_PLOT"):
-        np.savez(os.environ["MODEL_PLOT"], f=f, **spectra, corner=corner.name)
+        plotted = {name: value for name, value in spectra.items() if not name.startswith("ring_")}
+        plotted["ring"] = sum(value for name, value in spectra.items() if name.startswith("ring_"))
+        np.savez(os.environ["MODEL_PLOT"], f=f, **plotted, corner=corner.name)
 
     # LMS settling at the lowest and highest pump current of the bands
     integrator = lms.Integrator(**{k: measured["integrator"][k] for k in ("k_i", "k_p", "offset", "rail_low",

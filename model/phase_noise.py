@@ -77,36 +77,129 @@ def common_mode(half: dict, ring_input: float = 0.0) -> Filter:
 
 # noise transfer
 
-def ring_phase_noise(f, phase, delay_per_charge, node_f, node_i, nodes: int, f0: float,
-                     bias_f=None, bias_v=None, bias_gain: float = 0.0):
-    """Free-running ring phase noise S_phi in rad^2/Hz, one-sided.
-
-    A noise current i at a node moves the ring's timing by h(x) i dt, where h is the
-    delay per unit charge at the phase x of the kick. Its mean upconverts the noise at
-    the offset (flicker), and its spread folds the white noise near the carrier. The
-    bias line adds frequency noise bias_gain v_n, with bias_gain in Hz/V.
-    """
-    f = np.asarray(f, dtype=float)
+def periodic_value(phase, values, x) -> np.ndarray:
+    """A quantity sampled at sorted phases within one period, read at phases x by straight
+    lines that wrap from the last sample to the first."""
     phase = np.asarray(phase, dtype=float)
-    h = np.asarray(delay_per_charge, dtype=float)
-    if len(phase) < 8 or len(phase) != len(h):
-        raise ValueError("the impulse sensitivity needs at least eight kicks")
-    if np.any(np.diff(phase) < 0) or phase[0] < 0 or phase[-1] >= 1:
-        raise ValueError("kick phases must be sorted within one period")
-    wrapped_x = np.concatenate([phase, [phase[0] + 1]])
-    wrapped_h = np.concatenate([h, [h[0]]])
-    span = wrapped_x[-1] - wrapped_x[0]
-    mean = np.trapezoid(wrapped_h, wrapped_x) / span
-    mean_square = np.trapezoid(wrapped_h ** 2, wrapped_x) / span
-    spread = max(mean_square - mean ** 2, 0.0)
-    s_i = np.interp(np.log(f), np.log(node_f), np.asarray(node_i, dtype=float) ** 2)
-    s_i_carrier = np.interp(np.log(f0), np.log(node_f), np.asarray(node_i, dtype=float) ** 2)
-    s_tau = nodes * (mean ** 2 * s_i + spread * s_i_carrier) / (2 * np.pi * f) ** 2
-    s_phi = (2 * np.pi * f0) ** 2 * s_tau
-    if bias_f is not None:
-        s_v = np.interp(np.log(f), np.log(bias_f), np.asarray(bias_v, dtype=float) ** 2)
-        s_phi = s_phi + bias_gain ** 2 * s_v / f ** 2
-    return s_phi
+    values = np.asarray(values, dtype=float)
+    if len(phase) < 8 or len(phase) != len(values):
+        raise ValueError("a periodic quantity needs at least eight samples, one for each phase")
+    if np.any(np.diff(phase) <= 0) or phase[0] < 0 or phase[-1] >= 1:
+        raise ValueError("phases must be sorted within one period")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the samples hold a value that is not finite")
+    return np.interp(np.asarray(x, dtype=float) % 1.0, np.concatenate([phase - 1, phase, phase + 1]),
+                     np.tile(values, 3))
+
+
+def _spectrum(name: str, values, length: int | None = None) -> np.ndarray:
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or (length is not None and len(values) != length):
+        raise ValueError(f"{name} has shape {values.shape}")
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise ValueError(f"{name} holds a negative or non-finite value")
+    return values
+
+
+def _at(f, grid, density) -> np.ndarray:
+    """A density read at f by straight lines in log-log."""
+    grid = _spectrum("the frequency grid", grid)
+    density = _spectrum("the density", density, len(grid))
+    if len(grid) < 2 or np.any(np.diff(grid) <= 0) or grid[0] <= 0:
+        raise ValueError("the frequency grid must rise from above zero")
+    f = np.asarray(f, dtype=float)
+    if np.any(f < grid[0] * 0.999) or np.any(f > grid[-1] * 1.001):
+        raise ValueError(f"{f.min():.3g} to {f.max():.3g} Hz lies outside the grid's {grid[0]:.3g} to {grid[-1]:.3g} Hz")
+    return np.exp(np.interp(np.log(f), np.log(grid), np.log(np.maximum(density, 1e-300))))
+
+
+def white_coefficient(h_drain, h_source, s_white) -> float:
+    """Cycle mean of (h_drain - h_source)^2 S_i over the held instants, in 1/Hz.
+
+    A device's white drain current (A^2/Hz at each instant) enters its drain and leaves its
+    source, each weighted by that node's impulse sensitivity h in s/C.
+    """
+    s_white = _spectrum("the white noise", s_white)
+    h_drain = np.asarray(h_drain, dtype=float)
+    h_source = np.asarray(h_source, dtype=float)
+    if len(s_white) < 12 or h_drain.shape != s_white.shape or h_source.shape != s_white.shape:
+        raise ValueError("the white noise needs at least twelve instants, each with both sensitivities")
+    if not (np.all(np.isfinite(h_drain)) and np.all(np.isfinite(h_source))):
+        raise ValueError("a sensitivity is not finite")
+    return float(np.mean((h_drain - h_source) ** 2 * s_white))
+
+
+def white_phase_noise(f, coefficient: float, f0: float) -> np.ndarray:
+    """S_phi in rad^2/Hz of a white source with the given white_coefficient."""
+    if not np.isfinite(coefficient) or coefficient < 0:
+        raise ValueError(f"white coefficient {coefficient} is negative or not finite")
+    f = np.asarray(f, dtype=float)
+    return f0 ** 2 * coefficient / f ** 2
+
+
+def gate_referred_flicker(s_drain, gm) -> np.ndarray:
+    """Gate-referred flicker density over frequency, V^2/Hz, over the device's conducting
+    window: the drain flicker (A^2/Hz, one row an instant) summed over the held instants,
+    over the sum of gm^2 at the same instants."""
+    s_drain = np.asarray(s_drain, dtype=float)
+    gm = np.asarray(gm, dtype=float)
+    if s_drain.ndim != 2 or gm.shape != (s_drain.shape[0],) or s_drain.shape[0] < 12:
+        raise ValueError(f"drain flicker of shape {s_drain.shape} against gm of shape {gm.shape}, "
+                         "twelve instants or more")
+    if not (np.all(np.isfinite(s_drain)) and np.all(np.isfinite(gm))) or np.any(s_drain < 0) or np.any(gm < 0):
+        raise ValueError("the drain flicker or gm holds a negative or non-finite value")
+    if not np.sum(gm ** 2) > 0:
+        raise ValueError("the device never conducts at the held instants")
+    return s_drain.sum(axis=0) / np.sum(gm ** 2)
+
+
+def flicker_phase_noise(f, sensitivity: float, grid, s_gate) -> np.ndarray:
+    """S_phi in rad^2/Hz of a gate-referred density s_gate (V^2/Hz on grid) through the
+    device's frequency sensitivity in Hz/V."""
+    if not np.isfinite(sensitivity):
+        raise ValueError("the frequency sensitivity is not finite")
+    f = np.asarray(f, dtype=float)
+    return sensitivity ** 2 * _at(f, grid, s_gate) / f ** 2
+
+
+def line_phase_noise(f, grid, s_frequency) -> np.ndarray:
+    """S_phi in rad^2/Hz of a frequency noise density (Hz^2/Hz on grid)."""
+    f = np.asarray(f, dtype=float)
+    return _at(f, grid, s_frequency) / f ** 2
+
+
+def checked_sensitivity(name: str, value: float, sign: int) -> float:
+    """A measured frequency sensitivity, refused unless finite and of the expected sign."""
+    if not np.isfinite(value) or value * sign <= 0:
+        raise ValueError(f"{name} sensitivity {value:.4g} Hz/V is not {'positive' if sign > 0 else 'negative'}")
+    return float(value)
+
+
+def dbc(s_phi) -> np.ndarray:
+    """Single-sideband L(f) in dBc/Hz of a one-sided S_phi."""
+    return 10 * np.log10(np.asarray(s_phi, dtype=float) / 2)
+
+
+RING_PARTS = ("bias", "control", "stage_white", "stage_flicker")
+
+
+def ring_spectra(sources: dict, f, f0: float, by_device: bool = False) -> dict:
+    """The free-running ring's S_phi by part, and by device if asked."""
+    spectra = {"bias": line_phase_noise(f, sources["line_f"], np.maximum(sources["bias"], 0)),
+               "control": line_phase_noise(f, sources["line_f"], sources["control"]),
+               "stage_white": np.zeros(len(f)), "stage_flicker": np.zeros(len(f))}
+    for name, device in sources["devices"].items():
+        white = white_phase_noise(f, device["white"], f0)
+        flicker = (flicker_phase_noise(f, device["sensitivity"], sources["stage_f"], device["gate_flicker"])
+                   if "sensitivity" in device else np.zeros(len(f)))
+        spectra["stage_white"] = spectra["stage_white"] + white
+        spectra["stage_flicker"] = spectra["stage_flicker"] + flicker
+        if by_device:
+            spectra[f"xring.{name}"] = white + flicker
+    if by_device:
+        for key, share in sources["line_shares"].items():
+            spectra[key] = spectra.get(key, 0) + line_phase_noise(f, sources["line_f"], share)
+    return spectra
 
 
 def from_vco(loop: Loop, f, s_phi_vco):

@@ -325,3 +325,158 @@ def test_pump_deck_sweeps_trims_and_leads_in_one_process():
     deck = bm.pump_deck(FakeCorner(), [(8, 1.0), (8, 2.0), (16, 1.0), (16, 2.0)])
     assert deck.count("\ntran ") == 4
     assert "alter Vtrim4_in dc = 1.8" in deck and "alter Vtrim3_in dc = 1.8" in deck
+
+
+# ring noise: device lists, gate offsets and noise plots
+
+RING_TEXT = """.subckt ring_vco va vb ib_ring en vdd vss
+XMref ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 w=8 l=2
+XMva sink va sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+XRva sa vss vss sky130_fd_pr__res_high_po_0p35 l=43.5
+XMs0p top0 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5
+XMs0n bot0 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.5
+XMp0p p0 n3
++ top0 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+XMp0n p0 n3 bot0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XMrp0 p0 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMph4p ph4 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends ring_vco
+"""
+
+
+def ring_rows(tmp_path, text=RING_TEXT):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return bm.ring_subcircuit(path)
+
+
+def test_ring_devices_sort_stage_transistors_from_the_lines(tmp_path):
+    ports, rows = ring_rows(tmp_path)
+    assert ports == ["va", "vb", "ib_ring", "en", "vdd", "vss"]
+    devices = bm.ring_devices(rows)
+    stage = sorted(name for name, entry in devices.items() if entry.get("stage"))
+    assert stage == ["xmp0n", "xmp0p", "xmrp0", "xms0n", "xms0p"]
+    assert devices["xmp0p"]["source"] == "top0" and devices["xmp0p"]["gate"] == "n3"
+    assert not devices["xmrp0"]["on"] and devices["xms0p"]["on"]
+    assert bm.control_devices(devices) == ["xmva", "xrva"]
+
+
+def test_offset_windows_hold_each_conducting_stage_transistor_and_both_lines(tmp_path):
+    _, rows = ring_rows(tmp_path)
+    windows = dict(bm.offset_windows(bm.ring_devices(rows)))
+    assert windows["none"] == [] and windows["pbias"] == ["xms0p"] and windows["nbias"] == ["xms0n"]
+    assert bm.offset_windows(bm.ring_devices(rows))[-1] == ("none", [])
+    assert "xmrp0" not in windows and "xmph4p" not in windows and windows["xmp0p"] == ["xmp0p"]
+
+
+def test_offset_ring_puts_a_source_in_series_with_each_offset_gate(tmp_path):
+    ports, rows = ring_rows(tmp_path)
+    windows = bm.offset_windows(bm.ring_devices(rows))
+    text = bm.offset_ring(ports, rows, windows)
+    assert "XMp0p p0 gate_XMp0p_xmp0p top0 vdd" in text
+    assert "EXMp0p_xmp0p gate_XMp0p_xmp0p n3 offset_xmp0p 0 1" in text
+    # a starver's own offset and its line's, in series
+    assert "EXMs0p_xms0p gate_XMs0p_xms0p pbias offset_xms0p 0 1" in text
+    assert "EXMs0p_pbias gate_XMs0p_pbias gate_XMs0p_xms0p offset_pbias 0 1" in text
+    assert "XMs0p top0 gate_XMs0p_pbias vdd vdd" in text
+    assert text.splitlines()[0].endswith("offset_pbias offset_nbias")
+
+
+def test_a_ring_without_starvers_on_a_line_fails(tmp_path):
+    _, rows = ring_rows(tmp_path, RING_TEXT.replace("nbias", "bias_n"))
+    with pytest.raises(BenchError):
+        bm.offset_windows(bm.ring_devices(rows))
+
+
+def test_a_netlist_without_the_ring_fails(tmp_path):
+    with pytest.raises(BenchError):
+        ring_rows(tmp_path, ".subckt other a b\n.ends other\n")
+    with pytest.raises(BenchError):
+        bm.ring_subcircuit(tmp_path / "no_such_netlist.spice")
+
+
+def offset_edges(period, steps):
+    """Edges of a ring whose frequency moves by steps[k] in window k."""
+    times = bm.window_times(period, len(steps))
+    edges, t = [], 0.37 * period
+    while t < times[-1, 1] + 2 * period:
+        edges.append(t)
+        inside = np.flatnonzero((times[:, 0] + 0.5 * period <= t) & (t < times[:, 1]))
+        t += 1 / (1 / period + (steps[inside[0]] if len(inside) else 0.0))
+    return np.array(edges), times
+
+
+def offset_runs(period, slopes, curvatures):
+    volts = bm.OFFSET_VOLTS
+    plain, times = offset_edges(period, np.zeros(len(slopes)))
+    up, _ = offset_edges(period, [s * volts + c * volts ** 2 for s, c in zip(slopes, curvatures)])
+    down, _ = offset_edges(period, [-s * volts + c * volts ** 2 for s, c in zip(slopes, curvatures)])
+    return plain, up, down, times
+
+
+def test_offset_sensitivities_recover_slope_and_curvature_with_their_signs():
+    period = 1 / 700e6
+    slopes, curvatures = [-6e8, 1e8, 5e9, 0.0], [-2e11, 0.0, 1e11, 0.0]
+    found = bm.offset_sensitivities(*offset_runs(period, slopes, curvatures), period, ["a", "b", "c", "none"])
+    for label, slope, curvature in zip("abc", slopes, curvatures):
+        assert found["slope"][label] == pytest.approx(slope, rel=2e-3)
+        assert found["curvature"][label] == pytest.approx(curvature, rel=2e-3, abs=1e8)
+    assert found["slope"]["none"] == pytest.approx(0, abs=1e5)
+
+
+def test_a_curved_response_leaves_the_slope_alone():
+    period = 1 / 700e6
+    found = bm.offset_sensitivities(*offset_runs(period, [-6e8], [-2e11]), period, ["a"])
+    # one-sided, this curvature would read as a slope of -1.6e9 Hz/V
+    assert found["slope"]["a"] == pytest.approx(-6e8, rel=2e-3)
+
+
+def test_offset_sensitivities_fail_on_a_window_without_edges():
+    period = 1 / 700e6
+    plain, up, down, times = offset_runs(period, [0.0, 1e8], [0.0, 0.0])
+    with pytest.raises(BenchError):
+        bm.offset_sensitivities(plain, up[up < times[1, 0]], down, times, period, ["none", "a"])
+    with pytest.raises(BenchError):
+        bm.offset_sensitivities(plain, up, down, times, period, ["none"])
+
+
+def test_read_ascii_raw_of_a_known_noise_plot():
+    plot, vectors = bm.read_ascii_raw(CASES / "ring_noise_plot_known.txt")
+    assert plot == "Noise Spectral Density Curves"
+    assert vectors["frequency"] == pytest.approx([1e3, 1e4, 1e5])
+    assert vectors["onoise.m.xring.xms0p.msky130_fd_pr__pfet_01v8_lvt.1overf"][0] == pytest.approx(4e-6)
+
+
+@pytest.mark.parametrize("name", ["ring_noise_plot_garbled.txt", "no_such_plot.txt", "block_columns_known.txt"])
+def test_read_ascii_raw_refuses_a_garbled_or_missing_plot(name):
+    with pytest.raises(BenchError):
+        bm.read_ascii_raw(CASES / name)
+
+
+def test_instance_noise_adds_each_instance_and_keeps_its_flicker():
+    _, vectors = bm.read_ascii_raw(CASES / "ring_noise_plot_known.txt")
+    noise = bm.instance_noise(vectors)
+    assert sorted(noise) == ["xring.xms0p", "xring.xrline"]
+    assert noise["xring.xrline"]["total"] == pytest.approx(np.full(3, 5e-8))
+    assert noise["xring.xrline"]["flicker"] == pytest.approx(np.zeros(3))
+    flicker = noise["xring.xms0p"]["flicker"]
+    assert flicker ** 2 == pytest.approx(1.6e-11 * np.array([1, 0.1, 0.01]))
+    assert noise["xring.xms0p"]["total"] ** 2 - flicker ** 2 == pytest.approx(np.full(3, 9e-16), rel=1e-6)
+
+
+def test_instance_noise_of_a_plot_without_devices_fails():
+    with pytest.raises(BenchError):
+        bm.instance_noise({"frequency": np.ones(3), "onoise_spectrum": np.ones(3)})
+
+
+def test_node_isf_shifts_stage_zero_by_the_node_delay():
+    phase = np.arange(24) / 24
+    measured = {"isf": {"p0": (phase, np.sin(2 * np.pi * phase)), "top0": (phase, np.cos(2 * np.pi * phase)),
+                        "bot0": (phase, np.zeros(24))},
+                "shifts": {"p0": 0.1, "n0": 0.6, "p1": 0.35, "n1": 0.85, "p2": 0.6, "n2": 0.1, "p3": 0.85, "n3": 0.35}}
+    x = np.arange(16) / 16
+    assert bm.node_isf(measured, "p0", x) == pytest.approx(np.sin(2 * np.pi * x), abs=0.01)
+    assert bm.node_isf(measured, "n0", x) == pytest.approx(np.sin(2 * np.pi * (x - 0.5)), abs=0.01)
+    assert bm.node_isf(measured, "ltop1", x) == pytest.approx(np.cos(2 * np.pi * (x - 0.25)), abs=0.01)
+    with pytest.raises(BenchError):
+        bm.node_isf(measured, "pbias", x)

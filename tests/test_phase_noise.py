@@ -111,52 +111,153 @@ def test_jitter_refuses_a_negative_or_missing_value():
 
 # ring
 
-def flat_node(level):
-    node_f = np.logspace(3, 10, 50)
-    return node_f, np.full_like(node_f, level)
+def test_periodic_value_wraps_over_the_period():
+    phase = np.arange(24) / 24
+    values = np.sin(2 * np.pi * phase)
+    x = np.array([0.0, 0.25, 1.25, -0.75, 23.5 / 24])
+    expected = np.sin(2 * np.pi * x)
+    expected[-1] = 0.5 * (values[-1] + values[0])
+    assert pn.periodic_value(phase, values, x) == pytest.approx(expected, abs=0.012)
 
 
-def test_ring_phase_noise_of_a_flat_sensitivity_and_white_current():
-    phase = np.linspace(0, 1, 24, endpoint=False)
-    h = np.full(24, 1e3)
-    node_f, node_i = flat_node(1e-11)
-    f = np.array([1e6])
-    s = pn.ring_phase_noise(f, phase, h, node_f, node_i, 8, F0)
-    expected = (2 * np.pi * F0) ** 2 * 8 * 1e3 ** 2 * 1e-22 / (2 * np.pi * 1e6) ** 2
-    assert s[0] == pytest.approx(expected, rel=1e-6)
-
-
-def test_ring_phase_noise_falls_20_db_a_decade():
-    phase = np.linspace(0, 1, 24, endpoint=False)
-    node_f, node_i = flat_node(1e-11)
-    s = pn.ring_phase_noise(np.array([1e5, 1e6]), phase, np.full(24, 1e3), node_f, node_i, 8, F0)
-    assert 10 * np.log10(s[0] / s[1]) == pytest.approx(20, abs=1e-6)
-
-
-def test_a_symmetric_sensitivity_does_not_upconvert_flicker():
-    phase = np.linspace(0, 1, 24, endpoint=False)
-    h = 1e3 * np.sin(2 * np.pi * phase)
-    node_f = np.logspace(3, 10, 50)
-    flicker = 1e-11 * np.sqrt(1e8 / node_f)
-    low, high = pn.ring_phase_noise(np.array([1e4, 1e6]), phase, h, node_f, flicker, 8, F0)
-    # white folding alone gives a pure 1/f^2 slope, 40 dB over two decades
-    assert 10 * np.log10(low / high) == pytest.approx(40, abs=0.1)
-
-
-def test_the_bias_line_adds_frequency_noise():
-    phase = np.linspace(0, 1, 24, endpoint=False)
-    node_f, node_i = flat_node(0.0)
-    bias_f = np.logspace(3, 10, 50)
-    s = pn.ring_phase_noise(np.array([1e6]), phase, np.zeros(24), node_f, node_i, 8, F0,
-                            bias_f, np.full_like(bias_f, 1e-8), 1e9)
-    assert s[0] == pytest.approx((1e9 * 1e-8) ** 2 / 1e12, rel=1e-6)
-
-
-def test_ring_phase_noise_refuses_unsorted_phases():
-    node_f, node_i = flat_node(1e-11)
-    phase = np.linspace(0, 1, 24, endpoint=False)[::-1]
+def test_periodic_value_refuses_unsorted_or_short_samples():
     with pytest.raises(ValueError):
-        pn.ring_phase_noise(np.array([1e6]), phase, np.ones(24), node_f, node_i, 8, F0)
+        pn.periodic_value(np.arange(24)[::-1] / 24, np.ones(24), [0.5])
+    with pytest.raises(ValueError):
+        pn.periodic_value(np.arange(6) / 6, np.ones(6), [0.5])
+
+
+def test_white_coefficient_of_a_known_device():
+    h = np.full(16, 1e3)
+    assert pn.white_coefficient(h, np.zeros(16), np.full(16, 1e-22)) == pytest.approx(1e-16)
+    # drain and source with the same sensitivity move no timing
+    assert pn.white_coefficient(h, h, np.full(16, 1e-22)) == 0
+
+
+def test_twice_the_white_noise_gives_twice_the_phase_noise():
+    x = np.arange(16) / 16
+    h = 1e3 * np.sin(2 * np.pi * x)
+    s = 1e-22 * (1 + np.cos(2 * np.pi * x))
+    one = pn.white_phase_noise(np.array([1e6]), pn.white_coefficient(h, 0 * h, s), F0)
+    two = pn.white_phase_noise(np.array([1e6]), pn.white_coefficient(h, 0 * h, 2 * s), F0)
+    assert two == pytest.approx(2 * one, rel=1e-9)
+    assert one[0] == pytest.approx(F0 ** 2 * np.mean(h ** 2 * s) / 1e12, rel=1e-9)
+
+
+def test_white_noise_where_the_sensitivity_is_counts_more():
+    x = np.arange(16) / 16
+    h = np.where(x < 0.5, 1e3, 0.0)
+    early = pn.white_coefficient(h, 0 * h, np.where(x < 0.5, 1e-22, 0.0))
+    late = pn.white_coefficient(h, 0 * h, np.where(x < 0.5, 0.0, 1e-22))
+    assert early == pytest.approx(0.5e-16) and late == 0
+
+
+@pytest.mark.parametrize("instants, noise", [(11, 1e-22), (16, -1e-22), (16, np.nan)])
+def test_white_coefficient_refuses_few_instants_or_bad_noise(instants, noise):
+    with pytest.raises(ValueError):
+        pn.white_coefficient(np.ones(instants), np.zeros(instants), np.full(instants, noise))
+
+
+def test_white_coefficient_refuses_sensitivities_of_another_length():
+    with pytest.raises(ValueError):
+        pn.white_coefficient(np.ones(16), np.zeros(15), np.full(16, 1e-22))
+
+
+def flicker_case(scale=1.0):
+    grid = np.logspace(3, 8, 11)
+    gm = np.where(np.arange(16) < 8, 1e-3, 0.0)
+    s_gate = 1e-12 * 1e3 / grid
+    return grid, scale * np.outer(gm ** 2, s_gate), gm, s_gate
+
+
+def test_gate_referred_flicker_recovers_the_gate_density():
+    grid, s_drain, gm, s_gate = flicker_case()
+    assert pn.gate_referred_flicker(s_drain, gm) == pytest.approx(s_gate, rel=1e-9)
+
+
+def test_twice_the_flicker_gives_twice_the_phase_noise():
+    grid, s_drain, gm, _ = flicker_case()
+    one = pn.flicker_phase_noise(np.array([1e5]), 2e8, grid, pn.gate_referred_flicker(s_drain, gm))
+    two = pn.flicker_phase_noise(np.array([1e5]), 2e8, grid, pn.gate_referred_flicker(2 * s_drain, gm))
+    assert two == pytest.approx(2 * one, rel=1e-6)
+    # (2e8 Hz/V)^2 x 1e-14 V^2/Hz at 100 kHz, over (100 kHz)^2
+    assert one[0] == pytest.approx(4e16 * 1e-14 / 1e10, rel=1e-6)
+
+
+def test_flicker_phase_noise_falls_30_db_a_decade():
+    grid, s_drain, gm, _ = flicker_case()
+    low, high = pn.flicker_phase_noise(np.array([1e4, 1e5]), 1e8, grid, pn.gate_referred_flicker(s_drain, gm))
+    assert 10 * np.log10(low / high) == pytest.approx(30, abs=1e-6)
+
+
+def test_gate_referred_flicker_of_a_device_that_never_conducts_fails():
+    grid, s_drain, gm, _ = flicker_case()
+    with pytest.raises(ValueError):
+        pn.gate_referred_flicker(s_drain, 0 * gm)
+    with pytest.raises(ValueError):
+        pn.gate_referred_flicker(s_drain[:, 0], gm)
+    with pytest.raises(ValueError):
+        pn.gate_referred_flicker(s_drain[:11], gm[:11])
+
+
+def test_flicker_phase_noise_refuses_a_frequency_off_the_grid():
+    grid, s_drain, gm, _ = flicker_case()
+    with pytest.raises(ValueError):
+        pn.flicker_phase_noise(np.array([1e9]), 1e8, grid, pn.gate_referred_flicker(s_drain, gm))
+
+
+def test_line_phase_noise_of_a_known_frequency_noise():
+    grid = np.logspace(3, 8, 11)
+    assert pn.line_phase_noise(np.array([1e6]), grid, np.full(11, 1e4)) == pytest.approx([1e-8], rel=1e-9)
+    assert pn.line_phase_noise(np.array([1e6]), grid, np.full(11, 2e4)) == pytest.approx([2e-8], rel=1e-9)
+    with pytest.raises(ValueError):
+        pn.line_phase_noise(np.array([1e6]), grid, np.full(10, 1e4))
+    with pytest.raises(ValueError):
+        pn.line_phase_noise(np.array([1e6]), grid[::-1], np.full(11, 1e4))
+
+
+@pytest.mark.parametrize("value, sign", [(-3e8, 1), (3e8, -1), (0.0, 1), (np.nan, -1)])
+def test_a_sensitivity_of_the_wrong_sign_fails(value, sign):
+    with pytest.raises(ValueError):
+        pn.checked_sensitivity("line", value, sign)
+
+
+def test_a_sensitivity_of_the_right_sign_passes():
+    assert pn.checked_sensitivity("pbias", -3e8, -1) == -3e8
+    assert pn.checked_sensitivity("nbias", 3e8, 1) == 3e8
+
+
+def ring_case(white=1e-16, flicker=1.0, line=1e4):
+    grid, s_drain, gm, _ = flicker_case(flicker)
+    line_f = np.logspace(3, 8, 11)
+    devices = {"xmp0p": {"white": white, "sensitivity": 2e8, "gate_flicker": pn.gate_referred_flicker(s_drain, gm)},
+               "xmrp0": {"white": white}}
+    return {"stage_f": grid, "line_f": line_f, "devices": devices, "bias": np.full(11, line),
+            "control": np.full(11, line / 4),
+            "line_shares": {"xring.xmref": np.full(11, line), "xring.xmva": np.full(11, line / 4)}}
+
+
+def test_ring_spectra_add_the_parts_and_their_devices():
+    f = np.array([1e5, 1e6])
+    parts = pn.ring_spectra(ring_case(), f, F0, by_device=True)
+    assert parts["bias"] == pytest.approx(1e4 / f ** 2)
+    assert parts["control"] == pytest.approx(0.25e4 / f ** 2)
+    assert parts["stage_white"] == pytest.approx(2 * F0 ** 2 * 1e-16 / f ** 2)
+    assert parts["stage_flicker"] == pytest.approx(4e16 * 1e-9 / f ** 3)
+    assert sum(parts[name] for name in pn.RING_PARTS) == pytest.approx(
+        sum(value for name, value in parts.items() if name not in pn.RING_PARTS))
+
+
+@pytest.mark.parametrize("case, part", [({"white": 2e-16}, "stage_white"), ({"flicker": 2.0}, "stage_flicker"),
+                                        ({"line": 2e4}, "bias")])
+def test_a_ring_source_twice_as_noisy_gives_twice_the_power(case, part):
+    f = np.array([1e6])
+    one = pn.ring_spectra(ring_case(), f, F0)[part]
+    assert pn.ring_spectra(ring_case(**case), f, F0)[part] == pytest.approx(2 * one, rel=1e-6)
+
+
+def test_dbc_of_a_known_phase_noise():
+    assert pn.dbc(np.array([2e-10])) == pytest.approx([-100.0])
 
 
 # transfer
