@@ -1081,20 +1081,23 @@ def read_ascii_raw(path: Path) -> tuple[str, dict]:
         raise BenchError(f"{path} holds {len(names)} of {count} variables and {numbers_found.size} numbers "
                          f"for {points} points")
     table = numbers_found.reshape(points, count + 1)
-    if not np.array_equal(table[:, 0], np.arange(points)) or not np.all(np.isfinite(table)):
-        raise BenchError(f"{path} has misnumbered points or a value that is not finite")
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise BenchError(f"{path} has misnumbered points")
+    # The kit gives some switched devices a noise generator of nan, so values are checked
+    # where they are used, not here.
     return fields["Plotname"].strip(), {name: table[:, k + 1] for k, name in enumerate(names)}
 
 
 def instance_noise(vectors: dict) -> dict:
     """Noise density of each subcircuit instance in a .noise plot, by path ("xring.xmp0p"),
-    its total and its flicker part as V/rtHz at each frequency.
+    its total and its flicker part as V/rtHz at each frequency, and whether every generator
+    of the instance read as a number.
 
     A device's total is its own vector and its generators are vectors named below it, after
     a dot for transistors (onoise.m.PATH.1overf) and after an underscore for resistors
     (onoise_r.PATH_1overf). The 1overf generator is the flicker.
     """
-    totals, flicker = {}, {}
+    totals, flicker, spoiled = {}, {}, set()
     for name, values in vectors.items():
         found = re.fullmatch(r"onoise[._]\w+?\.(\w+\.\w+)\..*", name)
         if not found:
@@ -1102,18 +1105,24 @@ def instance_noise(vectors: dict) -> dict:
         generator = next((parent for parent in (name.rpartition(".")[0], name.rpartition("_")[0])
                           if parent in vectors), None)
         if generator is not None:
-            if name.endswith("1overf"):
+            if not np.all(np.isfinite(values)):
+                spoiled.add(generator)
+            elif name.endswith("1overf"):
                 flicker[generator] = values
             continue
+        if not np.all(np.isfinite(values)):
+            raise BenchError(f"the noise of {name} is not finite")
         totals[name] = (found.group(1), values)
     if not totals:
         raise BenchError("the noise plot holds no device of a subcircuit")
-    result = {}
+    result, complete = {}, {}
     for name, (key, values) in totals.items():
         entry = result.setdefault(key, {"total": np.zeros_like(values), "flicker": np.zeros_like(values)})
         entry["total"] = entry["total"] + values ** 2
         entry["flicker"] = entry["flicker"] + flicker.get(name, np.zeros_like(values)) ** 2
-    return {key: {part: np.sqrt(value) for part, value in entry.items()} for key, entry in result.items()}
+        complete[key] = complete.get(key, True) and name not in spoiled
+    return {key: {"total": np.sqrt(entry["total"]), "flicker": np.sqrt(entry["flicker"]), "complete": complete[key]}
+            for key, entry in result.items()}
 
 
 def hold_gains() -> dict:
@@ -1165,6 +1174,8 @@ def noise_plot(corner: Corner, folder: str, name: str) -> tuple[np.ndarray, dict
     plot, vectors = read_ascii_raw(corner.workdir / folder / f"{name}.raw")
     if "noise" not in plot.lower() or "frequency" not in vectors or "onoise_spectrum" not in vectors:
         raise BenchError(f"{folder}/{name}.raw holds the plot {plot}, not the noise spectra")
+    if not (np.all(np.isfinite(vectors["frequency"])) and np.all(np.isfinite(vectors["onoise_spectrum"]))):
+        raise BenchError(f"{folder}/{name}.raw holds a total noise that is not finite")
     return vectors["frequency"], vectors
 
 
@@ -1188,8 +1199,8 @@ def ring_stage_noise(corner: Corner, band: int, control: float, holds, folder: s
         at = int(np.argmin(np.abs(np.log(f / WHITE_AT))))
         for device, entry in result.items():
             key = f"xring.{device}"
-            if key not in noise:
-                raise BenchError(f"{folder}/{name}.raw has no noise of {key}")
+            if key not in noise or not noise[key]["complete"]:
+                raise BenchError(f"{folder}/{name}.raw has no noise, or a generator of nan, for {key}")
             factor = (gains.get(entry["drain"], 0) - gains.get(entry["source"], 0)) ** 2
             total, flicker = noise[key]["total"] ** 2 / factor, noise[key]["flicker"] ** 2 / factor
             entry["white"].append(max(float(total[at] - flicker[at]), 0.0))
@@ -1209,7 +1220,12 @@ def ring_line_noise(corner: Corner, band: int, control: float, voltages: dict, k
     output = corner.run(hold_deck(corner, band, control, voltages, devices, "lines", (k_p, k_n)), folder, "lines")
     printed(output, "hold_done")
     f, vectors = noise_plot(corner, folder, "lines")
-    shares = {key: entry["total"] ** 2 for key, entry in instance_noise(vectors).items()}
+    noise = instance_noise(vectors)
+    # The ring's own devices and bias_gen feed the lines, so a generator of nan there is refused.
+    spoiled = [key for key, entry in noise.items() if not entry["complete"] and key.startswith(("xring.", "xbias."))]
+    if spoiled:
+        raise BenchError(f"{folder}/lines.raw has a generator of nan in {', '.join(spoiled)}")
+    shares = {key: entry["total"] ** 2 for key, entry in noise.items()}
     return {"f": f, "total": vectors["onoise_spectrum"] ** 2, "shares": shares,
             "control": [f"xring.{name}" for name in control_devices(devices)]}
 

@@ -464,6 +464,19 @@ def test_instance_noise_adds_each_instance_and_keeps_its_flicker():
     assert noise["xring.xms0p"]["total"] ** 2 - flicker ** 2 == pytest.approx(np.full(3, 9e-16), rel=1e-6)
 
 
+def test_instance_noise_marks_a_generator_of_nan_and_refuses_a_total_of_nan():
+    _, vectors = bm.read_ascii_raw(CASES / "ring_noise_plot_known.txt")
+    vectors["onoise.m.xring.xms0p.msky130_fd_pr__pfet_01v8_lvt.id"] = np.full(3, np.nan)
+    noise = bm.instance_noise(vectors)
+    assert sorted(noise) == ["xring.xms0p", "xring.xrline"]
+    assert not noise["xring.xms0p"]["complete"] and noise["xring.xrline"]["complete"]
+    for name in ("onoise.m.xring.xms0p.msky130_fd_pr__pfet_01v8_lvt", "onoise_r.xring.xrline.x0.rhead"):
+        spoiled = dict(vectors)
+        spoiled[name] = np.array([1e-8, np.nan, 1e-8])
+        with pytest.raises(BenchError):
+            bm.instance_noise(spoiled)
+
+
 def test_instance_noise_of_a_plot_without_devices_fails():
     with pytest.raises(BenchError):
         bm.instance_noise({"frequency": np.ones(3), "onoise_spectrum": np.ones(3)})
