@@ -577,6 +577,27 @@ outside its band on the 125 C tables, 42 % faster at vmid at tt. With the ring's
 reference drift_lock_held is 1 at every corner, and drift_gain_min at ss (0.69) stays
 pending.
 
+**The ring's noise read the wrong node and missed a line.** The model bench gave 35.8 ps at
+tt, 35.3 ps of it from the ring, with its node term read while stage 1's latch sat at its
+unstable midpoint and without the nbias mirror (Design review, Review of the second landing,
+V5). We now take the ring device by device. Flicker comes from each stage transistor's
+measured gate-offset sensitivity times its gate-referred flicker from .noise, white noise from
+.noise with the 24 stage nodes held at 16 instants of the cycle weighted by the impulse
+sensitivity at each device's drain and source, and the pbias and nbias lines from one .noise
+through their own measured sensitivities. On the same ring at tt the ring gives 23.3 ps
+(lines 20.9, control legs 2.8, stage devices 10.0) and L(1 MHz) -85.5 dBc/Hz, 24.0 ps in all.
+
+**One-sided gate offsets read a starver's bend as slope.** A PMOS starver read -1646 MHz/V
+from +5 mV and +416 MHz/V from -5 mV, because at 5 mV its curvature (about -0.21 MHz/mV2)
+moves the frequency as much as its slope. The slope now comes from the +5 and -5 mV runs
+from one settled state, and the four starvers sum to within 8 % of pbias and 14 % of nbias.
+
+**Noise generators the reader skipped.** The lines' device shares first summed to 69 % of
+the total, because ngspice names resistor noise onoise_r.PATH with its own generators and the
+reader skipped that form. The reader takes both forms and the bench refuses shares more than
+2 % off the total. At ff the kit gives the output buffer's nfet a channel-noise generator of
+nan, so the reader keeps such values and the ring refuses a nan only in its own devices.
+
 **Bandwidth judged on rules the logic does not follow.** The model bench judged each band at
 the channel nearest vmid, counted at vmid plus and minus a fixed 0.15 V and rounded the trim
 as Python does, so at tt it reported 1.35 MHz for band 4 at 800 MHz, a channel the logic's
