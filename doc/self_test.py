@@ -213,6 +213,8 @@ def source_of(row: Row, netlist: str, benches: dict) -> str:
         reason = str(benches.get(row.bench, {}).get("no_corners", "")).lower()
         if "rtl" in reason or "icarus" in about:
             return "RTL"
+        if "liberty" in reason:
+            return "routed logic"
         raise ReportError(f"row '{row.name}': cannot tell where a figure of a bench with no corners comes from")
     if "behavioural" in about:
         return f"{_build(netlist, row)} with behavioural blocks"

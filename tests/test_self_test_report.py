@@ -176,3 +176,20 @@ def test_patch_planted_by_another_configuration_is_named_with_it():
     elsewhere = self_test.planted_elsewhere(config)
     assert elsewhere["tests/faults/split_pump_mim_via.patch"] == "signoff/split_pump.toml"
     assert "tests/faults/dac_sixteen_cell_twenty_units.patch" not in elsewhere
+
+
+def bench_row(name, about):
+    return self_test.Row(name=name, bench="flow", about=about, unit="ns", low=0.0, high=None, corners=["tt"],
+                         at={}, samples=0, stretch=False)
+
+
+def test_flow_figures_come_from_the_routed_logic():
+    benches = {"flow": {"no_corners": "the flow times the logic at the kit's slow and fast Liberty corners"}}
+    row = bench_row("flow_setup_slack", "Worst setup slack of the routed logic")
+    assert self_test.source_of(row, "configured", benches) == "routed logic"
+
+
+def test_a_bench_with_no_corners_and_no_known_source_fails():
+    benches = {"flow": {"no_corners": "one run serves every corner"}}
+    with pytest.raises(self_test.ReportError):
+        self_test.source_of(bench_row("flow_setup_slack", "Worst setup slack"), "configured", benches)
