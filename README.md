@@ -35,47 +35,47 @@ acquisition, and a frequency monitor watches it in track.
 
 Each figure names its source (schematic, model fed by schematic block runs, or
 the extraction of split_pump, the one block drawn so far) and its run. A .ci/run
-is the whole CI on a clean clone. The one of a2b5029 ended SIGNOFF OPEN for
-simsplit and SIGNOFF PASS for split_pump in 76.6 wall and 581.2 CPU minutes on
-8 cores, and the self-test report holds all its figures. The
-CI run of 36a92ba was stopped after 117 minutes, so its figures come from the
-benches' logs. `signoff sim` runs one bench at one corner.
+is the whole CI on a clean clone. The one of 746fdcc ended SIGNOFF OPEN for
+simsplit (46 of 53 spec items met, every other one pending) and SIGNOFF PASS for
+split_pump in 81.4 wall and 609.8 CPU minutes on 8 cores, and the self-test
+report holds all its figures. `signoff sim` runs one bench at one corner.
 
 | row | limit | figure | run |
 | --- | --- | --- | --- |
-| ring_fmin | at most 600 MHz | 462.4 (tt), 401.6 (ss), 555.5 (ff) MHz | bench ring, schematic, CI run of 36a92ba |
-| ring_fmax | at least 800 MHz | 1183.4 (tt), 972.3 (ss), 1444.1 (ff) MHz | bench ring, schematic, CI run of 36a92ba |
-| band_overlap | at least 5 % | 16.3 (tt), 15.0 (ss), 15.5 (ff) % at the worst pair | bench ring, schematic, CI run of 36a92ba |
-| loop_bandwidth | 1.5 to 2.5 MHz | 1.35 to 2.05 (tt), 1.71 to 1.93 (ss), 1.51 to 2.06 (ff) MHz over the bands that reach the channel range; band 4 at tt misses (pending) | bench model, model from schematic block runs |
-| peaking | at most 1.5 dB | 0.81 to 1.03 (tt), 0.77 to 0.78 (ss), 0.95 to 1.14 (ff) dB | bench model, model |
-| jitter | at most 15 ps, tt | 35.8 ps (pending) | bench model at tt, model estimate from .noise and simulated sensitivities |
-| suppression | at least 15 dB, ss, 10 samples | 21.48 to 23.06 dB over the ten samples on the schematic, each sample from its own set of 67 surface points; not run on the extracted split_pump | bench cancel, model on the transistor transfer surface stepped under ngspice's error control (trtol 1), .ci/run of a2b5029 |
-| lms_settling | at most 50 us | 15.8 to 24.8 (tt), 15.9 to 28.4 (ss), 15.1 to 21.2 (ff) us | bench model, model |
-| reference_spur | at most -35 dBc | -57.36 (tt), -60.25 (ss), -49.96 (ff) dBc | bench spur, extracted split_pump with the DAC and filter schematics, signoff sim at b189a33 |
-| lock_typical, lock | at most 4 us | 1.813 (tt), 1.906 (ss), 1.719 (ff) us | bench loop, settling run with the ring and divider behavioural, fitted at the corner, .ci/run of a2b5029 |
-| model_agreement | at most 20 % | 14.86 (tt), 13.26 (ss), 12.43 (ff) % | bench loop, settling run against the linear model, .ci/run of a2b5029 |
-| power | at most 48 mW, tt | 8.08 mW at tt (core 4.21 mW from the check runs, routed logic 3.87 mW, an estimate from make logic-power on 5a2ab73) | bench loop, .ci/run of a2b5029 |
+| ring_fmin | at most 600 MHz | 462.4 (tt), 401.6 (ss), 555.5 (ff) MHz | bench ring, schematic, .ci/run of 746fdcc |
+| ring_fmax | at least 800 MHz | 1183.4 (tt), 972.3 (ss), 1444.1 (ff) MHz | bench ring, schematic, .ci/run of 746fdcc |
+| band_overlap | at least 5 % | 16.3 (tt), 15.0 (ss), 15.5 (ff) % at the worst pair | bench ring, schematic, .ci/run of 746fdcc |
+| loop_bandwidth | 1.5 to 2.5 MHz | 1.872 to 2.128 (tt), 1.891 to 2.047 (ss), 1.475 to 2.089 (ff) MHz over 600 to 800 MHz in 5 MHz steps, each channel in the band and trim the logic sets; 600 and 605 MHz at ff miss (pending) | bench model, model from schematic block runs, .ci/run of 746fdcc |
+| peaking | at most 1.5 dB | 0.85 (tt), 0.79 (ss), 1.16 (ff) dB at the worst channel of the same sweep | bench model, model, .ci/run of 746fdcc |
+| jitter | at most 15 ps, tt | 24.0 ps (pending), of which the ring 23.3 ps with L(1 MHz) -85.5 dBc/Hz | bench model at tt, model estimate from device noise and measured sensitivities, .ci/run of 746fdcc |
+| suppression | at least 15 dB, ss, 10 samples | 21.48 to 23.06 dB over the ten samples on the schematic, each sample from its own set of 67 surface points; not run on the extracted split_pump | bench cancel, model on the transistor transfer surface stepped under ngspice's error control (trtol 1), .ci/run of 746fdcc |
+| lms_settling | at most 50 us | 16.3 to 25.3 (tt), 16.3 to 27.4 (ss), 15.7 to 21.3 (ff) us | bench model, model, .ci/run of 746fdcc |
+| reference_spur | at most -35 dBc | -51.52 (tt), -57.30 (ss), -50.20 (ff) dBc on the schematic; -57.36, -60.25 and -49.96 dBc on the extracted split_pump | bench spur, .ci/run of 746fdcc; the extraction under signoff sim at b189a33 |
+| lock_typical, lock | at most 4 us | 1.813 (tt), 1.906 (ss), 1.719 (ff) us | bench loop, settling run with the ring and divider behavioural, fitted at the corner, .ci/run of 746fdcc |
+| model_agreement | at most 20 % | 14.86 (tt), 13.26 (ss), 12.43 (ff) % | bench loop, settling run against the linear model, .ci/run of 746fdcc |
+| power | at most 48 mW, tt | 7.95 mW at tt (core 4.21 mW from the check runs, routed logic 3.74 mW, an estimate from make logic-power on e45330b) | bench loop, .ci/run of 746fdcc |
 | monitor_flags | flags 2 % off | flagged at +2 % and -2 % at tt, ss and ff in every window (1.96 to 1.99 % off) | bench monitor, RTL around the corner's schematic ring, signoff sim at each corner |
 | monitor_silent | silent at 0.5 % off | silent at +0.5 % and -0.5 % at tt, ss and ff (0.50 to 0.54 % off) | bench monitor, signoff sim at each corner |
-| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0 failures, 23 cases, 0 unknown outputs | bench logic (cocotb on Icarus, window and search sweeps on Verilator, monitor windows on Icarus), .ci/run of a2b5029 |
-| flow_violations | 0 | 0 | bench flow, signoff sim flow on 217d4ad (bench flow joined sign-off after the .ci/run of a2b5029) |
-| flow_setup_slack | at least 0 ns | -0.307 ns at slow, +4.521 ns at fast on the repaired RTL (pending); +0.617 ns at slow on the RTL of 00434bd | bench flow, routed logic with extracted parasitics, signoff sim on 217d4ad and flow/run.py on 00434bd |
-| flow_hold_slack | at least 0 ns | +0.103 ns at fast, +0.421 ns at slow | bench flow, signoff sim on 217d4ad |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0 failures, 23 cases, 0 unknown outputs | bench logic (cocotb on Icarus, window and search sweeps on Verilator, monitor windows on Icarus), .ci/run of 746fdcc |
+| flow_violations | 0 | 0 | bench flow, routed logic, .ci/run of 746fdcc |
+| flow_setup_slack | at least 0 ns | +0.721 ns at slow, +4.289 ns at fast | bench flow, routed logic with extracted parasitics, .ci/run of 746fdcc |
+| flow_hold_slack | at least 0 ns | +0.078 ns at fast, +0.303 ns at slow | bench flow, .ci/run of 746fdcc |
 | area | reported | about 0.183 mm2 (split_pump from its layout, the rest device footprints, no logic) | model/area.py |
 | split_pump charge_match at 0.45, 0.9 and 1.35 V | within 0.5 % | 0.0476, 0.0389, 0.0445 (tt), 0.0439, 0.0386, 0.0224 (ss), 0.0367, 0.0356, 0.0197 (ff) % | bench split, extracted layout, .ci/run of 6f47b30 |
-| ring_drift | within 5 % | up to +8.5 (tt), +15.2 (ss), -6.2 (ff) % (pending) | bench ring, CI run of 36a92ba |
+| ring_drift | within 5 % | up to +8.5 (tt), +15.2 (ss), -6.2 (ff) % (pending) | bench ring, .ci/run of 746fdcc |
 | pump_charge_flat | within 3 % | -3.7 to 5.1 (tt), -5.9 to 6.3 (ss), -0.2 to 9.0 (ff) % (pending, three recorded attempts on the schematic) | bench pump, extracted split_pump, signoff sim at b189a33 |
 | pump_up_down | within 5 % | -0.4 to 8.3 (tt), -5.4 to 8.2 (ss), -0.6 to 13.5 (ff) % (pending) | bench pump, extracted split_pump, signoff sim at b189a33 |
 | pump_sel_kick | within 0.3 fC, 10 samples at ss | -5.9 to 3.4 fC at ss without mismatch on the extraction; -4.5 to 1.8 fC on the schematic (signoff sim at 491c32e) and -5.4 to 2.4 fC over the samples (pending, three recorded attempts) | bench pump, extraction at b189a33, schematic before |
-| drift_gain_min, drift_gain_max | 0.80 to 1.20 | 0.87 and 1.00 (tt), 0.69 and 0.84 (ss, min pending), 0.94 and 1.12 (ff) | bench model |
-| suppression_without_mismatch | at least 15 dB, ss | 22.87 dB on the schematic (.ci/run of a2b5029); 15.00 dB on the extracted split_pump at T_VCO/14 (signoff sim at b189a33) | bench cancel at ss without mismatch |
-| loop_cpu | at most 65 min | 95.1 (tt), 86.0 (ss), 104.3 (ff) (pending) | bench loop, .ci/run of a2b5029 |
+| drift_gain_min, drift_gain_max | 0.80 to 1.20 | 0.87 and 1.00 (tt), 0.74 and 0.90 (ss, min pending), 0.94 and 1.12 (ff) | bench model, .ci/run of 746fdcc |
+| suppression_without_mismatch | at least 15 dB, ss | 22.87 dB on the schematic (.ci/run of 746fdcc); 15.00 dB on the extracted split_pump at T_VCO/14 (signoff sim at b189a33) | bench cancel at ss without mismatch |
+| loop_cpu | at most 65 min | 89.2 (tt), 80.4 (ss), 98.7 (ff) (pending) | bench loop, .ci/run of 746fdcc |
 
-The project's other rows are met in the .ci/run of a2b5029. Suppression after
+The project's other rows are met in the .ci/run of 746fdcc. Suppression after
 LMS reads 21.5 to 23.1 dB over the ten samples, against the 26.47 dB that the
-6-bit requantizer alone leaves, and nearly all of the 35.8 ps of jitter comes
-from the ring. All five planted faults were caught, the four of simsplit in
-238 s. The datasheet holds the electrical characteristics.
+6-bit requantizer alone leaves. Nearly all of the 24.0 ps of jitter comes from
+the ring, 20.9 ps of it from its pbias and nbias lines. All five planted faults
+were caught, the four of simsplit in 234 s. `make gate-level` on the routed
+netlist of e45330b passes its 17 tests with 0 differences. The datasheet holds the electrical characteristics.
 
 ### Schematic against extraction
 
