@@ -261,7 +261,7 @@ Electrical characteristics
 The figures come from the schematic (no block is drawn yet) or from the model
 fed by schematic block runs, as the last column says. Min and max are over the
 tt, ss (1.71 V, 125 C) and ff (1.89 V, -40 C) corners, and typical is tt.
-Unless the row says otherwise, the run is the CI run of commit 36a92ba, in
+Unless the row says otherwise, the run is the CI run of commit 746fdcc, in
 which signoff ran the benches side by side. Rows marked pending are not met or
 not measured at every corner, and stand in signoff/pending.
 
@@ -304,34 +304,34 @@ not measured at every corner, and stand in signoff/pending.
      - +15.2
      - %
      - bench ring, schematic
-   * - closed-loop bandwidth over the bands in range (pending, band 4 at tt)
+   * - closed-loop bandwidth, 600 to 800 MHz in 5 MHz steps, band and trim as the logic sets them (pending, 600 and 605 MHz at ff)
      - 1.5 to 2.5
-     - 1.35
-     - 1.35 to 2.05
-     - 2.06
+     - 1.475
+     - 1.872 to 2.128
+     - 2.128
      - MHz
      - bench model, model
-   * - closed-loop peaking
+   * - closed-loop peaking, worst channel of the same sweep
      - <= 1.5
-     - 0.77
-     - 0.81 to 1.03
-     - 1.14
+     - 0.79
+     - 0.85
+     - 1.16
      - dB
      - bench model, model
    * - integrated jitter, 10 kHz to 16 MHz, N.F = 21.9 (pending)
      - <= 15
      -
-     - 35.8
+     - 24.0
      -
      - ps rms
-     - bench model at tt, model estimate from .noise and simulated sensitivities
+     - bench model at tt, model estimate from device noise and measured sensitivities
    * - quantization jitter suppression, ss, 10 mismatch samples
      - >= 15
      - 21.48
      -
      - 23.06
      - dB
-     - bench cancel, model on the transistor transfer surface, .ci/run of a2b5029
+     - bench cancel, model on the transistor transfer surface, .ci/run of 746fdcc
    * - suppression left by the 6-bit requantizer alone
      - >= 25
      -
@@ -341,40 +341,40 @@ not measured at every corner, and stand in signoff/pending.
      - bench cancel, model
    * - LMS settling from a DAC gain 30 % off
      - <= 50
-     - 15.1
-     - 15.8 to 24.8
-     - 28.4
+     - 15.7
+     - 16.3 to 25.3
+     - 27.4
      - us
      - bench model, model
    * - reference spur
      - <= -35
-     - -53.80
-     - -51.51
-     - -50.17
+     - -57.30
+     - -51.52
+     - -50.20
      - dBc
-     - bench spur, schematic pump, DAC and filter, .ci/run of 4856354
+     - bench spur, schematic pump, DAC and filter
    * - lock time from a 1 ns phase error
      - <= 4
      - 1.719
      - 1.813
      - 1.906
      - us
-     - bench loop, settling run with the ring and divider behavioural, fitted at the corner, .ci/run of a2b5029
+     - bench loop, settling run with the ring and divider behavioural, fitted at the corner, .ci/run of 746fdcc
    * - model against transistor loop, phase step
      - <= 20
      - 12.43
      - 14.86
      - 14.86
      - %
-     - bench loop, settling run against the linear model, .ci/run of a2b5029
+     - bench loop, settling run against the linear model, .ci/run of 746fdcc
    * - power at tt
      - <= 48
      -
-     - 8.08
+     - 7.95
      -
      - mW
      - bench loop at tt, 4.21 core from the ten-cycle transistor runs (schematic, .ci/run of
-       a2b5029), and 3.87 for the routed logic (make logic-power on 5a2ab73, an estimate)
+       746fdcc), and 3.74 for the routed logic (make logic-power on e45330b, an estimate)
    * - frequency monitor at 2 % and 0.5 % off
      - flags, silent
      - flags, silent
@@ -393,9 +393,9 @@ not measured at every corner, and stand in signoff/pending.
 Sign-off runs the whole loop bench at tt, ss and ff. The loop locks from a 1 ns
 phase step within 1.72 to 1.91 us, the residual after lock is 2.8 to 3.1 ps rms
 in a noiseless run, and the core ring meets its fit within 0.015 % at every
-corner (.ci/run of a2b5029). The routed logic has no routing violation, meets
+corner (.ci/run of 746fdcc). The routed logic has no routing violation, meets
 setup with +0.721 ns at the slow corner and hold with +0.078 ns at the fast
-corner (bench flow under signoff sim on e45330b).
+corner (bench flow in the same run).
 
 Plots
 -----
@@ -430,12 +430,11 @@ Area and power
 The analog blocks take about 0.183 mm2 (model/area.py), with split_pump from the
 bounding box of its layout, 22114 um2, and the other blocks from the schematic's
 device areas. It leaves out the logic and the other blocks' wiring and spacing,
-so the drawn IP will be larger. Power at tt was
-8.07 mW, of which 4.20 mW is the core's supply power in the ten-cycle
-transistor runs of a whole loop bench (make loop on 491c32e) and 3.87 mW the
-routed logic (make logic-power on 5a2ab73, OpenSTA on the routed netlist with
-the activity of the cold start's track state, an estimate). Sign-off does not record power yet, so the row is
-pending.
+so the drawn IP will be larger. Power at tt is
+7.95 mW, of which 4.21 mW is the core's supply power in the ten-cycle
+transistor runs of the loop bench (.ci/run of 746fdcc) and 3.74 mW the
+routed logic (make logic-power on e45330b, OpenSTA on the routed netlist with
+the activity of the cold start's track state, an estimate).
 
 Model for system simulation
 ---------------------------
