@@ -388,7 +388,14 @@ paper's loop, KLU against SPARSE side by side, and logic cases in Icarus.
      - blocks jitter
      - A lightly starved ring on quiet lines, about four times the current,
        noise taken per device.
-     - Not yet (the quiet ring, model bench jitter and L(1 MHz) by source).
+     - The estimate is mended, the ring is not yet redesigned. The model
+       bench now takes each stage transistor's flicker from its measured
+       gate-offset sensitivity, white noise from .noise at 16 held instants
+       weighted by the impulse sensitivity, and the pbias and nbias lines
+       through their measured sensitivities in one .noise. In the .ci/run of
+       746fdcc the old ring gives 23.3 ps at tt (lines 20.9, control legs
+       2.8, stage devices 10.0 ps), L(1 MHz) -85.5 dBc/Hz and 24.0 ps in
+       all, so jitter stays pending for the quiet ring.
    * - V6
      - One temperature slope cannot hold every band.
      - blocks ring_drift
@@ -425,7 +432,13 @@ paper's loop, KLU against SPARSE side by side, and logic cases in Icarus.
      - The bandwidth rows use a trim the logic would not compute.
      - may flip loop_bandwidth at ff
      - The logic's trim at the real taps over channels 600 to 800 MHz.
-     - Not yet (the quiet ring, loop_bandwidth over the channel sweep).
+     - The model bench judges 600 to 800 MHz in 5 MHz steps, each channel
+       in the band the logic's golden search keeps and trimmed by its golden
+       rule from counts at the preset taps, with K_VCO and I_P at its lock
+       voltage (rows loop_bandwidth, peaking and band_search_unreachable).
+       In the .ci/run of 746fdcc tt and ss hold 1.872 to 2.128 MHz, ff
+       misses at 600 and 605 MHz (1.475 and 1.496 MHz), peaking is at most
+       1.16 dB and no channel is placed out of reach.
    * - V10
      - The suppression model counts only each cycle's own charge.
      - suppression is an upper bound
