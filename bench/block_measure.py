@@ -912,13 +912,6 @@ def kick_delays(t_plain, t_kicked, times, charge: float = KICK_CHARGE):
     return np.array(phases), np.array(delays)
 
 
-def impulse_sensitivity(t_plain, t_kicked, times, charge: float = KICK_CHARGE):
-    """kick_delays sorted by phase."""
-    phases, delays = kick_delays(t_plain, t_kicked, times, charge)
-    order = np.argsort(phases)
-    return phases[order], delays[order]
-
-
 def ring_isf(corner: Corner, band: int, control: float, frequency: float, folder: str = "ring_noise") -> dict:
     """Impulse sensitivity at stage 0's output and rails, each node's delay behind ph0 as a
     share of the period, and the stage node voltages at the hold instants."""

@@ -64,7 +64,8 @@ def drift_case(corner: Corner, vmid: float) -> dict:
         raise BenchError("no band oscillates at vmid on the cold tables")
     # A band that stalls cold gives the search no edges to count.
     band = logic_golden.search_band(
-        lambda k: channel_sweep.count(cold_mid[k], N_JITTER, channel_sweep.SEARCH_CYCLES) if cold_mid[k] > 0 else 0)
+        lambda k: phase_noise.divider_count(cold_mid[k], N_JITTER, channel_sweep.SEARCH_CYCLES)
+        if cold_mid[k] > 0 else 0)
     cold = running(CONTROLS, blocks.ring_tuning(corner, [band], CONTROLS, COLD, folder="drift",
                                                 allow_stalled=True)[0])
     hot = running(CONTROLS, blocks.ring_tuning(corner, [band], CONTROLS, HOT, folder="drift",

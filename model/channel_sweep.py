@@ -10,7 +10,6 @@ F_REF = phase_noise.F_REF
 CHANNEL_LOW, CHANNEL_HIGH, CHANNEL_STEP = 600e6, 800e6, 5e6
 BANDS = 8
 SEARCH_CYCLES = 128
-GAIN_CYCLES = 1024
 STRING_UNITS_A_SIDE = 6
 
 
@@ -47,23 +46,19 @@ def checked_table(controls, table) -> tuple[np.ndarray, np.ndarray]:
     return controls, table
 
 
-def count(f_vco: float, n: float, cycles: int) -> int:
-    """Divider edges in a number of reference cycles, as the logic's window counts them."""
-    return phase_noise.divider_count(f_vco, n, cycles)
-
-
 def logic_band(controls, table, vmid: float, n: float) -> int:
     """The band that the logic's search keeps at N.F, with the halves preset to vmid."""
     controls, table = checked_table(controls, table)
     return logic_golden.search_band(
-        lambda band: count(phase_noise.tuning_at(controls, table[band], vmid), n, SEARCH_CYCLES))
+        lambda band: phase_noise.divider_count(phase_noise.tuning_at(controls, table[band], vmid), n,
+                                             SEARCH_CYCLES))
 
 
 def gain_difference(controls, freqs, taps: tuple[float, float], n: float) -> int:
     """The count at the high tap less the count at the low tap, over the gain window at N.F."""
     low, high = taps
-    return (count(phase_noise.tuning_at(controls, freqs, high), n, GAIN_CYCLES)
-            - count(phase_noise.tuning_at(controls, freqs, low), n, GAIN_CYCLES))
+    return (phase_noise.divider_count(phase_noise.tuning_at(controls, freqs, high), n)
+            - phase_noise.divider_count(phase_noise.tuning_at(controls, freqs, low), n))
 
 
 @dataclass(frozen=True)

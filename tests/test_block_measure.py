@@ -121,24 +121,24 @@ def kicked_edges(delays, period=1.4e-9, kicks=24):
     return plain, kicked, times
 
 
-def test_impulse_sensitivity_recovers_the_delays():
+def test_kick_delays_recover_the_delays():
     delays = 1e-12 * np.sin(2 * np.pi * np.arange(24) / 24)
     plain, kicked, times = kicked_edges(delays)
-    phase, per_charge = bm.impulse_sensitivity(plain, kicked, times)
-    assert np.all(np.diff(phase) >= 0) and 0 <= phase[0] and phase[-1] < 1
-    assert np.sort(per_charge) == pytest.approx(np.sort(delays / bm.KICK_CHARGE), abs=1e-3)
+    phase, per_charge = bm.kick_delays(plain, kicked, times)
+    assert np.all((0 <= phase) & (phase < 1))
+    assert per_charge == pytest.approx(delays / bm.KICK_CHARGE, abs=1e-3)
 
 
-def test_impulse_sensitivity_keeps_the_sign_of_a_delay():
+def test_kick_delays_keep_the_sign_of_a_delay():
     plain, kicked, times = kicked_edges(np.full(24, -2e-13))
-    _, per_charge = bm.impulse_sensitivity(plain, kicked, times)
+    _, per_charge = bm.kick_delays(plain, kicked, times)
     assert np.all(per_charge < 0)
 
 
 def test_a_kicked_ring_that_slips_fails():
     plain, kicked, times = kicked_edges(np.zeros(24))
     with pytest.raises(BenchError):
-        bm.impulse_sensitivity(plain, kicked[:-1], times)
+        bm.kick_delays(plain, kicked[:-1], times)
 
 
 # LMS blocks
