@@ -168,7 +168,7 @@ RING_PARTS = ("bias", "control", "stage_white", "stage_flicker")
 
 def ring_spectra(sources: dict, f, f0: float, by_device: bool = False) -> dict:
     """The free-running ring's S_phi by part, and by device if asked."""
-    spectra = {"bias": line_phase_noise(f, sources["line_f"], np.maximum(sources["bias"], 0)),
+    spectra = {"bias": line_phase_noise(f, sources["line_f"], sources["bias"]),
                "control": line_phase_noise(f, sources["line_f"], sources["control"]),
                "stage_white": np.zeros(len(f)), "stage_flicker": np.zeros(len(f))}
     for name, device in sources["devices"].items():
