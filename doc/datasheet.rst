@@ -258,12 +258,15 @@ the LMS.
 Electrical characteristics
 --------------------------
 
-The figures come from the schematic (no block is drawn yet) or from the model
-fed by schematic block runs, as the last column says. Min and max are over the
-tt, ss (1.71 V, 125 C) and ff (1.89 V, -40 C) corners, and typical is tt.
-Unless the row says otherwise, the run is the CI run of commit 746fdcc, in
-which signoff ran the benches side by side. Rows marked pending are not met or
-not measured at every corner, and stand in signoff/pending.
+The figures come from the schematic, split_pump's included, or from the model
+fed by schematic block runs, as the last column says. The drawn split_pump is
+not yet for use, because on its extraction suppression without mismatch at ss
+is 15.00 dB and UP against DN reaches 13.5 % (signoff sim at b189a33, pending).
+Min and max are over the tt, ss (1.71 V, 125 C) and ff (1.89 V, -40 C) corners,
+and typical is tt. Unless the row says otherwise, the run is the CI run of
+commit 746fdcc, in which signoff ran the benches side by side. Rows marked
+pending are not met or not measured at every corner, and stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +307,7 @@ not measured at every corner, and stand in signoff/pending.
      - +15.2
      - %
      - bench ring, schematic
-   * - closed-loop bandwidth, 600 to 800 MHz in 5 MHz steps, band and trim as the logic sets them (pending, 600 and 605 MHz at ff)
+   * - closed-loop bandwidth, 600 to 800 MHz in 5 MHz steps, band and trim as the logic sets them at the operating temperature (pending, 600 and 605 MHz at ff)
      - 1.5 to 2.5
      - 1.475
      - 1.872 to 2.128
@@ -331,7 +334,8 @@ not measured at every corner, and stand in signoff/pending.
      -
      - 23.06
      - dB
-     - bench cancel, model on the transistor transfer surface, .ci/run of 746fdcc
+     - bench cancel, model on the transistor transfer surface of the schematic
+       split_pump, .ci/run of 746fdcc
    * - suppression left by the 6-bit requantizer alone
      - >= 25
      -
@@ -390,6 +394,10 @@ not measured at every corner, and stand in signoff/pending.
      - us
      - logic testbench, model (RTL in Icarus around the behavioural analog model, ``make ip-model-reference``)
 
+The logic keeps band and trim through track, so after a change from -40 to
+125 C in track the loop gain at ss falls to 0.74 of nominal (bench model,
+.ci/run of 746fdcc), which fails the bandwidth row and is pending.
+
 Sign-off runs the whole loop bench at tt, ss and ff. The loop locks from a 1 ns
 phase step within 1.72 to 1.91 us, the residual after lock is 2.8 to 3.1 ps rms
 in a noiseless run, and the core ring meets its fit within 0.015 % at every
@@ -422,7 +430,9 @@ Plots
    The split charge pump with the DAC's output stage, 172 by 129 um, drawn by
    layout/split_pump.py and rendered by KLayout. It has no DRC error in the
    kit's KLayout deck or Magic's full rules and matches its schematic in netgen
-   (signoff/split_pump.toml).
+   (signoff/split_pump.toml). The drawing is not yet for use, since its
+   extraction misses UP against DN and cuts suppression to the limit
+   (Electrical characteristics).
 
 Area and power
 --------------
