@@ -395,8 +395,9 @@ signoff/pending.
      - logic testbench, model (RTL in Icarus around the behavioural analog model, ``make ip-model-reference``)
 
 The logic keeps band and trim through track, so after a change from -40 to
-125 C in track the loop gain at ss falls to 0.74 of nominal (bench model,
-.ci/run of 746fdcc), which fails the bandwidth row and is pending.
+125 C in track the loop gain at ss falls to 0.74 of nominal (bench model, model
+fed by schematic block runs, .ci/run of 746fdcc), which fails the bandwidth row
+and is pending.
 
 Sign-off runs the whole loop bench at tt, ss and ff. The loop locks from a 1 ns
 phase step within 1.72 to 1.91 us, the residual after lock is 2.8 to 3.1 ps rms
