@@ -19,12 +19,24 @@ pytest:
 
 # The configurations run side by side, since the drawn block's checks are short beside the loop's.
 # The first one's log is followed as it runs, the others are printed when they end.
+# Their processes are held to the machine's cores, because above that each ngspice run's CPU
+# time grows with the load, and row loop_cpu counts CPU time. The drawn block gets two jobs and
+# the IP the cores less three, which the loop, cancel and divider benches fill with runs of
+# their own, and the loop bench's three corners share three ngspice slots.
+CORES := $(shell nproc)
+DRAWN_JOBS := 2
+IP_JOBS := $(shell cores=$(CORES); echo $$(( cores > 5 ? cores - 3 : 2 )))
+LOOP_SLOTS := 3
+
 signoff: all
 	mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
+	  case $$name in split_pump) jobs=$(DRAWN_JOBS);; *) jobs=$(IP_JOBS);; esac; \
 	  : > build/signoff-$$name.log; \
-	  signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	  echo "make signoff: $$name with $$jobs jobs, the loop bench's corners in $(LOOP_SLOTS) shared ngspice slots"; \
+	  LOOP_PROCESSES=$(LOOP_SLOTS) LOOP_SLOT_DIR=$(CURDIR)/build/loop_slots \
+	    signoff run $$config -j $$jobs > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	first=$$(basename $(firstword $(CONFIGS)) .toml); \
 	tail -n +1 -f --pid=$$(echo $$pids | cut -d' ' -f1) build/signoff-$$first.log; \

@@ -500,6 +500,16 @@ ss and ff side by side on cb94141, and to 95.1, 86.0 and 104.3 in the .ci/run of
 where the settling run took about 33.5, the slice 14.5 to 17.7 and each check run 12.7 to
 19.0. No run was cut to meet the aim.
 
+**The CPU figure followed the machine's load.** Sign-off ran both configurations with a job
+for each core, and each loop corner with up to five ngspice runs, so 9 to 15 processes shared
+8 cores. Alone under ``signoff sim`` on 5ecc4f7 the bench took 32.5 CPU minutes at tt (10.6
+in the settling run, 5.9 in the slice), against 89.2 in the .ci/run of 746fdcc. A 0.4 us cut
+of the tt settling deck from that run took 30.0 and 37.4 CPU seconds alone in two runs, and
+means of 35.9, 42.8 and 52.7 in 8, 12 and 16 copies side by side. Other machines met the row on the same
+commit, so the row's pending entry failed sign-off there. make signoff now gives the IP's
+configuration the cores less three, the drawn block two, and the loop's three corners three
+shared ngspice slots.
+
 **CPU attempt 1, KLU on every transient deck.** KLU took 0.72 to 0.80 of SPARSE's CPU with
 equal figures (Design review, Review of the second landing, V7), so every transient deck
 sets it and the .noise decks keep SPARSE.

@@ -273,7 +273,7 @@ runs at ss and at the crossings and the linear loop model for the bench cases.
      - One ngspice process a sweep, the nearest band tuned, only the
        standard cells each deck uses.
      - Bench loop prints cpu_by_run and cpu_minutes, row loop_cpu (at most
-       65), still missed and in signoff/pending.
+       65), with make signoff holding sign-off's processes to the cores.
    * - T11
      - Yosys read_verilog stops at the return statement in the LFSR
        function.
@@ -312,7 +312,7 @@ Review of the revised plan
      - CI time
      - At most 65 CPU minutes a corner, each run's CPU printed.
      - Bench loop prints cpu_by_run; .ci/run prints its CPU and wall minutes.
-       The aim is missed (row loop_cpu in signoff/pending).
+       Row loop_cpu holds the aim.
    * - U3
      - A free-running monitor window can hold gain-state counts and drop a
        fresh lock.
