@@ -505,10 +505,11 @@ for each core, and each loop corner with up to five ngspice runs, so 9 to 15 pro
 8 cores. Alone under ``signoff sim`` on 5ecc4f7 the bench took 32.5 CPU minutes at tt (10.6
 in the settling run, 5.9 in the slice), against 89.2 in the .ci/run of 746fdcc. A 0.4 us cut
 of the tt settling deck from that run took 30.0 and 37.4 CPU seconds alone in two runs, and
-means of 35.9, 42.8 and 52.7 in 8, 12 and 16 copies side by side. Other machines met the row on the same
-commit, so the row's pending entry failed sign-off there. make signoff now gives the IP's
-configuration the cores less three, the drawn block two, and the loop's three corners three
-shared ngspice slots.
+means of 35.9, 42.8 and 52.7 in 8, 12 and 16 copies side by side. Other machines met the row
+on the same commit, so the row's pending entry failed sign-off there. make signoff now gives
+the IP's configuration the cores less three, the drawn block two, and the loop's three
+corners three shared ngspice slots. In the .ci/run of ad0d979 the bench took 39.3, 36.3 and
+43.8 CPU minutes at tt, ss and ff at loads of about 5, and the whole run 48.3 wall minutes.
 
 **CPU attempt 1, KLU on every transient deck.** KLU took 0.72 to 0.80 of SPARSE's CPU with
 equal figures (Design review, Review of the second landing, V7), so every transient deck

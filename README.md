@@ -35,10 +35,13 @@ acquisition, and a frequency monitor watches it in track.
 
 Each figure names its source (schematic, model fed by schematic block runs, or
 the extraction of split_pump, the one block drawn so far) and its run. A .ci/run
-is the whole CI on a clean clone. The one of 746fdcc ended SIGNOFF OPEN for
-simsplit (46 of 53 spec items met, every other one pending) and SIGNOFF PASS for
-split_pump in 81.4 wall and 609.8 CPU minutes on 8 cores, and the self-test
-report holds all its figures. `signoff sim` runs one bench at one corner.
+is the whole CI on a clean clone. The one of ad0d979 ended SIGNOFF OPEN for
+simsplit (47 of 53 spec items met, every other one pending) and SIGNOFF PASS for
+split_pump in 48.3 wall and 265.9 CPU minutes on 8 cores, and the self-test
+report holds all its figures. Its lock check was N/A, because the clone had no
+locked files beside it. Every row figure of that run equals the one of 746fdcc
+but jitter (24.086 ps against 24.042) and loop_cpu, so the rows below still name
+the run of 746fdcc. `signoff sim` runs one bench at one corner.
 
 | row | limit | figure | run |
 | --- | --- | --- | --- |
@@ -68,7 +71,7 @@ report holds all its figures. `signoff sim` runs one bench at one corner.
 | pump_sel_kick | within 0.3 fC, 10 samples at ss | -5.9 to 3.4 fC at ss without mismatch on the extraction; -4.5 to 1.8 fC on the schematic (signoff sim at 491c32e) and -5.4 to 2.4 fC over the samples (pending, three recorded attempts) | bench pump, extraction at b189a33, schematic before |
 | drift_gain_min, drift_gain_max | 0.80 to 1.20 | 0.87 and 1.00 (tt), 0.74 and 0.90 (ss, min pending), 0.94 and 1.12 (ff) | bench model, .ci/run of 746fdcc |
 | suppression_without_mismatch | at least 15 dB, ss | 22.87 dB on the schematic (.ci/run of 746fdcc); 15.00 dB on the extracted split_pump at T_VCO/14 (signoff sim at b189a33) | bench cancel at ss without mismatch |
-| loop_cpu | at most 65 min | 89.2 (tt), 80.4 (ss), 98.7 (ff) (pending) | bench loop, .ci/run of 746fdcc |
+| loop_cpu | at most 65 min | 39.3 (tt), 36.3 (ss), 43.8 (ff) | bench loop, .ci/run of ad0d979 |
 
 The project's other rows are met in the .ci/run of 746fdcc. Suppression after
 LMS reads 21.5 to 23.1 dB over the ten samples, against the 26.47 dB that the
