@@ -502,8 +502,9 @@ where the settling run took about 33.5, the slice 14.5 to 17.7 and each check ru
 
 **The CPU figure followed the machine's load.** Sign-off ran both configurations with a job
 for each core, and each loop corner with up to five ngspice runs, so 9 to 15 processes shared
-8 cores. Alone under ``signoff sim`` on 5ecc4f7 the bench took 32.5 CPU minutes at tt (10.6
-in the settling run, 5.9 in the slice), against 89.2 in the .ci/run of 746fdcc. A 0.4 us cut
+8 cores. On the schematic, alone under ``signoff sim`` on 5ecc4f7, the bench took 32.5 CPU
+minutes at tt (10.6 in the settling run, 5.9 in the slice), against 89.2 in the .ci/run of
+746fdcc. A 0.4 us cut
 of the tt settling deck from that run took 30.0 and 37.4 CPU seconds alone in two runs, and
 means of 35.9, 42.8 and 52.7 in 8, 12 and 16 copies side by side. Other machines met the row
 on the same commit, so the row's pending entry failed sign-off there. make signoff now gives

@@ -273,7 +273,7 @@ runs at ss and at the crossings and the linear loop model for the bench cases.
      - One ngspice process a sweep, the nearest band tuned, only the
        standard cells each deck uses.
      - Bench loop prints cpu_by_run and cpu_minutes, row loop_cpu (at most
-       65), met with 36.3 to 43.8 in the .ci/run of ad0d979, where make
+       65), met on the schematic with 36.3 to 43.8 in the .ci/run of ad0d979, where make
        signoff holds sign-off's processes to the cores.
    * - T11
      - Yosys read_verilog stops at the return statement in the LFSR
@@ -313,7 +313,7 @@ Review of the revised plan
      - CI time
      - At most 65 CPU minutes a corner, each run's CPU printed.
      - Bench loop prints cpu_by_run; .ci/run prints its CPU and wall minutes.
-       Row loop_cpu holds the aim (.ci/run of ad0d979).
+       Row loop_cpu holds the aim (schematic, .ci/run of ad0d979).
    * - U3
      - A free-running monitor window can hold gain-state counts and drop a
        fresh lock.

@@ -71,7 +71,7 @@ the run of 746fdcc. `signoff sim` runs one bench at one corner.
 | pump_sel_kick | within 0.3 fC, 10 samples at ss | -5.9 to 3.4 fC at ss without mismatch on the extraction; -4.5 to 1.8 fC on the schematic (signoff sim at 491c32e) and -5.4 to 2.4 fC over the samples (pending, three recorded attempts) | bench pump, extraction at b189a33, schematic before |
 | drift_gain_min, drift_gain_max | 0.80 to 1.20 | 0.87 and 1.00 (tt), 0.74 and 0.90 (ss, min pending), 0.94 and 1.12 (ff) | bench model, .ci/run of 746fdcc |
 | suppression_without_mismatch | at least 15 dB, ss | 22.87 dB on the schematic (.ci/run of 746fdcc); 15.00 dB on the extracted split_pump at T_VCO/14 (signoff sim at b189a33) | bench cancel at ss without mismatch |
-| loop_cpu | at most 65 min | 39.3 (tt), 36.3 (ss), 43.8 (ff) | bench loop, .ci/run of ad0d979 |
+| loop_cpu | at most 65 min | 39.3 (tt), 36.3 (ss), 43.8 (ff) | bench loop, schematic, .ci/run of ad0d979 |
 
 The project's other rows are met in the .ci/run of 746fdcc. Suppression after
 LMS reads 21.5 to 23.1 dB over the ten samples, against the 26.47 dB that the
